@@ -1,0 +1,144 @@
+.subckt vco_core p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vdd vss
+
+* BIAS AND ENABLE
+xmdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76  $ mirror unit for the 100 uA from bias
+xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmenpassn ibias en gtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmenpassp ibias enb gtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmenoff gtail en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwgtail gtail vss 15f  $ wire estimate, to both tails
+cwibias ibias vss 10f  $ wire estimate
+
+* CORE A (p1/p3)
+xmtaila tail_a gtail vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 25 x the diode, 2.5 mA. Short L keeps the enable settling near 5 ns
+xmna1 p1 p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22  $ wide, so the port common mode stays low
+xmna2 p3 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xmpa1 p1 p3 tail_a tail_a sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9  $ wide, so the tail keeps some headroom at 1.71 V
+xmpa2 p3 p1 tail_a tail_a sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
+xctaila tail_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, shorts the tail at twice the carrier
+cwtaila tail_a vss 20f  $ wire estimate
+cwp1 p1 vss 15f  $ wire estimate, port bus
+cwp3 p3 vss 15f  $ wire estimate, port bus
+
+* BANK A
+xcba0x p1 banka0x sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 7 fF, about 18 MHz a step
+xcba0y p3 banka0y sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xmswa0 banka0x b0 banka0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths follow the capacitance, branch Q above 50
+xmpda0x banka0x b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the node down at once, so a bit settles within 1 ns
+xmpda0y banka0y b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrba0x banka0x b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7  $ 40 kOhm. An off switch sits at vdd, so the swing never turns it on
+xrba0y banka0y b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xcba1x p1 banka1x sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcba1y p3 banka1y sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmswa1 banka1x b1 banka1y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpda1x banka1x b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpda1y banka1y b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrba1x banka1x b1b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrba1y banka1y b1b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xcba2x p1 banka2x sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
+xcba2y p3 banka2y sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
+xmswa2 banka2x b2 banka2y vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpda2x banka2x b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpda2y banka2y b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrba2x banka2x b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrba2y banka2y b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xcba3x p1 banka3x sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
+xcba3y p3 banka3y sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
+xmswa3 banka3x b3 banka3y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmpda3x banka3x b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpda3y banka3y b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrba3x banka3x b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrba3y banka3y b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+
+* VARACTORS A
+xcva1 p1 vara1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF coupling, about twice the varactor
+xvara1 vara1 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8  $ about 90 MHz over vcm +- 0.4 V
+xrva1 vara1 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ 10 kOhm, settles the gate bias in about 4 ns
+xcva2 p3 vara2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xvara2 vara2 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8
+xrva2 vara2 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8
+
+* CORE B (p2/p4)
+xmtailb tail_b gtail vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 25 x the diode, 2.5 mA. Short L keeps the enable settling near 5 ns
+xmnb1 p2 p4 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22  $ wide, so the port common mode stays low
+xmnb2 p4 p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xmpb1 p2 p4 tail_b tail_b sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9  $ wide, so the tail keeps some headroom at 1.71 V
+xmpb2 p4 p2 tail_b tail_b sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
+xctailb tail_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, shorts the tail at twice the carrier
+cwtailb tail_b vss 20f  $ wire estimate
+cwp2 p2 vss 15f  $ wire estimate, port bus
+cwp4 p4 vss 15f  $ wire estimate, port bus
+
+* BANK B
+xcbb0x p2 bankb0x sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 7 fF, about 18 MHz a step
+xcbb0y p4 bankb0y sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xmswb0 bankb0x b0 bankb0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths follow the capacitance, branch Q above 50
+xmpdb0x bankb0x b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the node down at once, so a bit settles within 1 ns
+xmpdb0y bankb0y b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbb0x bankb0x b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7  $ 40 kOhm. An off switch sits at vdd, so the swing never turns it on
+xrbb0y bankb0y b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xcbb1x p2 bankb1x sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcbb1y p4 bankb1y sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmswb1 bankb1x b1 bankb1y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdb1x bankb1x b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpdb1y bankb1y b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbb1x bankb1x b1b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrbb1y bankb1y b1b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xcbb2x p2 bankb2x sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
+xcbb2y p4 bankb2y sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
+xmswb2 bankb2x b2 bankb2y vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpdb2x bankb2x b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpdb2y bankb2y b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbb2x bankb2x b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrbb2y bankb2y b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xcbb3x p2 bankb3x sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
+xcbb3y p4 bankb3y sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
+xmswb3 bankb3x b3 bankb3y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmpdb3x bankb3x b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpdb3y bankb3y b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbb3x bankb3x b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrbb3y bankb3y b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+
+* VARACTORS B
+xcvb1 p2 varb1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF coupling, about twice the varactor
+xvarb1 varb1 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8  $ about 90 MHz over vcm +- 0.4 V
+xrvb1 varb1 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ 10 kOhm, settles the gate bias in about 4 ns
+xcvb2 p4 varb2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xvarb2 varb2 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8
+xrvb2 varb2 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8
+
+* BANK CONTROL
+xmbinv0n b0b b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbinv0p b0b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbinv1n b1b b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbinv1p b1b b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbinv2n b2b b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbinv2p b2b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbinv3n b3b b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbinv3p b3b b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MODE SWITCHES
+* High mode joins p1-p4 and p2-p3, low mode joins p1-p2 and p3-p4, so every port
+* carries one closed and one open switch in both modes.
+xmsh14n p1 mode_h p4 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06  $ 100 Ohm at 0.85 V, slow corner
+xmsh14p p1 mode_l p4 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22  $ carries the top of the swing
+xmsh23n p2 mode_h p3 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
+xmsh23p p2 mode_l p3 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xmsl12n p1 mode_l p2 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
+xmsl12p p1 mode_h p2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xmsl34n p3 mode_l p4 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
+xmsl34p p3 mode_h p4 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+cwlink14 p4 vss 10f  $ wire estimate, cross-core link
+cwlink23 p3 vss 10f  $ wire estimate, cross-core link
+
+* COMMON-MODE REPLICA
+* Always on. A scaled pair device at its DC current density gives vcm. The varactor gates sit
+* about 0.38 V higher, which puts the middle of the tuning curve at vctrl = vcm.
+xmrepp vvar ibias vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36  $ twice the diode, 200 uA, so vvar recovers within 3 ns
+xrvoff vvar vcm vss sky130_fd_pr__res_xhigh_po w=1.41 l=1.47  $ 2.2 kOhm
+xmrepn vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.68 l=0.15 nf=2 ad=1.114 as=2.227 pd=8.26 ps=16.52  $ one pair device over 6.25, at its DC current density
+xcvvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
+cwvcm vcm vss 10f  $ wire estimate
+cwvvar vvar vss 10f  $ wire estimate
+.ends vco_core

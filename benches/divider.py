@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from tobrin_meas import divider, power, waves
+from tobrin_meas.edges import frequency
+
+F_NOMINAL = 4.8e9
+SWEEP_GHZ = [round(4.2 + 0.2 * step, 1) for step in range(10)]
+STEPS_PER_CYCLE = 50
+SOURCE_OHM = 200          # oscillator port impedance, each side
+AMPLITUDE_MAIN = 0.45     # V peak on each side, middle of the port swing
+AMPLITUDE_SWEEP = 0.3     # smallest port swing
+IBIAS = 100e-6
+WORKERS = 2
+
+# Port common mode of the oscillator at each corner.
+PORT_CM = {"typical": 0.75, "slow": 0.9, "fast": 0.6}
+
+MAIN_CYCLES = 420         # three div4 periods after the settle
+MAIN_WINDOW = (60, 420)
+SWEEP_CYCLES = 130
+SWEEP_WINDOW = (40, 130)
+FREE_STEP = 2e-12
+FREE_STOP = 25e-9
+FREE_WINDOW = (5e-9, 25e-9)
+
+SUPPLIES = {"div2_cml": "vdd_div2", "cml2cmos": "vdd_c2c",
+            "div15_tspc": "vdd_div15", "div4": "vdd_div4"}
+
+DECK = """\
+* tobrin divider bench, {title}
+.include {header}
+.include {netlist}
+
+* SUPPLIES
+* Each block has its own source so its current can be read. The bias current
+* comes out of the div2_cml supply.
+Vdd_div2 vdd_div2 0 {vdd}
+Vdd_c2c vdd_c2c 0 {vdd}
+Vdd_div15 vdd_div15 0 {vdd}
+Vdd_div4 vdd_div4 0 {vdd}
+Vdd_load vdd_load 0 {vdd}
+Ib vdd_div2 ibias {ibias}
+
+* OSCILLATOR PORTS
+Vsp sp 0 {source_p}
+Vsn sn 0 {source_n}
+Rsp sp inp {source_ohm}
+Rsn sn inn {source_ohm}
+
+* CHAIN
+Xdiv2 inp inn d2p d2n ibias vdd_div2 0 div2_cml
+Xc2c d2p d2n c2c vdd_c2c 0 cml2cmos
+Xdiv15 c2c d15 vdd_div15 0 div15_tspc
+Xdiv4a d15 d30 vdd_div4 0 tspc_div2
+Xdiv4b d30 d120 vdd_div4 0 tspc_div2
+
+* LOADS
+* The fll_pfd div input and the counter clock input are taken as small
+* inverters, and the route to the logic as a plain wire estimate.
+Xpfd_n pfd d15 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xpfd_p pfd d15 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xcnt_n cnt d120 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xcnt_p cnt d120 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Cwire_cnt d120 0 20f
+
+* START
+* A small offset on the slave outputs, because an exactly balanced static
+* divider can sit at its metastable point in simulation.
+.ic v(d2p)={vdd} v(d2n)={ic_low}
+
+.options method=trap
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+wrdata {data} {vectors}
+quit
+.endc
+.end
+"""
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")
+    values = {name: os.environ.get("SIGNOFF_" + name) for name in names}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        raise SystemExit("divider bench: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
+    return values
+
+
+def deck(env, name, f_in, amplitude, stop, step, vectors):
+    vdd = float(env["VDD"])
+    vcm = PORT_CM.get(env["CORNER"], PORT_CM["typical"])
+    if amplitude > 0:
+        source_p = f"sin({vcm} {amplitude} {f_in:.6g})"
+        source_n = f"sin({vcm} {-amplitude} {f_in:.6g})"
+    else:
+        source_p = source_n = f"{vcm}"
+    text = DECK.format(
+        title=name, header=env["HEADER"], netlist=env["NETLIST"], vdd=vdd,
+        ibias=IBIAS, source_p=source_p, source_n=source_n, source_ohm=SOURCE_OHM,
+        ic_low=f"{vdd - 0.4:.3f}", step=f"{step:.6g}", stop=f"{stop:.6g}", data=name + ".txt",
+        vectors=vectors)
+    path = Path(env["DIR"]) / (name + ".sp")
+    path.write_text(text)
+    return path
+
+
+def start(path):
+    log(f"divider bench: running {path.name}")
+    return subprocess.Popen(["ngspice", "-b", path.name, "-o", path.stem + ".log"],
+                            cwd=path.parent, stdout=subprocess.DEVNULL,
+                            stderr=subprocess.DEVNULL)
+
+
+def finish(path, process):
+    status = process.wait()
+    data = path.with_suffix(".txt")
+    if status != 0 or not data.is_file():
+        raise SystemExit(f"divider bench: ngspice failed on {path.name}, see {path.stem}.log")
+    return waves.read_table(data)
+
+
+def run_all(jobs):
+    """Run the decks, at most WORKERS at a time, and return their tables in order."""
+    results = [None] * len(jobs)
+    running = []
+    for index, path in enumerate(jobs):
+        while len(running) >= WORKERS:
+            done_index, done_path, process = running.pop(0)
+            results[done_index] = finish(done_path, process)
+        running.append((index, path, start(path)))
+    for done_index, done_path, process in running:
+        results[done_index] = finish(done_path, process)
+    return results
+
+
+def sweep_deck(env, f_ghz):
+    f_in = f_ghz * 1e9
+    return deck(env, f"sweep_{f_ghz:.1f}", f_in, AMPLITUDE_SWEEP, SWEEP_CYCLES / f_in,
+                1 / (f_in * STEPS_PER_CYCLE), "v(d15)")
+
+
+def sweep_point(table, f_ghz, vdd):
+    f_in = f_ghz * 1e9
+    return divider.divides_by(table["time"], table["v(d15)"], vdd / 2, 1 / f_in, 30,
+                              SWEEP_WINDOW[0] / f_in, SWEEP_WINDOW[1] / f_in)
+
+
+def main():
+    env = environment()
+    vdd = float(env["VDD"])
+    Path(env["DIR"]).mkdir(parents=True, exist_ok=True)
+    (Path(env["DIR"]) / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    clock = time.process_time()
+
+    # DECKS
+    period = 1 / F_NOMINAL
+    supply_currents = " ".join(f"i({source})" for source in SUPPLIES.values())
+    jobs = [deck(env, "main", F_NOMINAL, AMPLITUDE_MAIN, MAIN_CYCLES * period,
+                 period / STEPS_PER_CYCLE, "v(inp) v(sp) v(d15) v(d120) " + supply_currents),
+            deck(env, "free_run", 0, 0, FREE_STOP, FREE_STEP, "v(d2p) v(d2n) v(d15)")]
+    jobs += [sweep_deck(env, f_ghz) for f_ghz in SWEEP_GHZ]
+    tables = run_all(jobs)
+    main_table, free_table = tables[0], tables[1]
+
+    # SWEEP
+    # Where two neighbouring points of the list disagree, the point between
+    # them is run as well, so each edge of the band is known to 0.1 GHz.
+    results = {f_ghz: sweep_point(table, f_ghz, vdd)
+               for f_ghz, table in zip(SWEEP_GHZ, tables[2:])}
+    middles = [round((low + high) / 2, 2) for low, high in zip(SWEEP_GHZ, SWEEP_GHZ[1:])
+               if results[low] != results[high]]
+    tables = run_all([sweep_deck(env, f_ghz) for f_ghz in middles])
+    results.update({f_ghz: sweep_point(table, f_ghz, vdd)
+                    for f_ghz, table in zip(middles, tables)})
+    for f_ghz in sorted(results):
+        log(f"divider bench: {f_ghz:.1f} GHz {'divides by 30' if results[f_ghz] else 'fails'}")
+    f_min, f_max = divider.passing_band(list(results), list(results.values()),
+                                        F_NOMINAL / 1e9)
+
+    # RATIO AND CURRENTS AT THE NOMINAL INPUT
+    t = main_table["time"]
+    start_time, stop_time = MAIN_WINDOW[0] * period, MAIN_WINDOW[1] * period
+    ratio = frequency(t, main_table["v(d15)"], vdd / 2, start_time, stop_time) * 30 / F_NOMINAL
+    ratio_div4 = (frequency(t, main_table["v(d120)"], vdd / 2, start_time, stop_time)
+                  * 120 / F_NOMINAL)
+    currents = {}
+    for block, source in SUPPLIES.items():
+        power_mw = power.average_power_mw(t, main_table[f"i({source})"], vdd,
+                                          start_time, stop_time)
+        currents[block] = power_mw / vdd          # mA
+
+    # INPUT ADMITTANCE OF ONE PORT
+    port_current = (main_table["v(sp)"] - main_table["v(inp)"]) / SOURCE_OHM
+    admittance = divider.admittance(t, main_table["v(inp)"], port_current, F_NOMINAL,
+                                    start_time, stop_time)
+
+    # FREE RUNNING
+    # A dead oscillator leaves div2_cml running as a two-latch ring. A chain
+    # output that does not toggle reads as 0.
+    free_run = {}
+    for name, signal, level in (("div2", free_table["v(d2p)"] - free_table["v(d2n)"], 0.0),
+                               ("div15", free_table["v(d15)"], vdd / 2)):
+        try:
+            free_run[name] = frequency(free_table["time"], signal, level, *FREE_WINDOW)
+        except ValueError:
+            free_run[name] = 0.0
+
+    children = os.times()
+    cpu = time.process_time() - clock + children.children_user + children.children_system
+
+    figures = {
+        "ratio": ratio,
+        "ratio_div4": ratio_div4,
+        "f_max_ghz": f_max,
+        "f_min_ghz": f_min,
+        "free_run_mhz": free_run["div2"] / 1e6,
+        "free_run_out_mhz": free_run["div15"] / 1e6,
+        "div2_cml_ma": currents["div2_cml"],
+        "cml2cmos_ma": currents["cml2cmos"],
+        "div15_tspc_ma": currents["div15_tspc"],
+        "div4_ma": currents["div4"],
+        "power_mw": sum(currents.values()) * vdd,
+        "cin_ff": admittance.imag / (2 * math.pi * F_NOMINAL) * 1e15,
+        "gin_us": admittance.real * 1e6,
+        "cpu_s": cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+Frequency helper bench, PFD windows and helper pump enable
+
+* Filter and pump as used in the loop: I_fll * R must stay above 1 V.
+.param filter_r=4.1k filter_c1=96p filter_c2=5p pump_ratio=13
+
+vdd vdd 0 {vdd}
+
+* REFERENCE, 160 MHz, STOPPED AFTER THE PFD SWEEP
+vref_clock ref_clock 0 pulse(0 {vdd} 5n 40p 40p 3.085n 6.25n)
+bref ref_source 0 v = time < 891n ? v(ref_clock) : 0
+
+* DIVIDER EDGE SWEEP
+* Each part starts inside the dead zone, 1.0 ns after the reference, and moves the divider edge
+* by 50 ps a cycle: later, earlier, then both again with the wide window. The last part holds
+* the edge far outside the window with the PFD disabled.
+vdiv0 div0 0 pulse(0 {vdd} 6.0n 40p 40p 3.1n 6.30n)
+vdiv1 div1 0 pulse(0 {vdd} 193.5n 40p 40p 3.1n 6.20n)
+vdiv2 div2 0 pulse(0 {vdd} 343.5n 40p 40p 3.1n 6.30n)
+vdiv3 div3 0 pulse(0 {vdd} 643.5n 40p 40p 3.1n 6.20n)
+vdiv4 div4 0 pulse(0 {vdd} 870.0n 40p 40p 3.1n 6.25n)
+bdiv div_source 0 v = time < 191.5n ? v(div0) : time < 341.5n ? v(div1) : time < 641.5n ? v(div2) : time < 866.5n ? v(div3) : v(div4)
+
+* CLOCK DRIVERS
+* Output stages like those of ref_squarer and div15_tspc give the PFD real edges.
+xrd1n ref_mid ref_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd1p ref_mid ref_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd2n ref ref_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd2p ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdd1n div_mid div_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdd1p div_mid div_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdd2n div div_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdd2p div div_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cref ref 0 20f
+cdiv div 0 10f
+
+* CONTROLS
+* The helper pump turns off at hand-over while the PFD goes on reporting with the wide window.
+vwide wide 0 pwl(0 0 341.5n 0 341.6n {vdd})
+ven_pump en_pump 0 pwl(0 {vdd} 341.5n {vdd} 341.6n 0)
+ven_pfd en_pfd 0 pwl(0 {vdd} 866.5n {vdd} 866.6n 0)
+
+* HELPER PATH
+xpfd ref div en_pfd wide up dn vdd 0 fll_pfd
+xpump up dn en_pump pump_out pump_bias vdd 0 fll_pump ratio={pump_ratio}
+ipump_bias vdd pump_bias 20u
+vpump_meter pump_out vctrl_a 0
+xfilter_a vctrl_a vcm_a hold_a vdd 0 loop_filter r={filter_r} c1={filter_c1} c2={filter_c2}
+vcm_a_source vcm_a_ideal 0 0.75
+rcm_a vcm_a_ideal vcm_a 2k
+vhold_a hold_a 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+
+* LOCK MONITOR INPUTS
+xmon_up up_seen up 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmon_upp up_seen up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmon_dn dn_seen dn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmon_dnp dn_seen dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+cup up 0 10f
+cdn dn 0 10f
+
+.options method=trap
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 20p 895n
+wrdata fll_pfd.txt v(ref) v(div) v(up) v(dn) v(wide) v(en_pfd) v(en_pump) i(vpump_meter)
+.endc
+
+.end

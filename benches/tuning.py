@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from tobrin_meas import plots, vco, waves
+from tobrin_meas.edges import frequency
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = 16
+VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
+KVCO_STEPS = [-0.4, -0.2, -0.133, 0.0, 0.133, 0.2, 0.4]
+KVCO_CODE = 8
+START = 12e-9              # enable settling, start-up and the varactor bias
+DWELL = 2.5e-9             # one code or one vctrl step
+SETTLE = 1.0e-9            # part of the dwell left out of the measurement
+STEP = 4e-12               # 50 steps a cycle at 5 GHz
+EDGE = 50e-12
+WORKERS = 2
+WINDOW = (4.65e9, 4.88e9)
+
+DECK = """\
+* tobrin oscillator tuning, {title}
+.include {header}
+.include {netlist}
+.include {root}/benches/lib/serializer_input.spice
+.include {root}/benches/lib/vco_loads.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iref ibias 0 100u
+icml vdd ibcml 100u
+ibuf vdd ibbuf 100u
+
+* OSCILLATOR
+xcoil p1 p2 p3 p4 o coil
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vdd 0 vco_core
+xload p1 p2 p3 p4 clk clkb ibcml ibbuf outp outn vdd 0 vco_loads
+
+* CONTROLS
+* The sampler clocks are held with the main sampler tracking, so the ports see
+* one tracking switch each, as in operation, and no reference ripple.
+vclk clk0 0 {vdd}
+vclkb clkb0 0 0
+rclk clk0 clk 50
+rclkb clkb0 clkb 50
+vmodeh modeh0 0 {mode_h}
+vmodel model0 0 {mode_l}
+rmodeh modeh0 mode_h 1k
+rmodel model0 mode_l 1k
+ven en0 0 pwl(0 0 0.2n 0 {edge_end} {vdd})
+ren en0 en 1k
+{bits}
+evctrl vctrl voffset vcm 0 1
+voffset voffset 0 pwl({vctrl_pwl})
+
+* START-UP KICK
+ikick 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)
+
+.options method=trap
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+let vd = v(p1) - v(p3)
+let vcm_out = v(vcm)
+let supply = i(vdd)
+* Breakpoints leave steps too short for the printed time, so the data are resampled.
+linearize vd vcm_out supply
+wrdata {data} vd vcm_out supply
+quit
+.endc
+.end
+"""
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")
+    values = {name: os.environ.get("SIGNOFF_" + name) for name in names}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        raise SystemExit("tuning bench: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
+    return values
+
+
+def schedule():
+    """(code, vctrl offset) for every dwell, in order."""
+    steps = [(code, -VCTRL_SWING) for code in range(CODES)]
+    steps += [(code, VCTRL_SWING) for code in range(CODES)]
+    steps += [(KVCO_CODE, offset) for offset in KVCO_STEPS]
+    return steps
+
+
+def pwl(levels):
+    """PWL text that holds each level for one dwell, with EDGE-long transitions."""
+    points = [f"0 {levels[0]:g}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = START + index * DWELL
+            points.append(f"{at:.4g} {levels[index - 1]:g}")
+            points.append(f"{at + EDGE:.4g} {levels[index]:g}")
+    return " ".join(points)
+
+
+def deck(env, mode):
+    vdd = float(env["VDD"])
+    steps = schedule()
+    bits = []
+    for bit in range(4):
+        levels = [vdd * ((code >> bit) & 1) for code, _ in steps]
+        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(levels)})")
+        bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
+    name = f"tuning_{mode}"
+    text = DECK.format(
+        title=f"{mode} mode", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
+        vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
+        edge_end=0.2e-9 + EDGE, bits="\n".join(bits),
+        vctrl_pwl=pwl([offset for _, offset in steps]), step=STEP,
+        stop=START + len(steps) * DWELL, data=name + ".txt")
+    path = Path(env["DIR"]) / (name + ".sp")
+    path.write_text(text)
+    return path
+
+
+def run_all(paths):
+    processes = []
+    for path in paths:
+        log(f"tuning bench: running {path.name}")
+        processes.append(subprocess.Popen(
+            ["ngspice", "-b", path.name, "-o", path.stem + ".log"], cwd=path.parent,
+            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL))
+    tables = []
+    for path, process in zip(paths, processes):
+        data = path.with_suffix(".txt")
+        if process.wait() != 0 or not data.is_file():
+            raise SystemExit(f"tuning bench: ngspice failed on {path.name}, see {path.stem}.log")
+        tables.append(waves.read_table(data))
+    return tables
+
+
+def measure(table):
+    """Frequency and differential peak-to-peak amplitude for every dwell."""
+    t, vd = table["time"], table["vd"]
+    results = []
+    for index, _ in enumerate(schedule()):
+        begin = START + index * DWELL + SETTLE
+        end = START + (index + 1) * DWELL
+        inside = (t >= begin) & (t <= end)
+        results.append((frequency(t, vd, 0.0, begin, end), np.ptp(vd[inside])))
+    return results
+
+
+def plot(path, tuning):
+    figure, axis = plots.new_figure()
+    codes = np.arange(CODES)
+    for mode, colour in (("high", "tab:red"), ("low", "tab:blue")):
+        low = [tuning[mode][code][0] / 1e9 for code in codes]
+        high = [tuning[mode][CODES + code][0] / 1e9 for code in codes]
+        axis.plot(codes, low, "o-", color=colour, markersize=3, label=f"{mode} mode, vcm - 0.4 V")
+        axis.plot(codes, high, "s--", color=colour, markersize=3, label=f"{mode} mode, vcm + 0.4 V")
+    for edge in WINDOW:
+        axis.axhline(edge / 1e9, color="grey", linewidth=0.8)
+    axis.set_xlabel("bank code")
+    axis.set_ylabel("frequency (GHz)")
+    axis.legend(loc="upper right", fontsize="small")
+    plots.save_png(path, figure)
+
+
+def main():
+    env = environment()
+    Path(env["DIR"]).mkdir(parents=True, exist_ok=True)
+    (Path(env["DIR"]) / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    clock = time.time()
+
+    modes = ("high", "low")
+    tables = run_all([deck(env, mode) for mode in modes])
+    tuning = {mode: measure(table) for mode, table in zip(modes, tables)}
+
+    # RANGE AND OVERLAP
+    bands = []
+    for mode in modes:
+        for code in range(CODES):
+            ends = sorted((tuning[mode][code][0], tuning[mode][CODES + code][0]))
+            bands.append(ends)
+    f_min = tuning["low"][CODES - 1][0]
+    f_max = tuning["high"][CODES][0]
+    overlap = vco.band_overlap_hz(bands, *WINDOW)
+    step = max(abs(tuning[mode][code + 1][0] - tuning[mode][code][0])
+               for mode in modes for code in range(CODES - 1))
+    span = min(abs(high - low) for low, high in bands)
+
+    # KVCO AT CODE 8
+    kvco = {}
+    for mode in modes:
+        points = dict(zip(KVCO_STEPS, (f for f, _ in tuning[mode][2 * CODES:])))
+        middle = (points[0.2] - points[-0.2]) / 0.4
+        third = [(points[0.133] - points[0.0]) / 0.133, (points[0.0] - points[-0.133]) / 0.133]
+        kvco[mode] = (middle, max(abs(value / middle - 1) for value in third))
+
+    amplitudes = [amplitude for mode in modes for _, amplitude in tuning[mode]]
+    table = tables[0]
+    late = table["time"] > START
+    current = -np.mean(table["supply"][late])
+    vcm = np.mean(table["vcm_out"][late])
+
+    print(f"f_min_ghz = {f_min / 1e9:.4f}")
+    print(f"f_max_ghz = {f_max / 1e9:.4f}")
+    print(f"overlap_min_mhz = {overlap / 1e6:.2f}")
+    print(f"step_max_mhz = {step / 1e6:.2f}")
+    print(f"span_min_mhz = {span / 1e6:.2f}")
+    print(f"kvco_mhz_per_v = {min(kvco['high'][0], kvco['low'][0]) / 1e6:.1f}")
+    print(f"kvco_high_mhz_per_v = {kvco['high'][0] / 1e6:.1f}")
+    print(f"kvco_low_mhz_per_v = {kvco['low'][0] / 1e6:.1f}")
+    print(f"kvco_third_spread_pct = {100 * max(kvco['high'][1], kvco['low'][1]):.1f}")
+    print(f"amplitude_min_mvppd = {1e3 * min(amplitudes):.0f}")
+    print(f"amplitude_max_mvppd = {1e3 * max(amplitudes):.0f}")
+    print(f"vcm_v = {vcm:.4f}")
+    print(f"supply_ma = {1e3 * current:.3f}")
+
+    name = f"tuning_{env['CORNER']}.png"
+    plot(Path(env["DIR"]) / name, tuning)
+    if env["CORNER"] == "typical":
+        plot(ROOT / "doc" / "plots" / name, tuning)
+    for mode in modes:
+        for code in range(CODES):
+            log(f"tuning bench: {mode} code {code:2d} "
+                f"{tuning[mode][code][0] / 1e9:.4f} to {tuning[mode][CODES + code][0] / 1e9:.4f} GHz")
+    for mode in modes:
+        points = " ".join(f"{f / 1e9:.4f}" for f, _ in tuning[mode][2 * CODES:])
+        log(f"tuning bench: {mode} code {KVCO_CODE} at vcm {KVCO_STEPS}: {points} GHz")
+    log(f"tuning bench: {time.time() - clock:.0f} s wall")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,134 @@
+import numpy as np
+import pytest
+
+from tobrin_meas import divider
+
+F_IN = 4.8e9
+T_IN = 1 / F_IN
+
+
+def square(t, period, high=1.8, duty=0.4, skip=None):
+    """CMOS clock with one pulse left out at index skip."""
+    phase = (t / period) % 1.0
+    wave = np.where(phase < duty, high, 0.0)
+    if skip is not None:
+        wave[(t >= skip * period) & (t < (skip + 1) * period)] = 0.0
+    return wave
+
+
+# DIVISION CHECK
+
+def test_divide_by_30_passes(jittered_time):
+    t = jittered_time(40 * 30 * T_IN, T_IN / 50)
+    v = square(t + 0.1 * T_IN, 30 * T_IN)
+    assert divider.divides_by(t, v, 0.9, T_IN, 30)
+
+
+def test_divide_by_15_or_60_fails():
+    t = np.linspace(0, 200 * 30 * T_IN, 400001)
+    assert not divider.divides_by(t, square(t, 15 * T_IN), 0.9, T_IN, 30)
+    assert not divider.divides_by(t, square(t, 60 * T_IN), 0.9, T_IN, 30)
+    assert divider.divides_by(t, square(t, 60 * T_IN), 0.9, T_IN, 60)
+
+
+def test_one_count_off_fails():
+    t = np.linspace(0, 10 * 31 * T_IN, 200001)
+    assert not divider.divides_by(t, square(t, 31 * T_IN), 0.9, T_IN, 30)
+    assert not divider.divides_by(t, square(t, 29 * T_IN), 0.9, T_IN, 30)
+
+
+def test_one_missing_pulse_fails():
+    t = np.linspace(0, 8 * 30 * T_IN, 200001)
+    v = square(t, 30 * T_IN, skip=4)
+    assert divider.divides_by(t, v, 0.9, T_IN, 30, stop=3.9 * 30 * T_IN)
+    assert not divider.divides_by(t, v, 0.9, T_IN, 30)
+
+
+def test_stopped_divider_fails():
+    t = np.linspace(0, 1e-8, 1001)
+    assert not divider.divides_by(t, np.full_like(t, 1.8), 0.9, T_IN, 30)
+    assert not divider.divides_by(t, square(t, 30 * T_IN), 0.9, T_IN, 30, stop=1.5 * 30 * T_IN)
+
+
+def test_division_check_rejects_bad_input():
+    t = np.linspace(0, 1e-8, 1001)
+    v = square(t, 30 * T_IN)
+    with pytest.raises(ValueError):
+        divider.divides_by(t, v, 0.9, 0.0, 30)
+    with pytest.raises(ValueError):
+        divider.divides_by(t, v, 0.9, T_IN, 2.5)
+    with pytest.raises(ValueError):
+        divider.divides_by(t, v[:-1], 0.9, T_IN, 30)
+    garbled = v.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        divider.divides_by(t, garbled, 0.9, T_IN, 30)
+
+
+# SWEEP RESULT
+
+def test_passing_band_around_nominal():
+    frequencies = [4.4, 4.5, 4.6, 4.7, 4.8, 4.9, 5.0, 5.1]
+    passed = [False, True, True, True, True, True, False, True]
+    assert divider.passing_band(frequencies, passed, 4.8) == (4.5, 4.9)
+
+
+def test_passing_band_ignores_order():
+    frequencies = [5.1, 4.4, 4.9, 4.5, 5.0, 4.6, 4.8, 4.7]
+    passed = [True, False, True, True, False, True, True, True]
+    assert divider.passing_band(frequencies, passed, 4.8) == (4.5, 4.9)
+    assert divider.passing_band(frequencies[::-1], passed[::-1], 4.8) == (4.5, 4.9)
+
+
+def test_passing_band_reaches_both_ends():
+    assert divider.passing_band([4.4, 4.8, 6.0], [True, True, True], 4.8) == (4.4, 6.0)
+
+
+def test_passing_band_is_empty_when_nominal_fails():
+    assert divider.passing_band([4.4, 4.8, 5.2], [True, False, True], 4.8) == (0.0, 0.0)
+
+
+def test_passing_band_rejects_bad_input():
+    with pytest.raises(ValueError):
+        divider.passing_band([4.4, 4.6], [True, True], 4.8)
+    with pytest.raises(ValueError):
+        divider.passing_band([4.4, 4.8], [True], 4.8)
+    with pytest.raises(ValueError):
+        divider.passing_band([4.8, 4.8], [True, True], 4.8)
+    with pytest.raises(ValueError):
+        divider.passing_band([], [], 4.8)
+
+
+# PORT ADMITTANCE
+
+def test_admittance_of_parallel_rc(jittered_time):
+    resistance, capacitance = 20e3, 30e-15
+    omega = 2 * np.pi * F_IN
+    t = jittered_time(40 * T_IN, T_IN / 200)
+    v = 0.75 + 0.3 * np.sin(omega * t + 0.2)
+    i = (v - 0.75) / resistance + capacitance * 0.3 * omega * np.cos(omega * t + 0.2)
+    y = divider.admittance(t, v, i, F_IN, 5 * T_IN, 38.5 * T_IN)
+    assert y.imag / omega == pytest.approx(capacitance, rel=1e-3)
+    assert y.real == pytest.approx(1 / resistance, rel=1e-2)
+
+
+def test_admittance_sign_follows_current():
+    omega = 2 * np.pi * F_IN
+    t = np.linspace(0, 20 * T_IN, 20001)
+    v = 0.3 * np.sin(omega * t)
+    i = 10e-15 * 0.3 * omega * np.cos(omega * t)
+    assert divider.admittance(t, v, i, F_IN, 0, 20 * T_IN).imag > 0
+    assert divider.admittance(t, v, -i, F_IN, 0, 20 * T_IN).imag < 0
+
+
+def test_admittance_rejects_bad_input():
+    t = np.linspace(0, 10 * T_IN, 1001)
+    v = np.sin(2 * np.pi * F_IN * t)
+    with pytest.raises(ValueError):
+        divider.admittance(t, v, v, F_IN, 0, 0.5 * T_IN)
+    with pytest.raises(ValueError):
+        divider.admittance(t, v, v, F_IN, 0, 20 * T_IN)
+    with pytest.raises(ValueError):
+        divider.admittance(t, np.zeros_like(t), v, F_IN, 0, 5 * T_IN)
+    with pytest.raises(ValueError):
+        divider.admittance(t, v, v[:-3], F_IN, 0, 5 * T_IN)
