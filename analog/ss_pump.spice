@@ -37,32 +37,32 @@ Xp1 g1b g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.36
 * OUTPUT MIRRORS
 * sp above sn turns Xi1 down and Xi2 up, and x gets the difference. Every mirror is
 * a low-voltage cascode, so the mirrored devices see the same drain voltage on both
-* sides whatever vctrl is. Without it the output conductance moved the pump offset
-* by 0.6 uA over the vctrl range, several picoseconds of static sampling error.
-Xm1 e1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54           $ 5 uA at about 0.1 V overdrive
+* sides whatever vctrl is. Plain mirrors moved the pump offset by 0.6 uA over the
+* vctrl range, several picoseconds of static sampling error.
+Xm1 e1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54       $ lvt keeps d1 low enough for the pair at 0.55 V and 125 C
 Xc1 d1 vbn e1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.08 as=1.08 pd=8.54 ps=8.54
-Xm1o e1o d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xm1o e1o d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
 Xc1o x vbn e1o vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.08 as=1.08 pd=8.54 ps=8.54
-Xm2 e2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xm2 e2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
 Xc2 d2 vbn e2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.08 as=1.08 pd=8.54 ps=8.54
-Xm2o e2o d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xm2o e2o d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
 Xc2o m2 vbn e2o vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.08 as=1.08 pd=8.54 ps=8.54
-Xm3 e3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.08 as=1.08 pd=8.54 ps=8.54           $ 2x the NMOS width for the mobility
-Xc3 m2 vbp e3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.16 as=2.16 pd=16.54 ps=16.54
-Xm3o e3o m2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.08 as=1.08 pd=8.54 ps=8.54
-Xc3o x vbp e3o vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.16 as=2.16 pd=16.54 ps=16.54
+Xm3 e3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54           $ narrow, m2 is the slowest node
+Xc3 m2 vbp e3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.08 as=1.08 pd=8.54 ps=8.54
+Xm3o e3o m2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xc3o x vbp e3o vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.08 as=1.08 pd=8.54 ps=8.54
 Cw_d1 d1 vss 2f                                                     $ wire estimate
 Cw_d2 d2 vss 2f                                                     $ wire estimate
 Cw_m2 m2 vss 2f                                                     $ wire estimate
 Cw_x x vss 2f                                                       $ wire estimate
 
 * CASCODE BIAS
-* Diodes at a tenth of the cascodes' W/L leave about 0.17 V (NMOS) and 0.23 V (PMOS)
-* across the mirrored devices.
+* Diodes at about a fourteenth of the cascodes' W/L leave about 0.17 V (NMOS) and
+* 0.25 V (PMOS) across the mirrored devices.
 Xvp1 vbn ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.16 as=2.16 pd=16.54 ps=16.54       $ 5 uA, as the pair tails
 Xvn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.11 as=0.11 pd=1.36 ps=1.36
 Xvn1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.27 as=0.27 pd=2.54 ps=2.54        $ 5 uA from the input diode
-Xvp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.75 ad=0.16 as=0.16 pd=1.96 ps=1.96
+Xvp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.11 as=0.11 pd=1.36 ps=1.36
 Cw_vbn vbn vss 2f                                                   $ wire estimate
 Cw_vbp vbp vss 2f                                                   $ wire estimate
 

@@ -24,10 +24,10 @@ cwp3 p3 vss 15f  $ wire estimate, port bus
 * BANK A
 xcba0x p1 banka0x sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 7 fF, about 18 MHz a step
 xcba0y p3 banka0y sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
-xmswa0 banka0x b0 banka0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths follow the capacitance, branch Q above 50
+xmswa0 banka0x b0 banka0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths scale with the capacitance, so every bit has the same branch Q
 xmpda0x banka0x b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the node down at once, so a bit settles within 1 ns
 xmpda0y banka0y b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrba0x banka0x b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7  $ 40 kOhm. An off switch sits at vdd, so the swing never turns it on
+xrba0x banka0x b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7  $ 51 kOhm. An off switch sits at vdd, so the swing never turns it on
 xrba0y banka0y b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 xcba1x p1 banka1x sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xcba1y p3 banka1y sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
@@ -54,7 +54,7 @@ xrba3y banka3y b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 * VARACTORS A
 xcva1 p1 vara1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF coupling, about twice the varactor
 xvara1 vara1 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8  $ about 90 MHz over vcm +- 0.4 V
-xrva1 vara1 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ 10 kOhm, settles the gate bias in about 4 ns
+xrva1 vara1 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ 13 kOhm, settles the gate bias in about 4 ns
 xcva2 p3 vara2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xvara2 vara2 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8
 xrva2 vara2 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8
@@ -73,10 +73,10 @@ cwp4 p4 vss 15f  $ wire estimate, port bus
 * BANK B
 xcbb0x p2 bankb0x sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 7 fF, about 18 MHz a step
 xcbb0y p4 bankb0y sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
-xmswb0 bankb0x b0 bankb0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths follow the capacitance, branch Q above 50
+xmswb0 bankb0x b0 bankb0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths scale with the capacitance, so every bit has the same branch Q
 xmpdb0x bankb0x b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the node down at once, so a bit settles within 1 ns
 xmpdb0y bankb0y b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbb0x bankb0x b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7  $ 40 kOhm. An off switch sits at vdd, so the swing never turns it on
+xrbb0x bankb0x b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7  $ 51 kOhm. An off switch sits at vdd, so the swing never turns it on
 xrbb0y bankb0y b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 xcbb1x p2 bankb1x sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xcbb1y p4 bankb1y sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
@@ -103,7 +103,7 @@ xrbb3y bankb3y b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 * VARACTORS B
 xcvb1 p2 varb1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF coupling, about twice the varactor
 xvarb1 varb1 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8  $ about 90 MHz over vcm +- 0.4 V
-xrvb1 varb1 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ 10 kOhm, settles the gate bias in about 4 ns
+xrvb1 varb1 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ 13 kOhm, settles the gate bias in about 4 ns
 xcvb2 p4 varb2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xvarb2 varb2 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8
 xrvb2 varb2 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8

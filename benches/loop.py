@@ -60,7 +60,7 @@ PRESETS = {
 # Behavioural oscillator of the settling run at each corner: frequency at the preset vctrl,
 # Kvco and differential peak amplitude at the sampler, and the port common mode.
 FIT = {
-    "typical": dict(bhv_fvco=4.8e9, bhv_kvco=104e6, bhv_amp=1.42, bhv_vcm=0.653),
+    "typical": dict(bhv_fvco=4.8e9, bhv_kvco=110.7e6, bhv_amp=1.46, bhv_vcm=0.66),
     "slow": dict(bhv_fvco=4.8e9, bhv_kvco=100e6, bhv_amp=1.4, bhv_vcm=0.65),
     "fast": dict(bhv_fvco=4.8e9, bhv_kvco=100e6, bhv_amp=1.4, bhv_vcm=0.65),
 }

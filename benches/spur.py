@@ -44,14 +44,6 @@ DECK = """\
 .include {header}
 .include {netlist}
 
-* BENCH FILTER
-* Same topology as the loop filter: R in series with C1, shunted by C2.
-.subckt bench_filter vctrl vss
-Xr vctrl mid vss sky130_fd_pr__res_high_po w=1.41 l=41.5
-Xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4
-Xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-.ends bench_filter
-
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -111,7 +103,8 @@ quit
 """
 
 GAIN_LOAD = "Vvc vctrl 0 {vcm}"
-SPUR_LOAD = "Xlf vctrl vss bench_filter\n.ic v(vctrl)={vcm} v(xlf.mid)={vcm}"
+SPUR_LOAD = ("Vhold holds 0 0\nRhold holds hold 1k\n"
+             "Xlf vctrl cm hold vdd vss loop_filter\n.ic v(vctrl)={vcm} v(xlf.zero)={vcm}")
 
 
 def log(message):

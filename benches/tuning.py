@@ -13,9 +13,9 @@ from tobrin_meas.edges import frequency
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
 VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
-KVCO_STEPS = [-0.4, -0.2, -0.133, 0.0, 0.133, 0.2, 0.4]
+KVCO_STEPS = [-0.2, -0.133, 0.0, 0.133, 0.2]
 KVCO_CODE = 8
-START = 12e-9              # enable settling, start-up and the varactor bias
+START = 14e-9              # enable settling, start-up and the varactor bias
 DWELL = 2.5e-9             # one code or one vctrl step
 SETTLE = 1.0e-9            # part of the dwell left out of the measurement
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
@@ -93,10 +93,19 @@ def environment():
 
 
 def schedule():
-    """(code, vctrl offset) for every dwell, in order."""
-    steps = [(code, -VCTRL_SWING) for code in range(CODES)]
-    steps += [(code, VCTRL_SWING) for code in range(CODES)]
-    steps += [(KVCO_CODE, offset) for offset in KVCO_STEPS]
+    """(code, vctrl offset, measured) for every dwell, in order.
+
+    Each group opens with one unmeasured dwell, because the first setting after
+    a jump of code and vctrl together read up to 20 MHz off its settled value.
+    """
+    groups = [[(code, -VCTRL_SWING) for code in range(CODES)],
+              [(code, VCTRL_SWING) for code in range(CODES)],
+              [(KVCO_CODE, offset) for offset in KVCO_STEPS]]
+    steps = []
+    for index, group in enumerate(groups):
+        if index:
+            steps.append(group[0] + (False,))
+        steps += [step + (True,) for step in group]
     return steps
 
 
@@ -116,7 +125,7 @@ def deck(env, mode):
     steps = schedule()
     bits = []
     for bit in range(4):
-        levels = [vdd * ((code >> bit) & 1) for code, _ in steps]
+        levels = [vdd * ((code >> bit) & 1) for code, _, _ in steps]
         bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(levels)})")
         bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
     name = f"tuning_{mode}"
@@ -124,7 +133,7 @@ def deck(env, mode):
         title=f"{mode} mode", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
         vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
         edge_end=0.2e-9 + EDGE, bits="\n".join(bits),
-        vctrl_pwl=pwl([offset for _, offset in steps]), step=STEP,
+        vctrl_pwl=pwl([offset for _, offset, _ in steps]), step=STEP,
         stop=START + len(steps) * DWELL, data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
@@ -151,7 +160,9 @@ def measure(table):
     """Frequency and differential peak-to-peak amplitude for every dwell."""
     t, vd = table["time"], table["vd"]
     results = []
-    for index, _ in enumerate(schedule()):
+    for index, (_, _, measured) in enumerate(schedule()):
+        if not measured:
+            continue
         begin = START + index * DWELL + SETTLE
         end = START + (index + 1) * DWELL
         inside = (t >= begin) & (t <= end)

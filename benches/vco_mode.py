@@ -16,9 +16,10 @@ STEP = 4e-12               # 50 steps a cycle at 5 GHz
 T_OFF = 36e-9              # tails off
 T_SWITCH = 41e-9           # mode controls change
 T_ON = 46e-9               # tails on again
-T_STOP = 82e-9
-SETTLE = 12e-9             # from tails on to the measurement window
-KICK = "pwl(0 0 2n 0 2.05n 100u 2.1n 0 48n 0 48.05n 100u 48.1n 0)"
+T_STOP = 86e-9
+SETTLE = 12e-9             # from the kick to the measurement window
+KICK = "pwl(0 0 4n 0 4.05n 100u 4.1n 0 50n 0 50.05n 100u 50.1n 0)"
+KICKS = (4e-9, 50e-9)
 BAND = 0.01                # other-resonance search, +- 1% around its estimate
 WORKERS = 2
 
@@ -96,7 +97,8 @@ ven en0 0 pwl(0 0 0.3n 0 0.35n {vdd} {t_off} {vdd} {t_off_end} 0 {t_on} 0 {t_on_
 ren en0 en 1k
 
 * START-UP KICKS
-* A 5 fC kick at each tails-on edge stands in for noise. It reaches both modes alike.
+* A 5 fC kick 4 ns after each tails-on edge stands in for noise. It reaches both
+* modes alike. The tails take about 3 ns to come up, and an earlier kick dies away.
 ikick 0 p1 {kick}
 
 .options method=trap
@@ -187,19 +189,30 @@ def resonance(directory, mode):
     return float(table["frequency"][np.argmax(table["z"])])
 
 
-def segment(table, selected, begin, end, resonances):
-    """Figures of one settled window with the given mode selected."""
+def running(table, begin, end, resonances):
+    """Frequency and running mode of one settled window."""
+    t = table["time"]
+    f_running = frequency(t, table["vp1"] - table["vp3"], 0.0, begin, end)
+    return f_running, vco.nearer_resonance(f_running, resonances["high"], resonances["low"])
+
+
+def segment(table, selected, begin, end, resonances, f_modes):
+    """Figures of one settled window with the given mode selected.
+
+    The other resonance is looked for within 1% of the frequency at which that
+    mode runs when it is the one oscillating, taken from the rest windows. If
+    neither rest window runs in it, the small-signal ratio places it instead.
+    """
     t = table["time"]
     p1, p2, p3, p4 = (table[f"vp{index}"] for index in range(1, 5))
     core_a = p1 - p3
     core_b = p4 - p2 if selected == "high" else p2 - p4
-    f_running = frequency(t, core_a, 0.0, begin, end)
-    running = vco.nearer_resonance(f_running, resonances["high"], resonances["low"])
-    other = "low" if running == "high" else "high"
-    f_other = f_running * resonances[other] / resonances[running]
+    f_running, mode = running(table, begin, end, resonances)
+    other = "low" if mode == "high" else "high"
+    f_other = f_modes.get(other, f_running * resonances[other] / resonances[mode])
     band = (f_other * (1 - BAND), f_other * (1 + BAND))
     return {
-        "start": 1 if running == selected else 0,
+        "start": 1 if mode == selected else 0,
         "frequency": f_running,
         "other_dbc": vco.tone_dbc(t, p1, f_running, band, begin, end),
         "sync_deg": phase.phase_difference_deg(t, core_a, core_b, begin, end),
@@ -227,16 +240,23 @@ def main():
         raise SystemExit(f"vco_mode bench: resonances {peaks} are not two separate modes")
 
     # SETTLED WINDOWS
-    results = {}
+    windows = {}
     for first in ("high", "low"):
-        table = waves.read_table(directory / f"modes_{first}.txt")
         second = "low" if first == "high" else "high"
-        results[(first, "rest")] = segment(table, first, SETTLE, T_OFF, resonances)
-        results[(second, "change")] = segment(table, second, T_ON + SETTLE, T_STOP, resonances)
+        table = waves.read_table(directory / f"modes_{first}.txt")
+        windows[(first, "rest")] = (table, KICKS[0] + SETTLE, T_OFF)
+        windows[(second, "change")] = (table, KICKS[1] + SETTLE, T_STOP)
         if first == "high":
-            late = table["time"] > SETTLE
-            supply_ma = -1e3 * np.mean(table["supply"][late & (table["time"] < T_OFF)])
+            late = (table["time"] > KICKS[0] + SETTLE) & (table["time"] < T_OFF)
+            supply_ma = -1e3 * np.mean(table["supply"][late])
             vcm = float(np.mean(table["vcm_out"][late]))
+    f_modes = {}
+    for (mode, how), (table, begin, end) in windows.items():
+        if how == "rest":
+            f_running, running_mode = running(table, begin, end, resonances)
+            f_modes[running_mode] = f_running
+    results = {key: segment(table, key[0], begin, end, resonances, f_modes)
+               for key, (table, begin, end) in windows.items()}
 
     for mode in ("high", "low"):
         rest, change = results[(mode, "rest")], results[(mode, "change")]

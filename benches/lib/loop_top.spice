@@ -33,7 +33,7 @@ cwire_sn sn vss 5f  $ wire estimate, sampler to pump
 cwire_pulse pulse vss 5f  $ wire estimate, pulser to pump
 
 * FILTER AND WINDOW
-xfilter vctrl vcm vss vdd vss loop_filter r=4.1k c1=96p c2=5p
+xfilter vctrl vcm vss vdd vss loop_filter r=3.7k c1=107p c2=5.6p
 xwindow vctrl vcm low high vdd vss vctrl_window
 xlow_load low vdd vss logic_input
 xhigh_load high vdd vss logic_input

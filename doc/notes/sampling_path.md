@@ -32,7 +32,7 @@ Positive sp - sn pushes current into vctrl. The loop therefore locks at a fallin
 
 ## Benches
 
-The spur bench (benches/spur.py, a command bench) drives the four cells with a 160 MHz reference sine through 50 Ohm and a 4.8 GHz port signal from a parallel tank on each port (2 pF, Q of 10, less the sampler's own 70 fF, driven to 0.7 V differential peak). The port common mode is 0.75 V at typical, 0.9 V at slow and 0.6 V at fast, and vctrl starts there. Two runs a quarter period apart locate the falling zero crossing of the held sine. Two gain runs at ±3 ps around it, with vctrl held by a source, give the detector gain, the pump current at zero held voltage and the zero-current point. The spur run then places the ports at that lock point and drives a bench copy of the loop filter (10 kOhm, 40 pF and 2 pF of kit parts). The ripple of vctrl at f_ref over cycles 12 to 20 is fitted together with a straight line and the harmonics, and converted with narrowband FM:
+The spur bench (benches/spur.py, a command bench) drives the four cells with a 160 MHz reference sine through 50 Ohm and a 4.8 GHz port signal from a parallel tank on each port (2 pF, Q of 10, less the sampler's own 70 fF, driven to 0.7 V differential peak). The port common mode is 0.75 V at typical, 0.9 V at slow and 0.6 V at fast, and vctrl starts there. Two runs a quarter period apart locate the falling zero crossing of the held sine. Two gain runs at ±3 ps around it, with vctrl held by a source, give the detector gain, the pump current at zero held voltage and the zero-current point. The spur run then places the ports at that lock point and drives the project's loop_filter cell (10 kOhm, 40 pF and 2 pF, hold low, vcm at the port common mode). The ripple of vctrl at f_ref over cycles 12 to 20 is fitted together with a straight line and the harmonics, and converted with narrowband FM:
 
 spur_dbc = 20·log10(Kvco·V_ripple_peak / (2·f_ref))
 
