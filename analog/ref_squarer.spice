@@ -14,7 +14,7 @@ Cw_trip trip vss 2f                                                 $ wire estim
 
 * FIRST STAGE
 * Class A at its trip point, so it sets the noise and most of the current.
-Xn1 a1 gin vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54          $ about 0.1 mA at the trip point
+Xn1 a1 gin vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54          $ most of the 0.11 mA, at the trip point
 Xp1 a1 gin vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=2.97 as=2.97 pd=22.54 ps=22.54       $ trip point near mid-supply
 Cw_a1 a1 vss 3f                                                     $ wire estimate
 
@@ -28,7 +28,7 @@ Cw_a3 a3 vss 3f                                                     $ wire estim
 
 * OUTPUT DRIVERS
 * The out branch passes an always-on transmission gate in place of the extra
-* inverter of outb, so the two outputs switch within about 20 ps of each other.
+* inverter of outb, so the two outputs switch within about 16 ps of each other.
 Xn4 a4 a3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 Xp4 a4 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54
 Cw_a4 a4 vss 3f                                                     $ wire estimate

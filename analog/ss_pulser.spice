@@ -2,8 +2,8 @@
 
 * GUARD DELAY
 * Two plain inverters and the NOR pull-up stack set the guard after the sampling
-* edge. The guard is a small share of the period, so Tp/T_ref moves by less than
-* 3% over corners.
+* edge. The guard is a small share of the period, so Tp/T_ref moves by about 3%
+* over corners.
 Xn1 d1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.11 as=0.11 pd=1.36 ps=1.36       $ 0.25 um length for delay, not starved
 Xp1 d1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xn2 late d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.11 as=0.11 pd=1.36 ps=1.36

@@ -6,7 +6,7 @@
 * has closed.
 Xnc1 ck1 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.41 as=0.41 pd=3.54 ps=3.54      $ fan-out of 4 into the last stage
 Xpc1 ck1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.01 as=1.01 pd=8.04 ps=8.04
-Xnc2 track ck1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54    $ 25 ps fall into about 80 fF of gates
+Xnc2 track ck1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54    $ sharp fall into about 90 fF of switch gates
 Xpc2 track ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54    $ slow rise, opens tracking late
 Cw_ck1 ck1 vss 1f                                                  $ wire estimate
 Cw_track track vss 4f                                              $ wire estimate
@@ -39,7 +39,7 @@ Cw_sn sn vss 3f                                                    $ wire estima
 
 * DUMMY SAMPLER
 * Tracks while the main sampler holds, so the oscillator sees the same load in both
-* halves of the reference (within 1 fF of 70 fF a side on the detector bench).
+* halves of the reference (within about 1 fF of 70 fF a side on the detector bench).
 Xdp vp dtrack dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.4 as=5.4 pd=40.54 ps=40.54
 Xdn vn dtrack dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.4 as=5.4 pd=40.54 ps=40.54
 Xdkp dp track dp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.7 as=2.7 pd=20.54 ps=20.54

@@ -11,7 +11,7 @@ In the first pulser the pulse ended through three gates after the rising clk edg
 - The sampler's main clock buffer pulls up with a narrower device than it would need for a symmetric edge, which opens tracking later.
 - The guard is two 0.25 um inverters and the NOR3 pull-up stack.
 
-At typical the steering switches now close 78 ps after the rising clk edge and the main switch gate reaches 1.2 V after 160 ps.
+At typical pulse now falls 44 ps after the rising clk edge, and the main switch gate reaches 1.2 V 163 ps after it.
 
 ## Runs
 

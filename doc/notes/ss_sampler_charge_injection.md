@@ -6,7 +6,7 @@ With 12 um lvt switches and an 8 fF MIM hold capacitor, the channel charge and t
 
 ## Fix
 
-A shorted lvt switch of half the main switch's width sits on each hold node and is driven by the dummy sampler's clock, which rises as the main clock falls. It takes back the channel charge that the main switch releases. The dummy sampler's hold nodes carry the same devices on the main clock, so the port load stays matched. The held common mode at the fast corner is now about 0.59 V.
+A shorted lvt switch of half the main switch's width sits on each hold node and is driven by the dummy sampler's clock, which rises as the main clock falls. It takes back the channel charge that the main switch releases. The dummy sampler's hold nodes carry the same devices on the main clock, so the port load stays matched. The held common mode at the fast corner is now about 0.62 V.
 
 ## Runs
 

@@ -10,7 +10,7 @@ At the slow corner the oscillator's port common mode is 0.9 V (DR-9) and the sup
 - The MIM hold capacitors are removed. The hold node is the pump's input gate, the switch and compensation junctions and the wire (about 25 fF), and a MIM on top of it only slows tracking.
 - The pump's input pair is 4 um wide in its own wells tied to the sources, so its gate capacitance is partly bootstrapped (about 5 fF at 4.8 GHz).
 
-The price is a larger port load, about 70 fF and 0.24 to 0.36 mS on each side, equal in both halves of the reference within 1 fF.
+The price is a larger port load, 67 to 73 fF and 0.19 to 0.36 mS on each side, equal in both halves of the reference within about 1 fF. With the later pump changes the detector gain at slow is 0.84 of typical.
 
 ## Runs
 
