@@ -1,5 +1,3 @@
-* Tri-state PFD whose outputs pass only outside a window cut from delayed reference edges
-
 .subckt fll_pfd ref div en wide up dn vdd vss
 
 * INPUT BUFFERS
@@ -22,22 +20,22 @@ xib_w1p wide_int wide_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * grow by about a quarter at slow and shrink by as much at fast, keeping their ratio.
 xda_drvn da_d tap_we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xda_drvp da_d tap_we vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xda_r da_d da_rc vss sky130_fd_pr__res_xhigh_po_0p35 l=2.02  $ early edge step, sets the difference of the two windows
+xda_r da_d da_rc vss sky130_fd_pr__res_xhigh_po_0p35 l=2.30  $ early edge step, sets the difference of the two windows
 xda_c da_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ small MIM, about 27 fF
 xda_rstn tap_ne da_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xda_rstp tap_ne da_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xda_rstp tap_ne da_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt keeps the trip point near mid-supply at slow and cold
 xdb_drvn db_d tap_ne vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdb_drvp db_d tap_ne vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdb_r db_d db_rc vss sky130_fd_pr__res_xhigh_po_0p35 l=3.75  $ sets the narrow window width
+xdb_r db_d db_rc vss sky130_fd_pr__res_xhigh_po_0p35 l=4.39  $ sets the narrow window width
 xdb_c db_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ small MIM, about 27 fF
 xdb_rstn tap_nl db_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb_rstp tap_nl db_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb_rstp tap_nl db_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt keeps the trip point near mid-supply at slow and cold
 xdc_drvn dc_d tap_nl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdc_drvp dc_d tap_nl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdc_r dc_d dc_rc vss sky130_fd_pr__res_xhigh_po_0p35 l=2.46  $ the early step plus the gating skew, so both windows share a centre
+xdc_r dc_d dc_rc vss sky130_fd_pr__res_xhigh_po_0p35 l=2.89  $ the early step plus the gating skew, so both windows share a centre
 xdc_c dc_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ small MIM, about 27 fF
 xdc_rstn tap_wl dc_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc_rstp tap_wl dc_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdc_rstp tap_wl dc_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt keeps the trip point near mid-supply at slow and cold
 cw_tap_we tap_we vss 2f  $ wire estimate
 cw_tap_ne tap_ne vss 2f  $ wire estimate
 cw_tap_nl tap_nl vss 2f  $ wire estimate

@@ -1,5 +1,3 @@
-* Frequency helper charge pump with a replica-biased mirror
-
 .subckt fll_pump up dn en vctrl ibias vdd vss ratio=5
 
 * CONTROL GATING

@@ -1,5 +1,3 @@
-* Passive loop filter with a hold switch to vcm
-
 .subckt loop_filter vctrl vcm hold vdd vss r=10k c1=40p c2=2p
 
 * FILTER

@@ -1,5 +1,3 @@
-* Window comparators on vctrl, thresholds offset from vcm by a resistor pair
-
 .subckt vctrl_window vctrl vcm low high vdd vss
 
 * BIAS

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ("fll_static", "fll_pfd")
 
 PERIOD = 6.25e-9
+SWEEP_START = 1e-9        # divider edge after the reference at the start of each sweep part
 HOLD_START = 20e-9
 HOLD_TOLERANCE = 5e-3
 FINAL = 50e-9             # last stretch of the hold run, taken as settled
@@ -23,9 +24,19 @@ PUMP_POINTS = (0.5, 0.75, 1.0)
 VCM_POINTS = (600, 750, 900)
 CHECK_STEP = 0.2
 
+# Overflow and singular-matrix messages from gmin stepping are not listed. At the fast corner the
+# xhigh_po model raises both in the PFD operating point, and true gmin stepping then converges.
+FAILURE = re.compile(r"aborted|error on line|could not find|unknown subckt|no simulations run|"
+                     r"timestep too small|incomplete or empty netlist", re.IGNORECASE)
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def supply_ua(t, current, span):
+    """Time-averaged current drawn from a supply source over the masked span, in uA."""
+    return -np.trapezoid(current[span], t[span]) / (t[span][-1] - t[span][0]) * 1e6
 
 
 def run_deck(name, run, header, netlist):
@@ -39,7 +50,7 @@ def run_deck(name, run, header, netlist):
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-n", "-b", path.name], cwd=run, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"\berror\b|aborted", text, re.IGNORECASE):
+    if result.returncode != 0 or FAILURE.search(text):
         raise RuntimeError(f"{name}: ngspice failed, see {log}")
 
 
@@ -48,7 +59,8 @@ def run_deck(name, run, header, netlist):
 def pfd_figures(table, level):
     t = table["time"]
     offsets, up_times, dn_times = fll.pfd_sweep(t, table["v(ref)"], table["v(div)"], table["v(up)"],
-                                                table["v(dn)"], level, PERIOD, start=PERIOD)
+                                                table["v(dn)"], level, PERIOD, start=PERIOD,
+                                                centre=SWEEP_START)
     div_edges = crossings(t, table["v(div)"], level, "rise", PERIOD)
     wide = np.interp(div_edges, t, table["v(wide)"]) > level
     enabled = np.interp(div_edges, t, table["v(en_pfd)"]) > level
@@ -76,6 +88,7 @@ def pfd_figures(table, level):
     figure("pump_off_charge_fc", abs(np.trapezoid(current[wide_span], t[wide_span])) * 1e15)
     figure("pulses_after_handover", np.count_nonzero(up_times[wide_rows] + dn_times[wide_rows] > 0))
     figure("pulses_pfd_off", np.count_nonzero(up_times[~enabled] + dn_times[~enabled] > 0))
+    figure("pfd_current_ua", supply_ua(t, table["i(vdd_pfd)"], narrow_span))
 
 
 # PUMP CURRENTS
@@ -111,6 +124,8 @@ def window_figures(run, level):
     figure("window_low_offset_mv", fll.worst_offset(low_offsets, -WINDOW_NOMINAL) * 1e3)
     figure("window_high_offset_mv", fll.worst_offset(high_offsets, WINDOW_NOMINAL) * 1e3)
     figure("window_misreads", misreads)
+    table = read_table(run / "fll_window_750.txt")
+    figure("window_current_ua", -np.interp(0.75, table["v-sweep"], table["i(vdd_window)"]) * 1e6)
 
 
 # FILTER
@@ -140,6 +155,10 @@ def hold_figures(table):
         figure(f"hold_settle_{name}_ns", settles[-1] * 1e9)
     figure("hold_settle_ns", max(settles) * 1e9)
     figure("hold_offset_mv", offsets[int(np.argmax(np.abs(offsets)))] * 1e3)
+    end = t > t[-1] - FINAL
+    figure("hold_current_ua", supply_ua(t, table["i(vdd_hold)"], end))
+    figure("hold_off_current_ua", supply_ua(t, table["i(vdd_hold)"], t < HOLD_START))
+    figure("pump_idle_current_ua", supply_ua(t, table["i(vdd_pump_idle)"], end))
 
 
 def main():

@@ -30,8 +30,8 @@ xdd1n div_mid div_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xdd1p div_mid div_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdd2n div div_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdd2p div div_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cref ref 0 20f
-cdiv div 0 10f
+cref ref 0 20f  $ wire and the other loads of the squarer output
+cdiv div 0 10f  $ wire from the divider
 
 * CONTROLS
 * The helper pump turns off at hand-over while the PFD goes on reporting with the wide window.
@@ -40,7 +40,8 @@ ven_pump en_pump 0 pwl(0 {vdd} 341.5n {vdd} 341.6n 0)
 ven_pfd en_pfd 0 pwl(0 {vdd} 866.5n {vdd} 866.6n 0)
 
 * HELPER PATH
-xpfd ref div en_pfd wide up dn vdd 0 fll_pfd
+vdd_pfd vdd_pfd 0 {vdd}
+xpfd ref div en_pfd wide up dn vdd_pfd 0 fll_pfd
 xpump up dn en_pump pump_out pump_bias vdd 0 fll_pump ratio={pump_ratio}
 ipump_bias vdd pump_bias 20u
 vpump_meter pump_out vctrl_a 0
@@ -64,7 +65,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 20p 895n
-wrdata fll_pfd.txt v(ref) v(div) v(up) v(dn) v(wide) v(en_pfd) v(en_pump) i(vpump_meter)
+wrdata fll_pfd.txt v(ref) v(div) v(up) v(dn) v(wide) v(en_pfd) v(en_pump) i(vpump_meter) i(vdd_pfd)
 .endc
 
 .end

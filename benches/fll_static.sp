@@ -20,7 +20,8 @@ vvctrl_dc vctrl_dc 0 0.75
 vcm_w_source vcm_w_ideal 0 0.75
 rcm_w vcm_w_ideal vcm_w 2k
 vvctrl_w vctrl_w 0 0.75
-xwindow vctrl_w vcm_w low high vdd 0 vctrl_window
+vdd_window vdd_window 0 {vdd}
+xwindow vctrl_w vcm_w low high vdd_window 0 vctrl_window
 xmon_low low_seen low 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmon_lowp low_seen low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmon_high high_seen high 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -32,11 +33,13 @@ xmon_highp high_seen high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 
 * starts at 0.3 V. In the second, vcm comes from a copy of the oscillator replica (50 uA into a
 * diode-connected lvt device) and the filter starts at 1.3 V. The 10 MOhm resistors set the
 * starting voltages in the operating point and give the open filters a DC path in the sweeps.
-xfilter_h vctrl_h vcm_h hold_h vdd 0 loop_filter r={filter_r} c1={filter_c1} c2={filter_c2}
+vdd_hold vdd_hold 0 {vdd}
+xfilter_h vctrl_h vcm_h hold_h vdd_hold 0 loop_filter r={filter_r} c1={filter_c1} c2={filter_c2}
 vcm_h_source vcm_h_ideal 0 0.9
 rcm_h vcm_h_ideal vcm_h 2k
 vhold_h hold_h 0 pwl(0 0 20n 0 20.1n {vdd})
-xpump_h 0 0 0 vctrl_h pump_h_bias vdd 0 fll_pump ratio={pump_ratio}
+vdd_pump_idle vdd_pump_idle 0 {vdd}
+xpump_h 0 0 0 vctrl_h pump_h_bias vdd_pump_idle 0 fll_pump ratio={pump_ratio}
 ipump_h_bias vdd pump_h_bias 20u
 xwindow_h vctrl_h vcm_h low_h high_h vdd 0 vctrl_window
 vstart_h start_h 0 0.3
@@ -73,7 +76,7 @@ dc vvctrl_w 0.2 1.4 0.001
 wrdata fll_window_600.txt v(low) v(high) v(vcm_w)
 alter vcm_w_source 0.75
 dc vvctrl_w 0.2 1.4 0.001
-wrdata fll_window_750.txt v(low) v(high) v(vcm_w)
+wrdata fll_window_750.txt v(low) v(high) v(vcm_w) i(vdd_window)
 alter vcm_w_source 0.9
 dc vvctrl_w 0.2 1.4 0.001
 wrdata fll_window_900.txt v(low) v(high) v(vcm_w)
@@ -91,7 +94,7 @@ wrdata fll_leak.txt i(vfilter_ac)
 
 * hold settling
 tran 1n 2u
-wrdata fll_hold.txt v(vctrl_h) v(vcm_h) v(vctrl_r) v(vcm_r)
+wrdata fll_hold.txt v(vctrl_h) v(vcm_h) v(vctrl_r) v(vcm_r) i(vdd_hold) i(vdd_pump_idle)
 .endc
 
 .end

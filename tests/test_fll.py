@@ -21,7 +21,7 @@ def dead_zone_pfd(offsets, step=5e-12):
     t = np.arange(0, (count + 2) * PERIOD, step)
     refs = PERIOD * (1 + np.arange(count))
     divs = refs + np.asarray(offsets)
-    ref = square(t, refs, PERIOD / 2)
+    ref = square(t, np.append(refs, refs[-1] + PERIOD), PERIOD / 2)
     div = square(t, divs, PERIOD / 2)
     up = np.zeros_like(t)
     dn = np.zeros_like(t)
@@ -51,6 +51,16 @@ def test_dead_zone_edges_found_on_both_sides():
     assert dn_edge == pytest.approx(-HALF_WINDOW, abs=10e-12)
     assert up_edge == pytest.approx(HALF_WINDOW, abs=10e-12)
     assert fll.window_sides(dn_edge, up_edge, 0.1e-9) == pytest.approx((0.5e-9, 0.3e-9), abs=10e-12)
+
+
+def test_offsets_beyond_half_a_period_follow_the_centre():
+    offsets = np.array([2.0e-9, 2.5e-9, 3.0e-9, 3.4e-9])
+    t, ref, div, up, dn = dead_zone_pfd(offsets)
+    wrapped, _, _ = fll.pfd_sweep(t, ref, div, up, dn, VDD / 2, PERIOD)
+    assert wrapped[-1] == pytest.approx(3.4e-9 - PERIOD, abs=10e-12)
+    measured, up_times, _ = fll.pfd_sweep(t, ref, div, up, dn, VDD / 2, PERIOD, centre=1e-9)
+    assert measured == pytest.approx(offsets, abs=10e-12)
+    assert up_times == pytest.approx(offsets - HALF_WINDOW, abs=10e-12)
 
 
 def test_swapped_outputs_are_refused():

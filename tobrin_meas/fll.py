@@ -1,5 +1,3 @@
-"""Measurements for the frequency helper bench: PFD windows, pump currents, window thresholds, hold."""
-
 import numpy as np
 
 from .edges import crossings
@@ -32,12 +30,13 @@ def high_time(t, v, level, start, stop):
     return total
 
 
-def pfd_sweep(t, ref, div, up, dn, level, period, start=None, stop=None):
-    """Offset of each divider edge from its nearest reference edge, and the UP and DN time around it.
+def pfd_sweep(t, ref, div, up, dn, level, period, start=None, stop=None, centre=0.0):
+    """Offset of each divider edge from its reference edge, and the UP and DN time around it.
 
     Each divider rising edge inside [start, stop] gives one row: the divider edge minus the
-    nearest reference rising edge, and the time UP and DN spend above level within half a
-    period either side of the divider edge. Returns three arrays (s).
+    reference rising edge nearest to (divider edge - centre), so offsets run from centre - T/2
+    to centre + T/2, and the time UP and DN spend above level within half a period either
+    side of the divider edge. Returns three arrays (s).
     """
     ref_edges = crossings(t, ref, level, "rise")
     div_edges = crossings(t, div, level, "rise", start, stop)
@@ -45,7 +44,7 @@ def pfd_sweep(t, ref, div, up, dn, level, period, start=None, stop=None):
         raise ValueError("no reference or divider edges to compare")
     offsets, up_times, dn_times = [], [], []
     for edge in div_edges:
-        nearest = ref_edges[np.argmin(np.abs(ref_edges - edge))]
+        nearest = ref_edges[np.argmin(np.abs(ref_edges - (edge - centre)))]
         offsets.append(edge - nearest)
         up_times.append(high_time(t, up, level, edge - period / 2, edge + period / 2))
         dn_times.append(high_time(t, dn, level, edge - period / 2, edge + period / 2))

@@ -14,4 +14,4 @@ The fll bench first ran as one deck with every fixture in it. It took 14 minutes
 - 10 MOhm bench resistors set the starting voltages of the hold fixtures, which gives their filters a DC path and replaces the `.ic` lines.
 - benches/fll.py runs ngspice with `-n`, so the signoff `.spiceinit` is not read. The decks set `num_threads=1` themselves.
 
-The static deck then takes about 15 s and the PFD deck about 3.5 minutes of CPU at typical.
+The whole bench then takes 2.7 to 3.1 minutes of CPU a corner (typical 2.7, slow 2.7, fast 3.0), nearly all of it in the PFD deck.

@@ -20,10 +20,13 @@ The window centre sits about 1 ns after the reference edge at the PFD pins. This
 
 ## Results
 
-Figures from the fll bench on the schematic.
+Figures from the fll bench on the schematic (`signoff sim signoff/dev_fll.toml fll`). Both windows are measured from the narrow centre. Slow and cold is the slow corner at -40 °C, and fast and hot is the fast corner at 125 °C and 1.71 V.
 
-| figure | typical | slow | fast |
-|---|---|---|---|
-| window_narrow_ns | | | |
-| window_wide_ns | | | |
-| window_centre_shift_ns | | | |
+| figure | typical | slow | fast | slow, cold | fast, hot, 1.71 V |
+|---|---|---|---|---|---|
+| window_narrow_ns | 0.387 | 0.482 | 0.302 | 0.508 | 0.306 |
+| window_wide_ns | 0.986 | 1.235 | 0.722 | 1.336 | 0.781 |
+| window_centre_shift_ns | 0.015 | -0.032 | 0.011 | -0.021 | 0.014 |
+| pulses_pfd_off | 0 | 0 | 0 | 0 | 0 |
+
+The windows scale by about +25% at slow and -25% at fast, and by +35% at slow and cold. Their ratio stays near 2.5, so a divider edge parked inside the narrow window and moved by half an oscillator period (104 ps) still lies well inside the wide window at every corner.

@@ -20,3 +20,8 @@ The hold fixtures of benches/fll_static.sp (from 0.3 V to vcm = 0.9 V through 2 
 |---|---|---|
 | typical | 1329 ns | 421 ns |
 | slow | | 679 ns |
+| fast | | 281 ns |
+| slow, -40 °C | | 771 ns |
+| fast, 125 °C, 1.71 V | | 431 ns |
+
+The follower draws 150 µA (slow, -40 °C) to 440 µA (fast, 125 °C) while hold is asserted, and nothing measurable while it is not.
