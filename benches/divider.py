@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 import math
 import os
-import subprocess
-import sys
 import time
 from pathlib import Path
 
-from tobrin_meas import divider, power, waves
+from tobrin_meas import divider, ngspice, power
 from tobrin_meas.edges import frequency
 
 F_NOMINAL = 4.8e9
@@ -87,17 +85,6 @@ quit
 """
 
 
-def log(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")
-    values = {name: os.environ.get("SIGNOFF_" + name) for name in names}
-    missing = [name for name, value in values.items() if not value]
-    if missing:
-        raise SystemExit("divider bench: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
-    return values
 
 
 def deck(env, name, f_in, amplitude, stop, step, vectors):
@@ -118,34 +105,6 @@ def deck(env, name, f_in, amplitude, stop, step, vectors):
     return path
 
 
-def start(path):
-    log(f"divider bench: running {path.name}")
-    return subprocess.Popen(["ngspice", "-b", path.name, "-o", path.stem + ".log"],
-                            cwd=path.parent, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.DEVNULL)
-
-
-def finish(path, process):
-    status = process.wait()
-    data = path.with_suffix(".txt")
-    if status != 0 or not data.is_file():
-        raise SystemExit(f"divider bench: ngspice failed on {path.name}, see {path.stem}.log")
-    return waves.read_table(data)
-
-
-def run_all(jobs):
-    """Run the decks, at most WORKERS at a time, and return their tables in order."""
-    results = [None] * len(jobs)
-    running = []
-    for index, path in enumerate(jobs):
-        while len(running) >= WORKERS:
-            done_index, done_path, process = running.pop(0)
-            results[done_index] = finish(done_path, process)
-        running.append((index, path, start(path)))
-    for done_index, done_path, process in running:
-        results[done_index] = finish(done_path, process)
-    return results
-
 
 def sweep_deck(env, f_ghz):
     f_in = f_ghz * 1e9
@@ -160,7 +119,7 @@ def sweep_point(table, f_ghz, vdd):
 
 
 def main():
-    env = environment()
+    env = ngspice.environment("divider")
     vdd = float(env["VDD"])
     Path(env["DIR"]).mkdir(parents=True, exist_ok=True)
     (Path(env["DIR"]) / ".spiceinit").write_text(
@@ -174,7 +133,7 @@ def main():
                  period / STEPS_PER_CYCLE, "v(inp) v(sp) v(d15) v(d120) " + supply_currents),
             deck(env, "free_run", 0, 0, FREE_STOP, FREE_STEP, "v(d2p) v(d2n) v(d15)")]
     jobs += [sweep_deck(env, f_ghz) for f_ghz in SWEEP_GHZ]
-    tables = run_all(jobs)
+    tables = ngspice.run_all(jobs, "divider", WORKERS)
     main_table, free_table = tables[0], tables[1]
 
     # SWEEP
@@ -184,11 +143,11 @@ def main():
                for f_ghz, table in zip(SWEEP_GHZ, tables[2:])}
     middles = [round((low + high) / 2, 2) for low, high in zip(SWEEP_GHZ, SWEEP_GHZ[1:])
                if results[low] != results[high]]
-    tables = run_all([sweep_deck(env, f_ghz) for f_ghz in middles])
+    tables = ngspice.run_all([sweep_deck(env, f_ghz) for f_ghz in middles], "divider", WORKERS)
     results.update({f_ghz: sweep_point(table, f_ghz, vdd)
                     for f_ghz, table in zip(middles, tables)})
     for f_ghz in sorted(results):
-        log(f"divider bench: {f_ghz:.1f} GHz {'divides by 30' if results[f_ghz] else 'fails'}")
+        ngspice.log("divider", f"{f_ghz:.1f} GHz {'divides by 30' if results[f_ghz] else 'fails'}")
     f_min, f_max = divider.passing_band(list(results), list(results.values()),
                                         F_NOMINAL / 1e9)
 

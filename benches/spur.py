@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 import math
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import amplitude, loop, spur, waves
+from tobrin_meas import amplitude, loop, ngspice, spur
 from tobrin_meas.edges import crossings
 
 F_REF = 160e6
@@ -107,17 +105,6 @@ SPUR_LOAD = ("Vhold holds 0 0\nRhold holds hold 1k\n"
              "Xlf vctrl cm hold vdd vss loop_filter\n.ic v(vctrl)={vcm} v(xlf.zero)={vcm}")
 
 
-def log(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")
-    values = {name: os.environ.get("SIGNOFF_" + name) for name in names}
-    missing = [name for name, value in values.items() if not value]
-    if missing:
-        raise SystemExit("spur bench: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
-    return values
 
 
 def deck(env, name, phase, load, stop):
@@ -142,19 +129,8 @@ def deck(env, name, phase, load, stop):
     return path
 
 
-def start(path):
-    log(f"spur bench: running {path.name}")
-    return subprocess.Popen(["ngspice", "-b", path.name, "-o", path.stem + ".log"],
-                            cwd=path.parent, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.DEVNULL)
 
 
-def finish(path, process):
-    status = process.wait()
-    data = path.with_suffix(".txt")
-    if status != 0 or not data.is_file():
-        raise SystemExit(f"spur bench: ngspice failed on {path.name}, see {path.stem}.log")
-    return waves.read_table(data)
 
 
 def window(span):
@@ -175,12 +151,12 @@ def pump_current(table, span):
 
 def run_pair(env, phases, names, load, stop):
     paths = [deck(env, name, phase, load, stop) for name, phase in zip(names, phases)]
-    processes = [start(path) for path in paths]
-    return [finish(path, process) for path, process in zip(paths, processes)]
+    processes = [ngspice.start(path, "spur") for path in paths]
+    return [ngspice.finish(path, process, "spur") for path, process in zip(paths, processes)]
 
 
 def main():
-    env = environment()
+    env = ngspice.environment("spur")
     vdd = float(env["VDD"])
     folder = Path(env["DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -211,7 +187,7 @@ def main():
     # SPUR RUN AT THE LOCK POINT
     path = deck(env, "spur_lock", lock_phase - lock_error * degrees_per_second,
                 SPUR_LOAD, SPUR_STOP)
-    table = finish(path, start(path))
+    table = ngspice.finish(path, ngspice.start(path, "spur"), "spur")
     start_time, stop_time = window(SPUR_WINDOW)
     ripple = spur.ripple_peak(table["time"], table["v(vctrl)"], F_REF, start_time, stop_time)
     tp = spur.duty(table["time"], table["v(pulse)"], vdd / 2, start_time, stop_time)

@@ -15,11 +15,13 @@ CODES = 16
 VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
 KVCO_STEPS = [-0.2, -0.133, 0.0, 0.133, 0.2]
 KVCO_CODE = 8
-START = 14e-9              # enable settling, start-up and the varactor bias
-DWELL = 2.5e-9             # one code or one vctrl step
-SETTLE = 1.0e-9            # part of the dwell left out of the measurement
+START = 12e-9              # enable settling, start-up and the varactor bias
+DWELL = 2.5e-9             # one code
+KVCO_DWELL = 5e-9          # one vctrl step at code 8
+MEASURE = 1.5e-9           # last part of each measured dwell
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
-EDGE = 50e-12
+EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
+RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 WORKERS = 2
 WINDOW = (4.65e9, 4.88e9)
 
@@ -30,15 +32,17 @@ DECK = """\
 .include {root}/benches/lib/serializer_input.spice
 .include {root}/benches/lib/vco_loads.spice
 
-* SUPPLY AND BIAS
+* SUPPLIES AND BIAS
+* The core has its own source so that its current can be read.
 vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
 iref ibias 0 100u
 icml vdd ibcml 100u
 ibuf vdd ibbuf 100u
 
 * OSCILLATOR
 xcoil p1 p2 p3 p4 o coil
-xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vdd 0 vco_core
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
 xload p1 p2 p3 p4 clk clkb ibcml ibbuf outp outn vdd 0 vco_loads
 
 * CONTROLS
@@ -55,8 +59,10 @@ rmodel model0 mode_l 1k
 ven en0 0 pwl(0 0 0.2n 0 {edge_end} {vdd})
 ren en0 en 1k
 {bits}
-evctrl vctrl voffset vcm 0 1
+evctrl vsource voffset vcm 0 1
 voffset voffset 0 pwl({vctrl_pwl})
+rvctrl vsource vctrl 100
+cvctrl vctrl 0 2p
 
 * START-UP KICK
 ikick 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)
@@ -69,7 +75,7 @@ set wr_singlescale
 tran {step} {stop} 0 {step}
 let vd = v(p1) - v(p3)
 let vcm_out = v(vcm)
-let supply = i(vdd)
+let supply = i(vddcore)
 * Breakpoints leave steps too short for the printed time, so the data are resampled.
 linearize vd vcm_out supply
 wrdata {data} vd vcm_out supply
@@ -92,55 +98,68 @@ def environment():
     return values
 
 
-def schedule():
-    """(code, vctrl offset, measured) for every dwell, in order.
+def schedule(kind):
+    """(code, vctrl offset, dwell) of every dwell of one deck, in order.
 
-    Each group opens with one unmeasured dwell, because the first setting after
-    a jump of code and vctrl together read up to 20 MHz off its settled value.
+    Each vctrl end and the Kvco steps run as decks of their own, because a joint
+    step of code and vctrl stopped ngspice with a cosh overflow in the varactor
+    model. The Kvco steps dwell longer, because a vctrl step reaches the
+    varactor gates through their 4 ns bias time constant.
     """
-    groups = [[(code, -VCTRL_SWING) for code in range(CODES)],
-              [(code, VCTRL_SWING) for code in range(CODES)],
-              [(KVCO_CODE, offset) for offset in KVCO_STEPS]]
-    steps = []
-    for index, group in enumerate(groups):
-        if index:
-            steps.append(group[0] + (False,))
-        steps += [step + (True,) for step in group]
-    return steps
+    if kind == "kvco":
+        return [(KVCO_CODE, offset, KVCO_DWELL) for offset in KVCO_STEPS]
+    offset = -VCTRL_SWING if kind == "low" else VCTRL_SWING
+    return [(code, offset, DWELL) for code in range(CODES)]
 
 
-def pwl(levels):
-    """PWL text that holds each level for one dwell, with EDGE-long transitions."""
+def starts(steps):
+    """Start time of every dwell, and the end of the last."""
+    times = [START]
+    for step in steps:
+        times.append(times[-1] + step[2])
+    return times
+
+
+def pwl(steps, levels, edge):
+    """PWL text that holds each level for its dwell, with transitions edge long."""
+    times = starts(steps)
     points = [f"0 {levels[0]:g}"]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            at = START + index * DWELL
-            points.append(f"{at:.4g} {levels[index - 1]:g}")
-            points.append(f"{at + EDGE:.4g} {levels[index]:g}")
+            points.append(f"{times[index]:.4g} {levels[index - 1]:g}")
+            points.append(f"{times[index] + edge:.4g} {levels[index]:g}")
     return " ".join(points)
 
 
-def deck(env, mode):
+def deck(env, mode, kind):
     vdd = float(env["VDD"])
-    steps = schedule()
+    steps = schedule(kind)
     bits = []
     for bit in range(4):
         levels = [vdd * ((code >> bit) & 1) for code, _, _ in steps]
-        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(levels)})")
+        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(steps, levels, EDGE)})")
         bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
-    name = f"tuning_{mode}"
+    name = f"tuning_{mode}_{kind}"
     text = DECK.format(
-        title=f"{mode} mode", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
+        title=f"{mode} mode, {kind}", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
         vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
         edge_end=0.2e-9 + EDGE, bits="\n".join(bits),
-        vctrl_pwl=pwl([offset for _, offset, _ in steps]), step=STEP,
-        stop=START + len(steps) * DWELL, data=name + ".txt")
+        vctrl_pwl=pwl(steps, [offset for _, offset, _ in steps], RAMP), step=STEP,
+        stop=starts(steps)[-1], data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
 
 
 def run_all(paths):
+    """Run the decks, at most WORKERS at a time, and return their tables in order."""
+    tables = []
+    for first in range(0, len(paths), WORKERS):
+        tables += run_batch(paths[first:first + WORKERS])
+    return tables
+
+
+def run_batch(paths):
     processes = []
     for path in paths:
         log(f"tuning bench: running {path.name}")
@@ -152,19 +171,21 @@ def run_all(paths):
         data = path.with_suffix(".txt")
         if process.wait() != 0 or not data.is_file():
             raise SystemExit(f"tuning bench: ngspice failed on {path.name}, see {path.stem}.log")
+        errors = [line for line in path.with_suffix(".log").read_text(errors="replace").splitlines()
+                  if line.startswith("Error") or "Timestep too small" in line or "aborted" in line]
+        if errors:
+            raise SystemExit(f"tuning bench: {path.name} stopped: {errors[0]}")
         tables.append(waves.read_table(data))
     return tables
 
 
-def measure(table):
+def measure(table, kind):
     """Frequency and differential peak-to-peak amplitude for every dwell."""
     t, vd = table["time"], table["vd"]
     results = []
-    for index, (_, _, measured) in enumerate(schedule()):
-        if not measured:
-            continue
-        begin = START + index * DWELL + SETTLE
-        end = START + (index + 1) * DWELL
+    times = starts(schedule(kind))
+    for index in range(len(times) - 1):
+        begin, end = times[index + 1] - MEASURE, times[index + 1]
         inside = (t >= begin) & (t <= end)
         results.append((frequency(t, vd, 0.0, begin, end), np.ptp(vd[inside])))
     return results
@@ -194,8 +215,12 @@ def main():
     clock = time.time()
 
     modes = ("high", "low")
-    tables = run_all([deck(env, mode) for mode in modes])
-    tuning = {mode: measure(table) for mode, table in zip(modes, tables)}
+    kinds = ("low", "high", "kvco")
+    jobs = [(mode, kind) for mode in modes for kind in kinds]
+    tables = run_all([deck(env, mode, kind) for mode, kind in jobs])
+    results = {job: measure(table, job[1]) for job, table in zip(jobs, tables)}
+    tuning = {mode: results[(mode, "low")] + results[(mode, "high")] + results[(mode, "kvco")]
+              for mode in modes}
 
     # RANGE AND OVERLAP
     bands = []
@@ -219,7 +244,7 @@ def main():
         kvco[mode] = (middle, max(abs(value / middle - 1) for value in third))
 
     amplitudes = [amplitude for mode in modes for _, amplitude in tuning[mode]]
-    table = tables[0]
+    table = tables[jobs.index(("high", "kvco"))]
     late = table["time"] > START
     current = -np.mean(table["supply"][late])
     vcm = np.mean(table["vcm_out"][late])
@@ -236,7 +261,7 @@ def main():
     print(f"amplitude_min_mvppd = {1e3 * min(amplitudes):.0f}")
     print(f"amplitude_max_mvppd = {1e3 * max(amplitudes):.0f}")
     print(f"vcm_v = {vcm:.4f}")
-    print(f"supply_ma = {1e3 * current:.3f}")
+    print(f"core_supply_ma = {1e3 * current:.3f}")
 
     name = f"tuning_{env['CORNER']}.png"
     plot(Path(env["DIR"]) / name, tuning)

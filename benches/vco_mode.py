@@ -13,14 +13,17 @@ from tobrin_meas.edges import frequency
 ROOT = Path(__file__).resolve().parent.parent
 CODE = 8
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
-T_OFF = 36e-9              # tails off
-T_SWITCH = 41e-9           # mode controls change
-T_ON = 46e-9               # tails on again
-T_STOP = 86e-9
-SETTLE = 12e-9             # from the kick to the measurement window
-KICK = "pwl(0 0 4n 0 4.05n 100u 4.1n 0 50n 0 50.05n 100u 50.1n 0)"
-KICKS = (4e-9, 50e-9)
-BAND = 0.01                # other-resonance search, +- 1% around its estimate
+T_OFF = 46.13e-9           # tails off
+T_SWITCH = 58.63e-9        # mode controls change
+T_ON = 71.13e-9            # tails on again
+# With the tails off for only 10 ns, the enable edge stopped ngspice with a 5e-24 s
+# time step at every corner. 25 ns off and 200 ps edges run.
+EN_EDGE = 200e-12
+T_STOP = 112.5e-9
+WINDOW = 26e-9             # settled part of each start, long enough to resolve the other mode
+KICK_DELAYS = (4.07e-9, 8.11e-9, 12.17e-9)
+RATIO = 1.045              # mode ratio, used only when the two starts agree
+BAND = 0.008               # other-resonance search, +- 0.8% around its estimate
 WORKERS = 2
 
 COMMON = """\
@@ -29,53 +32,26 @@ COMMON = """\
 .include {root}/benches/lib/serializer_input.spice
 .include {root}/benches/lib/vco_loads.spice
 
-* SUPPLY AND BIAS
+* SUPPLIES AND BIAS
+* The core has its own source so that its current can be read.
 vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
 iref ibias 0 100u
 icml vdd ibcml 100u
 ibuf vdd ibbuf 100u
 
 * OSCILLATOR AND LOADS
 xcoil p1 p2 p3 p4 o coil
-xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vdd 0 vco_core
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
 xload p1 p2 p3 p4 clk clkb ibcml ibbuf outp outn vdd 0 vco_loads
-evctrl vctrl 0 vcm 0 1
+
+* LOOP FILTER, HELD
+* vctrl is held at vcm as the loop filter's hold switch does, through 1 kOhm onto 20 pF.
+rhold vcm vctrl 1k
+chold vctrl 0 20p
 
 * BANK
 {bits}
-"""
-
-RESONANCE = """\
-* tobrin oscillator resonances, both modes
-{common}
-* CONTROLS
-vclk clk 0 {vdd}
-vclkb clkb 0 0
-.param mh=1
-vmodeh modeh0 0 {{mh*{vdd}}}
-vmodel model0 0 {{(1-mh)*{vdd}}}
-rmodeh modeh0 mode_h 1k
-rmodel model0 mode_l 1k
-ven en 0 {vdd}
-
-* DIFFERENTIAL DRIVE OF CORE A
-iac1 0 p1 dc 0 ac 1m
-iac3 p3 0 dc 0 ac 1m
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-foreach mode 1 0
-  alterparam mh=$mode
-  reset
-  ac lin 601 4.0g 5.6g
-  let z = mag(v(p1) - v(p3))
-  wrdata resonance_{{$mode}}.txt z
-end
-quit
-.endc
-.end
 """
 
 TRANSIENT = """\
@@ -97,8 +73,9 @@ ven en0 0 pwl(0 0 0.3n 0 0.35n {vdd} {t_off} {vdd} {t_off_end} 0 {t_on} 0 {t_on_
 ren en0 en 1k
 
 * START-UP KICKS
-* A 5 fC kick 4 ns after each tails-on edge stands in for noise. It reaches both
-* modes alike. The tails take about 3 ns to come up, and an earlier kick dies away.
+* Three 5 fC kicks after each tails-on edge stand in for noise. They reach both
+* modes alike. The tails come up more slowly at the slow corner, and a kick that
+* arrives before they do dies away.
 ikick 0 p1 {kick}
 
 .options method=trap
@@ -113,7 +90,7 @@ let vp3 = v(p3)
 let vp4 = v(p4)
 let vout = v(outp) - v(outn)
 let vcm_out = v(vcm)
-let supply = i(vdd)
+let supply = i(vddcore)
 * Breakpoints leave steps too short for the printed time, so the data are resampled.
 linearize vp1 vp2 vp3 vp4 vout vcm_out supply
 wrdata {data} vp1 vp2 vp3 vp4 vout vcm_out supply
@@ -149,15 +126,30 @@ def write(env, name, text):
     return path
 
 
+def kick():
+    """PWL of 100 uA, 50 ps kicks after both tails-on edges."""
+    points = ["0 0"]
+    for edge in (0.3e-9, T_ON):
+        for delay in KICK_DELAYS:
+            at = edge + delay
+            points += [f"{at:.4g} 0", f"{at + 50e-12:.4g} 100u", f"{at + 100e-12:.4g} 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def windows():
+    """(start, stop) of the settled window after each tails-on edge."""
+    return ((T_OFF - WINDOW, T_OFF), (T_STOP - WINDOW, T_STOP))
+
+
 def decks(env):
     vdd = float(env["VDD"])
-    paths = [write(env, "resonance", RESONANCE.format(common=common(env), vdd=vdd))]
+    paths = []
     for first in ("high", "low"):
         mode_h, mode_l = (vdd, 0) if first == "high" else (0, vdd)
         text = TRANSIENT.format(
             first=first, common=common(env), vdd=vdd, mode_h=mode_h, mode_l=mode_l,
             t_switch=T_SWITCH, t_switch_end=T_SWITCH + 50e-12, t_off=T_OFF,
-            t_off_end=T_OFF + 50e-12, t_on=T_ON, t_on_end=T_ON + 50e-12, kick=KICK,
+            t_off_end=T_OFF + EN_EDGE, t_on=T_ON, t_on_end=T_ON + EN_EDGE, kick=kick(),
             step=STEP, stop=T_STOP, data=f"modes_{first}.txt")
         paths.append(write(env, f"modes_{first}", text))
     return paths
@@ -174,42 +166,40 @@ def run_all(paths):
     def finish(path, process):
         if process.wait() != 0:
             raise SystemExit(f"vco_mode bench: ngspice failed on {path.name}, see {path.stem}.log")
+        errors = [line for line in path.with_suffix(".log").read_text(errors="replace").splitlines()
+                  if line.startswith("Error") or "Timestep too small" in line or "aborted" in line]
+        if errors:
+            raise SystemExit(f"vco_mode bench: {path.name} stopped: {errors[0]}")
 
-    running = []
+    active = []
     for path in paths:
-        while len(running) >= WORKERS:
-            finish(*running.pop(0))
-        running.append((path, start(path)))
-    for path, process in running:
+        while len(active) >= WORKERS:
+            finish(*active.pop(0))
+        active.append((path, start(path)))
+    for path, process in active:
         finish(path, process)
-
-
-def resonance(directory, mode):
-    table = waves.read_table(Path(directory) / f"resonance_{mode}.txt")
-    return float(table["frequency"][np.argmax(table["z"])])
 
 
 def running(table, begin, end, resonances):
     """Frequency and running mode of one settled window."""
-    t = table["time"]
-    f_running = frequency(t, table["vp1"] - table["vp3"], 0.0, begin, end)
+    f_running = frequency(table["time"], table["vp1"] - table["vp3"], 0.0, begin, end)
+    if resonances is None:
+        return f_running, None
     return f_running, vco.nearer_resonance(f_running, resonances["high"], resonances["low"])
 
 
-def segment(table, selected, begin, end, resonances, f_modes):
+def segment(table, selected, begin, end, resonances):
     """Figures of one settled window with the given mode selected.
 
-    The other resonance is looked for within 1% of the frequency at which that
-    mode runs when it is the one oscillating, taken from the rest windows. If
-    neither rest window runs in it, the small-signal ratio places it instead.
+    The other resonance is looked for within BAND of the frequency at which
+    that mode runs when it is the one oscillating.
     """
     t = table["time"]
     p1, p2, p3, p4 = (table[f"vp{index}"] for index in range(1, 5))
     core_a = p1 - p3
     core_b = p4 - p2 if selected == "high" else p2 - p4
     f_running, mode = running(table, begin, end, resonances)
-    other = "low" if mode == "high" else "high"
-    f_other = f_modes.get(other, f_running * resonances[other] / resonances[mode])
+    f_other = resonances["low" if mode == "high" else "high"]
     band = (f_other * (1 - BAND), f_other * (1 + BAND))
     return {
         "start": 1 if mode == selected else 0,
@@ -231,32 +221,34 @@ def main():
 
     run_all(decks(env))
 
-    # RESONANCES
-    # The higher impedance peak is the high-mode resonance whichever control
-    # closed its switches, so a swapped control is not hidden here.
-    peaks = sorted(resonance(directory, mode) for mode in (1, 0))
-    resonances = {"low": peaks[0], "high": peaks[1]}
-    if not peaks[1] > peaks[0] * 1.01:
-        raise SystemExit(f"vco_mode bench: resonances {peaks} are not two separate modes")
-
     # SETTLED WINDOWS
-    windows = {}
+    windows_by_start = {}
     for first in ("high", "low"):
         second = "low" if first == "high" else "high"
         table = waves.read_table(directory / f"modes_{first}.txt")
-        windows[(first, "rest")] = (table, KICKS[0] + SETTLE, T_OFF)
-        windows[(second, "change")] = (table, KICKS[1] + SETTLE, T_STOP)
+        (rest_begin, rest_end), (change_begin, change_end) = windows()
+        windows_by_start[(first, "rest")] = (table, rest_begin, rest_end)
+        windows_by_start[(second, "change")] = (table, change_begin, change_end)
         if first == "high":
-            late = (table["time"] > KICKS[0] + SETTLE) & (table["time"] < T_OFF)
+            late = (table["time"] > rest_begin) & (table["time"] < rest_end)
             supply_ma = -1e3 * np.mean(table["supply"][late])
             vcm = float(np.mean(table["vcm_out"][late]))
-    f_modes = {}
-    for (mode, how), (table, begin, end) in windows.items():
-        if how == "rest":
-            f_running, running_mode = running(table, begin, end, resonances)
-            f_modes[running_mode] = f_running
-    results = {key: segment(table, key[0], begin, end, resonances, f_modes)
-               for key, (table, begin, end) in windows.items()}
+
+    # RESONANCES
+    # The two starts from rest give one frequency each. The higher one is the
+    # high-mode resonance whichever control closed its switches, so a swapped
+    # control shows as a start in the wrong mode. Two equal frequencies mean one
+    # start is wrong, and then neither can be trusted.
+    rests = sorted(running(*windows_by_start[(mode, "rest")], None)[0] for mode in ("high", "low"))
+    resonances = {"low": rests[0], "high": rests[1]}
+    separate = rests[1] > rests[0] * (1 + 3 * BAND)
+    if not separate:
+        resonances["high"] = resonances["low"] * RATIO
+    results = {key: segment(table, key[0], begin, end, resonances)
+               for key, (table, begin, end) in windows_by_start.items()}
+    if not separate:
+        for result in results.values():
+            result["start"] = 0
 
     for mode in ("high", "low"):
         rest, change = results[(mode, "rest")], results[(mode, "change")]
@@ -267,9 +259,8 @@ def main():
         print(f"{mode}_port_mvppd = {min(rest['port_mvpp'], change['port_mvpp']):.0f}")
     print(f"change_start = {int(results[('high', 'change')]['start'] and results[('low', 'change')]['start'])}")
     print(f"out_swing_mvpp = {min(result['swing_mvpp'] for result in results.values()):.1f}")
-    print(f"resonance_high_ghz = {resonances['high'] / 1e9:.4f}")
-    print(f"resonance_low_ghz = {resonances['low'] / 1e9:.4f}")
-    print(f"supply_ma = {supply_ma:.3f}")
+    print(f"mode_ratio = {rests[1] / rests[0]:.4f}")
+    print(f"core_supply_ma = {supply_ma:.3f}")
     print(f"vcm_v = {vcm:.4f}")
     for (mode, how), result in results.items():
         log(f"vco_mode bench: {mode} mode from {how}: {result['frequency'] / 1e9:.4f} GHz, "

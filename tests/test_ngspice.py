@@ -1,0 +1,77 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from tobrin_meas import ngspice
+
+DECK = """\
+rc step for the runner test
+v1 in 0 pwl(0 0 1n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 10p 5n
+linearize v(out)
+wrdata {data} v(out)
+quit
+.endc
+.end
+"""
+
+
+def write(folder, name, text):
+    path = folder / (name + ".sp")
+    path.write_text(text)
+    return path
+
+
+def test_environment_missing_names(monkeypatch):
+    for name in ngspice.SIGNOFF_NAMES:
+        monkeypatch.setenv("SIGNOFF_" + name, "x")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(SystemExit, match="SIGNOFF_NETLIST"):
+        ngspice.environment("test")
+
+
+def test_environment_complete(monkeypatch):
+    for name in ngspice.SIGNOFF_NAMES:
+        monkeypatch.setenv("SIGNOFF_" + name, name.lower())
+    assert ngspice.environment("test")["VDD"] == "vdd"
+
+
+def test_real_run_reads_rc_step(tmp_path):
+    paths = [write(tmp_path, f"rc{index}", DECK.format(data=f"rc{index}.txt")) for index in range(3)]
+    tables = ngspice.run_all(paths, "test", workers=2)
+    for table in tables:
+        t, v = table["time"], table["v(out)"]
+        # 1 ns ramp into a 1 ns RC: v(5 ns) = 1 - (1 - e^-1)·e^-4
+        assert v[-1] == pytest.approx(1 - (1 - np.exp(-1)) * np.exp(-4), abs=2e-3)
+        assert t[-1] == pytest.approx(5e-9)
+
+
+def test_failed_exit_raises(tmp_path):
+    path = write(tmp_path, "broken", "broken deck\nr1 a\n.end\n")
+    process = subprocess.Popen([sys.executable, "-c", "raise SystemExit(1)"])
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        ngspice.finish(path, process, "test")
+
+
+def test_error_line_in_log_raises(tmp_path):
+    path = write(tmp_path, "stopped", "")
+    (tmp_path / "stopped.txt").write_text("time v(out)\n0 0\n1e-9 1\n2e-9 1\n")
+    (tmp_path / "stopped.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    with pytest.raises(SystemExit, match="Timestep too small"):
+        ngspice.finish(path, process, "test")
+
+
+def test_missing_table_raises(tmp_path):
+    path = write(tmp_path, "empty", "")
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        ngspice.finish(path, process, "test")

@@ -1,0 +1,61 @@
+"""Running ngspice decks from the command benches."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import waves
+
+SIGNOFF_NAMES = ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")
+FAILURE_MARKS = ("Error", "Timestep too small", "aborted", "doAnalyses:")
+
+
+def log(bench, message):
+    print(f"{bench} bench: {message}", file=sys.stderr, flush=True)
+
+
+def environment(bench):
+    """The SIGNOFF_* settings of a command bench, as strings keyed without the prefix."""
+    values = {name: os.environ.get("SIGNOFF_" + name) for name in SIGNOFF_NAMES}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        raise SystemExit(f"{bench} bench: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
+    return values
+
+
+def start(path, bench):
+    path = Path(path)
+    log(bench, f"running {path.name}")
+    return subprocess.Popen(["ngspice", "-b", path.name, "-o", path.stem + ".log"],
+                            cwd=path.parent, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+
+def finish(path, process, bench):
+    """Wait for a run and read its table, failing on a bad exit, a missing table or an error line."""
+    path = Path(path)
+    status = process.wait()
+    data = path.with_suffix(".txt")
+    if status != 0 or not data.is_file():
+        raise SystemExit(f"{bench} bench: ngspice failed on {path.name}, see {path.stem}.log")
+    log_file = path.with_suffix(".log")
+    text = log_file.read_text(errors="replace") if log_file.is_file() else ""
+    errors = [line for line in text.splitlines() if line.lstrip().startswith(FAILURE_MARKS[0])
+              or any(mark in line for mark in FAILURE_MARKS[1:])]
+    if errors:
+        raise SystemExit(f"{bench} bench: {path.name} stopped: {errors[0].strip()}")
+    return waves.read_table(data)
+
+
+def run_all(paths, bench, workers=2):
+    """Run decks with at most `workers` ngspice processes at once; tables in the order given."""
+    tables = [None] * len(paths)
+    running = []
+    for index, path in enumerate(paths):
+        if len(running) == workers:
+            done, done_path, process = running.pop(0)
+            tables[done] = finish(done_path, process, bench)
+        running.append((index, path, start(path, bench)))
+    for done, done_path, process in running:
+        tables[done] = finish(done_path, process, bench)
+    return tables

@@ -8,12 +8,16 @@ In the first oscillator runs the core was enabled at t = 0, so the operating poi
 
 ## Fix
 
-Every oscillator bench now starts with en low, so the operating point is the rest state with both tails off, and raises en at 0.3 ns. The core's own enable path then brings the tails up in about 5 ns. No failure has been seen since in the tuning and vco_mode benches at typical.
+Every oscillator bench now starts with en low, so the operating point is the rest state with both tails off, and raises en at 0.3 ns. The core's own enable path then brings the tails up in about 5 ns. The starts from rest have not failed since, in the tuning and vco_mode benches at typical, slow and fast.
 
 The enable path used to take 12 ns, because the 240/0.5 µm tails loaded the mirror gate with about 1 pF. The tails and the diode are now L = 0.25 µm, which quarters that load.
 
 ## The same overflow mid-run
 
-The tuning bench later stopped twice in the middle of a run, with the same error in the same instance. Both times the bank code and vctrl changed together: code 15 to code 0 with vctrl stepping from vcm - 0.4 V to vcm + 0.4 V in 50 ps (typical, low mode), and code 15 to code 8 with a 1 ns vctrl ramp (fast, high mode). Code steps alone and vctrl steps alone have never failed. ngspice returns 0 after such an error and the control block still writes its data, which then reads as a dead oscillator from the error onwards. We first took it for a real loss of oscillation.
+The tuning bench, which then swept both vctrl ends and the Kvco steps in one run per mode, later stopped three times in the middle of a run with the same error in a core B varactor. Each time the bank code and vctrl had just changed together: code 15 to code 0 with vctrl stepping from vcm - 0.4 V to vcm + 0.4 V in 50 ps (typical, low mode), code 15 to code 8 with a 1 ns vctrl ramp (fast, high mode), and code 15 to code 0 with the ramp delayed by 1.5 ns (fast, low mode). Code steps alone and small vctrl steps alone have never failed. ngspice returns 0 after such an error and the control block still writes its data, which then reads as a dead oscillator from the error onwards. We first took it for a real loss of oscillation.
 
-The tuning bench now ramps vctrl over 1 ns and starts the ramp 1.5 ns after a code change. Both benches also scan their ngspice logs and fail on any line that starts with "Error", so a stopped run can no longer pass as data.
+The tuning bench now runs each vctrl end and the Kvco steps as decks of their own, so vctrl never jumps by more than 0.133 V. At typical the split decks then stopped with `Timestep too small` (5e-24 s) at the step from code 13 to code 14. The same deck also failed with itl4 = 100, and with Gear integration it failed earlier with the cosh overflow. With 200 ps bit edges in place of 50 ps it ran, so the bench now uses 200 ps. Both benches also scan their ngspice logs and fail on any error or aborted analysis, so a stopped run can no longer pass as data.
+
+## Enable edge after a short tails-off time
+
+The vco_mode bench first turned the tails off for 10 ns around the mode change. At the following enable edge ngspice stopped with `Timestep too small` (a 5e-24 s step) at typical, slow and fast, first reported at the ideal copy of vcm that drove vctrl and then, with vctrl held through 1 kOhm onto 20 pF, at the enable source itself. Moving the edge off the 4 ps grid did not help. With the tails off for 25 ns (a switch in the middle) and 200 ps enable edges the bench runs at typical, slow and fast. The 10 ns case is therefore not covered by any run, and we do not know whether it is a model or a circuit problem.
