@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Closed sub-sampling loop: settling with a behavioural oscillator and dividers, then ten
-reference cycles with every block on transistors."""
+"""Closed sub-sampling loop on transistors, started near lock with a phase error."""
 
 import argparse
 import os
@@ -33,11 +32,14 @@ LOCK_SLOPE = "fall"  # port zero crossing that the loop settles on
 REF_AMPLITUDE = 0.4  # crystal-derived sine, V peak at the source
 CYCLES = 10
 
-# The whole loop on transistors costs about 5 s of CPU a simulated ns, far beyond 30 minutes
-# for a settled run, so the settling run uses a behavioural oscillator and dividers and the
-# transistor run covers ten reference cycles started near lock.
+# The whole loop on transistors costs about 5 s of CPU a simulated ns, so it runs 0.3 us,
+# enough for a 30 ps step to settle. The two-run replacement (a settling run with a
+# behavioural oscillator and dividers, and ten cycles on transistors started near lock) is
+# kept for corners where the whole run would take over 30 minutes.
+WHOLE_STOP = 0.3e-6
 SETTLE_STOP = 0.6e-6
 TRANSISTOR_STOP = 80e-9
+START_AFTER = 10e-9  # the cores reach full swing within this
 
 # The ports are pulled apart at the operating point, which starts the oscillator from a
 # known phase with no source in the circuit.
@@ -45,24 +47,31 @@ KICK = 0.04
 KICK_CM = 0.65
 
 # PRESETS
-# mode, bank b3..b0, pump gain g1g0, vctrl at t = 0 (V), and the reference phase (degrees)
-# of each run. The settling run starts about 30 ps from lock, the transistor run a few ps.
+# Logic outputs and start values of each corner: mode, bank b3..b0, pump gain g1g0, vctrl (V)
+# and reference phase (degrees). vctrl puts the free-running cores near 4.8 GHz and the phase
+# starts the sampling edge about 30 ps ahead of lock. Runs that gave them (schematic):
+#   typical  whole loop from vctrl 0.702 V: error ran to the held peak, vctrl 0.694 V at 0.3 us;
+#            from 0.692 V: vctrl levelled at 0.702 V at 4.8002 GHz, error 11 ps at 0.3 us
+#   slow     whole loop from vctrl 0.737 V: vctrl settled at 0.730 V at 4.8008 GHz, with the
+#            error still on the held peak at -2.3 deg, so the phase moves 82 ps earlier
+#   fast     open loop, high mode, code 11, vctrl 0.728 V: 4.8059 GHz (not yet run closed)
 PRESETS = {
-    "typical": dict(mode="high", bank="0001", gain="10", vctrl=0.777, settle_phase=-2.0,
-                    transistor_phase=0.0),
-    "slow": dict(mode="high", bank="0000", gain="10", vctrl=0.90, settle_phase=0.0,
-                 transistor_phase=0.0),
-    "fast": dict(mode="high", bank="0000", gain="10", vctrl=0.90, settle_phase=0.0,
-                 transistor_phase=0.0),
+    "typical": dict(mode="low", bank="0001", gain="10", vctrl=0.692, phase=3.0),
+    "slow": dict(mode="high", bank="1011", gain="10", vctrl=0.724, phase=2.4),
+    "fast": dict(mode="high", bank="1011", gain="10", vctrl=0.695, phase=-1.3),
 }
+for preset in PRESETS.values():
+    preset.setdefault("settle_phase", -2.0)
+    preset.setdefault("transistor_phase", preset["phase"])
 
 # OSCILLATOR FIT
 # Behavioural oscillator of the settling run at each corner: frequency at the preset vctrl,
-# Kvco and differential peak amplitude at the sampler, and the port common mode.
+# Kvco and differential peak amplitude at the sampler, and the port common mode. Kvco is the
+# tuning bench's at typical. Amplitude and common mode come from the runs above.
 FIT = {
     "typical": dict(bhv_fvco=4.8e9, bhv_kvco=110.7e6, bhv_amp=1.46, bhv_vcm=0.66),
-    "slow": dict(bhv_fvco=4.8e9, bhv_kvco=100e6, bhv_amp=1.4, bhv_vcm=0.65),
-    "fast": dict(bhv_fvco=4.8e9, bhv_kvco=100e6, bhv_amp=1.4, bhv_vcm=0.65),
+    "slow": dict(bhv_fvco=4.8e9, bhv_kvco=110.7e6, bhv_amp=1.30, bhv_vcm=0.64),
+    "fast": dict(bhv_fvco=4.8e9, bhv_kvco=110.7e6, bhv_amp=1.51, bhv_vcm=0.66),
 }
 
 SAVED = {
@@ -216,12 +225,12 @@ def measure(table, vdd):
 
     # A correction of the right sign shrinks the error from cycle to cycle.
     slope = np.polyfit(ends, errors, 1)[0]
-    figures["start_err_ps"] = float(errors[0])
     figures["correction_sign"] = float(-np.sign(slope * np.mean(errors)))
 
     all_ends, all_values = loop.held_voltages(t, held, column["refclk"], vdd / 2, t[0], t[-1])
-    history = {"ends": all_ends, "errors": loop.edge_errors_ps(all_values, f_vco, amplitude),
-               "t": t, "vctrl": column["vctrl"]}
+    all_errors = loop.edge_errors_ps(all_values, f_vco, amplitude)
+    figures["start_err_ps"] = float(all_errors[all_ends > START_AFTER][0])
+    history = {"ends": all_ends, "errors": all_errors, "t": t, "vctrl": column["vctrl"]}
     return figures, history
 
 
@@ -241,11 +250,11 @@ def plot_lock(path, history, title):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", nargs="+", default=["settle", "transistor"],
-                        choices=["settle", "transistor"])
+    parser.add_argument("--runs", nargs="+", default=["whole"], choices=["whole", "settle", "transistor"])
+    parser.add_argument("--whole-stop", type=float, default=WHOLE_STOP)
     parser.add_argument("--settle-stop", type=float, default=SETTLE_STOP)
     parser.add_argument("--transistor-stop", type=float, default=TRANSISTOR_STOP)
-    for key in ("mode", "bank", "gain", "vctrl", "settle_phase", "transistor_phase"):
+    for key in ("mode", "bank", "gain", "vctrl", "phase", "settle_phase", "transistor_phase"):
         parser.add_argument("--" + key.replace("_", "-"), dest=key, help="override the corner's preset")
     args = parser.parse_args()
 
@@ -267,6 +276,19 @@ def main():
     if missing:
         note("stand-ins for missing cells: " + " ".join(sorted(missing)))
     figures = {}
+
+    # WHOLE LOOP
+    if "whole" in args.runs:
+        table, cpu = simulate(setup, "whole", missing, FIT[corner], preset, preset["phase"], args.whole_stop)
+        whole, history = measure(table, setup["vdd"])
+        for key in ("lock_err_ps", "edge_offset_ps", "ratio_err_ppm", "power_analog_mw", "start_err_ps",
+                    "amplitude_v", "f_vco_ghz", "vctrl_v"):
+            figures[key] = whole[key]
+        figures["power_mw"] = whole["power_analog_mw"] + LOGIC_MW
+        figures["cpu_s"] = cpu
+        if corner == "typical":
+            path = ROOT / "doc" / "plots" / "lock_typical.png" if not missing else setup["dir"] / "lock_typical.png"
+            plot_lock(path, history, "Whole loop on transistors, typical (schematic)")
 
     # SETTLING RUN
     if "settle" in args.runs:

@@ -1,21 +1,28 @@
 # Presets of the transistor loop
 
-The loop bench starts with the logic's outputs tied at a bank code and mode, and with vctrl and the reference phase preset. The sub-sampling detector only sees the phase within one oscillator cycle, so the preset must put the free-running frequency close to 4.8 GHz. Otherwise the proportional path cannot hold the phase while the integral path catches up, and the error runs over the top of the held sine.
+The loop bench starts with the logic's outputs tied at a bank code and mode, and with vctrl and the reference phase preset. The helper pump is off in the locked state, so the sub-sampling loop alone must pull in. Its detector only sees the phase within one oscillator cycle, and its proportional path can correct about 1.5 ps a reference cycle at most (the held sine's peak). A preset more than about 1 MHz from 4.8 GHz therefore carries the error over the top of the held sine, where the detector gain falls to zero and only the integral path moves vctrl, at about 25 mV/µs.
 
 ## What went wrong
 
-The first near-lock runs at typical took vctrl from closed-loop windows (low mode, code 2, vctrl = 0.707 and 0.710 V). Both drifted at about 2 ps a reference cycle. One passed through zero error by chance, which looked like a correct correction. The other ran away from the zero on the same slope and stuck near the held peak. Two things were behind it:
-
-- The cores drift down by about 1 MHz over the first 30 ns after start-up at a fixed vctrl, so windows in that time read a frequency that the loop never sees later.
-- The mean vctrl of a closed-loop window includes the pump's proportional steps, which are large while the error is large.
+- Near-lock runs at typical with vctrl taken from closed-loop windows drifted by about 2 ps a reference cycle. One passed through zero error by chance and looked like a correct correction. The cores drift down by about 1 MHz over the first 30 ns at a fixed vctrl, and the mean vctrl of a window includes the pump's proportional steps.
+- A bank code from an earlier version of the core was 16.5 MHz off after the core changed. That is far outside the pull-in of the sub-sampling loop, and the whole-loop run stayed unlocked (f_vco = 4.7835 GHz).
+- Open-loop runs with the pulser disabled read about 1 to 2 MHz lower than the locked loop at the same mean vctrl. With a preset from those runs (low mode, code 1, vctrl = 0.702 V) the error went from +21 ps through zero at 65 ns and on to the negative peak of the held sine, and vctrl was still falling at 0.3 µs (0.694 V, f_vco = 4.8004 GHz). We have not found the cause. The sampler's kickback, which depends on the phase at which it samples, is a candidate.
+- From vctrl = 0.692 V at typical the error started at +21.4 ps (about 30 ps of phase) and fell only to 11.3 ps by 0.3 µs, while vctrl rose and levelled at 0.702 V (f_vco = 4.8002 GHz, ratio error 8 ppm over the last ten cycles). The behavioural loop with the same filter settles inside 5 ps in 0.14 µs, so the transistor loop is far slower than its small-signal design near the held peak.
+- At slow the phase landed on the held peak from the start, and the error only came back to -15.6 ps by 0.3 µs.
 
 ## Fix
 
-The presets now come from open-loop runs of the same deck with the pulser disabled, read over whole reference cycles after 7 ns, and are confirmed by a locked run at the corner.
+The presets now come from the end state of a whole-loop run at the same corner, with the reference phase moved so that the start lies about 30 ps before the stable crossing. The lock point is the falling zero crossing of p1 - p3, about 80 ps after the falling edge of the squared reference at typical, 50 to 65 ps at fast and about 100 ps at slow. These are the delays through the sampler's clock buffers to the moment its switches open. The presets must be renewed whenever a change to the core, the coil or the core's loads moves the frequency by more than about 1 MHz.
 
-| corner | mode | code | vctrl (V) | frequency (GHz) | run |
+| corner | mode | code | vctrl (V) | f_vco (GHz) | run |
 |---|---|---|---|---|---|
-| typical | low | 2 | 0.694 | 4.7974 | open loop, schematic |
-| typical | low | 2 | 0.724 | 4.8014 | open loop, schematic |
+| typical | low | 2 | 0.694, 0.724 | 4.7974, 4.8014 | open loop, earlier core |
+| typical | low | 1 | 0.708 | 4.8010 | open loop |
+| typical | low | 1 | 0.694 | 4.8004 | whole loop from 0.702 V, end of 0.3 µs |
+| typical | low | 1 | 0.702 | 4.8002 | whole loop from 0.692 V, end of 0.3 µs |
+| slow | high | 11 | 0.713 | 4.7976 | open loop |
+| slow | high | 11 | 0.730 | 4.8008 | whole loop, end of 0.3 µs |
+| fast | high | 10 | 0.703 | 4.8155 | open loop |
+| fast | high | 11 | 0.728 | 4.8059 | open loop |
 
-From these, 4.8 GHz lies at vctrl = 0.715 V and Kvco is about 130 MHz/V. The lock point is the falling zero crossing of p1 - p3 about 80 ps after the falling edge of the squared reference, which is the delay through the sampler's clock buffers to the moment its switches open.
+All are schematic runs.
