@@ -122,8 +122,7 @@ def main():
     env = ngspice.environment("divider")
     vdd = float(env["VDD"])
     Path(env["DIR"]).mkdir(parents=True, exist_ok=True)
-    (Path(env["DIR"]) / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    ngspice.prepare(env["DIR"])
     clock = time.process_time()
 
     # DECKS

@@ -8,11 +8,11 @@ import numpy as np
 from tobrin_meas import amplitude, loop, ngspice, spur
 from tobrin_meas.edges import crossings
 
+import tuning
+
 F_REF = 160e6
 N = 30
 F_VCO = N * F_REF
-AMPLITUDE = 0.7           # differential peak at the sampler, V
-KVCO = 100e6              # Hz/V, until the oscillator's tuning bench gives it per corner
 STEPS_PER_CYCLE = 50
 PROBE_PS = 3.0            # timing errors of the gain runs, both signs
 TANK_C = 2e-12            # per side, the oscillator's 1 pF differential
@@ -24,8 +24,6 @@ TANK_Q = 10
 SAMPLER_C = 70e-15
 SAMPLER_G = 0.3e-3
 
-# Port common mode of the oscillator, which is also where vctrl settles in lock.
-PORT_CM = {"typical": 0.75, "slow": 0.9, "fast": 0.6}
 
 # The squarer's input coupling (100 kOhm, 0.85 pF) settles over about 100 ns. Starting
 # the reference at its steady-state phase lead keeps the sampling edge from drifting.
@@ -107,19 +105,17 @@ SPUR_LOAD = ("Vhold holds 0 0\nRhold holds hold 1k\n"
 
 
 
-def deck(env, name, phase, load, stop):
+def deck(env, osc, name, phase, load, stop):
     period = 1 / F_REF
     omega = 2 * math.pi * F_VCO
-    if env["CORNER"] not in PORT_CM:
-        raise SystemExit(f"spur bench: no port common mode for corner {env['CORNER']}")
-    vcm = PORT_CM[env["CORNER"]]
+    vcm = osc["vcm"]
     tank_r = TANK_Q / (omega * TANK_C)
     text = DECK.format(
         title=name, header=env["HEADER"], netlist=env["NETLIST"], vdd=env["VDD"],
         ref_phase=REF_PHASE, t_en=EN_AT * period, t_en_top=EN_AT * period + 50e-12,
         f_ref=F_REF, vcm=vcm,
         tank_l=1 / (omega ** 2 * TANK_C), tank_c=TANK_C - SAMPLER_C, tank_r=tank_r,
-        drive=AMPLITUDE / 2 * (1 / tank_r + SAMPLER_G), f_vco=F_VCO,
+        drive=osc["amplitude"] / 2 * (1 / tank_r + SAMPLER_G), f_vco=F_VCO,
         phase=phase, phase_n=phase + 180,
         vctrl_load=load.format(vcm=vcm), step=1 / (STEPS_PER_CYCLE * F_VCO),
         stop=stop * period, data=name + ".txt",
@@ -149,8 +145,24 @@ def pump_current(table, span):
     return spur.cycle_mean(table["time"], table["i(vvc)"], *window(span))
 
 
-def run_pair(env, phases, names, load, stop):
-    paths = [deck(env, name, phase, load, stop) for name, phase in zip(names, phases)]
+def oscillator(env):
+    """Kvco, differential peak amplitude and common mode of the oscillator at this corner.
+
+    The tuning bench's Kvco deck (low mode, code 8, vctrl steps about vcm) runs on the
+    same corner's cells, so the spur takes the oscillator's own gain.
+    """
+    path = tuning.deck(env, "low", "kvco")
+    table = ngspice.finish(path, ngspice.start(path, "spur"), "spur")
+    results = tuning.measure(table, "kvco")
+    points = dict(zip(tuning.KVCO_STEPS, results))
+    kvco = (points[0.2][0] - points[-0.2][0]) / 0.4
+    late = table["time"] > tuning.START
+    return {"kvco": kvco, "amplitude": points[0.0][1] / 2,
+            "vcm": float(np.mean(table["vcm_out"][late]))}
+
+
+def run_pair(env, osc, phases, names, load, stop):
+    paths = [deck(env, osc, name, phase, load, stop) for name, phase in zip(names, phases)]
     processes = [ngspice.start(path, "spur") for path in paths]
     return [ngspice.finish(path, process, "spur") for path, process in zip(paths, processes)]
 
@@ -160,21 +172,21 @@ def main():
     vdd = float(env["VDD"])
     folder = Path(env["DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    ngspice.prepare(folder)
     degrees_per_second = 360 * F_VCO
+    osc = oscillator(env)
 
     # FIND THE LOCK POINT
     # Two drive phases a quarter cycle apart give the held sine's amplitude and phase.
     # The loop locks where the held value crosses zero and falls as the oscillator
     # moves ahead, that is where it rises with the timing error.
-    tables = run_pair(env, (0.0, 90.0), ("find_0", "find_90"), GAIN_LOAD, GAIN_STOP)
+    tables = run_pair(env, osc, (0.0, 90.0), ("find_0", "find_90"), GAIN_LOAD, GAIN_STOP)
     in_phase, quadrature = (held(table, vdd, GAIN_WINDOW) for table in tables)
     lock_phase = (180.0 - math.degrees(math.atan2(in_phase, quadrature))) % 360.0
 
     # GAIN RUNS
     step = PROBE_PS * 1e-12 * degrees_per_second
-    tables = run_pair(env, (lock_phase + step, lock_phase - step),
+    tables = run_pair(env, osc, (lock_phase + step, lock_phase - step),
                       ("gain_early", "gain_late"), GAIN_LOAD, GAIN_STOP)
     errors = [-PROBE_PS * 1e-12, PROBE_PS * 1e-12]
     currents = [pump_current(table, GAIN_WINDOW) for table in tables]
@@ -185,7 +197,7 @@ def main():
     offset = np.polyval(np.polyfit(errors, currents, 1), zero_held)
 
     # SPUR RUN AT THE LOCK POINT
-    path = deck(env, "spur_lock", lock_phase - lock_error * degrees_per_second,
+    path = deck(env, osc, "spur_lock", lock_phase - lock_error * degrees_per_second,
                 SPUR_LOAD, SPUR_STOP)
     table = ngspice.finish(path, ngspice.start(path, "spur"), "spur")
     start_time, stop_time = window(SPUR_WINDOW)
@@ -202,7 +214,7 @@ def main():
 
     usage = os.times()
     figures = {
-        "ref_spur_dbc": spur.spur_dbc(KVCO, ripple, F_REF),
+        "ref_spur_dbc": spur.spur_dbc(osc["kvco"], ripple, F_REF),
         "vripple_uv": ripple * 1e6,
         "det_gain_ua_per_ps": gain * 1e-6,
         "loop_gm_us": gain / (2 * math.pi * F_VCO * port * tp) * 1e6,
@@ -215,7 +227,9 @@ def main():
         "sampling_skew_ps": skew * 1e12,
         "vctrl_drift_mv": drift * 1e3,
         "tp_over_tref": tp,
-        "kvco_mhz_per_v": KVCO / 1e6,
+        "kvco_mhz_per_v": osc["kvco"] / 1e6,
+        "osc_amplitude_mv": osc["amplitude"] * 1e3,
+        "osc_vcm_mv": osc["vcm"] * 1e3,
         "cpu_s": usage.user + usage.system + usage.children_user + usage.children_system,
     }
     for name, value in figures.items():

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-import os
-import subprocess
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import plots, vco, waves
+from tobrin_meas import ngspice, plots, vco
 from tobrin_meas.edges import frequency
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,17 +82,6 @@ quit
 """
 
 
-def log(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")
-    values = {name: os.environ.get("SIGNOFF_" + name) for name in names}
-    missing = [name for name, value in values.items() if not value]
-    if missing:
-        raise SystemExit("tuning bench: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
-    return values
 
 
 def schedule(kind):
@@ -151,32 +137,6 @@ def deck(env, mode, kind):
     return path
 
 
-def run_all(paths):
-    """Run the decks, at most WORKERS at a time, and return their tables in order."""
-    tables = []
-    for first in range(0, len(paths), WORKERS):
-        tables += run_batch(paths[first:first + WORKERS])
-    return tables
-
-
-def run_batch(paths):
-    processes = []
-    for path in paths:
-        log(f"tuning bench: running {path.name}")
-        processes.append(subprocess.Popen(
-            ["ngspice", "-b", path.name, "-o", path.stem + ".log"], cwd=path.parent,
-            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL))
-    tables = []
-    for path, process in zip(paths, processes):
-        data = path.with_suffix(".txt")
-        if process.wait() != 0 or not data.is_file():
-            raise SystemExit(f"tuning bench: ngspice failed on {path.name}, see {path.stem}.log")
-        errors = [line for line in path.with_suffix(".log").read_text(errors="replace").splitlines()
-                  if line.startswith("Error") or "Timestep too small" in line or "aborted" in line]
-        if errors:
-            raise SystemExit(f"tuning bench: {path.name} stopped: {errors[0]}")
-        tables.append(waves.read_table(data))
-    return tables
 
 
 def measure(table, kind):
@@ -208,16 +168,15 @@ def plot(path, tuning):
 
 
 def main():
-    env = environment()
+    env = ngspice.environment("tuning")
     Path(env["DIR"]).mkdir(parents=True, exist_ok=True)
-    (Path(env["DIR"]) / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    ngspice.prepare(env["DIR"])
     clock = time.time()
 
     modes = ("high", "low")
     kinds = ("low", "high", "kvco")
     jobs = [(mode, kind) for mode in modes for kind in kinds]
-    tables = run_all([deck(env, mode, kind) for mode, kind in jobs])
+    tables = ngspice.run_all([deck(env, mode, kind) for mode, kind in jobs], "tuning", WORKERS)
     results = {job: measure(table, job[1]) for job, table in zip(jobs, tables)}
     tuning = {mode: results[(mode, "low")] + results[(mode, "high")] + results[(mode, "kvco")]
               for mode in modes}
@@ -269,12 +228,12 @@ def main():
         plot(ROOT / "doc" / "plots" / name, tuning)
     for mode in modes:
         for code in range(CODES):
-            log(f"tuning bench: {mode} code {code:2d} "
+            ngspice.log("tuning", f"{mode} code {code:2d} "
                 f"{tuning[mode][code][0] / 1e9:.4f} to {tuning[mode][CODES + code][0] / 1e9:.4f} GHz")
     for mode in modes:
         points = " ".join(f"{f / 1e9:.4f}" for f, _ in tuning[mode][2 * CODES:])
-        log(f"tuning bench: {mode} code {KVCO_CODE} at vcm {KVCO_STEPS}: {points} GHz")
-    log(f"tuning bench: {time.time() - clock:.0f} s wall")
+        ngspice.log("tuning", f"{mode} code {KVCO_CODE} at vcm {KVCO_STEPS}: {points} GHz")
+    ngspice.log("tuning", f"{time.time() - clock:.0f} s wall")
 
 
 if __name__ == "__main__":

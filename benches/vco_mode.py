@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-import os
-import subprocess
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import amplitude, phase, vco, waves
+from tobrin_meas import amplitude, ngspice, phase, vco
 from tobrin_meas.edges import frequency
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,17 +97,6 @@ quit
 """
 
 
-def log(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")
-    values = {name: os.environ.get("SIGNOFF_" + name) for name in names}
-    missing = [name for name, value in values.items() if not value]
-    if missing:
-        raise SystemExit("vco_mode bench: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
-    return values
 
 
 def common(env):
@@ -155,29 +141,6 @@ def decks(env):
     return paths
 
 
-def run_all(paths):
-    """Run the decks, at most WORKERS at a time."""
-    def start(path):
-        log(f"vco_mode bench: running {path.name}")
-        return subprocess.Popen(["ngspice", "-b", path.name, "-o", path.stem + ".log"],
-                                cwd=path.parent, stdout=subprocess.DEVNULL,
-                                stderr=subprocess.DEVNULL)
-
-    def finish(path, process):
-        if process.wait() != 0:
-            raise SystemExit(f"vco_mode bench: ngspice failed on {path.name}, see {path.stem}.log")
-        errors = [line for line in path.with_suffix(".log").read_text(errors="replace").splitlines()
-                  if line.startswith("Error") or "Timestep too small" in line or "aborted" in line]
-        if errors:
-            raise SystemExit(f"vco_mode bench: {path.name} stopped: {errors[0]}")
-
-    active = []
-    for path in paths:
-        while len(active) >= WORKERS:
-            finish(*active.pop(0))
-        active.append((path, start(path)))
-    for path, process in active:
-        finish(path, process)
 
 
 def running(table, begin, end, resonances):
@@ -212,20 +175,17 @@ def segment(table, selected, begin, end, resonances):
 
 
 def main():
-    env = environment()
-    directory = Path(env["DIR"])
-    directory.mkdir(parents=True, exist_ok=True)
-    (directory / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    env = ngspice.environment("vco_mode")
+    ngspice.prepare(env["DIR"])
     clock = time.time()
 
-    run_all(decks(env))
+    tables = dict(zip(("high", "low"), ngspice.run_all(decks(env), "vco_mode", WORKERS)))
 
     # SETTLED WINDOWS
     windows_by_start = {}
     for first in ("high", "low"):
         second = "low" if first == "high" else "high"
-        table = waves.read_table(directory / f"modes_{first}.txt")
+        table = tables[first]
         (rest_begin, rest_end), (change_begin, change_end) = windows()
         windows_by_start[(first, "rest")] = (table, rest_begin, rest_end)
         windows_by_start[(second, "change")] = (table, change_begin, change_end)
@@ -263,10 +223,10 @@ def main():
     print(f"core_supply_ma = {supply_ma:.3f}")
     print(f"vcm_v = {vcm:.4f}")
     for (mode, how), result in results.items():
-        log(f"vco_mode bench: {mode} mode from {how}: {result['frequency'] / 1e9:.4f} GHz, "
+        ngspice.log("vco_mode", f"{mode} mode from {how}: {result['frequency'] / 1e9:.4f} GHz, "
             f"start {result['start']}, other {result['other_dbc']:.1f} dBc, "
             f"sync {result['sync_deg']:.2f} deg, out {result['swing_mvpp']:.0f} mVppd")
-    log(f"vco_mode bench: {time.time() - clock:.0f} s wall")
+    ngspice.log("vco_mode", f"{time.time() - clock:.0f} s wall")
 
 
 if __name__ == "__main__":

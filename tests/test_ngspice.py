@@ -75,3 +75,10 @@ def test_missing_table_raises(tmp_path):
     process = subprocess.Popen([sys.executable, "-c", "pass"])
     with pytest.raises(SystemExit, match="ngspice failed"):
         ngspice.finish(path, process, "test")
+
+
+def test_prepare_writes_single_thread_spiceinit(tmp_path):
+    folder = ngspice.prepare(tmp_path / "run")
+    text = (folder / ".spiceinit").read_text()
+    assert "set num_threads=1" in text.splitlines()
+    assert "set ngbehavior=hsa" in text.splitlines()

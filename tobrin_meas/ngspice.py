@@ -11,6 +11,17 @@ SIGNOFF_NAMES = ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")
 FAILURE_MARKS = ("Error", "Timestep too small", "aborted", "doAnalyses:")
 
 
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+def prepare(directory):
+    """Give a run folder the .spiceinit of signoff's own decks, so command benches solve alike."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / ".spiceinit").write_text(SPICEINIT)
+    return directory
+
+
 def log(bench, message):
     print(f"{bench} bench: {message}", file=sys.stderr, flush=True)
 
