@@ -99,7 +99,8 @@ marked "planned, not yet run".
      - blocks the mode change and the lock detector
      - vco_core has an en pin for its tails and fll_pump an en pin of its own. bias and fll_pfd stay enabled
        through mode changes and after hand-over.
-     - vco_mode bench (mode change through the core's en); fll bench (PFD reports with the pump off)
+     - vco_mode bench (mode change through the core's en); fll bench rows pfd_reports_pump_off and
+       pump_off_charge in signoff/tobrin.toml
    * - R2-2
      - The window thresholds were VDD/3 and 2VDD/3 while vctrl is held at the port common mode. At 1.89 V and a
        common mode of 0.60 V the right band reads low and a band outside the controlled Kvco region is
@@ -107,4 +108,5 @@ marked "planned, not yet run".
      - blocks the Kvco landing of DR-1
      - The hold voltage and both thresholds come from one common-mode replica, which vctrl_window takes as a
        port.
-     - fll bench (window offsets at vcm of 0.60, 0.75 and 0.90 V)
+     - fll bench rows window_misreads, window_low_offset and window_high_offset (vcm of 0.60, 0.75 and
+       0.90 V) in signoff/tobrin.toml

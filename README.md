@@ -41,10 +41,10 @@ ff, 1.89 V, -40 °C with low resistors and capacitors.
 | core synchronisation, high / low (deg) | at most 10 | 0.29 / 0.19 | 0.55 / 0.42 | 0.10 / 0.06 | vco_mode |
 | the same over 8 mismatch samples (worst) | as above | -78.6 dBc, 0.38 deg, all start | | | vco_mode |
 | output swing at the serializer input (mVppd) | at least 400 | 981 | 1030 | 858 | vco_mode |
-| reference spur, vctrl ripple (dBc) | at most -45 | -65.8 | | | spur |
-| sampling-edge error, last ten cycles (ps) | at most 5 | LOOP_ERR | | | loop |
-| divider ratio error, last ten cycles (ppm) | at most 100 | LOOP_PPM | | | loop |
-| power in lock (mW) | at most 36 | LOOP_MW | | | loop |
+| reference spur, vctrl ripple (dBc) | at most -45 | -65.8 | -72.0 | -71.7 | spur |
+| sampling-edge error, last ten cycles (ps) | at most 5 | 15.5, not met | | | loop |
+| divider ratio error, last ten cycles (ppm) | at most 100 | 8.4 | | | loop |
+| power in lock (mW) | at most 36 | 20.7 | | | loop |
 
 The spur figure takes the oscillator's own gain (155 MHz/V) and amplitude (1.47 V differential peak) from a
 short run of the oscillator at the same corner. Blank cells were not run with the committed netlists and are
@@ -113,6 +113,6 @@ other simulations shared it (so the figures can move by some tens of percent):
 | spur | 4.0 min, the oscillator run included | 3 corners |
 | fll | 2.7 to 3.3 min | 3 corners |
 | bias, buffer | under 3 s each | 3 corners |
-| loop | LOOP_CPU | 3 corners |
+| loop | 21 to 32 min | 3 corners |
 
 A whole signoff run is therefore about CI_CPU of CPU. CI_WALL
