@@ -48,8 +48,8 @@ ff, 1.89 V, -40 °C with low resistors and capacitors.
 
 The spur figure takes the oscillator's own gain (155 MHz/V) and amplitude (1.47 V differential peak) from a
 short run of the oscillator at the same corner. Blank cells were not run with the committed netlists and are
-first filled by CI. The loop figures come from the whole loop on transistors (0.3 µs at 50 steps a
-cycle), and power includes a logic estimate of 0.5 mW until the logic is synthesised.
+first filled by CI. The loop figures come from the loop bench with its committed presets, the whole loop on transistors
+(0.3 µs at 50 steps a cycle), and power includes a logic estimate of 0.5 mW until the logic is synthesised.
 
 Block benches that carry no row of the specification (schematic, typical unless stated):
 
@@ -63,7 +63,7 @@ Block benches that carry no row of the specification (schematic, typical unless 
 | dividers | chain power | 4.38 mW | divider |
 | sampling path | pulse width over the reference period | 0.448 | spur |
 | helper PFD | narrow / wide window | ±0.39 / ±0.99 ns | fll |
-| helper pump | up / down current, mismatch | 257 / 260 µA, 3.3% | fll |
+| helper pump | up / down current at ratio 13, mismatch | 257 / 260 µA, 3.3% | fll |
 | vctrl window | thresholds against vcm | -137 / +135 mV | fll |
 | bias | ib_vco, ib_cml, ib_pump, ib_fll, ib_buf | 100, 100, 20, 20, 100 µA | bias |
 | output buffer | swing into the serializer input, current | 868 mVppd, 4.0 mA | buffer |
@@ -109,10 +109,13 @@ other simulations shared it (so the figures can move by some tens of percent):
 |---|---|---|
 | tuning | 6 to 10 min | 3 corners |
 | vco_mode | 6.5 to 8.5 min | 3 corners, 8 mismatch samples at typical, and the planted fault at 3 corners |
-| divider | 3.7 min | 3 corners |
+| divider | 3.7 min | none (no row yet, `make sim BENCH=divider`) |
 | spur | 4.0 min, the oscillator run included | 3 corners |
 | fll | 2.7 to 3.3 min | 3 corners |
-| bias, buffer | under 3 s each | 3 corners |
+| bias, buffer | under 3 s each | none (no row yet) |
 | loop | 21 to 32 min | 3 corners |
 
-A whole signoff run is therefore about CI_CPU of CPU. CI_WALL
+A whole signoff run therefore takes about four hours of CPU. On this machine's 8 cores a run without the loop
+bench took 30 minutes of wall time (25 for the rows and 5 for the planted fault), and in the whole run the loop
+bench started only after about 20 minutes, so CI takes about an hour. On a 2-core machine it would come close
+to CI's 120-minute limit, which the next changes must bring down.

@@ -26,3 +26,15 @@ The presets now come from the end state of a whole-loop run at the same corner, 
 | fast | high | 11 | 0.728 | 4.8059 | open loop |
 
 All are schematic runs.
+
+## Runs with vctrl preset at the settled value
+
+Three more whole-loop runs at typical started from vctrl = 0.702 V, the level at which the 0.692 V run settled, to take the frequency offset out of the start. All ended with the frequency locked and the error parked near the peak of the held sine.
+
+| run | preset | start error | lock_err_ps | edge_offset_ps | ratio_err_ppm | CPU |
+|---|---|---|---|---|---|---|
+| A | phase 3.0 deg, gain 10 | 21.0 ps | 21.6 | 27.0 | 40.5 | 1592 s |
+| B | phase 2.1 deg, gain 10 | 13.3 ps | 21.6 | 27.4 | 13.1 | 1569 s |
+| C | phase 2.1 deg, gain 11 | 13.2 ps | 21.5 | 28.9 | 4.7 | 1575 s |
+
+The edge offset of about 27 ps lies a quarter of an oscillator period from the crossing at about 80 ps that the loop was expected to hold, so the loop has an equilibrium at the top of the detector's characteristic, where its gain is zero. The pump must then give no net charge while the held voltage is near its peak. Likely causes are the held nodes moving during the hold (they carry only the pump's gates, about 25 fF) and the pump's response at a held difference near 1 V, far beyond the 0.7 V drive of the spur bench. Neither has been simulated on its own yet. The committed presets stay at 0.692 V and 3.0 deg, whose run came closest (15.5 ps over the last ten cycles, still falling).
