@@ -29,10 +29,10 @@ signoff:
 	done; exit $$status
 
 # ONE BENCH AT ONE CORNER
-loop:
+loop: build
 	signoff sim signoff/tobrin.toml loop --corner $(CORNER)
 
-sim:
+sim: build
 	signoff sim signoff/tobrin.toml $(BENCH) --corner $(CORNER)
 
 pending:

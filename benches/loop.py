@@ -1,245 +1,405 @@
 #!/usr/bin/env python3
-"""Closed sub-sampling loop on transistors, started near lock with a phase error."""
+"""Closed sub-sampling loop on transistors, started at the corner's own code and vctrl with a phase error."""
 
 import argparse
-import os
-import re
+import math
 import resource
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import edges, loop, plots, power, waves
+from tobrin_meas import edges, loop, ngspice, plots, power, waves
 from tobrin_meas.amplitude import swing_pp
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "benches" / "lib"
-
-CELLS = [
-    "coil", "vco_core", "div2_cml", "cml2cmos", "div15_tspc", "tspc_div2", "ref_squarer",
-    "ss_sampler", "ss_pulser", "ss_pump", "fll_pfd", "fll_pump", "vctrl_window", "loop_filter",
-    "bias", "out_buffer",
-]
-OSCILLATOR_AND_DIVIDERS = {"coil", "vco_core", "div2_cml", "cml2cmos", "div15_tspc", "tspc_div2"}
+BENCH = "loop"
 
 F_REF = 160e6
+T_REF = 1 / F_REF
 F_VCO = 30 * F_REF
-STEPS_PER_CYCLE = 50
+STEP = 1 / (50 * F_VCO)
 LOGIC_MW = 0.5  # control logic estimate until it is synthesised
-LOCK_SLOPE = "fall"  # port zero crossing that the loop settles on
+GAIN = "10"  # pump gain code g1 g0, the register default
 REF_AMPLITUDE = 0.4  # crystal-derived sine, V peak at the source
+# The squarer's input coupling leads the source by about 0.6 deg. Starting the sine at that
+# phase puts its operating point on the settled bias, so the sampling edge does not drift
+# over the coupling's 85 ns time constant.
+REF_PHASE = -0.62
 CYCLES = 10
+START_ERROR = 30e-12
+EDGE = 200e-12
 
-# The whole loop on transistors costs about 5 s of CPU a simulated ns, so it runs 0.3 us,
-# enough for a 30 ps step to settle. The two-run replacement (a settling run with a
-# behavioural oscillator and dividers, and ten cycles on transistors started near lock) is
-# kept for corners where the whole run would take over 30 minutes.
-WHOLE_STOP = 0.3e-6
-SETTLE_STOP = 0.6e-6
-TRANSISTOR_STOP = 80e-9
-START_AFTER = 10e-9  # the cores reach full swing within this
+# OPEN-LOOP RUNS
+# The oscillator with its loads, as in the tuning bench: 12 ns for start-up and the varactor
+# bias, 2.5 ns a bank code and 5 ns a vctrl step (the varactor gates settle through 4 ns).
+START = 12e-9
+CODE_DWELL = 2.5e-9
+VCTRL_DWELL = 5e-9
+MEASURE = 1.5e-9
+BANK_CODES = (0, 15)
+VCTRL_STEPS = (-0.1, 0.0, 0.1)
 
-# The ports are pulled apart at the operating point, which starts the oscillator from a
-# known phase with no source in the circuit.
+# DETECTOR SWEEP
+# A sine 20 MHz above 30 f_ref moves the sampling phase by an eighth of a cycle each
+# reference period, so twelve held values cover one and a half turns.
+SWEEP_OFFSET = F_REF / 8
+SWEEP_SETTLE = 3
+SWEEP_CYCLES = 12
+SOURCE_OHMS = 100
+
+# CLOSED LOOP
+# The sampler pump is enabled once the cores run at full swing. The run before that is the
+# same with or without the later edges, so a short run up to T_EN finds the oscillator phase.
+T_EN = 16e-9
+FREQUENCY_WINDOW = 6e-9
+PHASE_WINDOW = 1.5 * T_REF
+RETUNE_HZ = 0.5e6
+WHOLE_STOP = 0.25e-6
 KICK = 0.04
 KICK_CM = 0.65
 
-# PRESETS
-# Logic outputs and start values of each corner: mode, bank b3..b0, pump gain g1g0, vctrl (V)
-# and reference phase (degrees). vctrl puts the free-running cores near 4.8 GHz and the phase
-# starts the sampling edge about 30 ps ahead of lock. Runs that gave them (schematic):
-#   typical  whole loop from vctrl 0.702 V: error ran to the held peak, vctrl 0.694 V at 0.3 us;
-#            from 0.692 V: vctrl levelled at 0.702 V at 4.8002 GHz, error 11 ps at 0.3 us
-#   slow     whole loop from vctrl 0.737 V: vctrl settled at 0.730 V at 4.8008 GHz, with the
-#            error still on the held peak at -2.3 deg, so the phase moves 82 ps earlier
-#   fast     open loop, high mode, code 11, vctrl 0.728 V: 4.8059 GHz (not yet run closed)
-PRESETS = {
-    "typical": dict(mode="low", bank="0001", gain="10", vctrl=0.692, phase=3.0),
-    "slow": dict(mode="high", bank="1011", gain="10", vctrl=0.724, phase=2.4),
-    "fast": dict(mode="high", bank="1011", gain="10", vctrl=0.695, phase=-1.3),
-}
-for preset in PRESETS.values():
-    preset.setdefault("settle_phase", -2.0)
-    preset.setdefault("transistor_phase", preset["phase"])
+# DECKS
+OSCILLATOR = """\
+* tobrin loop bench, open-loop oscillator, {title}
+.include {header}
+.include {netlist}
+.include {lib}/serializer_input.spice
+.include {lib}/vco_loads.spice
 
-# OSCILLATOR FIT
-# Behavioural oscillator of the settling run at each corner: frequency at the preset vctrl,
-# Kvco and differential peak amplitude at the sampler, and the port common mode. Kvco is the
-# tuning bench's at typical. Amplitude and common mode come from the runs above.
-FIT = {
-    "typical": dict(bhv_fvco=4.8e9, bhv_kvco=110.7e6, bhv_amp=1.46, bhv_vcm=0.66),
-    "slow": dict(bhv_fvco=4.8e9, bhv_kvco=110.7e6, bhv_amp=1.30, bhv_vcm=0.64),
-    "fast": dict(bhv_fvco=4.8e9, bhv_kvco=110.7e6, bhv_amp=1.51, bhv_vcm=0.66),
-}
+vdd vdd 0 {vdd}
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+xcoil p1 p2 p3 p4 o coil
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l vdd ib_vco vcm vdd 0 vco_core
+xload p1 p2 p3 p4 clk clkb ib_cml ib_buf ib_ssa ib_ssb outp outn vdd 0 vco_loads
 
-SAVED = {
-    "p1": "v(xtop.p1)", "p3": "v(xtop.p3)", "refclk": "v(xtop.refclk)", "sp": "v(xtop.sp)",
-    "sn": "v(xtop.sn)", "vctrl": "v(xtop.vctrl)", "div": "v(xtop.div)", "isupply": "i(vsupply)",
-}
+* SAMPLER CLOCKS
+vclk clk0 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
+vclkb clkb0 0 pulse({vdd} 0 0 {edge} {edge} {high} {period})
+rclk clk0 clk 50
+rclkb clkb0 clkb 50
+
+* CONTROLS
+vmodeh modeh0 0 {mode_h}
+vmodel model0 0 {mode_l}
+rmodeh modeh0 mode_h 1k
+rmodel model0 mode_l 1k
+{bits}
+evctrl vsource voffset vcm 0 1
+voffset voffset 0 pwl({offsets})
+rvctrl vsource vctrl 100
+cvctrl vctrl 0 2p
+
+* START-UP KICK
+ikick 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+let vd = v(p1) - v(p3)
+let vcm_out = v(vcm)
+linearize vd vcm_out
+wrdata {data} vd vcm_out
+quit
+.endc
+.end
+"""
+
+SWEEP = """\
+* tobrin loop bench, detector sweep
+.include {header}
+.include {netlist}
+.include {lib}/logic_input.spice
+
+vdd vdd 0 {vdd}
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+
+* REFERENCE PATH
+vref ref_src 0 sin(0 {ref_amplitude} {f_ref} 0 0 {ref_phase})
+rref ref_src ref_in 50
+xsquarer ref_in refclk refclkb vdd 0 ref_squarer
+xpulser refclk vdd pulse vdd 0 ss_pulser
+xctrl refclk ctrl_clk vdd 0 tspc_div2
+xctrl_load ctrl_clk vdd 0 logic_input
+cwire_refclk refclk 0 35f  $ the top's wire estimate and the PFD's reference input
+cwire_refclkb refclkb 0 20f
+cclock_b refclk 0 10f  $ clock input of the second sampler
+cclockb_b refclkb 0 10f
+
+* OSCILLATOR STAND-IN
+vinp inp_src 0 sin({vcm} {half} {f_in})
+vinn inn_src 0 sin({vcm} {minus_half} {f_in})
+rinp inp_src p1 {source_ohms}
+rinn inn_src p3 {source_ohms}
+
+* DETECTOR
+xssa p1 p3 sap san ib_ssa vdd 0 ss_buffer
+xsampler sap san refclk refclkb sp sn vdd 0 ss_sampler
+xpump sp sn pulse {g0} {g1} vctrl ib_pump vdd 0 ss_pump
+cwire_sap sap 0 5f
+cwire_san san 0 5f
+cwire_sp sp 0 5f
+cwire_sn sn 0 5f
+vhold vctrl 0 {vctrl}
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+let vin = v(sap) - v(san)
+let held = v(sp) - v(sn)
+let clock = v(refclk)
+let pump = i(vhold)
+wrdata {data} vin held clock pump
+quit
+.endc
+.end
+"""
+
+TOP = """\
+* tobrin closed loop, {title}
+.include {header}
+.include {netlist}
+.include {root}/analog/tobrin.spice
+.include {lib}/serializer_input.spice
+.include {lib}/logic_input.spice
+
+xtop ref_in {controls} ss_en 0 vdd 0 ctrl_clk cnt_clk up dn low high outp outn vdd 0 tobrin
+vsupply vdd 0 {vdd}
+
+* REFERENCE
+vref ref_src 0 sin(0 {ref_amplitude} {f_ref} {delay} 0 {ref_phase})
+rref ref_src ref_in 50
+
+* LOGIC
+* Outputs held at their locked levels; the sampler pump is enabled once the cores run.
+vss_en ss_en0 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd})
+rss_en ss_en0 ss_en 1k
+xload_ctrl ctrl_clk vdd 0 logic_input
+xload_cnt cnt_clk vdd 0 logic_input
+xload_up up vdd 0 logic_input
+xload_dn dn vdd 0 logic_input
+xload_low low vdd 0 logic_input
+xload_high high vdd 0 logic_input
+
+* SERIALIZER CLOCK INPUT
+xserializer outp outn vdd_ser 0 serializer_input
+vserializer vdd_ser 0 {vdd}
+
+* The ports are pulled apart at the operating point, which starts the oscillator with no
+* source in the circuit.
+.ic v(xtop.vctrl)={vctrl} v(xtop.p1)={kick_p} v(xtop.p3)={kick_n}
+.options method=trap klu
+.control
+set wr_vecnames
+set wr_singlescale
+save v(xtop.p1) v(xtop.p3) v(xtop.sap) v(xtop.san) v(xtop.refclk) v(xtop.sp) v(xtop.sn) v(xtop.vctrl) v(xtop.div) i(vsupply)
+tran {step} {stop} 0 {step}
+let port = v(xtop.p1) - v(xtop.p3)
+let vin = v(xtop.sap) - v(xtop.san)
+let held = v(xtop.sp) - v(xtop.sn)
+let clock = v(xtop.refclk)
+let vctrl = v(xtop.vctrl)
+let div = v(xtop.div)
+let supply = i(vsupply)
+wrdata {data} port vin held clock vctrl div supply
+quit
+.endc
+.end
+"""
 
 
-def note(text):
-    print(text, file=sys.stderr)
+class Runner:
+    """Runs the bench's decks one at a time and adds up their CPU time."""
+
+    def __init__(self, env):
+        self.env = env
+        self.dir = ngspice.prepare(env["DIR"])
+        self.vdd = float(env["VDD"])
+        self.cpu = 0.0
+
+    def run(self, name, text):
+        path = self.dir / f"{name}.sp"
+        path.write_text(text.replace("{data}", f"{name}.txt"))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        table = ngspice.finish(path, ngspice.start(path, BENCH), BENCH)
+        self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        return table
+
+    def common(self):
+        return dict(header=self.env["HEADER"], netlist=self.env["NETLIST"], lib=LIB, root=ROOT,
+                    vdd=self.vdd, step=f"{STEP:.6g}", data="{data}")
 
 
-# NETLIST
-def defined_cells(path):
-    pattern = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-    return {name.lower() for name in pattern.findall(Path(path).read_text())}
+def level(bit, vdd):
+    return f"{vdd if bit else 0:g}"
 
 
-def without_cells(source, target, dropped):
-    """Copy a netlist, leaving out the subcircuits named in dropped."""
-    kept, skipping = [], False
-    for line in Path(source).read_text().splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and words[1].lower() in dropped:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if head == ".ends" and skipping:
-            skipping = False
-    Path(target).write_text("\n".join(kept) + "\n")
-    return target
+# BAND CHOICE
+def pwl(levels, dwell, edge):
+    """PWL holding each level for one dwell from START, with edge-long transitions."""
+    points = [f"0 {levels[0]:g}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = START + index * dwell
+            points += [f"{at:.4g} {levels[index - 1]:g}", f"{at + edge:.4g} {levels[index]:g}"]
+    return " ".join(points)
 
 
-def stand_ins(missing, fit=None):
-    """Top-level .param and .model lines, and the stand-in subcircuits of the missing cells.
-
-    fit replaces the default value of any .param named in it.
-    """
-    fit = fit or {}
-    kept, block, name = [], [], None
-    for line in (LIB / "behavioural_blocks.spice").read_text().splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            name, block = words[1].lower(), [line]
-        elif name is not None:
-            block.append(line)
-            if head == ".ends":
-                if name in missing:
-                    kept.extend(block)
-                name = None
-        elif head == ".model":
-            kept.append(line)
-        elif head == ".param":
-            for word in words[1:]:
-                key, value = word.split("=")
-                kept.append(f".param {key}={fit.get(key, value)}")
-    return "\n".join(kept)
-
-
-def control_pins(preset):
-    code = {f"b{i}": preset["bank"][3 - i] for i in range(4)}
-    code["mode_h"] = "1" if preset["mode"] == "high" else "0"
-    code["mode_l"] = "0" if preset["mode"] == "high" else "1"
-    code["g1"], code["g0"] = preset["gain"]
-    return " ".join("vdd" if code[pin] == "1" else "0"
-                    for pin in ("b0", "b1", "b2", "b3", "mode_h", "mode_l", "g0", "g1"))
-
-
-def write_deck(path, setup, missing, fit, preset, phase, stop, data_name):
-    step = 1 / (STEPS_PER_CYCLE * F_VCO)
-    vctrl = float(preset["vctrl"])
-    netlist = without_cells(setup["netlist"], path.with_suffix(".cells.spice"), missing)
-    lines = [
-        "Tobrin closed loop",
-        f".include {setup['header']}",
-        f".include {netlist}",
-        stand_ins(missing, dict(fit, bhv_vzero=vctrl)),
-        f".include {LIB / 'serializer_input.spice'}",
-        f".include {LIB / 'loop_top.spice'}",
-        "",
-        f"xtop ref_in {control_pins(preset)} vdd vdd_ser 0 loop_top",
-        f"vsupply vdd 0 {setup['vdd']}",
-        f"vserializer vdd_ser 0 {setup['vdd']}",
-        f"vref ref_src 0 sin(0 {REF_AMPLITUDE} {F_REF:g} 0 0 {phase})",
-        "rref ref_src ref_in 50",
-        "",
-        f".ic v(xtop.vctrl)={vctrl} v(xtop.p1)={KICK_CM + KICK / 2} v(xtop.p3)={KICK_CM - KICK / 2}",
-        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-        ".options method=trap klu",
-        ".save " + " ".join(SAVED.values()),
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {data_name} " + " ".join(SAVED.values()),
-        ".endc",
-        ".end",
-    ]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(deck):
-    workdir = deck.parent
-    log_path = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = log_path.read_text(errors="replace")
-    if status != 0 or re.search(r"simulation interrupted|doAnalyses|timestep too small", text, re.I):
-        raise RuntimeError(f"ngspice failed, see {log_path}")
-    return cpu
-
-
-def simulate(setup, name, missing, fit, preset, phase, stop):
-    deck = setup["dir"] / f"{name}.sp"
-    write_deck(deck, setup, missing, fit, preset, phase, stop, f"{name}.txt")
-    cpu = run_ngspice(deck)
-    table = waves.read_table(setup["dir"] / f"{name}.txt")
-    if table["time"][-1] < 0.999 * stop:
-        raise RuntimeError(f"ngspice stopped early in the {name} run")
-    return table, cpu
-
-
-# MEASUREMENTS
-def measure(table, vdd):
+def oscillator_run(runner, name, mode, codes, offsets, dwell):
+    vdd = runner.vdd
+    bits = []
+    for bit in range(4):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        bits += [f"vb{bit} b{bit}0 0 pwl({pwl(levels, dwell, EDGE)})", f"rb{bit} b{bit}0 b{bit} 1k"]
+    text = OSCILLATOR.format(
+        title=f"{mode} mode", **runner.common(), edge=f"{EDGE:g}", high=f"{T_REF / 2 - EDGE:.6g}",
+        period=f"{T_REF:.6g}", mode_h=level(mode == "high", vdd), mode_l=level(mode == "low", vdd),
+        bits="\n".join(bits), offsets=pwl(offsets, dwell, 1e-9), stop=f"{START + len(codes) * dwell:.6g}")
+    table = runner.run(name, text)
     t = table["time"]
-    column = {key: table[name] for key, name in SAVED.items()}
-    port = column["p1"] - column["p3"]
-    start, stop = loop.last_cycles(t, column["refclk"], vdd / 2, CYCLES, edge="rise")
-    window = (start + 1e-12, stop)
+    results = []
+    for index in range(len(codes)):
+        end = START + (index + 1) * dwell
+        results.append(edges.frequency(t, table["vd"], 0.0, end - MEASURE, end))
+    late = t > START + (len(codes) - 1) * dwell
+    port_amplitude = swing_pp(t, table["vd"], t[-1] - MEASURE, t[-1]) / 2
+    return results, float(np.mean(table["vcm_out"][late])), port_amplitude
 
-    amplitude = swing_pp(t, port, *window) / 2
-    f_vco = edges.frequency(t, port, 0.0, *window)
-    held = column["sp"] - column["sn"]
-    ends, values = loop.held_voltages(t, held, column["refclk"], vdd / 2, *window)
-    errors = loop.edge_errors_ps(values, f_vco, amplitude)
+
+def choose_band(runner):
+    """The code whose band holds 30 f_ref nearest mid vctrl, and the vctrl that reaches it."""
+    predicted = {}
+    for mode in ("low", "high"):
+        found, _, _ = oscillator_run(runner, f"bank_{mode}", mode, BANK_CODES, [0.0] * len(BANK_CODES),
+                                     CODE_DWELL)
+        ngspice.log(BENCH, f"{mode} mode at vcm: " + ", ".join(
+            f"code {code} {f / 1e9:.4f} GHz" for code, f in zip(BANK_CODES, found)))
+        for bank, f in zip(range(16), loop.bank_frequencies(BANK_CODES, found, range(16))):
+            predicted[(mode, bank)] = f
+    mode, bank = loop.nearest(predicted, F_VCO)
+
+    codes = [bank] * len(VCTRL_STEPS)
+    found, vcm, port_amplitude = oscillator_run(runner, "vctrl", mode, codes, VCTRL_STEPS, VCTRL_DWELL)
+    offset, kvco = loop.tuning_point(VCTRL_STEPS, found, F_VCO)
+    ngspice.log(BENCH, f"{mode} mode code {bank}: " + ", ".join(
+        f"vcm{step:+.2f} V {f / 1e9:.4f} GHz" for step, f in zip(VCTRL_STEPS, found)))
+    return dict(mode=mode, bank=bank, vctrl=vcm + offset, vcm=vcm, kvco=kvco, port_amplitude=port_amplitude)
+
+
+# DETECTOR SWEEP
+def detector_sweep(runner, band):
+    """Held voltage and pump charge against the sampling phase, and the loop's lock point."""
+    f_in = F_VCO + SWEEP_OFFSET
+    g1, g0 = (level(bit == "1", runner.vdd) for bit in GAIN)
+    stop = (SWEEP_SETTLE + SWEEP_CYCLES + 0.2) * T_REF
+    text = SWEEP.format(
+        **runner.common(), ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", ref_phase=REF_PHASE,
+        vcm=f"{band['vcm']:.4f}", half=f"{band['port_amplitude'] / 2:.4f}",
+        minus_half=f"{-band['port_amplitude'] / 2:.4f}", f_in=f"{f_in:.6g}", source_ohms=SOURCE_OHMS,
+        g0=g0, g1=g1, vctrl=f"{band['vctrl']:.4f}", stop=f"{stop:.6g}")
+    table = runner.run("sweep", text)
+    t, clock = table["time"], table["clock"]
+    level_mid = runner.vdd / 2
+
+    start = SWEEP_SETTLE * T_REF
+    falls, delays = loop.sampling_delays(t, clock, level_mid, table["vin"], start, stop - T_REF, "fall")
+    ends, held = loop.held_voltages(t, table["held"], clock, level_mid, start, stop)
+    held = np.array([held[np.searchsorted(ends, fall)] for fall in falls])
+    charge = np.array([integral(t, table["pump"], fall, fall + T_REF) for fall in falls])
+
+    held_fit = loop.sine_fit(delays, held, f_in)
+    charge_fit = loop.sine_fit(delays, charge, f_in)
+    lock_delay, held_slope = loop.lock_point(held_fit, charge_fit, f_in, band["kvco"])
+    a, b, _ = charge_fit
+    w = 2 * math.pi * f_in
+    charge_slope = w * (a * math.cos(w * lock_delay) - b * math.sin(w * lock_delay))
+    amplitude = swing_pp(t, table["vin"], start, stop) / 2
+    return dict(lock_delay=lock_delay, held_slope=held_slope, detector=charge_slope * F_REF,
+                sampler_amplitude=amplitude)
+
+
+def integral(t, values, start, stop):
+    t, values = waves.segment(t, values, start, stop)
+    return float(np.trapezoid(values, t))
+
+
+# CLOSED LOOP
+def control_pins(band, vdd):
+    pins = {"bias_en": 1, "vco_en": 1, "mode_h": band["mode"] == "high", "mode_l": band["mode"] == "low"}
+    pins.update({f"b{bit}": (band["bank"] >> bit) & 1 for bit in range(4)})
+    pins["g0"], pins["g1"] = GAIN[1] == "1", GAIN[0] == "1"
+    order = ("bias_en", "vco_en", "mode_h", "mode_l", "b0", "b1", "b2", "b3", "g0", "g1")
+    return " ".join("vdd" if pins[name] else "0" for name in order)
+
+
+def top_run(runner, name, band, vctrl, delay, stop):
+    text = TOP.format(
+        title=name, **runner.common(), controls=control_pins(band, runner.vdd),
+        ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", delay=f"{delay:.6g}", ref_phase=REF_PHASE,
+        t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{vctrl:.5f}",
+        kick_p=KICK_CM + KICK / 2, kick_n=KICK_CM - KICK / 2, stop=f"{stop:.6g}")
+    table = runner.run(name, text)
+    if table["time"][-1] < 0.999 * stop:
+        raise SystemExit(f"{BENCH} bench: ngspice stopped early in the {name} run")
+    return table
+
+
+def find_start(runner, band, sweep):
+    """vctrl and reference delay that put the first pumped sample START_ERROR from lock."""
+    vctrl = band["vctrl"]
+    for attempt in range(2):
+        table = top_run(runner, f"phase{attempt}", band, vctrl, 0.0, T_EN)
+        t = table["time"]
+        f_pre = edges.frequency(t, table["vin"], 0.0, T_EN - FREQUENCY_WINDOW, T_EN)
+        ngspice.log(BENCH, f"pump off, vctrl {vctrl:.4f} V: {f_pre / 1e9:.5f} GHz")
+        if abs(f_pre - F_VCO) < RETUNE_HZ or attempt == 1:
+            break
+        vctrl -= (f_pre - F_VCO) / band["kvco"]
+    falls, delays = loop.sampling_delays(t, table["clock"], runner.vdd / 2, table["vin"],
+                                         T_EN - PHASE_WINDOW, T_EN, "fall")
+    shift = loop.start_delay(falls[-1] + delays[-1], falls[-1], sweep["lock_delay"], START_ERROR, 1 / f_pre)
+    return vctrl, shift, f_pre
+
+
+def measure(table, vdd, sweep):
+    t = table["time"]
+    start, stop = loop.last_cycles(t, table["clock"], vdd / 2, CYCLES, edge="rise")
+    window = (start + 1e-12, stop)
+    ends, held = loop.held_voltages(t, table["held"], table["clock"], vdd / 2, *window)
+    errors = loop.edge_errors_ps(held, sweep["held_slope"])
+    falls, delays = loop.sampling_delays(t, table["clock"], vdd / 2, table["vin"], start, stop, "fall")
+    period = 1 / edges.frequency(t, table["vin"], 0.0, *window)
+    timing = (delays - sweep["lock_delay"] + period / 2) % period - period / 2
+
+    all_ends, all_held = loop.held_voltages(t, table["held"], table["clock"], vdd / 2, T_EN, t[-1])
+    history = dict(ends=all_ends, errors=loop.edge_errors_ps(all_held, sweep["held_slope"]),
+                   t=t, vctrl=table["vctrl"])
+    inside = (t >= start) & (t <= stop)
     figures = {
         "lock_err_ps": float(np.max(np.abs(errors))),
-        "edge_offset_ps": loop.edge_offset_ps(t, port, column["refclk"], vdd / 2, *window, slope=LOCK_SLOPE),
-        "ratio_err_ppm": loop.ratio_error_ppm(t, column["div"], column["refclk"], vdd / 2, vdd / 2, *window),
-        "power_analog_mw": power.average_power_mw(t, column["isupply"], vdd, start, stop),
-        "amplitude_v": amplitude,
-        "f_vco_ghz": f_vco / 1e9,
-        "vctrl_v": float(np.mean(column["vctrl"][(t >= start) & (t <= stop)])),
+        "edge_err_ps": float(np.max(np.abs(timing)) * 1e12),
+        "ratio_err_ppm": loop.ratio_error_ppm(t, table["div"], table["clock"], vdd / 2, vdd / 2, *window),
+        "power_analog_mw": power.average_power_mw(t, table["supply"], vdd, start, stop),
+        "start_err_ps": float(history["errors"][0]),
+        "f_vco_ghz": 1e-9 / period,
+        "vctrl_v": float(np.mean(table["vctrl"][inside])),
+        "port_amplitude_v": swing_pp(t, table["port"], *window) / 2,
+        "sampler_amplitude_v": swing_pp(t, table["vin"], *window) / 2,
     }
-
-    # A correction of the right sign shrinks the error from cycle to cycle.
-    slope = np.polyfit(ends, errors, 1)[0]
-    figures["correction_sign"] = float(-np.sign(slope * np.mean(errors)))
-
-    all_ends, all_values = loop.held_voltages(t, held, column["refclk"], vdd / 2, t[0], t[-1])
-    all_errors = loop.edge_errors_ps(all_values, f_vco, amplitude)
-    figures["start_err_ps"] = float(all_errors[all_ends > START_AFTER][0])
-    history = {"ends": all_ends, "errors": all_errors, "t": t, "vctrl": column["vctrl"]}
     return figures, history
 
 
 def plot_lock(path, history, title):
     """Sampling-edge error and vctrl, each a value a reference cycle."""
     ends, t, vctrl = history["ends"], history["t"], history["vctrl"]
-    mean_vctrl = [np.mean(vctrl[(t > end - 1 / F_REF) & (t <= end)]) for end in ends]
+    mean_vctrl = [np.mean(vctrl[(t > end - T_REF) & (t <= end)]) for end in ends]
     figure, axes = plots.new_figure(rows=2)
     axes[0, 0].plot(ends * 1e9, history["errors"], marker=".", markersize=3, linewidth=0.8)
+    axes[0, 0].axhspan(-5, 5, color="tab:green", alpha=0.15)
     axes[0, 0].set_ylabel("sampling-edge error (ps)")
     axes[0, 0].set_title(title)
     axes[1, 0].plot(ends * 1e9, mean_vctrl, marker=".", markersize=3, linewidth=0.8)
@@ -250,75 +410,36 @@ def plot_lock(path, history, title):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", nargs="+", default=["whole"], choices=["whole", "settle", "transistor"])
-    parser.add_argument("--whole-stop", type=float, default=WHOLE_STOP)
-    parser.add_argument("--settle-stop", type=float, default=SETTLE_STOP)
-    parser.add_argument("--transistor-stop", type=float, default=TRANSISTOR_STOP)
-    for key in ("mode", "bank", "gain", "vctrl", "phase", "settle_phase", "transistor_phase"):
-        parser.add_argument("--" + key.replace("_", "-"), dest=key, help="override the corner's preset")
+    parser.add_argument("--stop", type=float, default=WHOLE_STOP, help="closed-loop run length (s)")
     args = parser.parse_args()
+    env = ngspice.environment(BENCH)
+    runner = Runner(env)
 
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    setup = {
-        "dir": Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve(),
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-    }
-    setup["dir"].mkdir(parents=True, exist_ok=True)
-    (setup["dir"] / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    preset = dict(PRESETS[corner])
-    for key in preset:
-        if getattr(args, key, None) is not None:
-            preset[key] = getattr(args, key)
+    band = choose_band(runner)
+    sweep = detector_sweep(runner, band)
+    ngspice.log(BENCH, f"lock delay {sweep['lock_delay'] * 1e12:.1f} ps, held slope "
+                f"{sweep['held_slope'] * 1e-9:.2f} mV/ps, detector {sweep['detector'] * 1e-6:.4f} uA/ps")
+    vctrl, shift, f_pre = find_start(runner, band, sweep)
+    table = top_run(runner, "whole", band, vctrl, shift, args.stop)
+    figures, history = measure(table, runner.vdd, sweep)
 
-    missing = set(CELLS) - defined_cells(setup["netlist"])
-    if missing:
-        note("stand-ins for missing cells: " + " ".join(sorted(missing)))
-    figures = {}
-
-    # WHOLE LOOP
-    if "whole" in args.runs:
-        table, cpu = simulate(setup, "whole", missing, FIT[corner], preset, preset["phase"], args.whole_stop)
-        whole, history = measure(table, setup["vdd"])
-        for key in ("lock_err_ps", "edge_offset_ps", "ratio_err_ppm", "power_analog_mw", "start_err_ps",
-                    "amplitude_v", "f_vco_ghz", "vctrl_v"):
-            figures[key] = whole[key]
-        figures["power_mw"] = whole["power_analog_mw"] + LOGIC_MW
-        figures["cpu_s"] = cpu
-        if corner == "typical":
-            path = ROOT / "doc" / "plots" / "lock_typical.png" if not missing else setup["dir"] / "lock_typical.png"
-            plot_lock(path, history, "Whole loop on transistors, typical (schematic)")
-
-    # SETTLING RUN
-    if "settle" in args.runs:
-        table, cpu = simulate(setup, "settle", missing | OSCILLATOR_AND_DIVIDERS, FIT[corner], preset,
-                              preset["settle_phase"], args.settle_stop)
-        settle, history = measure(table, setup["vdd"])
-        for key in ("lock_err_ps", "edge_offset_ps", "start_err_ps", "vctrl_v"):
-            figures["settle_" + key] = settle[key]
-        figures["settle_cpu_s"] = cpu
-        figures["lock_err_ps"] = settle["lock_err_ps"]
-        figures["edge_offset_ps"] = settle["edge_offset_ps"]
-        if corner == "typical":
-            path = ROOT / "doc" / "plots" / "lock_typical.png" if not missing else setup["dir"] / "lock_typical.png"
-            plot_lock(path, history, "Settling run, behavioural oscillator and dividers, typical")
-
-    # TRANSISTOR RUN
-    if "transistor" in args.runs:
-        table, cpu = simulate(setup, "transistor", missing, FIT[corner], preset,
-                              preset["transistor_phase"], args.transistor_stop)
-        cycles, history = measure(table, setup["vdd"])
-        for key in ("lock_err_ps", "ratio_err_ppm", "start_err_ps", "correction_sign", "power_analog_mw",
-                    "amplitude_v", "f_vco_ghz", "vctrl_v", "edge_offset_ps"):
-            figures["transistor_" + key] = cycles[key]
-        figures["transistor_cpu_s"] = cpu
-        figures["ratio_err_ppm"] = cycles["ratio_err_ppm"]
-        figures["power_analog_mw"] = cycles["power_analog_mw"]
-        figures["power_mw"] = cycles["power_analog_mw"] + LOGIC_MW
-        if corner == "typical":
-            plot_lock(setup["dir"] / "transistor_typical.png", history, "Transistor run, typical")
-
+    figures["power_mw"] = figures["power_analog_mw"] + LOGIC_MW
+    figures.update({
+        "code": (16 if band["mode"] == "high" else 0) + band["bank"],
+        "vctrl_start_v": vctrl,
+        "f_start_ghz": f_pre / 1e9,
+        "kvco_mhz_per_v": band["kvco"] / 1e6,
+        "lock_delay_ps": sweep["lock_delay"] * 1e12,
+        "held_slope_mv_per_ps": sweep["held_slope"] * 1e-9,
+        "detector_ua_per_ps": sweep["detector"] * 1e-6,
+        "sweep_amplitude_v": sweep["sampler_amplitude"],
+        "cpu_s": runner.cpu,
+    })
+    if env["CORNER"] == "typical":
+        plot_lock(ROOT / "doc" / "plots" / "lock_typical.png", history,
+                  "Whole loop on transistors, typical (schematic)")
+    plot_lock(runner.dir / f"lock_{env['CORNER']}.png", history,
+              f"Whole loop on transistors, {env['CORNER']} (schematic)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -326,6 +447,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
-        note(f"loop bench failed: {error}")
-        sys.exit(1)
+    except (ValueError, KeyError, OSError) as error:
+        raise SystemExit(f"{BENCH} bench failed: {error}")

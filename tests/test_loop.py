@@ -4,12 +4,20 @@ import numpy as np
 import pytest
 
 from tobrin_meas.loop import (
+    bank_frequencies,
     edge_errors_ps,
     edge_offset_ps,
     held_voltages,
     last_cycles,
     lock_error_ps,
+    lock_point,
+    nearest,
     ratio_error_ppm,
+    sampling_delays,
+    sine_fit,
+    sine_zeros,
+    start_delay,
+    tuning_point,
 )
 
 F_REF = 160e6
@@ -17,6 +25,8 @@ T_REF = 1 / F_REF
 F_VCO = 30 * F_REF
 AMPLITUDE = 0.8
 VDD = 1.8
+SLOPE = 2 * math.pi * F_VCO * AMPLITUDE  # held volts per second of edge shift for an ideal held sine
+T_VCO = 1 / F_VCO
 
 
 def square(t, period, fall_at, vdd=VDD, edge=20e-12):
@@ -42,14 +52,15 @@ def held_trace(errors_ps, step=1e-12):
 
 def test_edge_error_known_answer():
     volts = 2 * math.pi * F_VCO * AMPLITUDE * 3e-12
-    assert edge_errors_ps([volts], F_VCO, AMPLITUDE)[0] == pytest.approx(3.0, rel=1e-9)
-    assert edge_errors_ps([-volts], F_VCO, AMPLITUDE)[0] == pytest.approx(-3.0, rel=1e-9)
+    assert edge_errors_ps([volts], SLOPE)[0] == pytest.approx(3.0, rel=1e-9)
+    assert edge_errors_ps([-volts], SLOPE)[0] == pytest.approx(-3.0, rel=1e-9)
+    assert edge_errors_ps([volts], -SLOPE)[0] == pytest.approx(-3.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("errors", [[0.5, -1.0, 4.0, 2.0, -0.3], [-4.0, 0.5, 1.0, 2.0, 0.3], [0.3, 1.0, 2.0, -0.5, 4.0]])
 def test_lock_error_picks_largest_magnitude(errors):
     t, held, clock = held_trace(errors)
-    found = lock_error_ps(t, held, clock, VDD / 2, F_VCO, AMPLITUDE, 0, t[-1])
+    found = lock_error_ps(t, held, clock, VDD / 2, SLOPE, 0, t[-1])
     # the held value is A sin(2 pi f dt), so a small-angle reading of 4 ps falls short by under 1 %
     assert found == pytest.approx(4.0, rel=0.01)
 
@@ -65,7 +76,7 @@ def test_held_voltages_follow_the_clock_order():
 def test_lock_error_window_keeps_only_the_last_cycles():
     t, held, clock = held_trace([8.0, 0.5, -1.5, 1.0])
     start, stop = last_cycles(t, clock, VDD / 2, 2, edge="rise")
-    assert lock_error_ps(t, held, clock, VDD / 2, F_VCO, AMPLITUDE, start + 1e-12, stop) == pytest.approx(1.5, rel=0.01)
+    assert lock_error_ps(t, held, clock, VDD / 2, SLOPE, start + 1e-12, stop) == pytest.approx(1.5, rel=0.01)
 
 
 def test_edge_offset_sign_and_slope():
@@ -98,16 +109,154 @@ def test_ratio_error_catches_a_wrong_count():
 def test_missing_or_garbled_input_raises():
     t, held, clock = held_trace([1.0, 2.0])
     with pytest.raises(ValueError):
-        lock_error_ps(t, held, np.zeros_like(clock), VDD / 2, F_VCO, AMPLITUDE, 0, t[-1])
+        lock_error_ps(t, held, np.zeros_like(clock), VDD / 2, SLOPE, 0, t[-1])
     bad = held.copy()
     bad[100] = np.nan
     with pytest.raises(ValueError):
-        lock_error_ps(t, bad, clock, VDD / 2, F_VCO, AMPLITUDE, 0, t[-1])
+        lock_error_ps(t, bad, clock, VDD / 2, SLOPE, 0, t[-1])
     with pytest.raises(ValueError):
-        lock_error_ps(t[:1], held[:1], clock[:1], VDD / 2, F_VCO, AMPLITUDE, 0, 1)
+        lock_error_ps(t[:1], held[:1], clock[:1], VDD / 2, SLOPE, 0, 1)
     with pytest.raises(ValueError):
-        edge_errors_ps([0.1], F_VCO, 0.0)
+        edge_errors_ps([0.1], 0.0)
     with pytest.raises(ValueError):
         last_cycles(t, clock, VDD / 2, 10)
     with pytest.raises(ValueError):
         ratio_error_ppm(t, np.zeros_like(t), clock, VDD / 2, VDD / 2, 0, t[-1])
+
+
+# START AND LOCK POINT
+
+def test_bank_line_known_answer():
+    inductance, c0, step = 0.5e-9, 1.6e-12, 0.03e-12
+    codes = np.arange(16)
+    exact = 1 / (2 * math.pi * np.sqrt(inductance * (c0 + codes * step)))
+    found = bank_frequencies([0, 15], exact[[0, 15]], codes)
+    assert found == pytest.approx(exact, rel=1e-9)
+    assert found[0] > found[-1]
+
+
+def test_bank_line_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        bank_frequencies([3, 3], [4.8e9, 4.7e9], [0])
+    with pytest.raises(ValueError):
+        bank_frequencies([0, 15], [4.8e9, -1.0], [0])
+    with pytest.raises(ValueError):
+        bank_frequencies([0, 15], [4.8e9], [0])
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_nearest_in_both_orders(order):
+    values = {"a": 4.79e9, "b": 4.805e9, "c": 4.83e9}
+    candidates = {key: values[key] for key in order}
+    assert nearest(candidates, 4.8e9) == "b"
+    with pytest.raises(ValueError):
+        nearest({}, 4.8e9)
+
+
+def test_tuning_point_known_answer_and_sign():
+    vctrl = [0.6, 0.7, 0.8]
+    rising = [4.78e9, 4.795e9, 4.81e9]
+    v, kvco = tuning_point(vctrl, rising, 4.8e9)
+    assert v == pytest.approx(0.7 + 0.005e9 / 150e6, rel=1e-9)
+    assert kvco == pytest.approx(150e6, rel=1e-9)
+    v, kvco = tuning_point(vctrl, rising[::-1], 4.8e9)
+    assert kvco == pytest.approx(-150e6, rel=1e-9)
+    assert v == pytest.approx(0.7 - 0.005e9 / 150e6, rel=1e-9)
+    with pytest.raises(ValueError):
+        tuning_point([0.7, 0.7], [4.8e9, 4.81e9], 4.8e9)
+    with pytest.raises(ValueError):
+        tuning_point([0.6, 0.8], [4.8e9, 4.8e9], 4.8e9)
+
+
+def sampled_sweep(delay_to_crossing, slope="fall", cycles=6, step=0.5e-12):
+    """Clock falling at (k + 1/2) T_ref and a 4.8 GHz sine crossing zero on `slope` delay later."""
+    t = np.arange(0, cycles * T_REF, step)
+    clock = square(t, T_REF, T_REF / 2)
+    sign = -1 if slope == "fall" else 1
+    signal = sign * np.sin(2 * math.pi * F_VCO * (t - T_REF / 2 - delay_to_crossing))
+    return t, clock, signal
+
+
+@pytest.mark.parametrize("slope", ["fall", "rise"])
+def test_sampling_delays_known_answer(slope):
+    t, clock, signal = sampled_sweep(37e-12, slope)
+    edges, delays = sampling_delays(t, clock, VDD / 2, signal, 0, t[-1], slope)
+    assert edges.size >= 4
+    assert delays == pytest.approx(np.full(delays.size, 37e-12), abs=0.3e-12)
+    other = "rise" if slope == "fall" else "fall"
+    _, shifted = sampling_delays(t, clock, VDD / 2, signal, 0, t[-1], other)
+    assert shifted == pytest.approx(np.full(shifted.size, 37e-12 + T_VCO / 2), abs=0.3e-12)
+
+
+def test_sampling_delays_rejects_a_dead_clock():
+    t, clock, signal = sampled_sweep(37e-12)
+    with pytest.raises(ValueError):
+        sampling_delays(t, np.zeros_like(clock), VDD / 2, signal, 0, t[-1])
+    with pytest.raises(ValueError):
+        sampling_delays(t, clock, VDD / 2, np.ones_like(signal), 0, t[-1])
+
+
+def held_sweep(gain, lock_delay, offset=0.0, points=12):
+    """Held values of a sampler with held gain `gain` over one turn of delays."""
+    delays = np.arange(points) * T_VCO / points
+    held = gain * AMPLITUDE * np.sin(2 * math.pi * F_VCO * (delays - lock_delay)) + offset
+    return delays, held
+
+
+def test_sine_fit_and_zeros_known_answer():
+    delays, held = held_sweep(0.8, 40e-12, offset=0.02)
+    fit = sine_fit(delays, held, F_VCO)
+    zeros = sorted(sine_zeros(fit, F_VCO))
+    rising = [zero for zero in zeros if zero[1] > 0][0]
+    falling = [zero for zero in zeros if zero[1] < 0][0]
+    shift = math.asin(0.02 / (0.8 * AMPLITUDE)) / (2 * math.pi * F_VCO)
+    assert rising[0] == pytest.approx(40e-12 - shift, abs=0.01e-12)
+    assert falling[0] == pytest.approx(40e-12 + T_VCO / 2 + shift, abs=0.01e-12)
+    assert rising[1] == pytest.approx(0.8 * SLOPE * math.cos(2 * math.pi * F_VCO * shift), rel=1e-6)
+
+
+def test_held_gain_other_than_one_is_measured_not_assumed():
+    # a sampler that holds 0.8 of its input must not read 20 % small
+    delays, held = held_sweep(0.8, 40e-12)
+    charge = 1e-15 * np.sin(2 * math.pi * F_VCO * (delays - 40e-12))
+    delay, slope = lock_point(sine_fit(delays, held, F_VCO), sine_fit(delays, charge, F_VCO), F_VCO, 150e6)
+    assert delay == pytest.approx(40e-12, abs=0.01e-12)
+    volts = 0.8 * AMPLITUDE * math.sin(2 * math.pi * F_VCO * 3e-12)
+    assert edge_errors_ps([volts], slope)[0] == pytest.approx(3.0, rel=0.01)
+    assert edge_errors_ps([volts], SLOPE)[0] == pytest.approx(2.4, rel=0.01)
+
+
+@pytest.mark.parametrize("kvco, expected", [(150e6, 40e-12), (-150e6, 40e-12 + T_VCO / 2)])
+def test_lock_point_follows_the_loop_sign(kvco, expected):
+    delays, held = held_sweep(1.0, 40e-12)
+    charge = 2e-15 * np.sin(2 * math.pi * F_VCO * (delays - 41e-12))
+    delay, slope = lock_point(sine_fit(delays, held, F_VCO), sine_fit(delays, charge, F_VCO), F_VCO, kvco)
+    assert delay == pytest.approx(expected, abs=0.01e-12)
+    assert np.sign(slope) == np.sign(kvco)
+
+
+def test_sine_fit_rejects_garbled_input():
+    delays, held = held_sweep(1.0, 40e-12)
+    with pytest.raises(ValueError):
+        sine_fit(delays[:3], held[:3], F_VCO)
+    bad = held.copy()
+    bad[2] = np.nan
+    with pytest.raises(ValueError):
+        sine_fit(delays, bad, F_VCO)
+    with pytest.raises(ValueError):
+        sine_fit(delays, held + 2.0, F_VCO)
+
+
+@pytest.mark.parametrize("error", [30e-12, -30e-12])
+def test_start_delay_places_the_edge(error):
+    t, clock, signal = sampled_sweep(37e-12)
+    edges, delays = sampling_delays(t, clock, VDD / 2, signal, 0, t[-1])
+    zero = edges[1] + delays[1]
+    shift = start_delay(zero, edges[1], 60e-12, error, T_VCO)
+    assert 0 <= shift < T_VCO
+    moved = edges[1] + shift
+    later = zero + T_VCO * np.arange(-3, 4)
+    after = later[later > moved][0]
+    assert after - moved == pytest.approx(60e-12 + error, abs=1e-15)
+    with pytest.raises(ValueError):
+        start_delay(zero, edges[1], 60e-12, error, 0.0)

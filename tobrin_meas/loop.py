@@ -35,17 +35,22 @@ def held_voltages(t, held, clock, level, start, stop, guard=20e-12):
     return ends, np.interp(ends - guard, t, held)
 
 
-def edge_errors_ps(held, f_vco, amplitude):
-    """Sampling-edge error per held value, |V_held| / (2 pi f A), in ps (signed)."""
-    if not (f_vco > 0 and amplitude > 0):
-        raise ValueError("frequency and amplitude must be positive")
-    return np.asarray(held, dtype=float) / (2 * math.pi * f_vco * amplitude) * 1e12
+def edge_errors_ps(held, slope):
+    """Sampling-edge error per held value, V_held / slope, in ps, positive for an early edge.
+
+    slope is the held voltage's change per second of delay from the sampling edge to the
+    signal's crossing, at the lock point, measured on the sampler itself, so the sampler's
+    own held gain is in it.
+    """
+    if not (np.isfinite(slope) and slope != 0):
+        raise ValueError("the held slope must be finite and non-zero")
+    return np.asarray(held, dtype=float) / slope * 1e12
 
 
-def lock_error_ps(t, held, clock, level, f_vco, amplitude, start, stop, guard=20e-12):
+def lock_error_ps(t, held, clock, level, slope, start, stop, guard=20e-12):
     """Largest |sampling-edge error| over the hold intervals that end inside [start, stop]."""
     _, values = held_voltages(t, held, clock, level, start, stop, guard)
-    return float(np.max(np.abs(edge_errors_ps(values, f_vco, amplitude))))
+    return float(np.max(np.abs(edge_errors_ps(values, slope))))
 
 
 def edge_offset_ps(t, port, clock, level, start, stop, slope="rise"):
@@ -66,3 +71,123 @@ def ratio_error_ppm(t, divided, reference, divided_level, reference_level, start
     f_div = frequency(t, divided, divided_level, start, stop)
     f_ref = frequency(t, reference, reference_level, start, stop)
     return float(abs(f_div / f_ref - 1) * 1e6)
+
+
+# START AND LOCK POINT
+
+def bank_frequencies(banks, frequencies, wanted):
+    """Frequencies at the wanted bank codes from a straight line of 1/f^2 against the code.
+
+    The bank adds capacitance in binary steps, so 1/f^2 = L (C0 + code dC) is a line.
+    """
+    banks = np.asarray(banks, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if banks.shape != frequencies.shape or np.unique(banks).size < 2:
+        raise ValueError("two or more distinct bank codes with one frequency each are needed")
+    if not np.all(np.isfinite(frequencies) & (frequencies > 0)):
+        raise ValueError("frequencies must be positive")
+    slope, offset = np.polyfit(banks, frequencies ** -2.0, 1)
+    inverse = offset + slope * np.asarray(wanted, dtype=float)
+    if np.any(inverse <= 0):
+        raise ValueError("the bank line gives no frequency at some wanted code")
+    return inverse ** -0.5
+
+
+def nearest(candidates, target):
+    """Key of the candidate value nearest to target (the first such key on a tie)."""
+    if not candidates:
+        raise ValueError("no candidates")
+    return min(candidates, key=lambda key: abs(candidates[key] - target))
+
+
+def tuning_point(vctrl, frequencies, target):
+    """vctrl at which a straight line through (vctrl, f) reaches target, and its slope in Hz/V."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vctrl.shape != frequencies.shape or np.unique(vctrl).size < 2:
+        raise ValueError("two or more distinct vctrl values with one frequency each are needed")
+    if not np.all(np.isfinite(frequencies)):
+        raise ValueError("frequencies must be finite")
+    slope, offset = np.polyfit(vctrl, frequencies, 1)
+    if abs(slope * np.ptp(vctrl)) <= 1e-9 * np.mean(np.abs(frequencies)):
+        raise ValueError("the frequency does not move with vctrl")
+    return float((target - offset) / slope), float(slope)
+
+
+def sampling_delays(t, clock, level, signal, start, stop, slope="fall"):
+    """Time from each falling clock edge in [start, stop] to the next crossing of signal through 0.
+
+    The sampler holds from the falling clock edge, so a steady delay means a steady sampling phase.
+    """
+    t, signal = trace(t, signal)
+    _, clock = trace(t, clock)
+    edges = crossings(t, clock, level, "fall", start, stop)
+    zeros = crossings(t, signal, 0.0, slope)
+    if edges.size == 0 or zeros.size == 0:
+        raise ValueError("no clock edge or no crossing of the signal")
+    index = np.searchsorted(zeros, edges)
+    keep = index < zeros.size
+    if not np.any(keep):
+        raise ValueError("no crossing of the signal after the clock edges")
+    return edges[keep], zeros[index[keep]] - edges[keep]
+
+
+def sine_fit(delays, values, frequency):
+    """Least-squares values = a sin(w d) + b cos(w d) + c, as (a, b, c), with w = 2 pi frequency."""
+    delays = np.asarray(delays, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if delays.shape != values.shape or delays.size < 4:
+        raise ValueError("four or more points are needed for the fit")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(values))):
+        raise ValueError("points must be finite")
+    w = 2 * math.pi * frequency
+    basis = np.column_stack([np.sin(w * delays), np.cos(w * delays), np.ones_like(delays)])
+    (a, b, c), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    if math.hypot(a, b) <= abs(c):
+        raise ValueError("the fitted sine never crosses zero")
+    return float(a), float(b), float(c)
+
+
+def sine_zeros(fit, frequency):
+    """The two delays in [0, 1/frequency) where the fitted sine is zero, with its slope there (per s)."""
+    a, b, c = fit
+    w = 2 * math.pi * frequency
+    period = 1 / frequency
+    amplitude, angle = math.hypot(a, b), math.atan2(b, a)
+    base = math.asin(-c / amplitude)
+    zeros = []
+    for phase in (base, math.pi - base):
+        delay = ((phase - angle) / w) % period
+        zeros.append((delay, w * (a * math.cos(w * delay) - b * math.sin(w * delay))))
+    return zeros
+
+
+def lock_point(held_fit, charge_fit, frequency, kvco):
+    """Delay and held slope of the stable zero of the held sine.
+
+    The loop settles where the held voltage is zero on the side where a later sampling edge
+    makes the pump push the oscillator faster, which pulls the edge back. A held zero sits
+    within a quarter period of the charge's own zero, so the charge slope at the held zero
+    decides the side.
+    """
+    a, b, c = charge_fit
+    w = 2 * math.pi * frequency
+    stable = []
+    for delay, held_slope in sine_zeros(held_fit, frequency):
+        charge_slope = w * (a * math.cos(w * delay) - b * math.sin(w * delay))
+        if charge_slope * kvco > 0:
+            stable.append((delay, held_slope))
+    if len(stable) != 1:
+        raise ValueError("the held and charge fits do not give one stable zero")
+    return stable[0]
+
+
+def start_delay(zero_time, edge_time, lock_delay, error, period):
+    """Shift in [0, period) of edge_time that makes its delay to zero_time lock_delay + error.
+
+    zero_time is a crossing of the sampled signal on the locking slope after edge_time, from a
+    run whose signal does not depend on the edges, so the shifted edge sees the same crossings.
+    """
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    return float((zero_time - edge_time - lock_delay - error) % period)
