@@ -36,11 +36,13 @@ vddcore vddcore 0 {vdd}
 iref ibias 0 100u
 icml vdd ibcml 100u
 ibuf vdd ibbuf 100u
+issa vdd ibssa 100u
+issb vdd ibssb 100u
 
 * OSCILLATOR
 xcoil p1 p2 p3 p4 o coil
 xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
-xload p1 p2 p3 p4 clk clkb ibcml ibbuf outp outn vdd 0 vco_loads
+xload p1 p2 p3 p4 clk clkb ibcml ibbuf ibssa ibssb outp outn vdd 0 vco_loads
 
 * CONTROLS
 * The sampler clocks are held with the main sampler tracking, so the ports see
