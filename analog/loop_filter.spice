@@ -1,4 +1,4 @@
-.subckt loop_filter vctrl vcm hold vdd vss r=10k c1=40p c2=2p
+.subckt loop_filter vctrl vcm hold vdd vss r=16.3k c1=24p c2=1.24p
 
 * FILTER
 xr vctrl zero vss sky130_fd_pr__res_high_po_1p41 l={(r - 221)*1.409/325 - 0.247}  $ body length for r at 325 Ohm/sq after the 221 Ohm head

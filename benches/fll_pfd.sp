@@ -1,7 +1,7 @@
 Frequency helper bench, PFD windows and helper pump enable
 
-* Filter and pump as used in the loop: I_fll * R must stay above 1 V.
-.param filter_r=4.1k filter_c1=96p filter_c2=5p pump_ratio=13
+* The loop_filter cell with its own values, and the pump ratio of the loop (I_fll * R must stay above 1 V).
+.param pump_ratio=13
 
 vdd vdd 0 {vdd}
 
@@ -45,7 +45,7 @@ xpfd ref div en_pfd wide up dn vdd_pfd 0 fll_pfd
 xpump up dn en_pump pump_out pump_bias vdd 0 fll_pump ratio={pump_ratio}
 ipump_bias vdd pump_bias 20u
 vpump_meter pump_out vctrl_a 0
-xfilter_a vctrl_a vcm_a hold_a vdd 0 loop_filter r={filter_r} c1={filter_c1} c2={filter_c2}
+xfilter_a vctrl_a vcm_a hold_a vdd 0 loop_filter
 vcm_a_source vcm_a_ideal 0 0.75
 rcm_a vcm_a_ideal vcm_a 2k
 vhold_a hold_a 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)

@@ -1,7 +1,7 @@
 Frequency helper bench, pump currents, vctrl window and hold
 
-* Filter and pump as used in the loop: I_fll * R must stay above 1 V.
-.param filter_r=4.1k filter_c1=96p filter_c2=5p pump_ratio=13
+* The loop_filter cell with its own values, and the pump ratio of the loop (I_fll * R must stay above 1 V).
+.param pump_ratio=13
 
 vdd vdd 0 {vdd}
 
@@ -34,7 +34,7 @@ xmon_highp high_seen high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 
 * diode-connected lvt device) and the filter starts at 1.3 V. The 10 MOhm resistors set the
 * starting voltages in the operating point and give the open filters a DC path in the sweeps.
 vdd_hold vdd_hold 0 {vdd}
-xfilter_h vctrl_h vcm_h hold_h vdd_hold 0 loop_filter r={filter_r} c1={filter_c1} c2={filter_c2}
+xfilter_h vctrl_h vcm_h hold_h vdd_hold 0 loop_filter
 vcm_h_source vcm_h_ideal 0 0.9
 rcm_h vcm_h_ideal vcm_h 2k
 vhold_h hold_h 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -45,7 +45,7 @@ xwindow_h vctrl_h vcm_h low_h high_h vdd 0 vctrl_window
 vstart_h start_h 0 0.3
 rstart_h start_h vctrl_h 10meg
 
-xfilter_r vctrl_r vcm_r hold_h vdd 0 loop_filter r={filter_r} c1={filter_c1} c2={filter_c2}
+xfilter_r vctrl_r vcm_r hold_h vdd 0 loop_filter
 irep vdd vcm_r 50u
 xrep vcm_r vcm_r 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.15 ad=0.56 as=0.56 pd=4.42 ps=4.42
 xpump_r 0 0 0 vctrl_r pump_r_bias vdd 0 fll_pump ratio={pump_ratio}
@@ -56,7 +56,7 @@ rstart_r start_r vctrl_r 10meg
 
 * FILTER ADMITTANCE FIXTURE
 vfilter_ac filter_ac 0 dc 0.75 ac 1
-xfilter_ac filter_ac vcm_ac 0 vdd 0 loop_filter r={filter_r} c1={filter_c1} c2={filter_c2}
+xfilter_ac filter_ac vcm_ac 0 vdd 0 loop_filter
 vcm_ac vcm_ac 0 0.75
 
 .options method=trap

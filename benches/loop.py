@@ -149,11 +149,12 @@ vhold vctrl 0 {vctrl}
 set wr_vecnames
 set wr_singlescale
 tran {step} {stop} 0 {step}
+let port = v(p1) - v(p3)
 let vin = v(sap) - v(san)
 let held = v(sp) - v(sn)
 let clock = v(refclk)
 let pump = i(vhold)
-wrdata {data} vin held clock pump
+wrdata {data} port vin held clock pump
 quit
 .endc
 .end
@@ -306,7 +307,7 @@ def detector_sweep(runner, band):
     level_mid = runner.vdd / 2
 
     start = SWEEP_SETTLE * T_REF
-    falls, delays = loop.sampling_delays(t, clock, level_mid, table["vin"], start, stop - T_REF, "fall")
+    falls, delays = loop.sampling_delays(t, clock, level_mid, table["port"], start, stop - T_REF, "fall")
     ends, held = loop.held_voltages(t, table["held"], clock, level_mid, start, stop)
     held = np.array([held[np.searchsorted(ends, fall)] for fall in falls])
     charge = np.array([integral(t, table["pump"], fall, fall + T_REF) for fall in falls])
@@ -349,20 +350,28 @@ def top_run(runner, name, band, vctrl, delay, stop):
 
 
 def find_start(runner, band, sweep):
-    """vctrl and reference delay that put the first pumped sample START_ERROR from lock."""
+    """vctrl and reference delay that put the first pumped sample START_ERROR from lock.
+
+    The cores' start-up pushes charge through the varactors onto vctrl, which then relaxes into C1,
+    so the short run's frequency is referred back to its start vctrl with the measured Kvco.
+    """
     vctrl = band["vctrl"]
     for attempt in range(2):
         table = top_run(runner, f"phase{attempt}", band, vctrl, 0.0, T_EN)
         t = table["time"]
-        f_pre = edges.frequency(t, table["vin"], 0.0, T_EN - FREQUENCY_WINDOW, T_EN)
-        ngspice.log(BENCH, f"pump off, vctrl {vctrl:.4f} V: {f_pre / 1e9:.5f} GHz")
-        if abs(f_pre - F_VCO) < RETUNE_HZ or attempt == 1:
+        window = (T_EN - FREQUENCY_WINDOW, T_EN)
+        f_pre = edges.frequency(t, table["port"], 0.0, *window)
+        excursion = float(np.mean(table["vctrl"][(t >= window[0]) & (t <= window[1])])) - vctrl
+        f_start = f_pre - band["kvco"] * excursion
+        ngspice.log(BENCH, f"pump off, vctrl {vctrl:.4f} V (+{excursion * 1e3:.1f} mV at start-up): "
+                    f"{f_pre / 1e9:.5f} GHz, {f_start / 1e9:.5f} GHz at the start vctrl")
+        if abs(f_start - F_VCO) < RETUNE_HZ or attempt == 1:
             break
-        vctrl -= (f_pre - F_VCO) / band["kvco"]
-    falls, delays = loop.sampling_delays(t, table["clock"], runner.vdd / 2, table["vin"],
+        vctrl -= (f_start - F_VCO) / band["kvco"]
+    falls, delays = loop.sampling_delays(t, table["clock"], runner.vdd / 2, table["port"],
                                          T_EN - PHASE_WINDOW, T_EN, "fall")
     shift = loop.start_delay(falls[-1] + delays[-1], falls[-1], sweep["lock_delay"], START_ERROR, 1 / f_pre)
-    return vctrl, shift, f_pre
+    return vctrl, shift, f_start
 
 
 def measure(table, vdd, sweep):
@@ -371,8 +380,8 @@ def measure(table, vdd, sweep):
     window = (start + 1e-12, stop)
     ends, held = loop.held_voltages(t, table["held"], table["clock"], vdd / 2, *window)
     errors = loop.edge_errors_ps(held, sweep["held_slope"])
-    falls, delays = loop.sampling_delays(t, table["clock"], vdd / 2, table["vin"], start, stop, "fall")
-    period = 1 / edges.frequency(t, table["vin"], 0.0, *window)
+    falls, delays = loop.sampling_delays(t, table["clock"], vdd / 2, table["port"], start, stop, "fall")
+    period = 1 / edges.frequency(t, table["port"], 0.0, *window)
     timing = (delays - sweep["lock_delay"] + period / 2) % period - period / 2
 
     all_ends, all_held = loop.held_voltages(t, table["held"], table["clock"], vdd / 2, T_EN, t[-1])
@@ -411,6 +420,7 @@ def plot_lock(path, history, title):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stop", type=float, default=WHOLE_STOP, help="closed-loop run length (s)")
+    parser.add_argument("--open-only", action="store_true", help="stop after the open-loop runs and the sweep")
     args = parser.parse_args()
     env = ngspice.environment(BENCH)
     runner = Runner(env)
@@ -418,7 +428,10 @@ def main():
     band = choose_band(runner)
     sweep = detector_sweep(runner, band)
     ngspice.log(BENCH, f"lock delay {sweep['lock_delay'] * 1e12:.1f} ps, held slope "
-                f"{sweep['held_slope'] * 1e-9:.2f} mV/ps, detector {sweep['detector'] * 1e-6:.4f} uA/ps")
+                f"{sweep['held_slope'] * 1e-9:.2f} mV/ps, detector {sweep['detector'] * 1e-6:.4f} uA/ps, "
+                f"sampler input {sweep['sampler_amplitude']:.3f} V peak, Kvco {band['kvco'] / 1e6:.1f} MHz/V")
+    if args.open_only:
+        return
     vctrl, shift, f_pre = find_start(runner, band, sweep)
     table = top_run(runner, "whole", band, vctrl, shift, args.stop)
     figures, history = measure(table, runner.vdd, sweep)

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 specification and the plan. Each finding below comes with the case that failed, and the plan was changed to
-fix it. A second reading of the plan added the cases R2-1 and R2-2. No limit of the specification was eased.
+fix it. A second reading of the plan added the cases R2-1 and R2-2, and a review of the first transistor loop
+added LR-1 to LR-7. No limit of the specification was eased.
 
 The last column names the bench or run that covers the finding. Where that part belongs to later work it is
 marked "planned, not yet run".
@@ -110,3 +111,53 @@ marked "planned, not yet run".
        port.
      - fll bench rows window_misreads, window_low_offset and window_high_offset (vcm of 0.60, 0.75 and
        0.90 V) in signoff/tobrin.toml
+   * - LR-1
+     - The sampler sat on core A's ports. Its switch charge put -38.8 dBc sidebands at +/-160 MHz on the tank
+       and about 1 MHz of phase-dependent pull, as large as the loop's proportional reach.
+     - blocks lock, spur and deterministic jitter
+     - ss_buffer, an AC-coupled cascoded stage, between each core and its sampler, with a live copy on core B
+       so both cores see the same input network. About 52 dB of reverse isolation.
+     - ss_buffer bench (swing, isolation, input capacitance); loop bench; spur bench row reference_spur_kick
+   * - LR-2
+     - The loop bench started from presets written after earlier runs. They went stale with every change to
+       the core or its loads, and the landed preset was about 2 MHz low.
+     - blocks lock at corners and keeping the lock row met
+     - The loop bench finds its code, vctrl and reference delay at the corner from open-loop runs and a short
+       run of the whole loop with the pump off. No start value is written into the bench.
+     - loop bench at typical, slow and fast (doc/notes/loop_start.md)
+   * - LR-3
+     - CI took about 355 CPU minutes, far over the 120 minutes of a 2-core machine.
+     - blocks every landing on a smaller machine
+     - The loop bench is listed first, each bench runs one ngspice at a time, the oscillator benches are
+       shortened and the swapped-control fault aims at a short start-up bench.
+     - CPU table in the README and the CI log
+   * - LR-4
+     - The spur bench saw only the vctrl ripple and the mode bench held the sampler clocks still, so both rows
+       were met without the kick that operation has.
+     - rows met on benches without the dominant mechanism
+     - The spur bench also reports the spur at the output buffer with ss_buffer, samplers and pump clocked
+       (spur.kick_spur_dbc), and the mode bench can run with the sampler clocked.
+     - spur bench (reference_spur_kick); vco_mode bench
+   * - LR-5
+     - At the cores' own amplitude the detector ran far from its small-signal point, and its gain spread 2.5:1
+       over corners.
+     - blocks bandwidth and margin at corners
+     - The sampler now sees ss_buffer's swing (0.45 V differential peak, within 4% over corners), which keeps
+       the pump in its linear range. Holding the whole loop gain within 1.94:1 at every corner, rate and end
+       band belongs to the model's bandwidth and margin rows.
+     - loop bench detector sweep (detector_ua_per_ps, held_slope_mv_per_ps); model rows (planned, not yet run)
+   * - LR-6
+     - lock_err_ps divided the held voltage by 2 pi f A with the port amplitude, while the sampler's own slope
+       is 0.78 to 1.18 of that over corners.
+     - lock rows read 12 to 22% off
+     - The error is the held voltage over the held slope measured by the loop bench's detector sweep at the
+       same corner, with a direct timing of the sampler input's crossing as a cross-check.
+     - tests/test_loop.py (a held gain of 0.8 read correctly and the old scale 20% short); loop bench
+   * - LR-7
+     - The loop's wiring and filter values lived in a bench file, and the spur and fll benches used other
+       filter values.
+     - what is delivered is not what is signed off
+     - The top-level subcircuit tobrin in analog/tobrin.spice holds the wiring, both ss_buffers, the samplers
+       and every dummy. The filter values live in loop_filter alone.
+     - loop, spur and fll benches on the same loop_filter values
+
