@@ -50,9 +50,10 @@ xmcml_g ib_cml pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as
 xmcml_c ib_cml pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=85.3 l=2 nf=9 ad=13.75 as=13.75 pd=97.7 ps=97.7  $ 41 uA
 xmbuf_g ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.4 ps=143.9  $ as ib_cml
 xmbuf_c ib_buf pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=85.3 l=2 nf=9 ad=13.75 as=13.75 pd=97.7 ps=97.7
-* The isolation buffers' swing follows their current more than their load resistor,
-* so their outputs take 80% from pg and 20% from pc, which holds that swing within
-* about 4% over the corners.
+* The isolation buffers' swing follows their current more than their load resistor.
+* Their outputs take 80% from pg and 20% from pc, which holds that swing within 7%
+* over the corners. The mix above leaves it 12% low at slow, and pg alone makes it
+* move by twice as much with temperature.
 xmssa_g ib_ssa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=26.1 pd=165 ps=185  $ 78 uA
 xmssa_c ib_ssa pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=2 nf=4 ad=6.09 as=9.14 pd=43.2 ps=64.7  $ 20 uA
 xmssb_g ib_ssb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=26.1 pd=165 ps=185  $ as ib_ssa

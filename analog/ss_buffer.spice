@@ -1,12 +1,12 @@
 .subckt ss_buffer inp inn outp outn ibias vdd vss
 
 * INPUT COUPLING
-* A small coupling cap against the gate gives about 0.38 of the port swing at the
-* gates, which still switches the pair fully, and keeps the port load near 13 fF.
+* The gates see about 0.6 of the port swing. With 0.38 of it the pair did not quite
+* switch fully at slow, and the swing there fell 12% below typical.
 cwire_inp inp vss 2f  $ wire estimate, port to coupling cap
 cwire_inn inn vss 2f  $ wire estimate, port to coupling cap
-xcc1 inp gp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 12.5 fF
-xcc2 inn gn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcc1 inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF
+xcc2 inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrg1 vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=40  $ about 44 kOhm, corner near 120 MHz
 xrg2 vbg gn vss sky130_fd_pr__res_high_po w=0.35 l=40
 cwire_gp gp vss 2f  $ wire estimate
@@ -15,9 +15,9 @@ cwire_gn gn vss 2f  $ wire estimate
 * PORT TRIM
 * The oscillator's bands were set with the sampler's 70 fF on every port. Without
 * it the range moved up by 4% and lost the low end, so each input carries a
-* fixed trim that brings the port load back to about 60 fF.
-xct1 inp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF
-xct2 inn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* fixed trim that brings the port load back to about 65 fF.
+xct1 inp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3  $ 37 fF
+xct2 inn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * BIAS STRING
 * Cascode gate, pair gate and output common mode at 0.75, 0.6 and 0.425 of vdd.
@@ -41,7 +41,7 @@ cwire_t t vss 2f  $ wire estimate
 
 * PAIR AND CASCODE
 * The cascode keeps the sampler's kicks off the pair's drains, so the ports see
-* the kick 50 dB down.
+* the kick about 47 dB down.
 xm1 dn gp t vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
 xm2 dp gn t vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
 xc1 on vcas dn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3

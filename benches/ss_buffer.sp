@@ -86,16 +86,19 @@ let input_cap_ff = ac3.input_cap_ff
 print isolation_dm_db isolation_cm_db isolation_db input_cap_ff
 
 * SWING, COMMON MODE AND CURRENT
+* The sampler's clock edges put short kicks on the outputs, so the swing is read
+* between them, from 0.5 ns after one edge to 0.2 ns before the next.
 tran 4.1667p 20n 0 4.1667p
 let vdiff = v(outp) - v(outn)
-meas tran vdiff_max max vdiff from=10n to=20n
-meas tran vdiff_min min vdiff from=10n to=20n
+meas tran pp_a pp vdiff from=10.9n to=13.3n
+meas tran pp_b pp vdiff from=14n to=16.4n
+meas tran pp_c pp vdiff from=17.1n to=19.5n
 let vcmo = (v(outp) + v(outn))/2
 meas tran cm_out avg vcmo from=10n to=20n
 meas tran ibuf avg i(vbuf) from=10n to=20n
 let vin = v(inp)-v(inn)
 meas tran vin_max max vin from=10n to=20n
-let swing_mv = 500*(vdiff_max - vdiff_min)
+let swing_mv = 1000*(pp_a + pp_b + pp_c)/6
 let vcm_out_mv = 1000*cm_out
 let supply_ma = -1000*ibuf
 let port_swing_mv = 1000*vin_max

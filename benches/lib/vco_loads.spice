@@ -16,13 +16,6 @@ xsamplercopy sbp sbn clk clkb csp csn vdd vss ss_sampler
 * Unbiased copy, so core B carries the divider's input network without its current.
 xdivdummy p2 p4 ddivp ddivn vss vdd vss div2_cml
 
-* HOLD NODE LOADS
-* The pump's bootstrapped input gates, as the sampler's own dummy holds carry them.
-xgsp vdd sp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.11 as=0.11 pd=1.36 ps=1.36
-xgsn vdd sn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.11 as=0.11 pd=1.36 ps=1.36
-xgcsp vdd csp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.11 as=0.11 pd=1.36 ps=1.36
-xgcsn vdd csn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.11 as=0.11 pd=1.36 ps=1.36
-
 * SERIALIZER CLOCK INPUT
 xser outp outn vdd vss serializer_input
 .ends vco_loads
