@@ -127,3 +127,72 @@ def test_cycle_mean_of_a_square_wave():
     t = np.linspace(0, 4 * T_REF, 40001)
     v = np.where((t % T_REF) < 0.25 * T_REF, 4e-6, 0.0)
     assert spur.cycle_mean(t, v, 0, 4 * T_REF) == pytest.approx(1e-6, rel=0.002)
+
+
+# SIDEBANDS
+
+F_CARRIER = 4.7973e9
+
+
+def modulated(t, sidebands, carrier=F_CARRIER):
+    """Unit carrier plus tones at carrier + offset with the given dBc levels."""
+    v = np.sin(2 * np.pi * carrier * t)
+    for offset, level in sidebands.items():
+        v = v + 10 ** (level / 20) * np.sin(2 * np.pi * (carrier + offset) * t + 0.7)
+    return v
+
+
+def test_sideband_known_levels(jittered_time):
+    t = jittered_time(61e-9, 4e-12)
+    v = modulated(t, {F_REF: -50.0, -F_REF: -56.0, 2 * F_REF: -70.0, -2 * F_REF: -65.0})
+    level, offset = spur.sideband_dbc(t, v, 4.8e9, F_REF, 10e-9, 60e-9)
+    assert level == pytest.approx(-50.0, abs=0.1)
+    assert offset == pytest.approx(F_REF, rel=0.01)
+
+
+@pytest.mark.parametrize("sidebands, expected", [
+    ({F_REF: -62.0, -F_REF: -55.0}, (-55.0, -F_REF)),
+    ({F_REF: -55.0, -F_REF: -62.0}, (-55.0, F_REF)),
+    ({F_REF: -66.0, 2 * F_REF: -58.0}, (-58.0, 2 * F_REF)),
+    ({F_REF: -58.0, 2 * F_REF: -66.0}, (-58.0, F_REF)),
+])
+def test_sideband_takes_the_largest_in_either_order(jittered_time, sidebands, expected):
+    t = jittered_time(61e-9, 4e-12)
+    level, offset = spur.sideband_dbc(t, modulated(t, sidebands), 4.8e9, F_REF, 10e-9, 60e-9)
+    assert level == pytest.approx(expected[0], abs=0.1)
+    assert offset == pytest.approx(expected[1], rel=0.01)
+
+
+def test_sideband_of_phase_modulated_square_wave(jittered_time):
+    # 2 mrad peak phase modulation gives sidebands at beta/2, -60 dBc, on a limited carrier.
+    t = jittered_time(61e-9, 4e-12)
+    phase = 2e-3 * np.sin(2 * np.pi * F_REF * t)
+    v = np.tanh(4 * np.sin(2 * np.pi * F_CARRIER * t + phase))
+    level, _ = spur.sideband_dbc(t, v, 4.8e9, F_REF, 10e-9, 60e-9, orders=(1,))
+    assert level == pytest.approx(-60.0, abs=0.3)
+
+
+def test_sideband_floor_of_a_clean_carrier(jittered_time):
+    t = jittered_time(61e-9, 4e-12)
+    level, _ = spur.sideband_dbc(t, modulated(t, {}), 4.8e9, F_REF, 10e-9, 60e-9)
+    assert level < -85
+
+
+def test_sideband_needs_a_long_window(jittered_time):
+    t = jittered_time(61e-9, 4e-12)
+    with pytest.raises(ValueError, match="at least"):
+        spur.sideband_dbc(t, modulated(t, {F_REF: -50.0}), 4.8e9, F_REF, 30e-9, 60e-9)
+
+
+def test_sideband_rejects_garbled_input(jittered_time):
+    t = jittered_time(61e-9, 4e-12)
+    v = modulated(t, {F_REF: -50.0})
+    v[len(v) // 2] = np.nan
+    with pytest.raises(ValueError):
+        spur.sideband_dbc(t, v, 4.8e9, F_REF, 10e-9, 60e-9)
+    with pytest.raises(ValueError):
+        spur.sideband_dbc(t, v[:-5], 4.8e9, F_REF, 10e-9, 60e-9)
+    with pytest.raises(ValueError, match="no carrier"):
+        spur.sideband_dbc(t, np.zeros_like(t), 4.8e9, F_REF, 10e-9, 60e-9)
+    with pytest.raises(ValueError):
+        spur.sideband_dbc(t, modulated(t, {}), 4.8e9, F_REF, 10e-9, 90e-9)

@@ -116,3 +116,67 @@ def duty(t, v, level, start, stop):
     high = falls - rises[:-1]
     period = (rises[-1] - rises[0]) / (rises.size - 1)
     return float(np.mean(high) / period)
+
+
+# SIDEBANDS
+
+SIDEBAND_BINS = 6         # nearest sideband from the carrier, in bins of the window
+SEARCH_BINS = 0.5         # search either side of each sideband, inside the carrier skirt
+FINE_POINTS_PER_BIN = 16
+
+
+def sideband_dbc(t, v, f_carrier, f_offset, start, stop, orders=(1, 2)):
+    """Largest sideband at k·f_offset either side of the carrier, against the carrier.
+
+    The carrier is the strongest component within 2% of f_carrier, and each
+    sideband is looked for around the carrier actually found, so a free-running
+    oscillator can be measured. Returns (dBc, signed offset in Hz of the largest).
+    The four-term Blackman-Harris window keeps the carrier's own leakage below
+    -90 dBc from five bins out, so the window must hold SIDEBAND_BINS or more
+    periods of f_offset.
+    """
+    from scipy.signal import zoom_fft
+    from scipy.signal.windows import blackmanharris
+
+    f_carrier, f_offset = float(f_carrier), float(f_offset)
+    orders = sorted({int(order) for order in orders})
+    if not orders or orders[0] < 1:
+        raise ValueError(f"orders must be positive integers, got {orders}")
+    if not 0 < orders[-1] * f_offset < 0.5 * f_carrier:
+        raise ValueError(f"offsets up to {orders[-1]} x {f_offset:g} Hz do not fit "
+                         f"below half the carrier {f_carrier:g} Hz")
+    times, values = segment(t, v, start, stop)
+    span = times[-1] - times[0]
+    if span * f_offset < SIDEBAND_BINS:
+        raise ValueError(f"window of {span:g} s holds {span * f_offset:.2f} periods of "
+                         f"{f_offset:g} Hz, at least {SIDEBAND_BINS} are needed")
+
+    highest = 1.02 * f_carrier + orders[-1] * f_offset
+    step = min(np.median(np.diff(times)), 1 / (8 * highest))
+    _, samples = uniform(times, values, step)
+    weights = blackmanharris(samples.size)
+    gain = weights.sum()
+    samples = (samples - np.dot(weights, samples) / gain) * weights
+    rate = 1 / step
+    resolution = 1 / span
+
+    def strongest(centre, half_width):
+        low, high = centre - half_width, centre + half_width
+        count = max(33, int(np.ceil(2 * half_width / resolution * FINE_POINTS_PER_BIN)) + 1)
+        grid = np.linspace(low, high, count)
+        magnitude = np.abs(zoom_fft(samples, [low, high], count, fs=rate, endpoint=True))
+        best = int(np.argmax(magnitude))
+        return grid[best], 2 * magnitude[best] / gain
+
+    carrier, level = strongest(f_carrier, 0.02 * f_carrier)
+    if not level > 0:
+        raise ValueError("no carrier in the window")
+    worst = None
+    for order in orders:
+        for sign in (-1, 1):
+            frequency, amplitude = strongest(carrier + sign * order * f_offset,
+                                             SEARCH_BINS * resolution)
+            relative = 20 * np.log10(max(amplitude, 1e-30) / level)
+            if worst is None or relative > worst[0]:
+                worst = (float(relative), frequency - carrier)
+    return worst
