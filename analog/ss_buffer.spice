@@ -7,7 +7,7 @@ cwire_inp inp vss 2f  $ wire estimate, port to coupling cap
 cwire_inn inn vss 2f  $ wire estimate, port to coupling cap
 xcc1 inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF
 xcc2 inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xrg1 vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=40  $ about 44 kOhm, corner near 120 MHz
+xrg1 vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=40  $ about 44 kOhm, corner near 50 MHz
 xrg2 vbg gn vss sky130_fd_pr__res_high_po w=0.35 l=40
 cwire_gp gp vss 2f  $ wire estimate
 cwire_gn gn vss 2f  $ wire estimate
