@@ -29,6 +29,11 @@ REF_PHASE = -0.62
 CYCLES = 10
 START_ERROR = 30e-12
 EDGE = 200e-12
+# After hand-over the helper leaves the divider edge near the middle of the PFD's window, which
+# sits about 0.93 ns after the reference edge (fll bench, typical; the corners move it by about
+# a quarter, well inside the +-1 ns wide window). Elsewhere the PFD reports every cycle, and the
+# switched-off helper pump's feedthrough charge then pulls the sampling loop off its lock point.
+DIVIDER_OFFSET = 0.93e-9
 
 # OPEN-LOOP RUNS
 # The oscillator with its loads, as in the tuning bench: 12 ns for start-up and the varactor
@@ -197,7 +202,7 @@ vserializer vdd_ser 0 {vdd}
 .control
 set wr_vecnames
 set wr_singlescale
-save v(xtop.p1) v(xtop.p3) v(xtop.sap) v(xtop.san) v(xtop.refclk) v(xtop.sp) v(xtop.sn) v(xtop.vctrl) v(xtop.div) i(vsupply)
+save v(xtop.p1) v(xtop.p3) v(xtop.sap) v(xtop.san) v(xtop.refclk) v(xtop.sp) v(xtop.sn) v(xtop.vctrl) v(xtop.div) v(up) v(dn) i(vsupply)
 tran {step} {stop} 0 {step}
 let port = v(xtop.p1) - v(xtop.p3)
 let vin = v(xtop.sap) - v(xtop.san)
@@ -206,7 +211,9 @@ let clock = v(xtop.refclk)
 let vctrl = v(xtop.vctrl)
 let div = v(xtop.div)
 let supply = i(vsupply)
-wrdata {data} port vin held clock vctrl div supply
+let up = v(up)
+let dn = v(dn)
+wrdata {data} port vin held clock vctrl div up dn supply
 quit
 .endc
 .end
@@ -370,8 +377,17 @@ def find_start(runner, band, sweep):
         vctrl -= (f_start - F_VCO) / band["kvco"]
     falls, delays = loop.sampling_delays(t, table["clock"], runner.vdd / 2, table["port"],
                                          T_EN - PHASE_WINDOW, T_EN, "fall")
-    shift = loop.start_delay(falls[-1] + delays[-1], falls[-1], sweep["lock_delay"], START_ERROR, 1 / f_pre)
-    return vctrl, shift, f_start
+    period = 1 / f_pre
+    shift = loop.start_delay(falls[-1] + delays[-1], falls[-1], sweep["lock_delay"], START_ERROR, period)
+
+    # Whole oscillator cycles more move the reference against the divider and keep the sampling phase.
+    level_mid = runner.vdd / 2
+    divided = edges.crossings(t, table["div"], level_mid, "rise", 0.0, T_EN)[-1]
+    reference = edges.crossings(t, table["clock"], level_mid, "rise", 0.0, T_EN)
+    offset = divided - reference[np.argmin(np.abs(reference - divided))]
+    wanted = (offset - DIVIDER_OFFSET) % T_REF
+    cycles = round((wanted - shift) / period) % round(T_REF / period)
+    return vctrl, shift + cycles * period, f_start
 
 
 def measure(table, vdd, sweep):
@@ -398,6 +414,8 @@ def measure(table, vdd, sweep):
         "vctrl_v": float(np.mean(table["vctrl"][inside])),
         "port_amplitude_v": swing_pp(t, table["port"], *window) / 2,
         "sampler_amplitude_v": swing_pp(t, table["vin"], *window) / 2,
+        "helper_pulses": float(edges.crossings(t, table["up"], vdd / 2, "rise", *window).size
+                               + edges.crossings(t, table["dn"], vdd / 2, "rise", *window).size),
     }
     return figures, history
 
