@@ -10,16 +10,26 @@ from tobrin_meas.edges import frequency
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
 VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
-KVCO_STEPS = [-0.2, -0.133, 0.0, 0.133, 0.2]
-KVCO_CODE = 8
-START = 12e-9              # enable settling, start-up and the varactor bias
-DWELL = 2.5e-9             # one code
-KVCO_DWELL = 5e-9          # one vctrl step at code 8
-MEASURE = 1.5e-9           # last part of each measured dwell
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
 EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
-WORKERS = 2
+WORKERS = 1
+
+# RANGE DECKS
+# The cores start about 7 ns after enable, and 10 ns after it the frequency is
+# within 1 MHz of its value 4 ns later. A code step settles within 1 ns of its
+# edge, except bit 3 turning on, which then creeps by about 1 MHz/ns.
+RANGE_START = 10e-9
+DWELL = 2e-9               # one code
+RANGE_MEASURE = 1e-9       # last part of each dwell
+
+# KVCO DECK
+# Run by the spur bench for the oscillator's gain at its corner.
+KVCO_STEPS = [-0.2, -0.133, 0.0, 0.133, 0.2]
+KVCO_CODE = 8
+START = 12e-9
+KVCO_DWELL = 5e-9          # one vctrl step at code 8
+MEASURE = 1.5e-9           # last part of each dwell
 WINDOW = (4.65e9, 4.88e9)
 
 DECK = """\
@@ -98,17 +108,17 @@ def schedule(kind):
     return [(code, offset, DWELL) for code in range(CODES)]
 
 
-def starts(steps):
+def starts(steps, kind):
     """Start time of every dwell, and the end of the last."""
-    times = [START]
+    times = [START if kind == "kvco" else RANGE_START]
     for step in steps:
         times.append(times[-1] + step[2])
     return times
 
 
-def pwl(steps, levels, edge):
+def pwl(steps, kind, levels, edge):
     """PWL text that holds each level for its dwell, with transitions edge long."""
-    times = starts(steps)
+    times = starts(steps, kind)
     points = [f"0 {levels[0]:g}"]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
@@ -123,15 +133,15 @@ def deck(env, mode, kind):
     bits = []
     for bit in range(4):
         levels = [vdd * ((code >> bit) & 1) for code, _, _ in steps]
-        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(steps, levels, EDGE)})")
+        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(steps, kind, levels, EDGE)})")
         bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
     name = f"tuning_{mode}_{kind}"
     text = DECK.format(
         title=f"{mode} mode, {kind}", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
         vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
         edge_end=0.2e-9 + EDGE, bits="\n".join(bits),
-        vctrl_pwl=pwl(steps, [offset for _, offset, _ in steps], RAMP), step=STEP,
-        stop=starts(steps)[-1], data=name + ".txt")
+        vctrl_pwl=pwl(steps, kind, [offset for _, offset, _ in steps], RAMP), step=STEP,
+        stop=starts(steps, kind)[-1], data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
@@ -143,9 +153,10 @@ def measure(table, kind):
     """Frequency and differential peak-to-peak amplitude for every dwell."""
     t, vd = table["time"], table["vd"]
     results = []
-    times = starts(schedule(kind))
+    times = starts(schedule(kind), kind)
+    length = MEASURE if kind == "kvco" else RANGE_MEASURE
     for index in range(len(times) - 1):
-        begin, end = times[index + 1] - MEASURE, times[index + 1]
+        begin, end = times[index + 1] - length, times[index + 1]
         inside = (t >= begin) & (t <= end)
         results.append((frequency(t, vd, 0.0, begin, end), np.ptp(vd[inside])))
     return results
@@ -174,12 +185,11 @@ def main():
     clock = time.time()
 
     modes = ("high", "low")
-    kinds = ("low", "high", "kvco")
+    kinds = ("low", "high")
     jobs = [(mode, kind) for mode in modes for kind in kinds]
     tables = ngspice.run_all([deck(env, mode, kind) for mode, kind in jobs], "tuning", WORKERS)
     results = {job: measure(table, job[1]) for job, table in zip(jobs, tables)}
-    tuning = {mode: results[(mode, "low")] + results[(mode, "high")] + results[(mode, "kvco")]
-              for mode in modes}
+    tuning = {mode: results[(mode, "low")] + results[(mode, "high")] for mode in modes}
 
     # RANGE AND OVERLAP
     bands = []
@@ -194,17 +204,9 @@ def main():
                for mode in modes for code in range(CODES - 1))
     span = min(abs(high - low) for low, high in bands)
 
-    # KVCO AT CODE 8
-    kvco = {}
-    for mode in modes:
-        points = dict(zip(KVCO_STEPS, (f for f, _ in tuning[mode][2 * CODES:])))
-        middle = (points[0.2] - points[-0.2]) / 0.4
-        third = [(points[0.133] - points[0.0]) / 0.133, (points[0.0] - points[-0.133]) / 0.133]
-        kvco[mode] = (middle, max(abs(value / middle - 1) for value in third))
-
     amplitudes = [amplitude for mode in modes for _, amplitude in tuning[mode]]
-    table = tables[jobs.index(("high", "kvco"))]
-    late = table["time"] > START
+    table = tables[jobs.index(("high", "low"))]
+    late = table["time"] > RANGE_START
     current = -np.mean(table["supply"][late])
     vcm = np.mean(table["vcm_out"][late])
 
@@ -213,10 +215,6 @@ def main():
     print(f"overlap_min_mhz = {overlap / 1e6:.2f}")
     print(f"step_max_mhz = {step / 1e6:.2f}")
     print(f"span_min_mhz = {span / 1e6:.2f}")
-    print(f"kvco_mhz_per_v = {min(kvco['high'][0], kvco['low'][0]) / 1e6:.1f}")
-    print(f"kvco_high_mhz_per_v = {kvco['high'][0] / 1e6:.1f}")
-    print(f"kvco_low_mhz_per_v = {kvco['low'][0] / 1e6:.1f}")
-    print(f"kvco_third_spread_pct = {100 * max(kvco['high'][1], kvco['low'][1]):.1f}")
     print(f"amplitude_min_mvppd = {1e3 * min(amplitudes):.0f}")
     print(f"amplitude_max_mvppd = {1e3 * max(amplitudes):.0f}")
     print(f"vcm_v = {vcm:.4f}")
@@ -230,9 +228,6 @@ def main():
         for code in range(CODES):
             ngspice.log("tuning", f"{mode} code {code:2d} "
                 f"{tuning[mode][code][0] / 1e9:.4f} to {tuning[mode][CODES + code][0] / 1e9:.4f} GHz")
-    for mode in modes:
-        points = " ".join(f"{f / 1e9:.4f}" for f, _ in tuning[mode][2 * CODES:])
-        ngspice.log("tuning", f"{mode} code {KVCO_CODE} at vcm {KVCO_STEPS}: {points} GHz")
     ngspice.log("tuning", f"{time.time() - clock:.0f} s wall")
 
 

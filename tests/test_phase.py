@@ -88,3 +88,21 @@ def test_bad_input_raises():
     a_nan[10] = np.nan
     with pytest.raises(ValueError):
         phase.signed_phase_deg(t, a_nan, a)
+
+
+# CYCLE BY CYCLE
+
+def test_cycle_phases_follow_a_step():
+    t = np.arange(0, 10e-9, 2e-12)
+    lag = np.where(t < 5e-9, 20.0, -40.0)
+    b = np.sin(OMEGA * t - np.radians(lag))
+    phases = phase.cycle_phases_deg(t, lagging(t, 0.0), b, 1e-9, 9e-9)
+    assert phases.size == pytest.approx(8e-9 * 4.8e9, abs=1)
+    assert phases[:10] == pytest.approx(20.0, abs=0.3)
+    assert phases[-10:] == pytest.approx(-40.0, abs=0.3)
+
+
+def test_cycle_phases_refuse_a_flat_trace():
+    t = np.arange(0, 5e-9, 4e-12)
+    with pytest.raises(ValueError):
+        phase.cycle_phases_deg(t, np.zeros_like(t), lagging(t, 0.0))

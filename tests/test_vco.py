@@ -118,3 +118,69 @@ def test_tone_dbc_short_or_bad_trace():
     v[100] = float("nan")
     with pytest.raises(ValueError):
         vco.tone_dbc(t, v, 4.80 * GHZ, (4.52 * GHZ, 4.62 * GHZ))
+
+
+# RUNNING MODE FROM THE PORT PHASES
+
+def ports(pattern, t, f=4.8 * GHZ, lag_deg=None):
+    """p1 to p4 of a running tank, core B in phase ('low') or in antiphase ('high') with core A."""
+    import numpy as np
+    a = 0.75 * np.sin(2 * np.pi * f * t)
+    lag = (0.0 if pattern == "low" else 180.0) if lag_deg is None else lag_deg
+    b = 0.75 * np.sin(2 * np.pi * f * t - np.radians(lag))
+    return 0.7 + a, 0.7 + b, 0.7 - a, 0.7 - b
+
+
+@pytest.mark.parametrize("pattern", ["high", "low"])
+def test_running_mode_known_pattern(jittered_time, pattern):
+    t = jittered_time(6e-9, 4e-12)
+    assert vco.running_mode(t, *ports(pattern, t), 1e-9, 5e-9) == pattern
+
+
+@pytest.mark.parametrize("lag, expected", [
+    (30.0, "low"), (-30.0, "low"), (150.0, "high"), (-150.0, "high"),
+    (60.0, None), (120.0, None), (-90.0, None),
+])
+def test_running_mode_tolerance(lag, expected):
+    import numpy as np
+    t = np.arange(0, 6e-9, 3e-12)
+    assert vco.running_mode(t, *ports("low", t, lag_deg=lag), 1e-9, 5e-9) == expected
+
+
+def test_running_mode_swapped_ports_read_the_other_mode():
+    import numpy as np
+    t = np.arange(0, 6e-9, 3e-12)
+    for pattern, other in (("high", "low"), ("low", "high")):
+        p1, p2, p3, p4 = ports(pattern, t)
+        assert vco.running_mode(t, p1, p2, p3, p4, 1e-9, 5e-9) == pattern
+        assert vco.running_mode(t, p1, p4, p3, p2, 1e-9, 5e-9) == other
+        assert vco.running_mode(t, p3, p2, p1, p4, 1e-9, 5e-9) == other
+
+
+def test_running_mode_one_bad_cycle_first_or_last():
+    import numpy as np
+    t = np.arange(0, 8e-9, 3e-12)
+    for step_at, before, after in ((2e-9, 100.0, 180.0), (6e-9, 180.0, 100.0)):
+        lag = np.where(t < step_at, before, after)
+        a = np.sin(2 * np.pi * 4.8 * GHZ * t)
+        b = np.sin(2 * np.pi * 4.8 * GHZ * t - np.radians(lag))
+        assert vco.running_mode(t, a, b, -a, -b, 1e-9, 7e-9) is None
+        assert vco.running_mode(t, a, b, -a, -b, 2.5e-9, 5.5e-9) == "high"
+
+
+def test_running_mode_bad_input_raises():
+    import numpy as np
+    t = np.arange(0, 6e-9, 3e-12)
+    p1, p2, p3, p4 = ports("high", t)
+    with pytest.raises(ValueError):
+        vco.running_mode(t, p1, np.full_like(t, 0.7), p3, np.full_like(t, 0.7), 1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        vco.running_mode(t, np.full_like(t, 0.7), p2, np.full_like(t, 0.7), p4, 1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        vco.running_mode(t, p1, p2, p3, p4[:-1], 1e-9, 5e-9)
+    p1 = p1.copy()
+    p1[50] = np.nan
+    with pytest.raises(ValueError):
+        vco.running_mode(t, p1, p2, p3, p4, 1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        vco.running_mode(t, *ports("low", t), 1e-9, 5e-9, tolerance_deg=90.0)

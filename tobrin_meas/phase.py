@@ -15,6 +15,11 @@ def signed_phase_deg(t, a, b, start=None, stop=None, edge="rise", level=0.0):
     return float(np.degrees(np.angle(np.mean(np.exp(1j * phases)))))
 
 
+def cycle_phases_deg(t, a, b, start=None, stop=None, edge="rise", level=0.0):
+    """Phase (degrees, within ±180) of b against a at each crossing of a in the window."""
+    return _phases(t, a, b, start, stop, edge, level)
+
+
 def _phases(t, a, b, start, stop, edge, level):
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")

@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from .phase import cycle_phases_deg
+
 
 def band_overlap_hz(bands, f_low, f_high):
     """Least overlap (Hz) at the joins of neighbouring tuning bands inside [f_low, f_high].
@@ -41,6 +43,26 @@ def nearer_resonance(f_measured, f_high_mode, f_low_mode):
     high = abs(math.log(f_measured / f_high_mode))
     low = abs(math.log(f_measured / f_low_mode))
     return "high" if high < low else "low"
+
+
+def running_mode(t, p1, p2, p3, p4, start, stop, tolerance_deg=45.0):
+    """'high' or 'low' from the sign of core B (p2 - p4) against core A (p1 - p3), else None.
+
+    The high mode joins p1 to p4 and p2 to p3, so core B runs in antiphase
+    with core A. The low mode joins p1 to p2 and p3 to p4, so the cores run in
+    phase. Every cycle of core A in the window must lie within tolerance_deg
+    of one pattern, so a beat of both modes or a half-started core gives None.
+    """
+    if not 0 < tolerance_deg < 90:
+        raise ValueError(f"tolerance must lie between 0 and 90 degrees, got {tolerance_deg:g}")
+    core_a = np.asarray(p1, dtype=float) - np.asarray(p3, dtype=float)
+    core_b = np.asarray(p2, dtype=float) - np.asarray(p4, dtype=float)
+    phases = np.abs(cycle_phases_deg(t, core_a, core_b, start, stop))
+    if np.all(phases <= tolerance_deg):
+        return "low"
+    if np.all(phases >= 180.0 - tolerance_deg):
+        return "high"
+    return None
 
 
 def tone_dbc(t, v, f_carrier, band, start=None, stop=None, guard_bins=4):
