@@ -10,18 +10,40 @@ from tobrin_meas.edges import frequency
 ROOT = Path(__file__).resolve().parent.parent
 CODE = 8
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
-T_OFF = 46.13e-9           # tails off
-T_SWITCH = 58.63e-9        # mode controls change
-T_ON = 71.13e-9            # tails on again
-# With the tails off for only 10 ns, the enable edge stopped ngspice with a 5e-24 s
-# time step at every corner. 25 ns off and 200 ps edges run.
+# The sampler clocks run at 160 MHz as in operation, or are held with the main
+# sampler tracking. Clocked directly on the ports, the sampler put sidebands of
+# about -39 dBc at 160 MHz and -40 dBc at 320 MHz from the carrier, and the
+# window's main lobe carries them into the other-resonance band.
+SAMPLER_CLOCKED = False
+F_CLOCK = 160e6
+CLOCK_EDGE = 150e-12
+CLOCK_DELAY = 1.0e-9
+
+# TIMING
+# The first kick, 4 ns after a tails-on edge, starts the cores. At the slow corner
+# they reach full swing and a steady port pattern within 9 ns of the edge, so each
+# window opens 10 ns after its edge.
+T_EN = 0.3e-9
+SETTLE = 10e-9
+# The window must hold four bins of the Blackman-Harris transform between the
+# carrier and the other-resonance band. The resonances lie about 220 MHz apart,
+# so the band starts about 182 MHz from the carrier, and 22 ns is the least.
+WINDOW = 24e-9
+# Tails off for 12.63 ns with the mode change in the middle. The cores die away
+# within 4 ns. ngspice stopped with a 5e-24 s time step at some tails-on edge
+# times and not at others, whatever the gap (at typical, 59.3 and 59.302 ns failed
+# after 25 ns off, 46.932 ns ran after 12.63 ns off), so the times below are the
+# ones that ran.
+GAP = 12.63e-9
 EN_EDGE = 200e-12
-T_STOP = 112.5e-9
-WINDOW = 26e-9             # settled part of each start, long enough to resolve the other mode
-KICK_DELAYS = (4.07e-9, 8.11e-9, 12.17e-9)
+T_OFF = T_EN + SETTLE + WINDOW + 2e-12
+T_SWITCH = T_OFF + GAP / 2
+T_ON = T_OFF + GAP
+T_STOP = T_ON + SETTLE + WINDOW
+KICK_DELAYS = (4.07e-9, 8.11e-9)
 RATIO = 1.045              # mode ratio, used only when the two starts agree
 BAND = 0.008               # other-resonance search, +- 0.8% around its estimate
-WORKERS = 2
+WORKERS = 1
 
 COMMON = """\
 .include {header}
@@ -54,23 +76,17 @@ chold vctrl 0 20p
 TRANSIENT = """\
 * tobrin oscillator modes, {first} mode first
 {common}
+{clocks}
 * CONTROLS
-* The sampler clocks are held with the main sampler tracking. Running at 160 MHz
-* they put sidebands of about -39 dBc at 160 and 320 MHz from the carrier, and
-* the mode gap is close to 320 MHz, so they would be read as the other resonance.
-vclk clk0 0 {vdd}
-vclkb clkb0 0 0
-rclk clk0 clk 50
-rclkb clkb0 clkb 50
 vmodeh modeh0 0 pwl(0 {mode_h} {t_switch} {mode_h} {t_switch_end} {mode_l})
 vmodel model0 0 pwl(0 {mode_l} {t_switch} {mode_l} {t_switch_end} {mode_h})
 rmodeh modeh0 mode_h 1k
 rmodel model0 mode_l 1k
-ven en0 0 pwl(0 0 0.3n 0 0.35n {vdd} {t_off} {vdd} {t_off_end} 0 {t_on} 0 {t_on_end} {vdd})
+ven en0 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd} {t_off} {vdd} {t_off_end} 0 {t_on} 0 {t_on_end} {vdd})
 ren en0 en 1k
 
 * START-UP KICKS
-* Three 5 fC kicks after each tails-on edge stand in for noise. They reach both
+* Two 5 fC kicks after each tails-on edge stand in for noise. They reach both
 * modes alike. The tails come up more slowly at the slow corner, and a kick that
 * arrives before they do dies away.
 ikick 0 p1 {kick}
@@ -99,11 +115,38 @@ quit
 
 
 
+CLOCKS_HELD = """\
+* SAMPLER CLOCKS, HELD
+* The main sampler tracks, so each port carries one tracking switch as in operation.
+vclk clk0 0 {vdd}
+vclkb clkb0 0 0
+rclk clk0 clk 50
+rclkb clkb0 clkb 50
+"""
+
+CLOCKS_RUNNING = """\
+* SAMPLER CLOCKS
+vclk clk0 0 pulse(0 {vdd} {delay} {edge} {edge} {width} {period})
+vclkb clkb0 0 pulse({vdd} 0 {delay} {edge} {edge} {width} {period})
+rclk clk0 clk 50
+rclkb clkb0 clkb 50
+"""
+
+
 def common(env):
     vdd = float(env["VDD"])
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd * ((CODE >> bit) & 1):g}" for bit in range(4))
     return COMMON.format(header=env["HEADER"], netlist=env["NETLIST"], root=ROOT, vdd=vdd,
                          bits=bits)
+
+
+def clocks(env, running):
+    """Sampler clock sources, a 160 MHz square through 50 Ohm or held still."""
+    if not running:
+        return CLOCKS_HELD.format(vdd=env["VDD"])
+    period = 1 / F_CLOCK
+    return CLOCKS_RUNNING.format(vdd=env["VDD"], delay=CLOCK_DELAY, edge=CLOCK_EDGE,
+                                 width=period / 2 - CLOCK_EDGE, period=period)
 
 
 def write(env, name, text):
@@ -112,10 +155,10 @@ def write(env, name, text):
     return path
 
 
-def kick():
-    """PWL of 100 uA, 50 ps kicks after both tails-on edges."""
+def kick(edges=None):
+    """PWL of 100 uA, 50 ps kicks after each tails-on edge."""
     points = ["0 0"]
-    for edge in (0.3e-9, T_ON):
+    for edge in edges or (T_EN, T_ON):
         for delay in KICK_DELAYS:
             at = edge + delay
             points += [f"{at:.4g} 0", f"{at + 50e-12:.4g} 100u", f"{at + 100e-12:.4g} 0"]
@@ -133,10 +176,12 @@ def decks(env):
     for first in ("high", "low"):
         mode_h, mode_l = (vdd, 0) if first == "high" else (0, vdd)
         text = TRANSIENT.format(
-            first=first, common=common(env), vdd=vdd, mode_h=mode_h, mode_l=mode_l,
-            t_switch=T_SWITCH, t_switch_end=T_SWITCH + 50e-12, t_off=T_OFF,
-            t_off_end=T_OFF + EN_EDGE, t_on=T_ON, t_on_end=T_ON + EN_EDGE, kick=kick(),
-            step=STEP, stop=T_STOP, data=f"modes_{first}.txt")
+            first=first, common=common(env), clocks=clocks(env, SAMPLER_CLOCKED), vdd=vdd,
+            mode_h=mode_h, mode_l=mode_l, t_switch=f"{T_SWITCH:.6g}",
+            t_switch_end=f"{T_SWITCH + 50e-12:.6g}", t_en=f"{T_EN:.6g}",
+            t_en_end=f"{T_EN + 50e-12:.6g}", t_off=f"{T_OFF:.6g}", t_off_end=f"{T_OFF + EN_EDGE:.6g}",
+            t_on=f"{T_ON:.6g}", t_on_end=f"{T_ON + EN_EDGE:.6g}", kick=kick(), step=STEP,
+            stop=f"{T_STOP:.6g}", data=f"modes_{first}.txt")
         paths.append(write(env, f"modes_{first}", text))
     return paths
 

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+import time
+from pathlib import Path
+
+import numpy as np
+
+from tobrin_meas import ngspice, vco
+from tobrin_meas.edges import frequency
+
+import vco_mode
+
+# The sampler clocks run at 160 MHz as in operation, or are held with the main
+# sampler tracking.
+SAMPLER_CLOCKED = False
+
+# At the slow corner both modes reach full swing and a steady port pattern within
+# 9 ns of enable, from the first kick, so the window ends 16 ns after it.
+T_STOP = 16e-9
+WINDOW = 4e-9              # about 20 cycles, every one of which must show the selected mode
+MIN_SWING = 0.5            # V differential peak to peak on core A, below which the core has not started
+WORKERS = 1
+
+DECK = """\
+* tobrin oscillator start-up, {mode} mode
+{common}
+{clocks}
+* CONTROLS
+vmodeh modeh0 0 {mode_h}
+vmodel model0 0 {mode_l}
+rmodeh modeh0 mode_h 1k
+rmodel model0 mode_l 1k
+ven en0 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd})
+ren en0 en 1k
+
+* START-UP KICKS
+ikick 0 p1 {kick}
+
+.options method=trap
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+let vp1 = v(p1)
+let vp2 = v(p2)
+let vp3 = v(p3)
+let vp4 = v(p4)
+* Breakpoints leave steps too short for the printed time, so the data are resampled.
+linearize vp1 vp2 vp3 vp4
+wrdata {data} vp1 vp2 vp3 vp4
+quit
+.endc
+.end
+"""
+
+
+def deck(env, mode):
+    vdd = float(env["VDD"])
+    mode_h, mode_l = (vdd, 0) if mode == "high" else (0, vdd)
+    name = f"start_{mode}"
+    text = DECK.format(
+        mode=mode, common=vco_mode.common(env), clocks=vco_mode.clocks(env, SAMPLER_CLOCKED),
+        vdd=vdd, mode_h=mode_h, mode_l=mode_l, t_en=vco_mode.T_EN,
+        t_en_end=vco_mode.T_EN + 50e-12, kick=vco_mode.kick((vco_mode.T_EN,)),
+        step=vco_mode.STEP, stop=T_STOP, data=name + ".txt")
+    path = Path(env["DIR"]) / (name + ".sp")
+    path.write_text(text)
+    return path
+
+
+def measure(table, selected):
+    """Start flag, frequency and core A swing at the end of one start from rest.
+
+    A core whose swing is still below MIN_SWING has not started. Otherwise the
+    start counts when every cycle in the window shows the port pattern of the
+    selected mode.
+    """
+    t = table["time"]
+    p1, p2, p3, p4 = (table[f"vp{index}"] for index in range(1, 5))
+    begin, end = T_STOP - WINDOW, T_STOP
+    inside = (t >= begin) & (t <= end)
+    swing = float(np.ptp((p1 - p3)[inside]))
+    if swing < MIN_SWING:
+        return {"start": 0, "mode": None, "frequency": float("nan"), "swing": swing}
+    mode = vco.running_mode(t, p1, p2, p3, p4, begin, end)
+    return {"start": int(mode == selected), "mode": mode,
+            "frequency": frequency(t, p1 - p3, 0.0, begin, end), "swing": swing}
+
+
+def main():
+    env = ngspice.environment("vco_start")
+    ngspice.prepare(env["DIR"])
+    clock = time.time()
+
+    modes = ("high", "low")
+    tables = ngspice.run_all([deck(env, mode) for mode in modes], "vco_start", WORKERS)
+    results = {mode: measure(table, mode) for mode, table in zip(modes, tables)}
+
+    for mode in modes:
+        result = results[mode]
+        print(f"{mode}_start = {result['start']}")
+        print(f"{mode}_port_mvppd = {1e3 * result['swing']:.0f}")
+        if np.isfinite(result["frequency"]):
+            print(f"{mode}_f_ghz = {result['frequency'] / 1e9:.4f}")
+    for mode in modes:
+        result = results[mode]
+        ngspice.log("vco_start", f"{mode} mode selected: runs in {result['mode'] or 'no clear'} mode, "
+                    f"{result['frequency'] / 1e9:.4f} GHz, {1e3 * result['swing']:.0f} mVppd")
+    ngspice.log("vco_start", f"{time.time() - clock:.0f} s wall")
+
+
+if __name__ == "__main__":
+    main()
