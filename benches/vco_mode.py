@@ -26,14 +26,15 @@ CLOCK_DELAY = 1.0e-9
 T_EN = 0.3e-9
 SETTLE = 10e-9
 # The window must hold four bins of the Blackman-Harris transform between the
-# carrier and the other-resonance band. The resonances lie about 220 MHz apart,
-# so the band starts about 182 MHz from the carrier, and 22 ns is the least.
-WINDOW = 24e-9
+# carrier and the other-resonance band. The resonances lie 210 to 220 MHz apart,
+# and at the slow corner the band began 166 MHz from the carrier after a mode
+# change, which needs 24 ns.
+WINDOW = 26e-9
 # Tails off for 12.63 ns with the mode change in the middle. The cores die away
 # within 4 ns. ngspice stopped with a 5e-24 s time step at some tails-on edge
 # times and not at others, whatever the gap (at typical, 59.3 and 59.302 ns failed
-# after 25 ns off, 46.932 ns ran after 12.63 ns off), so the times below are the
-# ones that ran.
+# after 25 ns off, 46.932 and 48.932 ns ran after 12.63 ns off), so the times
+# below are the ones that ran.
 GAP = 12.63e-9
 EN_EDGE = 200e-12
 T_OFF = T_EN + SETTLE + WINDOW + 2e-12
