@@ -11,9 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
 VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
+# With the isolation buffers on the ports, the high-mode deck at vcm + 0.4 V stopped
+# at typical on the varactor model's cosh overflow, 9.5 ns into the start-up, and ran
+# at 3.9 ps. A deck that stops is therefore run once more at this step.
+RETRY_STEP = 3.9e-12
 EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
-WORKERS = 1
 
 # RANGE DECKS
 # The cores start about 7 ns after enable, and 10 ns after it the frequency is
@@ -129,7 +132,7 @@ def pwl(steps, kind, levels, edge):
     return " ".join(points)
 
 
-def deck(env, mode, kind):
+def deck(env, mode, kind, step=STEP):
     vdd = float(env["VDD"])
     steps = schedule(kind)
     bits = []
@@ -142,13 +145,24 @@ def deck(env, mode, kind):
         title=f"{mode} mode, {kind}", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
         vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
         edge_end=0.2e-9 + EDGE, bits="\n".join(bits),
-        vctrl_pwl=pwl(steps, kind, [offset for _, offset, _ in steps], RAMP), step=STEP,
+        vctrl_pwl=pwl(steps, kind, [offset for _, offset, _ in steps], RAMP), step=step,
         stop=starts(steps, kind)[-1], data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
 
 
+
+
+def run(env, mode, kind):
+    """Table of one deck, run once more at RETRY_STEP if ngspice stops."""
+    path = deck(env, mode, kind)
+    try:
+        return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
+    except SystemExit as stop:
+        ngspice.log("tuning", f"{stop}, so {path.name} runs again at {RETRY_STEP * 1e12:g} ps")
+    path = deck(env, mode, kind, RETRY_STEP)
+    return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
 
 
 def measure(table, kind):
@@ -189,7 +203,7 @@ def main():
     modes = ("high", "low")
     kinds = ("low", "high")
     jobs = [(mode, kind) for mode in modes for kind in kinds]
-    tables = ngspice.run_all([deck(env, mode, kind) for mode, kind in jobs], "tuning", WORKERS)
+    tables = [run(env, mode, kind) for mode, kind in jobs]
     results = {job: measure(table, job[1]) for job, table in zip(jobs, tables)}
     tuning = {mode: results[(mode, "low")] + results[(mode, "high")] for mode in modes}
 

@@ -10,11 +10,14 @@ from tobrin_meas.edges import frequency
 ROOT = Path(__file__).resolve().parent.parent
 CODE = 8
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
+# ngspice stopped with a 5e-24 s time step at a tails-on edge or a kick in some runs
+# and not in others, nothing in the circuit marking those times. Moving the edge by
+# a few ps, or starting the sampler clocks, moved or removed the failure, so a deck
+# that stops runs once more at this step.
+RETRY_STEP = 3.9e-12
 # The sampler clocks run at 160 MHz as in operation, or are held with the main
-# sampler tracking. Clocked directly on the ports, the sampler put sidebands of
-# about -39 dBc at 160 MHz and -40 dBc at 320 MHz from the carrier, and the
-# window's main lobe carries them into the other-resonance band.
-SAMPLER_CLOCKED = False
+# sampler tracking.
+SAMPLER_CLOCKED = True
 F_CLOCK = 160e6
 CLOCK_EDGE = 150e-12
 CLOCK_DELAY = 1.0e-9
@@ -30,21 +33,19 @@ SETTLE = 10e-9
 # and at the slow corner the band began 166 MHz from the carrier after a mode
 # change, which needs 24 ns.
 WINDOW = 26e-9
-# Tails off for 12.63 ns with the mode change in the middle. The cores die away
-# within 4 ns. ngspice stopped with a 5e-24 s time step at some tails-on edge
-# times and not at others, whatever the gap (at typical, 59.3 and 59.302 ns failed
-# after 25 ns off, 46.932 and 48.932 ns ran after 12.63 ns off), so the times
-# below are the ones that ran.
+# Tails off for 12.63 ns with the mode change in the middle, and the cores die
+# away within 4 ns. A 25 ns gap had been kept because ngspice stopped at the
+# tails-on edge after 10 ns off, but it stopped after 25 ns off as well (edges at
+# 59.3 and 59.302 ns, typical), and ran through edges 12.63 ns after the off edge.
 GAP = 12.63e-9
 EN_EDGE = 200e-12
-T_OFF = T_EN + SETTLE + WINDOW + 2e-12
+T_OFF = T_EN + SETTLE + WINDOW + 2e-12    # edge times as run
 T_SWITCH = T_OFF + GAP / 2
 T_ON = T_OFF + GAP
 T_STOP = T_ON + SETTLE + WINDOW
 KICK_DELAYS = (4.07e-9, 8.11e-9)
 RATIO = 1.045              # mode ratio, used only when the two starts agree
 BAND = 0.008               # other-resonance search, +- 0.8% around its estimate
-WORKERS = 1
 
 COMMON = """\
 .include {header}
@@ -81,12 +82,15 @@ TRANSIENT = """\
 {common}
 {clocks}
 * CONTROLS
-vmodeh modeh0 0 pwl(0 {mode_h} {t_switch} {mode_h} {t_switch_end} {mode_l})
-vmodel model0 0 pwl(0 {mode_l} {t_switch} {mode_l} {t_switch_end} {mode_h})
-rmodeh modeh0 mode_h 1k
-rmodel model0 mode_l 1k
-ven en0 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd} {t_off} {vdd} {t_off_end} 0 {t_on} 0 {t_on_end} {vdd})
-ren en0 en 1k
+* Every control and clock is a Norton source, a current across its source resistance.
+* Voltage sources there stopped ngspice with a 5e-24 s time step at breakpoints, with
+* the trouble reported at their branch currents.
+imodeh 0 mode_h pwl(0 {mode_h} {t_switch} {mode_h} {t_switch_end} {mode_l})
+imodel 0 mode_l pwl(0 {mode_l} {t_switch} {mode_l} {t_switch_end} {mode_h})
+rmodeh mode_h 0 1k
+rmodel mode_l 0 1k
+ien 0 en pwl(0 0 {t_en} 0 {t_en_end} {high} {t_off} {high} {t_off_end} 0 {t_on} 0 {t_on_end} {high})
+ren en 0 1k
 
 * START-UP KICKS
 * Two 5 fC kicks after each tails-on edge stand in for noise. They reach both
@@ -121,34 +125,36 @@ quit
 CLOCKS_HELD = """\
 * SAMPLER CLOCKS, HELD
 * The main sampler tracks, so each port carries one tracking switch as in operation.
-vclk clk0 0 {vdd}
-vclkb clkb0 0 0
-rclk clk0 clk 50
-rclkb clkb0 clkb 50
+iclk 0 clk {high}
+iclkb 0 clkb 0
+rclk clk 0 50
+rclkb clkb 0 50
 """
 
 CLOCKS_RUNNING = """\
 * SAMPLER CLOCKS
-vclk clk0 0 pulse(0 {vdd} {delay} {edge} {edge} {width} {period})
-vclkb clkb0 0 pulse({vdd} 0 {delay} {edge} {edge} {width} {period})
-rclk clk0 clk 50
-rclkb clkb0 clkb 50
+iclk 0 clk pulse(0 {high} {delay} {edge} {edge} {width} {period})
+iclkb 0 clkb pulse({high} 0 {delay} {edge} {edge} {width} {period})
+rclk clk 0 50
+rclkb clkb 0 50
 """
 
 
 def common(env):
     vdd = float(env["VDD"])
-    bits = "\n".join(f"vb{bit} b{bit} 0 {vdd * ((CODE >> bit) & 1):g}" for bit in range(4))
+    bits = "\n".join(f"ib{bit} 0 b{bit} {vdd / 1e3 * ((CODE >> bit) & 1):g}\nrb{bit} b{bit} 0 1k"
+                      for bit in range(4))
     return COMMON.format(header=env["HEADER"], netlist=env["NETLIST"], root=ROOT, vdd=vdd,
                          bits=bits)
 
 
 def clocks(env, running):
     """Sampler clock sources, a 160 MHz square through 50 Ohm or held still."""
+    high = float(env["VDD"]) / 50
     if not running:
-        return CLOCKS_HELD.format(vdd=env["VDD"])
+        return CLOCKS_HELD.format(high=f"{high:g}")
     period = 1 / F_CLOCK
-    return CLOCKS_RUNNING.format(vdd=env["VDD"], delay=CLOCK_DELAY, edge=CLOCK_EDGE,
+    return CLOCKS_RUNNING.format(high=f"{high:g}", delay=CLOCK_DELAY, edge=CLOCK_EDGE,
                                  width=period / 2 - CLOCK_EDGE, period=period)
 
 
@@ -164,7 +170,7 @@ def kick(edges=None):
     for edge in edges or (T_EN, T_ON):
         for delay in KICK_DELAYS:
             at = edge + delay
-            points += [f"{at:.4g} 0", f"{at + 50e-12:.4g} 100u", f"{at + 100e-12:.4g} 0"]
+            points += [f"{at:.6g} 0", f"{at + 50e-12:.6g} 100u", f"{at + 100e-12:.6g} 0"]
     return f"pwl({' '.join(points)})"
 
 
@@ -173,20 +179,29 @@ def windows():
     return ((T_OFF - WINDOW, T_OFF), (T_STOP - WINDOW, T_STOP))
 
 
-def decks(env):
+def deck(env, first, step=STEP):
     vdd = float(env["VDD"])
-    paths = []
-    for first in ("high", "low"):
-        mode_h, mode_l = (vdd, 0) if first == "high" else (0, vdd)
-        text = TRANSIENT.format(
-            first=first, common=common(env), clocks=clocks(env, SAMPLER_CLOCKED), vdd=vdd,
-            mode_h=mode_h, mode_l=mode_l, t_switch=f"{T_SWITCH:.6g}",
-            t_switch_end=f"{T_SWITCH + 50e-12:.6g}", t_en=f"{T_EN:.6g}",
-            t_en_end=f"{T_EN + 50e-12:.6g}", t_off=f"{T_OFF:.6g}", t_off_end=f"{T_OFF + EN_EDGE:.6g}",
-            t_on=f"{T_ON:.6g}", t_on_end=f"{T_ON + EN_EDGE:.6g}", kick=kick(), step=STEP,
-            stop=f"{T_STOP:.6g}", data=f"modes_{first}.txt")
-        paths.append(write(env, f"modes_{first}", text))
-    return paths
+    high = f"{vdd / 1e3:g}"
+    mode_h, mode_l = (high, 0) if first == "high" else (0, high)
+    text = TRANSIENT.format(
+        first=first, common=common(env), clocks=clocks(env, SAMPLER_CLOCKED), high=high,
+        mode_h=mode_h, mode_l=mode_l, t_switch=f"{T_SWITCH:.6g}",
+        t_switch_end=f"{T_SWITCH + 50e-12:.6g}", t_en=f"{T_EN:.6g}",
+        t_en_end=f"{T_EN + 50e-12:.6g}", t_off=f"{T_OFF:.6g}", t_off_end=f"{T_OFF + EN_EDGE:.6g}",
+        t_on=f"{T_ON:.6g}", t_on_end=f"{T_ON + EN_EDGE:.6g}", kick=kick(), step=step,
+        stop=f"{T_STOP:.6g}", data=f"modes_{first}.txt")
+    return write(env, f"modes_{first}", text)
+
+
+def run(build, bench):
+    """Table of the deck that build(step) writes, run once more at RETRY_STEP if ngspice stops."""
+    path = build(STEP)
+    try:
+        return ngspice.finish(path, ngspice.start(path, bench), bench)
+    except SystemExit as stop:
+        ngspice.log(bench, f"{stop}, so {path.name} runs again at {RETRY_STEP * 1e12:g} ps")
+    path = build(RETRY_STEP)
+    return ngspice.finish(path, ngspice.start(path, bench), bench)
 
 
 
@@ -227,7 +242,8 @@ def main():
     ngspice.prepare(env["DIR"])
     clock = time.time()
 
-    tables = dict(zip(("high", "low"), ngspice.run_all(decks(env), "vco_mode", WORKERS)))
+    tables = {first: run(lambda step, first=first: deck(env, first, step), "vco_mode")
+              for first in ("high", "low")}
 
     # SETTLED WINDOWS
     windows_by_start = {}

@@ -11,26 +11,25 @@ import vco_mode
 
 # The sampler clocks run at 160 MHz as in operation, or are held with the main
 # sampler tracking.
-SAMPLER_CLOCKED = False
+SAMPLER_CLOCKED = True
 
 # At the slow corner both modes reach full swing and a steady port pattern within
 # 9 ns of enable, from the first kick, so the window ends 16 ns after it.
 T_STOP = 16e-9
 WINDOW = 4e-9              # about 20 cycles, every one of which must show the selected mode
 MIN_SWING = 0.5            # V differential peak to peak on core A, below which the core has not started
-WORKERS = 1
 
 DECK = """\
 * tobrin oscillator start-up, {mode} mode
 {common}
 {clocks}
 * CONTROLS
-vmodeh modeh0 0 {mode_h}
-vmodel model0 0 {mode_l}
-rmodeh modeh0 mode_h 1k
-rmodel model0 mode_l 1k
-ven en0 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd})
-ren en0 en 1k
+imodeh 0 mode_h {mode_h}
+imodel 0 mode_l {mode_l}
+rmodeh mode_h 0 1k
+rmodel mode_l 0 1k
+ien 0 en pwl(0 0 {t_en} 0 {t_en_end} {high})
+ren en 0 1k
 
 * START-UP KICKS
 ikick 0 p1 {kick}
@@ -54,15 +53,16 @@ quit
 """
 
 
-def deck(env, mode):
+def deck(env, mode, step=vco_mode.STEP):
     vdd = float(env["VDD"])
-    mode_h, mode_l = (vdd, 0) if mode == "high" else (0, vdd)
+    high = f"{vdd / 1e3:g}"
+    mode_h, mode_l = (high, 0) if mode == "high" else (0, high)
     name = f"start_{mode}"
     text = DECK.format(
         mode=mode, common=vco_mode.common(env), clocks=vco_mode.clocks(env, SAMPLER_CLOCKED),
-        vdd=vdd, mode_h=mode_h, mode_l=mode_l, t_en=vco_mode.T_EN,
+        high=high, mode_h=mode_h, mode_l=mode_l, t_en=vco_mode.T_EN,
         t_en_end=vco_mode.T_EN + 50e-12, kick=vco_mode.kick((vco_mode.T_EN,)),
-        step=vco_mode.STEP, stop=T_STOP, data=name + ".txt")
+        step=step, stop=T_STOP, data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
@@ -93,7 +93,7 @@ def main():
     clock = time.time()
 
     modes = ("high", "low")
-    tables = ngspice.run_all([deck(env, mode) for mode in modes], "vco_start", WORKERS)
+    tables = [vco_mode.run(lambda step, mode=mode: deck(env, mode, step), "vco_start") for mode in modes]
     results = {mode: measure(table, mode) for mode, table in zip(modes, tables)}
 
     for mode in modes:
