@@ -160,7 +160,7 @@ def run(env, mode, kind):
     try:
         return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
     except SystemExit as stop:
-        ngspice.log("tuning", f"{stop}, so {path.name} runs again at {RETRY_STEP * 1e12:g} ps")
+        ngspice.log("tuning", f"{str(stop).split(': ', 1)[-1]}, so it runs again at {RETRY_STEP * 1e12:g} ps")
     path = deck(env, mode, kind, RETRY_STEP)
     return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
 

@@ -123,8 +123,7 @@ quit
 
 
 CLOCKS_HELD = """\
-* SAMPLER CLOCKS, HELD
-* The main sampler tracks, so each port carries one tracking switch as in operation.
+* SAMPLER CLOCKS, HELD WITH THE MAIN SAMPLERS TRACKING
 iclk 0 clk {high}
 iclkb 0 clkb 0
 rclk clk 0 50
@@ -199,7 +198,7 @@ def run(build, bench):
     try:
         return ngspice.finish(path, ngspice.start(path, bench), bench)
     except SystemExit as stop:
-        ngspice.log(bench, f"{stop}, so {path.name} runs again at {RETRY_STEP * 1e12:g} ps")
+        ngspice.log(bench, f"{str(stop).split(': ', 1)[-1]}, so it runs again at {RETRY_STEP * 1e12:g} ps")
     path = build(RETRY_STEP)
     return ngspice.finish(path, ngspice.start(path, bench), bench)
 
