@@ -107,8 +107,9 @@ other simulations shared it (so the figures can move by some tens of percent):
 
 | bench | CPU a corner | runs in a signoff run |
 |---|---|---|
-| tuning | 6 to 10 min | 3 corners |
-| vco_mode | 6.5 to 8.5 min | 3 corners, 8 mismatch samples at typical, and the planted fault at 3 corners |
+| tuning | 7.7 min at typical, one of its four decks run twice | 3 corners |
+| vco_mode | 7.5 to 8.3 min | 3 corners and 8 mismatch samples at typical |
+| vco_start | 1.3 to 1.6 min | 3 corners, and the planted fault at 3 corners |
 | divider | 3.7 min | none (no row yet, `make sim BENCH=divider`) |
 | spur | 4.0 min, the oscillator run included | 3 corners |
 | fll | 2.7 to 3.3 min | 3 corners |
