@@ -19,9 +19,9 @@ EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 
 # RANGE DECKS
-# The cores start about 7 ns after enable, and 10 ns after it the frequency is
-# within 1 MHz of its value 4 ns later. A code step settles within 1 ns of its
-# edge, except bit 3 turning on, which then creeps by about 1 MHz/ns.
+# At typical the cores start about 7 ns after enable, and 10 ns after it the
+# frequency is within 1 MHz of its value 4 ns later. A code step settles within
+# 1 ns of its edge, except bit 3 turning on, which then creeps by about 1 MHz/ns.
 RANGE_START = 10e-9
 DWELL = 2e-9               # one code
 RANGE_MEASURE = 1e-9       # last part of each dwell
