@@ -107,7 +107,7 @@ other simulations shared it (so the figures can move by some tens of percent):
 
 | bench | CPU a corner | runs in a signoff run |
 |---|---|---|
-| tuning | 7.7 min at typical, one of its four decks run twice | 3 corners |
+| tuning | 6.9 to 7.7 min, the most at typical, where one deck runs twice | 3 corners |
 | vco_mode | 7.5 to 8.3 min | 3 corners and 8 mismatch samples at typical |
 | vco_start | 1.3 to 1.6 min | 3 corners, and the planted fault at 3 corners |
 | divider | 3.7 min | none (no row yet, `make sim BENCH=divider`) |
