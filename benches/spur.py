@@ -257,7 +257,7 @@ def oscillator(table):
     results = tuning.measure(table, "kvco")
     points = dict(zip(tuning.KVCO_STEPS, results))
     kvco = (points[0.2][0] - points[-0.2][0]) / 0.4
-    ends = tuning.starts(tuning.schedule("kvco"))
+    ends = tuning.starts(tuning.schedule("kvco"), "kvco")
     middle = ends[tuning.KVCO_STEPS.index(0.0) + 1]
     sampler = amplitude.swing_pp(table["time"], table["vs"], middle - tuning.MEASURE, middle)
     late = table["time"] > tuning.START

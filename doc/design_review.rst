@@ -129,15 +129,18 @@ marked "planned, not yet run".
      - CI took about 355 CPU minutes, far over the 120 minutes of a 2-core machine.
      - blocks every landing on a smaller machine
      - The loop bench is listed first, each bench runs one ngspice at a time, the oscillator benches are
-       shortened and the swapped-control fault aims at a short start-up bench.
+       shortened and the swapped-control fault aims at a short start-up bench. The isolation buffers added
+       to every oscillator bench's loads cost back most of what the shorter benches saved, so the total is
+       still above 200 CPU minutes; the loop bench's two-run replacement and cheaper oscillator benches are
+       still open.
      - CPU table in the README and the CI log
    * - LR-4
      - The spur bench saw only the vctrl ripple and the mode bench held the sampler clocks still, so both rows
        were met without the kick that operation has.
      - rows met on benches without the dominant mechanism
      - The spur bench also reports the spur at the output buffer with ss_buffer, samplers and pump clocked
-       (spur.kick_spur_dbc), and the mode bench can run with the sampler clocked.
-     - spur bench (reference_spur_kick); vco_mode bench
+       (spur.kick_spur_dbc), and the mode and start-up benches run with the sampler clocked.
+     - spur bench (reference_spur_kick); vco_mode and vco_start benches
    * - LR-5
      - At the cores' own amplitude the detector ran far from its small-signal point, and its gain spread 2.5:1
        over corners.

@@ -17,11 +17,14 @@ Other simulations shared the machine during these runs, so the figures can move 
 
 A 40 ns profile of the partial loop showed 3.2 Newton iterations a time step and about 1.1 ms an iteration, 73% of it in device evaluation. The kit's poly resistors are subcircuits with behavioural bodies, which adds to the load, and fll_pfd alone holds 158 devices. KLU saved 14% and device bypass saved nothing. The step ceiling is set by the 50 steps a cycle rule, so nothing can be gained there.
 
-## Two-run replacement
+## Now
 
-The bench keeps the specification's two-run replacement for a corner where the whole run would pass 30 minutes (`--runs settle transistor`):
+The whole loop now also holds both isolation buffers and their samplers, and the bench first finds its start
+with three open-loop oscillator runs, a detector sweep and one or two short runs of the whole loop with the pump
+off (about 7 CPU minutes). With the whole loop run for 0.25 µs the bench took 2769, 3037 and 2766 s of CPU at
+typical, slow and fast (about 7 s a simulated ns), with three loop runs and other benches sharing the machine.
+That is over the 30 minutes a corner past which the specification allows its two-run replacement.
 
-- The settling run keeps every block on transistors except the oscillator, the coil and the divider chain, which are the stand-ins of `benches/lib/behavioural_blocks.spice` fitted to the oscillator's figures at that corner (frequency at the preset vctrl, Kvco, differential amplitude and port common mode). It starts about 30 ps from lock and runs 0.6 µs.
-- The transistor run has every block on transistors, starts near lock and runs 80 ns, which covers the start-up of the cores and ten reference cycles.
-
-Figures from these runs carry the prefixes `settle_` and `transistor_`. In that mode lock_err_ps comes from the settling run, and ratio_err_ppm and power_mw from the transistor run. The settling run was not completed here: with the XSPICE dividers it ran slower than expected (over 27 CPU minutes without finishing 0.6 µs), so it is no cheaper than the whole run and was stopped.
+The earlier two-run code used XSPICE dividers and a behavioural oscillator, and its settling run was no cheaper
+than the whole run, so it was removed with the hand-set presets. A settling run with analog behavioural
+oscillator and dividers fitted at the corner (no XSPICE) is still to be built.

@@ -12,20 +12,8 @@ The loop bench starts with the logic's outputs tied at a bank code and mode, and
 
 ## Fix
 
-The presets now come from the end state of a whole-loop run at the same corner, with the reference phase moved so that the start lies about 30 ps before the stable crossing. The lock point is the falling zero crossing of p1 - p3, about 80 ps after the falling edge of the squared reference at typical, 50 to 65 ps at fast and about 100 ps at slow. These are the delays through the sampler's clock buffers to the moment its switches open. The presets must be renewed whenever a change to the core, the coil or the core's loads moves the frequency by more than about 1 MHz.
-
-| corner | mode | code | vctrl (V) | f_vco (GHz) | run |
-|---|---|---|---|---|---|
-| typical | low | 2 | 0.694, 0.724 | 4.7974, 4.8014 | open loop, earlier core |
-| typical | low | 1 | 0.708 | 4.8010 | open loop |
-| typical | low | 1 | 0.694 | 4.8004 | whole loop from 0.702 V, end of 0.3 µs |
-| typical | low | 1 | 0.702 | 4.8002 | whole loop from 0.692 V, end of 0.3 µs |
-| slow | high | 11 | 0.713 | 4.7976 | open loop |
-| slow | high | 11 | 0.730 | 4.8008 | whole loop, end of 0.3 µs |
-| fast | high | 10 | 0.703 | 4.8155 | open loop |
-| fast | high | 11 | 0.728 | 4.8059 | open loop |
-
-All are schematic runs.
+The hand-set presets are gone. The loop bench now finds its code, vctrl and reference delay at each corner
+itself (loop_start.md). The runs below were made with the presets and are kept for the record.
 
 ## Runs with vctrl preset at the settled value
 
@@ -37,4 +25,4 @@ Three more whole-loop runs at typical started from vctrl = 0.702 V, the level at
 | B | phase 2.1 deg, gain 10 | 13.3 ps | 21.6 | 27.4 | 13.1 | 1569 s |
 | C | phase 2.1 deg, gain 11 | 13.2 ps | 21.5 | 28.9 | 4.7 | 1575 s |
 
-The edge offset of about 27 ps lies a quarter of an oscillator period from the crossing at about 80 ps that the loop was expected to hold, so the loop has an equilibrium at the top of the detector's characteristic, where its gain is zero. The pump must then give no net charge while the held voltage is near its peak. Likely causes are the held nodes moving during the hold (they carry only the pump's gates, about 25 fF) and the pump's response at a held difference near 1 V, far beyond the 0.7 V drive of the spur bench. Neither has been simulated on its own yet. The committed presets stay at 0.692 V and 3.0 deg, whose run came closest (15.5 ps over the last ten cycles, still falling).
+The edge offset of about 27 ps lies a quarter of an oscillator period from the crossing at about 80 ps that the loop was expected to hold, so the loop has an equilibrium at the top of the detector's characteristic, where its gain is zero. The pump must then give no net charge while the held voltage is near its peak. Likely causes are the held nodes moving during the hold (they carry only the pump's gates, about 25 fF) and the pump's response at a held difference near 1 V, far beyond the 0.7 V drive of the spur bench. Neither has been simulated on its own yet. The presets then stayed at 0.692 V and 3.0 deg, whose run came closest (15.5 ps over the last ten cycles, still falling). Two more likely causes came up later: the sampler's kicks on the ports (sampler_kickback.md) and the squarer's coupling offset from a phase-shifted reference (loop_start.md).

@@ -37,3 +37,25 @@ squarer's 85 ns input coupling holds that offset at the operating point: 0.4 V �
 moves the threshold crossing by about 52 ps and decays over about 100 ns. That drift came on top of the 30 ps
 step in every run. The reference now keeps the spur bench's steady-state phase (-0.62 degrees) and is moved
 by a delay.
+
+## Runs
+
+Loop bench (`signoff sim signoff/tobrin.toml loop --corner ...`), schematic, 0.25 µs, every run started 27 to
+31 ps from the lock point.
+
+| run | lock_err_ps | ratio_err_ppm | note |
+|---|---|---|---|
+| typical, start frequency from the sampler input's crossings | 25.4 | 710 | the buffer's AC coupling still settled at 16 ns, so the start was 4 MHz off and the loop slipped cycles |
+| typical, ports' crossings | 13.3 | 2.3 | error through zero at 90 ns, then parked at -13 ps |
+| slow, ports' crossings | 11.8 | 135 | |
+| typical, divider aligned with the PFD window | 9.3 | 10.9 | no helper pulse in the last ten cycles |
+| slow, the same | 12.5 | 131 | |
+| fast, the same | 9.3 | 37.2 | |
+
+In the second typical run the divider edge sat 0.47 ns before the reference edge, outside the helper's wide
+window, so the PFD reported every cycle and the switched-off helper pump's feedthrough (about 2 fC a pulse
+in the fll bench) needed about 0.35 µA of pump current to balance, about 12 ps of error. With the divider
+aligned the error still parks near -9 ps and recovers slowly. The cores' start-up pushes 15 to 18 mV onto
+vctrl (C2 is 1.24 pF), which drains into C1 through R with the zero's 0.4 µs time constant. That tail is the
+likely cause and has not been simulated apart. Presetting C1 to the level that vctrl reaches after start-up
+would take it out.

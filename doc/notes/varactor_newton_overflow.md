@@ -21,3 +21,11 @@ The tuning bench now runs each vctrl end and the Kvco steps as decks of their ow
 ## Enable edge after a short tails-off time
 
 The vco_mode bench first turned the tails off for 10 ns around the mode change. At the following enable edge ngspice stopped with `Timestep too small` (a 5e-24 s step) at typical, slow and fast, first reported at the ideal copy of vcm that drove vctrl and then, with vctrl held through 1 kOhm onto 20 pF, at the enable source itself. Moving the edge off the 4 ps grid did not help. With the tails off for 25 ns (a switch in the middle) and 200 ps enable edges the bench runs at typical, slow and fast. The 10 ns case is therefore not covered by any run, and we do not know whether it is a model or a circuit problem.
+
+Later shortening of the mode bench showed that the stop follows particular edge times rather than the length
+of the gap: a 25 ns gap also stopped, at 59.3 and 59.302 ns, and with the sampler clocks running the
+voltage-source controls stopped at kick edges. The bench now turns the tails off for 12.63 ns, drives every
+control and clock through current sources (Norton equivalents behind the same resistances), and runs a deck
+that ngspice stops once more at a 3.9 ps step. The tuning and spur benches retry the same way. With the
+isolation buffers in the loads, the tuning bench's high-mode deck at vcm + 0.4 V needs that retry at typical.
+
