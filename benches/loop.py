@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Closed sub-sampling loop on transistors, started at the corner's own code and vctrl with a phase error."""
+"""Closed sub-sampling loop, started at the corner's own code and vctrl with a phase error.
+
+A whole transistor loop over the settling time costs more than 30 CPU minutes a corner, so two
+runs serve in its place. The settling run has every block on transistors but the oscillator and
+its dividers, which are behavioural and fitted to the transistor oscillator at the corner. The
+transistor run has every block on transistors and covers ten reference cycles, started in lock
+with a small phase error.
+"""
 
 import argparse
 import math
@@ -28,6 +35,7 @@ REF_AMPLITUDE = 0.4  # crystal-derived sine, V peak at the source
 REF_PHASE = -0.62
 CYCLES = 10
 START_ERROR = 30e-12
+TRANSISTOR_START_ERROR = 10e-12
 EDGE = 200e-12
 # After hand-over the helper leaves the divider edge near the middle of the PFD's window, which
 # sits about 0.93 ns after the reference edge (fll bench, typical; the corners move it by about
@@ -52,6 +60,7 @@ SWEEP_OFFSET = F_REF / 8
 SWEEP_SETTLE = 3
 SWEEP_CYCLES = 12
 SOURCE_OHMS = 100
+SQUARER_DELAY = 0.3e-9  # reference crossing to clock edge, only to place the drifting divider
 
 # CLOSED LOOP
 # The sampler pump is enabled once the cores run at full swing. The run before that is the
@@ -59,10 +68,14 @@ SOURCE_OHMS = 100
 T_EN = 16e-9
 FREQUENCY_WINDOW = 6e-9
 PHASE_WINDOW = 1.5 * T_REF
-RETUNE_HZ = 0.5e6
-WHOLE_STOP = 0.25e-6
+SETTLE_STOP = 1e-6
+TRANSISTOR_STOP = T_EN + (CYCLES + 1.2) * T_REF
 KICK = 0.04
 KICK_CM = 0.65
+# loop_filter defaults; the varactors of both cores add about 0.4 pF to C2
+FILTER_R = 16.3e3
+FILTER_C1 = 24e-12
+FILTER_C2 = 1.64e-12
 
 # DECKS
 OSCILLATOR = """\
@@ -112,59 +125,6 @@ quit
 .end
 """
 
-SWEEP = """\
-* tobrin loop bench, detector sweep
-.include {header}
-.include {netlist}
-.include {lib}/logic_input.spice
-
-vdd vdd 0 {vdd}
-xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
-
-* REFERENCE PATH
-vref ref_src 0 sin(0 {ref_amplitude} {f_ref} 0 0 {ref_phase})
-rref ref_src ref_in 50
-xsquarer ref_in refclk refclkb vdd 0 ref_squarer
-xpulser refclk vdd pulse vdd 0 ss_pulser
-xctrl refclk ctrl_clk vdd 0 tspc_div2
-xctrl_load ctrl_clk vdd 0 logic_input
-cwire_refclk refclk 0 35f  $ the top's wire estimate and the PFD's reference input
-cwire_refclkb refclkb 0 20f
-cclock_b refclk 0 10f  $ clock input of the second sampler
-cclockb_b refclkb 0 10f
-
-* OSCILLATOR STAND-IN
-vinp inp_src 0 sin({vcm} {half} {f_in})
-vinn inn_src 0 sin({vcm} {minus_half} {f_in})
-rinp inp_src p1 {source_ohms}
-rinn inn_src p3 {source_ohms}
-
-* DETECTOR
-xssa p1 p3 sap san ib_ssa vdd 0 ss_buffer
-xsampler sap san refclk refclkb sp sn vdd 0 ss_sampler
-xpump sp sn pulse {g0} {g1} vctrl ib_pump vdd 0 ss_pump
-cwire_sap sap 0 5f
-cwire_san san 0 5f
-cwire_sp sp 0 5f
-cwire_sn sn 0 5f
-vhold vctrl 0 {vctrl}
-
-.options method=trap
-.control
-set wr_vecnames
-set wr_singlescale
-tran {step} {stop} 0 {step}
-let port = v(p1) - v(p3)
-let vin = v(sap) - v(san)
-let held = v(sp) - v(sn)
-let clock = v(refclk)
-let pump = i(vhold)
-wrdata {data} port vin held clock pump
-quit
-.endc
-.end
-"""
-
 TOP = """\
 * tobrin closed loop, {title}
 .include {header}
@@ -197,27 +157,123 @@ vserializer vdd_ser 0 {vdd}
 
 * The ports are pulled apart at the operating point, which starts the oscillator with no
 * source in the circuit.
-.ic v(xtop.vctrl)={vctrl} v(xtop.p1)={kick_p} v(xtop.p3)={kick_n}
+.ic v(xtop.vctrl)={vctrl} v(xtop.xloop.xfilter.zero)={zero} v(xtop.p1)={kick_p} v(xtop.p3)={kick_n}
 .options method=trap klu
 .control
 set wr_vecnames
 set wr_singlescale
-save v(xtop.p1) v(xtop.p3) v(xtop.sap) v(xtop.san) v(xtop.refclk) v(xtop.sp) v(xtop.sn) v(xtop.vctrl) v(xtop.div) v(up) v(dn) i(vsupply)
+save v(xtop.p1) v(xtop.p3) v(xtop.xloop.sap) v(xtop.xloop.san) v(xtop.refclk) v(xtop.xloop.sp) v(xtop.xloop.sn)
++ v(xtop.vctrl) v(xtop.xloop.xfilter.zero) v(xtop.div) v(up) v(dn) i(vsupply)
 tran {step} {stop} 0 {step}
 let port = v(xtop.p1) - v(xtop.p3)
-let vin = v(xtop.sap) - v(xtop.san)
-let held = v(xtop.sp) - v(xtop.sn)
+let vin = v(xtop.xloop.sap) - v(xtop.xloop.san)
+let held = v(xtop.xloop.sp) - v(xtop.xloop.sn)
 let clock = v(xtop.refclk)
 let vctrl = v(xtop.vctrl)
+let zero = v(xtop.xloop.xfilter.zero)
 let div = v(xtop.div)
 let supply = i(vsupply)
 let up = v(up)
 let dn = v(dn)
-wrdata {data} port vin held clock vctrl div up dn supply
+wrdata {data} port vin held clock vctrl zero div up dn supply
 quit
 .endc
 .end
 """
+
+VARACTOR = """\
+* tobrin loop bench, varactor load on vctrl
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+xcoil p1 p2 p3 p4 o coil
+xcore p1 p2 p3 p4 vctrl {bank_pins} {mode_pins} 0 ib_vco vcm vdd 0 vco_core
+vctrl vctrl 0 dc {vctrl} ac 1
+
+.control
+set wr_vecnames
+set wr_singlescale
+ac lin 1 {frequency} {frequency}
+let capacitance = -imag(i(vctrl)) / (2 * pi * {frequency})
+wrdata {data} capacitance
+quit
+.endc
+.end
+"""
+
+# The detector sweep and the settling run share this deck: tobrin_loop around the behavioural
+# oscillator and divider, with the same reference path and loads.
+BEHAVIOURAL = """\
+* tobrin loop bench, {title}
+.include {header}
+.include {netlist}
+.include {root}/analog/tobrin.spice
+.include {lib}/logic_input.spice
+.include {lib}/oscillator_behavioural.spice
+
+xloop ref_in vdd {g0} {g1} {ss_en} 0 vdd 0 ctrl_clk up dn low high p1 p3 div vctrl vcm refclk refclkb
++ ib_vco ib_cml ib_buf ib_ssb vdd 0 tobrin_loop
+vsupply vdd 0 {vdd}
+
+* OSCILLATOR AND DIVIDER
+xosc vctrl p1 p3 div vcm vdd 0 oscillator_behavioural f_nominal={f_nominal:.10g} f0={f0:.10g}
++ f1={f1:.6g} f2={f2:.6g} v0={v0:.6f} amplitude={amplitude:.5f} cm={cm:.5f} theta={theta:.9f}
++ divide=30 divider_phase={divider_phase:.9f} rs={source_ohms} c_varactor={c_varactor:.5g}
+cwire_div div 0 15f  $ the top's wire estimate
+xload_div div vdd 0 logic_input  $ the div4 input
+cclock_b refclk 0 10f  $ clock input of the second sampler
+cclockb_b refclkb 0 10f
+{vctrl_source}
+
+* REFERENCE
+vref ref_src 0 sin(0 {ref_amplitude} {f_ref} 0 0 {ref_phase})
+rref ref_src ref_in 50
+
+* LOGIC
+{ss_en_source}
+xload_ctrl ctrl_clk vdd 0 logic_input
+xload_up up vdd 0 logic_input
+xload_dn dn vdd 0 logic_input
+xload_low low vdd 0 logic_input
+xload_high high vdd 0 logic_input
+
+.ic {ic} v(xosc.phase)=0
+.options method=trap noopiter{solver}
+.control
+set wr_vecnames
+set wr_singlescale
+save v(p1) v(p3) v(xloop.sap) v(xloop.san) v(xloop.sp) v(xloop.sn) v(refclk) v(vctrl) v(div) v(up) v(dn)
++ {extra_save}
+tran {step} {stop} 0 {step}
+let port = v(p1) - v(p3)
+let vin = v(xloop.sap) - v(xloop.san)
+let held = v(xloop.sp) - v(xloop.sn)
+let clock = v(refclk)
+let vctrl = v(vctrl)
+let div = v(div)
+let up = v(up)
+let dn = v(dn)
+let {extra} = {extra_save}
+wrdata {data} port vin held clock vctrl div up dn {extra}
+quit
+.endc
+.end
+"""
+
+# Sweep: the stand-in at a fixed frequency with vctrl held, so the net charge into vctrl is read.
+# At fast the PFD reported a divider edge 1.14 ns after the reference edge and none at 1.11 ns, so the
+# divider starts no later than DIVIDER_OFFSET.
+SWEEP = dict(
+    title="detector sweep", ss_en="vdd", vctrl_source="vhold vctrl 0 {vctrl}", ss_en_source="",
+    ic="", solver="", extra="pump", extra_save="i(vhold)")
+
+# Settling run: the pump is enabled at T_EN, as in the transistor run.
+SETTLE = dict(
+    title="settling run", ss_en="ss_en", vctrl_source="",
+    ss_en_source="vss_en ss_en0 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd})\nrss_en ss_en0 ss_en 1k",
+    ic="v(vctrl)={vctrl} v(xloop.xfilter.zero)={vctrl}", solver=" klu", extra="supply", extra_save="i(vsupply)")
 
 
 class Runner:
@@ -292,23 +348,34 @@ def choose_band(runner):
 
     codes = [bank] * len(VCTRL_STEPS)
     found, vcm, port_amplitude = oscillator_run(runner, "vctrl", mode, codes, VCTRL_STEPS, VCTRL_DWELL)
-    offset, kvco = loop.tuning_point(VCTRL_STEPS, found, F_VCO)
+    vctrl, tuning, kvco = loop.quadratic_tuning(vcm + np.array(VCTRL_STEPS), found, F_VCO, vcm)
     ngspice.log(BENCH, f"{mode} mode code {bank}: " + ", ".join(
         f"vcm{step:+.2f} V {f / 1e9:.4f} GHz" for step, f in zip(VCTRL_STEPS, found)))
-    return dict(mode=mode, bank=bank, vctrl=vcm + offset, vcm=vcm, kvco=kvco, port_amplitude=port_amplitude)
+    return dict(mode=mode, bank=bank, vctrl=vctrl, vcm=vcm, kvco=kvco, tuning=tuning,
+                port_amplitude=port_amplitude)
 
 
 # DETECTOR SWEEP
+def behavioural_deck(runner, kind, band, **values):
+    """The shared deck of the sweep or the settling run, with the oscillator fitted at the corner."""
+    values.update(runner.common(), g0="vdd" if GAIN[1] == "1" else "0", g1="vdd" if GAIN[0] == "1" else "0",
+                  v0=band["vcm"], amplitude=band["port_amplitude"], cm=band["vcm"], source_ohms=SOURCE_OHMS,
+                  c_varactor=band["c_varactor"], ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}",
+                  ref_phase=REF_PHASE)
+    parts = {name: text.format(**values) for name, text in kind.items()}
+    return BEHAVIOURAL.format(**values, **parts)
+
+
 def detector_sweep(runner, band):
-    """Held voltage and pump charge against the sampling phase, and the loop's lock point."""
+    """Held voltage and net charge into vctrl against the sampling phase, and the loop's lock point."""
     f_in = F_VCO + SWEEP_OFFSET
-    g1, g0 = (level(bit == "1", runner.vdd) for bit in GAIN)
     stop = (SWEEP_SETTLE + SWEEP_CYCLES + 0.2) * T_REF
-    text = SWEEP.format(
-        **runner.common(), ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", ref_phase=REF_PHASE,
-        vcm=f"{band['vcm']:.4f}", half=f"{band['port_amplitude'] / 2:.4f}",
-        minus_half=f"{-band['port_amplitude'] / 2:.4f}", f_in=f"{f_in:.6g}", source_ohms=SOURCE_OHMS,
-        g0=g0, g1=g1, vctrl=f"{band['vctrl']:.4f}", stop=f"{stop:.6g}")
+    # The divider runs ahead of the reference by 26 ps a cycle, from DIVIDER_OFFSET at the first cycle
+    # used to 0.3 ns earlier at the last, inside the PFD window at every corner.
+    first = SWEEP_SETTLE * T_REF + SQUARER_DELAY
+    text = behavioural_deck(runner, SWEEP, band, f_nominal=f_in, f0=f_in, f1=0.0, f2=0.0, theta=0.0,
+                            divider_phase=loop.divider_phase(first, DIVIDER_OFFSET, f_in, 0.0, 30),
+                            vctrl=f"{band['vctrl']:.4f}", stop=f"{stop:.6g}")
     table = runner.run("sweep", text)
     t, clock = table["time"], table["clock"]
     level_mid = runner.vdd / 2
@@ -322,12 +389,21 @@ def detector_sweep(runner, band):
     held_fit = loop.sine_fit(delays, held, f_in)
     charge_fit = loop.sine_fit(delays, charge, f_in)
     lock_delay, held_slope = loop.lock_point(held_fit, charge_fit, f_in, band["kvco"])
-    a, b, _ = charge_fit
+    a, b, c = charge_fit
     w = 2 * math.pi * f_in
     charge_slope = w * (a * math.cos(w * lock_delay) - b * math.sin(w * lock_delay))
-    amplitude = swing_pp(t, table["vin"], start, stop) / 2
+    charge_at_lock = a * math.sin(w * lock_delay) + b * math.cos(w * lock_delay) + c
+
+    # The port node lags the stand-in's source by its resistance into the buffer input.
+    zeros = edges.crossings(t, table["port"], 0.0, "fall", start, stop)
+    source = (np.round(zeros * f_in - 0.5) + 0.5) / f_in
+    port_lag = float(np.median(zeros - source))
+
+    fall, rise = reference_edges(table, runner.vdd)
+    pulses = sum(edges.crossings(t, table[name], level_mid, "rise", start, stop).size for name in ("up", "dn"))
     return dict(lock_delay=lock_delay, held_slope=held_slope, detector=charge_slope * F_REF,
-                sampler_amplitude=amplitude)
+                offset=-charge_at_lock / charge_slope, port_lag=port_lag, helper_pulses=pulses,
+                sampler_amplitude=swing_pp(t, table["vin"], start, stop) / 2, fall=fall, rise=rise)
 
 
 def integral(t, values, start, stop):
@@ -344,41 +420,96 @@ def control_pins(band, vdd):
     return " ".join("vdd" if pins[name] else "0" for name in order)
 
 
-def top_run(runner, name, band, vctrl, delay, stop):
-    text = TOP.format(
-        title=name, **runner.common(), controls=control_pins(band, runner.vdd),
-        ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", delay=f"{delay:.6g}", ref_phase=REF_PHASE,
-        t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{vctrl:.5f}",
-        kick_p=KICK_CM + KICK / 2, kick_n=KICK_CM - KICK / 2, stop=f"{stop:.6g}")
-    table = runner.run(name, text)
+def core_pins(band, vdd):
+    bits = " ".join("vdd" if (band["bank"] >> bit) & 1 else "0" for bit in range(4))
+    modes = " ".join("vdd" if band["mode"] == mode else "0" for mode in ("high", "low"))
+    return bits, modes
+
+
+def reference_edges(table, vdd):
+    """First falling and rising edge of the squared reference after the detector sweep settles."""
+    t, clock = table["time"], table["clock"]
+    start = SWEEP_SETTLE * T_REF
+    fall = edges.crossings(t, clock, vdd / 2, "fall", start, t[-1])[0]
+    rise = edges.crossings(t, clock, vdd / 2, "rise", start, t[-1])[0]
+    return float(fall), float(rise)
+
+
+def checked(table, name, stop):
     if table["time"][-1] < 0.999 * stop:
         raise SystemExit(f"{BENCH} bench: ngspice stopped early in the {name} run")
     return table
 
 
-def find_start(runner, band, sweep):
-    """vctrl and reference delay that put the first pumped sample START_ERROR from lock.
+# SETTLING RUN
+def varactor_load(runner, band):
+    """Small-signal capacitance on vctrl of the disabled cores at the start vctrl."""
+    bank_pins, mode_pins = core_pins(band, runner.vdd)
+    text = VARACTOR.format(**runner.common(), bank_pins=bank_pins, mode_pins=mode_pins,
+                           vctrl=f"{band['vctrl']:.5f}", frequency="1e6")
+    capacitance = float(runner.run("varactor", text)["capacitance"][0])
+    if not 0 < capacitance < 10e-12:
+        raise ValueError(f"varactor load of {capacitance:.3g} F is out of range")
+    return capacitance
 
-    The cores' start-up pushes charge through the varactors onto vctrl, which then relaxes into C1,
-    so the short run's frequency is referred back to its start vctrl with the measured Kvco.
+
+def settling_run(runner, band, sweep, stop):
+    """Transistor loop around the behavioural oscillator and divider, START_ERROR from lock at T_EN."""
+    theta = loop.port_phase(sweep["fall"], sweep["lock_delay"] - sweep["port_lag"], START_ERROR, F_VCO)
+    f0, f1, f2 = band["tuning"]
+    text = behavioural_deck(runner, SETTLE, band, f_nominal=F_VCO, f0=f0, f1=f1, f2=f2, theta=theta,
+                            divider_phase=loop.divider_phase(sweep["rise"], DIVIDER_OFFSET, F_VCO, theta, 30),
+                            t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{band['vctrl']:.5f}",
+                            stop=f"{stop:.6g}")
+    return checked(runner.run("settle", text), "settling", stop)
+
+
+# TRANSISTOR RUN
+def top_run(runner, name, band, vctrl, zero, delay, stop):
+    text = TOP.format(
+        title=name, **runner.common(), controls=control_pins(band, runner.vdd),
+        ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", delay=f"{delay:.6g}", ref_phase=REF_PHASE,
+        t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{vctrl:.5f}", zero=f"{zero:.5f}",
+        kick_p=KICK_CM + KICK / 2, kick_n=KICK_CM - KICK / 2, stop=f"{stop:.6g}")
+    return checked(runner.run(name, text), name, stop)
+
+
+def find_start(runner, band, sweep, settled_delay):
+    """Filter voltages and reference delay that put the first pumped sample of the transistor run
+    TRANSISTOR_START_ERROR from lock, with the oscillator at 30 f_ref.
+
+    The cores' start-up pushes charge through the varactors onto vctrl, so a run with the pump off
+    up to T_EN gives that push, the frequency and the oscillator phase. The filter start is then
+    moved to cancel the push, and the phase is corrected for the frequency change that this causes.
     """
     vctrl = band["vctrl"]
-    for attempt in range(2):
-        table = top_run(runner, f"phase{attempt}", band, vctrl, 0.0, T_EN)
-        t = table["time"]
-        window = (T_EN - FREQUENCY_WINDOW, T_EN)
-        f_pre = edges.frequency(t, table["port"], 0.0, *window)
-        excursion = float(np.mean(table["vctrl"][(t >= window[0]) & (t <= window[1])])) - vctrl
-        f_start = f_pre - band["kvco"] * excursion
-        ngspice.log(BENCH, f"pump off, vctrl {vctrl:.4f} V (+{excursion * 1e3:.1f} mV at start-up): "
-                    f"{f_pre / 1e9:.5f} GHz, {f_start / 1e9:.5f} GHz at the start vctrl")
-        if abs(f_start - F_VCO) < RETUNE_HZ or attempt == 1:
-            break
-        vctrl -= (f_start - F_VCO) / band["kvco"]
+    table = top_run(runner, "phase", band, vctrl, vctrl, 0.0, T_EN)
+    t = table["time"]
+    window = (T_EN - FREQUENCY_WINDOW, T_EN)
+    inside = (t >= window[0]) & (t <= window[1])
+    f_pre = edges.frequency(t, table["port"], 0.0, *window)
+    vctrl_window = float(np.mean(table["vctrl"][inside]))
+    target = vctrl_window - (f_pre - F_VCO) / band["kvco"]
+    late = t >= T_EN - 1e-9
+    end = (float(np.mean(table["vctrl"][late])), float(np.mean(table["zero"][late])))
+    preset = loop.filter_preset(target, (vctrl, vctrl), end, FILTER_C1, FILTER_C2, FILTER_R, T_EN)
+    ngspice.log(BENCH, f"pump off from vctrl {vctrl:.4f} V: {f_pre / 1e9:.5f} GHz at {vctrl_window:.4f} V, "
+                f"vctrl and zero {end[0]:.4f} and {end[1]:.4f} V at T_EN; start {preset[0]:.4f} and "
+                f"{preset[1]:.4f} V for {target:.4f} V")
+
+    # The preset moves the oscillator's frequency up to T_EN and so its phase there.
+    total = FILTER_C1 + FILTER_C2
+    tau = FILTER_R * FILTER_C1 * FILTER_C2 / total
+    mean_change = (FILTER_C2 * (preset[0] - vctrl) + FILTER_C1 * (preset[1] - vctrl)) / total
+    difference = preset[0] - preset[1]
+    volt_seconds = mean_change * T_EN + difference * FILTER_C1 / total * tau * (1 - math.exp(-T_EN / tau))
+    advance = band["kvco"] * volt_seconds / F_VCO
+
     falls, delays = loop.sampling_delays(t, table["clock"], runner.vdd / 2, table["port"],
                                          T_EN - PHASE_WINDOW, T_EN, "fall")
-    period = 1 / f_pre
-    shift = loop.start_delay(falls[-1] + delays[-1], falls[-1], sweep["lock_delay"], START_ERROR, period)
+    period = 1 / F_VCO
+    shift = loop.start_delay(falls[-1] + delays[-1] - advance, falls[-1], settled_delay,
+                             TRANSISTOR_START_ERROR, period)
 
     # Whole oscillator cycles more move the reference against the divider and keep the sampling phase.
     level_mid = runner.vdd / 2
@@ -387,90 +518,129 @@ def find_start(runner, band, sweep):
     offset = divided - reference[np.argmin(np.abs(reference - divided))]
     wanted = (offset - DIVIDER_OFFSET) % T_REF
     cycles = round((wanted - shift) / period) % round(T_REF / period)
-    return vctrl, shift + cycles * period, f_start
+    return preset, shift + cycles * period
 
 
-def measure(table, vdd, sweep):
+def measure(table, vdd, sweep, start_at):
+    """Lock figures over the last CYCLES reference cycles and the error history from start_at."""
     t = table["time"]
     start, stop = loop.last_cycles(t, table["clock"], vdd / 2, CYCLES, edge="rise")
     window = (start + 1e-12, stop)
     ends, held = loop.held_voltages(t, table["held"], table["clock"], vdd / 2, *window)
     errors = loop.edge_errors_ps(held, sweep["held_slope"])
     falls, delays = loop.sampling_delays(t, table["clock"], vdd / 2, table["port"], start, stop, "fall")
-    period = 1 / edges.frequency(t, table["port"], 0.0, *window)
+    f_port = edges.frequency(t, table["port"], 0.0, *window)
+    period = 1 / f_port
     timing = (delays - sweep["lock_delay"] + period / 2) % period - period / 2
 
-    all_ends, all_held = loop.held_voltages(t, table["held"], table["clock"], vdd / 2, T_EN, t[-1])
-    history = dict(ends=all_ends, errors=loop.edge_errors_ps(all_held, sweep["held_slope"]),
-                   t=t, vctrl=table["vctrl"])
+    all_ends, all_held = loop.held_voltages(t, table["held"], table["clock"], vdd / 2, start_at, t[-1])
+    history = dict(ends=all_ends, errors=loop.edge_errors_ps(all_held, sweep["held_slope"]))
     inside = (t >= start) & (t <= stop)
     figures = {
         "lock_err_ps": float(np.max(np.abs(errors))),
         "edge_err_ps": float(np.max(np.abs(timing)) * 1e12),
+        "edge_offset_ps": float(np.mean(timing) * 1e12),
         "ratio_err_ppm": loop.ratio_error_ppm(t, table["div"], table["clock"], vdd / 2, vdd / 2, *window),
-        "power_analog_mw": power.average_power_mw(t, table["supply"], vdd, start, stop),
+        "count": f_port / edges.frequency(t, table["div"], vdd / 2, *window),
         "start_err_ps": float(history["errors"][0]),
-        "f_vco_ghz": 1e-9 / period,
+        "end_err_ps": float(errors[-1]),
+        "f_vco_ghz": f_port / 1e9,
         "vctrl_v": float(np.mean(table["vctrl"][inside])),
         "port_amplitude_v": swing_pp(t, table["port"], *window) / 2,
         "sampler_amplitude_v": swing_pp(t, table["vin"], *window) / 2,
         "helper_pulses": float(edges.crossings(t, table["up"], vdd / 2, "rise", *window).size
                                + edges.crossings(t, table["dn"], vdd / 2, "rise", *window).size),
+        "power_analog_mw": power.average_power_mw(t, table["supply"], vdd, start, stop),
     }
     return figures, history
 
 
-def plot_lock(path, history, title):
-    """Sampling-edge error and vctrl, each a value a reference cycle."""
-    ends, t, vctrl = history["ends"], history["t"], history["vctrl"]
-    mean_vctrl = [np.mean(vctrl[(t > end - T_REF) & (t <= end)]) for end in ends]
-    figure, axes = plots.new_figure(rows=2)
-    axes[0, 0].plot(ends * 1e9, history["errors"], marker=".", markersize=3, linewidth=0.8)
-    axes[0, 0].axhspan(-5, 5, color="tab:green", alpha=0.15)
-    axes[0, 0].set_ylabel("sampling-edge error (ps)")
-    axes[0, 0].set_title(title)
-    axes[1, 0].plot(ends * 1e9, mean_vctrl, marker=".", markersize=3, linewidth=0.8)
-    axes[1, 0].set_ylabel("vctrl, cycle mean (V)")
-    axes[1, 0].set_xlabel("time (ns)")
+def plot_lock(path, settle, transistor, title):
+    """Sampling-edge error, a value a reference cycle, of both runs."""
+    figure, axis = plots.new_figure()
+    axis.plot(settle["ends"] * 1e9, settle["errors"], marker=".", markersize=3, linewidth=0.8,
+              label="settling run, behavioural oscillator and dividers")
+    axis.plot(transistor["ends"] * 1e9, transistor["errors"], marker=".", markersize=3, linewidth=0.8,
+              label="transistor run")
+    axis.axhspan(-5, 5, color="tab:green", alpha=0.15)
+    axis.set_ylabel("sampling-edge error (ps)")
+    axis.set_xlabel("time (ns)")
+    axis.set_title(title)
+    axis.legend()
     plots.save_png(path, figure)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop", type=float, default=WHOLE_STOP, help="closed-loop run length (s)")
+    parser.add_argument("--stop", type=float, default=SETTLE_STOP, help="settling run length (s)")
     parser.add_argument("--open-only", action="store_true", help="stop after the open-loop runs and the sweep")
+    parser.add_argument("--settle-only", action="store_true", help="skip the transistor run")
     args = parser.parse_args()
     env = ngspice.environment(BENCH)
     runner = Runner(env)
 
     band = choose_band(runner)
+    band["c_varactor"] = varactor_load(runner, band)
     sweep = detector_sweep(runner, band)
     ngspice.log(BENCH, f"lock delay {sweep['lock_delay'] * 1e12:.1f} ps, held slope "
                 f"{sweep['held_slope'] * 1e-9:.2f} mV/ps, detector {sweep['detector'] * 1e-6:.4f} uA/ps, "
-                f"sampler input {sweep['sampler_amplitude']:.3f} V peak, Kvco {band['kvco'] / 1e6:.1f} MHz/V")
+                f"sampler input {sweep['sampler_amplitude']:.3f} V peak, Kvco {band['kvco'] / 1e6:.1f} MHz/V, "
+                f"charge zero {sweep['offset'] * 1e12:+.2f} ps from the held zero, port lag "
+                f"{sweep['port_lag'] * 1e12:.1f} ps, {sweep['helper_pulses']} helper pulses")
     if args.open_only:
         return
-    vctrl, shift, f_pre = find_start(runner, band, sweep)
-    table = top_run(runner, "whole", band, vctrl, shift, args.stop)
-    figures, history = measure(table, runner.vdd, sweep)
-
-    figures["power_mw"] = figures["power_analog_mw"] + LOGIC_MW
-    figures.update({
+    figures = {
         "code": (16 if band["mode"] == "high" else 0) + band["bank"],
-        "vctrl_start_v": vctrl,
-        "f_start_ghz": f_pre / 1e9,
+        "vctrl_start_v": band["vctrl"],
         "kvco_mhz_per_v": band["kvco"] / 1e6,
         "lock_delay_ps": sweep["lock_delay"] * 1e12,
         "held_slope_mv_per_ps": sweep["held_slope"] * 1e-9,
         "detector_ua_per_ps": sweep["detector"] * 1e-6,
         "sweep_amplitude_v": sweep["sampler_amplitude"],
-        "cpu_s": runner.cpu,
-    })
+        "sweep_offset_ps": sweep["offset"] * 1e12,
+        "sweep_port_lag_ps": sweep["port_lag"] * 1e12,
+        "sweep_helper_pulses": sweep["helper_pulses"],
+    }
+
+    before = runner.cpu
+    settle, settle_history = measure(settling_run(runner, band, sweep, args.stop), runner.vdd, sweep, T_EN)
+    figures["settle_cpu_s"] = runner.cpu - before
+    for name in ("lock_err_ps", "edge_err_ps", "edge_offset_ps", "ratio_err_ppm", "start_err_ps", "end_err_ps",
+                 "f_vco_ghz", "vctrl_v", "sampler_amplitude_v", "helper_pulses"):
+        figures[f"settle_{name}"] = settle[name]
+    figures["lock_err_ps"] = settle["lock_err_ps"]
+    figures["ratio_err_ppm"] = settle["ratio_err_ppm"]
+
+    transistor_history = dict(ends=np.array([]), errors=np.array([]))
+    if not args.settle_only:
+        before = runner.cpu
+        # The settled loop's own delay from the sampling edge to the port crossing places the start.
+        # It differs from the sweep's by up to 4.5 ps, which would be half the intended start error.
+        settled_delay = sweep["lock_delay"] + settle["edge_offset_ps"] * 1e-12
+        preset, shift = find_start(runner, band, sweep, settled_delay)
+        table = top_run(runner, "transistor", band, preset[0], preset[1], shift, TRANSISTOR_STOP)
+        transistor, transistor_history = measure(table, runner.vdd, sweep, T_EN)
+        figures["transistor_cpu_s"] = runner.cpu - before
+        for name in ("lock_err_ps", "start_err_ps", "end_err_ps", "count", "f_vco_ghz", "vctrl_v",
+                     "port_amplitude_v", "sampler_amplitude_v", "helper_pulses"):
+            figures[f"transistor_{name}"] = transistor[name]
+        # The pump's average current is the filter's charge rate. With the mean error it gives the
+        # loop's own detector gain, whose sign says whether the correction pulls the right way.
+        start, stop = loop.last_cycles(table["time"], table["clock"], runner.vdd / 2, CYCLES, edge="rise")
+        current = loop.filter_current(table["time"], table["vctrl"], table["zero"], FILTER_C1, FILTER_C2,
+                                      start, stop, T_REF)
+        inside = (transistor_history["ends"] > start) & (transistor_history["ends"] <= stop)
+        mean_error = float(np.mean(transistor_history["errors"][inside]))
+        figures["transistor_mean_err_ps"] = mean_error
+        figures["transistor_pump_ua"] = current * 1e6
+        figures["transistor_detector_ua_per_ps"] = current * 1e6 / mean_error
+        figures["power_mw"] = transistor["power_analog_mw"] + LOGIC_MW
+    figures["cpu_s"] = runner.cpu
+
+    title = f"Loop bench, {env['CORNER']} (schematic)"
     if env["CORNER"] == "typical":
-        plot_lock(ROOT / "doc" / "plots" / "lock_typical.png", history,
-                  "Whole loop on transistors, typical (schematic)")
-    plot_lock(runner.dir / f"lock_{env['CORNER']}.png", history,
-              f"Whole loop on transistors, {env['CORNER']} (schematic)")
+        plot_lock(ROOT / "doc" / "plots" / "lock_typical.png", settle_history, transistor_history, title)
+    plot_lock(runner.dir / f"lock_{env['CORNER']}.png", settle_history, transistor_history, title)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -123,16 +123,20 @@ marked "planned, not yet run".
        the core or its loads, and the landed preset was about 2 MHz low.
      - blocks lock at corners and keeping the lock row met
      - The loop bench finds its code, vctrl and reference delay at the corner from open-loop runs and a short
-       run of the whole loop with the pump off. No start value is written into the bench.
-     - loop bench at typical, slow and fast (doc/notes/loop_start.md)
+       run of the whole loop with the pump off. No start value is written into the bench. The transistor
+       run's filter start cancels the cores' start-up push on vctrl (about 18 mV, which had left the first
+       runs 2 MHz fast).
+     - loop bench at typical, slow and fast (doc/notes/loop_start.md); tests/test_loop.py (filter_preset)
    * - LR-3
      - CI took about 355 CPU minutes, far over the 120 minutes of a 2-core machine.
      - blocks every landing on a smaller machine
      - The loop bench is listed first, each bench runs one ngspice at a time, the oscillator benches are
        shortened and the swapped-control fault aims at a short start-up bench. The isolation buffers added
-       to every oscillator bench's loads cost back most of what the shorter benches saved, so the total is
-       still above 200 CPU minutes; the loop bench's two-run replacement and cheaper oscillator benches are
-       still open.
+       to every oscillator bench's loads cost back most of what the shorter benches saved. The loop bench
+       now runs the specification's two-run replacement (a 1 us settling run with an analog behavioural
+       oscillator and divider, and ten reference cycles on transistors), but that still takes about
+       50 CPU minutes a corner, so the total stays above 200 CPU minutes; cheaper oscillator benches and
+       a cheaper transistor run are still open.
      - CPU table in the README and the CI log
    * - LR-4
      - The spur bench saw only the vctrl ripple and the mode bench held the sampler clocks still, so both rows

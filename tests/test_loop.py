@@ -5,13 +5,18 @@ import pytest
 
 from tobrin_meas.loop import (
     bank_frequencies,
+    divider_phase,
     edge_errors_ps,
     edge_offset_ps,
+    filter_preset,
     held_voltages,
     last_cycles,
     lock_error_ps,
     lock_point,
     nearest,
+    port_phase,
+    quadratic_tuning,
+    filter_current,
     ratio_error_ppm,
     sampling_delays,
     sine_fit,
@@ -260,3 +265,124 @@ def test_start_delay_places_the_edge(error):
     assert after - moved == pytest.approx(60e-12 + error, abs=1e-15)
     with pytest.raises(ValueError):
         start_delay(zero, edges[1], 60e-12, error, 0.0)
+
+
+# SETTLING RUN
+
+def curve(v, f0=4.8e9, f1=120e6, f2=-40e6, center=0.8):
+    return f0 + f1 * (v - center) + f2 * (v - center) ** 2
+
+
+@pytest.mark.parametrize("f1", [120e6, -120e6])
+def test_quadratic_tuning_known_answer(f1):
+    points = np.array([0.7, 0.8, 0.9])
+    target = curve(0.83, f1=f1)
+    vctrl, (f0, g1, g2), slope = quadratic_tuning(points, curve(points, f1=f1), target, 0.8)
+    assert vctrl == pytest.approx(0.83, abs=1e-9)
+    assert (f0, g1, g2) == pytest.approx((4.8e9, f1, -40e6), rel=1e-6)
+    assert slope == pytest.approx(f1 + 2 * -40e6 * 0.03, rel=1e-6)
+
+
+def test_quadratic_tuning_straight_line():
+    points = np.array([0.7, 0.8, 0.9])
+    vctrl, _, slope = quadratic_tuning(points, curve(points, f2=0.0), curve(0.75, f2=0.0), 0.8)
+    assert vctrl == pytest.approx(0.75, abs=1e-9)
+    assert slope == pytest.approx(120e6, rel=1e-6)
+
+
+def test_quadratic_tuning_rejects_garbled_input():
+    points = np.array([0.7, 0.8, 0.9])
+    with pytest.raises(ValueError):
+        quadratic_tuning(points[:2], curve(points[:2]), 4.8e9, 0.8)
+    with pytest.raises(ValueError):
+        quadratic_tuning(points, [4.8e9, np.nan, 4.9e9], 4.8e9, 0.8)
+    with pytest.raises(ValueError):
+        quadratic_tuning(points, [4.8e9] * 3, 4.8e9, 0.8)
+    with pytest.raises(ValueError):
+        quadratic_tuning(points, curve(points, f2=-4e9), 6e9, 0.8)
+
+
+@pytest.mark.parametrize("delay", [10e-12, 150e-12])
+def test_port_phase_places_the_falling_zero(delay):
+    fall, error = 3.5e-9, 30e-12
+    theta = port_phase(fall, delay, error, F_VCO)
+    crossing = fall + delay + error
+    w = 2 * math.pi * F_VCO
+    assert math.sin(w * crossing + theta) == pytest.approx(0.0, abs=1e-9)
+    assert math.cos(w * crossing + theta) < 0
+    t = np.linspace(fall, crossing - 1e-13, 2001)
+    assert not np.any(np.diff(np.sign(np.sin(w * t + theta))) < 0)
+
+
+def test_divider_phase_places_the_rising_edge():
+    theta = port_phase(3.5e-9, 26e-12, 30e-12, F_VCO)
+    rise, offset = 0.28e-9, 0.93e-9
+    phase = divider_phase(rise, offset, F_VCO, theta, 30)
+    w = 2 * math.pi * F_VCO
+    argument = (w * (rise + offset) + theta) / 30 + phase
+    assert math.sin(argument) == pytest.approx(0.0, abs=1e-9)
+    assert math.cos(argument) > 0
+
+
+def filter_run(start, push, c1=24e-12, c2=1.6e-12, r=16e3, duration=16e-9, steps=20000):
+    """vctrl and zero after duration, with a current push(t) into vctrl (implicit Euler)."""
+    vctrl, zero = start
+    dt = duration / steps
+    for index in range(steps):
+        current = push((index + 1) * dt)
+        matrix = np.array([[c2 / dt + 1 / r, -1 / r], [-1 / r, c1 / dt + 1 / r]])
+        vctrl, zero = np.linalg.solve(matrix, [c2 / dt * vctrl + current, c1 / dt * zero])
+    return float(vctrl), float(zero)
+
+
+def test_filter_preset_cancels_a_push():
+    def push(t):
+        return 30e-6 * math.exp(-t / 3e-9)
+
+    first = filter_run((0.80, 0.80), push)
+    assert first[0] - first[1] > 1e-3
+    preset = filter_preset(0.785, (0.80, 0.80), first, 24e-12, 1.6e-12, 16e3, 16e-9)
+    again = filter_run(preset, push)
+    assert again == pytest.approx((0.785, 0.785), abs=2e-4)
+    swapped = filter_preset(0.785, (0.80, 0.80), first, 1.6e-12, 24e-12, 16e3, 16e-9)
+    assert filter_run(swapped, push) != pytest.approx((0.785, 0.785), abs=2e-3)
+
+
+def test_filter_preset_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        filter_preset(0.8, (0.8, 0.8), (0.81, 0.80), -24e-12, 1.6e-12, 16e3, 16e-9)
+    with pytest.raises(ValueError):
+        filter_preset(0.8, (0.8, 0.8), (0.81, 0.80), 24e-12, 1.6e-12, 0.0, 16e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_filter_current_known_answer(sign):
+    c1, c2, current = 24e-12, 1.6e-12, sign * 0.2e-6
+    t = np.linspace(0, 12 * T_REF, 24001)
+    # Both nodes charge at the same rate, with a pump step on vctrl every reference cycle.
+    ramp = 0.787 + current * t / (c1 + c2)
+    ripple = 1e-3 * ((t % T_REF) / T_REF - 0.5)
+    vctrl, zero = ramp + ripple, ramp.copy()
+    found = filter_current(t, vctrl, zero, c1, c2, 2 * T_REF, 12 * T_REF, T_REF)
+    assert found == pytest.approx(current, rel=1e-3)
+    assert filter_current(t, zero, vctrl, c2, c1, 2 * T_REF, 12 * T_REF, T_REF) == pytest.approx(current, rel=1e-3)
+
+
+def test_filter_current_weights_the_capacitors():
+    t = np.linspace(0, 12 * T_REF, 24001)
+    vctrl = 0.787 + 1e-3 * t / t[-1]
+    zero = np.full_like(t, 0.787)
+    found = filter_current(t, vctrl, zero, 24e-12, 1.6e-12, 2 * T_REF, 12 * T_REF, T_REF)
+    assert found == pytest.approx(1.6e-12 * 1e-3 / t[-1], rel=1e-3)
+    swapped = filter_current(t, vctrl, zero, 1.6e-12, 24e-12, 2 * T_REF, 12 * T_REF, T_REF)
+    assert swapped == pytest.approx(15 * found, rel=1e-3)
+
+
+def test_filter_current_rejects_garbled_input():
+    t = np.linspace(0, 1e-8, 101)
+    with pytest.raises(ValueError):
+        filter_current(t, t, t, 0.0, 1e-12, 5e-9, 1e-8, 1e-9)
+    with pytest.raises(ValueError):
+        filter_current(t, t, t, 1e-12, 1e-12, 5e-9, 5e-9, 1e-9)
+    with pytest.raises(ValueError):
+        filter_current(t, t, t, 1e-12, 1e-12, 5e-9, 2e-8, 1e-9)

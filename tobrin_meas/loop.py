@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from .edges import crossings, frequency
-from .waves import trace
+from .waves import segment, trace
 
 
 def last_cycles(t, clock, level, count, edge="fall"):
@@ -191,3 +191,87 @@ def start_delay(zero_time, edge_time, lock_delay, error, period):
     if not period > 0:
         raise ValueError("the period must be positive")
     return float((zero_time - edge_time - lock_delay - error) % period)
+
+
+# SETTLING RUN
+
+def quadratic_tuning(vctrl, frequencies, target, center):
+    """Tuning curve f0 + f1 (v - center) + f2 (v - center)^2 through the points, the vctrl where it
+    reaches target nearest to center, and the slope there in Hz/V, as (vctrl, (f0, f1, f2), slope).
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vctrl.shape != frequencies.shape or np.unique(vctrl).size < 3:
+        raise ValueError("three or more distinct vctrl values with one frequency each are needed")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("points must be finite")
+    f2, f1, f0 = np.polyfit(vctrl - center, frequencies, 2)
+    if abs(f1) * np.ptp(vctrl) <= 1e-9 * np.mean(np.abs(frequencies)):
+        raise ValueError("the frequency does not move with vctrl")
+    if abs(f2) * np.ptp(vctrl) < 1e-6 * abs(f1):
+        offsets = np.array([(target - f0) / f1])
+    else:
+        discriminant = f1 * f1 - 4 * f2 * (f0 - target)
+        if discriminant < 0:
+            raise ValueError("the tuning curve never reaches the target")
+        root = math.sqrt(discriminant)
+        offsets = np.array([(-f1 + root) / (2 * f2), (-f1 - root) / (2 * f2)])
+    offset = float(offsets[np.argmin(np.abs(offsets))])
+    return center + offset, (float(f0), float(f1), float(f2)), float(f1 + 2 * f2 * offset)
+
+
+def port_phase(fall, lock_delay, error, frequency):
+    """theta in [0, 2 pi) that puts the first falling zero of sin(2 pi f t + theta) after fall at
+    fall + lock_delay + error, with lock_delay + error inside one period."""
+    crossing = fall + lock_delay + error
+    return float((math.pi - 2 * math.pi * frequency * crossing) % (2 * math.pi))
+
+
+def divider_phase(rise, offset, frequency, theta, divide):
+    """Phase that makes sin((2 pi f t + theta) / divide + phase) rise through zero at rise + offset."""
+    return float(-((2 * math.pi * frequency * (rise + offset) + theta) / divide) % (2 * math.pi))
+
+
+def filter_preset(target, start, end, c1, c2, r, duration):
+    """Start voltages (vctrl, zero) that bring both filter nodes to target after duration.
+
+    start and end are the (vctrl, zero) pair at the start and after duration of a run from
+    that start. The run's own push on the nodes is taken as fixed. The charge-weighted mean
+    of the pair moves with the push alone, and the difference across the resistor decays
+    with R C1 C2 / (C1 + C2) on top of the push.
+    """
+    if not (c1 > 0 and c2 > 0 and r > 0 and duration >= 0):
+        raise ValueError("the filter values and the duration must be positive")
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    decay = math.exp(-duration / tau)
+
+    def mean(pair):
+        return (c2 * pair[0] + c1 * pair[1]) / total
+
+    push_mean = mean(end) - mean(start)
+    push_difference = (end[0] - end[1]) - (start[0] - start[1]) * decay
+    wanted_mean = target - push_mean
+    wanted_difference = -push_difference / decay
+    return wanted_mean + wanted_difference * c1 / total, wanted_mean - wanted_difference * c2 / total
+
+
+def filter_current(t, vctrl, zero, c1, c2, start, stop, period):
+    """Average current into the filter over [start, stop], from the charge on C2 (at vctrl) and C1
+    (at zero), each node taken as its mean over the period before start and before stop.
+
+    Over whole reference cycles in lock this is the pumps' average current.
+    """
+    if not (c1 > 0 and c2 > 0 and period > 0):
+        raise ValueError("the capacitances and the period must be positive")
+    if not stop > start:
+        raise ValueError("the window is empty")
+
+    def mean(values, end):
+        times, part = segment(t, values, end - period, end)
+        return np.trapezoid(part, times) / period
+
+    def charge(end):
+        return c2 * mean(vctrl, end) + c1 * mean(zero, end)
+
+    return float((charge(stop) - charge(start)) / (stop - start))

@@ -17,14 +17,41 @@ Other simulations shared the machine during these runs, so the figures can move 
 
 A 40 ns profile of the partial loop showed 3.2 Newton iterations a time step and about 1.1 ms an iteration, 73% of it in device evaluation. The kit's poly resistors are subcircuits with behavioural bodies, which adds to the load, and fll_pfd alone holds 158 devices. KLU saved 14% and device bypass saved nothing. The step ceiling is set by the 50 steps a cycle rule, so nothing can be gained there.
 
-## Now
+## Whole loop with isolation buffers
 
-The whole loop now also holds both isolation buffers and their samplers, and the bench first finds its start
+The whole loop later also held both isolation buffers and their samplers, and the bench first found its start
 with three open-loop oscillator runs, a detector sweep and one or two short runs of the whole loop with the pump
 off (about 7 CPU minutes). With the whole loop run for 0.25 µs the bench took 2769, 3037 and 2766 s of CPU at
 typical, slow and fast (about 7 s a simulated ns), with three loop runs and other benches sharing the machine.
-That is over the 30 minutes a corner past which the specification allows its two-run replacement.
+That is over the 30 minutes a corner past which the specification allows its two-run replacement, and
+0.25 µs was too short for the loop to settle.
+
+## Two runs
 
 The earlier two-run code used XSPICE dividers and a behavioural oscillator, and its settling run was no cheaper
-than the whole run, so it was removed with the hand-set presets. A settling run with analog behavioural
-oscillator and dividers fitted at the corner (no XSPICE) is still to be built.
+than the whole run. The loop bench now runs the replacement with analog behavioural blocks only
+(benches/lib/oscillator_behavioural.spice): B sources for the port sine and the divider, with the excess phase
+on a 1 F integrator, so the carrier never enters the integrator and its node stays small.
+
+- Settling run. `tobrin_loop` (every block of the top level but the oscillator, its dividers and its other
+  loads) on transistors for 1 µs, around the behavioural oscillator and divider fitted at the corner.
+- Transistor run. The whole top level for ten reference cycles after the cores start, from one short run
+  with the pump off that gives the phase and the start-up push.
+
+CPU at typical, one thread, with two other loop runs sharing the machine:
+
+| run | simulated | CPU | per ns |
+|---|---|---|---|
+| open-loop runs and varactor load | 3 decks | about 4 min | |
+| detector sweep on tobrin_loop | 95 ns | 172 s | 1.8 s |
+| settling run | 1 µs | 1734 s | 1.7 s |
+| short run with the pump off, transistor run | 16 ns, 85 ns | 867 s | 8.6 s |
+
+The disabled cores first stood in the settling run for their varactor load and replica, and cost 1.2 s a
+simulated ns for nothing that moves. The behavioural block now carries the varactor load measured by a
+small-signal run of the disabled cores (0.35 pF at typical) and the replica's common mode. What is left of the
+settling run's cost is mostly fll_pfd (152 devices) and the kit's poly resistors; the helper PFD must stay in,
+because its feedthrough moved the lock point in the first runs.
+
+The bench still takes about 50 CPU minutes a corner, so the whole CI stays above 200 CPU minutes
+(signoff/pending, ci_cpu_time).

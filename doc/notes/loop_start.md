@@ -1,9 +1,9 @@
-# Start of the transistor loop
+# Start of the loop runs
 
-The loop bench no longer carries hand-set presets. At each corner it finds the code, vctrl and reference
-delay itself, in the same script, from runs of the committed netlists. A preset goes stale with every change to
-the core, the coil or the core's loads, and a bank code from an earlier core was 16.5 MHz off and never locked
-(loop_presets.md).
+The loop bench carries no hand-set presets. At each corner it finds the code, vctrl, filter voltages and
+reference delay itself, in the same script, from runs of the committed netlists. A preset goes stale with every
+change to the core, the coil or the core's loads, and a bank code from an earlier core was 16.5 MHz off and
+never locked (loop_presets.md).
 
 ## Method
 
@@ -11,24 +11,44 @@ the core, the coil or the core's loads, and a bank code from an earlier core was
   bank codes (0 and 15) with vctrl at vcm. The bank adds capacitance in binary steps, so 1/f² is a straight
   line in the code, and the two points give every band's frequency at mid vctrl. The code whose band holds
   30 × f_ref nearest mid vctrl is the one the search and the window step land on.
-- vctrl. A third run at that code steps vctrl to vcm - 0.1, vcm and vcm + 0.1 V. A straight line through the
-  three frequencies gives the vctrl for 4.8 GHz and Kvco with its sign.
-- Lock point and held slope. A detector sweep drives ss_buffer from a sine 20 MHz above 30 × f_ref (the
-  port's own amplitude and common mode, through 100 Ohm), with the real squarer, sampler, pulser and pump,
-  and the pump's output held at the start vctrl. The sampling phase moves an eighth of a cycle each reference
-  period. Sine fits of the held voltage and of the pump charge against the delay from the sampling edge to
-  the sampler input's falling crossing give the lock delay (held voltage zero on the side where the pump
-  pulls the edge back, which takes the sign of Kvco) and the held slope in mV/ps at that point.
-- Phase. The whole loop runs with the sampler pump disabled until 16 ns, while the cores start. That part of
-  the run does not depend on when the reference edges fall, because ss_buffer keeps the sampler's kicks off
-  the tank. A short run up to 16 ns gives the oscillator's phase. The reference source is then delayed (its
-  delay, not its phase, so the squarer's coupling starts on its settled bias) to put the first pumped sample
-  30 ps from the lock point. When that run is more than 0.5 MHz off 4.8 GHz, vctrl is corrected once with the
-  measured Kvco and the short run repeated.
+- Tuning curve. A third run at that code steps vctrl to vcm - 0.1, vcm and vcm + 0.1 V. A parabola through the
+  three frequencies gives the vctrl for 4.8 GHz, Kvco with its sign, and the behavioural oscillator's curve.
+- Lock point and held slope. The detector sweep runs `tobrin_loop` (every block of the top level but the
+  oscillator, its dividers and its other loads) with vctrl held by a source. The behavioural oscillator drives
+  the ports 20 MHz above 30 × f_ref with the port's own amplitude and common mode through 100 Ohm, so the
+  sampling phase moves an eighth of a cycle each reference period. Sine fits of the held voltage and of the
+  net charge into vctrl against the delay from the sampling edge to the port's falling crossing give the lock
+  delay (held voltage zero on the side where the pump pulls the edge back, which takes the sign of Kvco), the
+  held slope in mV/ps there, the detector gain, and the offset of the charge zero from the held zero.
+- Settling run. The behavioural oscillator is placed so that the first pumped sample is 30 ps from the lock
+  point. Its source leads the port node by the 100 Ohm into the buffer input (6.4 ps at typical, measured in
+  the sweep), and the sweep and the settling run see the same reference path, so the phase is set exactly.
+- Transistor run. The whole top level runs with the sampler pump off until 16 ns, while the cores start. That
+  part of the run does not depend on when the reference edges fall, because ss_buffer keeps the sampler's
+  kicks off the tank, so one short run gives the oscillator's phase. The filter start and the reference delay
+  are then set for a first pumped sample 10 ps from the lock point (below).
 
 lock_err_ps is the held voltage over the held slope from the sweep, so the sampler's own held gain is in the
-scale (the port amplitude overstated it by 12 to 22% in the first loop). edge_err_ps times the sampler
-input's crossings against the lock delay directly, as a cross-check.
+scale (the port amplitude overstated it by 12 to 22% in the first loop). edge_err_ps times the port's
+crossings against the lock delay directly, as a cross-check. On the transistor ports it reads about 3 ps more
+than lock_err_ps, because the tank's harmonics move the port's zero crossing but not the buffered sine that
+the sampler holds.
+
+## The start-up push on vctrl
+
+The whole-loop runs of 0.25 µs parked at -9 to -13 ps. Their frequency, read a reference cycle at a time,
+showed the cause: at typical the oscillator started at 4.80194 GHz and came down to 4.8000 GHz only at
+0.24 µs. The cores' start-up moves the varactors' mean charge, which pushes vctrl up by about 18 mV while the
+pump is still off (16 mV of it still across R at 16 ns). The bench had referred the frequency back to the start
+vctrl, so the loop started about 2 MHz fast and pulled that out through the integral path, which a type-II
+loop does with a phase error that decays with the zero's time constant.
+
+The transistor run now cancels the push. The short run from vctrl = zero = V gives both filter nodes at
+16 ns. The charge-weighted mean of the pair moves by the push alone, and their difference decays with
+R C1 C2 / (C1 + C2) (25 ns with the varactors' 0.35 pF on C2). The bench starts the pair where the same push
+lands both on the vctrl that gives 4.8 GHz, and moves the reference for the phase that the changed
+frequency adds by 16 ns (`filter_preset` in tobrin_meas/loop.py, with tests). At typical, vctrl started at
+0.757 V and zero at 0.787 V, and at 16 ns they were 0.786 and 0.787 V, 0.2 MHz from 4.8 GHz.
 
 ## The squarer's coupling and the reference phase
 
@@ -38,10 +58,10 @@ moves the threshold crossing by about 52 ps and decays over about 100 ns. That d
 step in every run. The reference now keeps the spur bench's steady-state phase (-0.62 degrees) and is moved
 by a delay.
 
-## Runs
+## Earlier whole-loop runs
 
-Loop bench (`signoff sim signoff/tobrin.toml loop --corner ...`), schematic, 0.25 µs, every run started 27 to
-31 ps from the lock point.
+Loop bench, schematic, whole transistor loop for 0.25 µs, every run started 27 to 31 ps from the lock point,
+before the push was cancelled. These runs are replaced by the two runs of loop_cpu_time.md.
 
 | run | lock_err_ps | ratio_err_ppm | note |
 |---|---|---|---|
@@ -54,8 +74,5 @@ Loop bench (`signoff sim signoff/tobrin.toml loop --corner ...`), schematic, 0.2
 
 In the second typical run the divider edge sat 0.47 ns before the reference edge, outside the helper's wide
 window, so the PFD reported every cycle and the switched-off helper pump's feedthrough (about 2 fC a pulse
-in the fll bench) needed about 0.35 µA of pump current to balance, about 12 ps of error. With the divider
-aligned the error still parks near -9 ps and recovers slowly. The cores' start-up pushes 15 to 18 mV onto
-vctrl (C2 is 1.24 pF), which drains into C1 through R with the zero's 0.4 µs time constant. That tail is the
-likely cause and has not been simulated apart. Presetting C1 to the level that vctrl reaches after start-up
-would take it out.
+in the fll bench) needed about 0.35 µA of pump current to balance, about 12 ps of error. The divider edge now
+sits 0.93 ns after the reference edge, inside the window, in both runs.
