@@ -84,7 +84,7 @@ Block benches that carry no row of the specification (schematic, typical unless 
 | isolation buffer | swing into the sampler, typical / slow / fast | 424 / 391 / 450 mV differential peak | ss_buffer |
 | isolation buffer | reverse isolation, supply current, port load | 47 dB, 1.16 mA, 66 fF | ss_buffer |
 | detector | gain, held slope at the lock point | 0.034 µA/ps, 11.3 mV/ps (slow 0.025, 9.9; fast 0.042, 12.3) | loop, sweep |
-| loop, transistor run | count, detector gain from the filter's charge | 29.9998, 0.0339 µA/ps (slow 29.9997, 0.0245) | loop |
+| loop, transistor run | count, detector gain from the filter's charge | 29.9998, 0.0342 µA/ps (slow 29.9997, 0.0249; fast 29.9995, 0.051) | loop |
 | dividers | divide by 30 from 4.2 to 6.0 GHz at 0.3 V peak | typical, slow and fast | divider |
 | dividers | div2_cml free-running frequency, chain output with no input | 7.03 GHz, no output | divider |
 | helper PFD | narrow / wide window | ±0.39 / ±0.99 ns | fll |
@@ -134,7 +134,7 @@ other simulations shared it (so the figures can move by some tens of percent):
 
 | bench | CPU a corner | runs in a signoff run |
 |---|---|---|
-| loop | about 55 min: 33 min settling run, 15 min transistor run, 7 min open-loop runs and sweep | 3 corners |
+| loop | 46 min: 25 min settling run, 15 min transistor run, 6 min open-loop runs and sweep | 3 corners |
 | tuning | 6.9 to 7.7 min, the most at typical, where one deck runs twice | 3 corners |
 | vco_mode | 7.5 to 8.3 min | 3 corners and 8 mismatch samples at typical |
 | vco_start | 1.3 to 1.6 min | 3 corners, and the planted fault at 3 corners |
@@ -143,7 +143,7 @@ other simulations shared it (so the figures can move by some tens of percent):
 | divider | 3.7 min | none (no row yet, `make sim BENCH=divider`) |
 | ss_buffer, bias, buffer | under 10 s each | none (no row yet) |
 
-A whole signoff run therefore takes about 300 CPU minutes, more than the 200 that CI may use, because the
-isolation buffers and their samplers made every oscillator run slower and the loop bench's two runs still take
-about 55 CPU minutes a corner. It is listed in `signoff/pending` (ci_cpu_time). On this machine's 8 cores CI
-takes about an hour, and the loop bench, listed first, sets that time.
+The last CI run on a clean clone took 262 CPU minutes (15,728 s of user time) and 61 minutes on this machine's
+8 cores, more than the 200 CPU minutes that CI may use, because the isolation buffers and their samplers made
+every oscillator run slower and the loop bench's two runs still take about 46 CPU minutes a corner. It is listed
+in `signoff/pending` (ci_cpu_time). The loop bench, listed first, sets CI's wall time.

@@ -53,5 +53,6 @@ small-signal run of the disabled cores (0.35 pF at typical) and the replica's co
 settling run's cost is mostly fll_pfd (152 devices) and the kit's poly resistors; the helper PFD must stay in,
 because its feedthrough moved the lock point in the first runs.
 
-The bench still takes about 50 CPU minutes a corner, so the whole CI stays above 200 CPU minutes
-(signoff/pending, ci_cpu_time).
+In the CI run on a clean clone the bench took 2783, 2754 and 2753 s at typical, slow and fast, of which the
+settling run took 1514, 1511 and 1525 s and the transistor run 888, 912 and 874 s. At about 46 CPU minutes a
+corner the whole CI stays above 200 CPU minutes (262 in that run; signoff/pending, ci_cpu_time).
