@@ -72,10 +72,6 @@ SETTLE_STOP = 1e-6
 TRANSISTOR_STOP = T_EN + (CYCLES + 1.2) * T_REF
 KICK = 0.04
 KICK_CM = 0.65
-# loop_filter defaults; the varactors of both cores add about 0.4 pF to C2
-FILTER_R = 16.3e3
-FILTER_C1 = 24e-12
-FILTER_C2 = 1.64e-12
 
 # DECKS
 OSCILLATOR = """\
@@ -358,10 +354,10 @@ def choose_band(runner):
 # DETECTOR SWEEP
 def behavioural_deck(runner, kind, band, **values):
     """The shared deck of the sweep or the settling run, with the oscillator fitted at the corner."""
-    values.update(runner.common(), g0="vdd" if GAIN[1] == "1" else "0", g1="vdd" if GAIN[0] == "1" else "0",
-                  v0=band["vcm"], amplitude=band["port_amplitude"], cm=band["vcm"], source_ohms=SOURCE_OHMS,
-                  c_varactor=band["c_varactor"], ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}",
-                  ref_phase=REF_PHASE)
+    pins = pin_levels(band)
+    values.update(runner.common(), g0=pins["g0"], g1=pins["g1"], v0=band["vcm"], amplitude=band["port_amplitude"],
+                  cm=band["vcm"], source_ohms=SOURCE_OHMS, c_varactor=band["c_varactor"],
+                  ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", ref_phase=REF_PHASE)
     parts = {name: text.format(**values) for name, text in kind.items()}
     return BEHAVIOURAL.format(**values, **parts)
 
@@ -412,18 +408,23 @@ def integral(t, values, start, stop):
 
 
 # CLOSED LOOP
-def control_pins(band, vdd):
+def pin_levels(band):
+    """The logic's outputs held at the corner's code, mode and the default pump gain."""
     pins = {"bias_en": 1, "vco_en": 1, "mode_h": band["mode"] == "high", "mode_l": band["mode"] == "low"}
     pins.update({f"b{bit}": (band["bank"] >> bit) & 1 for bit in range(4)})
     pins["g0"], pins["g1"] = GAIN[1] == "1", GAIN[0] == "1"
+    return {name: "vdd" if high else "0" for name, high in pins.items()}
+
+
+def control_pins(band):
+    pins = pin_levels(band)
     order = ("bias_en", "vco_en", "mode_h", "mode_l", "b0", "b1", "b2", "b3", "g0", "g1")
-    return " ".join("vdd" if pins[name] else "0" for name in order)
+    return " ".join(pins[name] for name in order)
 
 
-def core_pins(band, vdd):
-    bits = " ".join("vdd" if (band["bank"] >> bit) & 1 else "0" for bit in range(4))
-    modes = " ".join("vdd" if band["mode"] == mode else "0" for mode in ("high", "low"))
-    return bits, modes
+def core_pins(band):
+    pins = pin_levels(band)
+    return " ".join(pins[f"b{bit}"] for bit in range(4)), f"{pins['mode_h']} {pins['mode_l']}"
 
 
 def reference_edges(table, vdd):
@@ -444,7 +445,7 @@ def checked(table, name, stop):
 # SETTLING RUN
 def varactor_load(runner, band):
     """Small-signal capacitance on vctrl of the disabled cores at the start vctrl."""
-    bank_pins, mode_pins = core_pins(band, runner.vdd)
+    bank_pins, mode_pins = core_pins(band)
     text = VARACTOR.format(**runner.common(), bank_pins=bank_pins, mode_pins=mode_pins,
                            vctrl=f"{band['vctrl']:.5f}", frequency="1e6")
     capacitance = float(runner.run("varactor", text)["capacitance"][0])
@@ -467,14 +468,14 @@ def settling_run(runner, band, sweep, stop):
 # TRANSISTOR RUN
 def top_run(runner, name, band, vctrl, zero, delay, stop):
     text = TOP.format(
-        title=name, **runner.common(), controls=control_pins(band, runner.vdd),
+        title=name, **runner.common(), controls=control_pins(band),
         ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", delay=f"{delay:.6g}", ref_phase=REF_PHASE,
         t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{vctrl:.5f}", zero=f"{zero:.5f}",
         kick_p=KICK_CM + KICK / 2, kick_n=KICK_CM - KICK / 2, stop=f"{stop:.6g}")
     return checked(runner.run(name, text), name, stop)
 
 
-def find_start(runner, band, sweep, settled_delay):
+def find_start(runner, band, sweep, settled_delay, lf):
     """Filter voltages and reference delay that put the first pumped sample of the transistor run
     TRANSISTOR_START_ERROR from lock, with the oscillator at 30 f_ref.
 
@@ -492,17 +493,13 @@ def find_start(runner, band, sweep, settled_delay):
     target = vctrl_window - (f_pre - F_VCO) / band["kvco"]
     late = t >= T_EN - 1e-9
     end = (float(np.mean(table["vctrl"][late])), float(np.mean(table["zero"][late])))
-    preset = loop.filter_preset(target, (vctrl, vctrl), end, FILTER_C1, FILTER_C2, FILTER_R, T_EN)
+    preset = loop.filter_preset(target, (vctrl, vctrl), end, lf["c1"], lf["c2"], lf["r"], T_EN)
     ngspice.log(BENCH, f"pump off from vctrl {vctrl:.4f} V: {f_pre / 1e9:.5f} GHz at {vctrl_window:.4f} V, "
                 f"vctrl and zero {end[0]:.4f} and {end[1]:.4f} V at T_EN; start {preset[0]:.4f} and "
                 f"{preset[1]:.4f} V for {target:.4f} V")
 
     # The preset moves the oscillator's frequency up to T_EN and so its phase there.
-    total = FILTER_C1 + FILTER_C2
-    tau = FILTER_R * FILTER_C1 * FILTER_C2 / total
-    mean_change = (FILTER_C2 * (preset[0] - vctrl) + FILTER_C1 * (preset[1] - vctrl)) / total
-    difference = preset[0] - preset[1]
-    volt_seconds = mean_change * T_EN + difference * FILTER_C1 / total * tau * (1 - math.exp(-T_EN / tau))
+    volt_seconds = loop.preset_volt_seconds((vctrl, vctrl), preset, lf["c1"], lf["c2"], lf["r"], T_EN)
     advance = band["kvco"] * volt_seconds / F_VCO
 
     falls, delays = loop.sampling_delays(t, table["clock"], runner.vdd / 2, table["port"],
@@ -581,6 +578,9 @@ def main():
 
     band = choose_band(runner)
     band["c_varactor"] = varactor_load(runner, band)
+    # The filter as the netlist has it, with the varactors' load on vctrl added to C2
+    lf = ngspice.subckt_defaults(env["NETLIST"], "loop_filter")
+    lf["c2"] += band["c_varactor"]
     sweep = detector_sweep(runner, band)
     ngspice.log(BENCH, f"lock delay {sweep['lock_delay'] * 1e12:.1f} ps, held slope "
                 f"{sweep['held_slope'] * 1e-9:.2f} mV/ps, detector {sweep['detector'] * 1e-6:.4f} uA/ps, "
@@ -617,7 +617,7 @@ def main():
         # The settled loop's own delay from the sampling edge to the port crossing places the start.
         # It differs from the sweep's by up to 4.5 ps, which would be half the intended start error.
         settled_delay = sweep["lock_delay"] + settle["edge_offset_ps"] * 1e-12
-        preset, shift = find_start(runner, band, sweep, settled_delay)
+        preset, shift = find_start(runner, band, sweep, settled_delay, lf)
         table = top_run(runner, "transistor", band, preset[0], preset[1], shift, TRANSISTOR_STOP)
         transistor, transistor_history = measure(table, runner.vdd, sweep, T_EN)
         figures["transistor_cpu_s"] = runner.cpu - before
@@ -627,7 +627,7 @@ def main():
         # The pump's average current is the filter's charge rate. With the mean error it gives the
         # loop's own detector gain, whose sign says whether the correction pulls the right way.
         start, stop = loop.last_cycles(table["time"], table["clock"], runner.vdd / 2, CYCLES, edge="rise")
-        current = loop.filter_current(table["time"], table["vctrl"], table["zero"], FILTER_C1, FILTER_C2,
+        current = loop.filter_current(table["time"], table["vctrl"], table["zero"], lf["c1"], lf["c2"],
                                       start, stop, T_REF)
         inside = (transistor_history["ends"] > start) & (transistor_history["ends"] <= stop)
         mean_error = float(np.mean(transistor_history["errors"][inside]))

@@ -9,12 +9,14 @@ from tobrin_meas.loop import (
     edge_errors_ps,
     edge_offset_ps,
     filter_preset,
+    filter_time_constant,
     held_voltages,
     last_cycles,
     lock_error_ps,
     lock_point,
     nearest,
     port_phase,
+    preset_volt_seconds,
     quadratic_tuning,
     filter_current,
     ratio_error_ppm,
@@ -22,7 +24,6 @@ from tobrin_meas.loop import (
     sine_fit,
     sine_zeros,
     start_delay,
-    tuning_point,
 )
 
 F_REF = 160e6
@@ -156,21 +157,6 @@ def test_nearest_in_both_orders(order):
     assert nearest(candidates, 4.8e9) == "b"
     with pytest.raises(ValueError):
         nearest({}, 4.8e9)
-
-
-def test_tuning_point_known_answer_and_sign():
-    vctrl = [0.6, 0.7, 0.8]
-    rising = [4.78e9, 4.795e9, 4.81e9]
-    v, kvco = tuning_point(vctrl, rising, 4.8e9)
-    assert v == pytest.approx(0.7 + 0.005e9 / 150e6, rel=1e-9)
-    assert kvco == pytest.approx(150e6, rel=1e-9)
-    v, kvco = tuning_point(vctrl, rising[::-1], 4.8e9)
-    assert kvco == pytest.approx(-150e6, rel=1e-9)
-    assert v == pytest.approx(0.7 - 0.005e9 / 150e6, rel=1e-9)
-    with pytest.raises(ValueError):
-        tuning_point([0.7, 0.7], [4.8e9, 4.81e9], 4.8e9)
-    with pytest.raises(ValueError):
-        tuning_point([0.6, 0.8], [4.8e9, 4.8e9], 4.8e9)
 
 
 def sampled_sweep(delay_to_crossing, slope="fall", cycles=6, step=0.5e-12):
@@ -348,11 +334,38 @@ def test_filter_preset_cancels_a_push():
     assert filter_run(swapped, push) != pytest.approx((0.785, 0.785), abs=2e-3)
 
 
+def filter_vctrl_integral(start, push, duration=16e-9, steps=20000, c1=24e-12, c2=1.6e-12, r=16e3):
+    """Integral of vctrl over duration from start, with the push of filter_run."""
+    vctrl, zero = start
+    dt = duration / steps
+    total = 0.0
+    for index in range(steps):
+        matrix = np.array([[c2 / dt + 1 / r, -1 / r], [-1 / r, c1 / dt + 1 / r]])
+        vctrl, zero = np.linalg.solve(matrix, [c2 / dt * vctrl + push((index + 1) * dt), c1 / dt * zero])
+        total += vctrl * dt
+    return total
+
+
+def test_preset_volt_seconds_matches_the_filter():
+    def push(t):
+        return 30e-6 * math.exp(-t / 3e-9)
+
+    start, preset = (0.80, 0.80), (0.757, 0.787)
+    found = preset_volt_seconds(start, preset, 24e-12, 1.6e-12, 16e3, 16e-9)
+    simulated = filter_vctrl_integral(preset, push) - filter_vctrl_integral(start, push)
+    assert found == pytest.approx(simulated, rel=2e-3)
+    assert found < 0
+    assert preset_volt_seconds(start, start, 24e-12, 1.6e-12, 16e3, 16e-9) == 0.0
+    assert filter_time_constant(24e-12, 1.6e-12, 16e3) == pytest.approx(16e3 * 1.5e-12, rel=1e-9)
+
+
 def test_filter_preset_rejects_garbled_input():
     with pytest.raises(ValueError):
         filter_preset(0.8, (0.8, 0.8), (0.81, 0.80), -24e-12, 1.6e-12, 16e3, 16e-9)
     with pytest.raises(ValueError):
         filter_preset(0.8, (0.8, 0.8), (0.81, 0.80), 24e-12, 1.6e-12, 0.0, 16e-9)
+    with pytest.raises(ValueError):
+        preset_volt_seconds((0.8, 0.8), (0.8, 0.8), 24e-12, 1.6e-12, 16e3, -1e-9)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

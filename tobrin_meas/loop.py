@@ -100,20 +100,6 @@ def nearest(candidates, target):
     return min(candidates, key=lambda key: abs(candidates[key] - target))
 
 
-def tuning_point(vctrl, frequencies, target):
-    """vctrl at which a straight line through (vctrl, f) reaches target, and its slope in Hz/V."""
-    vctrl = np.asarray(vctrl, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if vctrl.shape != frequencies.shape or np.unique(vctrl).size < 2:
-        raise ValueError("two or more distinct vctrl values with one frequency each are needed")
-    if not np.all(np.isfinite(frequencies)):
-        raise ValueError("frequencies must be finite")
-    slope, offset = np.polyfit(vctrl, frequencies, 1)
-    if abs(slope * np.ptp(vctrl)) <= 1e-9 * np.mean(np.abs(frequencies)):
-        raise ValueError("the frequency does not move with vctrl")
-    return float((target - offset) / slope), float(slope)
-
-
 def sampling_delays(t, clock, level, signal, start, stop, slope="fall"):
     """Time from each falling clock edge in [start, stop] to the next crossing of signal through 0.
 
@@ -232,6 +218,13 @@ def divider_phase(rise, offset, frequency, theta, divide):
     return float(-((2 * math.pi * frequency * (rise + offset) + theta) / divide) % (2 * math.pi))
 
 
+def filter_time_constant(c1, c2, r):
+    """R C1 C2 / (C1 + C2), with which the difference across the filter resistor decays."""
+    if not (c1 > 0 and c2 > 0 and r > 0):
+        raise ValueError("the filter values must be positive")
+    return r * c1 * c2 / (c1 + c2)
+
+
 def filter_preset(target, start, end, c1, c2, r, duration):
     """Start voltages (vctrl, zero) that bring both filter nodes to target after duration.
 
@@ -240,11 +233,10 @@ def filter_preset(target, start, end, c1, c2, r, duration):
     of the pair moves with the push alone, and the difference across the resistor decays
     with R C1 C2 / (C1 + C2) on top of the push.
     """
-    if not (c1 > 0 and c2 > 0 and r > 0 and duration >= 0):
-        raise ValueError("the filter values and the duration must be positive")
+    if not duration >= 0:
+        raise ValueError("the duration must not be negative")
     total = c1 + c2
-    tau = r * c1 * c2 / total
-    decay = math.exp(-duration / tau)
+    decay = math.exp(-duration / filter_time_constant(c1, c2, r))
 
     def mean(pair):
         return (c2 * pair[0] + c1 * pair[1]) / total
@@ -254,6 +246,21 @@ def filter_preset(target, start, end, c1, c2, r, duration):
     wanted_mean = target - push_mean
     wanted_difference = -push_difference / decay
     return wanted_mean + wanted_difference * c1 / total, wanted_mean - wanted_difference * c2 / total
+
+
+def preset_volt_seconds(start, preset, c1, c2, r, duration):
+    """Integral over duration of the change in vctrl when the filter starts at preset instead of start.
+
+    The change of the charge-weighted mean stays, and the change of the difference decays with
+    the filter's time constant, so the oscillator's extra phase is Kvco times this integral.
+    """
+    if not duration >= 0:
+        raise ValueError("the duration must not be negative")
+    total = c1 + c2
+    tau = filter_time_constant(c1, c2, r)
+    mean_change = (c2 * (preset[0] - start[0]) + c1 * (preset[1] - start[1])) / total
+    difference_change = (preset[0] - preset[1]) - (start[0] - start[1])
+    return mean_change * duration + difference_change * c1 / total * tau * (1 - math.exp(-duration / tau))
 
 
 def filter_current(t, vctrl, zero, c1, c2, start, stop, period):

@@ -84,7 +84,7 @@ Block benches that carry no row of the specification (schematic, typical unless 
 | isolation buffer | swing into the sampler, typical / slow / fast | 424 / 391 / 450 mV differential peak | ss_buffer |
 | isolation buffer | reverse isolation, supply current, port load | 47 dB, 1.16 mA, 66 fF | ss_buffer |
 | detector | gain, held slope at the lock point | 0.034 µA/ps, 11.3 mV/ps (slow 0.025, 9.9; fast 0.042, 12.3) | loop, sweep |
-| loop, transistor run | count, detector gain from the filter's charge | 29.9998, 0.0342 µA/ps (slow 29.9997, 0.0249; fast 29.9995, 0.051) | loop |
+| loop, transistor run | count, detector gain from the filter's charge | 29.9997, 0.0333 µA/ps (slow 29.9997, 0.0249; fast 29.9995, 0.051, CI run before C2 took the measured varactor load) | loop |
 | dividers | divide by 30 from 4.2 to 6.0 GHz at 0.3 V peak | typical, slow and fast | divider |
 | dividers | div2_cml free-running frequency, chain output with no input | 7.03 GHz, no output | divider |
 | helper PFD | narrow / wide window | ±0.39 / ±0.99 ns | fll |

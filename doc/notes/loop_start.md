@@ -43,12 +43,13 @@ pump is still off (16 mV of it still across R at 16 ns). The bench had referred 
 vctrl, so the loop started about 2 MHz fast and pulled that out through the integral path, which a type-II
 loop does with a phase error that decays with the zero's time constant.
 
-The transistor run now cancels the push. The short run from vctrl = zero = V gives both filter nodes at
-16 ns. The charge-weighted mean of the pair moves by the push alone, and their difference decays with
-R C1 C2 / (C1 + C2) (25 ns with the varactors' 0.35 pF on C2). The bench starts the pair where the same push
-lands both on the vctrl that gives 4.8 GHz, and moves the reference for the phase that the changed
-frequency adds by 16 ns (`filter_preset` in tobrin_meas/loop.py, with tests). At typical, vctrl started at
-0.757 V and zero at 0.787 V, and at 16 ns they were 0.786 and 0.787 V, 0.2 MHz from 4.8 GHz.
+The transistor run now cancels the push. The short run from vctrl = zero = V gives both filter nodes at 16 ns.
+The charge-weighted mean of the pair moves by the push alone, and their difference decays with R C1 C2 / (C1 +
+C2), with R, C1 and C2 read from the netlist's loop_filter and the measured varactor load (0.35 pF at typical)
+added to C2 (24 ns). The bench starts the pair where the same push lands both on the vctrl that gives 4.8 GHz,
+and moves the reference for the phase that the changed frequency adds by 16 ns (`filter_preset` and
+`preset_volt_seconds` in tobrin_meas/loop.py, with tests). At typical, vctrl started at 0.757 V and zero at
+0.787 V, and at 16 ns they were 0.786 and 0.787 V, 0.2 MHz from 4.8 GHz.
 
 ## The squarer's coupling and the reference phase
 
