@@ -59,7 +59,7 @@ module step_tb;
     if (!(cycles > 0 && f_ref > 0.0 && step_s * f_ref * 30.0 < 0.5 && step_s * f_ref * 30.0 > -0.5))
       $error("step of %g s or %0d cycles out of range", step_s, cycles);
     #0;
-    filter.preset(oscillator.vctrl_for(30.0 * f_ref, mode == 1, bank));
+    filter.preset(oscillator.vctrl_for(30.0 * f_ref, mode == 1, bank, 1'b1));
     period_ps = 1e12 / f_ref;
     edge_ps = period_ps - step_s * 1e12;
     #1;

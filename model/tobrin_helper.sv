@@ -1,7 +1,9 @@
 // Dead-zone tri-state PFD and helper pump.
 `timescale 1ps/1fs
 
-module tobrin_helper (
+module tobrin_helper #(
+  parameter real GATE_PS = 50.0
+) (
   input  logic ref_clk,
   input  logic div,
   input  logic bias_en,
@@ -68,8 +70,11 @@ module tobrin_helper (
     end
 
   // OUTPUT GATES
-  assign up = up_q && !window;
-  assign dn = dn_q && !window;
+  // The gates are given an inertial delay, so a runt from an edge that lands just outside the
+  // window is swallowed as in the transistor gates, and the loop parks near the window edge
+  // instead of sending a zero-width pulse every cycle.
+  assign #(GATE_PS) up = up_q && !window;
+  assign #(GATE_PS) dn = dn_q && !window;
 
   // PUMP
   always @(up or dn or fll_en)

@@ -43,7 +43,7 @@ module tobrin_model (
     next_ps = 0.0;
     forever begin
       if (!(f_ref > 1e6 && f_ref < 1e9))
-        $error("reference frequency %g Hz", f_ref);
+        $fatal(1, "reference frequency %g Hz", f_ref);
       next_ps = next_ps + 0.5e12 / f_ref;
       #(next_ps - $realtime);
       ref_clk = ~ref_clk;

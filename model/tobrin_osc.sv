@@ -91,7 +91,8 @@ module tobrin_osc #(
   endfunction
 
   // vctrl that puts a mode and bank on a frequency, nearest vcm
-  function real vctrl_for(input real target, input logic high, input integer code);
+  function real vctrl_for(input real target, input logic high, input integer code,
+                          input logic strict);
     real a, b, d, e, c, discriminant;
     a = high ? osc_a_high : osc_a_low;
     b = high ? osc_b_high : osc_b_low;
@@ -102,8 +103,9 @@ module tobrin_osc #(
       return vcm - c / d;
     discriminant = d * d - 4.0 * e * c;
     if (discriminant < 0.0) begin
-      $error("%g Hz is out of reach of mode %0d bank %0d", target, high, code);
-      return vcm;
+      if (strict)
+        $error("%g Hz is out of reach of mode %0d bank %0d", target, high, code);
+      return -1.0;
     end
     if (d < 0.0)
       return vcm + (-d - $sqrt(discriminant)) / (2.0 * e);
@@ -163,7 +165,7 @@ module tobrin_osc #(
       $error("mode_h and mode_l both on");
     else if (mode_h !== mode_l && (mode_h === 1'b0 || mode_h === 1'b1) && mode_h !== mode) begin
       if (tails && tails_on_ps < change_ps)
-        $error("mode change with the tails on, the cores keep the %s mode", mode ? "high" : "low");
+        $error("mode change with the tails on, the cores keep mode %0d", mode);
       else
         mode = mode_h;
     end

@@ -55,6 +55,62 @@ def test_defaults_in_the_model_match_typical():
         assert all(float(number) == pytest.approx(value, rel=1e-9, abs=1e-30) for number in found), name
 
 
+# TUNING AND TOP LEVEL
+def test_typical_tuning_reaches_both_rates_in_the_middle_third(tmp_path):
+    values = run("range", TYPICAL, tmp_path / "range")
+    assert values["rate0_bands"] >= 2 and values["rate1_bands"] >= 2
+    assert values["lowest_ghz"] == pytest.approx(4.481, abs=2e-3)
+    assert values["highest_ghz"] == pytest.approx(5.082, abs=2e-3)
+    assert values["kvco_29_mhz_per_v"] == pytest.approx(116.0, rel=0.02)
+
+
+def test_scripted_start_locks_at_each_rate(tmp_path):
+    rate1 = run("sequence", TYPICAL, tmp_path / "rate1", {"stop_us": 32})
+    assert rate1["osc_start_us"] == pytest.approx(0.3, abs=0.01)
+    assert 254 <= rate1["count_hold"] <= 258
+    assert rate1["count_locked"] == 256 and rate1["pulses_locked"] == 0
+    assert rate1["freq_end_ghz"] == pytest.approx(4.8, abs=1e-6)
+    assert abs(rate1["te_end_ps"]) < 1.0
+
+    rate0 = run("sequence", TYPICAL, tmp_path / "rate0",
+                {"stop_us": 32, "f_ref": 156.25e6, "mode": 0, "bank": 7})
+    assert rate0["count_locked"] == 256 and rate0["pulses_locked"] == 0
+    assert rate0["freq_end_ghz"] == pytest.approx(4.6875, abs=1e-6)
+
+
+def test_out_of_reach_band_never_locks(tmp_path):
+    values = run("sequence", TYPICAL, tmp_path / "far", {"stop_us": 32, "bank": 15})
+    assert values["high_end"] == 1
+    assert values["count_locked"] < 256 and values["pulses_locked"] > 100
+
+
+def test_dead_oscillator_counts_the_free_running_divider(tmp_path):
+    free = run("sequence", dict(TYPICAL, osc_dead=1, div_free=100e6), tmp_path / "free",
+               {"stop_us": 32})
+    silent = run("sequence", dict(TYPICAL, osc_dead=1), tmp_path / "silent", {"stop_us": 32})
+    assert free["osc_start_us"] == -1 and silent["osc_start_us"] == -1
+    assert free["count_hold"] == pytest.approx(100e6 / 4 * 512 / 80e6, abs=1)
+    assert silent["count_hold"] == 0 and silent["count_locked"] == 0
+
+
+def test_legal_mode_change_passes(tmp_path):
+    values = run("checks", TYPICAL, tmp_path / "clean", {"check": 0})
+    assert values["freq_before_ghz"] > 4.7 > values["freq_low_ghz"]
+    assert values["mode_after"] == 0 and values["running_after"] == 1
+
+
+@pytest.mark.parametrize("check, message", [
+    (1, "both on"), (2, "tails on"), (3, "outside the rails"), (4, "NaN"),
+    (5, "both enabled"), (6, "reference frequency")])
+def test_illegal_input_raises(tmp_path, check, message):
+    with pytest.raises(ModelRunError, match=message) as caught:
+        run("checks", TYPICAL, tmp_path / f"check{check}", {"check": check})
+    if check == 2:
+        kept = figures(caught.value.output)
+        assert kept["mode_after"] == 0 and kept["running_after"] == 1
+        assert kept["freq_after_ghz"] == kept["freq_low_ghz"]
+
+
 # FAILURES
 def test_garbled_plusarg_raises(tmp_path):
     with pytest.raises(ValueError):

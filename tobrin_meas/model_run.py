@@ -35,10 +35,18 @@ TYPICAL = {
 }
 
 # Plusargs that the testbenches read with %d
-INTEGERS = {"osc_dead", "mode", "bank", "gain", "cycles"}
+INTEGERS = {"osc_dead", "mode", "bank", "gain", "cycles", "check"}
 
 STEP_CYCLES = 400  # step_tb default
-FIXED_FIGURES = {"lock": ("lock_us", "relock_us")}
+FIXED_FIGURES = {
+    "lock": ("lock_us", "relock_us"),
+    "range": ("rate0_bands", "rate1_bands", "lowest_ghz", "highest_ghz", "kvco_29_mhz_per_v"),
+    "sequence": ("osc_start_us", "count_hold", "count_helper", "helper_up_pulses",
+                 "helper_dn_pulses", "count_locked", "pulses_locked", "freq_end_ghz",
+                 "te_end_ps", "vctrl_end_v", "low_end", "high_end"),
+    "checks": ("freq_before_ghz", "freq_low_ghz", "mode_after", "running_after",
+               "freq_after_ghz"),
+}
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -47,6 +55,10 @@ FAILURE = re.compile(r"^\s*(ERROR|FATAL|Error|Fatal)\b|Invalid .* value passed|U
 
 class ModelRunError(RuntimeError):
     """A testbench that did not compile, did not finish cleanly or left out a figure."""
+
+    def __init__(self, message, output=""):
+        super().__init__(message)
+        self.output = output
 
 
 def plusarg(name, value):
@@ -64,7 +76,7 @@ def plusarg(name, value):
         raise ValueError(f"plusarg {name} = {value!r} is not a number")
     if not math.isfinite(number):
         raise ValueError(f"plusarg {name} = {value!r} is not finite")
-    if name in INTEGERS:
+    if name in INTEGERS or isinstance(value, int):
         if number != int(number):
             raise ValueError(f"plusarg {name} = {value!r} must be a whole number")
         return f"+{name}={int(number)}"
@@ -143,12 +155,16 @@ def run(testbench, params, workdir, extra=None):
                             cwd=workdir, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (workdir / f"{testbench}_tb.log").write_text(output)
-    if result.returncode != 0:
-        raise ModelRunError(f"{testbench}_tb exited with {result.returncode}, see {testbench}_tb.log")
     failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
     if failures:
-        raise ModelRunError(f"{testbench}_tb failed: {failures[0]}")
-    return figures(result.stdout, expected_figures(testbench, arguments))
+        raise ModelRunError(f"{testbench}_tb failed: {failures[0]}", output)
+    if result.returncode != 0:
+        raise ModelRunError(f"{testbench}_tb exited with {result.returncode}, see {testbench}_tb.log",
+                            output)
+    try:
+        return figures(result.stdout, expected_figures(testbench, arguments))
+    except ModelRunError as error:
+        raise ModelRunError(str(error), output) from None
 
 
 def decay_cycle(values, step_ps, fraction=1 / 3):
