@@ -50,6 +50,7 @@ module checks_tb;
         fll_en = 1'b1;
       end
       6: dut.f_ref = nan;
+      7: mode_l = 1'b0;
       default: ;
     endcase
     #200e3;

@@ -24,6 +24,26 @@ module sequence_tb;
   always @(posedge cnt_clk) counts++;
   always @(posedge dut.running) if (start_ps < 0.0) start_ps = $realtime;
 
+  // delay from a reference edge to the next divider edge, -1 without one
+  logic armed = 1'b0;
+  real divider_ps;
+
+  always @(posedge dut.div)
+    if (armed) begin
+      divider_ps = $realtime;
+      armed = 1'b0;
+    end
+
+  task divider_delay(output real delay_ps);
+    real edge_ps;
+    @(posedge dut.ref_clk);
+    edge_ps = $realtime;
+    armed = 1'b1;
+    repeat (4) @(posedge dut.ref_clk);
+    delay_ps = armed ? -1.0 : divider_ps - edge_ps;
+    armed = 1'b0;
+  endtask
+
   // cnt_clk edges in a window of ctrl_clk cycles
   task count_window(input integer width, output integer result);
     @(posedge ctrl_clk);
@@ -35,6 +55,7 @@ module sequence_tb;
   initial begin
     integer count_hold, count_helper, count_locked;
     integer helper_up, helper_dn, pulses_locked;
+    real delay_locked, delay_end;
     void'($value$plusargs("mode=%d", mode_select));
     void'($value$plusargs("bank=%d", band));
     void'($value$plusargs("stop_us=%f", stop_us));
@@ -71,9 +92,11 @@ module sequence_tb;
     dn_pulses = 0;
     count_window(512, count_locked);
     pulses_locked = up_pulses + dn_pulses;
+    divider_delay(delay_locked);
 
-    if (stop_us * 1e6 > $realtime)
-      #(stop_us * 1e6 - $realtime);
+    if (stop_us * 1e6 > $realtime + 10e3)
+      #(stop_us * 1e6 - $realtime - 10e3);
+    divider_delay(delay_end);
     $display("osc_start_us = %.4f", start_ps < 0.0 ? -1.0 : (start_ps - tails_ps) * 1e-6);
     $display("count_hold = %0d", count_hold);
     $display("count_helper = %0d", count_helper);
@@ -81,6 +104,8 @@ module sequence_tb;
     $display("helper_dn_pulses = %0d", helper_dn);
     $display("count_locked = %0d", count_locked);
     $display("pulses_locked = %0d", pulses_locked);
+    if (delay_locked >= 0.0 && delay_end >= 0.0)
+      $display("divider_drift_ps = %.4f", delay_end - delay_locked);
     $display("freq_end_ghz = %.6f", dut.freq * 1e-9);
     $display("te_end_ps = %.4f", dut.te * 1e12);
     $display("vctrl_end_v = %.5f", dut.vctrl);

@@ -47,31 +47,32 @@ module tobrin_divider #(
   endfunction
 
   // EDGES
+  // The next boundary is kept apart from the count, so an edge that lands a few fs short of
+  // it is not counted twice and the chain never drifts from the oscillator phase.
   initial begin
     real boundary, wait_ps, rate;
     void'($value$plusargs("div_free=%f", div_free));
-    if (div_free < 0.0 || div_free != div_free)
+    if (!(div_free >= 0.0))
       $error("div_free %g Hz is not a frequency", div_free);
     div = 1'b0;
     q4 = 1'b0;
     cnt_clk = 1'b0;
     count = 0.5;
+    boundary = 1.0;
     #0;
     last_phase = phase_now();
     last_ps = $realtime;
     forever begin
       advance();
-      boundary = ($floor(count * 2.0) + 1.0) / 2.0;
       rate = rate_per_ps();
-      wait_ps = rate > 0.0 ? (boundary - count) / rate : 1e30;
+      wait_ps = count >= boundary ? 0.0 : rate > 0.0 ? (boundary - count) / rate : 1e30;
       if (wait_ps > TICK_PS)
         #(TICK_PS);
       else begin
         #(wait_ps);
         advance();
-        if (count < boundary)
-          count = boundary;
-        div = ($floor(boundary) == boundary);
+        div = $floor(boundary) == boundary;
+        boundary = boundary + 0.5;
       end
     end
   end

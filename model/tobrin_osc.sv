@@ -40,6 +40,7 @@ module tobrin_osc #(
 
   logic tails;
   logic start_tick = 1'b0;
+  logic selected = 1'b0;             // one mode switch on, set with the tails off
   real tails_on_ps = 0.0;
 
   assign tails = bias_en === 1'b1 && vco_en === 1'b1;
@@ -140,7 +141,7 @@ module tobrin_osc #(
 
   // START-UP
   task update_running();
-    running = tails && osc_dead == 0 && (mode_h ^ mode_l) === 1'b1
+    running = tails && osc_dead == 0 && selected
               && $realtime - tails_on_ps >= START_S * 1e12 - 1e-3;
   endtask
 
@@ -156,19 +157,25 @@ module tobrin_osc #(
     update_running();
 
   // MODE SWITCHES
-  // The checks wait 1 ps because both switch lines change on the same clock edge.
+  // The checks wait 1 ps because the switch lines and the enables change on the same clock
+  // edge. With the tails on, a switch change is flagged and the cores keep their mode, as a
+  // running pair does not hand over to the other mode.
   always @(mode_h or mode_l) begin
     real change_ps;
     change_ps = $realtime;
     #1;
     if (mode_h === 1'b1 && mode_l === 1'b1)
       $error("mode_h and mode_l both on");
-    else if (mode_h !== mode_l && (mode_h === 1'b0 || mode_h === 1'b1) && mode_h !== mode) begin
-      if (tails && tails_on_ps < change_ps)
-        $error("mode change with the tails on, the cores keep mode %0d", mode);
-      else
-        mode = mode_h;
+    else if (tails && tails_on_ps < change_ps) begin
+      if (!selected || mode_h !== mode || mode_l !== !mode)
+        $error("mode switches changed with the tails on, the cores keep mode %0d", mode);
     end
+    else if ((mode_h ^ mode_l) === 1'b1) begin
+      mode = mode_h;
+      selected = 1'b1;
+    end
+    else
+      selected = 1'b0;
     update_running();
   end
 

@@ -1,5 +1,7 @@
 import re
+import sys
 
+import numpy as np
 import pytest
 
 from tobrin_meas import model_run
@@ -69,6 +71,7 @@ def test_scripted_start_locks_at_each_rate(tmp_path):
     assert rate1["osc_start_us"] == pytest.approx(0.3, abs=0.01)
     assert 254 <= rate1["count_hold"] <= 258
     assert rate1["count_locked"] == 256 and rate1["pulses_locked"] == 0
+    assert abs(rate1["divider_drift_ps"]) < 0.5
     assert rate1["freq_end_ghz"] == pytest.approx(4.8, abs=1e-6)
     assert abs(rate1["te_end_ps"]) < 1.0
 
@@ -91,6 +94,7 @@ def test_dead_oscillator_counts_the_free_running_divider(tmp_path):
     assert free["osc_start_us"] == -1 and silent["osc_start_us"] == -1
     assert free["count_hold"] == pytest.approx(100e6 / 4 * 512 / 80e6, abs=1)
     assert silent["count_hold"] == 0 and silent["count_locked"] == 0
+    assert "divider_drift_ps" not in silent
 
 
 def test_legal_mode_change_passes(tmp_path):
@@ -101,11 +105,11 @@ def test_legal_mode_change_passes(tmp_path):
 
 @pytest.mark.parametrize("check, message", [
     (1, "both on"), (2, "tails on"), (3, "outside the rails"), (4, "NaN"),
-    (5, "both enabled"), (6, "reference frequency")])
+    (5, "both enabled"), (6, "reference frequency"), (7, "tails on")])
 def test_illegal_input_raises(tmp_path, check, message):
     with pytest.raises(ModelRunError, match=message) as caught:
         run("checks", TYPICAL, tmp_path / f"check{check}", {"check": check})
-    if check == 2:
+    if check in (2, 7):
         kept = figures(caught.value.output)
         assert kept["mode_after"] == 0 and kept["running_after"] == 1
         assert kept["freq_after_ghz"] == kept["freq_low_ghz"]
@@ -159,3 +163,27 @@ def test_decay_cycle_known_sequence():
     assert decay_cycle(values, -30.0) == 5
     with pytest.raises(ModelRunError):
         decay_cycle({"error_ps_0": 30.0, "error_ps_1": 25.0}, 30.0)
+
+
+# AGAINST THE LINEAR LOOP
+def linear_step_ps(step_ps, cycles, f_ref=160e6, oversample=8, points=2**16):
+    """Sampling-edge error of the small-signal loop of model/loop_design.py after a phase step."""
+    from model.loop_design import Filter, LoopGains, open_loop
+
+    gains = LoopGains.from_detector(TYPICAL["det_gain"], 116e6, f_ref)
+    loop_filter = Filter(TYPICAL["filter_r"], TYPICAL["filter_c1"], TYPICAL["filter_c2"])
+    freqs = np.fft.rfftfreq(points, 1 / (f_ref * oversample))
+    error = np.zeros(len(freqs), dtype=complex)
+    error[1:] = 1 / (1 + open_loop(freqs[1:], gains, loop_filter))
+    response = np.cumsum(np.fft.irfft(error, points))
+    return step_ps * response[: cycles * oversample : oversample]
+
+
+def test_step_follows_the_linear_loop(tmp_path):
+    sys.path.insert(0, str(model_run.ROOT))
+    values = step(tmp_path, "small", step_ps=5.0, cycles=201)
+    expected = linear_step_ps(5.0, 201)
+    # The pump pulse starts at the edge and its charge lands earlier than the half-period delay
+    # of the linear loop, so the model runs up to 5% of the step ahead.
+    for cycle in (5, 10, 20, 50, 100, 200):
+        assert values[f"error_ps_{cycle}"] == pytest.approx(expected[cycle], abs=0.25), cycle
