@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all build python test pytest signoff loop sim pending clean
+.PHONY: all build python test pytest signoff loop sim crossings pending clean
 
 all: build
 
@@ -34,6 +34,18 @@ loop: build
 
 sim: build
 	signoff sim signoff/tobrin.toml $(BENCH) --corner $(CORNER)
+
+# CORNER CROSSINGS (outside CI, recorded in doc/notes/corner_crossings.md)
+CROSSING_BENCHES := bias ss_buffer buffer vco_start divider fll spur
+
+crossings: build
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/tobrin.toml $$bench --corner slow --at temp=-40 --out build/crossings/$$bench-slow-cold || status=1; \
+	  signoff sim signoff/tobrin.toml $$bench --corner fast --at temp=125 --at vdd=1.71 --out build/crossings/$$bench-fast-hot-low || status=1; \
+	  for corner in slow_passives_low fast_passives_high; do \
+	    signoff sim signoff/dev_passives.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || status=1; \
+	  done; \
+	done; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import edges, loop, ngspice, plots, power, waves
+from tobrin_meas import edges, fll, loop, model_run, ngspice, plots, power, waves
 from tobrin_meas.amplitude import swing_pp
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -194,6 +194,28 @@ set wr_singlescale
 ac lin 1 {frequency} {frequency}
 let capacitance = -imag(i(vctrl)) / (2 * pi * {frequency})
 wrdata {data} capacitance
+quit
+.endc
+.end
+"""
+
+FILTER = """\
+* tobrin loop bench, loop filter admittance
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+vfilter vctrl 0 dc {vctrl} ac 1
+vcm vcm 0 {vctrl}
+xfilter vctrl vcm 0 vdd 0 loop_filter
+
+.control
+set wr_vecnames
+set wr_singlescale
+ac dec 1 10k 100meg
+let y_real = real(-i(vfilter))
+let y_imag = imag(-i(vfilter))
+wrdata {data} y_real y_imag
 quit
 .endc
 .end
@@ -387,7 +409,7 @@ def detector_sweep(runner, band):
     lock_delay, held_slope = loop.lock_point(held_fit, charge_fit, f_in, band["kvco"])
     a, b, c = charge_fit
     w = 2 * math.pi * f_in
-    charge_slope = w * (a * math.cos(w * lock_delay) - b * math.sin(w * lock_delay))
+    charge_slope = loop.harmonic_slope(delays, charge, f_in, lock_delay)
     charge_at_lock = a * math.sin(w * lock_delay) + b * math.cos(w * lock_delay) + c
 
     # The port node lags the stand-in's source by its resistance into the buffer input.
@@ -454,6 +476,13 @@ def varactor_load(runner, band):
     return capacitance
 
 
+def measured_filter(runner, vctrl):
+    """R, C1 and C2 of the loop_filter cell at the corner, from its admittance at vctrl."""
+    table = runner.run("filter", FILTER.format(**runner.common(), vctrl=f"{vctrl:.5f}"))
+    r, c1, c2 = fll.filter_values(table["frequency"], table["y_real"], table["y_imag"])
+    return dict(r=r, c1=c1, c2=c2)
+
+
 def settling_run(runner, band, sweep, stop):
     """Transistor loop around the behavioural oscillator and divider, START_ERROR from lock at T_EN."""
     theta = loop.port_phase(sweep["fall"], sweep["lock_delay"] - sweep["port_lag"], START_ERROR, F_VCO)
@@ -463,6 +492,29 @@ def settling_run(runner, band, sweep, stop):
                             t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{band['vctrl']:.5f}",
                             stop=f"{stop:.6g}")
     return checked(runner.run("settle", text), "settling", stop)
+
+
+# MODEL STEP
+def model_step(runner, band, sweep, lf, history):
+    """The real-number model's response to the settling run's own phase step, fitted to the same runs.
+
+    Both responses are edge timing, the port crossing against the sampling edge at each reference
+    cycle, because the held voltage reads large errors compressed by the sampler's own curve.
+    """
+    timing = history["timing"]
+    settled = float(np.mean(timing[-CYCLES:]))
+    a, d, e = loop.inverse_square_tuning(band["tuning"], VCTRL_STEPS)
+    mode = band["mode"]
+    params = dict(model_run.TYPICAL)
+    params.update({f"osc_a_{mode}": a, f"osc_b_{mode}": 0.0, f"osc_d_{mode}": d, f"osc_e_{mode}": e,
+                   "vcm": band["vcm"], "det_gain": sweep["detector"], "filter_r": lf["r"],
+                   "filter_c1": lf["c1"], "filter_c2": lf["c2"]})
+    cycles = len(timing)
+    extra = dict(mode=int(mode == "high"), bank=band["bank"], gain=int(GAIN, 2), f_ref=F_REF,
+                 step_s=(timing[0] - settled) * 1e-12, cycles=cycles)
+    values = model_run.run("step", params, runner.dir / "model_step", extra)
+    modelled = np.array([values[f"error_ps_{k}"] for k in range(cycles)])
+    return loop.step_difference_pct(timing, modelled, settled), modelled + settled
 
 
 # TRANSISTOR RUN
@@ -532,6 +584,9 @@ def measure(table, vdd, sweep, start_at):
 
     all_ends, all_held = loop.held_voltages(t, table["held"], table["clock"], vdd / 2, start_at, t[-1])
     history = dict(ends=all_ends, errors=loop.edge_errors_ps(all_held, sweep["held_slope"]))
+    all_falls, all_delays = loop.sampling_delays(t, table["clock"], vdd / 2, table["port"], start_at, stop, "fall")
+    history["falls"] = all_falls
+    history["timing"] = ((all_delays - sweep["lock_delay"] + period / 2) % period - period / 2) * 1e12
     inside = (t >= start) & (t <= stop)
     figures = {
         "lock_err_ps": float(np.max(np.abs(errors))),
@@ -553,14 +608,17 @@ def measure(table, vdd, sweep, start_at):
 
 
 def plot_lock(path, settle, transistor, title):
-    """Sampling-edge error, a value a reference cycle, of both runs."""
+    """Edge timing against the lock point, a value a reference cycle, of both runs and the model."""
     figure, axis = plots.new_figure()
-    axis.plot(settle["ends"] * 1e9, settle["errors"], marker=".", markersize=3, linewidth=0.8,
+    axis.plot(settle["falls"] * 1e9, settle["timing"], marker=".", markersize=3, linewidth=0.8,
               label="settling run, behavioural oscillator and dividers")
-    axis.plot(transistor["ends"] * 1e9, transistor["errors"], marker=".", markersize=3, linewidth=0.8,
+    if "model" in settle:
+        axis.plot(settle["falls"] * 1e9, settle["model"], linewidth=1.0, linestyle="--",
+                  label="real-number model, same step")
+    axis.plot(transistor["falls"] * 1e9, transistor["timing"], marker=".", markersize=3, linewidth=0.8,
               label="transistor run")
     axis.axhspan(-5, 5, color="tab:green", alpha=0.15)
-    axis.set_ylabel("sampling-edge error (ps)")
+    axis.set_ylabel("sampling-edge timing against lock (ps)")
     axis.set_xlabel("time (ns)")
     axis.set_title(title)
     axis.legend()
@@ -578,8 +636,8 @@ def main():
 
     band = choose_band(runner)
     band["c_varactor"] = varactor_load(runner, band)
-    # The filter as the netlist has it, with the varactors' load on vctrl added to C2
-    lf = ngspice.subckt_defaults(env["NETLIST"], "loop_filter")
+    # The filter at the corner, with the varactors' load on vctrl added to C2
+    lf = measured_filter(runner, band["vctrl"])
     lf["c2"] += band["c_varactor"]
     sweep = detector_sweep(runner, band)
     ngspice.log(BENCH, f"lock delay {sweep['lock_delay'] * 1e12:.1f} ps, held slope "
@@ -610,8 +668,9 @@ def main():
         figures[f"settle_{name}"] = settle[name]
     figures["lock_err_ps"] = settle["lock_err_ps"]
     figures["ratio_err_ppm"] = settle["ratio_err_ppm"]
+    figures["step_err_pct"], settle_history["model"] = model_step(runner, band, sweep, lf, settle_history)
 
-    transistor_history = dict(ends=np.array([]), errors=np.array([]))
+    transistor_history = dict(ends=np.array([]), errors=np.array([]), falls=np.array([]), timing=np.array([]))
     if not args.settle_only:
         before = runner.cpu
         # The settled loop's own delay from the sampling edge to the port crossing places the start.

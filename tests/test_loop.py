@@ -10,7 +10,9 @@ from tobrin_meas.loop import (
     edge_offset_ps,
     filter_preset,
     filter_time_constant,
+    harmonic_slope,
     held_voltages,
+    inverse_square_tuning,
     last_cycles,
     lock_error_ps,
     lock_point,
@@ -23,6 +25,7 @@ from tobrin_meas.loop import (
     sampling_delays,
     sine_fit,
     sine_zeros,
+    step_difference_pct,
     start_delay,
 )
 
@@ -399,3 +402,90 @@ def test_filter_current_rejects_garbled_input():
         filter_current(t, t, t, 1e-12, 1e-12, 5e-9, 5e-9, 1e-9)
     with pytest.raises(ValueError):
         filter_current(t, t, t, 1e-12, 1e-12, 5e-9, 2e-8, 1e-9)
+
+
+# STEP RESPONSE COMPARISON
+def damped_step(cycles, decay, step=30.0, settled=0.0):
+    k = np.arange(cycles)
+    return settled + step * np.exp(-k / decay) * np.cos(k / (2 * decay))
+
+
+def test_step_difference_of_equal_responses_is_zero():
+    response = damped_step(160, 20.0, settled=1.5)
+    assert step_difference_pct(response, damped_step(160, 20.0), 1.5) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_difference_known_answer():
+    # A response that stays at its step for one cycle longer differs by 1 - exp(-1/20) at cycle 1 and less later
+    k = np.arange(100)
+    fast = np.exp(-k / 20.0)
+    slow = np.exp(-np.maximum(k - 1, 0) / 20.0)
+    assert step_difference_pct(slow * 30, fast * 7, 0.0) == pytest.approx(100 * (1 - math.exp(-1 / 20)), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_step_difference_catches_a_halved_loop_gain(order):
+    responses = [damped_step(160, 20.0), damped_step(160, 40.0)]
+    if order:
+        responses.reverse()
+    assert step_difference_pct(responses[0], responses[1], 0.0) > 20
+
+
+def test_step_difference_catches_a_wrong_sign():
+    growing = 30 * (1 + np.arange(50) / 10.0)
+    assert step_difference_pct(damped_step(50, 10.0), growing, 0.0) > 100
+
+
+def test_step_difference_uses_the_settled_offset():
+    response = damped_step(160, 20.0, settled=4.0)
+    assert step_difference_pct(response, damped_step(160, 20.0), 0.0) > 10
+    assert step_difference_pct(response, damped_step(160, 20.0), 4.0) < 1e-6
+
+
+@pytest.mark.parametrize("errors,settled", [([], 0.0), ([30.0], 0.0), ([1.0, float("nan")], 0.0),
+                                            ([2.0, 1.0, 2.0], 2.0), ([30.0, 10.0], float("nan"))])
+def test_step_difference_rejects_garbled_input(errors, settled):
+    with pytest.raises(ValueError):
+        step_difference_pct(errors, damped_step(10, 3.0), settled)
+
+
+def test_inverse_square_tuning_known_answer():
+    a, d, e = 1 / 4.8e9**2, -2 * 116e6 / 4.8e9**3, 1e-21
+    offsets = np.array([-0.1, 0.0, 0.1])
+    f = 1 / np.sqrt(a + d * offsets + e * offsets**2)
+    f2, f1, f0 = np.polyfit(offsets, f, 2)
+    fitted = inverse_square_tuning((f0, f1, f2), offsets)
+    assert fitted[0] == pytest.approx(a, rel=1e-6)
+    assert fitted[1] == pytest.approx(d, rel=1e-3)
+    # Kvco at the centre is -d f^3 / 2, so a sign slip or a factor of 2 shows here
+    assert -fitted[1] * 4.8e9**3 / 2 == pytest.approx(116e6, rel=1e-3)
+
+
+def test_inverse_square_tuning_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        inverse_square_tuning((4.8e9, 1e8, 0.0), [0.0, 0.1])
+    with pytest.raises(ValueError):
+        inverse_square_tuning((4.8e9, 1e8, 0.0), [0.0, 0.1, float("nan")])
+    with pytest.raises(ValueError):
+        inverse_square_tuning((-1.0, 1e8, 0.0), [-0.1, 0.0, 0.1])
+
+
+@pytest.mark.parametrize("third", [0.0, 0.1, -0.1])
+def test_harmonic_slope_known_answer(third):
+    f = 4.82e9
+    w = 2 * math.pi * f
+    delays = np.arange(12) * 0.125 / f + 3e-12
+    values = 2.0 * np.sin(w * delays) + third * np.sin(3 * w * delays) + 0.3
+    # The slope at the zero of the fundamental is w (2 + 3 third), which a sine fit reads as 2 w
+    assert harmonic_slope(delays, values, f, 0.0) == pytest.approx(w * (2 + 3 * third), rel=1e-6)
+    assert harmonic_slope(delays, values, f, 0.25 / f) == pytest.approx(0.0, abs=1e-6 * w)
+
+
+def test_harmonic_slope_rejects_garbled_input():
+    delays = np.arange(12) * 1e-11
+    with pytest.raises(ValueError):
+        harmonic_slope(delays[:7], np.sin(delays[:7]), 4.8e9, 0.0)
+    with pytest.raises(ValueError):
+        harmonic_slope(delays, np.where(delays > 5e-11, np.nan, 1.0), 4.8e9, 0.0)
+    with pytest.raises(ValueError):
+        harmonic_slope(delays, np.ones(11), 4.8e9, 0.0)

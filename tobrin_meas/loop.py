@@ -134,6 +134,23 @@ def sine_fit(delays, values, frequency):
     return float(a), float(b), float(c)
 
 
+def harmonic_slope(delays, values, frequency, at, harmonics=3):
+    """Slope per second at `at` of a least-squares fit of a constant and the first harmonics of
+    frequency. A detector curve flattened at its peaks is steeper at its zero than its sine fit."""
+    delays = np.asarray(delays, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if delays.shape != values.shape or delays.size < 2 * harmonics + 2:
+        raise ValueError(f"{2 * harmonics + 2} or more points are needed for {harmonics} harmonics")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(values)) and math.isfinite(at)):
+        raise ValueError("points must be finite")
+    w = 2 * math.pi * frequency
+    orders = np.arange(1, harmonics + 1)
+    basis = np.column_stack([np.ones_like(delays)] + [f(k * w * delays) for k in orders for f in (np.sin, np.cos)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    sines, cosines = coefficients[1::2], coefficients[2::2]
+    return float(np.sum(orders * w * (sines * np.cos(orders * w * at) - cosines * np.sin(orders * w * at))))
+
+
 def sine_zeros(fit, frequency):
     """The two delays in [0, 1/frequency) where the fitted sine is zero, with its slope there (per s)."""
     a, b, c = fit
@@ -282,3 +299,37 @@ def filter_current(t, vctrl, zero, c1, c2, start, stop, period):
         return c2 * mean(vctrl, end) + c1 * mean(zero, end)
 
     return float((charge(stop) - charge(start)) / (stop - start))
+
+
+def normalised_step(errors, settled):
+    """Error a reference cycle as a fraction of the first cycle's distance from the settled value."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)) or not math.isfinite(settled):
+        raise ValueError("a finite response of two or more cycles and a finite settled value are needed")
+    step = errors[0] - settled
+    if abs(step) < 1e-3 * max(1.0, float(np.max(np.abs(errors - settled)))):
+        raise ValueError("the response starts at its settled value, so it holds no step")
+    return (errors - settled) / step
+
+
+def step_difference_pct(measured, modelled, measured_settled, modelled_settled=0.0):
+    """Largest difference of two phase-step responses, each normalised to its own step, in percent
+    of the step, over the cycles that both cover."""
+    measured = normalised_step(measured, measured_settled)
+    modelled = normalised_step(modelled, modelled_settled)
+    count = min(measured.size, modelled.size)
+    return float(np.max(np.abs(measured[:count] - modelled[:count])) * 100)
+
+
+def inverse_square_tuning(tuning, offsets):
+    """(a, d, e) of 1/f^2 = a + d v + e v^2 through the quadratic tuning curve (f0, f1, f2) at three or
+    more offsets v from its centre, the form the real-number model takes."""
+    offsets = np.asarray(offsets, dtype=float)
+    if np.unique(offsets).size < 3 or not np.all(np.isfinite(offsets)):
+        raise ValueError("three or more distinct finite offsets are needed")
+    f0, f1, f2 = tuning
+    frequencies = f0 + f1 * offsets + f2 * offsets**2
+    if not np.all(frequencies > 0):
+        raise ValueError("the tuning curve must stay above zero at the offsets")
+    e, d, a = np.polyfit(offsets, 1 / frequencies**2, 2)
+    return float(a), float(d), float(e)
