@@ -47,12 +47,12 @@ For comparison we also ran the bias bench at typical, slow and fast (4.0 to 4.2 
 ## What the crossings show
 
 - **Bias spread.** The bias block holds its outputs within -8% and +12% over the three corners, but not at the crossings, where process and temperature no longer cancel. ib_vco moves by -22% and +32%, and ib_pump, which comes from the constant-gm core alone, by -35% and +56%. With en low, the sunk outputs leak up to 326 nA at fast, hot and low supply, against 12.5 nA at slow (125 °C).
-- **Benches with ideal references.** Only the bias and ss_buffer benches (and the loop bench) take their references from the bias block. vco_start, spur, fll, divider and buffer feed each block from ideal 100 µA and 20 µA sources, so their crossing runs hold the references at nominal while the bias block moves them as above. The oscillator's start at 78 µA, the pump's gain at 12.9 and 31.3 µA, and the buffer's swing at 78 µA (841 mVppd by hand, in the output buffer note) are therefore not covered by these runs.
+- **Benches with ideal references.** Only the bias and ss_buffer benches (and the loop bench) take their references from the bias block. vco_start, spur, fll, divider and buffer feed each block from ideal 100 µA and 20 µA sources, so their crossing runs hold the references at nominal while the bias block moves them as above. The oscillator's start at 78 µA and the pump's gain at 12.9 and 31.3 µA are therefore not covered by these runs. The output buffer alone was run by hand at 78 µA, slow and cold (841 mVppd, output buffer note).
 - **Loop gain.** With ideal references the spur bench gives detector gain times Kvco of 0.61 of typical at slow and cold and 0.97 at fast, hot and low supply (0.66 at slow and 1.13 at fast, from the spur bench figures in the spur kick note). That is a spread of 1.85:1 over the five cases. The ss_buffer bench, which takes its reference from the bias block, gives a sampler swing of 296 and 556 mV at the crossings, where the spur bench's sampler saw 438 and 405 mV. If the detector gain follows that swing, the loop gain at the crossings becomes 0.42 and 1.33 of typical, 3.2:1 over the five cases, against the about 1.94:1 that the bandwidth row's 2 to 4 MHz allows (design review LR-5). This is an estimate from the two benches, not a run, and the bandwidth and margin rows are the model's, which does not exist yet.
 - **Oscillator range.** At code 8 the oscillator runs 94 to 104 MHz above the slow corner at slow and cold, and 47 to 58 MHz below the fast corner at fast, hot and low supply. Shifting the tuning bench's slow and fast figures by those amounts gives about 4.53 to 5.16 GHz and 4.48 to 5.04 GHz, which still cover 4.65 to 4.88 GHz. This is an estimate, because the tuning bench was not run at the crossings, and band overlap is not covered.
 - **Divider.** At slow and cold the chain stops dividing by 30 between 5.7 and 5.8 GHz, the lowest top of any run. Over the estimated highest oscillator frequency there (5.16 GHz) that is a margin of about 10%, and the divider_margin row needs 5%.
 - **Reference spur.** The vctrl ripple spur at fast, hot and low supply (-84.8 dBc) is higher than at any of the three corners, and still 40 dB inside the row.
-- **Output buffer.** The swing into the serializer input falls to 615 mVppd at fast, hot and low supply with 0.3 V peak drive and an ideal 100 µA reference. The bias block gives 132 µA there, which can only raise it.
+- **Output buffer.** The swing into the serializer input falls to 615 mVppd at fast, hot and low supply with 0.3 V peak drive and an ideal 100 µA reference. The bias block gives 132 µA there, which should raise it, but that case was not run.
 
 ## Not run
 
