@@ -7,7 +7,7 @@ typical, 0.0248 × 19.5 × 71.4 at slow and 0.0422 × 13.6 × 158 at fast, so it
 Typical and fast land on the same code (29), so the band choice does not explain the difference.
 
 We split the product into its terms one corner variable at a time, found which devices move them, and tried
-the pump's gain code as a compensation. Every figure here is from schematic runs of the netlists on branch
+the pump's gain code as a compensation, then a pump gm that rises with temperature. Every figure here is from schematic runs of the netlists on branch
 `gainspread` (the same cells as the CI run), with the pump at code 2 unless stated.
 
 ## Terms
@@ -192,8 +192,8 @@ gain, which leaves no room for the crossings.
 
 The code moves the DC gm by the designed ratios (1.169 at slow, 0.765 at fast), but the detector gain only by
 1.086 and 0.852. About 2.7 µS of the pump's dynamic gm (of 5.8 to 7.6 µS) does not follow the degeneration
-string, so the code's reach on the loop gain is about 0.85 to 1.09 rather than 0.77 to 1.17. We have not found
-where that part comes from.
+string, so the code's reach on the loop gain is about 0.85 to 1.09 rather than 0.77 to 1.17. The second attempt
+below points at the capacitance of the res_high_po string for that part.
 
 What else the trial moves:
 
@@ -206,6 +206,33 @@ What else the trial moves:
 - The logic would need Kvco at the landing. It has no known vctrl step, and its counter resolves 18.75 MHz in a
   512-cycle window, so it cannot pick the code today.
 
+## Second attempt: pump gm rising with temperature
+
+The slow and fast corners would be pulled together by a pump gm that rises with temperature, and the kit's
+model card gives res_xhigh_po a tc1 of about -2.5e-3/K. We therefore ran the pump with its four degeneration
+segments in res_xhigh_po (0.35 µm wide, a unit of 6.27 µm for the same resistance at typical) at slow and fast.
+The change was run from the working tree and is not committed.
+
+It did not do what the model card suggests, because the kit's res_xhigh_po carries no temperature coefficient
+in ngspice. A 15 µm segment reads 110.42, 110.43 and 110.39 kΩ at -40, 27 and 125 °C, while a res_high_po
+segment of the same resistance reads 107.7, 110.8 and 117.6 kΩ (operating point, typical). The brackets
+below compare with the res_high_po pump at the same corner.
+
+| corner | gm, DC (µS) | gm, sweep (µS) | detector (µA/ps) | loop gain |
+|---|---|---|---|---|
+| slow | 5.34 (+1.6%) | 5.38 | 0.0229 (-8.0%) | 0.492 |
+| fast | 7.16 (+1.0%) | 7.39 | 0.0406 (-3.7%) | 1.350 |
+
+The spread widened to 2.74:1. Typical and tt_cold were stopped part-way once the resistor's flat temperature
+curve was known. Two things follow from it:
+
+- The sweep gm came down to within 0.8% (slow) and 3.2% (fast) of the DC gm, from 10.7% and 7.7% above it with
+  res_high_po. The part of the pump's gm that does not follow the code therefore likely comes through the
+  capacitance of the long res_high_po string, which the shorter xhigh_po string does not have.
+- vco_core uses res_xhigh_po for the vvar offset and the varactor gate bias. The simulated +60 mV movement of
+  vvar at 125 °C leaves out that resistor's own temperature coefficient, so the temperature share of Kvco in
+  these runs need not be that of silicon.
+
 ## What a fix needs
 
 Kvco must be held first. With the detector times R at 1.18:1 and the code's reach at 1.28:1, Kvco has to stay
@@ -214,12 +241,15 @@ every landing the band choice allows.
 
 - The varactor's bias must follow the varactor. A vvar offset taken from a replica of cap_var_lvt (its C-V
   centre) rather than from a current into an xhigh_po resistor would remove the ±135 mV process movement and
-  the 60 mV temperature movement of the curve against vcm.
+  the temperature movement of the curve against vcm.
 - The landing term needs a flatter curve or a narrower landing. A varactor split into parts at staggered biases
   flattens the curve, and a fifth bank bit halves the landing window. Either belongs to vco_core.
 - The bench must read Kvco with the vctrl step settled. With 15 ns dwell slow reads 12.7% higher.
-- A compensation in the pump must act on the whole detector gain. The 2.7 µS that does not follow the code has
-  to be found, or the code given a wider range.
+- The temperature share must be simulated with a resistor whose temperature coefficient ngspice applies, or
+  checked by hand, wherever res_xhigh_po sets a bias (vco_core above all).
+- A compensation in the pump must act on the whole detector gain. The 2.7 µS that does not follow the code
+  (likely the res_high_po string's capacitance) has to be confirmed and removed, or the code given a wider
+  range.
 - A gain code from a measurement needs a measurement. Counting the frequency at the two vctrl_window thresholds
   (vcm ± 136 mV) with a window of a few thousand cycles would give the mean slope over the middle third, which
   is not the slope at the landing where the curve bends.
@@ -250,6 +280,7 @@ kept outside the project with the scripts of its three command benches. CPU is t
 | breakdown | as above, with one retry of an oscillator deck at 3.9 ps, and in the second run the landing load also at ±2 and +5 mV | tt_cold, ff_room, then tt_cold, ff_tr (all stopped) | 187, 175 |
 | breakdown | as above, with typical's varactor load in the sweep | tt_cold | 364 |
 | breakdown | pump code 3 at slow and 0 at fast | slow, fast (-j 2) | 762 |
+| breakdown | pump degeneration in res_xhigh_po | slow, fast (typical and tt_cold stopped part-way) | about 850 |
 | Kvco dwell | `choose_band` with a 15 ns vctrl dwell | slow, fast, then typical | 475, 229 |
 | varactor curve | operating point and 1 MHz `ac` of the disabled cores at code 29, vctrl = vcm - 0.3 to + 0.3 V | as the first row (-j 2, tt_cold stopped in its operating point) | 96 |
 
