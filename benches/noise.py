@@ -1,0 +1,570 @@
+#!/usr/bin/env python3
+"""Random jitter and supply-ripple jitter of the locked loop, estimated from simulated sensitivities.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
+here is an estimate: the oscillator's impulse sensitivity from charge kicks in one transient,
+device noise from .noise at bias points, and the loop's shaping from model/loop_design.py with
+the detector gain, Kvco and filter measured at the same corner.
+"""
+
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import loop as loop_bench  # noqa: E402
+from model import loop_design  # noqa: E402
+from tobrin_meas import edges, ngspice, noise, plots, waves  # noqa: E402
+
+BENCH = "noise"
+
+F_REF = loop_bench.F_REF
+T_REF = 1 / F_REF
+RATIO = 30
+F_VCO = RATIO * F_REF
+T_VCO = 1 / F_VCO
+EDGE = 200e-12
+
+# JITTER BAND AND SOURCES
+F_LOW, F_HIGH = 10e3, 20e6
+OFFSETS = np.logspace(3, 8, 251)
+REFERENCE_FLOOR_DBC = -150.0  # crystal-derived sine at 160 MHz, named in the datasheet
+PULSE_DUTY = 0.45  # Tp / T_ref of the pulser
+RIPPLE_PEAK = 20e-3
+RIPPLE_HZ = 1e6
+
+# CHARGE KICKS
+# 20 kicks, 3 7/20 cycles apart, so successive kicks step 7/20 of a cycle and cover it evenly.
+# Each kick is a 6 ps trapezoid of 2 mA from p3 into p1 (10 fC, about 1% of the tank's charge
+# swing), small enough to stay linear and large enough to read above the step error.
+START = 12e-9
+KICKS = 20
+KICK_SPACING = (3 + 7 / 20) * T_VCO
+KICK_CURRENT = 2e-3
+KICK_RAMP = 1e-12
+KICK_TOP = 4e-12
+KICK_CHARGE = KICK_CURRENT * (KICK_TOP + KICK_RAMP)
+SETTLE = T_VCO  # crossings left out after each kick
+PRE = 4 * T_VCO
+# 100 steps a cycle. The fit of every crossing at once reads the same sensitivity (within 0.2%
+# rms) from a 200-step run as from every other point of it.
+FINE_STEPS = 100
+BIAS_POINTS = 8
+
+# PUSHING
+MEASURE = 1.5e-9
+SUPPLY_STEP = 0.05
+BIAS_STEP = 5e-6
+STEP_SETTLE = 4e-9
+# The mirror gate behind the tails settles through about 5 ns, so the bias step waits longer.
+BIAS_SETTLE = 6e-9
+
+# Lines into the noise decks. The ports are forced to their values at a point of the cycle
+# through 1 H, which is open at every analysed frequency, and the coil is joined through 1 F.
+FORCE_H = 1.0
+JOIN_F = 1.0
+F_FLICKER = 100e3
+F_MID = 100e6
+CORE_KINDS = ("carrier", "mid", "flicker")
+
+ISF = """\
+* tobrin noise bench, impulse sensitivity and pushing, {title}
+.include {header}
+.include {netlist}
+.include {lib}/serializer_input.spice
+.include {lib}/vco_loads.spice
+
+vsupply vdd 0 pwl(0 {vdd} {t_supply} {vdd} {t_supply_end} {vdd_high})
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+xcoil p1 p2 p3 p4 o coil
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l vdd ib_vco vcm vdd 0 vco_core
+xload p1 p2 p3 p4 clk clkb ib_cml ib_buf ib_ssa ib_ssb outp outn vdd 0 vco_loads
+
+* SAMPLER CLOCKS
+vclk clk0 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
+vclkb clkb0 0 pulse({vdd} 0 0 {edge} {edge} {high} {period})
+rclk clk0 clk 50
+rclkb clkb0 clkb 50
+
+* CONTROLS
+vmodeh modeh0 0 {mode_h}
+vmodel model0 0 {mode_l}
+rmodeh modeh0 mode_h 1k
+rmodel model0 mode_l 1k
+{bits}
+* vctrl is held against ground, as the loop filter holds it, so pushing includes the replica.
+vvctrl vsource 0 {vctrl}
+rvctrl vsource vctrl 100
+cvctrl vctrl 0 2p
+
+* START-UP KICK
+istart 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)
+
+* CHARGE KICKS
+ikick p3 p1 pwl({kicks})
+
+* BIAS STEP
+ibias_step ib_vco 0 pwl(0 0 {t_bias} 0 {t_bias_end} {bias_step})
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+tran {step_override} {stop} 0 {step_override}
+let vd = v(p1) - v(p3)
+let v1 = v(p1)
+let v2 = v(p2)
+let v3 = v(p3)
+let v4 = v(p4)
+let vcm_out = v(vcm)
+let vctrl_out = v(vctrl)
+wrdata {data} vd v1 v2 v3 v4 vcm_out vctrl_out
+quit
+.endc
+.end
+"""
+
+CORE_NOISE = """\
+* tobrin noise bench, core noise at points of the cycle
+.include {header}
+.include {netlist}
+.include {lib}/serializer_input.spice
+.include {lib}/vco_loads.spice
+
+vdd vdd 0 {vdd}
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+* The core's own bias current comes from a noiseless source, because the bias noise is
+* counted once, through the measured tail sensitivity.
+vbias_end ib_vco 0 {v_ibias}
+ibias ibias 0 {i_bias}
+xcore p1 p2 p3 p4 vctrl {bank_pins} {mode_pins} vdd ibias vcm vdd 0 vco_core
+xload p1 p2 p3 p4 vdd 0 ib_cml ib_buf ib_ssa ib_ssb outp outn vdd 0 vco_loads
+vvctrl vctrl 0 {vctrl}
+
+* COIL THROUGH DC BLOCKS
+xcoil c1 c2 c3 c4 o coil
+ro o 0 1g
+cjoin1 p1 c1 {join}
+cjoin2 p2 c2 {join}
+cjoin3 p3 c3 {join}
+cjoin4 p4 c4 {join}
+
+* PORTS HELD AT THE POINT OF THE CYCLE
+lforce1 p1 f1 {force}
+lforce2 p2 f2 {force}
+lforce3 p3 f3 {force}
+lforce4 p4 f4 {force}
+vport1 f1 0 {v1}
+vport2 f2 0 {v2}
+vport3 f3 0 {v3}
+vport4 f4 0 {v4}
+itest p3 p1 dc 0 ac 1
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+{points}
+quit
+.endc
+.end
+"""
+
+CORE_POINT = """\
+alter vport1 dc={v1:.5f}
+alter vport2 dc={v2:.5f}
+alter vport3 dc={v3:.5f}
+alter vport4 dc={v4:.5f}
+noise v(p1,p3) itest lin 1 {f0:.6g} {f0:.6g}
+wrdata {data_carrier} inoise_spectrum
+noise v(p1,p3) itest lin 1 {f_mid:g} {f_mid:g}
+wrdata {data_mid} inoise_spectrum
+noise v(p1,p3) itest lin 1 {f_flicker:g} {f_flicker:g}
+wrdata {data_flicker} inoise_spectrum"""
+
+PATHS = """\
+* tobrin noise bench, reference path, detector, pump and bias
+.include {header}
+.include {netlist}
+
+vdd vdd 0 dc {vdd} ac 0
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+
+* BIAS INTO THE CORE
+vsense_bias ib_vco ib_core 0
+hsense_bias sense_bias 0 vsense_bias 1
+xcore p1 p2 p3 p4 vctrl {bank_pins} {mode_pins} vdd ib_core vcm vdd 0 vco_core
+xcoil p1 p2 p3 p4 o coil
+vvctrl vctrl 0 {vctrl}
+
+* REFERENCE AND SQUARER
+vref ref_src 0 dc 0 ac 1
+rref ref_src ref_in 50
+xsquarer ref_in refclk refclkb vdd 0 ref_squarer
+cwire_refclk refclk 0 30f  $ wire estimate, as the top
+cwire_refclkb refclkb 0 20f  $ wire estimate, as the top
+
+* ISOLATION BUFFER AND SAMPLER, TRACKING
+vinp inp 0 dc {vcm} ac 1
+vinn inn 0 dc {vcm}
+xssa inp inn sap san ib_ssa vdd 0 ss_buffer
+xsampler sap san clk clkb sp sn vdd 0 ss_sampler
+vclk clk 0 {vdd}
+vclkb clkb 0 0
+cwire_sap sap 0 5f  $ wire estimate, as the top
+cwire_san san 0 5f  $ wire estimate, as the top
+cwire_sp sp 0 5f  $ wire estimate, as the top
+cwire_sn sn 0 5f  $ wire estimate, as the top
+
+* PUMP, PULSE OPEN
+* Its inputs take the sampler's DC level through 1 H and sit on 1 F, so the sampler's noise
+* is not counted twice.
+lhold_p sp pump_p {force}
+lhold_n sn pump_n {force}
+chold_p pump_p 0 {join}
+chold_n pump_n 0 {join}
+xpump pump_p pump_n vdd {g0} {g1} pump_out ib_pump vdd 0 ss_pump
+vsense_pump pump_out pump_vctrl 0
+vpump_vctrl pump_vctrl 0 {vctrl}
+hsense_pump sense_pump 0 vsense_pump 1
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let bias_current = i(vsense_bias)
+let bias_voltage = v(ib_core)
+wrdata {data_op} bias_current bias_voltage
+noise v(sense_bias) vref dec 10 1k 1g
+setplot noise1
+let s = onoise_spectrum
+wrdata {data_bias} s
+noise v(xsquarer.a1) vref dec 10 1k 50g
+setplot noise3
+let s = onoise_spectrum
+let g = onoise_spectrum / inoise_spectrum
+wrdata {data_squarer} s g
+noise v(sp,sn) vinp dec 10 1k 50g
+setplot noise5
+let s = onoise_spectrum
+wrdata {data_held} s
+noise v(sense_pump) vref dec 10 1k 1g
+setplot noise7
+let s = onoise_spectrum
+wrdata {data_pump} s
+alter @vref[acmag] = 0
+alter @vinp[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 {f_ripple:g} {f_ripple:g}
+let g = mag(v(sense_pump))
+wrdata {data_supply} g
+quit
+.endc
+.end
+"""
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# OSCILLATOR RUNS
+def oscillator_deck(runner, band, title, step, stop, kicks="0 0", supply=None, bias=None):
+    """The oscillator with its loads, with charge kicks, a supply step and a tail current step."""
+    vdd = runner.vdd
+    t_supply, t_bias = supply or stop * 2, bias or stop * 2
+    bits = []
+    for bit in range(4):
+        level = vdd * ((band["bank"] >> bit) & 1)
+        bits += [f"vb{bit} b{bit}0 0 {level:g}", f"rb{bit} b{bit}0 b{bit} 1k"]
+    return ISF.format(
+        title=title, **runner.common(), edge=f"{EDGE:g}", high=f"{T_REF / 2 - EDGE:.6g}", period=f"{T_REF:.6g}",
+        mode_h=loop_bench.level(band["mode"] == "high", vdd), mode_l=loop_bench.level(band["mode"] == "low", vdd),
+        bits="\n".join(bits), vctrl=f"{band['vctrl']:.5f}", kicks=kicks,
+        t_supply=f"{t_supply:.6e}", t_supply_end=f"{t_supply + EDGE:.6e}", vdd_high=f"{vdd + SUPPLY_STEP:g}",
+        t_bias=f"{t_bias:.6e}", t_bias_end=f"{t_bias + EDGE:.6e}", bias_step=f"{BIAS_STEP:g}",
+        step_override=f"{step:.6g}", stop=f"{stop:.6e}")
+
+
+def isf_deck(runner, band):
+    kick_start = START + PRE
+    kicks = kick_start + KICK_SPACING * np.arange(KICKS)
+    stop = kicks[-1] + 4 * T_VCO
+    points = ["0 0"]
+    for kick in kicks:
+        points += [f"{kick:.6e} 0", f"{kick + KICK_RAMP:.6e} {KICK_CURRENT:g}",
+                   f"{kick + KICK_RAMP + KICK_TOP:.6e} {KICK_CURRENT:g}",
+                   f"{kick + 2 * KICK_RAMP + KICK_TOP:.6e} 0"]
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    text = oscillator_deck(runner, band, "charge kicks", T_VCO / FINE_STEPS, stop, kicks="\n+ ".join(lines))
+    return text, dict(kicks=kicks + KICK_RAMP + KICK_TOP / 2, kick_start=kick_start, stop=stop)
+
+
+def pushing_deck(runner, band):
+    t_supply = START + MEASURE
+    t_bias = t_supply + EDGE + STEP_SETTLE + MEASURE
+    stop = t_bias + EDGE + BIAS_SETTLE + MEASURE
+    text = oscillator_deck(runner, band, "supply and tail steps", loop_bench.STEP, stop, supply=t_supply, bias=t_bias)
+    return text, dict(t_supply=t_supply, t_bias=t_bias, stop=stop)
+
+
+def isf_measure(result, timing):
+    t, vd = result["time"], result["vd"]
+    if t[-1] < 0.999 * timing["stop"]:
+        raise ValueError("ngspice stopped early in the charge kick run")
+    inside = t >= timing["kick_start"] - PRE
+    phases, shifts = noise.kick_phase_shifts(t[inside], vd[inside], timing["kicks"], SETTLE, guard=0.1 * T_VCO)
+    sensitivity = noise.fourier_fit(phases, shifts / KICK_CHARGE, order=4)
+    fit = noise.fourier_eval(sensitivity, phases)
+    residual = float(np.sqrt(np.mean((fit - shifts / KICK_CHARGE) ** 2)))
+
+    # Port voltages at points of one cycle before the first kick
+    rising = edges.crossings(t, vd, 0.0, "rise", timing["kick_start"] - PRE + SETTLE, timing["kick_start"])
+    period = float(np.median(np.diff(rising)))
+    times = rising[-2] + period * np.arange(BIAS_POINTS) / BIAS_POINTS
+    ports = [np.interp(times, t, result[f"v{index}"]) for index in range(1, 5)]
+    late = (t >= timing["kick_start"] - PRE) & (t <= timing["kick_start"])
+    return dict(
+        phases=phases, shifts=shifts, sensitivity=sensitivity, residual=residual, frequency=1 / period,
+        point_phases=2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS, ports=np.array(ports).T,
+        vcm=float(np.mean(result["vcm_out"][late])), vctrl=float(np.mean(result["vctrl_out"][late])))
+
+
+def pushing_measure(result, timing):
+    t, vd = result["time"], result["vd"]
+    if t[-1] < 0.999 * timing["stop"]:
+        raise ValueError("ngspice stopped early in the pushing run")
+
+    def f_before(at):
+        return edges.frequency(t, vd, 0.0, at - MEASURE, at)
+
+    f_base = f_before(timing["t_supply"])
+    f_supply = f_before(timing["t_bias"])
+    f_bias = f_before(timing["stop"])
+    return dict(f_base=f_base, pushing=(f_supply - f_base) / SUPPLY_STEP, bias_gain=(f_bias - f_supply) / BIAS_STEP)
+
+
+# NOISE DECKS
+def paths_deck(runner, band):
+    bank_pins, mode_pins = loop_bench.core_pins(band)
+    pins = loop_bench.pin_levels(band)
+    text = PATHS.format(**{**runner.common(), "data": None}, bank_pins=bank_pins, mode_pins=mode_pins,
+                        vctrl=f"{band['vctrl']:.5f}", vcm=f"{band['vcm']:.5f}", g0=pins["g0"], g1=pins["g1"],
+                        force=FORCE_H, join=JOIN_F, f_ripple=RIPPLE_HZ,
+                        data_op="{op}", data_bias="{bias}", data_squarer="{squarer}", data_held="{held}",
+                        data_pump="{pump}", data_supply="{supply}")
+    return text
+
+
+def core_deck(runner, band, isf, bias):
+    bank_pins, mode_pins = loop_bench.core_pins(band)
+    points = []
+    for index, voltages in enumerate(isf["ports"]):
+        points.append(CORE_POINT.format(**dict(zip(("v1", "v2", "v3", "v4"), voltages)), f0=isf["frequency"],
+                                        f_mid=F_MID, f_flicker=F_FLICKER,
+                                        **{f"data_{kind}": f"core_{index}_{kind}.txt" for kind in CORE_KINDS}))
+    first = isf["ports"][0]
+    return CORE_NOISE.format(
+        **{**runner.common(), "data": None}, v_ibias=f"{bias['voltage']:.5f}", i_bias=f"{bias['current']:.6g}",
+        bank_pins=bank_pins, mode_pins=mode_pins, vctrl=f"{isf['vctrl']:.5f}", join=JOIN_F, force=FORCE_H,
+        v1=f"{first[0]:.5f}", v2=f"{first[1]:.5f}", v3=f"{first[2]:.5f}", v4=f"{first[3]:.5f}",
+        points="\n".join(points))
+
+
+def spectrum(result, name="s"):
+    frequency = result["frequency"]
+    values = result[name]
+    if frequency.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError(f"noise spectrum {name} is missing or not finite")
+    return frequency, values
+
+
+# BUDGET
+def budget(band, sweep, lf, isf, core, paths, temperature_k):
+    """Output phase noise S_phi(f) (rad^2/Hz) of each source in the locked loop."""
+    gains = loop_design.LoopGains.from_detector(abs(sweep["detector"]), band["kvco"], F_REF, RATIO)
+    loop_filter = loop_design.Filter(lf["r"], lf["c1"], lf["c2"])
+    gain = loop_design.open_loop(OFFSETS, gains, loop_filter)
+    error = np.abs(1 / (1 + gain)) ** 2
+    follow = np.abs(gain / (1 + gain)) ** 2
+    to_phase = (2 * math.pi * F_VCO) ** 2
+
+    # Oscillator. The kicks give the phase step per coulomb, which is Gamma / q_max, so q_max is
+    # never set apart: it is the tank's charge swing as the kicks see it. The sources are the
+    # differential noise current at p1-p3 from .noise with the ports held at eight points of the
+    # cycle, each weighted by the sensitivity at its point.
+    white = noise.interpolate_cyclic(isf["point_phases"], core["carrier"])
+    free_running = noise.oscillator_phase_noise(OFFSETS, isf["sensitivity"], white, core["corner"])
+    parts = {"oscillator": 2 * free_running * error}
+
+    # Reference, its phase multiplied by N in band
+    parts["reference path"] = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) * RATIO**2 * follow
+
+    # Squarer. Its first stage sets the noise, so that stage's output noise over its slope at the
+    # reference crossing stands for the whole cell.
+    f_sq, s_sq = spectrum(paths["squarer"])
+    slope = float(np.interp(F_REF, f_sq, paths["squarer"]["g"])) * 2 * math.pi * F_REF * loop_bench.REF_AMPLITUDE
+    squarer = noise.sampled_density(f_sq, s_sq**2 / slope**2, F_REF, OFFSETS)
+    parts["reference path"] = parts["reference path"] + to_phase * squarer * follow
+
+    # Buffer and sampler, held noise over the held slope, read once a reference period
+    f_held, s_held = spectrum(paths["held"])
+    held = noise.sampled_density(f_held, s_held**2 / sweep["held_slope"] ** 2, F_REF, OFFSETS)
+    # Pump, current noise while the pulse is open over the detector gain
+    f_pump, s_pump = spectrum(paths["pump"])
+    pump = PULSE_DUTY * np.interp(OFFSETS, f_pump, s_pump**2) / sweep["detector"] ** 2
+    parts["sampler and pump"] = to_phase * (held + pump) * follow
+
+    # Filter resistor at vctrl, through the oscillator's integration
+    vctrl = noise.resistor_to_vctrl(OFFSETS, lf["r"], lf["c1"], lf["c2"], temperature_k)
+    parts["filter"] = vctrl * (band["kvco"] / OFFSETS) ** 2 * error
+
+    # Bias current into the cores, through the tail's frequency sensitivity
+    f_bias, s_bias = spectrum(paths["bias"])
+    parts["bias and supply"] = np.interp(OFFSETS, f_bias, s_bias**2) * (isf["bias_gain"] / OFFSETS) ** 2 * error
+    return parts, free_running, gains, loop_filter
+
+
+def ripple(isf, paths, sweep, gains, loop_filter):
+    gain = complex(loop_design.open_loop(RIPPLE_HZ, gains, loop_filter))
+    error_gain = abs(1 / (1 + gain))
+    pump_current = PULSE_DUTY * float(paths["supply"]["g"][0]) * RIPPLE_PEAK
+    pump_seconds = pump_current / sweep["detector"] * abs(gain / (1 + gain))
+    return noise.ripple_jitter(isf["pushing"], RIPPLE_PEAK, RIPPLE_HZ, F_VCO, error_gain, pump_seconds), pump_seconds
+
+
+def plot(path, parts, free_running, total_ssb, title):
+    figure, axis = plots.new_figure()
+    for name, density in parts.items():
+        axis.semilogx(OFFSETS, noise.dbc(density / 2), linewidth=1.0, label=name)
+    axis.semilogx(OFFSETS, noise.dbc(total_ssb), color="black", linewidth=1.6, label="total")
+    axis.semilogx(OFFSETS, noise.dbc(free_running), color="grey", linestyle="--", linewidth=1.0,
+                  label="oscillator, free-running")
+    axis.axvspan(F_LOW, F_HIGH, color="tab:green", alpha=0.08)
+    axis.set_ylim(-180, -60)
+    axis.set_xlabel("offset from 4.8 GHz (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_title(title)
+    axis.legend(fontsize=8, loc="upper right")
+    plots.save_png(path, figure)
+
+
+def start(directory, name, text):
+    path = directory / f"{name}.sp"
+    path.write_text(text)
+    return path, ngspice.start(path, BENCH)
+
+
+def finish(run, tables):
+    """Wait for a deck, check its exit and log, and read the tables that it wrote."""
+    path, process = run
+    if process.wait() != 0:
+        raise ValueError(f"ngspice failed on {path.name}, see {path.stem}.log")
+    check_log(path)
+    return [waves.read_table(path.parent / name) for name in tables]
+
+
+def main():
+    env = ngspice.environment(BENCH)
+    temperature_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    runner = loop_bench.Runner(env)
+    directory = runner.dir
+
+    # LOOP GAINS AT THE CORNER
+    band = loop_bench.choose_band(runner)
+    band["c_varactor"] = loop_bench.varactor_load(runner, band)
+    lf = ngspice.subckt_defaults(env["NETLIST"], "loop_filter")
+    lf["c2"] += band["c_varactor"]
+
+    sweep = loop_bench.detector_sweep(runner, band)
+
+    # OSCILLATOR SENSITIVITIES
+    text, kick_timing = isf_deck(runner, band)
+    isf = isf_measure(finish(start(directory, "kicks", text.replace("{data}", "kicks.txt")), ["kicks.txt"])[0],
+                      kick_timing)
+    peak = np.max(np.abs(isf["shifts"])) / KICK_CHARGE
+    ngspice.log(BENCH, f"{KICKS} kicks, Fourier fit residual {isf['residual'] / peak:.1%} of the peak sensitivity, "
+                f"{isf['frequency'] / 1e9:.4f} GHz")
+
+    text, push_timing = pushing_deck(runner, band)
+    pushed = finish(start(directory, "pushing", text.replace("{data}", "pushing.txt")), ["pushing.txt"])[0]
+    isf.update(pushing_measure(pushed, push_timing))
+
+    # DEVICE NOISE
+    names = ("op", "bias", "squarer", "held", "pump", "supply")
+    text = paths_deck(runner, band).format(**{name: f"paths_{name}.txt" for name in names})
+    paths = dict(zip(names, finish(start(directory, "paths", text), [f"paths_{name}.txt" for name in names])))
+    bias = dict(current=abs(float(paths["op"]["bias_current"][0])), voltage=float(paths["op"]["bias_voltage"][0]))
+
+    files = [f"core_{index}_{kind}.txt" for index in range(BIAS_POINTS) for kind in CORE_KINDS]
+    tables = iter(finish(start(directory, "core", core_deck(runner, band, isf, bias)), files))
+    core = {kind: np.zeros(BIAS_POINTS) for kind in CORE_KINDS}
+    for index in range(BIAS_POINTS):
+        for kind in CORE_KINDS:
+            core[kind][index] = float(next(tables)["inoise_spectrum"][0]) ** 2
+    # The device 1/f corner is where the excess at 100 kHz over the 100 MHz level, falling as 1/f,
+    # meets that level, taken over the whole cycle.
+    core["corner"] = F_FLICKER * max(float(np.mean(core["flicker"] - core["mid"])), 0.0) / float(np.mean(core["mid"]))
+    ngspice.log(BENCH, f"pushing {isf['pushing'] / 1e6:.1f} MHz/V, tail {isf['bias_gain'] / 1e12:.3f} MHz/uA, "
+                f"core bias {bias['current'] * 1e6:.1f} uA")
+
+    # BUDGET
+    parts, free_running, gains, loop_filter = budget(band, sweep, lf, isf, core, paths, temperature_k)
+    jitter = {name: noise.integrated_jitter(OFFSETS, density / 2, F_VCO, F_LOW, F_HIGH)
+              for name, density in parts.items()}
+    total_ssb = sum(parts.values()) / 2
+    ripple_seconds, pump_seconds = ripple(isf, paths, sweep, gains, loop_filter)
+    h_rms, h_mean = noise.rms_and_mean(isf["sensitivity"])
+
+    figures = {
+        "jitter_ps": noise.integrated_jitter(OFFSETS, total_ssb, F_VCO, F_LOW, F_HIGH) * 1e12,
+        "ripple_jitter_ps": ripple_seconds * 1e12,
+        "oscillator_ps": jitter["oscillator"] * 1e12,
+        "reference_path_ps": jitter["reference path"] * 1e12,
+        "sampler_pump_ps": jitter["sampler and pump"] * 1e12,
+        "filter_ps": jitter["filter"] * 1e12,
+        "bias_supply_ps": jitter["bias and supply"] * 1e12,
+        "parts_rss_ps": noise.total(jitter) * 1e12,
+        "vco_pn_1mhz_dbc": float(noise.dbc(np.interp(1e6, OFFSETS, free_running))),
+        "locked_pn_1mhz_dbc": float(noise.dbc(np.interp(1e6, OFFSETS, total_ssb))),
+        "isf_dc_over_rms": h_mean / h_rms,
+        "pushing_mhz_per_v": isf["pushing"] / 1e6,
+        "tail_mhz_per_ua": isf["bias_gain"] / 1e12,
+        "ripple_pump_ps": pump_seconds * 1e12,
+        "kvco_mhz_per_v": band["kvco"] / 1e6,
+        "detector_ua_per_ps": sweep["detector"] * 1e-6,
+        "bandwidth_mhz": loop_design.closed_loop_bandwidth_hz(gains, loop_filter) / 1e6,
+        "cpu_s": cpu_seconds(),
+    }
+    if env["CORNER"] == "slow":
+        plot(ROOT / "doc" / "plots" / "phase_noise_slow.png", parts, free_running, total_ssb,
+             "Phase noise at slow, estimate from .noise and kick sensitivities (schematic)")
+    plot(directory / f"phase_noise_{env['CORNER']}.png", parts, free_running, total_ssb,
+         f"Phase noise at {env['CORNER']}, estimate (schematic)")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def check_log(path):
+    log = path.with_suffix(".log")
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    bad = [line for line in text.splitlines() if line.lstrip().startswith("Error")
+           or any(mark in line for mark in ngspice.FAILURE_MARKS[1:])]
+    if bad:
+        raise ValueError(f"{path.name} stopped: {bad[0].strip()}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, KeyError, OSError) as error:
+        raise SystemExit(f"{BENCH} bench failed: {error}")
