@@ -542,6 +542,7 @@ def main():
         "ripple_pump_ps": pump_seconds * 1e12,
         "kvco_mhz_per_v": band["kvco"] / 1e6,
         "detector_ua_per_ps": sweep["detector"] * 1e-6,
+        "held_slope_mv_per_ps": sweep["held_slope"] * 1e-9,
         "bandwidth_mhz": loop_design.closed_loop_bandwidth_hz(gains, loop_filter) / 1e6,
         "cpu_s": cpu_seconds(),
     }
