@@ -31,8 +31,10 @@ slow, against the 0.5 ps stretch row.
 Not applied yet, because vco_core is outside this work. Two changes are needed in the core:
 
 - a low-pass on gtail (a kit poly resistor in series from the mirror diode and a MIM capacitor to vdd), with
-  its corner well below the loop bandwidth. The enable settling (about 5 ns now) then grows to a few time
-  constants of that filter, which must fit the 1 µs oscillator step of the start-up sequence.
+  its corner well below the loop bandwidth. A calculation on the slow run's bias noise and loop gains, with a
+  single pole on that noise, gives 2.3 ps for a 1 MHz corner, 0.62 ps for 100 kHz and 0.08 ps for 10 kHz.
+  The enable settling (about 5 ns now) then grows to several microseconds, beyond the 1 µs oscillator step of
+  the start-up sequence, so the resistor needs a switch that bypasses it while the cores start.
 - a tail that follows the supply less, for example a longer tail device or a cascode, so that pushing falls
   by at least two orders of magnitude for the ripple row.
 
