@@ -59,10 +59,11 @@ FINE_STEPS = 100
 BIAS_POINTS = 8
 
 # PUSHING
-MEASURE = 1.5e-9
+# The supply and tail steps follow the kicks in the same run, which saves a second start-up.
+MEASURE = 1e-9
 SUPPLY_STEP = 0.05
 BIAS_STEP = 5e-6
-STEP_SETTLE = 4e-9
+STEP_SETTLE = 2e-9
 # The mirror gate behind the tails settles through about 5 ns, so the bias step waits longer.
 BIAS_SETTLE = 6e-9
 
@@ -298,30 +299,27 @@ def oscillator_deck(runner, band, title, step, stop, kicks="0 0", supply=None, b
 def isf_deck(runner, band):
     kick_start = START + PRE
     kicks = kick_start + KICK_SPACING * np.arange(KICKS)
-    stop = kicks[-1] + 4 * T_VCO
+    kicks_end = kicks[-1] + 4 * T_VCO
+    t_supply = kicks_end + MEASURE
+    t_bias = t_supply + EDGE + STEP_SETTLE + MEASURE
+    stop = t_bias + EDGE + BIAS_SETTLE + MEASURE
     points = ["0 0"]
     for kick in kicks:
         points += [f"{kick:.6e} 0", f"{kick + KICK_RAMP:.6e} {KICK_CURRENT:g}",
                    f"{kick + KICK_RAMP + KICK_TOP:.6e} {KICK_CURRENT:g}",
                    f"{kick + 2 * KICK_RAMP + KICK_TOP:.6e} 0"]
     lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
-    text = oscillator_deck(runner, band, "charge kicks", T_VCO / FINE_STEPS, stop, kicks="\n+ ".join(lines))
-    return text, dict(kicks=kicks + KICK_RAMP + KICK_TOP / 2, kick_start=kick_start, stop=stop)
-
-
-def pushing_deck(runner, band):
-    t_supply = START + MEASURE
-    t_bias = t_supply + EDGE + STEP_SETTLE + MEASURE
-    stop = t_bias + EDGE + BIAS_SETTLE + MEASURE
-    text = oscillator_deck(runner, band, "supply and tail steps", loop_bench.STEP, stop, supply=t_supply, bias=t_bias)
-    return text, dict(t_supply=t_supply, t_bias=t_bias, stop=stop)
+    text = oscillator_deck(runner, band, "charge kicks, supply and tail steps", T_VCO / FINE_STEPS, stop,
+                           kicks="\n+ ".join(lines), supply=t_supply, bias=t_bias)
+    return text, dict(kicks=kicks + KICK_RAMP + KICK_TOP / 2, kick_start=kick_start, kicks_end=kicks_end,
+                      t_supply=t_supply, t_bias=t_bias, stop=stop)
 
 
 def isf_measure(result, timing):
     t, vd = result["time"], result["vd"]
     if t[-1] < 0.999 * timing["stop"]:
         raise ValueError("ngspice stopped early in the charge kick run")
-    inside = t >= timing["kick_start"] - PRE
+    inside = (t >= timing["kick_start"] - PRE) & (t <= timing["kicks_end"])
     phases, shifts = noise.kick_phase_shifts(t[inside], vd[inside], timing["kicks"], SETTLE, guard=0.1 * T_VCO)
     sensitivity = noise.fourier_fit(phases, shifts / KICK_CHARGE, order=4)
     fit = noise.fourier_eval(sensitivity, phases)
@@ -342,7 +340,7 @@ def isf_measure(result, timing):
 def pushing_measure(result, timing):
     t, vd = result["time"], result["vd"]
     if t[-1] < 0.999 * timing["stop"]:
-        raise ValueError("ngspice stopped early in the pushing run")
+        raise ValueError("ngspice stopped early in the kick run")
 
     def f_before(at):
         return edges.frequency(t, vd, 0.0, at - MEASURE, at)
@@ -489,15 +487,12 @@ def main():
 
     # OSCILLATOR SENSITIVITIES
     text, kick_timing = isf_deck(runner, band)
-    isf = isf_measure(finish(start(directory, "kicks", text.replace("{data}", "kicks.txt")), ["kicks.txt"])[0],
-                      kick_timing)
+    kicked = finish(start(directory, "kicks", text.replace("{data}", "kicks.txt")), ["kicks.txt"])[0]
+    isf = isf_measure(kicked, kick_timing)
+    isf.update(pushing_measure(kicked, kick_timing))
     peak = np.max(np.abs(isf["shifts"])) / KICK_CHARGE
     ngspice.log(BENCH, f"{KICKS} kicks, Fourier fit residual {isf['residual'] / peak:.1%} of the peak sensitivity, "
                 f"{isf['frequency'] / 1e9:.4f} GHz")
-
-    text, push_timing = pushing_deck(runner, band)
-    pushed = finish(start(directory, "pushing", text.replace("{data}", "pushing.txt")), ["pushing.txt"])[0]
-    isf.update(pushing_measure(pushed, push_timing))
 
     # DEVICE NOISE
     names = ("op", "bias", "squarer", "held", "pump", "supply")
