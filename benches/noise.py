@@ -67,8 +67,9 @@ STEP_SETTLE = 2e-9
 # The mirror gate behind the tails settles through about 5 ns, so the bias step waits longer.
 BIAS_SETTLE = 6e-9
 
-# Lines into the noise decks. The ports are forced to their values at a point of the cycle
-# through 1 H, which is open at every analysed frequency, and the coil is joined through 1 F.
+# NOISE DECKS
+# The ports are held at their values at a point of the cycle through 1 H, which is open at every
+# analysed frequency, and the coil is joined through 1 F.
 FORCE_H = 1.0
 JOIN_F = 1.0
 F_FLICKER = 100e3
@@ -100,7 +101,8 @@ vmodel model0 0 {mode_l}
 rmodeh modeh0 mode_h 1k
 rmodel model0 mode_l 1k
 {bits}
-* vctrl is held against ground, as the loop filter holds it, so pushing includes the replica.
+* vctrl is held against ground as the loop filter holds it, not against vcm as in the loop
+* bench's open-loop runs, so the pushing includes the ports' common-mode shift.
 vvctrl vsource 0 {vctrl}
 rvctrl vsource vctrl 100
 cvctrl vctrl 0 2p
@@ -118,7 +120,7 @@ ibias_step ib_vco 0 pwl(0 0 {t_bias} 0 {t_bias_end} {bias_step})
 .control
 set wr_vecnames
 set wr_singlescale
-tran {step_override} {stop} 0 {step_override}
+tran {run_step} {stop} 0 {run_step}
 let vd = v(p1) - v(p3)
 let v1 = v(p1)
 let v2 = v(p2)
@@ -293,7 +295,7 @@ def oscillator_deck(runner, band, title, step, stop, kicks="0 0", supply=None, b
         bits="\n".join(bits), vctrl=f"{band['vctrl']:.5f}", kicks=kicks,
         t_supply=f"{t_supply:.6e}", t_supply_end=f"{t_supply + EDGE:.6e}", vdd_high=f"{vdd + SUPPLY_STEP:g}",
         t_bias=f"{t_bias:.6e}", t_bias_end=f"{t_bias + EDGE:.6e}", bias_step=f"{BIAS_STEP:g}",
-        step_override=f"{step:.6g}", stop=f"{stop:.6e}")
+        run_step=f"{step:.6g}", stop=f"{stop:.6e}")
 
 
 def isf_deck(runner, band):
