@@ -45,30 +45,35 @@ From `signoff sim signoff/tobrin.toml noise --corner CORNER`, schematic:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| integrated jitter, 10 kHz to 20 MHz (ps rms) | 2.84 | 2.86 | 2.69 |
+| integrated jitter, 10 kHz to 20 MHz (ps rms) | 2.64 | 2.56 | 2.56 |
 | oscillator (ps) | 0.08 | 0.13 | 0.07 |
 | reference path (ps) | 0.40 | 0.37 | 0.44 |
 | sampler and pump (ps) | 0.14 | 0.16 | 0.13 |
 | filter (ps) | 0.06 | 0.06 | 0.05 |
-| bias and supply (ps) | 2.81 | 2.83 | 2.65 |
+| bias and supply (ps) | 2.60 | 2.52 | 2.52 |
 | free-running oscillator at 1 MHz (dBc/Hz) | -115.8 | -114.6 | -115.9 |
-| added jitter for 20 mV ripple at 1 MHz (ps rms) | 49.7 | 88.3 | 31.3 |
-| pushing (MHz/V) | -194 | -182 | -211 |
-| tail sensitivity (MHz/µA) | -3.19 | -1.86 | -3.96 |
+| added jitter for 20 mV ripple at 1 MHz (ps rms) | 51.6 | 90.6 | 33.0 |
+| pushing (MHz/V) | -201 | -187 | -223 |
+| tail sensitivity (MHz/µA) | -2.96 | -1.66 | -3.76 |
 | closed-loop bandwidth in the model (MHz) | 3.22 | 1.46 | 5.25 |
-| CPU of the bench (s) | 564 | 534 | 604 |
+| CPU of the bench (s) | 510 | 489 | 563 |
 
 The jitter row (1.5 ps at slow) and the ripple stretch row are not met. The bias noise through the tails is
 the cause of both (doc/notes/oscillator_tail_noise.md). Without it the slow corner would sum to about 0.43 ps.
 The design budget had 0.73 ps for the oscillator, 0.25 for the reference path, 0.2 for the sampler and pump,
 0.15 for the filter and 0.2 for bias and supply, 0.84 ps in all. The oscillator comes out well under its
-share, the reference path above it, and the bias far above it. The crystal's floor alone gives 0.07 to 0.12 ps, so
-most of the reference path is the squarer's first stage, whose noise at its output rises steeply below
-1 MHz and lands inside the loop bandwidth.
+share, the reference path above it, and the bias far above it. The crystal's floor alone gives 0.07 to
+0.12 ps, so most of the reference path is the squarer's first stage, whose noise at its output rises steeply
+below 1 MHz and lands inside the loop bandwidth.
 
-The bench takes 9 to 10 CPU minutes a corner, above the 8 it should. About 7 of them are the loop bench's
-band choice, varactor load and detector sweep, which the noise bench calls for its gains. The kick run takes
-about 2 minutes, the pushing run about 1, and the .noise decks about 20 s.
+The pushing and tail figures come from 1 ns frequency windows, 2 ns after the supply step and 6 ns after the
+tail step. An earlier run with 1.5 ns windows and 4 ns after the supply step read them 4% and 8 to 11% apart,
+so they hold to about 10%.
+
+The bench takes 8.1 to 9.4 CPU minutes a corner, above the 8 it should. About 6 of them are the loop bench's
+band choice, varactor load and detector sweep, which the noise bench calls for its gains (the sweep alone is
+almost 4). The kick run, with the supply and tail steps after the kicks, takes about 2.5 minutes and the
+.noise decks about 10 s.
 
 ## Limits of the estimate
 
