@@ -1,7 +1,6 @@
 Frequency helper bench, PFD windows and helper pump enable
 
-* The loop_filter cell with its own values, and the pump ratio of the loop (I_fll * R must stay above 1 V).
-.param pump_ratio=13
+* The loop_filter and fll_pump cells with their own values, as the top level has them.
 
 vdd vdd 0 {vdd}
 
@@ -42,7 +41,7 @@ ven_pfd en_pfd 0 pwl(0 {vdd} 866.5n {vdd} 866.6n 0)
 * HELPER PATH
 vdd_pfd vdd_pfd 0 {vdd}
 xpfd ref div en_pfd wide up dn vdd_pfd 0 fll_pfd
-xpump up dn en_pump pump_out pump_bias vdd 0 fll_pump ratio={pump_ratio}
+xpump up dn en_pump pump_out pump_bias vdd 0 fll_pump
 ipump_bias vdd pump_bias 20u
 vpump_meter pump_out vctrl_a 0
 xfilter_a vctrl_a vcm_a hold_a vdd 0 loop_filter

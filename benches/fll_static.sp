@@ -1,16 +1,15 @@
 Frequency helper bench, pump currents, vctrl window and hold
 
-* The loop_filter cell with its own values, and the pump ratio of the loop (I_fll * R must stay above 1 V).
-.param pump_ratio=13
+* The loop_filter and fll_pump cells with their own values, as the top level has them.
 
 vdd vdd 0 {vdd}
 
 * PUMP CURRENT FIXTURE
 * One pump held up and one held down, both into the swept vctrl.
-xpump_up vdd 0 vdd up_out up_bias vdd 0 fll_pump ratio={pump_ratio}
+xpump_up vdd 0 vdd up_out up_bias vdd 0 fll_pump
 ipump_up_bias vdd up_bias 20u
 vup_meter up_out vctrl_dc 0
-xpump_dn 0 vdd vdd dn_out dn_bias vdd 0 fll_pump ratio={pump_ratio}
+xpump_dn 0 vdd vdd dn_out dn_bias vdd 0 fll_pump
 ipump_dn_bias vdd dn_bias 20u
 vdn_meter vctrl_dc dn_out 0
 vvctrl_dc vctrl_dc 0 0.75
@@ -39,7 +38,7 @@ vcm_h_source vcm_h_ideal 0 0.9
 rcm_h vcm_h_ideal vcm_h 2k
 vhold_h hold_h 0 pwl(0 0 20n 0 20.1n {vdd})
 vdd_pump_idle vdd_pump_idle 0 {vdd}
-xpump_h 0 0 0 vctrl_h pump_h_bias vdd_pump_idle 0 fll_pump ratio={pump_ratio}
+xpump_h 0 0 0 vctrl_h pump_h_bias vdd_pump_idle 0 fll_pump
 ipump_h_bias vdd pump_h_bias 20u
 xwindow_h vctrl_h vcm_h low_h high_h vdd 0 vctrl_window
 vstart_h start_h 0 0.3
@@ -48,7 +47,7 @@ rstart_h start_h vctrl_h 10meg
 xfilter_r vctrl_r vcm_r hold_h vdd 0 loop_filter
 irep vdd vcm_r 50u
 xrep vcm_r vcm_r 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.15 ad=0.56 as=0.56 pd=4.42 ps=4.42
-xpump_r 0 0 0 vctrl_r pump_r_bias vdd 0 fll_pump ratio={pump_ratio}
+xpump_r 0 0 0 vctrl_r pump_r_bias vdd 0 fll_pump
 ipump_r_bias vdd pump_r_bias 20u
 xwindow_r vctrl_r vcm_r low_r high_r vdd 0 vctrl_window
 vstart_r start_r 0 1.3
