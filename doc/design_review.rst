@@ -26,15 +26,15 @@ marked "planned, not yet run".
      - The search keeps a bit when the count is at most W/2. After hand-over the vctrl window (comparators at a
        third and two thirds of the varactor's span) steps the bank once toward the middle. Each band spans at
        least 80 MHz, so every frequency lies in four bands.
-     - tuning bench (band span, overlap); fll bench (window thresholds); logic bench and model lock row
-       (planned, not yet run)
+     - tuning bench (band span, overlap); fll bench (window thresholds); logic bench (lock with vctrl in the
+       middle third, window step); model bench (lock_time)
    * - DR-2
      - With the crossover at 2.8 MHz the closed loop peaks by 1.45 dB and its -3 dB point reaches 4.45 MHz,
        over the 4 MHz limit at nominal gain.
      - blocks bandwidth
      - Crossover 1.8 MHz, zero 0.40 MHz, pole 8.1 MHz, giving 2.8 MHz closed loop and 63 degrees. The model
        reports the closed-loop bandwidth.
-     - model/loop_design.py and its tests; model bandwidth and margin rows (planned, not yet run)
+     - model/loop_design.py and its tests; model bench (model.bw_mhz, model.pm_deg)
    * - DR-3
      - The four gain spreads stacked at one corner give x0.62 to x1.53 against the x0.72 to x1.40 that 2 to
        4 MHz allows.
@@ -42,8 +42,8 @@ marked "planned, not yet run".
      - Pulse width is the hold half of the reference less a guard, the core tail rises with temperature,
        pump gm tracks the filter resistor through a constant-gm bias, and a pump gain code per
        {mode, bank[3]} trims Kvco.
-     - spur bench (Tp/T_ref), bias bench (currents over corners); model bandwidth row at every corner
-       (planned, not yet run)
+     - spur bench (Tp/T_ref), bias bench (currents over corners); model bench bandwidth row at every corner,
+       which misses at slow and fast (LR-5)
    * - DR-4
      - A tri-state PFD with a reset delay pulses every cycle, so "no helper pulse" never holds, and a helper
        parked at the edge of one zone fights the sampler by 4.7 to 7.4 ps.
@@ -71,14 +71,16 @@ marked "planned, not yet run".
      - Two failed hand-overs end the attempt with out_of_band at an end code and cal_fail elsewhere. cal_fail
        also on an empty window or on two trials eight steps apart that differ by fewer than four counts. The
        model's divider free-runs at its bench's rate.
-     - divider bench (free_run_mhz); logic bench out-of-band and calibration-fail cases (planned, not yet run)
+     - divider bench (free_run_mhz); logic bench (logic.out_of_band_flagged, logic.cal_fail_flagged, the
+       dead oscillator with a free-running divider); the wrong-way search fault
    * - DR-8
      - A rate write before the reference has settled makes the first trial count against the old reference
        and relock only after a second search, near 95 us.
      - blocks relock in a common host order
      - The datasheet requires the reference at its new frequency before the write, and a rate write aborts a
        search and clears the counter handshake.
-     - model relock row and datasheet (planned, not yet run)
+     - logic bench (rate write during a search); model bench (relock_time); datasheet (planned, not yet
+       written)
    * - DR-9
      - The ports sit at 0.6 to 0.9 V, so DC-coupled CML inputs starve at slow and a vctrl hold at 0.9 V sits
        far from the varactor's C-V centre.
@@ -150,9 +152,12 @@ marked "planned, not yet run".
        over corners.
      - blocks bandwidth and margin at corners
      - The sampler now sees ss_buffer's swing (0.45 V differential peak, within 4% over corners), which keeps
-       the pump in its linear range. Holding the whole loop gain within 1.94:1 at every corner, rate and end
-       band belongs to the model's bandwidth and margin rows.
-     - loop bench detector sweep (detector_ua_per_ps, held_slope_mv_per_ps); model rows (planned, not yet run)
+       the pump in its linear range. The whole loop gain is not yet held within 1.94:1. Kvco carries most of
+       its 3:1 spread from slow to fast, because the varactor's curve moves with process against its bias and
+       the landing sits on a bent part of it. A pump code per corner (2.06:1) and a pump degeneration in
+       xhigh poly (2.74:1) were tried. A varactor bias that follows the varactor is open.
+     - loop bench detector sweep (detector_ua_per_ps, held_slope_mv_per_ps); model bench (bandwidth and margin
+       at every corner, both rates, every landing code); doc/notes/loop_gain_spread.md
    * - LR-6
      - lock_err_ps divided the held voltage by 2 pi f A with the port amplitude, while the sampler's own slope
        is 0.78 to 1.18 of that over corners.
@@ -165,6 +170,7 @@ marked "planned, not yet run".
        filter values.
      - what is delivered is not what is signed off
      - The top-level subcircuit tobrin in analog/tobrin.spice holds the wiring, both ss_buffers, the samplers
-       and every dummy. The filter values live in loop_filter alone.
-     - loop, spur and fll benches on the same loop_filter values
+       and every dummy. The filter values live in loop_filter alone, and the helper pump's ratio in fll_pump
+       alone (the fll bench had judged ratio 13 against the delivered 5).
+     - loop, spur, fll and model benches on the same loop_filter and fll_pump values
 
