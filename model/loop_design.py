@@ -10,6 +10,22 @@ CROSSOVER_HZ = 1.8e6
 ZERO_HZ = 0.40e6
 POLE_HZ = 8.1e6
 
+# PUMP GAIN CODES
+CODE_RATIOS = (0.77, 0.86, 1.0, 1.17)  # det_gain scale of codes 0 to 3, ss_pump
+GAIN_RESET = 0b10101010  # GAIN register at reset, code 2 for every {mode, bank[3]}
+
+
+def pump_code(gain_register, mode, bank):
+    """The 2-bit pump code that the GAIN register holds for {mode, bank[3]}."""
+    if not 0 <= gain_register <= 0xFF or mode not in (0, 1) or not 0 <= bank <= 15:
+        raise ValueError(f"no pump code for register {gain_register}, mode {mode}, bank {bank}")
+    field = 2 * mode + (bank >> 3)
+    return (gain_register >> (2 * field)) & 0b11
+
+
+def code_ratio(gain_register, mode, bank):
+    return CODE_RATIOS[pump_code(gain_register, mode, bank)]
+
 
 @dataclass
 class LoopGains:
@@ -26,6 +42,11 @@ class LoopGains:
         The slope already holds A, gm and Tp/T_ref, so it is carried in the amplitude term.
         """
         return cls(detector_a_per_s / (2 * math.pi * ratio * f_ref), 1.0, 1.0, kvco, f_ref)
+
+    @classmethod
+    def from_detector_per_rad(cls, detector_a_per_rad, kvco, f_ref, ratio=30):
+        """Gains from the pump current per radian of oscillator phase, which holds at either rate."""
+        return cls.from_detector(detector_a_per_rad * 2 * math.pi * ratio * f_ref, kvco, f_ref, ratio)
 
     @property
     def forward(self):

@@ -7,13 +7,16 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.loop_design import (  # noqa: E402
+    GAIN_RESET,
     Filter,
     LoopGains,
     closed_loop_bandwidth_hz,
+    code_ratio,
     crossover_hz,
     design_filter,
     gm_for_filter,
     phase_margin_deg,
+    pump_code,
 )
 
 
@@ -89,3 +92,35 @@ def test_detector_slope_gives_the_same_forward_gain():
     slope = 0.7 * 6e-6 * 0.45 * 2 * math.pi * 4.8e9
     assert LoopGains.from_detector(slope, 100e6, 160e6).forward == pytest.approx(gains.forward, rel=1e-12)
     assert LoopGains.from_detector(2 * slope, 100e6, 160e6).forward == pytest.approx(2 * gains.forward, rel=1e-12)
+
+
+def test_reset_register_gives_code_two_everywhere():
+    for mode in (0, 1):
+        for bank in range(16):
+            assert pump_code(GAIN_RESET, mode, bank) == 2
+            assert code_ratio(GAIN_RESET, mode, bank) == 1.0
+
+
+def test_pump_code_fields_in_register_order():
+    # Fields {mode, bank[3]} = 00, 01, 10, 11 hold codes 0, 1, 3, 2.
+    register = 0b10_11_01_00
+    assert pump_code(register, 0, 7) == 0
+    assert pump_code(register, 0, 8) == 1
+    assert pump_code(register, 1, 0) == 3
+    assert pump_code(register, 1, 15) == 2
+    assert code_ratio(register, 1, 3) == pytest.approx(1.17)
+    assert code_ratio(register, 0, 12) == pytest.approx(0.86)
+
+
+def test_pump_code_rejects_bad_inputs():
+    for register, mode, bank in ((0x100, 0, 0), (-1, 0, 0), (0xAA, 2, 0), (0xAA, 0, 16), (0xAA, 1, -1)):
+        with pytest.raises(ValueError):
+            pump_code(register, mode, bank)
+
+
+def test_detector_per_radian_holds_at_both_rates():
+    per_rad = 0.8 * 6e-6 * 0.45
+    for f_ref in (156.25e6, 160e6):
+        gains = LoopGains.from_detector_per_rad(per_rad, 100e6, f_ref)
+        assert gains.forward == pytest.approx(per_rad * 2 * math.pi * 100e6, rel=1e-12)
+        assert gains.f_ref == f_ref

@@ -1,0 +1,175 @@
+import math
+
+import pytest
+
+from tobrin_meas.model_fit import (
+    Tuning,
+    code,
+    end_bands,
+    fit_error_hz,
+    fit_tuning,
+    highest_dividing,
+    landings,
+    margin_pct,
+    worst,
+)
+
+# About 4.8 GHz at bank 0, 18 MHz a code, 116 MHz/V, with some curvature
+KNOWN = Tuning(a=4.34e-20, b=3.3e-22, d=-2.1e-21, e=3.0e-21)
+POINTS = [(0, 0.0), (15, 0.0), (8, 0.0), (8, -0.13), (8, 0.13), (8, 0.0)]
+
+
+def points(tuning):
+    banks = [bank for bank, _ in POINTS]
+    offsets = [offset for _, offset in POINTS]
+    return banks, offsets, [tuning.frequency(bank, offset) for bank, offset in POINTS]
+
+
+# FIT
+
+def test_fit_returns_the_generating_terms():
+    fitted = fit_tuning(*points(KNOWN))
+    for name in ("a", "b", "d", "e"):
+        assert getattr(fitted, name) == pytest.approx(getattr(KNOWN, name), rel=1e-6)
+    assert fit_error_hz(fitted, *points(KNOWN)) < 1.0
+
+
+def test_fit_with_other_terms_is_not_confused():
+    other = Tuning(a=4.0e-20, b=2.0e-22, d=-4.0e-21, e=-1.0e-21)
+    fitted = fit_tuning(*points(other))
+    assert fitted.d == pytest.approx(-4.0e-21, rel=1e-6)
+    assert fitted.e == pytest.approx(-1.0e-21, rel=1e-6)
+
+
+def test_kvco_by_hand_and_numerically():
+    straight = Tuning(a=KNOWN.a, b=KNOWN.b, d=KNOWN.d, e=0.0)
+    f = straight.frequency(0, 0.0)
+    assert straight.kvco(0, 0.0) == pytest.approx(-0.5 * f ** 3 * KNOWN.d, rel=1e-12)
+    assert 110e6 < straight.kvco(0, 0.0) < 125e6
+    step = 1e-5
+    for bank, offset in ((0, -0.13), (12, 0.1)):
+        slope = (KNOWN.frequency(bank, offset + step) - KNOWN.frequency(bank, offset - step)) / (2 * step)
+        assert KNOWN.kvco(bank, offset) == pytest.approx(slope, rel=1e-6)
+
+
+def test_offset_for_lands_on_target_nearest_vcm():
+    for bank in (0, 5, 11):
+        target = KNOWN.frequency(bank, 0.07)
+        assert KNOWN.offset_for(bank, target) == pytest.approx(0.07, abs=1e-9)
+    # A parabola with its vertex near 0.35 V reaches the target on both sides; the nearer root wins.
+    assert KNOWN.offset_for(0, KNOWN.frequency(0, -0.05)) == pytest.approx(-0.05, abs=1e-9)
+    assert KNOWN.offset_for(0, 10e9) is None
+
+
+def test_fit_rejects_garbled_points():
+    banks, offsets, frequencies = points(KNOWN)
+    with pytest.raises(ValueError):
+        fit_tuning(banks[:-1], offsets, frequencies)
+    with pytest.raises(ValueError):
+        fit_tuning(banks, offsets, frequencies[:-1] + [math.nan])
+    with pytest.raises(ValueError):
+        fit_tuning(banks, offsets, frequencies[:-1] + [-4.8e9])
+    with pytest.raises(ValueError):
+        fit_tuning([8] * len(banks), offsets, frequencies)
+    with pytest.raises(ValueError):
+        fit_tuning(banks, [0.0, 0.0, 0.0, 0.1, 0.1, 0.0], frequencies)
+    with pytest.raises(ValueError):
+        fit_tuning([], [], [])
+
+
+# END BANDS
+
+def test_end_bands_on_a_made_up_table():
+    table = {0: None, 1: -0.30, 2: -0.12, 3: -0.01, 4: 0.10, 5: 0.20,
+             16: -0.20, 17: 0.05, 18: 0.13, 19: 0.30}
+    assert end_bands(table, -0.137, 0.135) == (2, 18)
+    assert end_bands(table, -0.10, 0.12) == (3, 17)
+    assert end_bands(dict(reversed(list(table.items()))), -0.137, 0.135) == (2, 18)
+
+
+def test_end_bands_from_a_tuning_pair():
+    low = Tuning(a=4.55e-20, b=3.3e-22, d=-2.1e-21, e=0.0)
+    high = Tuning(a=4.10e-20, b=3.3e-22, d=-2.1e-21, e=0.0)
+    target = 4.8e9
+    table = landings({0: low, 1: high}, target)
+    assert len(table) == 32
+    for key in (code(0, 0), code(1, 7), code(1, 15)):
+        mode, bank = divmod(key, 16)
+        assert ({0: low, 1: high}[mode]).frequency(bank, table[key]) == pytest.approx(target, rel=1e-12)
+    # One code moves 1/f^2 by 3.3e-22, which is 0.157 V of vctrl, so the window holds about two codes.
+    lowest, highest = end_bands(table, -0.137, 0.135)
+    inside = [key for key, offset in table.items() if -0.137 <= offset <= 0.135]
+    assert (lowest, highest) == (min(inside), max(inside))
+    assert lowest < 16 or highest >= 16
+
+
+def test_end_bands_reject_bad_inputs():
+    with pytest.raises(ValueError):
+        end_bands({}, -0.1, 0.1)
+    with pytest.raises(ValueError):
+        end_bands({3: 0.0}, 0.05, 0.1)
+    with pytest.raises(ValueError):
+        end_bands({3: 0.3, 4: None}, -0.1, 0.1)
+    with pytest.raises(ValueError):
+        end_bands({3: math.nan, 4: 0.0}, -0.1, 0.1)
+    with pytest.raises(ValueError):
+        landings({0: KNOWN}, 4.8e9)
+    with pytest.raises(ValueError):
+        code(2, 0)
+
+
+# WORST CASE
+
+def test_worst_two_sided_in_both_orders():
+    assert worst({"a": 2.5, "b": 3.9}, 2, 4) == "b"
+    assert worst({"b": 3.9, "a": 2.5}, 2, 4) == "b"
+    assert worst({"a": 2.05, "b": 3.9}, 2, 4) == "a"
+    assert worst({"b": 3.9, "a": 2.05}, 2, 4) == "a"
+    assert worst({"in": 3.0, "out": 1.6}, 2, 4) == "out"
+    assert worst({"out": 4.7, "in": 3.0}, 2, 4) == "out"
+
+
+def test_worst_one_sided_in_both_orders():
+    assert worst({"x": 60.0, "y": 57.0}, low=55) == "y"
+    assert worst({"y": 57.0, "x": 60.0}, low=55) == "y"
+    assert worst({"x": 1.2, "y": 0.8}, high=1) == "x"
+    assert worst({"y": 0.8, "x": 1.2}, high=1) == "x"
+
+
+def test_worst_rejects_bad_inputs():
+    with pytest.raises(ValueError):
+        worst({}, 2, 4)
+    with pytest.raises(ValueError):
+        worst({"a": 3.0}, None, None)
+    with pytest.raises(ValueError):
+        worst({"a": 3.0, "b": math.nan}, 2, 4)
+
+
+# DIVIDER MARGIN
+
+def test_divider_search_finds_the_edge_with_a_fixed_count():
+    edge = 6.13e9
+    found, results = highest_dividing(lambda f: f <= edge, 5.08e9, 7.1e9, 8)
+    assert len(results) == 8
+    assert edge - (7.1e9 - 5.08e9) / 64 <= found <= edge
+    assert results[0] == (7.1e9, False)
+    assert results[1] == (5.08e9, True)
+    assert margin_pct(found, 5.08e9) == pytest.approx((found / 5.08e9 - 1) * 100)
+    assert margin_pct(5.334e9, 5.08e9) == pytest.approx(5.0)
+
+
+def test_divider_search_stops_when_the_top_divides():
+    found, results = highest_dividing(lambda f: True, 5.0e9, 7.0e9, 8)
+    assert found == 7.0e9
+    assert results == [(7.0e9, True)]
+
+
+def test_divider_search_fails_when_the_bottom_fails():
+    with pytest.raises(ValueError):
+        highest_dividing(lambda f: f < 4e9, 5.0e9, 7.0e9, 8)
+    with pytest.raises(ValueError):
+        highest_dividing(lambda f: True, 7.0e9, 5.0e9, 8)
+    with pytest.raises(ValueError):
+        highest_dividing(lambda f: True, 5.0e9, 7.0e9, 2)
+    with pytest.raises(ValueError):
+        margin_pct(0.0, 5.08e9)

@@ -1,0 +1,185 @@
+"""Fits and searches that turn the block benches into the loop model's parameters and cases."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BANKS = 16
+
+
+# OSCILLATOR FIT
+
+@dataclass(frozen=True)
+class Tuning:
+    """One mode's tuning, 1/f^2 = a + b bank + d x + e x^2 with x = vctrl - vcm."""
+
+    a: float  # 1/Hz^2
+    b: float  # 1/Hz^2 a bank code
+    d: float  # 1/Hz^2 a volt
+    e: float  # 1/Hz^2 a volt squared
+
+    def inverse_square(self, bank, offset):
+        return self.a + self.b * bank + self.d * offset + self.e * offset ** 2
+
+    def frequency(self, bank, offset):
+        value = self.inverse_square(bank, offset)
+        if not value > 0:
+            raise ValueError(f"the fit gives no frequency at bank {bank}, offset {offset:+.3f} V")
+        return value ** -0.5
+
+    def kvco(self, bank, offset):
+        """df/dvctrl in Hz/V."""
+        return -0.5 * self.frequency(bank, offset) ** 3 * (self.d + 2 * self.e * offset)
+
+    def offset_for(self, bank, target):
+        """vctrl - vcm that puts this bank on target, the root nearest vcm, or None if none is real."""
+        if not target > 0:
+            raise ValueError("the target frequency must be positive")
+        constant = self.a + self.b * bank - target ** -2.0
+        if abs(self.e) < 1e-9 * abs(self.d):
+            return -constant / self.d
+        discriminant = self.d ** 2 - 4 * self.e * constant
+        if discriminant < 0:
+            return None
+        root = math.sqrt(discriminant)
+        roots = ((-self.d + root) / (2 * self.e), (-self.d - root) / (2 * self.e))
+        return min(roots, key=abs)
+
+
+def fit_tuning(banks, offsets, frequencies):
+    """Least-squares Tuning through (bank, vctrl - vcm, frequency) points of one mode.
+
+    Two bank codes and three vctrl offsets at least are needed, so that every term is seen.
+    """
+    banks = np.asarray(banks, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not (banks.ndim == 1 and banks.shape == offsets.shape == frequencies.shape):
+        raise ValueError("banks, offsets and frequencies must be three lists of one length")
+    if not (np.all(np.isfinite(banks)) and np.all(np.isfinite(offsets)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("the tuning points must be finite")
+    if not np.all(frequencies > 0):
+        raise ValueError("frequencies must be positive")
+    if np.unique(banks).size < 2 or np.unique(offsets).size < 3:
+        raise ValueError("two bank codes and three vctrl offsets at least are needed")
+    basis = np.column_stack([np.ones_like(banks), banks, offsets, offsets ** 2])
+    if np.linalg.matrix_rank(basis) < 4:
+        raise ValueError("the tuning points do not fix all four terms")
+    solution, *_ = np.linalg.lstsq(basis, frequencies ** -2.0, rcond=None)
+    tuning = Tuning(*(float(value) for value in solution))
+    if tuning.d == 0:
+        raise ValueError("the frequency does not move with vctrl")
+    return tuning
+
+
+def fit_error_hz(tuning, banks, offsets, frequencies):
+    """Largest |measured - fitted| frequency over the points."""
+    return max(abs(f - tuning.frequency(bank, offset)) for bank, offset, f in zip(banks, offsets, frequencies))
+
+
+# END BANDS
+
+def code(mode, bank):
+    """The 5-bit search code {mode, bank}, with mode 1 the high mode."""
+    if mode not in (0, 1) or not 0 <= bank < BANKS:
+        raise ValueError(f"no code for mode {mode}, bank {bank}")
+    return 16 * mode + bank
+
+
+def landings(tunings, target):
+    """{code: vctrl - vcm on target} over both modes and every bank; None where no vctrl reaches it.
+
+    tunings maps the mode (0 low, 1 high) to its Tuning.
+    """
+    if set(tunings) != {0, 1}:
+        raise ValueError("a tuning for each mode (0 and 1) is needed")
+    return {code(mode, bank): tunings[mode].offset_for(bank, target)
+            for mode in (0, 1) for bank in range(BANKS)}
+
+
+def end_bands(table, win_low, win_high):
+    """Lowest and highest code whose landing lies inside the window [win_low, win_high].
+
+    table maps each code to its vctrl - vcm on target (None where it never gets there). These are
+    the codes that the search and the one window step can leave the loop on.
+    """
+    if not win_low < 0 < win_high:
+        raise ValueError("the window must hold vcm, with win_low below and win_high above it")
+    if not table:
+        raise ValueError("the band table is empty")
+    inside = []
+    for key, offset in table.items():
+        if offset is None:
+            continue
+        if not math.isfinite(offset):
+            raise ValueError(f"code {key} has a landing of {offset}")
+        if win_low <= offset <= win_high:
+            inside.append(key)
+    if not inside:
+        raise ValueError("no band holds the target inside the vctrl window")
+    return min(inside), max(inside)
+
+
+# WORST CASE
+
+def margin(value, low=None, high=None):
+    """Distance from value to the nearer bound, negative outside."""
+    if low is None and high is None:
+        raise ValueError("a bound is needed")
+    if not math.isfinite(value):
+        raise ValueError(f"{value} has no margin")
+    sides = []
+    if low is not None:
+        sides.append(value - low)
+    if high is not None:
+        sides.append(high - value)
+    return min(sides)
+
+
+def worst(values, low=None, high=None):
+    """Key of the value with the least margin to either bound (the first such key on a tie)."""
+    if not values:
+        raise ValueError("no values")
+    return min(values, key=lambda key: margin(values[key], low, high))
+
+
+# DIVIDER MARGIN
+
+def highest_dividing(divides, low, high, runs):
+    """Highest frequency found to divide in [low, high], with at most `runs` calls of divides(f).
+
+    The top is tried first, where a pass ends the search early at high, then low, which must pass,
+    then a bisection with the runs left. The answer is the highest frequency seen to pass, so it
+    lies at most (high - low) / 2^(runs - 2) below the true edge. Returns (frequency, results)
+    with results a list of (f, passed) in the order run.
+    """
+    if not 0 < low < high:
+        raise ValueError("need 0 < low < high")
+    if runs < 3:
+        raise ValueError("three runs at least are needed")
+    results = []
+
+    def trial(frequency):
+        passed = bool(divides(frequency))
+        results.append((frequency, passed))
+        return passed
+
+    if trial(high):
+        return high, results
+    if not trial(low):
+        raise ValueError(f"the divider fails at the lower end of the search, {low / 1e9:.4f} GHz")
+    passing, failing = low, high
+    for _ in range(runs - 2):
+        middle = (passing + failing) / 2
+        if trial(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing, results
+
+
+def margin_pct(highest, reference):
+    if not (highest > 0 and reference > 0):
+        raise ValueError("frequencies must be positive")
+    return (highest / reference - 1) * 100
