@@ -16,13 +16,15 @@ from tobrin_meas.model_fit import (
 
 # About 4.8 GHz at bank 0, 18 MHz a code, 116 MHz/V, with some curvature
 KNOWN = Tuning(a=4.34e-20, b=3.3e-22, d=-2.1e-21, e=3.0e-21)
-POINTS = [(0, 0.0), (15, 0.0), (8, 0.0), (8, -0.13), (8, 0.13), (8, 0.0)]
+BANKS = (0, 4, 12, 15, 8)
+OFFSETS = (-0.13, 0.0, 0.13)
+STEPPED = 8
 
 
 def points(tuning):
-    banks = [bank for bank, _ in POINTS]
-    offsets = [offset for _, offset in POINTS]
-    return banks, offsets, [tuning.frequency(bank, offset) for bank, offset in POINTS]
+    """Bank codes at vcm and vctrl offsets at the stepped code, with their frequencies."""
+    return (BANKS, [tuning.frequency(bank, 0.0) for bank in BANKS],
+            OFFSETS, [tuning.frequency(STEPPED, offset) for offset in OFFSETS])
 
 
 # FIT
@@ -31,14 +33,27 @@ def test_fit_returns_the_generating_terms():
     fitted = fit_tuning(*points(KNOWN))
     for name in ("a", "b", "d", "e"):
         assert getattr(fitted, name) == pytest.approx(getattr(KNOWN, name), rel=1e-6)
-    assert fit_error_hz(fitted, *points(KNOWN)) < 1.0
+    banks = list(BANKS) + [STEPPED] * len(OFFSETS)
+    offsets = [0.0] * len(BANKS) + list(OFFSETS)
+    frequencies = points(KNOWN)[1] + points(KNOWN)[3]
+    assert fit_error_hz(fitted, banks, offsets, frequencies) < 1.0
 
 
 def test_fit_with_other_terms_is_not_confused():
     other = Tuning(a=4.0e-20, b=2.0e-22, d=-4.0e-21, e=-1.0e-21)
     fitted = fit_tuning(*points(other))
+    assert fitted.b == pytest.approx(2.0e-22, rel=1e-6)
     assert fitted.d == pytest.approx(-4.0e-21, rel=1e-6)
     assert fitted.e == pytest.approx(-1.0e-21, rel=1e-6)
+
+
+def test_bank_misfit_leaves_the_vctrl_terms_alone():
+    banks, bank_frequencies, offsets, offset_frequencies = points(KNOWN)
+    bank_frequencies = [f - 7e6 if bank == STEPPED else f for bank, f in zip(banks, bank_frequencies)]
+    fitted = fit_tuning(banks, bank_frequencies, offsets, offset_frequencies)
+    assert fitted.d == pytest.approx(KNOWN.d, rel=1e-9)
+    assert fitted.e == pytest.approx(KNOWN.e, rel=1e-9)
+    assert fitted.a > KNOWN.a * 1.0003
 
 
 def test_kvco_by_hand_and_numerically():
@@ -62,19 +77,21 @@ def test_offset_for_lands_on_target_nearest_vcm():
 
 
 def test_fit_rejects_garbled_points():
-    banks, offsets, frequencies = points(KNOWN)
+    banks, bank_frequencies, offsets, offset_frequencies = points(KNOWN)
     with pytest.raises(ValueError):
-        fit_tuning(banks[:-1], offsets, frequencies)
+        fit_tuning(banks[:-1], bank_frequencies, offsets, offset_frequencies)
     with pytest.raises(ValueError):
-        fit_tuning(banks, offsets, frequencies[:-1] + [math.nan])
+        fit_tuning(banks, bank_frequencies, offsets, offset_frequencies[:-1] + [math.nan])
     with pytest.raises(ValueError):
-        fit_tuning(banks, offsets, frequencies[:-1] + [-4.8e9])
+        fit_tuning(banks, bank_frequencies[:-1] + [-4.8e9], offsets, offset_frequencies)
     with pytest.raises(ValueError):
-        fit_tuning([8] * len(banks), offsets, frequencies)
+        fit_tuning([8] * len(banks), bank_frequencies, offsets, offset_frequencies)
     with pytest.raises(ValueError):
-        fit_tuning(banks, [0.0, 0.0, 0.0, 0.1, 0.1, 0.0], frequencies)
+        fit_tuning(banks, bank_frequencies, (0.0, 0.1, 0.1), offset_frequencies)
     with pytest.raises(ValueError):
-        fit_tuning([], [], [])
+        fit_tuning(banks, bank_frequencies, offsets, [4.8e9] * 3)
+    with pytest.raises(ValueError):
+        fit_tuning([], [], [], [])
 
 
 # END BANDS
@@ -149,13 +166,20 @@ def test_worst_rejects_bad_inputs():
 
 def test_divider_search_finds_the_edge_with_a_fixed_count():
     edge = 6.13e9
-    found, results = highest_dividing(lambda f: f <= edge, 5.08e9, 7.1e9, 8)
-    assert len(results) == 8
+    found, results = highest_dividing(lambda f: f <= edge, 5.08e9, 7.1e9, 7)
+    assert len(results) == 7
     assert edge - (7.1e9 - 5.08e9) / 64 <= found <= edge
     assert results[0] == (7.1e9, False)
-    assert results[1] == (5.08e9, True)
+    assert all(f > 5.08e9 for f, _ in results)
     assert margin_pct(found, 5.08e9) == pytest.approx((found / 5.08e9 - 1) * 100)
     assert margin_pct(5.334e9, 5.08e9) == pytest.approx(5.0)
+
+
+def test_divider_search_checks_the_bottom_when_no_middle_divides():
+    found, results = highest_dividing(lambda f: f <= 5.1e9, 5.08e9, 7.1e9, 7)
+    assert len(results) == 7
+    assert found == 5.08e9
+    assert results[-1] == (5.08e9, True)
 
 
 def test_divider_search_stops_when_the_top_divides():

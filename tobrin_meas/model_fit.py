@@ -47,34 +47,38 @@ class Tuning:
         return min(roots, key=abs)
 
 
-def fit_tuning(banks, offsets, frequencies):
-    """Least-squares Tuning through (bank, vctrl - vcm, frequency) points of one mode.
+def fit_tuning(banks, bank_frequencies, offsets, offset_frequencies):
+    """Tuning from bank codes run at vcm and vctrl offsets run at one code, both of one mode.
 
-    Two bank codes and three vctrl offsets at least are needed, so that every term is seen.
+    The bank line (a, b) and the vctrl parabola (d, e) are fitted apart. The bank steps are not
+    exactly binary, so a joint fit lets the bank misfit at the stepped code bend the parabola.
+    Two bank codes and three vctrl offsets at least are needed.
     """
-    banks = np.asarray(banks, dtype=float)
-    offsets = np.asarray(offsets, dtype=float)
+    banks, bank_frequencies = _points(banks, bank_frequencies, 2, "bank codes")
+    offsets, offset_frequencies = _points(offsets, offset_frequencies, 3, "vctrl offsets")
+    b, a = np.polyfit(banks, bank_frequencies ** -2.0, 1)
+    e, d, _ = np.polyfit(offsets, offset_frequencies ** -2.0, 2)
+    if d == 0:
+        raise ValueError("the frequency does not move with vctrl")
+    return Tuning(float(a), float(b), float(d), float(e))
+
+
+def _points(x, frequencies, distinct, what):
+    x = np.asarray(x, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
-    if not (banks.ndim == 1 and banks.shape == offsets.shape == frequencies.shape):
-        raise ValueError("banks, offsets and frequencies must be three lists of one length")
-    if not (np.all(np.isfinite(banks)) and np.all(np.isfinite(offsets)) and np.all(np.isfinite(frequencies))):
+    if not (x.ndim == 1 and x.shape == frequencies.shape):
+        raise ValueError(f"the {what} and their frequencies must be two lists of one length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(frequencies))):
         raise ValueError("the tuning points must be finite")
     if not np.all(frequencies > 0):
         raise ValueError("frequencies must be positive")
-    if np.unique(banks).size < 2 or np.unique(offsets).size < 3:
-        raise ValueError("two bank codes and three vctrl offsets at least are needed")
-    basis = np.column_stack([np.ones_like(banks), banks, offsets, offsets ** 2])
-    if np.linalg.matrix_rank(basis) < 4:
-        raise ValueError("the tuning points do not fix all four terms")
-    solution, *_ = np.linalg.lstsq(basis, frequencies ** -2.0, rcond=None)
-    tuning = Tuning(*(float(value) for value in solution))
-    if tuning.d == 0:
-        raise ValueError("the frequency does not move with vctrl")
-    return tuning
+    if np.unique(x).size < distinct:
+        raise ValueError(f"{distinct} distinct {what} at least are needed")
+    return x, frequencies
 
 
 def fit_error_hz(tuning, banks, offsets, frequencies):
-    """Largest |measured - fitted| frequency over the points."""
+    """Largest |measured - fitted| frequency over (bank, vctrl - vcm, frequency) points."""
     return max(abs(f - tuning.frequency(bank, offset)) for bank, offset, f in zip(banks, offsets, frequencies))
 
 
@@ -147,12 +151,14 @@ def worst(values, low=None, high=None):
 # DIVIDER MARGIN
 
 def highest_dividing(divides, low, high, runs):
-    """Highest frequency found to divide in [low, high], with at most `runs` calls of divides(f).
+    """Highest frequency found to divide in [low, high], with exactly `runs` calls of divides(f)
+    unless the first, at high, passes.
 
-    The top is tried first, where a pass ends the search early at high, then low, which must pass,
-    then a bisection with the runs left. The answer is the highest frequency seen to pass, so it
-    lies at most (high - low) / 2^(runs - 2) below the true edge. Returns (frequency, results)
-    with results a list of (f, passed) in the order run.
+    After the top fails, a bisection takes the runs left but one. If a middle passed, the last
+    run bisects once more. Otherwise it goes to low, which must pass. The answer is the highest
+    frequency seen to pass, so it lies at most (high - low) / 2^(runs - 1) below the true edge
+    once a middle has passed. Returns (frequency, results) with results a list of (f, passed)
+    in the order run.
     """
     if not 0 < low < high:
         raise ValueError("need 0 < low < high")
@@ -167,15 +173,19 @@ def highest_dividing(divides, low, high, runs):
 
     if trial(high):
         return high, results
-    if not trial(low):
-        raise ValueError(f"the divider fails at the lower end of the search, {low / 1e9:.4f} GHz")
-    passing, failing = low, high
+    passing, failing, seen = low, high, False
     for _ in range(runs - 2):
         middle = (passing + failing) / 2
         if trial(middle):
-            passing = middle
+            passing, seen = middle, True
         else:
             failing = middle
+    if seen:
+        middle = (passing + failing) / 2
+        if trial(middle):
+            passing = middle
+    elif not trial(low):
+        raise ValueError(f"the divider fails at the lower end of the search, {low / 1e9:.4f} GHz")
     return passing, results
 
 
