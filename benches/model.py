@@ -34,7 +34,7 @@ VCTRL_CODE = 8
 VCTRL_STEPS = (-0.13, 0.0, 0.13)  # spans the window thresholds, so the end bands are read inside the fit
 # The high mode goes on to the top of its range: empty bank, varactor at its high end (vcm + 0.4 V,
 # as in the tuning bench). Those points are not fitted.
-TOP = [(0, VCTRL_STEPS[-1], 1), (0, 0.4, 3)]
+TOP = [(0, VCTRL_STEPS[-1], 1), (0, 0.4, 2)]
 SCHEDULE = [(bank, 0.0, 1) for bank in BANK_STEPS] + [(VCTRL_CODE, offset, 2) for offset in VCTRL_STEPS]
 
 # HELPER DESIGN VALUES
@@ -50,9 +50,9 @@ VCM_SOURCE_OHMS = 2e3  # the oscillator replica's output, as in the fll bench
 
 # DIVIDER SEARCH
 # Bisection from the oscillator's highest frequency to twice that, at the divider bench's
-# smallest port swing. Six runs leave 3% of resolution, and the margin is read low by as much.
+# smallest port swing. Five runs leave 6% of resolution, and the margin is read low by as much.
 DIVIDER_SPAN = 1.0
-DIVIDER_RUNS = 6
+DIVIDER_RUNS = 5
 DIVIDER_CYCLES = 130
 DIVIDER_WINDOW = (40, 130)
 
