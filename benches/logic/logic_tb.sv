@@ -1,0 +1,256 @@
+`timescale 1ns / 1ps
+
+module logic_tb;
+  localparam real RateOneRef = 160e6;
+  localparam real RateZeroRef = 156.25e6;
+  localparam real LockLimitUs = 200.0;
+  localparam real HoldUs = 10.0;
+  localparam int  CycleLimit = 80000;     // 1 ms of ctrl_clk over the whole case
+
+  logic       ctrl_clk, cnt_clk;
+  logic       rst_n = 1'b0;
+  logic [2:0] reg_addr = 3'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_write = 1'b0;
+  logic [7:0] reg_rdata;
+  logic       bias_en, vco_en, mode_h, mode_l;
+  logic [3:0] bank;
+  logic       g0, g1, ss_en, fll_en, wide, hold;
+  logic       up, dn, low, high;
+  logic       lock, out_of_band, cal_fail;
+
+  tobrin_ctrl dut (.*);
+  tobrin_model model (.*);
+
+  string case_name;
+  int    checks = 0, failures = 0, cycles = 0;
+
+  // CHECKS AND BUS
+  task automatic check(input string name, input bit ok);
+    checks++;
+    if (!ok) failures++;
+    $display("check_%s = %0d", name, ok);
+  endtask
+
+  task automatic write_reg(input logic [2:0] addr, input logic [7:0] data);
+    @(negedge ctrl_clk);
+    reg_addr = addr;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge ctrl_clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [2:0] addr, output logic [7:0] data);
+    @(negedge ctrl_clk);
+    reg_addr = addr;
+    @(negedge ctrl_clk);
+    data = reg_rdata;
+  endtask
+
+  task automatic set_ref(input real hertz);
+    model.f_ref = hertz;
+  endtask
+
+  // Waits for lock within the limit and returns the time taken in us, or -1.
+  task automatic wait_lock(input real limit_us, output real took_us);
+    realtime start = $realtime;
+    while (!lock && $realtime - start < limit_us * 1000.0) @(posedge ctrl_clk);
+    took_us = lock ? ($realtime - start) / 1000.0 : -1.0;
+  endtask
+
+  // A register write that must drop lock, then the time from the write to lock again, or -1.
+  task automatic write_relock(input logic [2:0] addr, input logic [7:0] data, output real took_us);
+    realtime start;
+    int waited = 0;
+    @(negedge ctrl_clk);
+    start = $realtime;
+    write_reg(addr, data);
+    while (lock && waited < 8) begin
+      @(posedge ctrl_clk);
+      waited++;
+    end
+    if (lock) took_us = -1.0;
+    else begin
+      wait_lock(LockLimitUs, took_us);
+      if (took_us > 0) took_us = ($realtime - start) / 1000.0;
+    end
+  endtask
+
+  // True when lock stays asserted for the whole time.
+  task automatic lock_holds(input real span_us, output bit held);
+    realtime start = $realtime;
+    held = lock;
+    while ($realtime - start < span_us * 1000.0) begin
+      @(posedge ctrl_clk);
+      if (!lock) held = 1'b0;
+    end
+  endtask
+
+  task automatic wait_flag(input real limit_us, output bit raised);
+    realtime start = $realtime;
+    while (!out_of_band && !cal_fail && $realtime - start < limit_us * 1000.0) @(posedge ctrl_clk);
+    raised = out_of_band || cal_fail;
+  endtask
+
+  task automatic reset_release;
+    rst_n = 1'b0;
+    repeat (8) @(posedge ctrl_clk);
+    #1 rst_n = 1'b1;
+  endtask
+
+  // CASE WATCHDOG
+  always @(posedge ctrl_clk) begin
+    cycles++;
+    if (cycles > CycleLimit) begin
+      $display("timeout = %0d", cycles);
+      $fatal(1, "case %s ran past %0d ctrl_clk cycles", case_name, CycleLimit);
+    end
+  end
+
+  // CASES
+  initial begin
+    real        took, took_down, took_up;
+    bit         held, raised;
+    logic [7:0] data, code, status;
+
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case given");
+
+      // Lock at rate 1, middle third, read-back, gain table, relock each way.
+      if (case_name == "rate1") begin
+        set_ref(RateOneRef);
+        reset_release();
+        wait_lock(LockLimitUs, took);
+        $display("lock_us = %.3f", took);
+        check("rate1_lock", took > 0);
+        lock_holds(HoldUs, held);
+        check("rate1_lock_holds", held);
+        read_reg(3'd2, status);
+        check("rate1_status", status[6:5] == 2'b00 && status[1:0] == 2'b01);
+        check("rate1_window", !low && !high);
+        read_reg(3'd3, code);
+        check("code_readback", code[4] == mode_h && code[4] != mode_l && code[3:0] == bank);
+        read_reg(3'd4, data);
+        check("count_readback", data >= 8'd127 && data <= 8'd129);
+        read_reg(3'd0, data);
+        check("ctrl_readback", data[1:0] == 2'b11);
+        check("gain_default", {g1, g0} == 2'd2);
+        write_reg(3'd5, 8'b00011011);
+        read_reg(3'd5, data);
+        check("gain_readback", data == 8'b00011011);
+        @(negedge ctrl_clk);
+        check("gain_entry", {g1, g0} == 2'(8'b00011011 >> (2 * {mode_h, bank[3]})));
+        write_reg(3'd5, 8'b10101010);
+        check("lock_kept_gain_write", lock);
+
+        set_ref(RateZeroRef);
+        write_relock(3'd0, 8'b010, took_down);
+        check("relock_rate0", took_down > 0);
+        lock_holds(HoldUs, held);
+        check("relock_rate0_holds", held && !low && !high);
+
+        set_ref(RateOneRef);
+        write_relock(3'd0, 8'b011, took_up);
+        check("relock_rate1", took_up > 0);
+        lock_holds(HoldUs, held);
+        check("relock_rate1_holds", held && !low && !high);
+        $display("relock_down_us = %.3f", took_down);
+        $display("relock_up_us = %.3f", took_up);
+        check("flags_clear", !out_of_band && !cal_fail);
+      end
+
+      else if (case_name == "rate0") begin
+        set_ref(RateZeroRef);
+        reset_release();
+        write_reg(3'd0, 8'b010);
+        wait_lock(LockLimitUs, took);
+        check("rate0_lock", took > 0);
+        lock_holds(HoldUs, held);
+        check("rate0_lock_holds", held && !low && !high);
+      end
+
+      // A rate write during the search starts it again at the new reference.
+      else if (case_name == "midsearch") begin
+        set_ref(RateOneRef);
+        reset_release();
+        #20us;
+        read_reg(3'd2, status);
+        check("midsearch_searching", status[1:0] == 2'b10);
+        set_ref(RateZeroRef);
+        write_reg(3'd0, 8'b010);
+        wait_lock(LockLimitUs, took);
+        $display("midsearch_relock_us = %.3f", took);
+        check("midsearch_lock", took > 0 && took < 80.0);
+        lock_holds(HoldUs, held);
+        check("midsearch_holds", held && !low && !high);
+      end
+
+      // A reference step breaks lock, sets the sticky flag and relocks.
+      else if (case_name == "loss") begin
+        set_ref(RateOneRef);
+        reset_release();
+        wait_lock(LockLimitUs, took);
+        check("loss_first_lock", took > 0);
+        lock_holds(HoldUs, held);
+        set_ref(RateOneRef * 1.006);
+        #3us;
+        check("loss_detected", !lock);
+        read_reg(3'd2, status);
+        check("loss_sticky", status[4]);
+        wait_lock(LockLimitUs, took);
+        check("loss_relock", took > 0);
+        lock_holds(HoldUs, held);
+        check("loss_relock_holds", held && !low && !high);
+        read_reg(3'd2, status);
+        check("loss_sticky_kept", status[4] && status[0]);
+        write_reg(3'd2, 8'b0001_0000);
+        read_reg(3'd2, status);
+        check("loss_sticky_cleared", !status[4] && status[0]);
+      end
+
+      // Forced code, forced mode, then the search again.
+      else if (case_name == "override") begin
+        set_ref(RateOneRef);
+        reset_release();
+        wait_lock(LockLimitUs, took);
+        check("override_first_lock", took > 0);
+        read_reg(3'd3, code);
+        write_relock(3'd1, {2'b01, code[4], 1'b1, code[3:0]}, took);
+        read_reg(3'd1, data);
+        check("override_readback", data == {2'b01, code[4], 1'b1, code[3:0]});
+        check("override_code_lock", took > 0 && mode_h == code[4] && bank == code[3:0]);
+        write_reg(3'd1, {1'b0, 1'b1, ~code[4], 1'b0, 4'd0});
+        #5us;
+        check("override_mode", mode_h == !code[4] && mode_l == code[4]);
+        write_relock(3'd1, 8'd0, took);
+        check("override_released", took > 0 && mode_h == code[4] && bank == code[3:0]);
+      end
+
+      // Targets outside every band must end with out_of_band and no lock.
+      else if (case_name == "band_low" || case_name == "band_high") begin
+        set_ref(case_name == "band_low" ? 145e6 : 175e6);
+        reset_release();
+        wait_flag(LockLimitUs, raised);
+        check({case_name, "_flag"}, out_of_band && !cal_fail);
+        lock_holds(5.0, held);
+        check({case_name, "_no_lock"}, !lock && !held);
+        $display("out_of_band = %0d", out_of_band);
+      end
+
+      // A dead oscillator, with or without a free-running divider, must end with cal_fail.
+      else if (case_name == "dead" || case_name == "dead_silent") begin
+        set_ref(RateOneRef);
+        reset_release();
+        wait_flag(LockLimitUs, raised);
+        check({case_name, "_flag"}, cal_fail && !out_of_band);
+        check({case_name, "_no_lock"}, !lock);
+        $display("cal_fail = %0d", cal_fail);
+      end
+
+      else $fatal(1, "unknown case %s", case_name);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+endmodule
