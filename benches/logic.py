@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "logic"
+
+DEAD_DIV_FREE = 7.03e9 / 30    # divider bench, div2_cml free-running at typical, through the chain
+RESET_CYCLES = 4000            # least ctrl_clk cycles the reset test must check
+
+# CASES
+# Each case of logic_tb.sv with its extra plusargs, the checks it must print and the figures it must give.
+CASES = {
+    "rate1": ({}, ("rate1_lock", "rate1_lock_holds", "rate1_status", "rate1_window", "code_readback",
+                   "count_readback", "ctrl_readback", "gain_default", "gain_readback", "gain_entry",
+                   "lock_kept_gain_write", "relock_rate0", "relock_rate0_holds", "relock_rate1",
+                   "relock_rate1_holds", "flags_clear"), ("lock_us", "relock_down_us", "relock_up_us")),
+    "rate0": ({}, ("rate0_lock", "rate0_lock_holds"), ()),
+    "midsearch": ({}, ("midsearch_searching", "midsearch_lock", "midsearch_holds"), ("midsearch_relock_us",)),
+    "loss": ({}, ("loss_first_lock", "loss_detected", "loss_sticky", "loss_relock", "loss_relock_holds",
+                  "loss_sticky_kept", "loss_sticky_cleared"), ()),
+    "override": ({}, ("override_first_lock", "override_readback", "override_code_lock", "override_mode",
+                      "override_released"), ()),
+    "band_low": ({}, ("band_low_flag", "band_low_no_lock"), ("out_of_band",)),
+    "band_high": ({}, ("band_high_flag", "band_high_no_lock"), ("out_of_band",)),
+    "dead": ({"osc_dead": 1, "div_free": DEAD_DIV_FREE}, ("dead_flag", "dead_no_lock"), ("cal_fail",)),
+    "dead_silent": ({"osc_dead": 1, "div_free": 0}, ("dead_silent_flag", "dead_silent_no_lock"), ("cal_fail",)),
+}
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
+
+
+def parse_figures(text):
+    """The name = number lines of a run. A garbled value or a repeated name raises."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"garbled figure line: {line.strip()!r}") from None
+        if name in figures:
+            raise ValueError(f"figure {name} printed twice")
+        figures[name] = number
+    return figures
+
+
+def count_checks(case, figures):
+    """(checks, failures) of one case. Missing, unknown or non-binary checks raise."""
+    _, expected, needed = CASES[case]
+    printed = {name[len("check_"):]: value for name, value in figures.items() if name.startswith("check_")}
+    missing = [name for name in expected if name not in printed]
+    unknown = [name for name in printed if name not in expected]
+    if missing or unknown:
+        raise ValueError(f"{case}: missing checks {missing}, unknown checks {unknown}")
+    for name, value in printed.items():
+        if value not in (0.0, 1.0):
+            raise ValueError(f"{case}: check {name} reads {value}, not 0 or 1")
+    absent = [name for name in ("checks", "failures") + tuple(needed) if name not in figures]
+    if absent:
+        raise ValueError(f"{case}: missing figures {absent}")
+    failures = sum(1 for value in printed.values() if value != 1.0)
+    if figures["checks"] != len(printed) or figures["failures"] != failures:
+        raise ValueError(f"{case}: testbench totals disagree with its check lines")
+    return len(printed), failures
+
+
+def plusargs(params):
+    return [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}"
+            for name, value in params.items()]
+
+
+def run(command, workdir, log_name):
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    (workdir / log_name).write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise RuntimeError(f"{' '.join(command[:2])} failed, see {workdir / log_name}")
+    return result.stdout
+
+
+def compile_bench(top, sources, workdir):
+    image = workdir / f"{top}.vvp"
+    run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in sources], workdir,
+        f"{top}_compile.log")
+    return image
+
+
+def typical_params():
+    from tobrin_meas.model_run import TYPICAL
+    return dict(TYPICAL)
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+
+    # RESET TEST
+    image = compile_bench("reset_tb", rtl + [BENCH / "reset_tb.sv"], workdir)
+    reset = parse_figures(run(["vvp", "-n", str(image)], workdir, "reset.log"))
+    if reset.get("reset_cycles_checked", 0) < RESET_CYCLES or "reset_unknown_outputs" not in reset:
+        raise RuntimeError("reset test printed too few checked cycles or no count")
+
+    # CLOSED-LOOP CASES
+    model = sorted((ROOT / "model").glob("*.sv"))
+    image = compile_bench("logic_tb", rtl + model + [BENCH / "logic_tb.sv"], workdir)
+    params = typical_params()
+    checks = failures = 0
+    results = {}
+    for case, (extra, _, _) in CASES.items():
+        command = ["vvp", "-n", str(image), f"+case={case}"] + plusargs({**params, **extra})
+        figures = parse_figures(run(command, workdir, f"{case}.log"))
+        case_checks, case_failures = count_checks(case, figures)
+        checks += case_checks
+        failures += case_failures
+        results[case] = figures
+
+    flagged_band = min(results[case]["out_of_band"] for case in ("band_low", "band_high"))
+    flagged_cal = min(results[case]["cal_fail"] for case in ("dead", "dead_silent"))
+    rate1 = results["rate1"]
+
+    print(f"failures = {failures}")
+    print(f"checks = {checks}")
+    print(f"out_of_band_flagged = {flagged_band:g}")
+    print(f"cal_fail_flagged = {flagged_cal:g}")
+    print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']:g}")
+    # Lock times only when every lock came, because the testbench marks a missing one with -1.
+    times = (rate1["lock_us"], rate1["relock_down_us"], rate1["relock_up_us"])
+    if min(times) > 0:
+        print(f"lock_us = {times[0]:.3f}")
+        print(f"relock_us = {max(times[1:]):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

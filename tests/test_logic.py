@@ -1,0 +1,59 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parent.parent / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic)
+
+RATE0 = """VCD info: nothing
+check_rate0_lock = 1
+check_rate0_lock_holds = 0
+checks = 2
+failures = 1
+logic_tb.sv:240: $finish called at 1 (1ps)
+"""
+
+
+def test_figures_read():
+    figures = logic.parse_figures("lock_us = 54.099\nnoise line\n check_a = 1 \nrate = -2.5e-3\n")
+    assert figures == {"lock_us": 54.099, "check_a": 1.0, "rate": -2.5e-3}
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        logic.parse_figures("check_rate0_lock = x\n")
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(ValueError):
+        logic.parse_figures("failures = 0\nfailures = 1\n")
+
+
+def test_known_count():
+    assert logic.count_checks("rate0", logic.parse_figures(RATE0)) == (2, 1)
+
+
+def test_passing_case_counts_no_failure():
+    text = RATE0.replace("holds = 0", "holds = 1").replace("failures = 1", "failures = 0")
+    assert logic.count_checks("rate0", logic.parse_figures(text)) == (2, 0)
+
+
+@pytest.mark.parametrize("edit", [
+    ("check_rate0_lock_holds = 0\n", ""),                                  # missing check
+    ("check_rate0_lock = 1\n", "check_rate0_lock = 1\ncheck_other = 1\n"),  # unknown check
+    ("holds = 0", "holds = 0.5"),                                         # not 0 or 1
+    ("failures = 1", "failures = 0"),                                     # totals disagree
+    ("checks = 2\n", ""),                                                 # total missing
+])
+def test_bad_case_output_fails(edit):
+    with pytest.raises(ValueError):
+        logic.count_checks("rate0", logic.parse_figures(RATE0.replace(*edit)))
+
+
+def test_flag_figure_needed():
+    text = "check_band_low_flag = 1\ncheck_band_low_no_lock = 1\nchecks = 2\nfailures = 0\n"
+    with pytest.raises(ValueError):
+        logic.count_checks("band_low", logic.parse_figures(text))
+    assert logic.count_checks("band_low", logic.parse_figures(text + "out_of_band = 1\n")) == (2, 0)
