@@ -6,6 +6,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from tobrin_meas import model_run
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 
@@ -14,6 +16,8 @@ RESET_CYCLES = 4000            # least ctrl_clk cycles the reset test must check
 
 # CASES
 # Each case of logic_tb.sv with its extra plusargs, the checks it must print and the figures it must give.
+# The step cases narrow one side of the vctrl window, so the landing at vcm + 35 mV (rate 1) or at
+# vcm - 44 mV (159.667 MHz) reads outside it and the bank must step once toward the middle.
 CASES = {
     "rate1": ({}, ("rate1_lock", "rate1_lock_holds", "rate1_status", "rate1_window", "code_readback",
                    "count_readback", "ctrl_readback", "gain_default", "gain_readback", "gain_entry",
@@ -25,6 +29,10 @@ CASES = {
                   "loss_sticky_kept", "loss_sticky_cleared"), ()),
     "override": ({}, ("override_first_lock", "override_readback", "override_code_lock", "override_mode",
                       "override_released"), ()),
+    "step_high": ({"win_high": 0.02}, ("step_high_lock", "step_high_seen", "step_high_direction"),
+                  ("step_vctrl_before", "step_vctrl_after")),
+    "step_low": ({"win_low": -0.03, "reference": 159.667e6}, ("step_low_lock", "step_low_seen", "step_low_direction"),
+                 ("step_vctrl_before", "step_vctrl_after")),
     "band_low": ({}, ("band_low_flag", "band_low_no_lock"), ("out_of_band",)),
     "band_high": ({}, ("band_high_flag", "band_high_no_lock"), ("out_of_band",)),
     "dead": ({"osc_dead": 1, "div_free": DEAD_DIV_FREE}, ("dead_flag", "dead_no_lock"), ("cal_fail",)),
@@ -72,29 +80,22 @@ def count_checks(case, figures):
     return len(printed), failures
 
 
-def plusargs(params):
-    return [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}"
-            for name, value in params.items()]
-
-
 def run(command, workdir, log_name):
+    """Stdout of a command. A non-zero exit or an error or fatal line of the simulator raises."""
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
-    (workdir / log_name).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RuntimeError(f"{' '.join(command[:2])} failed, see {workdir / log_name}")
+    output = result.stdout + result.stderr
+    (workdir / log_name).write_text(output)
+    failed = [line for line in output.splitlines() if model_run.FAILURE.search(line)]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"{Path(command[0]).name} failed in {log_name}: {failed[:1] or result.returncode}")
     return result.stdout
 
 
 def compile_bench(top, sources, workdir):
     image = workdir / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in sources], workdir,
-        f"{top}_compile.log")
+    command = [model_run.tool("iverilog"), "-g2012", "-s", top, "-o", str(image)]
+    run(command + [str(path) for path in sources], workdir, f"{top}_compile.log")
     return image
-
-
-def typical_params():
-    from tobrin_meas.model_run import TYPICAL
-    return dict(TYPICAL)
 
 
 def main():
@@ -104,18 +105,18 @@ def main():
 
     # RESET TEST
     image = compile_bench("reset_tb", rtl + [BENCH / "reset_tb.sv"], workdir)
-    reset = parse_figures(run(["vvp", "-n", str(image)], workdir, "reset.log"))
+    reset = parse_figures(run([model_run.tool("vvp"), "-n", str(image)], workdir, "reset.log"))
     if reset.get("reset_cycles_checked", 0) < RESET_CYCLES or "reset_unknown_outputs" not in reset:
         raise RuntimeError("reset test printed too few checked cycles or no count")
 
     # CLOSED-LOOP CASES
-    model = sorted((ROOT / "model").glob("*.sv"))
-    image = compile_bench("logic_tb", rtl + model + [BENCH / "logic_tb.sv"], workdir)
-    params = typical_params()
+    image = compile_bench("logic_tb", model_run.sources(ROOT) + [BENCH / "logic_tb.sv"], workdir)
     checks = failures = 0
     results = {}
     for case, (extra, _, _) in CASES.items():
-        command = ["vvp", "-n", str(image), f"+case={case}"] + plusargs({**params, **extra})
+        arguments = {**model_run.TYPICAL, **extra}
+        command = [model_run.tool("vvp"), "-n", str(image), f"+case={case}"]
+        command += [model_run.plusarg(name, value) for name, value in arguments.items()]
         figures = parse_figures(run(command, workdir, f"{case}.log"))
         case_checks, case_failures = count_checks(case, figures)
         checks += case_checks

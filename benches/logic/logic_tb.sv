@@ -110,9 +110,11 @@ module logic_tb;
 
   // CASES
   initial begin
-    real        took, took_down, took_up;
+    real        took, took_down, took_up, reference, before_vctrl;
     bit         held, raised;
     logic [7:0] data, code, status;
+    logic [3:0] before_bank;
+    logic       before_mode, seen_low, seen_high;
 
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case given");
 
@@ -224,6 +226,28 @@ module logic_tb;
         check("override_mode", mode_h == !code[4] && mode_l == code[4]);
         write_relock(3'd1, 8'd0, took);
         check("override_released", took > 0 && mode_h == code[4] && bank == code[3:0]);
+      end
+
+      // A narrowed vctrl window forces the one-code step after hand-over.
+      else if (case_name == "step_high" || case_name == "step_low") begin
+        reference = RateOneRef;
+        void'($value$plusargs("reference=%f", reference));
+        set_ref(reference);
+        reset_release();
+        @(posedge ss_en);
+        #4.5us;
+        before_vctrl = model.vctrl;
+        before_bank = bank;
+        before_mode = mode_h;
+        seen_low = low;
+        seen_high = high;
+        wait_lock(LockLimitUs, took);
+        check({case_name, "_lock"}, took > 0);
+        check({case_name, "_seen"}, case_name == "step_high" ? seen_high && !seen_low : seen_low && !seen_high);
+        check({case_name, "_direction"}, mode_h == before_mode && (seen_high ? bank == before_bank - 4'd1 && model.vctrl < before_vctrl
+                                                                             : bank == before_bank + 4'd1 && model.vctrl > before_vctrl));
+        $display("step_vctrl_before = %.4f", before_vctrl - model.oscillator.vcm);
+        $display("step_vctrl_after = %.4f", model.vctrl - model.oscillator.vcm);
       end
 
       // Targets outside every band must end with out_of_band and no lock.
