@@ -118,160 +118,160 @@ module logic_tb;
 
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case given");
 
-      // Lock at rate 1, middle third, read-back, gain table, relock each way.
-      if (case_name == "rate1") begin
-        set_ref(RateOneRef);
-        reset_release();
-        wait_lock(LockLimitUs, took);
-        $display("lock_us = %.3f", took);
-        check("rate1_lock", took > 0);
-        lock_holds(HoldUs, held);
-        check("rate1_lock_holds", held);
-        read_reg(3'd2, status);
-        check("rate1_status", status[6:5] == 2'b00 && status[1:0] == 2'b01);
-        check("rate1_window", !low && !high);
-        read_reg(3'd3, code);
-        check("code_readback", code[4] == mode_h && code[4] != mode_l && code[3:0] == bank);
-        read_reg(3'd4, data);
-        check("count_readback", data >= 8'd127 && data <= 8'd129);
-        read_reg(3'd0, data);
-        check("ctrl_readback", data[1:0] == 2'b11);
-        check("gain_default", {g1, g0} == 2'd2);
-        write_reg(3'd5, 8'b00011011);
-        read_reg(3'd5, data);
-        check("gain_readback", data == 8'b00011011);
-        @(negedge ctrl_clk);
-        check("gain_entry", {g1, g0} == 2'(8'b00011011 >> (2 * {mode_h, bank[3]})));
-        write_reg(3'd5, 8'b10101010);
-        check("lock_kept_gain_write", lock);
+    // Lock at rate 1, middle third, read-back, gain table, relock each way.
+    if (case_name == "rate1") begin
+      set_ref(RateOneRef);
+      reset_release();
+      wait_lock(LockLimitUs, took);
+      $display("lock_us = %.3f", took);
+      check("rate1_lock", took > 0);
+      lock_holds(HoldUs, held);
+      check("rate1_lock_holds", held);
+      read_reg(3'd2, status);
+      check("rate1_status", status[6:5] == 2'b00 && status[1:0] == 2'b01);
+      check("rate1_window", !low && !high);
+      read_reg(3'd3, code);
+      check("code_readback", code[4] == mode_h && code[4] != mode_l && code[3:0] == bank);
+      read_reg(3'd4, data);
+      check("count_readback", data >= 8'd127 && data <= 8'd129);
+      read_reg(3'd0, data);
+      check("ctrl_readback", data[1:0] == 2'b11);
+      check("gain_default", {g1, g0} == 2'd2);
+      write_reg(3'd5, 8'b00011011);
+      read_reg(3'd5, data);
+      check("gain_readback", data == 8'b00011011);
+      @(negedge ctrl_clk);
+      check("gain_entry", {g1, g0} == 2'(8'b00011011 >> (2 * {mode_h, bank[3]})));
+      write_reg(3'd5, 8'b10101010);
+      check("lock_kept_gain_write", lock);
 
-        set_ref(RateZeroRef);
-        write_relock(3'd0, 8'b010, took_down);
-        check("relock_rate0", took_down > 0);
-        lock_holds(HoldUs, held);
-        check("relock_rate0_holds", held && !low && !high);
+      set_ref(RateZeroRef);
+      write_relock(3'd0, 8'b010, took_down);
+      check("relock_rate0", took_down > 0);
+      lock_holds(HoldUs, held);
+      check("relock_rate0_holds", held && !low && !high);
 
-        set_ref(RateOneRef);
-        write_relock(3'd0, 8'b011, took_up);
-        check("relock_rate1", took_up > 0);
-        lock_holds(HoldUs, held);
-        check("relock_rate1_holds", held && !low && !high);
-        $display("relock_down_us = %.3f", took_down);
-        $display("relock_up_us = %.3f", took_up);
-        check("flags_clear", !out_of_band && !cal_fail);
-      end
+      set_ref(RateOneRef);
+      write_relock(3'd0, 8'b011, took_up);
+      check("relock_rate1", took_up > 0);
+      lock_holds(HoldUs, held);
+      check("relock_rate1_holds", held && !low && !high);
+      $display("relock_down_us = %.3f", took_down);
+      $display("relock_up_us = %.3f", took_up);
+      check("flags_clear", !out_of_band && !cal_fail);
+    end
 
-      else if (case_name == "rate0") begin
-        set_ref(RateZeroRef);
-        reset_release();
-        write_reg(3'd0, 8'b010);
-        wait_lock(LockLimitUs, took);
-        check("rate0_lock", took > 0);
-        lock_holds(HoldUs, held);
-        check("rate0_lock_holds", held && !low && !high);
-      end
+    else if (case_name == "rate0") begin
+      set_ref(RateZeroRef);
+      reset_release();
+      write_reg(3'd0, 8'b010);
+      wait_lock(LockLimitUs, took);
+      check("rate0_lock", took > 0);
+      lock_holds(HoldUs, held);
+      check("rate0_lock_holds", held && !low && !high);
+    end
 
-      // A rate write during the search starts it again at the new reference.
-      else if (case_name == "midsearch") begin
-        set_ref(RateOneRef);
-        reset_release();
-        #20us;
-        read_reg(3'd2, status);
-        check("midsearch_searching", status[1:0] == 2'b10);
-        set_ref(RateZeroRef);
-        write_reg(3'd0, 8'b010);
-        wait_lock(LockLimitUs, took);
-        $display("midsearch_relock_us = %.3f", took);
-        check("midsearch_lock", took > 0 && took < 80.0);
-        lock_holds(HoldUs, held);
-        check("midsearch_holds", held && !low && !high);
-      end
+    // A rate write during the search starts it again at the new reference.
+    else if (case_name == "midsearch") begin
+      set_ref(RateOneRef);
+      reset_release();
+      #20us;
+      read_reg(3'd2, status);
+      check("midsearch_searching", status[1:0] == 2'b10);
+      set_ref(RateZeroRef);
+      write_reg(3'd0, 8'b010);
+      wait_lock(LockLimitUs, took);
+      $display("midsearch_relock_us = %.3f", took);
+      check("midsearch_lock", took > 0 && took < 80.0);
+      lock_holds(HoldUs, held);
+      check("midsearch_holds", held && !low && !high);
+    end
 
-      // A reference step breaks lock, sets the sticky flag and relocks.
-      else if (case_name == "loss") begin
-        set_ref(RateOneRef);
-        reset_release();
-        wait_lock(LockLimitUs, took);
-        check("loss_first_lock", took > 0);
-        lock_holds(HoldUs, held);
-        set_ref(RateOneRef * 1.006);
-        #3us;
-        check("loss_detected", !lock);
-        read_reg(3'd2, status);
-        check("loss_sticky", status[4]);
-        wait_lock(LockLimitUs, took);
-        check("loss_relock", took > 0);
-        lock_holds(HoldUs, held);
-        check("loss_relock_holds", held && !low && !high);
-        read_reg(3'd2, status);
-        check("loss_sticky_kept", status[4] && status[0]);
-        write_reg(3'd2, 8'b0001_0000);
-        read_reg(3'd2, status);
-        check("loss_sticky_cleared", !status[4] && status[0]);
-      end
+    // A reference step breaks lock, sets the sticky flag and relocks.
+    else if (case_name == "loss") begin
+      set_ref(RateOneRef);
+      reset_release();
+      wait_lock(LockLimitUs, took);
+      check("loss_first_lock", took > 0);
+      lock_holds(HoldUs, held);
+      set_ref(RateOneRef * 1.006);
+      #3us;
+      check("loss_detected", !lock);
+      read_reg(3'd2, status);
+      check("loss_sticky", status[4]);
+      wait_lock(LockLimitUs, took);
+      check("loss_relock", took > 0);
+      lock_holds(HoldUs, held);
+      check("loss_relock_holds", held && !low && !high);
+      read_reg(3'd2, status);
+      check("loss_sticky_kept", status[4] && status[0]);
+      write_reg(3'd2, 8'b0001_0000);
+      read_reg(3'd2, status);
+      check("loss_sticky_cleared", !status[4] && status[0]);
+    end
 
-      // Forced code, forced mode, then the search again.
-      else if (case_name == "override") begin
-        set_ref(RateOneRef);
-        reset_release();
-        wait_lock(LockLimitUs, took);
-        check("override_first_lock", took > 0);
-        read_reg(3'd3, code);
-        write_relock(3'd1, {2'b01, code[4], 1'b1, code[3:0]}, took);
-        read_reg(3'd1, data);
-        check("override_readback", data == {2'b01, code[4], 1'b1, code[3:0]});
-        check("override_code_lock", took > 0 && mode_h == code[4] && bank == code[3:0]);
-        write_reg(3'd1, {1'b0, 1'b1, ~code[4], 1'b0, 4'd0});
-        #5us;
-        check("override_mode", mode_h == !code[4] && mode_l == code[4]);
-        write_relock(3'd1, 8'd0, took);
-        check("override_released", took > 0 && mode_h == code[4] && bank == code[3:0]);
-      end
+    // Forced code, forced mode, then the search again.
+    else if (case_name == "override") begin
+      set_ref(RateOneRef);
+      reset_release();
+      wait_lock(LockLimitUs, took);
+      check("override_first_lock", took > 0);
+      read_reg(3'd3, code);
+      write_relock(3'd1, {2'b01, code[4], 1'b1, code[3:0]}, took);
+      read_reg(3'd1, data);
+      check("override_readback", data == {2'b01, code[4], 1'b1, code[3:0]});
+      check("override_code_lock", took > 0 && mode_h == code[4] && bank == code[3:0]);
+      write_reg(3'd1, {1'b0, 1'b1, ~code[4], 1'b0, 4'd0});
+      #5us;
+      check("override_mode", mode_h == !code[4] && mode_l == code[4]);
+      write_relock(3'd1, 8'd0, took);
+      check("override_released", took > 0 && mode_h == code[4] && bank == code[3:0]);
+    end
 
-      // A narrowed vctrl window forces the one-code step after hand-over.
-      else if (case_name == "step_high" || case_name == "step_low") begin
-        reference = RateOneRef;
-        void'($value$plusargs("reference=%f", reference));
-        set_ref(reference);
-        reset_release();
-        @(posedge ss_en);
-        #4.5us;
-        before_vctrl = model.vctrl;
-        before_bank = bank;
-        before_mode = mode_h;
-        seen_low = low;
-        seen_high = high;
-        wait_lock(LockLimitUs, took);
-        check({case_name, "_lock"}, took > 0);
-        check({case_name, "_seen"}, case_name == "step_high" ? seen_high && !seen_low : seen_low && !seen_high);
-        check({case_name, "_direction"}, mode_h == before_mode && (seen_high ? bank == before_bank - 4'd1 && model.vctrl < before_vctrl
-                                                                             : bank == before_bank + 4'd1 && model.vctrl > before_vctrl));
-        $display("step_vctrl_before = %.4f", before_vctrl - model.oscillator.vcm);
-        $display("step_vctrl_after = %.4f", model.vctrl - model.oscillator.vcm);
-      end
+    // A narrowed vctrl window forces the one-code step after hand-over.
+    else if (case_name == "step_high" || case_name == "step_low") begin
+      reference = RateOneRef;
+      void'($value$plusargs("reference=%f", reference));
+      set_ref(reference);
+      reset_release();
+      @(posedge ss_en);
+      #4.5us;
+      before_vctrl = model.vctrl;
+      before_bank = bank;
+      before_mode = mode_h;
+      seen_low = low;
+      seen_high = high;
+      wait_lock(LockLimitUs, took);
+      check({case_name, "_lock"}, took > 0);
+      check({case_name, "_seen"}, case_name == "step_high" ? seen_high && !seen_low : seen_low && !seen_high);
+      check({case_name, "_direction"}, mode_h == before_mode && (seen_high ? bank == before_bank - 4'd1 && model.vctrl < before_vctrl
+                                                                           : bank == before_bank + 4'd1 && model.vctrl > before_vctrl));
+      $display("step_vctrl_before = %.4f", before_vctrl - model.oscillator.vcm);
+      $display("step_vctrl_after = %.4f", model.vctrl - model.oscillator.vcm);
+    end
 
-      // Targets outside every band must end with out_of_band and no lock.
-      else if (case_name == "band_low" || case_name == "band_high") begin
-        set_ref(case_name == "band_low" ? 145e6 : 175e6);
-        reset_release();
-        wait_flag(LockLimitUs, raised);
-        check({case_name, "_flag"}, out_of_band && !cal_fail);
-        lock_holds(5.0, held);
-        check({case_name, "_no_lock"}, !lock && !held);
-        $display("out_of_band = %0d", out_of_band);
-      end
+    // Targets outside every band must end with out_of_band and no lock.
+    else if (case_name == "band_low" || case_name == "band_high") begin
+      set_ref(case_name == "band_low" ? 145e6 : 175e6);  // 4.35 and 5.25 GHz
+      reset_release();
+      wait_flag(LockLimitUs, raised);
+      check({case_name, "_flag"}, out_of_band && !cal_fail);
+      lock_holds(5.0, held);
+      check({case_name, "_no_lock"}, !lock && !held);
+      $display("out_of_band = %0d", out_of_band);
+    end
 
-      // A dead oscillator, with or without a free-running divider, must end with cal_fail.
-      else if (case_name == "dead" || case_name == "dead_silent") begin
-        set_ref(RateOneRef);
-        reset_release();
-        wait_flag(LockLimitUs, raised);
-        check({case_name, "_flag"}, cal_fail && !out_of_band);
-        check({case_name, "_no_lock"}, !lock);
-        $display("cal_fail = %0d", cal_fail);
-      end
+    // A dead oscillator, with or without a free-running divider, must end with cal_fail.
+    else if (case_name == "dead" || case_name == "dead_silent") begin
+      set_ref(RateOneRef);
+      reset_release();
+      wait_flag(LockLimitUs, raised);
+      check({case_name, "_flag"}, cal_fail && !out_of_band);
+      check({case_name, "_no_lock"}, !lock);
+      $display("cal_fail = %0d", cal_fail);
+    end
 
-      else $fatal(1, "unknown case %s", case_name);
+    else $fatal(1, "unknown case %s", case_name);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
