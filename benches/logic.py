@@ -11,7 +11,7 @@ from tobrin_meas import model_run
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 
-DEAD_DIV_FREE = 7.03e9 / 30    # divider bench, div2_cml free-running at typical, through the chain
+DEAD_DIV_FREE = 7.03e9 / 30    # div2_cml free-running at typical (divider bench), as if the chain followed it
 RESET_CYCLES = 4000            # least ctrl_clk cycles the reset test must check
 
 # CASES
