@@ -210,7 +210,7 @@ module logic_tb;
       check("loss_sticky_cleared", !status[4] && status[0]);
     end
 
-    // Forced code, forced mode, then the search again.
+    // Forced code, forced mode, forced bank, then the search again.
     else if (case_name == "override") begin
       set_ref(RateOneRef);
       reset_release();
@@ -221,9 +221,10 @@ module logic_tb;
       read_reg(3'd1, data);
       check("override_readback", data == {2'b01, code[4], 1'b1, code[3:0]});
       check("override_code_lock", took > 0 && mode_h == code[4] && bank == code[3:0]);
-      write_reg(3'd1, {1'b0, 1'b1, ~code[4], 1'b0, 4'd0});
-      #5us;
-      check("override_mode", mode_h == !code[4] && mode_l == code[4]);
+      write_relock(3'd1, {2'b01, ~code[4], 1'b0, 4'd0}, took);
+      check("override_mode_lock", took > 0 && mode_h == !code[4] && mode_l == code[4]);
+      write_relock(3'd1, {3'b000, 1'b1, code[3:0]}, took);
+      check("override_bank_lock", took > 0 && mode_h == code[4] && bank == code[3:0]);
       write_relock(3'd1, 8'd0, took);
       check("override_released", took > 0 && mode_h == code[4] && bank == code[3:0]);
     end
