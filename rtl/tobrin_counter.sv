@@ -13,12 +13,18 @@ module tobrin_counter (
   localparam logic [8:0] AckTimeout = 9'd32;
 
   // CNT_CLK DOMAIN
-  logic       cnt_arst_n, cnt_rst_n;
+  logic       clear_q, cnt_arst_n, cnt_rst_n;
   logic       request, request_sync, request_last;
   logic       acknowledge;
   logic [9:0] edges;
 
-  assign cnt_arst_n = arst_n & ~clear;
+  // The clear is registered before it resets the cnt_clk flops, so no decode glitch reaches them.
+  always_ff @(posedge ctrl_clk or negedge rst_n) begin
+    if (!rst_n) clear_q <= 1'b0;
+    else clear_q <= clear;
+  end
+
+  assign cnt_arst_n = arst_n & ~clear_q;
 
   tobrin_reset_sync cnt_reset (.clk(cnt_clk), .arst_n(cnt_arst_n), .rst_n(cnt_rst_n));
   tobrin_sync request_sync_flops (.clk(cnt_clk), .rst_n(cnt_rst_n), .d(request), .q(request_sync));
