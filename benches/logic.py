@@ -14,6 +14,9 @@ BENCH = ROOT / "benches" / "logic"
 DEAD_DIV_FREE = 7.03e9 / 30    # div2_cml free-running at typical (divider bench), as if the chain followed it
 RESET_CYCLES = 4000            # least ctrl_clk cycles the reset test must check
 
+VDD = 1.8
+BAND_MARGIN = 10e6             # near cases sit this far beyond the model's reach, at the oscillator
+
 # CASES
 # Each case of logic_tb.sv with its extra plusargs, the checks it must print and the figures it must give.
 # The step cases narrow one side of the vctrl window, so the landing at vcm + 35 mV (rate 1) or at
@@ -33,11 +36,15 @@ CASES = {
                   ("step_vctrl_before", "step_vctrl_after")),
     "step_low": ({"win_low": -0.03, "reference": 159.667e6}, ("step_low_lock", "step_low_seen", "step_low_direction"),
                  ("step_vctrl_before", "step_vctrl_after")),
-    "band_low": ({}, ("band_low_flag", "band_low_no_lock"), ("out_of_band",)),
-    "band_high": ({}, ("band_high_flag", "band_high_no_lock"), ("out_of_band",)),
+    "band_low": ({"reference": 145e6}, ("band_low_flag", "band_low_no_lock"), ("out_of_band",)),
+    "band_high": ({"reference": 175e6}, ("band_high_flag", "band_high_no_lock"), ("out_of_band",)),
+    "band_near_low": ({}, ("band_near_low_flag", "band_near_low_no_lock"), ("out_of_band",)),
+    "band_near_high": ({}, ("band_near_high_flag", "band_near_high_no_lock"), ("out_of_band",)),
     "dead": ({"osc_dead": 1, "div_free": DEAD_DIV_FREE}, ("dead_flag", "dead_no_lock"), ("cal_fail",)),
     "dead_silent": ({"osc_dead": 1, "div_free": 0}, ("dead_silent_flag", "dead_silent_no_lock"), ("cal_fail",)),
 }
+
+BAND_CASES = ("band_low", "band_high", "band_near_low", "band_near_high")
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
 
@@ -80,6 +87,36 @@ def count_checks(case, figures):
     return len(printed), failures
 
 
+def inverse_square(params, band, code, offset):
+    """The model's tuning law, 1/f^2 at a mode ("low" or "high"), bank code and vctrl - vcm."""
+    a, b, d, e = (params[f"osc_{name}_{band}"] for name in "abde")
+    return a + b * code + d * offset + e * offset ** 2
+
+
+def band_reach(params):
+    """Lowest and highest oscillator frequency (Hz) of the model with vctrl between the rails.
+
+    The low end is the low mode, bank 15, vctrl at 0 V. The high end is the high mode, bank 0, at
+    the parabola's vertex, where the model stops the law, or at the supply if that comes first.
+    """
+    vcm = params["vcm"]
+    lowest = inverse_square(params, "low", 15, -vcm) ** -0.5
+    vertex = -params["osc_d_high"] / (2 * params["osc_e_high"])
+    highest = inverse_square(params, "high", 0, min(vertex, VDD - vcm)) ** -0.5
+    return lowest, highest
+
+
+def case_arguments(case, params):
+    """Plusargs of one case: the model's parameters with the case's own on top."""
+    arguments = {**params, **CASES[case][0]}
+    lowest, highest = band_reach(params)
+    if case == "band_near_low":
+        arguments["reference"] = (lowest - BAND_MARGIN) / 30
+    if case == "band_near_high":
+        arguments["reference"] = (highest + BAND_MARGIN) / 30
+    return arguments
+
+
 def run(command, workdir, log_name):
     """Stdout of a command. A non-zero exit or an error or fatal line of the simulator raises."""
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
@@ -113,17 +150,16 @@ def main():
     image = compile_bench("logic_tb", model_run.sources(ROOT) + [BENCH / "logic_tb.sv"], workdir)
     checks = failures = 0
     results = {}
-    for case, (extra, _, _) in CASES.items():
-        arguments = {**model_run.TYPICAL, **extra}
+    for case in CASES:
         command = [model_run.tool("vvp"), "-n", str(image), f"+case={case}"]
-        command += [model_run.plusarg(name, value) for name, value in arguments.items()]
+        command += [model_run.plusarg(name, value) for name, value in case_arguments(case, model_run.TYPICAL).items()]
         figures = parse_figures(run(command, workdir, f"{case}.log"))
         case_checks, case_failures = count_checks(case, figures)
         checks += case_checks
         failures += case_failures
         results[case] = figures
 
-    flagged_band = min(results[case]["out_of_band"] for case in ("band_low", "band_high"))
+    flagged_band = min(results[case]["out_of_band"] for case in BAND_CASES)
     flagged_cal = min(results[case]["cal_fail"] for case in ("dead", "dead_silent"))
     rate1 = results["rate1"]
 

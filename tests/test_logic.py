@@ -57,3 +57,27 @@ def test_flag_figure_needed():
     with pytest.raises(ValueError):
         logic.count_checks("band_low", logic.parse_figures(text))
     assert logic.count_checks("band_low", logic.parse_figures(text + "out_of_band = 1\n")) == (2, 0)
+
+
+LAW = {"vcm": 0.75,
+       "osc_a_low": 4e-20, "osc_b_low": 1e-22, "osc_d_low": 0.0, "osc_e_low": 1e-30,
+       "osc_a_high": 3.6e-20, "osc_b_high": 1e-22, "osc_d_high": -2e-21, "osc_e_high": 1e-21}
+
+
+def test_band_reach_at_vertex():
+    lowest, highest = logic.band_reach(LAW)
+    assert lowest == pytest.approx(4.15e-20 ** -0.5, rel=1e-9)      # bank 15 at 0 V
+    assert highest == pytest.approx(3.5e-20 ** -0.5, rel=1e-9)      # vertex at vcm + 1.0 V
+
+
+def test_band_reach_at_supply():
+    law = {**LAW, "osc_e_high": 0.5e-21}                            # vertex beyond the supply
+    _, highest = logic.band_reach(law)
+    assert highest == pytest.approx((3.6e-20 - 2.1e-21 + 0.5e-21 * 1.05 ** 2) ** -0.5, rel=1e-9)
+
+
+def test_near_band_references():
+    lowest, highest = logic.band_reach(LAW)
+    assert logic.case_arguments("band_near_low", LAW)["reference"] == pytest.approx((lowest - 10e6) / 30)
+    assert logic.case_arguments("band_near_high", LAW)["reference"] == pytest.approx((highest + 10e6) / 30)
+    assert logic.case_arguments("dead", LAW)["osc_dead"] == 1

@@ -252,8 +252,10 @@ module logic_tb;
     end
 
     // Targets outside every band must end with out_of_band and no lock.
-    else if (case_name == "band_low" || case_name == "band_high") begin
-      set_ref(case_name == "band_low" ? 145e6 : 175e6);  // 4.35 and 5.25 GHz
+    else if (case_name == "band_low" || case_name == "band_high" || case_name == "band_near_low"
+             || case_name == "band_near_high") begin
+      if (!$value$plusargs("reference=%f", reference)) $fatal(1, "no +reference given");
+      set_ref(reference);
       reset_release();
       wait_flag(LockLimitUs, raised);
       check({case_name, "_flag"}, out_of_band && !cal_fail);
