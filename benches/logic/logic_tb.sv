@@ -24,6 +24,9 @@ module logic_tb;
 
   string case_name;
   int    checks = 0, failures = 0, cycles = 0;
+  bit    locked_once = 1'b0;
+
+  always @(posedge lock) locked_once = 1'b1;
 
   // CHECKS AND BUS
   task automatic check(input string name, input bit ok);
@@ -245,8 +248,9 @@ module logic_tb;
       wait_lock(LockLimitUs, took);
       check({case_name, "_lock"}, took > 0);
       check({case_name, "_seen"}, case_name == "step_high" ? seen_high && !seen_low : seen_low && !seen_high);
-      check({case_name, "_direction"}, mode_h == before_mode && (seen_high ? bank == before_bank - 4'd1 && model.vctrl < before_vctrl
-                                                                           : bank == before_bank + 4'd1 && model.vctrl > before_vctrl));
+      check({case_name, "_direction"}, mode_h == before_mode
+                                       && (seen_high ? bank == before_bank - 4'd1 && model.vctrl < before_vctrl
+                                                     : bank == before_bank + 4'd1 && model.vctrl > before_vctrl));
       $display("step_vctrl_before = %.4f", before_vctrl - model.oscillator.vcm);
       $display("step_vctrl_after = %.4f", model.vctrl - model.oscillator.vcm);
     end
@@ -259,8 +263,8 @@ module logic_tb;
       reset_release();
       wait_flag(LockLimitUs, raised);
       check({case_name, "_flag"}, out_of_band && !cal_fail);
-      lock_holds(5.0, held);
-      check({case_name, "_no_lock"}, !lock && !held);
+      #5us;
+      check({case_name, "_no_lock"}, !locked_once);
       $display("out_of_band = %0d", out_of_band);
     end
 
@@ -270,7 +274,7 @@ module logic_tb;
       reset_release();
       wait_flag(LockLimitUs, raised);
       check({case_name, "_flag"}, cal_fail && !out_of_band);
-      check({case_name, "_no_lock"}, !lock);
+      check({case_name, "_no_lock"}, !locked_once);
       $display("cal_fail = %0d", cal_fail);
     end
 
