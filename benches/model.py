@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import divider as divider_bench  # noqa: E402  benches/divider.py
 import loop as loop_bench  # noqa: E402  benches/loop.py
 import loop_design  # noqa: E402
-from tobrin_meas import fll, model_fit, ngspice, waves  # noqa: E402
+from tobrin_meas import fll, model_fit, model_run, ngspice, waves  # noqa: E402
 from tobrin_meas.divider import divides_by  # noqa: E402
 from tobrin_meas.amplitude import swing_pp  # noqa: E402
 
@@ -47,6 +47,7 @@ FLL_WIDE = 1.0e-9
 WINDOW_SPAN = 0.25
 WINDOW_STEP = 2e-3
 VCM_SOURCE_OHMS = 2e3  # the oscillator replica's output, as in the fll bench
+PUMP_SPAN = 0.1
 
 # DIVIDER SEARCH
 # Bisection from the oscillator's highest frequency to twice that, at the divider bench's
@@ -56,15 +57,14 @@ DIVIDER_RUNS = 5
 DIVIDER_CYCLES = 130
 DIVIDER_WINDOW = (40, 130)
 
-WINDOW_DECK = """\
-* tobrin model bench, window thresholds and helper pump current
+PUMP_DECK = """\
+* tobrin model bench, helper pump current
 .include {header}
 .include {netlist}
 
 vdd vdd 0 {vdd}
 
-* HELPER PUMP
-* One pump held up and one held down, each from its own bias block, into vctrl at vcm.
+* One pump held up and one held down, each from its own bias block, into vctrl near vcm.
 xbias_up vdd spare_vco1 spare_cml1 spare_pump1 ib_up spare_buf1 spare_ssa1 spare_ssb1 vdd 0 bias
 xbias_dn vdd spare_vco2 spare_cml2 spare_pump2 ib_dn spare_buf2 spare_ssa2 spare_ssb2 vdd 0 bias
 xpump_up vdd 0 vdd up_out ib_up vdd 0 fll_pump {pump_parameters}
@@ -72,9 +72,26 @@ xpump_dn 0 vdd vdd dn_out ib_dn vdd 0 fll_pump {pump_parameters}
 vup_meter up_out vpump 0
 vdn_meter vpump dn_out 0
 vpump vpump 0 {vcm}
-{unused}
+{spare}
 
-* WINDOW
+.control
+set wr_vecnames
+set wr_singlescale
+dc vpump {pump_start} {pump_stop} {pump_increment}
+let up = i(vup_meter)
+let down = i(vdn_meter)
+wrdata {data} up down
+quit
+.endc
+.end
+"""
+
+WINDOW_DECK = """\
+* tobrin model bench, window thresholds
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
 vcm_source vcm_ideal 0 {vcm}
 rcm vcm_ideal vcm {vcm_ohms}
 vwindow vctrl 0 {vcm}
@@ -89,9 +106,7 @@ set wr_vecnames
 set wr_singlescale
 dc vwindow {start} {stop} {increment}
 let window_vcm = v(vcm)
-let up = i(vup_meter)
-let down = i(vdn_meter)
-wrdata {data} low high window_vcm up down
+wrdata {data} low high window_vcm
 quit
 .endc
 .end
@@ -142,28 +157,36 @@ def instance_parameters(path, instance):
     raise ValueError(f"{path.name} has no instance {instance}")
 
 
-def window_and_pump(runner, vcm):
-    """Window thresholds against vcm, and the helper pump current with the top level's parameters."""
-    unused = []
-    for side in (1, 2):
-        unused += [f"vspare_vco{side} spare_vco{side} 0 {vcm:.4f}"]
-        unused += [f"vspare_{name}{side} spare_{name}{side} 0 {runner.vdd / 2:g}"
-                   for name in ("cml", "pump", "buf", "ssa", "ssb")]
-    pump = instance_parameters(ROOT / "analog" / "tobrin.spice", "xfll")
-    text = WINDOW_DECK.format(
-        **runner.common(), pump_parameters=pump, vcm=f"{vcm:.5f}", vcm_ohms=f"{VCM_SOURCE_OHMS:g}",
-        unused="\n".join(unused),
-        start=f"{vcm - WINDOW_SPAN:.4f}", stop=f"{vcm + WINDOW_SPAN:.4f}", increment=f"{WINDOW_STEP:g}")
+def window_thresholds(runner, vcm):
+    """Low and high window thresholds against vcm, from one DC sweep of vctrl_window."""
+    text = WINDOW_DECK.format(**runner.common(), vcm=f"{vcm:.5f}", vcm_ohms=f"{VCM_SOURCE_OHMS:g}",
+                              start=f"{vcm - WINDOW_SPAN:.4f}", stop=f"{vcm + WINDOW_SPAN:.4f}",
+                              increment=f"{WINDOW_STEP:g}")
     table = runner.run("window", text)
     vctrl = table["v-sweep"]
     level = runner.vdd / 2
     centre = float(np.interp(vcm, vctrl, table["window_vcm"]))
-    win_low = fll.threshold(vctrl, table["low"], level, "fall") - centre
-    win_high = fll.threshold(vctrl, table["high"], level, "rise") - centre
-    up, down = float(np.mean(table["up"])), float(np.mean(table["down"]))
+    return (fll.threshold(vctrl, table["low"], level, "fall") - centre,
+            fll.threshold(vctrl, table["high"], level, "rise") - centre)
+
+
+def helper_current(runner, vcm):
+    """Mean of the helper pump's up and down currents at vcm, with the top level's pump parameters."""
+    spare = []
+    for side in (1, 2):
+        spare += [f"vspare_vco{side} spare_vco{side} 0 {vcm:.4f}"]
+        spare += [f"vspare_{name}{side} spare_{name}{side} 0 {runner.vdd / 2:g}"
+                  for name in ("cml", "pump", "buf", "ssa", "ssb")]
+    text = PUMP_DECK.format(**runner.common(), vcm=f"{vcm:.5f}", spare="\n".join(spare),
+                            pump_parameters=instance_parameters(ROOT / "analog" / "tobrin.spice", "xfll"),
+                            pump_start=f"{vcm - PUMP_SPAN:.4f}", pump_stop=f"{vcm + PUMP_SPAN:.4f}",
+                            pump_increment=f"{PUMP_SPAN:g}")
+    table = runner.run("pump", text)
+    up = float(np.interp(vcm, table["v-sweep"], table["up"]))
+    down = float(np.interp(vcm, table["v-sweep"], table["down"]))
     if not (up > 0 and down > 0):
         raise ValueError(f"helper pump currents of {up * 1e6:.1f} and {down * 1e6:.1f} uA")
-    return win_low, win_high, (up + down) / 2
+    return (up + down) / 2
 
 
 # LOOP CASES
@@ -233,14 +256,9 @@ def model_parameters(tunings, vcm, detector_per_rad, lf, c_varactor, window, fll
 
 
 def lock_figures(runner, params):
-    """lock_us and relock_us from the lock testbench, or None while it is not written."""
-    if not (ROOT / "model" / "lock_tb.sv").is_file():
-        ngspice.log(BENCH, "model/lock_tb.sv is not written yet, so lock_us and relock_us are not printed")
-        return None
-    from tobrin_meas import model_run
-
+    """lock_us and relock_us from the lock testbench (tobrin_ctrl around tobrin_model)."""
     values = model_run.run("lock", {**model_run.TYPICAL, **params}, runner.dir / "lock")
-    return {name: float(values[name]) for name in ("lock_us", "relock_us")}
+    return {name: values[name] for name in ("lock_us", "relock_us")}
 
 
 def main():
@@ -271,9 +289,10 @@ def main():
     log_cpu("oscillator runs")
 
     # WINDOW THRESHOLDS AND HELPER PUMP
-    # One DC sweep of vctrl_window around vcm, and the fll_pump currents at vcm from the bias block
-    win_low, win_high, fll_i = window_and_pump(runner, vcm)
-    window = (win_low, win_high)
+    # A DC sweep of vctrl_window around vcm, and the fll_pump currents near vcm from the bias block
+    window = window_thresholds(runner, vcm)
+    win_low, win_high = window
+    fll_i = helper_current(runner, vcm)
     log_cpu("window and pump")
 
     # DETECTOR
@@ -327,9 +346,8 @@ def main():
 
     # LOCK AND RELOCK
     params = model_parameters(tunings, vcm, detector_per_rad, lf, sweep_band["c_varactor"], window, fll_i)
-    lock = lock_figures(runner, params)
-    if lock is not None:
-        figures.update(lock)
+    figures.update(lock_figures(runner, params))
+    log_cpu("lock testbench")
 
     figures.update({
         "detector_ua_per_ps": detector_per_rad * 2 * math.pi * DIVIDE * RATES[1] * 1e-6,
