@@ -191,15 +191,21 @@ def helper_current(runner, vcm):
 
 # LOOP CASES
 def cases(tunings, window):
-    """(rate, end, code, vctrl - vcm) for the lowest and highest landing code at each rate."""
-    found = []
+    """(rate, code, vctrl - vcm) for every code that the loop can be left on at each rate, and the
+    lowest and highest of those codes at each rate.
+
+    The end bands alone are not enough. When both modes hold the target, the lowest code lands low
+    in the low mode and the highest high in the high mode, and the codes between them land near
+    the window's other edges, where Kvco differs most.
+    """
+    found, ends = [], {}
     for rate, f_ref in RATES.items():
         table = model_fit.landings(tunings, DIVIDE * f_ref)
-        lowest, highest = model_fit.end_bands(table, *window)
-        inside = sorted(key for key, offset in table.items() if offset is not None and window[0] <= offset <= window[1])
+        inside = model_fit.landing_codes(table, *window)
+        ends[rate] = model_fit.end_bands(table, *window)
         ngspice.log(BENCH, f"rate {rate}: codes " + ", ".join(f"{key} ({table[key] * 1e3:+.0f} mV)" for key in inside))
-        found += [(rate, "lowest", lowest, table[lowest]), (rate, "highest", highest, table[highest])]
-    return found
+        found += [(rate, key, table[key]) for key in inside]
+    return found, ends
 
 
 def band(mode, bank, vcm, offset, **extra):
@@ -257,6 +263,7 @@ def model_parameters(tunings, vcm, detector_per_rad, lf, c_varactor, window, fll
 
 def lock_figures(runner, params):
     """lock_us and relock_us from the lock testbench (tobrin_ctrl around tobrin_model)."""
+    # hold_tau, div_free and osc_dead keep the model's typical defaults, because no run here measures them.
     values = model_run.run("lock", {**model_run.TYPICAL, **params}, runner.dir / "lock")
     return {name: values[name] for name in ("lock_us", "relock_us")}
 
@@ -318,22 +325,27 @@ def main():
 
     # LOOP CASES
     bandwidths, margins = {}, {}
-    for rate, end, key, offset in cases(tunings, window):
+    found, ends = cases(tunings, window)
+    for rate, key, offset in found:
         mode, bank = divmod(key, 16)
         c_varactor = loop_bench.varactor_load(runner, band(mode, bank, vcm, offset))
         result = loop_case(tunings, mode, bank, offset, RATES[rate], detector_per_rad, lf, c_varactor)
-        name = f"rate{rate}_{end}"
+        name = f"rate{rate}_code{key}"
         bandwidths[name], margins[name] = result["bw"] / 1e6, result["pm"]
-        figures.update({f"{name}_code": key, f"{name}_vctrl_mv": offset * 1e3,
-                        f"{name}_kvco_mhz_per_v": result["kvco"] / 1e6, f"{name}_code_ratio": result["ratio"],
+        figures.update({f"{name}_vctrl_mv": offset * 1e3, f"{name}_kvco_mhz_per_v": result["kvco"] / 1e6,
                         f"{name}_c2_pf": (lf["c2"] + c_varactor) * 1e12, f"{name}_bw_mhz": bandwidths[name],
                         f"{name}_pm_deg": margins[name]})
+        ngspice.log(BENCH, f"{name}: pump code ratio {result['ratio']:g}")
+    for rate, (lowest, highest) in ends.items():
+        figures[f"rate{rate}_lowest_code"] = lowest
+        figures[f"rate{rate}_highest_code"] = highest
     worst = model_fit.worst(bandwidths, 2, 4)
+    least = model_fit.worst(margins, low=55)
     figures["bw_mhz"] = bandwidths[worst]
     figures["bw_min_mhz"] = min(bandwidths.values())
     figures["bw_max_mhz"] = max(bandwidths.values())
-    figures["pm_deg"] = margins[model_fit.worst(margins, low=55)]
-    ngspice.log(BENCH, f"worst bandwidth in {worst}, least phase margin in {model_fit.worst(margins, low=55)}")
+    figures["pm_deg"] = margins[least]
+    ngspice.log(BENCH, f"worst bandwidth in {worst}, least phase margin in {least}")
 
     log_cpu("loop cases")
 

@@ -9,6 +9,7 @@ from tobrin_meas.model_fit import (
     fit_error_hz,
     fit_tuning,
     highest_dividing,
+    landing_codes,
     landings,
     margin_pct,
     worst,
@@ -101,6 +102,7 @@ def test_end_bands_on_a_made_up_table():
              16: -0.20, 17: 0.05, 18: 0.13, 19: 0.30}
     assert end_bands(table, -0.137, 0.135) == (2, 18)
     assert end_bands(table, -0.10, 0.12) == (3, 17)
+    assert landing_codes(table, -0.137, 0.135) == [2, 3, 4, 17, 18]
     assert end_bands(dict(reversed(list(table.items()))), -0.137, 0.135) == (2, 18)
 
 
@@ -129,6 +131,8 @@ def test_end_bands_reject_bad_inputs():
         end_bands({3: 0.3, 4: None}, -0.1, 0.1)
     with pytest.raises(ValueError):
         end_bands({3: math.nan, 4: 0.0}, -0.1, 0.1)
+    with pytest.raises(ValueError):
+        landing_codes({3: 0.0}, -0.1, 0.0)
     with pytest.raises(ValueError):
         landings({0: KNOWN}, 4.8e9)
     with pytest.raises(ValueError):

@@ -102,8 +102,8 @@ def landings(tunings, target):
             for mode in (0, 1) for bank in range(BANKS)}
 
 
-def end_bands(table, win_low, win_high):
-    """Lowest and highest code whose landing lies inside the window [win_low, win_high].
+def landing_codes(table, win_low, win_high):
+    """Every code, in order, whose landing lies inside the window [win_low, win_high].
 
     table maps each code to its vctrl - vcm on target (None where it never gets there). These are
     the codes that the search and the one window step can leave the loop on.
@@ -122,7 +122,13 @@ def end_bands(table, win_low, win_high):
             inside.append(key)
     if not inside:
         raise ValueError("no band holds the target inside the vctrl window")
-    return min(inside), max(inside)
+    return sorted(inside)
+
+
+def end_bands(table, win_low, win_high):
+    """Lowest and highest code that the loop can be left on."""
+    inside = landing_codes(table, win_low, win_high)
+    return inside[0], inside[-1]
 
 
 # WORST CASE
