@@ -1,0 +1,83 @@
+# Loop model at the corners
+
+The model bench (`benches/model.py`) measures the blocks at its corner, fits the real-number model's
+parameters and works out the loop rows from them. Every run is schematic and uses the committed netlists.
+
+| parameter | run that gives it |
+|---|---|
+| a, b, d, e of each mode | one open-loop run of the oscillator with its loads a mode (the loop bench's deck): codes 0, 4, 12, 15 and 8 at vcm for 2.5 ns each, then vcm - 0.13, vcm and vcm + 0.13 V at code 8 for 5 ns each |
+| highest frequency | the high-mode run goes on to code 0 at vcm + 0.4 V |
+| vcm | the replica's common mode in both runs |
+| win_low, win_high | DC sweep of vctrl_window with vcm through 2 kOhm |
+| fll_i | DC run of fll_pump held up and held down from the bias block, with the top level's pump parameters |
+| det_gain | the loop bench's detector sweep at the 4.8 GHz code that lands nearest vcm |
+| filter_r, filter_c1, filter_c2 | loop_filter's values in the netlist, C2 with the varactors' small-signal load at each case's code and vctrl |
+| fll_narrow, fll_wide | design values (0.4 and 1.0 ns), because the PFD window transient does not fit the CPU budget |
+| hold_tau, div_free, osc_dead | the model's typical defaults |
+
+The bandwidth and phase margin come from `model/loop_design.py` with the half-period sampling delay. The detector
+gain is turned into pump current per radian of oscillator phase, which holds at both rates, and the pump code
+is the GAIN register's reset value (code 2, ratio 1.0). Lock and relock come from the lock testbench with the
+fitted parameters.
+
+## Tuning fit
+
+The bank steps are not binary. In the low mode at typical 1/f² rises by 3.5e-22 a code from code 0 to 4, by
+4.1e-22 from 4 to 8 and by 3.0e-22 from 8 to 12, so a straight line in the code misses code 8 by 7.5 MHz. We first fitted all four
+terms to all points at once. The bank misfit at code 8, where the vctrl steps run, then bent the vctrl
+parabola, and Kvco at code 8 came out as 166 MHz/V at vcm - 0.13 V and 49 MHz/V at vcm + 0.13 V. The frequencies
+themselves give 115 and 102 MHz/V over the two halves.
+
+The bank line (a, b) and the vctrl parabola (d, e) are now fitted apart, which gives 121 and 96 MHz/V there.
+The largest misfit of any measured point is 6 to 8 MHz at every corner (fit_error figures), about 60 mV of vctrl
+at the landing.
+
+## Cases
+
+At each rate every code whose landing vctrl lies inside the window is a case, and the rows take the worst. The
+lowest and highest of these codes are printed too. They are not enough on their own. When both modes hold the
+target, the lowest code lands low in the low mode and the highest high in the high mode, while the codes
+between them land near the window's other edges. At typical the worst bandwidth is at code 28 (high mode,
+bank 12, 132 mV below vcm), which is neither end.
+
+## Results
+
+`signoff sim signoff/tobrin.toml model --corner CORNER`, schematic:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| bandwidth, worst (MHz) | 3.50 | 1.68 | 4.87 |
+| bandwidth, range over the cases (MHz) | 2.86 to 3.50 | 1.68 to 2.01 | 4.56 to 4.87 |
+| phase margin, least (deg) | 57.6 | 59.6 | 53.3 |
+| lock, relock (µs) | 54.1, 54.5 | 54.1, 54.5 | 54.1, 54.5 |
+| highest frequency (GHz) | 5.095 | 5.079 | 5.060 |
+| divider margin (%) | 62.5 | 31.3 | 100, the top of the search |
+| detector gain (µA/ps) | 0.0342 | 0.0260 | 0.0420 |
+| Kvco over the cases (MHz/V) | 104 to 126 | 79 to 95 | 136 to 146 |
+| codes at 4.8 GHz, 4.6875 GHz | 1, 2, 28, 29 and 7 | 1, 27 and 6 | 28, 29 and 5, 6 |
+| window thresholds (mV) | -136.8, +135.2 | -128.9, +127.1 | -142.8, +143.1 |
+| helper pump current (µA) | 99.0 | 91.7 | 110.3 |
+| varactor load at the sweep code (pF) | 0.38 | 0.34 | 0.46 |
+| CPU (s) | 529 | 475 | 483 |
+
+With the halved filter resistor (tests/faults/halved_filter_resistor.patch) the bench gives 1.70 MHz and
+48.0 deg at typical (bandwidth 1.70 to 1.98 MHz over the cases). Lock and relock do not move.
+
+## Bandwidth at slow and fast
+
+The bandwidth misses at slow and fast, and the phase margin at fast. The detector gain times Kvco runs from
+2.06 (slow, code 27) to 6.13 µA/ps × MHz/V (fast, code 29), a 3.0:1 spread, while 2 to 4 MHz allows 1.94:1. Both
+terms rise from slow to fast. The GAIN register sets one code for each {mode, bank[3]} and cannot follow the
+corner, so the spread has to come down in the circuits (design review LR-5).
+
+## Helper pump current
+
+The top level instantiates fll_pump without a ratio, so it runs at the cell's default of 5 (99 µA at
+typical). The fll bench runs the pump at ratio 13 (257 µA), which is also the model's typical default. The
+bench reads the top level's instance parameters, so it follows whichever value the top level takes.
+
+## CPU
+
+The oscillator runs take about 210 s, the detector sweep about 220 s and the divider search about 95 s (five
+runs of 19 s, or one when the top of the search divides). The window, pump, varactor and lock runs add about
+15 s. The figures above were measured with up to three other simulations sharing the machine.
