@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Loop model at one corner: block measurements, the fit, and the loop, lock and divider figures."""
-
-import argparse
 import math
 import resource
 import sys
@@ -191,19 +188,18 @@ def helper_current(runner, vcm):
 
 # LOOP CASES
 def cases(tunings, window):
-    """(rate, code, vctrl - vcm) for every code that the loop can be left on at each rate, and the
-    lowest and highest of those codes at each rate.
+    """(rate, code, vctrl - vcm) for every code that the loop can be left on, and the end bands.
 
-    The end bands alone are not enough. When both modes hold the target, the lowest code lands low
-    in the low mode and the highest high in the high mode, and the codes between them land near
-    the window's other edges, where Kvco differs most.
+    Every such code is a case, because when both modes hold the target the lowest and highest codes
+    land mid-window and the codes between them land near the window's edges.
     """
     found, ends = [], {}
     for rate, f_ref in RATES.items():
         table = model_fit.landings(tunings, DIVIDE * f_ref)
         inside = model_fit.landing_codes(table, *window)
         ends[rate] = model_fit.end_bands(table, *window)
-        ngspice.log(BENCH, f"rate {rate}: codes " + ", ".join(f"{key} ({table[key] * 1e3:+.0f} mV)" for key in inside))
+        ngspice.log(BENCH, f"rate {rate}: codes " + ", ".join(
+            f"{key} ({table[key] * 1e3:+.0f} mV)" for key in inside))
         found += [(rate, key, table[key]) for key in inside]
     return found, ends
 
@@ -269,8 +265,6 @@ def lock_figures(runner, params):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
     env = ngspice.environment(BENCH)
     runner = loop_bench.Runner(env)
     figures = {}

@@ -1,5 +1,3 @@
-"""Fits and searches that turn the block benches into the loop model's parameters and cases."""
-
 import math
 from dataclasses import dataclass
 
