@@ -5,7 +5,7 @@ module logic_tb;
   localparam real RateZeroRef = 156.25e6;
   localparam real LockLimitUs = 200.0;
   localparam real HoldUs = 10.0;
-  localparam int  CycleLimit = 80000;     // 1 ms of ctrl_clk over the whole case
+  localparam int  CycleLimit = 160000;    // 2 ms of ctrl_clk, past every wait of the longest case
 
   logic       ctrl_clk, cnt_clk;
   logic       rst_n = 1'b0;
