@@ -58,7 +58,7 @@ bank 12, 132 mV below vcm), which is neither end.
 | window thresholds (mV) | -136.8, +135.2 | -128.9, +127.1 | -142.8, +143.1 |
 | helper pump current (µA) | 99.0 | 91.7 | 110.3 |
 | varactor load at the sweep code (pF) | 0.38 | 0.34 | 0.46 |
-| CPU (s) | 529 | 475 | 483 |
+| CPU (s) | 468 | 439 | 410 |
 
 With the halved filter resistor (tests/faults/halved_filter_resistor.patch) the bench gives 1.70 MHz and
 48.0 deg at typical (bandwidth 1.70 to 1.98 MHz over the cases). Lock and relock do not move.
@@ -78,6 +78,6 @@ bench reads the top level's instance parameters, so it follows whichever value t
 
 ## CPU
 
-The oscillator runs take about 210 s, the detector sweep about 220 s and the divider search about 95 s (five
-runs of 19 s, or one when the top of the search divides). The window, pump, varactor and lock runs add about
-15 s. The figures above were measured with up to three other simulations sharing the machine.
+The oscillator runs take 155 to 185 s, the detector sweep 185 to 200 s and the divider search about 80 s (five
+runs of 16 s, or one when the top of the search divides). The window, pump, varactor and lock runs add about
+15 s. With two more benches sharing the machine the same bench took 475 to 530 s a corner.
