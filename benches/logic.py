@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from tobrin_meas import model_run
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "logic"
+
+DEAD_DIV_FREE = 7.03e9 / 30    # div2_cml free-running at typical (divider bench), as if the chain followed it
+RESET_CYCLES = 4000            # least ctrl_clk cycles the reset test must check
+
+VDD = 1.8
+BAND_MARGIN = 10e6             # near cases sit this far beyond the model's reach, at the oscillator
+
+# CASES
+# Each case of logic_tb.sv with its extra plusargs, the checks it must print and the figures it must give.
+# The step cases narrow one side of the vctrl window, so the landing at vcm + 35 mV (rate 1) or at
+# vcm - 44 mV (159.667 MHz) reads outside it and the bank must step once toward the middle.
+CASES = {
+    "rate1": ({}, ("rate1_lock", "rate1_lock_holds", "rate1_status", "rate1_window", "code_readback",
+                   "count_readback", "ctrl_readback", "gain_default", "gain_readback", "gain_entry",
+                   "lock_kept_gain_write", "relock_rate0", "relock_rate0_holds", "relock_rate1",
+                   "relock_rate1_holds", "flags_clear"), ("lock_us", "relock_down_us", "relock_up_us")),
+    "rate0": ({}, ("rate0_lock", "rate0_lock_holds"), ()),
+    "midsearch": ({}, ("midsearch_searching", "midsearch_lock", "midsearch_holds"), ("midsearch_relock_us",)),
+    "loss": ({}, ("loss_first_lock", "loss_detected", "loss_sticky", "loss_relock", "loss_relock_holds",
+                  "loss_sticky_kept", "loss_sticky_cleared"), ()),
+    "override": ({}, ("override_first_lock", "override_readback", "override_code_lock",
+                      "override_mode_lock", "override_bank_lock", "override_released"), ()),
+    "step_high": ({"win_high": 0.02}, ("step_high_lock", "step_high_seen", "step_high_direction"),
+                  ("step_vctrl_before", "step_vctrl_after")),
+    "step_low": ({"win_low": -0.03, "reference": 159.667e6}, ("step_low_lock", "step_low_seen", "step_low_direction"),
+                 ("step_vctrl_before", "step_vctrl_after")),
+    "band_low": ({"reference": 145e6}, ("band_low_flag", "band_low_no_lock"), ("out_of_band",)),
+    "band_high": ({"reference": 175e6}, ("band_high_flag", "band_high_no_lock"), ("out_of_band",)),
+    "band_near_low": ({}, ("band_near_low_flag", "band_near_low_no_lock"), ("out_of_band",)),
+    "band_near_high": ({}, ("band_near_high_flag", "band_near_high_no_lock"), ("out_of_band",)),
+    "dead": ({"osc_dead": 1, "div_free": DEAD_DIV_FREE}, ("dead_flag", "dead_no_lock"), ("cal_fail",)),
+    "dead_silent": ({"osc_dead": 1, "div_free": 0}, ("dead_silent_flag", "dead_silent_no_lock"), ("cal_fail",)),
+}
+
+BAND_CASES = ("band_low", "band_high", "band_near_low", "band_near_high")
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
+
+
+def parse_figures(text):
+    """The name = number lines of a run. A garbled value or a repeated name raises."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"garbled figure line: {line.strip()!r}") from None
+        if name in figures:
+            raise ValueError(f"figure {name} printed twice")
+        figures[name] = number
+    return figures
+
+
+def count_checks(case, figures):
+    """(checks, failures) of one case. Missing, unknown or non-binary checks raise."""
+    _, expected, needed = CASES[case]
+    printed = {name[len("check_"):]: value for name, value in figures.items() if name.startswith("check_")}
+    missing = [name for name in expected if name not in printed]
+    unknown = [name for name in printed if name not in expected]
+    if missing or unknown:
+        raise ValueError(f"{case}: missing checks {missing}, unknown checks {unknown}")
+    for name, value in printed.items():
+        if value not in (0.0, 1.0):
+            raise ValueError(f"{case}: check {name} reads {value}, not 0 or 1")
+    absent = [name for name in ("checks", "failures") + tuple(needed) if name not in figures]
+    if absent:
+        raise ValueError(f"{case}: missing figures {absent}")
+    failures = sum(1 for value in printed.values() if value != 1.0)
+    if figures["checks"] != len(printed) or figures["failures"] != failures:
+        raise ValueError(f"{case}: testbench totals disagree with its check lines")
+    return len(printed), failures
+
+
+def inverse_square(params, band, code, offset):
+    """The model's tuning law, 1/f^2 at a mode ("low" or "high"), bank code and vctrl - vcm."""
+    a, b, d, e = (params[f"osc_{name}_{band}"] for name in "abde")
+    return a + b * code + d * offset + e * offset ** 2
+
+
+def band_reach(params):
+    """Lowest and highest oscillator frequency (Hz) of the model with vctrl between the rails.
+
+    The low end is the low mode, bank 15, vctrl at 0 V. The high end is the high mode, bank 0, at
+    the parabola's vertex, where the model stops the law, or at the supply if that comes first.
+    """
+    vcm = params["vcm"]
+    lowest = inverse_square(params, "low", 15, -vcm) ** -0.5
+    vertex = -params["osc_d_high"] / (2 * params["osc_e_high"])
+    highest = inverse_square(params, "high", 0, min(vertex, VDD - vcm)) ** -0.5
+    return lowest, highest
+
+
+def case_arguments(case, params):
+    """Plusargs of one case: the model's parameters with the case's own on top."""
+    arguments = {**params, **CASES[case][0]}
+    lowest, highest = band_reach(params)
+    if case == "band_near_low":
+        arguments["reference"] = (lowest - BAND_MARGIN) / 30
+    if case == "band_near_high":
+        arguments["reference"] = (highest + BAND_MARGIN) / 30
+    return arguments
+
+
+def run(command, workdir, log_name):
+    """Stdout of a command. A non-zero exit or an error or fatal line of the simulator raises."""
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (workdir / log_name).write_text(output)
+    failed = [line for line in output.splitlines() if model_run.FAILURE.search(line)]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"{Path(command[0]).name} failed in {log_name}: {failed[:1] or result.returncode}")
+    return result.stdout
+
+
+def compile_bench(top, sources, workdir):
+    image = workdir / f"{top}.vvp"
+    command = [model_run.tool("iverilog"), "-g2012", "-s", top, "-o", str(image)]
+    run(command + [str(path) for path in sources], workdir, f"{top}_compile.log")
+    return image
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+
+    # RESET TEST
+    image = compile_bench("reset_tb", rtl + [BENCH / "reset_tb.sv"], workdir)
+    reset = parse_figures(run([model_run.tool("vvp"), "-n", str(image)], workdir, "reset.log"))
+    if reset.get("reset_cycles_checked", 0) < RESET_CYCLES or "reset_unknown_outputs" not in reset:
+        raise RuntimeError("reset test printed too few checked cycles or no count")
+
+    # CLOSED-LOOP CASES
+    image = compile_bench("logic_tb", model_run.sources(ROOT) + [BENCH / "logic_tb.sv"], workdir)
+    checks = failures = 0
+    results = {}
+    for case in CASES:
+        command = [model_run.tool("vvp"), "-n", str(image), f"+case={case}"]
+        command += [model_run.plusarg(name, value) for name, value in case_arguments(case, model_run.TYPICAL).items()]
+        figures = parse_figures(run(command, workdir, f"{case}.log"))
+        case_checks, case_failures = count_checks(case, figures)
+        checks += case_checks
+        failures += case_failures
+        results[case] = figures
+
+    flagged_band = min(results[case]["out_of_band"] for case in BAND_CASES)
+    flagged_cal = min(results[case]["cal_fail"] for case in ("dead", "dead_silent"))
+    rate1 = results["rate1"]
+
+    print(f"failures = {failures}")
+    print(f"checks = {checks}")
+    print(f"out_of_band_flagged = {flagged_band:g}")
+    print(f"cal_fail_flagged = {flagged_cal:g}")
+    print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']:g}")
+    # Lock times only when every lock came, because the testbench marks a missing one with -1.
+    times = (rate1["lock_us"], rate1["relock_down_us"], rate1["relock_up_us"])
+    if min(times) > 0:
+        print(f"lock_us = {times[0]:.3f}")
+        print(f"relock_us = {max(times[1:]):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)
