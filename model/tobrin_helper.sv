@@ -14,7 +14,7 @@ module tobrin_helper #(
   output real  current               // into vctrl, A
 );
 
-  real fll_i = 258e-6;
+  real fll_i = 99e-6;       // fll_pump at its own ratio of 5
   real fll_narrow = 0.39e-9;
   real fll_wide = 0.99e-9;
   real centre_ps;

@@ -25,7 +25,7 @@ TYPICAL = {
     "filter_c1": 24.0e-12,
     "filter_c2": 1.62e-12,
     "hold_tau": 110e-9,
-    "fll_i": 258e-6,
+    "fll_i": 99e-6,  # fll_pump at its own ratio of 5, fll bench at typical
     "fll_narrow": 0.39e-9,
     "fll_wide": 0.99e-9,
     "win_low": -0.137,
