@@ -116,7 +116,7 @@ module logic_tb;
     real        took, took_down, took_up, reference, before_vctrl;
     bit         held, raised;
     logic [7:0] data, code, status;
-    logic [3:0] before_bank;
+    logic [3:0] before_bank, forced_bank;
     logic       before_mode, seen_low, seen_high;
 
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case given");
@@ -226,8 +226,10 @@ module logic_tb;
       check("override_code_lock", took > 0 && mode_h == code[4] && bank == code[3:0]);
       write_relock(3'd1, {2'b01, ~code[4], 1'b0, 4'd0}, took);
       check("override_mode_lock", took > 0 && mode_h == !code[4] && mode_l == code[4]);
-      write_relock(3'd1, {3'b000, 1'b1, code[3:0]}, took);
-      check("override_bank_lock", took > 0 && mode_h == code[4] && bank == code[3:0]);
+      // One band slower than the search's code, so the mode trial reads at most W/2 whatever the count's phase.
+      forced_bank = code[3:0] == 4'd15 ? 4'd15 : code[3:0] + 4'd1;
+      write_relock(3'd1, {3'b000, 1'b1, forced_bank}, took);
+      check("override_bank_lock", took > 0 && mode_h == code[4] && bank == forced_bank);
       // The search may land one band from the first code, because the count resolves about one band.
       write_relock(3'd1, 8'd0, took);
       check("override_released", took > 0 && !low && !high);
