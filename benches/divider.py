@@ -14,7 +14,7 @@ SOURCE_OHM = 200          # oscillator port impedance, each side
 AMPLITUDE_MAIN = 0.45     # V peak on each side, middle of the port swing
 AMPLITUDE_SWEEP = 0.3     # smallest port swing
 IBIAS = 100e-6
-WORKERS = 2
+WORKERS = 1
 
 # Port common mode of the oscillator at each corner.
 PORT_CM = {"typical": 0.75, "slow": 0.9, "fast": 0.6}

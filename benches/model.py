@@ -361,7 +361,7 @@ def main():
         "vcm_v": vcm,
         "filter_r_kohm": lf["r"] / 1e3,
         "filter_c1_pf": lf["c1"] * 1e12,
-        "filter_c2_netlist_pf": lf["c2"] * 1e12,
+        "filter_c2_pf": lf["c2"] * 1e12,
         "c_varactor_pf": sweep_band["c_varactor"] * 1e12,
         "win_low_mv": win_low * 1e3,
         "win_high_mv": win_high * 1e3,

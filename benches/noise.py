@@ -482,7 +482,7 @@ def main():
     # LOOP GAINS AT THE CORNER
     band = loop_bench.choose_band(runner)
     band["c_varactor"] = loop_bench.varactor_load(runner, band)
-    lf = ngspice.subckt_defaults(env["NETLIST"], "loop_filter")
+    lf = loop_bench.measured_filter(runner, band["vctrl"])
     lf["c2"] += band["c_varactor"]
 
     sweep = loop_bench.detector_sweep(runner, band)

@@ -338,17 +338,13 @@ def main():
     path = oscillator_deck(env)
     osc = oscillator(finish_oscillator(path, ngspice.start(path, "spur")))
 
+    # DETECTOR RUNS
+    figures = detector(env, osc, vdd)
+
     # KICK RUN
-    # The whole oscillator runs beside the detector runs, which take one worker.
     kick_path = kick_deck(env, osc["vcm"])
-    kick_process = ngspice.start(kick_path, "spur")
-    try:
-        figures = detector(env, osc, vdd)
-    except BaseException:
-        kick_process.kill()
-        raise
     (kick_dbc, kick_offset), (port_kick_dbc, _), carrier, kick_sampler = kick(
-        finish_oscillator(kick_path, kick_process), osc["frequency"])
+        finish_oscillator(kick_path, ngspice.start(kick_path, "spur")), osc["frequency"])
 
     usage = os.times()
     figures = {

@@ -82,27 +82,3 @@ def test_prepare_writes_single_thread_spiceinit(tmp_path):
     text = (folder / ".spiceinit").read_text()
     assert "set num_threads=1" in text.splitlines()
     assert "set ngbehavior=hsa" in text.splitlines()
-
-
-def test_spice_numbers():
-    assert ngspice.spice_number("16.3k") == pytest.approx(16.3e3)
-    assert ngspice.spice_number("24p") == pytest.approx(24e-12)
-    assert ngspice.spice_number("1.5Meg") == pytest.approx(1.5e6)
-    assert ngspice.spice_number("2m") == pytest.approx(2e-3)
-    assert ngspice.spice_number("1e-12") == pytest.approx(1e-12)
-    for garbled in ("", "k16", "1.2.3p", "{r}"):
-        with pytest.raises(ValueError):
-            ngspice.spice_number(garbled)
-
-
-def test_subckt_defaults(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt other a b r=1k\n.ends other\n"
-                       ".subckt loop_filter vctrl vcm hold vdd vss r=16.3k\n+ c1=24p c2=1.24p\nx1 a b c\n.ends\n")
-    assert ngspice.subckt_defaults(netlist, "loop_filter") == pytest.approx(
-        {"r": 16.3e3, "c1": 24e-12, "c2": 1.24e-12})
-    with pytest.raises(ValueError):
-        ngspice.subckt_defaults(netlist, "nokit_filter")
-    netlist.write_text(".subckt loop_filter a r=sixteen\n.ends\n")
-    with pytest.raises(ValueError):
-        ngspice.subckt_defaults(netlist, "loop_filter")

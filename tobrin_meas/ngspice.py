@@ -1,7 +1,6 @@
 """Running ngspice decks from the command benches."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -59,7 +58,7 @@ def finish(path, process, bench):
     return waves.read_table(data)
 
 
-def run_all(paths, bench, workers=2):
+def run_all(paths, bench, workers=1):
     """Run decks with at most `workers` ngspice processes at once; tables in the order given."""
     tables = [None] * len(paths)
     running = []
@@ -72,28 +71,3 @@ def run_all(paths, bench, workers=2):
         tables[done] = finish(done_path, process, bench)
     return tables
 
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
-
-
-def spice_number(text):
-    """Value of a SPICE number such as 16.3k, 24p or 1.5meg (case-insensitive)."""
-    match = NUMBER.fullmatch(text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def subckt_defaults(path, name):
-    """Default parameters {key: value} of subcircuit name in the netlist at path."""
-    lines = Path(path).read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            while index + 1 < len(lines) and lines[index + 1].startswith("+"):
-                index += 1
-                words += lines[index][1:].split()
-            pairs = [word.split("=", 1) for word in words[2:] if "=" in word]
-            return {key.lower(): spice_number(value) for key, value in pairs}
-    raise ValueError(f"{path}: no subcircuit {name}")
