@@ -23,33 +23,48 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, one block a 
 each size beside the device. The top level `analog/tobrin.spice` wires them with the datasheet's pins: both
 isolation buffers and samplers (core B carries a live copy of core A's), the unbiased dummies of the other
 core's CML loads, and the loop filter with the values that live in the loop_filter cell alone. The coil is a
-set of coupled pi models and sits outside the drawn core. The control logic (`tobrin_ctrl`), the real-number
-model, the noise budget and the oscillator layout are not built yet. They are listed in `signoff/pending` with
-every row that they will cover.
+set of coupled pi models and sits outside the drawn core. The control logic `tobrin_ctrl` is synthesisable
+SystemVerilog in `rtl/`, and `model/` holds real-number SystemVerilog models of the analog blocks around it. The
+oscillator layout, the logic's OpenROAD flow and the datasheet are not built yet. They are listed in
+`signoff/pending` with every row that they will cover.
 
 ## Results
 
-All figures are from schematic runs of the committed netlists, with junction areas and estimated wire loads.
-Nothing is drawn or extracted yet, and the model does not exist yet. Typical is tt, 1.8 V, 27 °C; slow is ss,
-1.71 V, 125 °C with high resistors and capacitors; fast is ff, 1.89 V, -40 °C with low resistors and
-capacitors. Each figure comes from `signoff sim signoff/tobrin.toml BENCH --corner CORNER`, one bench at one
-corner, on the netlists of this commit.
+Every figure comes from the schematic, with junction areas and estimated wire loads, or from the real-number
+model fitted to schematic runs at the same corner (marked model). Nothing is drawn or extracted yet. Typical is
+tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff, 1.89 V, -40 °C with
+low resistors and capacitors. The last column names the bench and its run. "CI" is the whole CI run on a clean
+clone, and "sim" is `signoff sim signoff/tobrin.toml BENCH --corner CORNER` on the netlists of this commit.
 
-| row | limit | typical | slow | fast | bench |
+| row | limit | typical | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 0.65 | 3.30 | 0.24 | loop |
-| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 6.0 | 2.2 | 6.2 | loop |
-| power in lock (mW), transistor run | at most 36 | 25.3 | 22.5 | 28.9 | loop |
-| lowest frequency (GHz) | at most 4.65 | 4.481 | 4.432 | 4.526 | tuning |
-| highest frequency (GHz) | at least 4.88 | 5.082 | 5.054 | 5.100 | tuning |
-| least band overlap (MHz) | at least 1 | 78.1 | 58.1 | 86.3 | tuning |
-| high and low mode start, mode change | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | vco_mode |
-| other resonance, high / low mode (dBc) | at most -40 | -81.4 / -92.4 | -68.8 / -92.1 | -84.6 / -93.4 | vco_mode |
-| core synchronisation, high / low (deg) | at most 10 | 0.35 / 0.25 | 0.60 / 0.47 | 0.13 / 0.08 | vco_mode |
-| the same over 8 mismatch samples (worst) | as above | -76.7 dBc, 0.44 deg, all start | | | vco_mode |
-| output swing at the serializer input (mVppd) | at least 400 | 981 | 1033 | 857 | vco_mode |
-| reference spur, kick at the output (dBc) | at most -45 | -86.6 | -93.6 | -90.9 | spur |
-| reference spur, vctrl ripple (dBc) | at most -45 | -86.8 | -95.1 | -86.2 | spur |
+| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 0.65 | 3.30 | 0.24 | loop, CI |
+| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 6.0 | 2.2 | 6.2 | loop, CI |
+| phase-step response, model against the settling run (%) | at most 20 | 8.5 | 8.9 | 17.8 | loop, sim |
+| power in lock (mW), transistor run | at most 36 | 25.3 | 22.5 | 28.9 | loop, CI |
+| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | 3.56 | **1.96** | **4.61** | model, sim |
+| phase margin, least (deg), model | at least 55 | 57.2 | 60.0 | 56.1 | model, sim |
+| lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model, sim |
+| relock after a rate write (µs), model | at most 80 | 54.5 | 54.5 | 54.5 | model, sim |
+| divider margin over the highest frequency (%) | at least 5 | 62.5 | 31.3 | 100 or more | model, sim |
+| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | **2.64** | **2.56** | **2.56** | noise, sim |
+| lowest frequency (GHz) | at most 4.65 | 4.481 | 4.432 | 4.526 | tuning, CI |
+| highest frequency (GHz) | at least 4.88 | 5.082 | 5.054 | 5.100 | tuning, CI |
+| least band overlap (MHz) | at least 1 | 78.1 | 58.1 | 86.3 | tuning, CI |
+| high and low mode start, mode change | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | vco_mode, CI |
+| other resonance, high / low mode (dBc) | at most -40 | -81.4 / -92.4 | -68.8 / -92.1 | -84.6 / -93.4 | vco_mode, CI |
+| core synchronisation, high / low (deg) | at most 10 | 0.35 / 0.25 | 0.60 / 0.47 | 0.13 / 0.08 | vco_mode, CI |
+| the same over 8 mismatch samples (worst) | as above | -76.7 dBc, 0.44 deg, all start | | | vco_mode, CI |
+| output swing at the serializer input (mVppd) | at least 400 | 981 | 1033 | 857 | vco_mode, CI |
+| reference spur, kick at the output (dBc) | at most -45 | -86.6 | -93.6 | -90.9 | spur, CI |
+| reference spur, vctrl ripple (dBc) | at most -45 | -86.8 | -95.1 | -86.2 | spur, CI |
+| logic bench, failed checks of 52 | 0 | 0 | | | logic, sim |
+| target outside every band flagged, dead oscillator flagged | 1, 1 | 1, 1 | | | logic, sim |
+| unknown outputs after reset, Icarus | 0 | 0 | | | logic, sim |
+| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 51.6 | 90.6 | 33.0 | noise, sim |
+
+Figures in bold miss their row, and both rows stay in `signoff/pending`. The logic rows are judged at typical
+alone, because the logic bench runs on the model and simulates no transistor corner.
 
 The loop figures come from the loop bench's two runs, which stand in for a whole transistor run of about
 1 µs because that would take more than 30 CPU minutes a corner (doc/notes/loop_cpu_time.md). The settling run
@@ -62,13 +77,73 @@ in lock a few ps from the lock point after the cores start, and runs ten referen
 divider's count and a correction of the right sign, and gives the power. The bench finds the code, vctrl,
 filter voltages and reference delay at each corner itself (doc/notes/loop_start.md). At slow the loop gain
 (detector gain times Kvco) is 0.45 of typical's, so the settling run's error swings to -6.3 ps near 0.55 µs and
-comes back to 3.3 ps by 1 µs. Holding the loop gain over corners is left to the pump's gain code and the model
-(design review LR-5).
+comes back to 3.3 ps by 1 µs.
+
+The settling run's sampling-edge timing against the lock point is also the loop's phase-step response. The loop
+bench runs the real-number model's sampler loop from the same step with the same fitted oscillator, detector
+gain and filter, and reports the largest difference of the two responses, each as a fraction of its own step
+(loop.step_err_pct). The model is slower than the settling run at fast, because the detector is steeper near
+its zero than the sine it is modelled as.
 
 The mode rows are measured with the sampler clocks running at 160 MHz, as in operation. The kick spur sits at
 the floor of the spur bench's 37.5 ns window. The spur figures at slow and fast were run with the loop filter's
 earlier values (10 kΩ, 40 pF, 2 pF), the typical ones with the committed values. Power includes a logic
-estimate of 0.5 mW until the logic is synthesised.
+estimate of 0.5 mW until the logic goes through the flow.
+
+## Loop model and bandwidth
+
+The model bench (`benches/model.py`, doc/notes/model_bench.md) measures the blocks at its corner, fits the
+real-number model and works out the loop rows. Per mode the oscillator is fitted as
+1/f² = a + b·bank + d·(vctrl - vcm) + e·(vctrl - vcm)² from open-loop runs with its loads. The detector gain comes
+from the loop bench's detector sweep, the filter from an AC run of loop_filter, and the window thresholds and
+helper pump current from short DC runs. Bandwidth and phase margin are worked out for every code that the search
+and the window step can leave the loop on, at both rates, and the rows take the worst. Lock and relock come from
+running `tobrin_ctrl` around the fitted model in Icarus (`model/lock_tb.sv`).
+
+| figure (model bench, sim) | typical | slow | fast |
+|---|---|---|---|
+| Kvco over the landing codes (MHz/V) | 104 to 126 | 79 to 95 | 136 to 146 |
+| detector gain (µA/ps) | 0.0349 | 0.0260 | 0.0461 |
+| filter R, C1, C2 at the corner | 16.3 kΩ, 24.0 pF, 1.27 pF | 19.5 kΩ, 27.0 pF, 1.44 pF | 13.6 kΩ, 21.2 pF, 1.11 pF |
+| bandwidth over the cases (MHz) | 2.92 to 3.56 | 1.96 to 2.38 | 4.30 to 4.61 |
+
+The bandwidth misses at slow and fast because the loop gain spreads about 2.3:1 from slow to fast against the
+1.94:1 that 2 to 4 MHz allows. Kvco carries most of it: the varactor's curve moves by about ±135 mV with
+process against its bias, and the landing sits on a bent part of the curve (doc/notes/loop_gain_spread.md). A
+pump gain code per corner and a pump degeneration in xhigh poly were tried and do not close it.
+
+## Noise
+
+The noise bench (`benches/noise.py`, doc/notes/noise_estimate.md) gives an estimate, not a measured random
+jitter. The oscillator's impulse sensitivity comes from twenty charge kicks in one transient of the core with
+its loads, and its device noise from .noise at eight points of the cycle. The reference path, sampler, pump,
+filter and bias noise come from .noise at the locked operating point, and the loop's transfer functions from
+model/loop_design.py with the gains measured at the corner. doc/plots/phase_noise_slow.png shows the sources
+at slow.
+
+| part of the jitter (ps rms, estimate, noise bench, sim) | typical | slow | fast |
+|---|---|---|---|
+| oscillator | 0.08 | 0.13 | 0.07 |
+| reference path | 0.40 | 0.37 | 0.44 |
+| sampler and pump | 0.14 | 0.16 | 0.13 |
+| filter | 0.06 | 0.06 | 0.05 |
+| bias and supply | 2.60 | 2.52 | 2.52 |
+| free-running phase noise at 1 MHz (dBc/Hz) | -115.8 | -114.6 | -115.9 |
+
+The bias noise reaches both tails through the unfiltered mirror gate gtail, and the cores move by about
+3 MHz per µA of tail current, so it sets the jitter and the ripple figure (doc/notes/oscillator_tail_noise.md).
+A low-pass on gtail with a start-up bypass is the fix, and a tail that follows the supply less for the ripple.
+
+## Control logic
+
+`tobrin_ctrl` (rtl/) runs on ctrl_clk with its frequency counter in the cnt_clk domain behind a request and
+acknowledge handshake. It holds the start-up sequence, the SAR search over {mode, bank} with the tails off
+across a mode change, the helper, the hand-over, the vctrl window step, lock and loss-of-lock detection, the
+end of an attempt with out_of_band or cal_fail, and the register block. Yosys synthesises it to 1344 cells and
+177 flops with no latch. The logic bench (`benches/logic.py`) closes the loops around the model in 13 cases
+with 52 counted checks, among them a target outside every band, a dead oscillator whose divider free-runs, a
+rate write during a search and a reference step that loses lock. The Icarus reset test checks every output for
+x or z after reset with unknown inputs.
 
 Project rows (signoff/tobrin.toml), met at typical, slow and fast: the helper PFD reports with its pump off,
 the switched-off pump's charge, the vctrl window's misreads and offsets (fll bench), and a start from rest in
@@ -88,7 +163,7 @@ Block benches that carry no row of the specification (schematic, typical unless 
 | dividers | divide by 30 from 4.2 to 6.0 GHz at 0.3 V peak | typical, slow and fast | divider |
 | dividers | div2_cml free-running frequency, chain output with no input | 7.03 GHz, no output | divider |
 | helper PFD | narrow / wide window | ±0.39 / ±0.99 ns | fll |
-| helper pump | up / down current at ratio 13, mismatch | 257 / 260 µA, 3.3% | fll |
+| helper pump | up / down current at its own ratio of 5, mismatch | 98.8 / 100.0 µA, 3.3% | fll, sim |
 | vctrl window | thresholds against vcm | -137 / +135 mV | fll |
 | loop filter | R, C1, C2 (measured), zero, pole | 16.3 kΩ, 24.0 pF, 1.27 pF, 0.41 MHz, 8.1 MHz | fll |
 | bias | ib_vco, ib_cml, ib_pump, ib_fll, ib_buf, ib_ssa | 100, 100, 20, 20, 100, 100 µA | bias |
@@ -107,13 +182,14 @@ The tests, as CI runs them (`.ci/run` installs what they use first):
     make test
 
 `make test` runs the measurement tests with pytest and then `signoff run` on every configuration in
-`signoff/`. `make sim BENCH=tuning CORNER=slow` runs one bench at one corner while designing. Both targets
-install the measurement package first.
+`signoff/`. `make sim BENCH=tuning CORNER=slow` runs one bench at one corner while designing. `make crossings`
+runs each block's shortest bench at the corner crossings that the specification's ranges allow, outside CI
+(doc/notes/corner_crossings.md). Every target that runs a bench installs the measurement package first.
 
 The project needs the `signoff` command, which judges what the project builds and is not part of it. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list, which CI prints. The other tools are ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, with
-Python 3.11, NumPy, SciPy, Matplotlib and pytest.
+Python 3.11, NumPy, SciPy, Matplotlib and pytest, and Icarus Verilog for the logic and the model.
 
 ## Layout of the project
 
@@ -121,8 +197,9 @@ Python 3.11, NumPy, SciPy, Matplotlib and pytest.
 |---|---|
 | `analog/` | one subcircuit a block, and the top level `tobrin.spice` |
 | `benches/` | ngspice decks and the command benches that run them, with bench-only models in `benches/lib/` |
-| `tobrin_meas/` | measurements on ngspice tables (crossings, spectra, phase, power, lock error and lock point) |
-| `model/` | the loop calculation that sets the filter and pump from measured gains |
+| `tobrin_meas/` | measurements on ngspice tables (crossings, spectra, phase, power, lock error and lock point), the model fit, the noise budget and the Icarus runner |
+| `rtl/` | the control logic `tobrin_ctrl`, synthesisable SystemVerilog |
+| `model/` | real-number SystemVerilog models of the analog blocks with their testbenches, and the loop calculation |
 | `signoff/` | the configuration, the locked specification tables and the pending list |
 | `tests/` | pytest tests, test inputs written here (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | the design review table, design notes and plots |
@@ -140,6 +217,9 @@ other simulations shared it (so the figures can move by some tens of percent):
 | vco_start | 1.3 to 1.6 min | 3 corners, and the planted fault at 3 corners |
 | spur | 5.7 to 7.8 min, the oscillator and kick runs included | 3 corners |
 | fll | 2.7 to 3.3 min | 3 corners |
+| model | 6.6 to 7.6 min, about 4 of them the detector sweep | 3 corners, and the planted fault at 3 corners |
+| noise | 8.1 to 9.4 min, about 6 of them the loop bench's band choice and sweep | 3 corners |
+| logic | 0.7 min | once, and the planted fault once |
 | divider | 3.7 min | none (no row yet, `make sim BENCH=divider`) |
 | ss_buffer, bias, buffer | under 10 s each | none (no row yet) |
 
