@@ -137,8 +137,9 @@ marked "planned, not yet run".
        to every oscillator bench's loads cost back most of what the shorter benches saved. The loop bench
        now runs the specification's two-run replacement (a 1 us settling run with an analog behavioural
        oscillator and divider, and ten reference cycles on transistors), but that still takes about
-       50 CPU minutes a corner, so the total stays above 200 CPU minutes; cheaper oscillator benches and
-       a cheaper transistor run are still open.
+       48 CPU minutes a corner. With the model and noise benches the whole CI took 334 CPU minutes, so
+       cheaper oscillator benches, a cheaper transistor run and a shorter model bench for its fault are
+       still open.
      - CPU table in the README and the CI log
    * - LR-4
      - The spur bench saw only the vctrl ripple and the mode bench held the sampler clocks still, so both rows

@@ -33,35 +33,36 @@ oscillator layout, the logic's OpenROAD flow and the datasheet are not built yet
 Every figure comes from the schematic, with junction areas and estimated wire loads, or from the real-number
 model fitted to schematic runs at the same corner (marked model). Nothing is drawn or extracted yet. Typical is
 tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff, 1.89 V, -40 °C with
-low resistors and capacitors. The last column names the bench and its run. "CI" is the whole CI run on a clean
-clone, and "sim" is `signoff sim signoff/tobrin.toml BENCH --corner CORNER` on the netlists of this commit.
+low resistors and capacitors. Every figure comes from the whole CI run on a clean clone of commit 2baf0a8
+(`signoff run signoff/tobrin.toml`), unless it is marked "sim", which is `signoff sim signoff/tobrin.toml BENCH
+--corner CORNER` on the same netlists.
 
-| row | limit | typical | slow | fast | bench, run |
+| row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 0.65 | 3.30 | 0.24 | loop, CI |
-| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 6.0 | 2.2 | 6.2 | loop, CI |
-| phase-step response, model against the settling run (%) | at most 20 | 8.5 | 8.9 | 17.8 | loop, sim |
-| power in lock (mW), transistor run | at most 36 | 25.3 | 22.5 | 28.9 | loop, CI |
-| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | 3.56 | **1.96** | **4.61** | model, sim |
-| phase margin, least (deg), model | at least 55 | 57.2 | 60.0 | 56.1 | model, sim |
-| lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model, sim |
-| relock after a rate write (µs), model | at most 80 | 54.5 | 54.5 | 54.5 | model, sim |
-| divider margin over the highest frequency (%) | at least 5 | 62.5 | 31.3 | 100 or more | model, sim |
-| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | **2.64** | **2.56** | **2.56** | noise, sim |
-| lowest frequency (GHz) | at most 4.65 | 4.481 | 4.432 | 4.526 | tuning, CI |
-| highest frequency (GHz) | at least 4.88 | 5.082 | 5.054 | 5.100 | tuning, CI |
-| least band overlap (MHz) | at least 1 | 78.1 | 58.1 | 86.3 | tuning, CI |
-| high and low mode start, mode change | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | vco_mode, CI |
-| other resonance, high / low mode (dBc) | at most -40 | -81.4 / -92.4 | -68.8 / -92.1 | -84.6 / -93.4 | vco_mode, CI |
-| core synchronisation, high / low (deg) | at most 10 | 0.35 / 0.25 | 0.60 / 0.47 | 0.13 / 0.08 | vco_mode, CI |
-| the same over 8 mismatch samples (worst) | as above | -76.7 dBc, 0.44 deg, all start | | | vco_mode, CI |
-| output swing at the serializer input (mVppd) | at least 400 | 981 | 1033 | 857 | vco_mode, CI |
-| reference spur, kick at the output (dBc) | at most -45 | -86.6 | -93.6 | -90.9 | spur, CI |
-| reference spur, vctrl ripple (dBc) | at most -45 | -86.8 | -95.1 | -86.2 | spur, CI |
-| logic bench, failed checks of 52 | 0 | 0 | | | logic, sim |
-| target outside every band flagged, dead oscillator flagged | 1, 1 | 1, 1 | | | logic, sim |
-| unknown outputs after reset, Icarus | 0 | 0 | | | logic, sim |
-| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 51.6 | 90.6 | 33.0 | noise, sim |
+| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 0.65 | 3.30 | 0.24 | loop |
+| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 6.0 | 2.2 | 6.2 | loop |
+| phase-step response, model against the settling run (%) | at most 20 | 8.5 | 8.9 | 17.8 | loop |
+| power in lock (mW), transistor run | at most 36 | 25.3 | 22.5 | 28.9 | loop |
+| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | 3.56 | **1.96** | **4.61** | model |
+| phase margin, least (deg), model | at least 55 | 57.2 | 60.0 | 56.1 | model |
+| lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model |
+| relock after a rate write (µs), model | at most 80 | 54.5 | 54.5 | 54.5 | model |
+| divider margin over the highest frequency (%) | at least 5 | 62.5 | 31.3 | 100 or more | model |
+| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | **2.62** | **2.37** | **2.55** | noise |
+| lowest frequency (GHz) | at most 4.65 | 4.486 | 4.440 | 4.527 | tuning |
+| highest frequency (GHz) | at least 4.88 | 5.087 | 5.064 | 5.102 | tuning |
+| least band overlap (MHz) | at least 1 | 78.6 | 58.5 | 86.7 | tuning |
+| high and low mode start, mode change | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | vco_mode |
+| other resonance, high / low mode (dBc) | at most -40 | -78.2 / -91.1 | -71.3 / -82.5 | -86.6 / -92.1 | vco_mode |
+| core synchronisation, high / low (deg) | at most 10 | 0.35 / 0.25 | 0.60 / 0.47 | 0.13 / 0.08 | vco_mode |
+| the same over 8 mismatch samples (worst) | as above | -76.8 dBc, 0.45 deg, all start | | | vco_mode |
+| output swing at the serializer input (mVppd) | at least 400 | 980 | 1032 | 857 | vco_mode |
+| reference spur, kick at the output (dBc) | at most -45 | -86.6 | -92.6 | -85.9 | spur |
+| reference spur, vctrl ripple (dBc) | at most -45 | -86.8 | -90.8 | -81.9 | spur |
+| logic bench, failed checks of 52 | 0 | 0 | | | logic |
+| target outside every band flagged, dead oscillator flagged | 1, 1 | 1, 1 | | | logic |
+| unknown outputs after reset, Icarus | 0 | 0 | | | logic |
+| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 50.8 | 81.3 | 35.0 | noise |
 
 Figures in bold miss their row, and both rows stay in `signoff/pending`. The logic rows are judged at typical
 alone, because the logic bench runs on the model and simulates no transistor corner.
@@ -86,9 +87,8 @@ gain and filter, and reports the largest difference of the two responses, each a
 its zero than the sine it is modelled as.
 
 The mode rows are measured with the sampler clocks running at 160 MHz, as in operation. The kick spur sits at
-the floor of the spur bench's 37.5 ns window. The spur figures at slow and fast were run with the loop filter's
-earlier values (10 kΩ, 40 pF, 2 pF), the typical ones with the committed values. Power includes a logic
-estimate of 0.5 mW until the logic goes through the flow.
+the floor of the spur bench's 37.5 ns window. Power includes a logic estimate of 0.5 mW until the logic goes
+through the flow.
 
 ## Loop model and bandwidth
 
@@ -100,7 +100,7 @@ helper pump current from short DC runs. Bandwidth and phase margin are worked ou
 and the window step can leave the loop on, at both rates, and the rows take the worst. Lock and relock come from
 running `tobrin_ctrl` around the fitted model in Icarus (`model/lock_tb.sv`).
 
-| figure (model bench, sim) | typical | slow | fast |
+| figure (model bench) | typical | slow | fast |
 |---|---|---|---|
 | Kvco over the landing codes (MHz/V) | 104 to 126 | 79 to 95 | 136 to 146 |
 | detector gain (µA/ps) | 0.0349 | 0.0260 | 0.0461 |
@@ -121,13 +121,13 @@ filter and bias noise come from .noise at the locked operating point, and the lo
 model/loop_design.py with the gains measured at the corner. doc/plots/phase_noise_slow.png shows the sources
 at slow.
 
-| part of the jitter (ps rms, estimate, noise bench, sim) | typical | slow | fast |
+| part of the jitter (ps rms, estimate, noise bench) | typical | slow | fast |
 |---|---|---|---|
-| oscillator | 0.08 | 0.13 | 0.07 |
+| oscillator | 0.08 | 0.12 | 0.07 |
 | reference path | 0.40 | 0.37 | 0.44 |
-| sampler and pump | 0.14 | 0.16 | 0.13 |
-| filter | 0.06 | 0.06 | 0.05 |
-| bias and supply | 2.60 | 2.52 | 2.52 |
+| sampler and pump | 0.14 | 0.17 | 0.12 |
+| filter | 0.05 | 0.06 | 0.05 |
+| bias and supply | 2.58 | 2.34 | 2.51 |
 | free-running phase noise at 1 MHz (dBc/Hz) | -115.8 | -114.6 | -115.9 |
 
 The bias noise reaches both tails through the unfiltered mirror gate gtail, and the cores move by about
@@ -158,8 +158,8 @@ Block benches that carry no row of the specification (schematic, typical unless 
 | oscillator | mode ratio | 1.047 | vco_mode |
 | isolation buffer | swing into the sampler, typical / slow / fast | 424 / 391 / 450 mV differential peak | ss_buffer |
 | isolation buffer | reverse isolation, supply current, port load | 47 dB, 1.16 mA, 66 fF | ss_buffer |
-| detector | gain, held slope at the lock point | 0.034 µA/ps, 11.3 mV/ps (slow 0.025, 9.9; fast 0.042, 12.3) | loop, sweep |
-| loop, transistor run | count, detector gain from the filter's charge | 29.9997, 0.0333 µA/ps (slow 29.9997, 0.0249; fast 29.9995, 0.051, CI run before C2 took the measured varactor load) | loop |
+| detector | gain (three-harmonic slope), held slope at the lock point | 0.0349 µA/ps, 11.3 mV/ps (slow 0.0247, 9.9; fast 0.0462, 12.3) | loop, sweep |
+| loop, transistor run | count, detector gain from the filter's charge | 29.9998, 0.0337 µA/ps (slow 29.9997, 0.0264; fast 29.9996, 0.0447) | loop |
 | dividers | divide by 30 from 4.2 to 6.0 GHz at 0.3 V peak | typical, slow and fast | divider |
 | dividers | div2_cml free-running frequency, chain output with no input | 7.03 GHz, no output | divider |
 | helper PFD | narrow / wide window | ±0.39 / ±0.99 ns | fll |
@@ -211,19 +211,20 @@ other simulations shared it (so the figures can move by some tens of percent):
 
 | bench | CPU a corner | runs in a signoff run |
 |---|---|---|
-| loop | 46 min: 25 min settling run, 15 min transistor run, 6 min open-loop runs and sweep | 3 corners |
+| loop | 47 to 49 min: 27 min settling run, 14 min transistor run, 7 min open-loop runs, sweep and model step | 3 corners |
 | tuning | 6.9 to 7.7 min, the most at typical, where one deck runs twice | 3 corners |
 | vco_mode | 7.5 to 8.3 min | 3 corners and 8 mismatch samples at typical |
 | vco_start | 1.3 to 1.6 min | 3 corners, and the planted fault at 3 corners |
-| spur | 5.7 to 7.8 min, the oscillator and kick runs included | 3 corners |
+| spur | 5.6 to 6.8 min, the oscillator and kick runs included | 3 corners |
 | fll | 2.7 to 3.3 min | 3 corners |
-| model | 6.6 to 7.6 min, about 4 of them the detector sweep | 3 corners, and the planted fault at 3 corners |
-| noise | 8.1 to 9.4 min, about 6 of them the loop bench's band choice and sweep | 3 corners |
+| model | 8.5 to 9.0 min, about 4 of them the detector sweep | 3 corners, and the planted fault at 3 corners |
+| noise | 8.3 to 9.7 min, about 6 of them the loop bench's band choice and sweep | 3 corners |
 | logic | 0.7 min | once, and the planted fault once |
 | divider | 3.7 min | none (no row yet, `make sim BENCH=divider`) |
 | ss_buffer, bias, buffer | under 10 s each | none (no row yet) |
 
-The last CI run on a clean clone took 262 CPU minutes (15,728 s of user time) and 61 minutes on this machine's
-8 cores, more than the 200 CPU minutes that CI may use, because the isolation buffers and their samplers made
-every oscillator run slower and the loop bench's two runs still take about 46 CPU minutes a corner. It is listed
-in `signoff/pending` (ci_cpu_time). The loop bench, listed first, sets CI's wall time.
+The last CI run on a clean clone (commit 2baf0a8) took 334 CPU minutes (20,059 s of user time) and 84 minutes
+on this machine's 8 cores, more than the 200 CPU minutes that CI may use. The loop bench's two runs take about
+48 CPU minutes a corner, and the model and noise benches each repeat the loop bench's band choice and detector
+sweep at every corner. The planted faults ran one after the other for 15.5 minutes at the end. It is listed in
+`signoff/pending` (ci_cpu_time). The loop bench, listed first, sets most of CI's wall time.

@@ -11,7 +11,7 @@ parameters and works out the loop rows from them. Every run is schematic and use
 | win_low, win_high | DC sweep of vctrl_window with vcm through 2 kOhm |
 | fll_i | DC run of fll_pump held up and held down from the bias block, with the top level's pump parameters |
 | det_gain | the loop bench's detector sweep at the 4.8 GHz code that lands nearest vcm |
-| filter_r, filter_c1, filter_c2 | loop_filter's values in the netlist, C2 with the varactors' small-signal load at each case's code and vctrl |
+| filter_r, filter_c1, filter_c2 | AC run of loop_filter at the corner (the loop bench's), C2 with the varactors' small-signal load at each case's code and vctrl |
 | fll_narrow, fll_wide | design values (0.4 and 1.0 ns), because the PFD window transient does not fit the CPU budget |
 | hold_tau, div_free, osc_dead | the model's typical defaults |
 
@@ -42,17 +42,22 @@ bank 12, 132 mV below vcm), which is neither end.
 
 ## Results
 
-`signoff sim signoff/tobrin.toml model --corner CORNER`, schematic:
+From the CI run of commit 2baf0a8, schematic. The first runs took the filter from the netlist's defaults, which
+leave out the resistor and capacitor corners, and gave 1.68 and 4.87 MHz and 53.3 deg at fast. The rows below
+the margin are from `signoff sim signoff/tobrin.toml model --corner CORNER` on those first runs, and the filter
+does not move them.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| bandwidth, worst (MHz) | 3.50 | 1.68 | 4.87 |
-| bandwidth, range over the cases (MHz) | 2.86 to 3.50 | 1.68 to 2.01 | 4.56 to 4.87 |
-| phase margin, least (deg) | 57.6 | 59.6 | 53.3 |
+| bandwidth, worst (MHz) | 3.56 | 1.96 | 4.61 |
+| bandwidth, range over the cases (MHz) | 2.92 to 3.56 | 1.96 to 2.38 | 4.30 to 4.61 |
+| phase margin, least (deg) | 57.2 | 60.0 | 56.1 |
+| filter R, C1, C2 (kΩ, pF, pF) | 16.3, 24.0, 1.27 | 19.5, 27.0, 1.44 | 13.6, 21.2, 1.11 |
+| CPU in CI (s) | 537 | 507 | 508 |
 | lock, relock (µs) | 54.1, 54.5 | 54.1, 54.5 | 54.1, 54.5 |
 | highest frequency (GHz) | 5.095 | 5.079 | 5.060 |
 | divider margin (%) | 62.5 | 31.3 | 100, the top of the search |
-| detector gain (µA/ps) | 0.0342 | 0.0260 | 0.0420 |
+| detector gain, sine fit (µA/ps) | 0.0342 | 0.0260 | 0.0420 |
 | Kvco over the cases (MHz/V) | 104 to 126 | 79 to 95 | 136 to 146 |
 | codes at 4.8 GHz, 4.6875 GHz | 1, 2, 28, 29 and 7 | 1, 27 and 6 | 28, 29 and 5, 6 |
 | window thresholds (mV) | -136.8, +135.2 | -128.9, +127.1 | -142.8, +143.1 |
@@ -60,8 +65,14 @@ bank 12, 132 mV below vcm), which is neither end.
 | varactor load at the sweep code (pF) | 0.38 | 0.34 | 0.46 |
 | CPU (s) | 468 | 439 | 410 |
 
+The detector gain is now the slope of a three-harmonic fit (0.0349, 0.0260 and 0.0461 µA/ps in the CI run),
+as doc/notes/model_agreement.md describes.
+
 With the halved filter resistor (tests/faults/halved_filter_resistor.patch) the bench gives 1.70 MHz and
-48.0 deg at typical (bandwidth 1.70 to 1.98 MHz over the cases). Lock and relock do not move.
+48.0 deg at typical (bandwidth 1.70 to 1.98 MHz over the cases). Lock and relock do not move. signoff judges
+the fault on the phase margin row, because the bandwidth row misses at slow and fast without it, and a fault
+on a row that already fails can catch nothing. The first CI run with the fault on the bandwidth row failed its
+faults check for that reason.
 
 ## Bandwidth at slow and fast
 
