@@ -34,7 +34,8 @@ marked "planned, not yet run".
      - blocks bandwidth
      - Crossover 1.8 MHz, zero 0.40 MHz, pole 8.1 MHz, giving 2.8 MHz closed loop and 63 degrees. The model
        reports the closed-loop bandwidth.
-     - model/loop_design.py and its tests; model bench (model.bw_mhz, model.pm_deg)
+     - model/loop_design.py and its tests; model bench (model.bw_mhz, model.pm_deg) and the halved filter
+       resistor fault
    * - DR-3
      - The four gain spreads stacked at one corner give x0.62 to x1.53 against the x0.72 to x1.40 that 2 to
        4 MHz allows.
