@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -45,27 +43,6 @@ CASES = {
 }
 
 BAND_CASES = ("band_low", "band_high", "band_near_low", "band_near_high")
-
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
-
-
-def parse_figures(text):
-    """The name = number lines of a run. A garbled value or a repeated name raises."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise ValueError(f"garbled figure line: {line.strip()!r}") from None
-        if name in figures:
-            raise ValueError(f"figure {name} printed twice")
-        figures[name] = number
-    return figures
-
 
 def count_checks(case, figures):
     """(checks, failures) of one case. Missing, unknown or non-binary checks raise."""
@@ -117,43 +94,25 @@ def case_arguments(case, params):
     return arguments
 
 
-def run(command, workdir, log_name):
-    """Stdout of a command. A non-zero exit or an error or fatal line of the simulator raises."""
-    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (workdir / log_name).write_text(output)
-    failed = [line for line in output.splitlines() if model_run.FAILURE.search(line)]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"{Path(command[0]).name} failed in {log_name}: {failed[:1] or result.returncode}")
-    return result.stdout
-
-
-def compile_bench(top, sources, workdir):
-    image = workdir / f"{top}.vvp"
-    command = [model_run.tool("iverilog"), "-g2012", "-s", top, "-o", str(image)]
-    run(command + [str(path) for path in sources], workdir, f"{top}_compile.log")
-    return image
-
-
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
     workdir.mkdir(parents=True, exist_ok=True)
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
 
     # RESET TEST
-    image = compile_bench("reset_tb", rtl + [BENCH / "reset_tb.sv"], workdir)
-    reset = parse_figures(run([model_run.tool("vvp"), "-n", str(image)], workdir, "reset.log"))
+    image = model_run.build("reset_tb", rtl + [BENCH / "reset_tb.sv"], workdir)
+    reset = model_run.figures(model_run.simulate(image, [], workdir, "reset.log"))
     if reset.get("reset_cycles_checked", 0) < RESET_CYCLES or "reset_unknown_outputs" not in reset:
         raise RuntimeError("reset test printed too few checked cycles or no count")
 
     # CLOSED-LOOP CASES
-    image = compile_bench("logic_tb", model_run.sources(ROOT) + [BENCH / "logic_tb.sv"], workdir)
+    image = model_run.build("logic_tb", model_run.sources(ROOT) + [BENCH / "logic_tb.sv"], workdir)
     checks = failures = 0
     results = {}
     for case in CASES:
-        command = [model_run.tool("vvp"), "-n", str(image), f"+case={case}"]
-        command += [model_run.plusarg(name, value) for name, value in case_arguments(case, model_run.TYPICAL).items()]
-        figures = parse_figures(run(command, workdir, f"{case}.log"))
+        plusargs = [f"+case={case}"]
+        plusargs += [model_run.plusarg(name, value) for name, value in case_arguments(case, model_run.TYPICAL).items()]
+        figures = model_run.figures(model_run.simulate(image, plusargs, workdir, f"{case}.log"))
         case_checks, case_failures = count_checks(case, figures)
         checks += case_checks
         failures += case_failures

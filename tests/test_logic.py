@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from tobrin_meas.model_run import ModelRunError, figures
+
 SPEC = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parent.parent / "benches" / "logic.py")
 logic = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic)
@@ -17,27 +19,27 @@ logic_tb.sv:240: $finish called at 1 (1ps)
 
 
 def test_figures_read():
-    figures = logic.parse_figures("lock_us = 54.099\nnoise line\n check_a = 1 \nrate = -2.5e-3\n")
-    assert figures == {"lock_us": 54.099, "check_a": 1.0, "rate": -2.5e-3}
+    read = figures("lock_us = 54.099\nnoise line\n check_a = 1 \nrate = -2.5e-3\n")
+    assert read == {"lock_us": 54.099, "check_a": 1.0, "rate": -2.5e-3}
 
 
 def test_garbled_value_fails():
-    with pytest.raises(ValueError):
-        logic.parse_figures("check_rate0_lock = x\n")
+    with pytest.raises(ModelRunError):
+        figures("check_rate0_lock = x\n")
 
 
 def test_repeated_figure_fails():
-    with pytest.raises(ValueError):
-        logic.parse_figures("failures = 0\nfailures = 1\n")
+    with pytest.raises(ModelRunError):
+        figures("failures = 0\nfailures = 1\n")
 
 
 def test_known_count():
-    assert logic.count_checks("rate0", logic.parse_figures(RATE0)) == (2, 1)
+    assert logic.count_checks("rate0", figures(RATE0)) == (2, 1)
 
 
 def test_passing_case_counts_no_failure():
     text = RATE0.replace("holds = 0", "holds = 1").replace("failures = 1", "failures = 0")
-    assert logic.count_checks("rate0", logic.parse_figures(text)) == (2, 0)
+    assert logic.count_checks("rate0", figures(text)) == (2, 0)
 
 
 @pytest.mark.parametrize("edit", [
@@ -49,14 +51,14 @@ def test_passing_case_counts_no_failure():
 ])
 def test_bad_case_output_fails(edit):
     with pytest.raises(ValueError):
-        logic.count_checks("rate0", logic.parse_figures(RATE0.replace(*edit)))
+        logic.count_checks("rate0", figures(RATE0.replace(*edit)))
 
 
 def test_flag_figure_needed():
     text = "check_band_low_flag = 1\ncheck_band_low_no_lock = 1\nchecks = 2\nfailures = 0\n"
     with pytest.raises(ValueError):
-        logic.count_checks("band_low", logic.parse_figures(text))
-    assert logic.count_checks("band_low", logic.parse_figures(text + "out_of_band = 1\n")) == (2, 0)
+        logic.count_checks("band_low", figures(text))
+    assert logic.count_checks("band_low", figures(text + "out_of_band = 1\n")) == (2, 0)
 
 
 LAW = {"vcm": 0.75,

@@ -98,19 +98,23 @@ def expected_figures(testbench, arguments):
 
 
 def figures(text, required=()):
-    """The name = number lines of a run, checked for every required name and for NaN."""
+    """The name = number lines of a run, checked for every required name, a garbled value, a name
+    printed twice and NaN."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue
+        name, value = match.groups()
         try:
-            value = float(match.group(2))
+            number = float(value)
         except ValueError:
-            continue
-        if not math.isfinite(value):
-            raise ModelRunError(f"figure {match.group(1)} is {match.group(2)}")
-        found[match.group(1)] = value
+            raise ModelRunError(f"garbled figure line: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise ModelRunError(f"figure {name} is {value}")
+        if name in found:
+            raise ModelRunError(f"figure {name} printed twice")
+        found[name] = number
     missing = [name for name in required if name not in found]
     if missing:
         raise ModelRunError(f"{len(missing)} figures missing, first {missing[0]}")
@@ -143,28 +147,36 @@ def run(testbench, params, workdir, extra=None):
 
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    image = workdir / f"{testbench}_tb.vvp"
-    build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-s", f"{testbench}_tb", "-o", str(image)]
-        + [str(path) for path in sources()],
-        cwd=workdir, capture_output=True, text=True)
-    if build.returncode != 0:
-        raise ModelRunError(f"{testbench}_tb does not compile:\n{build.stdout}{build.stderr}")
-
-    result = subprocess.run([tool("vvp"), "-n", str(image)] + plusargs,
-                            cwd=workdir, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (workdir / f"{testbench}_tb.log").write_text(output)
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise ModelRunError(f"{testbench}_tb failed: {failures[0]}", output)
-    if result.returncode != 0:
-        raise ModelRunError(f"{testbench}_tb exited with {result.returncode}, see {testbench}_tb.log",
-                            output)
+    image = build(f"{testbench}_tb", sources(), workdir)
+    output = simulate(image, plusargs, workdir, f"{testbench}_tb.log")
     try:
-        return figures(result.stdout, expected_figures(testbench, arguments))
+        return figures(output, expected_figures(testbench, arguments))
     except ModelRunError as error:
         raise ModelRunError(str(error), output) from None
+
+
+def build(top, files, workdir):
+    """Compile files with top as the root module into workdir/top.vvp."""
+    image = Path(workdir) / f"{top}.vvp"
+    result = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in files],
+                            cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelRunError(f"{top} does not compile:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def simulate(image, plusargs, workdir, log_name):
+    """Output of vvp on a compiled image. A failed exit or an error or fatal line raises."""
+    result = subprocess.run([tool("vvp"), "-n", str(image)] + list(plusargs),
+                            cwd=workdir, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (Path(workdir) / log_name).write_text(output)
+    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise ModelRunError(f"{Path(image).stem} failed: {failures[0]}", output)
+    if result.returncode != 0:
+        raise ModelRunError(f"{Path(image).stem} exited with {result.returncode}, see {log_name}", output)
+    return output
 
 
 def decay_cycle(values, step_ps, fraction=1 / 3):
