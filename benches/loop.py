@@ -10,7 +10,6 @@ with a small phase error.
 
 import argparse
 import math
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -306,9 +305,9 @@ class Runner:
     def run(self, name, text):
         path = self.dir / f"{name}.sp"
         path.write_text(text.replace("{data}", f"{name}.txt"))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        before = ngspice.children_cpu()
         table = ngspice.finish(path, ngspice.start(path, BENCH), BENCH)
-        self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.cpu += ngspice.children_cpu() - before
         return table
 
     def common(self):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -236,12 +235,8 @@ def divider_margin(runner, env, f_max):
     return highest
 
 
-def children_cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def log_cpu(stage):
-    ngspice.log(BENCH, f"{stage} done, {children_cpu():.0f} s of CPU so far")
+    ngspice.log(BENCH, f"{stage} done, {ngspice.children_cpu():.0f} s of CPU so far")
 
 
 # LOCK AND RELOCK
@@ -368,7 +363,7 @@ def main():
         "fll_i_ua": fll_i * 1e6,
         "fll_narrow_design_ns": FLL_NARROW * 1e9,
         "fll_wide_design_ns": FLL_WIDE * 1e9,
-        "cpu_s": children_cpu(),
+        "cpu_s": ngspice.children_cpu(),
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

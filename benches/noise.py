@@ -9,7 +9,6 @@ the detector gain, Kvco and filter measured at the same corner.
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -21,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 import loop as loop_bench  # noqa: E402
 from model import loop_design  # noqa: E402
-from tobrin_meas import edges, ngspice, noise, plots, waves  # noqa: E402
+from tobrin_meas import edges, ngspice, noise, plots  # noqa: E402
 
 BENCH = "noise"
 
@@ -275,11 +274,6 @@ quit
 """
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # OSCILLATOR RUNS
 def oscillator_deck(runner, band, title, step, stop, kicks="0 0", supply=None, bias=None):
     """The oscillator with its loads, with charge kicks, a supply step and a tail current step."""
@@ -465,12 +459,7 @@ def start(directory, name, text):
 
 
 def finish(run, tables):
-    """Wait for a deck, check its exit and log, and read the tables that it wrote."""
-    path, process = run
-    if process.wait() != 0:
-        raise ValueError(f"ngspice failed on {path.name}, see {path.stem}.log")
-    check_log(path)
-    return [waves.read_table(path.parent / name) for name in tables]
+    return ngspice.finish(*run, BENCH, tables)
 
 
 def main():
@@ -541,7 +530,7 @@ def main():
         "detector_ua_per_ps": sweep["detector"] * 1e-6,
         "held_slope_mv_per_ps": sweep["held_slope"] * 1e-9,
         "bandwidth_mhz": loop_design.closed_loop_bandwidth_hz(gains, loop_filter) / 1e6,
-        "cpu_s": cpu_seconds(),
+        "cpu_s": ngspice.children_cpu(),
     }
     if env["CORNER"] == "slow":
         plot(ROOT / "doc" / "plots" / "phase_noise_slow.png", parts, free_running, total_ssb,
@@ -550,15 +539,6 @@ def main():
          f"Phase noise at {env['CORNER']}, estimate (schematic)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-
-def check_log(path):
-    log = path.with_suffix(".log")
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    bad = [line for line in text.splitlines() if line.lstrip().startswith("Error")
-           or any(mark in line for mark in ngspice.FAILURE_MARKS[1:])]
-    if bad:
-        raise ValueError(f"{path.name} stopped: {bad[0].strip()}")
 
 
 if __name__ == "__main__":

@@ -82,3 +82,12 @@ def test_prepare_writes_single_thread_spiceinit(tmp_path):
     text = (folder / ".spiceinit").read_text()
     assert "set num_threads=1" in text.splitlines()
     assert "set ngbehavior=hsa" in text.splitlines()
+
+
+def test_named_tables_come_back_in_order(tmp_path):
+    text = DECK.replace("wrdata {data} v(out)", "wrdata first.txt v(out)\nlet twice = 2 * v(out)\nwrdata second.txt twice")
+    path = write(tmp_path, "two", text)
+    first, second = ngspice.finish(path, ngspice.start(path, "test"), "test", ["first.txt", "second.txt"])
+    assert second["twice"][-1] == pytest.approx(2 * first["v(out)"][-1])
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        ngspice.finish(path, ngspice.start(path, "test"), "test", ["first.txt", "third.txt"])

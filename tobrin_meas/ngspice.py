@@ -1,6 +1,7 @@
 """Running ngspice decks from the command benches."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -42,12 +43,15 @@ def start(path, bench):
                             cwd=path.parent, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
 
-def finish(path, process, bench):
-    """Wait for a run and read its table, failing on a bad exit, a missing table or an error line."""
+def finish(path, process, bench, tables=None):
+    """Wait for a run and read its table, failing on a bad exit, a missing table or an error line.
+
+    A deck that writes several tables names them in tables, and they come back as a list.
+    """
     path = Path(path)
     status = process.wait()
-    data = path.with_suffix(".txt")
-    if status != 0 or not data.is_file():
+    files = [path.with_suffix(".txt")] if tables is None else [path.parent / name for name in tables]
+    if status != 0 or not all(data.is_file() for data in files):
         raise SystemExit(f"{bench} bench: ngspice failed on {path.name}, see {path.stem}.log")
     log_file = path.with_suffix(".log")
     text = log_file.read_text(errors="replace") if log_file.is_file() else ""
@@ -55,7 +59,13 @@ def finish(path, process, bench):
               or any(mark in line for mark in FAILURE_MARKS[1:])]
     if errors:
         raise SystemExit(f"{bench} bench: {path.name} stopped: {errors[0].strip()}")
-    return waves.read_table(data)
+    read = [waves.read_table(data) for data in files]
+    return read[0] if tables is None else read
+
+
+def children_cpu():
+    """User CPU seconds of every finished child process, the simulations of a bench."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def run_all(paths, bench, workers=1):
