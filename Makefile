@@ -3,11 +3,10 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
+CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all build python test pytest signoff loop sim crossings pending clean
+.PHONY: all build python test pytest signoff loop sim crossings loop-crossings pending clean
 
 all: build
 
@@ -36,16 +35,25 @@ sim: build
 	signoff sim signoff/tobrin.toml $(BENCH) --corner $(CORNER)
 
 # CORNER CROSSINGS (outside CI, recorded in doc/notes/corner_crossings.md)
-CROSSING_BENCHES := bias ss_buffer buffer vco_start divider fll spur
+# The passives crossings need their own res and cap corners, which crossings/passives.toml adds.
+CROSSING_BENCHES := bias ss_buffer buffer vco_start tuning divider fll spur model
+PASSIVES := crossings/passives.toml
 
 crossings: build
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/tobrin.toml $$bench --corner slow --at temp=-40 --out build/crossings/$$bench-slow-cold || status=1; \
 	  signoff sim signoff/tobrin.toml $$bench --corner fast --at temp=125 --at vdd=1.71 --out build/crossings/$$bench-fast-hot-low || status=1; \
 	  for corner in slow_passives_low fast_passives_high; do \
-	    signoff sim signoff/dev_passives.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || status=1; \
+	    signoff sim $(PASSIVES) $$bench --corner $$corner --out build/crossings/$$bench-$$corner || status=1; \
 	  done; \
 	done; exit $$status
+
+# The loop bench takes about 25 CPU minutes a run, so its two crossings have a target of their own.
+loop-crossings: build
+	@status=0; \
+	signoff sim signoff/tobrin.toml loop --corner slow --at temp=-40 --out build/crossings/loop-slow-cold || status=1; \
+	signoff sim signoff/tobrin.toml loop --corner fast --at temp=125 --at vdd=1.71 --out build/crossings/loop-fast-hot-low || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

@@ -6,12 +6,12 @@ The specification's three corners move process, supply, temperature and the pass
 |---|---|---|---|---|---|
 | slow and cold | ss | 1.71 V | -40 °C | high | `signoff/tobrin.toml BENCH --corner slow --at temp=-40` |
 | fast, hot, low supply | ff | 1.71 V | 125 °C | low | `signoff/tobrin.toml BENCH --corner fast --at temp=125 --at vdd=1.71` |
-| slow, low passives | ss | 1.71 V | 125 °C | low | `signoff/dev_passives.toml BENCH --corner slow_passives_low` |
-| fast, high passives | ff | 1.89 V | -40 °C | high | `signoff/dev_passives.toml BENCH --corner fast_passives_high` |
+| slow, low passives | ss | 1.71 V | 125 °C | low | `crossings/passives.toml BENCH --corner slow_passives_low` |
+| fast, high passives | ff | 1.89 V | -40 °C | high | `crossings/passives.toml BENCH --corner fast_passives_high` |
 
 Each run had its own `--out build/BENCH_CROSSING` (slow_cold, fast_hot_low, slow_passives_low or fast_passives_high) and `-j 1`. Note that two settings need two `--at` options, because commas after `--at` make a sweep of one setting.
 
-`--at` takes vdd, temp or a deck parameter, but not the resistor and capacitor corners. The passives crossings therefore come from a development configuration, signoff/dev_passives.toml, which includes signoff/tobrin.toml and adds the two corners with their own res and cap settings. The Makefile leaves signoff/dev_*.toml out of CI, so these corners are not part of sign-off. The deck headers of these runs include the kit's res_low and cap_low parameter and rescap files at slow_passives_low, and the high ones at fast_passives_high.
+`--at` takes vdd, temp or a deck parameter, but not the resistor and capacitor corners. The passives crossings therefore come from a development configuration, crossings/passives.toml, which includes signoff/tobrin.toml and adds the two corners with their own res and cap settings. It lies outside signoff/, where CI signs every configuration, so these corners are not part of sign-off. The deck headers of these runs include the kit's res_low and cap_low parameter and rescap files at slow_passives_low, and the high ones at fast_passives_high.
 
 ## Results
 
