@@ -15,25 +15,34 @@ RESET_CYCLES = 4000            # least ctrl_clk cycles the reset test must check
 VDD = 1.8
 BAND_MARGIN = 10e6             # near cases sit this far beyond the model's reach, at the oscillator
 
+MODE_WRITE_KINDS = ("restart", "rate", "override")
+MODE_WRITE_CYCLES = 101        # the edge before the tails go off, tails-off, switch and tails-on waits, one after
+MODE_WRITES = ("mode_writes_calibrated",) + tuple(
+    f"mode_write_{kind}_{cycle}" for kind in MODE_WRITE_KINDS for cycle in range(MODE_WRITE_CYCLES))
+
 # CASES
 # Each case of logic_tb.sv with its extra plusargs, the checks it must print and the figures it must give.
-# The step cases narrow one side of the vctrl window, so the landing at vcm + 35 mV (rate 1) or at
-# vcm - 44 mV (159.667 MHz) reads outside it and the bank must step once toward the middle.
 CASES = {
     "rate1": ({}, ("rate1_lock", "rate1_lock_holds", "rate1_status", "rate1_window", "code_readback",
                    "count_readback", "ctrl_readback", "gain_default", "gain_readback", "gain_entry",
                    "lock_kept_gain_write", "relock_rate0", "relock_rate0_holds", "relock_rate1",
                    "relock_rate1_holds", "flags_clear"), ("lock_us", "relock_down_us", "relock_up_us")),
-    "rate0": ({}, ("rate0_lock", "rate0_lock_holds"), ()),
+    "rate0": ({}, ("rate0_accept_edge", "rate0_taken", "rate0_lock", "rate0_lock_holds", "rate0_frequency",
+                   "rate0_kept"), ("write_accept_edge", "rate0_freq_ghz")),
     "midsearch": ({}, ("midsearch_searching", "midsearch_lock", "midsearch_holds"), ("midsearch_relock_us",)),
     "loss": ({}, ("loss_first_lock", "loss_detected", "loss_sticky", "loss_relock", "loss_relock_holds",
                   "loss_sticky_kept", "loss_sticky_cleared"), ()),
     "override": ({}, ("override_first_lock", "override_readback", "override_code_lock",
                       "override_mode_lock", "override_bank_lock", "override_released"), ()),
-    "step_high": ({"win_high": 0.02}, ("step_high_lock", "step_high_seen", "step_high_direction"),
+    "step_high": ({}, ("step_high_lock", "step_high_seen", "step_high_direction"),
                   ("step_vctrl_before", "step_vctrl_after")),
-    "step_low": ({"win_low": -0.03, "reference": 159.667e6}, ("step_low_lock", "step_low_seen", "step_low_direction"),
+    "step_low": ({}, ("step_low_lock", "step_low_seen", "step_low_direction"),
                  ("step_vctrl_before", "step_vctrl_after")),
+    "band_override": ({}, ("band_override_first_lock", "band_override_flag", "band_override_status",
+                           "band_override_pin_cleared", "band_override_relock", "band_override_holds",
+                           "band_override_sticky_kept", "band_override_sticky_cleared",
+                           "band_override_no_overlap"), ("band_override_overlap_cycles",)),
+    "mode_writes": ({}, MODE_WRITES, ("mode_tails_off_edge",)),
     "band_low": ({"reference": 145e6}, ("band_low_flag", "band_low_no_lock"), ("out_of_band",)),
     "band_high": ({"reference": 175e6}, ("band_high_flag", "band_high_no_lock"), ("out_of_band",)),
     "band_near_low": ({}, ("band_near_low_flag", "band_near_low_no_lock"), ("out_of_band",)),
@@ -127,6 +136,7 @@ def main():
     print(f"out_of_band_flagged = {flagged_band:g}")
     print(f"cal_fail_flagged = {flagged_cal:g}")
     print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']:g}")
+    print(f"write_accept_edge = {results['rate0']['write_accept_edge']:g}")
     # Lock times only when every lock came, because the testbench marks a missing one with -1.
     times = (rate1["lock_us"], rate1["relock_down_us"], rate1["relock_up_us"])
     if min(times) > 0:

@@ -51,6 +51,18 @@ module checks_tb;
       end
       6: dut.f_ref = nan;
       7: mode_l = 1'b0;
+      8: begin
+        vco_en = 1'b0;
+        #10e3;
+        mode_l = 1'b0;
+        mode_h = 1'b1;
+        vco_en = 1'b1;
+      end
+      9: begin
+        vco_en = 1'b0;
+        #10e3 vco_en = 1'b1;
+        #0.5e6 ss_en = 1'b1;
+      end
       default: ;
     endcase
     #200e3;

@@ -20,6 +20,11 @@ module lock_tb;
   tobrin_ctrl dut (.*);
   tobrin_model model (.*);
 
+  // A count window must not start on a core whose tail gate is still recovering.
+  always @(posedge ctrl_clk)
+    if (dut.count_start === 1'b1 && model.recovering === 1'b1)
+      $error("count window started while the tail gate recovers");
+
   // Time from start to lock in us. Lock must first drop after a write.
   task automatic wait_lock(input realtime start, output real took_us);
     int waited = 0;

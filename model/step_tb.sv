@@ -33,7 +33,7 @@ module step_tb;
     gain_code = gain;
   end
 
-  tobrin_osc #(.START_S(0.0)) oscillator (
+  tobrin_osc #(.START_S(0.0), .GATE_SLEW_S(0.0)) oscillator (
     .bias_en(1'b1), .vco_en(1'b1), .mode_h(mode_h), .mode_l(mode_l), .bank(bank_code),
     .vctrl(vctrl), .phase(phase), .freq(freq), .time_ps(time_ps), .running(running),
     .mode(osc_mode)

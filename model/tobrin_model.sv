@@ -29,6 +29,7 @@ module tobrin_model (
   logic div;
   logic running;
   logic mode;
+  logic recovering;
   real phase, freq, time_ps;
   real vctrl, vzero;
   real i_ss, i_fll;
@@ -57,7 +58,8 @@ module tobrin_model (
   // BLOCKS
   tobrin_osc oscillator (
     .bias_en(bias_en), .vco_en(vco_en), .mode_h(mode_h), .mode_l(mode_l), .bank(bank),
-    .vctrl(vctrl), .phase(phase), .freq(freq), .time_ps(time_ps), .running(running), .mode(mode)
+    .vctrl(vctrl), .phase(phase), .freq(freq), .time_ps(time_ps), .running(running), .mode(mode),
+    .recovering(recovering)
   );
 
   tobrin_divider divider (
@@ -87,5 +89,10 @@ module tobrin_model (
   always @(posedge ss_en or posedge fll_en)
     if (ss_en === 1'b1 && fll_en === 1'b1)
       $error("sampler pump and helper pump both enabled");
+
+  // Neither loop may start on a core whose tail current is still coming up.
+  always @(posedge ss_en or posedge fll_en)
+    if (recovering)
+      $error("%s enabled while the tail gate recovers", ss_en === 1'b1 ? "sampler pump" : "helper pump");
 
 endmodule

@@ -2,7 +2,10 @@
 `timescale 1ps/1fs
 
 module tobrin_osc #(
-  parameter real START_S = 0.3e-6    // tails on to full amplitude
+  parameter real START_S = 0.3e-6,      // tails on to full amplitude
+  parameter real GATE_TAU_S = 1.6e-6,   // tail gate filter R*C, corner 100 kHz
+  parameter real BYPASS_S = 1.0e-6,     // filter bypass after each rising edge of vco_en
+  parameter real GATE_SLEW_S = 0.32e-6  // gate recharge with the filter bypassed
 ) (
   input  logic       bias_en,
   input  logic       vco_en,
@@ -14,7 +17,8 @@ module tobrin_osc #(
   output real        freq,           // Hz
   output real        time_ps,
   output logic       running,
-  output logic       mode            // mode the cores run in, 1 = high
+  output logic       mode,           // mode the cores run in, 1 = high
+  output logic       recovering      // tails on, tail gate not yet at its level
 );
 
   localparam real VDD = 1.8;
@@ -37,11 +41,15 @@ module tobrin_osc #(
   real osc_e_high = 2.44826e-21;
   real vcm = 0.75;
   integer osc_dead = 0;
+  integer tail_bypass = 1;
 
   logic tails;
   logic start_tick = 1'b0;
   logic selected = 1'b0;             // one mode switch on, set with the tails off
   real tails_on_ps = 0.0;
+  real bypass_end_ps = 0.0;
+  real gate_ready_ps = 0.0;
+  logic gate_tick = 1'b0;
 
   assign tails = bias_en === 1'b1 && vco_en === 1'b1;
 
@@ -56,9 +64,11 @@ module tobrin_osc #(
     void'($value$plusargs("osc_e_high=%f", osc_e_high));
     void'($value$plusargs("vcm=%f", vcm));
     void'($value$plusargs("osc_dead=%d", osc_dead));
+    void'($value$plusargs("tail_bypass=%d", tail_bypass));
     phase = 0.0;
     time_ps = 0.0;
     running = 1'b0;
+    recovering = 1'b0;
     mode = 1'b1;
     freq = frequency(vctrl, mode, bank);
     #0 update_running();
@@ -139,34 +149,64 @@ module tobrin_osc #(
   always @(bank or mode)
     advance(1'b0);
 
+  // TAIL GATE
+  // The tail mirror gate sits behind a low-pass, and the off pull-up acts on the filtered
+  // node, so every tails-off empties the filter capacitor. A one-shot on each rising edge of
+  // vco_en shorts the resistor for BYPASS_S, and the mirror input alone then recharges the
+  // capacitor: 30 pF over 0.8 V at the bias cell's lowest ib_vco of 75.7 uA gives
+  // GATE_SLEW_S (an estimate, the swing is taken as the whole diode VGS). What is left when
+  // the bypass ends settles through R*C. The gate counts as recovered within 1% of its swing,
+  // and the cores give no valid amplitude or frequency before that.
+  localparam real GATE_SETTLED = 0.01;
+
+  function real gate_ready(input real on_ps);
+    real bypassed_ps, left;
+    bypassed_ps = tail_bypass != 0 && bypass_end_ps > on_ps ? bypass_end_ps - on_ps : 0.0;
+    if (bypassed_ps >= GATE_SLEW_S * 1e12)
+      return on_ps + GATE_SLEW_S * 1e12;
+    left = 1.0 - bypassed_ps / (GATE_SLEW_S * 1e12);
+    if (left <= GATE_SETTLED)
+      return on_ps + bypassed_ps;
+    return on_ps + bypassed_ps + GATE_TAU_S * 1e12 * $ln(left / GATE_SETTLED);
+  endfunction
+
+  always @(posedge vco_en)
+    bypass_end_ps = $realtime + BYPASS_S * 1e12;
+
   // START-UP
   task update_running();
-    running = tails && osc_dead == 0 && selected
+    recovering = tails && $realtime < gate_ready_ps - 1e-3;
+    running = tails && osc_dead == 0 && selected && !recovering
               && $realtime - tails_on_ps >= START_S * 1e12 - 1e-3;
   endtask
 
   always @(tails) begin
     if (tails) begin
+      #0;
       tails_on_ps = $realtime;
+      gate_ready_ps = gate_ready(tails_on_ps);
       start_tick <= #(START_S * 1e12) ~start_tick;
+      gate_tick <= #(gate_ready_ps - tails_on_ps) ~gate_tick;
     end
     update_running();
   end
 
-  always @(start_tick)
+  always @(start_tick or gate_tick)
     update_running();
 
   // MODE SWITCHES
   // The checks wait 1 ps because the switch lines and the enables change on the same clock
-  // edge. With the tails on, a switch change is flagged and the cores keep their mode, as a
-  // running pair does not hand over to the other mode.
+  // edge. With the tails on at that time, including tails that came on in the same time
+  // step as the switches, a switch change is flagged and the cores keep their mode, as a
+  // running pair does not hand over to the other mode. Lines set at time zero are the
+  // initial selection.
   always @(mode_h or mode_l) begin
     real change_ps;
     change_ps = $realtime;
     #1;
     if (mode_h === 1'b1 && mode_l === 1'b1)
       $error("mode_h and mode_l both on");
-    else if (tails && tails_on_ps < change_ps) begin
+    else if (tails && change_ps > 0.0) begin
       if (!selected || mode_h !== mode || mode_l !== !mode)
         $error("mode switches changed with the tails on, the cores keep mode %0d", mode);
     end

@@ -79,7 +79,8 @@ module tobrin_ctrl (
   logic       mode_force, mode_value, bank_force;
   logic [3:0] bank_value;
   logic [7:0] gain;
-  logic       lost_flag, cal_flag, band_flag;
+  logic       lost_flag, cal_flag, band_flag;   // sticky until a 1 is written
+  logic       attempt_band, attempt_cal;       // the last attempt's end, for the pins
   logic [7:0] count_last;
 
   // SEQUENCER STATE
@@ -95,6 +96,7 @@ module tobrin_ctrl (
   logic       fails, stepped, good_window, pulse_window;
   logic       mode_q;
   logic [3:0] bank_q;
+  logic       restart_pending;  // a restart that waits for the mode change under way
 
   // CODE ARITHMETIC
   logic       target_mode;
@@ -119,6 +121,13 @@ module tobrin_ctrl (
   assign can_step_down = !bank_force && (mode_force ? code[3:0] != 4'd0 : code != 5'd0);
   assign can_step_up = !bank_force && (mode_force ? code[3:0] != 4'd15 : code != 5'd31);
 
+  // WRITE DECODE
+  logic ctrl_write, override_write, restart_write;
+
+  assign ctrl_write = reg_write && reg_addr == AddrCtrl;
+  assign override_write = reg_write && reg_addr == AddrOverride;
+  assign restart_write = (ctrl_write && (reg_wdata[2] || reg_wdata[0] != rate)) || (override_write && enable);
+
   // SEQUENCER AND REGISTER WRITES
   always_ff @(posedge ctrl_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -132,6 +141,8 @@ module tobrin_ctrl (
       lost_flag <= 1'b0;
       cal_flag <= 1'b0;
       band_flag <= 1'b0;
+      attempt_band <= 1'b0;
+      attempt_cal <= 1'b0;
       count_last <= 8'd0;
       state <= Bias;
       after <= NextTrial;
@@ -148,6 +159,7 @@ module tobrin_ctrl (
       pulse_window <= 1'b0;
       mode_q <= 1'b1;
       bank_q <= 4'd15;
+      restart_pending <= 1'b0;
       count_start <= 1'b0;
       count_long <= 1'b1;
       clear_cycles <= 2'd0;
@@ -162,6 +174,12 @@ module tobrin_ctrl (
         if (reg_wdata[4]) lost_flag <= 1'b0;
         if (reg_wdata[3]) cal_flag <= 1'b0;
         if (reg_wdata[2]) band_flag <= 1'b0;
+      end
+
+      // The pins describe the attempt under way, so any new attempt clears them.
+      if (state != Failed && state != Idle) begin
+        attempt_band <= 1'b0;
+        attempt_cal <= 1'b0;
       end
 
       case (state)
@@ -220,8 +238,15 @@ module tobrin_ctrl (
         end
 
         Switch: if (timer == 10'd0) begin
-          state <= TailsOn;
-          timer <= ModeWait;
+          if (restart_pending) begin
+            state <= Settle;
+            timer <= SettleWait;
+            after <= NextTrial;
+            restart_pending <= 1'b0;
+          end else begin
+            state <= TailsOn;
+            timer <= ModeWait;
+          end
         end
 
         TailsOn, CodeSettle: if (timer == 10'd0) begin
@@ -255,6 +280,7 @@ module tobrin_ctrl (
           state <= Apply;
           if (count == 10'd0 || (bit_index == 3'd3 && !mode_force && code[4] && spread_first < MinSpread)) begin
             cal_flag <= 1'b1;
+            attempt_cal <= 1'b1;
             state <= Failed;
           end else if (bit_index == last_bit) begin
             code <= kept_code;
@@ -275,6 +301,7 @@ module tobrin_ctrl (
         Confirm: if (count_done) begin
           if (count == 10'd0 || spread_eight < MinSpread) begin
             cal_flag <= 1'b1;
+            attempt_cal <= 1'b1;
             state <= Failed;
           end else begin
             code <= result;
@@ -323,6 +350,7 @@ module tobrin_ctrl (
           if (count_done) begin
             if (count == 10'd0) begin
               cal_flag <= 1'b1;
+              attempt_cal <= 1'b1;
               state <= Failed;
             end else if (lock_count_good && !pulse_window && !pulse) begin
               count_start <= 1'b1;
@@ -330,8 +358,13 @@ module tobrin_ctrl (
               good_window <= 1'b1;
               if (good_window) state <= Locked;
             end else if (fails) begin
-              if (end_code) band_flag <= 1'b1;
-              else cal_flag <= 1'b1;
+              if (end_code) begin
+                band_flag <= 1'b1;
+                attempt_band <= 1'b1;
+              end else begin
+                cal_flag <= 1'b1;
+                attempt_cal <= 1'b1;
+              end
               state <= Failed;
             end else begin
               fails <= 1'b1;
@@ -359,39 +392,38 @@ module tobrin_ctrl (
 
       // CTRL AND OVERRIDE WRITES
       // A rate write, restart or override write drops the search under way and clears the
-      // counter handshake in both domains.
-      if (reg_write && reg_addr == AddrCtrl) begin
+      // counter handshake in both domains. Once the tails are off for a mode change, the
+      // restart waits until the switches have moved, so they never move with the tails on.
+      if (ctrl_write) begin
         rate <= reg_wdata[0];
         enable <= reg_wdata[1];
-        if (!reg_wdata[1]) begin
-          state <= Idle;
-          clear_cycles <= 2'd3;
-          count_start <= 1'b0;
-        end else if (state == Idle && !enable) begin
-          state <= Bias;
-          timer <= BiasWait;
-        end else if (reg_wdata[2] || reg_wdata[0] != rate) begin
-          clear_cycles <= 2'd3;
-          count_start <= 1'b0;
-          if (state != Bias) begin
-            state <= Settle;
-            timer <= SettleWait;
-            after <= NextTrial;
-          end
-        end
       end
 
-      if (reg_write && reg_addr == AddrOverride) begin
+      if (override_write) begin
         mode_force <= reg_wdata[6];
         mode_value <= reg_wdata[5];
         bank_force <= reg_wdata[4];
         bank_value <= reg_wdata[3:0];
-        if (enable && state != Bias) begin
-          clear_cycles <= 2'd3;
-          count_start <= 1'b0;
+      end
+
+      if (ctrl_write && !reg_wdata[1]) begin
+        state <= Idle;
+        clear_cycles <= 2'd3;
+        count_start <= 1'b0;
+        restart_pending <= 1'b0;
+      end else if (ctrl_write && state == Idle && !enable) begin
+        state <= Bias;
+        timer <= BiasWait;
+      end else if (restart_write) begin
+        clear_cycles <= 2'd3;
+        count_start <= 1'b0;
+        if (state == TailsOff || (state == Switch && timer != 10'd0)) begin
+          restart_pending <= 1'b1;
+        end else if (state != Bias) begin
           state <= Settle;
           timer <= SettleWait;
           after <= NextTrial;
+          restart_pending <= 1'b0;
         end
       end
 
@@ -438,8 +470,8 @@ module tobrin_ctrl (
       hold <= !(sampling || state == Helper);
       lock <= state == Locked;
       searching <= !(state == Idle || state == Locked || state == Failed);
-      out_of_band <= band_flag;
-      cal_fail <= cal_flag;
+      out_of_band <= attempt_band;
+      cal_fail <= attempt_cal;
     end
   end
 

@@ -10,9 +10,15 @@ logic = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic)
 
 RATE0 = """VCD info: nothing
+write_accept_edge = 3
+check_rate0_accept_edge = 1
+check_rate0_taken = 1
 check_rate0_lock = 1
 check_rate0_lock_holds = 0
-checks = 2
+rate0_freq_ghz = 4.687500
+check_rate0_frequency = 1
+check_rate0_kept = 1
+checks = 6
 failures = 1
 logic_tb.sv:240: $finish called at 1 (1ps)
 """
@@ -34,12 +40,12 @@ def test_repeated_figure_fails():
 
 
 def test_known_count():
-    assert logic.count_checks("rate0", figures(RATE0)) == (2, 1)
+    assert logic.count_checks("rate0", figures(RATE0)) == (6, 1)
 
 
 def test_passing_case_counts_no_failure():
     text = RATE0.replace("holds = 0", "holds = 1").replace("failures = 1", "failures = 0")
-    assert logic.count_checks("rate0", figures(text)) == (2, 0)
+    assert logic.count_checks("rate0", figures(text)) == (6, 0)
 
 
 @pytest.mark.parametrize("edit", [
@@ -47,11 +53,20 @@ def test_passing_case_counts_no_failure():
     ("check_rate0_lock = 1\n", "check_rate0_lock = 1\ncheck_other = 1\n"),  # unknown check
     ("holds = 0", "holds = 0.5"),                                         # not 0 or 1
     ("failures = 1", "failures = 0"),                                     # totals disagree
-    ("checks = 2\n", ""),                                                 # total missing
+    ("checks = 6\n", ""),                                                 # total missing
+    ("rate0_freq_ghz = 4.687500\n", ""),                                  # figure missing
 ])
 def test_bad_case_output_fails(edit):
     with pytest.raises(ValueError):
         logic.count_checks("rate0", figures(RATE0.replace(*edit)))
+
+
+def test_mode_writes_cover_every_cycle_of_each_kind():
+    names = logic.CASES["mode_writes"][1]
+    assert len(names) == len(set(names)) == 1 + 3 * 101
+    for kind in ("restart", "rate", "override"):
+        assert f"mode_write_{kind}_0" in names and f"mode_write_{kind}_100" in names
+        assert f"mode_write_{kind}_101" not in names
 
 
 def test_flag_figure_needed():

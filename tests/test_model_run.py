@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 
@@ -68,7 +69,7 @@ def test_typical_tuning_reaches_both_rates_in_the_middle_third(tmp_path):
 
 def test_scripted_start_locks_at_each_rate(tmp_path):
     rate1 = run("sequence", TYPICAL, tmp_path / "rate1", {"stop_us": 32})
-    assert rate1["osc_start_us"] == pytest.approx(0.3, abs=0.01)
+    assert rate1["osc_start_us"] == pytest.approx(0.32, abs=0.005)
     assert 254 <= rate1["count_hold"] <= 258
     assert rate1["count_locked"] == 256 and rate1["pulses_locked"] == 0
     assert abs(rate1["divider_drift_ps"]) < 0.5
@@ -79,6 +80,12 @@ def test_scripted_start_locks_at_each_rate(tmp_path):
                 {"stop_us": 32, "f_ref": 156.25e6, "mode": 0, "bank": 7})
     assert rate0["count_locked"] == 256 and rate0["pulses_locked"] == 0
     assert rate0["freq_end_ghz"] == pytest.approx(4.6875, abs=1e-6)
+
+
+def test_tail_gate_without_bypass_recovers_through_the_filter(tmp_path):
+    values = run("sequence", dict(TYPICAL, tail_bypass=0), tmp_path / "unbypassed", {"stop_us": 12})
+    assert values["osc_start_us"] == pytest.approx(1.6 * math.log(100), abs=0.01)
+    assert values["count_hold"] < 10    # the window ends 30 ns after the start
 
 
 def test_out_of_reach_band_never_locks(tmp_path):
@@ -105,14 +112,21 @@ def test_legal_mode_change_passes(tmp_path):
 
 @pytest.mark.parametrize("check, message", [
     (1, "both on"), (2, "tails on"), (3, "outside the rails"), (4, "NaN"),
-    (5, "both enabled"), (6, "reference frequency"), (7, "tails on")])
+    (5, "both enabled"), (6, "reference frequency"), (7, "tails on"), (8, "tails on")])
 def test_illegal_input_raises(tmp_path, check, message):
     with pytest.raises(ModelRunError, match=message) as caught:
         run("checks", TYPICAL, tmp_path / f"check{check}", {"check": check})
-    if check in (2, 7):
+    if check in (2, 7, 8):
         kept = figures(caught.value.output)
-        assert kept["mode_after"] == 0 and kept["running_after"] == 1
-        assert kept["freq_after_ghz"] == kept["freq_low_ghz"]
+        assert kept["mode_after"] == 0 and kept["freq_after_ghz"] == kept["freq_low_ghz"]
+        assert kept["running_after"] == (check != 8)    # 8 cycles the tails 200 ns before the end
+
+
+def test_sampler_pump_waits_for_the_tail_gate(tmp_path):
+    values = run("checks", TYPICAL, tmp_path / "bypassed", {"check": 9})
+    assert values["running_after"] == 1
+    with pytest.raises(ModelRunError, match="sampler pump enabled while the tail gate recovers"):
+        run("checks", dict(TYPICAL, tail_bypass=0), tmp_path / "unbypassed", {"check": 9})
 
 
 # FAILURES

@@ -6,6 +6,11 @@ module logic_tb;
   localparam real LockLimitUs = 200.0;
   localparam real HoldUs = 10.0;
   localparam int  CycleLimit = 160000;    // 2 ms of ctrl_clk, past every wait of the longest case
+  localparam int  WriteAcceptEdge = 3;    // first ctrl_clk edge after reset release that takes a write
+  localparam real RateZeroVco = 4.6875e9;
+  localparam int  ModeCycles = 101;       // aimed writes, from the edge before the tails go off
+  localparam int  ModeSpan = 600;
+  localparam real StepOffset = 0.165;     // 30 mV past either window threshold         // longest trial of the mode change case, in cycles
 
   logic       ctrl_clk, cnt_clk;
   logic       rst_n = 1'b0;
@@ -23,10 +28,12 @@ module logic_tb;
   tobrin_model model (.*);
 
   string case_name;
-  int    checks = 0, failures = 0, cycles = 0;
+  int    checks = 0, failures = 0, cycles = 0, overlap_cycles = 0;
   bit    locked_once = 1'b0;
 
   always @(posedge lock) locked_once = 1'b1;
+
+  always @(posedge ctrl_clk) if (lock && (out_of_band || cal_fail)) overlap_cycles++;
 
   // CHECKS AND BUS
   task automatic check(input string name, input bit ok);
@@ -102,6 +109,77 @@ module logic_tb;
     #1 rst_n = 1'b1;
   endtask
 
+  // Oscillator cycles since time zero, between the model's own updates too.
+  function automatic real osc_cycles();
+    return model.phase + model.freq * ($realtime * 1e3 - model.time_ps) * 1e-12;
+  endfunction
+
+  // MODE CHANGE TRIALS
+  // An OVERRIDE write forcing the other mode restarts the search, which begins with that mode
+  // change. A second write of one kind (0 restart, 1 rate, 2 override) lands on edge aim after
+  // the first, or on none with aim < 0. Every switch change must sit inside a tails-off span with
+  // at least 8 low cycles of vco_en on each side, and the trial ends in the new mode, tails on.
+  bit rate_now = 1'b1;
+
+  task automatic mode_trial(input int kind, input int aim, output int fall_edge, output bit ok);
+    logic       target, last_h, last_l;
+    logic [7:0] override, second;
+    bit         sample_en[ModeSpan];
+    int         switches[8];
+    int         switch_count = 0;
+    int         edge_count = 0;
+    bit         done = 1'b0;
+
+    target = !mode_h;
+    override = {2'b01, target, 5'b00000};
+    fall_edge = -1;
+    ok = 1'b1;
+    @(negedge ctrl_clk);
+    last_h = mode_h;
+    last_l = mode_l;
+    reg_addr = 3'd1;
+    reg_wdata = override;
+    reg_write = 1'b1;
+    while (!done && edge_count < ModeSpan) begin
+      @(negedge ctrl_clk);
+      reg_write = 1'b0;
+      sample_en[edge_count] = vco_en;
+      if (!vco_en && fall_edge < 0) fall_edge = edge_count;
+      if (mode_h !== last_h || mode_l !== last_l) begin
+        if (switch_count < 8) switches[switch_count] = edge_count;
+        switch_count++;
+      end
+      if ((mode_h ^ mode_l) !== 1'b1) ok = 1'b0;
+      last_h = mode_h;
+      last_l = mode_l;
+      done = edge_count > aim && mode_h == target && vco_en && switch_count > 0 && switch_count <= 8
+             && edge_count >= switches[switch_count - 1] + 9;
+      edge_count++;
+      if (edge_count == aim) begin
+        case (kind)
+          0: {reg_addr, reg_wdata} = {3'd0, 5'd0, 1'b1, 1'b1, rate_now};
+          1: begin
+            rate_now = !rate_now;
+            {reg_addr, reg_wdata} = {3'd0, 6'd0, 1'b1, rate_now};
+          end
+          default: {reg_addr, reg_wdata} = {3'd1, override};
+        endcase
+        reg_write = 1'b1;
+      end
+    end
+    ok &= done;
+    for (int index = 0; index < switch_count && index < 8; index++)
+      for (int offset = -8; offset <= 8; offset++)
+        if (switches[index] + offset < 0 || switches[index] + offset >= edge_count
+            || sample_en[switches[index] + offset])
+          ok = 1'b0;
+  endtask
+
+  // A count window must not start on a core whose tail gate is still recovering.
+  always @(posedge ctrl_clk)
+    if (dut.count_start === 1'b1 && model.recovering === 1'b1)
+      $error("count window started while the tail gate recovers");
+
   // CASE WATCHDOG
   always @(posedge ctrl_clk) begin
     cycles++;
@@ -113,7 +191,8 @@ module logic_tb;
 
   // CASES
   initial begin
-    real        took, took_down, took_up, reference, before_vctrl;
+    real        took, took_down, took_up, reference, before_vctrl, start_cycles, rate0_freq;
+    int         accept_edge, fall_edge, unused;
     bit         held, raised;
     logic [7:0] data, code, status;
     logic [3:0] before_bank, forced_bank;
@@ -164,14 +243,36 @@ module logic_tb;
       check("flags_clear", !out_of_band && !cal_fail);
     end
 
+    // The first edge after reset release that takes a write, then a rate-0 start written on it.
     else if (case_name == "rate0") begin
       set_ref(RateZeroRef);
+      accept_edge = 0;
+      for (int aimed = 1; aimed <= 8 && accept_edge == 0; aimed++) begin
+        reset_release();
+        repeat (aimed - 1) @(posedge ctrl_clk);
+        write_reg(3'd0, 8'b010);
+        read_reg(3'd0, data);
+        if (data[1:0] == 2'b10) accept_edge = aimed;
+      end
+      $display("write_accept_edge = %0d", accept_edge);
+      check("rate0_accept_edge", accept_edge == WriteAcceptEdge);
+
       reset_release();
+      repeat (WriteAcceptEdge - 1) @(posedge ctrl_clk);
       write_reg(3'd0, 8'b010);
+      read_reg(3'd0, data);
+      check("rate0_taken", data[1:0] == 2'b10);
       wait_lock(LockLimitUs, took);
       check("rate0_lock", took > 0);
       lock_holds(HoldUs, held);
       check("rate0_lock_holds", held && !low && !high);
+      start_cycles = osc_cycles();
+      #2us;
+      rate0_freq = (osc_cycles() - start_cycles) / 2e-6;
+      $display("rate0_freq_ghz = %.6f", rate0_freq * 1e-9);
+      check("rate0_frequency", lock && rate0_freq > RateZeroVco - 0.1e6 && rate0_freq < RateZeroVco + 0.1e6);
+      read_reg(3'd0, data);
+      check("rate0_kept", data[1:0] == 2'b10);
     end
 
     // A rate write during the search starts it again at the new reference.
@@ -235,12 +336,15 @@ module logic_tb;
       check("override_released", took > 0 && !low && !high);
     end
 
-    // A narrowed vctrl window forces the one-code step after hand-over.
+    // A landing outside the vctrl window forces the one-code step after hand-over. The count
+    // resolves about one band, so the search may end in either of two bands. The reference
+    // therefore moves when the helper starts, to put the band found StepOffset from vcm.
     else if (case_name == "step_high" || case_name == "step_low") begin
-      reference = RateOneRef;
-      void'($value$plusargs("reference=%f", reference));
-      set_ref(reference);
+      set_ref(RateOneRef);
       reset_release();
+      @(posedge fll_en);
+      set_ref(model.oscillator.frequency(model.oscillator.vcm + (case_name == "step_high" ? StepOffset : -StepOffset),
+                                         mode_h, bank) / 30.0);
       @(posedge ss_en);
       #4.5us;
       before_vctrl = model.vctrl;
@@ -256,6 +360,54 @@ module logic_tb;
                                                      : bank == before_bank + 4'd1 && model.vctrl > before_vctrl));
       $display("step_vctrl_before = %.4f", before_vctrl - model.oscillator.vcm);
       $display("step_vctrl_after = %.4f", model.vctrl - model.oscillator.vcm);
+    end
+
+    // A bank override that cannot reach the target ends the attempt with out_of_band. Its
+    // release starts a new search, which clears the pin, and the sticky bit stays until written.
+    else if (case_name == "band_override") begin
+      set_ref(RateOneRef);
+      reset_release();
+      wait_lock(LockLimitUs, took);
+      check("band_override_first_lock", took > 0);
+      write_reg(3'd1, 8'h70);
+      wait_flag(LockLimitUs, raised);
+      check("band_override_flag", out_of_band && !cal_fail && !lock);
+      read_reg(3'd2, status);
+      check("band_override_status", status[2] && !status[3] && status[1:0] == 2'b00);
+      write_reg(3'd1, 8'h00);
+      repeat (3) @(posedge ctrl_clk);
+      check("band_override_pin_cleared", !out_of_band && !cal_fail);
+      wait_lock(LockLimitUs, took);
+      check("band_override_relock", took > 0);
+      lock_holds(HoldUs, held);
+      check("band_override_holds", held && !out_of_band && !cal_fail);
+      read_reg(3'd2, status);
+      check("band_override_sticky_kept", status[2] && status[0]);
+      write_reg(3'd2, 8'b0000_0100);
+      read_reg(3'd2, status);
+      check("band_override_sticky_cleared", !status[2] && status[0]);
+      $display("band_override_overlap_cycles = %0d", overlap_cycles);
+      check("band_override_no_overlap", overlap_cycles == 0);
+    end
+
+    // Writes aimed at every cycle of a mode change, three kinds each.
+    else if (case_name == "mode_writes") begin
+      set_ref(RateOneRef);
+      reset_release();
+      @(posedge vco_en);
+      repeat (100) @(posedge ctrl_clk);
+      mode_trial(0, -1, fall_edge, held);
+      check("mode_writes_calibrated", held && fall_edge > 1);
+      $display("mode_tails_off_edge = %0d", fall_edge);
+      for (int kind = 0; kind < 3; kind++)
+        for (int cycle = 0; cycle < ModeCycles; cycle++) begin
+          mode_trial(kind, fall_edge - 1 + cycle, unused, held);
+          case (kind)
+            0: check($sformatf("mode_write_restart_%0d", cycle), held);
+            1: check($sformatf("mode_write_rate_%0d", cycle), held);
+            default: check($sformatf("mode_write_override_%0d", cycle), held);
+          endcase
+        end
     end
 
     // Targets outside every band must end with out_of_band and no lock.
