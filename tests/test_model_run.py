@@ -129,6 +129,11 @@ def test_sampler_pump_waits_for_the_tail_gate(tmp_path):
         run("checks", dict(TYPICAL, tail_bypass=0), tmp_path / "unbypassed", {"check": 9})
 
 
+def test_search_without_bypass_counts_a_recovering_core(tmp_path):
+    with pytest.raises(ModelRunError, match="count window started while the tail gate recovers"):
+        run("lock", dict(TYPICAL, tail_bypass=0), tmp_path / "unbypassed")
+
+
 # FAILURES
 def test_garbled_plusarg_raises(tmp_path):
     with pytest.raises(ValueError):
