@@ -15,7 +15,7 @@ We now keep two sets of flags:
 
 The pin flags can only be set on the transition into Failed, and Locked is reached only through the search, so neither pin can be high with lock. A disable write keeps the pins of the last attempt until the next enable.
 
-The band_override case locks at 160 MHz, writes OVERRIDE 0x70 (high mode, bank 0 forced), waits for out_of_band, releases the override, relocks and holds for 10 µs. Before the fix it counted 805 ctrl_clk cycles with lock and out_of_band high together and failed 3 of its 9 checks. After the fix it counts none, the pin is low three cycles after the release, and the STATUS bit reads 1 until it is written.
+The band_override case locks at 160 MHz, writes OVERRIDE 0x70 (high mode, bank 0 forced), waits for out_of_band, releases the override, relocks and holds for 10 µs. Before the fix it counted 805 ctrl_clk cycles with lock and out_of_band high together and failed 3 of its 9 checks. After the fix it counts none, the pin is low within three cycles of the release, and the STATUS bit reads 1 until it is written.
 
 ## Writes during a mode change
 
