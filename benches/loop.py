@@ -3,9 +3,10 @@
 
 A whole transistor loop over the settling time costs more than 30 CPU minutes a corner, so two
 runs serve in its place. The settling run has every block on transistors but the oscillator and
-its dividers, which are behavioural and fitted to the transistor oscillator at the corner. The
-transistor run has every block on transistors and covers ten reference cycles, started in lock
-with a small phase error.
+its dividers, which are behavioural and fitted to the transistor oscillator at the corner, and
+runs as long as the model fitted to the same runs needs to settle. The transistor run has every
+block on transistors, starts from the running oscillator's own state near lock and covers ten
+reference cycles.
 """
 
 import argparse
@@ -35,6 +36,10 @@ REF_PHASE = -0.62
 CYCLES = 10
 START_ERROR = 30e-12
 TRANSISTOR_START_ERROR = 10e-12
+# The settling run stops ten cycles and a guard after the model's error stays inside this,
+# which leaves 1.5 ps of the 5 ps row for the model's own disagreement with the run.
+SETTLED_PS = 3.5
+GUARD_CYCLES = 1.5
 EDGE = 200e-12
 # After hand-over the helper leaves the divider edge near the middle of the PFD's window, which
 # sits about 0.93 ns after the reference edge (fll bench, typical; the corners move it by about
@@ -62,15 +67,16 @@ SOURCE_OHMS = 100
 SQUARER_DELAY = 0.3e-9  # reference crossing to clock edge, only to place the drifting divider
 
 # CLOSED LOOP
-# The sampler pump is enabled once the cores run at full swing. The run before that is the
-# same with or without the later edges, so a short run up to T_EN finds the oscillator phase.
-T_EN = 16e-9
-FREQUENCY_WINDOW = 6e-9
+# The transistor run starts from the running cores' own state and enables the sampler pump at
+# T_EN. The run before that is the same with or without the later edges, so a short run up to
+# T_EN finds the oscillator phase; it must hold a divider edge and a reference edge.
+T_EN = 10e-9
+SETTLE_EN = 4e-9
+FREQUENCY_WINDOW = 5e-9
 PHASE_WINDOW = 1.5 * T_REF
 SETTLE_STOP = 1e-6
+SETTLE_MIN = SETTLE_EN + (CYCLES + 10) * T_REF
 TRANSISTOR_STOP = T_EN + (CYCLES + 1.2) * T_REF
-KICK = 0.04
-KICK_CM = 0.65
 
 # DECKS
 OSCILLATOR = """\
@@ -113,8 +119,20 @@ set wr_singlescale
 tran {step} {stop} 0 {step}
 let vd = v(p1) - v(p3)
 let vcm_out = v(vcm)
-linearize vd vcm_out
-wrdata {data} vd vcm_out
+let port_1 = v(p1)
+let port_2 = v(p2)
+let port_3 = v(p3)
+let port_4 = v(p4)
+let winding_1 = v(p1) - v(xcoil.n1a)
+let winding_2 = v(p2) - v(xcoil.n1b)
+let winding_3 = v(p3) - v(xcoil.n2a)
+let winding_4 = v(p4) - v(xcoil.n2b)
+let strap_1 = v(xcoil.b1) - v(xcoil.ncm1)
+let strap_2 = v(xcoil.b2) - v(xcoil.ncm2)
+let tail_a = v(xcore.tail_a)
+let tail_b = v(xcore.tail_b)
+linearize vd vcm_out port_1 port_2 port_3 port_4 winding_1 winding_2 winding_3 winding_4 strap_1 strap_2 tail_a tail_b
+wrdata {data} vd vcm_out port_1 port_2 port_3 port_4 winding_1 winding_2 winding_3 winding_4 strap_1 strap_2 tail_a tail_b
 quit
 .endc
 .end
@@ -150,9 +168,9 @@ xload_high high vdd 0 logic_input
 xserializer outp outn vdd_ser 0 serializer_input
 vserializer vdd_ser 0 {vdd}
 
-* The ports are pulled apart at the operating point, which starts the oscillator with no
-* source in the circuit.
-.ic v(xtop.vctrl)={vctrl} v(xtop.xloop.xfilter.zero)={zero} v(xtop.p1)={kick_p} v(xtop.p3)={kick_n}
+* The operating point holds the ports where the coil carries the running cores' currents at a
+* zero crossing, and the tails at their running level, so the cores need no start-up.
+.ic v(xtop.vctrl)={vctrl} v(xtop.xloop.xfilter.zero)={zero} {state}
 .options method=trap klu
 .control
 set wr_vecnames
@@ -286,7 +304,7 @@ SWEEP = dict(
     title="detector sweep", ss_en="vdd", vctrl_source="vhold vctrl 0 {vctrl}", ss_en_source="",
     ic="", solver="", extra="pump", extra_save="i(vhold)")
 
-# Settling run: the pump is enabled at T_EN, as in the transistor run.
+# Settling run: the behavioural oscillator needs no start, so the pump is enabled at SETTLE_EN.
 SETTLE = dict(
     title="settling run", ss_en="ss_en", vctrl_source="",
     ss_en_source="vss_en ss_en0 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd})\nrss_en ss_en0 ss_en 1k",
@@ -330,7 +348,12 @@ def pwl(levels, dwell, edge):
     return " ".join(points)
 
 
-def oscillator_run(runner, name, mode, codes, offsets, dwell):
+def oscillator_run(runner, name, mode, codes, offsets, dwell, states=None):
+    """Frequency at the end of each dwell, the replica's common mode and the port amplitude at the end.
+
+    With a list in states, the cores' state at the last falling zero crossing of each dwell is
+    appended to it, for a later run that starts there.
+    """
     vdd = runner.vdd
     bits = []
     for bit in range(4):
@@ -346,6 +369,8 @@ def oscillator_run(runner, name, mode, codes, offsets, dwell):
     for index in range(len(codes)):
         end = START + (index + 1) * dwell
         results.append(edges.frequency(t, table["vd"], 0.0, end - MEASURE, end))
+        if states is not None:
+            states.append(loop.oscillation_state(table, end - MEASURE, end))
     late = t > START + (len(codes) - 1) * dwell
     port_amplitude = swing_pp(t, table["vd"], t[-1] - MEASURE, t[-1]) / 2
     return results, float(np.mean(table["vcm_out"][late])), port_amplitude
@@ -364,12 +389,14 @@ def choose_band(runner):
     mode, bank = loop.nearest(predicted, F_VCO)
 
     codes = [bank] * len(VCTRL_STEPS)
-    found, vcm, port_amplitude = oscillator_run(runner, "vctrl", mode, codes, VCTRL_STEPS, VCTRL_DWELL)
+    states = []
+    found, vcm, port_amplitude = oscillator_run(runner, "vctrl", mode, codes, VCTRL_STEPS, VCTRL_DWELL, states)
     vctrl, tuning, kvco = loop.quadratic_tuning(vcm + np.array(VCTRL_STEPS), found, F_VCO, vcm)
+    state = states[int(np.argmin(np.abs(vcm + np.array(VCTRL_STEPS) - vctrl)))]
     ngspice.log(BENCH, f"{mode} mode code {bank}: " + ", ".join(
         f"vcm{step:+.2f} V {f / 1e9:.4f} GHz" for step, f in zip(VCTRL_STEPS, found)))
     return dict(mode=mode, bank=bank, vctrl=vctrl, vcm=vcm, kvco=kvco, tuning=tuning,
-                port_amplitude=port_amplitude)
+                port_amplitude=port_amplitude, state=state)
 
 
 # DETECTOR SWEEP
@@ -415,11 +442,12 @@ def detector_sweep(runner, band):
     zeros = edges.crossings(t, table["port"], 0.0, "fall", start, stop)
     source = (np.round(zeros * f_in - 0.5) + 0.5) / f_in
     port_lag = float(np.median(zeros - source))
+    vin_lag = loop.mean_lag(zeros, edges.crossings(t, table["vin"], 0.0, "fall", start, stop), 1 / f_in)
 
     fall, rise = reference_edges(table, runner.vdd)
     pulses = sum(edges.crossings(t, table[name], level_mid, "rise", start, stop).size for name in ("up", "dn"))
     return dict(lock_delay=lock_delay, held_slope=held_slope, detector=charge_slope * F_REF,
-                offset=-charge_at_lock / charge_slope, port_lag=port_lag, helper_pulses=pulses,
+                offset=-charge_at_lock / charge_slope, port_lag=port_lag, vin_lag=vin_lag, helper_pulses=pulses,
                 sampler_amplitude=swing_pp(t, table["vin"], start, stop) / 2, fall=fall, rise=rise)
 
 
@@ -483,17 +511,43 @@ def measured_filter(runner, vctrl):
 
 
 def settling_run(runner, band, sweep, stop):
-    """Transistor loop around the behavioural oscillator and divider, START_ERROR from lock at T_EN."""
+    """Transistor loop around the behavioural oscillator and divider, START_ERROR from lock at SETTLE_EN."""
     theta = loop.port_phase(sweep["fall"], sweep["lock_delay"] - sweep["port_lag"], START_ERROR, F_VCO)
     f0, f1, f2 = band["tuning"]
     text = behavioural_deck(runner, SETTLE, band, f_nominal=F_VCO, f0=f0, f1=f1, f2=f2, theta=theta,
                             divider_phase=loop.divider_phase(sweep["rise"], DIVIDER_OFFSET, F_VCO, theta, 30),
-                            t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{band['vctrl']:.5f}",
+                            t_en=f"{SETTLE_EN:.6g}", t_en_end=f"{SETTLE_EN + EDGE:.6g}", vctrl=f"{band['vctrl']:.5f}",
                             stop=f"{stop:.6g}")
     return checked(runner.run("settle", text), "settling", stop)
 
 
 # MODEL STEP
+def model_params(band, sweep, lf):
+    a, d, e = loop.inverse_square_tuning(band["tuning"], VCTRL_STEPS)
+    mode = band["mode"]
+    params = dict(model_run.TYPICAL)
+    params.update({f"osc_a_{mode}": a, f"osc_b_{mode}": 0.0, f"osc_d_{mode}": d, f"osc_e_{mode}": e,
+                   "vcm": band["vcm"], "det_gain": sweep["detector"], "filter_r": lf["r"],
+                   "filter_c1": lf["c1"], "filter_c2": lf["c2"]})
+    extra = dict(mode=int(mode == "high"), bank=band["bank"], gain=int(GAIN, 2), f_ref=F_REF)
+    return params, extra
+
+
+def settling_stop(runner, band, sweep, lf):
+    """End of the settling run: the cycles that the model's response to START_ERROR needs to stay
+    inside SETTLED_PS, then the cycles read and a guard, within SETTLE_MIN and SETTLE_STOP."""
+    params, extra = model_params(band, sweep, lf)
+    cycles = int((SETTLE_STOP - SETTLE_EN) / T_REF)
+    extra.update(step_s=START_ERROR, cycles=cycles)
+    values = model_run.run("step", params, runner.dir / "model_plan", extra)
+    predicted = [values[f"error_ps_{k}"] for k in range(cycles)]
+    settled = loop.settled_cycles(predicted, SETTLED_PS)
+    if settled is None:
+        return SETTLE_STOP, None
+    stop = SETTLE_EN + (settled + CYCLES + GUARD_CYCLES) * T_REF
+    return min(max(stop, SETTLE_MIN), SETTLE_STOP), settled
+
+
 def model_step(runner, band, sweep, lf, history):
     """The real-number model's response to the settling run's own phase step, fitted to the same runs.
 
@@ -502,37 +556,41 @@ def model_step(runner, band, sweep, lf, history):
     """
     timing = history["timing"]
     settled = float(np.mean(timing[-CYCLES:]))
-    a, d, e = loop.inverse_square_tuning(band["tuning"], VCTRL_STEPS)
-    mode = band["mode"]
-    params = dict(model_run.TYPICAL)
-    params.update({f"osc_a_{mode}": a, f"osc_b_{mode}": 0.0, f"osc_d_{mode}": d, f"osc_e_{mode}": e,
-                   "vcm": band["vcm"], "det_gain": sweep["detector"], "filter_r": lf["r"],
-                   "filter_c1": lf["c1"], "filter_c2": lf["c2"]})
+    params, extra = model_params(band, sweep, lf)
     cycles = len(timing)
-    extra = dict(mode=int(mode == "high"), bank=band["bank"], gain=int(GAIN, 2), f_ref=F_REF,
-                 step_s=(timing[0] - settled) * 1e-12, cycles=cycles)
+    extra.update(step_s=(timing[0] - settled) * 1e-12, cycles=cycles)
     values = model_run.run("step", params, runner.dir / "model_step", extra)
     modelled = np.array([values[f"error_ps_{k}"] for k in range(cycles)])
     return loop.step_difference_pct(timing, modelled, settled), modelled + settled
 
 
 # TRANSISTOR RUN
+def state_ic(state):
+    """.ic terms that start the top level's cores in the running state of the open-loop run."""
+    ports = loop.oscillation_start(state["ports"], state["windings"], state["straps"])
+    terms = [f"v(xtop.p{k + 1})={value:.5f}" for k, value in enumerate(ports)]
+    terms += [f"v(xtop.xcore.tail_{core})={value:.5f}" for core, value in zip("ab", state["tails"])]
+    return " ".join(terms)
+
+
 def top_run(runner, name, band, vctrl, zero, delay, stop):
     text = TOP.format(
         title=name, **runner.common(), controls=control_pins(band),
         ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", delay=f"{delay:.6g}", ref_phase=REF_PHASE,
         t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{vctrl:.5f}", zero=f"{zero:.5f}",
-        kick_p=KICK_CM + KICK / 2, kick_n=KICK_CM - KICK / 2, stop=f"{stop:.6g}")
+        state=state_ic(band["state"]), stop=f"{stop:.6g}")
     return checked(runner.run(name, text), name, stop)
 
 
-def find_start(runner, band, sweep, settled_delay, lf):
+def find_start(runner, band, sweep, lf):
     """Filter voltages and reference delay that put the first pumped sample of the transistor run
-    TRANSISTOR_START_ERROR from lock, with the oscillator at 30 f_ref.
+    TRANSISTOR_START_ERROR from the sweep's lock point, with the oscillator at 30 f_ref.
 
-    The cores' start-up pushes charge through the varactors onto vctrl, so a run with the pump off
+    The running cores push charge through the varactors onto vctrl, so a run with the pump off
     up to T_EN gives that push, the frequency and the oscillator phase. The filter start is then
     moved to cancel the push, and the phase is corrected for the frequency change that this causes.
+    The tank's harmonics move the port's zero crossing against the buffered sine that the sampler
+    holds, so the sweep's lock delay is moved by the change in the lag from port to sampler input.
     """
     vctrl = band["vctrl"]
     table = top_run(runner, "phase", band, vctrl, vctrl, 0.0, T_EN)
@@ -556,7 +614,12 @@ def find_start(runner, band, sweep, settled_delay, lf):
     falls, delays = loop.sampling_delays(t, table["clock"], runner.vdd / 2, table["port"],
                                          T_EN - PHASE_WINDOW, T_EN, "fall")
     period = 1 / F_VCO
-    shift = loop.start_delay(falls[-1] + delays[-1] - advance, falls[-1], settled_delay,
+    port_falls = edges.crossings(t, table["port"], 0.0, "fall", *window)
+    lag = loop.mean_lag(port_falls, edges.crossings(t, table["vin"], 0.0, "fall", *window), 1 / f_pre)
+    lock_delay = sweep["lock_delay"] + loop.wrapped(sweep["vin_lag"] - lag, period)
+    ngspice.log(BENCH, f"port to sampler input {lag * 1e12:.1f} ps, sweep {sweep['vin_lag'] * 1e12:.1f} ps; "
+                f"lock delay on the ports {lock_delay * 1e12:.1f} ps")
+    shift = loop.start_delay(falls[-1] + delays[-1] - advance, falls[-1], lock_delay,
                              TRANSISTOR_START_ERROR, period)
 
     # Whole oscillator cycles more move the reference against the divider and keep the sampling phase.
@@ -626,7 +689,7 @@ def plot_lock(path, settle, transistor, title):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop", type=float, default=SETTLE_STOP, help="settling run length (s)")
+    parser.add_argument("--stop", type=float, help="settling run length (s), in place of the model's")
     parser.add_argument("--open-only", action="store_true", help="stop after the open-loop runs and the sweep")
     parser.add_argument("--settle-only", action="store_true", help="skip the transistor run")
     args = parser.parse_args()
@@ -647,6 +710,7 @@ def main():
     if args.open_only:
         return
     figures = {
+        "open_cpu_s": runner.cpu,
         "code": (16 if band["mode"] == "high" else 0) + band["bank"],
         "vctrl_start_v": band["vctrl"],
         "kvco_mhz_per_v": band["kvco"] / 1e6,
@@ -659,23 +723,30 @@ def main():
         "sweep_helper_pulses": sweep["helper_pulses"],
     }
 
+    before = ngspice.children_cpu()
+    stop, settled = settling_stop(runner, band, sweep, lf)
+    figures["model_cpu_s"] = ngspice.children_cpu() - before
+    if args.stop is not None:
+        stop = args.stop
+    ngspice.log(BENCH, f"model settles inside {SETTLED_PS} ps after "
+                f"{'more than the longest run' if settled is None else f'{settled} cycles'}; settling run to {stop * 1e9:.1f} ns")
+    figures["settle_stop_ns"] = stop * 1e9
     before = runner.cpu
-    settle, settle_history = measure(settling_run(runner, band, sweep, args.stop), runner.vdd, sweep, T_EN)
+    settle, settle_history = measure(settling_run(runner, band, sweep, stop), runner.vdd, sweep, SETTLE_EN)
     figures["settle_cpu_s"] = runner.cpu - before
     for name in ("lock_err_ps", "edge_err_ps", "edge_offset_ps", "ratio_err_ppm", "start_err_ps", "end_err_ps",
                  "f_vco_ghz", "vctrl_v", "sampler_amplitude_v", "helper_pulses"):
         figures[f"settle_{name}"] = settle[name]
     figures["lock_err_ps"] = settle["lock_err_ps"]
     figures["ratio_err_ppm"] = settle["ratio_err_ppm"]
+    before = ngspice.children_cpu()
     figures["step_err_pct"], settle_history["model"] = model_step(runner, band, sweep, lf, settle_history)
+    figures["model_cpu_s"] += ngspice.children_cpu() - before
 
     transistor_history = dict(ends=np.array([]), errors=np.array([]), falls=np.array([]), timing=np.array([]))
     if not args.settle_only:
         before = runner.cpu
-        # The settled loop's own delay from the sampling edge to the port crossing places the start.
-        # It differs from the sweep's by up to 4.5 ps, which would be half the intended start error.
-        settled_delay = sweep["lock_delay"] + settle["edge_offset_ps"] * 1e-12
-        preset, shift = find_start(runner, band, sweep, settled_delay, lf)
+        preset, shift = find_start(runner, band, sweep, lf)
         table = top_run(runner, "transistor", band, preset[0], preset[1], shift, TRANSISTOR_STOP)
         transistor, transistor_history = measure(table, runner.vdd, sweep, T_EN)
         figures["transistor_cpu_s"] = runner.cpu - before
@@ -691,9 +762,9 @@ def main():
         mean_error = float(np.mean(transistor_history["errors"][inside]))
         figures["transistor_mean_err_ps"] = mean_error
         figures["transistor_pump_ua"] = current * 1e6
-        figures["transistor_detector_ua_per_ps"] = current * 1e6 / mean_error
+        figures["transistor_detector_ua_per_ps"] = loop.detector_gain(current * 1e6, mean_error, sweep["offset"] * 1e12)
         figures["power_mw"] = transistor["power_analog_mw"] + LOGIC_MW
-    figures["cpu_s"] = runner.cpu
+    figures["cpu_s"] = runner.cpu + figures["model_cpu_s"]
 
     title = f"Loop bench, {env['CORNER']} (schematic)"
     if env["CORNER"] == "typical":

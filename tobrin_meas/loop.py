@@ -333,3 +333,102 @@ def inverse_square_tuning(tuning, offsets):
         raise ValueError("the tuning curve must stay above zero at the offsets")
     e, d, a = np.polyfit(offsets, 1 / frequencies**2, 2)
     return float(a), float(d), float(e)
+
+
+# TRANSISTOR RUN START
+
+def oscillation_start(ports, windings, straps):
+    """Port voltages that, held through the operating point, give the coil the currents of a running
+    oscillation.
+
+    ports are the four port voltages (p1 to p4) at a zero crossing of the core's differential
+    voltage, windings the drop across each port's winding resistor and straps the drop across
+    each half's strap resistor (p1 and p2 on the first half, p3 and p4 on the second), all at
+    that instant. At DC the coil's inductors are shorts, so those drops set the currents that
+    the transient starts with. The ports keep their mean.
+    """
+    ports, windings, straps = (np.asarray(values, dtype=float) for values in (ports, windings, straps))
+    if ports.shape != (4,) or windings.shape != (4,) or straps.shape != (2,):
+        raise ValueError("four port voltages, four winding drops and two strap drops are needed")
+    if not (np.all(np.isfinite(ports)) and np.all(np.isfinite(windings)) and np.all(np.isfinite(straps))):
+        raise ValueError("the port voltages and drops must be finite")
+    paths = windings + straps[[0, 0, 1, 1]]
+    return ports.mean() - paths.mean() + paths
+
+
+def oscillation_state(table, start, stop):
+    """Port voltages, winding and strap drops and tail voltages of an open-loop oscillator table at
+    the last falling zero crossing of its differential voltage vd inside [start, stop]."""
+    t = table["time"]
+    at = crossings(t, table["vd"], 0.0, "fall", start, stop)
+    if at.size == 0:
+        raise ValueError("the oscillator does not cross zero falling in the window")
+
+    def value(name):
+        found = float(np.interp(at[-1], t, table[name]))
+        if not math.isfinite(found):
+            raise ValueError(f"{name} is not finite at the crossing")
+        return found
+
+    return dict(time=float(at[-1]), ports=[value(f"port_{k}") for k in range(1, 5)],
+                windings=[value(f"winding_{k}") for k in range(1, 5)],
+                straps=[value("strap_1"), value("strap_2")], tails=[value("tail_a"), value("tail_b")])
+
+
+def mean_lag(early, late, period):
+    """Mean delay in [0, period) from crossings `early` of one signal to crossings `late` of another
+    that follows it at the same frequency, as a circular mean, so a lag near zero or near a period
+    does not split."""
+    early = np.asarray(early, dtype=float)
+    late = np.asarray(late, dtype=float)
+    if early.size == 0 or late.size == 0:
+        raise ValueError("crossings of both signals are needed")
+    if not (period > 0 and np.all(np.isfinite(early)) and np.all(np.isfinite(late))):
+        raise ValueError("the crossings and the period must be finite and the period positive")
+    index = np.clip(np.searchsorted(early, late), 1, early.size) - 1
+    keep = late >= early[index]
+    if not np.any(keep):
+        raise ValueError("no crossing of the second signal follows one of the first")
+    angles = 2 * math.pi * (late[keep] - early[index[keep]]) / period
+    mean = np.mean(np.exp(1j * angles))
+    if abs(mean) < 0.5:
+        raise ValueError("the lag spreads over the period, so the signals do not follow each other")
+    return float((np.angle(mean) / (2 * math.pi) * period) % period)
+
+
+def wrapped(delay, period):
+    """delay moved by whole periods into [-period / 2, period / 2)."""
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    return float((delay + period / 2) % period - period / 2)
+
+
+def settled_cycles(errors_ps, limit_ps):
+    """Number of leading cycles up to the last one whose |error| exceeds limit_ps, so every later cycle
+    stays inside it. None when the last cycle is still outside."""
+    errors = np.abs(np.asarray(errors_ps, dtype=float))
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("a finite error history is needed")
+    if not limit_ps > 0:
+        raise ValueError("the limit must be positive")
+    outside = np.flatnonzero(errors > limit_ps)
+    if outside.size == 0:
+        return 0
+    if outside[-1] == errors.size - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def detector_gain(current, mean_error_ps, offset_ps):
+    """Pump current over the mean sampling-edge error measured from the charge zero, in A/ps.
+
+    mean_error_ps is taken from the held zero. The pump's charge is zero offset_ps later (the
+    sweep's charge zero against its held zero), so the error that drives the current is the
+    difference.
+    """
+    if not (math.isfinite(current) and math.isfinite(mean_error_ps) and math.isfinite(offset_ps)):
+        raise ValueError("the current and the errors must be finite")
+    driving = mean_error_ps - offset_ps
+    if abs(driving) < 1.0:
+        raise ValueError(f"the error from the charge zero is {driving:.2f} ps, too small for a gain")
+    return current / driving

@@ -1,0 +1,151 @@
+import math
+
+import numpy as np
+import pytest
+
+from tobrin_meas.loop import (
+    detector_gain,
+    mean_lag,
+    oscillation_start,
+    oscillation_state,
+    settled_cycles,
+    wrapped,
+)
+
+F_VCO = 4.8e9
+T_VCO = 1 / F_VCO
+
+
+# OSCILLATION START
+
+def test_start_adds_each_path_drop_and_keeps_the_mean():
+    ports = [0.80, 0.82, 0.78, 0.80]
+    windings = [0.05, -0.05, -0.04, 0.04]
+    straps = [0.01, -0.01]
+    found = oscillation_start(ports, windings, straps)
+    paths = np.array([0.06, -0.04, -0.05, 0.03])
+    assert found == pytest.approx(0.80 + paths - paths.mean())
+    assert found.mean() == pytest.approx(np.mean(ports))
+    # p1 above p2 by exactly the two winding drops, which sets the current between them
+    assert found[0] - found[1] == pytest.approx(0.10)
+
+
+def test_start_follows_the_sign_of_the_current():
+    forward = oscillation_start([0.8] * 4, [0.03, -0.03, -0.03, 0.03], [0, 0])
+    backward = oscillation_start([0.8] * 4, [-0.03, 0.03, 0.03, -0.03], [0, 0])
+    assert forward[0] > forward[1] and backward[0] < backward[1]
+    assert forward == pytest.approx(1.6 - backward)
+
+
+@pytest.mark.parametrize("ports, windings, straps", [
+    ([0.8] * 3, [0.0] * 4, [0.0] * 2),
+    ([0.8] * 4, [0.0] * 4, [0.0]),
+    ([0.8, float("nan"), 0.8, 0.8], [0.0] * 4, [0.0] * 2),
+])
+def test_start_refuses_a_garbled_state(ports, windings, straps):
+    with pytest.raises(ValueError):
+        oscillation_start(ports, windings, straps)
+
+
+def oscillator_table(stop=2e-9, step=1e-12):
+    t = np.arange(0, stop, step)
+    phase = 2 * math.pi * F_VCO * t
+    current = 0.015 * np.cos(phase)
+    table = {"time": t, "vd": 1.4 * np.sin(phase)}
+    for k, sign in zip(range(1, 5), (1, -1, -1, 1)):
+        table[f"port_{k}"] = 0.8 + sign * 0.7 * np.sin(phase)
+        table[f"winding_{k}"] = sign * 3.8 * current
+    table["strap_1"] = table["strap_2"] = 0 * t
+    table["tail_a"] = 1.2 + 0.01 * np.sin(2 * phase)
+    table["tail_b"] = 1.25 + 0 * t
+    return table
+
+
+def test_state_is_read_at_the_last_falling_crossing():
+    table = oscillator_table()
+    state = oscillation_state(table, 1e-9, 1.8e-9)
+    # sin falls through zero at (k + 1/2) periods; the last one before 1.8 ns is k = 8
+    assert state["time"] == pytest.approx(8.5 * T_VCO, abs=0.2e-12)
+    assert state["ports"] == pytest.approx([0.8] * 4, abs=0.01)
+    # the current is at its negative peak there
+    assert state["windings"] == pytest.approx([-0.057, 0.057, 0.057, -0.057], abs=0.001)
+    assert state["tails"] == pytest.approx([1.2, 1.25], abs=0.001)
+
+
+def test_state_refuses_a_window_without_a_crossing_or_a_column():
+    table = oscillator_table()
+    with pytest.raises(ValueError):
+        oscillation_state(table, 0.3e-9, 0.31e-9)
+    del table["tail_b"]
+    with pytest.raises(KeyError):
+        oscillation_state(table, 1e-9, 1.8e-9)
+
+
+# LAG
+
+def test_lag_known_answer():
+    early = np.arange(20) * T_VCO
+    assert mean_lag(early, early + 30e-12, T_VCO) == pytest.approx(30e-12)
+
+
+def test_lag_near_a_whole_period_does_not_split():
+    early = np.arange(20) * T_VCO
+    late = early + np.where(np.arange(20) % 2, 1e-12, -1e-12) + T_VCO / 2
+    assert mean_lag(early, late, T_VCO) == pytest.approx(T_VCO / 2, abs=0.01e-12)
+    late = early[1:] + np.where(np.arange(19) % 2, 1e-12, -1e-12)
+    lag = mean_lag(early, late, T_VCO)
+    assert wrapped(lag, T_VCO) == pytest.approx(-1e-12 / 19, abs=0.01e-12)
+
+
+def test_lag_refuses_unrelated_or_missing_crossings():
+    early = np.arange(20) * T_VCO
+    with pytest.raises(ValueError):
+        mean_lag(early, early + np.linspace(0, T_VCO, 20, endpoint=False), T_VCO)
+    with pytest.raises(ValueError):
+        mean_lag(early, np.array([]), T_VCO)
+    with pytest.raises(ValueError):
+        mean_lag(early, early + 1e-12, 0.0)
+
+
+def test_wrapped():
+    assert wrapped(0.9 * T_VCO, T_VCO) == pytest.approx(-0.1 * T_VCO)
+    assert wrapped(-0.9 * T_VCO, T_VCO) == pytest.approx(0.1 * T_VCO)
+    assert wrapped(0.2 * T_VCO, T_VCO) == pytest.approx(0.2 * T_VCO)
+    with pytest.raises(ValueError):
+        wrapped(1e-12, 0.0)
+
+
+# SETTLING
+
+def test_settled_cycles_counts_up_to_the_last_excursion():
+    assert settled_cycles([30, 10, 2, -6, 1, 0.5], 5) == 4
+    assert settled_cycles([30, 10, -6, 2, 1, 0.5], 5) == 3
+    assert settled_cycles([1, -2, 0.5], 5) == 0
+
+
+def test_settled_cycles_none_while_still_outside():
+    assert settled_cycles([30, 10, 2, -6], 5) is None
+
+
+@pytest.mark.parametrize("errors, limit", [([], 5), ([1, float("nan")], 5), ([1, 2], 0), ([[1, 2]], 5)])
+def test_settled_cycles_refuses_garbled_input(errors, limit):
+    with pytest.raises(ValueError):
+        settled_cycles(errors, limit)
+
+
+# DETECTOR GAIN
+
+def test_detector_gain_from_the_charge_zero():
+    assert detector_gain(0.27, 10.0, 1.0) == pytest.approx(0.03)
+    assert detector_gain(0.33, 10.0, -1.0) == pytest.approx(0.03)
+    assert detector_gain(-0.27, -8.0, 1.0) == pytest.approx(0.03)
+
+
+def test_detector_gain_keeps_a_wrong_sign():
+    assert detector_gain(-0.27, 10.0, 1.0) < 0
+
+
+@pytest.mark.parametrize("current, error, offset", [(0.1, 1.3, 0.8), (float("nan"), 10.0, 0.0), (0.1, 10.0, float("inf"))])
+def test_detector_gain_refuses_a_small_or_garbled_error(current, error, offset):
+    with pytest.raises(ValueError):
+        detector_gain(current, error, offset)
