@@ -37,8 +37,8 @@ CYCLES = 10
 START_ERROR = 30e-12
 TRANSISTOR_START_ERROR = 10e-12
 # The settling run stops ten cycles and a guard after the model's error stays inside this,
-# which leaves 1.5 ps of the 5 ps row for the model's own disagreement with the run.
-SETTLED_PS = 3.5
+# which leaves 1 ps of the 5 ps row for the model's own disagreement with the run.
+SETTLED_PS = 4.0
 GUARD_CYCLES = 1.5
 EDGE = 200e-12
 # After hand-over the helper leaves the divider edge near the middle of the PFD's window, which
@@ -70,7 +70,7 @@ SQUARER_DELAY = 0.3e-9  # reference crossing to clock edge, only to place the dr
 # The transistor run starts from the running cores' own state and enables the sampler pump at
 # T_EN. The run before that is the same with or without the later edges, so a short run up to
 # T_EN finds the oscillator phase; it must hold a divider edge and a reference edge.
-T_EN = 10e-9
+T_EN = 8e-9
 SETTLE_EN = 4e-9
 FREQUENCY_WINDOW = 5e-9
 PHASE_WINDOW = 1.5 * T_REF
