@@ -23,10 +23,12 @@ never locked (loop_presets.md).
 - Settling run. The behavioural oscillator is placed so that the first pumped sample is 30 ps from the lock
   point. Its source leads the port node by the 100 Ohm into the buffer input (6.4 ps at typical, measured in
   the sweep), and the sweep and the settling run see the same reference path, so the phase is set exactly.
-- Transistor run. The whole top level runs with the sampler pump off until 16 ns, while the cores start. That
-  part of the run does not depend on when the reference edges fall, because ss_buffer keeps the sampler's
-  kicks off the tank, so one short run gives the oscillator's phase. The filter start and the reference delay
-  are then set for a first pumped sample 10 ps from the lock point (below).
+  The pump is enabled at 4 ns, because the behavioural oscillator needs no start.
+- Transistor run. The cores start in their running state (below), and the whole top level runs with the
+  sampler pump off until 8 ns. That part of the run does not depend on when the reference edges fall,
+  because ss_buffer keeps the sampler's kicks off the tank, so one short run with the pump off (the phase
+  run) gives the oscillator's phase. The filter start and the reference delay are then set for a first
+  pumped sample 10 ps from the sweep's lock point (below).
 
 lock_err_ps is the held voltage over the held slope from the sweep, so the sampler's own held gain is in the
 scale (the port amplitude overstated it by 12 to 22% in the first loop). edge_err_ps times the port's
@@ -38,16 +40,17 @@ the sampler holds.
 
 The whole-loop runs of 0.25 µs parked at -9 to -13 ps. Their frequency, read a reference cycle at a time,
 showed the cause: at typical the oscillator started at 4.80194 GHz and came down to 4.8000 GHz only at
-0.24 µs. The cores' start-up moves the varactors' mean charge, which pushes vctrl up by about 18 mV while the
+0.24 µs. The cores' swing moves the varactors' mean charge, which pushes vctrl up by about 18 mV while the
 pump is still off (16 mV of it still across R at 16 ns). The bench had referred the frequency back to the start
 vctrl, so the loop started about 2 MHz fast and pulled that out through the integral path, which a type-II
 loop does with a phase error that decays with the zero's time constant.
 
-The transistor run now cancels the push. The short run from vctrl = zero = V gives both filter nodes at 16 ns.
+The transistor run now cancels the push. The phase run from vctrl = zero = V gives both filter nodes at the
+pump's enable (16 ns when this was written, 8 ns with the start in the running state).
 The charge-weighted mean of the pair moves by the push alone, and their difference decays with R C1 C2 / (C1 +
 C2), with R, C1 and C2 read from the netlist's loop_filter and the measured varactor load (0.35 pF at typical)
 added to C2 (24 ns). The bench starts the pair where the same push lands both on the vctrl that gives 4.8 GHz,
-and moves the reference for the phase that the changed frequency adds by 16 ns (`filter_preset` and
+and moves the reference for the phase that the changed frequency adds by the enable (`filter_preset` and
 `preset_volt_seconds` in tobrin_meas/loop.py, with tests). At typical, vctrl started at 0.757 V and zero at
 0.787 V, and at 16 ns they were 0.786 and 0.787 V, 0.2 MHz from 4.8 GHz.
 
@@ -77,3 +80,37 @@ In the second typical run the divider edge sat 0.47 ns before the reference edge
 window, so the PFD reported every cycle and the switched-off helper pump's feedthrough (about 2 fC a pulse
 in the fll bench) needed about 0.35 µA of pump current to balance, about 12 ps of error. The divider edge now
 sits 0.93 ns after the reference edge, inside the window, in both runs.
+
+## Start in the running state
+
+The transistor run used to start the cores from a 40 mV differential kick at the operating point, and they
+took most of the first 16 ns to reach full swing, at about three times the CPU of a running nanosecond. The
+run now starts where the cores already oscillate. The open-loop tuning run saves the four port voltages, the
+drops across the coil's winding and strap resistors and both tail nodes, and the bench reads them at the last
+falling zero crossing of core A's differential voltage in the dwell nearest the start vctrl. At that instant
+the ports sit near their common mode and the coil carries its peak current. The inductors are shorts at DC,
+so the transistor run's `.ic` holds each port at the mean port voltage plus its own path's resistor drops
+(`oscillation_start` in tobrin_meas/loop.py), which gives the inductors that current at the operating point,
+and holds the tails at their running level. No varactor or bank node is held, so the varactor's gate-well
+voltage stays at its bias in the operating point.
+
+In the first run (slow corner at -40 °C, schematic, phase run with the pump off) the port amplitude was
+1.40 V in the first 0.5 ns and 1.446 V from 2 ns on, against 1.427 V in the open-loop run, and the frequency
+was steady within 0.03 MHz from 2 ns.
+
+## Start error of the transistor run
+
+The start used to take the delay from the sampling edge to the port crossing from the settled end of the
+settling run. Where that run had not settled (slow and cold, CR-3 of the design review), the transistor run
+started 0.08 ps from the lock point instead of 10 ps, and its detector gain was the filter current over a
+1.3 ps mean error. The start now comes from the sweep and the phase run alone. The tank's harmonics move the
+port's zero crossing against the buffered sine that the sampler holds, so both runs measure the mean lag from
+the port's falling crossing to the sampler input's falling crossing, and the sweep's lock delay is moved by
+the difference of the two lags.
+
+The transistor run's detector gain is its filter current over the mean held error less the sweep's offset of
+the charge zero from the held zero, because the pump's charge is zero at the charge zero and not at the held
+zero (`detector_gain`). A mean error within 1 ps of the charge zero gives no gain and fails the bench.
+
+With the cores started in their running state the push comes at once: at slow and -40 °C vctrl rose by 15 mV
+within the first nanosecond of the phase run and had fallen back by 3 mV at 10 ns.
