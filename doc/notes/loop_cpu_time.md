@@ -56,3 +56,56 @@ because its feedthrough moved the lock point in the first runs.
 In the CI run on a clean clone the bench took 2783, 2754 and 2753 s at typical, slow and fast, of which the
 settling run took 1514, 1511 and 1525 s and the transistor run 888, 912 and 874 s. At about 46 CPU minutes a
 corner the whole CI stays above 200 CPU minutes (262 in that run; signoff/pending, ci_cpu_time).
+
+## Within the CPU share
+
+The plan gives the loop bench 25 CPU minutes a corner. Three changes bring it down without dropping a row, a
+corner or a measurement.
+
+- The settling run is as long as the loop needs. Before it, the bench runs the real-number model's step
+  response (`model/step_tb.sv`) from the same 30 ps step, with the oscillator fit, detector gain and filter
+  measured at the corner, for up to 1 µs. The run stops 11.5 reference cycles after the model's error last
+  leaves 4 ps (`settled_cycles`), so the ten cycles that the rows read come after it. It never runs below
+  20 cycles or above 1 µs. The model costs well under a second. The pump is enabled at 4 ns instead of 16 ns,
+  because the behavioural oscillator needs no start.
+- The transistor run starts from the running cores' state instead of a kick (loop_start.md), so the cores
+  need no start-up and the pump is enabled at 8 ns. The phase run with the pump off is 8 ns long.
+- The transistor run's start no longer needs the settling run's result, so a settling run that ends
+  unsettled no longer moves it.
+
+The model's step response has a tail from the integral path, whose undershoot decays with the zero's time
+constant. At typical it peaks near -5 ps at cycle 40, and at slow, where the loop gain is 0.45 of typical's,
+near -5.6 ps at cycle 80, so the model and the run leave 4 ps after 58 cycles at typical and 120 at slow. The
+slow corner's settling run is therefore about twice as long as typical's, and the bench's CPU at slow follows
+the loop gain there. A higher loop gain at slow shortens it without a change to the bench.
+
+### Measured
+
+Loop bench, schematic, `signoff sim signoff/tobrin.toml loop --corner typical` and `--corner slow` of this
+branch, one ngspice at a time, with about eight other simulations sharing the machine's 8 cores (so the CPU
+figures can move by some tens of percent). CPU is the user time of each part as the bench reports it.
+
+| part | typical | slow |
+|---|---|---|
+| open-loop runs, varactor load, filter, detector sweep (s) | 458 | |
+| model step, plan and comparison (s) | 0.1 | |
+| settling run (s) | 830 (438 ns) | 826 ns |
+| phase run and transistor run (s) | 756 (8 ns and 78 ns) | |
+| whole `signoff sim` (s) | 2052 | |
+
+| figure (schematic) | typical | slow |
+|---|---|---|
+| lock_err_ps, settling run, last ten cycles | 3.73 | 4.63 |
+| ratio_err_ppm, settling run | 19.7 | 17.9 |
+| step_err_pct | 12.2 | |
+| power_mw, transistor run | 25.3 | |
+| transistor run: count, detector gain (µA/ps), mean error (ps) | 30.0022, 0.0368, 7.21 | |
+| detector gain of the sweep (µA/ps) | 0.0349 | 0.0247 |
+
+The slow figures are read from the settling run's table with the bench's own measurement, before the bench
+had finished. At slow the settling run's undershoot reached -6.3 ps near cycle 80 and was -4.6 ps where the
+model had left 4 ps, so the model understates the tail by about 0.7 ps there.
+
+The bench is still over its 25-minute share at typical (34 minutes). The transistor run costs about 8 CPU
+seconds a simulated nanosecond on the loaded machine, and the open-loop runs and the sweep about 7.6 minutes.
+The fast corner and the two corner crossings were not run with this version.
