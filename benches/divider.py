@@ -16,8 +16,11 @@ AMPLITUDE_SWEEP = 0.3     # smallest port swing
 IBIAS = 100e-6
 WORKERS = 1
 
-# Port common mode of the oscillator at each corner.
-PORT_CM = {"typical": 0.75, "slow": 0.9, "fast": 0.6}
+# PORT COMMON MODE
+# Read from a short run of the oscillator with its loads at the run's own corner, code 8 in the
+# high mode at vcm, over the last nanosecond of 4 ns.
+CM_STOP = 4e-9
+CM_WINDOW = 1e-9
 
 MAIN_CYCLES = 420         # three div4 periods after the settle
 MAIN_WINDOW = (60, 420)
@@ -87,9 +90,50 @@ quit
 
 
 
-def deck(env, name, f_in, amplitude, stop, step, vectors):
+CM_DECK = """\
+* tobrin divider bench, oscillator port common mode
+.include {header}
+.include {netlist}
+.include {lib}/serializer_input.spice
+.include {lib}/vco_loads.spice
+
+vdd vdd 0 {vdd}
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+xcoil p1 p2 p3 p4 o coil
+xcore p1 p2 p3 p4 vctrl 0 0 0 vdd vdd 0 vdd ib_vco vcm vdd 0 vco_core
+xload p1 p2 p3 p4 0 vdd ib_cml ib_buf ib_ssa ib_ssb outp outn vdd 0 vco_loads
+evctrl vsource 0 vcm 0 1
+rvctrl vsource vctrl 100
+cvctrl vctrl 0 2p
+ikick 0 p1 pwl(0 0 0.2n 0 0.25n 2m 0.35n 0)
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+let cm = (v(p1) + v(p3)) / 2
+linearize cm
+wrdata {data} cm
+quit
+.endc
+.end
+"""
+
+
+def port_common_mode(env):
+    """Mean of the ports p1 and p3 of the running oscillator at the run's corner (V)."""
+    path = Path(env["DIR"]) / "port_cm.sp"
+    path.write_text(CM_DECK.format(header=env["HEADER"], netlist=env["NETLIST"], vdd=env["VDD"],
+                                   lib=Path(__file__).resolve().parent / "lib", step=f"{1 / (50 * F_NOMINAL):.6g}",
+                                   stop=f"{CM_STOP:g}", data="port_cm.txt"))
+    table = ngspice.finish(path, ngspice.start(path, "divider"), "divider")
+    return divider.window_mean(table["time"], table["cm"], CM_STOP - CM_WINDOW, CM_STOP)
+
+
+def deck(env, name, f_in, amplitude, stop, step, vectors, port_cm):
     vdd = float(env["VDD"])
-    vcm = PORT_CM.get(env["CORNER"], PORT_CM["typical"])
+    vcm = port_cm
     if amplitude > 0:
         source_p = f"sin({vcm} {amplitude} {f_in:.6g})"
         source_n = f"sin({vcm} {-amplitude} {f_in:.6g})"
@@ -106,10 +150,10 @@ def deck(env, name, f_in, amplitude, stop, step, vectors):
 
 
 
-def sweep_deck(env, f_ghz):
+def sweep_deck(env, f_ghz, port_cm):
     f_in = f_ghz * 1e9
     return deck(env, f"sweep_{f_ghz:.1f}", f_in, AMPLITUDE_SWEEP, SWEEP_CYCLES / f_in,
-                1 / (f_in * STEPS_PER_CYCLE), "v(d15)")
+                1 / (f_in * STEPS_PER_CYCLE), "v(d15)", port_cm)
 
 
 def sweep_point(table, f_ghz, vdd):
@@ -126,12 +170,14 @@ def main():
     clock = time.process_time()
 
     # DECKS
+    port_cm = port_common_mode(env)
+    ngspice.log("divider", f"port common mode {port_cm:.4f} V")
     period = 1 / F_NOMINAL
     supply_currents = " ".join(f"i({source})" for source in SUPPLIES.values())
     jobs = [deck(env, "main", F_NOMINAL, AMPLITUDE_MAIN, MAIN_CYCLES * period,
-                 period / STEPS_PER_CYCLE, "v(inp) v(sp) v(d15) v(d120) " + supply_currents),
-            deck(env, "free_run", 0, 0, FREE_STOP, FREE_STEP, "v(d2p) v(d2n) v(d15)")]
-    jobs += [sweep_deck(env, f_ghz) for f_ghz in SWEEP_GHZ]
+                 period / STEPS_PER_CYCLE, "v(inp) v(sp) v(d15) v(d120) " + supply_currents, port_cm),
+            deck(env, "free_run", 0, 0, FREE_STOP, FREE_STEP, "v(d2p) v(d2n) v(d15)", port_cm)]
+    jobs += [sweep_deck(env, f_ghz, port_cm) for f_ghz in SWEEP_GHZ]
     tables = ngspice.run_all(jobs, "divider", WORKERS)
     main_table, free_table = tables[0], tables[1]
 
@@ -142,7 +188,7 @@ def main():
                for f_ghz, table in zip(SWEEP_GHZ, tables[2:])}
     middles = [round((low + high) / 2, 2) for low, high in zip(SWEEP_GHZ, SWEEP_GHZ[1:])
                if results[low] != results[high]]
-    tables = ngspice.run_all([sweep_deck(env, f_ghz) for f_ghz in middles], "divider", WORKERS)
+    tables = ngspice.run_all([sweep_deck(env, f_ghz, port_cm) for f_ghz in middles], "divider", WORKERS)
     results.update({f_ghz: sweep_point(table, f_ghz, vdd)
                     for f_ghz, table in zip(middles, tables)})
     for f_ghz in sorted(results):
@@ -195,6 +241,7 @@ def main():
         "power_mw": sum(currents.values()) * vdd,
         "cin_ff": admittance.imag / (2 * math.pi * F_NOMINAL) * 1e15,
         "gin_us": admittance.real * 1e6,
+        "port_cm_v": port_cm,
         "cpu_s": cpu,
     }
     for name, value in figures.items():

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import divider as divider_bench  # noqa: E402  benches/divider.py
 import loop as loop_bench  # noqa: E402  benches/loop.py
 import loop_design  # noqa: E402
-from tobrin_meas import fll, model_fit, model_run, ngspice, waves  # noqa: E402
+from tobrin_meas import edges, fll, loop, model_fit, model_run, netlist, ngspice, waves  # noqa: E402
 from tobrin_meas.divider import divides_by  # noqa: E402
 from tobrin_meas.amplitude import swing_pp  # noqa: E402
 
@@ -22,16 +22,172 @@ DIVIDE = 30
 MODES = {0: "low", 1: "high"}
 
 # OPEN-LOOP OSCILLATOR RUNS
-# Bank codes at vcm a dwell each (the loop bench's CODE_DWELL), then vctrl steps at one code two
-# dwells each, because a vctrl step reaches the varactor gates through their 4 ns bias network.
-# Code and vctrl never step together, because a joint step overflowed the varactor model.
-BANK_STEPS = (0, 4, 12, 15, 8)
+# Short runs of the oscillator with its loads (the loop bench's deck), each a schedule of
+# (bank, vctrl - vcm). The varactor gates reach vvar through 13 kOhm with a time constant of 4 to
+# 6 ns, and a vctrl step moves them with it at first, so a Kvco read a few ns after a step comes
+# out up to 13% low at slow. Every vctrl point of the fit therefore starts a run of its own, where
+# the operating point puts the gates on their bias, and only bank codes step inside a run.
+# The high mode also goes on to the top of its range (code 0 at vcm + 0.4 V, as in the tuning
+# bench), which is not fitted. The low mode takes bank codes alone, and its vctrl terms are the
+# high mode's scaled by the bank step, because the bank and the varactors load the same ports
+# through the same coil.
 VCTRL_CODE = 8
-VCTRL_STEPS = (-0.13, 0.0, 0.13)  # spans the window thresholds, so the end bands are read inside the fit
-# The high mode goes on to the top of its range: empty bank, varactor at its high end (vcm + 0.4 V,
-# as in the tuning bench). Those points are not fitted.
-TOP = [(0, VCTRL_STEPS[-1], 1), (0, 0.4, 2)]
-SCHEDULE = [(bank, 0.0, 1) for bank in BANK_STEPS] + [(VCTRL_CODE, offset, 2) for offset in VCTRL_STEPS]
+RUNS = {
+    "high": (1, [(8, 0.0), (4, 0.0), (15, 0.0), (0, 0.0)]),
+    "high_below": (1, [(8, -0.13)]),
+    "high_above": (1, [(8, 0.13), (0, 0.13), (0, 0.4)]),
+    "low": (0, [(8, 0.0), (15, 0.0), (0, 0.0)]),
+}
+# The ports oscillate at full swing within 1 ns of a kick at 0.2 ns, and the frequency is read
+# over the last 0.9 ns of 3 ns at the start and of 2.2 ns after a bank step (200 ps edges) or a
+# vctrl step (1 ns ramp).
+KICK_AT = 0.2e-9
+FIRST_DWELL = 3.0e-9
+DWELL = 2.2e-9
+VCTRL_RAMP = 1e-9
+MEASURE = 0.9e-9
+
+OSCILLATOR = """\
+* tobrin model bench, open-loop oscillator, {title}
+.include {header}
+.include {netlist}
+.include {lib}/serializer_input.spice
+.include {lib}/vco_loads.spice
+
+vdd vdd 0 {vdd}
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+xcoil p1 p2 p3 p4 o coil
+{core}
+xload p1 p2 p3 p4 clk clkb ib_cml ib_buf ib_ssa ib_ssb outp outn vdd 0 vco_loads
+
+* SAMPLER CLOCKS
+vclk clk0 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
+vclkb clkb0 0 pulse({vdd} 0 0 {edge} {edge} {high} {period})
+rclk clk0 clk 50
+rclkb clkb0 clkb 50
+
+* CONTROLS
+vmodeh modeh0 0 {mode_h}
+vmodel model0 0 {mode_l}
+rmodeh modeh0 mode_h 1k
+rmodel model0 mode_l 1k
+{bits}
+{vctrl_source}
+rvctrl vsource vctrl 100
+cvctrl vctrl 0 2p
+
+* START-UP KICK
+ikick 0 p1 pwl(0 0 {kick} 0 {kick_top} 2m {kick_end} 0)
+
+{extra}
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+let vd = v(p1) - v(p3)
+let vcm_out = v(vcm)
+let vctrl_out = v(vctrl)
+{lets}
+linearize vd vcm_out vctrl_out {saved}
+wrdata {data} vd vcm_out vctrl_out {saved}
+quit
+.endc
+.end
+"""
+
+
+def dwell_times(count):
+    """Start and end of each setting of a schedule."""
+    starts = [0.0] + [FIRST_DWELL + DWELL * index for index in range(count - 1)]
+    ends = [FIRST_DWELL + DWELL * index for index in range(count)]
+    return starts, ends
+
+
+def step_pwl(levels, starts, ramp):
+    """PWL holding each level from its start, moving to the next over ramp."""
+    points = [f"0 {levels[0]:g}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = starts[index]
+            points += [f"{at:.5g} {levels[index - 1]:g}", f"{at + ramp:.5g} {levels[index]:g}"]
+    return " ".join(points)
+
+
+def core_nets(runner, bank_nets=("b0", "b1", "b2", "b3"), mode_nets=("mode_h", "mode_l"), en="vdd", vctrl="vctrl"):
+    nets = {f"p{index}": f"p{index}" for index in range(1, 5)}
+    nets.update({f"b{bit}": bank_nets[bit] for bit in range(4)})
+    nets.update(vctrl=vctrl, mode_h=mode_nets[0], mode_l=mode_nets[1], en=en, ibias="ib_vco", vcm="vcm",
+                vdd="vdd", vss="0")
+    return nets
+
+
+def varactor_nodes(runner):
+    """The deck's names of the varactor gates and of the node that biases them."""
+    nets = core_nets(runner)
+    gates, bias = netlist.varactor_bias(Path(runner.env["NETLIST"]))
+    return [netlist.hierarchical(gate, nets, "xcore") for gate in gates], netlist.hierarchical(bias, nets, "xcore")
+
+
+def oscillator_deck(runner, title, mode, schedule, vctrl_source=None, extra="", saves=None, supply=None,
+                    stop=None):
+    """The oscillator with its loads through a schedule of (bank, vctrl - vcm).
+
+    saves maps names to expressions written besides vd, vcm_out and vctrl_out.
+    """
+    vdd = runner.vdd
+    source = Path(runner.env["NETLIST"])
+    nets = core_nets(runner)
+    starts, ends = dwell_times(len(schedule))
+    bits = []
+    for bit in range(4):
+        levels = [vdd * ((bank >> bit) & 1) for bank, _ in schedule]
+        bits += [f"vb{bit} b{bit}0 0 pwl({step_pwl(levels, starts, loop_bench.EDGE)})", f"rb{bit} b{bit}0 b{bit} 1k"]
+    if vctrl_source is None:
+        offsets = step_pwl([offset for _, offset in schedule], starts, VCTRL_RAMP)
+        vctrl_source = f"evctrl vsource voffset vcm 0 1\nvoffset voffset 0 pwl({offsets})"
+    saves = saves or {}
+    text = OSCILLATOR.format(
+        title=title, **runner.common(), core=netlist.instance_line(source, "vco_core", "xcore", nets),
+        edge=f"{loop_bench.EDGE:g}", high=f"{loop_bench.T_REF / 2 - loop_bench.EDGE:.6g}",
+        period=f"{loop_bench.T_REF:.6g}", mode_h=loop_bench.level(mode == "high", vdd),
+        mode_l=loop_bench.level(mode == "low", vdd), bits="\n".join(bits), vctrl_source=vctrl_source,
+        kick=f"{KICK_AT:g}", kick_top=f"{KICK_AT + 0.05e-9:g}", kick_end=f"{KICK_AT + 0.15e-9:g}", extra=extra,
+        lets="\n".join(f"let {name} = {value}" for name, value in saves.items()), saved=" ".join(saves),
+        stop=f"{stop or ends[-1]:.6g}")
+    if supply:
+        text = text.replace(f"vdd vdd 0 {vdd}\n", f"vdd vdd 0 {supply}\n", 1)
+    return text, ends
+
+
+def run_retrying(runner, name, text):
+    """A deck's table, run once more at a 2.5% shorter step if the varactor model overflowed.
+
+    The kit's cap_var_lvt stops ngspice now and then with `out of range for cosh` on a Newton
+    trial at the first steps of a run started with the tails on, and a slightly different step
+    runs through (as in the spur bench).
+    """
+    try:
+        return runner.run(name, text)
+    except SystemExit as error:
+        if "out of range for cosh" not in str(error):
+            raise
+    step = runner.common()["step"]
+    retried = text.replace(f"tran {step} ", f"tran {0.975 * float(step):.5g} ", 1).replace(
+        f" 0 {step}\n", f" 0 {0.975 * float(step):.5g}\n", 1)
+    if retried.count(f"{0.975 * float(step):.5g}") != 2:
+        raise SystemExit(f"{BENCH} bench: no tran line to retry in {name}")
+    ngspice.log(BENCH, f"{name} stopped on the varactor model, retrying at a shorter step")
+    return runner.run(name, retried)
+
+
+def dwell_frequencies(table, ends, stop):
+    """Frequency of p1 - p3 over the last MEASURE of each setting."""
+    t = table["time"]
+    if t[-1] < 0.999 * stop:
+        raise ValueError("ngspice stopped early in an oscillator run")
+    return [edges.frequency(t, table["vd"], 0.0, end - MEASURE, end) for end in ends]
+
 
 # HELPER DESIGN VALUES
 # The PFD windows take a 0.9 us transient of fll_pfd to measure (fll bench), which does not fit
@@ -46,12 +202,88 @@ VCM_SOURCE_OHMS = 2e3  # the oscillator replica's output, as in the fll bench
 PUMP_SPAN = 0.1
 
 # DIVIDER SEARCH
-# Bisection from the oscillator's highest frequency to twice that, at the divider bench's
-# smallest port swing. Five runs leave 6% of resolution, and the margin is read low by as much.
-DIVIDER_SPAN = 1.0
-DIVIDER_RUNS = 5
+# Trials at falling multiples of the oscillator's highest frequency, at the divider bench's
+# smallest port swing, down to the 5% that the row needs. The margin is the first multiple that
+# divides, so it reads low by up to the gap to the next one.
+DIVIDER_RATIOS = (1.5, 1.2, 1.05)
 DIVIDER_CYCLES = 130
 DIVIDER_WINDOW = (40, 130)
+DIVIDER_STEPS = 30  # a cycle, against the divider bench's 50, because a trial only asks whether it divides
+
+# DETECTOR
+# The detector blocks alone, as tobrin_loop wires them, from the bias cell: the squarer from the
+# reference through 50 Ohm, ss_buffer from a sine through the port's source resistance at 30 f_ref
+# plus an eighth of f_ref, the sampler, the pulser and the pump into a held vctrl. Twelve reference
+# cycles after one for settling step the sampling phase one and a half times round the oscillator
+# cycle, as in the loop bench's sweep. The run takes 25 steps an oscillator cycle, which moved the
+# detector gain by 0.8% from 50 at typical.
+DETECTOR_OFFSET = loop_bench.F_REF / 8
+DETECTOR_SETTLE = 1
+DETECTOR_CYCLES = 12
+DETECTOR_STEP = 2 * loop_bench.STEP
+
+DETECTOR = """\
+* tobrin model bench, detector blocks
+.include {header}
+.include {netlist}
+.include {lib}/logic_input.spice
+
+vdd vdd 0 {vdd}
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+* Bias outputs of blocks that this deck leaves out
+vspare_vco ib_vco 0 {half}
+vspare_cml ib_cml 0 {half}
+vspare_fll ib_fll 0 {half}
+vspare_buf ib_buf 0 {half}
+vspare_ssb ib_ssb 0 {half}
+
+* OSCILLATOR PORT
+vport_p port_p 0 sin({cm} {half_amplitude} {f_in} 0 0 0)
+vport_n port_n 0 sin({cm} -{half_amplitude} {f_in} 0 0 0)
+rport_p port_p p1 {source_ohms}
+rport_n port_n p3 {source_ohms}
+
+* REFERENCE
+vref ref_src 0 sin(0 {ref_amplitude} {f_ref} 0 0 {ref_phase})
+rref ref_src ref_in 50
+xsquarer ref_in refclk refclkb vdd 0 ref_squarer
+xpulser refclk vdd pulse vdd 0 ss_pulser
+xctrl refclk ctrl_clk vdd 0 tspc_div2
+xload_ctrl ctrl_clk vdd 0 logic_input
+xload_pfd refclk vdd 0 logic_input  $ the helper PFD's reference input
+cclock_b refclk 0 10f  $ clock input of the second sampler
+cclockb_b refclkb 0 10f
+cwire_refclk refclk 0 30f  $ wire estimate, as the top
+cwire_refclkb refclkb 0 20f  $ wire estimate, as the top
+
+* SUB-SAMPLING DETECTOR
+xssa p1 p3 sap san ib_ssa vdd 0 ss_buffer
+xsampler sap san refclk refclkb sp sn vdd 0 ss_sampler
+xpump sp sn pulse {g0} {g1} vctrl ib_pump vdd 0 ss_pump
+cwire_sap sap 0 5f  $ wire estimate, as the top
+cwire_san san 0 5f
+cwire_sp sp 0 5f
+cwire_sn sn 0 5f
+cwire_pulse pulse 0 5f
+cwire_vctrl vctrl 0 20f
+vhold vctrl 0 {vctrl}
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+save v(p1) v(p3) v(port_p) v(port_n) v(sp) v(sn) v(sap) v(san) v(refclk) i(vhold)
+tran {step} {stop} 0 {step}
+let port = v(port_p) - v(port_n)
+let vin = v(sap) - v(san)
+let held = v(sp) - v(sn)
+let clock = v(refclk)
+let pump = i(vhold)
+wrdata {data} port vin held clock pump
+quit
+.endc
+.end
+"""
 
 PUMP_DECK = """\
 * tobrin model bench, helper pump current
@@ -110,37 +342,47 @@ quit
 
 
 # OSCILLATOR FIT
-def expand(schedule):
-    """Codes and offsets a dwell each, and the index of the last dwell of every setting."""
-    codes, offsets, ends = [], [], []
-    for bank, offset, dwells in schedule:
-        codes += [bank] * dwells
-        offsets += [offset] * dwells
-        ends.append(len(codes) - 1)
-    return codes, offsets, ends
-
-
-def oscillator_mode(runner, mode):
-    """Fit points, the replica's common mode and the run's table for one mode."""
-    schedule = SCHEDULE + (TOP if mode == 1 else [])
-    codes, offsets, ends = expand(schedule)
-    name = f"oscillator_{MODES[mode]}"
-    found, vcm, _ = loop_bench.oscillator_run(runner, name, MODES[mode], codes, offsets, loop_bench.CODE_DWELL)
-    points = [(codes[index], offsets[index], found[index]) for index in ends]
-    table = waves.read_table(runner.dir / f"{name}.txt")
+def oscillator_run(runner, name):
+    """Points (bank, vctrl - vcm, frequency), the replica's vcm, the port amplitudes (differential
+    peak) and the ports' common mode at each setting of one run."""
+    mode, schedule = RUNS[name]
+    text, ends = oscillator_deck(runner, name.replace("_", " "), MODES[mode], schedule,
+                                 saves={"port_cm": "(v(p1) + v(p3)) / 2"})
+    table = run_retrying(runner, f"oscillator_{name}", text)
+    found = dwell_frequencies(table, ends, ends[-1])
+    points = [(bank, offset, f) for (bank, offset), f in zip(schedule, found)]
+    t = table["time"]
+    windows = [(end - MEASURE, end) for end in ends]
     ngspice.log(BENCH, f"{MODES[mode]} mode: " + ", ".join(
         f"code {bank} {offset:+.2f} V {f / 1e9:.4f} GHz" for bank, offset, f in points))
-    return points, vcm, table, ends
+    return dict(points=points, vcm=[float(np.mean(table["vcm_out"][(t >= a) & (t <= b)])) for a, b in windows],
+                amplitudes=[swing_pp(t, table["vd"], a, b) / 2 for a, b in windows],
+                port_cm=[float(np.mean(table["port_cm"][(t >= a) & (t <= b)])) for a, b in windows])
 
 
-def dwell_end(index):
-    return loop_bench.START + (index + 1) * loop_bench.CODE_DWELL
-
-
-def amplitude_at(table, index):
-    """Differential port amplitude (V peak) at the end of one dwell."""
-    end = dwell_end(index)
-    return swing_pp(table["time"], table["vd"], end - loop_bench.MEASURE, end) / 2
+def fit_modes(runner):
+    """Tuning of both modes, the mean vcm, the highest frequency, the port amplitude at code 8 and
+    vcm in the high mode, and the fit figures."""
+    runs = {name: oscillator_run(runner, name) for name in RUNS}
+    high = [point for name in ("high", "high_below", "high_above") for point in runs[name]["points"]]
+    banks = [point for point in high if point[1] == 0.0]
+    vctrl = [point for point in high if point[0] == VCTRL_CODE]
+    tunings = {1: model_fit.fit_tuning([p[0] for p in banks], [p[2] for p in banks],
+                                       [p[1] for p in vctrl], [p[2] for p in vctrl])}
+    low = runs["low"]["points"]
+    tunings[0] = model_fit.scaled_tuning(tunings[1], [p[0] for p in low], [p[2] for p in low])
+    figures = {}
+    for mode, points in ((1, banks + [p for p in vctrl if p[1] != 0.0]), (0, low)):
+        name = MODES[mode]
+        figures[f"fit_error_{name}_mhz"] = model_fit.fit_error_hz(tunings[mode], *zip(*points)) / 1e6
+        for term in "abde":
+            figures[f"osc_{term}_{name}"] = getattr(tunings[mode], term)
+    for label, (_, _, f) in zip(("below", "vcm", "above"), sorted(vctrl, key=lambda point: point[1])):
+        figures[f"f_code8_{label}_ghz"] = f / 1e9
+    vcm = float(np.mean([value for run in runs.values() for value in run["vcm"]]))
+    # The divider is judged at the top of the high mode, so it takes the ports' common mode there.
+    figures["port_cm_v"] = runs["high_above"]["port_cm"][-1]
+    return tunings, vcm, runs["high_above"]["points"][-1][2], runs["high"]["amplitudes"][0], figures
 
 
 # WINDOW AND HELPER PUMP
@@ -218,24 +460,61 @@ def loop_case(tunings, mode, bank, offset, f_ref, detector_per_rad, lf, c_varact
 
 # DIVIDER MARGIN
 def divider_margin(runner, env, f_max):
-    """Highest input that the chain divides by 30, searched upward from f_max."""
+    """Highest multiple of f_max in DIVIDER_RATIOS that the chain divides by 30, at the run's own
+    port common mode."""
     runs = []
 
     def divides(f_in):
         runs.append(f_in)
         path = divider_bench.deck(env, f"divider_{len(runs)}", f_in, divider_bench.AMPLITUDE_SWEEP,
-                                  DIVIDER_CYCLES / f_in, 1 / (f_in * divider_bench.STEPS_PER_CYCLE), "v(d15)")
+                                  DIVIDER_CYCLES / f_in, 1 / (f_in * DIVIDER_STEPS), "v(d15)",
+                                  port_cm=runner.port_cm)
+        before = ngspice.children_cpu()
         table = ngspice.finish(path, ngspice.start(path, BENCH), BENCH)
+        runner.cpu += ngspice.children_cpu() - before
         passed = divides_by(table["time"], table["v(d15)"], runner.vdd / 2, 1 / f_in, DIVIDE,
                             DIVIDER_WINDOW[0] / f_in, DIVIDER_WINDOW[1] / f_in)
         ngspice.log(BENCH, f"divider at {f_in / 1e9:.4f} GHz: {'divides by 30' if passed else 'fails'}")
         return passed
 
-    highest, _ = model_fit.highest_dividing(divides, f_max, f_max * (1 + DIVIDER_SPAN), DIVIDER_RUNS)
-    return highest
+    return model_fit.first_dividing(divides, f_max, DIVIDER_RATIOS)
 
 
-def log_cpu(stage):
+# DETECTOR
+def detector_gain(runner, band):
+    """Pump charge per second of sampling delay at the lock point (A/s), the held slope there (V/s),
+    the lock delay and the sampler's input amplitude, from the detector blocks alone."""
+    f_in = DIVIDE * RATES[1] + DETECTOR_OFFSET
+    t_ref = 1 / RATES[1]
+    stop = (DETECTOR_SETTLE + DETECTOR_CYCLES + 0.6) * t_ref
+    pins = loop_bench.pin_levels(band)
+    text = DETECTOR.format(
+        **{**runner.common(), "step": f"{DETECTOR_STEP:.6g}"}, half=f"{runner.vdd / 2:g}", cm=f"{band['cm']:.5f}",
+        half_amplitude=f"{band['port_amplitude'] / 2:.5f}", f_in=f"{f_in:.10g}",
+        source_ohms=loop_bench.SOURCE_OHMS, ref_amplitude=loop_bench.REF_AMPLITUDE, f_ref=f"{RATES[1]:g}",
+        ref_phase=loop_bench.REF_PHASE, g0=pins["g0"], g1=pins["g1"], vctrl=f"{band['vctrl']:.5f}",
+        stop=f"{stop:.6g}")
+    table = loop_bench.checked(runner.run("detector", text), "detector", stop)
+    return detector_from_table(table, runner.vdd, f_in, t_ref, band["kvco"])
+
+
+def detector_from_table(table, vdd, f_in, t_ref, kvco):
+    t, clock = table["time"], table["clock"]
+    level = vdd / 2
+    start, stop = DETECTOR_SETTLE * t_ref, t[-1]
+    falls, delays = loop.sampling_delays(t, clock, level, table["port"], start, stop - t_ref, "fall")
+    ends, held = loop.held_voltages(t, table["held"], clock, level, start, stop)
+    held = np.array([held[np.searchsorted(ends, fall)] for fall in falls])
+    charge = np.array([loop_bench.integral(t, table["pump"], fall, fall + t_ref) for fall in falls])
+    held_fit = loop.sine_fit(delays, held, f_in)
+    charge_fit = loop.sine_fit(delays, charge, f_in)
+    lock_delay, held_slope = loop.lock_point(held_fit, charge_fit, f_in, kvco)
+    slope = loop.harmonic_slope(delays, charge, f_in, lock_delay)
+    return dict(detector=slope / t_ref, held_slope=held_slope, lock_delay=lock_delay,
+                sampler_amplitude=swing_pp(t, table["vin"], start, stop) / 2)
+
+
+def log_cpu(runner, stage):
     ngspice.log(BENCH, f"{stage} done, {ngspice.children_cpu():.0f} s of CPU so far")
 
 
@@ -265,59 +544,43 @@ def main():
     figures = {}
 
     # OSCILLATOR FIT
-    # Both open-loop runs give the tuning of each mode and the replica's vcm, and the high-mode
-    # run's last dwell the oscillator's highest frequency.
-    tunings, runs, common_modes = {}, {}, []
-    for mode, name in MODES.items():
-        points, vcm, table, ends = oscillator_mode(runner, mode)
-        fitted = points[:len(SCHEDULE)]
-        banks, vctrl = fitted[:len(BANK_STEPS)], fitted[len(BANK_STEPS):]
-        tunings[mode] = model_fit.fit_tuning([point[0] for point in banks], [point[2] for point in banks],
-                                             [point[1] for point in vctrl], [point[2] for point in vctrl])
-        runs[mode] = (table, ends)
-        common_modes.append(vcm)
-        figures[f"fit_error_{name}_mhz"] = model_fit.fit_error_hz(tunings[mode], *zip(*fitted)) / 1e6
-        for term in "abde":
-            figures[f"osc_{term}_{name}"] = getattr(tunings[mode], term)
-        if mode == 1:
-            f_max = points[-1][2]
-    vcm = float(np.mean(common_modes))
-    log_cpu("oscillator runs")
+    tunings, vcm, f_max, port_amplitude, fit_figures = fit_modes(runner)
+    figures.update(fit_figures)
+    log_cpu(runner, "oscillator runs")
 
     # WINDOW THRESHOLDS AND HELPER PUMP
     # A DC sweep of vctrl_window around vcm, and the fll_pump currents near vcm from the bias block
     window = window_thresholds(runner, vcm)
     win_low, win_high = window
     fll_i = helper_current(runner, vcm)
-    log_cpu("window and pump")
+    log_cpu(runner, "window and pump")
 
     # DETECTOR
-    # The loop bench's detector sweep, at the 4.8 GHz code that lands nearest vcm
+    # The detector blocks at the 4.8 GHz code that lands nearest vcm
     landing = model_fit.landings(tunings, DIVIDE * RATES[1])
     sweep_code = min((key for key in landing if landing[key] is not None), key=lambda key: abs(landing[key]))
     sweep_mode, sweep_bank = divmod(sweep_code, 16)
-    run_table, ends = runs[sweep_mode]
-    sweep_band = band(sweep_mode, sweep_bank, vcm, landing[sweep_code],
-                      kvco=tunings[sweep_mode].kvco(sweep_bank, landing[sweep_code]),
-                      port_amplitude=amplitude_at(run_table, ends[SCHEDULE.index((VCTRL_CODE, 0.0, 2))]))
-    sweep_band["c_varactor"] = loop_bench.varactor_load(runner, sweep_band)
-    sweep = loop_bench.detector_sweep(runner, sweep_band)
-    # The sweep runs 20 MHz above 30 f_ref, so its A/s figure is turned into A/rad of oscillator phase.
-    detector_per_rad = sweep["detector"] / (2 * math.pi * (DIVIDE * RATES[1] + loop_bench.SWEEP_OFFSET))
+    sweep_band = band(sweep_mode, sweep_bank, vcm, landing[sweep_code], cm=vcm, port_amplitude=port_amplitude,
+                      kvco=tunings[sweep_mode].kvco(sweep_bank, landing[sweep_code]))
+    sweep = detector_gain(runner, sweep_band)
+    # The sweep runs an eighth of f_ref above 30 f_ref, so its A/s figure is turned into A/rad of oscillator phase.
+    detector_per_rad = sweep["detector"] / (2 * math.pi * (DIVIDE * RATES[1] + DETECTOR_OFFSET))
     if not detector_per_rad > 0:
         raise ValueError(f"detector gain of {sweep['detector']:.3g} A/s")
-    log_cpu("detector sweep")
+    log_cpu(runner, "detector")
 
     # FILTER
     # loop_filter measured at the corner, with the varactors' small-signal load added to C2 in each case
     lf = loop_bench.measured_filter(runner, vcm)
 
     # LOOP CASES
-    bandwidths, margins = {}, {}
+    bandwidths, margins, loads = {}, {}, {}
     found, ends = cases(tunings, window)
     for rate, key, offset in found:
         mode, bank = divmod(key, 16)
-        c_varactor = loop_bench.varactor_load(runner, band(mode, bank, vcm, offset))
+        if (key, round(offset, 4)) not in loads:
+            loads[(key, round(offset, 4))] = loop_bench.varactor_load(runner, band(mode, bank, vcm, offset))
+        c_varactor = loads[(key, round(offset, 4))]
         result = loop_case(tunings, mode, bank, offset, RATES[rate], detector_per_rad, lf, c_varactor)
         name = f"rate{rate}_code{key}"
         bandwidths[name], margins[name] = result["bw"] / 1e6, result["pm"]
@@ -335,29 +598,36 @@ def main():
     figures["bw_max_mhz"] = max(bandwidths.values())
     figures["pm_deg"] = margins[least]
     ngspice.log(BENCH, f"worst bandwidth in {worst}, least phase margin in {least}")
-
-    log_cpu("loop cases")
+    log_cpu(runner, "loop cases")
 
     # DIVIDER MARGIN
-    highest = divider_margin(runner, env, f_max)
-    log_cpu("divider search")
+    runner.port_cm = fit_figures["port_cm_v"]
+    ratio, _ = divider_margin(runner, env, f_max)
+    log_cpu(runner, "divider search")
     figures["f_max_ghz"] = f_max / 1e9
-    figures["divider_max_ghz"] = highest / 1e9
-    figures["divider_margin_pct"] = model_fit.margin_pct(highest, f_max)
+    figures["divider_max_ghz"] = ratio * f_max / 1e9
+    figures["divider_margin_pct"] = (ratio - 1) * 100
 
     # LOCK AND RELOCK
-    params = model_parameters(tunings, vcm, detector_per_rad, lf, sweep_band["c_varactor"], window, fll_i)
+    c_sweep = loop_bench.varactor_load(runner, sweep_band)
+    params = model_parameters(tunings, vcm, detector_per_rad, lf, c_sweep, window, fll_i)
+    before = ngspice.children_cpu()
     figures.update(lock_figures(runner, params))
-    log_cpu("lock testbench")
+    runner.cpu += ngspice.children_cpu() - before
+    log_cpu(runner, "lock testbench")
 
     figures.update({
         "detector_ua_per_ps": detector_per_rad * 2 * math.pi * DIVIDE * RATES[1] * 1e-6,
+        "held_slope_mv_per_ps": sweep["held_slope"] * 1e-9,
+        "detector_amplitude_v": sweep["sampler_amplitude"],
         "sweep_code": sweep_code,
+        "sweep_kvco_mhz_per_v": sweep_band["kvco"] / 1e6,
         "vcm_v": vcm,
+        "port_amplitude_v": port_amplitude,
         "filter_r_kohm": lf["r"] / 1e3,
         "filter_c1_pf": lf["c1"] * 1e12,
         "filter_c2_pf": lf["c2"] * 1e12,
-        "c_varactor_pf": sweep_band["c_varactor"] * 1e12,
+        "c_varactor_pf": c_sweep * 1e12,
         "win_low_mv": win_low * 1e3,
         "win_high_mv": win_high * 1e3,
         "fll_i_ua": fll_i * 1e6,

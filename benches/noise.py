@@ -19,8 +19,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import loop as loop_bench  # noqa: E402
+import model as model_bench  # noqa: E402  benches/model.py
 from model import loop_design  # noqa: E402
-from tobrin_meas import edges, ngspice, noise, plots  # noqa: E402
+from tobrin_meas import edges, model_fit, netlist, ngspice, noise, plots  # noqa: E402
 
 BENCH = "noise"
 
@@ -43,7 +44,6 @@ RIPPLE_HZ = 1e6
 # 20 kicks, 3 7/20 cycles apart, so successive kicks step 7/20 of a cycle and cover it evenly.
 # Each kick is a 6 ps trapezoid of 2 mA from p3 into p1 (10 fC, about 1% of the tank's charge
 # swing), small enough to stay linear and large enough to read above the step error.
-START = 12e-9
 KICKS = 20
 KICK_SPACING = (3 + 7 / 20) * T_VCO
 KICK_CURRENT = 2e-3
@@ -52,19 +52,19 @@ KICK_TOP = 4e-12
 KICK_CHARGE = KICK_CURRENT * (KICK_TOP + KICK_RAMP)
 SETTLE = T_VCO  # crossings left out after each kick
 PRE = 4 * T_VCO
-# 100 steps a cycle. The fit of every crossing at once reads the same sensitivity (within 0.2%
-# rms) from a 200-step run as from every other point of it.
-FINE_STEPS = 100
 BIAS_POINTS = 8
 
-# PUSHING
-# The supply and tail steps follow the kicks in the same run, which saves a second start-up.
+# PUSHING AND TAIL SENSITIVITY
+# The supply step and a step on the tails' gate follow the kicks in the same run, each read over
+# 1 ns after 2 ns. vvar is held on 1 nF through the whole run, so the tail step moves the tails
+# alone, and the varactor bias path is added from its own transfer in the bias deck. The gate is
+# stepped through 1 nF from a source, which holds the step for microseconds against the mirror
+# and any filter on the gate.
 MEASURE = 1e-9
 SUPPLY_STEP = 0.05
-BIAS_STEP = 5e-6
-STEP_SETTLE = 2e-9
-# The mirror gate behind the tails settles through about 5 ns, so the bias step waits longer.
-BIAS_SETTLE = 6e-9
+GATE_STEP = 5e-3
+HOLD_F = 1e-9
+STEP_DWELL = 2e-9 + MEASURE
 
 # NOISE DECKS
 # The ports are held at their values at a point of the cycle through 1 H, which is open at every
@@ -74,64 +74,6 @@ JOIN_F = 1.0
 F_FLICKER = 100e3
 F_MID = 100e6
 CORE_KINDS = ("carrier", "mid", "flicker")
-
-ISF = """\
-* tobrin noise bench, impulse sensitivity and pushing, {title}
-.include {header}
-.include {netlist}
-.include {lib}/serializer_input.spice
-.include {lib}/vco_loads.spice
-
-vsupply vdd 0 pwl(0 {vdd} {t_supply} {vdd} {t_supply_end} {vdd_high})
-xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
-xcoil p1 p2 p3 p4 o coil
-xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l vdd ib_vco vcm vdd 0 vco_core
-xload p1 p2 p3 p4 clk clkb ib_cml ib_buf ib_ssa ib_ssb outp outn vdd 0 vco_loads
-
-* SAMPLER CLOCKS
-vclk clk0 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
-vclkb clkb0 0 pulse({vdd} 0 0 {edge} {edge} {high} {period})
-rclk clk0 clk 50
-rclkb clkb0 clkb 50
-
-* CONTROLS
-vmodeh modeh0 0 {mode_h}
-vmodel model0 0 {mode_l}
-rmodeh modeh0 mode_h 1k
-rmodel model0 mode_l 1k
-{bits}
-* vctrl is held against ground as the loop filter holds it, not against vcm as in the loop
-* bench's open-loop runs, so the pushing includes the ports' common-mode shift.
-vvctrl vsource 0 {vctrl}
-rvctrl vsource vctrl 100
-cvctrl vctrl 0 2p
-
-* START-UP KICK
-istart 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)
-
-* CHARGE KICKS
-ikick p3 p1 pwl({kicks})
-
-* BIAS STEP
-ibias_step ib_vco 0 pwl(0 0 {t_bias} 0 {t_bias_end} {bias_step})
-
-.options method=trap
-.control
-set wr_vecnames
-set wr_singlescale
-tran {run_step} {stop} 0 {run_step}
-let vd = v(p1) - v(p3)
-let v1 = v(p1)
-let v2 = v(p2)
-let v3 = v(p3)
-let v4 = v(p4)
-let vcm_out = v(vcm)
-let vctrl_out = v(vctrl)
-wrdata {data} vd v1 v2 v3 v4 vcm_out vctrl_out
-quit
-.endc
-.end
-"""
 
 CORE_NOISE = """\
 * tobrin noise bench, core noise at points of the cycle
@@ -143,10 +85,10 @@ CORE_NOISE = """\
 vdd vdd 0 {vdd}
 xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
 * The core's own bias current comes from a noiseless source, because the bias noise is
-* counted once, through the measured tail sensitivity.
+* counted once, in the bias deck.
 vbias_end ib_vco 0 {v_ibias}
 ibias ibias 0 {i_bias}
-xcore p1 p2 p3 p4 vctrl {bank_pins} {mode_pins} vdd ibias vcm vdd 0 vco_core
+{core}
 xload p1 p2 p3 p4 vdd 0 ib_cml ib_buf ib_ssa ib_ssb outp outn vdd 0 vco_loads
 vvctrl vctrl 0 {vctrl}
 
@@ -199,12 +141,7 @@ PATHS = """\
 vdd vdd 0 dc {vdd} ac 0
 xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
 
-* BIAS INTO THE CORE
-vsense_bias ib_vco ib_core 0
-hsense_bias sense_bias 0 vsense_bias 1
-xcore p1 p2 p3 p4 vctrl {bank_pins} {mode_pins} vdd ib_core vcm vdd 0 vco_core
-xcoil p1 p2 p3 p4 o coil
-vvctrl vctrl 0 {vctrl}
+vspare_vco ib_vco 0 {half}
 
 * REFERENCE AND SQUARER
 vref ref_src 0 dc 0 ac 1
@@ -241,25 +178,17 @@ hsense_pump sense_pump 0 vsense_pump 1
 .control
 set wr_vecnames
 set wr_singlescale
-op
-let bias_current = i(vsense_bias)
-let bias_voltage = v(ib_core)
-wrdata {data_op} bias_current bias_voltage
-noise v(sense_bias) vref dec 10 1k 1g
-setplot noise1
-let s = onoise_spectrum
-wrdata {data_bias} s
 noise v(xsquarer.a1) vref dec 10 1k 50g
-setplot noise3
+setplot noise1
 let s = onoise_spectrum
 let g = onoise_spectrum / inoise_spectrum
 wrdata {data_squarer} s g
 noise v(sp,sn) vinp dec 10 1k 50g
-setplot noise5
+setplot noise3
 let s = onoise_spectrum
 wrdata {data_held} s
 noise v(sense_pump) vref dec 10 1k 1g
-setplot noise7
+setplot noise5
 let s = onoise_spectrum
 wrdata {data_pump} s
 alter @vref[acmag] = 0
@@ -274,41 +203,127 @@ quit
 """
 
 
-# OSCILLATOR RUNS
-def oscillator_deck(runner, band, title, step, stop, kicks="0 0", supply=None, bias=None):
-    """The oscillator with its loads, with charge kicks, a supply step and a tail current step."""
-    vdd = runner.vdd
-    t_supply, t_bias = supply or stop * 2, bias or stop * 2
-    bits = []
-    for bit in range(4):
-        level = vdd * ((band["bank"] >> bit) & 1)
-        bits += [f"vb{bit} b{bit}0 0 {level:g}", f"rb{bit} b{bit}0 b{bit} 1k"]
-    return ISF.format(
-        title=title, **runner.common(), edge=f"{EDGE:g}", high=f"{T_REF / 2 - EDGE:.6g}", period=f"{T_REF:.6g}",
-        mode_h=loop_bench.level(band["mode"] == "high", vdd), mode_l=loop_bench.level(band["mode"] == "low", vdd),
-        bits="\n".join(bits), vctrl=f"{band['vctrl']:.5f}", kicks=kicks,
-        t_supply=f"{t_supply:.6e}", t_supply_end=f"{t_supply + EDGE:.6e}", vdd_high=f"{vdd + SUPPLY_STEP:g}",
-        t_bias=f"{t_bias:.6e}", t_bias_end=f"{t_bias + EDGE:.6e}", bias_step=f"{BIAS_STEP:g}",
-        run_step=f"{step:.6g}", stop=f"{stop:.6e}")
+BIAS = """\
+* tobrin noise bench, bias noise through the cores' own bias network
+.include {header}
+.include {netlist}
+.include {lib}/serializer_input.spice
+.include {lib}/vco_loads.spice
 
+vdd vdd 0 dc {vdd} ac 0
+xbias vdd ib_out ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+vsense_bias ib_out ib_vco 0
+iprobe 0 ib_vco dc 0 ac 0
+{core}
+xload p1 p2 p3 p4 vdd 0 ib_cml ib_buf ib_ssa ib_ssb outp outn vdd 0 vco_loads
+vvctrl vctrl 0 {vctrl}
 
-def isf_deck(runner, band):
-    kick_start = START + PRE
+* COIL THROUGH DC BLOCKS
+xcoil c1 c2 c3 c4 o coil
+ro o 0 1g
+cjoin1 p1 c1 {join}
+cjoin2 p2 c2 {join}
+cjoin3 p3 c3 {join}
+cjoin4 p4 c4 {join}
+
+* PORTS HELD AT THE POINT OF THE CYCLE
+lforce1 p1 f1 {force}
+lforce2 p2 f2 {force}
+lforce3 p3 f3 {force}
+lforce4 p4 f4 {force}
+vport1 f1 0 {v1}
+vport2 f2 0 {v2}
+vport3 f3 0 {v3}
+vport4 f4 0 {v4}
+
+* FREQUENCY, MHz AS VOLTS
+* The tails' gate through the tail sensitivity measured with vvar held, and the varactor bias
+* through -Kvco, because the varactors see vvar - vctrl.
+btail f_tail 0 v={k_gate:.6g}*v({gate})
+bvar f_var 0 v={k_var:.6g}*v({vvar})
+bfrequency f_all 0 v=v(f_tail)+v(f_var)
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let bias_current = i(vsense_bias)
+let bias_voltage = v(ib_vco)
+wrdata {data_op} bias_current bias_voltage
+{points}
+alter iprobe acmag=1
+ac lin 1 {f_low:g} {f_low:g}
+let gate_ohms = real(v({gate}))
+let vvar_ohms = real(v({vvar}))
+wrdata {data_transfer} gate_ohms vvar_ohms
+alter iprobe acmag=0
+alter vdd acmag=1
+ac lin 1 {f_ripple:g} {f_ripple:g}
+let vvar_supply = real(v({vvar}))
+wrdata {data_supply} vvar_supply
+quit
+.endc
+.end
+"""
+
+BIAS_POINT = """\
+alter vport1 dc={v1:.5f}
+alter vport2 dc={v2:.5f}
+alter vport3 dc={v3:.5f}
+alter vport4 dc={v4:.5f}
+noise v(f_all) vdd dec 10 1k 100meg
+setplot noise{all}
+let s = onoise_spectrum
+wrdata {data_all} s
+noise v(f_tail) vdd dec 10 1k 100meg
+setplot noise{tail}
+let s = onoise_spectrum
+wrdata {data_tail} s
+noise v(f_var) vdd dec 10 1k 100meg
+setplot noise{var}
+let s = onoise_spectrum
+wrdata {data_var} s"""
+
+# OSCILLATOR RUN
+def kick_timing():
+    kick_start = model_bench.FIRST_DWELL + PRE
     kicks = kick_start + KICK_SPACING * np.arange(KICKS)
     kicks_end = kicks[-1] + 4 * T_VCO
     t_supply = kicks_end + MEASURE
-    t_bias = t_supply + EDGE + STEP_SETTLE + MEASURE
-    stop = t_bias + EDGE + BIAS_SETTLE + MEASURE
+    t_gate = t_supply + STEP_DWELL
+    stop = t_gate + STEP_DWELL
+    return dict(kicks=kicks + KICK_RAMP + KICK_TOP / 2, kick_times=kicks, kick_start=kick_start,
+                kicks_end=kicks_end, t_supply=t_supply, t_gate=t_gate, stop=stop)
+
+
+def isf_deck(runner, band):
+    """The oscillator with its loads at the band's code and vctrl (held against ground, as the loop
+    filter holds it, so the pushing includes the ports' common-mode shift), with charge kicks, a
+    supply step and a step on the tails' gate, and vvar held."""
+    vdd = runner.vdd
+    timing = kick_timing()
     points = ["0 0"]
-    for kick in kicks:
+    for kick in timing["kick_times"]:
         points += [f"{kick:.6e} 0", f"{kick + KICK_RAMP:.6e} {KICK_CURRENT:g}",
                    f"{kick + KICK_RAMP + KICK_TOP:.6e} {KICK_CURRENT:g}",
                    f"{kick + 2 * KICK_RAMP + KICK_TOP:.6e} 0"]
     lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
-    text = oscillator_deck(runner, band, "charge kicks, supply and tail steps", T_VCO / FINE_STEPS, stop,
-                           kicks="\n+ ".join(lines), supply=t_supply, bias=t_bias)
-    return text, dict(kicks=kicks + KICK_RAMP + KICK_TOP / 2, kick_start=kick_start, kicks_end=kicks_end,
-                      t_supply=t_supply, t_bias=t_bias, stop=stop)
+    nets = model_bench.core_nets(runner)
+    gate = netlist.hierarchical(netlist.gate_node(Path(runner.env["NETLIST"]), "xmtail"), nets, "xcore")
+    gates, vvar = model_bench.varactor_nodes(runner)
+    t_supply, t_gate = timing["t_supply"], timing["t_gate"]
+    extra = "\n".join([
+        "* CHARGE KICKS", "ikick p3 p1 pwl(" + "\n+ ".join(lines) + ")",
+        "* VARACTOR BIAS HELD", f"chold {vvar} 0 {HOLD_F:g}",
+        "* TAIL GATE STEP", f"vgate_step gate_step 0 pwl(0 0 {t_gate:.6e} 0 {t_gate + EDGE:.6e} {GATE_STEP:g})",
+        f"cgate_step gate_step {gate} {HOLD_F:g}"])
+    supply = f"pwl(0 {vdd} {t_supply:.6e} {vdd} {t_supply + EDGE:.6e} {vdd + SUPPLY_STEP:g})"
+    text, _ = model_bench.oscillator_deck(
+        runner, "charge kicks, supply and tail gate steps", band["mode"], [(band["bank"], 0.0)],
+        vctrl_source=f"vvctrl vsource 0 {band['vctrl']:.5f}", extra=extra, supply=supply,
+        stop=timing["stop"],
+        saves={"v1": "v(p1)", "v2": "v(p2)", "v3": "v(p3)", "v4": "v(p4)", "gate": f"v({gate})"})
+    return text, timing, gate, vvar
 
 
 def isf_measure(result, timing):
@@ -333,34 +348,64 @@ def isf_measure(result, timing):
         vcm=float(np.mean(result["vcm_out"][late])), vctrl=float(np.mean(result["vctrl_out"][late])))
 
 
-def pushing_measure(result, timing):
+def step_sensitivities(result, timing):
+    """Pushing with vvar held (Hz/V) and the tail sensitivity with vvar held (Hz per V on the tails'
+    gate), from the frequency and the gate voltage before and after each step."""
     t, vd = result["time"], result["vd"]
     if t[-1] < 0.999 * timing["stop"]:
         raise ValueError("ngspice stopped early in the kick run")
 
-    def f_before(at):
-        return edges.frequency(t, vd, 0.0, at - MEASURE, at)
+    window = MEASURE
 
-    f_base = f_before(timing["t_supply"])
-    f_supply = f_before(timing["t_bias"])
-    f_bias = f_before(timing["stop"])
-    return dict(f_base=f_base, pushing=(f_supply - f_base) / SUPPLY_STEP, bias_gain=(f_bias - f_supply) / BIAS_STEP)
+    def before(at):
+        return edges.frequency(t, vd, 0.0, at - window, at)
+
+    def gate_before(at):
+        inside = (t >= at - window) & (t <= at)
+        return float(np.mean(result["gate"][inside]))
+
+    f_base, f_supply, f_gate = before(timing["t_supply"]), before(timing["t_gate"]), before(timing["stop"])
+    gate_step = gate_before(timing["stop"]) - gate_before(timing["t_gate"])
+    return noise.step_sensitivities(f_base, f_supply, f_gate, SUPPLY_STEP, gate_step, GATE_STEP)
 
 
 # NOISE DECKS
 def paths_deck(runner, band):
-    bank_pins, mode_pins = loop_bench.core_pins(band)
     pins = loop_bench.pin_levels(band)
-    text = PATHS.format(**{**runner.common(), "data": None}, bank_pins=bank_pins, mode_pins=mode_pins,
-                        vctrl=f"{band['vctrl']:.5f}", vcm=f"{band['vcm']:.5f}", g0=pins["g0"], g1=pins["g1"],
+    text = PATHS.format(**{**runner.common(), "data": None}, half=f"{runner.vdd / 2:g}",
+                        vcm=f"{band['vcm']:.5f}", vctrl=f"{band['vctrl']:.5f}", g0=pins["g0"], g1=pins["g1"],
                         force=FORCE_H, join=JOIN_F, f_ripple=RIPPLE_HZ,
-                        data_op="{op}", data_bias="{bias}", data_squarer="{squarer}", data_held="{held}",
-                        data_pump="{pump}", data_supply="{supply}")
+                        data_squarer="{squarer}", data_held="{held}", data_pump="{pump}", data_supply="{supply}")
     return text
 
 
-def core_deck(runner, band, isf, bias):
+def held_core_line(runner, band, ibias):
     bank_pins, mode_pins = loop_bench.core_pins(band)
+    nets = model_bench.core_nets(runner, bank_nets=bank_pins.split(), mode_nets=mode_pins.split())
+    nets["ibias"] = ibias
+    return netlist.instance_line(Path(runner.env["NETLIST"]), "vco_core", "xcore", nets)
+
+
+def bias_deck(runner, band, isf, steps, gate, vvar):
+    """.noise of the frequency that the bias network gives, through the tails' gate and vvar, with
+    the ports held at each point of the cycle."""
+    points = []
+    for index, voltages in enumerate(isf["ports"]):
+        # Every .noise run makes two plots, and the spectrum is the first of them.
+        plots_used = {kind: 2 * (3 * index + number) + 1 for number, kind in enumerate(("all", "tail", "var"))}
+        points.append(BIAS_POINT.format(**dict(zip(("v1", "v2", "v3", "v4"), voltages)), **plots_used,
+                                        **{f"data_{kind}": f"bias_{index}_{kind}.txt" for kind in plots_used}))
+    first = isf["ports"][0]
+    return BIAS.format(
+        **{**runner.common(), "data": None}, core=held_core_line(runner, band, "ib_vco"),
+        vctrl=f"{isf['vctrl']:.5f}", join=JOIN_F, force=FORCE_H,
+        v1=f"{first[0]:.5f}", v2=f"{first[1]:.5f}", v3=f"{first[2]:.5f}", v4=f"{first[3]:.5f}",
+        k_gate=steps["gate_gain"] / 1e6, k_var=-band["kvco"] / 1e6, gate=gate, vvar=vvar,
+        points="\n".join(points), f_low=F_LOW, f_ripple=RIPPLE_HZ,
+        data_op="bias_op.txt", data_transfer="bias_transfer.txt", data_supply="bias_supply.txt")
+
+
+def core_deck(runner, band, isf, bias):
     points = []
     for index, voltages in enumerate(isf["ports"]):
         points.append(CORE_POINT.format(**dict(zip(("v1", "v2", "v3", "v4"), voltages)), f0=isf["frequency"],
@@ -369,7 +414,7 @@ def core_deck(runner, band, isf, bias):
     first = isf["ports"][0]
     return CORE_NOISE.format(
         **{**runner.common(), "data": None}, v_ibias=f"{bias['voltage']:.5f}", i_bias=f"{bias['current']:.6g}",
-        bank_pins=bank_pins, mode_pins=mode_pins, vctrl=f"{isf['vctrl']:.5f}", join=JOIN_F, force=FORCE_H,
+        core=held_core_line(runner, band, "ibias"), vctrl=f"{isf['vctrl']:.5f}", join=JOIN_F, force=FORCE_H,
         v1=f"{first[0]:.5f}", v2=f"{first[1]:.5f}", v3=f"{first[2]:.5f}", v4=f"{first[3]:.5f}",
         points="\n".join(points))
 
@@ -383,7 +428,7 @@ def spectrum(result, name="s"):
 
 
 # BUDGET
-def budget(band, sweep, lf, isf, core, paths, temperature_k):
+def budget(band, sweep, lf, isf, core, paths, bias, temperature_k):
     """Output phase noise S_phi(f) (rad^2/Hz) of each source in the locked loop."""
     gains = loop_design.LoopGains.from_detector(abs(sweep["detector"]), band["kvco"], F_REF, RATIO)
     loop_filter = loop_design.Filter(lf["r"], lf["c1"], lf["c2"])
@@ -422,18 +467,27 @@ def budget(band, sweep, lf, isf, core, paths, temperature_k):
     vctrl = noise.resistor_to_vctrl(OFFSETS, lf["r"], lf["c1"], lf["c2"], temperature_k)
     parts["filter"] = vctrl * (band["kvco"] / OFFSETS) ** 2 * error
 
-    # Bias current into the cores, through the tail's frequency sensitivity
-    f_bias, s_bias = spectrum(paths["bias"])
-    parts["bias and supply"] = np.interp(OFFSETS, f_bias, s_bias**2) * (isf["bias_gain"] / OFFSETS) ** 2 * error
+    # Bias network, as frequency noise through the tails' gate and vvar
+    parts["bias"] = bias_density(bias["all"], OFFSETS) * error
     return parts, free_running, gains, loop_filter
 
 
-def ripple(isf, paths, sweep, gains, loop_filter):
+def bias_density(tables, offsets):
+    """Free-running phase noise density (rad^2/Hz) of the frequency noise in tables (MHz as volts),
+    averaged over the points of the cycle."""
+    densities = []
+    for table in tables:
+        frequency, values = spectrum(table)
+        densities.append(noise.frequency_to_phase(frequency, (values * 1e6) ** 2, offsets))
+    return np.mean(densities, axis=0)
+
+
+def ripple(pushing, paths, sweep, gains, loop_filter):
     gain = complex(loop_design.open_loop(RIPPLE_HZ, gains, loop_filter))
     error_gain = abs(1 / (1 + gain))
     pump_current = PULSE_DUTY * float(paths["supply"]["g"][0]) * RIPPLE_PEAK
     pump_seconds = pump_current / sweep["detector"] * abs(gain / (1 + gain))
-    return noise.ripple_jitter(isf["pushing"], RIPPLE_PEAK, RIPPLE_HZ, F_VCO, error_gain, pump_seconds), pump_seconds
+    return noise.ripple_jitter(pushing, RIPPLE_PEAK, RIPPLE_HZ, F_VCO, error_gain, pump_seconds), pump_seconds
 
 
 def plot(path, parts, free_running, total_ssb, title):
@@ -468,31 +522,46 @@ def main():
     runner = loop_bench.Runner(env)
     directory = runner.dir
 
-    # LOOP GAINS AT THE CORNER
-    band = loop_bench.choose_band(runner)
+    # BAND AND LOOP GAINS AT THE CORNER
+    # The model bench's tuning fit, with Kvco read on the settled varactor bias, gives the code that
+    # lands nearest vcm at 4.8 GHz, its vctrl and Kvco there.
+    tunings, vcm, _, port_amplitude, _ = model_bench.fit_modes(runner)
+    landing = model_fit.landings(tunings, F_VCO)
+    code = min((key for key in landing if landing[key] is not None), key=lambda key: abs(landing[key]))
+    mode, bank = divmod(code, 16)
+    band = model_bench.band(mode, bank, vcm, landing[code], cm=vcm, port_amplitude=port_amplitude,
+                            kvco=tunings[mode].kvco(bank, landing[code]))
     band["c_varactor"] = loop_bench.varactor_load(runner, band)
     lf = loop_bench.measured_filter(runner, band["vctrl"])
     lf["c2"] += band["c_varactor"]
-
-    sweep = loop_bench.detector_sweep(runner, band)
+    sweep = model_bench.detector_gain(runner, band)
+    ngspice.log(BENCH, f"code {code}, vctrl {band['vctrl']:.4f} V, Kvco {band['kvco'] / 1e6:.1f} MHz/V, "
+                f"detector {sweep['detector'] * 1e-6:.4f} uA/ps, {runner.cpu:.0f} s of CPU so far")
 
     # OSCILLATOR SENSITIVITIES
-    text, kick_timing = isf_deck(runner, band)
-    kicked = finish(start(directory, "kicks", text.replace("{data}", "kicks.txt")), ["kicks.txt"])[0]
-    isf = isf_measure(kicked, kick_timing)
-    isf.update(pushing_measure(kicked, kick_timing))
+    text, timing, gate, vvar = isf_deck(runner, band)
+    kicked = model_bench.run_retrying(runner, "kicks", text)
+    isf = isf_measure(kicked, timing)
+    steps = step_sensitivities(kicked, timing)
     peak = np.max(np.abs(isf["shifts"])) / KICK_CHARGE
     ngspice.log(BENCH, f"{KICKS} kicks, Fourier fit residual {isf['residual'] / peak:.1%} of the peak sensitivity, "
                 f"{isf['frequency'] / 1e9:.4f} GHz")
 
     # DEVICE NOISE
-    names = ("op", "bias", "squarer", "held", "pump", "supply")
+    names = ("squarer", "held", "pump", "supply")
     text = paths_deck(runner, band).format(**{name: f"paths_{name}.txt" for name in names})
     paths = dict(zip(names, finish(start(directory, "paths", text), [f"paths_{name}.txt" for name in names])))
-    bias = dict(current=abs(float(paths["op"]["bias_current"][0])), voltage=float(paths["op"]["bias_voltage"][0]))
+
+    kinds = ("all", "tail", "var")
+    files = ["bias_op.txt", "bias_transfer.txt", "bias_supply.txt"]
+    files += [f"bias_{index}_{kind}.txt" for index in range(BIAS_POINTS) for kind in kinds]
+    tables = finish(start(directory, "bias", bias_deck(runner, band, isf, steps, gate, vvar)), files)
+    operating, transfer, supply = tables[:3]
+    bias_tables = {kind: tables[3 + number::3] for number, kind in enumerate(kinds)}
+    bias_point = dict(current=abs(float(operating["bias_current"][0])), voltage=float(operating["bias_voltage"][0]))
 
     files = [f"core_{index}_{kind}.txt" for index in range(BIAS_POINTS) for kind in CORE_KINDS]
-    tables = iter(finish(start(directory, "core", core_deck(runner, band, isf, bias)), files))
+    tables = iter(finish(start(directory, "core", core_deck(runner, band, isf, bias_point)), files))
     core = {kind: np.zeros(BIAS_POINTS) for kind in CORE_KINDS}
     for index in range(BIAS_POINTS):
         for kind in CORE_KINDS:
@@ -500,15 +569,24 @@ def main():
     # The device 1/f corner is where the excess at 100 kHz over the 100 MHz level, falling as 1/f,
     # meets that level, taken over the whole cycle.
     core["corner"] = F_FLICKER * max(float(np.mean(core["flicker"] - core["mid"])), 0.0) / float(np.mean(core["mid"]))
-    ngspice.log(BENCH, f"pushing {isf['pushing'] / 1e6:.1f} MHz/V, tail {isf['bias_gain'] / 1e12:.3f} MHz/uA, "
-                f"core bias {bias['current'] * 1e6:.1f} uA")
+
+    # SENSITIVITIES WITH vvar HELD, AND ITS OWN PATH
+    tail_per_amp = steps["gate_gain"] * float(transfer["gate_ohms"][0])
+    vvar_per_amp = -band["kvco"] * float(transfer["vvar_ohms"][0])
+    pushing = steps["pushing_held"] - band["kvco"] * float(supply["vvar_supply"][0])
+    ngspice.log(BENCH, f"pushing {pushing / 1e6:.1f} MHz/V ({steps['pushing_held'] / 1e6:.1f} with vvar held), "
+                f"tail {tail_per_amp / 1e12:.3f} MHz/uA with vvar held, vvar path {vvar_per_amp / 1e12:.3f} MHz/uA, "
+                f"core bias {bias_point['current'] * 1e6:.1f} uA")
 
     # BUDGET
-    parts, free_running, gains, loop_filter = budget(band, sweep, lf, isf, core, paths, temperature_k)
+    parts, free_running, gains, loop_filter = budget(band, sweep, lf, isf, core, paths, bias_tables, temperature_k)
     jitter = {name: noise.integrated_jitter(OFFSETS, density / 2, F_VCO, F_LOW, F_HIGH)
               for name, density in parts.items()}
+    error = np.abs(1 / (1 + loop_design.open_loop(OFFSETS, gains, loop_filter))) ** 2
+    bias_paths = {kind: noise.integrated_jitter(OFFSETS, bias_density(bias_tables[kind], OFFSETS) * error / 2,
+                                                F_VCO, F_LOW, F_HIGH) for kind in ("tail", "var")}
     total_ssb = sum(parts.values()) / 2
-    ripple_seconds, pump_seconds = ripple(isf, paths, sweep, gains, loop_filter)
+    ripple_seconds, pump_seconds = ripple(pushing, paths, sweep, gains, loop_filter)
     h_rms, h_mean = noise.rms_and_mean(isf["sensitivity"])
 
     figures = {
@@ -518,14 +596,22 @@ def main():
         "reference_path_ps": jitter["reference path"] * 1e12,
         "sampler_pump_ps": jitter["sampler and pump"] * 1e12,
         "filter_ps": jitter["filter"] * 1e12,
-        "bias_supply_ps": jitter["bias and supply"] * 1e12,
+        "bias_jitter_ps": jitter["bias"] * 1e12,
+        "bias_supply_ps": jitter["bias"] * 1e12,
+        "bias_tail_ps": bias_paths["tail"] * 1e12,
+        "bias_vvar_ps": bias_paths["var"] * 1e12,
         "parts_rss_ps": noise.total(jitter) * 1e12,
         "vco_pn_1mhz_dbc": float(noise.dbc(np.interp(1e6, OFFSETS, free_running))),
         "locked_pn_1mhz_dbc": float(noise.dbc(np.interp(1e6, OFFSETS, total_ssb))),
         "isf_dc_over_rms": h_mean / h_rms,
-        "pushing_mhz_per_v": isf["pushing"] / 1e6,
-        "tail_mhz_per_ua": isf["bias_gain"] / 1e12,
+        "pushing_mhz_per_v": pushing / 1e6,
+        "pushing_held_mhz_per_v": steps["pushing_held"] / 1e6,
+        "tail_mhz_per_ua": tail_per_amp / 1e12,
+        "vvar_path_mhz_per_ua": vvar_per_amp / 1e12,
+        "tail_gate_mhz_per_mv": steps["gate_gain"] / 1e9,
         "ripple_pump_ps": pump_seconds * 1e12,
+        "code": code,
+        "vctrl_v": band["vctrl"],
         "kvco_mhz_per_v": band["kvco"] / 1e6,
         "detector_ua_per_ps": sweep["detector"] * 1e-6,
         "held_slope_mv_per_ps": sweep["held_slope"] * 1e-9,

@@ -83,3 +83,13 @@ def admittance(t, v, i, frequency, start, stop):
     if abs(v_tone) == 0:
         raise ValueError("no voltage at this frequency")
     return complex(i_tone / v_tone)
+
+
+# COMMON MODE
+
+def window_mean(t, v, start, stop):
+    """Time average of v over [start, stop], which must hold at least two samples."""
+    times, values = segment(t, v, start, stop)
+    if times.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("too few or garbled samples in the window")
+    return float(np.trapezoid(values, times) / (times[-1] - times[0]))

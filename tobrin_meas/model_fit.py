@@ -197,3 +197,36 @@ def margin_pct(highest, reference):
     if not (highest > 0 and reference > 0):
         raise ValueError("frequencies must be positive")
     return (highest / reference - 1) * 100
+
+
+def scaled_tuning(reference, banks, frequencies):
+    """Tuning of another mode from its bank codes at vcm, with the reference mode's vctrl terms
+    scaled by the ratio of the two bank slopes.
+
+    1/f^2 = L (C_fixed + C_bank + C_varactor), and the bank and the varactors hang on the same
+    ports in both modes, so d and e follow b when L changes.
+    """
+    banks, frequencies = _points(banks, frequencies, 2, "bank codes")
+    b, a = np.polyfit(banks, frequencies ** -2.0, 1)
+    if not (reference.b > 0 and b > 0):
+        raise ValueError("both modes need a bank slope above zero")
+    ratio = b / reference.b
+    return Tuning(float(a), float(b), reference.d * ratio, reference.e * ratio)
+
+
+def first_dividing(divides, reference, ratios):
+    """Trials of divides(f) at reference times each ratio, highest first, up to the first that
+    passes. Returns (ratio, results), with ratio 1.0 when only the reference itself divides and
+    0.0 when it does not either; results lists (f, passed) in the order run."""
+    ratios = [float(ratio) for ratio in ratios]
+    if not reference > 0 or not ratios or any(not math.isfinite(ratio) or ratio <= 1 for ratio in ratios):
+        raise ValueError("a positive reference and ratios above 1 are needed")
+    if any(later >= earlier for earlier, later in zip(ratios, ratios[1:])):
+        raise ValueError("the ratios must fall")
+    results = []
+    for ratio in ratios + [1.0]:
+        passed = bool(divides(reference * ratio))
+        results.append((reference * ratio, passed))
+        if passed:
+            return ratio, results
+    return 0.0, results

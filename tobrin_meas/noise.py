@@ -194,3 +194,34 @@ def ripple_jitter(pushing, ripple_peak, f_ripple, f_carrier, error_gain, pump_se
 
 def dbc(ssb):
     return 10 * np.log10(ssb)
+
+
+# STEP SENSITIVITIES
+def step_sensitivities(f_base, f_supply, f_gate, supply_step, gate_step, applied_step):
+    """Pushing (Hz/V) and tail gate sensitivity (Hz/V) from the frequency before a supply step,
+    after it, and after a later step of gate_step volts on the tails' gate. The gate must have
+    moved by a fifth to once and a fifth of the applied step, in its direction."""
+    for name, value in (("frequency", f_base), ("frequency", f_supply), ("frequency", f_gate),
+                        ("supply step", supply_step), ("gate step", gate_step), ("applied step", applied_step)):
+        if not math.isfinite(value):
+            raise ValueError(f"the {name} is not finite")
+    if min(f_base, f_supply, f_gate) <= 0 or supply_step == 0 or applied_step == 0:
+        raise ValueError("frequencies must be positive and the steps not zero")
+    if not 0.2 <= gate_step / applied_step <= 1.2:
+        raise ValueError(f"the tails' gate moved {gate_step * 1e3:.2f} mV for a {applied_step * 1e3:.2f} mV step")
+    return dict(f_base=f_base, pushing_held=(f_supply - f_base) / supply_step, gate_gain=(f_gate - f_supply) / gate_step)
+
+
+def frequency_to_phase(frequency, density, offsets):
+    """Phase noise density (rad^2/Hz) at offsets of a one-sided frequency noise density (Hz^2/Hz)
+    given at rising frequencies, S_phi = S_f / f^2."""
+    frequency = _finite("frequency", frequency)
+    density = _finite("frequency noise", density)
+    offsets = _finite("offsets", offsets)
+    if frequency.size != density.size or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must rise and match the density")
+    if np.any(density < 0) or np.any(offsets <= 0):
+        raise ValueError("densities must not be negative and offsets must be positive")
+    if offsets.min() < frequency[0] or offsets.max() > frequency[-1]:
+        raise ValueError("the density does not cover the offsets")
+    return np.interp(offsets, frequency, density) / offsets**2
