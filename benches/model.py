@@ -23,28 +23,30 @@ MODES = {0: "low", 1: "high"}
 
 # OPEN-LOOP OSCILLATOR RUNS
 # Short runs of the oscillator with its loads (the loop bench's deck), each a schedule of
-# (bank, vctrl - vcm). The varactor gates reach vvar through 13 kOhm with a time constant of 4 to
-# 6 ns, and a vctrl step moves them with it at first, so a Kvco read a few ns after a step comes
-# out up to 13% low at slow. Every vctrl point of the fit therefore starts a run of its own, where
-# the operating point puts the gates on their bias, and only bank codes step inside a run.
-# The high mode also goes on to the top of its range (code 0 at vcm + 0.4 V, as in the tuning
+# (bank, vctrl - vcm) and the length of its first setting. The varactor gates reach vvar through
+# 13 kOhm with a time constant of 4 to 6 ns, and a vctrl step moves them with it at first, so a
+# Kvco read a few ns after a step comes out up to 13% low at slow. Every vctrl point of the fit
+# therefore starts a run of its own, where the operating point puts the gates on their bias, and
+# only bank codes step inside a run. The start itself leaves the frequency up to 2 MHz from its
+# settled value, decaying within about 4 ns, so these runs read over 3.3 to 4.2 ns.
+# The high mode also starts a run at the top of its range (code 0 at vcm + 0.4 V, as in the tuning
 # bench), which is not fitted. The low mode takes bank codes alone, and its vctrl terms are the
 # high mode's scaled by the bank step, because the bank and the varactors load the same ports
 # through the same coil.
 VCTRL_CODE = 8
+SETTLED_START = 4.2e-9
 RUNS = {
-    "high": (1, [(8, 0.0), (4, 0.0), (15, 0.0), (0, 0.0)]),
-    "high_below": (1, [(8, -0.13)]),
-    "high_above": (1, [(8, 0.13), (0, 0.13), (0, 0.4)]),
-    "low": (0, [(8, 0.0), (15, 0.0), (0, 0.0)]),
+    "high": (1, [(8, 0.0), (15, 0.0), (0, 0.0)], SETTLED_START),
+    "high_below": (1, [(8, -0.13)], SETTLED_START),
+    "high_above": (1, [(8, 0.13)], SETTLED_START),
+    "low": (0, [(0, 0.0), (15, 0.0)], 3e-9),
+    "high_top": (1, [(0, 0.4)], 3e-9),
 }
-# The ports oscillate at full swing within 1 ns of a kick at 0.2 ns, and the frequency is read
-# over the last 0.9 ns of 3 ns at the start and of 2.2 ns after a bank step (200 ps edges) or a
-# vctrl step (1 ns ramp).
+# The ports oscillate at full swing within 1 ns of a kick at 0.2 ns. After a bank step (200 ps
+# edges) the frequency is read over the last 0.9 ns of 2.2 ns.
 KICK_AT = 0.2e-9
-FIRST_DWELL = 3.0e-9
+FIRST_DWELL = 3e-9
 DWELL = 2.2e-9
-VCTRL_RAMP = 1e-9
 MEASURE = 0.9e-9
 
 OSCILLATOR = """\
@@ -97,10 +99,11 @@ quit
 """
 
 
-def dwell_times(count):
+def dwell_times(count, first=None):
     """Start and end of each setting of a schedule."""
-    starts = [0.0] + [FIRST_DWELL + DWELL * index for index in range(count - 1)]
-    ends = [FIRST_DWELL + DWELL * index for index in range(count)]
+    first = first or FIRST_DWELL
+    starts = [0.0] + [first + DWELL * index for index in range(count - 1)]
+    ends = [first + DWELL * index for index in range(count)]
     return starts, ends
 
 
@@ -130,21 +133,22 @@ def varactor_nodes(runner):
 
 
 def oscillator_deck(runner, title, mode, schedule, vctrl_source=None, extra="", saves=None, supply=None,
-                    stop=None):
-    """The oscillator with its loads through a schedule of (bank, vctrl - vcm).
+                    stop=None, first=None):
+    """The oscillator with its loads through a schedule of (bank, vctrl - vcm), the first setting
+    held for first.
 
     saves maps names to expressions written besides vd, vcm_out and vctrl_out.
     """
     vdd = runner.vdd
     source = Path(runner.env["NETLIST"])
     nets = core_nets(runner)
-    starts, ends = dwell_times(len(schedule))
+    starts, ends = dwell_times(len(schedule), first)
     bits = []
     for bit in range(4):
         levels = [vdd * ((bank >> bit) & 1) for bank, _ in schedule]
         bits += [f"vb{bit} b{bit}0 0 pwl({step_pwl(levels, starts, loop_bench.EDGE)})", f"rb{bit} b{bit}0 b{bit} 1k"]
     if vctrl_source is None:
-        offsets = step_pwl([offset for _, offset in schedule], starts, VCTRL_RAMP)
+        offsets = step_pwl([offset for _, offset in schedule], starts, loop_bench.EDGE)
         vctrl_source = f"evctrl vsource voffset vcm 0 1\nvoffset voffset 0 pwl({offsets})"
     saves = saves or {}
     text = OSCILLATOR.format(
@@ -345,9 +349,9 @@ quit
 def oscillator_run(runner, name):
     """Points (bank, vctrl - vcm, frequency), the replica's vcm, the port amplitudes (differential
     peak) and the ports' common mode at each setting of one run."""
-    mode, schedule = RUNS[name]
+    mode, schedule, first = RUNS[name]
     text, ends = oscillator_deck(runner, name.replace("_", " "), MODES[mode], schedule,
-                                 saves={"port_cm": "(v(p1) + v(p3)) / 2"})
+                                 saves={"port_cm": "(v(p1) + v(p3)) / 2"}, first=first)
     table = run_retrying(runner, f"oscillator_{name}", text)
     found = dwell_frequencies(table, ends, ends[-1])
     points = [(bank, offset, f) for (bank, offset), f in zip(schedule, found)]
@@ -360,10 +364,10 @@ def oscillator_run(runner, name):
                 port_cm=[float(np.mean(table["port_cm"][(t >= a) & (t <= b)])) for a, b in windows])
 
 
-def fit_modes(runner):
-    """Tuning of both modes, the mean vcm, the highest frequency, the port amplitude at code 8 and
-    vcm in the high mode, and the fit figures."""
-    runs = {name: oscillator_run(runner, name) for name in RUNS}
+def fit_modes(runner, top=True):
+    """Tuning of both modes, the mean vcm, the highest frequency (None without the top run), the
+    port amplitude at code 8 and vcm in the high mode, and the fit figures."""
+    runs = {name: oscillator_run(runner, name) for name in RUNS if top or name != "high_top"}
     high = [point for name in ("high", "high_below", "high_above") for point in runs[name]["points"]]
     banks = [point for point in high if point[1] == 0.0]
     vctrl = [point for point in high if point[0] == VCTRL_CODE]
@@ -380,9 +384,11 @@ def fit_modes(runner):
     for label, (_, _, f) in zip(("below", "vcm", "above"), sorted(vctrl, key=lambda point: point[1])):
         figures[f"f_code8_{label}_ghz"] = f / 1e9
     vcm = float(np.mean([value for run in runs.values() for value in run["vcm"]]))
+    if not top:
+        return tunings, vcm, None, runs["high"]["amplitudes"][0], figures
     # The divider is judged at the top of the high mode, so it takes the ports' common mode there.
-    figures["port_cm_v"] = runs["high_above"]["port_cm"][-1]
-    return tunings, vcm, runs["high_above"]["points"][-1][2], runs["high"]["amplitudes"][0], figures
+    figures["port_cm_v"] = runs["high_top"]["port_cm"][-1]
+    return tunings, vcm, runs["high_top"]["points"][-1][2], runs["high"]["amplitudes"][0], figures
 
 
 # WINDOW AND HELPER PUMP

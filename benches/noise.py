@@ -41,11 +41,11 @@ RIPPLE_PEAK = 20e-3
 RIPPLE_HZ = 1e6
 
 # CHARGE KICKS
-# 20 kicks, 3 7/20 cycles apart, so successive kicks step 7/20 of a cycle and cover it evenly.
+# 16 kicks, 3 5/16 cycles apart, so successive kicks step 5/16 of a cycle and cover it evenly.
 # Each kick is a 6 ps trapezoid of 2 mA from p3 into p1 (10 fC, about 1% of the tank's charge
 # swing), small enough to stay linear and large enough to read above the step error.
-KICKS = 20
-KICK_SPACING = (3 + 7 / 20) * T_VCO
+KICKS = 16
+KICK_SPACING = (3 + 5 / 16) * T_VCO
 KICK_CURRENT = 2e-3
 KICK_RAMP = 1e-12
 KICK_TOP = 4e-12
@@ -58,8 +58,8 @@ BIAS_POINTS = 8
 # The supply step and a step on the tails' gate follow the kicks in the same run, each read over
 # 1 ns after 2 ns. vvar is held on 1 nF through the whole run, so the tail step moves the tails
 # alone, and the varactor bias path is added from its own transfer in the bias deck. The gate is
-# stepped through 1 nF from a source, which holds the step for microseconds against the mirror
-# and any filter on the gate.
+# stepped through 1 nF from a source on vdd, which holds the step for microseconds against the
+# mirror and any filter on the gate and lets the gate follow the supply step as its diode does.
 MEASURE = 1e-9
 SUPPLY_STEP = 0.05
 GATE_STEP = 5e-3
@@ -272,17 +272,15 @@ alter vport2 dc={v2:.5f}
 alter vport3 dc={v3:.5f}
 alter vport4 dc={v4:.5f}
 noise v(f_all) vdd dec 10 1k 100meg
-setplot noise{all}
+setplot noise{plot}
 let s = onoise_spectrum
-wrdata {data_all} s
-noise v(f_tail) vdd dec 10 1k 100meg
-setplot noise{tail}
+wrdata {data} s"""
+
+BIAS_PART = """\
+noise v(f_{kind}) vdd dec 10 1k 100meg
+setplot noise{plot}
 let s = onoise_spectrum
-wrdata {data_tail} s
-noise v(f_var) vdd dec 10 1k 100meg
-setplot noise{var}
-let s = onoise_spectrum
-wrdata {data_var} s"""
+wrdata {data} s"""
 
 # OSCILLATOR RUN
 def kick_timing():
@@ -313,9 +311,9 @@ def isf_deck(runner, band):
     gates, vvar = model_bench.varactor_nodes(runner)
     t_supply, t_gate = timing["t_supply"], timing["t_gate"]
     extra = "\n".join([
-        "* CHARGE KICKS", "ikick p3 p1 pwl(" + "\n+ ".join(lines) + ")",
+        "* CHARGE KICKS", "icharge p3 p1 pwl(" + "\n+ ".join(lines) + ")",
         "* VARACTOR BIAS HELD", f"chold {vvar} 0 {HOLD_F:g}",
-        "* TAIL GATE STEP", f"vgate_step gate_step 0 pwl(0 0 {t_gate:.6e} 0 {t_gate + EDGE:.6e} {GATE_STEP:g})",
+        "* TAIL GATE STEP", f"vgate_step gate_step vdd pwl(0 0 {t_gate:.6e} 0 {t_gate + EDGE:.6e} {GATE_STEP:g})",
         f"cgate_step gate_step {gate} {HOLD_F:g}"])
     supply = f"pwl(0 {vdd} {t_supply:.6e} {vdd} {t_supply + EDGE:.6e} {vdd + SUPPLY_STEP:g})"
     text, _ = model_bench.oscillator_deck(
@@ -391,10 +389,12 @@ def bias_deck(runner, band, isf, steps, gate, vvar):
     the ports held at each point of the cycle."""
     points = []
     for index, voltages in enumerate(isf["ports"]):
-        # Every .noise run makes two plots, and the spectrum is the first of them.
-        plots_used = {kind: 2 * (3 * index + number) + 1 for number, kind in enumerate(("all", "tail", "var"))}
-        points.append(BIAS_POINT.format(**dict(zip(("v1", "v2", "v3", "v4"), voltages)), **plots_used,
-                                        **{f"data_{kind}": f"bias_{index}_{kind}.txt" for kind in plots_used}))
+        points.append(BIAS_POINT.format(**dict(zip(("v1", "v2", "v3", "v4"), voltages)), plot=2 * index + 1,
+                                        data=f"bias_{index}_all.txt"))
+    # The two paths apart, at the first point. Every .noise run makes two plots, and the spectrum
+    # is the first of them.
+    for number, kind in enumerate(("tail", "var")):
+        points.append(BIAS_PART.format(kind=kind, plot=2 * (BIAS_POINTS + number) + 1, data=f"bias_{kind}.txt"))
     first = isf["ports"][0]
     return BIAS.format(
         **{**runner.common(), "data": None}, core=held_core_line(runner, band, "ib_vco"),
@@ -525,7 +525,7 @@ def main():
     # BAND AND LOOP GAINS AT THE CORNER
     # The model bench's tuning fit, with Kvco read on the settled varactor bias, gives the code that
     # lands nearest vcm at 4.8 GHz, its vctrl and Kvco there.
-    tunings, vcm, _, port_amplitude, _ = model_bench.fit_modes(runner)
+    tunings, vcm, _, port_amplitude, _ = model_bench.fit_modes(runner, top=False)
     landing = model_fit.landings(tunings, F_VCO)
     code = min((key for key in landing if landing[key] is not None), key=lambda key: abs(landing[key]))
     mode, bank = divmod(code, 16)
@@ -552,12 +552,11 @@ def main():
     text = paths_deck(runner, band).format(**{name: f"paths_{name}.txt" for name in names})
     paths = dict(zip(names, finish(start(directory, "paths", text), [f"paths_{name}.txt" for name in names])))
 
-    kinds = ("all", "tail", "var")
     files = ["bias_op.txt", "bias_transfer.txt", "bias_supply.txt"]
-    files += [f"bias_{index}_{kind}.txt" for index in range(BIAS_POINTS) for kind in kinds]
+    files += [f"bias_{index}_all.txt" for index in range(BIAS_POINTS)] + ["bias_tail.txt", "bias_var.txt"]
     tables = finish(start(directory, "bias", bias_deck(runner, band, isf, steps, gate, vvar)), files)
     operating, transfer, supply = tables[:3]
-    bias_tables = {kind: tables[3 + number::3] for number, kind in enumerate(kinds)}
+    bias_tables = dict(all=tables[3:3 + BIAS_POINTS], tail=tables[-2:-1], var=tables[-1:])
     bias_point = dict(current=abs(float(operating["bias_current"][0])), voltage=float(operating["bias_voltage"][0]))
 
     files = [f"core_{index}_{kind}.txt" for index in range(BIAS_POINTS) for kind in CORE_KINDS]
@@ -571,8 +570,9 @@ def main():
     core["corner"] = F_FLICKER * max(float(np.mean(core["flicker"] - core["mid"])), 0.0) / float(np.mean(core["mid"]))
 
     # SENSITIVITIES WITH vvar HELD, AND ITS OWN PATH
-    tail_per_amp = steps["gate_gain"] * float(transfer["gate_ohms"][0])
-    vvar_per_amp = -band["kvco"] * float(transfer["vvar_ohms"][0])
+    # Per ampere more into the mirror, which the probe's injected current takes away.
+    tail_per_amp = -steps["gate_gain"] * float(transfer["gate_ohms"][0])
+    vvar_per_amp = band["kvco"] * float(transfer["vvar_ohms"][0])
     pushing = steps["pushing_held"] - band["kvco"] * float(supply["vvar_supply"][0])
     ngspice.log(BENCH, f"pushing {pushing / 1e6:.1f} MHz/V ({steps['pushing_held'] / 1e6:.1f} with vvar held), "
                 f"tail {tail_per_amp / 1e12:.3f} MHz/uA with vvar held, vvar path {vvar_per_amp / 1e12:.3f} MHz/uA, "
