@@ -22,26 +22,29 @@ DIVIDE = 30
 MODES = {0: "low", 1: "high"}
 
 # OPEN-LOOP OSCILLATOR RUNS
-# Short runs of the oscillator with its loads (the loop bench's deck), each a schedule of
-# (bank, vctrl - vcm) and the length of its first setting. The varactor gates reach vvar through
-# 13 kOhm with a time constant of 4 to 6 ns, and a vctrl step moves them with it at first, so a
-# Kvco read a few ns after a step comes out up to 13% low at slow. Every vctrl point of the fit
-# therefore starts a run of its own, where the operating point puts the gates on their bias, and
-# only bank codes step inside a run. The start itself leaves the frequency up to 2 MHz from its
-# settled value, decaying within about 4 ns, so these runs read over 3.3 to 4.2 ns.
-# The high mode also starts a run at the top of its range (code 0 at vcm + 0.4 V, as in the tuning
-# bench), which is not fitted. The low mode takes bank codes alone, and its vctrl terms are the
-# high mode's scaled by the bank step, because the bank and the varactors load the same ports
-# through the same coil.
+# One deck a mode, which starts the oscillator with its loads (the loop bench's deck) afresh at each
+# point (bank, vctrl - vcm). Each start's operating point puts every slow bias node where it
+# settles, so no point is read while one of them recovers from a step:
+# - The varactor gates reach vvar through 13 kOhm with a time constant of 4 to 6 ns, and a vctrl
+#   step moves them with it at first, so a Kvco read a few ns after a step came out up to 13% low
+#   at slow.
+# - A bank switch that turns off leaves its nodes to rise through 51 kOhm, and code 0 reached from
+#   code 15 read 9 MHz low 2.2 ns later in the low mode at typical.
+# The start itself leaves the frequency up to 2 MHz from its settled value off vcm, decaying within
+# about 4 ns, so the vctrl points read over 3.3 to 4.2 ns and the bank points over 1.8 to 2.7 ns.
+# The high mode also reads the top of its range (code 0 at vcm + 0.4 V, as in the tuning bench),
+# which is not fitted. The low mode takes bank codes alone, and its vctrl terms are the high mode's
+# scaled by the bank step, because the bank and the varactors load the same ports through the
+# same coil.
 VCTRL_CODE = 8
 SETTLED_START = 4.2e-9
-RUNS = {
-    "high": (1, [(8, 0.0), (15, 0.0), (0, 0.0)], SETTLED_START),
-    "high_below": (1, [(8, -0.13)], SETTLED_START),
-    "high_above": (1, [(8, 0.13)], SETTLED_START),
-    "low": (0, [(0, 0.0), (15, 0.0)], 3e-9),
-    "high_top": (1, [(0, 0.4)], 3e-9),
+BANK_START = 2.7e-9
+STARTS = {
+    1: [(0, 0.0, BANK_START), (15, 0.0, BANK_START), (8, -0.13, SETTLED_START), (8, 0.0, SETTLED_START),
+        (8, 0.13, SETTLED_START)],
+    0: [(0, 0.0, BANK_START), (15, 0.0, BANK_START)],
 }
+TOP = (0, 0.4, BANK_START)
 # The ports oscillate at full swing within 1 ns of a kick at 0.2 ns. After a bank step (200 ps
 # edges) the frequency is read over the last 0.9 ns of 2.2 ns.
 KICK_AT = 0.2e-9
@@ -86,17 +89,20 @@ ikick 0 p1 pwl(0 0 {kick} 0 {kick_top} 2m {kick_end} 0)
 .control
 set wr_vecnames
 set wr_singlescale
+{control}
+quit
+.endc
+.end
+"""
+
+RUN = """\
 tran {step} {stop} 0 {step}
 let vd = v(p1) - v(p3)
 let vcm_out = v(vcm)
 let vctrl_out = v(vctrl)
 {lets}
 linearize vd vcm_out vctrl_out {saved}
-wrdata {data} vd vcm_out vctrl_out {saved}
-quit
-.endc
-.end
-"""
+wrdata {data} vd vcm_out vctrl_out {saved}"""
 
 
 def dwell_times(count, first=None):
@@ -157,11 +163,62 @@ def oscillator_deck(runner, title, mode, schedule, vctrl_source=None, extra="", 
         period=f"{loop_bench.T_REF:.6g}", mode_h=loop_bench.level(mode == "high", vdd),
         mode_l=loop_bench.level(mode == "low", vdd), bits="\n".join(bits), vctrl_source=vctrl_source,
         kick=f"{KICK_AT:g}", kick_top=f"{KICK_AT + 0.05e-9:g}", kick_end=f"{KICK_AT + 0.15e-9:g}", extra=extra,
-        lets="\n".join(f"let {name} = {value}" for name, value in saves.items()), saved=" ".join(saves),
-        stop=f"{stop or ends[-1]:.6g}")
+        control=RUN.format(step=runner.common()["step"], stop=f"{stop or ends[-1]:.6g}", data="{data}",
+                           lets="\n".join(f"let {name} = {value}" for name, value in saves.items()),
+                           saved=" ".join(saves)))
     if supply:
         text = text.replace(f"vdd vdd 0 {vdd}\n", f"vdd vdd 0 {supply}\n", 1)
     return text, ends
+
+
+def starts_deck(runner, name, mode, points, saves):
+    """One deck that starts the oscillator afresh from its operating point at each (bank,
+    vctrl - vcm, length), writing a table for each, and the names of those tables."""
+    vdd = runner.vdd
+    lets = "\n".join(f"let {key} = {value}" for key, value in saves.items())
+    control, files = [], []
+    for index, (bank, offset, length) in enumerate(points):
+        files.append(f"{name}_{index}.txt")
+        if index:
+            control += [f"alter vb{bit} dc={vdd * ((bank >> bit) & 1):g}" for bit in range(4)]
+            control.append(f"alter voffset dc={offset:g}")
+        control.append(RUN.format(step=runner.common()["step"], stop=f"{length:.6g}", data=files[-1], lets=lets,
+                                  saved=" ".join(saves)))
+    bank, offset, _ = points[0]
+    bits = []
+    for bit in range(4):
+        bits += [f"vb{bit} b{bit}0 0 dc {vdd * ((bank >> bit) & 1):g}", f"rb{bit} b{bit}0 b{bit} 1k"]
+    source = Path(runner.env["NETLIST"])
+    text = OSCILLATOR.format(
+        title=f"{mode} mode, starts", **runner.common(),
+        core=netlist.instance_line(source, "vco_core", "xcore", core_nets(runner)), edge=f"{loop_bench.EDGE:g}",
+        high=f"{loop_bench.T_REF / 2 - loop_bench.EDGE:.6g}", period=f"{loop_bench.T_REF:.6g}",
+        mode_h=loop_bench.level(mode == "high", vdd), mode_l=loop_bench.level(mode == "low", vdd),
+        bits="\n".join(bits), vctrl_source=f"evctrl vsource voffset vcm 0 1\nvoffset voffset 0 dc {offset:g}",
+        kick=f"{KICK_AT:g}", kick_top=f"{KICK_AT + 0.05e-9:g}", kick_end=f"{KICK_AT + 0.15e-9:g}", extra="",
+        control="\n".join(control))
+    return text, files
+
+
+def run_tables(runner, name, text, files):
+    """Tables of a deck that writes several, run once more at a 2.5% shorter step if the varactor
+    model overflowed (see run_retrying)."""
+    path = runner.dir / f"{name}.sp"
+    step = runner.common()["step"]
+    for attempt in (0, 1):
+        path.write_text(text)
+        before = ngspice.children_cpu()
+        try:
+            tables = ngspice.finish(path, ngspice.start(path, BENCH), BENCH, files)
+            runner.cpu += ngspice.children_cpu() - before
+            return tables
+        except SystemExit as error:
+            runner.cpu += ngspice.children_cpu() - before
+            if attempt or "out of range for cosh" not in str(error):
+                raise
+        shorter = f"{0.975 * float(step):.5g}"
+        text = text.replace(f"tran {step} ", f"tran {shorter} ").replace(f" 0 {step}\n", f" 0 {shorter}\n")
+        ngspice.log(BENCH, f"{name} stopped on the varactor model, retrying at a shorter step")
 
 
 def run_retrying(runner, name, text):
@@ -177,20 +234,12 @@ def run_retrying(runner, name, text):
         if "out of range for cosh" not in str(error):
             raise
     step = runner.common()["step"]
-    retried = text.replace(f"tran {step} ", f"tran {0.975 * float(step):.5g} ", 1).replace(
-        f" 0 {step}\n", f" 0 {0.975 * float(step):.5g}\n", 1)
-    if retried.count(f"{0.975 * float(step):.5g}") != 2:
+    retried = text.replace(f"tran {step} ", f"tran {0.975 * float(step):.5g} ").replace(
+        f" 0 {step}\n", f" 0 {0.975 * float(step):.5g}\n")
+    if retried == text:
         raise SystemExit(f"{BENCH} bench: no tran line to retry in {name}")
     ngspice.log(BENCH, f"{name} stopped on the varactor model, retrying at a shorter step")
     return runner.run(name, retried)
-
-
-def dwell_frequencies(table, ends, stop):
-    """Frequency of p1 - p3 over the last MEASURE of each setting."""
-    t = table["time"]
-    if t[-1] < 0.999 * stop:
-        raise ValueError("ngspice stopped early in an oscillator run")
-    return [edges.frequency(t, table["vd"], 0.0, end - MEASURE, end) for end in ends]
 
 
 # HELPER DESIGN VALUES
@@ -346,49 +395,54 @@ quit
 
 
 # OSCILLATOR FIT
-def oscillator_run(runner, name):
-    """Points (bank, vctrl - vcm, frequency), the replica's vcm, the port amplitudes (differential
-    peak) and the ports' common mode at each setting of one run."""
-    mode, schedule, first = RUNS[name]
-    text, ends = oscillator_deck(runner, name.replace("_", " "), MODES[mode], schedule,
-                                 saves={"port_cm": "(v(p1) + v(p3)) / 2"}, first=first)
-    table = run_retrying(runner, f"oscillator_{name}", text)
-    found = dwell_frequencies(table, ends, ends[-1])
-    points = [(bank, offset, f) for (bank, offset), f in zip(schedule, found)]
-    t = table["time"]
-    windows = [(end - MEASURE, end) for end in ends]
+def oscillator_starts(runner, mode, top=False):
+    """Points (bank, vctrl - vcm, frequency) of one mode, each from its own start, with the
+    replica's vcm, the port amplitude (differential peak) and the ports' common mode at each."""
+    points = STARTS[mode] + ([TOP] if top else [])
+    name = f"oscillator_{MODES[mode]}"
+    text, files = starts_deck(runner, name, MODES[mode], points, {"port_cm": "(v(p1) + v(p3)) / 2"})
+    found = dict(points=[], vcm=[], amplitudes=[], port_cm=[])
+    for (bank, offset, length), table in zip(points, run_tables(runner, name, text, files)):
+        t = table["time"]
+        if t[-1] < 0.999 * length:
+            raise ValueError(f"ngspice stopped early in the {name} run")
+        start = length - MEASURE
+        inside = t >= start
+        found["points"].append((bank, offset, edges.frequency(t, table["vd"], 0.0, start, length)))
+        found["vcm"].append(float(np.mean(table["vcm_out"][inside])))
+        found["amplitudes"].append(swing_pp(t, table["vd"], start, length) / 2)
+        found["port_cm"].append(float(np.mean(table["port_cm"][inside])))
     ngspice.log(BENCH, f"{MODES[mode]} mode: " + ", ".join(
-        f"code {bank} {offset:+.2f} V {f / 1e9:.4f} GHz" for bank, offset, f in points))
-    return dict(points=points, vcm=[float(np.mean(table["vcm_out"][(t >= a) & (t <= b)])) for a, b in windows],
-                amplitudes=[swing_pp(t, table["vd"], a, b) / 2 for a, b in windows],
-                port_cm=[float(np.mean(table["port_cm"][(t >= a) & (t <= b)])) for a, b in windows])
+        f"code {bank} {offset:+.2f} V {f / 1e9:.4f} GHz" for bank, offset, f in found["points"]))
+    return found
 
 
 def fit_modes(runner, top=True):
-    """Tuning of both modes, the mean vcm, the highest frequency (None without the top run), the
+    """Tuning of both modes, the mean vcm, the highest frequency (None without the top point), the
     port amplitude at code 8 and vcm in the high mode, and the fit figures."""
-    runs = {name: oscillator_run(runner, name) for name in RUNS if top or name != "high_top"}
-    high = [point for name in ("high", "high_below", "high_above") for point in runs[name]["points"]]
+    runs = {1: oscillator_starts(runner, 1, top), 0: oscillator_starts(runner, 0)}
+    high = runs[1]["points"][:len(STARTS[1])]
     banks = [point for point in high if point[1] == 0.0]
     vctrl = [point for point in high if point[0] == VCTRL_CODE]
     tunings = {1: model_fit.fit_tuning([p[0] for p in banks], [p[2] for p in banks],
                                        [p[1] for p in vctrl], [p[2] for p in vctrl])}
-    low = runs["low"]["points"]
+    low = runs[0]["points"]
     tunings[0] = model_fit.scaled_tuning(tunings[1], [p[0] for p in low], [p[2] for p in low])
     figures = {}
-    for mode, points in ((1, banks + [p for p in vctrl if p[1] != 0.0]), (0, low)):
+    for mode, points in ((1, high), (0, low)):
         name = MODES[mode]
         figures[f"fit_error_{name}_mhz"] = model_fit.fit_error_hz(tunings[mode], *zip(*points)) / 1e6
         for term in "abde":
             figures[f"osc_{term}_{name}"] = getattr(tunings[mode], term)
     for label, (_, _, f) in zip(("below", "vcm", "above"), sorted(vctrl, key=lambda point: point[1])):
         figures[f"f_code8_{label}_ghz"] = f / 1e9
-    vcm = float(np.mean([value for run in runs.values() for value in run["vcm"]]))
+    vcm = float(np.mean(runs[1]["vcm"] + runs[0]["vcm"]))
+    amplitude = runs[1]["amplitudes"][STARTS[1].index((VCTRL_CODE, 0.0, SETTLED_START))]
     if not top:
-        return tunings, vcm, None, runs["high"]["amplitudes"][0], figures
+        return tunings, vcm, None, amplitude, figures
     # The divider is judged at the top of the high mode, so it takes the ports' common mode there.
-    figures["port_cm_v"] = runs["high_top"]["port_cm"][-1]
-    return tunings, vcm, runs["high_top"]["points"][-1][2], runs["high"]["amplitudes"][0], figures
+    figures["port_cm_v"] = runs[1]["port_cm"][-1]
+    return tunings, vcm, runs[1]["points"][-1][2], amplitude, figures
 
 
 # WINDOW AND HELPER PUMP

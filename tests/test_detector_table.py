@@ -1,0 +1,58 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model as model_bench  # noqa: E402  benches/model.py
+
+T_REF = 1 / 160e6
+F_IN = 4.8e9 + 20e6
+W = 2 * math.pi * F_IN
+VDD = 1.8
+
+
+def table(charge_peak, held_peak, lock_delay, cycles=14, step=2e-12, sign=1.0):
+    """Sampler clock, port sine, held voltage and pump current of a detector whose held voltage and
+    charge per cycle are sines of the sampling delay with one zero at lock_delay."""
+    t = np.arange(0, (cycles + 0.6) * T_REF, step)
+    phase = (t % T_REF) / T_REF
+    clock = np.where(phase < 0.5, VDD, 0.0)
+    port = np.sin(W * t)
+    falls = (np.arange(cycles + 1) + 0.5) * T_REF
+    held = np.zeros_like(t)
+    pump = np.zeros_like(t)
+    for fall in falls:
+        zero = fall + ((math.pi - W * fall) / W) % (1 / F_IN)  # next falling zero of the port
+        delay = zero - fall
+        value = math.sin(W * (delay - lock_delay))
+        held[(t >= fall) & (t < fall + T_REF)] = held_peak * value
+        pulse = (t >= fall + 1e-9) & (t < fall + 3e-9)
+        pump[pulse] = sign * charge_peak * value / 2e-9
+    return dict(time=t, clock=clock, port=port, held=held, pump=pump, vin=0.4 * port)
+
+
+def test_known_detector_gain():
+    result = model_bench.detector_from_table(table(5e-15, 0.3, 40e-12), VDD, F_IN, T_REF, 1e8)
+    assert result["detector"] == pytest.approx(5e-15 * W / T_REF, rel=0.03)
+    assert result["held_slope"] == pytest.approx(0.3 * W, rel=0.03)
+    assert result["lock_delay"] == pytest.approx(40e-12, abs=1e-12)
+    assert result["sampler_amplitude"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_a_reversed_pump_locks_on_the_other_zero():
+    result = model_bench.detector_from_table(table(5e-15, 0.3, 40e-12, sign=-1.0), VDD, F_IN, T_REF, 1e8)
+    assert result["lock_delay"] == pytest.approx(40e-12 + 0.5 / F_IN, abs=1e-12)
+    assert result["detector"] == pytest.approx(5e-15 * W / T_REF, rel=0.03)
+
+
+def test_a_short_or_dead_run_fails():
+    short = table(5e-15, 0.3, 40e-12, cycles=5)
+    with pytest.raises(ValueError):
+        model_bench.detector_from_table(short, VDD, F_IN, T_REF, 1e8)
+    dead = table(5e-15, 0.3, 40e-12)
+    dead["port"] = np.zeros_like(dead["port"])
+    with pytest.raises(ValueError):
+        model_bench.detector_from_table(dead, VDD, F_IN, T_REF, 1e8)
