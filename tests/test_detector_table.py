@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -5,8 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import model as model_bench  # noqa: E402  benches/model.py
+# benches/model.py under another name, so the model folder keeps its own name for other tests
+BENCHES = str(Path(__file__).resolve().parents[1] / "benches")
+sys.path.insert(0, BENCHES)
+_spec = importlib.util.spec_from_file_location("model_bench", Path(BENCHES) / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
+sys.path.remove(BENCHES)
 
 T_REF = 1 / 160e6
 F_IN = 4.8e9 + 20e6
