@@ -171,19 +171,20 @@ def oscillator_deck(runner, title, mode, schedule, vctrl_source=None, extra="", 
     return text, ends
 
 
-def starts_deck(runner, name, mode, points, saves):
+def starts_deck(runner, name, mode, points, saves, step=None, first=0):
     """One deck that starts the oscillator afresh from its operating point at each (bank,
-    vctrl - vcm, length), writing a table for each, and the names of those tables."""
+    vctrl - vcm, length), writing a table for each, and the names of those tables. Tables are
+    numbered from first."""
     vdd = runner.vdd
+    step = step or runner.common()["step"]
     lets = "\n".join(f"let {key} = {value}" for key, value in saves.items())
     control, files = [], []
     for index, (bank, offset, length) in enumerate(points):
-        files.append(f"{name}_{index}.txt")
+        files.append(f"{name}_{first + index}.txt")
         if index:
             control += [f"alter vb{bit} dc={vdd * ((bank >> bit) & 1):g}" for bit in range(4)]
             control.append(f"alter voffset dc={offset:g}")
-        control.append(RUN.format(step=runner.common()["step"], stop=f"{length:.6g}", data=files[-1], lets=lets,
-                                  saved=" ".join(saves)))
+        control.append(RUN.format(step=step, stop=f"{length:.6g}", data=files[-1], lets=lets, saved=" ".join(saves)))
     bank, offset, _ = points[0]
     bits = []
     for bit in range(4):
@@ -200,25 +201,45 @@ def starts_deck(runner, name, mode, points, saves):
     return text, files
 
 
-def run_tables(runner, name, text, files):
-    """Tables of a deck that writes several, run once more at a 2.5% shorter step if the varactor
-    model overflowed (see run_retrying)."""
+def run_starts(runner, name, mode, points, saves):
+    """Tables of the starts deck. The kit's cap_var_lvt stops ngspice now and then with `out of
+    range for cosh` on a Newton trial at the first steps of a start, and a slightly different step
+    runs through (as in the spur bench). ngspice goes on with the later starts, so every start whose
+    table is missing or ends early runs once more at a 2.5% shorter step."""
+    text, files = starts_deck(runner, name, mode, points, saves)
+    for file in files:
+        (runner.dir / file).unlink(missing_ok=True)
     path = runner.dir / f"{name}.sp"
-    step = runner.common()["step"]
-    for attempt in (0, 1):
-        path.write_text(text)
-        before = ngspice.children_cpu()
+    path.write_text(text)
+    before = ngspice.children_cpu()
+    try:
+        tables = ngspice.finish(path, ngspice.start(path, BENCH), BENCH, files)
+        runner.cpu += ngspice.children_cpu() - before
+        return tables
+    except SystemExit as error:
+        runner.cpu += ngspice.children_cpu() - before
+        if "out of range for cosh" not in str(error):
+            raise
+
+    tables = {}
+    for index, ((_, _, length), file) in enumerate(zip(points, files)):
         try:
-            tables = ngspice.finish(path, ngspice.start(path, BENCH), BENCH, files)
-            runner.cpu += ngspice.children_cpu() - before
-            return tables
-        except SystemExit as error:
-            runner.cpu += ngspice.children_cpu() - before
-            if attempt or "out of range for cosh" not in str(error):
-                raise
-        shorter = f"{0.975 * float(step):.5g}"
-        text = text.replace(f"tran {step} ", f"tran {shorter} ").replace(f" 0 {step}\n", f" 0 {shorter}\n")
-        ngspice.log(BENCH, f"{name} stopped on the varactor model, retrying at a shorter step")
+            table = waves.read_table(runner.dir / file)
+        except ValueError:
+            continue
+        if table["time"][-1] >= 0.999 * length:
+            tables[index] = table
+    again = [index for index in range(len(points)) if index not in tables]
+    ngspice.log(BENCH, f"{name} stopped on the varactor model, starts {again} run again at a shorter step")
+    step = f"{0.975 * float(runner.common()['step']):.5g}"
+    text, rest = starts_deck(runner, f"{name}_retry", mode, [points[index] for index in again], saves, step=step)
+    path = runner.dir / f"{name}_retry.sp"
+    path.write_text(text)
+    before = ngspice.children_cpu()
+    retried = ngspice.finish(path, ngspice.start(path, BENCH), BENCH, rest)
+    runner.cpu += ngspice.children_cpu() - before
+    tables.update(zip(again, retried))
+    return [tables[index] for index in range(len(points))]
 
 
 def run_retrying(runner, name, text):
@@ -400,9 +421,9 @@ def oscillator_starts(runner, mode, top=False):
     replica's vcm, the port amplitude (differential peak) and the ports' common mode at each."""
     points = STARTS[mode] + ([TOP] if top else [])
     name = f"oscillator_{MODES[mode]}"
-    text, files = starts_deck(runner, name, MODES[mode], points, {"port_cm": "(v(p1) + v(p3)) / 2"})
     found = dict(points=[], vcm=[], amplitudes=[], port_cm=[])
-    for (bank, offset, length), table in zip(points, run_tables(runner, name, text, files)):
+    tables = run_starts(runner, name, MODES[mode], points, {"port_cm": "(v(p1) + v(p3)) / 2"})
+    for (bank, offset, length), table in zip(points, tables):
         t = table["time"]
         if t[-1] < 0.999 * length:
             raise ValueError(f"ngspice stopped early in the {name} run")
