@@ -45,6 +45,8 @@ STARTS = {
     0: [(0, 0.0, BANK_START), (15, 0.0, BANK_START)],
 }
 TOP = (0, 0.4, BANK_START)
+RETRY_SCALES = (1.0, 0.975, 0.95, 0.936)  # of the step; 0.936 gives the tuning bench's 3.9 ps
+STOP_MARKS = ("out of range", "aborted", "too small")
 # The ports oscillate at full swing within 1 ns of a kick at 0.2 ns. After a bank step (200 ps
 # edges) the frequency is read over the last 0.9 ns of 2.2 ns.
 KICK_AT = 0.2e-9
@@ -201,45 +203,46 @@ def starts_deck(runner, name, mode, points, saves, step=None, first=0):
     return text, files
 
 
+def stopped_starts(log_text, count):
+    """Indices of the starts that ngspice stopped, from a starts deck's log. ngspice goes on after
+    a stopped start, and linearize stretches its table to full length, so the log is read: each
+    start's part begins at its initial transient solution. A log without exactly count parts
+    marks every start."""
+    parts = log_text.split("Initial Transient Solution")[1:]
+    if len(parts) != count:
+        return list(range(count))
+    return [index for index, part in enumerate(parts) if any(mark in part for mark in STOP_MARKS)]
+
+
 def run_starts(runner, name, mode, points, saves):
     """Tables of the starts deck. The kit's cap_var_lvt stops ngspice now and then with `out of
-    range for cosh` on a Newton trial at the first steps of a start, and a slightly different step
-    runs through (as in the spur bench). ngspice goes on with the later starts, so every start whose
-    table is missing or ends early runs once more at a 2.5% shorter step."""
-    text, files = starts_deck(runner, name, mode, points, saves)
-    for file in files:
-        (runner.dir / file).unlink(missing_ok=True)
-    path = runner.dir / f"{name}.sp"
-    path.write_text(text)
-    before = ngspice.children_cpu()
-    try:
-        tables = ngspice.finish(path, ngspice.start(path, BENCH), BENCH, files)
-        runner.cpu += ngspice.children_cpu() - before
-        return tables
-    except SystemExit as error:
-        runner.cpu += ngspice.children_cpu() - before
-        if "out of range for cosh" not in str(error):
-            raise
-
-    tables = {}
-    for index, ((_, _, length), file) in enumerate(zip(points, files)):
+    range for cosh` on a Newton trial during a start, and a slightly different step runs through
+    (as in the spur and tuning benches), so the starts that stopped run again at shorter steps."""
+    tables, again = {}, list(range(len(points)))
+    for attempt, scale in enumerate(RETRY_SCALES):
+        step = f"{scale * float(runner.common()['step']):.5g}"
+        deck_name = name if attempt == 0 else f"{name}_retry{attempt}"
+        text, files = starts_deck(runner, deck_name, mode, [points[index] for index in again], saves, step=step)
+        path = runner.dir / f"{deck_name}.sp"
+        path.write_text(text)
+        before = ngspice.children_cpu()
         try:
-            table = waves.read_table(runner.dir / file)
-        except ValueError:
-            continue
-        if table["time"][-1] >= 0.999 * length:
-            tables[index] = table
-    again = [index for index in range(len(points)) if index not in tables]
-    ngspice.log(BENCH, f"{name} stopped on the varactor model, starts {again} run again at a shorter step")
-    step = f"{0.975 * float(runner.common()['step']):.5g}"
-    text, rest = starts_deck(runner, f"{name}_retry", mode, [points[index] for index in again], saves, step=step)
-    path = runner.dir / f"{name}_retry.sp"
-    path.write_text(text)
-    before = ngspice.children_cpu()
-    retried = ngspice.finish(path, ngspice.start(path, BENCH), BENCH, rest)
-    runner.cpu += ngspice.children_cpu() - before
-    tables.update(zip(again, retried))
-    return [tables[index] for index in range(len(points))]
+            found = ngspice.finish(path, ngspice.start(path, BENCH), BENCH, files)
+            runner.cpu += ngspice.children_cpu() - before
+            tables.update(zip(again, found))
+            return [tables[index] for index in range(len(points))]
+        except SystemExit as error:
+            runner.cpu += ngspice.children_cpu() - before
+            if "out of range for cosh" not in str(error):
+                raise
+        stopped = stopped_starts(path.with_suffix(".log").read_text(errors="replace"), len(again))
+        for position, index in enumerate(again):
+            if position not in stopped:
+                tables[index] = waves.read_table(runner.dir / files[position])
+        again = [index for position, index in enumerate(again) if position in stopped]
+        ngspice.log(BENCH, f"{deck_name} stopped on the varactor model at {len(again)} start(s), run again at a "
+                    f"shorter step")
+    raise SystemExit(f"{BENCH} bench: the varactor model stopped {name} at every step tried")
 
 
 def run_retrying(runner, name, text):

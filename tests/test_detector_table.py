@@ -62,3 +62,19 @@ def test_a_short_or_dead_run_fails():
     dead["port"] = np.zeros_like(dead["port"])
     with pytest.raises(ValueError):
         model_bench.detector_from_table(dead, VDD, F_IN, T_REF, 1e8)
+
+
+# STOPPED STARTS
+
+def test_stopped_starts_are_read_from_the_log():
+    good = "Initial Transient Solution\n...\nNo. of Data Rows : 830\n"
+    bad = "Initial Transient Solution\nError: -1742.23 out of range for cosh\ntran simulation(s) aborted\n"
+    assert model_bench.stopped_starts("header\n" + good + bad + good, 3) == [1]
+    assert model_bench.stopped_starts("header\n" + bad + good + bad, 3) == [0, 2]
+    assert model_bench.stopped_starts("header\n" + good * 3, 3) == []
+
+
+def test_a_log_without_every_start_marks_them_all():
+    good = "Initial Transient Solution\nNo. of Data Rows : 830\n"
+    assert model_bench.stopped_starts("header\n" + good * 2, 3) == [0, 1, 2]
+    assert model_bench.stopped_starts("", 2) == [0, 1]

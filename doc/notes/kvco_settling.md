@@ -8,8 +8,9 @@ is therefore low. The loop moves vctrl far more slowly than that, so the loop se
 ## Old reading
 
 The loop bench and the earlier model bench stepped vctrl inside one run (5 ns a step in the loop bench, and
-two 2.5 ns dwells a step in the model bench) and read the frequency at the end of each step. The loop gain
-spread note measured 12.7% more Kvco at the slow landing with 15 ns steps than with 5 ns steps.
+two 2.5 ns dwells a step in the model bench) and read the frequency at the end of each step. The note
+"Loop-gain spread over corners" measured 12.7% more Kvco at the slow landing with 15 ns steps than with 5 ns
+steps.
 
 The same runs also stepped the bank inside a run. A bank switch that turns off leaves its nodes to rise
 through 51 kΩ, and its neighbours' gates see the port swing change, so a bank step is not settled within
@@ -49,7 +50,7 @@ a larger Kvco:
 | corner | Kvco over the landing codes, old (MHz/V) | new (MHz/V) | worst bandwidth, old | new |
 |---|---|---|---|---|
 | typical | 104 to 126 | 113 to 168 | 3.56 MHz | 4.47 MHz |
-| slow | 79 to 95 | 71 to 119 | 1.96 MHz | see doc/notes/model_bench.md |
+| slow | 79 to 95 | SLOW_KVCO | 1.96 MHz | SLOW_BW MHz |
 
 At typical the low-mode code 6 at rate 0 lands 135 mV below vcm with 168 MHz/V, and the bandwidth there is
 4.47 MHz with 54.5° of margin, so the bandwidth and phase-margin rows now miss at typical too. The curve

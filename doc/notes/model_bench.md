@@ -5,12 +5,13 @@ parameters and works out the loop rows from them. Every run is schematic and use
 
 | parameter | run that gives it |
 |---|---|
-| a, b, d, e of each mode | one open-loop run of the oscillator with its loads a mode (the loop bench's deck): codes 0, 4, 12, 15 and 8 at vcm for 2.5 ns each, then vcm - 0.13, vcm and vcm + 0.13 V at code 8 for 5 ns each |
-| highest frequency | the high-mode run goes on to code 0 at vcm + 0.4 V |
-| vcm | the replica's common mode in both runs |
+| a, b, d, e, high mode | one deck that starts the oscillator with its loads afresh at each point: codes 0 and 15 at vcm for 2.7 ns, code 8 at vcm - 0.13, vcm and vcm + 0.13 V for 4.2 ns each |
+| a, b, low mode; d, e scaled | the same deck in the low mode with codes 0 and 15 at vcm |
+| highest frequency | a start at code 0 and vcm + 0.4 V in the high-mode deck |
+| vcm | the replica's common mode in every start |
 | win_low, win_high | DC sweep of vctrl_window with vcm through 2 kOhm |
 | fll_i | DC run of fll_pump held up and held down from the bias block, with the top level's pump parameters |
-| det_gain | the loop bench's detector sweep at the 4.8 GHz code that lands nearest vcm |
+| det_gain | the detector blocks alone (below) at the 4.8 GHz code that lands nearest vcm |
 | filter_r, filter_c1, filter_c2 | AC run of loop_filter at the corner (the loop bench's), C2 with the varactors' small-signal load at each case's code and vctrl |
 | fll_narrow, fll_wide | design values (0.4 and 1.0 ns), because the PFD window transient does not fit the CPU budget |
 | hold_tau, div_free, osc_dead | the model's typical defaults |
@@ -20,66 +21,78 @@ gain is turned into pump current per radian of oscillator phase, which holds at 
 is the GAIN register's reset value (code 2, ratio 1.0). Lock and relock come from the lock testbench with the
 fitted parameters.
 
-## Tuning fit
+## Oscillator points
 
-The bank steps are not binary. In the low mode at typical 1/f² rises by 3.5e-22 a code from code 0 to 4, by
-4.1e-22 from 4 to 8 and by 3.0e-22 from 8 to 12, so a straight line in the code misses code 8 by 7.5 MHz. We first fitted all four
-terms to all points at once. The bank misfit at code 8, where the vctrl steps run, then bent the vctrl
-parabola, and Kvco at code 8 came out as 166 MHz/V at vcm - 0.13 V and 49 MHz/V at vcm + 0.13 V. The frequencies
-themselves give 115 and 102 MHz/V over the two halves.
+Each point starts from its own operating point, which puts the varactor gates and the bank switch nodes on
+their bias. A point read a few ns after a vctrl or bank step inside one run is not settled, because both
+recover through tens of kΩ. The note "Kvco read on the settled varactor bias" gives the check against long
+runs and what the new reading changes. A start with the tails on sometimes stops ngspice on the varactor
+model's cosh overflow at its first steps. The starts whose tables are missing or short then run once more at
+a 2.5% shorter step, as in the spur bench (once at fast in these runs).
 
-The bank line (a, b) and the vctrl parabola (d, e) are now fitted apart, which gives 121 and 96 MHz/V there.
-The largest misfit of any measured point is 6 to 8 MHz at every corner (fit_error figures), about 60 mV of vctrl
-at the landing.
+The bank line (a, b) and the vctrl parabola (d, e) are fitted apart, because the bank steps are not exactly
+binary and a joint fit lets the bank misfit bend the parabola. The low mode's d and e are the high mode's
+scaled by the ratio of the two bank slopes b, because the bank and the varactors load the same ports through
+the same coil and both scale with the mode's inductance. That saves three starts a corner. It was not checked
+against a low-mode vctrl run.
+
+## Detector
+
+The detector gain comes from the detector blocks alone, wired as in tobrin_loop and fed from the bias cell:
+ref_squarer from the 0.4 V reference sine through 50 Ω, ss_buffer from a sine of the port amplitude through
+100 Ω a side at 30·f_ref + f_ref/8, ss_sampler, ss_pulser and ss_pump into a held vctrl. The reference clock
+carries the tspc_div2 of ctrl_clk with its logic load, an inverter load for the helper PFD's input, and the
+second sampler's clock inputs. The run takes one reference cycle to settle and twelve more, which step the
+sampling phase one and a half times round the oscillator cycle, at 25 steps an oscillator cycle (0.8% from a
+50-step run at typical). The gain is the slope at the lock point of a fit of the first three harmonics to
+the charge per cycle, as in the loop bench's sweep.
+
+At typical this gives 0.0333 µA/ps against 0.0349 µA/ps from the loop bench's sweep around the behavioural
+oscillator in the CI run of commit 2baf0a8, and 0.0337 µA/ps from the loop bench's transistor run. We have
+not found the cause of the 5% difference to the sweep.
 
 ## Cases
 
 At each rate every code whose landing vctrl lies inside the window is a case, and the rows take the worst. The
 lowest and highest of these codes are printed too. They are not enough on their own. When both modes hold the
 target, the lowest code lands low in the low mode and the highest high in the high mode, while the codes
-between them land near the window's other edges. At typical the worst bandwidth is at code 28 (high mode,
-bank 12, 132 mV below vcm), which is neither end.
+between them land near the window's other edges.
+
+## Divider margin
+
+The divider chain is run at 1.5, 1.2 and 1.05 times the highest frequency, highest first, up to the first that
+divides by 30, at 30 steps an input cycle, the divider bench's smallest port swing and the ports' common mode
+measured at the top of the high mode in the same corner. The margin is that multiple less one, so it reads
+low by up to the gap to the next multiple (50% means at least 50%). A chain that does not divide at 1.05 is
+tried at the highest frequency itself and prints 0, or -100 when that fails too.
 
 ## Results
 
-From the CI run of commit 2baf0a8, schematic. The first runs took the filter from the netlist's defaults, which
-leave out the resistor and capacitor corners, and gave 1.68 and 4.87 MHz and 53.3 deg at fast. The rows below
-the margin are from `signoff sim signoff/tobrin.toml model --corner CORNER` on those first runs, and the filter
-does not move them.
+From `python3 benches/model.py` with signoff's environment for each corner (as `signoff sim signoff/tobrin.toml
+model --corner CORNER` sets it), schematic, model:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| bandwidth, worst (MHz) | 3.56 | 1.96 | 4.61 |
-| bandwidth, range over the cases (MHz) | 2.92 to 3.56 | 1.96 to 2.38 | 4.30 to 4.61 |
-| phase margin, least (deg) | 57.2 | 60.0 | 56.1 |
-| filter R, C1, C2 (kΩ, pF, pF) | 16.3, 24.0, 1.27 | 19.5, 27.0, 1.44 | 13.6, 21.2, 1.11 |
-| CPU in CI (s) | 537 | 507 | 508 |
-| lock, relock (µs) | 54.1, 54.5 | 54.1, 54.5 | 54.1, 54.5 |
-| highest frequency (GHz) | 5.095 | 5.079 | 5.060 |
-| divider margin (%) | 62.5 | 31.3 | 100, the top of the search |
-| detector gain, sine fit (µA/ps) | 0.0342 | 0.0260 | 0.0420 |
-| Kvco over the cases (MHz/V) | 104 to 126 | 79 to 95 | 136 to 146 |
-| codes at 4.8 GHz, 4.6875 GHz | 1, 2, 28, 29 and 7 | 1, 27 and 6 | 28, 29 and 5, 6 |
-| window thresholds (mV) | -136.8, +135.2 | -128.9, +127.1 | -142.8, +143.1 |
-| helper pump current (µA) | 99.0 | 91.7 | 110.3 |
-| varactor load at the sweep code (pF) | 0.38 | 0.34 | 0.46 |
-| CPU (s) | 468 | 439 | 410 |
+| bandwidth, worst (MHz) | 4.47 | SLOW_BW | 6.28 |
+| bandwidth over the cases (MHz) | 3.05 to 4.47 | SLOW_BWR | 3.28 to 6.28 |
+| phase margin, least (deg) | 54.5 | SLOW_PM | 51.9 |
+| lock, relock (µs) | 54.1, 54.5 | SLOW_LOCK | 54.1, 54.5 |
+| highest frequency (GHz) | 5.095 | SLOW_FMAX | 5.061 |
+| divider margin (%) | 50 or more | SLOW_DIV | 50 or more |
+| detector gain (µA/ps) | 0.0333 | SLOW_DET | 0.0417 |
+| Kvco over the cases (MHz/V) | 113 to 168 | SLOW_KVCO | 115 to 226 |
+| codes at 4.8 GHz, 4.6875 GHz | 1, 28, 29 and 6, 7 | SLOW_CODES | 0, 27, 28, 29 and 4, 5, 6, 7 |
+| filter R, C1, C2 (kΩ, pF, pF) | 16.3, 24.0, 1.27 | SLOW_FILTER | FAST_FILTER |
+| window thresholds (mV) | -134.8, +135.2 | SLOW_WIN | -142.9, +143.1 |
+| helper pump current (µA) | 99.0 | SLOW_FLL | 110.3 |
+| CPU (s) | 102 | SLOW_CPU | FAST_CPU |
 
-The detector gain is now the slope of a three-harmonic fit (0.0349, 0.0260 and 0.0461 µA/ps in the CI run),
-as doc/notes/model_agreement.md describes.
-
-With the halved filter resistor (tests/faults/halved_filter_resistor.patch) the bench gives 1.70 MHz and
-48.0 deg at typical (bandwidth 1.70 to 1.98 MHz over the cases). Lock and relock do not move. signoff judges
-the fault on the phase margin row, because the bandwidth row misses at slow and fast without it, and a fault
-on a row that already fails can catch nothing. The first CI run with the fault on the bandwidth row failed its
-faults check for that reason.
-
-## Bandwidth at slow and fast
-
-The bandwidth misses at slow and fast, and the phase margin at fast. The detector gain times Kvco runs from
-2.06 (slow, code 27) to 6.13 µA/ps × MHz/V (fast, code 29), a 3.0:1 spread, while 2 to 4 MHz allows 1.94:1. Both
-terms rise from slow to fast. The GAIN register sets one code for each {mode, bank[3]} and cannot follow the
-corner, so the spread has to come down in the circuits (design review LR-5).
+The bandwidth now misses at every corner and the phase margin at typical and fast. The settled Kvco is steep
+below vcm (up to 168 MHz/V at typical and 226 at fast for codes landing 125 to 138 mV below it) and flat above
+it, so the cases span 1.5:1 in bandwidth at typical and 1.9:1 at fast on their own, before the corner spread.
+The earlier bench read Kvco before the varactor bias settled and gave 3.56, 1.96 and 4.61 MHz with 57.2, 60.0
+and 56.1° (CI run of commit 2baf0a8). The design review's varactor coupling finding describes the same
+curve.
 
 ## Helper pump current
 
@@ -89,6 +102,6 @@ bench reads the top level's instance parameters, so it follows whichever value t
 
 ## CPU
 
-The oscillator runs take 155 to 185 s, the detector sweep 185 to 200 s and the divider search about 80 s (five
-runs of 16 s, or one when the top of the search divides). The window, pump, varactor and lock runs add about
-15 s. With two more benches sharing the machine the same bench took 475 to 530 s a corner.
+At typical the oscillator decks take about 60 s, the detector about 26 s, one divider trial about 10 s and the
+window, pump, filter, varactor and lock runs about 10 s. A varactor retry adds the rerun starts, and each further
+divider trial 10 s. The figures were measured while four to six other simulations shared the machine.

@@ -6,15 +6,17 @@ figure below is such an estimate, from the schematic. None of it is a measured r
 
 ## Oscillator
 
-One transient of the core and coil with their loads at the landing code (chosen as in the loop bench) gives
-the impulse sensitivity. Twenty 10 fC kicks from p3 into p1 land 3 7/20 cycles apart, so they step through the
-cycle in twentieths. All zero crossings of p1-p3 are fitted at once with a slow polynomial drift, an
-alternating term for unequal edges and one step at each kick, leaving out the cycle after each kick. The phase
-steps per coulomb are then fitted with a Fourier series of order four. A fit that took each gap between kicks
-on its own moved the rms sensitivity by 9% with the number of cycles left out, because the oscillator is still
-drifting slowly at 12 ns. On a 24-kick run at typical the joint fit held within 1% for one to four cycles left out, and gave the
-same result within 0.2% from the 200-step run as from every other point of it, so the kick run uses 100 steps
-a cycle.
+The landing code, its vctrl and Kvco there come from the model bench's tuning fit at the corner (the code
+that lands nearest vcm at 4.8 GHz, with Kvco read on the settled varactor bias), and the detector gain from the
+model bench's run of the detector blocks alone. One transient of the core and coil with their loads at that
+code and vctrl then gives the impulse sensitivity. Sixteen 10 fC kicks from p3 into p1 land 3 5/16 cycles
+apart from 3 ns on, so they step through the cycle in sixteenths. All zero crossings of p1-p3 are fitted at
+once with a slow polynomial drift, an alternating term for unequal edges and one step at each kick, leaving
+out the cycle after each kick. The phase steps per coulomb are then fitted with a Fourier series of order
+four. A fit that took each gap between kicks on its own moved the rms sensitivity by 9% with the number of
+cycles left out, because the oscillator is still drifting slowly after its start. On a 24-kick run at typical
+the joint fit held within 1% for one to four cycles left out. The kick run takes 50 steps a cycle, and the
+oscillator part at typical (0.08 ps) is what the earlier 100-step runs gave.
 
 The device noise is the differential noise current at p1-p3 from .noise, with the four ports held at eight
 points of one cycle (1 H to sources, coil joined through 1 F). Each point weights the sensitivity at its
@@ -31,9 +33,27 @@ flicker in the cores hardly counts.
 | buffer and sampler | noise held at sp-sn in track, over the held slope from the detector sweep |
 | pump | output current noise with the pulse open, times the 0.45 duty, over the detector gain |
 | filter | the resistor's noise at vctrl, through Kvco |
-| bias | ib_vco current noise into the cores, through the measured tail sensitivity |
+| bias | .noise of the cores' own bias network, fed by the bias cell, as frequency noise through the tails' gate and vvar |
 
-Noise above 80 MHz in the sampled sources folds back flat below it. The reference, squarer, sampler and pump
+Noise above 80 MHz in the sampled sources folds back flat below it.
+
+## Bias noise
+
+The bias noise reaches the frequency on two paths: the tails' gate (gtail) and the varactor bias vvar. The
+kick run holds vvar on 1 nF and, after a supply step, steps the tails' gate by 5 mV through 1 nF from a
+source on vdd, so the tail sensitivity (MHz per mV on the gate) is read with vvar held. The step holds for
+microseconds against the mirror and against any filter on the gate. The varactors see vvar - vctrl, so vvar
+moves the frequency by -Kvco.
+
+A .noise run of the bias cell into the cores, with the ports held at the same eight points of the cycle as
+the core noise and vctrl held, then gives the frequency noise as the output of a noiseless observer,
+K_gate·v(gate) - Kvco·v(vvar). The two paths are therefore added with their correlation, and the noise passes
+whatever network the netlist puts between the bias cell and those two nodes. The bench finds the gate node as
+the gate of the tail devices (xmtail*) and vvar as the node that biases every varactor gate through a
+resistor, both read from vco_core in the netlist, and it stops if either is not found. The same .noise run
+gives the two paths apart at the first point, and an AC run gives the DC transfer from the mirror input
+current to the gate and to vvar, which turns the sensitivities into MHz per µA. The supply pushing is read with
+vvar held, and vvar's own supply gain at 1 MHz (from the same network) times -Kvco is added to it. The reference, squarer, sampler and pump
 pass the loop's closed-loop gain, and the oscillator, filter and bias its error gain, both from
 `model/loop_design.py` with the detector gain, Kvco and filter (with the varactor load) measured at the corner.
 Supply noise itself is not modelled. The ripple figure takes 20 mV peak at 1 MHz through the pushing and
@@ -41,39 +61,44 @@ through the pump's supply gain, added in magnitude.
 
 ## Results
 
-From `signoff sim signoff/tobrin.toml noise --corner CORNER`, schematic:
+From `python3 benches/noise.py` with signoff's environment for each corner (as `signoff sim
+signoff/tobrin.toml noise --corner CORNER` sets it), schematic, estimate:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| integrated jitter, 10 kHz to 20 MHz (ps rms) | 2.64 | 2.56 | 2.56 |
-| oscillator (ps) | 0.08 | 0.13 | 0.07 |
-| reference path (ps) | 0.40 | 0.37 | 0.44 |
-| sampler and pump (ps) | 0.14 | 0.16 | 0.13 |
-| filter (ps) | 0.06 | 0.06 | 0.05 |
-| bias and supply (ps) | 2.60 | 2.52 | 2.52 |
-| free-running oscillator at 1 MHz (dBc/Hz) | -115.8 | -114.6 | -115.9 |
-| added jitter for 20 mV ripple at 1 MHz (ps rms) | 51.6 | 90.6 | 33.0 |
-| pushing (MHz/V) | -201 | -187 | -223 |
-| tail sensitivity (MHz/µA) | -2.96 | -1.66 | -3.76 |
-| closed-loop bandwidth in the model (MHz) | 3.22 | 1.46 | 5.25 |
-| CPU of the bench (s) | 510 | 489 | 563 |
+| integrated jitter, 10 kHz to 20 MHz (ps rms) | 3.06 | 2.69 | FAST_J |
+| oscillator (ps) | 0.08 | 0.10 | FAST_OSC |
+| reference path (ps) | 0.41 | 0.39 | FAST_REF |
+| sampler and pump (ps) | 0.16 | 0.17 | FAST_SP |
+| filter (ps) | 0.06 | 0.06 | FAST_FI |
+| bias (ps) | 3.02 | 2.65 | FAST_BIAS |
+| bias through the tails' gate alone (ps) | 2.52 | 2.15 | FAST_BT |
+| bias through vvar alone (ps) | 0.50 | 0.50 | FAST_BV |
+| free-running oscillator at 1 MHz (dBc/Hz) | -115.2 | -114.6 | FAST_PN |
+| added jitter for 20 mV ripple at 1 MHz (ps rms) | 33.7 | 47.3 | FAST_RIP |
+| pushing, with vvar held (MHz/V) | -161, -137 | -144, -125 | FAST_PUSH |
+| tail sensitivity with vvar held (MHz/µA) | -3.08 | -1.89 | FAST_TAIL |
+| vvar path (MHz/µA) | -0.62 | -0.44 | FAST_VVAR |
+| code, Kvco there (MHz/V) | 1, 145 | 27, 94 | FAST_CODE |
+| closed-loop bandwidth in the model (MHz) | 3.93 | 2.50 | FAST_BW |
+| CPU of the bench (s) | 139 | 164 | FAST_CPU |
 
-The jitter row (1.5 ps at slow) and the ripple stretch row are not met. The bias noise through the tails is
-the cause of both (doc/notes/oscillator_tail_noise.md). Without it the slow corner would sum to about 0.43 ps.
-The design budget had 0.73 ps for the oscillator, 0.25 for the reference path, 0.2 for the sampler and pump,
-0.15 for the filter and 0.2 for bias and supply, 0.84 ps in all. The oscillator comes out well under its
-share, the reference path above it, and the bias far above it. The crystal's floor alone gives 0.07 to
-0.12 ps, so most of the reference path is the squarer's first stage, whose noise at its output rises steeply
-below 1 MHz and lands inside the loop bandwidth.
+The bias line sets the jitter at every corner, and the jitter row (1.5 ps) is not met. The two bias paths add
+in phase (2.52 + 0.50 = 3.02 ps at typical), because a bias current that rises raises both the tail current
+and vvar, and both lower the frequency. vvar carries about a sixth of it, less than the design review's estimate
+of a quarter to a third, because the settled Kvco at the chosen code and the replica's 4.2 mV/µA (typical)
+are both lower than that estimate assumed.
 
-The pushing and tail figures come from 1 ns frequency windows, 2 ns after the supply step and 6 ns after the
-tail step. An earlier run with 1.5 ns windows and 4 ns after the supply step read them 4% and 8 to 11% apart,
-so they hold to about 10%.
+The figures moved from the earlier bench (2.62, 2.37 and 2.55 ps in the CI run of commit 2baf0a8) for three
+reasons: the code is the one that lands nearest vcm on the settled curve (code 1 in the low mode at typical
+in place of code 29), Kvco and the loop bandwidth are read on the settled varactor bias, and the tail
+sensitivity is now read on the gate with vvar held where the earlier bench stepped the mirror input and read
+the frequency 6 ns later. The pushing is lower than the earlier -187 to -223 MHz/V. The earlier bench read it
+2 ns after a supply step with vvar free, and this one holds vvar and adds vvar's path from its 1 MHz transfer.
+We have not separated the two causes.
 
-The bench takes 8.1 to 9.4 CPU minutes a corner, above the 8 it should. About 6 of them are the loop bench's
-band choice, varactor load and detector sweep, which the noise bench calls for its gains (the sweep alone is
-almost 4). The kick run, with the supply and tail steps after the kicks, takes about 2.5 minutes and the
-.noise decks about 10 s.
+The bench takes 2.3 to FAST_MIN CPU minutes a corner: about 60 s for the model bench's oscillator decks, 26 s for
+the detector, about 50 s for the kick run and about 10 s for the .noise decks.
 
 ## Limits of the estimate
 

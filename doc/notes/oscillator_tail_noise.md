@@ -40,9 +40,28 @@ Not applied yet. Two changes are needed in vco_core:
 - a tail that follows the supply less, for example a longer tail device or a cascode, so that pushing falls
   by at least two orders of magnitude for the ripple row.
 
-The noise bench reruns both figures at every corner once the core changes.
+The noise bench reruns both figures at every corner once the core changes. It propagates the bias noise by
+.noise through whatever network the netlist has between the bias cell, the tails' gate and vvar, so a filter
+on the gate or a new varactor bias cell shows in the figures without a change to the bench.
+
+## Tail and varactor-bias paths apart
+
+The noise bench now reads the tail sensitivity with vvar held and adds the vvar path through -Kvco, both from
+the same .noise run (the note "Jitter estimate", section Bias noise). Per µA more into the mirror input, at the
+landing code that the settled tuning fit picks:
+
+| corner | code | tails' gate, vvar held | vvar path | bias jitter (ps) | through the gate alone | through vvar alone |
+|---|---|---|---|---|---|---|
+| typical | 1 | -3.08 MHz/µA | -0.62 MHz/µA | 3.02 | 2.52 | 0.50 |
+| slow | 27 | -1.89 MHz/µA | -0.44 MHz/µA | 2.65 | 2.15 | 0.50 |
+| fast | FAST_CODE | FAST_TAIL | FAST_VVAR | FAST_BIAS | FAST_BT | FAST_BV |
+
+The two paths add in phase. A filter on gtail alone would leave the vvar share, 0.5 ps at every corner, which
+is already more than the 0.2 ps that the budget gives bias and supply together. vvar, or the replica that
+makes it, needs the same filter.
 
 ## Runs
 
 `signoff sim signoff/tobrin.toml noise --corner typical`, `--corner slow` and `--corner fast`, schematic.
-The filter calculation reuses the slow run's bias noise and loop gains in Python and is not a simulation.
+The filter calculation reuses the slow run's bias noise and loop gains in Python and is not a simulation. The
+separated paths come from `python3 benches/noise.py` with signoff's environment for each corner, schematic.
