@@ -45,7 +45,14 @@ STARTS = {
     0: [(0, 0.0, BANK_START), (15, 0.0, BANK_START)],
 }
 TOP = (0, 0.4, BANK_START)
-RETRY_SCALES = (1.0, 0.975, 0.95, 0.936)  # of the step; 0.936 gives the tuning bench's 3.9 ps
+# A start that stops runs again at 3.9 ps, the tuning bench's retry step (at fast the high mode's
+# start at vcm + 0.13 V stopped at 4.17, 4.06 and 3.96 ps and ran at 3.9 ps), and then from rest:
+# the tails off at the operating point and enabled at 0.3 ns, as the other oscillator benches start.
+# The enable path takes about 5 ns, which such a start adds to its length, with its kick at 3 ns.
+RETRIES = ((1.0, False), (0.936, False), (1.0, True))
+REST_ENABLE = 0.3e-9
+REST_KICK = 3e-9
+REST_DELAY = 5e-9
 STOP_MARKS = ("out of range", "aborted", "too small")
 # The ports oscillate at full swing within 1 ns of a kick at 0.2 ns. After a bank step (200 ps
 # edges) the frequency is read over the last 0.9 ns of 2.2 ns.
@@ -173,12 +180,14 @@ def oscillator_deck(runner, title, mode, schedule, vctrl_source=None, extra="", 
     return text, ends
 
 
-def starts_deck(runner, name, mode, points, saves, step=None, first=0):
+def starts_deck(runner, name, mode, points, saves, step=None, first=0, rest=False):
     """One deck that starts the oscillator afresh from its operating point at each (bank,
     vctrl - vcm, length), writing a table for each, and the names of those tables. Tables are
-    numbered from first."""
+    numbered from first. From rest, the tails are enabled at REST_ENABLE and each start is
+    REST_DELAY longer."""
     vdd = runner.vdd
     step = step or runner.common()["step"]
+    delay = REST_DELAY if rest else 0.0
     lets = "\n".join(f"let {key} = {value}" for key, value in saves.items())
     control, files = [], []
     for index, (bank, offset, length) in enumerate(points):
@@ -186,19 +195,23 @@ def starts_deck(runner, name, mode, points, saves, step=None, first=0):
         if index:
             control += [f"alter vb{bit} dc={vdd * ((bank >> bit) & 1):g}" for bit in range(4)]
             control.append(f"alter voffset dc={offset:g}")
-        control.append(RUN.format(step=step, stop=f"{length:.6g}", data=files[-1], lets=lets, saved=" ".join(saves)))
+        control.append(RUN.format(step=step, stop=f"{length + delay:.6g}", data=files[-1], lets=lets,
+                                  saved=" ".join(saves)))
     bank, offset, _ = points[0]
     bits = []
     for bit in range(4):
         bits += [f"vb{bit} b{bit}0 0 dc {vdd * ((bank >> bit) & 1):g}", f"rb{bit} b{bit}0 b{bit} 1k"]
     source = Path(runner.env["NETLIST"])
+    kick = REST_KICK if rest else KICK_AT
+    extra = f"ven en0 0 pwl(0 0 {REST_ENABLE:g} 0 {REST_ENABLE + loop_bench.EDGE:g} {vdd:g})\nren en0 en 1k" if rest else ""
     text = OSCILLATOR.format(
         title=f"{mode} mode, starts", **runner.common(),
-        core=netlist.instance_line(source, "vco_core", "xcore", core_nets(runner)), edge=f"{loop_bench.EDGE:g}",
+        core=netlist.instance_line(source, "vco_core", "xcore", core_nets(runner, en="en" if rest else "vdd")),
+        edge=f"{loop_bench.EDGE:g}",
         high=f"{loop_bench.T_REF / 2 - loop_bench.EDGE:.6g}", period=f"{loop_bench.T_REF:.6g}",
         mode_h=loop_bench.level(mode == "high", vdd), mode_l=loop_bench.level(mode == "low", vdd),
         bits="\n".join(bits), vctrl_source=f"evctrl vsource voffset vcm 0 1\nvoffset voffset 0 dc {offset:g}",
-        kick=f"{KICK_AT:g}", kick_top=f"{KICK_AT + 0.05e-9:g}", kick_end=f"{KICK_AT + 0.15e-9:g}", extra="",
+        kick=f"{kick:g}", kick_top=f"{kick + 0.05e-9:g}", kick_end=f"{kick + 0.15e-9:g}", extra=extra,
         control="\n".join(control))
     return text, files
 
@@ -219,10 +232,11 @@ def run_starts(runner, name, mode, points, saves):
     range for cosh` on a Newton trial during a start, and a slightly different step runs through
     (as in the spur and tuning benches), so the starts that stopped run again at shorter steps."""
     tables, again = {}, list(range(len(points)))
-    for attempt, scale in enumerate(RETRY_SCALES):
+    for attempt, (scale, rest) in enumerate(RETRIES):
         step = f"{scale * float(runner.common()['step']):.5g}"
         deck_name = name if attempt == 0 else f"{name}_retry{attempt}"
-        text, files = starts_deck(runner, deck_name, mode, [points[index] for index in again], saves, step=step)
+        text, files = starts_deck(runner, deck_name, mode, [points[index] for index in again], saves, step=step,
+                                  rest=rest)
         path = runner.dir / f"{deck_name}.sp"
         path.write_text(text)
         before = ngspice.children_cpu()
@@ -240,9 +254,8 @@ def run_starts(runner, name, mode, points, saves):
             if position not in stopped:
                 tables[index] = waves.read_table(runner.dir / files[position])
         again = [index for position, index in enumerate(again) if position in stopped]
-        ngspice.log(BENCH, f"{deck_name} stopped on the varactor model at {len(again)} start(s), run again at a "
-                    f"shorter step")
-    raise SystemExit(f"{BENCH} bench: the varactor model stopped {name} at every step tried")
+        ngspice.log(BENCH, f"{deck_name} stopped on the varactor model at {len(again)} start(s), which run again")
+    raise SystemExit(f"{BENCH} bench: the varactor model stopped {name} at every retry")
 
 
 def run_retrying(runner, name, text):
@@ -430,11 +443,12 @@ def oscillator_starts(runner, mode, top=False):
         t = table["time"]
         if t[-1] < 0.999 * length:
             raise ValueError(f"ngspice stopped early in the {name} run")
-        start = length - MEASURE
+        stop = float(t[-1])  # a start from rest runs REST_DELAY longer
+        start = stop - MEASURE
         inside = t >= start
-        found["points"].append((bank, offset, edges.frequency(t, table["vd"], 0.0, start, length)))
+        found["points"].append((bank, offset, edges.frequency(t, table["vd"], 0.0, start, stop)))
         found["vcm"].append(float(np.mean(table["vcm_out"][inside])))
-        found["amplitudes"].append(swing_pp(t, table["vd"], start, length) / 2)
+        found["amplitudes"].append(swing_pp(t, table["vd"], start, stop) / 2)
         found["port_cm"].append(float(np.mean(table["port_cm"][inside])))
     ngspice.log(BENCH, f"{MODES[mode]} mode: " + ", ".join(
         f"code {bank} {offset:+.2f} V {f / 1e9:.4f} GHz" for bank, offset, f in found["points"]))
