@@ -41,11 +41,11 @@ RIPPLE_PEAK = 20e-3
 RIPPLE_HZ = 1e6
 
 # CHARGE KICKS
-# 16 kicks, 3 5/16 cycles apart, so successive kicks step 5/16 of a cycle and cover it evenly.
+# 12 kicks, 3 5/12 cycles apart, so successive kicks step 5/12 of a cycle and cover it evenly.
 # Each kick is a 6 ps trapezoid of 2 mA from p3 into p1 (10 fC, about 1% of the tank's charge
 # swing), small enough to stay linear and large enough to read above the step error.
-KICKS = 16
-KICK_SPACING = (3 + 5 / 16) * T_VCO
+KICKS = 12
+KICK_SPACING = (3 + 5 / 12) * T_VCO
 KICK_CURRENT = 2e-3
 KICK_RAMP = 1e-12
 KICK_TOP = 4e-12

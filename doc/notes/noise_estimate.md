@@ -9,8 +9,8 @@ figure below is such an estimate, from the schematic. None of it is a measured r
 The landing code, its vctrl and Kvco there come from the model bench's tuning fit at the corner (the code
 that lands nearest vcm at 4.8 GHz, with Kvco read on the settled varactor bias), and the detector gain from the
 model bench's run of the detector blocks alone. One transient of the core and coil with their loads at that
-code and vctrl then gives the impulse sensitivity. Sixteen 10 fC kicks from p3 into p1 land 3 5/16 cycles
-apart from 3 ns on, so they step through the cycle in sixteenths. All zero crossings of p1-p3 are fitted at
+code and vctrl then gives the impulse sensitivity. Twelve 10 fC kicks from p3 into p1 land 3 5/12 cycles
+apart from 3 ns on, so they step through the cycle in twelfths. All zero crossings of p1-p3 are fitted at
 once with a slow polynomial drift, an alternating term for unequal edges and one step at each kick, leaving
 out the cycle after each kick. The phase steps per coulomb are then fitted with a Fourier series of order
 four. A fit that took each gap between kicks on its own moved the rms sensitivity by 9% with the number of
