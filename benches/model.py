@@ -28,8 +28,9 @@ MODES = {0: "low", 1: "high"}
 # - The varactor gates reach vvar through 13 kOhm with a time constant of 4 to 6 ns, and a vctrl
 #   step moves them with it at first, so a Kvco read a few ns after a step came out up to 13% low
 #   at slow.
-# - A bank switch that turns off leaves its nodes to rise through 51 kOhm, and code 0 reached from
-#   code 15 read 9 MHz low 2.2 ns later in the low mode at typical.
+# - A bank step is not settled within a few ns either (the off switches' nodes rise through
+#   51 kOhm). In the low mode code 0 reached from code 15 read 9 MHz low and code 15 reached from
+#   code 0 read 9 MHz high at typical 2.2 ns after the step, and 32 MHz high at slow.
 # The start itself leaves the frequency up to 2 MHz from its settled value off vcm, decaying within
 # about 4 ns, so the vctrl points read over 3.3 to 4.2 ns and the bank points over 1.8 to 2.7 ns.
 # The high mode also reads the top of its range (code 0 at vcm + 0.4 V, as in the tuning bench),
@@ -54,8 +55,8 @@ REST_ENABLE = 0.3e-9
 REST_KICK = 3e-9
 REST_DELAY = 5e-9
 STOP_MARKS = ("out of range", "aborted", "too small")
-# The ports oscillate at full swing within 1 ns of a kick at 0.2 ns. After a bank step (200 ps
-# edges) the frequency is read over the last 0.9 ns of 2.2 ns.
+# The ports oscillate at full swing within 1 ns of a kick at 0.2 ns. A schedule that steps inside
+# one run (the noise bench's kick run) holds each later setting for DWELL.
 KICK_AT = 0.2e-9
 FIRST_DWELL = 3e-9
 DWELL = 2.2e-9

@@ -50,7 +50,8 @@ a larger Kvco:
 | corner | Kvco over the landing codes, old (MHz/V) | new (MHz/V) | worst bandwidth, old | new |
 |---|---|---|---|---|
 | typical | 104 to 126 | 113 to 168 | 3.56 MHz | 4.47 MHz |
-| slow | 79 to 95 | SLOW_KVCO | 1.96 MHz | SLOW_BW MHz |
+| fast | 136 to 146 | 137 to 237 | 4.61 MHz | 6.55 MHz |
+| slow | 79 to 95 | 65 to 152 | 1.96 MHz | 1.71 MHz |
 
 At typical the low-mode code 6 at rate 0 lands 135 mV below vcm with 168 MHz/V, and the bandwidth there is
 4.47 MHz with 54.5° of margin, so the bandwidth and phase-margin rows now miss at typical too. The curve

@@ -73,23 +73,24 @@ model --corner CORNER` sets it), schematic, model:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| bandwidth, worst (MHz) | 4.47 | SLOW_BW | 6.28 |
-| bandwidth over the cases (MHz) | 3.05 to 4.47 | SLOW_BWR | 3.28 to 6.28 |
-| phase margin, least (deg) | 54.5 | SLOW_PM | 51.9 |
-| lock, relock (µs) | 54.1, 54.5 | SLOW_LOCK | 54.1, 54.5 |
-| highest frequency (GHz) | 5.095 | SLOW_FMAX | 5.061 |
-| divider margin (%) | 50 or more | SLOW_DIV | 50 or more |
-| detector gain (µA/ps) | 0.0333 | SLOW_DET | 0.0417 |
-| Kvco over the cases (MHz/V) | 113 to 168 | SLOW_KVCO | 115 to 226 |
-| codes at 4.8 GHz, 4.6875 GHz | 1, 28, 29 and 6, 7 | SLOW_CODES | 0, 27, 28, 29 and 4, 5, 6, 7 |
-| filter R, C1, C2 (kΩ, pF, pF) | 16.3, 24.0, 1.27 | SLOW_FILTER | FAST_FILTER |
-| window thresholds (mV) | -134.8, +135.2 | SLOW_WIN | -142.9, +143.1 |
-| helper pump current (µA) | 99.0 | SLOW_FLL | 110.3 |
+| bandwidth, worst (MHz) | 4.47 | 1.71 | 6.55 |
+| bandwidth over the cases (MHz) | 3.05 to 4.47 | 1.71 to 3.93 | 3.92 to 6.55 |
+| phase margin, least (deg) | 54.5 | 53.9 | 51.3 |
+| lock, relock (µs) | 54.1, 54.5 | 54.1, 54.5 | 54.1, 54.5 |
+| highest frequency (GHz) | 5.095 | 5.079 | 5.061 |
+| divider margin (%) | 50 or more | 20 or more | 50 or more |
+| detector gain (µA/ps) | 0.0333 | 0.0277 | 0.0417 |
+| Kvco over the cases (MHz/V) | 113 to 168 | 65 to 152 | 137 to 237 |
+| codes at 4.8 GHz, 4.6875 GHz | 1, 28, 29 and 6, 7 | 1, 26, 27 and 5, 6 | 0, 27, 28, 29 and 4, 5, 6 |
+| filter R, C1, C2 (kΩ, pF, pF) | 16.3, 24.0, 1.27 | 19.5, 27.0, 1.44 | 13.6, 21.2, 1.11 |
+| window thresholds (mV) | -134.8, +135.2 | -128.9, +127.1 | -142.9, +143.1 |
+| helper pump current (µA) | 99.0 | 91.7 | 110.3 |
 | CPU (s) | 102 | SLOW_CPU | FAST_CPU |
 
 The bandwidth now misses at every corner and the phase margin at typical and fast. The settled Kvco is steep
-below vcm (up to 168 MHz/V at typical and 226 at fast for codes landing 125 to 138 mV below it) and flat above
-it, so the cases span 1.5:1 in bandwidth at typical and 1.9:1 at fast on their own, before the corner spread.
+below vcm (up to 168 MHz/V at typical, 152 at slow and 237 at fast for codes landing 125 to 138 mV below it)
+and flat above it (65 MHz/V at slow 85 to 93 mV above it), so the cases alone span 1.5:1 in bandwidth at
+typical, 2.3:1 at slow and 1.7:1 at fast, before the corner spread.
 The earlier bench read Kvco before the varactor bias settled and gave 3.56, 1.96 and 4.61 MHz with 57.2, 60.0
 and 56.1° (CI run of commit 2baf0a8). The design review's varactor coupling finding describes the same
 curve.

@@ -30,12 +30,16 @@ flicker in the cores hardly counts.
 |---|---|
 | reference | -150 dBc/Hz at 160 MHz, times 30² in band |
 | squarer | first stage output noise over its slope at the crossing, read once a reference period |
-| buffer and sampler | noise held at sp-sn in track, over the held slope from the detector sweep |
+| buffer and sampler | noise held at sp-sn in track, over the held slope from the detector run |
 | pump | output current noise with the pulse open, times the 0.45 duty, over the detector gain |
 | filter | the resistor's noise at vctrl, through Kvco |
 | bias | .noise of the cores' own bias network, fed by the bias cell, as frequency noise through the tails' gate and vvar |
 
-Noise above 80 MHz in the sampled sources folds back flat below it.
+Noise above 80 MHz in the sampled sources folds back flat below it. The reference, squarer, sampler and pump
+pass the loop's closed-loop gain, and the oscillator, filter and bias its error gain, both from
+`model/loop_design.py` with the detector gain, Kvco and filter (with the varactor load) measured at the corner.
+Supply noise itself is not modelled. The ripple figure takes 20 mV peak at 1 MHz through the pushing and
+through the pump's supply gain, added in magnitude.
 
 ## Bias noise
 
@@ -53,11 +57,11 @@ the gate of the tail devices (xmtail*) and vvar as the node that biases every va
 resistor, both read from vco_core in the netlist, and it stops if either is not found. The same .noise run
 gives the two paths apart at the first point, and an AC run gives the DC transfer from the mirror input
 current to the gate and to vvar, which turns the sensitivities into MHz per µA. The supply pushing is read with
-vvar held, and vvar's own supply gain at 1 MHz (from the same network) times -Kvco is added to it. The reference, squarer, sampler and pump
-pass the loop's closed-loop gain, and the oscillator, filter and bias its error gain, both from
-`model/loop_design.py` with the detector gain, Kvco and filter (with the varactor load) measured at the corner.
-Supply noise itself is not modelled. The ripple figure takes 20 mV peak at 1 MHz through the pushing and
-through the pump's supply gain, added in magnitude.
+vvar held, and vvar's own supply gain at 1 MHz (from the same network) times -Kvco is added to it.
+
+The bias noise came out the same at all eight points of the cycle in these runs. The core's instance is
+written from its port list in the netlist, so a new port on vco_core (a vvar pin, say) stops the bench with
+the port's name until the bench drives it.
 
 ## Results
 
