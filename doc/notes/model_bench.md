@@ -85,7 +85,7 @@ model --corner CORNER` sets it), schematic, model:
 | filter R, C1, C2 (kΩ, pF, pF) | 16.3, 24.0, 1.27 | 19.5, 27.0, 1.44 | 13.6, 21.2, 1.11 |
 | window thresholds (mV) | -134.8, +135.2 | -128.9, +127.1 | -142.9, +143.1 |
 | helper pump current (µA) | 99.0 | 91.7 | 110.3 |
-| CPU (s) | 102 | SLOW_CPU | FAST_CPU |
+| CPU (s) | 102 | 109 | 146 |
 
 The bandwidth now misses at every corner and the phase margin at typical and fast. The settled Kvco is steep
 below vcm (up to 168 MHz/V at typical, 152 at slow and 237 at fast for codes landing 125 to 138 mV below it)
@@ -94,6 +94,16 @@ typical, 2.3:1 at slow and 1.7:1 at fast, before the corner spread.
 The earlier bench read Kvco before the varactor bias settled and gave 3.56, 1.96 and 4.61 MHz with 57.2, 60.0
 and 56.1° (CI run of commit 2baf0a8). The design review's varactor coupling finding describes the same
 curve.
+
+## Corner crossing
+
+`signoff sim signoff/tobrin.toml model --corner slow --at temp=-40` (ss, 1.71 V, -40 °C, high resistors and
+capacitors) ran through and gave a worst bandwidth of 0.52 MHz and 42.2° of margin, lock in 55.2 µs and
+relock in 68.1 µs, and a divider margin of 5% or more (the chain failed at 1.2 times the highest frequency of
+5.226 GHz). Only codes 6 (+66 mV) and 10 (-94 mV) land inside the window. The detector gain there is
+0.0054 µA/ps with 0.28 V at the sampler input, against 0.0121 µA/ps from the loop bench's sweep at a similar
+crossing in the design review's ideal bias finding. We have not found the cause of that difference, and the
+crossing's bandwidth should not be taken before it is found. The run took 111 s of CPU.
 
 ## Helper pump current
 
@@ -104,5 +114,7 @@ bench reads the top level's instance parameters, so it follows whichever value t
 ## CPU
 
 At typical the oscillator decks take about 60 s, the detector about 26 s, one divider trial about 10 s and the
-window, pump, filter, varactor and lock runs about 10 s. A varactor retry adds the rerun starts, and each further
-divider trial 10 s. The figures were measured while four to six other simulations shared the machine.
+window, pump, filter, varactor and lock runs about 10 s. At fast the high mode's start at vcm + 0.13 V stops
+on the varactor model at 4.17 ps and runs again at 3.9 ps, and seven cases need seven varactor runs, which
+takes the bench to 146 s, above its share of 2 minutes. Each further divider trial adds about 10 s. The figures
+were measured while four to six other simulations shared the machine.

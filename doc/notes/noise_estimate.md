@@ -70,36 +70,36 @@ signoff/tobrin.toml noise --corner CORNER` sets it), schematic, estimate:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| integrated jitter, 10 kHz to 20 MHz (ps rms) | 3.06 | 2.69 | FAST_J |
+| integrated jitter, 10 kHz to 20 MHz (ps rms) | 3.13 | 2.44 | FAST_J |
 | oscillator (ps) | 0.08 | 0.10 | FAST_OSC |
-| reference path (ps) | 0.41 | 0.39 | FAST_REF |
-| sampler and pump (ps) | 0.16 | 0.17 | FAST_SP |
-| filter (ps) | 0.06 | 0.06 | FAST_FI |
-| bias (ps) | 3.02 | 2.65 | FAST_BIAS |
-| bias through the tails' gate alone (ps) | 2.52 | 2.15 | FAST_BT |
-| bias through vvar alone (ps) | 0.50 | 0.50 | FAST_BV |
-| free-running oscillator at 1 MHz (dBc/Hz) | -115.2 | -114.6 | FAST_PN |
-| added jitter for 20 mV ripple at 1 MHz (ps rms) | 33.7 | 47.3 | FAST_RIP |
-| pushing, with vvar held (MHz/V) | -161, -137 | -144, -125 | FAST_PUSH |
-| tail sensitivity with vvar held (MHz/µA) | -3.08 | -1.89 | FAST_TAIL |
-| vvar path (MHz/µA) | -0.62 | -0.44 | FAST_VVAR |
-| code, Kvco there (MHz/V) | 1, 145 | 27, 94 | FAST_CODE |
-| closed-loop bandwidth in the model (MHz) | 3.93 | 2.50 | FAST_BW |
-| CPU of the bench (s) | 139 | 164 | FAST_CPU |
+| reference path (ps) | 0.41 | 0.40 | FAST_REF |
+| sampler and pump (ps) | 0.16 | 0.19 | FAST_SP |
+| filter (ps) | 0.06 | 0.07 | FAST_FI |
+| bias (ps) | 3.10 | 2.40 | FAST_BIAS |
+| bias through the tails' gate alone (ps) | 2.60 | 1.87 | FAST_BT |
+| bias through vvar alone (ps) | 0.51 | 0.53 | FAST_BV |
+| free-running oscillator at 1 MHz (dBc/Hz) | -115.5 | -114.3 | FAST_PN |
+| added jitter for 20 mV ripple at 1 MHz (ps rms) | 33.6 | 49.6 | FAST_RIP |
+| pushing, with vvar held (MHz/V) | -161, -137 | -184, -161 | FAST_PUSH |
+| tail sensitivity with vvar held (MHz/µA) | -3.18 | -1.91 | FAST_TAIL |
+| vvar path (MHz/µA) | -0.62 | -0.54 | FAST_VVAR |
+| code, Kvco there (MHz/V) | 1, 146 | 1, 116 | FAST_CODE |
+| closed-loop bandwidth in the model (MHz) | 3.94 | 3.09 | FAST_BW |
+| CPU of the bench (s) | 144 | 126 | FAST_CPU |
 
 The bias line sets the jitter at every corner, and the jitter row (1.5 ps) is not met. The two bias paths add
-in phase (2.52 + 0.50 = 3.02 ps at typical), because a bias current that rises raises both the tail current
-and vvar, and both lower the frequency. vvar carries about a sixth of it, less than the design review's estimate
-of a quarter to a third, because the settled Kvco at the chosen code and the replica's 4.2 mV/µA (typical)
-are both lower than that estimate assumed.
+in phase (2.60 + 0.51 = 3.10 ps at typical), because a bias current that rises raises both the tail current
+and vvar, and both lower the frequency. vvar carries a sixth to a fifth of the sensitivity, less than the
+design review's estimate of a quarter to a third, because the replica moves vvar by 4.2 mV per µA at
+typical rather than about 6.
 
 The figures moved from the earlier bench (2.62, 2.37 and 2.55 ps in the CI run of commit 2baf0a8) for three
 reasons: the code is the one that lands nearest vcm on the settled curve (code 1 in the low mode at typical
-in place of code 29), Kvco and the loop bandwidth are read on the settled varactor bias, and the tail
+and slow in place of codes 29 and 27), Kvco and the loop bandwidth are read on the settled varactor bias, and the tail
 sensitivity is now read on the gate with vvar held where the earlier bench stepped the mirror input and read
-the frequency 6 ns later. The pushing is lower than the earlier -187 to -223 MHz/V. The earlier bench read it
-2 ns after a supply step with vvar free, and this one holds vvar and adds vvar's path from its 1 MHz transfer.
-We have not separated the two causes.
+the frequency 6 ns later. The pushing reads -161 MHz/V at typical against the earlier -201 (-184 against -187
+at slow). The earlier bench read it 2 ns after a supply step with vvar free, and this one holds vvar and adds
+vvar's path from its 1 MHz transfer. We have not separated the causes of the difference at typical.
 
 The bench takes 2.3 to FAST_MIN CPU minutes a corner: about 60 s for the model bench's oscillator decks, 26 s for
 the detector, about 50 s for the kick run and about 10 s for the .noise decks.

@@ -52,8 +52,8 @@ landing code that the settled tuning fit picks:
 
 | corner | code | tails' gate, vvar held | vvar path | bias jitter (ps) | through the gate alone | through vvar alone |
 |---|---|---|---|---|---|---|
-| typical | 1 | -3.08 MHz/µA | -0.62 MHz/µA | 3.02 | 2.52 | 0.50 |
-| slow | 27 | -1.89 MHz/µA | -0.44 MHz/µA | 2.65 | 2.15 | 0.50 |
+| typical | 1 | -3.18 MHz/µA | -0.62 MHz/µA | 3.10 | 2.60 | 0.51 |
+| slow | 1 | -1.91 MHz/µA | -0.54 MHz/µA | 2.40 | 1.87 | 0.53 |
 | fast | FAST_CODE | FAST_TAIL | FAST_VVAR | FAST_BIAS | FAST_BT | FAST_BV |
 
 The two paths add in phase. A filter on gtail alone would leave the vvar share, 0.5 ps at every corner, which
