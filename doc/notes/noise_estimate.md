@@ -70,22 +70,22 @@ signoff/tobrin.toml noise --corner CORNER` sets it), schematic, estimate:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| integrated jitter, 10 kHz to 20 MHz (ps rms) | 3.13 | 2.44 | FAST_J |
-| oscillator (ps) | 0.08 | 0.10 | FAST_OSC |
-| reference path (ps) | 0.41 | 0.40 | FAST_REF |
-| sampler and pump (ps) | 0.16 | 0.19 | FAST_SP |
-| filter (ps) | 0.06 | 0.07 | FAST_FI |
-| bias (ps) | 3.10 | 2.40 | FAST_BIAS |
-| bias through the tails' gate alone (ps) | 2.60 | 1.87 | FAST_BT |
-| bias through vvar alone (ps) | 0.51 | 0.53 | FAST_BV |
-| free-running oscillator at 1 MHz (dBc/Hz) | -115.5 | -114.3 | FAST_PN |
-| added jitter for 20 mV ripple at 1 MHz (ps rms) | 33.6 | 49.6 | FAST_RIP |
-| pushing, with vvar held (MHz/V) | -161, -137 | -184, -161 | FAST_PUSH |
-| tail sensitivity with vvar held (MHz/µA) | -3.18 | -1.91 | FAST_TAIL |
-| vvar path (MHz/µA) | -0.62 | -0.54 | FAST_VVAR |
-| code, Kvco there (MHz/V) | 1, 146 | 1, 116 | FAST_CODE |
-| closed-loop bandwidth in the model (MHz) | 3.94 | 3.09 | FAST_BW |
-| CPU of the bench (s) | 144 | 126 | FAST_CPU |
+| integrated jitter, 10 kHz to 20 MHz (ps rms) | 3.13 | 2.44 | 3.34 |
+| oscillator (ps) | 0.08 | 0.10 | 0.07 |
+| reference path (ps) | 0.41 | 0.40 | 0.43 |
+| sampler and pump (ps) | 0.16 | 0.19 | 0.12 |
+| filter (ps) | 0.06 | 0.07 | 0.05 |
+| bias (ps) | 3.10 | 2.40 | 3.30 |
+| bias through the tails' gate alone (ps) | 2.60 | 1.87 | 2.88 |
+| bias through vvar alone (ps) | 0.51 | 0.53 | 0.42 |
+| free-running oscillator at 1 MHz (dBc/Hz) | -115.5 | -114.3 | -116.4 |
+| added jitter for 20 mV ripple at 1 MHz (ps rms) | 33.6 | 49.6 | 24.8 |
+| pushing, with vvar held (MHz/V) | -161, -137 | -184, -161 | -139, -115 |
+| tail sensitivity with vvar held (MHz/µA) | -3.18 | -1.91 | -3.79 |
+| vvar path (MHz/µA) | -0.62 | -0.54 | -0.56 |
+| code, Kvco there (MHz/V) | 1, 146 | 1, 116 | 29, 156 |
+| closed-loop bandwidth in the model (MHz) | 3.94 | 3.09 | 4.47 |
+| CPU of the bench (s) | 144 | 126 | 208 |
 
 The bias line sets the jitter at every corner, and the jitter row (1.5 ps) is not met. The two bias paths add
 in phase (2.60 + 0.51 = 3.10 ps at typical), because a bias current that rises raises both the tail current
@@ -101,8 +101,10 @@ the frequency 6 ns later. The pushing reads -161 MHz/V at typical against the ea
 at slow). The earlier bench read it 2 ns after a supply step with vvar free, and this one holds vvar and adds
 vvar's path from its 1 MHz transfer. We have not separated the causes of the difference at typical.
 
-The bench takes 2.3 to FAST_MIN CPU minutes a corner: about 60 s for the model bench's oscillator decks, 26 s for
-the detector, about 50 s for the kick run and about 10 s for the .noise decks.
+The bench takes 2.1 to 3.5 CPU minutes a corner (126, 144 and 208 s at slow, typical and fast), above its
+share of 3 minutes at fast: about 60 to 85 s for the model bench's oscillator decks (at fast one start runs
+again at 3.9 ps), 26 to 31 s for the detector, 40 to 70 s for the kick run and 10 to 25 s for the .noise decks.
+The figures were measured while four to six other simulations shared the machine.
 
 ## Limits of the estimate
 

@@ -54,9 +54,9 @@ landing code that the settled tuning fit picks:
 |---|---|---|---|---|---|---|
 | typical | 1 | -3.18 MHz/µA | -0.62 MHz/µA | 3.10 | 2.60 | 0.51 |
 | slow | 1 | -1.91 MHz/µA | -0.54 MHz/µA | 2.40 | 1.87 | 0.53 |
-| fast | FAST_CODE | FAST_TAIL | FAST_VVAR | FAST_BIAS | FAST_BT | FAST_BV |
+| fast | 29 | -3.79 MHz/µA | -0.56 MHz/µA | 3.30 | 2.88 | 0.42 |
 
-The two paths add in phase. A filter on gtail alone would leave the vvar share, 0.5 ps at every corner, which
+The two paths add in phase. A filter on gtail alone would leave the vvar share, 0.4 to 0.5 ps, which
 is already more than the 0.2 ps that the budget gives bias and supply together. vvar, or the replica that
 makes it, needs the same filter.
 
