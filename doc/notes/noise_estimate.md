@@ -106,6 +106,14 @@ share of 3 minutes at fast: about 60 to 85 s for the model bench's oscillator de
 again at 3.9 ps), 26 to 31 s for the detector, 40 to 70 s for the kick run and 10 to 25 s for the .noise decks.
 The figures were measured while four to six other simulations shared the machine.
 
+## Corner crossing
+
+`signoff sim signoff/tobrin.toml noise --corner slow --at temp=-40` ran through in 130 s of CPU. It lands on
+code 6 with 79.8 MHz/V and a detector gain of 0.0058 µA/ps, so the model's loop bandwidth is 0.54 MHz, and the
+bias noise then gives 13.8 ps (12.5 through the tails' gate, 1.3 through vvar) with 83 ps for the ripple. The
+detector gain there is the same low reading as the model bench's at that crossing, which the note "Loop model
+at the corners" leaves open, so these figures wait on it.
+
 ## Limits of the estimate
 
 - The core noise is referred as one differential current at p1-p3 at the carrier. Core B's sources reach it
