@@ -6,15 +6,17 @@ figure below is such an estimate, from the schematic. None of it is a measured r
 
 ## Oscillator
 
-One transient of the core and coil with their loads at the landing code (chosen as in the loop bench) gives
-the impulse sensitivity. Twenty 10 fC kicks from p3 into p1 land 3 7/20 cycles apart, so they step through the
-cycle in twentieths. All zero crossings of p1-p3 are fitted at once with a slow polynomial drift, an
-alternating term for unequal edges and one step at each kick, leaving out the cycle after each kick. The phase
-steps per coulomb are then fitted with a Fourier series of order four. A fit that took each gap between kicks
-on its own moved the rms sensitivity by 9% with the number of cycles left out, because the oscillator is still
-drifting slowly at 12 ns. On a 24-kick run at typical the joint fit held within 1% for one to four cycles left out, and gave the
-same result within 0.2% from the 200-step run as from every other point of it, so the kick run uses 100 steps
-a cycle.
+The landing code, its vctrl and Kvco there come from the model bench's tuning fit at the corner (the code
+that lands nearest vcm at 4.8 GHz, with Kvco read on the settled varactor bias), and the detector gain from the
+model bench's run of the detector blocks alone. One transient of the core and coil with their loads at that
+code and vctrl then gives the impulse sensitivity. Twelve 10 fC kicks from p3 into p1 land 3 5/12 cycles
+apart from 3 ns on, so they step through the cycle in twelfths. All zero crossings of p1-p3 are fitted at
+once with a slow polynomial drift, an alternating term for unequal edges and one step at each kick, leaving
+out the cycle after each kick. The phase steps per coulomb are then fitted with a Fourier series of order
+four. A fit that took each gap between kicks on its own moved the rms sensitivity by 9% with the number of
+cycles left out, because the oscillator is still drifting slowly after its start. On a 24-kick run at typical
+the joint fit held within 1% for one to four cycles left out. The kick run takes 50 steps a cycle, and the
+oscillator part at typical (0.08 ps) is what the earlier 100-step runs gave.
 
 The device noise is the differential noise current at p1-p3 from .noise, with the four ports held at eight
 points of one cycle (1 H to sources, coil joined through 1 F). Each point weights the sensitivity at its
@@ -28,10 +30,10 @@ flicker in the cores hardly counts.
 |---|---|
 | reference | -150 dBc/Hz at 160 MHz, times 30² in band |
 | squarer | first stage output noise over its slope at the crossing, read once a reference period |
-| buffer and sampler | noise held at sp-sn in track, over the held slope from the detector sweep |
+| buffer and sampler | noise held at sp-sn in track, over the held slope from the detector run |
 | pump | output current noise with the pulse open, times the 0.45 duty, over the detector gain |
 | filter | the resistor's noise at vctrl, through Kvco |
-| bias | ib_vco current noise into the cores, through the measured tail sensitivity |
+| bias | .noise of the cores' own bias network, fed by the bias cell, as frequency noise through the tails' gate and vvar |
 
 Noise above 80 MHz in the sampled sources folds back flat below it. The reference, squarer, sampler and pump
 pass the loop's closed-loop gain, and the oscillator, filter and bias its error gain, both from
@@ -39,41 +41,78 @@ pass the loop's closed-loop gain, and the oscillator, filter and bias its error 
 Supply noise itself is not modelled. The ripple figure takes 20 mV peak at 1 MHz through the pushing and
 through the pump's supply gain, added in magnitude.
 
+## Bias noise
+
+The bias noise reaches the frequency on two paths: the tails' gate (gtail) and the varactor bias vvar. The
+kick run holds vvar on 1 nF and, after a supply step, steps the tails' gate by 5 mV through 1 nF from a
+source on vdd, so the tail sensitivity (MHz per mV on the gate) is read with vvar held. The step holds for
+microseconds against the mirror and against any filter on the gate. The varactors see vvar - vctrl, so vvar
+moves the frequency by -Kvco.
+
+A .noise run of the bias cell into the cores, with the ports held at the same eight points of the cycle as
+the core noise and vctrl held, then gives the frequency noise as the output of a noiseless observer,
+K_gate·v(gate) - Kvco·v(vvar). The two paths are therefore added with their correlation, and the noise passes
+whatever network the netlist puts between the bias cell and those two nodes. The bench finds the gate node as
+the gate of the tail devices (xmtail*) and vvar as the node that biases every varactor gate through a
+resistor, both read from vco_core in the netlist, and it stops if either is not found. The same .noise run
+gives the two paths apart at the first point, and an AC run gives the DC transfer from the mirror input
+current to the gate and to vvar, which turns the sensitivities into MHz per µA. The supply pushing is read with
+vvar held, and vvar's own supply gain at 1 MHz (from the same network) times -Kvco is added to it.
+
+The bias noise came out the same at all eight points of the cycle in these runs. The core's instance is
+written from its port list in the netlist, so a new port on vco_core (a vvar pin, say) stops the bench with
+the port's name until the bench drives it.
+
 ## Results
 
-From `signoff sim signoff/tobrin.toml noise --corner CORNER`, schematic:
+From `python3 benches/noise.py` with signoff's environment for each corner (as `signoff sim
+signoff/tobrin.toml noise --corner CORNER` sets it), schematic, estimate:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| integrated jitter, 10 kHz to 20 MHz (ps rms) | 2.64 | 2.56 | 2.56 |
-| oscillator (ps) | 0.08 | 0.13 | 0.07 |
-| reference path (ps) | 0.40 | 0.37 | 0.44 |
-| sampler and pump (ps) | 0.14 | 0.16 | 0.13 |
-| filter (ps) | 0.06 | 0.06 | 0.05 |
-| bias and supply (ps) | 2.60 | 2.52 | 2.52 |
-| free-running oscillator at 1 MHz (dBc/Hz) | -115.8 | -114.6 | -115.9 |
-| added jitter for 20 mV ripple at 1 MHz (ps rms) | 51.6 | 90.6 | 33.0 |
-| pushing (MHz/V) | -201 | -187 | -223 |
-| tail sensitivity (MHz/µA) | -2.96 | -1.66 | -3.76 |
-| closed-loop bandwidth in the model (MHz) | 3.22 | 1.46 | 5.25 |
-| CPU of the bench (s) | 510 | 489 | 563 |
+| integrated jitter, 10 kHz to 20 MHz (ps rms) | 3.13 | 2.44 | 3.34 |
+| oscillator (ps) | 0.08 | 0.10 | 0.07 |
+| reference path (ps) | 0.41 | 0.40 | 0.43 |
+| sampler and pump (ps) | 0.16 | 0.19 | 0.12 |
+| filter (ps) | 0.06 | 0.07 | 0.05 |
+| bias (ps) | 3.10 | 2.40 | 3.30 |
+| bias through the tails' gate alone (ps) | 2.60 | 1.87 | 2.88 |
+| bias through vvar alone (ps) | 0.51 | 0.53 | 0.42 |
+| free-running oscillator at 1 MHz (dBc/Hz) | -115.5 | -114.3 | -116.4 |
+| added jitter for 20 mV ripple at 1 MHz (ps rms) | 33.6 | 49.6 | 24.8 |
+| pushing, with vvar held (MHz/V) | -161, -137 | -184, -161 | -139, -115 |
+| tail sensitivity with vvar held (MHz/µA) | -3.18 | -1.91 | -3.79 |
+| vvar path (MHz/µA) | -0.62 | -0.54 | -0.56 |
+| code, Kvco there (MHz/V) | 1, 146 | 1, 116 | 29, 156 |
+| closed-loop bandwidth in the model (MHz) | 3.94 | 3.09 | 4.47 |
+| CPU of the bench (s) | 144 | 126 | 208 |
 
-The jitter row (1.5 ps at slow) and the ripple stretch row are not met. The bias noise through the tails is
-the cause of both (doc/notes/oscillator_tail_noise.md). Without it the slow corner would sum to about 0.43 ps.
-The design budget had 0.73 ps for the oscillator, 0.25 for the reference path, 0.2 for the sampler and pump,
-0.15 for the filter and 0.2 for bias and supply, 0.84 ps in all. The oscillator comes out well under its
-share, the reference path above it, and the bias far above it. The crystal's floor alone gives 0.07 to
-0.12 ps, so most of the reference path is the squarer's first stage, whose noise at its output rises steeply
-below 1 MHz and lands inside the loop bandwidth.
+The bias line sets the jitter at every corner, and the jitter row (1.5 ps) is not met. The two bias paths add
+in phase (2.60 + 0.51 = 3.10 ps at typical), because a bias current that rises raises both the tail current
+and vvar, and both lower the frequency. vvar carries a sixth to a fifth of the sensitivity, less than the
+design review's estimate of a quarter to a third, because the replica moves vvar by 4.2 mV per µA at
+typical rather than about 6.
 
-The pushing and tail figures come from 1 ns frequency windows, 2 ns after the supply step and 6 ns after the
-tail step. An earlier run with 1.5 ns windows and 4 ns after the supply step read them 4% and 8 to 11% apart,
-so they hold to about 10%.
+The figures moved from the earlier bench (2.62, 2.37 and 2.55 ps in the CI run of commit 2baf0a8) for three
+reasons: the code is the one that lands nearest vcm on the settled curve (code 1 in the low mode at typical
+and slow in place of codes 29 and 27), Kvco and the loop bandwidth are read on the settled varactor bias, and the tail
+sensitivity is now read on the gate with vvar held where the earlier bench stepped the mirror input and read
+the frequency 6 ns later. The pushing reads -161 MHz/V at typical against the earlier -201 (-184 against -187
+at slow). The earlier bench read it 2 ns after a supply step with vvar free, and this one holds vvar and adds
+vvar's path from its 1 MHz transfer. We have not separated the causes of the difference at typical.
 
-The bench takes 8.1 to 9.4 CPU minutes a corner, above the 8 it should. About 6 of them are the loop bench's
-band choice, varactor load and detector sweep, which the noise bench calls for its gains (the sweep alone is
-almost 4). The kick run, with the supply and tail steps after the kicks, takes about 2.5 minutes and the
-.noise decks about 10 s.
+The bench takes 2.1 to 3.5 CPU minutes a corner (126, 144 and 208 s at slow, typical and fast), above its
+share of 3 minutes at fast: about 60 to 85 s for the model bench's oscillator decks (at fast one start runs
+again at 3.9 ps), 26 to 31 s for the detector, 40 to 70 s for the kick run and 10 to 25 s for the .noise decks.
+The figures were measured while four to six other simulations shared the machine.
+
+## Corner crossing
+
+`signoff sim signoff/tobrin.toml noise --corner slow --at temp=-40` ran through in 130 s of CPU. It lands on
+code 6 with 79.8 MHz/V and a detector gain of 0.0058 µA/ps, so the model's loop bandwidth is 0.54 MHz, and the
+bias noise then gives 13.8 ps (12.5 through the tails' gate, 1.3 through vvar) with 83 ps for the ripple. The
+detector gain there is the same low reading as the model bench's at that crossing, which the note "Loop model
+at the corners" leaves open, so these figures wait on it.
 
 ## Limits of the estimate
 
