@@ -1,12 +1,12 @@
 .subckt ss_buffer inp inn outp outn ibias vdd vss
 
 * INPUT COUPLING
-* The gates see about 0.6 of the port swing. With 0.38 of it the pair did not quite
-* switch fully at slow, and the swing there fell 12% below typical.
+* The gates see about 0.7 of the port swing, so the pair switches fully at every
+* corner and its output current is set by the tail alone.
 cwire_inp inp vss 2f  $ wire estimate, port to coupling cap
 cwire_inn inn vss 2f  $ wire estimate, port to coupling cap
-xcc1 inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF
-xcc2 inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcc1 inp gp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 98 fF
+xcc2 inn gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrg1 vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=40  $ about 44 kOhm, corner near 50 MHz
 xrg2 vbg gn vss sky130_fd_pr__res_high_po w=0.35 l=40
 cwire_gp gp vss 2f  $ wire estimate
@@ -16,46 +16,91 @@ cwire_gn gn vss 2f  $ wire estimate
 * The oscillator's bands were set with the sampler's 70 fF on every port. Without
 * it the range moved up by 4% and lost the low end, so each input carries a
 * fixed trim that brings the port load back to about 65 fF.
-xct1 inp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3  $ 37 fF
-xct2 inn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xct1 inp vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3  $ 22 fF
+xct2 inn vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
 * BIAS STRING
-* Cascode gate, pair gate and output common mode at 0.75, 0.6 and 0.425 of vdd.
-* A ratio of one resistor type holds over process, and the output common mode
-* settles about 40 mV lower under the sampler's switching.
-xrs1 vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=20.45  $ string of about 90 kOhm, 20 uA
-xrs2 vcas vbg vss sky130_fd_pr__res_high_po w=0.35 l=12.27
-xrs3 vbg vcm vss sky130_fd_pr__res_high_po w=0.35 l=14.3
+* Cascode gate, pair gate, replica reference and output common mode at 0.8, 0.65,
+* 0.5 and 0.42 of vdd. A ratio of one resistor type holds over process, and the
+* output common mode settles about 40 mV lower under the sampler's switching.
+xrs1 vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=16.17  $ string of about 90 kOhm, 20 uA
+xrs2 vcas vbg vss sky130_fd_pr__res_high_po w=0.35 l=11.88
+xrs3 vbg vmid vss sky130_fd_pr__res_high_po w=0.35 l=11.88
+xrs5 vmid vcm vss sky130_fd_pr__res_high_po w=0.35 l=5.09
 xrs4 vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=34.8
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, the cascode gates must stay quiet for isolation
 xcbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cwire_vcas vcas vss 3f  $ wire estimate
+cwire_vmid vmid vss 2f  $ wire estimate
 cwire_vcm vcm vss 3f  $ wire estimate
 
-* TAIL
-xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ takes the 100 uA from bias
-xmt t ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.9 as=15.1 pd=103 ps=112  $ 1.2 mA, about 0.25 V across it at slow
+* SWING REPLICA
+* A twentieth of one half of the stage, fully on, with eight load units in series
+* where each load has five in parallel. The amplifier holds its drain at vmid, so
+* the tail current times the load resistance stays at a quarter of vdd whatever the
+* resistor corner, the temperature and the bias reference do.
+xrr1 vdd r1 vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrr3 r2 r3 vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrr4 r3 r4 vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrr5 r4 r5 vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrr6 r5 r6 vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrr7 r6 r7 vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrr8 r7 rep vss sky130_fd_pr__res_high_po w=2 l=4.9
+xmr rep vbg trep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pair device over 20, drain near the pair's
+xtr trep ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2  $ one tail unit
+cwire_rep rep vss 3f  $ wire estimate
+cwire_trep trep vss 1f  $ wire estimate
+
+* REPLICA AMPLIFIER
+* NMOS inputs at vmid, output on the gate of the PMOS source that feeds the tail diode.
+* The output capacitor sets the loop's dominant pole, well below the tail gate line's.
+xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ takes the reference from bias
+xmo ot ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ a fifth of ibias for the amplifier tail
+xa1 da vmid ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2 po rep ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl1 da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2 po da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc po vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF compensation
+xps ng po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ about 115 uA into the tail diode
+xmd ng ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2  $ one tail unit
 cwire_ibias ibias vss 20f  $ wire estimate, bias line from the bias block
+cwire_ot ot vss 1f  $ wire estimate
+cwire_da da vss 1f  $ wire estimate
+cwire_po po vss 2f  $ wire estimate
+cwire_ng ng vss 5f  $ wire estimate, tail gate line
+
+* TAIL
+xmt t ng vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=40 ad=46.4 as=48.7 pd=363 ps=382  $ 20 tail units, 2.3 mA, wide to stay saturated at slow
 cwire_t t vss 2f  $ wire estimate
 
 * PAIR AND CASCODE
 * The cascode keeps the sampler's kicks off the pair's drains, so the ports see
 * the kick about 47 dB down.
-xm1 dn gp t vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
-xm2 dp gn t vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
+xm1 dn gp t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+xm2 dp gn t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 xc1 on vcas dn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
 xc2 op vcas dp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
 cwire_dn dn vss 1f  $ wire estimate
 cwire_dp dp vss 1f  $ wire estimate
 
 * LOADS
-* The sampler's capacitance limits the swing at 4.8 GHz more than the load does, so
-* the swing follows the tail current most. The bias mix for this cell is set for that.
-xrl1 vdd on vss sky130_fd_pr__res_high_po w=2 l=4.9  $ about 1 kOhm
-xrl2 vdd op vss sky130_fd_pr__res_high_po w=2 l=4.9
-cwire_on on vss 3f  $ wire estimate
-cwire_op op vss 3f  $ wire estimate
+* Five units in parallel, about 200 Ohm, so the load resistor and not the sampler's
+* capacitance sets the swing at 4.8 GHz and the replica can hold it.
+xrl1a vdd on vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrl1b vdd on vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrl1c vdd on vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrl1d vdd on vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrl1e vdd on vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrl2a vdd op vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrl2b vdd op vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrl2c vdd op vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrl2d vdd op vss sky130_fd_pr__res_high_po w=2 l=4.9
+xrl2e vdd op vss sky130_fd_pr__res_high_po w=2 l=4.9
+cwire_on on vss 4f  $ wire estimate, across the load units
+cwire_op op vss 4f  $ wire estimate, across the load units
 
 * OUTPUT COUPLING
 * The drains sit near 1.3 V, too high for the sampler's NMOS switches, so the

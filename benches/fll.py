@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import fll
+from tobrin_meas import fll, ngspice
 from tobrin_meas.edges import crossings
 from tobrin_meas.waves import read_table
 
@@ -39,9 +39,16 @@ def supply_ua(t, current, span):
     return -np.trapezoid(current[span], t[span]) / (t[span][-1] - t[span][0]) * 1e6
 
 
+def bias_include(netlist):
+    """The bias cell, unless the bench's netlist already holds it."""
+    if re.search(r"^\.subckt\s+bias\s", Path(netlist).read_text(errors="replace"), flags=re.M | re.I):
+        return []
+    return [f".include {ROOT}/analog/bias.spice"]
+
+
 def run_deck(name, run, header, netlist):
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + bias_include(netlist) + lines[1:]
     path = run / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
     log = run / f"{name}.log"
@@ -176,6 +183,7 @@ def main():
     resistance = filter_figures(read_table(run / "fll_filter.txt"), read_table(run / "fll_leak.txt"))
     figure("pump_ir_v", pump_current * resistance)
     hold_figures(read_table(run / "fll_hold.txt"))
+    figure("cpu_s", ngspice.children_cpu())
     return 0
 
 

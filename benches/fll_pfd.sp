@@ -4,20 +4,33 @@ Frequency helper bench, PFD windows and helper pump enable
 
 vdd vdd 0 {vdd}
 
+* BIAS
+* The helper pump takes ib_fll from the bias cell, as on the top level. The other outputs end
+* in sources at their loads' levels.
+vbias_en bias_en_source 0 {vdd}
+rbias_en bias_en_source bias_en 1k
+xbias bias_en ib_vco ib_cml ib_pump pump_bias ib_buf ib_ssa ib_ssb vdd 0 bias
+vl_vco ib_vco 0 1.2
+vl_cml ib_cml 0 0.6
+vl_pump ib_pump 0 0.6
+vl_buf ib_buf 0 0.6
+vl_ssa ib_ssa 0 0.6
+vl_ssb ib_ssb 0 0.6
+
 * REFERENCE, 160 MHz, STOPPED AFTER THE PFD SWEEP
 vref_clock ref_clock 0 pulse(0 {vdd} 5n 40p 40p 3.085n 6.25n)
-bref ref_source 0 v = time < 891n ? v(ref_clock) : 0
+bref ref_source 0 v = time < 459.75n ? v(ref_clock) : 0
 
 * DIVIDER EDGE SWEEP
 * Each part starts inside the dead zone, 1.0 ns after the reference, and moves the divider edge
-* by 50 ps a cycle: later, earlier, then both again with the wide window. The last part holds
+* by 100 ps a cycle: later, earlier, then both again with the wide window. The last part holds
 * the edge far outside the window with the PFD disabled.
-vdiv0 div0 0 pulse(0 {vdd} 6.0n 40p 40p 3.1n 6.30n)
-vdiv1 div1 0 pulse(0 {vdd} 193.5n 40p 40p 3.1n 6.20n)
-vdiv2 div2 0 pulse(0 {vdd} 343.5n 40p 40p 3.1n 6.30n)
-vdiv3 div3 0 pulse(0 {vdd} 643.5n 40p 40p 3.1n 6.20n)
-vdiv4 div4 0 pulse(0 {vdd} 870.0n 40p 40p 3.1n 6.25n)
-bdiv div_source 0 v = time < 191.5n ? v(div0) : time < 341.5n ? v(div1) : time < 641.5n ? v(div2) : time < 866.5n ? v(div3) : v(div4)
+vdiv0 div0 0 pulse(0 {vdd} 6.0n 40p 40p 3.1n 6.35n)
+vdiv1 div1 0 pulse(0 {vdd} 99.75n 40p 40p 3.1n 6.15n)
+vdiv2 div2 0 pulse(0 {vdd} 174.75n 40p 40p 3.1n 6.35n)
+vdiv3 div3 0 pulse(0 {vdd} 324.75n 40p 40p 3.1n 6.15n)
+vdiv4 div4 0 pulse(0 {vdd} 438.75n 40p 40p 3.1n 6.25n)
+bdiv div_source 0 v = time < 97.75n ? v(div0) : time < 172.75n ? v(div1) : time < 322.75n ? v(div2) : time < 435.25n ? v(div3) : v(div4)
 
 * CLOCK DRIVERS
 * Output stages like those of ref_squarer and div15_tspc give the PFD real edges.
@@ -34,15 +47,14 @@ cdiv div 0 10f  $ wire from the divider
 
 * CONTROLS
 * The helper pump turns off at hand-over while the PFD goes on reporting with the wide window.
-vwide wide 0 pwl(0 0 341.5n 0 341.6n {vdd})
-ven_pump en_pump 0 pwl(0 {vdd} 341.5n {vdd} 341.6n 0)
-ven_pfd en_pfd 0 pwl(0 {vdd} 866.5n {vdd} 866.6n 0)
+vwide wide 0 pwl(0 0 172.75n 0 172.85n {vdd})
+ven_pump en_pump 0 pwl(0 {vdd} 172.75n {vdd} 172.85n 0)
+ven_pfd en_pfd 0 pwl(0 {vdd} 435.25n {vdd} 435.35n 0)
 
 * HELPER PATH
 vdd_pfd vdd_pfd 0 {vdd}
 xpfd ref div en_pfd wide up dn vdd_pfd 0 fll_pfd
 xpump up dn en_pump pump_out pump_bias vdd 0 fll_pump
-ipump_bias vdd pump_bias 20u
 vpump_meter pump_out vctrl_a 0
 xfilter_a vctrl_a vcm_a hold_a vdd 0 loop_filter
 vcm_a_source vcm_a_ideal 0 0.75
@@ -63,7 +75,7 @@ cdn dn 0 10f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 20p 895n
+tran 20p 463.75n
 wrdata fll_pfd.txt v(ref) v(div) v(up) v(dn) v(wide) v(en_pfd) v(en_pump) i(vpump_meter) i(vdd_pfd)
 .endc
 

@@ -4,13 +4,31 @@ Frequency helper bench, pump currents, vctrl window and hold
 
 vdd vdd 0 {vdd}
 
+* BIAS
+* Each helper pump takes ib_fll from a bias cell of its own, as on the top level. The other
+* outputs end in sources at their loads' levels.
+vbias_en bias_en_source 0 {vdd}
+rbias_en bias_en_source bias_en 1k
+
 * PUMP CURRENT FIXTURE
 * One pump held up and one held down, both into the swept vctrl.
 xpump_up vdd 0 vdd up_out up_bias vdd 0 fll_pump
-ipump_up_bias vdd up_bias 20u
+xbias_up bias_en ib_up_vco ib_up_cml ib_up_pump up_bias ib_up_buf ib_up_ssa ib_up_ssb vdd 0 bias
+vl_up_vco ib_up_vco 0 1.2
+vl_up_cml ib_up_cml 0 0.6
+vl_up_pump ib_up_pump 0 0.6
+vl_up_buf ib_up_buf 0 0.6
+vl_up_ssa ib_up_ssa 0 0.6
+vl_up_ssb ib_up_ssb 0 0.6
 vup_meter up_out vctrl_dc 0
 xpump_dn 0 vdd vdd dn_out dn_bias vdd 0 fll_pump
-ipump_dn_bias vdd dn_bias 20u
+xbias_dn bias_en ib_dn_vco ib_dn_cml ib_dn_pump dn_bias ib_dn_buf ib_dn_ssa ib_dn_ssb vdd 0 bias
+vl_dn_vco ib_dn_vco 0 1.2
+vl_dn_cml ib_dn_cml 0 0.6
+vl_dn_pump ib_dn_pump 0 0.6
+vl_dn_buf ib_dn_buf 0 0.6
+vl_dn_ssa ib_dn_ssa 0 0.6
+vl_dn_ssb ib_dn_ssb 0 0.6
 vdn_meter vctrl_dc dn_out 0
 vvctrl_dc vctrl_dc 0 0.75
 
@@ -39,7 +57,13 @@ rcm_h vcm_h_ideal vcm_h 2k
 vhold_h hold_h 0 pwl(0 0 20n 0 20.1n {vdd})
 vdd_pump_idle vdd_pump_idle 0 {vdd}
 xpump_h 0 0 0 vctrl_h pump_h_bias vdd_pump_idle 0 fll_pump
-ipump_h_bias vdd pump_h_bias 20u
+xbias_h bias_en ib_h_vco ib_h_cml ib_h_pump pump_h_bias ib_h_buf ib_h_ssa ib_h_ssb vdd 0 bias
+vl_h_vco ib_h_vco 0 1.2
+vl_h_cml ib_h_cml 0 0.6
+vl_h_pump ib_h_pump 0 0.6
+vl_h_buf ib_h_buf 0 0.6
+vl_h_ssa ib_h_ssa 0 0.6
+vl_h_ssb ib_h_ssb 0 0.6
 xwindow_h vctrl_h vcm_h low_h high_h vdd 0 vctrl_window
 vstart_h start_h 0 0.3
 rstart_h start_h vctrl_h 10meg
@@ -48,7 +72,13 @@ xfilter_r vctrl_r vcm_r hold_h vdd 0 loop_filter
 irep vdd vcm_r 50u
 xrep vcm_r vcm_r 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.15 ad=0.56 as=0.56 pd=4.42 ps=4.42
 xpump_r 0 0 0 vctrl_r pump_r_bias vdd 0 fll_pump
-ipump_r_bias vdd pump_r_bias 20u
+xbias_r bias_en ib_r_vco ib_r_cml ib_r_pump pump_r_bias ib_r_buf ib_r_ssa ib_r_ssb vdd 0 bias
+vl_r_vco ib_r_vco 0 1.2
+vl_r_cml ib_r_cml 0 0.6
+vl_r_pump ib_r_pump 0 0.6
+vl_r_buf ib_r_buf 0 0.6
+vl_r_ssa ib_r_ssa 0 0.6
+vl_r_ssb ib_r_ssb 0 0.6
 xwindow_r vctrl_r vcm_r low_r high_r vdd 0 vctrl_window
 vstart_r start_r 0 1.3
 rstart_r start_r vctrl_r 10meg

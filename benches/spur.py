@@ -6,17 +6,17 @@ from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import amplitude, loop, ngspice, spectrum, spur
-from tobrin_meas.edges import crossings
-
-import tuning
+from tobrin_meas import amplitude, fll, loop, ngspice, spectrum, spur
+from tobrin_meas.edges import crossings, frequency
+from tobrin_meas.waves import segment
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCH = "spur"
 F_REF = 160e6
+T_REF = 1 / F_REF
 N = 30
 F_VCO = N * F_REF
 STEPS_PER_CYCLE = 50
-PROBE_PS = 3.0            # timing errors of the gain runs, both signs
 TANK_C = 2e-12            # per side, the oscillator's 1 pF differential
 TANK_Q = 10
 
@@ -25,37 +25,66 @@ TANK_Q = 10
 # oscillator's own port amplitude, as in the running oscillator.
 BUFFER_C = 65e-15
 
-
 # The squarer's input coupling (100 kOhm, 0.85 pF) settles over about 100 ns. Starting
 # the reference at its steady-state phase lead keeps the sampling edge from drifting.
 REF_PHASE = -0.62         # deg
-
 EN_AT = 2.25              # reference periods: the tank and the squarer settle first
-FIND_STOP = 7             # the find runs need the lock phase only to a few ps
-FIND_WINDOW = (4, 7)
-GAIN_STOP = 10            # reference periods simulated in a gain run
-GAIN_WINDOW = (6, 10)
-SPUR_STOP = 16
-SPUR_WINDOW = (10, 16)
 
-# The kick run must resolve sidebands 160 MHz from the carrier well below -60 dBc.
-# Its window of six reference periods (37.5 ns, 27 MHz bins) puts them 6 bins out,
-# where the Blackman-Harris leakage of the carrier is below -90 dBc, and it holds
-# whole periods of the kick. The core runs by 8 ns. A longer window lowers the floor
-# but costs about 3 CPU seconds a ns. The core runs free in low mode at the Kvco
-# run's code.
+# DETECTOR SWEEP
+# The tank is driven an eighth of f_ref above 30 f_ref, so the sampling phase moves by an
+# eighth of a cycle each reference period and nine held values cover a turn and more.
+SWEEP_OFFSET = F_REF / 8
+SWEEP_SETTLE = 3
+SWEEP_CYCLES = 9
+
+# LOCK RUN
+# The ripple is periodic from the first pulses on. The window holds whole periods.
+LOCK_STOP = 6
+LOCK_WINDOW = (3, 6)
+
+# Detector-only runs of the corner table drive the tank at the cores' typical amplitude.
+PORT_AMPLITUDE = 1.47
+PORT_CM = 0.75
+
+# OSCILLATOR RUN
+# The core starts from rest in low mode at code 8, with vco_loads, both samplers and the
+# pump on the loop_filter cell, all clocked from ref_squarer, and vctrl held at vcm through
+# the first 2 ns. The kick window of two reference periods starts once the amplitude has
+# settled. A transmission gate then puts vctrl on a bench source that ramps to 0.2 V below
+# vcm. The frequency there is read 3.5 to 5 ns after the ramp, while the varactor gates
+# still settle through their 4 ns bias time constant, so Kvco reads below its settled value.
+OSC_CODE = 8
+KICK_AT = 1e-9
 KICK_START = 10e-9
-KICK_PERIODS = 6
+KICK_PERIODS = 2
+KVCO_STEP = -0.2
+KVCO_RAMP = 0.5e-9
+KVCO_DWELL = 5e-9
+KVCO_MEASURE = 1.5e-9
+KICK_ORDERS = (1, 2)
+DRIFT_DEGREE = 4          # polynomial for the carrier's own drift inside the window
 
-DECK = """\
+BIAS_LOADS = """\
+* Bias outputs that no block of this deck takes end in sources at their loads' levels.
+{loads}"""
+LOAD_LEVELS = {"ib_vco": 1.2, "ib_cml": 0.6, "ib_pump": 0.6, "ib_fll": 0.6, "ib_buf": 0.6,
+               "ib_ssa": 0.6, "ib_ssb": 0.6}
+
+DETECTOR = """\
 * tobrin spur bench, {title}
 .include {header}
 .include {netlist}
+{bias_cell}
 
-* SUPPLY AND CONTROLS
+* SUPPLY, BIAS AND CONTROLS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ib vdd ibias 20u
+Vben bens 0 {vdd}
+Rben bens ben 1k
+Xbias ben ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd vss bias
+{bias_loads}
+Cwssa ib_ssa 0 50f
+Cwpump ib_pump 0 50f
 Vg0 g0s 0 0
 Rg0 g0s g0 1k
 Vg1 g1s 0 {vdd}
@@ -74,19 +103,18 @@ Vcm cm 0 {vcm}
 Lp vp cm {tank_l}
 Cp vp 0 {tank_c}
 Rp vp cm {tank_r}
-Ip cm vp sin(0 {drive} {f_vco} 0 0 {phase})
+Ip cm vp sin(0 {drive} {f_drive} 0 0 {phase})
 Ln vn cm {tank_l}
 Cn vn 0 {tank_c}
 Rn vn cm {tank_r}
-In cm vn sin(0 {drive} {f_vco} 0 0 {phase_n})
+In cm vn sin(0 {drive} {f_drive} 0 0 {phase_n})
 
 * DETECTOR
-Ibuf vdd ibuf 100u
-Xbuf vp vn bp bn ibuf vdd vss ss_buffer
+Xbuf vp vn bp bn ib_ssa vdd vss ss_buffer
 Xsq ref clk clkb vdd vss ref_squarer
 Xsa bp bn clk clkb sp sn vdd vss ss_sampler
 Xpu clk en pulse vdd vss ss_pulser
-Xpp sp sn pulse g0 g1 vctrl ibias vdd vss ss_pump
+Xpp sp sn pulse g0 g1 vctrl ib_pump vdd vss ss_pump
 
 * SQUARER LOADS
 * The frequency detector and the control divider hang on clk, the dummy on clkb.
@@ -100,7 +128,7 @@ Cwclkb clkb vss 10f
 * CONTROL NODE
 {vctrl_load}
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_vecnames
@@ -112,22 +140,47 @@ quit
 .end
 """
 
-KICK_DECK = """\
-* tobrin spur bench, sampler kick at the oscillator output
+SWEEP_LOAD = "Vvc vctrl 0 {vcm}"
+LOCK_LOAD = ("Vhold holds 0 0\nRhold holds hold 1k\n"
+             "Xlf vctrl cm hold vdd vss loop_filter\n.ic v(vctrl)={vcm} v(xlf.zero)={vcm}")
+
+# The filter's resistor at the corner, from the admittance of the loop_filter cell.
+FILTER = """\
+* tobrin spur bench, filter admittance
 .include {header}
 .include {netlist}
+vdd vdd 0 {vdd}
+vfilter_ac filter_ac 0 dc 0.75 ac 1
+xfilter_ac filter_ac filter_vcm 0 vdd 0 loop_filter
+vfilter_vcm filter_vcm 0 0.75
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+ac dec 1 10k 100meg
+let y_real = real(-i(vfilter_ac))
+let y_imag = imag(-i(vfilter_ac))
+wrdata {data} y_real y_imag
+quit
+.endc
+.end
+"""
+
+OSCILLATOR = """\
+* tobrin spur bench, oscillator with its loads, sampler kick and Kvco
+.include {header}
+.include {netlist}
+{bias_cell}
 .include {root}/benches/lib/serializer_input.spice
 .include {root}/benches/lib/vco_loads.spice
 
-* SUPPLIES AND BIAS
+* SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref ibias 0 100u
-icml vdd ibcml 100u
-ibuf vdd ibbuf 100u
-issa vdd ibssa 100u
-issb vdd ibssb 100u
-ipump vdd ibpump 20u
+vben bens 0 {vdd}
+rben bens ben 1k
+xbias ben ibias ibcml ibpump ib_fll ibbuf ibssa ibssb vdd 0 bias
+{bias_loads}
 
 * OSCILLATOR
 xcoil p1 p2 p3 p4 o coil
@@ -148,9 +201,9 @@ vg0 g0s 0 0
 rg0 g0s g0 1k
 vg1 g1s 0 {vdd}
 rg1 g1s g1 1k
-vhold holds 0 0
+vhold holds 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rhold holds hold 1k
-ikick 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)
+ikick 0 p1 pwl(0 0 {kick_at} 0 {kick_top} 1m {kick_end} 0)
 
 * REFERENCE AND SAMPLING PATH
 vref refs 0 sin(0 0.4 {f_ref} 0 0 {ref_phase})
@@ -172,9 +225,17 @@ xrh2 held vss vss sky130_fd_pr__res_high_po w=0.35 l=36
 xch held vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpp held held pulse g0 g1 vctrl ibpump vdd vss ss_pump
 xlf vctrl vcm hold vdd vss loop_filter
-.ic v(vctrl)={vcm} v(xlf.zero)={vcm}
 
-.options method=trap
+* KVCO STEP
+* The gate stays open through the kick window.
+evstep vstep voffset vcm 0 1
+voffset voffset 0 pwl(0 0 {step_at} 0 {step_end} {kvco_step})
+vgate gate 0 pwl(0 0 {gate_at} 0 {gate_end} {vdd})
+vgateb gateb 0 pwl(0 {vdd} {gate_at} {vdd} {gate_end} 0)
+xgn vstep gate vctrl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=22.3 ps=27.8
+xgp vstep gateb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+
+.options method=trap klu noopiter
 .control
 set num_threads=1
 set wr_vecnames
@@ -183,245 +244,356 @@ tran {step} {stop} 0 {step}
 let vout = v(outp) - v(outn)
 let vport = v(p1) - v(p3)
 let vsample = v(xload.sap) - v(xload.san)
-wrdata {data} vout vport vsample v(vctrl)
+let vctrl = v(vctrl)
+let vcm_out = v(vcm)
+wrdata {data} vout vport vsample vctrl vcm_out
 quit
 .endc
 .end
 """
 
-GAIN_LOAD = "Vvc vctrl 0 {vcm}"
-SPUR_LOAD = ("Vhold holds 0 0\nRhold holds hold 1k\n"
-             "Xlf vctrl cm hold vdd vss loop_filter\n.ic v(vctrl)={vcm} v(xlf.zero)={vcm}")
+
+# DECKS
+
+def bias_cell(env):
+    """The bias cell's include line, unless the bench's netlist already holds the cell."""
+    text = Path(env["NETLIST"]).read_text(errors="replace")
+    if re.search(r"^\.subckt\s+bias\s", text, flags=re.M | re.I):
+        return ""
+    return f".include {ROOT}/analog/bias.spice"
 
 
+def bias_loads(taken):
+    loads = [f"vl_{name} {name} 0 {level:g}" for name, level in LOAD_LEVELS.items() if name not in taken]
+    return BIAS_LOADS.format(loads="\n".join(loads))
 
 
-def deck(env, osc, name, phase, load, stop):
-    period = 1 / F_REF
+def tank(f_drive, port_amplitude):
     omega = 2 * math.pi * F_VCO
-    vcm = osc["vcm"]
     tank_r = TANK_Q / (omega * TANK_C)
-    text = DECK.format(
-        title=name, header=env["HEADER"], netlist=env["NETLIST"], vdd=env["VDD"],
-        ref_phase=REF_PHASE, t_en=EN_AT * period, t_en_top=EN_AT * period + 50e-12,
-        f_ref=F_REF, vcm=vcm,
-        tank_l=1 / (omega ** 2 * TANK_C), tank_c=TANK_C - BUFFER_C, tank_r=tank_r,
-        drive=osc["port_amplitude"] / 2 / tank_r, f_vco=F_VCO,
-        phase=phase, phase_n=phase + 180,
+    return dict(tank_l=1 / (omega ** 2 * TANK_C), tank_c=TANK_C - BUFFER_C, tank_r=tank_r,
+                drive=port_amplitude / 2 / tank_r, f_drive=f_drive)
+
+
+def tank_phase(f):
+    """Phase (rad) of the port voltage against the drive current of the ideal tank."""
+    omega, omega0 = 2 * math.pi * f, 2 * math.pi * F_VCO
+    return -math.atan(TANK_Q * (omega / omega0 - omega0 / omega))
+
+
+def detector_deck(env, name, port, phase, load, stop, f_drive):
+    vcm = port["vcm"]
+    text = DETECTOR.format(
+        title=name, header=env["HEADER"], netlist=env["NETLIST"], bias_cell=bias_cell(env),
+        bias_loads=bias_loads(("ib_ssa", "ib_pump")), vdd=env["VDD"], ref_phase=REF_PHASE,
+        t_en=EN_AT * T_REF, t_en_top=EN_AT * T_REF + 50e-12, f_ref=F_REF, vcm=vcm,
+        **tank(f_drive, port["port_amplitude"]), phase=phase, phase_n=phase + 180,
         vctrl_load=load.format(vcm=vcm), step=1 / (STEPS_PER_CYCLE * F_VCO),
-        stop=stop * period, data=name + ".txt",
-        probe="i(vvc)" if load is GAIN_LOAD else "v(vctrl)")
+        stop=stop * T_REF, data=name + ".txt", probe="i(vvc)" if load is SWEEP_LOAD else "v(vctrl)")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
 
 
-
-
-
-
-def window(span):
-    return span[0] / F_REF, span[1] / F_REF
-
-
-def held(table, vdd, span):
-    """Mean held sp - sn at the end of the hold intervals in the window."""
-    _, values = loop.held_voltages(table["time"], table["v(sp)"] - table["v(sn)"],
-                                   table["v(clk)"], vdd / 2, *window(span))
-    return float(np.mean(values))
-
-
-def pump_current(table, span):
-    # ngspice gives the current that enters the source at its + node, the pump's output
-    return spur.cycle_mean(table["time"], table["i(vvc)"], *window(span))
+def filter_deck(env):
+    path = Path(env["DIR"]) / "filter.sp"
+    path.write_text(FILTER.format(header=env["HEADER"], netlist=env["NETLIST"], vdd=env["VDD"],
+                                  data="filter.txt"))
+    return path
 
 
 def oscillator_deck(env):
-    """The tuning bench's Kvco deck (low mode, code 8, vctrl steps about vcm), which
-    also writes the differential input of core A's sampler."""
-    path = tuning.deck(env, "low", "kvco")
-    text, count = re.subn(r"^linearize vd vcm_out supply$",
-                          "let vs = v(xload.sap) - v(xload.san)\nlinearize vd vcm_out supply vs",
-                          path.read_text(), flags=re.M)
-    text, more = re.subn(r"^(wrdata \S+ vd vcm_out supply)$", r"\1 vs", text, flags=re.M)
-    if count != 1 or more != 1:
-        raise SystemExit("spur bench: the tuning bench's Kvco deck no longer has the "
-                         "linearize and wrdata lines that this bench extends")
-    path.write_text(text)
-    return path
-
-
-def oscillator(table):
-    """Kvco, amplitudes (port and sampler input, differential peak) and port common
-    mode at mid vctrl, from the oscillator run at this corner."""
-    results = tuning.measure(table, "kvco")
-    points = dict(zip(tuning.KVCO_STEPS, results))
-    kvco = (points[0.2][0] - points[-0.2][0]) / 0.4
-    ends = tuning.starts(tuning.schedule("kvco"), "kvco")
-    middle = ends[tuning.KVCO_STEPS.index(0.0) + 1]
-    sampler = amplitude.swing_pp(table["time"], table["vs"], middle - tuning.MEASURE, middle)
-    late = table["time"] > tuning.START
-    return {"kvco": kvco, "frequency": points[0.0][0],
-            "port_amplitude": points[0.0][1] / 2, "amplitude": sampler / 2,
-            "vcm": float(np.mean(table["vcm_out"][late]))}
-
-
-def kick_deck(env, vcm):
     vdd = float(env["VDD"])
     bits = []
     for bit in range(4):
-        bits.append(f"vb{bit} b{bit}0 0 {vdd * ((tuning.KVCO_CODE >> bit) & 1):g}")
+        bits.append(f"vb{bit} b{bit}0 0 {vdd * ((OSC_CODE >> bit) & 1):g}")
         bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
-    text = KICK_DECK.format(
-        header=env["HEADER"], netlist=env["NETLIST"], root=ROOT, vdd=vdd,
-        bits="\n".join(bits), f_ref=F_REF, ref_phase=REF_PHASE, vcm=vcm,
-        step=1 / (STEPS_PER_CYCLE * F_VCO), stop=KICK_START + KICK_PERIODS / F_REF,
-        data="kick.txt")
-    path = Path(env["DIR"]) / "kick.sp"
+    text = OSCILLATOR.format(
+        header=env["HEADER"], netlist=env["NETLIST"], bias_cell=bias_cell(env), root=ROOT, vdd=vdd,
+        bias_loads=bias_loads(("ib_vco", "ib_cml", "ib_pump", "ib_buf", "ib_ssa", "ib_ssb")),
+        bits="\n".join(bits), f_ref=F_REF, ref_phase=REF_PHASE,
+        kick_at=KICK_AT, kick_top=KICK_AT + 0.05e-9, kick_end=KICK_AT + 0.1e-9,
+        gate_at=kick_stop(), gate_end=kick_stop() + 0.1e-9, step_at=kick_stop() + 0.1e-9,
+        step_end=kick_stop() + 0.1e-9 + KVCO_RAMP,
+        kvco_step=KVCO_STEP,
+        step=1 / (STEPS_PER_CYCLE * F_VCO), stop=oscillator_stop(), data="oscillator.txt")
+    path = Path(env["DIR"]) / "oscillator.sp"
     path.write_text(text)
     return path
 
 
-def finish_oscillator(path, process):
-    """Finish an oscillator run, retrying once at a 2.5% shorter step if the varactor
-    model overflowed.
+def kick_stop():
+    return KICK_START + KICK_PERIODS * T_REF
 
-    The kit's cap_var_lvt stops ngspice now and then with `out of range for cosh` on a
-    Newton trial, at no event in the deck, and a slightly different step runs through.
+
+def oscillator_stop():
+    return kick_stop() + 0.1e-9 + KVCO_RAMP + KVCO_DWELL
+
+
+# RUNS
+
+class Runner:
+    """Runs the decks one at a time and adds up their CPU time."""
+
+    def __init__(self):
+        self.cpu = 0.0
+
+    def run(self, path, tables=None):
+        before = ngspice.children_cpu()
+        try:
+            return self.finish_retrying(path, tables)
+        finally:
+            self.cpu += ngspice.children_cpu() - before
+
+    @staticmethod
+    def finish_retrying(path, tables):
+        """Finish a run, retrying once at a 2.5% shorter step if the varactor model overflowed.
+
+        The kit's cap_var_lvt stops ngspice now and then with `out of range for cosh` on a
+        Newton trial, at no event in the deck, and a slightly different step runs through.
+        """
+        try:
+            return ngspice.finish(path, ngspice.start(path, BENCH), BENCH, tables)
+        except SystemExit as error:
+            if "out of range for cosh" not in str(error):
+                raise
+        text, count = re.subn(
+            r"^tran (\S+) (\S+) 0 (\S+)$",
+            lambda match: f"tran {0.975 * float(match[1]):.5g} {match[2]} 0 {0.975 * float(match[3]):.5g}",
+            path.read_text(), flags=re.M)
+        if count != 1:
+            raise SystemExit(f"spur bench: no tran line to retry in {path.name}")
+        path.write_text(text)
+        ngspice.log(BENCH, f"{path.name} stopped on the varactor model, retrying at a shorter step")
+        return ngspice.finish(path, ngspice.start(path, BENCH), BENCH, tables)
+
+
+# MEASUREMENTS
+
+def kick_sidebands_dbc(t, v, f_offset, start, stop, orders=KICK_ORDERS, degree=DRIFT_DEGREE):
+    """Upper bound of the sidebands at k·f_offset, in dBc, from phase and amplitude modulation.
+
+    The phase comes from every zero crossing of v about its window mean, fitted with a
+    polynomial for the carrier's own drift, a term for unequal rising and falling edges and
+    the harmonics of f_offset. The amplitude comes from the peak of each half cycle, fitted
+    alike. A sideband pair carries half the phase deviation plus half the amplitude
+    modulation at most. Returns (dBc, offset in Hz) of the largest.
     """
-    try:
-        return ngspice.finish(path, process, "spur")
-    except SystemExit as error:
-        if "out of range for cosh" not in str(error):
-            raise
-    text, count = re.subn(
-        r"^tran (\S+) (\S+) 0 (\S+)$",
-        lambda match: f"tran {0.975 * float(match[1]):.5g} {match[2]} 0 {0.975 * float(match[3]):.5g}",
-        path.read_text(), flags=re.M)
-    if count != 1:
-        raise SystemExit(f"spur bench: no tran line to retry in {path.name}")
-    path.write_text(text)
-    ngspice.log("spur", f"{path.name} stopped on the varactor model, retrying at a shorter step")
-    return ngspice.finish(path, ngspice.start(path, "spur"), "spur")
+    f_offset = float(f_offset)
+    orders = sorted({int(order) for order in orders})
+    if not orders or orders[0] < 1 or not f_offset > 0:
+        raise ValueError("orders must be positive integers and f_offset positive")
+    t, v = segment(t, v, start, stop)
+    span = t[-1] - t[0]
+    if span * f_offset < 1.99:
+        raise ValueError(f"window of {span:g} s holds {span * f_offset:.2f} periods of "
+                         f"{f_offset:g} Hz, at least 2 are needed")
+    level = float(np.trapezoid(v, t) / span)
+    times = np.sort(np.concatenate([crossings(t, v, level, "rise"), crossings(t, v, level, "fall")]))
+    if times.size < 8 * (degree + 2 + 2 * len(orders)):
+        raise ValueError(f"{times.size} crossings in the window, too few for the fit")
+    if np.max(np.diff(times)) > 3 * np.median(np.diff(times)):
+        raise ValueError("the carrier skips crossings in the window")
+
+    def modulation(when, values):
+        count = np.arange(when.size)
+        x = (when - t[0]) / span - 0.5
+        columns = [x ** power for power in range(degree + 1)] + [np.where(count % 2 == 0, 0.5, -0.5)]
+        for order in orders:
+            angle = 2 * np.pi * order * f_offset * when
+            columns += [np.cos(angle), np.sin(angle)]
+        fit, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+        harmonics = fit[degree + 2:]
+        return fit[0], [math.hypot(harmonics[2 * i], harmonics[2 * i + 1]) for i in range(len(orders))]
+
+    _, phase = modulation(times, np.pi * np.arange(times.size))
+    peaks, where = half_cycle_peaks(t, np.abs(v - level), times)
+    mean, envelope = modulation(where, peaks)
+    if not mean > 0:
+        raise ValueError("no carrier in the window")
+    levels = [20 * math.log10(max((p + e / mean) / 2, 1e-15)) for p, e in zip(phase, envelope)]
+    worst = int(np.argmax(levels))
+    return levels[worst], orders[worst] * f_offset
 
 
-def run_each(env, osc, phases, names, load, stop):
-    """Detector runs one after another, beside the kick run."""
-    tables = []
-    for name, phase in zip(names, phases):
-        path = deck(env, osc, name, phase, load, stop)
-        tables.append(ngspice.finish(path, ngspice.start(path, "spur"), "spur"))
-    return tables
+def half_cycle_peaks(t, magnitude, times):
+    """Peak of magnitude between successive crossings, by a parabola through its top samples."""
+    peaks, where = [], []
+    for left, right in zip(times[:-1], times[1:]):
+        inside = np.flatnonzero((t > left) & (t < right))
+        if inside.size < 3:
+            raise ValueError("fewer than three samples in a half cycle")
+        top = min(max(int(np.argmax(magnitude[inside])), 1), inside.size - 2)
+        y0, y1, y2 = magnitude[inside[top - 1:top + 2]]
+        curvature = y0 - 2 * y1 + y2
+        shift = 0.5 * (y0 - y2) / curvature if curvature != 0 else 0.0
+        peaks.append(y1 - 0.25 * (y0 - y2) * shift)
+        where.append(t[inside[top]] + shift * (t[inside[top + 1]] - t[inside[top - 1]]) / 2)
+    return np.array(peaks), np.array(where)
 
 
-def kick(table, f_osc):
-    """Largest sideband at 160 or 320 MHz at the output and at core A's ports.
-
-    The core runs free at the Kvco run's code and mid vctrl, near f_osc.
-    """
-    start, stop = KICK_START, KICK_START + KICK_PERIODS / F_REF
-    output = spur.sideband_dbc(table["time"], table["vout"], f_osc, F_REF, start, stop)
-    port = spur.sideband_dbc(table["time"], table["vport"], f_osc, F_REF, start, stop)
-    carrier = spectrum.tone_frequency(table["time"], table["vout"], f_osc, start, stop)
-    sampler = amplitude.swing_pp(table["time"], table["vsample"], start, stop) / 2
-    return output, port, carrier, sampler
-
-
-def main():
-    env = ngspice.environment("spur")
-    vdd = float(env["VDD"])
-    folder = Path(env["DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.prepare(folder)
-
-    # OSCILLATOR GAIN AND AMPLITUDE
-    path = oscillator_deck(env)
-    osc = oscillator(finish_oscillator(path, ngspice.start(path, "spur")))
-
-    # DETECTOR RUNS
-    figures = detector(env, osc, vdd)
-
-    # KICK RUN
-    kick_path = kick_deck(env, osc["vcm"])
-    (kick_dbc, kick_offset), (port_kick_dbc, _), carrier, kick_sampler = kick(
-        finish_oscillator(kick_path, ngspice.start(kick_path, "spur")), osc["frequency"])
-
-    usage = os.times()
-    figures = {
-        "ref_spur_dbc": spur.spur_dbc(osc["kvco"], figures.pop("ripple"), F_REF),
-        "kick_spur_dbc": kick_dbc,
-        "kick_offset_mhz": kick_offset / 1e6,
-        "port_kick_dbc": port_kick_dbc,
-        "kick_carrier_ghz": carrier / 1e9,
-        "kick_sampler_amplitude_mv": kick_sampler * 1e3,
-        **figures,
-        "kvco_mhz_per_v": osc["kvco"] / 1e6,
-        "osc_amplitude_mv": osc["amplitude"] * 1e3,
-        "osc_port_amplitude_mv": osc["port_amplitude"] * 1e3,
-        "osc_vcm_mv": osc["vcm"] * 1e3,
-        "cpu_s": usage.user + usage.system + usage.children_user + usage.children_system,
+def oscillator(table):
+    """Sampler kick, oscillator amplitude and common mode at vcm, and Kvco below vcm."""
+    t = table["time"]
+    start, stop = KICK_START, kick_stop()
+    kick_dbc, kick_offset = kick_sidebands_dbc(t, table["vout"], F_REF, start, stop)
+    port_dbc, _ = kick_sidebands_dbc(t, table["vport"], F_REF, start, stop)
+    end = oscillator_stop()
+    f_centre = frequency(t, table["vport"], 0.0, stop - KVCO_MEASURE, stop)
+    f_step = frequency(t, table["vport"], 0.0, end - KVCO_MEASURE, end)
+    late = (t >= start) & (t <= stop)
+    centre = (t >= stop - KVCO_MEASURE) & (t <= stop)
+    low = (t >= end - KVCO_MEASURE) & (t <= end)
+    vctrl_centre = float(np.mean(table["vctrl"][centre]))
+    vctrl_step = float(np.mean(table["vctrl"][low]))
+    if abs(vctrl_step - vctrl_centre) < 0.5 * abs(KVCO_STEP):
+        raise SystemExit(f"spur bench: vctrl moved by {(vctrl_step - vctrl_centre) * 1e3:.1f} mV "
+                         "for the Kvco step")
+    return {
+        "kick_dbc": kick_dbc, "kick_offset": kick_offset, "port_kick_dbc": port_dbc,
+        "frequency": f_centre, "kvco": (f_step - f_centre) / (vctrl_step - vctrl_centre),
+        "port_amplitude": amplitude.swing_pp(t, table["vport"], start, stop) / 2,
+        "amplitude": amplitude.swing_pp(t, table["vsample"], start, stop) / 2,
+        "vcm": float(np.mean(table["vcm_out"][late])),
     }
+
+
+def integral(t, values, start, stop):
+    t, values = segment(t, values, start, stop)
+    return float(np.trapezoid(values, t))
+
+
+def sweep(runner, env, port, kvco, vdd):
+    """Lock point, held slope, detector gain and offset from one run across the sampling phase,
+    and the filter resistor at the corner."""
+    f_drive = F_VCO + SWEEP_OFFSET
+    cycles_stop = SWEEP_SETTLE + SWEEP_CYCLES + 0.2
+    table = runner.run(detector_deck(env, "sweep", port, 0.0, SWEEP_LOAD, cycles_stop, f_drive))
+    filter_table = runner.run(filter_deck(env))
+    t, clock = table["time"], table["v(clk)"]
+    level = vdd / 2
+    start, stop = SWEEP_SETTLE * T_REF, cycles_stop * T_REF
+    port_signal = table["v(vp)"] - table["v(vn)"]
+    falls, delays = loop.sampling_delays(t, clock, level, port_signal, start, stop - T_REF, "fall")
+    ends, held = loop.held_voltages(t, table["v(sp)"] - table["v(sn)"], clock, level, start, stop)
+    held = np.array([held[np.searchsorted(ends, fall)] for fall in falls])
+    # ngspice gives the current that enters the source at its + node, the pump's output
+    charge = np.array([integral(t, table["i(vvc)"], fall, fall + T_REF) for fall in falls])
+
+    held_fit = loop.sine_fit(delays, held, f_drive)
+    charge_fit = loop.sine_fit(delays, charge, f_drive)
+    lock_delay, held_slope = loop.lock_point(held_fit, charge_fit, f_drive, kvco)
+    charge_slope = loop.harmonic_slope(delays, charge, f_drive, lock_delay)
+    a, b, c = charge_fit
+    w = 2 * math.pi * f_drive
+    charge_at_lock = a * math.sin(w * lock_delay) + b * math.cos(w * lock_delay) + c
+
+    # The port lags the drive by the tank's phase at f_drive and by what the buffer adds.
+    zeros = crossings(t, port_signal, 0.0, "fall", start, stop)
+    source = (np.round(zeros * f_drive - 0.5) + 0.5) / f_drive
+    lag = float(np.median(zeros - source)) * w
+    extra_lag = lag + tank_phase(f_drive)
+
+    sampler_input = table["v(bp)"] - table["v(bn)"]
+    resistance, _, _ = fll.filter_values(filter_table["frequency"], filter_table["y_real"],
+                                         filter_table["y_imag"])
+    return {
+        "lock_delay": lock_delay, "held_slope": held_slope, "detector": charge_slope * F_REF,
+        "offset": -charge_at_lock / charge_slope, "fall": float(falls[0]), "extra_lag": extra_lag,
+        "sampler_amplitude": amplitude.swing_pp(t, sampler_input, start, stop) / 2,
+        "duty": spur.duty(t, table["v(pulse)"], level, start, stop), "filter_r": resistance,
+    }
+
+
+def lock_phase(found):
+    """Drive phase (deg) at 30 f_ref that puts a falling port zero lock_delay after a falling clock edge."""
+    w = 2 * math.pi * F_VCO
+    at = found["fall"] + found["lock_delay"]
+    # sin(w t + phase - lag) falls through zero where its argument is pi
+    return math.degrees((math.pi - w * at + found["extra_lag"] - tank_phase(F_VCO)) % (2 * math.pi))
+
+
+def lock_run(runner, env, port, found, vdd):
+    path = detector_deck(env, "lock", port, lock_phase(found), LOCK_LOAD, LOCK_STOP, F_VCO)
+    table = runner.run(path)
+    start, stop = LOCK_WINDOW[0] * T_REF, LOCK_WINDOW[1] * T_REF
+    t = table["time"]
+    ripple = spur.ripple_peak(t, table["v(vctrl)"], F_REF, start, stop)
+    edges = crossings(t, table["v(xsa.track)"], vdd / 2, "fall", start, stop)
+    sampler_input = table["v(bp)"] - table["v(bn)"]
+    skew = np.mean(spur.timing_errors(t, sampler_input, edges))
+    port_skew = np.mean(spur.timing_errors(t, table["v(vp)"] - table["v(vn)"], edges))
+    _, common = loop.held_voltages(t, (table["v(sp)"] + table["v(sn)"]) / 2, table["v(clk)"], vdd / 2,
+                                   start, stop)
+    _, held = loop.held_voltages(t, table["v(sp)"] - table["v(sn)"], table["v(clk)"], vdd / 2, start, stop)
+    drift = table["v(vctrl)"][-1] - np.interp(start, t, table["v(vctrl)"])
+    return {
+        "ripple": ripple,
+        "vripple_uv": ripple * 1e6,
+        "held_cm_mv": float(np.mean(common)) * 1e3,
+        "lock_held_mv": float(np.mean(held)) * 1e3,
+        "lock_error_ps": float(np.mean(held)) / found["held_slope"] * 1e12,
+        "sampling_skew_ps": skew * 1e12,
+        "buffer_delay_ps": (skew - port_skew) * 1e12,
+        "vctrl_drift_mv": drift * 1e3,
+    }
+
+
+def detector_figures(found):
+    detector, duty_cycle, slope = found["detector"], found["duty"], found["held_slope"]
+    sampler = found["sampler_amplitude"]
+    return {
+        "det_gain_ua_per_ps": detector * 1e-6,
+        "held_slope_mv_per_ps": slope * 1e-9,
+        "sampler_amplitude_mv": sampler * 1e3,
+        "held_gain": slope / (2 * math.pi * F_VCO * sampler),
+        "loop_gm_us": detector / (slope * duty_cycle) * 1e6,
+        "tp_over_tref": duty_cycle,
+        "filter_r_kohm": found["filter_r"] / 1e3,
+        "det_gain_r_mv_per_ps": detector * found["filter_r"] * 1e-9,
+        "offset_ps": found["offset"] * 1e12,
+    }
+
+
+def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-def detector(env, osc, vdd):
-    """Lock point, gain and ripple of the detector and pump, with the ideal tank."""
-    degrees_per_second = 360 * F_VCO
+def main():
+    env = ngspice.environment(BENCH)
+    vdd = float(env["VDD"])
+    ngspice.prepare(env["DIR"])
+    runner = Runner()
 
-    # FIND THE LOCK POINT
-    # Two drive phases a quarter cycle apart give the held sine's amplitude and phase.
-    # The loop locks where the held value crosses zero and falls as the oscillator
-    # moves ahead, that is where it rises with the timing error.
-    tables = run_each(env, osc, (0.0, 90.0), ("find_0", "find_90"), GAIN_LOAD, FIND_STOP)
-    in_phase, quadrature = (held(table, vdd, FIND_WINDOW) for table in tables)
-    lock_phase = (180.0 - math.degrees(math.atan2(in_phase, quadrature))) % 360.0
+    # The corner table of the detector runs the sweep alone, on the typical port drive.
+    if os.environ.get("SPUR_DETECTOR_ONLY"):
+        port = {"port_amplitude": PORT_AMPLITUDE, "vcm": PORT_CM}
+        found = sweep(runner, env, port, 1.0, vdd)
+        report({**detector_figures(found), "cpu_s": runner.cpu})
+        return
 
-    # GAIN RUNS
-    step = PROBE_PS * 1e-12 * degrees_per_second
-    tables = run_each(env, osc, (lock_phase + step, lock_phase - step),
-                      ("gain_early", "gain_late"), GAIN_LOAD, GAIN_STOP)
-    errors = [-PROBE_PS * 1e-12, PROBE_PS * 1e-12]
-    currents = [pump_current(table, GAIN_WINDOW) for table in tables]
-    holds = [held(table, vdd, GAIN_WINDOW) for table in tables]
-    gain, _, lock_error = spur.detector_line(errors, currents)
-    held_slope, held_offset = np.polyfit(errors, holds, 1)
-    zero_held = -held_offset / held_slope
-    offset = np.polyval(np.polyfit(errors, currents, 1), zero_held)
+    # OSCILLATOR, KICK AND KVCO
+    osc = oscillator(runner.run(oscillator_deck(env)))
 
-    # SPUR RUN AT THE LOCK POINT
-    path = deck(env, osc, "spur_lock", lock_phase - lock_error * degrees_per_second,
-                SPUR_LOAD, SPUR_STOP)
-    table = ngspice.finish(path, ngspice.start(path, "spur"), "spur")
-    start_time, stop_time = window(SPUR_WINDOW)
-    ripple = spur.ripple_peak(table["time"], table["v(vctrl)"], F_REF, start_time, stop_time)
-    tp = spur.duty(table["time"], table["v(pulse)"], vdd / 2, start_time, stop_time)
-    edges = crossings(table["time"], table["v(xsa.track)"], vdd / 2, "fall",
-                      start_time, stop_time)
-    sampler_input = table["v(bp)"] - table["v(bn)"]
-    skew = np.mean(spur.timing_errors(table["time"], sampler_input, edges))
-    port_skew = np.mean(spur.timing_errors(table["time"], table["v(vp)"] - table["v(vn)"], edges))
-    sampler = amplitude.swing_pp(table["time"], sampler_input, start_time, stop_time) / 2
-    _, common = loop.held_voltages(table["time"], (table["v(sp)"] + table["v(sn)"]) / 2,
-                                   table["v(clk)"], vdd / 2, start_time, stop_time)
-    drift = table["v(vctrl)"][-1] - np.interp(start_time, table["time"], table["v(vctrl)"])
+    # DETECTOR SWEEP AND LOCK RUN
+    found = sweep(runner, env, osc, osc["kvco"], vdd)
+    locked = lock_run(runner, env, osc, found, vdd)
 
-    return {
-        "ripple": ripple,
-        "vripple_uv": ripple * 1e6,
-        "det_gain_ua_per_ps": gain * 1e-6,
-        "loop_gm_us": gain / (2 * math.pi * F_VCO * sampler * tp) * 1e6,
-        "offset_ua": offset * 1e6,
-        "offset_ps": (lock_error - zero_held) * 1e12,
-        "sampler_amplitude_mv": sampler * 1e3,
-        "held_gain": held_slope / (2 * math.pi * F_VCO * sampler),
-        "held_cm_mv": float(np.mean(common)) * 1e3,
-        "lock_held_mv": held(table, vdd, SPUR_WINDOW) * 1e3,
-        "sampling_skew_ps": skew * 1e12,
-        "buffer_delay_ps": (skew - port_skew) * 1e12,
-        "vctrl_drift_mv": drift * 1e3,
-        "tp_over_tref": tp,
-    }
+    report({
+        "ref_spur_dbc": spur.spur_dbc(osc["kvco"], locked.pop("ripple"), F_REF),
+        "kick_spur_dbc": osc["kick_dbc"],
+        "kick_offset_mhz": osc["kick_offset"] / 1e6,
+        "port_kick_dbc": osc["port_kick_dbc"],
+        "kick_carrier_ghz": osc["frequency"] / 1e9,
+        **locked,
+        **detector_figures(found),
+        "kvco_mhz_per_v": osc["kvco"] / 1e6,
+        "osc_amplitude_mv": osc["amplitude"] * 1e3,
+        "osc_port_amplitude_mv": osc["port_amplitude"] * 1e3,
+        "osc_vcm_mv": osc["vcm"] * 1e3,
+        "cpu_s": runner.cpu,
+    })
 
 
 if __name__ == "__main__":

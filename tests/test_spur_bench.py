@@ -1,0 +1,98 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SPUR_BENCH = Path(__file__).resolve().parent.parent / "benches" / "spur.py"
+F_REF = 160e6
+T_REF = 1 / F_REF
+F_CARRIER = 4.66e9
+
+
+@pytest.fixture(scope="module")
+def bench():
+    spec = importlib.util.spec_from_file_location("spur_bench", SPUR_BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def carrier(t, phase_deviation=(0.0, 0.0), envelope=(0.0, 0.0), drift=3e15, settle=0.0):
+    """A 1.45 V peak carrier whose frequency drifts, with phase and amplitude modulation at
+    f_ref and 2 f_ref, and an optional settling tail in its amplitude."""
+    phase = 2 * np.pi * F_CARRIER * t + np.pi * drift * t ** 2
+    amplitude = 1.45 * (1 + settle * np.exp(-t / 4e-9))
+    for order, (beta, depth) in enumerate(zip(phase_deviation, envelope), start=1):
+        phase = phase + beta * np.sin(2 * np.pi * order * F_REF * t + 0.3)
+        amplitude = amplitude * (1 + depth * np.cos(2 * np.pi * order * F_REF * t + 1.1))
+    return amplitude * np.sin(phase)
+
+
+@pytest.fixture
+def grid(jittered_time):
+    return jittered_time(26e-9, 4.17e-12)
+
+
+# KICK SIDEBANDS
+
+def test_phase_modulation_known_level(bench, grid):
+    # 2 mrad of phase deviation puts each sideband at 1 mrad, -60 dBc
+    level, offset = bench.kick_sidebands_dbc(grid, carrier(grid, (2e-3, 0.0)), F_REF, 10e-9, 22.5e-9)
+    assert level == pytest.approx(-60.0, abs=1.0)
+    assert offset == pytest.approx(F_REF)
+
+
+def test_amplitude_modulation_counts_at_second_order(bench, grid):
+    # 4e-3 of amplitude modulation at 2 f_ref puts each sideband at 2e-3, -54 dBc
+    level, offset = bench.kick_sidebands_dbc(grid, carrier(grid, envelope=(0.0, 4e-3)), F_REF, 10e-9, 22.5e-9)
+    assert level == pytest.approx(-54.0, abs=1.0)
+    assert offset == pytest.approx(2 * F_REF)
+
+
+@pytest.mark.parametrize("deviations, order", [((4e-3, 1e-3), 1), ((1e-3, 4e-3), 2)])
+def test_largest_order_is_reported_in_both_orders(bench, grid, deviations, order):
+    level, offset = bench.kick_sidebands_dbc(grid, carrier(grid, deviations), F_REF, 10e-9, 22.5e-9)
+    assert level == pytest.approx(20 * math.log10(2e-3), abs=1.0)
+    assert offset == pytest.approx(order * F_REF)
+
+
+def test_clean_drifting_carrier_reads_far_below_the_row(bench, grid):
+    level, _ = bench.kick_sidebands_dbc(grid, carrier(grid, settle=0.02), F_REF, 10e-9, 22.5e-9)
+    assert level < -80
+
+
+def test_window_of_one_period_is_refused(bench, grid):
+    with pytest.raises(ValueError, match="at least 2"):
+        bench.kick_sidebands_dbc(grid, carrier(grid), F_REF, 10e-9, 10e-9 + T_REF)
+
+
+def test_window_outside_the_data_is_refused(bench, grid):
+    with pytest.raises(ValueError):
+        bench.kick_sidebands_dbc(grid, carrier(grid), F_REF, 20e-9, 32.5e-9)
+
+
+def test_stopped_carrier_is_refused(bench, grid):
+    values = carrier(grid)
+    values[grid > 15e-9] = 0.01
+    with pytest.raises(ValueError):
+        bench.kick_sidebands_dbc(grid, values, F_REF, 10e-9, 22.5e-9)
+
+
+# LOCK PHASE
+
+def test_lock_phase_puts_the_port_zero_after_the_clock_edge(bench):
+    found = {"fall": 20.3e-9, "lock_delay": 61e-12, "extra_lag": 0.2}
+    phase = math.radians(bench.lock_phase(found))
+    w = 2 * math.pi * bench.F_VCO
+    at = found["fall"] + found["lock_delay"]
+    assert math.sin(w * at + phase - found["extra_lag"]) == pytest.approx(0.0, abs=1e-9)
+    assert math.cos(w * at + phase - found["extra_lag"]) == pytest.approx(-1.0)
+
+
+def test_tank_phase_lags_above_resonance(bench):
+    assert bench.tank_phase(bench.F_VCO) == pytest.approx(0.0, abs=1e-12)
+    above = bench.tank_phase(bench.F_VCO + F_REF / 8)
+    assert above == pytest.approx(-math.atan(10 * (1 + 1 / 240 - 1 / (1 + 1 / 240))), rel=1e-9)
+    assert above < 0 < bench.tank_phase(bench.F_VCO - F_REF / 8)
