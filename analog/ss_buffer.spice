@@ -37,9 +37,9 @@ cwire_vmid vmid vss 2f  $ wire estimate
 cwire_vcm vcm vss 3f  $ wire estimate
 
 * SWING REPLICA
-* A twentieth of one half of the stage, fully on, with eight load units in series
-* where each load has five in parallel. The amplifier holds its drain at vmid, so
-* the tail current times the load resistance stays at a quarter of vdd whatever the
+* One pair device and one tail unit, fully on, with eight load units in series where
+* each load has five in parallel. The amplifier holds the replica's drain at vmid, so
+* the tail (17 units) times the load resistance stays at 0.21 of vdd whatever the
 * resistor corner, the temperature and the bias reference do.
 xrr1 vdd r1 vss sky130_fd_pr__res_high_po w=2 l=4.9
 xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=2 l=4.9
@@ -49,7 +49,7 @@ xrr5 r4 r5 vss sky130_fd_pr__res_high_po w=2 l=4.9
 xrr6 r5 r6 vss sky130_fd_pr__res_high_po w=2 l=4.9
 xrr7 r6 r7 vss sky130_fd_pr__res_high_po w=2 l=4.9
 xrr8 r7 rep vss sky130_fd_pr__res_high_po w=2 l=4.9
-xmr rep vbg trep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pair device over 20, drain near the pair's
+xmr rep vbg trep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a twentieth of a pair device, drain near the pair's
 xtr trep ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2  $ one tail unit
 cwire_rep rep vss 3f  $ wire estimate
 cwire_trep trep vss 1f  $ wire estimate
@@ -73,7 +73,7 @@ cwire_po po vss 2f  $ wire estimate
 cwire_ng ng vss 5f  $ wire estimate, tail gate line
 
 * TAIL
-xmt t ng vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=40 ad=46.4 as=48.7 pd=363 ps=382  $ 20 tail units, 2.3 mA, wide to stay saturated at slow
+xmt t ng vss vss sky130_fd_pr__nfet_01v8 w=272 l=0.5 nf=34 ad=39.4 as=41.8 pd=309 ps=327  $ 17 tail units, 2 mA, wide to stay saturated at slow
 cwire_t t vss 2f  $ wire estimate
 
 * PAIR AND CASCODE

@@ -19,18 +19,18 @@ vl_ssb ib_ssb 0 0.6
 
 * REFERENCE, 160 MHz, STOPPED AFTER THE PFD SWEEP
 vref_clock ref_clock 0 pulse(0 {vdd} 5n 40p 40p 3.085n 6.25n)
-bref ref_source 0 v = time < 459.75n ? v(ref_clock) : 0
+bref ref_source 0 v = time < 316n ? v(ref_clock) : 0
 
 * DIVIDER EDGE SWEEP
 * Each part starts inside the dead zone, 1.0 ns after the reference, and moves the divider edge
-* by 100 ps a cycle: later, earlier, then both again with the wide window. The last part holds
+* by 150 ps a cycle: later, earlier, then both again with the wide window. The last part holds
 * the edge far outside the window with the PFD disabled.
-vdiv0 div0 0 pulse(0 {vdd} 6.0n 40p 40p 3.1n 6.35n)
-vdiv1 div1 0 pulse(0 {vdd} 99.75n 40p 40p 3.1n 6.15n)
-vdiv2 div2 0 pulse(0 {vdd} 174.75n 40p 40p 3.1n 6.35n)
-vdiv3 div3 0 pulse(0 {vdd} 324.75n 40p 40p 3.1n 6.15n)
-vdiv4 div4 0 pulse(0 {vdd} 438.75n 40p 40p 3.1n 6.25n)
-bdiv div_source 0 v = time < 97.75n ? v(div0) : time < 172.75n ? v(div1) : time < 322.75n ? v(div2) : time < 435.25n ? v(div3) : v(div4)
+vdiv0 div0 0 pulse(0 {vdd} 6.0n 40p 40p 3.1n 6.40n)
+vdiv1 div1 0 pulse(0 {vdd} 68.5n 40p 40p 3.1n 6.10n)
+vdiv2 div2 0 pulse(0 {vdd} 118.5n 40p 40p 3.1n 6.40n)
+vdiv3 div3 0 pulse(0 {vdd} 218.5n 40p 40p 3.1n 6.10n)
+vdiv4 div4 0 pulse(0 {vdd} 295.0n 40p 40p 3.1n 6.25n)
+bdiv div_source 0 v = time < 66.5n ? v(div0) : time < 116.5n ? v(div1) : time < 216.5n ? v(div2) : time < 291.5n ? v(div3) : v(div4)
 
 * CLOCK DRIVERS
 * Output stages like those of ref_squarer and div15_tspc give the PFD real edges.
@@ -47,9 +47,9 @@ cdiv div 0 10f  $ wire from the divider
 
 * CONTROLS
 * The helper pump turns off at hand-over while the PFD goes on reporting with the wide window.
-vwide wide 0 pwl(0 0 172.75n 0 172.85n {vdd})
-ven_pump en_pump 0 pwl(0 {vdd} 172.75n {vdd} 172.85n 0)
-ven_pfd en_pfd 0 pwl(0 {vdd} 435.25n {vdd} 435.35n 0)
+vwide wide 0 pwl(0 0 116.5n 0 116.6n {vdd})
+ven_pump en_pump 0 pwl(0 {vdd} 116.5n {vdd} 116.6n 0)
+ven_pfd en_pfd 0 pwl(0 {vdd} 291.5n {vdd} 291.6n 0)
 
 * HELPER PATH
 vdd_pfd vdd_pfd 0 {vdd}
@@ -75,7 +75,7 @@ cdn dn 0 10f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 20p 463.75n
+tran 20p 320n
 wrdata fll_pfd.txt v(ref) v(div) v(up) v(dn) v(wide) v(en_pfd) v(en_pump) i(vpump_meter) i(vdd_pfd)
 .endc
 

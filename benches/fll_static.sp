@@ -101,13 +101,13 @@ wrdata fll_pump.txt i(vup_meter) i(vdn_meter)
 
 * window thresholds at three common modes
 alter vcm_w_source 0.6
-dc vvctrl_w 0.2 1.4 0.001
+dc vvctrl_w 0.2 1.4 0.002
 wrdata fll_window_600.txt v(low) v(high) v(vcm_w)
 alter vcm_w_source 0.75
-dc vvctrl_w 0.2 1.4 0.001
+dc vvctrl_w 0.2 1.4 0.002
 wrdata fll_window_750.txt v(low) v(high) v(vcm_w) i(vdd_window)
 alter vcm_w_source 0.9
-dc vvctrl_w 0.2 1.4 0.001
+dc vvctrl_w 0.2 1.4 0.002
 wrdata fll_window_900.txt v(low) v(high) v(vcm_w)
 alter vcm_w_source 0.75
 

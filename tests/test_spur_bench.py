@@ -96,3 +96,30 @@ def test_tank_phase_lags_above_resonance(bench):
     above = bench.tank_phase(bench.F_VCO + F_REF / 8)
     assert above == pytest.approx(-math.atan(10 * (1 + 1 / 240 - 1 / (1 + 1 / 240))), rel=1e-9)
     assert above < 0 < bench.tank_phase(bench.F_VCO - F_REF / 8)
+
+
+# BIAS CELL
+
+def test_bias_cell_is_included_when_the_netlist_lacks_it(bench, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ss_pump sp sn pulse g0 g1 vctrl ibias vdd vss\n.ends ss_pump\n")
+    line = bench.bias_cell({"NETLIST": str(netlist)})
+    assert line.startswith(".include ") and line.endswith("analog/bias.spice")
+
+
+def test_bias_cell_is_not_included_twice(bench, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias en ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd vss\n.ends bias\n")
+    assert bench.bias_cell({"NETLIST": str(netlist)}) == ""
+
+
+def test_missing_netlist_fails(bench, tmp_path):
+    with pytest.raises(OSError):
+        bench.bias_cell({"NETLIST": str(tmp_path / "missing.spice")})
+
+
+def test_bias_loads_leave_out_the_outputs_taken(bench):
+    text = bench.bias_loads(("ib_ssa", "ib_pump"))
+    assert "vl_ib_vco ib_vco 0 1.2" in text
+    assert "ib_ssa" not in text and "ib_pump" not in text
+    assert text.count("\nvl_") == 5
