@@ -37,8 +37,8 @@ cwire_vmid vmid vss 2f  $ wire estimate
 cwire_vcm vcm vss 3f  $ wire estimate
 
 * SWING REPLICA
-* One pair device and one tail unit, fully on, with eight load units in series where
-* each load has five in parallel. The amplifier holds the replica's drain at vmid, so
+* A twentieth of a pair device and one tail unit, fully on, with eight load units in
+* series where each load has five in parallel. The amplifier holds the replica's drain at vmid, so
 * the tail (17 units) times the load resistance stays at 0.21 of vdd whatever the
 * resistor corner, the temperature and the bias reference do.
 xrr1 vdd r1 vss sky130_fd_pr__res_high_po w=2 l=4.9
@@ -78,7 +78,7 @@ cwire_t t vss 2f  $ wire estimate
 
 * PAIR AND CASCODE
 * The cascode keeps the sampler's kicks off the pair's drains, so the ports see
-* the kick about 47 dB down.
+* the kick about 50 dB down.
 xm1 dn gp t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 xm2 dp gn t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 xc1 on vcas dn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
@@ -103,7 +103,7 @@ cwire_on on vss 4f  $ wire estimate, across the load units
 cwire_op op vss 4f  $ wire estimate, across the load units
 
 * OUTPUT COUPLING
-* The drains sit near 1.3 V, too high for the sampler's NMOS switches, so the
+* The drains sit near 1.55 V, too high for the sampler's NMOS switches, so the
 * output is AC-coupled and re-biased from the string. The coupling cap is four
 * times the sampler's load and passes 0.8 of the swing.
 xco1 op outp sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 290 fF

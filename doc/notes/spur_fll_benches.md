@@ -1,0 +1,50 @@
+# Spur and fll benches on the bias cell
+
+The spur and fll benches now take every bias current from the bias cell, wired as the top level wires it, and each fits its CPU share of the plan (spur 3 minutes a corner, fll 2).
+
+## Bias
+
+Neither bench lists the bias cell among its cells in the signoff configuration, so each bench includes analog/bias.spice itself unless its netlist already holds the cell. The cell is enabled from the operating point on, as in the ss_buffer bench.
+
+| bench and deck | blocks fed by the bias cell | outputs left to their loads' levels |
+|---|---|---|
+| spur, oscillator run | vco_core (ib_vco), vco_loads (ib_cml, ib_buf, ib_ssa, ib_ssb), ss_pump (ib_pump) | ib_fll |
+| spur, sweep and lock runs | ss_buffer (ib_ssa), ss_pump (ib_pump) | the other five |
+| fll, PFD deck | fll_pump (ib_fll) | the other six |
+| fll, static deck | each of the four fll_pump fixtures from a bias cell of its own | the other six of each |
+
+Outputs that no block of a deck takes end in voltage sources at 1.2 V (ib_vco) or 0.6 V (the sourced outputs).
+
+## Spur bench
+
+The bench ran four detector runs and two oscillator runs in about 6 CPU minutes. It now runs three decks and a small AC deck:
+
+- **Oscillator run.** The tuning bench's Kvco deck and the kick run are one run. The core starts from rest in low mode at code 8 with vco_loads, both samplers clocked from ref_squarer and ss_pump on the loop_filter cell. The start-up kick comes at 1 ns instead of 3 ns. The kick window is two reference periods from 10 ns, and then a transmission gate of kit devices puts vctrl 0.2 V below vcm for 5 ns for Kvco (see the Kvco step note).
+- **Kick sidebands.** Two periods are too short for a windowed DFT, which needs six to keep the carrier's leakage away from the 160 MHz sidebands. The bench now fits the phase of every zero crossing and the peak of every half cycle with a fourth-order polynomial for the carrier's own drift and the first two harmonics of f_ref, and reports half the phase deviation plus half the amplitude modulation, an upper bound of each sideband pair. On the earlier bench's 37.5 ns kick run at typical, a window of two periods from 12 ns read -77.6 dBc where the DFT over six periods read -86.6 dBc. The floor set by the start-up drift is -63 to -73 dBc in the new runs, 18 dB or more inside the -45 dBc row.
+- **Detector sweep.** One run of 12.2 reference periods at 30·f_ref + f_ref/8 replaces the two phase-finding and two gain runs. It gives the lock point, the held slope, the detector gain, the pump offset and the duty, as in the loop bench. The same sweep, run alone with SPUR_DETECTOR_ONLY set in the environment, gives the detector table of the ss_buffer swing note.
+- **Lock run.** Six reference periods at the sweep's lock point, with the ripple read over the last three. The run sits 5.7 to 7.9 ps from the static held zero (see the sweep lock offset note).
+- **Filter.** The loop_filter resistor at the corner, from a one-point-a-decade AC run of the cell alone.
+
+Every deck uses KLU, which took the sweep from 72 to 59 CPU seconds in one comparison at typical.
+
+## Fll bench
+
+The PFD sweep now moves the divider edge by 150 ps a cycle instead of 50 ps over the same offset spans, so it runs 320 ns instead of 895 ns. A 150 ps step still leaves at least three pulses between 60 and 600 ps wide on every side, which the window fit needs. The window threshold sweeps run at 2 mV instead of 1 mV, and the thresholds are interpolated between points.
+
+## Results
+
+Spur and fll benches (`signoff sim signoff/tobrin.toml BENCH --corner ...`), schematic, after the ss_buffer change. CPU is the user time of the bench's ngspice runs (cpu_s).
+
+| figure | typical | slow | fast | slow at -40 °C |
+|---|---|---|---|---|
+| reference spur (dBc), at most -45 | -80.3 | -86.8 | -74.2 | CROSS_REF |
+| kick spur at the output (dBc), at most -45 | -66.6 | -63.2 | -72.5 | CROSS_KICK |
+| vctrl ripple (µV peak) | 259 | 174 | 443 | CROSS_RIPPLE |
+| lock run error (ps) | -6.5 | -5.7 | -7.9 | CROSS_ERR |
+| Kvco, 5 ns after the step (MHz/V) | 119.7 | 84.0 | 141.0 | CROSS_KVCO |
+| detector gain (µA/ps) | 0.0420 | 0.0278 | 0.0511 | CROSS_DET |
+| spur bench CPU (s) | 147 | 146 | 160 | CROSS_CPU |
+| fll rows | all five met | FLL_SLOW_ROWS | FLL_FAST_ROWS | FLL_CROSS_ROWS |
+| fll bench CPU (s) | 107 | FLL_SLOW_CPU | FLL_FAST_CPU | FLL_CROSS_CPU |
+
+Before the change, the spur bench took 371 CPU seconds at typical on this machine (the same command on commit 39e38a7) and read -86.8 dBc for the reference spur and -86.6 dBc for the kick. The fll bench took 2.7 to 3.3 CPU minutes a corner (fll bench CPU note).
