@@ -71,15 +71,17 @@ Cw_vbp vbp vss 2f                                                   $ wire estim
 * vctrl, so the mirrors stay on and node x does not move at the edges. Node x
 * shares no charge with vctrl, which would otherwise be a pump offset of up to
 * 0.4 uA wherever vctrl sits away from the dump voltage. pulse drives the NMOS
-* halves directly, so the output closes one gate after the pulser.
+* halves directly, so the output closes one gate after the pulser. Regular-threshold
+* switches barely conduct at ss, -40 C and 1.71 V with vctrl near 0.75 V, which took
+* the pump's gm to 0.64 of typical there, so the switches are lvt.
 Xq1 pulb pulse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.36 ps=1.36
 Xq2 pulb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Cw_pulse pulse vss 3f                                               $ wire estimate from the pulser
 Cw_pulb pulb vss 2f                                                 $ wire estimate
-Xon x pulse vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.36 ps=1.36     $ minimum size for the least injection
-Xop x pulb vctrl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.36 ps=1.36
-Xfn x pulb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.36 ps=1.36
-Xfp x pulse dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.36 ps=1.36
+Xon x pulse vctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.36 ps=1.36     $ minimum size for the least injection, lvt for the overdrive at vctrl = 0.9 V
+Xop x pulb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.11 as=0.11 pd=1.36 ps=1.36
+Xfn x pulb dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.36 ps=1.36
+Xfp x pulse dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.11 as=0.11 pd=1.36 ps=1.36
 Xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5                     $ 50 fF, takes the 4.8 GHz swing of x while tracking
 Cw_dump dump vss 2f                                                 $ wire estimate
 Cw_vc vctrl vss 3f                                                  $ wire estimate to the filter

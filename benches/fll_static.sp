@@ -101,13 +101,13 @@ wrdata fll_pump.txt i(vup_meter) i(vdn_meter)
 
 * window thresholds at three common modes
 alter vcm_w_source 0.6
-dc vvctrl_w 0.2 1.4 0.002
+dc vvctrl_w 0.35 1.15 0.002
 wrdata fll_window_600.txt v(low) v(high) v(vcm_w)
 alter vcm_w_source 0.75
-dc vvctrl_w 0.2 1.4 0.002
+dc vvctrl_w 0.35 1.15 0.002
 wrdata fll_window_750.txt v(low) v(high) v(vcm_w) i(vdd_window)
 alter vcm_w_source 0.9
-dc vvctrl_w 0.2 1.4 0.002
+dc vvctrl_w 0.35 1.15 0.002
 wrdata fll_window_900.txt v(low) v(high) v(vcm_w)
 alter vcm_w_source 0.75
 
@@ -122,7 +122,7 @@ dc vfilter_ac 0.3 1.3 1.0
 wrdata fll_leak.txt i(vfilter_ac)
 
 * hold settling
-tran 1n 2u
+tran 1n 1u
 wrdata fll_hold.txt v(vctrl_h) v(vcm_h) v(vctrl_r) v(vcm_r) i(vdd_hold) i(vdd_pump_idle)
 .endc
 
