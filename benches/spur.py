@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import amplitude, fll, loop, ngspice, spectrum, spur
+from tobrin_meas import amplitude, fll, loop, ngspice, spur
 from tobrin_meas.edges import crossings, frequency
 from tobrin_meas.waves import segment
 
@@ -39,8 +39,8 @@ SWEEP_CYCLES = 9
 
 # LOCK RUN
 # The ripple is periodic from the first pulses on. The window holds whole periods.
-LOCK_STOP = 6
-LOCK_WINDOW = (3, 6)
+LOCK_STOP = 5
+LOCK_WINDOW = (3, 5)
 
 # Detector-only runs of the corner table drive the tank at the cores' typical amplitude.
 PORT_AMPLITUDE = 1.47

@@ -48,31 +48,33 @@ Before (commit 39e38a7 with the new spur bench):
 | slow with low passives | 534 | 0.904 | 8.69 | 0.437 | 14.60 | 0.0554 | 1.206 |
 | fast with high passives | 312 | 1.012 | 6.03 | 0.450 | 18.15 | 0.0258 | 0.698 |
 
-After:
+After, with the ss_pump steering switches in lvt (ss_pump output switches note):
 
 | run | swing (mV) | h | gm (µS) | duty | R (kΩ) | detector (µA/ps) | detector × R against typical |
 |---|---|---|---|---|---|---|---|
-| typical | 321 | 1.148 | 8.41 | 0.448 | 16.28 | 0.0419 | 1.000 |
-| slow | 301 | 1.060 | 6.59 | 0.436 | 19.50 | 0.0277 | 0.792 |
-| fast | 338 | 1.136 | 9.79 | 0.451 | 13.59 | 0.0511 | 1.021 |
-| slow at -40 °C | 324 | 1.075 | 5.41 | 0.434 | 17.87 | 0.0247 | 0.648 |
-| fast at 125 °C, 1.71 V | 293 | 1.148 | 8.58 | 0.447 | 14.83 | 0.0390 | 0.848 |
-| slow with low passives | 316 | 1.130 | 9.02 | 0.437 | 14.60 | 0.0425 | 0.912 |
-| fast with high passives | 353 | 1.056 | 6.72 | 0.450 | 18.15 | 0.0339 | 0.904 |
+| typical | 321 | 1.148 | 8.50 | 0.448 | 16.28 | 0.0423 | 1.000 |
+| slow | 301 | 1.060 | 6.81 | 0.436 | 19.50 | 0.0286 | 0.809 |
+| fast | 338 | 1.136 | 9.84 | 0.451 | 13.59 | 0.0514 | 1.015 |
+| slow at -40 °C | 324 | 1.075 | 8.78 | 0.434 | 17.87 | 0.0401 | 1.040 |
+| fast at 125 °C, 1.71 V | 293 | 1.148 | 8.65 | 0.447 | 14.83 | 0.0393 | 0.846 |
+| slow with low passives | 316 | 1.130 | 9.36 | 0.437 | 14.60 | 0.0441 | 0.936 |
+| fast with high passives | 353 | 1.056 | 6.75 | 0.450 | 18.15 | 0.0341 | 0.898 |
 
-Typical's detector gain times R stays within 2% of its earlier value (0.681 against 0.670 mV/ps), so the loop's design point does not move. Over the seven runs the product now spans 0.65 to 1.02 of typical (1.58:1), against 0.40 to 1.21 (3.0:1) before. That is not yet the ±8% the gain table needs. Against typical, the terms after the change are:
+Typical's detector gain times R stays within 3% of its earlier value (0.689 against 0.670 mV/ps), so the loop's design point does not move. Over the seven runs the product now spans 0.81 to 1.04 of typical (1.29:1, or ±12% about its middle), against 0.40 to 1.21 (3.0:1) before. That is not yet the ±8% the gain table needs. Against typical, the terms after the change are:
 
 | run | swing | h | gm·R | duty |
 |---|---|---|---|---|
-| slow | 0.937 | 0.924 | 0.939 | 0.974 |
-| fast | 1.054 | 0.990 | 0.973 | 1.006 |
-| slow at -40 °C | 1.010 | 0.937 | 0.707 | 0.969 |
-| fast at 125 °C, 1.71 V | 0.913 | 1.000 | 0.930 | 0.999 |
-| slow with low passives | 0.986 | 0.984 | 0.963 | 0.977 |
-| fast with high passives | 1.098 | 0.920 | 0.891 | 1.004 |
+| slow | 0.937 | 0.924 | 0.960 | 0.974 |
+| fast | 1.054 | 0.990 | 0.967 | 1.006 |
+| slow at -40 °C | 1.010 | 0.937 | 1.134 | 0.969 |
+| fast at 125 °C, 1.71 V | 0.913 | 1.000 | 0.927 | 0.998 |
+| slow with low passives | 0.986 | 0.984 | 0.988 | 0.976 |
+| fast with high passives | 1.098 | 0.920 | 0.885 | 1.004 |
 
-- **Pump gm·R.** The constant-gm bias does not hold the pump's gm·R at the crossings. At slow and cold it is 0.71 of typical, with ib_pump at 12.9 µA, and it was 0.62 before the change. Doubling ib_pump in a trial copy of the bias cell (no file changed) raised it only to 0.79, so the pump current is not the whole cause. This is the largest term left.
-- **Supply.** The swing follows vdd, so every 1.71 V run is about 5% low and every 1.89 V run 5% high. A reference that does not follow the supply would need a bandgap-like voltage, which the bias cell does not have.
+- **Pump gm·R.** It spans 0.885 (fast with high passives) to 1.134 (slow and cold) of typical. Both runs are at -40 °C with high resistors and nearly the same ib_pump (12.6 and 12.9 µA), so the spread comes from the pump's own response to ff and ss devices, not from its bias. Before the switch change, slow and cold read 0.71.
+- **Supply.** The swing follows vdd, so the 1.71 V runs are about 5% low and the 1.89 V runs 5% high. A reference that does not follow the supply would need a bandgap-like voltage, which the bias cell does not have. Taken alone it would not narrow the span, because slow and cold, the highest run, is at 1.71 V.
 - **Held gain.** h falls by 6 to 8% at slow, at slow and cold and at fast with high passives.
+
+The lowest runs, slow and fast at 125 °C with 1.71 V, lose 5 to 9% to each of swing, held gain and pump gm·R together.
 
 h reads above 1 after the change, because the 200 Ω load passes more of the pair's square wave, and the held slope at the zero crossing is steeper than that of a sine of the same peak.
