@@ -96,7 +96,7 @@ set wr_vecnames
 set wr_singlescale
 
 * pump currents over the output range
-dc vvctrl_dc 0.3 1.3 0.05
+dc vvctrl_dc 0.3 1.3 0.1
 wrdata fll_pump.txt i(vup_meter) i(vdn_meter)
 
 * window thresholds at three common modes
@@ -122,7 +122,7 @@ dc vfilter_ac 0.3 1.3 1.0
 wrdata fll_leak.txt i(vfilter_ac)
 
 * hold settling
-tran 1n 1u
+tran 1n 0.6u
 wrdata fll_hold.txt v(vctrl_h) v(vcm_h) v(vctrl_r) v(vcm_r) i(vdd_hold) i(vdd_pump_idle)
 .endc
 

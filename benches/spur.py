@@ -28,19 +28,19 @@ BUFFER_C = 65e-15
 # The squarer's input coupling (100 kOhm, 0.85 pF) settles over about 100 ns. Starting
 # the reference at its steady-state phase lead keeps the sampling edge from drifting.
 REF_PHASE = -0.62         # deg
-EN_AT = 2.25              # reference periods: the tank and the squarer settle first
+EN_AT = 1.25              # reference periods: the tank (0.7 ns time constant) settles first
 
 # DETECTOR SWEEP
 # The tank is driven an eighth of f_ref above 30 f_ref, so the sampling phase moves by an
 # eighth of a cycle each reference period and nine held values cover a turn and more.
 SWEEP_OFFSET = F_REF / 8
-SWEEP_SETTLE = 3
+SWEEP_SETTLE = 2
 SWEEP_CYCLES = 9
 
 # LOCK RUN
 # The ripple is periodic from the first pulses on. The window holds whole periods.
-LOCK_STOP = 5
-LOCK_WINDOW = (3, 5)
+LOCK_STOP = 4
+LOCK_WINDOW = (2, 4)
 
 # Detector-only runs of the corner table drive the tank at the cores' typical amplitude.
 PORT_AMPLITUDE = 1.47
@@ -50,16 +50,17 @@ PORT_CM = 0.75
 # The core starts from rest in low mode at code 8, with vco_loads, both samplers and the
 # pump on the loop_filter cell, all clocked from ref_squarer, and vctrl held at vcm through
 # the first 2 ns. The kick window of two reference periods starts once the amplitude has
-# settled. A transmission gate then puts vctrl on a bench source that ramps to 0.2 V below
-# vcm. The frequency there is read 3.5 to 5 ns after the ramp, while the varactor gates
-# still settle through their 4 ns bias time constant, so Kvco reads below its settled value.
+# settled, which takes until about 12 ns at slow and -40 C. A transmission gate then puts
+# vctrl on a bench source that ramps to 0.2 V below vcm. The frequency there is read 3 to
+# 4.5 ns after the ramp, while the varactor gates still settle through their 4 ns bias
+# time constant, so Kvco reads below its settled value.
 OSC_CODE = 8
 KICK_AT = 1e-9
-KICK_START = 10e-9
+KICK_START = 12.5e-9
 KICK_PERIODS = 2
 KVCO_STEP = -0.2
 KVCO_RAMP = 0.5e-9
-KVCO_DWELL = 5e-9
+KVCO_DWELL = 4.5e-9
 KVCO_MEASURE = 1.5e-9
 KICK_ORDERS = (1, 2)
 DRIFT_DEGREE = 4          # polynomial for the carrier's own drift inside the window
