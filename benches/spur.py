@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import amplitude, fll, loop, ngspice, spur
+from tobrin_meas import amplitude, fll, loop, ngspice, spur, waves
 from tobrin_meas.edges import crossings, frequency
 from tobrin_meas.waves import segment
 
@@ -352,12 +352,18 @@ class Runner:
 
         The kit's cap_var_lvt stops ngspice now and then with `out of range for cosh` on a
         Newton trial, at no event in the deck, and a slightly different step runs through.
+        An overflow in the operating point that gmin stepping then gets past leaves a whole
+        run, which is kept.
         """
         try:
             return ngspice.finish(path, ngspice.start(path, BENCH), BENCH, tables)
         except SystemExit as error:
             if "out of range for cosh" not in str(error):
                 raise
+        kept = whole_run(path, tables)
+        if kept is not None:
+            ngspice.log(BENCH, f"{path.name}: the varactor model overflowed in the operating point only")
+            return kept
         text, count = re.subn(
             r"^tran (\S+) (\S+) 0 (\S+)$",
             lambda match: f"tran {0.975 * float(match[1]):.5g} {match[2]} 0 {0.975 * float(match[3]):.5g}",
@@ -367,6 +373,27 @@ class Runner:
         path.write_text(text)
         ngspice.log(BENCH, f"{path.name} stopped on the varactor model, retrying at a shorter step")
         return ngspice.finish(path, ngspice.start(path, BENCH), BENCH, tables)
+
+
+def whole_run(path, tables):
+    """The tables of a run whose only error came before the transient and that reached its stop
+    time, or None."""
+    log = path.with_suffix(".log")
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    errors = [line for line in text.splitlines() if line.lstrip().startswith("Error")]
+    transient = text.find("Initial Transient Solution")
+    if not errors or transient < 0 or any(text.find(line) > transient for line in errors):
+        return None
+    if not all("out of range for cosh" in line for line in errors) or "ngspice-45 done" not in text:
+        return None
+    stop = re.search(r"^tran \S+ (\S+) 0 \S+$", path.read_text(), flags=re.M)
+    names = [path.with_suffix(".txt")] if tables is None else [path.parent / name for name in tables]
+    if stop is None or not all(name.is_file() for name in names):
+        return None
+    read = [waves.read_table(name) for name in names]
+    if any(table["time"][-1] < 0.999 * float(stop[1]) for table in read):
+        return None
+    return read[0] if tables is None else read
 
 
 # MEASUREMENTS

@@ -123,3 +123,50 @@ def test_bias_loads_leave_out_the_outputs_taken(bench):
     assert "vl_ib_vco ib_vco 0 1.2" in text
     assert "ib_ssa" not in text and "ib_pump" not in text
     assert text.count("\nvl_") == 5
+
+
+# RUNS KEPT AFTER AN OVERFLOW
+
+LOG_OP_OVERFLOW = """Circuit: * tobrin spur bench
+Error: 1019.28 out of range for cosh
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+Initial Transient Solution
+No. of Data Rows : 3
+ngspice-45 done
+"""
+
+
+def write_run(folder, log, stop_reached=True):
+    deck = folder / "oscillator.sp"
+    deck.write_text("* deck\ntran 4e-12 2e-08 0 4e-12\n.end\n")
+    (folder / "oscillator.log").write_text(log)
+    last = 2e-08 if stop_reached else 1.2e-08
+    (folder / "oscillator.txt").write_text(f" time vout\n 0 0.1\n 1e-08 0.2\n {last:g} 0.3\n")
+    return deck
+
+
+def test_overflow_in_the_operating_point_keeps_the_run(bench, tmp_path):
+    table = bench.whole_run(write_run(tmp_path, LOG_OP_OVERFLOW), None)
+    assert table is not None
+    assert table["vout"][-1] == pytest.approx(0.3)
+
+
+def test_overflow_in_the_transient_is_not_kept(bench, tmp_path):
+    log = LOG_OP_OVERFLOW.replace("Initial Transient Solution\n", "Initial Transient Solution\nError: -1592.6 out of range for cosh\n")
+    assert bench.whole_run(write_run(tmp_path, log), None) is None
+
+
+def test_other_errors_are_not_kept(bench, tmp_path):
+    log = LOG_OP_OVERFLOW.replace("Error: 1019.28 out of range for cosh", "Error: singular matrix")
+    assert bench.whole_run(write_run(tmp_path, log), None) is None
+
+
+def test_run_short_of_its_stop_is_not_kept(bench, tmp_path):
+    assert bench.whole_run(write_run(tmp_path, LOG_OP_OVERFLOW, stop_reached=False), None) is None
+
+
+def test_run_without_its_table_is_not_kept(bench, tmp_path):
+    deck = write_run(tmp_path, LOG_OP_OVERFLOW)
+    (tmp_path / "oscillator.txt").unlink()
+    assert bench.whole_run(deck, None) is None
