@@ -50,13 +50,13 @@ PORT_CM = 0.75
 # The core starts from rest in low mode at code 8, with vco_loads, both samplers and the
 # pump on the loop_filter cell, all clocked from ref_squarer, and vctrl held at vcm through
 # the first 2 ns. The kick window of two reference periods starts once the amplitude has
-# settled, which takes until about 12 ns at slow and -40 C. A transmission gate then puts
+# settled, which takes until about 13.5 ns at slow and -40 C. A transmission gate then puts
 # vctrl on a bench source that ramps to 0.2 V below vcm. The frequency there is read 3 to
 # 4.5 ns after the ramp, while the varactor gates still settle through their 4 ns bias
 # time constant, so Kvco reads below its settled value.
 OSC_CODE = 8
 KICK_AT = 1e-9
-KICK_START = 12.5e-9
+KICK_START = 14e-9
 KICK_PERIODS = 2
 KVCO_STEP = -0.2
 KVCO_RAMP = 0.5e-9
