@@ -34,13 +34,13 @@ EN_AT = 1.25              # reference periods: the tank (0.7 ns time constant) s
 # The tank is driven an eighth of f_ref above 30 f_ref, so the sampling phase moves by an
 # eighth of a cycle each reference period and nine held values cover a turn and more.
 SWEEP_OFFSET = F_REF / 8
-SWEEP_SETTLE = 2
+SWEEP_SETTLE = 3
 SWEEP_CYCLES = 9
 
 # LOCK RUN
 # The ripple is periodic from the first pulses on. The window holds whole periods.
-LOCK_STOP = 4
-LOCK_WINDOW = (2, 4)
+LOCK_STOP = 5
+LOCK_WINDOW = (3, 5)
 
 # Detector-only runs of the corner table drive the tank at the cores' typical amplitude.
 PORT_AMPLITUDE = 1.47

@@ -19,10 +19,10 @@ Outputs that no block of a deck takes end in voltage sources at 1.2 V (ib_vco) o
 
 The bench ran four detector runs and two oscillator runs in about 6 CPU minutes. It now runs three decks and a small AC deck:
 
-- **Oscillator run.** The tuning bench's Kvco deck and the kick run are one run. The core starts from rest in low mode at code 8 with vco_loads, both samplers clocked from ref_squarer and ss_pump on the loop_filter cell. The start-up kick comes at 1 ns instead of 3 ns. The kick window is two reference periods from 12.5 ns (see the kick window note), and then a transmission gate of kit devices puts vctrl 0.2 V below vcm for 4.5 ns for Kvco (see the Kvco step note).
+- **Oscillator run.** The tuning bench's Kvco deck and the kick run are one run. The core starts from rest in low mode at code 8 with vco_loads, both samplers clocked from ref_squarer and ss_pump on the loop_filter cell. The start-up kick comes at 1 ns instead of 3 ns. The kick window is two reference periods from 14 ns (see the kick window note), and then a transmission gate of kit devices puts vctrl 0.2 V below vcm for 4.5 ns for Kvco (see the Kvco step note).
 - **Kick sidebands.** Two periods are too short for a windowed DFT, which needs six to keep the carrier's leakage away from the 160 MHz sidebands. The bench now fits the phase of every zero crossing and the peak of every half cycle with a fourth-order polynomial for the carrier's own drift and the first two harmonics of f_ref, and reports half the phase deviation plus half the amplitude modulation, an upper bound of each sideband pair. On the earlier bench's 37.5 ns kick run at typical, a window of two periods from 12 ns read -77.6 dBc where the DFT over six periods read -86.6 dBc. The floor set by the start-up drift is -63 to -73 dBc in the new runs, 18 dB or more inside the -45 dBc row.
-- **Detector sweep.** One run of 11.2 reference periods at 30·f_ref + f_ref/8 replaces the two phase-finding and two gain runs. It gives the lock point, the held slope, the detector gain, the pump offset and the duty, as in the loop bench. The same sweep, run alone with SPUR_DETECTOR_ONLY set in the environment, gives the detector table of the ss_buffer swing note.
-- **Lock run.** Four reference periods at the sweep's lock point, with the ripple read over the last two. The run sits 5.7 to 7.9 ps from the static held zero (see the sweep lock offset note).
+- **Detector sweep.** One run of 12.2 reference periods at 30·f_ref + f_ref/8 replaces the two phase-finding and two gain runs. It gives the lock point, the held slope, the detector gain, the pump offset and the duty, as in the loop bench. The same sweep, run alone with SPUR_DETECTOR_ONLY set in the environment, gives the detector table of the ss_buffer swing note.
+- **Lock run.** Five reference periods at the sweep's lock point, with the ripple read over the last two. The run sits 5.7 to 7.9 ps from the static held zero (see the sweep lock offset note).
 - **Filter.** The loop_filter resistor at the corner, from a one-point-a-decade AC run of the cell alone.
 
 Every deck uses KLU, which took the sweep from 72 to 59 CPU seconds in one comparison at typical.

@@ -34,7 +34,7 @@ Each buffer draws 1.2 mA more than before at typical, so the PLL's typical power
 
 ## Detector gain
 
-The detector terms come from the spur bench's detector sweep, run alone (`SPUR_DETECTOR_ONLY=1` with `signoff sim ... spur`). The tank is driven at 1.47 V differential peak and 0.75 V common mode, 20 MHz above 30·f_ref, with vctrl held at 0.75 V, and the bias cell feeds ss_buffer and ss_pump. The held slope and the detector gain are read at the lock point, as in the loop bench. Swing is the sampler input (differential peak), h the held slope over 2π·f times the swing, gm the detector gain over the held slope and the duty, and R the loop_filter resistor from its admittance at the same corner. Schematic. The tables were made with the sweep enabling the pulser after 2.25 reference periods and settling for three. The bench now enables after 1.25 and settles for two (kick window note).
+The detector terms come from the spur bench's detector sweep, run alone (`SPUR_DETECTOR_ONLY=1` with `signoff sim ... spur`). The tank is driven at 1.47 V differential peak and 0.75 V common mode, 20 MHz above 30·f_ref, with vctrl held at 0.75 V, and the bias cell feeds ss_buffer and ss_pump. The held slope and the detector gain are read at the lock point, as in the loop bench. Swing is the sampler input (differential peak), h the held slope over 2π·f times the swing, gm the detector gain over the held slope and the duty, and R the loop_filter resistor from its admittance at the same corner. Schematic. The tables were made with the pulser enabled after 2.25 reference periods. The bench now enables it after 1.25, and the sweep window still starts after three periods. A trial with two periods of settling read the held slope 14% lower at typical, because the output coupling of ss_buffer (290 fF and 22 kOhm, 6.4 ns) has not settled by then.
 
 Before (commit 39e38a7 with the new spur bench):
 
