@@ -35,18 +35,24 @@ With the bias cell, a 100 ps step took 156 CPU seconds at typical. The 150 ps st
 
 ## Results
 
-Spur and fll benches (`signoff sim signoff/tobrin.toml BENCH --corner ...`), schematic, after the ss_buffer change. CPU is the user time of the bench's ngspice runs (cpu_s).
+Spur and fll benches (`signoff sim signoff/tobrin.toml BENCH --corner ...`, the crossing with `--corner slow --at temp=-40`), schematic, with the ss_buffer and ss_pump changes of this work. CPU is the user time of the bench's ngspice runs (cpu_s), measured while other benches shared the machine.
 
 | figure | typical | slow | fast | slow at -40 °C |
 |---|---|---|---|---|
-| reference spur (dBc), at most -45 | -80.3 | -86.8 | -74.2 | CROSS_REF |
-| kick spur at the output (dBc), at most -45 | -66.6 | -63.2 | -72.5 | CROSS_KICK |
-| vctrl ripple (µV peak) | 259 | 174 | 443 | CROSS_RIPPLE |
-| lock run error (ps) | -6.5 | -5.7 | -7.9 | CROSS_ERR |
-| Kvco, 5 ns after the step (MHz/V) | 119.7 | 84.0 | 141.0 | CROSS_KVCO |
-| detector gain (µA/ps) | 0.0420 | 0.0278 | 0.0511 | CROSS_DET |
-| spur bench CPU (s) | 147 | 146 | 160 | CROSS_CPU |
-| fll rows | all five met | FLL_SLOW_ROWS | FLL_FAST_ROWS | FLL_CROSS_ROWS |
-| fll bench CPU (s) | 107 | FLL_SLOW_CPU | FLL_FAST_CPU | FLL_CROSS_CPU |
+| reference spur (dBc), at most -45 | -79.8 | -86.0 | -73.9 | -81.7 |
+| kick spur at the output (dBc), at most -45 | -83.4 | -94.4 | -84.3 | -51.9 |
+| kick spur at core A's ports (dBc) | -82.7 | -93.9 | -84.9 | -52.3 |
+| vctrl ripple (µV peak) | 270 | 183 | 454 | 303 |
+| lock run error (ps) | -6.9 | -6.2 | -8.1 | -9.3 |
+| Kvco, 3 to 4.5 ns after the step (MHz/V) | 121.5 | 87.7 | 141.5 | 87.3 |
+| detector gain (µA/ps) | 0.0424 | 0.0288 | 0.0513 | 0.0402 |
+| spur bench CPU (s), share 180 | 144 | 159 | 150 | 161 |
+| helper pump charge with the pump off (fC), at most 200 | 10.5 | 16.4 | 5.3 | 9.4 |
+| PFD reports with the pump off, at least 1 | 12 | 9 | 16 | 8 |
+| window misreads, at most 0 | 0 | 0 | 0 | 0 |
+| window offsets (mV), -200 to -80 and 80 to 200 | -136.8 / +135.2 | -127.1 / +127.1 | -144.8 / +142.9 | -118.8 / +117.2 |
+| fll bench CPU (s), share 120 | 103 | 84 | 109 | 81 |
 
-Before the change, the spur bench took 371 CPU seconds at typical on this machine (the same command on commit 39e38a7) and read -86.8 dBc for the reference spur and -86.6 dBc for the kick. The fll bench took 2.7 to 3.3 CPU minutes a corner (fll bench CPU note).
+Every row is met at the three corners and at the crossing. At slow and -40 °C the kick figure is the start-up floor of the fit rather than the kick, because the core's amplitude and frequency still settle through the window there. It stays 6.9 dB inside the row.
+
+Before the change, the spur bench took 371 CPU seconds at typical on this machine (the same command on commit 39e38a7) and read -86.8 dBc for the reference spur and -86.6 dBc for the kick. The fll bench took 2.7 to 3.3 CPU minutes a corner.
