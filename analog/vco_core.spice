@@ -1,17 +1,39 @@
 .subckt vco_core p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vdd vss
 
-* BIAS AND ENABLE
-xmdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76  $ mirror unit for the 100 uA from bias
-xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmenpassn ibias en gtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmenpassp ibias enb gtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmenoff gtail en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwgtail gtail vss 15f  $ wire estimate, to both tails
+* TAIL BIAS AND FILTER
+* The tails and the replica see the mirror through a pole near 80 kHz, far inside the loop bandwidth.
+xmdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ mirror unit for the 100 uA from bias, a fortieth of a tail
+xrtail ibias gtail vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5  $ 98 kOhm, below 100 kOhm so its own noise stays small
+xctail gtail vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF. The mirror input alone moves it 1.3 V in 0.35 us at 75 uA
+xmbypassp ibias bypassb gtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shorts xrtail while the tails come up
+xmbypassn ibias bypass gtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the PMOS alone turns off near the settled gate, 0.8 V
+xmenoff gtail en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tails off within 10 ns, acts on the filtered node
+cwgtail gtail vss 15f  $ wire estimate, to both tails and the replica
 cwibias ibias vss 10f  $ wire estimate
 
+* BYPASS ONE-SHOT
+* Every rising edge of en opens the bypass until xcdelay charges past the inverter threshold, about 1 us.
+* en low empties xcdelay at once, so a mode change gets the full pulse however short the tails-off gap.
+xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmenbufn enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the delay, so the pin sees no resistor
+xmenbufp enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdelay enbuf delay vss sky130_fd_pr__res_xhigh_po w=0.35 l=64  $ 460 kOhm
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, 1.9 us with xrdelay, so the bypass lasts about 1 us
+xmdelayreset delay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdelinvn delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, to limit the crossing current of the slow input
+xmdelinvp delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnandn1 bypassb en nandmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandn2 nandmid delayb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandp1 bypassb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandp2 bypassb delayb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbypinvn bypass bypassb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbypinvp bypass bypassb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwdelay delay vss 5f  $ wire estimate
+cwbypassb bypassb vss 5f  $ wire estimate
+
 * CORE A (p1/p3)
-xmtaila tail_a gtail vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 25 x the diode, 2.5 mA. Short L keeps the enable settling near 5 ns
+xmtaila tail_a gtail vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 40 x the diode. The rails hold the swing, so the frequency follows the current least
 xmna1 p1 p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22  $ wide, so the port common mode stays low
 xmna2 p3 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 xmpa1 p1 p3 tail_a tail_a sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9  $ wide, so the tail keeps some headroom at 1.71 V
@@ -60,7 +82,7 @@ xvara2 vara2 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8
 xrva2 vara2 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8
 
 * CORE B (p2/p4)
-xmtailb tail_b gtail vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 25 x the diode, 2.5 mA. Short L keeps the enable settling near 5 ns
+xmtailb tail_b gtail vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 40 x the diode. The rails hold the swing, so the frequency follows the current least
 xmnb1 p2 p4 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22  $ wide, so the port common mode stays low
 xmnb2 p4 p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 xmpb1 p2 p4 tail_b tail_b sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9  $ wide, so the tail keeps some headroom at 1.71 V
@@ -133,9 +155,9 @@ cwlink14 p4 vss 10f  $ wire estimate, cross-core link
 cwlink23 p3 vss 10f  $ wire estimate, cross-core link
 
 * COMMON-MODE REPLICA
-* Always on. A scaled pair device at its DC current density gives vcm. The varactor gates sit
+* On with the tails. A scaled pair device at its DC current density gives vcm. The varactor gates sit
 * about 0.38 V higher, which puts the middle of the tuning curve at vctrl = vcm.
-xmrepp vvar ibias vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36  $ twice the diode, 200 uA, so vvar recovers within 3 ns
+xmrepp vvar gtail vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ twice the diode, 200 uA, so the vvar offset stays as drawn
 xrvoff vvar vcm vss sky130_fd_pr__res_xhigh_po w=1.41 l=1.47  $ 2.2 kOhm
 xmrepn vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.68 l=0.15 nf=2 ad=1.114 as=2.227 pd=8.26 ps=16.52  $ one pair device over 6.25, at its DC current density
 xcvvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF

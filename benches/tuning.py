@@ -7,6 +7,8 @@ import numpy as np
 from tobrin_meas import ngspice, plots, vco
 from tobrin_meas.edges import frequency
 
+import vco_mode
+
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
 VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
@@ -19,12 +21,13 @@ EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 
 # RANGE DECKS
-# At typical the cores start about 7 ns after enable, and 10 ns after it the
-# frequency is within 1 MHz of its value 4 ns later. A code step settles within
-# 1 ns of its edge, except bit 3 turning on, which then creeps by about 1 MHz/ns.
-RANGE_START = 10e-9
-DWELL = 2e-9               # one code
-RANGE_MEASURE = 1e-9       # last part of each dwell
+# The decks start from the operating point with the tails settled, as at the end of the
+# logic's wait, and a 300 fC kick brings the cores within 2 MHz of their frequency in
+# 3 ns. A code step settles within 0.8 ns of its edge, except bit 3 turning on, which
+# then creeps by about 1 MHz/ns.
+RANGE_START = 3e-9
+DWELL = 1.5e-9             # one code
+RANGE_MEASURE = 0.7e-9     # last part of each dwell
 
 # KVCO DECK
 # Run by the spur bench for the oscillator's gain at its corner.
@@ -43,15 +46,11 @@ DECK = """\
 .include {root}/benches/lib/vco_loads.spice
 
 * SUPPLIES AND BIAS
-* The core has its own source so that its current can be read.
+* The core has its own source so that its current can be read. The bias cell is on from
+* the start, as the start-up sequence enables it 2 us before the cores.
 vdd vdd 0 {vdd}
 vddcore vddcore 0 {vdd}
-iref ibias 0 100u
-icml vdd ibcml 100u
-ibuf vdd ibbuf 100u
-issa vdd ibssa 100u
-issb vdd ibssb 100u
-
+{bias}
 * OSCILLATOR
 xcoil p1 p2 p3 p4 o coil
 xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
@@ -68,7 +67,7 @@ vmodeh modeh0 0 {mode_h}
 vmodel model0 0 {mode_l}
 rmodeh modeh0 mode_h 1k
 rmodel model0 mode_l 1k
-ven en0 0 pwl(0 0 0.2n 0 {edge_end} {vdd})
+ven en0 0 {vdd}
 ren en0 en 1k
 {bits}
 evctrl vsource voffset vcm 0 1
@@ -77,7 +76,7 @@ rvctrl vsource vctrl 100
 cvctrl vctrl 0 2p
 
 * START-UP KICK
-ikick 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)
+ikick 0 p1 {kick}
 
 .options method=trap
 .control
@@ -144,7 +143,7 @@ def deck(env, mode, kind, step=STEP):
     text = DECK.format(
         title=f"{mode} mode, {kind}", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
         vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
-        edge_end=0.2e-9 + EDGE, bits="\n".join(bits),
+        bias=vco_mode.bias(env), kick=vco_mode.kick(), bits="\n".join(bits),
         vctrl_pwl=pwl(steps, kind, [offset for _, offset, _ in steps], RAMP), step=step,
         stop=starts(steps, kind)[-1], data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")

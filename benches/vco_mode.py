@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import time
 from pathlib import Path
 
@@ -22,28 +23,44 @@ F_CLOCK = 160e6
 CLOCK_EDGE = 150e-12
 CLOCK_DELAY = 1.0e-9
 
+# TAILS
+# The tail gate sits behind a pole near 80 kHz, and after every rising edge of en the
+# mirror input alone recharges it, which takes some hundred nanoseconds. A recovery deck
+# runs the core and the bias cell at a coarse step, with en as the logic drives it: low
+# at rest, high at start-up, and low for the nine logic cycles of a mode change. The
+# oscillating decks begin at the mode-change edge, at the moment that deck's tails first
+# carry HANDOVER of the current they settle to, and take the filtered tail gate and the
+# one-shot's delay node from it as initial conditions.
+RECOVERY_STEP = 1e-9
+T_REST = 20e-9             # en falls from the operating point, where the kit's varactor converges
+T_RISE = 320e-9            # start-up edge, with the filtered gate at vdd
+WAIT = 1e-6                # the logic's wait after the tails come on
+GAP = 112.5e-9             # tails off across a mode change, nine cycles at 80 MHz
+T_FALL = T_RISE + WAIT + 0.1e-6
+T_BACK = T_FALL + GAP
+RECOVERY_STOP = T_BACK + WAIT + 0.1e-6
+RECOVERY_EDGE = 200e-12
+HANDOVER = 0.9
+SETTLED = 0.98             # of the final tail current, within the wait
+
 # TIMING
-# The first kick, 4 ns after a tails-on edge, starts the cores. At the slow corner
-# they reach full swing and a steady port pattern within 9 ns of the edge, so each
-# window opens 10 ns after its edge.
-T_EN = 0.3e-9
-SETTLE = 10e-9
-# The window must hold four bins of the Blackman-Harris transform between the
-# carrier and the other-resonance band. The resonances lie 210 to 220 MHz apart,
-# and at the slow corner the band began 166 MHz from the carrier after a mode
-# change, which needs 24 ns.
+# A 300 fC kick at 0.3 ns brings the cores near full swing within 1 ns, so each window
+# opens 4 ns in. The window must hold four bins of the Blackman-Harris transform between
+# the carrier and the other-resonance band. The resonances lie 210 to 220 MHz apart,
+# and at the slow corner the band began 166 MHz from the carrier after a mode change,
+# which needs 24 ns.
+T_KICK = 0.3e-9
+KICK = 2e-3                # A peak, 300 fC
+KICK_WIDTH = 300e-12
+SETTLE = 4e-9
 WINDOW = 26e-9
-# Tails off for 12.63 ns with the mode change in the middle, and the cores die
-# away within 4 ns. A 25 ns gap had been kept because ngspice stopped at the
-# tails-on edge after 10 ns off, but it stopped after 25 ns off as well (edges at
-# 59.3 and 59.302 ns, typical), and ran through edges 12.63 ns after the off edge.
-GAP = 12.63e-9
+# After the window the tails go off, and the mode switches change 6.3 ns later, as the
+# logic's Switch state follows TailsOff. The cores must have died away by then.
+T_OFF = SETTLE + WINDOW
 EN_EDGE = 200e-12
-T_OFF = T_EN + SETTLE + WINDOW + 2e-12    # edge times as run
-T_SWITCH = T_OFF + GAP / 2
-T_ON = T_OFF + GAP
-T_STOP = T_ON + SETTLE + WINDOW
-KICK_DELAYS = (4.07e-9, 8.11e-9)
+T_SWITCH = T_OFF + 6.3e-9
+T_STOP = T_SWITCH + 1e-9
+RESIDUAL = 0.5e-9          # swing read just before the switch
 RATIO = 1.045              # mode ratio, used only when the two starts agree
 BAND = 0.008               # other-resonance search, +- 0.8% around its estimate
 
@@ -54,15 +71,12 @@ COMMON = """\
 .include {root}/benches/lib/vco_loads.spice
 
 * SUPPLIES AND BIAS
-* The core has its own source so that its current can be read.
+* The core has its own source so that its current can be read. The bias cell is on from
+* the start, as the start-up sequence enables it 2 us before the cores.
 vdd vdd 0 {vdd}
 vddcore vddcore 0 {vdd}
-iref ibias 0 100u
-icml vdd ibcml 100u
-ibuf vdd ibbuf 100u
-issa vdd ibssa 100u
-issb vdd ibssb 100u
-
+{bias}
+{handover}
 * OSCILLATOR AND LOADS
 xcoil p1 p2 p3 p4 o coil
 xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
@@ -77,6 +91,62 @@ chold vctrl 0 20p
 {bits}
 """
 
+BIAS = """\
+{include}ibiasen 0 biasen {high}
+rbiasen biasen 0 1k
+xbias biasen ibias ibcml ibpump ibfll ibbuf ibssa ibssb vdd 0 bias
+* The pump and helper outputs feed no block here, so each ends in a load near its
+* operating voltage.
+rpump ibpump 0 10k
+rfll ibfll 0 10k
+"""
+
+RECOVERY = """\
+* tobrin oscillator tails, start-up and mode change
+.include {header}
+.include {netlist}
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
+{bias}
+* CORE WITHOUT LOADS
+* The ports of each core are tied, so the cores stay at rest at the coarse step and their
+* supply carries the tail current. At rest both ports of a core sit at one voltage, so the
+* ties carry no current.
+xcoil p1 p2 p3 p4 o coil
+rtiea p1 p3 10
+rtieb p2 p4 10
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
+rhold vcm vctrl 1k
+chold vctrl 0 20p
+{bits}
+imodeh 0 mode_h {high}
+imodel 0 mode_l 0
+rmodeh mode_h 0 1k
+rmodel mode_l 0 1k
+ien 0 en pwl(0 {high} {t_rest} {high} {t_rest_end} 0 {t_rise} 0 {t_rise_end} {high} {t_fall} {high} {t_fall_end} 0 {t_back} 0 {t_back_end} {high})
+ren en 0 1k
+
+* The first direct iteration of the operating point overflows cosh in the varactor model
+* without the loads, so the solution begins with gmin stepping.
+.options method=trap noopiter
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+let supply = i(vddcore)
+let gate = v(xcore.gtail)
+let delay = v(xcore.delay)
+let bypass = {vdd} - v(xcore.bypassb)
+linearize supply gate delay bypass
+wrdata {data} supply gate delay bypass
+quit
+.endc
+.end
+"""
+
 TRANSIENT = """\
 * tobrin oscillator modes, {first} mode first
 {common}
@@ -89,13 +159,10 @@ imodeh 0 mode_h pwl(0 {mode_h} {t_switch} {mode_h} {t_switch_end} {mode_l})
 imodel 0 mode_l pwl(0 {mode_l} {t_switch} {mode_l} {t_switch_end} {mode_h})
 rmodeh mode_h 0 1k
 rmodel mode_l 0 1k
-ien 0 en pwl(0 0 {t_en} 0 {t_en_end} {high} {t_off} {high} {t_off_end} 0 {t_on} 0 {t_on_end} {high})
+ien 0 en pwl(0 {high} {t_off} {high} {t_off_end} 0)
 ren en 0 1k
 
-* START-UP KICKS
-* Two 5 fC kicks after each tails-on edge stand in for noise. They reach both
-* modes alike. The tails come up more slowly at the slow corner, and a kick that
-* arrives before they do dies away.
+* START-UP KICK
 ikick 0 p1 {kick}
 
 .options method=trap
@@ -120,8 +187,6 @@ quit
 """
 
 
-
-
 CLOCKS_HELD = """\
 * SAMPLER CLOCKS, HELD WITH THE MAIN SAMPLERS TRACKING
 iclk 0 clk {high}
@@ -139,12 +204,34 @@ rclkb clkb 0 50
 """
 
 
-def common(env):
+def bias_include(netlist, root=ROOT):
+    """.include line for the bias cell when the bench's netlist does not define it."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\s*\.subckt\s+bias\s", text, re.IGNORECASE | re.MULTILINE):
+        return ""
+    return f".include {root}/analog/bias.spice\n"
+
+
+def bias(env):
+    """Bias cell, enabled from the start, with its currents named as the benches use them."""
+    return BIAS.format(include=bias_include(env["NETLIST"]), high=f"{float(env['VDD']) / 1e3:g}")
+
+
+def bank(env):
     vdd = float(env["VDD"])
-    bits = "\n".join(f"ib{bit} 0 b{bit} {vdd / 1e3 * ((CODE >> bit) & 1):g}\nrb{bit} b{bit} 0 1k"
-                      for bit in range(4))
-    return COMMON.format(header=env["HEADER"], netlist=env["NETLIST"], root=ROOT, vdd=vdd,
-                         bits=bits)
+    return "\n".join(f"ib{bit} 0 b{bit} {vdd / 1e3 * ((CODE >> bit) & 1):g}\nrb{bit} b{bit} 0 1k"
+                     for bit in range(4))
+
+
+def common(env, start=None):
+    """Shared deck text. start holds the initial tail gate and delay node voltages, or None
+    to start from the operating point with the tails settled."""
+    handover = ""
+    if start is not None:
+        handover = (f"* TAILS COMING UP AFTER A MODE CHANGE\n"
+                    f".ic v(xcore.gtail)={start['gate']:.5g} v(xcore.delay)={start['delay']:.5g}\n")
+    return COMMON.format(header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
+                         vdd=float(env["VDD"]), bias=bias(env), handover=handover, bits=bank(env))
 
 
 def clocks(env, running):
@@ -163,31 +250,86 @@ def write(env, name, text):
     return path
 
 
-def kick(edges=None):
-    """PWL of 100 uA, 50 ps kicks after each tails-on edge."""
+def kick(times=(T_KICK,), peak=KICK, width=KICK_WIDTH):
+    """PWL of triangular current pulses, each of charge peak * width / 2."""
     points = ["0 0"]
-    for edge in edges or (T_EN, T_ON):
-        for delay in KICK_DELAYS:
-            at = edge + delay
-            points += [f"{at:.6g} 0", f"{at + 50e-12:.6g} 100u", f"{at + 100e-12:.6g} 0"]
+    for at in times:
+        points += [f"{at:.6g} 0", f"{at + width / 2:.6g} {peak:g}", f"{at + width:.6g} 0"]
     return f"pwl({' '.join(points)})"
 
 
-def windows():
-    """(start, stop) of the settled window after each tails-on edge."""
-    return ((T_OFF - WINDOW, T_OFF), (T_STOP - WINDOW, T_STOP))
+# RECOVERY
+
+def recovery_deck(env, stop=RECOVERY_STOP):
+    high = f"{float(env['VDD']) / 1e3:g}"
+    text = RECOVERY.format(
+        header=env["HEADER"], netlist=env["NETLIST"], vdd=float(env["VDD"]), bias=bias(env),
+        bits=bank(env), high=high, t_rest=f"{T_REST:.6g}", t_rest_end=f"{T_REST + RECOVERY_EDGE:.6g}", t_rise=f"{T_RISE:.6g}", t_rise_end=f"{T_RISE + RECOVERY_EDGE:.6g}",
+        t_fall=f"{T_FALL:.6g}", t_fall_end=f"{T_FALL + RECOVERY_EDGE:.6g}", t_back=f"{T_BACK:.6g}",
+        t_back_end=f"{T_BACK + RECOVERY_EDGE:.6g}", step=RECOVERY_STEP, stop=f"{stop:.6g}",
+        data="tails.txt")
+    return write(env, "tails", text)
 
 
-def deck(env, first, step=STEP):
+def first_reach(t, value, start, level):
+    """First time at or after start at which value reaches level (rising), or raises."""
+    t, value = np.asarray(t, float), np.asarray(value, float)
+    if t.size < 2 or t.size != value.size or not np.all(np.isfinite(value)):
+        raise ValueError("garbled waveform")
+    after = np.flatnonzero((t >= start) & (value >= level))
+    if after.size == 0:
+        raise ValueError(f"never reaches {level:g} after {start:g} s")
+    index = after[0]
+    if index == 0 or t[index - 1] < start:
+        return float(t[index])
+    t0, t1, v0, v1 = t[index - 1], t[index], value[index - 1], value[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def high_time(t, value, level, start, stop):
+    """Total time within [start, stop] during which value lies above level."""
+    t, value = np.asarray(t, float), np.asarray(value, float)
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise ValueError("no samples in the interval")
+    times, above = t[inside], value[inside] > level
+    return float(np.sum(np.diff(times)[above[:-1]]))
+
+
+EDGES = {"startup": (T_RISE, T_FALL), "change": (T_BACK, RECOVERY_STOP)}
+
+
+def tails(table, vdd, names=("startup", "change")):
+    """Tail recovery figures after each named edge, and the handover state of the last."""
+    t, current = table["time"], -table["supply"]
+    figures, state = {}, None
+    for name in names:
+        edge, end = EDGES[name]
+        final = float(np.mean(current[(t > end - 50e-9) & (t <= end)]))
+        if not final > 0:
+            raise ValueError(f"no tail current after the {name} edge")
+        at = first_reach(t, current, edge, HANDOVER * final)
+        figures[f"{name}_tail_on_ns"] = 1e9 * (at - edge)
+        figures[f"{name}_tail_settled_ns"] = 1e9 * (first_reach(t, current, edge, SETTLED * final) - edge)
+        wait = (t >= edge + WAIT - 5e-9) & (t <= edge + WAIT)
+        figures[f"{name}_tail_at_wait_pct"] = 100 * float(np.mean(current[wait])) / final
+        figures[f"{name}_bypass_ns"] = 1e9 * high_time(t, table["bypass"], vdd / 2, edge, end)
+        state = {"time": at, "edge": edge, "gate": float(np.interp(at, t, table["gate"])),
+                 "delay": float(np.interp(at, t, table["delay"]))}
+    off = (t > T_REST + 50e-9) & (t < T_RISE)
+    figures["core_off_ua"] = 1e6 * float(np.max(current[off]))
+    return figures, state
+
+
+def deck(env, first, start, step=STEP):
     vdd = float(env["VDD"])
     high = f"{vdd / 1e3:g}"
     mode_h, mode_l = (high, 0) if first == "high" else (0, high)
     text = TRANSIENT.format(
-        first=first, common=common(env), clocks=clocks(env, SAMPLER_CLOCKED), high=high,
+        first=first, common=common(env, start), clocks=clocks(env, SAMPLER_CLOCKED), high=high,
         mode_h=mode_h, mode_l=mode_l, t_switch=f"{T_SWITCH:.6g}",
-        t_switch_end=f"{T_SWITCH + 50e-12:.6g}", t_en=f"{T_EN:.6g}",
-        t_en_end=f"{T_EN + 50e-12:.6g}", t_off=f"{T_OFF:.6g}", t_off_end=f"{T_OFF + EN_EDGE:.6g}",
-        t_on=f"{T_ON:.6g}", t_on_end=f"{T_ON + EN_EDGE:.6g}", kick=kick(), step=step,
+        t_switch_end=f"{T_SWITCH + 50e-12:.6g}", t_off=f"{T_OFF:.6g}",
+        t_off_end=f"{T_OFF + EN_EDGE:.6g}", kick=kick(), step=step,
         stop=f"{T_STOP:.6g}", data=f"modes_{first}.txt")
     return write(env, f"modes_{first}", text)
 
@@ -203,6 +345,12 @@ def run(build, bench):
     return ngspice.finish(path, ngspice.start(path, bench), bench)
 
 
+def recover(env, bench, names=("startup", "change")):
+    """Run the recovery deck up to the end of the last named edge's wait, and return its
+    figures and the handover state."""
+    path = recovery_deck(env, EDGES[names[-1]][1])
+    table = ngspice.finish(path, ngspice.start(path, bench), bench)
+    return tails(table, float(env["VDD"]), names)
 
 
 def running(table, begin, end, resonances):
@@ -241,54 +389,57 @@ def main():
     ngspice.prepare(env["DIR"])
     clock = time.time()
 
-    tables = {first: run(lambda step, first=first: deck(env, first, step), "vco_mode")
+    # TAILS
+    # A start-up and a mode change begin alike: the logic's nine-cycle gap pulls the
+    # filtered gate to vdd, as at rest. Each oscillating deck therefore stands for both.
+    figures, start = recover(env, "vco_mode")
+    tables = {first: run(lambda step, first=first: deck(env, first, start, step), "vco_mode")
               for first in ("high", "low")}
 
     # SETTLED WINDOWS
-    windows_by_start = {}
-    for first in ("high", "low"):
-        second = "low" if first == "high" else "high"
-        table = tables[first]
-        (rest_begin, rest_end), (change_begin, change_end) = windows()
-        windows_by_start[(first, "rest")] = (table, rest_begin, rest_end)
-        windows_by_start[(second, "change")] = (table, change_begin, change_end)
-        if first == "high":
-            late = (table["time"] > rest_begin) & (table["time"] < rest_end)
-            supply_ma = -1e3 * np.mean(table["supply"][late])
-            vcm = float(np.mean(table["vcm_out"][late]))
-
-    # RESONANCES
-    # The two starts from rest give one frequency each. The higher one is the
-    # high-mode resonance whichever control closed its switches, so a swapped
-    # control shows as a start in the wrong mode. Two equal frequencies mean one
-    # start is wrong, and then neither can be trusted.
-    rests = sorted(running(*windows_by_start[(mode, "rest")], None)[0] for mode in ("high", "low"))
+    begin, end = SETTLE, T_OFF
+    rests = sorted(running(tables[mode], begin, end, None)[0] for mode in ("high", "low"))
     resonances = {"low": rests[0], "high": rests[1]}
     separate = rests[1] > rests[0] * (1 + 3 * BAND)
     if not separate:
         resonances["high"] = resonances["low"] * RATIO
-    results = {key: segment(table, key[0], begin, end, resonances)
-               for key, (table, begin, end) in windows_by_start.items()}
+    results = {mode: segment(tables[mode], mode, begin, end, resonances) for mode in ("high", "low")}
     if not separate:
         for result in results.values():
             result["start"] = 0
 
+    # The old mode must be gone before the switches change.
+    residual = max(amplitude.swing_pp(table["time"], table["vp1"] - table["vp3"],
+                                      T_SWITCH - RESIDUAL, T_SWITCH) for table in tables.values())
+    table = tables["high"]
+    late = (table["time"] > begin) & (table["time"] < end)
+    supply_ma = -1e3 * np.mean(table["supply"][late])
+    vcm = float(np.mean(table["vcm_out"][late]))
+
     for mode in ("high", "low"):
-        rest, change = results[(mode, "rest")], results[(mode, "change")]
-        print(f"{mode}_start = {rest['start']}")
-        print(f"{mode}_other_dbc = {max(rest['other_dbc'], change['other_dbc']):.2f}")
-        print(f"{mode}_sync_deg = {max(rest['sync_deg'], change['sync_deg']):.3f}")
-        print(f"{mode}_f_ghz = {rest['frequency'] / 1e9:.4f}")
-        print(f"{mode}_port_mvppd = {min(rest['port_mvpp'], change['port_mvpp']):.0f}")
-    print(f"change_start = {int(results[('high', 'change')]['start'] and results[('low', 'change')]['start'])}")
+        result = results[mode]
+        print(f"{mode}_start = {result['start']}")
+        print(f"{mode}_other_dbc = {result['other_dbc']:.2f}")
+        print(f"{mode}_sync_deg = {result['sync_deg']:.3f}")
+        print(f"{mode}_f_ghz = {result['frequency'] / 1e9:.4f}")
+        print(f"{mode}_port_mvppd = {result['port_mvpp']:.0f}")
+    change = int(results["high"]["start"] and results["low"]["start"]
+                 and figures["change_tail_at_wait_pct"] >= 100 * SETTLED and 1e3 * residual < 100)
+    print(f"change_start = {change}")
     print(f"out_swing_mvpp = {min(result['swing_mvpp'] for result in results.values()):.1f}")
     print(f"mode_ratio = {rests[1] / rests[0]:.4f}")
     print(f"core_supply_ma = {supply_ma:.3f}")
     print(f"vcm_v = {vcm:.4f}")
-    for (mode, how), result in results.items():
-        ngspice.log("vco_mode", f"{mode} mode from {how}: {result['frequency'] / 1e9:.4f} GHz, "
+    print(f"switch_residual_mvppd = {1e3 * residual:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    print(f"cpu_s = {ngspice.children_cpu():.1f}")
+    for mode, result in results.items():
+        ngspice.log("vco_mode", f"{mode} mode: {result['frequency'] / 1e9:.4f} GHz, "
             f"start {result['start']}, other {result['other_dbc']:.1f} dBc, "
             f"sync {result['sync_deg']:.2f} deg, out {result['swing_mvpp']:.0f} mVppd")
+    ngspice.log("vco_mode", f"decks start at {1e9 * (start['time'] - T_BACK):.1f} ns after the mode-change "
+                f"edge, gate {start['gate']:.4f} V, delay {start['delay']:.4f} V")
     ngspice.log("vco_mode", f"{time.time() - clock:.0f} s wall")
 
 

@@ -13,9 +13,13 @@ import vco_mode
 # sampler tracking.
 SAMPLER_CLOCKED = True
 
-# At the slow corner both modes reach full swing and a steady port pattern within
-# 9 ns of enable, from the first kick, so the window ends 16 ns after it.
-T_STOP = 16e-9
+# The decks begin where the recovery deck's tails first reach 90% of their current after
+# the start-up edge. Two 5 fC kicks stand in for noise. At typical both modes reach full
+# swing within 1.5 ns of the first, and the window ends 7 ns in.
+KICKS = (0.3e-9, 2.3e-9)
+KICK = 100e-6              # A peak, 5 fC
+KICK_WIDTH = 100e-12
+T_STOP = 7e-9
 WINDOW = 4e-9              # about 20 cycles, every one of which must show the selected mode
 MIN_SWING = 0.5            # V differential peak to peak on core A, below which the core has not started
 
@@ -28,7 +32,7 @@ imodeh 0 mode_h {mode_h}
 imodel 0 mode_l {mode_l}
 rmodeh mode_h 0 1k
 rmodel mode_l 0 1k
-ien 0 en pwl(0 0 {t_en} 0 {t_en_end} {high})
+ien 0 en {high}
 ren en 0 1k
 
 * START-UP KICKS
@@ -53,15 +57,14 @@ quit
 """
 
 
-def deck(env, mode, step=vco_mode.STEP):
+def deck(env, mode, start, step=vco_mode.STEP):
     vdd = float(env["VDD"])
     high = f"{vdd / 1e3:g}"
     mode_h, mode_l = (high, 0) if mode == "high" else (0, high)
     name = f"start_{mode}"
     text = DECK.format(
-        mode=mode, common=vco_mode.common(env), clocks=vco_mode.clocks(env, SAMPLER_CLOCKED),
-        high=high, mode_h=mode_h, mode_l=mode_l, t_en=vco_mode.T_EN,
-        t_en_end=vco_mode.T_EN + 50e-12, kick=vco_mode.kick((vco_mode.T_EN,)),
+        mode=mode, common=vco_mode.common(env, start), clocks=vco_mode.clocks(env, SAMPLER_CLOCKED),
+        high=high, mode_h=mode_h, mode_l=mode_l, kick=vco_mode.kick(KICKS, KICK, KICK_WIDTH),
         step=step, stop=T_STOP, data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
@@ -92,8 +95,10 @@ def main():
     ngspice.prepare(env["DIR"])
     clock = time.time()
 
+    figures, start = vco_mode.recover(env, "vco_start", ("startup",))
     modes = ("high", "low")
-    tables = [vco_mode.run(lambda step, mode=mode: deck(env, mode, step), "vco_start") for mode in modes]
+    tables = [vco_mode.run(lambda step, mode=mode: deck(env, mode, start, step), "vco_start")
+              for mode in modes]
     results = {mode: measure(table, mode) for mode, table in zip(modes, tables)}
 
     for mode in modes:
@@ -102,6 +107,9 @@ def main():
         print(f"{mode}_port_mvppd = {1e3 * result['swing']:.0f}")
         if np.isfinite(result["frequency"]):
             print(f"{mode}_f_ghz = {result['frequency'] / 1e9:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    print(f"cpu_s = {ngspice.children_cpu():.1f}")
     for mode in modes:
         result = results[mode]
         ngspice.log("vco_start", f"{mode} mode selected: runs in {result['mode'] or 'no clear'} mode, "

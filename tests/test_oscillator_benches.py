@@ -1,0 +1,120 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import vco_mode  # noqa: E402
+
+VDD = 1.8
+
+
+def recovery_table(rise_ns=300.0, tau_ns=100.0, bypass_ns=900.0, step=1e-9):
+    """Tail current that is off at rest and comes back as 1 - exp(-t/tau) after each edge."""
+    t = np.arange(0.0, vco_mode.RECOVERY_STOP, step)
+    current = np.full_like(t, 1e-4)
+    bypass = np.zeros_like(t)
+    gate = np.full_like(t, VDD)
+    for edge, end in vco_mode.EDGES.values():
+        after = (t >= edge + rise_ns * 1e-9) & (t < end)
+        since = t[after] - edge - rise_ns * 1e-9
+        current[after] = 1e-4 + 4e-3 * (1 - np.exp(-since / (tau_ns * 1e-9)))
+        bypass[(t >= edge) & (t < edge + bypass_ns * 1e-9)] = VDD
+        gate[after] = 0.54 + 1.26 * np.exp(-since / (tau_ns * 1e-9))
+    current[t < vco_mode.T_REST] = 4.1e-3
+    return {"time": t, "supply": -current, "gate": gate, "delay": t / t[-1], "bypass": bypass}
+
+
+# FIRST CROSSING
+
+def test_first_reach_interpolates():
+    t = np.linspace(0.0, 10.0, 11)
+    assert vco_mode.first_reach(t, t, 2.5, 4.5) == pytest.approx(4.5)
+
+
+def test_first_reach_ignores_crossings_before_start():
+    t = np.linspace(0.0, 10.0, 101)
+    value = np.where(t < 2, 1.0, 0.0) + np.where(t > 6, 1.0, 0.0)
+    assert vco_mode.first_reach(t, value, 3.0, 0.5) == pytest.approx(6.0, abs=0.11)
+
+
+def test_first_reach_fails_when_never_reached():
+    t = np.linspace(0.0, 10.0, 11)
+    with pytest.raises(ValueError):
+        vco_mode.first_reach(t, 0.1 * t, 0.0, 5.0)
+    with pytest.raises(ValueError):
+        vco_mode.first_reach(t, np.full(11, np.nan), 0.0, 0.5)
+    with pytest.raises(ValueError):
+        vco_mode.first_reach(t, t[:5], 0.0, 0.5)
+
+
+def test_high_time_counts_only_the_interval():
+    t = np.linspace(0.0, 10.0, 1001)
+    value = ((t > 2) & (t < 5)).astype(float)
+    assert vco_mode.high_time(t, value, 0.5, 0.0, 10.0) == pytest.approx(3.0, abs=0.02)
+    assert vco_mode.high_time(t, value, 0.5, 4.0, 10.0) == pytest.approx(1.0, abs=0.02)
+    with pytest.raises(ValueError):
+        vco_mode.high_time(t, value, 0.5, 20.0, 30.0)
+
+
+# TAIL RECOVERY
+
+def test_tails_known_recovery():
+    figures, state = vco_mode.tails(recovery_table(rise_ns=300.0, tau_ns=100.0), VDD)
+    on = 300.0 + 100.0 * np.log(4.0 / (4.1 - 0.9 * 4.1))
+    for name in ("startup", "change"):
+        assert figures[f"{name}_tail_on_ns"] == pytest.approx(on, abs=3.0)
+        assert figures[f"{name}_bypass_ns"] == pytest.approx(900.0, abs=2.0)
+        assert figures[f"{name}_tail_at_wait_pct"] == pytest.approx(100.0, abs=0.5)
+    assert state["edge"] == vco_mode.T_BACK
+    assert state["time"] - state["edge"] == pytest.approx(on * 1e-9, abs=3e-9)
+    assert state["gate"] < VDD
+
+
+def test_tails_slow_recovery_shows_at_the_wait():
+    quick, _ = vco_mode.tails(recovery_table(tau_ns=50.0), VDD)
+    slow, _ = vco_mode.tails(recovery_table(tau_ns=200.0), VDD)
+    assert slow["change_tail_on_ns"] > 2.5 * (quick["change_tail_on_ns"] - 300.0)
+    assert slow["change_tail_at_wait_pct"] < quick["change_tail_at_wait_pct"]
+
+
+def test_tails_start_up_only():
+    figures, state = vco_mode.tails(recovery_table(), VDD, ("startup",))
+    assert "change_tail_on_ns" not in figures
+    assert state["edge"] == vco_mode.T_RISE
+
+
+def test_tails_without_current_fails():
+    table = recovery_table()
+    table["supply"] = np.zeros_like(table["supply"])
+    with pytest.raises(ValueError):
+        vco_mode.tails(table, VDD)
+
+
+# BIAS CELL
+
+def test_bias_included_when_the_netlist_lacks_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_core p1 p2\n.ends vco_core\n.subckt biasx a b\n.ends biasx\n")
+    assert vco_mode.bias_include(netlist, Path("/root")) == ".include /root/analog/bias.spice\n"
+
+
+def test_bias_not_included_twice(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.SUBCKT bias en ib_vco vdd vss\n.ends bias\n")
+    assert vco_mode.bias_include(netlist) == ""
+
+
+def test_bias_include_fails_without_netlist(tmp_path):
+    with pytest.raises(OSError):
+        vco_mode.bias_include(tmp_path / "missing.spice")
+
+
+def test_kick_charge():
+    text = vco_mode.kick((1e-9, 5e-9), 2e-3, 300e-12)
+    values = [float(field) for field in text[4:-1].split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    assert np.trapezoid(currents, times) == pytest.approx(600e-15, rel=1e-6)
+    assert np.all(np.diff(times) > 0)
