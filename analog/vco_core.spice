@@ -7,13 +7,13 @@ xrtail ibias gtail vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5  $ 98 kOhm, belo
 xctail gtail vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF. The mirror input alone moves it 1.3 V in 0.35 us at 75 uA
 xmbypassp ibias bypassb gtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shorts xrtail while the tails come up
 xmbypassn ibias bypass gtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the PMOS alone turns off near the settled gate, 0.8 V
-xmenoff gtail en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tails off within 10 ns, acts on the filtered node
+xmenoff gtail en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ acts on the filtered node, and lifts xctail 0.5 V within 3 ns, so the tails are off before the switch
 cwgtail gtail vss 15f  $ wire estimate, to both tails and the replica
 cwibias ibias vss 10f  $ wire estimate
 
 * BYPASS ONE-SHOT
 * Every rising edge of en opens the bypass until xcdelay charges past the inverter threshold, about 1 us.
-* en low empties xcdelay at once, so a mode change gets the full pulse however short the tails-off gap.
+* en low empties xcdelay within 20 ns, so every mode change gets the full pulse.
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmenbufn enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the delay, so the pin sees no resistor
