@@ -23,11 +23,11 @@ RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 # RANGE DECKS
 # The decks start from the operating point with the tails settled, as at the end of the
 # logic's wait, and a 300 fC kick brings the cores within 2 MHz of their frequency in
-# 3 ns. A code step settles within 0.8 ns of its edge, except bit 3 turning on, which
-# then creeps by about 1 MHz/ns.
-RANGE_START = 3e-9
-DWELL = 1.5e-9             # one code
-RANGE_MEASURE = 0.7e-9     # last part of each dwell
+# 3 ns. A code step settles within 10 MHz by 0.4 ns after its edge, except bit 3 turning
+# on, which then creeps by about 1 MHz/ns.
+RANGE_START = 2.5e-9
+DWELL = 1.35e-9            # one code
+RANGE_MEASURE = 0.65e-9    # last part of each dwell
 
 # KVCO DECK
 # Run by the spur bench for the oscillator's gain at its corner.
@@ -78,7 +78,9 @@ cvctrl vctrl 0 2p
 * START-UP KICK
 ikick 0 p1 {kick}
 
-.options method=trap
+* The first direct iteration of the operating point can overflow cosh in the varactor
+* model, so the solution begins with gmin stepping.
+.options method=trap noopiter
 .control
 set num_threads=1
 set wr_vecnames
@@ -234,6 +236,7 @@ def main():
     print(f"amplitude_max_mvppd = {1e3 * max(amplitudes):.0f}")
     print(f"vcm_v = {vcm:.4f}")
     print(f"core_supply_ma = {1e3 * current:.3f}")
+    print(f"cpu_s = {ngspice.children_cpu():.1f}")
 
     name = f"tuning_{env['CORNER']}.png"
     plot(Path(env["DIR"]) / name, tuning)

@@ -128,8 +128,6 @@ rmodel mode_l 0 1k
 ien 0 en pwl(0 {high} {t_rest} {high} {t_rest_end} 0 {t_rise} 0 {t_rise_end} {high} {t_fall} {high} {t_fall_end} 0 {t_back} 0 {t_back_end} {high})
 ren en 0 1k
 
-* The first direct iteration of the operating point overflows cosh in the varactor model
-* without the loads, so the solution begins with gmin stepping.
 .options method=trap noopiter
 .control
 set num_threads=1
@@ -165,7 +163,9 @@ ren en 0 1k
 * START-UP KICK
 ikick 0 p1 {kick}
 
-.options method=trap
+* The first direct iteration of the operating point can overflow cosh in the varactor
+* model, so the solution begins with gmin stepping.
+.options method=trap noopiter
 .control
 set num_threads=1
 set wr_vecnames

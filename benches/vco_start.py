@@ -38,7 +38,9 @@ ren en 0 1k
 * START-UP KICKS
 ikick 0 p1 {kick}
 
-.options method=trap
+* The first direct iteration of the operating point can overflow cosh in the varactor
+* model, so the solution begins with gmin stepping.
+.options method=trap noopiter
 .control
 set num_threads=1
 set wr_vecnames
