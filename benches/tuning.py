@@ -26,8 +26,8 @@ RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 # 3 ns. A code step settles within 10 MHz by 0.4 ns after its edge, except bit 3 turning
 # on, which then creeps by about 1 MHz/ns.
 RANGE_START = 2.5e-9
-DWELL = 1.35e-9            # one code
-RANGE_MEASURE = 0.65e-9    # last part of each dwell
+DWELL = 1.4e-9             # one code
+RANGE_MEASURE = 0.75e-9    # last part of each dwell, three periods at the lowest frequency
 
 # KVCO DECK
 # Run by the spur bench for the oscillator's gain at its corner.
