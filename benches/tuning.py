@@ -23,10 +23,10 @@ RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 # RANGE DECKS
 # The decks start from the operating point with the tails settled, as at the end of the
 # logic's wait, and a 300 fC kick brings the cores within 2 MHz of their frequency in
-# 3 ns. A code step settles within 10 MHz by 0.4 ns after its edge, except bit 3 turning
-# on, which then creeps by about 1 MHz/ns.
-RANGE_START = 2.5e-9
-DWELL = 1.4e-9             # one code
+# 2 ns. The codes run from 15 down, because bit 3 turning on settles slowest (its bank
+# nodes fall from vdd through a minimum pull-down) and so turns on only at the start.
+RANGE_START = 2e-9
+DWELL = 1.3e-9             # one code
 RANGE_MEASURE = 0.75e-9    # last part of each dwell, three periods at the lowest frequency
 
 # KVCO DECK
@@ -111,7 +111,7 @@ def schedule(kind):
     if kind == "kvco":
         return [(KVCO_CODE, offset, KVCO_DWELL) for offset in KVCO_STEPS]
     offset = -VCTRL_SWING if kind == "low" else VCTRL_SWING
-    return [(code, offset, DWELL) for code in range(CODES)]
+    return [(code, offset, DWELL) for code in reversed(range(CODES))]
 
 
 def starts(steps, kind):
@@ -167,7 +167,8 @@ def run(env, mode, kind):
 
 
 def measure(table, kind):
-    """Frequency and differential peak-to-peak amplitude for every dwell."""
+    """Frequency and differential peak-to-peak amplitude for every dwell, in code order
+    for the range decks."""
     t, vd = table["time"], table["vd"]
     results = []
     times = starts(schedule(kind), kind)
@@ -176,7 +177,10 @@ def measure(table, kind):
         begin, end = times[index + 1] - length, times[index + 1]
         inside = (t >= begin) & (t <= end)
         results.append((frequency(t, vd, 0.0, begin, end), np.ptp(vd[inside])))
-    return results
+    if kind == "kvco":
+        return results
+    codes = [code for code, _, _ in schedule(kind)]
+    return [result for _, result in sorted(zip(codes, results))]
 
 
 def plot(path, tuning):
