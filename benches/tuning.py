@@ -15,8 +15,9 @@ VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
 # With the isolation buffers on the ports, the high-mode deck at vcm + 0.4 V stopped
 # at typical on the varactor model's cosh overflow, 9.5 ns into the start-up, and ran
-# at 3.9 ps. A deck that stops is therefore run once more at this step.
-RETRY_STEP = 3.9e-12
+# at 3.9 ps. At fast it later stopped at 4 and at 3.9 ps, 0.2 ns after a code edge.
+# A deck that stops is therefore run again at each of these steps in turn.
+RETRY_STEPS = (3.9e-12, 4.1e-12, 3.8e-12)
 EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 
@@ -156,14 +157,16 @@ def deck(env, mode, kind, step=STEP):
 
 
 def run(env, mode, kind):
-    """Table of one deck, run once more at RETRY_STEP if ngspice stops."""
+    """Table of one deck, run again at each of RETRY_STEPS while ngspice stops."""
     path = deck(env, mode, kind)
-    try:
-        return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
-    except SystemExit as stop:
-        ngspice.log("tuning", f"{str(stop).split(': ', 1)[-1]}, so it runs again at {RETRY_STEP * 1e12:g} ps")
-    path = deck(env, mode, kind, RETRY_STEP)
-    return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
+    for step in RETRY_STEPS + (None,):
+        try:
+            return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
+        except SystemExit as stop:
+            if step is None:
+                raise
+            ngspice.log("tuning", f"{str(stop).split(': ', 1)[-1]}, so it runs again at {step * 1e12:g} ps")
+        path = deck(env, mode, kind, step)
 
 
 def measure(table, kind):
