@@ -27,12 +27,14 @@ CLOCK_DELAY = 1.0e-9
 # The tail gate sits behind a pole near 80 kHz, and after every rising edge of en the
 # mirror input alone recharges it, which takes some hundred nanoseconds. A recovery deck
 # runs the core and the bias cell at a coarse step, with en as the logic drives it: low
-# at rest, high at start-up, and low for the nine logic cycles of a mode change. The
+# at rest, high at start-up, and low for the nine logic cycles of a mode change. With en
+# low the operating point converges without the varactor overflow that a mismatch sample
+# showed during gmin stepping with en high. The
 # oscillating decks begin at the mode-change edge, at the moment that deck's tails first
 # carry HANDOVER of the current they settle to, and take the filtered tail gate and the
 # one-shot's delay node from it as initial conditions.
 RECOVERY_STEP = 1e-9
-T_REST = 20e-9             # en falls from the operating point, where the kit's varactor converges
+T_REST = 20e-9             # core supply at rest read from here
 T_RISE = 320e-9            # start-up edge, with the filtered gate at vdd
 WAIT = 1e-6                # the logic's wait after the tails come on
 GAP = 112.5e-9             # tails off across a mode change, nine cycles at 80 MHz
@@ -125,7 +127,7 @@ imodeh 0 mode_h {high}
 imodel 0 mode_l 0
 rmodeh mode_h 0 1k
 rmodel mode_l 0 1k
-ien 0 en pwl(0 {high} {t_rest} {high} {t_rest_end} 0 {t_rise} 0 {t_rise_end} {high} {t_fall} {high} {t_fall_end} 0 {t_back} 0 {t_back_end} {high})
+ien 0 en pwl(0 0 {t_rise} 0 {t_rise_end} {high} {t_fall} {high} {t_fall_end} 0 {t_back} 0 {t_back_end} {high})
 ren en 0 1k
 
 .options method=trap noopiter
@@ -264,7 +266,7 @@ def recovery_deck(env, stop=RECOVERY_STOP):
     high = f"{float(env['VDD']) / 1e3:g}"
     text = RECOVERY.format(
         header=env["HEADER"], netlist=env["NETLIST"], vdd=float(env["VDD"]), bias=bias(env),
-        bits=bank(env), high=high, t_rest=f"{T_REST:.6g}", t_rest_end=f"{T_REST + RECOVERY_EDGE:.6g}", t_rise=f"{T_RISE:.6g}", t_rise_end=f"{T_RISE + RECOVERY_EDGE:.6g}",
+        bits=bank(env), high=high, t_rise=f"{T_RISE:.6g}", t_rise_end=f"{T_RISE + RECOVERY_EDGE:.6g}",
         t_fall=f"{T_FALL:.6g}", t_fall_end=f"{T_FALL + RECOVERY_EDGE:.6g}", t_back=f"{T_BACK:.6g}",
         t_back_end=f"{T_BACK + RECOVERY_EDGE:.6g}", step=RECOVERY_STEP, stop=f"{stop:.6g}",
         data="tails.txt")

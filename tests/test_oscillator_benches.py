@@ -23,7 +23,6 @@ def recovery_table(rise_ns=300.0, tau_ns=100.0, bypass_ns=900.0, step=1e-9):
         current[after] = 1e-4 + 4e-3 * (1 - np.exp(-since / (tau_ns * 1e-9)))
         bypass[(t >= edge) & (t < edge + bypass_ns * 1e-9)] = VDD
         gate[after] = 0.54 + 1.26 * np.exp(-since / (tau_ns * 1e-9))
-    current[t < vco_mode.T_REST] = 4.1e-3
     return {"time": t, "supply": -current, "gate": gate, "delay": t / t[-1], "bypass": bypass}
 
 
