@@ -56,8 +56,9 @@ KICK = 2e-3                # A peak, 300 fC
 KICK_WIDTH = 300e-12
 SETTLE = 4e-9
 WINDOW = 26e-9
-# After the window the tails go off, and the mode switches change 6.3 ns later, as the
-# logic's Switch state follows TailsOff. The cores must have died away by then.
+# After the window the tails go off, and the swing 6.3 ns later is printed. The logic
+# moves the switches only after eight cycles of TailsOff (100 ns), which the bench does
+# not run, so the figure is a trend and takes no part in the mode-change flag.
 T_OFF = SETTLE + WINDOW
 EN_EDGE = 200e-12
 T_SWITCH = T_OFF + 6.3e-9
@@ -410,7 +411,7 @@ def main():
         for result in results.values():
             result["start"] = 0
 
-    # The old mode must be gone before the switches change.
+    # Swing of the old mode after the tails go off
     residual = max(amplitude.swing_pp(table["time"], table["vp1"] - table["vp3"],
                                       T_SWITCH - RESIDUAL, T_SWITCH) for table in tables.values())
     table = tables["high"]
@@ -426,7 +427,7 @@ def main():
         print(f"{mode}_f_ghz = {result['frequency'] / 1e9:.4f}")
         print(f"{mode}_port_mvppd = {result['port_mvpp']:.0f}")
     change = int(results["high"]["start"] and results["low"]["start"]
-                 and figures["change_tail_at_wait_pct"] >= 100 * SETTLED and 1e3 * residual < 100)
+                 and figures["change_tail_at_wait_pct"] >= 100 * SETTLED)
     print(f"change_start = {change}")
     print(f"out_swing_mvpp = {min(result['swing_mvpp'] for result in results.values()):.1f}")
     print(f"mode_ratio = {rests[1] / rests[0]:.4f}")

@@ -4,14 +4,15 @@ With the tail filter in place, the tails take 360 to 470 ns to come back after e
 
 ## Recovery deck
 
-Each run of vco_mode and vco_start therefore begins with a recovery deck of the core, the coil and the bias cell alone, at a 1 ns step. en follows the logic: high at the operating point, low from 20 ns (rest), high at 320 ns (start-up), low again 1.1 µs later for 112.5 ns (the nine ctrl_clk cycles of TailsOff and Switch at 80 MHz), then high (mode change). The bench prints the time to 90% and 98% of the settled core supply after each edge, the current at the end of the 1 µs wait and the length of the bypass pulse.
+Each run of vco_mode and vco_start therefore begins with a recovery deck of the core, the coil and the bias cell alone, at a 1 ns step. en follows the logic: low at the operating point (rest), high at 320 ns (start-up), low again 1.1 µs later for 112.5 ns (the nine ctrl_clk cycles of TailsOff and Switch at 80 MHz), then high (mode change). The bench prints the time to 90% and 98% of the settled core supply after each edge, the current at the end of the 1 µs wait and the length of the bypass pulse.
 
 The oscillating decks then begin at the moment that deck's supply first reaches 90% of its settled value after the last edge. They take the filtered gate and the one-shot's delay node from it as initial conditions (`.ic`), and ngspice finds the rest of the operating point around them. Because TailsOffWait pulls the filtered gate all the way to vdd, a mode change and a start-up begin from the same state, which the recovery deck confirms (the two edges' figures agree within 1 ns). Each oscillating deck of vco_mode therefore serves both the start and the mode-change rows, and then turns the tails off to check that the cores are quiet before the switches move. The tuning bench starts from the operating point with en high, which is the state at the end of the wait.
 
 ## Problems met
 
 - **Cores running away at the coarse step.** Without loads and at a 0.5 ns step, the recovery deck stopped with `Timestep too small` at p1 once the tails came up (728 ns, typical), because the idle cores began to oscillate on numerical noise. The ports of each core are now tied through 10 Ohm in that deck. At rest both ports of a core sit at one voltage, so the ties carry no current.
-- **Varactor overflow in the first iteration.** The recovery deck's operating point, and the tuning deck's with en high, printed `out of range for cosh` in a core B varactor during the first direct Newton iteration, before gmin stepping converged. The benches fail on any error line, so every oscillator deck now sets `.options noopiter` and starts with gmin stepping.
+- **Varactor overflow in the operating point.** The recovery deck's operating point, and the tuning deck's with en high, printed `out of range for cosh` in a core B varactor during the first direct Newton iteration, before gmin stepping converged. The benches fail on any error line, so every oscillator deck now sets `.options noopiter` and starts with gmin stepping. One of the eight mismatch samples at typical (sample 7) still printed the overflow during gmin stepping, with en high at the recovery deck's operating point. With en low there the same sample's operating point converged without it, so the recovery deck now starts at rest.
+- **Overflow in a range deck.** At fast the tuning bench's high-mode deck at vcm + 0.4 V stopped with the same overflow 0.2 ns after a code edge, at 4 ps and again at 3.9 ps. The bench now retries a stopped deck at 3.9, 4.1 and 3.8 ps in turn.
 - **KLU.** A 4 ns vco_start deck took 63.6 CPU seconds with `.options klu` and 12.1 s with the default solver. The oscillator benches keep the default solver.
 
 ## Kicks
