@@ -15,9 +15,10 @@ VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
 # With the isolation buffers on the ports, the high-mode deck at vcm + 0.4 V stopped
 # at typical on the varactor model's cosh overflow, 9.5 ns into the start-up, and ran
-# at 3.9 ps. At fast it later stopped at 4 and at 3.9 ps, 0.2 ns after a code edge.
-# A deck that stops is therefore run again at each of these steps in turn.
-RETRY_STEPS = (3.9e-12, 4.1e-12, 3.8e-12)
+# at 3.9 ps. At fast both vcm + 0.4 V decks later stopped at 3.8 to 4.1 ps, each time
+# 30 ps after a code edge that turned bit 0 on and bit 1 off. A deck that stops is
+# therefore run again at each of these (step, bit edge) pairs in turn.
+RETRIES = ((3.9e-12, 200e-12), (4e-12, 400e-12), (3.9e-12, 400e-12))
 EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 
@@ -134,13 +135,13 @@ def pwl(steps, kind, levels, edge):
     return " ".join(points)
 
 
-def deck(env, mode, kind, step=STEP):
+def deck(env, mode, kind, step=STEP, edge=None):
     vdd = float(env["VDD"])
     steps = schedule(kind)
     bits = []
     for bit in range(4):
         levels = [vdd * ((code >> bit) & 1) for code, _, _ in steps]
-        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(steps, kind, levels, EDGE)})")
+        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(steps, kind, levels, edge or EDGE)})")
         bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
     name = f"tuning_{mode}_{kind}"
     text = DECK.format(
@@ -157,16 +158,17 @@ def deck(env, mode, kind, step=STEP):
 
 
 def run(env, mode, kind):
-    """Table of one deck, run again at each of RETRY_STEPS while ngspice stops."""
+    """Table of one deck, run again with each of RETRIES while ngspice stops."""
     path = deck(env, mode, kind)
-    for step in RETRY_STEPS + (None,):
+    for retry in RETRIES + (None,):
         try:
             return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
         except SystemExit as stop:
-            if step is None:
+            if retry is None:
                 raise
-            ngspice.log("tuning", f"{str(stop).split(': ', 1)[-1]}, so it runs again at {step * 1e12:g} ps")
-        path = deck(env, mode, kind, step)
+            ngspice.log("tuning", f"{str(stop).split(': ', 1)[-1]}, so it runs again at "
+                        f"{retry[0] * 1e12:g} ps with {retry[1] * 1e12:g} ps bit edges")
+        path = deck(env, mode, kind, *retry)
 
 
 def measure(table, kind):
