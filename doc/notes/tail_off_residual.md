@@ -8,6 +8,6 @@ The vco_mode bench reads the swing of core A in the last 0.5 ns before the mode 
 
 ## Fix
 
-The pull-up is now 16/0.15 µm (four fingers), which lifts the capacitor by 0.5 V within 3 ns. The same run then read 63 mV at the switch (55 to 78 mV over the eight mismatch samples at typical). At slow it still read 474 mV.
+The pull-up is now 16/0.15 µm (four fingers), which lifts the capacitor by 0.5 V within 3 ns. The same run then read 63 mV at the switch (61 to 78 mV over the eight mismatch samples at typical). At slow it still read 474 mV.
 
 The logic holds the tails off for eight ctrl_clk cycles (100 ns) before the switches move, and the bench's 6.3 ns only stands for that gap to save CPU time. The bench therefore prints the swing as switch_residual_mvppd and no longer takes it into the mode-change flag. The swing at the logic's own switch time has not been simulated. If the drawn core needs margin here, a wider pull-up is the change to make.
