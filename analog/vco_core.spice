@@ -68,8 +68,8 @@ xrba2y banka2y b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 xcba3x p1 banka3x sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
 xcba3y p3 banka3y sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
 xmswa3 banka3x b3 banka3y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmpda3x banka3x b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpda3y banka3y b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpda3x banka3x b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wider for the largest bit, which settled last
+xmpda3y banka3y b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrba3x banka3x b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 xrba3y banka3y b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 
@@ -117,8 +117,8 @@ xrbb2y bankb2y b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 xcbb3x p2 bankb3x sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
 xcbb3y p4 bankb3y sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
 xmswb3 bankb3x b3 bankb3y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmpdb3x bankb3x b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpdb3y bankb3y b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpdb3x bankb3x b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wider for the largest bit, which settled last
+xmpdb3y bankb3y b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbb3x bankb3x b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 xrbb3y bankb3y b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 

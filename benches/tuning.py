@@ -25,8 +25,9 @@ RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 # RANGE DECKS
 # The decks start from the operating point with the tails settled, as at the end of the
 # logic's wait, and a 300 fC kick brings the cores within 2 MHz of their frequency in
-# 2 ns. The codes run from 15 down, because bit 3 turning on settles slowest (its bank
-# nodes fall from vdd through a minimum pull-down) and so turns on only at the start.
+# 2 ns. The codes run upward, because a bit that turns off leaves its bank nodes to rise
+# through 51 kOhm, and at fast the vcm + 0.4 V decks then stopped on the varactor
+# model's overflow at every retry.
 RANGE_START = 2e-9
 DWELL = 1.3e-9             # one code
 RANGE_MEASURE = 0.75e-9    # last part of each dwell, three periods at the lowest frequency
@@ -113,7 +114,7 @@ def schedule(kind):
     if kind == "kvco":
         return [(KVCO_CODE, offset, KVCO_DWELL) for offset in KVCO_STEPS]
     offset = -VCTRL_SWING if kind == "low" else VCTRL_SWING
-    return [(code, offset, DWELL) for code in reversed(range(CODES))]
+    return [(code, offset, DWELL) for code in range(CODES)]
 
 
 def starts(steps, kind):

@@ -141,7 +141,7 @@ def test_tuning_results_in_code_order():
     for code, (frequency, amplitude) in enumerate(results):
         assert frequency == pytest.approx(frequency_of_code(code), rel=2e-4)
         assert amplitude == pytest.approx(2.0, rel=0.01)
-    assert tuning.schedule("low")[0][0] == tuning.CODES - 1
+    assert tuning.schedule("low")[0][0] == 0
 
 
 def test_tuning_window_holds_three_periods_at_the_lowest_frequency():
