@@ -15,9 +15,8 @@ VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
 # With the isolation buffers on the ports, the high-mode deck at vcm + 0.4 V stopped
 # at typical on the varactor model's cosh overflow, 9.5 ns into the start-up, and ran
-# at 3.9 ps. At fast both vcm + 0.4 V decks later stopped at 3.8 to 4.1 ps, each time
-# 30 ps after a code edge that turned bit 0 on and bit 1 off. A deck that stops is
-# therefore run again at each of these (step, bit edge) pairs in turn.
+# at 3.9 ps. A deck that stops is therefore run again at each of these (step, bit edge)
+# pairs in turn.
 RETRIES = ((3.9e-12, 200e-12), (4e-12, 400e-12), (3.9e-12, 400e-12))
 EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows

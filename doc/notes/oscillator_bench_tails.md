@@ -12,9 +12,9 @@ The oscillating decks then begin at the moment that deck's supply first reaches 
 
 - **Cores running away at the coarse step.** Without loads and at a 0.5 ns step, the recovery deck stopped with `Timestep too small` at p1 once the tails came up (728 ns, typical), because the idle cores began to oscillate on numerical noise. The ports of each core are now tied through 10 Ohm in that deck. At rest both ports of a core sit at one voltage, so the ties carry no current.
 - **Varactor overflow in the operating point.** The recovery deck's operating point, and the tuning deck's with en high, printed `out of range for cosh` in a core B varactor during the first direct Newton iteration, before gmin stepping converged. The benches fail on any error line, so every oscillator deck now sets `.options noopiter` and starts with gmin stepping. One of the eight mismatch samples at typical (sample 7) still printed the overflow during gmin stepping, with en high at the recovery deck's operating point. With en low there the same sample's operating point converged without it, so the recovery deck now starts at rest.
-- **Overflow in a range deck.** At fast the tuning bench's high-mode deck at vcm + 0.4 V stopped with the same overflow 0.2 ns after a code edge, at 4 ps and again at 3.9 ps. The bench now retries a stopped deck at 3.9, 4.1 and 3.8 ps in turn.
+- **Overflow in the range decks.** With the codes swept from 15 down, both vcm + 0.4 V decks at fast stopped with the same overflow about 30 ps after a code edge that turned bit 0 on and bit 1 off, at every step from 3.8 to 4.1 ps and with 400 ps bit edges. A bit that turns off leaves its bank nodes near ground until the 51 kOhm pull-up lifts them, so the off switch is briefly half on. The sweep runs upward again, and the bit-3 bank nodes, which settled last on the way up, have 2 µm pull-downs in place of 0.42 µm. A stopped deck is still run again at 3.9 ps, and then with 400 ps bit edges.
 - **KLU.** A 4 ns vco_start deck took 63.6 CPU seconds with `.options klu` and 12.1 s with the default solver. The oscillator benches keep the default solver.
 
 ## Kicks
 
-vco_start keeps two 5 fC kicks (0.3 and 2.3 ns) as a stand-in for noise. From the handover state the cores reach full swing within 1.5 ns at typical, so its decks end at 7 ns with a 4 ns window. vco_mode and tuning use one 300 fC kick at 0.3 ns, which brings the cores near full swing within 1 ns, so vco_mode's window opens at 4 ns and the tuning sweep at 2.5 ns.
+vco_start keeps two 5 fC kicks (0.3 and 2.3 ns) as a stand-in for noise. From the handover state the cores reach full swing within 1.5 ns at typical, so its decks end at 7 ns with a 4 ns window. vco_mode and tuning use one 300 fC kick at 0.3 ns, which brings the cores near full swing within 1 ns, so vco_mode's window opens at 4 ns and the tuning sweep at 2 ns. The tuning bench dwells 1.3 ns on each code and reads the last 0.75 ns, three periods at the lowest frequency.
