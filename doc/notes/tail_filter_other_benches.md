@@ -4,7 +4,7 @@ The tail filter changes how vco_core behaves at its en pin and at its operating 
 
 ## Operating point of the open-loop decks
 
-The noise bench at typical stopped in the loop bench's open-loop deck (bank_low.sp): the first direct Newton iteration of its operating point printed `Error: -2681.51 out of range for cosh` in a core B varactor, gmin stepping then converged, and the error scan failed the run. The same deck with `.options method=trap noopiter` and an `op` analysis in place of the transient converged without the error (typical, schematic). The oscillator benches already start their operating points with gmin stepping for the same reason. The open-loop decks in the loop bench (and through them the model and noise benches) need the same option.
+The noise bench at typical stopped in the loop bench's open-loop deck (bank_low.sp): the first direct Newton iteration of its operating point printed `Error: -2681.51 out of range for cosh` in a core B varactor, gmin stepping then converged, and the error scan failed the run. The same deck with `.options method=trap noopiter` and an `op` analysis in place of the transient converged without the error (typical, schematic). The oscillator benches already start their operating points with gmin stepping for the same reason. The open-loop decks in the loop bench (and through them the model and noise benches) need the same option. In a copy of the project with that option added to the loop bench's open-loop deck, the noise bench then stopped in its own kick deck (kicks.sp) with the same overflow, so the noise bench's decks need it too.
 
 ## Decks that raise en at the start
 
