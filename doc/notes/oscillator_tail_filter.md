@@ -81,5 +81,4 @@ The slow and fast vco_mode figures come from runs in which signoff ran the eight
 
 The vco_mode, vco_start and df/dI runs were made before the bit-3 bank pull-downs were widened (commit 0dc4bf5 and before). Those runs hold code 8 throughout, where the pull-downs only add junction capacitance in series with the bank capacitors.
 
-
 All figures are from schematic runs with junction areas and estimated wire loads, made with `PYTHONPATH=$PWD signoff sim signoff/tobrin.toml BENCH --corner CORNER`. The df/dI figures come from development decks outside the repository, as described above.
