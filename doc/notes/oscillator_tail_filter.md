@@ -51,9 +51,9 @@ Schematic runs of this design with the bias cell's currents. "Mismatch" is the e
 
 | row | limit | typical | slow | fast | mismatch, worst |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 4.65 | 4.4245 | 4.4212 | not measured | |
-| range_high (GHz) | at least 4.88 | 5.0118 | 5.0350 | not measured | |
-| band_overlap (MHz) | at least 1 | 78.5 | 56.0 | not measured | |
+| range_low (GHz) | at most 4.65 | 4.4245 | 4.4198 | not measured | |
+| range_high (GHz) | at least 4.88 | 5.0118 | 5.0355 | not measured | |
+| band_overlap (MHz) | at least 1 | 78.5 | 54.4 | not measured | |
 | high / low mode start | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | other resonance, high / low (dBc) | at most -40 | -84.6 / -80.8 | -81.3 / -75.4 | -85.2 / -78.7 | -81.3 / -74.3 |
 | sync, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.43 / 0.27 | 0.12 / 0.06 | 0.36 / 0.20 |
@@ -61,7 +61,7 @@ Schematic runs of this design with the bias cell's currents. "Mismatch" is the e
 | output_swing (mVppd) | at least 400 | 993 | 972 | 971 | 957 |
 | start_high_selected, start_low_selected | 1 | 1, 1 | 1, 1 | 1, 1 | |
 
-The tuning figures at typical come from the final bench (upward sweep, wider bit-3 pull-downs), those at slow from the bench with the codes swept from 15 down (commit 0dc4bf5), which gave 4.4228 to 5.0116 GHz and 75.4 MHz at typical. At fast the tuning bench stops: its vcm + 0.4 V decks end with the varactor model's overflow (`out of range for cosh`, with `Timestep too small` reported at the bias cell's enb node) at every retry, with the codes swept either way, at 3.8 to 4.1 ps and with 400 ps bit edges. The same bench ran at fast with 125 °C and 1.71 V (ff, low passives): 4.4166 to 4.966 GHz, 92.0 MHz least overlap, 5.65 mA, 267 CPU seconds. The old cores ran at fast (README), so the larger swing of the 40 times cores at fast (3.3 to 3.4 Vppd) is the likely trigger, but this has not been shown. The slow and cold crossing was not run.
+The tuning figures come from the final bench (upward sweep, wider bit-3 pull-downs). The downward sweep of commit 0dc4bf5 gave 4.4228 to 5.0116 GHz with 75.4 MHz at typical and 4.4212 to 5.0350 GHz with 56.0 MHz at slow. At fast the tuning bench stops: its vcm + 0.4 V decks end with the varactor model's overflow (`out of range for cosh`, with `Timestep too small` reported at the bias cell's enb node) at every retry, with the codes swept either way, at 3.8 to 4.1 ps and with 400 ps bit edges. The same bench ran at fast with 125 °C and 1.71 V (ff, low passives): 4.4166 to 4.966 GHz, 92.0 MHz least overlap, 5.65 mA, 267 CPU seconds. The old cores ran at fast (README), so the larger swing of the 40 times cores at fast (3.3 to 3.4 Vppd) is the likely trigger, but this has not been shown. The slow and cold crossing was not run.
 
 The slow vco_mode run printed mode_change 0, because the bench then also asked for less than 100 mV of swing 6.3 ns after the tails went off (see the note on the cores still running at the mode switch). Its own figures give 1 under the present flag. The eighth mismatch sample at typical first stopped in its recovery deck, and the figures above come from the same sample's header and netlist rerun with the present bench. At slow and fast the vco_mode runs also ran their eight samples, which all started in the selected mode at slow. One fast sample stopped twice with the varactor overflow in an oscillating deck.
 
@@ -71,7 +71,7 @@ User CPU seconds of one run as the bench prints it (cpu_s, the ngspice children)
 
 | bench | typical | slow | fast | share |
 |---|---|---|---|---|
-| tuning | 207 (233 with the downward sweep) | 227 | stops (209 for the failed run), 267 at 125 °C and 1.71 V | 240 |
+| tuning | 207 | 259 | stops (209 for the failed run), 267 at 125 °C and 1.71 V | 240 |
 | vco_mode | 195, samples 146 to 251 | 262 | 247 | 240 |
 | vco_start | 52 | 48 | 38 | 60 |
 
