@@ -65,6 +65,23 @@ The tuning figures come from the final bench (upward sweep, wider bit-3 pull-dow
 
 The slow vco_mode run printed mode_change 0, because the bench then also asked for less than 100 mV of swing 6.3 ns after the tails went off (see the note on the cores still running at the mode switch). Its own figures give 1 under the present flag. The eighth mismatch sample at typical first stopped in its recovery deck, and the figures above come from the same sample's header and netlist rerun with the present bench. At slow and fast the vco_mode runs also ran their eight samples, which all started in the selected mode at slow. One fast sample stopped twice with the varactor overflow in an oscillating deck.
 
+## Noise
+
+The noise bench stops with the new core (see the note on other benches after the tail filter). In a copy of the project whose loop and noise bench decks add `.options noopiter`, and nothing else, it gave at typical (schematic, estimate from simulated sensitivities and device noise, 598 CPU seconds):
+
+| part | before (README) | after |
+|---|---|---|
+| jitter | 2.62 ps | 0.445 ps |
+| bias and supply | 2.58 ps | 0.071 ps |
+| oscillator | | 0.086 ps |
+| reference path | | 0.402 ps |
+| sampler and pump | | 0.145 ps |
+| loop filter | | 0.057 ps |
+| supply pushing | -201 MHz/V | -397 MHz/V |
+| 20 mV ripple at 1 MHz | 51.6 ps | 90.3 ps |
+
+The pushing doubled, because the 40 times tails run further into triode and the core current follows the supply more. The ripple row already missed by two orders of magnitude and waits for the regulated supply.
+
 ## CPU
 
 User CPU seconds of one run as the bench prints it (cpu_s, the ngspice children), schematic, while other simulations shared the machine:
