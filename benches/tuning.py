@@ -7,24 +7,29 @@ import numpy as np
 from tobrin_meas import ngspice, plots, vco
 from tobrin_meas.edges import frequency
 
+import vco_mode
+
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
 VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
 # With the isolation buffers on the ports, the high-mode deck at vcm + 0.4 V stopped
 # at typical on the varactor model's cosh overflow, 9.5 ns into the start-up, and ran
-# at 3.9 ps. A deck that stops is therefore run once more at this step.
-RETRY_STEP = 3.9e-12
+# at 3.9 ps. A deck that stops is therefore run again at each of these (step, bit edge)
+# pairs in turn.
+RETRIES = ((3.9e-12, 200e-12), (4e-12, 400e-12), (3.9e-12, 400e-12))
 EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 
 # RANGE DECKS
-# At typical the cores start about 7 ns after enable, and 10 ns after it the
-# frequency is within 1 MHz of its value 4 ns later. A code step settles within
-# 1 ns of its edge, except bit 3 turning on, which then creeps by about 1 MHz/ns.
-RANGE_START = 10e-9
-DWELL = 2e-9               # one code
-RANGE_MEASURE = 1e-9       # last part of each dwell
+# The decks start from the operating point with the tails settled, as at the end of the
+# logic's wait, and a 300 fC kick brings the cores within 2 MHz of their frequency in
+# 2 ns. The codes run upward, because a bit that turns off leaves its bank nodes to rise
+# through 51 kOhm, and at fast the vcm + 0.4 V decks then stopped on the varactor
+# model's overflow at every retry.
+RANGE_START = 2e-9
+DWELL = 1.3e-9             # one code
+RANGE_MEASURE = 0.75e-9    # last part of each dwell, three periods at the lowest frequency
 
 # KVCO DECK
 # Run by the spur bench for the oscillator's gain at its corner.
@@ -43,15 +48,11 @@ DECK = """\
 .include {root}/benches/lib/vco_loads.spice
 
 * SUPPLIES AND BIAS
-* The core has its own source so that its current can be read.
+* The core has its own source so that its current can be read. The bias cell is on from
+* the start, as the start-up sequence enables it 2 us before the cores.
 vdd vdd 0 {vdd}
 vddcore vddcore 0 {vdd}
-iref ibias 0 100u
-icml vdd ibcml 100u
-ibuf vdd ibbuf 100u
-issa vdd ibssa 100u
-issb vdd ibssb 100u
-
+{bias}
 * OSCILLATOR
 xcoil p1 p2 p3 p4 o coil
 xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
@@ -68,7 +69,7 @@ vmodeh modeh0 0 {mode_h}
 vmodel model0 0 {mode_l}
 rmodeh modeh0 mode_h 1k
 rmodel model0 mode_l 1k
-ven en0 0 pwl(0 0 0.2n 0 {edge_end} {vdd})
+ven en0 0 {vdd}
 ren en0 en 1k
 {bits}
 evctrl vsource voffset vcm 0 1
@@ -77,9 +78,11 @@ rvctrl vsource vctrl 100
 cvctrl vctrl 0 2p
 
 * START-UP KICK
-ikick 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)
+ikick 0 p1 {kick}
 
-.options method=trap
+* The first direct iteration of the operating point can overflow cosh in the varactor
+* model, so the solution begins with gmin stepping.
+.options method=trap noopiter
 .control
 set num_threads=1
 set wr_vecnames
@@ -132,19 +135,19 @@ def pwl(steps, kind, levels, edge):
     return " ".join(points)
 
 
-def deck(env, mode, kind, step=STEP):
+def deck(env, mode, kind, step=STEP, edge=None):
     vdd = float(env["VDD"])
     steps = schedule(kind)
     bits = []
     for bit in range(4):
         levels = [vdd * ((code >> bit) & 1) for code, _, _ in steps]
-        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(steps, kind, levels, EDGE)})")
+        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(steps, kind, levels, edge or EDGE)})")
         bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
     name = f"tuning_{mode}_{kind}"
     text = DECK.format(
         title=f"{mode} mode, {kind}", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
         vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
-        edge_end=0.2e-9 + EDGE, bits="\n".join(bits),
+        bias=vco_mode.bias(env), kick=vco_mode.kick(), bits="\n".join(bits),
         vctrl_pwl=pwl(steps, kind, [offset for _, offset, _ in steps], RAMP), step=step,
         stop=starts(steps, kind)[-1], data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
@@ -155,18 +158,22 @@ def deck(env, mode, kind, step=STEP):
 
 
 def run(env, mode, kind):
-    """Table of one deck, run once more at RETRY_STEP if ngspice stops."""
+    """Table of one deck, run again with each of RETRIES while ngspice stops."""
     path = deck(env, mode, kind)
-    try:
-        return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
-    except SystemExit as stop:
-        ngspice.log("tuning", f"{str(stop).split(': ', 1)[-1]}, so it runs again at {RETRY_STEP * 1e12:g} ps")
-    path = deck(env, mode, kind, RETRY_STEP)
-    return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
+    for retry in RETRIES + (None,):
+        try:
+            return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
+        except SystemExit as stop:
+            if retry is None:
+                raise
+            ngspice.log("tuning", f"{str(stop).split(': ', 1)[-1]}, so it runs again at "
+                        f"{retry[0] * 1e12:g} ps with {retry[1] * 1e12:g} ps bit edges")
+        path = deck(env, mode, kind, *retry)
 
 
 def measure(table, kind):
-    """Frequency and differential peak-to-peak amplitude for every dwell."""
+    """Frequency and differential peak-to-peak amplitude for every dwell, in code order
+    for the range decks."""
     t, vd = table["time"], table["vd"]
     results = []
     times = starts(schedule(kind), kind)
@@ -175,7 +182,10 @@ def measure(table, kind):
         begin, end = times[index + 1] - length, times[index + 1]
         inside = (t >= begin) & (t <= end)
         results.append((frequency(t, vd, 0.0, begin, end), np.ptp(vd[inside])))
-    return results
+    if kind == "kvco":
+        return results
+    codes = [code for code, _, _ in schedule(kind)]
+    return [result for _, result in sorted(zip(codes, results))]
 
 
 def plot(path, tuning):
@@ -235,6 +245,7 @@ def main():
     print(f"amplitude_max_mvppd = {1e3 * max(amplitudes):.0f}")
     print(f"vcm_v = {vcm:.4f}")
     print(f"core_supply_ma = {1e3 * current:.3f}")
+    print(f"cpu_s = {ngspice.children_cpu():.1f}")
 
     name = f"tuning_{env['CORNER']}.png"
     plot(Path(env["DIR"]) / name, tuning)
