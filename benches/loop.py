@@ -49,20 +49,26 @@ DIVIDER_OFFSET = 0.93e-9
 
 # OPEN-LOOP RUNS
 # The oscillator with its loads, as in the tuning bench: 12 ns for start-up and the varactor
-# bias, 2.5 ns a bank code and 5 ns a vctrl step (the varactor gates settle through 4 ns).
+# bias, 2.5 ns a bank code and 4 ns a vctrl step (the frequency settles within 1 ns of the
+# step's 1 ns ramp).
+# A run that starts from an earlier run's running state needs no start-up, only the amplitude
+# and the varactor bias to settle.
 START = 12e-9
+START_RUNNING = 4e-9
 CODE_DWELL = 2.5e-9
-VCTRL_DWELL = 5e-9
+VCTRL_DWELL = 4e-9
 MEASURE = 1.5e-9
 BANK_CODES = (0, 15)
 VCTRL_STEPS = (-0.1, 0.0, 0.1)
+CODE_TRIES = 3
 
 # DETECTOR SWEEP
 # A sine 20 MHz above 30 f_ref moves the sampling phase by an eighth of a cycle each
-# reference period, so twelve held values cover one and a half turns.
+# reference period, so the eight held values read cover one turn. More cycles repeat the
+# same phases and moved the fits by less than 0.3 ps and 2% at typical.
 SWEEP_OFFSET = F_REF / 8
 SWEEP_SETTLE = 3
-SWEEP_CYCLES = 12
+SWEEP_CYCLES = 9
 SOURCE_OHMS = 100
 SQUARER_DELAY = 0.3e-9  # reference crossing to clock edge, only to place the drifting divider
 
@@ -77,6 +83,7 @@ PHASE_WINDOW = 1.5 * T_REF
 SETTLE_STOP = 1e-6
 SETTLE_MIN = SETTLE_EN + (CYCLES + 10) * T_REF
 TRANSISTOR_STOP = T_EN + (CYCLES + 1.2) * T_REF
+STOP_GUARD = 0.5e-9  # past the last rising reference edge read
 
 # DECKS
 OSCILLATOR = """\
@@ -109,9 +116,7 @@ voffset voffset 0 pwl({offsets})
 rvctrl vsource vctrl 100
 cvctrl vctrl 0 2p
 
-* START-UP KICK
-ikick 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)
-
+{start}
 .options method=trap
 .control
 set wr_vecnames
@@ -302,7 +307,7 @@ quit
 # divider starts no later than DIVIDER_OFFSET.
 SWEEP = dict(
     title="detector sweep", ss_en="vdd", vctrl_source="vhold vctrl 0 {vctrl}", ss_en_source="",
-    ic="", solver="", extra="pump", extra_save="i(vhold)")
+    ic="", solver=" klu", extra="pump", extra_save="i(vhold)")
 
 # Settling run: the behavioural oscillator needs no start, so the pump is enabled at SETTLE_EN.
 SETTLE = dict(
@@ -338,72 +343,123 @@ def level(bit, vdd):
 
 
 # BAND CHOICE
-def pwl(levels, dwell, edge):
-    """PWL holding each level for one dwell from START, with edge-long transitions."""
+def pwl(levels, dwell, edge, start=START):
+    """PWL holding each level for one dwell from start, with edge-long transitions."""
     points = [f"0 {levels[0]:g}"]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            at = START + index * dwell
+            at = start + index * dwell
             points += [f"{at:.4g} {levels[index - 1]:g}", f"{at + edge:.4g} {levels[index]:g}"]
     return " ".join(points)
 
 
-def oscillator_run(runner, name, mode, codes, offsets, dwell, states=None):
+def oscillator_run(runner, name, mode, codes, offsets, dwell, states=None, start_state=None):
     """Frequency at the end of each dwell, the replica's common mode and the port amplitude at the end.
 
     With a list in states, the cores' state at the last falling zero crossing of each dwell is
-    appended to it, for a later run that starts there.
+    appended to it, for a later run that starts there. With a start_state the cores start running
+    from it, and the first dwell begins at START_RUNNING instead of START.
     """
     vdd = runner.vdd
+    if start_state is None:
+        start, begin = START, "* START-UP KICK\nikick 0 p1 pwl(0 0 3n 0 3.05n 1m 3.1n 0)\n"
+    else:
+        start = START_RUNNING
+        begin = f"* RUNNING STATE OF AN EARLIER RUN\n.ic {state_ic(start_state, '')}\n"
     bits = []
     for bit in range(4):
         levels = [vdd * ((code >> bit) & 1) for code in codes]
-        bits += [f"vb{bit} b{bit}0 0 pwl({pwl(levels, dwell, EDGE)})", f"rb{bit} b{bit}0 b{bit} 1k"]
+        bits += [f"vb{bit} b{bit}0 0 pwl({pwl(levels, dwell, EDGE, start)})", f"rb{bit} b{bit}0 b{bit} 1k"]
     text = OSCILLATOR.format(
         title=f"{mode} mode", **runner.common(), edge=f"{EDGE:g}", high=f"{T_REF / 2 - EDGE:.6g}",
         period=f"{T_REF:.6g}", mode_h=level(mode == "high", vdd), mode_l=level(mode == "low", vdd),
-        bits="\n".join(bits), offsets=pwl(offsets, dwell, 1e-9), stop=f"{START + len(codes) * dwell:.6g}")
-    table = runner.run(name, text)
+        bits="\n".join(bits), offsets=pwl(offsets, dwell, 1e-9, start), start=begin,
+        stop=f"{start + len(codes) * dwell:.6g}")
+    table = checked(runner.run(name, text), name, start + len(codes) * dwell)
     t = table["time"]
     results = []
     for index in range(len(codes)):
-        end = START + (index + 1) * dwell
+        end = start + (index + 1) * dwell
         results.append(edges.frequency(t, table["vd"], 0.0, end - MEASURE, end))
         if states is not None:
             states.append(loop.oscillation_state(table, end - MEASURE, end))
-    late = t > START + (len(codes) - 1) * dwell
+    late = t > start + (len(codes) - 1) * dwell
     port_amplitude = swing_pp(t, table["vd"], t[-1] - MEASURE, t[-1]) / 2
     return results, float(np.mean(table["vcm_out"][late])), port_amplitude
 
 
+def tuning_run(runner, name, mode, bank, offsets, state):
+    """One code's frequencies at vcm plus offsets, started from a running state of the same mode, and
+    the vctrl where the parabola through them reaches 30 f_ref (None where it never does)."""
+    states = []
+    found, vcm, port_amplitude = oscillator_run(runner, name, mode, [bank] * len(offsets), offsets,
+                                                VCTRL_DWELL, states, start_state=state)
+    ngspice.log(BENCH, f"{mode} mode code {bank}: " + ", ".join(
+        f"vcm{step:+.2f} V {f / 1e9:.4f} GHz" for step, f in zip(offsets, found)))
+    points = vcm + np.array(offsets)
+    band = dict(mode=mode, bank=bank, vcm=vcm, port_amplitude=port_amplitude, points=points, found=found)
+    try:
+        band["vctrl"], band["tuning"], band["kvco"] = loop.quadratic_tuning(points, found, F_VCO, vcm)
+    except ValueError as error:
+        ngspice.log(BENCH, f"code {bank}: {error}")
+        band["vctrl"] = None
+    band["state"] = states[int(np.argmin(np.abs(points - (vcm if band["vctrl"] is None else band["vctrl"]))))]
+    return band
+
+
 def choose_band(runner):
-    """The code whose band holds 30 f_ref nearest mid vctrl, and the vctrl that reaches it."""
-    predicted = {}
+    """The code whose band holds 30 f_ref nearest mid vctrl, and the vctrl that reaches it.
+
+    The bank line only predicts the code. Every code tried gets a run of its own with the vctrl
+    steps, so the code and vctrl never step together, and a code that needs vctrl outside the
+    steps is followed by its neighbour towards 30 f_ref. The code whose vctrl lies nearest vcm wins.
+    Where that vctrl still lies outside the steps, one more run centres the steps on it.
+    """
+    predicted, bank_states, found_banks = {}, {}, {}
     for mode in ("low", "high"):
+        states = []
         found, _, _ = oscillator_run(runner, f"bank_{mode}", mode, BANK_CODES, [0.0] * len(BANK_CODES),
-                                     CODE_DWELL)
+                                     CODE_DWELL, states)
         ngspice.log(BENCH, f"{mode} mode at vcm: " + ", ".join(
             f"code {code} {f / 1e9:.4f} GHz" for code, f in zip(BANK_CODES, found)))
         for bank, f in zip(range(16), loop.bank_frequencies(BANK_CODES, found, range(16))):
             predicted[(mode, bank)] = f
+        bank_states[mode], found_banks[mode] = states, found
     mode, bank = loop.nearest(predicted, F_VCO)
+    # More bank capacitance lowers the frequency, as the bank runs show at this corner.
+    falling = found_banks[mode][-1] < found_banks[mode][0]
+    state = bank_states[mode][int(np.argmin(np.abs(np.array(BANK_CODES) - bank)))]
 
-    codes = [bank] * len(VCTRL_STEPS)
-    states = []
-    found, vcm, port_amplitude = oscillator_run(runner, "vctrl", mode, codes, VCTRL_STEPS, VCTRL_DWELL, states)
-    vctrl, tuning, kvco = loop.quadratic_tuning(vcm + np.array(VCTRL_STEPS), found, F_VCO, vcm)
-    state = states[int(np.argmin(np.abs(vcm + np.array(VCTRL_STEPS) - vctrl)))]
-    ngspice.log(BENCH, f"{mode} mode code {bank}: " + ", ".join(
-        f"vcm{step:+.2f} V {f / 1e9:.4f} GHz" for step, f in zip(VCTRL_STEPS, found)))
-    return dict(mode=mode, bank=bank, vctrl=vctrl, vcm=vcm, kvco=kvco, tuning=tuning,
-                port_amplitude=port_amplitude, state=state)
+    tried, codes = [], []
+    for attempt in range(CODE_TRIES):
+        band = tuning_run(runner, "vctrl" if attempt == 0 else f"vctrl_{attempt}", mode, bank, VCTRL_STEPS, state)
+        state = band["state"]
+        if band["vctrl"] is not None:
+            tried.append(band)
+        codes.append(bank)
+        bank = loop.next_code(bank, band["vctrl"], band["points"], band["found"], F_VCO, falling, codes)
+        if bank is None:
+            break
+    if not tried:
+        raise ValueError(f"no code of {mode} mode reaches {F_VCO / 1e9:g} GHz near vcm")
+    band = min(tried, key=lambda band: abs(band["vctrl"] - band["vcm"]))
+
+    if not band["points"].min() <= band["vctrl"] <= band["points"].max():
+        # The steps run outwards from vcm, so the varactors start nearest their bias.
+        centre = round((band["vctrl"] - band["vcm"]) / 0.01) * 0.01
+        offsets = sorted((centre + step for step in VCTRL_STEPS), key=abs)
+        centred = tuning_run(runner, "vctrl_centred", mode, band["bank"], offsets, band["state"])
+        if centred["vctrl"] is not None:
+            band = centred
+    return band
 
 
 # DETECTOR SWEEP
 def behavioural_deck(runner, kind, band, **values):
     """The shared deck of the sweep or the settling run, with the oscillator fitted at the corner."""
     pins = pin_levels(band)
-    values.update(runner.common(), g0=pins["g0"], g1=pins["g1"], v0=band["vcm"], amplitude=band["port_amplitude"],
+    values = {**runner.common(), **values}
+    values.update(g0=pins["g0"], g1=pins["g1"], v0=band["vcm"], amplitude=band["port_amplitude"],
                   cm=band["vcm"], source_ohms=SOURCE_OHMS, c_varactor=band["c_varactor"],
                   ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", ref_phase=REF_PHASE)
     parts = {name: text.format(**values) for name, text in kind.items()}
@@ -510,14 +566,14 @@ def measured_filter(runner, vctrl):
     return dict(r=r, c1=c1, c2=c2)
 
 
-def settling_run(runner, band, sweep, stop):
+def settling_run(runner, band, sweep, stop, step=STEP):
     """Transistor loop around the behavioural oscillator and divider, START_ERROR from lock at SETTLE_EN."""
     theta = loop.port_phase(sweep["fall"], sweep["lock_delay"] - sweep["port_lag"], START_ERROR, F_VCO)
     f0, f1, f2 = band["tuning"]
     text = behavioural_deck(runner, SETTLE, band, f_nominal=F_VCO, f0=f0, f1=f1, f2=f2, theta=theta,
                             divider_phase=loop.divider_phase(sweep["rise"], DIVIDER_OFFSET, F_VCO, theta, 30),
                             t_en=f"{SETTLE_EN:.6g}", t_en_end=f"{SETTLE_EN + EDGE:.6g}", vctrl=f"{band['vctrl']:.5f}",
-                            stop=f"{stop:.6g}")
+                            stop=f"{stop:.6g}", step=f"{step:.6g}")
     return checked(runner.run("settle", text), "settling", stop)
 
 
@@ -565,11 +621,11 @@ def model_step(runner, band, sweep, lf, history):
 
 
 # TRANSISTOR RUN
-def state_ic(state):
-    """.ic terms that start the top level's cores in the running state of the open-loop run."""
+def state_ic(state, prefix="xtop."):
+    """.ic terms that start the cores under prefix in the running state of an open-loop run."""
     ports = loop.oscillation_start(state["ports"], state["windings"], state["straps"])
-    terms = [f"v(xtop.p{k + 1})={value:.5f}" for k, value in enumerate(ports)]
-    terms += [f"v(xtop.xcore.tail_{core})={value:.5f}" for core, value in zip("ab", state["tails"])]
+    terms = [f"v({prefix}p{k + 1})={value:.5f}" for k, value in enumerate(ports)]
+    terms += [f"v({prefix}xcore.tail_{core})={value:.5f}" for core, value in zip("ab", state["tails"])]
     return " ".join(terms)
 
 
@@ -584,7 +640,8 @@ def top_run(runner, name, band, vctrl, zero, delay, stop):
 
 def find_start(runner, band, sweep, lf):
     """Filter voltages and reference delay that put the first pumped sample of the transistor run
-    TRANSISTOR_START_ERROR from the sweep's lock point, with the oscillator at 30 f_ref.
+    TRANSISTOR_START_ERROR from the sweep's lock point, with the oscillator at 30 f_ref, and the
+    run's stop.
 
     The running cores push charge through the varactors onto vctrl, so a run with the pump off
     up to T_EN gives that push, the frequency and the oscillator phase. The filter start is then
@@ -629,7 +686,11 @@ def find_start(runner, band, sweep, lf):
     offset = divided - reference[np.argmin(np.abs(reference - divided))]
     wanted = (offset - DIVIDER_OFFSET) % T_REF
     cycles = round((wanted - shift) / period) % round(T_REF / period)
-    return preset, shift + cycles * period
+    delay = shift + cycles * period
+
+    # The run ends once the ten cycles after the pump's enable are complete.
+    first = loop.first_edge_after(reference[-1] + delay, T_REF, T_EN + EDGE)
+    return preset, delay, min(first + CYCLES * T_REF + STOP_GUARD, TRANSISTOR_STOP)
 
 
 def measure(table, vdd, sweep, start_at):
@@ -692,6 +753,7 @@ def main():
     parser.add_argument("--stop", type=float, help="settling run length (s), in place of the model's")
     parser.add_argument("--open-only", action="store_true", help="stop after the open-loop runs and the sweep")
     parser.add_argument("--settle-only", action="store_true", help="skip the transistor run")
+    parser.add_argument("--settle-steps", type=int, default=50, help="time steps an oscillator cycle in the settling run")
     args = parser.parse_args()
     env = ngspice.environment(BENCH)
     runner = Runner(env)
@@ -701,16 +763,17 @@ def main():
     # The filter at the corner, with the varactors' load on vctrl added to C2
     lf = measured_filter(runner, band["vctrl"])
     lf["c2"] += band["c_varactor"]
+    oscillator_cpu = runner.cpu
     sweep = detector_sweep(runner, band)
     ngspice.log(BENCH, f"lock delay {sweep['lock_delay'] * 1e12:.1f} ps, held slope "
                 f"{sweep['held_slope'] * 1e-9:.2f} mV/ps, detector {sweep['detector'] * 1e-6:.4f} uA/ps, "
                 f"sampler input {sweep['sampler_amplitude']:.3f} V peak, Kvco {band['kvco'] / 1e6:.1f} MHz/V, "
                 f"charge zero {sweep['offset'] * 1e12:+.2f} ps from the held zero, port lag "
                 f"{sweep['port_lag'] * 1e12:.1f} ps, {sweep['helper_pulses']} helper pulses")
-    if args.open_only:
-        return
     figures = {
         "open_cpu_s": runner.cpu,
+        "oscillator_cpu_s": oscillator_cpu,
+        "sweep_cpu_s": runner.cpu - oscillator_cpu,
         "code": (16 if band["mode"] == "high" else 0) + band["bank"],
         "vctrl_start_v": band["vctrl"],
         "kvco_mhz_per_v": band["kvco"] / 1e6,
@@ -721,7 +784,12 @@ def main():
         "sweep_offset_ps": sweep["offset"] * 1e12,
         "sweep_port_lag_ps": sweep["port_lag"] * 1e12,
         "sweep_helper_pulses": sweep["helper_pulses"],
+        "c_varactor_pf": band["c_varactor"] * 1e12,
     }
+    if args.open_only:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     before = ngspice.children_cpu()
     stop, settled = settling_stop(runner, band, sweep, lf)
@@ -732,7 +800,8 @@ def main():
                 f"{'more than the longest run' if settled is None else f'{settled} cycles'}; settling run to {stop * 1e9:.1f} ns")
     figures["settle_stop_ns"] = stop * 1e9
     before = runner.cpu
-    settle, settle_history = measure(settling_run(runner, band, sweep, stop), runner.vdd, sweep, SETTLE_EN)
+    settle, settle_history = measure(settling_run(runner, band, sweep, stop, 1 / (args.settle_steps * F_VCO)),
+                                     runner.vdd, sweep, SETTLE_EN)
     figures["settle_cpu_s"] = runner.cpu - before
     for name in ("lock_err_ps", "edge_err_ps", "edge_offset_ps", "ratio_err_ppm", "start_err_ps", "end_err_ps",
                  "f_vco_ghz", "vctrl_v", "sampler_amplitude_v", "helper_pulses"):
@@ -746,8 +815,10 @@ def main():
     transistor_history = dict(ends=np.array([]), errors=np.array([]), falls=np.array([]), timing=np.array([]))
     if not args.settle_only:
         before = runner.cpu
-        preset, shift = find_start(runner, band, sweep, lf)
-        table = top_run(runner, "transistor", band, preset[0], preset[1], shift, TRANSISTOR_STOP)
+        preset, shift, stop = find_start(runner, band, sweep, lf)
+        figures["phase_cpu_s"] = runner.cpu - before
+        figures["transistor_stop_ns"] = stop * 1e9
+        table = top_run(runner, "transistor", band, preset[0], preset[1], shift, stop)
         transistor, transistor_history = measure(table, runner.vdd, sweep, T_EN)
         figures["transistor_cpu_s"] = runner.cpu - before
         for name in ("lock_err_ps", "start_err_ps", "end_err_ps", "count", "f_vco_ghz", "vctrl_v",

@@ -5,7 +5,9 @@ import pytest
 
 from tobrin_meas.loop import (
     detector_gain,
+    first_edge_after,
     mean_lag,
+    next_code,
     oscillation_start,
     oscillation_state,
     settled_cycles,
@@ -149,3 +151,60 @@ def test_detector_gain_keeps_a_wrong_sign():
 def test_detector_gain_refuses_a_small_or_garbled_error(current, error, offset):
     with pytest.raises(ValueError):
         detector_gain(current, error, offset)
+
+
+# CODE BY MEASUREMENT
+
+POINTS = [0.7, 0.8, 0.9]
+
+
+def test_code_is_kept_when_vctrl_lies_inside_the_steps():
+    assert next_code(8, 0.85, POINTS, [4.79e9, 4.795e9, 4.801e9], 4.8e9, True, [8]) is None
+
+
+@pytest.mark.parametrize("falling, expected", [(True, 7), (False, 9)])
+def test_slow_code_moves_towards_the_target(falling, expected):
+    found = [4.7810e9, 4.7887e9, 4.7955e9]
+    assert next_code(8, 1.07, POINTS, found, 4.8e9, falling, [8]) == expected
+
+
+@pytest.mark.parametrize("falling, expected", [(True, 9), (False, 7)])
+def test_fast_code_moves_towards_the_target(falling, expected):
+    found = [4.81e9, 4.82e9, 4.83e9]
+    assert next_code(8, 0.6, POINTS, found, 4.8e9, falling, [8]) == expected
+
+
+def test_code_that_never_reaches_the_target_moves_too():
+    assert next_code(8, None, POINTS, [4.70e9, 4.71e9, 4.72e9], 4.8e9, True, [8]) == 7
+
+
+def test_code_search_stops_at_a_tried_code_or_the_bank_end():
+    found = [4.78e9, 4.785e9, 4.79e9]
+    assert next_code(8, 1.1, POINTS, found, 4.8e9, True, [8, 7]) is None
+    assert next_code(0, 1.1, POINTS, found, 4.8e9, True, [0]) is None
+    assert next_code(15, 0.5, POINTS, [4.81e9, 4.82e9, 4.83e9], 4.8e9, True, [15]) is None
+
+
+@pytest.mark.parametrize("vctrl, points, found", [
+    (0.85, [0.8], [4.8e9]),
+    (0.85, [0.7, 0.8, float("nan")], [4.79e9, 4.8e9, 4.81e9]),
+    (float("inf"), POINTS, [4.79e9, 4.8e9, 4.81e9]),
+    (0.85, POINTS, [4.79e9, 4.8e9]),
+])
+def test_code_search_refuses_garbled_input(vctrl, points, found):
+    with pytest.raises(ValueError):
+        next_code(8, vctrl, points, found, 4.8e9, True, [8])
+
+
+# RUN STOP
+
+def test_first_edge_after_known_answer():
+    assert first_edge_after(0.3e-9, 6.25e-9, 8.2e-9) == pytest.approx(12.8e-9)
+    assert first_edge_after(20.3e-9, 6.25e-9, 8.2e-9) == pytest.approx(14.05e-9)
+    assert first_edge_after(8.2e-9, 6.25e-9, 8.2e-9) == pytest.approx(14.45e-9)
+
+
+@pytest.mark.parametrize("edge, period, after", [(0.0, 0.0, 1.0), (float("nan"), 1.0, 1.0), (0.0, -1.0, 1.0)])
+def test_first_edge_after_refuses_garbled_input(edge, period, after):
+    with pytest.raises(ValueError):
+        first_edge_after(edge, period, after)

@@ -432,3 +432,37 @@ def detector_gain(current, mean_error_ps, offset_ps):
     if abs(driving) < 1.0:
         raise ValueError(f"the error from the charge zero is {driving:.2f} ps, too small for a gain")
     return current / driving
+
+
+def next_code(code, vctrl, points, frequencies, target, falling, tried, codes=16):
+    """The bank code to try after `code`, or None when this one will do.
+
+    vctrl is where the tuning curve of `code` reaches target (None if it never does), points the
+    vctrl values that were run and frequencies their measured frequencies. A vctrl inside the points
+    needs no other code. Otherwise the neighbour towards target is next, unless it was tried
+    already or lies outside the bank. falling says that the frequency falls as the code rises.
+    """
+    points = np.asarray(points, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if points.shape != frequencies.shape or points.size < 2:
+        raise ValueError("two or more vctrl points with one frequency each are needed")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(frequencies)) and math.isfinite(target)):
+        raise ValueError("points must be finite")
+    if vctrl is not None:
+        if not math.isfinite(vctrl):
+            raise ValueError("vctrl must be finite")
+        if points.min() <= vctrl <= points.max():
+            return None
+    middle = float(frequencies[np.argmin(np.abs(points - points.mean()))])
+    higher = middle < target
+    following = code - 1 if higher == falling else code + 1
+    if not 0 <= following < codes or following in tried:
+        return None
+    return following
+
+
+def first_edge_after(edge, period, after):
+    """The first of the edges edge + k period (whole k) that comes later than after."""
+    if not (period > 0 and math.isfinite(edge) and math.isfinite(after)):
+        raise ValueError("the edge and the time must be finite and the period positive")
+    return float(edge + (math.floor((after - edge) / period) + 1) * period)
