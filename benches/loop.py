@@ -117,7 +117,7 @@ rvctrl vsource vctrl 100
 cvctrl vctrl 0 2p
 
 {start}
-.options method=trap
+.options method=trap noopiter
 .control
 set wr_vecnames
 set wr_singlescale
@@ -210,6 +210,9 @@ xcoil p1 p2 p3 p4 o coil
 xcore p1 p2 p3 p4 vctrl {bank_pins} {mode_pins} 0 ib_vco vcm vdd 0 vco_core
 vctrl vctrl 0 dc {vctrl} ac 1
 
+* A plain Newton start put 885 V across a core B varactor at typical and -40 C (cosh overflow),
+* so the operating point starts with gmin stepping.
+.options noopiter
 .control
 set wr_vecnames
 set wr_singlescale

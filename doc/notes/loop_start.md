@@ -13,6 +13,14 @@ never locked (loop_presets.md).
   30 × f_ref nearest mid vctrl is the one the search and the window step land on.
 - Tuning curve. A third run at that code steps vctrl to vcm - 0.1, vcm and vcm + 0.1 V. A parabola through the
   three frequencies gives the vctrl for 4.8 GHz, Kvco with its sign, and the behavioural oscillator's curve.
+  The run starts from the running state of the bank run of the same mode (below), so it needs 4 ns before
+  its first dwell instead of 12 ns, and each vctrl step is held for 4 ns.
+- Code by measurement. The bank line only predicts the code. Where the parabola puts 4.8 GHz outside the
+  three vctrl steps, the neighbouring code towards 4.8 GHz gets a tuning run of its own (`next_code`), up to
+  three codes in all, and the code whose vctrl lies nearest vcm is kept. Where even that vctrl lies outside
+  its steps, one more run at that code centres the steps on it, so vctrl is never extrapolated. The code and
+  vctrl never step in the same run, and a centred run steps outwards from vcm, so the varactors start
+  nearest their bias (varactor_newton_overflow.md).
 - Lock point and held slope. The detector sweep runs `tobrin_loop` (every block of the top level but the
   oscillator, its dividers and its other loads) with vctrl held by a source. The behavioural oscillator drives
   the ports 20 MHz above 30 × f_ref with the port's own amplitude and common mode through 100 Ohm, so the
