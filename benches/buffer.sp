@@ -6,7 +6,16 @@ Output buffer driving the serializer clock input at 4.8 GHz
 * SUPPLIES
 vsup vdd 0 {vdd}
 vbuf vddb 0 {vdd}
-ibias vddb nbias 100u
+
+* BIAS CELL
+* ib_buf feeds the buffer as at the top level. The other outputs sit at their loads' levels.
+xbias vdd ib_vco ib_cml ib_pump ib_fll nbias ib_ssa ib_ssb vdd 0 bias
+vl_vco ib_vco 0 1.2
+vl_cml ib_cml 0 0.6
+vl_pump ib_pump 0 0.6
+vl_fll ib_fll 0 0.6
+vl_ssa ib_ssa 0 0.6
+vl_ssb ib_ssb 0 0.6
 
 * OSCILLATOR PORTS
 * Smallest port swing, 0.3 V peak each side, through the port source impedance.
