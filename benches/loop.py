@@ -211,14 +211,18 @@ xcore p1 p2 p3 p4 vctrl {bank_pins} {mode_pins} 0 ib_vco vcm vdd 0 vco_core
 vctrl vctrl 0 dc {vctrl} ac 1
 
 * A plain Newton start put 885 V across a core B varactor at typical and -40 C (cosh overflow),
-* so the operating point starts with gmin stepping.
+* and at fast, 125 C and 1.71 V it ended on vcm = -3.1 V, so the operating point starts with gmin
+* stepping and the bench checks vcm.
 .options noopiter
 .control
 set wr_vecnames
 set wr_singlescale
+op
+let vcm_op = v(vcm)
 ac lin 1 {frequency} {frequency}
 let capacitance = -imag(i(vctrl)) / (2 * pi * {frequency})
-wrdata {data} capacitance
+let common = op1.vcm_op
+wrdata {data} capacitance common
 quit
 .endc
 .end
@@ -556,7 +560,9 @@ def varactor_load(runner, band):
     bank_pins, mode_pins = core_pins(band)
     text = VARACTOR.format(**runner.common(), bank_pins=bank_pins, mode_pins=mode_pins,
                            vctrl=f"{band['vctrl']:.5f}", frequency="1e6")
-    capacitance = float(runner.run("varactor", text)["capacitance"][0])
+    table = runner.run("varactor", text)
+    loop.inside_rails(float(table["common"][0]), runner.vdd, "vcm of the disabled cores")
+    capacitance = float(table["capacitance"][0])
     if not 0 < capacitance < 10e-12:
         raise ValueError(f"varactor load of {capacitance:.3g} F is out of range")
     return capacitance

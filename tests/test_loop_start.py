@@ -6,6 +6,7 @@ import pytest
 from tobrin_meas.loop import (
     detector_gain,
     first_edge_after,
+    inside_rails,
     mean_lag,
     next_code,
     oscillation_start,
@@ -208,3 +209,15 @@ def test_first_edge_after_known_answer():
 def test_first_edge_after_refuses_garbled_input(edge, period, after):
     with pytest.raises(ValueError):
         first_edge_after(edge, period, after)
+
+
+# OPERATING POINT
+
+def test_inside_rails_passes_a_physical_level():
+    assert inside_rails(0.67, 1.71, "vcm") == 0.67
+
+
+@pytest.mark.parametrize("value, vdd", [(-3.1, 1.71), (5.5, 1.71), (1.9, 1.8), (float("nan"), 1.8), (0.7, 0.0)])
+def test_inside_rails_refuses_an_unphysical_level(value, vdd):
+    with pytest.raises(ValueError):
+        inside_rails(value, vdd, "vcm")

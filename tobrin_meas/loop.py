@@ -466,3 +466,11 @@ def first_edge_after(edge, period, after):
     if not (period > 0 and math.isfinite(edge) and math.isfinite(after)):
         raise ValueError("the edge and the time must be finite and the period positive")
     return float(edge + (math.floor((after - edge) / period) + 1) * period)
+
+
+def inside_rails(value, vdd, name):
+    """value itself, or ValueError where it lies outside the supply rails (an operating point that
+    Newton found off the physical one)."""
+    if not (math.isfinite(value) and vdd > 0 and 0 <= value <= vdd):
+        raise ValueError(f"{name} is {value:.4g} V, outside the rails")
+    return value
