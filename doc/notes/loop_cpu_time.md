@@ -109,3 +109,85 @@ model had left 4 ps, so the model understates the tail by about 0.7 ps there.
 The bench is still over its 25-minute share at typical (34 minutes). The transistor run costs about 8 CPU
 seconds a simulated nanosecond on the loaded machine, and the open-loop runs and the sweep about 7.6 minutes.
 The fast corner and the two corner crossings were not run with this version.
+
+## Second cut
+
+We then measured where the rest of the time went and cut every part but the settling run, which is
+already as long as the 30 ps step needs.
+
+- Tuning runs. The vctrl run starts from the running state that the bank run of the same mode saved at
+  the nearer of its two codes, as the transistor run does, so it needs 4 ns before its first dwell instead
+  of 12 ns. The frequency settled within 1 ns of each vctrl step's 1 ns ramp, so each step is held for 4 ns
+  instead of 5 ns. The run is 16 ns instead of 27 ns, and its frequencies at typical moved by less than
+  0.5 MHz (4.7798, 4.7924 and 4.8040 GHz against 4.7801, 4.7928 and 4.8045 GHz). The bank runs still start
+  from a kick, because a high-mode run started from the low-mode state was still 10 MHz off at 5 ns at slow
+  and -40 °C.
+- Detector sweep. Each reference cycle moves the sampling phase by an eighth of a cycle, so the eleven held
+  values of the old sweep held only eight phases. The sweep now reads eight (nine cycles after three for
+  settling instead of twelve) and runs with KLU. Fitting eight of the old sweep's eleven values, from the
+  same run, gave 26.67 ps, 11.34 mV/ps and 0.0356 µA/ps against 26.46 ps, 11.31 mV/ps and 0.0349 µA/ps at
+  typical, and 39.91 ps, 9.87 mV/ps and 0.0249 µA/ps against 39.57 ps, 9.85 mV/ps and 0.0247 µA/ps at slow.
+  The lock delay of the old sweep itself moved by 0.5 ps when its first value was read one cycle later, so
+  the fits are not resolved better than that. The new sweep with KLU gave 26.67 ps, 11.34 mV/ps and
+  0.0356 µA/ps at typical, the same as the eight-value fit of the old run, so KLU changes nothing here.
+  Starting the fit after two cycles instead of three moved the lock delay by 1 ps and the gain by 5%, so
+  the three cycles stay.
+- Transistor run. It ends 0.5 ns after the tenth reference cycle that follows the pump's enable, instead of
+  1.2 cycles after ten, which saves up to one cycle (74.5 ns instead of 78 ns at typical).
+- The phase run stays. Besides the oscillator's phase, it gives the push on vctrl that the filter preset
+  cancels and the divider chain's state at the enable. The open-loop runs hold neither the loop filter nor
+  the dividers after div2_cml, so they cannot predict those.
+
+KLU was already in the settling and transistor runs. The earlier typical settling run took 105,224 time
+points for 438 ns, hardly more than the step ceiling's 105,210, so a looser truncation tolerance would gain
+nothing at 50 steps a cycle.
+
+### Measured after the second cut
+
+Loop bench, schematic, `signoff sim signoff/tobrin.toml loop --corner typical` and `--corner slow` of this
+branch (commit 197a2b7), run at the same time with about six other simulations on the machine's 8 cores.
+CPU is the user time of each part as the bench reports it.
+
+| part | typical | slow |
+|---|---|---|
+| bank and tuning runs, varactor load, filter (s) | 124 | 126 |
+| detector sweep (s) | 121 | 142 |
+| settling run (s) | 769 (432 ns) | 1294 (813 ns) |
+| phase run (s) | 87 (8 ns) | 75 |
+| transistor run (s) | 624 (74.5 ns) | 731 (74.7 ns) |
+| whole `signoff sim` (s) | 1732 | 2377 |
+
+| figure (schematic) | typical | slow |
+|---|---|---|
+| code, vctrl start (V) | 29, 0.790 | 27, 0.843 |
+| lock_err_ps, settling run, last ten cycles | 3.82 | 4.76 |
+| ratio_err_ppm, settling run | 4.6 | 17.8 |
+| step_err_pct | 12.3 | 13.0 |
+| power_mw, transistor run | 25.3 | 22.5 |
+| transistor run: count, detector gain (µA/ps), mean error (ps) | 30.0022, 0.0367, 7.03 | 30.0023, 0.0270, 9.00 |
+| detector gain of the sweep (µA/ps) | 0.0356 | 0.0249 |
+
+Typical now takes 29 CPU minutes and slow 40, against 34 and about 47 before (the earlier slow run was
+stopped in its transistor run at 2008 s). Both are still over the 25-minute share. At typical the
+settling run (44%) and the transistor run (36%) are most of it, and at slow the settling run alone is 54%,
+because its loop gain makes it settle in 118 cycles against typical's 57. A higher loop gain at slow
+shortens that run without a change to the bench.
+
+### Settling run at 25 steps a cycle
+
+We ran the settling run alone at 25 steps an oscillator cycle (`benches/loop.py --settle-only
+--settle-steps 25`, from a development configuration, same commit, same stop) at typical and slow, and
+compared its rows with the 50-step runs above.
+
+| figure | typical, 50 | typical, 25 | change (tenth of margin) | slow, 50 | slow, 25 | change (tenth of margin) |
+|---|---|---|---|---|---|---|
+| lock_err_ps | 3.816 | 3.763 | 0.053 (0.118) | 4.755 | 4.729 | 0.027 (0.024) |
+| ratio_err_ppm | 4.62 | 4.26 | 0.36 (9.5) | 17.81 | 17.90 | 0.09 (8.2) |
+| step_err_pct | 12.332 | 12.330 | 0.002 (0.77) | 13.037 | 13.033 | 0.004 (0.70) |
+| settling run CPU (s) | 769 | 520 | | 1294 | 892 | |
+
+At slow the change of lock_err_ps is just over a tenth of its 0.24 ps margin, so the settling run stays at
+50 steps a cycle. At 25 steps the typical corner would have taken about 1480 s. The margin at slow is set
+by the loop gain there. Once that comes up, the same comparison can be made again.
+
+The fast corner was not run through the settling and transistor runs with this version.

@@ -122,3 +122,27 @@ zero (`detector_gain`). A mean error within 1 ps of the charge zero gives no gai
 
 With the cores started in their running state the push comes at once: at slow and -40 °C vctrl rose by 15 mV
 within the first nanosecond of the phase run and had fallen back by 3 mV at 10 ns.
+
+## Code and vctrl at the corner crossings
+
+At slow and -40 °C the bank line picked low-mode code 8, which reached only 4.7955 GHz at vcm + 0.1 V, so
+the parabola put 4.8 GHz at about vcm + 0.17 V, outside the measured steps. The band step there is about
+22 MHz and ±0.1 V of vctrl covers only about 16 MHz, so no code reaches 4.8 GHz inside the fixed steps.
+With the code chosen by measurement, code 7 needed vcm - 0.12 V, which is nearer vcm than code 8's, and the
+centred run (vcm - 0.02, - 0.12 and - 0.22 V) put 4.8 GHz inside its steps.
+
+Open-loop part of the loop bench (`--open-only`, schematic, from a development configuration that runs
+`benches/loop.py --open-only` with the cells of the loop bench), commit 197a2b7 except where noted:
+
+| run | code tried | code, vctrl (V) | Kvco (MHz/V) | lock delay (ps), held slope (mV/ps), detector (µA/ps) | CPU (s) |
+|---|---|---|---|---|---|
+| slow, -40 °C | low 8, low 7, low 7 centred | low 7, 0.645 | 101 | 40.5, 7.67, 0.0241 | 305 |
+| fast, 125 °C, 1.71 V | high 8 | high 8, 0.759 | 195 | 24.5, 14.12, 0.0475 | 274 |
+| typical, -40 °C | low 5 | low 5, 0.774 | 99 | 25.8, 9.87, 0.0317 | 267 |
+| fast, 27 °C | high 8 | high 8, 0.751 | 176 | 14.0, 14.87, 0.0574 | 262 |
+
+The slow and -40 °C run is of commit 57a9ed8, which differs only in starting the open-loop operating points
+without gmin stepping. No run stopped once the varactor load's operating point started with gmin stepping
+(varactor_newton_overflow.md). At fast, 125 °C and 1.71 V the varactor load was 0.502 pF, and 0.576 pF
+in the run before gmin stepping, which had found an operating point with vcm at -3.1 V. The settling and
+transistor runs were not run at these four points.

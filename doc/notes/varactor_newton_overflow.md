@@ -29,3 +29,18 @@ control and clock through current sources (Norton equivalents behind the same re
 that ngspice stops once more at a 3.9 ps step. The tuning and spur benches retry the same way. With the
 isolation buffers in the loads, the tuning bench's high-mode deck at vcm + 0.4 V needs that retry at typical.
 
+
+## The loop bench's varactor load at typical and -40 °C
+
+The loop bench measures the disabled cores' load on vctrl with a one-point AC run. At typical and -40 °C
+(`signoff sim signoff/tobrin.toml loop --corner typical --at temp=-40`, open-loop part only) its operating
+point stopped the bench with `Error: 885.187 out of range for cosh` in `b.xcore.xvarb2.bcg`. ngspice had
+already given up the plain Newton start and found the point by dynamic gmin stepping, so the table was
+written, but the error came from a Newton trial of the first attempt. With `.options noopiter` the
+operating point starts with gmin stepping, the error is gone, and the capacitance is the same to six
+digits (0.31316 pF). The open-loop oscillator decks of the loop bench start the same way now.
+
+At fast, 125 °C and 1.71 V the plain Newton start stopped without an error on an operating point that
+does not exist: vcm at -3.1 V and the varactor gates at 5.5 V. The bench then read 0.576 pF. From gmin
+stepping the same deck gives vcm = 0.670 V, gates at 1.093 V and 0.502 pF. The deck now also writes vcm at
+its operating point, and the bench fails where it lies outside the rails (`inside_rails`).
