@@ -478,7 +478,7 @@ def detector_sweep(runner, band):
     f_in = F_VCO + SWEEP_OFFSET
     stop = (SWEEP_SETTLE + SWEEP_CYCLES + 0.2) * T_REF
     # The divider runs ahead of the reference by 26 ps a cycle, from DIVIDER_OFFSET at the first cycle
-    # used to 0.3 ns earlier at the last, inside the PFD window at every corner.
+    # used to about 0.25 ns earlier at the last, inside the PFD window at every corner.
     first = SWEEP_SETTLE * T_REF + SQUARER_DELAY
     text = behavioural_deck(runner, SWEEP, band, f_nominal=f_in, f0=f_in, f1=0.0, f2=0.0, theta=0.0,
                             divider_phase=loop.divider_phase(first, DIVIDER_OFFSET, f_in, 0.0, 30),

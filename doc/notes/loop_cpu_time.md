@@ -167,8 +167,8 @@ CPU is the user time of each part as the bench reports it.
 | transistor run: count, detector gain (µA/ps), mean error (ps) | 30.0022, 0.0367, 7.03 | 30.0023, 0.0270, 9.00 |
 | detector gain of the sweep (µA/ps) | 0.0356 | 0.0249 |
 
-Typical now takes 29 CPU minutes and slow 40, against 34 and about 47 before (the earlier slow run was
-stopped in its transistor run at 2008 s). Both are still over the 25-minute share. At typical the
+Typical now takes 29 CPU minutes and slow 40. Typical took 34 before, and the earlier slow run had used
+2008 s when it was stopped in its transistor run. Both are still over the 25-minute share. At typical the
 settling run (44%) and the transistor run (36%) are most of it, and at slow the settling run alone is 54%,
 because its loop gain makes it settle in 118 cycles against typical's 57. A higher loop gain at slow
 shortens that run without a change to the bench.
