@@ -140,6 +140,7 @@ Open-loop part of the loop bench (`--open-only`, schematic, from a development c
 | fast, 125 °C, 1.71 V | high 8 | high 8, 0.759 | 195 | 24.5, 14.12, 0.0475 | 274 |
 | typical, -40 °C | low 5 | low 5, 0.774 | 99 | 25.8, 9.87, 0.0317 | 267 |
 | fast, 27 °C | high 8 | high 8, 0.751 | 176 | 14.0, 14.87, 0.0574 | 262 |
+| fast corner (commit daa16db) | high 13 | high 13, 0.779 | 157 | 14.3, 12.37, 0.0459 | 334 |
 
 The slow and -40 °C run is of commit 57a9ed8, which differs only in starting the open-loop operating points
 without gmin stepping. No run stopped once the varactor load's operating point started with gmin stepping
