@@ -95,7 +95,7 @@ cvctrl vctrl 0 2p
 ikick 0 p1 pwl(0 0 {kick} 0 {kick_top} 2m {kick_end} 0)
 
 {extra}
-.options method=trap
+.options method=trap noopiter
 .control
 set wr_vecnames
 set wr_singlescale

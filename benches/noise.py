@@ -111,7 +111,7 @@ vport3 f3 0 {v3}
 vport4 f4 0 {v4}
 itest p3 p1 dc 0 ac 1
 
-.options method=trap
+.options method=trap noopiter
 .control
 set wr_vecnames
 set wr_singlescale
@@ -243,6 +243,7 @@ btail f_tail 0 v={k_gate:.6g}*v({gate})
 bvar f_var 0 v={k_var:.6g}*v({vvar})
 bfrequency f_all 0 v=v(f_tail)+v(f_var)
 
+.options noopiter
 .control
 set wr_vecnames
 set wr_singlescale

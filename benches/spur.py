@@ -47,10 +47,12 @@ PORT_AMPLITUDE = 1.47
 PORT_CM = 0.75
 
 # OSCILLATOR RUN
-# The core starts from rest in low mode at code 8, with vco_loads, both samplers and the
-# pump on the loop_filter cell, all clocked from ref_squarer, and vctrl held at vcm through
-# the first 2 ns. The kick window of two reference periods starts once the amplitude has
-# settled, which takes until about 13.5 ns at slow and -40 C. A transmission gate then puts
+# The core runs in low mode at code 8, with vco_loads, both samplers and the pump on the
+# loop_filter cell, all clocked from ref_squarer, and vctrl held at vcm through the first 2 ns.
+# en is high from the operating point, because the tail filter takes 300 to 440 ns to bring
+# the tails up after a rising edge, so the kick at 1 ns starts a core with its full current.
+# The kick window of two reference periods starts once the amplitude has settled, which took
+# until about 13.5 ns at slow and -40 C with the core started from rest. A transmission gate then puts
 # vctrl on a bench source that ramps to 0.2 V below vcm. The frequency there is read 3 to
 # 4.5 ns after the ramp, while the varactor gates still settle through their 4 ns bias
 # time constant, so Kvco reads below its settled value.
@@ -194,7 +196,7 @@ vmodel model0 0 {vdd}
 rmodeh modeh0 mode_h 1k
 rmodel model0 mode_l 1k
 {bits}
-ven en0 0 pwl(0 0 0.2n 0 0.4n {vdd})
+ven en0 0 {vdd}
 ren en0 en 1k
 vpen pens 0 {vdd}
 rpen pens pen 1k
