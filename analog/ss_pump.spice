@@ -1,5 +1,5 @@
 .subckt ss_pump sp sn pulse g0 g1 vctrl ibias vdd vss
-.param unit_l=46                                                    $ degeneration unit in um of 0.35 um poly, sets gm (6 uS at code 2)
+.param unit_l=84                                                    $ degeneration unit in um of 0.35 um poly, sets gm (3.7 uS at code 2)
 
 * BIAS
 Xnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.27 as=0.27 pd=2.54 ps=2.54    $ 20 uA diode, long for matching
