@@ -68,32 +68,34 @@ tried at the highest frequency itself and prints 0, or -100 when that fails too.
 
 ## Results
 
-From `python3 benches/model.py` with signoff's environment for each corner (as `signoff sim signoff/tobrin.toml
-model --corner CORNER` sets it), schematic, model:
+From `signoff sim signoff/tobrin.toml model --corner CORNER` on the core with the filtered tail gate and the
+pump's degeneration unit at 84 µm, fitted to schematic runs of the blocks, model:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| bandwidth, worst (MHz) | 4.47 | 1.71 | 6.55 |
-| bandwidth over the cases (MHz) | 3.05 to 4.47 | 1.71 to 3.93 | 3.92 to 6.55 |
-| phase margin, least (deg) | 54.5 | 53.9 | 51.3 |
-| lock, relock (µs) | 54.1, 54.5 | 54.1, 54.5 | 54.1, 54.5 |
-| highest frequency (GHz) | 5.095 | 5.079 | 5.061 |
+| bandwidth, worst (MHz) | 5.05 | 1.68 | 6.35 |
+| bandwidth over the cases (MHz) | 3.31 to 5.05 | 1.68 to 2.82 | 4.48 to 6.35 |
+| phase margin, least (deg) | 57.6 | 61.1 | 57.6 |
+| lock, relock (µs) | 54.1, 54.5 | 54.1, 53.4 | 54.1, 53.3 |
+| highest frequency (GHz) | 5.024 | 5.056 | 4.923 |
 | divider margin (%) | 50 or more | 20 or more | 50 or more |
-| detector gain (µA/ps) | 0.0333 | 0.0277 | 0.0417 |
-| Kvco over the cases (MHz/V) | 113 to 168 | 65 to 152 | 137 to 237 |
-| codes at 4.8 GHz, 4.6875 GHz | 1, 28, 29 and 6, 7 | 1, 26, 27 and 5, 6 | 0, 27, 28, 29 and 4, 5, 6 |
+| detector gain (µA/ps) | 0.0356 | 0.0232 | 0.0441 |
+| Kvco over the cases (MHz/V) | 115 to 174 | 76 to 127 | 148 to 207 |
+| codes at 4.8 GHz, 4.6875 GHz | 24, 25 and 3, 4, 30, 31 | 0, 25, 26 and 5, 31 | 19, 20, 21 and 26, 27, 28 |
 | filter R, C1, C2 (kΩ, pF, pF) | 16.3, 24.0, 1.27 | 19.5, 27.0, 1.44 | 13.6, 21.2, 1.11 |
 | window thresholds (mV) | -134.8, +135.2 | -128.9, +127.1 | -142.9, +143.1 |
 | helper pump current (µA) | 99.0 | 91.7 | 110.3 |
-| CPU (s) | 102 | 109 | 146 |
+| CPU (s) | 160 | 162 | 179 |
 
-The bandwidth now misses at every corner and the phase margin at typical and fast. The settled Kvco is steep
-below vcm (up to 168 MHz/V at typical, 152 at slow and 237 at fast for codes landing 125 to 138 mV below it)
-and flat above it (65 MHz/V at slow 85 to 93 mV above it), so the cases alone span 1.5:1 in bandwidth at
-typical, 2.3:1 at slow and 1.7:1 at fast, before the corner spread.
-The earlier bench read Kvco before the varactor bias settled and gave 3.56, 1.96 and 4.61 MHz with 57.2, 60.0
-and 56.1° (CI run of commit 2baf0a8). The design review's varactor coupling finding describes the same
-curve.
+The phase margin row passes at every corner, and the bandwidth row misses at every corner. The settled Kvco
+is steep below vcm (174 MHz/V at typical and 207 at fast for codes landing about 130 mV below it) and flat
+above it (76 MHz/V at slow 104 mV above it), so the cases alone span 1.5:1 in bandwidth at typical, 1.7:1 at
+slow and 1.4:1 at fast, before the corner spread. The note on the re-centred pump gain gives the figures
+with the former unit of 46 µm (least margins 54.7, 60.0 and 53.9°). The earlier bench, on the previous core,
+read Kvco before the varactor bias settled and gave 3.56, 1.96 and 4.61 MHz with 57.2, 60.0 and 56.1° (CI
+run of commit 2baf0a8). The design review's varactor coupling finding describes the same curve. The CPU
+figures were measured with five to eight other simulations on the machine and are above the bench's share
+of 120 s at every corner.
 
 ## Corner crossing
 
