@@ -56,3 +56,22 @@ Spur and fll benches (`signoff sim signoff/tobrin.toml BENCH --corner ...`, the 
 Every row is met at the three corners and at the crossing. At slow and -40 °C the kick figure is the start-up floor of the fit rather than the kick, because the core's amplitude and frequency still settle through the window there. It stays 6.9 dB inside the row.
 
 Before the change, the spur bench took 371 CPU seconds at typical on this machine (the same command on commit 39e38a7) and read -86.8 dBc for the reference spur and -86.6 dBc for the kick. The fll bench took 2.7 to 3.3 CPU minutes a corner.
+
+## Spur bench on the filtered tail gate
+
+With the filtered tail gate, en high from the operating point replaces the enable edge at 0.2 ns in the oscillator run, because the tails need 300 to 440 ns after a rising edge to reach their current. The start-up kick stays at 1 ns. Spur bench at three corners, schematic, first with the pump's degeneration unit at 46 µm (commit cfceed8, not run at fast) and then at 84 µm (see the note on the re-centred pump gain). CPU is the bench's cpu_s, measured with five to eight other simulations on the machine.
+
+| figure | typical, 46 µm | slow, 46 µm | typical, 84 µm | slow, 84 µm | fast, 84 µm |
+|---|---|---|---|---|---|
+| reference spur (dBc), at most -45 | -80.0 | -85.2 | -81.1 | -85.5 | -76.6 |
+| kick spur at the output (dBc), at most -45 | -83.6 | -83.7 | -83.5 | -83.6 | -89.9 |
+| kick spur at core A's ports (dBc) | -79.9 | -79.2 | -79.6 | -79.2 | -90.1 |
+| vctrl ripple (µV peak) | 280 | 185 | 246 | 179 | 384 |
+| lock run error (ps) | -7.1 | -6.2 | -7.1 | -6.2 | -8.7 |
+| detector gain (µA/ps) | 0.0421 | 0.0286 | 0.0344 | 0.0250 | 0.0392 |
+| pump gm in the sweep (µS) | 8.46 | 6.82 | 6.81 | 5.88 | 7.41 |
+| pump offset (ps) | 0.43 | 0.87 | 1.24 | 2.15 | 0.93 |
+| Kvco, 3 to 4.5 ns after the step (MHz/V) | 114.8 | 95.2 | 114.8 | 95.2 | 123.0 |
+| CPU (s), share 180 | 194 | 169 | 167 | 168 | 179 |
+
+Both rows are met at every corner. The lower pump gain lowers the vctrl ripple, and the pump's static offset current now reads as about 2.9 and 2.5 times as many picoseconds at typical and slow, because the same current is divided by a smaller gain.
