@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 import loop as loop_bench  # noqa: E402
 import model as model_bench  # noqa: E402  benches/model.py
 from model import loop_design  # noqa: E402
-from tobrin_meas import edges, model_fit, netlist, ngspice, noise, plots  # noqa: E402
+from tobrin_meas import edges, model_fit, netlist, ngspice, noise, plots, waves  # noqa: E402
 
 BENCH = "noise"
 
@@ -514,7 +514,39 @@ def start(directory, name, text):
 
 
 def finish(run, tables):
-    return ngspice.finish(*run, BENCH, tables)
+    """Tables of a .noise or .ac deck. At fast the varactor model overflows on trials inside the
+    dynamic gmin stepping of these decks' operating points, which then complete, so a log whose
+    only errors are such overflows is kept."""
+    try:
+        return ngspice.finish(*run, BENCH, tables)
+    except SystemExit as error:
+        if "out of range for cosh" not in str(error):
+            raise
+        path = Path(run[0])
+        if not gmin_overflows_only(path.with_suffix(".log").read_text(errors="replace")):
+            raise
+    ngspice.log(BENCH, f"{path.name}: the varactor model overflowed inside gmin stepping only")
+    return [waves.read_table(path.parent / name) for name in tables]
+
+
+def gmin_overflows_only(text):
+    """Whether every error in a log is a cosh overflow between the start of a dynamic gmin stepping
+    and its completion, in a run that ended normally."""
+    lines = text.splitlines()
+    errors = [index for index, line in enumerate(lines) if line.lstrip().startswith(ngspice.FAILURE_MARKS[0])
+              or any(mark in line for mark in ngspice.FAILURE_MARKS[1:])]
+    if not errors or "ngspice-45 done" not in text:
+        return False
+    for index in errors:
+        if "out of range for cosh" not in lines[index]:
+            return False
+        before = [line for line in lines[:index] if "gmin stepping" in line or "No. of Data Rows" in line]
+        after = [line for line in lines[index + 1:] if "gmin stepping" in line or "No. of Data Rows" in line]
+        if not before or "Starting dynamic gmin stepping" not in before[-1]:
+            return False
+        if not after or "Dynamic gmin stepping completed" not in after[0]:
+            return False
+    return True
 
 
 def main():

@@ -1,5 +1,6 @@
 import importlib.util
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -58,3 +59,76 @@ def test_spur_core_is_enabled_from_the_operating_point(spur_bench, tmp_path):
 def test_spur_start_kick_comes_after_the_operating_point(spur_bench, tmp_path):
     text = spur_deck(spur_bench, tmp_path)
     assert re.search(r"^ikick 0 p1 pwl\(0 0 1e-09 0 ", text, flags=re.M)
+
+
+# OVERFLOWS INSIDE GMIN STEPPING
+
+GMIN_LOG = """\
+Circuit: * tobrin noise bench
+Note: Starting dynamic gmin stepping
+Error: 719.029 out of range for cosh
+    in line b.xcore.xvarb2.bcg
+
+Note: Dynamic gmin stepping completed
+
+No. of Data Rows : 1
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+No. of Data Rows : 51
+ngspice-45 done
+"""
+
+
+def test_overflow_inside_completed_gmin_stepping_is_kept():
+    assert noise_bench.gmin_overflows_only(GMIN_LOG)
+
+
+def test_clean_log_is_not_taken_for_an_overflow():
+    clean = GMIN_LOG.replace("Error: 719.029 out of range for cosh\n", "")
+    assert not noise_bench.gmin_overflows_only(clean)
+
+
+def test_overflow_without_completion_is_not_kept():
+    stopped = GMIN_LOG.replace("Note: Dynamic gmin stepping completed\n\nNo. of Data Rows : 1\n", "")
+    assert not noise_bench.gmin_overflows_only(stopped)
+
+
+def test_overflow_outside_gmin_stepping_is_not_kept():
+    late = GMIN_LOG.replace("ngspice-45 done", "Error: 12.5 out of range for cosh\nngspice-45 done")
+    assert not noise_bench.gmin_overflows_only(late)
+
+
+@pytest.mark.parametrize("other", ["Error: singular matrix", "Timestep too small", "doAnalyses: iteration limit"])
+def test_other_errors_are_not_kept(other):
+    mixed = GMIN_LOG.replace("    in line b.xcore.xvarb2.bcg", other)
+    assert not noise_bench.gmin_overflows_only(mixed)
+
+
+def test_run_that_did_not_end_is_not_kept():
+    assert not noise_bench.gmin_overflows_only(GMIN_LOG.replace("ngspice-45 done\n", ""))
+
+
+def finished_run(tmp_path, log_text, table=True):
+    deck = tmp_path / "bias.sp"
+    deck.write_text("* deck\n")
+    deck.with_suffix(".log").write_text(log_text)
+    if table:
+        (tmp_path / "bias_op.txt").write_text(" bias_current bias_voltage\n 1.0e-04 1.2e+00\n")
+    return deck, subprocess.Popen([sys.executable, "-c", "pass"])
+
+
+def test_finish_keeps_tables_after_gmin_overflows(tmp_path):
+    tables = noise_bench.finish(finished_run(tmp_path, GMIN_LOG), ["bias_op.txt"])
+    assert float(tables[0]["bias_current"][0]) == pytest.approx(1e-4)
+
+
+def test_finish_fails_on_an_overflow_in_a_transient(tmp_path):
+    late = "Initial Transient Solution\nError: 12.5 out of range for cosh\nngspice-45 done\n"
+    with pytest.raises(SystemExit, match="out of range for cosh"):
+        noise_bench.finish(finished_run(tmp_path, late), ["bias_op.txt"])
+
+
+def test_finish_fails_without_its_table(tmp_path):
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        noise_bench.finish(finished_run(tmp_path, GMIN_LOG, table=False), ["bias_op.txt"])
