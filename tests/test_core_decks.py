@@ -7,10 +7,28 @@ from pathlib import Path
 import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-sys.path.insert(0, str(BENCHES))
+# benches/model.py hides the model package, so the benches are imported with the path and module
+# table put back afterwards.
+HIDDEN = ("model", "loop", "divider", "loop_design", "noise")
 
-import model as model_bench  # noqa: E402
-import noise as noise_bench  # noqa: E402
+
+def import_benches():
+    path, modules = list(sys.path), {name: sys.modules.get(name) for name in HIDDEN}
+    sys.path.insert(0, str(BENCHES))
+    try:
+        import model
+        import noise
+        return model, noise
+    finally:
+        sys.path[:] = path
+        for name, module in modules.items():
+            if module is None:
+                sys.modules.pop(name, None)
+            else:
+                sys.modules[name] = module
+
+
+model_bench, noise_bench = import_benches()
 
 
 @pytest.fixture(scope="module")
