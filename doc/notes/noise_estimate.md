@@ -106,6 +106,44 @@ share of 3 minutes at fast: about 60 to 85 s for the model bench's oscillator de
 again at 3.9 ps), 26 to 31 s for the detector, 40 to 70 s for the kick run and 10 to 25 s for the .noise decks.
 The figures were measured while four to six other simulations shared the machine.
 
+## On the filtered tail gate
+
+The core with the filtered tail gate raised two problems in this bench, both in operating points. The kick deck
+(the model bench's oscillator deck) and the bias and core .noise decks solved their operating points by direct
+Newton, and its first iteration overflowed cap_var_lvt (`out of range for cosh`), which failed the run. These
+decks now start with gmin stepping (`.options noopiter`), as the oscillator benches do. At fast the bias and
+core decks then still print the same overflow on trials inside the dynamic gmin stepping of every operating
+point, and each stepping completes. The bench keeps such a .noise or .ac deck when every error line in its log
+is a cosh overflow between the start of a gmin stepping and its completion and the run ended normally. An
+overflow anywhere else, or any other error, still fails the run.
+
+Noise bench (`signoff sim signoff/tobrin.toml noise --corner CORNER`) with the pump's degeneration unit at
+84 µm, schematic, estimate from simulated sensitivities and device noise. The typical run at 46 µm (commit
+cfceed8) gave 0.494 ps with a 4.99 MHz model bandwidth.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| integrated jitter, 10 kHz to 20 MHz (ps rms), at most 1.5 | 0.511 | 0.548 | 0.547 |
+| oscillator (ps) | 0.081 | 0.128 | 0.066 |
+| reference path (ps) | 0.409 | 0.382 | 0.439 |
+| sampler and pump (ps) | 0.149 | 0.202 | 0.128 |
+| filter (ps) | 0.060 | 0.074 | 0.055 |
+| bias (ps) | 0.248 | 0.302 | 0.287 |
+| bias through the tails' gate alone (ps) | 0.186 | 0.223 | 0.232 |
+| bias through vvar alone (ps) | 0.076 | 0.093 | 0.070 |
+| free-running oscillator at 1 MHz (dBc/Hz) | -114.7 | -112.6 | -115.0 |
+| added jitter for 20 mV ripple at 1 MHz (ps rms), at most 0.5 | 78.2 | 106.2 | 59.3 |
+| pushing, with vvar held (MHz/V) | -399, -387 | -324, -310 | -435, -421 |
+| tail sensitivity with vvar held (MHz/µA) | -1.90 | -1.42 | -2.95 |
+| code, Kvco there (MHz/V) | 25, 140 | 0, 109 | 20, 183 |
+| detector gain (µA/ps) | 0.0357 | 0.0233 | 0.0443 |
+| closed-loop bandwidth in the model (MHz) | 4.09 | 2.41 | 5.61 |
+| CPU of the bench (s), share 180 | 254 | 221 | 271 |
+
+The jitter row is met at every corner, and the reference path now sets the jitter. The ripple row still misses
+by two orders of magnitude. The bench is above its CPU share at every corner, measured while five to eight
+other simulations shared the machine.
+
 ## Corner crossing
 
 `signoff sim signoff/tobrin.toml noise --corner slow --at temp=-40` ran through in 130 s of CPU. It lands on
