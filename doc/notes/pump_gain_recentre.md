@@ -25,7 +25,7 @@ The detector gain measured by the model bench fell by less than the DC gm:
 | slow | 0.0265 | 0.0232 | 0.87 |
 | fast | 0.0569 | 0.0441 | 0.78 |
 
-The model bench's detector deck alone, run at typical with the unit at 84, 140 and 200 µm, gave 0.0367, 0.0354 and 0.0374 µA/ps, so beyond about 84 µm the unit no longer lowers the loop gain. The note on the loop gain spread already found that about 2.7 µS of the pump's dynamic gm does not follow the string. With the longer string that part dominates. We kept 84 µm, where the DC gm has the ratio we aimed for and the detector gain is at its lowest of the three trials. The cause of the fixed part has not been found, and the loop gain cannot be centred further with this unit alone.
+The model bench's detector deck alone, rerun from the typical run's folder with the unit edited in its netlist to 84, 140 and 200 µm, gave 0.0367, 0.0354 and 0.0374 µA/ps, so beyond about 84 µm the unit no longer lowers the loop gain. The note on the loop gain spread already found that about 2.7 µS of the pump's dynamic gm does not follow the string. With the longer string that part dominates. We kept 84 µm, where the DC gm has the ratio we aimed for and the detector gain is at its lowest of the three trials. The cause of the fixed part has not been found, and the loop gain cannot be centred further with this unit alone.
 
 ## Results
 
@@ -43,3 +43,5 @@ Model bench (`signoff sim signoff/tobrin.toml model --corner CORNER`), fitted to
 | model bench CPU, after (s) | 160 | 162 | 179 |
 
 The phase margin row now passes at all three corners, with 2.6° to spare at typical and fast. The bandwidth row still misses at every corner (above 4 MHz at typical and fast, below 2 MHz at slow). The lock and relock figures did not change to the printed precision.
+
+The pump gain also moves the reference spur. The spur bench (schematic) read -81.1, -85.5 and -76.6 dBc at typical, slow and fast after the change, against -80.0 and -85.2 dBc at typical and slow before it, and the pump's static offset now reads 1.24 ps at typical in place of 0.43 ps (see the note on the spur and fll benches). The noise bench gave 0.511 ps of jitter at typical after the change, against 0.494 ps before it.
