@@ -56,14 +56,14 @@ KICK = 2e-3                # A peak, 300 fC
 KICK_WIDTH = 300e-12
 SETTLE = 4e-9
 WINDOW = 26e-9
-# After the window the tails go off, and the swing 6.3 ns later is printed. The logic
-# moves the switches only after eight cycles of TailsOff (100 ns), which the bench does
-# not run, so the figure is a trend and takes no part in the mode-change flag.
+# After the window the tails go off, and the mode switches change 6.3 ns later, as the
+# logic's Switch state follows TailsOff. The cores must have died away by then.
 T_OFF = SETTLE + WINDOW
 EN_EDGE = 200e-12
 T_SWITCH = T_OFF + 6.3e-9
 T_STOP = T_SWITCH + 1e-9
 RESIDUAL = 0.5e-9          # swing read just before the switch
+RESIDUAL_LIMIT = 0.1       # V, differential peak to peak
 RATIO = 1.045              # mode ratio, used only when the two starts agree
 BAND = 0.008               # other-resonance search, +- 0.8% around its estimate
 
@@ -387,6 +387,15 @@ def segment(table, selected, begin, end, resonances):
     }
 
 
+def mode_change(high_start, low_start, tail_pct, residual):
+    """1 when both modes start, the tails are back within the wait and the old mode's
+    swing (V) is below 100 mV when the switches change."""
+    if not np.isfinite(tail_pct) or not np.isfinite(residual):
+        raise ValueError("mode change figures missing")
+    return int(bool(high_start) and bool(low_start) and tail_pct >= 100 * SETTLED
+               and residual < RESIDUAL_LIMIT)
+
+
 def main():
     env = ngspice.environment("vco_mode")
     ngspice.prepare(env["DIR"])
@@ -411,7 +420,7 @@ def main():
         for result in results.values():
             result["start"] = 0
 
-    # Swing of the old mode after the tails go off
+    # The old mode must be gone before the switches change.
     residual = max(amplitude.swing_pp(table["time"], table["vp1"] - table["vp3"],
                                       T_SWITCH - RESIDUAL, T_SWITCH) for table in tables.values())
     table = tables["high"]
@@ -426,8 +435,8 @@ def main():
         print(f"{mode}_sync_deg = {result['sync_deg']:.3f}")
         print(f"{mode}_f_ghz = {result['frequency'] / 1e9:.4f}")
         print(f"{mode}_port_mvppd = {result['port_mvpp']:.0f}")
-    change = int(results["high"]["start"] and results["low"]["start"]
-                 and figures["change_tail_at_wait_pct"] >= 100 * SETTLED)
+    change = mode_change(results["high"]["start"], results["low"]["start"],
+                         figures["change_tail_at_wait_pct"], residual)
     print(f"change_start = {change}")
     print(f"out_swing_mvpp = {min(result['swing_mvpp'] for result in results.values()):.1f}")
     print(f"mode_ratio = {rests[1] / rests[0]:.4f}")

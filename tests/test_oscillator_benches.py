@@ -148,3 +148,25 @@ def test_tuning_window_holds_three_periods_at_the_lowest_frequency():
     import tuning
     table = sweep_table("high", lambda code: 4.3e9)
     assert all(frequency == pytest.approx(4.3e9, rel=2e-4) for frequency, _ in tuning.measure(table, "high"))
+
+
+# MODE CHANGE FLAG
+
+def test_mode_change_needs_the_old_mode_gone():
+    assert vco_mode.mode_change(1, 1, 100.0, 0.063) == 1
+    assert vco_mode.mode_change(1, 1, 100.0, 0.474) == 0
+    assert vco_mode.mode_change(1, 1, 100.0, 0.099) == 1
+    assert vco_mode.mode_change(1, 1, 100.0, 0.101) == 0
+
+
+def test_mode_change_needs_both_starts_and_the_tails():
+    assert vco_mode.mode_change(1, 0, 100.0, 0.01) == 0
+    assert vco_mode.mode_change(0, 1, 100.0, 0.01) == 0
+    assert vco_mode.mode_change(1, 1, 97.0, 0.01) == 0
+
+
+def test_mode_change_fails_on_missing_figures():
+    with pytest.raises(ValueError):
+        vco_mode.mode_change(1, 1, float("nan"), 0.01)
+    with pytest.raises(ValueError):
+        vco_mode.mode_change(1, 1, 100.0, float("nan"))
