@@ -13,11 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
 VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
-# With the isolation buffers on the ports, the high-mode deck at vcm + 0.4 V stopped
-# at typical on the varactor model's cosh overflow, 9.5 ns into the start-up, and ran
-# at 3.9 ps. A deck that stops is therefore run again at each of these (step, bit edge)
-# pairs in turn.
-RETRIES = ((3.9e-12, 200e-12), (4e-12, 400e-12), (3.9e-12, 400e-12))
+# At fast the vcm + 0.4 V decks stopped on the varactor model's cosh overflow at a bit
+# edge, at every step from 3.8 to 4.1 ps. At 2 ps they run, and their frequencies agree
+# with the 4 ps figures within 3 MHz up to the stop. A deck that stops therefore runs
+# again at 2 ps. Trap damping (xmu = 0.4) also ran, but moved the frequency by 48 MHz.
+RETRIES = ((2e-12, 200e-12),)
 EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 
