@@ -7,7 +7,7 @@ xrtail ibias gtail vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5  $ 98 kOhm, belo
 xctail gtail vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF. The mirror input alone moves it 1.3 V in 0.35 us at 75 uA
 xmbypassp ibias bypassb gtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shorts xrtail while the tails come up
 xmbypassn ibias bypass gtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the PMOS alone turns off near the settled gate, 0.8 V
-xmenoff gtail en vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ acts on the filtered node, and lifts xctail 0.5 V within 1 ns, so the cores have died away before the switch
+xmenoff gtail en vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ acts on the filtered node, four times the 16 um that lifted xctail 0.5 V in 3 ns, so the cores have died away before the switch
 cwgtail gtail vss 15f  $ wire estimate, to both tails and the replica
 cwibias ibias vss 10f  $ wire estimate
 

@@ -12,7 +12,7 @@ The oscillating decks then begin at the moment that deck's supply first reaches 
 
 - **Cores running away at the coarse step.** Without loads and at a 0.5 ns step, the recovery deck stopped with `Timestep too small` at p1 once the tails came up (728 ns, typical), because the idle cores began to oscillate on numerical noise. The ports of each core are now tied through 10 Ohm in that deck. At rest both ports of a core sit at one voltage, so the ties carry no current.
 - **Varactor overflow in the operating point.** The recovery deck's operating point, and the tuning deck's with en high, printed `out of range for cosh` in a core B varactor during the first direct Newton iteration, before gmin stepping converged. The benches fail on any error line, so every oscillator deck now sets `.options noopiter` and starts with gmin stepping. One of the eight mismatch samples at typical (sample 7) still printed the overflow during gmin stepping, with en high at the recovery deck's operating point. With en low there the same sample's operating point converged without it, so the recovery deck now starts at rest.
-- **Overflow in the range decks.** With the codes swept from 15 down, both vcm + 0.4 V decks at fast stopped with the same overflow about 30 ps after a code edge that turned bit 0 on and bit 1 off, at every step from 3.8 to 4.1 ps and with 400 ps bit edges. A bit that turns off leaves its bank nodes near ground until the 51 kOhm pull-up lifts them, so the off switch is briefly half on. The sweep runs upward again, and the bit-3 bank nodes, which settled last on the way up, have 2 µm pull-downs in place of 0.42 µm. A stopped deck is still run again at 3.9 ps, and then with 400 ps bit edges.
+- **Overflow in the range decks.** With the codes swept from 15 down, both vcm + 0.4 V decks at fast stopped with the same overflow about 30 ps after a code edge that turned bit 0 on and bit 1 off, at every step from 3.8 to 4.1 ps and with 400 ps bit edges. A bit that turns off leaves its bank nodes near ground until the 51 kOhm pull-up lifts them, so the off switch is briefly half on. The sweep runs upward again, and the bit-3 bank nodes, which settled last on the way up, have 2 µm pull-downs in place of 0.42 µm. The upward sweep still stopped at fast, and a stopped deck now runs again at 2 ps (see the note on the tuning decks that stopped at fast).
 - **KLU.** A 4 ns vco_start deck took 63.6 CPU seconds with `.options klu` and 12.1 s with the default solver. The oscillator benches keep the default solver.
 
 ## Kicks

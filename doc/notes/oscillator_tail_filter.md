@@ -10,7 +10,7 @@ The tail mirror gate of vco_core (gtail) now sits behind a low-pass, so the bias
 | filter resistor (xrtail) | res_xhigh_po | 0.35 × 13.5 µm, about 98 kΩ | below 100 kΩ, so its own noise stays small |
 | filter capacitor (xctail) | cap_mim_m3_1 to vdd | 100 × 100 µm, 20 pF | 81 kHz with xrtail at typical (91 kHz at the low capacitor corner) |
 | bypass | pfet_01v8 4/0.15 µm and nfet_01v8 2/0.15 µm in parallel | | the n device carries the last 0.5 V, where the p device turns off |
-| off pull-up (xmenoff) | pfet_01v8 on the filtered node | 16/0.15 µm | lifts 20 pF by 0.5 V within 3 ns |
+| off pull-up (xmenoff) | pfet_01v8 on the filtered node | 64/0.15 µm, 16 fingers | four times the 16 µm device that lifted 20 pF by 0.5 V within 3 ns, so the cores have died away when the switches move |
 | one-shot delay | res_xhigh_po 0.35 × 64 µm (460 kΩ) and 4 pF MIM | | about 1 µs to the inverter threshold |
 | one-shot reset | nfet_01v8 1/0.15 µm on enb | | empties the delay within 20 ns of en falling |
 | replica (xmrepp) | pfet_01v8, gate on the filtered node | 6/0.25 µm | twice the diode, 200 µA, so the varactor offset stays as drawn |
@@ -47,23 +47,24 @@ We first tried the other way, toward a tail at the edge of the current-limited r
 
 ## Rows
 
-Schematic runs of this design with the bias cell's currents. "Mismatch" is the eight samples of the vco_mode rows at typical.
+Schematic runs of this design with the bias cell's currents and the 64/0.15 µm off pull-up, made after the isolation buffers (ss_buffer) in the loads had changed. "Mismatch" is the eight samples of the vco_mode rows at typical.
 
 | row | limit | typical | slow | fast | mismatch, worst |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 4.65 | 4.4245 | 4.4198 | not measured | |
-| range_high (GHz) | at least 4.88 | 5.0118 | 5.0355 | not measured | |
-| band_overlap (MHz) | at least 1 | 78.5 | 54.4 | not measured | |
-| high / low mode start | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| other resonance, high / low (dBc) | at most -40 | -84.6 / -80.8 | -81.3 / -75.4 | -85.2 / -78.7 | -81.3 / -74.3 |
-| sync, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.43 / 0.27 | 0.12 / 0.06 | 0.36 / 0.20 |
-| mode_change | 1 | 1 | 1 (see below) | 1 | 1 |
-| output_swing (mVppd) | at least 400 | 993 | 972 | 971 | 957 |
+| range_low (GHz) | at most 4.65 | 4.4332 | SLOW_LOW | 4.3954 | |
+| range_high (GHz) | at least 4.88 | 5.0238 | SLOW_HIGH | 4.9253 | |
+| band_overlap (MHz) | at least 1 | 79.96 | SLOW_OVERLAP | 78.73 | |
+| high / low mode start | 1 | 1 / 1 | 1 / 1 | 1 / 1 | MC_START |
+| other resonance, high / low (dBc) | at most -40 | -81.1 / -82.4 | -86.0 / -90.0 | -84.6 / -86.8 | MC_OTHER |
+| sync, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.43 / 0.28 | 0.12 / 0.06 | MC_SYNC |
+| mode_change | 1 | 1 | 1 | 1 | MC_CHANGE |
+| swing at the mode switch (mVppd) | below 100, inside mode_change | 6.7 | 12.2 | 4.1 | MC_RESIDUAL |
+| output_swing (mVppd) | at least 400 | 992 | 971 | 970 | MC_SWING |
 | start_high_selected, start_low_selected | 1 | 1, 1 | 1, 1 | 1, 1 | |
 
-The tuning figures come from the final bench (upward sweep, wider bit-3 pull-downs). The downward sweep of commit 0dc4bf5 gave 4.4228 to 5.0116 GHz with 75.4 MHz at typical and 4.4212 to 5.0350 GHz with 56.0 MHz at slow. At fast the tuning bench stops: its vcm + 0.4 V decks end with the varactor model's overflow (`out of range for cosh`, with `Timestep too small` reported at the bias cell's enb node) at every retry, with the codes swept either way, at 3.8 to 4.1 ps and with 400 ps bit edges. The same bench ran at fast with 125 °C and 1.71 V (ff, low passives): 4.4166 to 4.966 GHz, 92.0 MHz least overlap, 5.65 mA, 267 CPU seconds. The old cores ran at fast (README), so the larger swing of the 40 times cores at fast (3.3 to 3.4 Vppd) is the likely trigger, but this has not been shown. The slow and cold crossing was not run.
+The tuning bench sweeps the codes upward. At fast both vcm + 0.4 V decks stopped at 4 ps on the varactor model's overflow and ran again at 2 ps (see the note on the tuning decks that stopped at fast). At typical and slow every deck ran at 4 ps. The typical figures lie 9 and 12 MHz above those of the earlier bench runs (4.4245 to 5.0118 GHz), which were made before the isolation buffers changed. We did not separate that change from the pull-up, which carries no current while en is high.
 
-The slow vco_mode run printed mode_change 0, because the bench then also asked for less than 100 mV of swing 6.3 ns after the tails went off (see the note on the cores still running at the mode switch). Its own figures give 1 under the present flag. The eighth mismatch sample at typical first stopped in its recovery deck, and the figures above come from the same sample's header and netlist rerun with the present bench. At slow and fast the vco_mode runs also ran their eight samples, which all started in the selected mode at slow. One fast sample stopped twice with the varactor overflow in an oscillating deck.
+The vco_mode runs at slow and fast, and the nominal typical run, left out the mismatch samples (`--samples 0`). MC_NOTE
 
 ## Noise
 
@@ -88,14 +89,12 @@ User CPU seconds of one run as the bench prints it (cpu_s, the ngspice children)
 
 | bench | typical | slow | fast | share |
 |---|---|---|---|---|
-| tuning | 207 | 259 | stops (209 for the failed run), 267 at 125 °C and 1.71 V | 240 |
-| vco_mode | 195, samples 146 to 251 | 262 | 247 | 240 |
-| vco_start | 52 | 48 | 38 | 60 |
+| tuning | 313.5 | SLOW_CPU | 427.9 | 240 |
+| vco_mode | 231.2MC_CPU | 265.1 | 254.0 | 240 |
+| vco_start | 47.1 | 45.3 | 50.6 | 60 |
 
-The slow and fast vco_mode figures come from runs in which signoff ran the eight samples at once next to them, which loaded the machine well past its cores. The typical samples ran one at a time.
+The fast tuning figure includes the two vcm + 0.4 V decks that stopped at 4 ps before their 2 ps runs. Every tuning run shared the machine with two other simulations of ours and with those of other projects, and the same typical bench took 207 s in an earlier, less loaded run.
 
 ## Runs
 
-The vco_mode, vco_start and df/dI runs were made before the bit-3 bank pull-downs were widened (commit 0dc4bf5 and before). Those runs hold code 8 throughout, where the pull-downs only add junction capacitance in series with the bank capacitors.
-
-All figures are from schematic runs with junction areas and estimated wire loads, made with `PYTHONPATH=$PWD signoff sim signoff/tobrin.toml BENCH --corner CORNER`. The df/dI figures come from development decks outside the repository, as described above.
+All figures are from schematic runs with junction areas and estimated wire loads, made with `PYTHONPATH=$PWD signoff sim signoff/tobrin.toml BENCH --corner CORNER` (vco_mode at slow and fast with `--samples 0`). The df/dI and noise figures come from the earlier design with the 16/0.15 µm pull-up, which does not conduct while en is high, and from development decks outside the repository, as described above.

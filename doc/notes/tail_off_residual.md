@@ -10,12 +10,12 @@ The vco_mode bench reads the swing of core A in the last 0.5 ns before the mode 
 
 A 16/0.15 µm pull-up (four fingers) lifted the capacitor by 0.5 V within 3 ns. The same run then read 63 mV at the switch (61 to 78 mV over the eight mismatch samples at typical), but at slow it still read 474 mV.
 
-The pull-up is now 64/0.15 µm (16 fingers), which lifts the capacitor within about 1 ns at every corner. The swing 6.3 ns after en falls is below 100 mV again, and the mode_change flag requires it:
+The pull-up is now 64/0.15 µm (16 fingers), four times the drive, so the lift should take about a quarter of the time (scaled, not read from a run). The swing 6.3 ns after en falls is below 100 mV again, and the mode_change flag requires it:
 
 | corner | swing at the switch (mVppd) |
 |---|---|
 | typical | 6.7 |
 | slow | 12.2 |
-| fast | FAST_RESIDUAL |
+| fast | 4.1 |
 
 These come from vco_mode runs with `--samples 0` (schematic, bias cell, sampler clocks running). The logic holds the tails off for eight ctrl_clk cycles (100 ns) before the switches move, so the bench's 6.3 ns is the harder case.
