@@ -51,9 +51,9 @@ Schematic runs of this design with the bias cell's currents and the 64/0.15 µm 
 
 | row | limit | typical | slow | fast | mismatch, worst |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 4.65 | 4.4332 | SLOW_LOW | 4.3954 | |
-| range_high (GHz) | at least 4.88 | 5.0238 | SLOW_HIGH | 4.9253 | |
-| band_overlap (MHz) | at least 1 | 79.96 | SLOW_OVERLAP | 78.73 | |
+| range_low (GHz) | at most 4.65 | 4.4332 | 4.4365 | 4.3954 | |
+| range_high (GHz) | at least 4.88 | 5.0238 | 5.0586 | 4.9253 | |
+| band_overlap (MHz) | at least 1 | 79.96 | 54.07 | 78.73 | |
 | high / low mode start | 1 | 1 / 1 | 1 / 1 | 1 / 1 | MC_START |
 | other resonance, high / low (dBc) | at most -40 | -81.1 / -82.4 | -86.0 / -90.0 | -84.6 / -86.8 | MC_OTHER |
 | sync, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.43 / 0.28 | 0.12 / 0.06 | MC_SYNC |
@@ -89,7 +89,7 @@ User CPU seconds of one run as the bench prints it (cpu_s, the ngspice children)
 
 | bench | typical | slow | fast | share |
 |---|---|---|---|---|
-| tuning | 313.5 | SLOW_CPU | 427.9 | 240 |
+| tuning | 313.5 | 266.9 | 427.9 | 240 |
 | vco_mode | 231.2MC_CPU | 265.1 | 254.0 | 240 |
 | vco_start | 47.1 | 45.3 | 50.6 | 60 |
 
