@@ -54,17 +54,17 @@ Schematic runs of this design with the bias cell's currents and the 64/0.15 µm 
 | range_low (GHz) | at most 4.65 | 4.4332 | 4.4365 | 4.3954 | |
 | range_high (GHz) | at least 4.88 | 5.0238 | 5.0586 | 4.9253 | |
 | band_overlap (MHz) | at least 1 | 79.96 | 54.07 | 78.73 | |
-| high / low mode start | 1 | 1 / 1 | 1 / 1 | 1 / 1 | MC_START |
-| other resonance, high / low (dBc) | at most -40 | -81.1 / -82.4 | -86.0 / -90.0 | -84.6 / -86.8 | MC_OTHER |
-| sync, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.43 / 0.28 | 0.12 / 0.06 | MC_SYNC |
-| mode_change | 1 | 1 | 1 | 1 | MC_CHANGE |
-| swing at the mode switch (mVppd) | below 100, inside mode_change | 6.7 | 12.2 | 4.1 | MC_RESIDUAL |
-| output_swing (mVppd) | at least 400 | 992 | 971 | 970 | MC_SWING |
+| high / low mode start | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| other resonance, high / low (dBc) | at most -40 | -81.1 / -82.4 | -86.0 / -90.0 | -84.6 / -86.8 | -82.2 / -70.6 |
+| sync, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.43 / 0.28 | 0.12 / 0.06 | 0.36 / 0.20 |
+| mode_change | 1 | 1 | 1 | 1 | 1 |
+| swing at the mode switch (mVppd) | below 100, inside mode_change | 6.7 | 12.2 | 4.1 | 7.6 |
+| output_swing (mVppd) | at least 400 | 992 | 971 | 970 | 962 |
 | start_high_selected, start_low_selected | 1 | 1, 1 | 1, 1 | 1, 1 | |
 
 The tuning bench sweeps the codes upward. At fast both vcm + 0.4 V decks stopped at 4 ps on the varactor model's overflow and ran again at 2 ps (see the note on the tuning decks that stopped at fast). At typical and slow every deck ran at 4 ps. The typical figures lie 9 and 12 MHz above those of the earlier bench runs (4.4245 to 5.0118 GHz), which were made before the isolation buffers changed. We did not separate that change from the pull-up, which carries no current while en is high.
 
-The vco_mode runs at slow and fast, and the nominal typical run, left out the mismatch samples (`--samples 0`). MC_NOTE
+The vco_mode runs at slow and fast, and the nominal typical run, left out the mismatch samples (`--samples 0`). A second typical run with its eight samples, two at a time, repeated the nominal figures and gave the mismatch column.
 
 ## Noise
 
@@ -90,11 +90,11 @@ User CPU seconds of one run as the bench prints it (cpu_s, the ngspice children)
 | bench | typical | slow | fast | share |
 |---|---|---|---|---|
 | tuning | 313.5 | 266.9 | 427.9 | 240 |
-| vco_mode | 231.2MC_CPU | 265.1 | 254.0 | 240 |
+| vco_mode | 231.2, samples 151 to 280 | 265.1 | 254.0 | 240 |
 | vco_start | 47.1 | 45.3 | 50.6 | 60 |
 
 The fast tuning figure includes the two vcm + 0.4 V decks that stopped at 4 ps before their 2 ps runs. Every tuning run shared the machine with two other simulations of ours and with those of other projects, and the same typical bench took 207 s in an earlier, less loaded run.
 
 ## Runs
 
-All figures are from schematic runs with junction areas and estimated wire loads, made with `PYTHONPATH=$PWD signoff sim signoff/tobrin.toml BENCH --corner CORNER` (vco_mode at slow and fast with `--samples 0`). The df/dI and noise figures come from the earlier design with the 16/0.15 µm pull-up, which does not conduct while en is high, and from development decks outside the repository, as described above.
+All figures are from schematic runs with junction areas and estimated wire loads, made with `PYTHONPATH=$PWD signoff sim signoff/tobrin.toml BENCH --corner CORNER` (vco_mode at slow and fast, and one run at typical, with `--samples 0`). The df/dI and noise figures come from the earlier design with the 16/0.15 µm pull-up, which does not conduct while en is high, and from development decks outside the repository, as described above.
