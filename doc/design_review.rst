@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 specification and the plan. Each finding below comes with the case that failed, and the plan was changed to
-fix it. A second reading of the plan added the cases R2-1 and R2-2, and a review of the first transistor loop
-added LR-1 to LR-7. No limit of the specification was eased.
+fix it. A second reading of the plan added the cases R2-1 and R2-2, a review of the first transistor loop
+added LR-1 to LR-7, and a review of the corners added CR-1 to CR-13. No limit of the specification was eased.
 
 The last column names the bench or run that covers the finding. Where that part belongs to later work it is
 marked "planned, not yet run".
@@ -176,3 +176,88 @@ marked "planned, not yet run".
        alone (the fll bench had judged ratio 13 against the delivered 5).
      - loop, spur, fll and model benches on the same loop_filter and fll_pump values
 
+   * - CR-1
+     - The bias cell's ib_vco noise reached both tails through an unfiltered mirror gate (2.3 to 2.6 ps of the
+       jitter), and the cores moved by -1.7 to -3.8 MHz per µA of tail current, about 100 MHz of range margin
+       wherever the bias moves.
+     - blocks jitter; costs range margin at the crossings
+     - The tail mirror gate sits behind 98 kΩ of xhigh poly and 20 pF of MIM to vdd (81 kHz), bypassed by a
+       one-shot from en for about 1 µs after every rising edge. The cores run at 40 times the mirror, where
+       the swing is held by the rails and the frequency follows the current by -1.1 to -3.2 MHz/µA.
+     - noise bench (noise.jitter_ps and its bias part at every corner); vco_start rows; tuning bench on the bias
+       cell's current
+   * - CR-2
+     - The loop gain spread 2.6:1 from slow to fast against 1.94:1, and Kvco carried 2.2 of it through the
+       varactor's own process shift against a bias set by a current in a resistor.
+     - blocks bandwidth at slow and fast
+     - Third attempt, in part: a servo cell (varactor_bias) sets vvar from cap_var_lvt replicas and follows
+       the curve's process shift within 31 mV. It is not yet wired into vco_core, because the tank's
+       large-signal curve peaks 0.41 V away from the small-signal centre and still moves with the swing
+       (1.81:1 over the middle third in development decks). The bandwidth row stays listed.
+     - model bench (bandwidth and margin at three corners); model bench at the four crossings
+       (doc/notes/corner_crossings.md)
+   * - CR-3
+     - The tuning, vco_mode, vco_start, spur and fll benches fed ideal 100 and 20 µA references, so the bias
+       cell's 2:1 spread at the crossings reached no oscillator, sampler or pump row.
+     - rows met on benches that leave out a mechanism
+     - Every bench that feeds a bias current takes it from the bias cell as analog/tobrin.spice wires it.
+     - tuning, vco_mode, vco_start, spur and fll benches; crossings note
+   * - CR-4
+     - CI took about 330 CPU minutes and 84 minutes on 8 cores, before the extracted core adds to it.
+     - blocks every landing on a smaller machine
+     - A CPU share for each bench (190 minutes in all with the drawn core and the flow), measured on a clean
+       clone.
+     - the clean-clone CI log and the README's CPU table
+   * - CR-5
+     - out_of_band and cal_fail stayed high on the pins through a new search and a new lock.
+     - an integrator reads a failed and a locked PLL at once
+     - The pins describe the attempt under way and a new search clears them. STATUS keeps its sticky record
+       until a 1 is written.
+     - logic bench case band_override
+   * - CR-6
+     - A register write on the last cycle of the tails-off wait changed the mode switches with the tails on.
+     - breaks DR-6's rule, unseen by the model
+     - A write that arrives during a mode change waits until the switch wait ends and then goes through the
+       1 µs settle with the tails on. The model flags a switch change in the same time step as tails-on.
+     - logic bench case mode_writes (a restart, a rate write and an OVERRIDE write at each of 101 cycles)
+   * - CR-7
+     - The rate-0 case wrote CTRL while the reset synchroniser still held the logic, so it ran at rate 1.
+     - a case that does not test what it names
+     - The case writes on the first edge that accepts a write, reads the rate back and checks lock at
+       4.6875 GHz. A write is accepted from the third rising edge of ctrl_clk after reset release.
+     - logic bench case rate0
+   * - CR-8
+     - The cores push at -190 to -220 MHz/V, so 20 mV of ripple at 1 MHz adds 33 to 91 ps rms.
+     - misses the ripple stretch row by two orders of magnitude
+     - A regulated supply for the cores, after every binding part of the specification stands. Until then the
+       README states the figure with its cause.
+     - noise bench (noise.ripple_jitter_ps, stretch)
+   * - CR-9
+     - A loop-gain calibration from divider counts cannot read Kvco to 7% inside the lock row.
+     - blocks lock or leaves bandwidth unmet
+     - Kvco is held by design (CR-2, CR-12). No calibration from counts.
+     - model bench (bandwidth at three corners)
+   * - CR-10
+     - Without a bypass at every mode change, the filtered tail gate had covered 47% of its swing when the 1 µs
+       wait ended.
+     - blocks the search at every mode change
+     - The bypass is a one-shot derived from vco_en inside vco_core, and the off pull-up acts on the filtered
+       node. The model holds the cores invalid until the gate has recovered.
+     - vco_mode bench (mode change through en); model assertions in the logic bench and lock testbench
+   * - CR-11
+     - A quarter to a third of the tail sensitivity came through vvar, which a gtail filter leaves open.
+     - costs the jitter budget about fivefold on its bias line
+     - The replica that makes vcm and vvar takes its current from the filtered node. The noise bench holds
+       vvar during its tail step and prints the bias part by path.
+     - noise bench (tail sensitivity with vvar held, bias part by path)
+   * - CR-12
+     - The 0.2 pF coupling passed 0.82 of the varactor's change at its low end and 0.37 at its high end.
+     - blocks bandwidth at slow even with a centred curve
+     - 0.4 pF coupling and vm = 2.9 were measured in development decks with the servo cell. They wait for the
+       servo's offset stage, so vco_core keeps 0.2 pF.
+     - tuning bench (Kvco at both window thresholds); model bench
+   * - CR-13
+     - The cuts of CR-4 alone left about 225 CPU minutes and nothing for the extracted core.
+     - blocks every landing on a smaller machine
+     - Shares per bench in the plan; the transistor run starts from the running cores' state.
+     - README CPU table from the clean-clone CI run
