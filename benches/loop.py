@@ -84,6 +84,11 @@ SETTLE_STOP = 1e-6
 SETTLE_MIN = SETTLE_EN + (CYCLES + 10) * T_REF
 TRANSISTOR_STOP = T_EN + (CYCLES + 1.2) * T_REF
 STOP_GUARD = 0.5e-9  # past the last rising reference edge read
+# The kit's cap_var_lvt stops a run now and then on a Newton trial (cosh overflow, then a time step
+# too small), and a slightly shorter step runs through, as in the spur and tuning benches. The
+# transistor run starts at the phase run's step, so the two agree up to T_EN.
+TOP_STEP_SCALES = (1.0, 0.975, 0.936)
+VARACTOR_STOPS = ("out of range for cosh", "Timestep too small")
 
 # DECKS
 OSCILLATOR = """\
@@ -136,8 +141,12 @@ let strap_1 = v(xcoil.b1) - v(xcoil.ncm1)
 let strap_2 = v(xcoil.b2) - v(xcoil.ncm2)
 let tail_a = v(xcore.tail_a)
 let tail_b = v(xcore.tail_b)
-linearize vd vcm_out port_1 port_2 port_3 port_4 winding_1 winding_2 winding_3 winding_4 strap_1 strap_2 tail_a tail_b
-wrdata {data} vd vcm_out port_1 port_2 port_3 port_4 winding_1 winding_2 winding_3 winding_4 strap_1 strap_2 tail_a tail_b
+let gate_vara1 = v(xcore.vara1)
+let gate_vara2 = v(xcore.vara2)
+let gate_varb1 = v(xcore.varb1)
+let gate_varb2 = v(xcore.varb2)
+linearize vd vcm_out port_1 port_2 port_3 port_4 winding_1 winding_2 winding_3 winding_4 strap_1 strap_2 tail_a tail_b gate_vara1 gate_vara2 gate_varb1 gate_varb2
+wrdata {data} vd vcm_out port_1 port_2 port_3 port_4 winding_1 winding_2 winding_3 winding_4 strap_1 strap_2 tail_a tail_b gate_vara1 gate_vara2 gate_varb1 gate_varb2
 quit
 .endc
 .end
@@ -174,9 +183,13 @@ xserializer outp outn vdd_ser 0 serializer_input
 vserializer vdd_ser 0 {vdd}
 
 * The operating point holds the ports where the coil carries the running cores' currents at a
-* zero crossing, and the tails at their running level, so the cores need no start-up.
+* zero crossing, the tails at their running level and the varactor gates where the swing puts
+* them, so the cores need no start-up. The tail filter and the one-shot are left to the operating
+* point, which with en high is their settled state after the bypass.
+* A plain Newton start put 2561 V across a core B varactor (cosh overflow), so the operating point
+* starts with gmin stepping.
 .ic v(xtop.vctrl)={vctrl} v(xtop.xloop.xfilter.zero)={zero} {state}
-.options method=trap klu
+.options method=trap klu noopiter
 .control
 set wr_vecnames
 set wr_singlescale
@@ -635,22 +648,32 @@ def state_ic(state, prefix="xtop."):
     ports = loop.oscillation_start(state["ports"], state["windings"], state["straps"])
     terms = [f"v({prefix}p{k + 1})={value:.5f}" for k, value in enumerate(ports)]
     terms += [f"v({prefix}xcore.tail_{core})={value:.5f}" for core, value in zip("ab", state["tails"])]
+    terms += [f"v({prefix}xcore.{node})={value:.5f}" for node, value in state["gates"].items()]
     return " ".join(terms)
 
 
-def top_run(runner, name, band, vctrl, zero, delay, stop):
-    text = TOP.format(
-        title=name, **runner.common(), controls=control_pins(band),
-        ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", delay=f"{delay:.6g}", ref_phase=REF_PHASE,
-        t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{vctrl:.5f}", zero=f"{zero:.5f}",
-        state=state_ic(band["state"]), stop=f"{stop:.6g}")
-    return checked(runner.run(name, text), name, stop)
+def top_run(runner, name, band, vctrl, zero, delay, stop, scales=TOP_STEP_SCALES):
+    """The top level's table and the step scale it ran at, trying each scale in turn while the
+    varactor model stops the run."""
+    for attempt, scale in enumerate(scales):
+        deck = name if attempt == 0 else f"{name}_retry{attempt}"
+        text = TOP.format(
+            title=deck, **{**runner.common(), "step": f"{scale * STEP:.6g}"}, controls=control_pins(band),
+            ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", delay=f"{delay:.6g}", ref_phase=REF_PHASE,
+            t_en=f"{T_EN:.6g}", t_en_end=f"{T_EN + EDGE:.6g}", vctrl=f"{vctrl:.5f}", zero=f"{zero:.5f}",
+            state=state_ic(band["state"]), stop=f"{stop:.6g}")
+        try:
+            return checked(runner.run(deck, text), deck, stop), scale
+        except SystemExit as error:
+            if attempt == len(scales) - 1 or not any(mark in str(error) for mark in VARACTOR_STOPS):
+                raise
+            ngspice.log(BENCH, f"{deck} stopped on the varactor model, retrying at {scales[attempt + 1]:g} of the step")
 
 
 def find_start(runner, band, sweep, lf):
     """Filter voltages and reference delay that put the first pumped sample of the transistor run
-    TRANSISTOR_START_ERROR from the sweep's lock point, with the oscillator at 30 f_ref, and the
-    run's stop.
+    TRANSISTOR_START_ERROR from the sweep's lock point, with the oscillator at 30 f_ref, the
+    run's stop and the step scale the phase run ran at.
 
     The running cores push charge through the varactors onto vctrl, so a run with the pump off
     up to T_EN gives that push, the frequency and the oscillator phase. The filter start is then
@@ -659,7 +682,7 @@ def find_start(runner, band, sweep, lf):
     holds, so the sweep's lock delay is moved by the change in the lag from port to sampler input.
     """
     vctrl = band["vctrl"]
-    table = top_run(runner, "phase", band, vctrl, vctrl, 0.0, T_EN)
+    table, scale = top_run(runner, "phase", band, vctrl, vctrl, 0.0, T_EN)
     t = table["time"]
     window = (T_EN - FREQUENCY_WINDOW, T_EN)
     inside = (t >= window[0]) & (t <= window[1])
@@ -699,7 +722,7 @@ def find_start(runner, band, sweep, lf):
 
     # The run ends once the ten cycles after the pump's enable are complete.
     first = loop.first_edge_after(reference[-1] + delay, T_REF, T_EN + EDGE)
-    return preset, delay, min(first + CYCLES * T_REF + STOP_GUARD, TRANSISTOR_STOP)
+    return preset, delay, min(first + CYCLES * T_REF + STOP_GUARD, TRANSISTOR_STOP), scale
 
 
 def measure(table, vdd, sweep, start_at):
@@ -824,10 +847,12 @@ def main():
     transistor_history = dict(ends=np.array([]), errors=np.array([]), falls=np.array([]), timing=np.array([]))
     if not args.settle_only:
         before = runner.cpu
-        preset, shift, stop = find_start(runner, band, sweep, lf)
+        preset, shift, stop, scale = find_start(runner, band, sweep, lf)
         figures["phase_cpu_s"] = runner.cpu - before
         figures["transistor_stop_ns"] = stop * 1e9
-        table = top_run(runner, "transistor", band, preset[0], preset[1], shift, stop)
+        scales = TOP_STEP_SCALES[TOP_STEP_SCALES.index(scale):]
+        table, transistor_scale = top_run(runner, "transistor", band, preset[0], preset[1], shift, stop, scales)
+        figures["transistor_step_scale"] = transistor_scale
         transistor, transistor_history = measure(table, runner.vdd, sweep, T_EN)
         figures["transistor_cpu_s"] = runner.cpu - before
         for name in ("lock_err_ps", "start_err_ps", "end_err_ps", "count", "f_vco_ghz", "vctrl_v",

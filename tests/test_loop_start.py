@@ -61,6 +61,8 @@ def oscillator_table(stop=2e-9, step=1e-12):
     table["strap_1"] = table["strap_2"] = 0 * t
     table["tail_a"] = 1.2 + 0.01 * np.sin(2 * phase)
     table["tail_b"] = 1.25 + 0 * t
+    for node, mean in zip(("vara1", "vara2", "varb1", "varb2"), (1.10, 1.11, 1.12, 1.13)):
+        table[f"gate_{node}"] = mean + 0.2 * np.cos(phase)
     return table
 
 
@@ -73,15 +75,19 @@ def test_state_is_read_at_the_last_falling_crossing():
     # the current is at its negative peak there
     assert state["windings"] == pytest.approx([-0.057, 0.057, 0.057, -0.057], abs=0.001)
     assert state["tails"] == pytest.approx([1.2, 1.25], abs=0.001)
+    # the gates follow the coil current's phase, so each sits 0.2 V below its mean there
+    assert state["gates"] == pytest.approx({"vara1": 0.90, "vara2": 0.91, "varb1": 0.92, "varb2": 0.93}, abs=0.002)
 
 
 def test_state_refuses_a_window_without_a_crossing_or_a_column():
     table = oscillator_table()
     with pytest.raises(ValueError):
         oscillation_state(table, 0.3e-9, 0.31e-9)
-    del table["tail_b"]
-    with pytest.raises(KeyError):
-        oscillation_state(table, 1e-9, 1.8e-9)
+    for name in ("tail_b", "gate_varb2"):
+        partial = dict(table)
+        del partial[name]
+        with pytest.raises(KeyError):
+            oscillation_state(partial, 1e-9, 1.8e-9)
 
 
 # LAG

@@ -356,9 +356,13 @@ def oscillation_start(ports, windings, straps):
     return ports.mean() - paths.mean() + paths
 
 
+VARACTOR_GATES = ("vara1", "vara2", "varb1", "varb2")
+
+
 def oscillation_state(table, start, stop):
-    """Port voltages, winding and strap drops and tail voltages of an open-loop oscillator table at
-    the last falling zero crossing of its differential voltage vd inside [start, stop]."""
+    """Port voltages, winding and strap drops, tail voltages and varactor gate voltages (vara1 to
+    varb2) of an open-loop oscillator table at the last falling zero
+    crossing of its differential voltage vd inside [start, stop]."""
     t = table["time"]
     at = crossings(t, table["vd"], 0.0, "fall", start, stop)
     if at.size == 0:
@@ -372,7 +376,8 @@ def oscillation_state(table, start, stop):
 
     return dict(time=float(at[-1]), ports=[value(f"port_{k}") for k in range(1, 5)],
                 windings=[value(f"winding_{k}") for k in range(1, 5)],
-                straps=[value("strap_1"), value("strap_2")], tails=[value("tail_a"), value("tail_b")])
+                straps=[value("strap_1"), value("strap_2")], tails=[value("tail_a"), value("tail_b")],
+                gates={node: value(f"gate_{node}") for node in VARACTOR_GATES})
 
 
 def mean_lag(early, late, period):
