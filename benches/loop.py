@@ -183,8 +183,8 @@ xserializer outp outn vdd_ser 0 serializer_input
 vserializer vdd_ser 0 {vdd}
 
 * The operating point holds the ports where the coil carries the running cores' currents at a
-* zero crossing, the tails at their running level and the varactor gates where the swing puts
-* them, so the cores need no start-up. The tail filter and the one-shot are left to the operating
+* zero crossing, the tails at their running level and the varactor gates moved with their ports,
+* so the cores need no start-up. The tail filter and the one-shot are left to the operating
 * point, which with en high is their settled state after the bypass.
 * A plain Newton start put 2561 V across a core B varactor (cosh overflow), so the operating point
 * starts with gmin stepping.
@@ -353,6 +353,24 @@ class Runner:
         self.cpu += ngspice.children_cpu() - before
         return table
 
+    def run_retrying(self, name, text, stop):
+        """A transient deck's table, run again at the shorter steps of TOP_STEP_SCALES while the
+        varactor model stops it."""
+        step = f"{STEP:.6g}"
+        for attempt, scale in enumerate(TOP_STEP_SCALES):
+            deck = name if attempt == 0 else f"{name}_retry{attempt}"
+            shorter = f"{scale * STEP:.6g}"
+            retried = text.replace(f"tran {step} ", f"tran {shorter} ").replace(f" 0 {step}\n", f" 0 {shorter}\n")
+            if attempt > 0 and retried == text:
+                raise SystemExit(f"{BENCH} bench: no tran line to retry in {name}")
+            try:
+                return checked(self.run(deck, retried), deck, stop)
+            except SystemExit as error:
+                if attempt == len(TOP_STEP_SCALES) - 1 or not any(mark in str(error) for mark in VARACTOR_STOPS):
+                    raise
+                ngspice.log(BENCH, f"{deck} stopped on the varactor model, retrying at "
+                            f"{TOP_STEP_SCALES[attempt + 1]:g} of the step")
+
     def common(self):
         return dict(header=self.env["HEADER"], netlist=self.env["NETLIST"], lib=LIB, root=ROOT,
                     vdd=self.vdd, step=f"{STEP:.6g}", data="{data}")
@@ -395,7 +413,7 @@ def oscillator_run(runner, name, mode, codes, offsets, dwell, states=None, start
         period=f"{T_REF:.6g}", mode_h=level(mode == "high", vdd), mode_l=level(mode == "low", vdd),
         bits="\n".join(bits), offsets=pwl(offsets, dwell, 1e-9, start), start=begin,
         stop=f"{start + len(codes) * dwell:.6g}")
-    table = checked(runner.run(name, text), name, start + len(codes) * dwell)
+    table = runner.run_retrying(name, text, start + len(codes) * dwell)
     t = table["time"]
     results = []
     for index in range(len(codes)):
@@ -648,7 +666,8 @@ def state_ic(state, prefix="xtop."):
     ports = loop.oscillation_start(state["ports"], state["windings"], state["straps"])
     terms = [f"v({prefix}p{k + 1})={value:.5f}" for k, value in enumerate(ports)]
     terms += [f"v({prefix}xcore.tail_{core})={value:.5f}" for core, value in zip("ab", state["tails"])]
-    terms += [f"v({prefix}xcore.{node})={value:.5f}" for node, value in state["gates"].items()]
+    gates = loop.varactor_gate_start(state["gates"], state["ports"], ports)
+    terms += [f"v({prefix}xcore.{node})={value:.5f}" for node, value in gates.items()]
     return " ".join(terms)
 
 

@@ -11,6 +11,7 @@ from tobrin_meas.loop import (
     next_code,
     oscillation_start,
     oscillation_state,
+    varactor_gate_start,
     settled_cycles,
     wrapped,
 )
@@ -227,3 +228,23 @@ def test_inside_rails_passes_a_physical_level():
 def test_inside_rails_refuses_an_unphysical_level(value, vdd):
     with pytest.raises(ValueError):
         inside_rails(value, vdd, "vcm")
+
+
+# VARACTOR GATES
+
+def test_gates_move_with_their_own_port():
+    gates = {"vara1": 1.0, "vara2": 1.1, "varb1": 1.2, "varb2": 1.3}
+    ports = [0.70, 0.70, 0.70, 0.70]
+    starts = [0.74, 0.66, 0.72, 0.68]    # p1 +40, p2 -40, p3 +20, p4 -20 mV
+    found = varactor_gate_start(gates, ports, starts)
+    assert found == pytest.approx({"vara1": 1.04, "vara2": 1.12, "varb1": 1.16, "varb2": 1.28}, abs=1e-9)
+
+
+def test_gates_refuse_a_missing_gate_or_port():
+    gates = {"vara1": 1.0, "vara2": 1.1, "varb1": 1.2}
+    with pytest.raises(KeyError):
+        varactor_gate_start(gates, [0.7] * 4, [0.7] * 4)
+    with pytest.raises(ValueError):
+        varactor_gate_start({**gates, "varb2": 1.3}, [0.7] * 3, [0.7] * 4)
+    with pytest.raises(ValueError):
+        varactor_gate_start({**gates, "varb2": float("nan")}, [0.7] * 4, [0.7] * 4)

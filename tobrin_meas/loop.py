@@ -357,6 +357,26 @@ def oscillation_start(ports, windings, straps):
 
 
 VARACTOR_GATES = ("vara1", "vara2", "varb1", "varb2")
+VARACTOR_PORTS = (0, 2, 1, 3)  # vara1 on p1, vara2 on p3, varb1 on p2, varb2 on p4
+
+
+def varactor_gate_start(gates, ports, starts):
+    """Varactor gate voltages that keep each coupling capacitor's running voltage when the ports
+    start at starts (oscillation_start) instead of their running voltages ports.
+
+    gates maps vara1, vara2, varb1 and varb2 to their running voltages. Each gate moves with its
+    own port (VARACTOR_PORTS).
+    """
+    ports, starts = (np.asarray(values, dtype=float) for values in (ports, starts))
+    if ports.shape != (4,) or starts.shape != (4,):
+        raise ValueError("four running and four starting port voltages are needed")
+    found = {}
+    for node, port in zip(VARACTOR_GATES, VARACTOR_PORTS):
+        value = float(gates[node]) + starts[port] - ports[port]
+        if not math.isfinite(value):
+            raise ValueError(f"the {node} gate voltage must be finite")
+        found[node] = value
+    return found
 
 
 def oscillation_state(table, start, stop):
