@@ -186,8 +186,8 @@ vserializer vdd_ser 0 {vdd}
 * zero crossing, the tails at their running level and the varactor gates moved with their ports,
 * so the cores need no start-up. The tail filter and the one-shot are left to the operating
 * point, which with en high is their settled state after the bypass.
-* A plain Newton start put 2561 V across a core B varactor (cosh overflow), so the operating point
-* starts with gmin stepping.
+* A plain Newton start overflowed cosh in a core B varactor, so the operating point starts with
+* gmin stepping.
 .ic v(xtop.vctrl)={vctrl} v(xtop.xloop.xfilter.zero)={zero} {state}
 .options method=trap klu noopiter
 .control

@@ -44,3 +44,29 @@ At fast, 125 °C and 1.71 V the plain Newton start stopped without an error on a
 does not exist: vcm at -3.1 V and the varactor gates at 5.5 V. The bench then read 0.576 pF. From gmin
 stepping the same deck gives vcm = 0.670 V, gates at 1.093 V and 0.502 pF. The deck now also writes vcm at
 its operating point, and the bench fails where it lies outside the rails (`inside_rails`).
+
+## The whole top level on the filtered-tail core
+
+On the core with the filtered tail gate, the loop bench's short top-level run with the pump off (phase run,
+typical, schematic) stopped twice. Its plain Newton start overflowed a core B varactor (`Error: -2560.77 out of
+range for cosh` in `b.xtop.xcore.xvarb2.bcg`) before true gmin stepping found the point, and
+at 2.93 ns the transient stopped with `773.58 out of range for cosh` in xvara1 and `Timestep too small` at
+the bias cell's kick node. The failing argument repeats unchanged while ngspice cuts the step. The cosh
+terms sit between the gate and the model's internal well node, which is a few ohms from vctrl.
+
+We reran a copy of that deck with two changes:
+
+| deck | result | CPU |
+|---|---|---|
+| `.options noopiter` | operating point by dynamic gmin stepping, no error; stopped at 4.84 ns with `-819.559 out of range for cosh` in xvara1 | 96 s |
+| `noopiter`, step 4.0625 ps (0.975 of 50 steps a cycle) | ran to 8 ns | 130 s |
+
+The open-loop tuning run of the loop bench, started from the running state, then stopped once at 16 ns
+(`1054.77 out of range for cosh`, typical) in a deck that had run through on the same core before. The
+stops come at odd instants of a running core, as in the tuning bench, and are not tied to the start.
+
+Every transient deck of the loop bench that holds the oscillator on transistors (the open-loop runs, the
+phase run and the transistor run) now runs again at 0.975 and then 0.936 of the step when ngspice stops
+with a cosh overflow or too small a time step. The bench fails when the last step stops as well. The
+transistor run starts at the step at which its phase run ran through, so both runs agree up to the
+pump's enable. The top-level decks also start their operating point with gmin stepping.
