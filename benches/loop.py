@@ -185,7 +185,7 @@ vserializer vdd_ser 0 {vdd}
 * The operating point holds the ports where the coil carries the running cores' currents at a
 * zero crossing, the tails at their running level and the varactor gates moved with their ports,
 * so the cores need no start-up. The tail filter and the one-shot are left to the operating
-* point, which with en high is their settled state after the bypass.
+* point, which with en high from the start is their settled state.
 * A plain Newton start overflowed cosh in a core B varactor, so the operating point starts with
 * gmin stepping.
 .ic v(xtop.vctrl)={vctrl} v(xtop.xloop.xfilter.zero)={zero} {state}

@@ -99,8 +99,11 @@ falling zero crossing of core A's differential voltage in the dwell nearest the 
 the ports sit near their common mode and the coil carries its peak current. The inductors are shorts at DC,
 so the transistor run's `.ic` holds each port at the mean port voltage plus its own path's resistor drops
 (`oscillation_start` in tobrin_meas/loop.py), which gives the inductors that current at the operating point,
-and holds the tails at their running level. No varactor or bank node is held, so the varactor's gate-well
-voltage stays at its bias in the operating point.
+and holds the tails at their running level. Each varactor gate (vara1 to varb2) is held at its running
+voltage moved by the same amount as its port (`varactor_gate_start`), so every coupling capacitor starts
+with its running voltage. No bank node is held. The tail filter node and the enable one-shot are left to the
+operating point. Both the open-loop runs and the top-level runs hold en high from the start, so the one-shot
+never fires and the operating point is already their state long after the bypass.
 
 In the first run (slow corner at -40 °C, schematic, phase run with the pump off) the port amplitude was
 1.40 V in the first 0.5 ns and 1.446 V from 2 ns on, against 1.427 V in the open-loop run, and the frequency
