@@ -356,9 +356,33 @@ def oscillation_start(ports, windings, straps):
     return ports.mean() - paths.mean() + paths
 
 
+VARACTOR_GATES = ("vara1", "vara2", "varb1", "varb2")
+VARACTOR_PORTS = (0, 2, 1, 3)  # vara1 on p1, vara2 on p3, varb1 on p2, varb2 on p4
+
+
+def varactor_gate_start(gates, ports, starts):
+    """Varactor gate voltages that keep each coupling capacitor's running voltage when the ports
+    start at starts (oscillation_start) instead of their running voltages ports.
+
+    gates maps vara1, vara2, varb1 and varb2 to their running voltages. Each gate moves with its
+    own port (VARACTOR_PORTS).
+    """
+    ports, starts = (np.asarray(values, dtype=float) for values in (ports, starts))
+    if ports.shape != (4,) or starts.shape != (4,):
+        raise ValueError("four running and four starting port voltages are needed")
+    found = {}
+    for node, port in zip(VARACTOR_GATES, VARACTOR_PORTS):
+        value = float(gates[node]) + starts[port] - ports[port]
+        if not math.isfinite(value):
+            raise ValueError(f"the {node} gate voltage must be finite")
+        found[node] = value
+    return found
+
+
 def oscillation_state(table, start, stop):
-    """Port voltages, winding and strap drops and tail voltages of an open-loop oscillator table at
-    the last falling zero crossing of its differential voltage vd inside [start, stop]."""
+    """Port voltages, winding and strap drops, tail voltages and varactor gate voltages (vara1 to
+    varb2) of an open-loop oscillator table at the last falling zero
+    crossing of its differential voltage vd inside [start, stop]."""
     t = table["time"]
     at = crossings(t, table["vd"], 0.0, "fall", start, stop)
     if at.size == 0:
@@ -372,7 +396,8 @@ def oscillation_state(table, start, stop):
 
     return dict(time=float(at[-1]), ports=[value(f"port_{k}") for k in range(1, 5)],
                 windings=[value(f"winding_{k}") for k in range(1, 5)],
-                straps=[value("strap_1"), value("strap_2")], tails=[value("tail_a"), value("tail_b")])
+                straps=[value("strap_1"), value("strap_2")], tails=[value("tail_a"), value("tail_b")],
+                gates={node: value(f"gate_{node}") for node in VARACTOR_GATES})
 
 
 def mean_lag(early, late, period):
