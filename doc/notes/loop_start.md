@@ -150,3 +150,33 @@ without gmin stepping. No run stopped once the varactor load's operating point s
 (varactor_newton_overflow.md). At fast, 125 °C and 1.71 V the varactor load was 0.502 pF, and 0.576 pF
 in the run before gmin stepping, which had found an operating point with vcm at -3.1 V. The settling and
 transistor runs were not run at these four points.
+
+## Runs on the filtered-tail core
+
+On the core with the filtered tail mirror gate, the phase run first stopped on the varactor model, at its
+operating point and again at 2.93 ns (varactor_newton_overflow.md). The top-level decks now start their
+operating point with gmin stepping (`.options noopiter`), the varactor gates are part of the running state
+(above), and every oscillator deck of the bench runs again at 0.975 and then 0.936 of the step when the
+varactor model stops it. The transistor run starts at the step of its phase run. A stop at the shortest
+step still fails the bench. The measurements are unchanged.
+
+Loop bench, schematic, `signoff sim signoff/tobrin.toml loop --corner CORNER`:
+
+| figure | slow (commit 10ed925) | typical (commit 3a0b765) |
+|---|---|---|
+| code, Kvco (MHz/V) | low 0, 89.2 | |
+| sweep detector (µA/ps), lock delay (ps) | 0.0281, 55.8 | 0.0360, 47.6 |
+| lock_err_ps (settling run) | 4.47 | |
+| ratio_err_ppm (settling run) | 15.4 | |
+| step_err_pct | 13.2 | |
+| transistor run: step, lock_err_ps, count | full, 10.8, 30.0023 | |
+| transistor run: detector (µA/ps) | 0.0248 | |
+| power_mw | 26.4 | |
+| CPU: open-loop and sweep, settling, phase, transistor (s) | 327, 1001, 72, 554 | |
+| CPU in all (s) | 1882 | |
+
+The slow run is of the pump with the 46 µm degeneration unit, before the merge of the re-centred pump gain
+(pump_gain_recentre.md). Its phase and transistor runs ran through at the full step. The transistor run's
+detector gain is 0.88 of the sweep's. The run starts 10 ps from the lock point, and its error read 7.2 ps over
+the first cycle and 7.6 ps over the last of its ten cycles, so it did not pull in over the run. We have not
+looked into this.
