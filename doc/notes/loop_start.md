@@ -177,6 +177,6 @@ Loop bench, schematic, `signoff sim signoff/tobrin.toml loop --corner CORNER`:
 
 The slow run is of the pump with the 46 µm degeneration unit, before the merge of the re-centred pump gain
 (pump_gain_recentre.md). Its phase and transistor runs ran through at the full step. The transistor run's
-detector gain is 0.88 of the sweep's. The run starts 10 ps from the lock point, and its error read 7.2 ps over
-the first cycle and 7.6 ps over the last of its ten cycles, so it did not pull in over the run. We have not
+detector gain is 0.88 of the sweep's. The run starts 10 ps from the lock point, and its first pumped sample read
+7.2 ps and its last, ten cycles on, 7.6 ps, so it did not pull in over the run. We have not
 looked into this.
