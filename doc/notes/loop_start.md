@@ -164,19 +164,25 @@ Loop bench, schematic, `signoff sim signoff/tobrin.toml loop --corner CORNER`:
 
 | figure | slow (commit 10ed925) | typical (commit 3a0b765) |
 |---|---|---|
-| code, Kvco (MHz/V) | low 0, 89.2 | |
+| code, Kvco (MHz/V) | low 0, 89.2 | high 9, 120.8 |
 | sweep detector (µA/ps), lock delay (ps) | 0.0281, 55.8 | 0.0360, 47.6 |
 | lock_err_ps (settling run) | 4.47 | |
 | ratio_err_ppm (settling run) | 15.4 | |
 | step_err_pct | 13.2 | |
-| transistor run: step, lock_err_ps, count | full, 10.8, 30.0023 | |
-| transistor run: detector (µA/ps) | 0.0248 | |
+| transistor run: step, lock_err_ps, count | full, 10.8, 30.0023 | 0.936, not printed |
+| transistor run: detector (µA/ps) | 0.0248 | none, mean error 0.43 ps from the charge zero |
 | power_mw | 26.4 | |
 | CPU: open-loop and sweep, settling, phase, transistor (s) | 327, 1001, 72, 554 | |
-| CPU in all (s) | 1882 | |
+| CPU in all (s) | 1882 | 1962 (whole command) |
 
 The slow run is of the pump with the 46 µm degeneration unit, before the merge of the re-centred pump gain
 (pump_gain_recentre.md). Its phase and transistor runs ran through at the full step. The transistor run's
 detector gain is 0.88 of the sweep's. The run starts 10 ps from the lock point, and its first pumped sample read
 7.2 ps and its last, ten cycles on, 7.6 ps, so it did not pull in over the run. We have not
 looked into this.
+
+At typical, after the merge of the re-centred pump, the phase run stopped on the varactor model at the full
+step and ran at 0.975 of it, and the transistor run stopped at 1.06 ns at 0.975 and ran through at 0.936. The
+bench then failed on purpose: the transistor run's mean error lay 0.43 ps from the sweep's charge zero, too
+close for a detector gain (`detector_gain`), so it printed no figures. The settling run's lock_err_ps,
+ratio_err_ppm and step_err_pct at typical are therefore not known from this run. The fast corner was not run.
