@@ -166,13 +166,13 @@ Loop bench, schematic, `signoff sim signoff/tobrin.toml loop --corner CORNER`:
 |---|---|---|
 | code, Kvco (MHz/V) | low 0, 89.2 | high 9, 120.8 |
 | sweep detector (µA/ps), lock delay (ps) | 0.0281, 55.8 | 0.0360, 47.6 |
-| lock_err_ps (settling run) | 4.47 | |
-| ratio_err_ppm (settling run) | 15.4 | |
-| step_err_pct | 13.2 | |
+| lock_err_ps (settling run) | 4.47 | not printed |
+| ratio_err_ppm (settling run) | 15.4 | not printed |
+| step_err_pct | 13.2 | not printed |
 | transistor run: step, lock_err_ps, count | full, 10.8, 30.0023 | 0.936, not printed |
 | transistor run: detector (µA/ps) | 0.0248 | none, mean error 0.43 ps from the charge zero |
-| power_mw | 26.4 | |
-| CPU: open-loop and sweep, settling, phase, transistor (s) | 327, 1001, 72, 554 | |
+| power_mw | 26.4 | not printed |
+| CPU: open-loop and sweep, settling, phase, transistor (s) | 327, 1001, 72, 554 | not printed |
 | CPU in all (s) | 1882 | 1962 (whole command) |
 
 The slow run is of the pump with the 46 µm degeneration unit, before the merge of the re-centred pump gain
