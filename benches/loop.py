@@ -689,7 +689,7 @@ def top_run(runner, name, band, vctrl, zero, delay, stop, scales=TOP_STEP_SCALES
             ngspice.log(BENCH, f"{deck} stopped on the varactor model, retrying at {scales[attempt + 1]:g} of the step")
 
 
-def find_start(runner, band, sweep, lf):
+def find_start(runner, band, sweep, lf, scales=TOP_STEP_SCALES):
     """Filter voltages and reference delay that put the first pumped sample of the transistor run
     TRANSISTOR_START_ERROR from the sweep's lock point, with the oscillator at 30 f_ref, the
     run's stop and the step scale the phase run ran at.
@@ -701,7 +701,7 @@ def find_start(runner, band, sweep, lf):
     holds, so the sweep's lock delay is moved by the change in the lag from port to sampler input.
     """
     vctrl = band["vctrl"]
-    table, scale = top_run(runner, "phase", band, vctrl, vctrl, 0.0, T_EN)
+    table, scale = top_run(runner, "phase", band, vctrl, vctrl, 0.0, T_EN, scales)
     t = table["time"]
     window = (T_EN - FREQUENCY_WINDOW, T_EN)
     inside = (t >= window[0]) & (t <= window[1])
@@ -868,9 +868,18 @@ def main():
         before = runner.cpu
         preset, shift, stop, scale = find_start(runner, band, sweep, lf)
         figures["phase_cpu_s"] = runner.cpu - before
-        figures["transistor_stop_ns"] = stop * 1e9
         scales = TOP_STEP_SCALES[TOP_STEP_SCALES.index(scale):]
         table, transistor_scale = top_run(runner, "transistor", band, preset[0], preset[1], shift, stop, scales)
+        # The trapezoidal rule reads the tank slower at a longer step, which moves the phase by several ps
+        # over the run, so a transistor run that needed a shorter step is placed again from a phase run at it.
+        while transistor_scale != scale:
+            ngspice.log(BENCH, f"transistor run at {transistor_scale:g} of the step, phase run at {scale:g}: "
+                        "placing the start again at the transistor run's step")
+            scales = TOP_STEP_SCALES[TOP_STEP_SCALES.index(transistor_scale):]
+            preset, shift, stop, scale = find_start(runner, band, sweep, lf, scales)
+            scales = TOP_STEP_SCALES[TOP_STEP_SCALES.index(scale):]
+            table, transistor_scale = top_run(runner, "transistor", band, preset[0], preset[1], shift, stop, scales)
+        figures["transistor_stop_ns"] = stop * 1e9
         figures["transistor_step_scale"] = transistor_scale
         transistor, transistor_history = measure(table, runner.vdd, sweep, T_EN)
         figures["transistor_cpu_s"] = runner.cpu - before

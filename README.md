@@ -139,11 +139,20 @@ A low-pass on gtail with a start-up bypass is the fix, and a tail that follows t
 `tobrin_ctrl` (rtl/) runs on ctrl_clk with its frequency counter in the cnt_clk domain behind a request and
 acknowledge handshake. It holds the start-up sequence, the SAR search over {mode, bank} with the tails off
 across a mode change, the helper, the hand-over, the vctrl window step, lock and loss-of-lock detection, the
-end of an attempt with out_of_band or cal_fail, and the register block. Yosys synthesises it to 1344 cells and
-177 flops with no latch. The logic bench (`benches/logic.py`) closes the loops around the model in 13 cases
-with 52 counted checks, among them a target outside every band, a dead oscillator whose divider free-runs, a
-rate write during a search and a reference step that loses lock. The Icarus reset test checks every output for
-x or z after reset with unknown inputs.
+end of an attempt with out_of_band or cal_fail, and the register block. The out_of_band and cal_fail pins
+describe the attempt under way, so a new search clears them and neither is high together with lock, while the
+STATUS register keeps its sticky record until a 1 is written. A register write that arrives during a mode change
+waits until the switches have moved, and the tails then come back through the 1 µs settle. A write is accepted
+from the third rising edge of ctrl_clk after reset release. Yosys synthesises the logic to 1279 cells and 180
+flops with no latch.
+
+The logic bench (`benches/logic.py`) closes the loops around the model in 16 cases with 369 counted checks,
+among them a target outside every band, a dead oscillator whose divider free-runs, a rate write during a search,
+a reference step that loses lock, a bank override that cannot reach the target and its release, a restart, a
+rate write and an OVERRIDE write aimed at each of 101 cycles of a mode change, and a rate-0 start. The model's
+oscillator holds its output invalid until the filtered tail gate has recovered, and it flags a mode switch that
+moves in the same time step as tails-on. The Icarus reset test checks every output for x or z after reset with
+unknown inputs.
 
 Project rows (signoff/tobrin.toml), met at typical, slow and fast: the helper PFD reports with its pump off,
 the switched-off pump's charge, the vctrl window's misreads and offsets (fll bench), and a start from rest in
@@ -183,8 +192,11 @@ The tests, as CI runs them (`.ci/run` installs what they use first):
 
 `make test` runs the measurement tests with pytest and then `signoff run` on every configuration in
 `signoff/`. `make sim BENCH=tuning CORNER=slow` runs one bench at one corner while designing. `make crossings`
-runs each block's shortest bench at the corner crossings that the specification's ranges allow, outside CI
-(doc/notes/corner_crossings.md). Every target that runs a bench installs the measurement package first.
+runs each block's shortest bench and the model bench at the corner crossings that the specification's ranges
+allow, outside CI, and `make loop-crossings` runs the loop bench at slow and cold and at fast, hot and low supply
+(doc/notes/corner_crossings.md). The passives crossings need their own resistor and capacitor corners, which
+`crossings/passives.toml` adds outside `signoff/`. Every target that runs a bench installs the measurement
+package first.
 
 The project needs the `signoff` command, which judges what the project builds and is not part of it. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
@@ -201,6 +213,7 @@ Python 3.11, NumPy, SciPy, Matplotlib and pytest, and Icarus Verilog for the log
 | `rtl/` | the control logic `tobrin_ctrl`, synthesisable SystemVerilog |
 | `model/` | real-number SystemVerilog models of the analog blocks with their testbenches, and the loop calculation |
 | `signoff/` | the configuration, the locked specification tables and the pending list |
+| `crossings/` | the development configuration of the passives crossings, outside sign-off |
 | `tests/` | pytest tests, test inputs written here (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | the design review table, design notes and plots |
 

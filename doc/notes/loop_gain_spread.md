@@ -267,6 +267,31 @@ cap_var_lvt overflowing cosh (as in "Varactor model overflow at the first time s
 
 Neither is fixed here. The fast corner itself (ff, -40 °C) runs.
 
+## Third attempt: the terms held at their cause
+
+The third attempt went to the terms themselves rather than to a compensation. Each part is described in its own
+note, and every figure below comes from schematic runs of the blocks or from the model bench fitted to them.
+
+- The isolation buffer's swing is now set by a replica of its load against a fraction of vdd
+  (doc/notes/ss_buffer_swing.md). Over typical, slow, fast and the four crossings its swing stays within 0.92 to
+  1.10 of typical, where the bias current moved it 2:1, and the detector gain times R within 0.81 to 1.04 of
+  typical (detector-only deck), against 0.40 to 1.21 before.
+- The varactor gate bias from a servo on cap_var_lvt replicas (doc/notes/varactor_bias.md) follows the curve's
+  process shift within 31 mV, and at vctrl = vcm - 137 mV the three corners then agree within 2%. The tank,
+  however, sees the large-signal curve, whose peak lies 0.41 V from the small-signal centre that the servo finds
+  and moves with the swing on the gates. With 0.4 pF coupling and the gates raised by that offset, Kvco over the
+  middle third still spans 114 to 206 MHz/V (1.81:1) in development decks. The servo needs an offset output
+  stage before it can drive vco_core, so it is not wired in yet.
+- The model bench now reads Kvco from settled starts (doc/notes/kvco_settling.md). The settled reading is
+  higher and wider than the 5 ns dwell gave: 115 to 174 MHz/V at typical, 76 to 127 at slow and 148 to 207 at
+  fast over the landing codes. The loop gain was therefore re-centred by the pump's degeneration unit
+  (doc/notes/pump_gain_recentre.md), which keeps the phase margin at 55 degrees or more at every corner.
+
+The model bench's cases then span 3.31 to 5.05 MHz at typical, 1.68 to 2.82 MHz at slow and 4.48 to 6.35 MHz at
+fast, about 3.8:1 over the corners against the 1.94:1 that the bandwidth row allows. The spread is now set by
+Kvco along the varactor's large-signal curve within the middle third and by the part of the pump's dynamic gm
+that does not follow its degeneration. The bandwidth row stays on the pending list with these three attempts.
+
 ## Runs
 
 Every run is `signoff sim CONFIG BENCH --corner LIST -j N --out FOLDER` from the worktree root with `PYTHONPATH`
