@@ -85,9 +85,10 @@ SETTLE_MIN = SETTLE_EN + (CYCLES + 10) * T_REF
 TRANSISTOR_STOP = T_EN + (CYCLES + 1.2) * T_REF
 STOP_GUARD = 0.5e-9  # past the last rising reference edge read
 # The kit's cap_var_lvt stops a run now and then on a Newton trial (cosh overflow, then a time step
-# too small), and a slightly shorter step runs through, as in the spur and tuning benches. The
+# too small), and a slightly shorter step runs through, as in the spur and tuning benches. At fast the
+# open-loop decks of the 40x cores also stopped at both, and the tuning bench's decks ran at 2 ps. The
 # transistor run starts at the phase run's step, so the two agree up to T_EN.
-TOP_STEP_SCALES = (1.0, 0.975, 0.936)
+TOP_STEP_SCALES = (1.0, 0.975, 0.936, 0.48)
 VARACTOR_STOPS = ("out of range for cosh", "Timestep too small")
 
 # DECKS

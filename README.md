@@ -94,45 +94,64 @@ through the flow.
 
 The model bench (`benches/model.py`, doc/notes/model_bench.md) measures the blocks at its corner, fits the
 real-number model and works out the loop rows. Per mode the oscillator is fitted as
-1/f² = a + b·bank + d·(vctrl - vcm) + e·(vctrl - vcm)² from open-loop runs with its loads. The detector gain comes
-from the loop bench's detector sweep, the filter from an AC run of loop_filter, and the window thresholds and
-helper pump current from short DC runs. Bandwidth and phase margin are worked out for every code that the search
-and the window step can leave the loop on, at both rates, and the rows take the worst. Lock and relock come from
-running `tobrin_ctrl` around the fitted model in Icarus (`model/lock_tb.sv`).
+1/f² = a + b·bank + d·(vctrl - vcm) + e·(vctrl - vcm)² from open-loop runs with its loads, each point started
+afresh so that Kvco is read on the settled varactor bias (doc/notes/kvco_settling.md). The detector gain comes
+from a run of the detector blocks alone (squarer, isolation buffer, sampler, pulser and pump on the bias cell),
+the filter from an AC run of loop_filter, and the window thresholds and helper pump current from short DC runs.
+Bandwidth and phase margin are worked out for every code that the search and the window step can leave the loop
+on, at both rates, and the rows take the worst. Lock and relock come from running `tobrin_ctrl` around the
+fitted model in Icarus (`model/lock_tb.sv`).
 
-| figure (model bench) | typical | slow | fast |
+| figure (model bench, CI run) | typical | slow | fast |
 |---|---|---|---|
-| Kvco over the landing codes (MHz/V) | 104 to 126 | 79 to 95 | 136 to 146 |
-| detector gain (µA/ps) | 0.0349 | 0.0260 | 0.0461 |
-| filter R, C1, C2 at the corner | 16.3 kΩ, 24.0 pF, 1.27 pF | 19.5 kΩ, 27.0 pF, 1.44 pF | 13.6 kΩ, 21.2 pF, 1.11 pF |
-| bandwidth over the cases (MHz) | 2.92 to 3.56 | 1.96 to 2.38 | 4.30 to 4.61 |
+| Kvco over the landing codes (MHz/V) | 115 to 174 | 81 to 113 | 148 to 208 |
+| detector gain (µA/ps) | 0.0356 | 0.0232 | 0.0441 |
+| filter R at the corner (kΩ) | 16.3 | 19.5 | 13.6 |
+| bandwidth over the cases (MHz) | 3.31 to 5.06 | 1.78 to 2.49 | 4.48 to 6.36 |
+| least phase margin (deg) | 57.6 | 61.9 | 57.6 |
 
-The bandwidth misses at slow and fast because the loop gain spreads about 2.3:1 from slow to fast against the
-1.94:1 that 2 to 4 MHz allows. Kvco carries most of it: the varactor's curve moves by about ±135 mV with
-process against its bias, and the landing sits on a bent part of the curve (doc/notes/loop_gain_spread.md). A
-pump gain code per corner and a pump degeneration in xhigh poly were tried and do not close it.
+The settled Kvco is higher than the 100 MHz/V that the loop was designed for, so the pump's degeneration unit
+was lengthened to bring the loop gain down and hold the phase margin at every corner
+(doc/notes/pump_gain_recentre.md). The bandwidth still misses at every corner, because the cases spread about
+3.8:1 over the three corners against the 1.94:1 that 2 to 4 MHz allows. The isolation buffer's swing is now held
+by a replica of its load (doc/notes/ss_buffer_swing.md), which keeps the detector gain times R within 0.81 to
+1.04 of typical over the corners and crossings. What is left is mostly Kvco along the varactor's large-signal
+curve. A varactor bias servo built on cap_var_lvt replicas (`analog/varactor_bias.spice`,
+doc/notes/varactor_bias.md) follows the curve's process shift, but the tank's large-signal curve peaks 0.41 V from
+the centre that the servo finds and moves with the swing, so the cell is not yet wired into vco_core. The three
+attempts on the loop-gain spread are in doc/notes/loop_gain_spread.md, and the crossings in
+doc/notes/corner_crossings.md.
 
 ## Noise
 
-The noise bench (`benches/noise.py`, doc/notes/noise_estimate.md) gives an estimate, not a measured random
-jitter. The oscillator's impulse sensitivity comes from twenty charge kicks in one transient of the core with
-its loads, and its device noise from .noise at eight points of the cycle. The reference path, sampler, pump,
-filter and bias noise come from .noise at the locked operating point, and the loop's transfer functions from
-model/loop_design.py with the gains measured at the corner. doc/plots/phase_noise_slow.png shows the sources
-at slow.
+The noise bench (`benches/noise.py`, doc/notes/noise_estimate.md) gives an estimate from simulated sensitivities
+and device noise, not a measured random jitter. The oscillator's impulse sensitivity comes from twelve charge
+kicks in one transient of the core with its loads, and its device noise from .noise at points of the cycle. The
+reference path, sampler, pump, filter and bias noise come from .noise at the locked operating point through the
+netlist's own bias network, and the loop's transfer functions from model/loop_design.py with the gains measured
+at the corner. The tail path is measured with vvar held, so the bias part is split into what reaches the tails
+and what reaches the varactor gates. doc/plots/phase_noise_slow.png shows the sources at slow.
 
-| part of the jitter (ps rms, estimate, noise bench) | typical | slow | fast |
+| part of the jitter (ps rms, estimate, noise bench, CI run) | typical | slow | fast |
 |---|---|---|---|
-| oscillator | 0.08 | 0.12 | 0.07 |
-| reference path | 0.40 | 0.37 | 0.44 |
-| sampler and pump | 0.14 | 0.17 | 0.12 |
-| filter | 0.05 | 0.06 | 0.05 |
-| bias and supply | 2.58 | 2.34 | 2.51 |
-| free-running phase noise at 1 MHz (dBc/Hz) | -115.8 | -114.6 | -115.9 |
+| total, 10 kHz to 20 MHz | 0.515 | 0.552 | 0.547 |
+| oscillator | 0.080 | 0.125 | 0.067 |
+| reference path | 0.409 | 0.384 | 0.439 |
+| sampler and pump | 0.149 | 0.204 | 0.128 |
+| filter | 0.060 | 0.076 | 0.055 |
+| bias, through the tails | 0.194 | 0.227 | 0.232 |
+| bias, through vvar | 0.076 | 0.095 | 0.070 |
+| free-running phase noise at 1 MHz (dBc/Hz) | -114.7 | -112.7 | -115.0 |
+| tail sensitivity with vvar held (MHz/µA) | -1.98 | -1.49 | -2.95 |
 
-The bias noise reaches both tails through the unfiltered mirror gate gtail, and the cores move by about
-3 MHz per µA of tail current, so it sets the jitter and the ripple figure (doc/notes/oscillator_tail_noise.md).
-A low-pass on gtail with a start-up bypass is the fix, and a tail that follows the supply less for the ripple.
+The tail mirror gate now sits behind 98 kΩ and 20 pF (81 kHz at typical), bypassed by a one-shot from en for
+about 1 µs after every rising edge, so the bias cell's noise reaches the tails only far inside the loop bandwidth
+(doc/notes/oscillator_tail_filter.md). Before the filter the bias part alone was 2.3 to 2.6 ps. The cores also
+run at 40 times the mirror current, where their frequency follows the current about half as much as before.
+
+The supply pushing rose with the larger tail current to -318 to -434 MHz/V, so 20 mV of ripple at 1 MHz adds
+59 to 101 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
+binding part of the specification stands (design review CR-8).
 
 ## Control logic
 

@@ -77,3 +77,29 @@ For comparison we also ran the bias bench at typical, slow and fast (4.0 to 4.2 
 - **tuning, vco_mode and loop.** These take about 7, 8 and 46 CPU minutes a corner and were left out. The range, band overlap, mode, synchronisation, output swing and lock rows are therefore not run at the crossings.
 - **Mismatch.** No mismatch samples were run at the crossings.
 - **Blocks fed from the bias block.** As above, only the ss_buffer bench combines a block with the bias block's spread at the crossings.
+
+## Model and loop benches at the crossings
+
+After the tail filter, the isolation buffer's swing replica and the pump's re-centred gain, the model bench was
+run at the four crossings (`make crossings` runs it with the block benches, outside CI). Each figure is from the
+model fitted to schematic runs of the blocks at the crossing, from commit 7fb2839. The loop gain is the detector
+gain times the filter R times Kvco of each landing case, against the middle of typical's cases in the CI run of
+the same commit (0.0356 µA/ps, 16.3 kΩ, 115 to 174 MHz/V).
+
+| run | detector (µA/ps) | R (kΩ) | Kvco over the cases (MHz/V) | loop gain against typical | bandwidth over the cases (MHz) | least margin (deg) | lock, relock (µs) | divider margin (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical (CI) | 0.0356 | 16.3 | 115 to 174 | 0.81 to 1.23 | 3.31 to 5.06 | 57.6 | 54.1, 54.5 | 50 | 171 |
+| slow (CI) | 0.0232 | 19.5 | 81 to 113 | 0.45 to 0.62 | 1.78 to 2.49 | 61.9 | | | 173 |
+| fast (CI) | 0.0441 | 13.6 | 148 to 208 | 1.08 to 1.52 | 4.48 to 6.36 | 57.6 | | | 177 |
+| slow and cold | 0.0331 | 17.9 | 85 to 99 | 0.61 to 0.71 | 2.47 to 2.87 | 61.5 | 54.1, 54.5 | 5 | 173 |
+| fast, hot, low supply | 0.0313 | 14.8 | 115 to 213 | 0.65 to 1.20 | 2.63 to 5.01 | 59.4 | 54.1, 54.5 | 50 | 177 |
+| slow, low passives | 0.0319 | 14.6 | 98 to 164 | 0.56 to 0.93 | 2.27 to 3.82 | 60.6 | 54.1, 54.5 | 20 | 172 |
+| fast, high passives | 0.0352 | 18.1 | 64 to 162 | 0.49 to 1.26 | 1.97 to 5.03 | **54.5** | 54.1, 53.3 | 50 | 175 |
+
+Over the three corners and four crossings the loop gain spans 0.45 to 1.52 of typical's middle, 3.4:1, against
+the 1.94:1 that the bandwidth row allows. Within one run Kvco along the varactor's curve (up to 2.6:1 at fast with
+high passives) is the larger part, and from run to run the detector gain times R moves by 0.45 to 0.64
+(µA/ps times kΩ), 1.4:1. The bandwidth misses at fast and high passives and at fast, hot and low supply, as at
+typical and fast. The phase margin misses at fast and high passives, 54.5 degrees in the case with Kvco of
+162 MHz/V, where the high passives put the filter's zero and pole lower. Both stay listed in signoff/pending.
+The slow and cold crossing holds the divider margin with nothing to spare (5% against at least 5%).
