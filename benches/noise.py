@@ -529,24 +529,7 @@ def finish(run, tables):
     return [waves.read_table(path.parent / name) for name in tables]
 
 
-def gmin_overflows_only(text):
-    """Whether every error in a log is a cosh overflow between the start of a dynamic gmin stepping
-    and its completion, in a run that ended normally."""
-    lines = text.splitlines()
-    errors = [index for index, line in enumerate(lines) if line.lstrip().startswith(ngspice.FAILURE_MARKS[0])
-              or any(mark in line for mark in ngspice.FAILURE_MARKS[1:])]
-    if not errors or "ngspice-45 done" not in text:
-        return False
-    for index in errors:
-        if "out of range for cosh" not in lines[index]:
-            return False
-        before = [line for line in lines[:index] if "gmin stepping" in line or "No. of Data Rows" in line]
-        after = [line for line in lines[index + 1:] if "gmin stepping" in line or "No. of Data Rows" in line]
-        if not before or "Starting dynamic gmin stepping" not in before[-1]:
-            return False
-        if not after or "Dynamic gmin stepping completed" not in after[0]:
-            return False
-    return True
+gmin_overflows_only = ngspice.gmin_overflows_only
 
 
 def main():

@@ -91,3 +91,44 @@ def test_named_tables_come_back_in_order(tmp_path):
     assert second["twice"][-1] == pytest.approx(2 * first["v(out)"][-1])
     with pytest.raises(SystemExit, match="ngspice failed"):
         ngspice.finish(path, ngspice.start(path, "test"), "test", ["first.txt", "third.txt"])
+
+
+GMIN_TRIAL = """\
+Note: Starting dynamic gmin stepping
+Error: 1154.75 out of range for cosh
+    in line xcore.xvara1.cg
+Note: Dynamic gmin stepping completed
+
+No. of Data Rows : 3
+ngspice-45 done
+"""
+
+
+def finished(tmp_path, log_text):
+    path = write(tmp_path, "run", "")
+    (tmp_path / "run.txt").write_text("time v(out)\n0 0\n1e-9 1\n2e-9 1\n")
+    (tmp_path / "run.log").write_text(log_text)
+    return path, subprocess.Popen([sys.executable, "-c", "pass"])
+
+
+def test_varactor_overflow_inside_completed_gmin_stepping_stands(tmp_path):
+    table = ngspice.finish(*finished(tmp_path, GMIN_TRIAL), "test")
+    assert list(table["v(out)"]) == [0, 1, 1]
+
+
+def test_varactor_overflow_in_the_transient_raises(tmp_path):
+    late = GMIN_TRIAL.replace("ngspice-45 done", "Error: 773.58 out of range for cosh\nngspice-45 done")
+    with pytest.raises(SystemExit, match="773.58"):
+        ngspice.finish(*finished(tmp_path, late), "test")
+
+
+def test_varactor_overflow_in_failed_gmin_stepping_raises(tmp_path):
+    failed = GMIN_TRIAL.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed")
+    with pytest.raises(SystemExit, match="1154.75"):
+        ngspice.finish(*finished(tmp_path, failed), "test")
+
+
+def test_other_error_inside_gmin_stepping_raises(tmp_path):
+    other = GMIN_TRIAL.replace("Error: 1154.75 out of range for cosh", "Error: singular matrix")
+    with pytest.raises(SystemExit, match="singular matrix"):
+        ngspice.finish(*finished(tmp_path, other), "test")

@@ -55,12 +55,37 @@ def finish(path, process, bench, tables=None):
         raise SystemExit(f"{bench} bench: ngspice failed on {path.name}, see {path.stem}.log")
     log_file = path.with_suffix(".log")
     text = log_file.read_text(errors="replace") if log_file.is_file() else ""
-    errors = [line for line in text.splitlines() if line.lstrip().startswith(FAILURE_MARKS[0])
-              or any(mark in line for mark in FAILURE_MARKS[1:])]
+    lines = text.splitlines()
+    errors = [lines[index] for index in failures(lines) if not gmin_trial_overflow(lines, index)]
     if errors:
         raise SystemExit(f"{bench} bench: {path.name} stopped: {errors[0].strip()}")
     read = [waves.read_table(data) for data in files]
     return read[0] if tables is None else read
+
+
+def failures(lines):
+    """Indices of the log lines that mark a failed or stopped run."""
+    return [index for index, line in enumerate(lines) if line.lstrip().startswith(FAILURE_MARKS[0])
+            or any(mark in line for mark in FAILURE_MARKS[1:])]
+
+
+def gmin_trial_overflow(lines, index):
+    """Whether a log line is a cosh overflow of the kit's varactor on a trial inside a gmin stepping
+    that then completed. Such a trial leaves no trace in the operating point, so the run stands."""
+    if "out of range for cosh" not in lines[index]:
+        return False
+    markers = [number for number, line in enumerate(lines) if "gmin stepping" in line or "No. of Data Rows" in line]
+    before = [lines[number] for number in markers if number < index]
+    after = [lines[number] for number in markers if number > index]
+    return (bool(before) and bool(after) and "Starting" in before[-1] and "gmin stepping" in before[-1]
+            and after[0].strip().endswith("gmin stepping completed"))
+
+
+def gmin_overflows_only(text):
+    """Whether a log that ended normally has errors, and every one is such a gmin-stepping trial."""
+    lines = text.splitlines()
+    errors = failures(lines)
+    return bool(errors) and "ngspice-45 done" in text and all(gmin_trial_overflow(lines, index) for index in errors)
 
 
 def children_cpu():
