@@ -35,7 +35,9 @@ REF_AMPLITUDE = 0.4  # crystal-derived sine, V peak at the source
 REF_PHASE = -0.62
 CYCLES = 10
 START_ERROR = 30e-12
-TRANSISTOR_START_ERROR = 10e-12
+# The transistor run has landed up to 10 ps nearer its lock point than planned (the pump's static offset
+# and the start placement), so it is planned 20 ps out, still far inside the detector's linear range.
+TRANSISTOR_START_ERROR = 20e-12
 # The settling run stops ten cycles and a guard after the model's error stays inside this,
 # which leaves 1 ps of the 5 ps row for the model's own disagreement with the run.
 SETTLED_PS = 4.0

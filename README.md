@@ -33,62 +33,61 @@ oscillator layout, the logic's OpenROAD flow and the datasheet are not built yet
 Every figure comes from the schematic, with junction areas and estimated wire loads, or from the real-number
 model fitted to schematic runs at the same corner (marked model). Nothing is drawn or extracted yet. Typical is
 tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff, 1.89 V, -40 °C with
-low resistors and capacitors. Every figure comes from the whole CI run on a clean clone of commit 2baf0a8
-(`signoff run signoff/tobrin.toml`), unless it is marked "sim", which is `signoff sim signoff/tobrin.toml BENCH
---corner CORNER` on the same netlists.
+low resistors and capacitors. The figures come from the whole CI run on a clean clone of commit 7fb2839
+(`signoff run signoff/tobrin.toml`), except the loop rows, which come from `signoff sim signoff/tobrin.toml loop
+--corner CORNER` runs of LOOP_COMMIT, because that CI run's loop bench stopped at fast and at typical on
+decks that the later commits repair (see the loop bench's notes). The netlists of the two commits are the same.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 0.65 | 3.30 | 0.24 | loop |
-| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 6.0 | 2.2 | 6.2 | loop |
-| phase-step response, model against the settling run (%) | at most 20 | 8.5 | 8.9 | 17.8 | loop |
-| power in lock (mW), transistor run | at most 36 | 25.3 | 22.5 | 28.9 | loop |
-| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | 3.56 | **1.96** | **4.61** | model |
-| phase margin, least (deg), model | at least 55 | 57.2 | 60.0 | 56.1 | model |
+| sampling-edge error, last ten cycles (ps), settling run | at most 5 | LOOP_LOCK | loop |
+| divider ratio error, last ten cycles (ppm), settling run | at most 100 | LOOP_RATIO | loop |
+| phase-step response, model against the settling run (%) | at most 20 | LOOP_STEP | loop |
+| power in lock (mW), transistor run | at most 36 | LOOP_POWER | loop |
+| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **5.06** | **1.78** | **6.36** | model |
+| phase margin, least (deg), model | at least 55 | 57.6 | 61.9 | 57.6 | model |
 | lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model |
-| relock after a rate write (µs), model | at most 80 | 54.5 | 54.5 | 54.5 | model |
-| divider margin over the highest frequency (%) | at least 5 | 62.5 | 31.3 | 100 or more | model |
-| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | **2.62** | **2.37** | **2.55** | noise |
-| lowest frequency (GHz) | at most 4.65 | 4.486 | 4.440 | 4.527 | tuning |
-| highest frequency (GHz) | at least 4.88 | 5.087 | 5.064 | 5.102 | tuning |
-| least band overlap (MHz) | at least 1 | 78.6 | 58.5 | 86.7 | tuning |
+| relock after a rate write (µs), model | at most 80 | 54.5 | 54.5 | 53.3 | model |
+| divider margin over the highest frequency (%) | at least 5 | 50 | 20 | 50 | model |
+| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | 0.515 | 0.552 | 0.547 | noise |
+| lowest frequency (GHz) | at most 4.65 | 4.433 | 4.437 | 4.395 | tuning |
+| highest frequency (GHz) | at least 4.88 | 5.024 | 5.059 | 4.925 | tuning |
+| least band overlap (MHz) | at least 1 | 80.0 | 54.1 | 78.7 | tuning |
 | high and low mode start, mode change | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | vco_mode |
-| other resonance, high / low mode (dBc) | at most -40 | -78.2 / -91.1 | -71.3 / -82.5 | -86.6 / -92.1 | vco_mode |
-| core synchronisation, high / low (deg) | at most 10 | 0.35 / 0.25 | 0.60 / 0.47 | 0.13 / 0.08 | vco_mode |
-| the same over 8 mismatch samples (worst) | as above | -76.8 dBc, 0.45 deg, all start | | | vco_mode |
-| output swing at the serializer input (mVppd) | at least 400 | 980 | 1032 | 857 | vco_mode |
-| reference spur, kick at the output (dBc) | at most -45 | -86.6 | -92.6 | -85.9 | spur |
-| reference spur, vctrl ripple (dBc) | at most -45 | -86.8 | -90.8 | -81.9 | spur |
-| logic bench, failed checks of 52 | 0 | 0 | | | logic |
+| other resonance, high / low mode (dBc) | at most -40 | -81.1 / -82.4 | -86.0 / -90.0 | -84.6 / -86.8 | vco_mode |
+| core synchronisation, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.43 / 0.28 | 0.12 / 0.06 | vco_mode |
+| the same over 8 mismatch samples (worst) | as above | -70.6 dBc, 0.36 deg, all start | | | vco_mode |
+| output swing at the serializer input (mVppd) | at least 400 | 992 | 971 | 970 | vco_mode |
+| reference spur, kick at the output (dBc) | at most -45 | -86.6 | -89.4 | -89.9 | spur |
+| reference spur, vctrl ripple (dBc) | at most -45 | -81.1 | -85.6 | -76.6 | spur |
+| logic bench, failed checks of 369 | 0 | 0 | | | logic |
 | target outside every band flagged, dead oscillator flagged | 1, 1 | 1, 1 | | | logic |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
-| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 50.8 | 81.3 | 35.0 | noise |
+| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 78.4 | 101.1 | 59.1 | noise |
 
-Figures in bold miss their row, and both rows stay in `signoff/pending`. The logic rows are judged at typical
-alone, because the logic bench runs on the model and simulates no transistor corner.
+Figures in bold miss their row, which stays in `signoff/pending`. The logic rows are judged at typical alone,
+because the logic bench runs on the model and simulates no transistor corner. The deterministic jitter stretch
+row is not measured yet.
 
-The loop figures come from the loop bench's two runs, which stand in for a whole transistor run of about
-1 µs because that would take more than 30 CPU minutes a corner (doc/notes/loop_cpu_time.md). The settling run
-has every block of the top level on transistors (`tobrin_loop` in `analog/tobrin.spice`) except the
-oscillator and its dividers, which are analog behavioural blocks (`benches/lib/oscillator_behavioural.spice`)
-fitted at the corner: a parabola through three open-loop frequencies of the transistor oscillator, its port
-amplitude and common mode, and the varactors' load on vctrl. It starts 30 ps from the lock point and runs 1 µs,
-and the rows read its last ten reference cycles. The transistor run has every block on transistors, starts
-in lock a few ps from the lock point after the cores start, and runs ten reference cycles. It shows the
-divider's count and a correction of the right sign, and gives the power. The bench finds the code, vctrl,
-filter voltages and reference delay at each corner itself (doc/notes/loop_start.md). At slow the loop gain
-(detector gain times Kvco) is 0.45 of typical's, so the settling run's error swings to -6.3 ps near 0.55 µs and
-comes back to 3.3 ps by 1 µs.
+The loop figures come from the loop bench's two runs, which stand in for a whole transistor run because that
+would take more than 30 CPU minutes a corner (doc/notes/loop_cpu_time.md). The settling run has every block of
+the top level on transistors (`tobrin_loop` in `analog/tobrin.spice`) except the oscillator and its dividers,
+which are analog behavioural blocks (`benches/lib/oscillator_behavioural.spice`) fitted at the corner. It starts
+30 ps from the lock point and runs until the real-number model, run first from the same step, has been inside
+4 ps for ten reference cycles, and the rows read its last ten cycles. The transistor run has every block on
+transistors, starts from the running cores' own state (ports, coil, tails and varactor gates taken from the
+open-loop run) about 10 ps from lock, and runs ten reference cycles. It shows the divider's count and a
+correction of the right sign, and gives the power. The bench finds the code, vctrl, filter voltages and
+reference delay at each corner itself (doc/notes/loop_start.md).
 
 The settling run's sampling-edge timing against the lock point is also the loop's phase-step response. The loop
 bench runs the real-number model's sampler loop from the same step with the same fitted oscillator, detector
 gain and filter, and reports the largest difference of the two responses, each as a fraction of its own step
-(loop.step_err_pct). The model is slower than the settling run at fast, because the detector is steeper near
-its zero than the sine it is modelled as.
+(loop.step_err_pct).
 
-The mode rows are measured with the sampler clocks running at 160 MHz, as in operation. The kick spur sits at
-the floor of the spur bench's 37.5 ns window. Power includes a logic estimate of 0.5 mW until the logic goes
-through the flow.
+The mode rows are measured with the sampler clocks running at 160 MHz, as in operation, and the mode change
+includes the old mode dying away (under 100 mV at the switch) after the tails go off. Power includes a logic
+estimate of 0.5 mW until the logic goes through the flow.
 
 ## Loop model and bandwidth
 
