@@ -206,7 +206,8 @@ marked "planned, not yet run".
      - CI took about 330 CPU minutes and 84 minutes on 8 cores, before the extracted core adds to it.
      - blocks every landing on a smaller machine
      - A CPU share for each bench (190 minutes in all with the drawn core and the flow), measured on a clean
-       clone.
+       clone. Not met yet: the CI run of commit 7fb2839 took 207 CPU minutes with the loop bench stopping early
+       at two corners, and six benches run over their shares (pending ci_cpu_time).
      - the clean-clone CI log and the README's CPU table
    * - CR-5
      - out_of_band and cal_fail stayed high on the pins through a new search and a new lock.
@@ -259,5 +260,7 @@ marked "planned, not yet run".
    * - CR-13
      - The cuts of CR-4 alone left about 225 CPU minutes and nothing for the extracted core.
      - blocks every landing on a smaller machine
-     - Shares per bench in the plan; the transistor run starts from the running cores' state.
+     - Shares per bench in the plan. The transistor run starts from the running cores' state, the settling
+       run stops once the fitted model has settled, and the model and noise benches measure the detector on its
+       own blocks instead of repeating the loop bench's sweep.
      - README CPU table from the clean-clone CI run

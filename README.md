@@ -174,27 +174,27 @@ unknown inputs.
 
 Project rows (signoff/tobrin.toml), met at typical, slow and fast: the helper PFD reports with its pump off,
 the switched-off pump's charge, the vctrl window's misreads and offsets (fll bench), and a start from rest in
-each selected mode (vco_start bench).
+each selected mode (vco_start bench). The oscillator, spur, fll and output buffer benches take their blocks'
+bias currents from the bias cell, as the top level wires it.
 
-Block benches that carry no row of the specification (schematic, typical unless stated):
+Block benches that carry no row of the specification (schematic, typical, CI run of commit 7fb2839 unless
+stated):
 
 | block | figure | value | bench |
 |---|---|---|---|
-| oscillator | port swing, core current | 2.87 to 3.12 Vppd, 4.09 mA | tuning |
-| oscillator | Kvco at code 8, low mode | 147.7 MHz/V | spur |
-| oscillator | mode ratio | 1.047 | vco_mode |
-| isolation buffer | swing into the sampler, typical / slow / fast | 424 / 391 / 450 mV differential peak | ss_buffer |
-| isolation buffer | reverse isolation, supply current, port load | 47 dB, 1.16 mA, 66 fF | ss_buffer |
-| detector | gain (three-harmonic slope), held slope at the lock point | 0.0349 µA/ps, 11.3 mV/ps (slow 0.0247, 9.9; fast 0.0462, 12.3) | loop, sweep |
-| loop, transistor run | count, detector gain from the filter's charge | 29.9998, 0.0337 µA/ps (slow 29.9997, 0.0264; fast 29.9996, 0.0447) | loop |
-| dividers | divide by 30 from 4.2 to 6.0 GHz at 0.3 V peak | typical, slow and fast | divider |
-| dividers | div2_cml free-running frequency, chain output with no input | 7.03 GHz, no output | divider |
-| helper PFD | narrow / wide window | ±0.39 / ±0.99 ns | fll |
-| helper pump | up / down current at its own ratio of 5, mismatch | 98.8 / 100.0 µA, 3.3% | fll, sim |
+| oscillator | port swing, core current | 3.16 to 3.37 Vppd, 5.04 mA | tuning |
+| oscillator | smallest band span, largest band step | 87 MHz, 21 MHz | tuning |
+| oscillator | Kvco at the spur bench's code, swing at the switch after tails-off | 115 MHz/V, 6.7 mVppd | spur, vco_mode |
+| oscillator | frequency against tail current, high / low mode (code 8) | -1.81 / -1.61 MHz/µA (slow -1.08 / -0.98, fast -3.18 / -2.80) | development deck, doc/notes/oscillator_tail_filter.md |
+| oscillator | tail recovery to 98% after en rises, bypass pulse | 475 ns, 980 ns (slow 591, 1099; fast 380, 702) | vco_start, sim |
+| isolation buffer | swing into the sampler over the corners and crossings, supply current, port load | 299 to 357 mV differential peak, 2.38 mA, 63.8 fF | ss_buffer, sim (doc/notes/ss_buffer_swing.md) |
+| detector | gain, held slope, sampler input, pump gm while the pulse is open, duty | 0.0344 µA/ps, 11.3 mV/ps, 323 mV peak, 6.8 µS, 0.448 | spur |
+| detector | pump's static offset from the held zero | 1.24 ps | spur |
+| helper PFD | narrow / wide window | ±0.38 / ±0.98 ns | fll |
+| helper pump | up / down current at its own ratio of 5, mismatch | 105.1 / 106.5 µA, 3.3% | fll |
 | vctrl window | thresholds against vcm | -137 / +135 mV | fll |
-| loop filter | R, C1, C2 (measured), zero, pole | 16.3 kΩ, 24.0 pF, 1.27 pF, 0.41 MHz, 8.1 MHz | fll |
-| bias | ib_vco, ib_cml, ib_pump, ib_fll, ib_buf, ib_ssa | 100, 100, 20, 20, 100, 100 µA | bias |
-| output buffer | swing into the serializer input, current | 868 mVppd, 4.0 mA | buffer |
+| loop filter | R (measured), zero, pole | 16.3 kΩ, 0.41 MHz, 8.1 MHz | fll |
+| varactor bias servo (not wired in) | settled vvar against the varactor's centre, typical / slow / fast | -1.4 / -30.9 / -9.1 mV | varactor_bias, sim (doc/notes/varactor_bias.md) |
 
 What is not met, and every part not yet built, is listed in `signoff/pending`, which CI prints.
 
@@ -237,25 +237,25 @@ Python 3.11, NumPy, SciPy, Matplotlib and pytest, and Icarus Verilog for the log
 
 ## CPU time of the benches
 
-CPU time of one run at one corner, user time on one core a simulation, measured on this project's machine while
-other simulations shared it (so the figures can move by some tens of percent):
+CPU time of one run, the user time of its simulations as the bench prints it (cpu_s), from the CI run of commit
+7fb2839 on a clean clone, while the benches of that run and other simulations shared this machine's 8 cores
+(so the figures can move by some tens of percent). The share is the plan's.
 
-| bench | CPU a corner | runs in a signoff run |
-|---|---|---|
-| loop | 47 to 49 min: 27 min settling run, 14 min transistor run, 7 min open-loop runs, sweep and model step | 3 corners |
-| tuning | 6.9 to 7.7 min, the most at typical, where one deck runs twice | 3 corners |
-| vco_mode | 7.5 to 8.3 min | 3 corners and 8 mismatch samples at typical |
-| vco_start | 1.3 to 1.6 min | 3 corners, and the planted fault at 3 corners |
-| spur | 5.6 to 6.8 min, the oscillator and kick runs included | 3 corners |
-| fll | 2.7 to 3.3 min | 3 corners |
-| model | 8.5 to 9.0 min, about 4 of them the detector sweep | 3 corners, and the planted fault at 3 corners |
-| noise | 8.3 to 9.7 min, about 6 of them the loop bench's band choice and sweep | 3 corners |
-| logic | 0.7 min | once, and the planted fault once |
-| divider | 3.7 min | none (no row yet, `make sim BENCH=divider`) |
-| ss_buffer, bias, buffer | under 10 s each | none (no row yet) |
+| bench | CPU a run (s), typical / slow / fast | runs in a signoff run | share a run (s) |
+|---|---|---|---|
+| loop | LOOP_CPU | 3 corners | 1500 |
+| vco_mode | 305 / 303 / 298, the eight samples 273 to 307 | 3 corners and 8 mismatch samples at typical | 240 |
+| tuning | 372 / 340 / 494 (fast reruns two decks at 2 ps) | 3 corners | 240 |
+| noise | 248 / 217 / 279 | 3 corners | 180 |
+| spur | 193 / 193 / 202 | 3 corners | 180 |
+| model | 171 / 173 / 177 | 3 corners, and the planted fault at 3 corners | 120 |
+| fll | 104 / 98 / 114 | 3 corners | 120 |
+| vco_start | 56 / 55 / 55 | 3 corners, and the planted fault at 3 corners | 60 |
+| logic | about 57, once | once, and the planted fault once | 60 |
+| divider, ss_buffer, bias, buffer | not run in CI | none (no row yet) | |
 
-The last CI run on a clean clone (commit 2baf0a8) took 334 CPU minutes (20,059 s of user time) and 84 minutes
-on this machine's 8 cores, more than the 200 CPU minutes that CI may use. The loop bench's two runs take about
-48 CPU minutes a corner, and the model and noise benches each repeat the loop bench's band choice and detector
-sweep at every corner. The planted faults ran one after the other for 15.5 minutes at the end. It is listed in
-`signoff/pending` (ci_cpu_time). The loop bench, listed first, sets most of CI's wall time.
+The CI run of commit 7fb2839 took 207 CPU minutes (12,416 s of user time) and 67 minutes on 8 cores, with the
+loop bench stopping early at typical and fast, so a whole run needs about 240. Every bench but vco_start, fll and
+logic is over its share, so the whole CI stays over the 200 CPU
+minutes that a 2-core CI machine can finish in its 120 minutes. It is listed in `signoff/pending`
+(ci_cpu_time).

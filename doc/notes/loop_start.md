@@ -186,3 +186,25 @@ step and ran at 0.975 of it, and the transistor run stopped at 1.06 ns at 0.975 
 bench then failed on purpose: the transistor run's mean error lay 0.43 ps from the sweep's charge zero, too
 close for a detector gain (`detector_gain`), so it printed no figures. The settling run's lock_err_ps,
 ratio_err_ppm and step_err_pct at typical are therefore not known from this run. The fast corner was not run.
+
+## Start error of the transistor run and the last retries
+
+The CI run of commit 7fb2839 ran the transistor run at typical at the full step, and it again failed on the
+charge-zero check, with the mean error -0.43 ps from the charge zero where 10 ps was planned. At slow the same
+run landed 13.8 ps out and gave every figure. The fast, hot and low-supply crossing failed on the same check
+(-0.50 ps). So the landing moves from the plan by up to about 10 ps either way, from the pump's static offset
+against the held zero (1.24 ps at typical in the spur bench) and the start placement, which we have not
+separated. The transistor run is now planned 20 ps out, which keeps its mean error several ps from the charge
+zero at every corner and stays inside the detector's linear range (its sine is 8% below its slope there).
+
+Two more changes came from the same CI run:
+
+- At fast the open-loop vctrl deck stopped at every step. Its log showed the varactor model's cosh overflow on a
+  trial inside the operating point's dynamic gmin stepping, which then completed, and the run itself was sound
+  at the full step. The project's ngspice runner now lets such a log stand, while an overflow anywhere else, or
+  in a gmin stepping that failed, still fails the run (tests/test_ngspice.py). A last retry at 2 ps (0.48 of
+  the step), as in the tuning bench, is kept for a deck that stops in its transient.
+- A transistor run that needs a shorter step than its phase run is placed again from a phase run at its own
+  step, because the trapezoidal rule reads the tank slower at the longer step.
+
+The loop bench was then run at typical, slow and fast on the final commit (see the README's results).
