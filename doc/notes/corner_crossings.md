@@ -103,3 +103,15 @@ high passives) is the larger part, and from run to run the detector gain times R
 typical and fast. The phase margin misses at fast and high passives, 54.5 degrees in the case with Kvco of
 162 MHz/V, where the high passives put the filter's zero and pole lower. Both stay listed in signoff/pending.
 The slow and cold crossing holds the divider margin with nothing to spare (5% against at least 5%).
+
+The loop bench ran at the two transistor crossings (`make loop-crossings`), schematic:
+
+| crossing | commit | code, Kvco | settling run: lock_err_ps, ratio_err_ppm | step_err_pct | transistor run: count, mean error, detector | power | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| slow and cold | 7fb2839 with the 2 ps retry | low 5, 86.2 MHz/V | 4.29, 1.26 (settled to 576 ns) | 13.9 | 30.0014, 13.3 ps, 0.0252 µA/ps (sweep 0.0309) | 23.5 mW | 2133 |
+| fast, hot, low supply | 7fb2839 | | not printed | | stopped on the charge-zero check, -0.50 ps | | |
+
+At slow and cold every loop row holds, and the open-loop decks needed the last retry at 2 ps. At fast, hot and
+low supply the bench failed on purpose after its transistor run, whose mean error lay 0.50 ps from the sweep's
+charge zero with the 10 ps start of that commit (see the loop start note), so it printed none of its figures.
+It was not run again with the 20 ps start, and it stays listed (loop_bench_crossings).
