@@ -35,15 +35,16 @@ model fitted to schematic runs at the same corner (marked model). Nothing is dra
 tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff, 1.89 V, -40 °C with
 low resistors and capacitors. The figures come from the whole CI run on a clean clone of commit 7fb2839
 (`signoff run signoff/tobrin.toml`), except the loop rows, which come from `signoff sim signoff/tobrin.toml loop
---corner CORNER` runs of LOOP_COMMIT, because that CI run's loop bench stopped at fast and at typical on
-decks that the later commits repair (see the loop bench's notes). The netlists of the two commits are the same.
+--corner CORNER` runs of commit 2bd5921. In that CI run the loop bench stopped at typical on its transistor run's
+start check and at fast on an open-loop deck, which later commits to the bench and the ngspice runner repair
+(doc/notes/loop_start.md). The netlists of the two commits are the same.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| sampling-edge error, last ten cycles (ps), settling run | at most 5 | LOOP_LOCK | loop |
-| divider ratio error, last ten cycles (ppm), settling run | at most 100 | LOOP_RATIO | loop |
-| phase-step response, model against the settling run (%) | at most 20 | LOOP_STEP | loop |
-| power in lock (mW), transistor run | at most 36 | LOOP_POWER | loop |
+| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 4.01 | 4.20 | 3.08 | loop |
+| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.5 | 1.9 | 3.4 | loop |
+| phase-step response, model against the settling run (%) | at most 20 | 12.6 | 13.2 | 12.3 | loop |
+| power in lock (mW), transistor run | at most 36 at typical | 31.3 | 26.3 | 37.7 | loop |
 | closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **5.06** | **1.78** | **6.36** | model |
 | phase margin, least (deg), model | at least 55 | 57.6 | 61.9 | 57.6 | model |
 | lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model |
@@ -87,7 +88,8 @@ gain and filter, and reports the largest difference of the two responses, each a
 
 The mode rows are measured with the sampler clocks running at 160 MHz, as in operation, and the mode change
 includes the old mode dying away (under 100 mV at the switch) after the tails go off. Power includes a logic
-estimate of 0.5 mW until the logic goes through the flow.
+estimate of 0.5 mW until the logic goes through the flow. The specification sets power at typical alone, and the
+cores at 40 times the mirror and the isolation buffers at 2.4 mA raised it from 25.3 to 31.3 mW there.
 
 ## Loop model and bandwidth
 
@@ -243,7 +245,7 @@ CPU time of one run, the user time of its simulations as the bench prints it (cp
 
 | bench | CPU a run (s), typical / slow / fast | runs in a signoff run | share a run (s) |
 |---|---|---|---|
-| loop | LOOP_CPU | 3 corners | 1500 |
+| loop | 1794 / 1944 / 2432 (settling run 645 / 1147 / 646; signoff sim runs of commit 2bd5921) | 3 corners | 1500 |
 | vco_mode | 305 / 303 / 298, the eight samples 273 to 307 | 3 corners and 8 mismatch samples at typical | 240 |
 | tuning | 372 / 340 / 494 (fast reruns two decks at 2 ps) | 3 corners | 240 |
 | noise | 248 / 217 / 279 | 3 corners | 180 |
