@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import time
 from pathlib import Path
 
@@ -20,11 +21,18 @@ SERVO = """\
 .include {header}
 .include {netlist}
 .include {root}/analog/varactor_bias.spice
+{bias_cell}
 
 * SUPPLY AND VCM
-* The core's common-mode replica, as vco_core builds it from its 100 uA.
+* The core's common-mode replica, as vco_core builds it from ib_vco of the bias cell.
 vdd vdd 0 {vdd}
-iref ibias 0 100u
+xbiascell vdd ibias ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+vl_cml ib_cml 0 0.6
+vl_pump ib_pump 0 0.6
+vl_fll ib_fll 0 0.6
+vl_buf ib_buf 0 0.6
+vl_ssa ib_ssa 0 0.6
+vl_ssb ib_ssb 0 0.6
 xmdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xmrepp vcm ibias vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 xmrepn vcm vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.68 l=0.15 nf=2 ad=1.114 as=2.227 pd=8.26 ps=16.52
@@ -77,6 +85,13 @@ quit
 """
 
 
+def bias_cell(netlist):
+    """The bias cell's include line, unless the bench's netlist already holds the cell."""
+    if re.search(r"^\.subckt\s+bias\s", Path(netlist).read_text(errors="replace"), flags=re.M | re.I):
+        return ""
+    return f".include {ROOT}/analog/bias.spice"
+
+
 def main():
     env = ngspice.environment("varactor_bias")
     folder = ngspice.prepare(env["DIR"])
@@ -87,6 +102,7 @@ def main():
     servo = folder / "varactor_bias_servo.sp"
     servo.write_text(SERVO.format(
         corner=corner, header=env["HEADER"], netlist=env["NETLIST"], root=ROOT, vdd=vdd,
+        bias_cell=bias_cell(env["NETLIST"]),
         high=0.5 / CLOCK - 100e-12, period=1 / CLOCK,  release=RELEASE, release_end=RELEASE + 1e-9, step=STEP, stop=STOP,
         data=servo.stem + ".txt"))
     curve = folder / "varactor_bias_curve.sp"

@@ -52,7 +52,9 @@ true centre is the half-capacitance point of one cap_var_lvt unit read from a sl
 | slow | 387.7 | 356.8 | -30.9 | 5.8 | 1.2 | 556 |
 | fast | 163.4 | 154.3 | -9.1 | 3.9 | 3.6 | 864 |
 
-The typical and fast rows come from 5 µs runs. At slow the 5 µs run stopped as not settled (vvar still moved by
+The bench now feeds the replica that makes vcm from the bias cell's ib_vco instead of an ideal 100 µA. At typical
+it then gave vvar − vcm of 272.98 mV against a centre of 275.56 mV (error -2.58 mV), settling in 4.04 µs, 225 CPU s
+(development configuration, schematic). The other rows were not rerun. The typical and fast rows come from 5 µs runs. At slow the 5 µs run stopped as not settled (vvar still moved by
 0.95 mV in its last 0.25 µs), so the bench now runs 8 µs, and the slow row is from that run. The true centre
 moves by +112 and -112 mV from typical, and the servo follows it to within 31 mV, so about three quarters of the
 shift at slow and all but 9 mV at fast. At slow the transconductor's output is within about 0.1 V of its
