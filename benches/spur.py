@@ -38,32 +38,39 @@ SWEEP_SETTLE = 3
 SWEEP_CYCLES = 9
 
 # LOCK RUN
-# The ripple is periodic from the first pulses on. The window holds whole periods.
-LOCK_STOP = 5
-LOCK_WINDOW = (3, 5)
+# The ripple is periodic from the first pulses on. The window holds whole periods, and the fourth
+# period alone read within 0.2 dB of the fourth and fifth together at typical, slow and fast.
+LOCK_STOP = 4
+LOCK_WINDOW = (3, 4)
 
 # Detector-only runs of the corner table drive the tank at the cores' typical amplitude.
 PORT_AMPLITUDE = 1.47
 PORT_CM = 0.75
 
-# OSCILLATOR RUN
+# OSCILLATOR RUNS
 # The core runs in low mode at code 8, with vco_loads, both samplers and the pump on the
-# loop_filter cell, all clocked from ref_squarer, and vctrl held at vcm through the first 2 ns.
-# en is high from the operating point, because the tail filter takes 300 to 440 ns to bring
-# the tails up after a rising edge, so the kick at 1 ns starts a core with its full current.
-# The kick window of two reference periods starts once the amplitude has settled, which took
-# until about 13.5 ns at slow and -40 C with the core started from rest. A transmission gate then puts
-# vctrl on a bench source that ramps to 0.2 V below vcm. The frequency there is read 3 to
-# 4.5 ns after the ramp, while the varactor gates still settle through their 4 ns bias
-# time constant, so Kvco reads below its settled value.
+# loop_filter cell, all clocked from ref_squarer. en is high from the operating point, because the
+# tail filter takes 300 to 440 ns to bring the tails up after a rising edge, so the kick at 1 ns
+# starts a core with its full current. The kick run holds vctrl at vcm for 1 ns after the kick,
+# and its window of two reference periods starts 4 ns after the kick.
+# Kvco is not read after a vctrl step, because the varactor gates then return to their bias through
+# 13 kOhm, and at typical Kvco still read 2% low 21 ns after a 0.2 V step. A second start from an
+# operating point with vctrl 0.2 V below vcm, held there by a transmission gate, has its gates
+# settled from the outset, and both runs are read over the same window so their start-up drifts
+# cancel.
 OSC_CODE = 8
 KICK_AT = 1e-9
-KICK_START = 14e-9
+HOLD_END = 2e-9
+KICK_START = 5e-9
 KICK_PERIODS = 2
 KVCO_STEP = -0.2
-KVCO_RAMP = 0.5e-9
-KVCO_DWELL = 4.5e-9
+KVCO_READ = 5e-9
 KVCO_MEASURE = 1.5e-9
+# The operating point goes straight to source stepping, which took 2 to 3 CPU seconds where gmin
+# stepping took 10 (its dynamic form fails on this deck). A run whose source stepping failed, and
+# which ngspice then finished from a transient operating point, runs again on gmin stepping.
+SOURCE_STEPPING = "noopiter gminsteps=0"
+GMIN_STEPPING = "noopiter"
 KICK_ORDERS = (1, 2)
 DRIFT_DEGREE = 4          # polynomial for the carrier's own drift inside the window
 
@@ -170,7 +177,7 @@ quit
 """
 
 OSCILLATOR = """\
-* tobrin spur bench, oscillator with its loads, sampler kick and Kvco
+* tobrin spur bench, oscillator with its loads, {title}
 .include {header}
 .include {netlist}
 {bias_cell}
@@ -204,7 +211,7 @@ vg0 g0s 0 0
 rg0 g0s g0 1k
 vg1 g1s 0 {vdd}
 rg1 g1s g1 1k
-vhold holds 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vhold holds 0 {hold}
 rhold holds hold 1k
 ikick 0 p1 pwl(0 0 {kick_at} 0 {kick_top} 1m {kick_end} 0)
 
@@ -229,16 +236,16 @@ xch held vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpp held held pulse g0 g1 vctrl ibpump vdd vss ss_pump
 xlf vctrl vcm hold vdd vss loop_filter
 
-* KVCO STEP
-* The gate stays open through the kick window.
+* KVCO GATE
+* The kick run keeps the gate, switched off, so both runs load vctrl alike.
 evstep vstep voffset vcm 0 1
-voffset voffset 0 pwl(0 0 {step_at} 0 {step_end} {kvco_step})
-vgate gate 0 pwl(0 0 {gate_at} 0 {gate_end} {vdd})
-vgateb gateb 0 pwl(0 {vdd} {gate_at} {vdd} {gate_end} 0)
+voffset voffset 0 {offset}
+vgate gate 0 {gate}
+vgateb gateb 0 {gate_bar}
 xgn vstep gate vctrl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=22.3 ps=27.8
 xgp vstep gateb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
-.options method=trap klu noopiter
+.options method=trap klu {op_options}
 .control
 set num_threads=1
 set wr_vecnames
@@ -305,32 +312,47 @@ def filter_deck(env):
     return path
 
 
-def oscillator_deck(env):
+def oscillator_deck(env, name="oscillator", stepped=False):
+    """The kick run, or with stepped the Kvco start with vctrl KVCO_STEP from vcm."""
     vdd = float(env["VDD"])
     bits = []
     for bit in range(4):
         bits.append(f"vb{bit} b{bit}0 0 {vdd * ((OSC_CODE >> bit) & 1):g}")
         bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
+    if stepped:
+        title, hold, offset, gate, gate_bar, stop = "Kvco start", "0", f"{KVCO_STEP:g}", f"{vdd:g}", "0", KVCO_READ
+    else:
+        title, offset, gate, gate_bar, stop = "sampler kick", "0", "0", f"{vdd:g}", kick_stop()
+        hold = f"pwl(0 {vdd:g} {HOLD_END:g} {vdd:g} {HOLD_END + 0.1e-9:g} 0)"
     text = OSCILLATOR.format(
-        header=env["HEADER"], netlist=env["NETLIST"], bias_cell=bias_cell(env), root=ROOT, vdd=vdd,
-        bias_loads=bias_loads(("ib_vco", "ib_cml", "ib_pump", "ib_buf", "ib_ssa", "ib_ssb")),
-        bits="\n".join(bits), f_ref=F_REF, ref_phase=REF_PHASE,
+        title=title, header=env["HEADER"], netlist=env["NETLIST"], bias_cell=bias_cell(env), root=ROOT,
+        vdd=vdd, bias_loads=bias_loads(("ib_vco", "ib_cml", "ib_pump", "ib_buf", "ib_ssa", "ib_ssb")),
+        bits="\n".join(bits), hold=hold, f_ref=F_REF, ref_phase=REF_PHASE,
         kick_at=KICK_AT, kick_top=KICK_AT + 0.05e-9, kick_end=KICK_AT + 0.1e-9,
-        gate_at=kick_stop(), gate_end=kick_stop() + 0.1e-9, step_at=kick_stop() + 0.1e-9,
-        step_end=kick_stop() + 0.1e-9 + KVCO_RAMP,
-        kvco_step=KVCO_STEP,
-        step=1 / (STEPS_PER_CYCLE * F_VCO), stop=oscillator_stop(), data="oscillator.txt")
-    path = Path(env["DIR"]) / "oscillator.sp"
+        offset=offset, gate=gate, gate_bar=gate_bar, op_options=SOURCE_STEPPING,
+        step=1 / (STEPS_PER_CYCLE * F_VCO), stop=f"{stop:.6g}", data=name + ".txt")
+    path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
 
 
+def run_oscillator(runner, path):
+    """Table of an oscillator run, run again on gmin stepping if its source stepping failed."""
+    table = runner.run(path)
+    log = path.with_suffix(".log").read_text(errors="replace")
+    if "source stepping failed" in log.lower():
+        ngspice.log(BENCH, f"{path.name}: source stepping failed, running again on gmin stepping")
+        text, count = re.subn(f"^(\\.options .*klu) {SOURCE_STEPPING}$", f"\\1 {GMIN_STEPPING}",
+                              path.read_text(), flags=re.M)
+        if count != 1:
+            raise SystemExit(f"spur bench: no source stepping option to replace in {path.name}")
+        path.write_text(text)
+        table = runner.run(path)
+    return table
+
+
 def kick_stop():
     return KICK_START + KICK_PERIODS * T_REF
-
-
-def oscillator_stop():
-    return kick_stop() + 0.1e-9 + KVCO_RAMP + KVCO_DWELL
 
 
 # RUNS
@@ -346,7 +368,9 @@ class Runner:
         try:
             return self.finish_retrying(path, tables)
         finally:
-            self.cpu += ngspice.children_cpu() - before
+            used = ngspice.children_cpu() - before
+            self.cpu += used
+            ngspice.log(BENCH, f"{path.name}: {used:.1f} CPU seconds")
 
     @staticmethod
     def finish_retrying(path, tables):
@@ -462,30 +486,36 @@ def half_cycle_peaks(t, magnitude, times):
     return np.array(peaks), np.array(where)
 
 
-def oscillator(table):
-    """Sampler kick, oscillator amplitude and common mode at vcm, and Kvco below vcm."""
+def kick(table):
+    """Sampler kick at the output and at core A's ports, amplitude and common mode in the kick window."""
     t = table["time"]
     start, stop = KICK_START, kick_stop()
     kick_dbc, kick_offset = kick_sidebands_dbc(t, table["vout"], F_REF, start, stop)
     port_dbc, _ = kick_sidebands_dbc(t, table["vport"], F_REF, start, stop)
-    end = oscillator_stop()
-    f_centre = frequency(t, table["vport"], 0.0, stop - KVCO_MEASURE, stop)
-    f_step = frequency(t, table["vport"], 0.0, end - KVCO_MEASURE, end)
     late = (t >= start) & (t <= stop)
-    centre = (t >= stop - KVCO_MEASURE) & (t <= stop)
-    low = (t >= end - KVCO_MEASURE) & (t <= end)
-    vctrl_centre = float(np.mean(table["vctrl"][centre]))
-    vctrl_step = float(np.mean(table["vctrl"][low]))
-    if abs(vctrl_step - vctrl_centre) < 0.5 * abs(KVCO_STEP):
-        raise SystemExit(f"spur bench: vctrl moved by {(vctrl_step - vctrl_centre) * 1e3:.1f} mV "
-                         "for the Kvco step")
     return {
         "kick_dbc": kick_dbc, "kick_offset": kick_offset, "port_kick_dbc": port_dbc,
-        "frequency": f_centre, "kvco": (f_step - f_centre) / (vctrl_step - vctrl_centre),
+        "frequency": frequency(t, table["vport"], 0.0, stop - KVCO_MEASURE, stop),
         "port_amplitude": amplitude.swing_pp(t, table["vport"], start, stop) / 2,
         "amplitude": amplitude.swing_pp(t, table["vsample"], start, stop) / 2,
         "vcm": float(np.mean(table["vcm_out"][late])),
     }
+
+
+def kvco(centre, stepped, start, stop, step=KVCO_STEP):
+    """Kvco (Hz/V) between two runs read over the same window, from the port frequency and the mean
+    vctrl of each. A vctrl that moved by less than half of step fails."""
+    readings = []
+    for table in (centre, stepped):
+        t = table["time"]
+        inside = (t >= start) & (t <= stop)
+        if not inside.any():
+            raise ValueError(f"no samples from {start:g} to {stop:g} s")
+        readings.append((frequency(t, table["vport"], 0.0, start, stop), float(np.mean(table["vctrl"][inside]))))
+    (f_centre, v_centre), (f_step, v_step) = readings
+    if abs(v_step - v_centre) < 0.5 * abs(step):
+        raise ValueError(f"vctrl moved by {(v_step - v_centre) * 1e3:.1f} mV for the Kvco step")
+    return (f_step - f_centre) / (v_step - v_centre)
 
 
 def integral(t, values, start, stop):
@@ -604,7 +634,10 @@ def main():
         return
 
     # OSCILLATOR, KICK AND KVCO
-    osc = oscillator(runner.run(oscillator_deck(env)))
+    kick_table = run_oscillator(runner, oscillator_deck(env, "oscillator", stepped=False))
+    osc = kick(kick_table)
+    stepped_table = run_oscillator(runner, oscillator_deck(env, "kvco", stepped=True))
+    osc["kvco"] = kvco(kick_table, stepped_table, KVCO_READ - KVCO_MEASURE, KVCO_READ)
 
     # DETECTOR SWEEP AND LOCK RUN
     found = sweep(runner, env, osc, osc["kvco"], vdd)
