@@ -47,7 +47,7 @@ Every reading stays at least 37 dB inside the -45 dBc row. A kick at 0.2 ns, as 
 
 ## Operating point
 
-The oscillator deck set `noopiter` because the cap_var_lvt model overflows cosh on a direct Newton solution. Its dynamic gmin stepping then failed and true gmin stepping finished it. With `gminsteps=0` as well, the operating point goes straight to source stepping, which took 2 to 3 CPU seconds at typical, slow and fast where gmin stepping took 10 (operating point alone, parsing included), and gave the same node voltages within 4 µV. In an operating point alone of the old deck at fast, one cosh overflow came inside the source stepping, which then completed. The bench keeps such a run, as it keeps a run whose only overflow came before the transient. Where source stepping fails, ngspice finishes the operating point by a transient of its own, and the bench runs that deck again on gmin stepping.
+The oscillator deck set `noopiter` because the cap_var_lvt model overflows cosh on a direct Newton solution. Its dynamic gmin stepping then failed and true gmin stepping finished it. With `gminsteps=0` as well, the operating point goes straight to source stepping, which took 2 to 3 CPU seconds at typical, slow and fast where gmin stepping took 10 at typical (operating point alone, parsing included), and gave the same node voltages within 4 µV. In an operating point alone of the old deck at fast, one cosh overflow came inside the source stepping, which then completed. The bench keeps such a run, as it keeps a run whose only overflow came before the transient. Where source stepping fails, ngspice finishes the operating point by a transient of its own, and the bench runs that deck again on gmin stepping.
 
 ## Lock window
 
@@ -72,5 +72,7 @@ Spur bench (`signoff sim signoff/tobrin.toml spur --corner ...`), schematic. Bef
 | CPU (s), share 180 | 159.5 | 121.2 | 140.6 | 113.5 | 129.7 | 106.3 |
 
 Both rows are met at every corner. The reference spur rises by 2.0, 1.4 and 2.0 dB at typical, slow and fast, nearly all of it from the settled Kvco (25.6%, 16.4% and 25.8% above the old reading). The detector gain is the same to within 0.01% (0.0344, 0.0251 and 0.0392 µA/ps), because the sweep is the same deck and the port amplitude it takes from the kick window moved by 0.15% at most. The lock run's error moves by -0.06 to -0.23 ps, since it is now read over one period.
+
+At the two transistor crossings (`--corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=1.71`) the new bench read a reference spur of -80.0 and -78.7 dBc, a kick spur of -83.7 and -91.2 dBc and Kvco of 110.7 and 176.4 MHz/V, in 112.6 and 113.8 CPU seconds. At slow and -40 °C the ports reached full swing by 2.9 ns and the frequency came within 1 MHz of its drift by 3.6 ns in both runs, so the windows from 3.5 and 5 ns hold there too.
 
 The CI run of commit 7fb2839, with the same spur bench as before, took 193, 193 and 202 CPU seconds. The old bench run alone on this machine took 174.7, 135.7 and 139.7.
