@@ -9,6 +9,7 @@ the detector gain, Kvco and filter measured at the same corner.
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -30,7 +31,6 @@ T_REF = 1 / F_REF
 RATIO = 30
 F_VCO = RATIO * F_REF
 T_VCO = 1 / F_VCO
-EDGE = 200e-12
 
 # JITTER BAND AND SOURCES
 F_LOW, F_HIGH = 10e3, 20e6
@@ -41,11 +41,13 @@ RIPPLE_PEAK = 20e-3
 RIPPLE_HZ = 1e6
 
 # CHARGE KICKS
-# 12 kicks, 3 5/12 cycles apart, so successive kicks step 5/12 of a cycle and cover it evenly.
+# 12 kicks, 2 5/12 cycles apart, so successive kicks step 5/12 of a cycle and cover it evenly.
 # Each kick is a 6 ps trapezoid of 2 mA from p3 into p1 (10 fC, about 1% of the tank's charge
-# swing), small enough to stay linear and large enough to read above the step error.
+# swing), small enough to stay linear and large enough to read above the step error. By START the
+# frequency is within 1 MHz of where it settles, and the kicks follow PRE later.
+START = 2e-9
 KICKS = 12
-KICK_SPACING = (3 + 5 / 12) * T_VCO
+KICK_SPACING = (2 + 5 / 12) * T_VCO
 KICK_CURRENT = 2e-3
 KICK_RAMP = 1e-12
 KICK_TOP = 4e-12
@@ -55,24 +57,29 @@ PRE = 4 * T_VCO
 BIAS_POINTS = 8
 
 # PUSHING AND TAIL SENSITIVITY
-# The supply step and a step on the tails' gate follow the kicks in the same run, each read over
-# 1 ns after 2 ns. vvar is held on 1 nF through the whole run, so the tail step moves the tails
-# alone, and the varactor bias path is added from its own transfer in the bias deck. The gate is
-# stepped through 1 nF from a source on vdd, which holds the step for microseconds against the
-# mirror and any filter on the gate and lets the gate follow the supply step as its diode does.
+# Two more starts of the same deck, one with the tails' gate 5 mV up and one with the supply 50 mV
+# up, are read against the kick run over the same nanosecond, the last before START. Each start
+# begins at its own operating point, where every slow node sits where it settles, and the start's
+# own drift is the same in all three and drops out of the differences. vvar is held at the kick
+# run's operating point by a source, so the gate step moves the tails alone, and the varactor bias
+# path is added from its own transfer in the bias deck. The gate is held from vdd, so it follows
+# the supply step as its diode does. A step applied during a run instead reads the sensitivities
+# unsettled: the varactor gates follow the ports' common mode through their 13 kOhm and relax with
+# 4 to 6 ns, and at slow the frequency after a gate step fell by a fifth from 1-2 ns to 8-9 ns.
 MEASURE = 1e-9
 SUPPLY_STEP = 0.05
 GATE_STEP = 5e-3
 HOLD_F = 1e-9
-STEP_DWELL = 2e-9 + MEASURE
 
 # NOISE DECKS
 # The ports are held at their values at a point of the cycle through 1 H, which is open at every
-# analysed frequency, and the coil is joined through 1 F.
+# analysed frequency, and the coil is joined through 1 F. The core's noise at a point is read from
+# one linear sweep from 100 kHz to the carrier in 48 steps, so one operating point gives the
+# flicker level at 100 kHz, the white level at 100 MHz (the first step) and the carrier.
 FORCE_H = 1.0
 JOIN_F = 1.0
 F_FLICKER = 100e3
-F_MID = 100e6
+CORE_STEPS = 48
 CORE_KINDS = ("carrier", "mid", "flicker")
 
 CORE_NOISE = """\
@@ -126,12 +133,9 @@ alter vport1 dc={v1:.5f}
 alter vport2 dc={v2:.5f}
 alter vport3 dc={v3:.5f}
 alter vport4 dc={v4:.5f}
-noise v(p1,p3) itest lin 1 {f0:.6g} {f0:.6g}
-wrdata {data_carrier} inoise_spectrum
-noise v(p1,p3) itest lin 1 {f_mid:g} {f_mid:g}
-wrdata {data_mid} inoise_spectrum
-noise v(p1,p3) itest lin 1 {f_flicker:g} {f_flicker:g}
-wrdata {data_flicker} inoise_spectrum"""
+noise v(p1,p3) itest lin {count} {f_flicker:g} {f0:.6g}
+setplot noise{plot}
+wrdata {data} inoise_spectrum"""
 
 PATHS = """\
 * tobrin noise bench, reference path, detector, pump and bias
@@ -285,21 +289,17 @@ wrdata {data} s"""
 
 # OSCILLATOR RUN
 def kick_timing():
-    kick_start = model_bench.FIRST_DWELL + PRE
+    kick_start = START + PRE
     kicks = kick_start + KICK_SPACING * np.arange(KICKS)
     kicks_end = kicks[-1] + 4 * T_VCO
-    t_supply = kicks_end + MEASURE
-    t_gate = t_supply + STEP_DWELL
-    stop = t_gate + STEP_DWELL
     return dict(kicks=kicks + KICK_RAMP + KICK_TOP / 2, kick_times=kicks, kick_start=kick_start,
-                kicks_end=kicks_end, t_supply=t_supply, t_gate=t_gate, stop=stop)
+                kicks_end=kicks_end, stop=kicks_end)
 
 
 def isf_deck(runner, band):
     """The oscillator with its loads at the band's code and vctrl (held against ground, as the loop
-    filter holds it, so the pushing includes the ports' common-mode shift), with charge kicks, a
-    supply step and a step on the tails' gate, and vvar held."""
-    vdd = runner.vdd
+    filter holds it, so the pushing includes the ports' common mode), with charge kicks, and vvar
+    and the tails' gate held on 1 nF."""
     timing = kick_timing()
     points = ["0 0"]
     for kick in timing["kick_times"]:
@@ -307,22 +307,42 @@ def isf_deck(runner, band):
                    f"{kick + KICK_RAMP + KICK_TOP:.6e} {KICK_CURRENT:g}",
                    f"{kick + 2 * KICK_RAMP + KICK_TOP:.6e} 0"]
     lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
-    nets = model_bench.core_nets(runner)
-    gate = netlist.hierarchical(netlist.gate_node(Path(runner.env["NETLIST"]), "xmtail"), nets, "xcore")
-    gates, vvar = model_bench.varactor_nodes(runner)
-    t_supply, t_gate = timing["t_supply"], timing["t_gate"]
+    gate, vvar = held_nodes(runner)
     extra = "\n".join([
         "* CHARGE KICKS", "icharge p3 p1 pwl(" + "\n+ ".join(lines) + ")",
-        "* VARACTOR BIAS HELD", f"chold {vvar} 0 {HOLD_F:g}",
-        "* TAIL GATE STEP", f"vgate_step gate_step vdd pwl(0 0 {t_gate:.6e} 0 {t_gate + EDGE:.6e} {GATE_STEP:g})",
-        f"cgate_step gate_step {gate} {HOLD_F:g}"])
-    supply = f"pwl(0 {vdd} {t_supply:.6e} {vdd} {t_supply + EDGE:.6e} {vdd + SUPPLY_STEP:g})"
-    text, _ = model_bench.oscillator_deck(
-        runner, "charge kicks, supply and tail gate steps", band["mode"], [(band["bank"], 0.0)],
-        vctrl_source=f"vvctrl vsource 0 {band['vctrl']:.5f}", extra=extra, supply=supply,
-        stop=timing["stop"],
-        saves={"v1": "v(p1)", "v2": "v(p2)", "v3": "v(p3)", "v4": "v(p4)", "gate": f"v({gate})"})
+        "* VARACTOR BIAS AND TAILS' GATE HELD", f"chold {vvar} 0 {HOLD_F:g}", f"cgate vdd {gate} {HOLD_F:g}"])
+    saves = {"v1": "v(p1)", "v2": "v(p2)", "v3": "v(p3)", "v4": "v(p4)", "gate": f"v({gate})", "vvar": f"v({vvar})"}
+    text = oscillator_text(runner, band, "charge kicks", extra, None, timing["stop"], saves)
     return text, timing, gate, vvar
+
+
+def held_nodes(runner):
+    """The deck's names of the tails' gate and of the varactor bias."""
+    nets = model_bench.core_nets(runner)
+    gate = netlist.hierarchical(netlist.gate_node(Path(runner.env["NETLIST"]), "xmtail"), nets, "xcore")
+    _, vvar = model_bench.varactor_nodes(runner)
+    return gate, vvar
+
+
+def oscillator_text(runner, band, title, extra, supply, stop, saves):
+    """The model bench's oscillator deck at the band, keeping ngspice's own time points, because
+    crossings read from them are steadier than after linearize."""
+    text, _ = model_bench.oscillator_deck(
+        runner, title, band["mode"], [(band["bank"], 0.0)], vctrl_source=f"vvctrl vsource 0 {band['vctrl']:.5f}",
+        extra=extra, supply=supply, stop=stop, first=START, saves=saves)
+    return re.sub(r"^linearize .*\n", "", text, flags=re.M)
+
+
+def step_deck(runner, band, kind, kicked, gate, vvar):
+    """A start with the tails' gate or the supply stepped, vvar and the gate held by sources at the
+    kick run's operating point, up to START."""
+    vdd = runner.vdd
+    source_gate = vdd - float(kicked["gate"][0]) - (GATE_STEP if kind == "gate" else 0.0)
+    extra = "\n".join([
+        "* VARACTOR BIAS AND TAILS' GATE HELD", f"vhold_var {vvar} 0 dc {float(kicked['vvar'][0]):.6f}",
+        f"vhold_gate vdd {gate} dc {source_gate:.6f}"])
+    supply = f"{vdd + SUPPLY_STEP:g}" if kind == "supply" else None
+    return oscillator_text(runner, band, f"{kind} step", extra, supply, START, {"gate": f"v({gate})"})
 
 
 def isf_measure(result, timing):
@@ -347,25 +367,21 @@ def isf_measure(result, timing):
         vcm=float(np.mean(result["vcm_out"][late])), vctrl=float(np.mean(result["vctrl_out"][late])))
 
 
-def step_sensitivities(result, timing):
+def step_sensitivities(kicked, gated, supplied):
     """Pushing with vvar held (Hz/V) and the tail sensitivity with vvar held (Hz per V on the tails'
-    gate), from the frequency and the gate voltage before and after each step."""
-    t, vd = result["time"], result["vd"]
-    if t[-1] < 0.999 * timing["stop"]:
-        raise ValueError("ngspice stopped early in the kick run")
-
-    window = MEASURE
-
-    def before(at):
-        return edges.frequency(t, vd, 0.0, at - window, at)
-
-    def gate_before(at):
-        inside = (t >= at - window) & (t <= at)
-        return float(np.mean(result["gate"][inside]))
-
-    f_base, f_supply, f_gate = before(timing["t_supply"]), before(timing["t_gate"]), before(timing["stop"])
-    gate_step = gate_before(timing["stop"]) - gate_before(timing["t_gate"])
-    return noise.step_sensitivities(f_base, f_supply, f_gate, SUPPLY_STEP, gate_step, GATE_STEP)
+    gate), from the kick run and the two stepped starts over the same window."""
+    start, stop = START - MEASURE, START
+    frequencies, gates = [], []
+    for name, result in (("kick", kicked), ("gate step", gated), ("supply step", supplied)):
+        t = result["time"]
+        if t[-1] < stop * 0.999:
+            raise ValueError(f"ngspice stopped early in the {name} run")
+        frequencies.append(noise.fitted_frequency(t, result["vd"], start, stop))
+        inside = (t >= start) & (t <= stop)
+        gates.append(float(np.mean(result["gate"][inside])))
+    f_base, f_gate, f_supply = frequencies
+    return noise.step_sensitivities(f_base, f_supply, f_gate, SUPPLY_STEP, gates[1] - gates[0], GATE_STEP,
+                                    separate=True)
 
 
 # NOISE DECKS
@@ -388,12 +404,14 @@ def held_core_line(runner, band, ibias):
 def bias_deck(runner, band, isf, steps, gate, vvar):
     """.noise of the frequency that the bias network gives, through the tails' gate and vvar, with
     the ports held at each point of the cycle."""
+    # The first point runs last, so the two paths apart follow at it. Every .noise run makes two
+    # plots, and the spectrum is the first of them.
     points = []
-    for index, voltages in enumerate(isf["ports"]):
-        points.append(BIAS_POINT.format(**dict(zip(("v1", "v2", "v3", "v4"), voltages)), plot=2 * index + 1,
+    order = list(range(1, BIAS_POINTS)) + [0]
+    for position, index in enumerate(order):
+        voltages = isf["ports"][index]
+        points.append(BIAS_POINT.format(**dict(zip(("v1", "v2", "v3", "v4"), voltages)), plot=2 * position + 1,
                                         data=f"bias_{index}_all.txt"))
-    # The two paths apart, at the first point. Every .noise run makes two plots, and the spectrum
-    # is the first of them.
     for number, kind in enumerate(("tail", "var")):
         points.append(BIAS_PART.format(kind=kind, plot=2 * (BIAS_POINTS + number) + 1, data=f"bias_{kind}.txt"))
     first = isf["ports"][0]
@@ -410,14 +428,23 @@ def core_deck(runner, band, isf, bias):
     points = []
     for index, voltages in enumerate(isf["ports"]):
         points.append(CORE_POINT.format(**dict(zip(("v1", "v2", "v3", "v4"), voltages)), f0=isf["frequency"],
-                                        f_mid=F_MID, f_flicker=F_FLICKER,
-                                        **{f"data_{kind}": f"core_{index}_{kind}.txt" for kind in CORE_KINDS}))
+                                        count=CORE_STEPS + 1, f_flicker=F_FLICKER, plot=2 * index + 1,
+                                        data=f"core_{index}.txt"))
     first = isf["ports"][0]
     return CORE_NOISE.format(
         **{**runner.common(), "data": None}, v_ibias=f"{bias['voltage']:.5f}", i_bias=f"{bias['current']:.6g}",
         core=held_core_line(runner, band, "ibias"), vctrl=f"{isf['vctrl']:.5f}", join=JOIN_F, force=FORCE_H,
         v1=f"{first[0]:.5f}", v2=f"{first[1]:.5f}", v3=f"{first[2]:.5f}", v4=f"{first[3]:.5f}",
         points="\n".join(points))
+
+
+def core_levels(table, f0):
+    """Noise current densities (A^2/Hz) at the carrier, 100 MHz and 100 kHz from one core sweep."""
+    frequency, values = spectrum(table, "inoise_spectrum")
+    expected = np.linspace(F_FLICKER, f0, CORE_STEPS + 1)
+    if frequency.size != expected.size or not np.allclose(frequency, expected, rtol=1e-4):
+        raise ValueError("the core noise sweep does not hold its frequencies")
+    return dict(carrier=float(values[-1]) ** 2, mid=float(values[1]) ** 2, flicker=float(values[0]) ** 2)
 
 
 def spectrum(result, name="s"):
@@ -553,15 +580,19 @@ def main():
     sweep = model_bench.detector_gain(runner, band)
     ngspice.log(BENCH, f"code {code}, vctrl {band['vctrl']:.4f} V, Kvco {band['kvco'] / 1e6:.1f} MHz/V, "
                 f"detector {sweep['detector'] * 1e-6:.4f} uA/ps, {runner.cpu:.0f} s of CPU so far")
+    cpu_band = ngspice.children_cpu()
 
     # OSCILLATOR SENSITIVITIES
     text, timing, gate, vvar = isf_deck(runner, band)
     kicked = model_bench.run_retrying(runner, "kicks", text)
     isf = isf_measure(kicked, timing)
-    steps = step_sensitivities(kicked, timing)
+    stepped = {kind: model_bench.run_retrying(runner, f"{kind}_step", step_deck(runner, band, kind, kicked, gate, vvar))
+               for kind in ("gate", "supply")}
+    steps = step_sensitivities(kicked, stepped["gate"], stepped["supply"])
     peak = np.max(np.abs(isf["shifts"])) / KICK_CHARGE
     ngspice.log(BENCH, f"{KICKS} kicks, Fourier fit residual {isf['residual'] / peak:.1%} of the peak sensitivity, "
                 f"{isf['frequency'] / 1e9:.4f} GHz")
+    cpu_oscillator = ngspice.children_cpu() - cpu_band
 
     # DEVICE NOISE
     names = ("squarer", "held", "pump", "supply")
@@ -575,12 +606,12 @@ def main():
     bias_tables = dict(all=tables[3:3 + BIAS_POINTS], tail=tables[-2:-1], var=tables[-1:])
     bias_point = dict(current=abs(float(operating["bias_current"][0])), voltage=float(operating["bias_voltage"][0]))
 
-    files = [f"core_{index}_{kind}.txt" for index in range(BIAS_POINTS) for kind in CORE_KINDS]
-    tables = iter(finish(start(directory, "core", core_deck(runner, band, isf, bias_point)), files))
+    files = [f"core_{index}.txt" for index in range(BIAS_POINTS)]
+    tables = finish(start(directory, "core", core_deck(runner, band, isf, bias_point)), files)
     core = {kind: np.zeros(BIAS_POINTS) for kind in CORE_KINDS}
-    for index in range(BIAS_POINTS):
-        for kind in CORE_KINDS:
-            core[kind][index] = float(next(tables)["inoise_spectrum"][0]) ** 2
+    for index, table in enumerate(tables):
+        for kind, density in core_levels(table, isf["frequency"]).items():
+            core[kind][index] = density
     # The device 1/f corner is where the excess at 100 kHz over the 100 MHz level, falling as 1/f,
     # meets that level, taken over the whole cycle.
     core["corner"] = F_FLICKER * max(float(np.mean(core["flicker"] - core["mid"])), 0.0) / float(np.mean(core["mid"]))
@@ -633,6 +664,9 @@ def main():
         "held_slope_mv_per_ps": sweep["held_slope"] * 1e-9,
         "bandwidth_mhz": loop_design.closed_loop_bandwidth_hz(gains, loop_filter) / 1e6,
         "cpu_s": ngspice.children_cpu(),
+        "cpu_band_s": cpu_band,
+        "cpu_oscillator_s": cpu_oscillator,
+        "cpu_noise_decks_s": ngspice.children_cpu() - cpu_band - cpu_oscillator,
     }
     if env["CORNER"] == "slow":
         plot(ROOT / "doc" / "plots" / "phase_noise_slow.png", parts, free_running, total_ssb,

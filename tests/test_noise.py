@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from tobrin_meas.noise import (
+    fitted_frequency,
     fourier_eval,
     fourier_fit,
     integrated_jitter,
@@ -14,6 +15,7 @@ from tobrin_meas.noise import (
     ripple_jitter,
     rms_and_mean,
     sampled_density,
+    step_sensitivities,
     total,
 )
 
@@ -209,3 +211,41 @@ def test_ripple_garbled_input_raises():
         ripple_jitter(float("nan"), 20e-3, 1e6, F0, 0.5)
     with pytest.raises(ValueError):
         ripple_jitter(1e6, 20e-3, 0.0, F0, 0.5)
+
+
+# FITTED FREQUENCY
+def test_fitted_frequency_of_a_sine_with_unequal_edges():
+    t = np.arange(0, 3e-9, T0 / 50)
+    v = np.sin(2 * math.pi * 4.81e9 * t) + 0.2
+    assert fitted_frequency(t, v, 0.5e-9, 2.5e-9) == pytest.approx(4.81e9, rel=1e-6)
+    assert fitted_frequency(t, -v, 0.5e-9, 2.5e-9) == pytest.approx(4.81e9, rel=1e-6)
+
+
+def test_fitted_frequency_reads_a_change_of_a_tenth_of_a_percent():
+    t = np.arange(0, 4e-9, T0 / 50)
+    faster = np.sin(2 * math.pi * 4.8048e9 * t)
+    slower = np.sin(2 * math.pi * 4.8e9 * t)
+    difference = fitted_frequency(t, faster, 1e-9, 2e-9) - fitted_frequency(t, slower, 1e-9, 2e-9)
+    assert difference == pytest.approx(4.8e6, rel=1e-3)
+
+
+def test_fitted_frequency_needs_crossings():
+    t = np.arange(0, 3e-9, T0 / 50)
+    v = np.sin(2 * math.pi * F0 * t)
+    with pytest.raises(ValueError):
+        fitted_frequency(t, v, 1e-9, 1.3e-9)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        fitted_frequency(t, v, 0.0, 3e-9)
+
+
+# STEPS READ IN RUNS OF THEIR OWN
+def test_separate_steps_read_against_the_base():
+    result = step_sensitivities(4.800e9, 4.781e9, 4.8027e9, 0.05, 5e-3, 5e-3, separate=True)
+    assert result["pushing_held"] == pytest.approx(-380e6)
+    assert result["gate_gain"] == pytest.approx(0.54e9)
+    swapped = step_sensitivities(4.800e9, 4.8027e9, 4.781e9, 0.05, 5e-3, 5e-3, separate=True)
+    assert swapped["pushing_held"] == pytest.approx(54e6)
+    assert swapped["gate_gain"] == pytest.approx(-3.8e9)
+    with pytest.raises(ValueError, match="moved"):
+        step_sensitivities(4.800e9, 4.781e9, 4.8027e9, 0.05, 0.2e-3, 5e-3, separate=True)

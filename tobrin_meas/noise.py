@@ -197,10 +197,11 @@ def dbc(ssb):
 
 
 # STEP SENSITIVITIES
-def step_sensitivities(f_base, f_supply, f_gate, supply_step, gate_step, applied_step):
+def step_sensitivities(f_base, f_supply, f_gate, supply_step, gate_step, applied_step, separate=False):
     """Pushing (Hz/V) and tail gate sensitivity (Hz/V) from the frequency before a supply step,
-    after it, and after a later step of gate_step volts on the tails' gate. The gate must have
-    moved by a fifth to once and a fifth of the applied step, in its direction."""
+    after it, and after a later step of gate_step volts on the tails' gate. With separate, each
+    step is read on its own against f_base (a run of its own). The gate must have moved by a
+    fifth to once and a fifth of the applied step, in its direction."""
     for name, value in (("frequency", f_base), ("frequency", f_supply), ("frequency", f_gate),
                         ("supply step", supply_step), ("gate step", gate_step), ("applied step", applied_step)):
         if not math.isfinite(value):
@@ -209,7 +210,30 @@ def step_sensitivities(f_base, f_supply, f_gate, supply_step, gate_step, applied
         raise ValueError("frequencies must be positive and the steps not zero")
     if not 0.2 <= gate_step / applied_step <= 1.2:
         raise ValueError(f"the tails' gate moved {gate_step * 1e3:.2f} mV for a {applied_step * 1e3:.2f} mV step")
+    if separate:
+        return dict(f_base=f_base, pushing_held=(f_supply - f_base) / supply_step, gate_gain=(f_gate - f_base) / gate_step)
     return dict(f_base=f_base, pushing_held=(f_supply - f_base) / supply_step, gate_gain=(f_gate - f_supply) / gate_step)
+
+
+def fitted_frequency(t, v, start, stop):
+    """Frequency (Hz) of the zero crossings of v inside [start, stop], from a least-squares line
+    through every crossing, both edges, with an alternating term for unequal edges.
+
+    A line through every crossing reads a few nanoseconds of a simulated oscillator several
+    times more steadily than the first and last rising crossings alone, whose interpolation
+    error is not averaged."""
+    t = _finite("time", t)
+    v = _finite("signal", v)
+    both = crossings(t, v, 0.0, "both", start, stop)
+    rising = crossings(t, v, 0.0, "rise", start, stop)
+    if rising.size < 3 or both.size < 6:
+        raise ValueError(f"{both.size} zero crossings in the window, at least 6 are needed")
+    alternate = np.where(np.isin(both, rising), 0.5, -0.5)
+    matrix = np.column_stack((np.ones(both.size), np.arange(both.size), alternate))
+    solution, *_ = np.linalg.lstsq(matrix, both, rcond=None)
+    if not solution[1] > 0:
+        raise ValueError("the zero crossings do not advance")
+    return 1 / (2 * float(solution[1]))
 
 
 def frequency_to_phase(frequency, density, offsets):
