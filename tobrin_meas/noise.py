@@ -210,9 +210,8 @@ def step_sensitivities(f_base, f_supply, f_gate, supply_step, gate_step, applied
         raise ValueError("frequencies must be positive and the steps not zero")
     if not 0.2 <= gate_step / applied_step <= 1.2:
         raise ValueError(f"the tails' gate moved {gate_step * 1e3:.2f} mV for a {applied_step * 1e3:.2f} mV step")
-    if separate:
-        return dict(f_base=f_base, pushing_held=(f_supply - f_base) / supply_step, gate_gain=(f_gate - f_base) / gate_step)
-    return dict(f_base=f_base, pushing_held=(f_supply - f_base) / supply_step, gate_gain=(f_gate - f_supply) / gate_step)
+    before_gate = f_base if separate else f_supply
+    return dict(f_base=f_base, pushing_held=(f_supply - f_base) / supply_step, gate_gain=(f_gate - before_gate) / gate_step)
 
 
 def fitted_frequency(t, v, start, stop):
