@@ -31,14 +31,15 @@ MODES = {0: "low", 1: "high"}
 # - A bank step is not settled within a few ns either (the off switches' nodes rise through
 #   51 kOhm). In the low mode code 0 reached from code 15 read 9 MHz low and code 15 reached from
 #   code 0 read 9 MHz high at typical 2.2 ns after the step, and 32 MHz high at slow.
-# The start itself leaves the frequency up to 2 MHz from its settled value off vcm, decaying within
-# about 4 ns, so the vctrl points read over 3.3 to 4.2 ns and the bank points over 1.8 to 2.7 ns.
+# The start itself leaves the frequency up to 2 MHz from its settled value off vcm. At typical the
+# reading over 2.1 to 3.0 ns lay within 0.3 MHz of 3.3 to 4.2 ns at code 8 and vcm - 0.13, vcm and
+# vcm + 0.13 V, so the vctrl points read over 2.1 to 3.0 ns and the bank points over 1.8 to 2.7 ns.
 # The high mode also reads the top of its range (code 0 at vcm + 0.4 V, as in the tuning bench),
 # which is not fitted. The low mode takes bank codes alone, and its vctrl terms are the high mode's
 # scaled by the bank step, because the bank and the varactors load the same ports through the
 # same coil.
 VCTRL_CODE = 8
-SETTLED_START = 4.2e-9
+SETTLED_START = 3.0e-9
 BANK_START = 2.7e-9
 STARTS = {
     1: [(0, 0.0, BANK_START), (15, 0.0, BANK_START), (8, -0.13, SETTLED_START), (8, 0.0, SETTLED_START),
@@ -304,13 +305,15 @@ DIVIDER_STEPS = 30  # a cycle, against the divider bench's 50, because a trial o
 # DETECTOR
 # The detector blocks alone, as tobrin_loop wires them, from the bias cell: the squarer from the
 # reference through 50 Ohm, ss_buffer from a sine through the port's source resistance at 30 f_ref
-# plus an eighth of f_ref, the sampler, the pulser and the pump into a held vctrl. Twelve reference
-# cycles after one for settling step the sampling phase one and a half times round the oscillator
-# cycle, as in the loop bench's sweep. The run takes 25 steps an oscillator cycle, which moved the
-# detector gain by 0.8% from 50 at typical.
+# plus an eighth of f_ref, the sampler, the pulser and the pump into a held vctrl. Eight reference
+# cycles after one for settling step the sampling phase once round the oscillator cycle, so the
+# harmonic fit sees eight equally spaced phases. Twelve cycles (one and a half turns) gave a detector
+# gain 0.6% higher, 0.2% higher and 1.2% lower at typical, slow and fast from the same tables. The run
+# takes 25 steps an oscillator cycle, which moved the detector gain by 0.8% from 50 at typical, and
+# KLU, which left it unchanged to four digits at typical.
 DETECTOR_OFFSET = loop_bench.F_REF / 8
 DETECTOR_SETTLE = 1
-DETECTOR_CYCLES = 12
+DETECTOR_CYCLES = 8
 DETECTOR_STEP = 2 * loop_bench.STEP
 
 DETECTOR = """\
@@ -359,7 +362,7 @@ cwire_pulse pulse 0 5f
 cwire_vctrl vctrl 0 20f
 vhold vctrl 0 {vctrl}
 
-.options method=trap
+.options method=trap klu
 .control
 set wr_vecnames
 set wr_singlescale
@@ -430,6 +433,38 @@ quit
 .endc
 .end
 """
+
+VARACTOR_DECK = """\
+* tobrin model bench, varactor load on vctrl
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
+xcoil p1 p2 p3 p4 o coil
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l 0 ib_vco vcm vdd 0 vco_core
+{pins}
+vctrl vctrl 0 dc {vctrl} ac 1
+
+* As in the loop bench's varactor deck, every operating point starts with gmin stepping.
+.options noopiter
+.control
+set wr_vecnames
+set wr_singlescale
+{control}
+quit
+.endc
+.end
+"""
+
+VARACTOR_POINT = """\
+op
+let vcm_op = v(vcm)
+ac lin 1 {frequency} {frequency}
+let capacitance = -imag(i(vctrl)) / (2 * pi * {frequency})
+let common = op{index}.vcm_op
+wrdata {data} capacitance common"""
+VARACTOR_FREQUENCY = 1e6
 
 
 # OSCILLATOR FIT
@@ -542,6 +577,45 @@ def cases(tunings, window):
             f"{key} ({table[key] * 1e3:+.0f} mV)" for key in inside))
         found += [(rate, key, table[key]) for key in inside]
     return found, ends
+
+
+def pin_voltages(band, vdd):
+    """Source values of the disabled cores' bank and mode pins for a band."""
+    levels = {f"b{bit}": (band["bank"] >> bit) & 1 for bit in range(4)}
+    levels.update(mode_h=band["mode"] == "high", mode_l=band["mode"] == "low")
+    return {name: vdd if high else 0.0 for name, high in levels.items()}
+
+
+def varactor_loads(runner, bands):
+    """Small-signal capacitance on vctrl of the disabled cores at each band's code and vctrl, from one
+    deck with an operating point and an AC point for each (the loop bench's varactor load)."""
+    if not bands:
+        return []
+    vdd = runner.vdd
+    control, files = [], []
+    for index, each in enumerate(bands):
+        files.append(f"varactor_{index}.txt")
+        if index:
+            control += [f"alter v{name} dc={value:g}" for name, value in pin_voltages(each, vdd).items()]
+            control.append(f"alter vctrl dc={each['vctrl']:.5f}")
+        control.append(VARACTOR_POINT.format(frequency=f"{VARACTOR_FREQUENCY:g}", index=index + 1, data=files[-1]))
+    pins = "\n".join(f"v{name} {name} 0 dc {value:g}" for name, value in pin_voltages(bands[0], vdd).items())
+    text = VARACTOR_DECK.format(**runner.common(), pins=pins, vctrl=f"{bands[0]['vctrl']:.5f}",
+                                control="\n".join(control))
+    path = runner.dir / "varactor.sp"
+    path.write_text(text)
+    before = ngspice.children_cpu()
+    tables = ngspice.finish(path, ngspice.start(path, BENCH), BENCH, files)
+    runner.cpu += ngspice.children_cpu() - before
+    loads = []
+    for each, table in zip(bands, tables):
+        loop.inside_rails(float(table["common"][0]), vdd, "vcm of the disabled cores")
+        capacitance = float(table["capacitance"][0])
+        if not 0 < capacitance < 10e-12:
+            raise ValueError(f"varactor load of {capacitance:.3g} F at code {each['bank']}, {each['mode']} mode, "
+                             "is out of range")
+        loads.append(capacitance)
+    return loads
 
 
 def band(mode, bank, vcm, offset, **extra):
@@ -673,12 +747,15 @@ def main():
     lf = loop_bench.measured_filter(runner, vcm)
 
     # LOOP CASES
-    bandwidths, margins, loads = {}, {}, {}
+    # One varactor deck holds every case's load and the sweep code's, which is usually a case too.
+    bandwidths, margins = {}, {}
     found, ends = cases(tunings, window)
+    points = {}
+    for key, offset in [(key, offset) for _, key, offset in found] + [(sweep_code, landing[sweep_code])]:
+        points.setdefault((key, round(offset, 4)), band(*divmod(key, 16), vcm, offset))
+    loads = dict(zip(points, varactor_loads(runner, list(points.values()))))
     for rate, key, offset in found:
         mode, bank = divmod(key, 16)
-        if (key, round(offset, 4)) not in loads:
-            loads[(key, round(offset, 4))] = loop_bench.varactor_load(runner, band(mode, bank, vcm, offset))
         c_varactor = loads[(key, round(offset, 4))]
         result = loop_case(tunings, mode, bank, offset, RATES[rate], detector_per_rad, lf, c_varactor)
         name = f"rate{rate}_code{key}"
@@ -708,7 +785,7 @@ def main():
     figures["divider_margin_pct"] = (ratio - 1) * 100
 
     # LOCK AND RELOCK
-    c_sweep = loop_bench.varactor_load(runner, sweep_band)
+    c_sweep = loads[(sweep_code, round(landing[sweep_code], 4))]
     params = model_parameters(tunings, vcm, detector_per_rad, lf, c_sweep, window, fll_i)
     before = ngspice.children_cpu()
     figures.update(lock_figures(runner, params))

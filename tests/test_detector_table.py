@@ -54,6 +54,15 @@ def test_a_reversed_pump_locks_on_the_other_zero():
     assert result["detector"] == pytest.approx(5e-15 * W / T_REF, rel=0.03)
 
 
+def test_the_bench_cycles_give_the_gain():
+    # One turn of the sampling phase, as the bench runs it
+    cycles = model_bench.DETECTOR_SETTLE + model_bench.DETECTOR_CYCLES
+    result = model_bench.detector_from_table(table(5e-15, 0.3, 40e-12, cycles=cycles), VDD, F_IN, T_REF, 1e8)
+    assert result["detector"] == pytest.approx(5e-15 * W / T_REF, rel=0.03)
+    assert result["held_slope"] == pytest.approx(0.3 * W, rel=0.03)
+    assert result["lock_delay"] == pytest.approx(40e-12, abs=1e-12)
+
+
 def test_a_short_or_dead_run_fails():
     short = table(5e-15, 0.3, 40e-12, cycles=5)
     with pytest.raises(ValueError):
@@ -78,3 +87,47 @@ def test_a_log_without_every_start_marks_them_all():
     good = "Initial Transient Solution\nNo. of Data Rows : 830\n"
     assert model_bench.stopped_starts("header\n" + good * 2, 3) == [0, 1, 2]
     assert model_bench.stopped_starts("", 2) == [0, 1]
+
+
+# VARACTOR LOADS
+
+class FakeRunner:
+    def __init__(self, directory):
+        self.dir = directory
+        self.vdd = VDD
+        self.cpu = 0.0
+
+    def common(self):
+        return dict(header="header.spice", netlist="cells.spice", vdd=VDD)
+
+
+def fake_loads(monkeypatch, tmp_path, values):
+    """varactor_loads on tables of (capacitance, vcm) given here, and the deck it wrote."""
+    monkeypatch.setattr(model_bench.ngspice, "start", lambda path, bench: None)
+    monkeypatch.setattr(model_bench.ngspice, "finish", lambda path, process, bench, files: [
+        dict(capacitance=np.array([c]), common=np.array([vcm])) for c, vcm in values[:len(files)]])
+    bands = [model_bench.band(1, 5, 0.72, -0.13), model_bench.band(0, 10, 0.72, 0.07)]
+    loads = model_bench.varactor_loads(FakeRunner(tmp_path), bands)
+    return loads, (tmp_path / "varactor.sp").read_text()
+
+
+def test_pin_voltages_follow_the_band():
+    high = model_bench.pin_voltages(model_bench.band(1, 5, 0.72, 0.0), VDD)
+    low = model_bench.pin_voltages(model_bench.band(0, 10, 0.72, 0.0), VDD)
+    assert high == dict(b0=VDD, b1=0.0, b2=VDD, b3=0.0, mode_h=VDD, mode_l=0.0)
+    assert low == dict(b0=0.0, b1=VDD, b2=0.0, b3=VDD, mode_h=0.0, mode_l=VDD)
+
+
+def test_varactor_loads_keep_the_order_of_the_bands(monkeypatch, tmp_path):
+    loads, deck = fake_loads(monkeypatch, tmp_path, [(84e-15, 0.72), (91e-15, 0.73)])
+    assert loads == [84e-15, 91e-15]
+    assert "vb0 b0 0 dc 1.8" in deck and "vmode_h mode_h 0 dc 1.8" in deck
+    assert "alter vb1 dc=1.8" in deck and "alter vmode_l dc=1.8" in deck and "alter vctrl dc=0.79000" in deck
+    assert deck.index("op1.vcm_op") < deck.index("alter vctrl") < deck.index("op2.vcm_op")
+
+
+def test_a_bad_varactor_load_fails(monkeypatch, tmp_path):
+    with pytest.raises(ValueError):
+        fake_loads(monkeypatch, tmp_path, [(84e-15, 0.72), (-1e-15, 0.72)])
+    with pytest.raises(ValueError):
+        fake_loads(monkeypatch, tmp_path, [(84e-15, -3.1), (84e-15, 0.72)])
