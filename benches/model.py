@@ -52,6 +52,10 @@ TOP = (0, 0.4, BANK_START)
 # the tails off at the operating point and enabled at 0.3 ns, as the other oscillator benches start.
 # The enable path takes about 5 ns, which such a start adds to its length, with its kick at 3 ns.
 RETRIES = ((1.0, False), (0.936, False), (1.0, True))
+# At 4.17 ps the top start stopped at typical in its place after the vctrl starts, at fast after code
+# 0 or code 15, and at typical and fast as the first start. At 3.9 ps it ran in its place at all three
+# corners and read the same frequency (5.0243 GHz at typical), so it takes that step from its first run.
+FIRST_SCALES = {TOP: 0.936}
 REST_ENABLE = 0.3e-9
 REST_KICK = 3e-9
 REST_DELAY = 5e-9
@@ -182,13 +186,14 @@ def oscillator_deck(runner, title, mode, schedule, vctrl_source=None, extra="", 
     return text, ends
 
 
-def starts_deck(runner, name, mode, points, saves, step=None, first=0, rest=False):
+def starts_deck(runner, name, mode, points, saves, step=None, first=0, rest=False, steps=None):
     """One deck that starts the oscillator afresh from its operating point at each (bank,
     vctrl - vcm, length), writing a table for each, and the names of those tables. Tables are
     numbered from first. From rest, the tails are enabled at REST_ENABLE and each start is
-    REST_DELAY longer."""
+    REST_DELAY longer. steps gives each start a step of its own in place of step."""
     vdd = runner.vdd
     step = step or runner.common()["step"]
+    steps = steps or [step] * len(points)
     delay = REST_DELAY if rest else 0.0
     lets = "\n".join(f"let {key} = {value}" for key, value in saves.items())
     control, files = [], []
@@ -197,7 +202,7 @@ def starts_deck(runner, name, mode, points, saves, step=None, first=0, rest=Fals
         if index:
             control += [f"alter vb{bit} dc={vdd * ((bank >> bit) & 1):g}" for bit in range(4)]
             control.append(f"alter voffset dc={offset:g}")
-        control.append(RUN.format(step=step, stop=f"{length + delay:.6g}", data=files[-1], lets=lets,
+        control.append(RUN.format(step=steps[index], stop=f"{length + delay:.6g}", data=files[-1], lets=lets,
                                   saved=" ".join(saves)))
     bank, offset, _ = points[0]
     bits = []
@@ -235,10 +240,11 @@ def run_starts(runner, name, mode, points, saves):
     (as in the spur and tuning benches), so the starts that stopped run again at shorter steps."""
     tables, again = {}, list(range(len(points)))
     for attempt, (scale, rest) in enumerate(RETRIES):
-        step = f"{scale * float(runner.common()['step']):.5g}"
+        scales = [FIRST_SCALES.get(points[index], scale) if attempt == 0 else scale for index in again]
+        steps = [f"{each * float(runner.common()['step']):.5g}" for each in scales]
         deck_name = name if attempt == 0 else f"{name}_retry{attempt}"
-        text, files = starts_deck(runner, deck_name, mode, [points[index] for index in again], saves, step=step,
-                                  rest=rest)
+        text, files = starts_deck(runner, deck_name, mode, [points[index] for index in again], saves, rest=rest,
+                                  steps=steps)
         path = runner.dir / f"{deck_name}.sp"
         path.write_text(text)
         before = ngspice.children_cpu()
