@@ -150,3 +150,33 @@ def test_finish_fails_on_an_overflow_in_a_transient(tmp_path):
 def test_finish_fails_without_its_table(tmp_path):
     with pytest.raises(SystemExit, match="ngspice failed"):
         noise_bench.finish(finished_run(tmp_path, GMIN_LOG, table=False), ["bias_op.txt"])
+
+
+# OSCILLATOR STARTS
+
+class StartsRunner:
+    def __init__(self, tmp_path):
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text(".subckt vco_core p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vdd vss\n"
+                           ".ends vco_core\n")
+        self.env = {"NETLIST": str(netlist)}
+        self.vdd = 1.8
+        self.dir = tmp_path
+
+    def common(self):
+        return dict(header="header.spice", netlist=self.env["NETLIST"], lib="lib", root=".", vdd=self.vdd,
+                    step="4.16667e-12", data="{data}")
+
+
+def test_each_start_takes_its_own_step(tmp_path):
+    points = [(0, 0.0, 2.7e-9), (8, 0.13, 3e-9), model_bench.TOP]
+    text, files = model_bench.starts_deck(StartsRunner(tmp_path), "starts", "high", points, {},
+                                          steps=["4.1667e-12", "4.1667e-12", "3.9e-12"])
+    runs = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", text, flags=re.M)
+    assert runs == [("4.1667e-12", "2.7e-09", "4.1667e-12"), ("4.1667e-12", "3e-09", "4.1667e-12"),
+                    ("3.9e-12", "2.7e-09", "3.9e-12")]
+    assert files == ["starts_0.txt", "starts_1.txt", "starts_2.txt"]
+
+
+def test_varactor_deck_skips_direct_newton():
+    assert "noopiter" in options(model_bench.VARACTOR_DECK)
