@@ -665,7 +665,9 @@ def detector_gain(runner, band):
     the lock delay and the sampler's input amplitude, from the detector blocks alone."""
     f_in = DIVIDE * RATES[1] + DETECTOR_OFFSET
     t_ref = 1 / RATES[1]
-    stop = (DETECTOR_SETTLE + DETECTOR_CYCLES + 0.6) * t_ref
+    # The falling reference edges sit 0.55 to 0.62 of a cycle into each cycle, and the run carries one
+    # more cycle than it reads, so the eight edges that it reads all lie inside it wherever they fall.
+    stop = (DETECTOR_SETTLE + DETECTOR_CYCLES + 1.05) * t_ref
     pins = loop_bench.pin_levels(band)
     text = DETECTOR.format(
         **{**runner.common(), "step": f"{DETECTOR_STEP:.6g}"}, half=f"{runner.vdd / 2:g}", cm=f"{band['cm']:.5f}",
@@ -674,14 +676,20 @@ def detector_gain(runner, band):
         ref_phase=loop_bench.REF_PHASE, g0=pins["g0"], g1=pins["g1"], vctrl=f"{band['vctrl']:.5f}",
         stop=f"{stop:.6g}")
     table = loop_bench.checked(runner.run("detector", text), "detector", stop)
-    return detector_from_table(table, runner.vdd, f_in, t_ref, band["kvco"])
+    return detector_from_table(table, runner.vdd, f_in, t_ref, band["kvco"], DETECTOR_CYCLES)
 
 
-def detector_from_table(table, vdd, f_in, t_ref, kvco):
+def detector_from_table(table, vdd, f_in, t_ref, kvco, cycles=None):
+    """The detector figures from a detector table, from the first cycles sampling edges after
+    DETECTOR_SETTLE reference cycles (every edge without cycles)."""
     t, clock = table["time"], table["clock"]
     level = vdd / 2
     start, stop = DETECTOR_SETTLE * t_ref, t[-1]
     falls, delays = loop.sampling_delays(t, clock, level, table["port"], start, stop - t_ref, "fall")
+    if cycles is not None:
+        if falls.size < cycles:
+            raise ValueError(f"{falls.size} sampling edges in the detector run, {cycles} are needed")
+        falls, delays = falls[:cycles], delays[:cycles]
     ends, held = loop.held_voltages(t, table["held"], clock, level, start, stop)
     held = np.array([held[np.searchsorted(ends, fall)] for fall in falls])
     charge = np.array([loop_bench.integral(t, table["pump"], fall, fall + t_ref) for fall in falls])

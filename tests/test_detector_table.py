@@ -54,13 +54,20 @@ def test_a_reversed_pump_locks_on_the_other_zero():
     assert result["detector"] == pytest.approx(5e-15 * W / T_REF, rel=0.03)
 
 
-def test_the_bench_cycles_give_the_gain():
-    # One turn of the sampling phase, as the bench runs it
-    cycles = model_bench.DETECTOR_SETTLE + model_bench.DETECTOR_CYCLES
-    result = model_bench.detector_from_table(table(5e-15, 0.3, 40e-12, cycles=cycles), VDD, F_IN, T_REF, 1e8)
+@pytest.mark.parametrize("cycles", [9, 14])
+def test_the_bench_cycles_give_the_gain(cycles):
+    # One turn of the sampling phase, as the bench reads it, from a run just long enough and a longer one
+    result = model_bench.detector_from_table(table(5e-15, 0.3, 40e-12, cycles=cycles), VDD, F_IN, T_REF, 1e8,
+                                             model_bench.DETECTOR_CYCLES)
     assert result["detector"] == pytest.approx(5e-15 * W / T_REF, rel=0.03)
     assert result["held_slope"] == pytest.approx(0.3 * W, rel=0.03)
     assert result["lock_delay"] == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_a_run_without_the_bench_cycles_fails():
+    short = table(5e-15, 0.3, 40e-12, cycles=model_bench.DETECTOR_SETTLE + model_bench.DETECTOR_CYCLES - 1)
+    with pytest.raises(ValueError, match="sampling edges"):
+        model_bench.detector_from_table(short, VDD, F_IN, T_REF, 1e8, model_bench.DETECTOR_CYCLES)
 
 
 def test_a_short_or_dead_run_fails():

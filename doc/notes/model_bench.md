@@ -5,14 +5,14 @@ parameters and works out the loop rows from them. Every run is schematic and use
 
 | parameter | run that gives it |
 |---|---|
-| a, b, d, e, high mode | one deck that starts the oscillator with its loads afresh at each point: codes 0 and 15 at vcm for 2.7 ns, code 8 at vcm - 0.13, vcm and vcm + 0.13 V for 4.2 ns each |
+| a, b, d, e, high mode | one deck that starts the oscillator with its loads afresh at each point: codes 0 and 15 at vcm for 2.7 ns, code 8 at vcm - 0.13, vcm and vcm + 0.13 V for 3.0 ns each |
 | a, b, low mode; d, e scaled | the same deck in the low mode with codes 0 and 15 at vcm |
-| highest frequency | a start at code 0 and vcm + 0.4 V in the high-mode deck |
+| highest frequency | a start at code 0 and vcm + 0.4 V for 2.7 ns at a 3.9 ps step, last in the high-mode deck |
 | vcm | the replica's common mode in every start |
 | win_low, win_high | DC sweep of vctrl_window with vcm through 2 kOhm |
 | fll_i | DC run of fll_pump held up and held down from the bias block, with the top level's pump parameters |
 | det_gain | the detector blocks alone (below) at the 4.8 GHz code that lands nearest vcm |
-| filter_r, filter_c1, filter_c2 | AC run of loop_filter at the corner (the loop bench's), C2 with the varactors' small-signal load at each case's code and vctrl |
+| filter_r, filter_c1, filter_c2 | AC run of loop_filter at the corner (the loop bench's), C2 with the varactors' small-signal load at each case's code and vctrl, all from one deck |
 | fll_narrow, fll_wide | design values (0.4 and 1.0 ns), because the PFD window transient does not fit the CPU budget |
 | hold_tau, div_free, osc_dead | the model's typical defaults |
 
@@ -26,9 +26,37 @@ fitted parameters.
 Each point starts from its own operating point, which puts the varactor gates and the bank switch nodes on
 their bias. A point read a few ns after a vctrl or bank step inside one run is not settled, because both
 recover through tens of kΩ. The note "Kvco read on the settled varactor bias" gives the check against long
-runs and what the new reading changes. A start with the tails on sometimes stops ngspice on the varactor
-model's cosh overflow at its first steps. The starts whose tables are missing or short then run once more at
-a 2.5% shorter step, as in the spur bench (once at fast in these runs).
+runs and what the new reading changes. The frequency is read over the last 0.9 ns of each start, 1.8 to
+2.7 ns at a bank point and 2.1 to 3.0 ns at a vctrl point (below).
+
+A start with the tails on sometimes stops ngspice on the varactor model's cosh overflow on a Newton trial.
+Each start's operating point begins from the end of the start before it, so whether a start stops depends on
+its place in the deck. The starts that stopped run again in a second deck at 3.9 ps, and then from rest with
+the tails enabled at 0.3 ns. The top start (code 0, vcm + 0.4 V) is the fragile one. At 4.17 ps it stopped
+at typical in its place after the vctrl starts, at fast when it followed code 0 or code 15, and at typical
+and fast as the first start. At 3.9 ps it ran in its place at all three corners and read the same frequency
+(5.0243 GHz at typical either way), so it runs at 3.9 ps from the start and no corner needs a second deck.
+
+### Reading time of the vctrl points
+
+A start from rest at code 8 grows to full swing within 1 ns and its frequency then settles within about
+2 ns. We ran the three vctrl points for 9 ns at typical and 4.2 ns at fast and read 0.9 ns windows ending
+at 2.7 to 9.0 ns. Frequencies against the window over 3.3 to 4.2 ns (MHz):
+
+| corner, point | 1.8 to 2.7 ns | 2.1 to 3.0 ns | 2.4 to 3.3 ns | 8.1 to 9.0 ns |
+|---|---|---|---|---|
+| typical, vcm - 0.13 V | +0.69 | +0.26 | +0.24 | -0.89 |
+| typical, vcm | +1.23 | +0.20 | +0.22 | -1.33 |
+| typical, vcm + 0.13 V | +0.30 | +0.05 | -0.03 | -1.36 |
+| fast, vcm - 0.13 V | -0.09 | +0.21 | +0.40 | |
+| fast, vcm | +0.48 | +0.29 | +0.48 | |
+| fast, vcm + 0.13 V | +0.88 | +0.63 | +0.02 | |
+
+From 3 ns on the three points move together, so the two Kvco halves read over 2.1 to 3.0 ns lie within
+0.9% of the 3.3 to 4.2 ns reading at typical (20.41 and 15.85 MHz against 20.47 and 16.00 MHz). At fast the
+windows scatter by a few tenths of a MHz about the settled value wherever they end, which moves the upper
+half by up to 2.5% from one window to the next, and the 3 ns reading lies inside that scatter. The slow drift
+of all three points by about -1 MHz up to 9 ns is common to them and was there before.
 
 The bank line (a, b) and the vctrl parabola (d, e) are fitted apart, because the bank steps are not exactly
 binary and a joint fit lets the bank misfit bend the parabola. The low mode's d and e are the high mode's
@@ -42,10 +70,14 @@ The detector gain comes from the detector blocks alone, wired as in tobrin_loop 
 ref_squarer from the 0.4 V reference sine through 50 Ω, ss_buffer from a sine of the port amplitude through
 100 Ω a side at 30·f_ref + f_ref/8, ss_sampler, ss_pulser and ss_pump into a held vctrl. The reference clock
 carries the tspc_div2 of ctrl_clk with its logic load, an inverter load for the helper PFD's input, and the
-second sampler's clock inputs. The run takes one reference cycle to settle and twelve more, which step the
-sampling phase one and a half times round the oscillator cycle, at 25 steps an oscillator cycle (0.8% from a
-50-step run at typical). The gain is the slope at the lock point of a fit of the first three harmonics to
-the charge per cycle, as in the loop bench's sweep.
+second sampler's clock inputs. The run takes one reference cycle to settle and eight more, which step the
+sampling phase once round the oscillator cycle, at 25 steps an oscillator cycle (0.8% from a 50-step run at
+typical) and with KLU. The gain is the slope at the lock point of a fit of the first three harmonics to the
+charge per cycle, as in the loop bench's sweep, so the fit sees eight equally spaced phases.
+
+The earlier run took twelve cycles (one and a half turns, so half the phases counted twice). On the same
+tables the first eight cycles give 0.6% and 0.2% less gain at typical and slow and 1.2% more at fast, and
+KLU gave the same figures to four digits at typical. The run is 60 ns instead of 85 ns.
 
 At typical this gives 0.0333 µA/ps against 0.0349 µA/ps from the loop bench's sweep around the behavioural
 oscillator in the CI run of commit 2baf0a8, and 0.0337 µA/ps from the loop bench's transistor run. We have
@@ -68,34 +100,56 @@ tried at the highest frequency itself and prints 0, or -100 when that fails too.
 
 ## Results
 
-From `signoff sim signoff/tobrin.toml model --corner CORNER` on the core with the filtered tail gate and the
-pump's degeneration unit at 84 µm, fitted to schematic runs of the blocks, model:
+From `signoff sim signoff/tobrin.toml model --corner CORNER` of commit 6d352c9 on the core with the filtered
+tail gate and the pump's degeneration unit at 84 µm, fitted to schematic runs of the blocks, model:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| bandwidth, worst (MHz) | 5.05 | 1.68 | 6.35 |
-| bandwidth over the cases (MHz) | 3.31 to 5.05 | 1.68 to 2.82 | 4.48 to 6.35 |
-| phase margin, least (deg) | 57.6 | 61.1 | 57.6 |
-| lock, relock (µs) | 54.1, 54.5 | 54.1, 53.4 | 54.1, 53.3 |
-| highest frequency (GHz) | 5.024 | 5.056 | 4.923 |
+| bandwidth, worst (MHz) | 5.03 | 1.74 | 6.50 |
+| bandwidth over the cases (MHz) | 3.25 to 5.03 | 1.74 to 2.48 | 4.59 to 6.50 |
+| phase margin, least (deg) | 57.6 | 61.9 | 57.3 |
+| lock, relock (µs) | 54.1, 54.5 | 54.1, 53.3 | 54.1, 53.3 |
+| highest frequency (GHz) | 5.024 | 5.059 | 4.923 |
 | divider margin (%) | 50 or more | 20 or more | 50 or more |
-| detector gain (µA/ps) | 0.0356 | 0.0232 | 0.0441 |
-| Kvco over the cases (MHz/V) | 115 to 174 | 76 to 127 | 148 to 207 |
-| codes at 4.8 GHz, 4.6875 GHz | 24, 25 and 3, 4, 30, 31 | 0, 25, 26 and 5, 31 | 19, 20, 21 and 26, 27, 28 |
+| detector gain (µA/ps) | 0.0354 | 0.0232 | 0.0446 |
+| Kvco over the cases (MHz/V) | 114 to 174 | 80 to 112 | 150 to 209 |
+| codes at 4.8 GHz, 4.6875 GHz | 24, 25 and 3, 4, 30, 31 | 0, 26 and 5, 31 | 19, 20, 21 and 26, 27, 28 |
 | filter R, C1, C2 (kΩ, pF, pF) | 16.3, 24.0, 1.27 | 19.5, 27.0, 1.44 | 13.6, 21.2, 1.11 |
-| window thresholds (mV) | -134.8, +135.2 | -128.9, +127.1 | -142.9, +143.1 |
+| window thresholds (mV) | -134.8, +135.2 | -128.9, +127.1 | -142.8, +141.8 |
 | helper pump current (µA) | 99.0 | 91.7 | 110.3 |
-| CPU (s) | 160 | 162 | 179 |
+| CPU (s) | 84 | 96 | 98 |
 
 The phase margin row passes at every corner, and the bandwidth row misses at every corner. The settled Kvco
-is steep below vcm (174 MHz/V at typical and 207 at fast for codes landing about 130 mV below it) and flat
-above it (76 MHz/V at slow 104 mV above it), so the cases alone span 1.5:1 in bandwidth at typical, 1.7:1 at
-slow and 1.4:1 at fast, before the corner spread. The note on the re-centred pump gain gives the figures
-with the former unit of 46 µm (least margins 54.7, 60.0 and 53.9°). The earlier bench, on the previous core,
-read Kvco before the varactor bias settled and gave 3.56, 1.96 and 4.61 MHz with 57.2, 60.0 and 56.1° (CI
-run of commit 2baf0a8). The design review's varactor coupling finding describes the same curve. The CPU
-figures were measured with five to eight other simulations on the machine and are above the bench's share
-of 120 s at every corner.
+is steep below vcm (174 MHz/V at typical and 209 at fast for codes landing about 130 mV below it) and flat
+above it (80 MHz/V at slow), so the cases alone span 1.5:1 in bandwidth at typical, 1.4:1 at slow and 1.4:1
+at fast, before the corner spread. The note on the re-centred pump gain gives the figures with the former unit
+of 46 µm. The earlier bench, on the previous core, read Kvco before the varactor bias settled and gave 3.56,
+1.96 and 4.61 MHz with 57.2, 60.0 and 56.1° (CI run of commit 2baf0a8). The design review's varactor coupling
+finding describes the same curve.
+
+With the halved filter resistor of the planted fault (`tests/faults/halved_filter_resistor.patch` applied to
+a copy of commit 6d352c9), the least phase margin is 50.5, 45.9 and 50.3° at typical, slow and fast, so the
+phase margin row fails at all three corners. The worst bandwidths are then 1.87, 1.11 and 2.59 MHz, and the
+runs took 97, 88 and 86 s of CPU.
+
+### Against the bench before the CPU cuts
+
+The same bench at commit 0941a9e, run here the same way, against commit 6d352c9:
+
+| figure | typical, before | after | slow, before | after | fast, before | after |
+|---|---|---|---|---|---|---|
+| bandwidth, worst (MHz) | 5.06 | 5.03 | 1.78 | 1.74 | 6.36 | 6.50 |
+| bandwidth, least (MHz) | 3.31 | 3.25 | 1.78 | 1.74 | 4.48 | 4.59 |
+| phase margin, least (deg) | 57.6 | 57.6 | 61.9 | 61.9 | 57.6 | 57.3 |
+| lock, relock (µs) | 54.1, 54.5 | 54.1, 54.5 | 54.1, 53.3 | 54.1, 53.3 | 54.1, 53.3 | 54.1, 53.3 |
+| divider margin (%) | 50 | 50 | 20 | 20 | 50 | 50 |
+| detector gain (µA/ps) | 0.0356 | 0.0354 | 0.0232 | 0.0232 | 0.0441 | 0.0446 |
+| Kvco over the cases (MHz/V) | 115 to 174 | 114 to 174 | 81 to 112 | 80 to 112 | 148 to 208 | 150 to 209 |
+
+The worst bandwidth moved by -0.6%, -2.1% and +2.1%. At fast, +1.2% of it is the detector's phase sampling
+and +0.9% the earlier Kvco reading, both inside the scatter that the two readings show on their own
+(above). Codes 20 and 21 land 48 mV either side of vcm at fast, so the detector run moved from code 20 to
+code 21 with a 1.4 mV change in the landing.
 
 ## Corner crossing
 
