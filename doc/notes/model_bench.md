@@ -77,7 +77,14 @@ charge per cycle, as in the loop bench's sweep, so the fit sees eight equally sp
 
 The earlier run took twelve cycles (one and a half turns, so half the phases counted twice). On the same
 tables the first eight cycles give 0.6% and 0.2% less gain at typical and slow and 1.2% more at fast, and
-KLU gave the same figures to four digits at typical. The run is 60 ns instead of 85 ns.
+KLU gave the same figures to four digits at typical.
+
+The first version of the shorter run stopped 0.6 of a cycle after the last edge it read, as the twelve-cycle
+run had. The falling reference edges sit 0.56 to 0.61 of a cycle into each cycle, so at typical, slow and fast
+the eighth edge fell 0.02 to 0.04 of a cycle inside the window, and at slow and cold (0.61) it fell outside.
+The bench then stopped on too few points for the three-harmonic fit. The run now carries one cycle and 0.05
+more than it reads and takes the first eight edges after the settling cycle, which leaves the three corners'
+figures unchanged. It is 62.8 ns instead of 85 ns.
 
 At typical this gives 0.0333 µA/ps against 0.0349 µA/ps from the loop bench's sweep around the behavioural
 oscillator in the CI run of commit 2baf0a8, and 0.0337 µA/ps from the loop bench's transistor run. We have
@@ -151,15 +158,32 @@ and +0.9% the earlier Kvco reading, both inside the scatter that the two reading
 (above). Codes 20 and 21 land 48 mV either side of vcm at fast, so the detector run moved from code 20 to
 code 21 with a 1.4 mV change in the landing.
 
-## Corner crossing
+## Corner crossings
 
-`signoff sim signoff/tobrin.toml model --corner slow --at temp=-40` (ss, 1.71 V, -40 °C, high resistors and
-capacitors) ran through and gave a worst bandwidth of 0.52 MHz and 42.2° of margin, lock in 55.2 µs and
-relock in 68.1 µs, and a divider margin of 5% or more (the chain failed at 1.2 times the highest frequency of
-5.226 GHz). Only codes 6 (+66 mV) and 10 (-94 mV) land inside the window. The detector gain there is
-0.0054 µA/ps with 0.28 V at the sampler input, against 0.0121 µA/ps from the loop bench's sweep at a similar
-crossing in the design review's ideal bias finding. We have not found the cause of that difference, and the
-crossing's bandwidth should not be taken before it is found. The run took 111 s of CPU.
+The bench ran once at each of the four crossings from commit 3cebf35 (`signoff sim signoff/tobrin.toml model
+--corner slow --at temp=-40`, `--corner fast --at temp=125 --at vdd=1.71`, and `signoff sim
+crossings/passives.toml model --corner slow_passives_low` and `fast_passives_high`), model fitted to schematic
+runs of the blocks. The loop gain is the detector gain times the filter R times each case's Kvco, against
+typical's middle in the CI run of commit 7fb2839 (0.0356 µA/ps, 16.3 kΩ and the geometric mean of 115 and
+174 MHz/V).
+
+| run | detector (µA/ps) | R (kΩ) | Kvco over the cases (MHz/V) | loop gain against typical | bandwidth over the cases (MHz) | least margin (deg) | lock, relock (µs) | divider margin (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow and cold | 0.0336 | 17.9 | 85 to 98 | 0.62 to 0.72 | 2.50 to 2.90 | 61.4 | 54.1, 54.5 | 5 | 121 |
+| fast, hot, low supply | 0.0314 | 14.8 | 110 to 217 | 0.63 to 1.23 | 2.54 to 5.12 | 59.2 | 54.1, 54.5 | 50 | 123 |
+| slow, low passives | 0.0318 | 14.6 | 97 to 168 | 0.55 to 0.95 | 2.23 to 3.89 | 60.5 | 54.1, 54.5 | 20 | 114 |
+| fast, high passives | 0.0351 | 18.1 | 67 to 162 | 0.52 to 1.26 | 2.07 to 5.01 | **54.6** | 54.1, 53.3 | 50 | 132 |
+
+Against the crossings run of commit 7fb2839 with the earlier bench, the detector gain, the least margin and
+the worst bandwidth moved by at most 2.2% (5.12 against 5.01 MHz at fast, hot and low supply). The flat end of
+the Kvco moved most, 110 against 115 MHz/V at fast, hot and low supply and 67 against 64 MHz/V at fast with
+high passives, and the lowest bandwidths with it (2.54 against 2.63 and 2.07 against 1.97 MHz). Those cases
+land 120 to 130 mV above vcm, where the slope is small and a few tenths of a MHz in the reading move it most.
+The bandwidth misses at fast, hot and low supply and at fast with high passives, and the phase margin misses
+at fast with high passives (54.6° in the case with 162 MHz/V), as before. The slow and cold crossing again
+holds the divider margin with nothing to spare. At slow with low passives code 15 of the high mode stopped on
+the varactor model and ran again in a second deck. The crossings took more CPU than the corners, because they
+carry up to seven cases, one retry, and eight to ten other simulations on the machine.
 
 ## Helper pump current
 
@@ -169,8 +193,41 @@ bench reads the top level's instance parameters, so it follows whichever value t
 
 ## CPU
 
-At typical the oscillator decks take about 60 s, the detector about 26 s, one divider trial about 10 s and the
-window, pump, filter, varactor and lock runs about 10 s. At fast the high mode's start at vcm + 0.13 V stops
-on the varactor model at 4.17 ps and runs again at 3.9 ps, and seven cases need seven varactor runs, which
-takes the bench to 146 s, above its share of 2 minutes. Each further divider trial adds about 10 s. The figures
-were measured while four to six other simulations shared the machine.
+The bench's CPU is the user time of its ngspice and Icarus runs as it prints it (cpu_s). Before these
+changes it spent about two thirds of it on the oscillator starts and a sixth on the detector run, so the cuts
+went there, and no row, case, corner or measurement was dropped:
+
+- The three vctrl starts run 3.0 ns instead of 4.2 ns, which the reading times above allow.
+- The top start runs at 3.9 ps from the start, so no corner reruns it in a second deck.
+- The detector run reads one turn of the sampling phase (eight cycles) instead of one and a half, and runs
+  with KLU, which made the deck 13% cheaper at typical with the same figures. It is 62.8 ns instead of 85 ns.
+- Every case's varactor load and the detector code's load come from one deck with an operating point and an
+  AC point each, instead of one deck a case and a second run of the detector code's. The loads agreed with
+  the separate runs to five digits at typical.
+
+KLU made the oscillator start slower (9.6 s against 6.5 s for one start at typical) and the divider trial no
+cheaper (7.4 s against 7.2 s), so those decks keep the default solver. A start from the running state of an
+earlier start (.ic on the ports, tails and varactor gates, as the loop bench does) settled no sooner than a
+start from rest, because the ports' common mode and the swing still recover over about 1 ns, so the starts
+keep their kick. Each deck costs about 0.2 s to read, so merging the remaining small decks would save little.
+The divider trial cannot be shorter, because its first output edge comes 47 input cycles in and the check needs
+three rising edges. The lock testbench (about 4 s) is left as it is.
+
+CPU in seconds by part, from the stage lines of each run's log. The runs before are of commit 0941a9e with one to
+eight other simulations on the machine's 8 cores, and the runs after of commit 6d352c9 with eight to ten, so the
+two can differ by some tens of percent from load alone. The CI run of commit 7fb2839 gave 171, 173 and 177 s.
+
+| part | typical, before | after | slow, before | after | fast, before | after |
+|---|---|---|---|---|---|---|
+| oscillator starts | 100 | 55 | 97 | 53 | 69 | 67 |
+| window and pump | 3 | 2 | 3 | 3 | 1 | 1 |
+| detector | 28 | 15 | 29 | 15 | 22 | 16 |
+| filter and varactor loads | 6 | 1 | 3 | 2 | 5 | 2 |
+| divider trials | 10 (one) | 8 (one) | 21 (two) | 18 (two) | 8 (one) | 9 (one) |
+| varactor at the detector code, lock testbench | 6 | 3 | 4 | 5 | 4 | 3 |
+| whole bench | 153 | 84 | 157 | 96 | 109 | 98 |
+
+With the planted fault the bench took 97, 88 and 86 s at typical, slow and fast (commit 6d352c9 with the patch,
+eight to ten other simulations). A run of the two versions side by side at typical, so under the same load
+(about ten simulations), gave 140 s before and 132 s for the first of these versions, which still reran the top
+start in a second deck at typical. The slow corner stays above 90 s because it needs two divider trials.
