@@ -665,8 +665,9 @@ def detector_gain(runner, band):
     the lock delay and the sampler's input amplitude, from the detector blocks alone."""
     f_in = DIVIDE * RATES[1] + DETECTOR_OFFSET
     t_ref = 1 / RATES[1]
-    # The falling reference edges sit 0.55 to 0.62 of a cycle into each cycle, and the run carries one
-    # more cycle than it reads, so the eight edges that it reads all lie inside it wherever they fall.
+    # The falling reference edges sat 0.56 to 0.61 of a cycle into each cycle at the corners and at slow
+    # and cold. The run carries one cycle more than it reads, so its eight edges lie inside it wherever
+    # they fall.
     stop = (DETECTOR_SETTLE + DETECTOR_CYCLES + 1.05) * t_ref
     pins = loop_bench.pin_levels(band)
     text = DETECTOR.format(

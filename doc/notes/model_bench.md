@@ -178,7 +178,8 @@ Against the crossings run of commit 7fb2839 with the earlier bench, the detector
 the worst bandwidth moved by at most 2.2% (5.12 against 5.01 MHz at fast, hot and low supply). The flat end of
 the Kvco moved most, 110 against 115 MHz/V at fast, hot and low supply and 67 against 64 MHz/V at fast with
 high passives, and the lowest bandwidths with it (2.54 against 2.63 and 2.07 against 1.97 MHz). Those cases
-land 120 to 130 mV above vcm, where the slope is small and a few tenths of a MHz in the reading move it most.
+land 120 to 130 mV above vcm, where the slope is smallest, so the same change in the fitted curve moves it
+most in relative terms.
 The bandwidth misses at fast, hot and low supply and at fast with high passives, and the phase margin misses
 at fast with high passives (54.6° in the case with 162 MHz/V), as before. The slow and cold crossing again
 holds the divider margin with nothing to spare. At slow with low passives code 15 of the high mode stopped on
