@@ -124,7 +124,7 @@ tail gate and the pump's degeneration unit at 84 µm, fitted to schematic runs o
 | filter R, C1, C2 (kΩ, pF, pF) | 16.3, 24.0, 1.27 | 19.5, 27.0, 1.44 | 13.6, 21.2, 1.11 |
 | window thresholds (mV) | -134.8, +135.2 | -128.9, +127.1 | -142.8, +141.8 |
 | helper pump current (µA) | 99.0 | 91.7 | 110.3 |
-| CPU (s) | 84 | 96 | 98 |
+| CPU (s), two runs | 84, 124 | 96, 129 | 98 |
 
 The phase margin row passes at every corner, and the bandwidth row misses at every corner. The settled Kvco
 is steep below vcm (174 MHz/V at typical and 209 at fast for codes landing about 130 mV below it) and flat
@@ -199,7 +199,7 @@ changes it spent about two thirds of it on the oscillator starts and a sixth on 
 went there, and no row, case, corner or measurement was dropped:
 
 - The three vctrl starts run 3.0 ns instead of 4.2 ns, which the reading times above allow.
-- The top start runs at 3.9 ps from the start, so no corner reruns it in a second deck.
+- The top start runs at 3.9 ps from the start, so none of the three corners reruns it in a second deck.
 - The detector run reads one turn of the sampling phase (eight cycles) instead of one and a half, and runs
   with KLU, which made the deck 13% cheaper at typical with the same figures. It is 62.8 ns instead of 85 ns.
 - Every case's varactor load and the detector code's load come from one deck with an operating point and an
@@ -214,21 +214,36 @@ keep their kick. Each deck costs about 0.2 s to read, so merging the remaining s
 The divider trial cannot be shorter, because its first output edge comes 47 input cycles in and the check needs
 three rising edges. The lock testbench (about 4 s) is left as it is.
 
-CPU in seconds by part, from the stage lines of each run's log. The runs before are of commit 0941a9e with one to
-eight other simulations on the machine's 8 cores, and the runs after of commit 6d352c9 with eight to ten, so the
-two can differ by some tens of percent from load alone. The CI run of commit 7fb2839 gave 171, 173 and 177 s.
+CPU in seconds by part, from the stage lines of two runs at typical started side by side, so under the same
+load (five to eight other simulations): commit 0941a9e before, commit 3cebf35 after.
 
-| part | typical, before | after | slow, before | after | fast, before | after |
-|---|---|---|---|---|---|---|
-| oscillator starts | 100 | 55 | 97 | 53 | 69 | 67 |
-| window and pump | 3 | 2 | 3 | 3 | 1 | 1 |
-| detector | 28 | 15 | 29 | 15 | 22 | 16 |
-| filter and varactor loads | 6 | 1 | 3 | 2 | 5 | 2 |
-| divider trials | 10 (one) | 8 (one) | 21 (two) | 18 (two) | 8 (one) | 9 (one) |
-| varactor at the detector code, lock testbench | 6 | 3 | 4 | 5 | 4 | 3 |
-| whole bench | 153 | 84 | 157 | 96 | 109 | 98 |
+| part | before | after |
+|---|---|---|
+| oscillator starts | 94 | 89 |
+| window and pump | 2 | 3 |
+| detector | 23 | 16 |
+| filter and varactor loads | 5 | 2 |
+| divider trial (one) | 8 | 10 |
+| varactor at the detector code, lock testbench | 4 | 3 |
+| whole bench | 136 | 123 |
 
-With the planted fault the bench took 97, 88 and 86 s at typical, slow and fast (commit 6d352c9 with the patch,
-eight to ten other simulations). A run of the two versions side by side at typical, so under the same load
-(about ten simulations), gave 140 s before and 132 s for the first of these versions, which still reran the top
-start in a second deck at typical. The slow corner stays above 90 s because it needs two divider trials.
+The same decks run again in pairs, before and after at the same time, took 51.7 and 43.2 s (high-mode
+oscillator starts), 9.7 and 9.7 s (low mode) and 19.1 and 13.4 s (detector). The changes therefore save about
+16% of the oscillator starts, 30% of the detector and most of the varactor runs, about 10 to 20% of the bench
+in all, which is less than the single runs below suggest.
+
+Single runs scatter by tens of percent with the load on the machine:
+
+| run | commit | typical | slow | fast |
+|---|---|---|---|---|
+| CI on a clean clone | 7fb2839 | 171 | 173 | 177 |
+| before, one to eight other simulations | 0941a9e | 153 | 157 | 109 |
+| after, eight to ten other simulations | 6d352c9 | 84 | 96 | 98 |
+| after, planted fault, eight to ten others | 6d352c9 | 97 | 88 | 86 |
+| after, repeat, seven to eight others | 3cebf35 | 124 | 129 | |
+
+The figures of commits 6d352c9 and 3cebf35 agree to every printed digit but the detector's sampler amplitude,
+which 3cebf35 reads over a longer run. The bench is therefore near its share of 120 s under load and not
+reliably at 90 s. The slow corner needs two divider trials and costs about 10 s more than the others. What is
+left is mostly the eight oscillator starts (on a quiet machine about 1 s each to read the deck and find the
+operating point, then about 2 s a simulated ns) and the detector run.
