@@ -11,6 +11,11 @@ from tobrin_meas.edges import frequency
 ROOT = Path(__file__).resolve().parent.parent
 CODE = 8
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
+# With the default trtol of 7 the truncation error estimate rejected 811 of the 3747 steps
+# tried in the first 10 ns of a deck and shortened many of the others, which cost 12288
+# Newton iterations where 8561 do at a steady 4 ps. At 20 every step of the oscillating
+# decks is 4 ps or ends on a breakpoint.
+TRTOL = 20
 # ngspice stopped with a 5e-24 s time step at a tails-on edge or a kick in some runs
 # and not in others, nothing in the circuit marking those times. Moving the edge by
 # a few ps, or starting the sampler clocks, moved or removed the failure, so a deck
@@ -46,22 +51,25 @@ HANDOVER = 0.9
 SETTLED = 0.98             # of the final tail current, within the wait
 
 # TIMING
-# A 300 fC kick at 0.3 ns brings the cores near full swing within 1 ns, so each window
-# opens 4 ns in. The window must hold four bins of the Blackman-Harris transform between
-# the carrier and the other-resonance band. The resonances lie 210 to 220 MHz apart,
-# and at the slow corner the band began 166 MHz from the carrier after a mode change,
-# which needs 24 ns.
+# A 300 fC kick at 0.3 ns brings the cores near full swing within 1 ns. By 3 ns the core
+# phase difference has settled and the output swing lies within 1 mV of its later value
+# at every corner, so each window opens there. The window must hold four bins of the
+# Blackman-Harris transform between the carrier and the other-resonance band. The
+# resonances lie 210 to 220 MHz apart, and at the slow corner the band began 166 MHz from
+# the carrier after a mode change, which needs 24 ns.
 T_KICK = 0.3e-9
 KICK = 2e-3                # A peak, 300 fC
 KICK_WIDTH = 300e-12
-SETTLE = 4e-9
+SETTLE = 3e-9
 WINDOW = 26e-9
 # After the window the tails go off, and the mode switches change 6.3 ns later, as the
-# logic's Switch state follows TailsOff. The cores must have died away by then.
+# logic's Switch state follows TailsOff. The cores must have died away by then. Nothing
+# after the switch edge is read, so the run ends just past it.
 T_OFF = SETTLE + WINDOW
 EN_EDGE = 200e-12
+SWITCH_EDGE = 50e-12
 T_SWITCH = T_OFF + 6.3e-9
-T_STOP = T_SWITCH + 1e-9
+T_STOP = T_SWITCH + 0.2e-9
 RESIDUAL = 0.5e-9          # swing read just before the switch
 RESIDUAL_LIMIT = 0.1       # V, differential peak to peak
 RATIO = 1.045              # mode ratio, used only when the two starts agree
@@ -168,11 +176,12 @@ ikick 0 p1 {kick}
 
 * The first direct iteration of the operating point can overflow cosh in the varactor
 * model, so the solution begins with gmin stepping.
-.options method=trap noopiter
+.options method=trap noopiter trtol={trtol}
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+save v(p1) v(p2) v(p3) v(p4) v(outp) v(outn) v(vcm) vddcore#branch
 tran {step} {stop} 0 {step}
 let vp1 = v(p1)
 let vp2 = v(p2)
@@ -331,8 +340,8 @@ def deck(env, first, start, step=STEP):
     text = TRANSIENT.format(
         first=first, common=common(env, start), clocks=clocks(env, SAMPLER_CLOCKED), high=high,
         mode_h=mode_h, mode_l=mode_l, t_switch=f"{T_SWITCH:.6g}",
-        t_switch_end=f"{T_SWITCH + 50e-12:.6g}", t_off=f"{T_OFF:.6g}",
-        t_off_end=f"{T_OFF + EN_EDGE:.6g}", kick=kick(), step=step,
+        t_switch_end=f"{T_SWITCH + SWITCH_EDGE:.6g}", t_off=f"{T_OFF:.6g}",
+        t_off_end=f"{T_OFF + EN_EDGE:.6g}", kick=kick(), step=step, trtol=TRTOL,
         stop=f"{T_STOP:.6g}", data=f"modes_{first}.txt")
     return write(env, f"modes_{first}", text)
 
@@ -404,9 +413,15 @@ def main():
     # TAILS
     # A start-up and a mode change begin alike: the logic's nine-cycle gap pulls the
     # filtered gate to vdd, as at rest. Each oscillating deck therefore stands for both.
+    cpu = {}
+    before = ngspice.children_cpu()
     figures, start = recover(env, "vco_mode")
-    tables = {first: run(lambda step, first=first: deck(env, first, start, step), "vco_mode")
-              for first in ("high", "low")}
+    cpu["tails"] = ngspice.children_cpu() - before
+    tables = {}
+    for first in ("high", "low"):
+        before = ngspice.children_cpu()
+        tables[first] = run(lambda step, first=first: deck(env, first, start, step), "vco_mode")
+        cpu[first] = ngspice.children_cpu() - before
 
     # SETTLED WINDOWS
     begin, end = SETTLE, T_OFF
@@ -445,6 +460,8 @@ def main():
     print(f"switch_residual_mvppd = {1e3 * residual:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+    for name, value in cpu.items():
+        print(f"{name}_cpu_s = {value:.1f}")
     print(f"cpu_s = {ngspice.children_cpu():.1f}")
     for mode, result in results.items():
         ngspice.log("vco_mode", f"{mode} mode: {result['frequency'] / 1e9:.4f} GHz, "
