@@ -13,14 +13,17 @@ CODE = 8
 STEP = 4e-12               # 50 steps a cycle at 5 GHz
 # With the default trtol of 7 the truncation error estimate rejected 811 of the 3747 steps
 # tried in the first 10 ns of a deck and shortened many of the others, which cost 12288
-# Newton iterations where 8561 do at a steady 4 ps. At 20 every step of the oscillating
-# decks is 4 ps or ends on a breakpoint.
+# Newton iterations where 8561 do at a steady 4 ps (trtol 20).
 TRTOL = 20
 # ngspice stopped with a 5e-24 s time step at a tails-on edge or a kick in some runs
 # and not in others, nothing in the circuit marking those times. Moving the edge by
 # a few ps, or starting the sampler clocks, moved or removed the failure, so a deck
 # that stops runs once more at this step.
 RETRY_STEP = 3.9e-12
+# With trtol 20, two of the eight mismatch samples at typical stopped 3 to 4 ns in on the
+# varactor's cosh overflow, at 4 ps and at 3.9 ps. A deck that stops therefore runs again
+# at trtol 10, and then at trtol 7 with the step and the retry step of the earlier bench.
+ATTEMPTS = ((STEP, TRTOL), (STEP, 10), (STEP, 7), (RETRY_STEP, 7))
 # The sampler clocks run at 160 MHz as in operation, or are held with the main
 # sampler tracking.
 SAMPLER_CLOCKED = True
@@ -333,7 +336,7 @@ def tails(table, vdd, names=("startup", "change")):
     return figures, state
 
 
-def deck(env, first, start, step=STEP):
+def deck(env, first, start, step=STEP, trtol=TRTOL):
     vdd = float(env["VDD"])
     high = f"{vdd / 1e3:g}"
     mode_h, mode_l = (high, 0) if first == "high" else (0, high)
@@ -341,20 +344,23 @@ def deck(env, first, start, step=STEP):
         first=first, common=common(env, start), clocks=clocks(env, SAMPLER_CLOCKED), high=high,
         mode_h=mode_h, mode_l=mode_l, t_switch=f"{T_SWITCH:.6g}",
         t_switch_end=f"{T_SWITCH + SWITCH_EDGE:.6g}", t_off=f"{T_OFF:.6g}",
-        t_off_end=f"{T_OFF + EN_EDGE:.6g}", kick=kick(), step=step, trtol=TRTOL,
+        t_off_end=f"{T_OFF + EN_EDGE:.6g}", kick=kick(), step=step, trtol=trtol,
         stop=f"{T_STOP:.6g}", data=f"modes_{first}.txt")
     return write(env, f"modes_{first}", text)
 
 
-def run(build, bench):
-    """Table of the deck that build(step) writes, run once more at RETRY_STEP if ngspice stops."""
-    path = build(STEP)
-    try:
-        return ngspice.finish(path, ngspice.start(path, bench), bench)
-    except SystemExit as stop:
-        ngspice.log(bench, f"{str(stop).split(': ', 1)[-1]}, so it runs again at {RETRY_STEP * 1e12:g} ps")
-    path = build(RETRY_STEP)
-    return ngspice.finish(path, ngspice.start(path, bench), bench)
+def run(build, bench, attempts=((STEP,), (RETRY_STEP,))):
+    """Table of the deck that build(*attempt) writes, with the next attempt whenever ngspice stops."""
+    for index, attempt in enumerate(attempts):
+        path = build(*attempt)
+        try:
+            return ngspice.finish(path, ngspice.start(path, bench), bench)
+        except SystemExit as stop:
+            if index == len(attempts) - 1:
+                raise
+            following = attempts[index + 1]
+            settings = f"{following[0] * 1e12:g} ps" + (f", trtol {following[1]:g}" if len(following) > 1 else "")
+            ngspice.log(bench, f"{str(stop).split(': ', 1)[-1]}, so it runs again at {settings}")
 
 
 def recover(env, bench, names=("startup", "change")):
@@ -420,7 +426,8 @@ def main():
     tables = {}
     for first in ("high", "low"):
         before = ngspice.children_cpu()
-        tables[first] = run(lambda step, first=first: deck(env, first, start, step), "vco_mode")
+        tables[first] = run(lambda step, trtol, first=first: deck(env, first, start, step, trtol),
+                            "vco_mode", ATTEMPTS)
         cpu[first] = ngspice.children_cpu() - before
 
     # SETTLED WINDOWS

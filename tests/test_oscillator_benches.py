@@ -170,3 +170,77 @@ def test_mode_change_fails_on_missing_figures():
         vco_mode.mode_change(1, 1, float("nan"), 0.01)
     with pytest.raises(ValueError):
         vco_mode.mode_change(1, 1, 100.0, float("nan"))
+
+
+# MODE DECKS
+
+def mode_deck_text(tmp_path, first):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias biasen ibias ibcml ibpump ibfll ibbuf ibssa ibssb vdd vss\n.ends bias\n")
+    env = {"HEADER": str(tmp_path / "header.spice"), "NETLIST": str(netlist), "DIR": str(tmp_path),
+           "VDD": "1.8", "CORNER": "typical"}
+    return vco_mode.deck(env, first, None).read_text()
+
+
+@pytest.mark.parametrize("first", ["high", "low"])
+def test_mode_deck_saves_every_vector_it_writes(tmp_path, first):
+    import re
+    text = mode_deck_text(tmp_path, first)
+    saved = set(re.search(r"^save (.+)$", text, re.MULTILINE).group(1).split())
+    used = re.findall(r"^let \w+ = (.+)$", text, re.MULTILINE)
+    assert len(used) == 7
+    for expression in used:
+        for kind, node in re.findall(r"\b([vi])\((\w+)\)", expression):
+            assert (f"v({node})" if kind == "v" else f"{node}#branch") in saved
+
+
+def test_mode_deck_runs_at_a_steady_step_to_the_switch(tmp_path):
+    import re
+    text = mode_deck_text(tmp_path, "high")
+    assert f"trtol={vco_mode.TRTOL}" in text
+    step, stop = (float(value) for value in re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.MULTILINE).group(1, 2))
+    assert step == vco_mode.STEP
+    assert vco_mode.T_SWITCH + vco_mode.SWITCH_EDGE < stop <= vco_mode.T_SWITCH + 0.5e-9
+    assert "imodeh 0 mode_h pwl(0 0.0018 " in text
+
+
+def test_mode_window_resolves_the_other_resonance():
+    assert vco_mode.SETTLE > vco_mode.T_KICK + vco_mode.KICK_WIDTH
+    assert vco_mode.WINDOW * 166e6 >= 4
+    assert vco_mode.T_SWITCH - vco_mode.RESIDUAL > vco_mode.T_OFF + vco_mode.EN_EDGE
+
+
+def fake_ngspice(monkeypatch, failures):
+    calls = []
+
+    def finish(path, process, bench):
+        calls.append(path)
+        if len(calls) <= failures:
+            raise SystemExit(f"{bench} bench: {path} stopped: Error: 29050.4 out of range for cosh")
+        return {"deck": path}
+
+    monkeypatch.setattr(vco_mode.ngspice, "start", lambda path, bench: None)
+    monkeypatch.setattr(vco_mode.ngspice, "finish", finish)
+    monkeypatch.setattr(vco_mode.ngspice, "log", lambda bench, message: None)
+    return calls
+
+
+def test_run_moves_to_the_next_attempt_when_ngspice_stops(monkeypatch):
+    calls = fake_ngspice(monkeypatch, failures=2)
+    table = vco_mode.run(lambda step, trtol: (step, trtol), "vco_mode", vco_mode.ATTEMPTS)
+    assert table == {"deck": vco_mode.ATTEMPTS[2]}
+    assert calls == list(vco_mode.ATTEMPTS[:3])
+
+
+def test_run_fails_when_every_attempt_stops(monkeypatch):
+    fake_ngspice(monkeypatch, failures=len(vco_mode.ATTEMPTS))
+    with pytest.raises(SystemExit):
+        vco_mode.run(lambda step, trtol: (step, trtol), "vco_mode", vco_mode.ATTEMPTS)
+
+
+def test_run_keeps_the_step_only_builders(monkeypatch):
+    calls = fake_ngspice(monkeypatch, failures=1)
+    assert vco_mode.run(lambda step: step, "vco_start") == {"deck": vco_mode.RETRY_STEP}
+    assert calls == [vco_mode.STEP, vco_mode.RETRY_STEP]
+    assert vco_mode.ATTEMPTS[0] == (vco_mode.STEP, vco_mode.TRTOL)
+    assert vco_mode.ATTEMPTS[-1] == (vco_mode.RETRY_STEP, 7)
