@@ -55,7 +55,7 @@ SETTLED = 0.98             # of the final tail current, within the wait
 
 # TIMING
 # A 300 fC kick at 0.3 ns brings the cores near full swing within 1 ns. By 3 ns the core
-# phase difference has settled and the output swing lies within 1 mV of its later value
+# phase difference has settled and the output swing lies within 0.3% of its later value
 # at every corner, so each window opens there. The window must hold four bins of the
 # Blackman-Harris transform between the carrier and the other-resonance band. The
 # resonances lie 210 to 220 MHz apart, and at the slow corner the band began 166 MHz from
