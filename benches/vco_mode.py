@@ -20,9 +20,9 @@ TRTOL = 20
 # a few ps, or starting the sampler clocks, moved or removed the failure, so a deck
 # that stops runs once more at this step.
 RETRY_STEP = 3.9e-12
-# With trtol 20, two of the eight mismatch samples at typical stopped 3 to 4 ns in on the
-# varactor's cosh overflow, at 4 ps and at 3.9 ps. A deck that stops therefore runs again
-# at trtol 10, and then at trtol 7 with the step and the retry step of the earlier bench.
+# At trtol 20 some mismatch samples at typical stopped 3 to 4 ns in on the varactor's cosh
+# overflow, at 4 ps and at 3.9 ps alike. A deck that stops therefore runs again at trtol
+# 10, and then at trtol 7 with the step and the retry step of the earlier bench.
 ATTEMPTS = ((STEP, TRTOL), (STEP, 10), (STEP, 7), (RETRY_STEP, 7))
 # The sampler clocks run at 160 MHz as in operation, or are held with the main
 # sampler tracking.
