@@ -4,40 +4,42 @@ from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import ngspice, plots, vco
-from tobrin_meas.edges import frequency
+from tobrin_meas import ngspice, plots, vco, waves
+from tobrin_meas.tuning import edge_frequency, stop_time
 
 import vco_mode
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
 VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
-STEP = 4e-12               # 50 steps a cycle at 5 GHz
-# At fast the vcm + 0.4 V decks stopped on the varactor model's cosh overflow at a bit
-# edge, at every step from 3.8 to 4.1 ps. At 2 ps they run, and their frequencies agree
-# with the 4 ps figures within 3 MHz up to the stop. A deck that stops therefore runs
-# again at 2 ps. Trap damping (xmu = 0.4) also ran, but moved the frequency by 48 MHz.
-RETRIES = ((2e-12, 200e-12),)
 EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 
+# TIME STEP
+# Left to its truncation-error control, trap cut the 4 ps ceiling to about 3 ps in the running
+# cores and rejected one step in four. The step is therefore held at 3 ps (66 steps a cycle at
+# 5.06 GHz), which cost 0.78 of the CPU and read 1 MHz higher. Held at 4 ps, the vcm + 0.4 V decks
+# stopped on the varactor model's cosh overflow at typical and fast, in the middle of a dwell.
+STEP = 3e-12
+TRTOL = 1000               # puts the truncation-error step far above STEP
+# A deck that stops runs again from the code that was under way, after a start of its own, at a
+# finer step. The codes measured before the stop stand.
+RETRY_STEPS = (2e-12, 2e-12)
+
 # RANGE DECKS
 # The decks start from the operating point with the tails settled, as at the end of the
-# logic's wait, and a 300 fC kick brings the cores within 2 MHz of their frequency in
-# 2 ns. The codes run upward, because a bit that turns off leaves its bank nodes to rise
+# logic's wait, and a 300 fC kick brings the cores within 1 MHz of their frequency 2.1 ns in.
+# The codes run upward, because a bit that turns off leaves its bank nodes to rise
 # through 51 kOhm, and at fast the vcm + 0.4 V decks then stopped on the varactor
-# model's overflow at every retry.
-RANGE_START = 2e-9
-DWELL = 1.3e-9             # one code
-RANGE_MEASURE = 0.75e-9    # last part of each dwell, three periods at the lowest frequency
-
-# KVCO DECK
-# Run by the spur bench for the oscillator's gain at its corner.
-KVCO_STEPS = [-0.2, -0.133, 0.0, 0.133, 0.2]
-KVCO_CODE = 8
-START = 12e-9
-KVCO_DWELL = 5e-9          # one vctrl step at code 8
-MEASURE = 1.5e-9           # last part of each dwell
+# model's overflow at every retry. A code settles to within 1 MHz 0.5 ns after its bit edges
+# begin, except where three or four bits change (codes 4, 8 and 12), which take 0.7 ns.
+RANGE_START = 1.6e-9
+KICK_AT = 0.3e-9
+KICK_PEAK = 2e-3           # A, 300 fC in 300 ps
+KICK_WIDTH = 300e-12
+DWELL = 1.0e-9
+LONG_DWELL = 1.2e-9
+RANGE_MEASURE = 0.5e-9     # last part of each dwell, two periods at 4.0 GHz with both edges
 WINDOW = (4.65e9, 4.88e9)
 
 DECK = """\
@@ -82,7 +84,7 @@ ikick 0 p1 {kick}
 
 * The first direct iteration of the operating point can overflow cosh in the varactor
 * model, so the solution begins with gmin stepping.
-.options method=trap noopiter
+.options method=trap noopiter trtol={trtol}
 .control
 set num_threads=1
 set wr_vecnames
@@ -100,33 +102,37 @@ quit
 """
 
 
+def dwell(previous, code):
+    """Dwell of a code reached from previous (None after the start)."""
+    if previous is not None and bin(previous ^ code).count("1") > 2:
+        return LONG_DWELL
+    return DWELL
 
 
-def schedule(kind):
+def schedule(kind, codes=range(CODES)):
     """(code, vctrl offset, dwell) of every dwell of one deck, in order.
 
-    Each vctrl end and the Kvco steps run as decks of their own, because a joint
-    step of code and vctrl stopped ngspice with a cosh overflow in the varactor
-    model. The Kvco steps dwell longer, because a vctrl step reaches the
-    varactor gates through their 4 ns bias time constant.
+    Each vctrl end runs as a deck of its own, because a joint step of code and
+    vctrl stopped ngspice with a cosh overflow in the varactor model, and a vctrl
+    step reaches the varactor gates through their 4 ns bias time constant.
     """
-    if kind == "kvco":
-        return [(KVCO_CODE, offset, KVCO_DWELL) for offset in KVCO_STEPS]
     offset = -VCTRL_SWING if kind == "low" else VCTRL_SWING
-    return [(code, offset, DWELL) for code in range(CODES)]
+    codes = list(codes)
+    return [(code, offset, dwell(codes[index - 1] if index else None, code))
+            for index, code in enumerate(codes)]
 
 
-def starts(steps, kind):
+def starts(steps):
     """Start time of every dwell, and the end of the last."""
-    times = [START if kind == "kvco" else RANGE_START]
+    times = [RANGE_START]
     for step in steps:
         times.append(times[-1] + step[2])
     return times
 
 
-def pwl(steps, kind, levels, edge):
+def pwl(steps, levels, edge):
     """PWL text that holds each level for its dwell, with transitions edge long."""
-    times = starts(steps, kind)
+    times = starts(steps)
     points = [f"0 {levels[0]:g}"]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
@@ -135,57 +141,80 @@ def pwl(steps, kind, levels, edge):
     return " ".join(points)
 
 
-def deck(env, mode, kind, step=STEP, edge=None):
+def deck(env, mode, kind, steps, step=STEP, name=None):
     vdd = float(env["VDD"])
-    steps = schedule(kind)
     bits = []
     for bit in range(4):
         levels = [vdd * ((code >> bit) & 1) for code, _, _ in steps]
-        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(steps, kind, levels, edge or EDGE)})")
+        bits.append(f"vb{bit} b{bit}0 0 pwl({pwl(steps, levels, EDGE)})")
         bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
-    name = f"tuning_{mode}_{kind}"
+    name = name or f"tuning_{mode}_{kind}"
     text = DECK.format(
         title=f"{mode} mode, {kind}", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
         vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
-        bias=vco_mode.bias(env), kick=vco_mode.kick(), bits="\n".join(bits),
-        vctrl_pwl=pwl(steps, kind, [offset for _, offset, _ in steps], RAMP), step=step,
-        stop=starts(steps, kind)[-1], data=name + ".txt")
+        bias=vco_mode.bias(env), kick=vco_mode.kick((KICK_AT,), KICK_PEAK, KICK_WIDTH), bits="\n".join(bits),
+        vctrl_pwl=pwl(steps, [offset for _, offset, _ in steps], RAMP), step=step,
+        trtol=TRTOL, stop=starts(steps)[-1], data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
 
 
+def measure(table, steps, stop=None):
+    """{code: (frequency, differential peak-to-peak amplitude)} of every dwell that ends by stop."""
+    t, vd = table["time"], table["vd"]
+    results = {}
+    times = starts(steps)
+    for index, (code, _, _) in enumerate(steps):
+        begin, end = times[index + 1] - RANGE_MEASURE, times[index + 1]
+        if stop is not None and end > stop:
+            break
+        inside = (t >= begin) & (t <= end)
+        results[code] = (edge_frequency(t, vd, begin, end), np.ptp(vd[inside]))
+    return results
+
+
+def stopped_part(path, steps):
+    """Results of the dwells that a stopped deck finished, from its table and its log.
+
+    The last code always runs again, so a retry is never empty.
+    """
+    log = path.with_suffix(".log")
+    stop = stop_time(log.read_text(errors="replace")) if log.is_file() else None
+    if stop is None:
+        return {}
+    try:
+        return measure(waves.read_table(path.with_suffix(".txt")), steps[:-1], stop)
+    except ValueError:
+        return {}
 
 
 def run(env, mode, kind):
-    """Table of one deck, run again with each of RETRIES while ngspice stops."""
-    path = deck(env, mode, kind)
-    for retry in RETRIES + (None,):
+    """{code: (frequency, amplitude)} of one vctrl end and the table of its last deck.
+
+    A deck that stops runs again, from the code under way, at each of RETRY_STEPS in turn.
+    """
+    results = {}
+    codes = list(range(CODES))
+    for attempt, step in enumerate((STEP,) + RETRY_STEPS):
+        steps = schedule(kind, codes)
+        name = f"tuning_{mode}_{kind}" + (f"_from{codes[0]}" if attempt else "")
+        path = deck(env, mode, kind, steps, step, name)
+        before = ngspice.children_cpu()
         try:
-            return ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
+            table = ngspice.finish(path, ngspice.start(path, "tuning"), "tuning")
         except SystemExit as stop:
-            if retry is None:
+            ngspice.log("tuning", f"{path.name} {ngspice.children_cpu() - before:.1f} s CPU")
+            if attempt == len(RETRY_STEPS):
                 raise
-            ngspice.log("tuning", f"{str(stop).split(': ', 1)[-1]}, so it runs again at "
-                        f"{retry[0] * 1e12:g} ps with {retry[1] * 1e12:g} ps bit edges")
-        path = deck(env, mode, kind, *retry)
-
-
-def measure(table, kind):
-    """Frequency and differential peak-to-peak amplitude for every dwell, in code order
-    for the range decks."""
-    t, vd = table["time"], table["vd"]
-    results = []
-    times = starts(schedule(kind), kind)
-    length = MEASURE if kind == "kvco" else RANGE_MEASURE
-    for index in range(len(times) - 1):
-        begin, end = times[index + 1] - length, times[index + 1]
-        inside = (t >= begin) & (t <= end)
-        results.append((frequency(t, vd, 0.0, begin, end), np.ptp(vd[inside])))
-    if kind == "kvco":
-        return results
-    codes = [code for code, _, _ in schedule(kind)]
-    return [result for _, result in sorted(zip(codes, results))]
+            results.update(stopped_part(path, steps))
+            codes = [code for code in codes if code not in results]
+            ngspice.log("tuning", f"{str(stop).split(': ', 1)[-1]}, so codes {codes[0]} to "
+                        f"{codes[-1]} run again at {RETRY_STEPS[attempt] * 1e12:g} ps")
+            continue
+        ngspice.log("tuning", f"{path.name} {ngspice.children_cpu() - before:.1f} s CPU")
+        results.update(measure(table, steps))
+        return [results[code] for code in range(CODES)], table
 
 
 def plot(path, tuning):
@@ -213,8 +242,9 @@ def main():
     modes = ("high", "low")
     kinds = ("low", "high")
     jobs = [(mode, kind) for mode in modes for kind in kinds]
-    tables = [run(env, mode, kind) for mode, kind in jobs]
-    results = {job: measure(table, job[1]) for job, table in zip(jobs, tables)}
+    runs = [run(env, mode, kind) for mode, kind in jobs]
+    results = {job: result for job, (result, _) in zip(jobs, runs)}
+    tables = [table for _, table in runs]
     tuning = {mode: results[(mode, "low")] + results[(mode, "high")] for mode in modes}
 
     # RANGE AND OVERLAP

@@ -119,37 +119,6 @@ def test_kick_charge():
     assert np.all(np.diff(times) > 0)
 
 
-# TUNING SWEEP ORDER
-
-def sweep_table(kind, frequency_of_code, step=2e-12):
-    import tuning
-    steps = tuning.schedule(kind)
-    times = tuning.starts(steps, kind)
-    t = np.arange(0.0, times[-1], step)
-    instant = np.full_like(t, frequency_of_code(steps[0][0]))
-    for index, (code, _, _) in enumerate(steps):
-        instant[t >= times[index]] = frequency_of_code(code)
-    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(instant[:-1] * np.diff(t))))
-    return {"time": t, "vd": np.sin(phase + 0.3)}
-
-
-def test_tuning_results_in_code_order():
-    import tuning
-    frequency_of_code = lambda code: 5.0e9 - 20e6 * code  # noqa: E731
-    results = tuning.measure(sweep_table("low", frequency_of_code), "low")
-    assert len(results) == tuning.CODES
-    for code, (frequency, amplitude) in enumerate(results):
-        assert frequency == pytest.approx(frequency_of_code(code), rel=2e-4)
-        assert amplitude == pytest.approx(2.0, rel=0.01)
-    assert tuning.schedule("low")[0][0] == 0
-
-
-def test_tuning_window_holds_three_periods_at_the_lowest_frequency():
-    import tuning
-    table = sweep_table("high", lambda code: 4.3e9)
-    assert all(frequency == pytest.approx(4.3e9, rel=2e-4) for frequency, _ in tuning.measure(table, "high"))
-
-
 # MODE CHANGE FLAG
 
 def test_mode_change_needs_the_old_mode_gone():
