@@ -15,24 +15,26 @@ VCTRL_SWING = 0.4          # vctrl ends at vcm -+ 0.4 V
 EDGE = 200e-12             # bank bits. 50 ps edges stopped ngspice at typical (timestep too small)
 RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 
-# TIME STEP
+# TIME STEP AND SOLVER
 # Left to its truncation-error control, trap cut the 4 ps ceiling to about 3 ps in the running
 # cores and rejected one step in four. The step is therefore held at 3 ps (66 steps a cycle at
-# 5.06 GHz), which cost 0.78 of the CPU and read 1 MHz higher. Held at 4 ps, the vcm + 0.4 V decks
-# stopped on the varactor model's cosh overflow at typical and fast, in the middle of a dwell.
+# 5.06 GHz) through a large trtol. Held at 3.5 or 4 ps, the vcm + 0.4 V decks stopped on the
+# varactor model's cosh overflow in the middle of a dwell. KLU gave the same frequencies to
+# 0.01 MHz with about 14% less CPU.
 STEP = 3e-12
-TRTOL = 1000               # puts the truncation-error step far above STEP
-# A deck that stops runs again from the code that was under way, after a start of its own, at a
-# finer step. The codes measured before the stop stand.
+TRTOL = 1000
+# A deck that stops runs again from the code that was under way, after a start of its own, at
+# 2 ps and with the default solver. The codes measured before the stop stand.
 RETRY_STEPS = (2e-12, 2e-12)
 
 # RANGE DECKS
 # The decks start from the operating point with the tails settled, as at the end of the
-# logic's wait, and a 300 fC kick brings the cores within 1 MHz of their frequency 2.1 ns in.
+# logic's wait, and a 300 fC kick brings the cores within 1 MHz of their frequency 2 ns in.
 # The codes run upward, because a bit that turns off leaves its bank nodes to rise
 # through 51 kOhm, and at fast the vcm + 0.4 V decks then stopped on the varactor
-# model's overflow at every retry. A code settles to within 1 MHz 0.5 ns after its bit edges
-# begin, except where three or four bits change (codes 4, 8 and 12), which take 0.7 ns.
+# model's overflow at every retry. Read from 0.5 ns after its bit edges begin, a code lies
+# within 1.1 MHz of its value after 3 ns. Where three or four bits change (codes 4, 8 and 12)
+# that takes 0.7 ns.
 RANGE_START = 1.6e-9
 KICK_AT = 0.3e-9
 KICK_PEAK = 2e-3           # A, 300 fC in 300 ps
@@ -84,11 +86,12 @@ ikick 0 p1 {kick}
 
 * The first direct iteration of the operating point can overflow cosh in the varactor
 * model, so the solution begins with gmin stepping.
-.options method=trap noopiter trtol={trtol}
+.options method=trap noopiter trtol={trtol}{solver}
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+save p1 p3 vcm vddcore#branch
 tran {step} {stop} 0 {step}
 let vd = v(p1) - v(p3)
 let vcm_out = v(vcm)
@@ -154,7 +157,7 @@ def deck(env, mode, kind, steps, step=STEP, name=None):
         vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
         bias=vco_mode.bias(env), kick=vco_mode.kick((KICK_AT,), KICK_PEAK, KICK_WIDTH), bits="\n".join(bits),
         vctrl_pwl=pwl(steps, [offset for _, offset, _ in steps], RAMP), step=step,
-        trtol=TRTOL, stop=starts(steps)[-1], data=name + ".txt")
+        trtol=TRTOL, solver=" klu" if step == STEP else "", stop=starts(steps)[-1], data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path

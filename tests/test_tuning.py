@@ -182,7 +182,10 @@ def test_run_resumes_from_the_code_under_way(bench):
     monkeypatch.stops = [ends[5] + 0.2e-9]
     results, table = tuning.run(env, "high", "high")
     assert decks == ["tuning_high_high.sp", "tuning_high_high_from6.sp"]
-    assert "tran 2e-12" in (Path(env["DIR"]) / "tuning_high_high_from6.sp").read_text()
+    first = (Path(env["DIR"]) / "tuning_high_high.sp").read_text()
+    retry = (Path(env["DIR"]) / "tuning_high_high_from6.sp").read_text()
+    assert "tran 3e-12" in first and " klu" in first
+    assert "tran 2e-12" in retry and " klu" not in retry
     assert [frequency for frequency, _ in results] == pytest.approx(
         [frequency_of_code(code) for code in range(16)], rel=2e-4)
 
