@@ -20,11 +20,13 @@ RAMP = 1e-9                # vctrl, far faster than the loop filter allows
 # cores and rejected one step in four. The step is therefore held at 3 ps (66 steps a cycle at
 # 5.06 GHz) through a large trtol. Held at 3.5 or 4 ps, the vcm + 0.4 V decks stopped on the
 # varactor model's cosh overflow in the middle of a dwell. KLU gave the same frequencies to
-# 0.01 MHz with about 14% less CPU.
+# 0.01 MHz with about 14% less CPU, and vntol = 10 uV with abstol = 0.1 nA saved 7% of the
+# Newton iterations and moved no frequency by 0.1 MHz.
 STEP = 3e-12
 TRTOL = 1000
+SOLVER = "vntol=1e-5 abstol=1e-10 klu"
 # A deck that stops runs again from the code that was under way, after a start of its own, at
-# 2 ps and with the default solver. The codes measured before the stop stand.
+# 2 ps with the default solver and tolerances. The codes measured before the stop stand.
 RETRY_STEPS = (2e-12, 2e-12)
 
 # RANGE DECKS
@@ -32,14 +34,14 @@ RETRY_STEPS = (2e-12, 2e-12)
 # logic's wait, and a 300 fC kick brings the cores within 1 MHz of their frequency 2 ns in.
 # The codes run upward, because a bit that turns off leaves its bank nodes to rise
 # through 51 kOhm, and at fast the vcm + 0.4 V decks then stopped on the varactor
-# model's overflow at every retry. Read from 0.5 ns after its bit edges begin, a code lies
-# within 1.1 MHz of its value after 3 ns. Where three or four bits change (codes 4, 8 and 12)
+# model's overflow at every retry. Read from 0.45 ns after its bit edges begin, a code lies
+# within 1.3 MHz of its value after 3 ns. Where three or four bits change (codes 4, 8 and 12)
 # that takes 0.7 ns.
 RANGE_START = 1.6e-9
 KICK_AT = 0.3e-9
 KICK_PEAK = 2e-3           # A, 300 fC in 300 ps
 KICK_WIDTH = 300e-12
-DWELL = 1.0e-9
+DWELL = 0.95e-9
 LONG_DWELL = 1.2e-9
 RANGE_MEASURE = 0.5e-9     # last part of each dwell, two periods at 4.0 GHz with both edges
 WINDOW = (4.65e9, 4.88e9)
@@ -86,7 +88,7 @@ ikick 0 p1 {kick}
 
 * The first direct iteration of the operating point can overflow cosh in the varactor
 * model, so the solution begins with gmin stepping.
-.options method=trap noopiter trtol={trtol}{solver}
+.options method=trap noopiter trtol={trtol} {solver}
 .control
 set num_threads=1
 set wr_vecnames
@@ -155,9 +157,10 @@ def deck(env, mode, kind, steps, step=STEP, name=None):
     text = DECK.format(
         title=f"{mode} mode, {kind}", header=env["HEADER"], netlist=env["NETLIST"], root=ROOT,
         vdd=vdd, mode_h=vdd if mode == "high" else 0, mode_l=0 if mode == "high" else vdd,
-        bias=vco_mode.bias(env), kick=vco_mode.kick((KICK_AT,), KICK_PEAK, KICK_WIDTH), bits="\n".join(bits),
-        vctrl_pwl=pwl(steps, [offset for _, offset, _ in steps], RAMP), step=step,
-        trtol=TRTOL, solver=" klu" if step == STEP else "", stop=starts(steps)[-1], data=name + ".txt")
+        bias=vco_mode.bias(env), kick=vco_mode.kick((KICK_AT,), KICK_PEAK, KICK_WIDTH),
+        bits="\n".join(bits),
+        vctrl_pwl=pwl(steps, [offset for _, offset, _ in steps], RAMP), step=step, trtol=TRTOL,
+        solver=SOLVER if step == STEP else "", stop=f"{starts(steps)[-1]:.6g}", data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
