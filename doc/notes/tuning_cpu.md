@@ -64,6 +64,6 @@ For the dwell we held every code for 3 ns in the typical low-mode deck at vcm - 
 
 The old bench's other runs met a lighter load than the new bench's. Started together, the new bench took 0.68, 0.71 and 0.48 of the old bench's CPU at typical, slow and fast, and the typical high-mode deck at vcm + 0.4 V alone took 48 s against 92 s, with 18,946 Newton iterations against 30,216. A deck of the new bench took 30 to 61 s of CPU over these runs.
 
-Every code moved by -2.1 to +3.6 MHz over the three corners, and the rows keep their margins. At fast the old vcm + 0.4 V figures came from its 2 ps reruns, which read 1 to 2 MHz higher than a 3 ps run, so the fast overlap and span fell by 3.0 and 2.4 MHz. The largest step rose by 1.2 MHz at typical, from code 7 to code 8 in the high mode, because code 8 is now read after it has settled. No deck stopped in these runs, so the retry did not run. A deck held at 2 ps with Sparse 1.3, as a retry runs, ran the fast high-mode deck at vcm + 0.4 V through (74 s).
+Every code moved by -2.1 to +3.6 MHz over the three corners, and the rows keep their margins. At fast the old vcm + 0.4 V figures came from its 2 ps reruns, which read 1 to 2 MHz higher than a 3 ps run, so the fast overlap and span fell by 3.0 and 2.4 MHz. The largest step rose by 1.2 MHz at typical, from code 7 to code 8 in the high mode, because code 8 is now read after it has settled. No deck stopped in these runs, so the retry did not run. A deck held at 2 ps with Sparse 1.3, as a retry runs, ran the fast high-mode deck at vcm + 0.4 V through (74 s) and read every code 1.2 to 1.9 MHz higher than at 3 ps, so the codes after a stop would read that much higher.
 
 The bench reports no Kvco. Its Kvco deck was taken out in commit 42e4c95, and the spur and model benches read the oscillator's gain at their own codes.
