@@ -22,7 +22,8 @@ and code 15 reached from code 0 read 9 MHz above code 15 from a start.
 The model bench now starts the oscillator afresh for every point of its fit, one ngspice deck a mode with one
 transient a point. The operating point of each start puts the varactor gates and the bank nodes on their
 bias, so nothing recovers from a step. The frequency is read over the last 0.9 ns of 2.7 ns at a bank point
-and of 4.2 ns at a vctrl point. The start itself leaves the frequency up to 2 MHz off its settled value away
+and, in the first version of the bench, of 4.2 ns at a vctrl point. The vctrl points now run 3.0 ns and are read
+over 2.1 to 3.0 ns (doc/notes/model_bench.md). The start itself leaves the frequency up to 2 MHz off its settled value away
 from vcm, which decays within about 4 ns, so the vctrl points take the longer start.
 
 We checked the reading against runs that hold each vctrl value for 20 ns (typical) and 25 ns (slow), high

@@ -18,6 +18,6 @@ Trap damping lets the deck through, but its numerical loss lowers the swing and 
 
 ## Fix
 
-A tuning deck that stops now runs again at 2 ps with the same 200 ps bit edges. The earlier retries at 3.9 ps and with 400 ps edges are gone, because none of them ran at fast. Only decks that stop pay for the finer step.
+A tuning deck that stopped was first run again whole at 2 ps with the same 200 ps bit edges. The bench now holds its step at 3 ps, where no deck stopped at the three corners, and a deck that stops resumes from the code under way at 2 ps (doc/notes/tuning_cpu.md). The earlier retries at 3.9 ps and with 400 ps edges are gone, because none of them ran at fast. Only decks that stop pay for the finer step.
 
 We have not shown why the 4 ps step fails at this corner only. The large swing at fast is the likely reason, because the varactor gate then swings furthest across the steep part of its curve within one step, but no run with a reduced swing was made.
