@@ -26,6 +26,10 @@ F_REF = 160e6
 T_REF = 1 / F_REF
 F_VCO = 30 * F_REF
 STEP = 1 / (50 * F_VCO)
+# The sweep and the settling run drive the ports from the behavioural oscillator, whose phase is an
+# integrator node and whose sine is exact at every time point, so no tank is read by the trapezoidal
+# rule there and 25 steps a cycle hold their figures (loop CPU note).
+BEHAVIOURAL_STEP = 2 * STEP
 LOGIC_MW = 0.5  # control logic estimate until it is synthesised
 GAIN = "10"  # pump gain code g1 g0, the register default
 REF_AMPLITUDE = 0.4  # crystal-derived sine, V peak at the source
@@ -516,10 +520,16 @@ def detector_sweep(runner, band):
     first = SWEEP_SETTLE * T_REF + SQUARER_DELAY
     text = behavioural_deck(runner, SWEEP, band, f_nominal=f_in, f0=f_in, f1=0.0, f2=0.0, theta=0.0,
                             divider_phase=loop.divider_phase(first, DIVIDER_OFFSET, f_in, 0.0, 30),
-                            vctrl=f"{band['vctrl']:.4f}", stop=f"{stop:.6g}")
-    table = runner.run("sweep", text)
+                            vctrl=f"{band['vctrl']:.4f}", stop=f"{stop:.6g}", step=f"{BEHAVIOURAL_STEP:.6g}")
+    return sweep_figures(runner.run("sweep", text), runner.vdd, band["kvco"])
+
+
+def sweep_figures(table, vdd, kvco):
+    """Lock point, held slope, detector gain and lags of a detector sweep's table."""
+    f_in = F_VCO + SWEEP_OFFSET
+    stop = (SWEEP_SETTLE + SWEEP_CYCLES + 0.2) * T_REF
     t, clock = table["time"], table["clock"]
-    level_mid = runner.vdd / 2
+    level_mid = vdd / 2
 
     start = SWEEP_SETTLE * T_REF
     falls, delays = loop.sampling_delays(t, clock, level_mid, table["port"], start, stop - T_REF, "fall")
@@ -529,7 +539,7 @@ def detector_sweep(runner, band):
 
     held_fit = loop.sine_fit(delays, held, f_in)
     charge_fit = loop.sine_fit(delays, charge, f_in)
-    lock_delay, held_slope = loop.lock_point(held_fit, charge_fit, f_in, band["kvco"])
+    lock_delay, held_slope = loop.lock_point(held_fit, charge_fit, f_in, kvco)
     a, b, c = charge_fit
     w = 2 * math.pi * f_in
     charge_slope = loop.harmonic_slope(delays, charge, f_in, lock_delay)
@@ -541,7 +551,7 @@ def detector_sweep(runner, band):
     port_lag = float(np.median(zeros - source))
     vin_lag = loop.mean_lag(zeros, edges.crossings(t, table["vin"], 0.0, "fall", start, stop), 1 / f_in)
 
-    fall, rise = reference_edges(table, runner.vdd)
+    fall, rise = reference_edges(table, vdd)
     pulses = sum(edges.crossings(t, table[name], level_mid, "rise", start, stop).size for name in ("up", "dn"))
     return dict(lock_delay=lock_delay, held_slope=held_slope, detector=charge_slope * F_REF,
                 offset=-charge_at_lock / charge_slope, port_lag=port_lag, vin_lag=vin_lag, helper_pulses=pulses,
@@ -609,7 +619,7 @@ def measured_filter(runner, vctrl):
     return dict(r=r, c1=c1, c2=c2)
 
 
-def settling_run(runner, band, sweep, stop, step=STEP):
+def settling_run(runner, band, sweep, stop, step=BEHAVIOURAL_STEP):
     """Transistor loop around the behavioural oscillator and divider, START_ERROR from lock at SETTLE_EN."""
     theta = loop.port_phase(sweep["fall"], sweep["lock_delay"] - sweep["port_lag"], START_ERROR, F_VCO)
     f0, f1, f2 = band["tuning"]
@@ -678,7 +688,8 @@ def top_run(runner, name, band, vctrl, zero, delay, stop, scales=TOP_STEP_SCALES
     """The top level's table and the step scale it ran at, trying each scale in turn while the
     varactor model stops the run."""
     for attempt, scale in enumerate(scales):
-        deck = name if attempt == 0 else f"{name}_retry{attempt}"
+        index = TOP_STEP_SCALES.index(scale)
+        deck = name if index == 0 else f"{name}_retry{index}"
         text = TOP.format(
             title=deck, **{**runner.common(), "step": f"{scale * STEP:.6g}"}, controls=control_pins(band),
             ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", delay=f"{delay:.6g}", ref_phase=REF_PHASE,
@@ -807,7 +818,8 @@ def main():
     parser.add_argument("--stop", type=float, help="settling run length (s), in place of the model's")
     parser.add_argument("--open-only", action="store_true", help="stop after the open-loop runs and the sweep")
     parser.add_argument("--settle-only", action="store_true", help="skip the transistor run")
-    parser.add_argument("--settle-steps", type=int, default=50, help="time steps an oscillator cycle in the settling run")
+    parser.add_argument("--settle-steps", type=int, default=round(1 / (BEHAVIOURAL_STEP * F_VCO)),
+                        help="time steps an oscillator cycle in the settling run")
     args = parser.parse_args()
     env = ngspice.environment(BENCH)
     runner = Runner(env)
@@ -868,24 +880,33 @@ def main():
 
     transistor_history = dict(ends=np.array([]), errors=np.array([]), falls=np.array([]), timing=np.array([]))
     if not args.settle_only:
-        before = runner.cpu
-        preset, shift, stop, scale = find_start(runner, band, sweep, lf)
-        figures["phase_cpu_s"] = runner.cpu - before
-        scales = TOP_STEP_SCALES[TOP_STEP_SCALES.index(scale):]
-        table, transistor_scale = top_run(runner, "transistor", band, preset[0], preset[1], shift, stop, scales)
-        # The trapezoidal rule reads the tank slower at a longer step, which moves the phase by several ps
-        # over the run, so a transistor run that needed a shorter step is placed again from a phase run at it.
-        while transistor_scale != scale:
-            ngspice.log(BENCH, f"transistor run at {transistor_scale:g} of the step, phase run at {scale:g}: "
-                        "placing the start again at the transistor run's step")
-            scales = TOP_STEP_SCALES[TOP_STEP_SCALES.index(transistor_scale):]
+        # A transistor run that the varactor model stops goes to the next shorter step with a phase run of
+        # its own at that step, because the trapezoidal rule reads the tank slower at a longer step, which
+        # moves the phase by several ps over the run.
+        phase_cpu, transistor_cpu, scales = 0.0, 0.0, TOP_STEP_SCALES
+        while True:
+            before = runner.cpu
             preset, shift, stop, scale = find_start(runner, band, sweep, lf, scales)
-            scales = TOP_STEP_SCALES[TOP_STEP_SCALES.index(scale):]
-            table, transistor_scale = top_run(runner, "transistor", band, preset[0], preset[1], shift, stop, scales)
+            phase_cpu += runner.cpu - before
+            before = runner.cpu
+            try:
+                table, transistor_scale = top_run(runner, "transistor", band, preset[0], preset[1], shift, stop,
+                                                  (scale,))
+            except SystemExit as error:
+                transistor_cpu += runner.cpu - before
+                scales = TOP_STEP_SCALES[TOP_STEP_SCALES.index(scale) + 1:]
+                if not scales or not any(mark in str(error) for mark in VARACTOR_STOPS):
+                    raise
+                ngspice.log(BENCH, f"transistor run stopped on the varactor model at {scale:g} of the step; "
+                            f"placing it again from a phase run at {scales[0]:g}")
+                continue
+            transistor_cpu += runner.cpu - before
+            break
+        figures["phase_cpu_s"] = phase_cpu
+        figures["transistor_cpu_s"] = transistor_cpu
         figures["transistor_stop_ns"] = stop * 1e9
         figures["transistor_step_scale"] = transistor_scale
         transistor, transistor_history = measure(table, runner.vdd, sweep, T_EN)
-        figures["transistor_cpu_s"] = runner.cpu - before
         for name in ("lock_err_ps", "start_err_ps", "end_err_ps", "count", "f_vco_ghz", "vctrl_v",
                      "port_amplitude_v", "sampler_amplitude_v", "helper_pulses"):
             figures[f"transistor_{name}"] = transistor[name]
