@@ -191,3 +191,101 @@ At slow the change of lock_err_ps is just over a tenth of its 0.24 ps margin, so
 by the loop gain there. Once that comes up, the same comparison can be made again.
 
 The fast corner was not run through the settling and transistor runs with this version.
+
+## Third cut
+
+The loop bench took 1794, 1944 and 2432 CPU seconds at typical, slow and fast in the `signoff sim` runs of
+commit 2bd5921, against a share of 1500 s a corner. We first read where that went, from the bench's own
+breakdown and each deck's ngspice log.
+
+| part (s) | typical | slow | fast |
+|---|---|---|---|
+| bank and tuning runs, varactor load, filter | 168 | 143 | 170 |
+| detector sweep (76 ns) | 135 | 137 | 142 |
+| settling run | 645 (382 ns) | 1147 (645 ns) | 646 (382 ns) |
+| phase run (8 ns) | 88 | 69 | 86 |
+| transistor run (74.5 ns) | 758 | 447 | 1387, three runs and a second phase run |
+| whole bench (cpu_s) | 1794 | 1944 | 2432 |
+
+- The settling run is as long as the 30 ps step needs (loop_start.md), so only its cost a time step could
+  move. It runs at the 50-a-cycle ceiling (91,724 points for 382 ns at typical) at about 7 ms a point,
+  nearly three quarters of it in device evaluation.
+- At fast the transistor run stopped on the varactor model at the full step, ran through at 0.975 of it, and
+  was then thrown away and run a third time after a phase run at 0.975, because the phase run had been at
+  the full step.
+- The top-level runs in high mode (typical and fast) take about 20% more time points than the ceiling,
+  because the truncation error control shortens the step (2339 points in the 8 ns phase run at typical
+  against 1920). In low mode (slow) they sit at the ceiling. Their operating point takes about 17 s each.
+
+### What changed
+
+- The detector sweep and the settling run use 25 steps an oscillator cycle. Both drive the ports from the
+  behavioural oscillator, whose phase is an integrator node and whose sine is exact at each time point, so
+  the trapezoidal rule reads no tank in them and cannot move the frequency. The sweep and the settling run
+  keep the same step, so the lock point and the start placement come from the same numerics. The model
+  bench's detector run already uses twice the loop bench's step.
+- A transistor run that the varactor model stops now goes straight to a phase run at the next shorter step
+  and then to the transistor run at that step. Before, a completed run at the shorter step was discarded.
+- `phase_cpu_s` counts every phase run and `transistor_cpu_s` every transistor run, without the phase runs.
+
+We reran the 50-step decks of the 2bd5921 runs at 25 steps, with nothing else changed, and read them with
+the bench's own measurement. The 50-step columns reproduce that run's printed rows.
+
+| figure | typical, 50 | typical, 25 | slow, 50 | slow, 25 |
+|---|---|---|---|---|
+| lock_err_ps | 4.008 | 3.986 | 4.198 | 4.172 |
+| ratio_err_ppm | 2.54 | 2.35 | 1.91 | 2.17 |
+| step_err_pct | 12.59 | 12.60 | 13.23 | 13.10 |
+| settling run, ngspice analysis time (s) | | 368 | | 648 |
+| sweep: lock delay (ps), held slope (mV/ps), detector (µA/ps) | 47.58, 10.93, 0.03597 | 47.84, 10.94, 0.03606 | | |
+
+The rows move by less than 0.03 ps, 0.3 ppm and 0.13 points, a twentieth of the lock row's margin or less.
+The sweep's lock delay moves by 0.26 ps, and its lag from the port to the sampler input by 0.48 ps, which
+the transistor run's placement takes out because it measures that lag again in its own phase run.
+
+Tried and not kept:
+
+- KLU in the open-loop oscillator decks. The typical vctrl deck took 63.3 s of analysis against 59.6 s
+  without it, run one after the other, and its frequencies moved by up to 48 kHz.
+- Device bypass (`.options bypass=1`). A 10 ns piece of the typical settling run was 15% faster but its held
+  voltage moved by up to 0.49 V.
+
+### Measured after the third cut
+
+Loop bench, schematic, `signoff sim signoff/tobrin.toml loop --corner CORNER` of commit 5d59022, two loop
+runs at a time with the other engineers' simulations on the machine (load average 8 to 11 on 8 cores).
+CPU is the user time of each part as the bench prints it.
+
+| part (s) | typical | slow | fast |
+|---|---|---|---|
+| bank and tuning runs, varactor load, filter | 169 | 146 | 170 |
+| detector sweep | 91 | 85 | 104 |
+| model step, plan and comparison | 0.1 | 0.1 | 0.1 |
+| settling run | 359 (382 ns) | 574 (638 ns) | 310 (370 ns) |
+| phase runs | 78 | 52 | 175 (full step and 0.975) |
+| transistor runs | 691 | 453 | 609 (stopped at 0.85 ns at the full step, then 0.975) |
+| whole bench (cpu_s) | 1388 | 1310 | 1368 |
+| user time of the whole `signoff sim` | 1394 | 1316 | 1403 |
+
+| figure (schematic) | typical | slow | fast |
+|---|---|---|---|
+| code, vctrl start (V) | high 9, 0.758 | low 0, 0.731 | high 5, 0.775 |
+| lock_err_ps, settling run (2bd5921) | 4.05 (4.01) | 4.28 (4.20) | 3.34 (3.08) |
+| ratio_err_ppm, settling run | 2.5 | 16.3 | 5.0 |
+| step_err_pct (2bd5921) | 12.57 (12.59) | 13.11 (13.23) | 12.19 (12.31) |
+| model settles after (cycles), settling run stop (ns) | 49, 382.1 | 90, 638.4 | 47, 369.6 |
+| power_mw, transistor run | 31.35 | 26.32 | 37.66 |
+| transistor run: count, first and mean error (ps) | 30.0020, 20.1, 13.0 | 30.0024, 19.3, 23.9 | 30.0014, 23.4, 7.4 |
+| detector (µA/ps): transistor run, sweep | 0.0281, 0.0361 | 0.0213, 0.0249 | 0.0376, 0.0413 |
+
+Every loop row holds at the three corners, and the transistor run's detector gain is 0.78, 0.86 and 0.91 of
+the sweep's. The lock rows read 0.04, 0.08 and 0.26 ps higher than in the 2bd5921 runs. The 25-step sweep
+reads the detector gain 0.2%, 1.0% and 2.9% higher, so the model's step settles up to two cycles sooner, the
+settling run stops there, and its last ten cycles sit that much earlier in the tail. A longer guard would
+take that back for about 6 s a cycle, and was not run. At slow the tail still moves by about 0.1 ps a cycle
+over the last ten cycles, which is the 16 ppm of ratio_err_ppm.
+
+The bench now takes 1310 to 1388 s a corner, inside its 1500 s share but above the 1150 s that leaves room
+for CI load. The transistor run and its phase run are now 39 to 57% of it (769, 505 and 784 s), at 50 steps a
+cycle with every block on transistors, and in high mode at the step that the truncation error control sets.
+The settling run is 23 to 44% of a corner.

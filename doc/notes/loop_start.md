@@ -205,6 +205,8 @@ Two more changes came from the same CI run:
   in a gmin stepping that failed, still fails the run (tests/test_ngspice.py). A last retry at 2 ps (0.48 of
   the step), as in the tuning bench, is kept for a deck that stops in its transient.
 - A transistor run that needs a shorter step than its phase run is placed again from a phase run at its own
-  step, because the trapezoidal rule reads the tank slower at the longer step.
+  step, because the trapezoidal rule reads the tank slower at the longer step. A transistor run that the
+  varactor model stops goes straight to the phase run at the next shorter step and then runs at that step,
+  so no completed transistor run is thrown away (loop_cpu_time.md).
 
 The loop bench was then run at typical, slow and fast on the final commit (see the README's results).
