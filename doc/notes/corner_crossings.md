@@ -110,8 +110,40 @@ The loop bench ran at the two transistor crossings (`make loop-crossings`), sche
 |---|---|---|---|---|---|---|---|
 | slow and cold | 7fb2839 with the 2 ps retry | low 5, 86.2 MHz/V | 4.29, 1.26 (settled to 576 ns) | 13.9 | 30.0014, 13.3 ps, 0.0252 µA/ps (sweep 0.0309) | 23.5 mW | 2133 |
 | fast, hot, low supply | 7fb2839 | | not printed | | stopped on the charge-zero check, -0.50 ps | | |
+| slow and cold | 5d59022 | low 5, 86.2 MHz/V | 4.43, 1.41 (settled to 563 ns) | 14.6 | 30.0014, 23.8 ps, 0.0241 µA/ps (sweep 0.0314) | 23.5 mW | 1208 |
+| fast, hot, low supply | 5d59022 | high 11, 149.1 MHz/V | **9.67**, 24.0 (run to 426 ns) | 12.5 | 30.0015, 7.1 ps, 0.0272 µA/ps (sweep 0.0313) | 32.9 mW | 1298 |
 
-At slow and cold every loop row holds, and the open-loop decks needed the last retry at 2 ps. At fast, hot and
-low supply the bench failed on purpose after its transistor run, whose mean error lay 0.50 ps from the sweep's
-charge zero with the 10 ps start of that commit (see the loop start note), so it printed none of its figures.
-It was not run again with the 20 ps start, and it stays listed (loop_bench_crossings).
+At slow and cold every loop row holds in both runs, and the open-loop decks needed the last retry at 2 ps. At
+fast, hot and low supply the 7fb2839 run failed on purpose after its transistor run, whose mean error lay
+0.50 ps from the sweep's charge zero with the 10 ps start of that commit (see the loop start note), so it
+printed none of its figures.
+
+The 5d59022 runs (`signoff sim signoff/tobrin.toml loop --corner slow --at temp=-40 --out
+build/crossings/loop-slow-cold` and `--corner fast --at temp=125 --at vdd=1.71 --out
+build/crossings/loop-fast-hot-low`) have the 20 ps transistor start and the sweep and settling run at 25 steps
+a cycle (loop CPU note). Both transistor runs now print their figures and pull the right way. CPU is the
+bench's cpu_s, with two loop runs and other simulations on the machine.
+
+| part (s) | slow and cold | fast, hot, low supply |
+|---|---|---|
+| bank and tuning runs, varactor load, filter | 158 (bank runs at 0.936 and 0.48 of the step) | 141 |
+| detector sweep | 66 | 60 |
+| settling run | 484 (563 ns) | 425 (426 ns) |
+| phase run | 70 | 85 |
+| transistor run | 429 | 586 |
+| whole bench (cpu_s), `signoff sim` user time | 1208, 1346 | 1298, 1303 |
+
+At fast, hot and low supply the lock rows miss (lock_err_ps 9.67 against at most 5), and every other loop row
+holds. The settling run starts 30 ps out, crosses zero after about 18 cycles, undershoots to -10.6 ps near
+cycle 40 and is still at -8.2 ps when it stops. The model, fitted at the same crossing, left 4 ps after 56
+cycles, and the run was stopped on that. Two measurements point at a static offset on top of the integral
+tail:
+
+- the sweep puts the pump's charge zero 2.77 ps on the other side of the held zero, where the three corners
+  and slow and cold put it 1.2 to 1.7 ps on the positive side;
+- the port crossings sit 5.0 ps from the sweep's lock delay on average over the last ten cycles
+  (settle_edge_offset_ps), against at most 1.3 ps either way at the other runs.
+
+The model carries neither offset, so its step response cannot show where this loop settles. We have
+not run the settling run longer at this crossing or separated the two. The circuits were not changed here,
+so the miss stays listed (loop_bench_crossings).

@@ -281,8 +281,10 @@ CPU is the user time of each part as the bench prints it.
 Every loop row holds at the three corners, and the transistor run's detector gain is 0.78, 0.86 and 0.91 of
 the sweep's. The lock rows read 0.04, 0.08 and 0.26 ps higher than in the 2bd5921 runs. The 25-step sweep
 reads the detector gain 0.2%, 1.0% and 2.9% higher, so the model's step settles up to two cycles sooner, the
-settling run stops there, and its last ten cycles sit that much earlier in the tail. A longer guard would
-take that back for about 6 s a cycle, and was not run. At slow the tail still moves by about 0.1 ps a cycle
+settling run stops there, and its last ten cycles sit that much earlier in the tail. The fast settling deck
+of this run, run again two cycles longer (382.1 ns) and read with the bench's measurement, gave lock_err_ps
+3.08, ratio_err_ppm 3.8 and step_err_pct 11.8, so a longer guard takes that back for about 6 s a cycle. The
+bench itself was left at the measured version. At slow the tail still moves by about 0.1 ps a cycle
 over the last ten cycles, which is the 16 ppm of ratio_err_ppm.
 
 The bench now takes 1310 to 1388 s a corner, inside its 1500 s share but above the 1150 s that leaves room
