@@ -28,7 +28,7 @@ F_VCO = 30 * F_REF
 STEP = 1 / (50 * F_VCO)
 # The sweep and the settling run drive the ports from the behavioural oscillator, whose phase is an
 # integrator node and whose sine is exact at every time point, so no tank is read by the trapezoidal
-# rule there and 25 steps a cycle hold their figures (loop CPU note).
+# rule there and 25 steps a cycle hold their figures (CPU time of the transistor loop, third cut).
 BEHAVIOURAL_STEP = 2 * STEP
 LOGIC_MW = 0.5  # control logic estimate until it is synthesised
 GAIN = "10"  # pump gain code g1 g0, the register default

@@ -121,7 +121,7 @@ printed none of its figures.
 The 5d59022 runs (`signoff sim signoff/tobrin.toml loop --corner slow --at temp=-40 --out
 build/crossings/loop-slow-cold` and `--corner fast --at temp=125 --at vdd=1.71 --out
 build/crossings/loop-fast-hot-low`) have the 20 ps transistor start and the sweep and settling run at 25 steps
-a cycle (loop CPU note). Both transistor runs now print their figures and pull the right way. CPU is the
+a cycle (CPU time of the transistor loop, third cut). Both transistor runs now print their figures and pull the right way. CPU is the
 bench's cpu_s, with two loop runs and other simulations on the machine.
 
 | part (s) | slow and cold | fast, hot, low supply |

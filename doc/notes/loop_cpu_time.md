@@ -207,7 +207,7 @@ breakdown and each deck's ngspice log.
 | transistor run (74.5 ns) | 758 | 447 | 1387, three runs and a second phase run |
 | whole bench (cpu_s) | 1794 | 1944 | 2432 |
 
-- The settling run is as long as the 30 ps step needs (loop_start.md), so only its cost a time step could
+- The settling run is as long as the 30 ps step needs (Within the CPU share, above), so only its cost a time step could
   move. It runs at the 50-a-cycle ceiling (91,724 points for 382 ns at typical) at about 7 ms a point,
   nearly three quarters of it in device evaluation.
 - At fast the transistor run stopped on the varactor model at the full step, ran through at 0.975 of it, and

@@ -207,6 +207,6 @@ Two more changes came from the same CI run:
 - A transistor run that needs a shorter step than its phase run is placed again from a phase run at its own
   step, because the trapezoidal rule reads the tank slower at the longer step. A transistor run that the
   varactor model stops goes straight to the phase run at the next shorter step and then runs at that step,
-  so no completed transistor run is thrown away (loop_cpu_time.md).
+  so no completed transistor run is thrown away (CPU time of the transistor loop, third cut).
 
 The loop bench was then run at typical, slow and fast on the final commit (see the README's results).
