@@ -5,6 +5,7 @@ import tempfile
 from pathlib import Path
 
 from tobrin_meas import model_run
+from tobrin_meas.ngspice import children_cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
@@ -142,6 +143,7 @@ def main():
     if min(times) > 0:
         print(f"lock_us = {times[0]:.3f}")
         print(f"relock_us = {max(times[1:]):.3f}")
+    print(f"cpu_s = {children_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -206,8 +206,8 @@ marked "planned, not yet run".
      - CI took about 330 CPU minutes and 84 minutes on 8 cores, before the extracted core adds to it.
      - blocks every landing on a smaller machine
      - A CPU share for each bench (190 minutes in all with the drawn core and the flow), measured on a clean
-       clone. Not met yet: the CI run of commit 7fb2839 took 207 CPU minutes with the loop bench stopping early
-       at two corners, and six benches run over their shares (pending ci_cpu_time).
+       clone. The CI run of commit d73eacb took 126.5 CPU minutes and 30 minutes on 8 cores, with every
+       bench inside its share.
      - the clean-clone CI log and the README's CPU table
    * - CR-5
      - out_of_band and cal_fail stayed high on the pins through a new search and a new lock.
@@ -256,11 +256,14 @@ marked "planned, not yet run".
      - blocks bandwidth at slow even with a centred curve
      - 0.4 pF coupling and vm = 2.9 were measured in development decks with the servo cell. They wait for the
        servo's offset stage, so vco_core keeps 0.2 pF.
-     - tuning bench (Kvco at both window thresholds); model bench
+     - model bench (Kvco at each landing case's vctrl); the tuning bench's Kvco at both window thresholds
+       waits for the servo (pending varactor_bias_integration)
    * - CR-13
      - The cuts of CR-4 alone left about 225 CPU minutes and nothing for the extracted core.
      - blocks every landing on a smaller machine
      - Shares per bench in the plan. The transistor run starts from the running cores' state, the settling
        run stops once the fitted model has settled, and the model and noise benches measure the detector on its
-       own blocks instead of repeating the loop bench's sweep.
+       own blocks instead of repeating the loop bench's sweep. The oscillator benches hold their step where the
+       truncation check had cut it, and the sweep and settling run take 25 steps a cycle of the behavioural
+       oscillator.
      - README CPU table from the clean-clone CI run

@@ -33,38 +33,36 @@ oscillator layout, the logic's OpenROAD flow and the datasheet are not built yet
 Every figure comes from the schematic, with junction areas and estimated wire loads, or from the real-number
 model fitted to schematic runs at the same corner (marked model). Nothing is drawn or extracted yet. Typical is
 tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff, 1.89 V, -40 °C with
-low resistors and capacitors. The figures come from the whole CI run on a clean clone of commit 7fb2839
-(`signoff run signoff/tobrin.toml`), except the loop rows, which come from `signoff sim signoff/tobrin.toml loop
---corner CORNER` runs of commit 2bd5921. In that CI run the loop bench stopped at typical on its transistor run's
-start check and at fast on an open-loop deck, which later commits to the bench and the ngspice runner repair
-(doc/notes/loop_start.md). The netlists of the two commits are the same.
+low resistors and capacitors. The figures come from the whole CI run on a clean clone of commit d73eacb
+(`.ci/run` with an empty HOME, which runs `signoff run signoff/tobrin.toml`). It ended `SIGNOFF OPEN` with 41 of
+47 items passed, and every failed item is on the pending list.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 4.01 | 4.20 | 3.08 | loop |
-| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.5 | 1.9 | 3.4 | loop |
-| phase-step response, model against the settling run (%) | at most 20 | 12.6 | 13.2 | 12.3 | loop |
+| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 4.05 | 4.28 | 3.34 | loop |
+| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.5 | 16.3 | 5.0 | loop |
+| phase-step response, model against the settling run (%) | at most 20 | 12.6 | 13.1 | 12.2 | loop |
 | power in lock (mW), transistor run | at most 36 at typical | 31.3 | 26.3 | 37.7 | loop |
-| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **5.06** | **1.78** | **6.36** | model |
-| phase margin, least (deg), model | at least 55 | 57.6 | 61.9 | 57.6 | model |
+| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **5.03** | **1.74** | **6.50** | model |
+| phase margin, least (deg), model | at least 55 | 57.6 | 61.9 | 57.3 | model |
 | lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model |
-| relock after a rate write (µs), model | at most 80 | 54.5 | 54.5 | 53.3 | model |
+| relock after a rate write (µs), model | at most 80 | 54.5 | 53.3 | 53.3 | model |
 | divider margin over the highest frequency (%) | at least 5 | 50 | 20 | 50 | model |
-| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | 0.515 | 0.552 | 0.547 | noise |
-| lowest frequency (GHz) | at most 4.65 | 4.433 | 4.437 | 4.395 | tuning |
-| highest frequency (GHz) | at least 4.88 | 5.024 | 5.059 | 4.925 | tuning |
-| least band overlap (MHz) | at least 1 | 80.0 | 54.1 | 78.7 | tuning |
+| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | 0.493 | 0.516 | 0.530 | noise |
+| lowest frequency (GHz) | at most 4.65 | 4.435 | 4.439 | 4.397 | tuning |
+| highest frequency (GHz) | at least 4.88 | 5.025 | 5.061 | 4.923 | tuning |
+| least band overlap (MHz) | at least 1 | 78.5 | 55.5 | 75.8 | tuning |
 | high and low mode start, mode change | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | vco_mode |
-| other resonance, high / low mode (dBc) | at most -40 | -81.1 / -82.4 | -86.0 / -90.0 | -84.6 / -86.8 | vco_mode |
-| core synchronisation, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.43 / 0.28 | 0.12 / 0.06 | vco_mode |
-| the same over 8 mismatch samples (worst) | as above | -70.6 dBc, 0.36 deg, all start | | | vco_mode |
+| other resonance, high / low mode (dBc) | at most -40 | -82.5 / -88.7 | -86.9 / -90.5 | -84.9 / -88.5 | vco_mode |
+| core synchronisation, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.42 / 0.28 | 0.12 / 0.06 | vco_mode |
+| the same over 8 mismatch samples (worst) | as above | -69.9 dBc, 0.35 deg, all start | | | vco_mode |
 | output swing at the serializer input (mVppd) | at least 400 | 992 | 971 | 970 | vco_mode |
-| reference spur, kick at the output (dBc) | at most -45 | -86.6 | -89.4 | -89.9 | spur |
-| reference spur, vctrl ripple (dBc) | at most -45 | -81.1 | -85.6 | -76.6 | spur |
+| reference spur, kick at the output (dBc) | at most -45 | -84.5 | -84.5 | -87.6 | spur |
+| reference spur, vctrl ripple (dBc) | at most -45 | -79.1 | -84.1 | -74.6 | spur |
 | logic bench, failed checks of 369 | 0 | 0 | | | logic |
 | target outside every band flagged, dead oscillator flagged | 1, 1 | 1, 1 | | | logic |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
-| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 78.4 | 101.1 | 59.1 | noise |
+| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 74.8 | 92.2 | 63.2 | noise |
 
 Figures in bold miss their row, which stays in `signoff/pending`. The logic rows are judged at typical alone,
 because the logic bench runs on the model and simulates no transistor corner. The deterministic jitter stretch
@@ -74,10 +72,10 @@ The loop figures come from the loop bench's two runs, which stand in for a whole
 would take more than 30 CPU minutes a corner (doc/notes/loop_cpu_time.md). The settling run has every block of
 the top level on transistors (`tobrin_loop` in `analog/tobrin.spice`) except the oscillator and its dividers,
 which are analog behavioural blocks (`benches/lib/oscillator_behavioural.spice`) fitted at the corner. It starts
-30 ps from the lock point and runs until the real-number model, run first from the same step, has been inside
+30 ps from the lock point, at 25 time steps an oscillator cycle, and runs until the real-number model, run first from the same step, has been inside
 4 ps for ten reference cycles, and the rows read its last ten cycles. The transistor run has every block on
 transistors, starts from the running cores' own state (ports, coil, tails and varactor gates taken from the
-open-loop run) about 10 ps from lock, and runs ten reference cycles. It shows the divider's count and a
+open-loop run) about 20 ps from lock, and runs ten reference cycles. It shows the divider's count and a
 correction of the right sign, and gives the power. The bench finds the code, vctrl, filter voltages and
 reference delay at each corner itself (doc/notes/loop_start.md).
 
@@ -103,13 +101,13 @@ Bandwidth and phase margin are worked out for every code that the search and the
 on, at both rates, and the rows take the worst. Lock and relock come from running `tobrin_ctrl` around the
 fitted model in Icarus (`model/lock_tb.sv`).
 
-| figure (model bench, CI run) | typical | slow | fast |
+| figure (model bench, CI run of d73eacb) | typical | slow | fast |
 |---|---|---|---|
-| Kvco over the landing codes (MHz/V) | 115 to 174 | 81 to 113 | 148 to 208 |
-| detector gain (µA/ps) | 0.0356 | 0.0232 | 0.0441 |
+| Kvco over the landing codes (MHz/V) | 114 to 174 | 80 to 112 | 150 to 209 |
+| detector gain (µA/ps) | 0.0354 | 0.0232 | 0.0446 |
 | filter R at the corner (kΩ) | 16.3 | 19.5 | 13.6 |
-| bandwidth over the cases (MHz) | 3.31 to 5.06 | 1.78 to 2.49 | 4.48 to 6.36 |
-| least phase margin (deg) | 57.6 | 61.9 | 57.6 |
+| bandwidth over the cases (MHz) | 3.25 to 5.03 | 1.74 to 2.48 | 4.59 to 6.50 |
+| least phase margin (deg) | 57.6 | 61.9 | 57.3 |
 
 The settled Kvco is higher than the 100 MHz/V that the loop was designed for, so the pump's degeneration unit
 was lengthened to bring the loop gain down and hold the phase margin at every corner
@@ -133,25 +131,27 @@ netlist's own bias network, and the loop's transfer functions from model/loop_de
 at the corner. The tail path is measured with vvar held, so the bias part is split into what reaches the tails
 and what reaches the varactor gates. doc/plots/phase_noise_slow.png shows the sources at slow.
 
-| part of the jitter (ps rms, estimate, noise bench, CI run) | typical | slow | fast |
+| part of the jitter (ps rms, estimate, noise bench, CI run of d73eacb) | typical | slow | fast |
 |---|---|---|---|
-| total, 10 kHz to 20 MHz | 0.515 | 0.552 | 0.547 |
-| oscillator | 0.080 | 0.125 | 0.067 |
-| reference path | 0.409 | 0.384 | 0.439 |
-| sampler and pump | 0.149 | 0.204 | 0.128 |
-| filter | 0.060 | 0.076 | 0.055 |
-| bias, through the tails | 0.194 | 0.227 | 0.232 |
-| bias, through vvar | 0.076 | 0.095 | 0.070 |
-| free-running phase noise at 1 MHz (dBc/Hz) | -114.7 | -112.7 | -115.0 |
-| tail sensitivity with vvar held (MHz/µA) | -1.98 | -1.49 | -2.95 |
+| total, 10 kHz to 20 MHz | 0.493 | 0.516 | 0.530 |
+| oscillator | 0.079 | 0.128 | 0.069 |
+| reference path | 0.409 | 0.384 | 0.430 |
+| sampler and pump | 0.149 | 0.204 | 0.119 |
+| filter | 0.060 | 0.076 | 0.050 |
+| bias, through the tails | 0.147 | 0.152 | 0.218 |
+| bias, through vvar | 0.076 | 0.095 | 0.067 |
+| free-running phase noise at 1 MHz (dBc/Hz) | -114.9 | -112.5 | -115.2 |
+| tail sensitivity with vvar held (MHz/µA) | -1.49 | -1.00 | -2.40 |
 
+The tail sensitivity and the pushing are read from starts of their own with the gate or the supply already
+stepped, because a step inside the kick run had not settled when it was read (doc/notes/noise_estimate.md).
 The tail mirror gate now sits behind 98 kΩ and 20 pF (81 kHz at typical), bypassed by a one-shot from en for
 about 1 µs after every rising edge, so the bias cell's noise reaches the tails only far inside the loop bandwidth
 (doc/notes/oscillator_tail_filter.md). Before the filter the bias part alone was 2.3 to 2.6 ps. The cores also
 run at 40 times the mirror current, where their frequency follows the current about half as much as before.
 
-The supply pushing rose with the larger tail current to -318 to -434 MHz/V, so 20 mV of ripple at 1 MHz adds
-59 to 101 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
+The supply pushing rose with the larger tail current to -276 to -383 MHz/V with vvar held (noise bench, CI run),
+so 20 mV of ripple at 1 MHz adds 63 to 92 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
 binding part of the specification stands (design review CR-8).
 
 ## Control logic
@@ -179,16 +179,16 @@ the switched-off pump's charge, the vctrl window's misreads and offsets (fll ben
 each selected mode (vco_start bench). The oscillator, spur, fll and output buffer benches take their blocks'
 bias currents from the bias cell, as the top level wires it.
 
-Block benches that carry no row of the specification (schematic, typical, CI run of commit 7fb2839 unless
-stated):
+Block benches that carry no row of the specification (schematic, typical, CI run of commit d73eacb where the
+bench is tuning, vco_mode, spur or fll, and of commit 7fb2839 otherwise, unless stated):
 
 | block | figure | value | bench |
 |---|---|---|---|
-| oscillator | port swing, core current | 3.16 to 3.37 Vppd, 5.04 mA | tuning |
-| oscillator | smallest band span, largest band step | 87 MHz, 21 MHz | tuning |
-| oscillator | Kvco at the spur bench's code, swing at the switch after tails-off | 115 MHz/V, 6.7 mVppd | spur, vco_mode |
+| oscillator | port swing, core current | 3.16 to 3.36 Vppd, 5.05 mA | tuning |
+| oscillator | smallest band span, largest band step | 87 MHz, 23 MHz | tuning |
+| oscillator | Kvco at the spur bench's code (varactor gates settled), swing at the switch after tails-off | 144 MHz/V, 7.4 mVppd | spur, vco_mode |
 | oscillator | frequency against tail current, high / low mode (code 8) | -1.81 / -1.61 MHz/µA (slow -1.08 / -0.98, fast -3.18 / -2.80) | development deck, doc/notes/oscillator_tail_filter.md |
-| oscillator | tail recovery to 98% after en rises, bypass pulse | 475 ns, 980 ns (slow 591, 1099; fast 380, 702) | vco_start, sim |
+| oscillator | tail recovery to 98% after en rises, bypass pulse | 471 ns, 980 ns (slow 580, 1099; fast 382, 703) | vco_start |
 | isolation buffer | swing into the sampler over the corners and crossings, supply current, port load | 299 to 357 mV differential peak, 2.38 mA, 63.8 fF | ss_buffer, sim (doc/notes/ss_buffer_swing.md) |
 | detector | gain, held slope, sampler input, pump gm while the pulse is open, duty | 0.0344 µA/ps, 11.3 mV/ps, 323 mV peak, 6.8 µS, 0.448 | spur |
 | detector | pump's static offset from the held zero | 1.24 ps | spur |
@@ -240,24 +240,26 @@ Python 3.11, NumPy, SciPy, Matplotlib and pytest, and Icarus Verilog for the log
 ## CPU time of the benches
 
 CPU time of one run, the user time of its simulations as the bench prints it (cpu_s), from the CI run of commit
-7fb2839 on a clean clone, while the benches of that run and other simulations shared this machine's 8 cores
-(so the figures can move by some tens of percent). The share is the plan's.
+d73eacb on a clean clone, in which signoff ran the benches side by side on this machine's 8 cores. The share is
+the plan's. Figures under that load run some tens of percent above a run on a quiet machine.
 
 | bench | CPU a run (s), typical / slow / fast | runs in a signoff run | share a run (s) |
 |---|---|---|---|
-| loop | 1794 / 1944 / 2432 (settling run 645 / 1147 / 646; signoff sim runs of commit 2bd5921) | 3 corners | 1500 |
-| vco_mode | 305 / 303 / 298, the eight samples 273 to 307 | 3 corners and 8 mismatch samples at typical | 240 |
-| tuning | 372 / 340 / 494 (fast reruns two decks at 2 ps) | 3 corners | 240 |
-| noise | 248 / 217 / 279 | 3 corners | 180 |
-| spur | 193 / 193 / 202 | 3 corners | 180 |
-| model | 171 / 173 / 177 | 3 corners, and the planted fault at 3 corners | 120 |
-| fll | 104 / 98 / 114 | 3 corners | 120 |
-| vco_start | 56 / 55 / 55 | 3 corners, and the planted fault at 3 corners | 60 |
-| logic | about 57, once | once, and the planted fault once | 60 |
+| loop | 1101 / 1009 / 1114 | 3 corners | 1500 |
+| vco_mode | 161 / 152 / 175, the eight samples 152 to 206 | 3 corners and 8 mismatch samples at typical | 240 |
+| tuning | 162 / 176 / 172 | 3 corners | 240 |
+| noise | 134 / 117 / 141 | 3 corners | 180 |
+| spur | 124 / 119 / 118 | 3 corners | 180 |
+| model | 102 / 96 / 101, the planted fault 80 / 82 / 90 | 3 corners, and the planted fault at 3 corners | 120 |
+| fll | 73 / 68 / 82 | 3 corners | 120 |
+| vco_start | 37 / 34 / 35, the planted fault 34 / 34 / 32 | 3 corners, and the planted fault at 3 corners | 60 |
+| logic | 44, in a run of its own after the CI run (the bench printed no CPU figure then) | once, and the planted fault once | 60 |
 | divider, ss_buffer, bias, buffer | not run in CI | none (no row yet) | |
 
-The CI run of commit 7fb2839 took 207 CPU minutes (12,416 s of user time) and 67 minutes on 8 cores, with the
-loop bench stopping early at typical and fast, so a whole run needs about 240. Every bench but vco_start, fll and
-logic is over its share, so the whole CI stays over the 200 CPU
-minutes that a 2-core CI machine can finish in its 120 minutes. It is listed in `signoff/pending`
-(ci_cpu_time).
+The loop bench's parts at typical / slow / fast: open-loop oscillator, varactor and filter runs 197 / 163 / 181,
+of which the detector sweep 63 / 56 / 58, settling run 299 / 481 / 308, phase run 76 / 41 / 146 and transistor
+run 529 / 323 / 479 (doc/notes/loop_cpu_time.md).
+
+The whole CI run of commit d73eacb took 29 minutes 41 seconds on 8 cores and 126.5 CPU minutes (125.6 minutes
+of user time and 0.9 of system time, from `time bash .ci/run`), inside the 200 CPU minutes that a 2-core CI
+machine can finish in its 120 minutes. The spec check took 1566 s of that and the three planted faults 177 s.

@@ -74,35 +74,38 @@ For comparison we also ran the bias bench at typical, slow and fast (4.0 to 4.2 
 
 ## Not run
 
-- **tuning, vco_mode and loop.** These take about 7, 8 and 46 CPU minutes a corner and were left out. The range, band overlap, mode, synchronisation, output swing and lock rows are therefore not run at the crossings.
+- **tuning and vco_mode.** These were left out of the crossing runs, so the range, band overlap, mode, synchronisation and output swing rows are not run at the crossings. The loop bench ran at the two transistor crossings, below.
 - **Mismatch.** No mismatch samples were run at the crossings.
 - **Blocks fed from the bias block.** As above, only the ss_buffer bench combines a block with the bias block's spread at the crossings.
 
 ## Model and loop benches at the crossings
 
 After the tail filter, the isolation buffer's swing replica and the pump's re-centred gain, the model bench was
-run at the four crossings (`make crossings` runs it with the block benches, outside CI). Each figure is from the
-model fitted to schematic runs of the blocks at the crossing, from commit 7fb2839. The loop gain is the detector
-gain times the filter R times Kvco of each landing case, against the middle of typical's cases in the CI run of
-the same commit (0.0356 µA/ps, 16.3 kΩ, 115 to 174 MHz/V).
+run at the four crossings (`make crossings` runs it with the block benches, outside CI). The table below is
+from the shorter model bench of commit 3cebf35 (doc/notes/model_bench.md), whose netlists are those of commit
+d73eacb; the three corners are from the CI run of d73eacb. Each figure is from the model fitted to schematic runs
+of the blocks at the crossing. The loop gain is the detector gain times the filter R times Kvco of each landing
+case, against the geometric middle of typical's cases in that CI run (0.0354 µA/ps, 16.3 kΩ, 114 to 174 MHz/V).
 
 | run | detector (µA/ps) | R (kΩ) | Kvco over the cases (MHz/V) | loop gain against typical | bandwidth over the cases (MHz) | least margin (deg) | lock, relock (µs) | divider margin (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical (CI) | 0.0356 | 16.3 | 115 to 174 | 0.81 to 1.23 | 3.31 to 5.06 | 57.6 | 54.1, 54.5 | 50 | 171 |
-| slow (CI) | 0.0232 | 19.5 | 81 to 113 | 0.45 to 0.62 | 1.78 to 2.49 | 61.9 | | | 173 |
-| fast (CI) | 0.0441 | 13.6 | 148 to 208 | 1.08 to 1.52 | 4.48 to 6.36 | 57.6 | | | 177 |
-| slow and cold | 0.0331 | 17.9 | 85 to 99 | 0.61 to 0.71 | 2.47 to 2.87 | 61.5 | 54.1, 54.5 | 5 | 173 |
-| fast, hot, low supply | 0.0313 | 14.8 | 115 to 213 | 0.65 to 1.20 | 2.63 to 5.01 | 59.4 | 54.1, 54.5 | 50 | 177 |
-| slow, low passives | 0.0319 | 14.6 | 98 to 164 | 0.56 to 0.93 | 2.27 to 3.82 | 60.6 | 54.1, 54.5 | 20 | 172 |
-| fast, high passives | 0.0352 | 18.1 | 64 to 162 | 0.49 to 1.26 | 1.97 to 5.03 | **54.5** | 54.1, 53.3 | 50 | 175 |
+| typical (CI) | 0.0354 | 16.3 | 114 to 174 | 0.81 to 1.24 | 3.25 to 5.03 | 57.6 | 54.1, 54.5 | 50 | 102 |
+| slow (CI) | 0.0232 | 19.5 | 80 to 112 | 0.44 to 0.62 | 1.74 to 2.48 | 61.9 | 54.1, 53.3 | 20 | 96 |
+| fast (CI) | 0.0446 | 13.6 | 150 to 209 | 1.12 to 1.57 | 4.59 to 6.50 | 57.3 | 54.1, 53.3 | 50 | 101 |
+| slow and cold | 0.0336 | 17.9 | 85 to 98 | 0.63 to 0.72 | 2.50 to 2.90 | 61.4 | 54.1, 54.5 | 5 | 121 |
+| fast, hot, low supply | 0.0314 | 14.8 | 110 to 217 | 0.63 to 1.24 | 2.54 to 5.12 | 59.2 | 54.1, 54.5 | 50 | 123 |
+| slow, low passives | 0.0318 | 14.6 | 97 to 168 | 0.55 to 0.96 | 2.23 to 3.89 | 60.5 | 54.1, 54.5 | 20 | 114 |
+| fast, high passives | 0.0351 | 18.1 | 67 to 162 | 0.52 to 1.27 | 2.07 to 5.01 | **54.6** | 54.1, 53.3 | 50 | 132 |
 
-Over the three corners and four crossings the loop gain spans 0.45 to 1.52 of typical's middle, 3.4:1, against
-the 1.94:1 that the bandwidth row allows. Within one run Kvco along the varactor's curve (up to 2.6:1 at fast with
+Over the three corners and four crossings the loop gain spans 0.44 to 1.57 of typical's middle, 3.5:1, against
+the 1.94:1 that the bandwidth row allows. Within one run Kvco along the varactor's curve (up to 2.4:1 at fast with
 high passives) is the larger part, and from run to run the detector gain times R moves by 0.45 to 0.64
 (µA/ps times kΩ), 1.4:1. The bandwidth misses at fast and high passives and at fast, hot and low supply, as at
-typical and fast. The phase margin misses at fast and high passives, 54.5 degrees in the case with Kvco of
+typical and fast. The phase margin misses at fast and high passives, 54.6 degrees in the case with Kvco of
 162 MHz/V, where the high passives put the filter's zero and pole lower. Both stay listed in signoff/pending.
-The slow and cold crossing holds the divider margin with nothing to spare (5% against at least 5%).
+The slow and cold crossing holds the divider margin with nothing to spare (5% against at least 5%). Against the
+earlier model bench (commit 7fb2839) the worst bandwidth, the margin and the detector gain moved by at most 2.2%
+at the crossings.
 
 The loop bench ran at the two transistor crossings (`make loop-crossings`), schematic:
 
@@ -146,4 +149,4 @@ tail:
 
 The model carries neither offset, so its step response cannot show where this loop settles. We have
 not run the settling run longer at this crossing or separated the two. The circuits were not changed here,
-so the miss stays listed (loop_bench_crossings).
+so the miss stays listed (crossing_fast_hot_low_lock).

@@ -55,7 +55,7 @@ because its feedthrough moved the lock point in the first runs.
 
 In the CI run on a clean clone the bench took 2783, 2754 and 2753 s at typical, slow and fast, of which the
 settling run took 1514, 1511 and 1525 s and the transistor run 888, 912 and 874 s. At about 46 CPU minutes a
-corner the whole CI stays above 200 CPU minutes (262 in that run; signoff/pending, ci_cpu_time).
+corner the whole CI stays above 200 CPU minutes (262 in that run; it was then listed in signoff/pending as ci_cpu_time).
 
 ## Within the CPU share
 
