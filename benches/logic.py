@@ -55,23 +55,32 @@ CASES = {
 BAND_CASES = ("band_low", "band_high", "band_near_low", "band_near_high")
 
 def count_checks(case, figures):
-    """(checks, failures) of one case. Missing, unknown or non-binary checks raise."""
+    """(checks, failures) of one case. Missing, unknown or non-binary checks raise.
+
+    A case that stopped on a failed first lock (stopped = 1) has its last printed check failed, and every
+    expected check it did not reach counts as a failure.
+    """
     _, expected, needed = CASES[case]
     printed = {name[len("check_"):]: value for name, value in figures.items() if name.startswith("check_")}
+    stopped = figures.get("stopped", 0.0)
+    if stopped not in (0.0, 1.0):
+        raise ValueError(f"{case}: stopped reads {stopped}, not 0 or 1")
     missing = [name for name in expected if name not in printed]
     unknown = [name for name in printed if name not in expected]
-    if missing or unknown:
+    if unknown or (missing and not stopped):
         raise ValueError(f"{case}: missing checks {missing}, unknown checks {unknown}")
     for name, value in printed.items():
         if value not in (0.0, 1.0):
             raise ValueError(f"{case}: check {name} reads {value}, not 0 or 1")
-    absent = [name for name in ("checks", "failures") + tuple(needed) if name not in figures]
+    absent = [name for name in ("checks", "failures") + (() if stopped else tuple(needed)) if name not in figures]
     if absent:
         raise ValueError(f"{case}: missing figures {absent}")
     failures = sum(1 for value in printed.values() if value != 1.0)
     if figures["checks"] != len(printed) or figures["failures"] != failures:
         raise ValueError(f"{case}: testbench totals disagree with its check lines")
-    return len(printed), failures
+    if stopped and (failures == 0 or list(printed.values())[-1] != 0.0):
+        raise ValueError(f"{case}: stopped although its last check passed")
+    return len(expected), failures + len(missing)
 
 
 def inverse_square(params, band, code, offset):
@@ -137,9 +146,10 @@ def main():
     print(f"out_of_band_flagged = {flagged_band:g}")
     print(f"cal_fail_flagged = {flagged_cal:g}")
     print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']:g}")
-    print(f"write_accept_edge = {results['rate0']['write_accept_edge']:g}")
+    if "write_accept_edge" in results["rate0"]:
+        print(f"write_accept_edge = {results['rate0']['write_accept_edge']:g}")
     # Lock times only when every lock came, because the testbench marks a missing one with -1.
-    times = (rate1["lock_us"], rate1["relock_down_us"], rate1["relock_up_us"])
+    times = tuple(rate1.get(name, -1.0) for name in ("lock_us", "relock_down_us", "relock_up_us"))
     if min(times) > 0:
         print(f"lock_us = {times[0]:.3f}")
         print(f"relock_us = {max(times[1:]):.3f}")

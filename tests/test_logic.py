@@ -61,6 +61,36 @@ def test_bad_case_output_fails(edit):
         logic.count_checks("rate0", figures(RATE0.replace(*edit)))
 
 
+RATE0_STOPPED = """write_accept_edge = 3
+check_rate0_accept_edge = 1
+check_rate0_taken = 1
+check_rate0_lock = 0
+stopped = 1
+checks = 3
+failures = 1
+"""
+
+
+def test_stopped_case_counts_unreached_checks_as_failures():
+    # 3 printed (1 failed) and 3 never reached: 6 checks, 4 failures
+    assert logic.count_checks("rate0", figures(RATE0_STOPPED)) == (6, 4)
+
+
+@pytest.mark.parametrize("edit", [
+    ("check_rate0_lock = 0", "check_rate0_lock = 1"),                     # stopped on a passing check
+    ("stopped = 1", "stopped = 2"),                                       # not 0 or 1
+    ("stopped = 1\n", ""),                                                # checks missing without a stop
+    ("check_rate0_taken = 1\n", "check_rate0_taken = 1\ncheck_other = 1\n"),  # unknown check
+    ("failures = 1", "failures = 0"),                                     # totals disagree
+])
+def test_bad_stopped_output_fails(edit):
+    text = RATE0_STOPPED.replace(*edit)
+    if edit[1] == "check_rate0_lock = 1":
+        text = text.replace("failures = 1", "failures = 0")
+    with pytest.raises(ValueError):
+        logic.count_checks("rate0", figures(text))
+
+
 def test_mode_writes_cover_every_cycle_of_each_kind():
     names = logic.CASES["mode_writes"][1]
     assert len(names) == len(set(names)) == 1 + 3 * 101

@@ -3,14 +3,14 @@
 module logic_tb;
   localparam real RateOneRef = 160e6;
   localparam real RateZeroRef = 156.25e6;
-  localparam real LockLimitUs = 200.0;
+  localparam real LockLimitUs = 100.0;   // past the specification's 80 us lock and relock
   localparam real HoldUs = 10.0;
   localparam int  CycleLimit = 160000;    // 2 ms of ctrl_clk, past every wait of the longest case
   localparam int  WriteAcceptEdge = 3;    // first ctrl_clk edge after reset release that takes a write
   localparam real RateZeroVco = 4.6875e9;
   localparam int  ModeCycles = 101;       // aimed writes, from the edge before the tails go off
-  localparam int  ModeSpan = 600;
-  localparam real StepOffset = 0.165;     // 30 mV past either window threshold         // longest trial of the mode change case, in cycles
+  localparam int  ModeSpan = 600;        // longest trial of the mode change case, in cycles
+  localparam real StepOffset = 0.165;     // 30 mV past either window threshold
 
   logic       ctrl_clk, cnt_clk;
   logic       rst_n = 1'b0;
@@ -40,6 +40,18 @@ module logic_tb;
     checks++;
     if (!ok) failures++;
     $display("check_%s = %0d", name, ok);
+  endtask
+
+  // A case whose first lock fails stops there, because every later check would only wait out its limit.
+  // The bench counts the checks it did not reach as failures.
+  task automatic require(input string name, input bit ok);
+    check(name, ok);
+    if (!ok) begin
+      $display("stopped = 1");
+      $display("checks = %0d", checks);
+      $display("failures = %0d", failures);
+      $finish;
+    end
   endtask
 
   task automatic write_reg(input logic [2:0] addr, input logic [7:0] data);
@@ -206,7 +218,7 @@ module logic_tb;
       reset_release();
       wait_lock(LockLimitUs, took);
       $display("lock_us = %.3f", took);
-      check("rate1_lock", took > 0);
+      require("rate1_lock", took > 0);
       lock_holds(HoldUs, held);
       check("rate1_lock_holds", held);
       read_reg(3'd2, status);
@@ -263,7 +275,7 @@ module logic_tb;
       read_reg(3'd0, data);
       check("rate0_taken", data[1:0] == 2'b10);
       wait_lock(LockLimitUs, took);
-      check("rate0_lock", took > 0);
+      require("rate0_lock", took > 0);
       lock_holds(HoldUs, held);
       check("rate0_lock_holds", held && !low && !high);
       start_cycles = osc_cycles();
@@ -296,7 +308,7 @@ module logic_tb;
       set_ref(RateOneRef);
       reset_release();
       wait_lock(LockLimitUs, took);
-      check("loss_first_lock", took > 0);
+      require("loss_first_lock", took > 0);
       lock_holds(HoldUs, held);
       set_ref(RateOneRef * 1.006);
       #3us;
@@ -319,7 +331,7 @@ module logic_tb;
       set_ref(RateOneRef);
       reset_release();
       wait_lock(LockLimitUs, took);
-      check("override_first_lock", took > 0);
+      require("override_first_lock", took > 0);
       read_reg(3'd3, code);
       write_relock(3'd1, {2'b01, code[4], 1'b1, code[3:0]}, took);
       read_reg(3'd1, data);
@@ -368,7 +380,7 @@ module logic_tb;
       set_ref(RateOneRef);
       reset_release();
       wait_lock(LockLimitUs, took);
-      check("band_override_first_lock", took > 0);
+      require("band_override_first_lock", took > 0);
       write_reg(3'd1, 8'h70);
       wait_flag(LockLimitUs, raised);
       check("band_override_flag", out_of_band && !cal_fail && !lock);
@@ -397,7 +409,7 @@ module logic_tb;
       @(posedge vco_en);
       repeat (100) @(posedge ctrl_clk);
       mode_trial(0, -1, fall_edge, held);
-      check("mode_writes_calibrated", held && fall_edge > 1);
+      require("mode_writes_calibrated", held && fall_edge > 1);
       $display("mode_tails_off_edge = %0d", fall_edge);
       for (int kind = 0; kind < 3; kind++)
         for (int cycle = 0; cycle < ModeCycles; cycle++) begin

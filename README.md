@@ -172,7 +172,8 @@ a reference step that loses lock, a bank override that cannot reach the target a
 rate write and an OVERRIDE write aimed at each of 101 cycles of a mode change, and a rate-0 start. The model's
 oscillator holds its output invalid until the filtered tail gate has recovered, and it flags a mode switch that
 moves in the same time step as tails-on. The Icarus reset test checks every output for x or z after reset with
-unknown inputs.
+unknown inputs. Every lock is awaited for at most 100 µs, and a case whose first lock fails stops there with the
+checks it did not reach counted as failures, so a broken search costs no more CPU than a working one.
 
 Project rows (signoff/tobrin.toml), met at typical, slow and fast: the helper PFD reports with its pump off,
 the switched-off pump's charge, the vctrl window's misreads and offsets (fll bench), and a start from rest in
