@@ -207,7 +207,8 @@ marked "planned, not yet run".
      - blocks every landing on a smaller machine
      - A CPU share for each bench (190 minutes in all with the drawn core and the flow), measured on a clean
        clone. The CI run of commit d73eacb took 126.5 CPU minutes and 30 minutes on 8 cores, with every
-       bench inside its share.
+       bench inside its share. Two later runs on a slower machine took 144 and 156 CPU minutes, and the
+       model bench went over its share at one corner (pending model_bench_cpu).
      - the clean-clone CI log and the README's CPU table
    * - CR-5
      - out_of_band and cal_fail stayed high on the pins through a new search and a new lock.

@@ -254,7 +254,7 @@ the plan's. Figures under that load run some tens of percent above a run on a qu
 | model | 102 / 96 / 101, the planted fault 80 / 82 / 90 | 3 corners, and the planted fault at 3 corners | 120 |
 | fll | 73 / 68 / 82 | 3 corners | 120 |
 | vco_start | 37 / 34 / 35, the planted fault 34 / 34 / 32 | 3 corners, and the planted fault at 3 corners | 60 |
-| logic | 44, in a run of its own after the CI run (the bench printed no CPU figure then) | once, and the planted fault once | 60 |
+| logic | 50, the planted fault 42 (CI run of 06434c4; the bench printed no CPU figure in the run of d73eacb) | once, and the planted fault once | 60 |
 | divider, ss_buffer, bias, buffer | not run in CI | none (no row yet) | |
 
 The loop bench's parts at typical / slow / fast: open-loop oscillator, varactor and filter runs 197 / 163 / 181,
@@ -264,3 +264,10 @@ run 529 / 323 / 479 (doc/notes/loop_cpu_time.md).
 The whole CI run of commit d73eacb took 29 minutes 41 seconds on 8 cores and 126.5 CPU minutes (125.6 minutes
 of user time and 0.9 of system time, from `time bash .ci/run`), inside the 200 CPU minutes that a 2-core CI
 machine can finish in its 120 minutes. The spec check took 1566 s of that and the three planted faults 177 s.
+
+Two later clean-clone CI runs gave the same figures with every bench 15 to 30% dearer, because this machine ran
+slower then. Commit b56c16e took 37 minutes 35 seconds and 155.9 CPU minutes, and commit 06434c4 took 35 minutes
+19 seconds and 143.9 CPU minutes. In both the model bench went over its 120 s share at one corner (129 s at slow
+and 130 s at fast), and it stays listed in `signoff/pending` (model_bench_cpu). In the run of 06434c4 the logic
+bench took 50 s and its planted fault 42 s, after a case whose first lock fails was made to stop there (the
+fault had taken 106 s in the run of b56c16e).
