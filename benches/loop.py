@@ -220,33 +220,38 @@ quit
 """
 
 VARACTOR = """\
-* tobrin loop bench, varactor load on vctrl
+* tobrin varactor load on vctrl
 .include {header}
 .include {netlist}
 
 vdd vdd 0 {vdd}
 xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
 xcoil p1 p2 p3 p4 o coil
-xcore p1 p2 p3 p4 vctrl {bank_pins} {mode_pins} 0 ib_vco vcm vdd 0 vco_core
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l 0 ib_vco vcm vdd 0 vco_core
+{pins}
 vctrl vctrl 0 dc {vctrl} ac 1
 
 * A plain Newton start put 885 V across a core B varactor at typical and -40 C (cosh overflow),
-* and at fast, 125 C and 1.71 V it ended on vcm = -3.1 V, so the operating point starts with gmin
-* stepping and the bench checks vcm.
+* and at fast, 125 C and 1.71 V it ended on vcm = -3.1 V, so every operating point starts with
+* gmin stepping and the bench checks vcm.
 .options noopiter
 .control
 set wr_vecnames
 set wr_singlescale
-op
-let vcm_op = v(vcm)
-ac lin 1 {frequency} {frequency}
-let capacitance = -imag(i(vctrl)) / (2 * pi * {frequency})
-let common = op1.vcm_op
-wrdata {data} capacitance common
+{control}
 quit
 .endc
 .end
 """
+
+VARACTOR_POINT = """\
+op
+let vcm_op = v(vcm)
+ac lin 1 {frequency} {frequency}
+let capacitance = -imag(i(vctrl)) / (2 * pi * {frequency})
+let common = op{index}.vcm_op
+wrdata {data} capacitance common"""
+VARACTOR_FREQUENCY = 1e6
 
 FILTER = """\
 * tobrin loop bench, loop filter admittance
@@ -599,17 +604,48 @@ def checked(table, name, stop):
 
 
 # SETTLING RUN
+def pin_voltages(band, vdd):
+    """Source values of the disabled cores' bank and mode pins for a band."""
+    names = [f"b{bit}" for bit in range(4)] + ["mode_h", "mode_l"]
+    levels = pin_levels(band)
+    return {name: vdd if levels[name] == "vdd" else 0.0 for name in names}
+
+
+def varactor_loads(runner, bands, bench=BENCH):
+    """Small-signal capacitance on vctrl of the disabled cores at each band's code and vctrl, from one
+    deck with an operating point and an AC point for each."""
+    if not bands:
+        return []
+    vdd = runner.vdd
+    control, files = [], []
+    for index, each in enumerate(bands):
+        files.append(f"varactor_{index}.txt")
+        if index:
+            control += [f"alter v{name} dc={value:g}" for name, value in pin_voltages(each, vdd).items()]
+            control.append(f"alter vctrl dc={each['vctrl']:.5f}")
+        control.append(VARACTOR_POINT.format(frequency=f"{VARACTOR_FREQUENCY:g}", index=index + 1, data=files[-1]))
+    pins = "\n".join(f"v{name} {name} 0 dc {value:g}" for name, value in pin_voltages(bands[0], vdd).items())
+    text = VARACTOR.format(**runner.common(), pins=pins, vctrl=f"{bands[0]['vctrl']:.5f}",
+                           control="\n".join(control))
+    path = runner.dir / "varactor.sp"
+    path.write_text(text)
+    before = ngspice.children_cpu()
+    tables = ngspice.finish(path, ngspice.start(path, bench), bench, files)
+    runner.cpu += ngspice.children_cpu() - before
+    loads = []
+    for each, table in zip(bands, tables):
+        loop.inside_rails(float(table["common"][0]), vdd, "vcm of the disabled cores")
+        capacitance = float(table["capacitance"][0])
+        if not 0 < capacitance < 10e-12:
+            raise ValueError(f"varactor load of {capacitance:.3g} F at code {each['bank']}, {each['mode']} mode, "
+                             "is out of range")
+        loads.append(capacitance)
+    return loads
+
+
 def varactor_load(runner, band):
-    """Small-signal capacitance on vctrl of the disabled cores at the start vctrl."""
-    bank_pins, mode_pins = core_pins(band)
-    text = VARACTOR.format(**runner.common(), bank_pins=bank_pins, mode_pins=mode_pins,
-                           vctrl=f"{band['vctrl']:.5f}", frequency="1e6")
-    table = runner.run("varactor", text)
-    loop.inside_rails(float(table["common"][0]), runner.vdd, "vcm of the disabled cores")
-    capacitance = float(table["capacitance"][0])
-    if not 0 < capacitance < 10e-12:
-        raise ValueError(f"varactor load of {capacitance:.3g} F is out of range")
-    return capacitance
+    """Small-signal capacitance on vctrl of the disabled cores at the band's code and vctrl."""
+    return varactor_loads(runner, [band])[0]
 
 
 def measured_filter(runner, vctrl):

@@ -440,39 +440,6 @@ quit
 .end
 """
 
-VARACTOR_DECK = """\
-* tobrin model bench, varactor load on vctrl
-.include {header}
-.include {netlist}
-
-vdd vdd 0 {vdd}
-xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
-xcoil p1 p2 p3 p4 o coil
-xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l 0 ib_vco vcm vdd 0 vco_core
-{pins}
-vctrl vctrl 0 dc {vctrl} ac 1
-
-* As in the loop bench's varactor deck, every operating point starts with gmin stepping.
-.options noopiter
-.control
-set wr_vecnames
-set wr_singlescale
-{control}
-quit
-.endc
-.end
-"""
-
-VARACTOR_POINT = """\
-op
-let vcm_op = v(vcm)
-ac lin 1 {frequency} {frequency}
-let capacitance = -imag(i(vctrl)) / (2 * pi * {frequency})
-let common = op{index}.vcm_op
-wrdata {data} capacitance common"""
-VARACTOR_FREQUENCY = 1e6
-
-
 # OSCILLATOR FIT
 def oscillator_starts(runner, mode, top=False):
     """Points (bank, vctrl - vcm, frequency) of one mode, each from its own start, with the
@@ -583,45 +550,6 @@ def cases(tunings, window):
             f"{key} ({table[key] * 1e3:+.0f} mV)" for key in inside))
         found += [(rate, key, table[key]) for key in inside]
     return found, ends
-
-
-def pin_voltages(band, vdd):
-    """Source values of the disabled cores' bank and mode pins for a band."""
-    levels = {f"b{bit}": (band["bank"] >> bit) & 1 for bit in range(4)}
-    levels.update(mode_h=band["mode"] == "high", mode_l=band["mode"] == "low")
-    return {name: vdd if high else 0.0 for name, high in levels.items()}
-
-
-def varactor_loads(runner, bands):
-    """Small-signal capacitance on vctrl of the disabled cores at each band's code and vctrl, from one
-    deck with an operating point and an AC point for each (the loop bench's varactor load)."""
-    if not bands:
-        return []
-    vdd = runner.vdd
-    control, files = [], []
-    for index, each in enumerate(bands):
-        files.append(f"varactor_{index}.txt")
-        if index:
-            control += [f"alter v{name} dc={value:g}" for name, value in pin_voltages(each, vdd).items()]
-            control.append(f"alter vctrl dc={each['vctrl']:.5f}")
-        control.append(VARACTOR_POINT.format(frequency=f"{VARACTOR_FREQUENCY:g}", index=index + 1, data=files[-1]))
-    pins = "\n".join(f"v{name} {name} 0 dc {value:g}" for name, value in pin_voltages(bands[0], vdd).items())
-    text = VARACTOR_DECK.format(**runner.common(), pins=pins, vctrl=f"{bands[0]['vctrl']:.5f}",
-                                control="\n".join(control))
-    path = runner.dir / "varactor.sp"
-    path.write_text(text)
-    before = ngspice.children_cpu()
-    tables = ngspice.finish(path, ngspice.start(path, BENCH), BENCH, files)
-    runner.cpu += ngspice.children_cpu() - before
-    loads = []
-    for each, table in zip(bands, tables):
-        loop.inside_rails(float(table["common"][0]), vdd, "vcm of the disabled cores")
-        capacitance = float(table["capacitance"][0])
-        if not 0 < capacitance < 10e-12:
-            raise ValueError(f"varactor load of {capacitance:.3g} F at code {each['bank']}, {each['mode']} mode, "
-                             "is out of range")
-        loads.append(capacitance)
-    return loads
 
 
 def band(mode, bank, vcm, offset, **extra):
@@ -768,7 +696,7 @@ def main():
     points = {}
     for key, offset in [(key, offset) for _, key, offset in found] + [(sweep_code, landing[sweep_code])]:
         points.setdefault((key, round(offset, 4)), band(*divmod(key, 16), vcm, offset))
-    loads = dict(zip(points, varactor_loads(runner, list(points.values()))))
+    loads = dict(zip(points, loop_bench.varactor_loads(runner, list(points.values()), BENCH)))
     for rate, key, offset in found:
         mode, bank = divmod(key, 16)
         c_varactor = loads[(key, round(offset, 4))]

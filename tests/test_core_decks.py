@@ -179,4 +179,4 @@ def test_each_start_takes_its_own_step(tmp_path):
 
 
 def test_varactor_deck_skips_direct_newton():
-    assert "noopiter" in options(model_bench.VARACTOR_DECK)
+    assert "noopiter" in options(model_bench.loop_bench.VARACTOR)

@@ -98,6 +98,8 @@ def test_a_log_without_every_start_marks_them_all():
 
 # VARACTOR LOADS
 
+loop_bench = model_bench.loop_bench
+
 class FakeRunner:
     def __init__(self, directory):
         self.dir = directory
@@ -114,13 +116,13 @@ def fake_loads(monkeypatch, tmp_path, values):
     monkeypatch.setattr(model_bench.ngspice, "finish", lambda path, process, bench, files: [
         dict(capacitance=np.array([c]), common=np.array([vcm])) for c, vcm in values[:len(files)]])
     bands = [model_bench.band(1, 5, 0.72, -0.13), model_bench.band(0, 10, 0.72, 0.07)]
-    loads = model_bench.varactor_loads(FakeRunner(tmp_path), bands)
+    loads = loop_bench.varactor_loads(FakeRunner(tmp_path), bands)
     return loads, (tmp_path / "varactor.sp").read_text()
 
 
 def test_pin_voltages_follow_the_band():
-    high = model_bench.pin_voltages(model_bench.band(1, 5, 0.72, 0.0), VDD)
-    low = model_bench.pin_voltages(model_bench.band(0, 10, 0.72, 0.0), VDD)
+    high = loop_bench.pin_voltages(model_bench.band(1, 5, 0.72, 0.0), VDD)
+    low = loop_bench.pin_voltages(model_bench.band(0, 10, 0.72, 0.0), VDD)
     assert high == dict(b0=VDD, b1=0.0, b2=VDD, b3=0.0, mode_h=VDD, mode_l=0.0)
     assert low == dict(b0=0.0, b1=VDD, b2=0.0, b3=VDD, mode_h=0.0, mode_l=VDD)
 
