@@ -271,3 +271,7 @@ slower then. Commit b56c16e took 37 minutes 35 seconds and 155.9 CPU minutes, an
 and 130 s at fast), and it stays listed in `signoff/pending` (model_bench_cpu). In the run of 06434c4 the logic
 bench took 50 s and its planted fault 42 s, after a case whose first lock fails was made to stop there (the
 fault had taken 106 s in the run of b56c16e).
+
+The CI run of commit c824691, the last, took 35 minutes 18 seconds and 137.6 CPU minutes with every bench inside
+its share: loop 1328 / 1253 / 1432 s, vco_mode 154 to 198, tuning 158 to 167, noise 105 to 129, spur 108 to 118,
+model 90 to 104 and its fault 94 to 108, fll 75 to 86, vco_start 35 to 46, logic 33 and its fault 43.
