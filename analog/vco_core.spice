@@ -3,13 +3,11 @@
 * TAIL BIAS AND FILTER
 * The tails and the replica see the mirror through a pole near 80 kHz, far inside the loop bandwidth.
 xmdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ mirror unit for the 100 uA from bias, a fortieth of a tail
-xrtail ibias gtail vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5  $ 98 kOhm, below 100 kOhm so its own noise stays small
-xctail gtail vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF. The mirror input alone moves it 1.3 V in 0.35 us at 75 uA
+xrtail ibias gtail vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5  $ 98 kOhm, below 100 kOhm so its own noise stays small
+xctail gtail vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16  $ 20 pF in units of 25 um, the largest the kit draws is 30 um. The mirror input alone moves it 1.3 V in 0.35 us at 75 uA
 xmbypassp ibias bypassb gtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shorts xrtail while the tails come up
 xmbypassn ibias bypass gtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the PMOS alone turns off near the settled gate, 0.8 V
 xmenoff gtail en vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ acts on the filtered node, four times the 16 um that lifted xctail 0.5 V in 3 ns, so the cores have died away before the switch
-cwgtail gtail vss 15f  $ wire estimate, to both tails and the replica
-cwibias ibias vss 10f  $ wire estimate
 
 * BYPASS ONE-SHOT
 * Every rising edge of en opens the bypass until xcdelay charges past the inverter threshold, about 1 us.
@@ -18,8 +16,8 @@ xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmenbufn enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the delay, so the pin sees no resistor
 xmenbufp enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdelay enbuf delay vss sky130_fd_pr__res_xhigh_po w=0.35 l=64  $ 460 kOhm
-xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, 1.9 us with xrdelay, so the bypass lasts about 1 us
+xrdelay enbuf delay vss sky130_fd_pr__res_xhigh_po_0p35 l=64  $ 460 kOhm
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 m=4  $ 4 pF in four units, 1.9 us with xrdelay, so the bypass lasts about 1 us
 xmdelayreset delay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdelinvn delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, to limit the crossing current of the slow input
 xmdelinvp delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -29,8 +27,6 @@ xmnandp1 bypassb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xmnandp2 bypassb delayb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbypinvn bypass bypassb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbypinvp bypass bypassb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwdelay delay vss 5f  $ wire estimate
-cwbypassb bypassb vss 5f  $ wire estimate
 
 * CORE A (p1/p3)
 xmtaila tail_a gtail vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 40 x the diode. The rails hold the swing, so the frequency follows the current least
@@ -39,47 +35,44 @@ xmna2 p3 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.8
 xmpa1 p1 p3 tail_a tail_a sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9  $ wide, so the tail keeps some headroom at 1.71 V
 xmpa2 p3 p1 tail_a tail_a sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
 xctaila tail_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, shorts the tail at twice the carrier
-cwtaila tail_a vss 20f  $ wire estimate
-cwp1 p1 vss 15f  $ wire estimate, port bus
-cwp3 p3 vss 15f  $ wire estimate, port bus
 
 * BANK A
-xcba0x p1 banka0x sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 7 fF, about 18 MHz a step
-xcba0y p3 banka0y sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xcba0x p1 banka0x sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 9.5 fF, the smallest MIM the kit draws, about 20 MHz a step
+xcba0y p3 banka0y sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xmswa0 banka0x b0 banka0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths scale with the capacitance, so every bit has the same branch Q
 xmpda0x banka0x b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the node down at once, so a bit settles within 1 ns
 xmpda0y banka0y b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrba0x banka0x b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7  $ 51 kOhm. An off switch sits at vdd, so the swing never turns it on
-xrba0y banka0y b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrba0x banka0x b0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7  $ 51 kOhm. An off switch sits at vdd, so the swing never turns it on
+xrba0y banka0y b0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xcba1x p1 banka1x sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xcba1y p3 banka1y sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xmswa1 banka1x b1 banka1y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpda1x banka1x b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpda1y banka1y b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrba1x banka1x b1b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-xrba1y banka1y b1b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrba1x banka1x b1b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+xrba1y banka1y b1b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xcba2x p1 banka2x sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
 xcba2y p3 banka2y sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
 xmswa2 banka2x b2 banka2y vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpda2x banka2x b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpda2y banka2y b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrba2x banka2x b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-xrba2y banka2y b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrba2x banka2x b2b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+xrba2y banka2y b2b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xcba3x p1 banka3x sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
 xcba3y p3 banka3y sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
 xmswa3 banka3x b3 banka3y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmpda3x banka3x b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wider for the largest bit, which settled last
 xmpda3y banka3y b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrba3x banka3x b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-xrba3y banka3y b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrba3x banka3x b3b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+xrba3y banka3y b3b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 
 * VARACTORS A
 xcva1 p1 vara1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF coupling, about twice the varactor
-xvara1 vara1 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8  $ about 90 MHz over vcm +- 0.4 V
-xrva1 vara1 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ 13 kOhm, settles the gate bias in about 4 ns
+xvara1 vara1 vctrl vss sky130_fd_pr__cap_var_lvt w=7.5 l=0.5 m=4  $ four gates, each in its own well as the kit draws them; about 90 MHz over vcm +- 0.4 V
+xrva1 vara1 vvar vss sky130_fd_pr__res_xhigh_po_0p35 l=1.8  $ 13 kOhm, settles the gate bias in about 4 ns
 xcva2 p3 vara2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xvara2 vara2 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8
-xrva2 vara2 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8
+xvara2 vara2 vctrl vss sky130_fd_pr__cap_var_lvt w=7.5 l=0.5 m=4
+xrva2 vara2 vvar vss sky130_fd_pr__res_xhigh_po_0p35 l=1.8
 
 * CORE B (p2/p4)
 xmtailb tail_b gtail vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 40 x the diode. The rails hold the swing, so the frequency follows the current least
@@ -88,47 +81,44 @@ xmnb2 p4 p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.8
 xmpb1 p2 p4 tail_b tail_b sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9  $ wide, so the tail keeps some headroom at 1.71 V
 xmpb2 p4 p2 tail_b tail_b sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
 xctailb tail_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, shorts the tail at twice the carrier
-cwtailb tail_b vss 20f  $ wire estimate
-cwp2 p2 vss 15f  $ wire estimate, port bus
-cwp4 p4 vss 15f  $ wire estimate, port bus
 
 * BANK B
-xcbb0x p2 bankb0x sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 7 fF, about 18 MHz a step
-xcbb0y p4 bankb0y sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xcbb0x p2 bankb0x sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 9.5 fF, the smallest MIM the kit draws, about 20 MHz a step
+xcbb0y p4 bankb0y sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xmswb0 bankb0x b0 bankb0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths scale with the capacitance, so every bit has the same branch Q
 xmpdb0x bankb0x b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the node down at once, so a bit settles within 1 ns
 xmpdb0y bankb0y b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbb0x bankb0x b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7  $ 51 kOhm. An off switch sits at vdd, so the swing never turns it on
-xrbb0y bankb0y b0b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrbb0x bankb0x b0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7  $ 51 kOhm. An off switch sits at vdd, so the swing never turns it on
+xrbb0y bankb0y b0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xcbb1x p2 bankb1x sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xcbb1y p4 bankb1y sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xmswb1 bankb1x b1 bankb1y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpdb1x bankb1x b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpdb1y bankb1y b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbb1x bankb1x b1b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-xrbb1y bankb1y b1b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrbb1x bankb1x b1b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+xrbb1y bankb1y b1b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xcbb2x p2 bankb2x sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
 xcbb2y p4 bankb2y sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
 xmswb2 bankb2x b2 bankb2y vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpdb2x bankb2x b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpdb2y bankb2y b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbb2x bankb2x b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-xrbb2y bankb2y b2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrbb2x bankb2x b2b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+xrbb2y bankb2y b2b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xcbb3x p2 bankb3x sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
 xcbb3y p4 bankb3y sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
 xmswb3 bankb3x b3 bankb3y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmpdb3x bankb3x b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wider for the largest bit, which settled last
 xmpdb3y bankb3y b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrbb3x bankb3x b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-xrbb3y bankb3y b3b vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xrbb3x bankb3x b3b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+xrbb3y bankb3y b3b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 
 * VARACTORS B
 xcvb1 p2 varb1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF coupling, about twice the varactor
-xvarb1 varb1 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8  $ about 90 MHz over vcm +- 0.4 V
-xrvb1 varb1 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8  $ 13 kOhm, settles the gate bias in about 4 ns
+xvarb1 varb1 vctrl vss sky130_fd_pr__cap_var_lvt w=7.5 l=0.5 m=4  $ four gates, each in its own well as the kit draws them; about 90 MHz over vcm +- 0.4 V
+xrvb1 varb1 vvar vss sky130_fd_pr__res_xhigh_po_0p35 l=1.8  $ 13 kOhm, settles the gate bias in about 4 ns
 xcvb2 p4 varb2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xvarb2 varb2 vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.5 vm=3.8
-xrvb2 varb2 vvar vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8
+xvarb2 varb2 vctrl vss sky130_fd_pr__cap_var_lvt w=7.5 l=0.5 m=4
+xrvb2 varb2 vvar vss sky130_fd_pr__res_xhigh_po_0p35 l=1.8
 
 * BANK CONTROL
 xmbinv0n b0b b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -151,16 +141,12 @@ xmsl12n p1 mode_l p2 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 a
 xmsl12p p1 mode_h p2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 xmsl34n p3 mode_l p4 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
 xmsl34p p3 mode_h p4 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
-cwlink14 p4 vss 10f  $ wire estimate, cross-core link
-cwlink23 p3 vss 10f  $ wire estimate, cross-core link
 
 * COMMON-MODE REPLICA
 * On with the tails. A scaled pair device at its DC current density gives vcm. The varactor gates sit
 * about 0.38 V higher, which puts the middle of the tuning curve at vctrl = vcm.
 xmrepp vvar gtail vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ twice the diode, 200 uA, so the vvar offset stays as drawn
-xrvoff vvar vcm vss sky130_fd_pr__res_xhigh_po w=1.41 l=1.47  $ 2.2 kOhm
+xrvoff vvar vcm vss sky130_fd_pr__res_xhigh_po_1p41 l=1.47  $ 2.2 kOhm
 xmrepn vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.68 l=0.15 nf=2 ad=1.114 as=2.227 pd=8.26 ps=16.52  $ one pair device over 6.25, at its DC current density
 xcvvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
-cwvcm vcm vss 10f  $ wire estimate
-cwvvar vvar vss 10f  $ wire estimate
 .ends vco_core
