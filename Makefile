@@ -6,15 +6,30 @@ PYTHON ?= python3
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all build python test pytest signoff loop sim crossings loop-crossings pending clean
+.PHONY: all build python layout test pytest signoff loop sim crossings loop-crossings pending clean
 
 all: build
 
 # BUILD
-build: python
+build: python layout
 
 python:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e .
+
+# DRAWN OSCILLATOR CORE (GDS from the device generators; never committed)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/vco_core.gds
+
+layout: $(LAYOUT_GDS) doc/plots/vco_core_layout.png
+
+$(LAYOUT_GDS): layout/vco_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: $@ was not written"; exit 1; }
+
+doc/plots/vco_core_layout.png: $(LAYOUT_GDS) layout/plot.py
+	$(PYTHON) layout/plot.py $< $@ 1400 1200
 
 # TESTS
 test: build pytest signoff
