@@ -5,10 +5,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+# The benches folder leaves the path again after the import, because its model.py hides the
+# model package from the tests that follow.
+PATH = list(sys.path)
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import core  # noqa: E402
-import tuning  # noqa: E402
+try:
+    import core
+    import tuning
+finally:
+    sys.path[:] = PATH
 
 
 def dwell_table(frequency, amplitude=1.6, stop=None, step=2e-12, vcm=0.72, current=4.7e-3):
