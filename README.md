@@ -233,7 +233,7 @@ Python 3.11, NumPy, SciPy, Matplotlib and pytest, and Icarus Verilog for the log
 | `tobrin_meas/` | measurements on ngspice tables (crossings, spectra, phase, power, lock error and lock point), the model fit, the noise budget and the Icarus runner |
 | `rtl/` | the control logic `tobrin_ctrl`, synthesisable SystemVerilog |
 | `model/` | real-number SystemVerilog models of the analog blocks with their testbenches, and the loop calculation |
-| `signoff/` | the configuration, the locked specification tables and the pending list |
+| `signoff/` | the configuration of the whole IP (`tobrin.toml`) and of the drawn core (`vco_core.toml`), the locked specification tables and the pending list |
 | `crossings/` | the development configuration of the passives crossings, outside sign-off |
 | `tests/` | pytest tests, test inputs written here (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | the design review table, design notes and plots |
