@@ -291,6 +291,9 @@ proc m3 {x y1 y2} { seg metal3 0.5 $x $y1 $x $y2 }
 # metal4 above the centre line, p3 and p4 below it.
 set Yp 21.0
 set Yv 24.5
+set Ybus(b0) -27.0; set Ybus(b1) -28.0; set Ybus(b2) -29.0; set Ybus(b3) -30.0
+set Ybus(b0b) -31.0; set Ybus(b1b) -32.0; set Ybus(b2b) -33.0; set Ybus(b3b) -34.0
+set Ybus(vctrl) -35.0; set Ybus(vvar) -36.0; set Ybus(mode_h) -37.0; set Ybus(mode_l) -38.0
 # CORES
 proc core {sx} {
     global Yp Yv
@@ -407,9 +410,11 @@ proc switches {} {
         seg metal4 0.6 $xfar $ext $xfar -$Yp
     }
 
-    # gates: mode_h at x = -0.8, mode_l at x = 0.8
-    gatevia xmsl12n 0.8; gatevia xmsl34n 0.8
-    gatevia xmsl12p -0.8; gatevia xmsl34p -0.8
+    # gates: mode_h at x = -0.8, mode_l at x = 0.8, both down to their control buses
+    set top [lindex [gatevia xmsl12n 0.8] 0]; gatevia xmsl34n 0.8
+    m3 0.8 $::Ybus(mode_l) $top; via 3 0.8 $::Ybus(mode_l)
+    set top [lindex [gatevia xmsl12p -0.8] 0]; gatevia xmsl34p -0.8
+    m3 -0.8 $::Ybus(mode_h) $top; via 3 -0.8 $::Ybus(mode_h)
     foreach sx {-1 1} name {14 23} {
         set xg [expr {$sx * 4.7}]
         foreach y [gatevia xmsh${name}n $xg both 1] {
@@ -437,9 +442,6 @@ switches
 # pull-down and a bias resistor for each half. Top plates go straight up (or down)
 # to the port bus on metal4. Bit lines and their complements drop on metal3 to the
 # control buses below the core.
-set Ybus(b0) -27.0; set Ybus(b1) -28.0; set Ybus(b2) -29.0; set Ybus(b3) -30.0
-set Ybus(b0b) -31.0; set Ybus(b1b) -32.0; set Ybus(b2b) -33.0; set Ybus(b3b) -34.0
-set Ybus(vctrl) -35.0; set Ybus(vvar) -36.0; set Ybus(mode_h) -37.0; set Ybus(mode_l) -38.0
 
 # MIM plates: the top plate connects upward on metal4, the bottom plate is the metal3 sheet
 proc mimcap {inst x y orient w} {
@@ -517,8 +519,8 @@ proc bank {sx} {
 
             place xrb$n$bit$node res_xhigh_po_0p35 $xr [expr {$half * 13.0}] $o l 7 guard 1
             set ends [lsort -real -index 1 [rects xrb$n$bit$node xpolycontact]]
-            set near [expr {$half > 0 ? [lindex $ends 0] : [lindex $ends 1]}]
-            set far [expr {$half > 0 ? [lindex $ends 1] : [lindex $ends 0]}]
+            set near [expr {$half > 0 ? [lindex $ends 0] : [lindex $ends end]}]
+            set far [expr {$half > 0 ? [lindex $ends end] : [lindex $ends 0]}]
             set yn [expr {$half > 0 ? [lindex $near 3] - 0.3 : [lindex $near 1] + 0.3}]
             set yf [expr {$half > 0 ? [lindex $far 1] + 0.3 : [lindex $far 3] - 0.3}]
             via 1 $xr $yn; seg metal2 0.38 $xr $yn $xl $yn; via 2 $xl $yn
@@ -587,9 +589,9 @@ proc varactors {sx} {
 
         place xrv$n$i res_xhigh_po_0p35 $xr $y0 $o l 1.8 guard 1
         set ends [lsort -real -index 1 [rects xrv$n$i xpolycontact]]
-        set top [lindex $ends 1]; set bottom [lindex $ends 0]
-        set yt [expr {[lindex $top 1] + 0.3}]
-        set yb [expr {[lindex $bottom 3] - 0.3}]
+        set top [lindex $ends end]; set bottom [lindex $ends 0]
+        set yt [expr {[lindex $top 3] - 0.3}]
+        set yb [expr {[lindex $bottom 1] + 0.3}]
         set ygate [expr {$half > 0 ? $yt : $yb}]
         set yvar [expr {$half > 0 ? $yb : $yt}]
         via 1 $xr $ygate; seg metal2 0.38 $xr $ygate $xg $ygate; via 2 $xg $ygate
@@ -606,17 +608,14 @@ varactors 1
 # PORT BUSES, RAILS AND CONTROL BUSES
 set Xedge 113.0
 foreach sx {-1 1} {
-    seg metal4 2.0 [expr {$sx * 1.0}] $Yp [expr {$sx * $Xedge}] $Yp
-    seg metal4 2.0 [expr {$sx * 1.0}] -$Yp [expr {$sx * $Xedge}] -$Yp
+    seg metal4 2.0 [expr {$sx * 2.0}] $Yp [expr {$sx * $Xedge}] $Yp
+    seg metal4 2.0 [expr {$sx * 2.0}] -$Yp [expr {$sx * $Xedge}] -$Yp
     seg metal4 2.0 [expr {$sx * 3.4}] 0 [expr {$sx * 30.5}] 0
 }
 seg metal4 2.0 -$Xedge $Yv $Xedge $Yv
 seg metal4 2.0 -$Xedge -$Yv $Xedge -$Yv
 foreach net {b0 b1 b2 b3 b0b b1b b2b b3b vctrl vvar mode_h mode_l} {
     seg metal4 0.6 -[expr {$Xedge - 1.0}] $Ybus($net) [expr {$Xedge - 1.0}] $Ybus($net)
-}
-foreach x {-0.8 0.8} net {mode_h mode_l} {
-    m3 $x $Ybus($net) [expr {-$Yp + 4.0}]; via 3 $x $Ybus($net)
 }
 
 # TAIL CAPACITORS
@@ -866,10 +865,10 @@ set xrt [expr {$c8 + 4.4}]
 place xrtail res_xhigh_po_0p35 $xrt 48.0 "" l 13.5 guard 1
 set ends [lsort -real -index 1 [rects xrtail xpolycontact]]
 set yb [expr {[lindex [lindex $ends 0] 3] - 0.3}]
-set yt [expr {[lindex [lindex $ends 1] 1] + 0.3}]
+set yt [expr {[lindex [lindex $ends end] 1] + 0.3}]
 via 1 $xrt $yb; seg metal2 0.38 $xrt $yb $xrt $track(ibias); via 2 $xrt $track(ibias)
-via 1 $xrt $yt; path metal2 0.38 $xrt $yt [expr {$xrt + 1.3}] $yt [expr {$xrt + 1.3}] $track(gtail)
-via 2 [expr {$xrt + 1.3}] $track(gtail)
+via 1 $xrt $yt; via 2 $xrt $yt
+m3 $xrt $yt $ybotbar; via 3 $xrt $ybotbar
 
 # mirror diode
 set xdi [expr {$xrt + 4.6}]
@@ -887,8 +886,10 @@ foreach bar $geo(xmdiode,bars) {
     path metal3 0.5 $xb $yb $xv $yb $xv [mid $dstrap]
 }
 set sstrap $geo(xmdiode,source)
-set xs [expr {([lindex $sstrap 0] + [lindex $sstrap 2]) / 2.0}]
-seg metal2 0.38 $xs [mid $sstrap] $xs $yvddrail
+set tap [lindex [lsort -real -index 0 [rects xmdiode nsubdiffcont]] end]
+set xt [expr {([lindex $tap 0] + [lindex $tap 2]) / 2.0}]
+rect metal2 [lindex $sstrap 0] [lindex $sstrap 1] $xt [lindex $sstrap 3]
+seg metal2 0.38 $xt [mid $sstrap] $xt $yvddrail
 railtie xmdiode 1 $yvddrail
 
 # tail switch-off: pulls gtail to vdd while en is low
@@ -945,7 +946,7 @@ foreach x $xseg {
     place xrdelay$i res_xhigh_po_0p35 $x 40.0 "" l 16 guard 1
     set ends [lsort -real -index 1 [rects xrdelay$i xpolycontact]]
     set bottom($i) [expr {[lindex [lindex $ends 0] 3] - 0.5}]
-    set top($i) [expr {[lindex [lindex $ends 1] 1] + 0.5}]
+    set top($i) [expr {[lindex [lindex $ends end] 1] + 0.5}]
     incr i
 }
 foreach a {0 1 2} b {1 2 3} end {top bottom top} {
@@ -963,13 +964,13 @@ seg metal3 0.5 $xdel 65.5 $xd 65.5
 m3 $xd 26.4 65.5
 
 place xcdelay cap_mim_m3_1 86.0 51.5 "" w 22.5 l 22.5 nx 2 ny 2
-set big {}
+set dbig {}
 foreach r [rects xcdelay metal3] {
     lassign $r a b c d
-    if {$c - $a > 20 && $d - $b > 20} { lappend big $r }
+    if {$c - $a > 20 && $d - $b > 20} { lappend dbig $r }
 }
 set dbottom 1e9; set dleft 1e9; set dright -1e9
-foreach r $big {
+foreach r $dbig {
     lassign $r a b c d
     set dbottom [expr {min($dbottom, $b)}]
     set dleft [expr {min($dleft, $a)}]; set dright [expr {max($dright, $c)}]
@@ -1020,11 +1021,12 @@ mos xmrepp
 place xrvoff res_xhigh_po_1p41 -99.0 $yr "" l 1.47 guard 1
 place xmrepn nfet_01v8_lvt -94.0 $yr "" w 3.84 l 0.15 nf 2 guard 1 viagr 100
 mos xmrepn
-mimcap xcvvar -68.0 61.0 "" 10
+mimcap xcvvar -67.5 61.0 h 10
 
 # PMOS: source to the supply rail, gate up to the filter capacitor's gtail bar
 set sstrap $geo(xmrepp,source)
-set xs [expr {[lindex $sstrap 0] + 0.3}]
+set xs [expr {[lindex [bbox xmrepp] 0] + 0.3}]
+rect metal2 [expr {$xs - 0.19}] [lindex $sstrap 1] [lindex $sstrap 2] [lindex $sstrap 3]
 seg metal2 0.38 $xs [mid $sstrap] $xs 49.0
 railtie xmrepp -1 49.0
 set vias {}
@@ -1042,7 +1044,7 @@ m3 $xt $yt $ybotbar; via 3 $xt $ybotbar
 # vvar: drain, offset resistor top, capacitor top plate and the edge line
 set dstrap $geo(xmrepp,drain)
 set ends [lsort -real -index 1 [rects xrvoff xpolycontact]]
-set ytop [expr {[lindex [lindex $ends 1] 1] + 0.3}]
+set ytop [expr {[lindex [lindex $ends end] 1] + 0.3}]
 set ybot [expr {[lindex [lindex $ends 0] 3] - 0.3}]
 set yd [mid $dstrap]
 set xvvar -112.2
@@ -1050,7 +1052,7 @@ path metal2 0.38 $xvvar $yd [lindex $dstrap 2] $yd
 path metal2 0.38 [lindex $dstrap 2] $yd -99.0 $yd -99.0 $ytop
 via 1 -99.0 $ytop; via 2 -99.0 $ytop; via 3 -99.0 $ytop
 lassign [plate xcvvar] a b c d
-path metal4 0.6 -99.0 $ytop -99.0 63.0 [expr {$a + 0.5}] 63.0
+path metal4 0.6 -99.0 $ytop -99.0 68.0 [expr {$a + 1.0}] 68.0 [expr {$a + 1.0}] [expr {$d - 0.5}]
 seg metal2 0.38 $xvvar $yd $xvvar $Ybus(vvar)
 via 2 $xvvar $Ybus(vvar); via 3 $xvvar $Ybus(vvar)
 
@@ -1072,11 +1074,11 @@ pin vcm metal2 -99.19 [expr {$ybot - 0.19}] -98.81 [expr {$ybot + 0.19}]
 
 # capacitor bottom plate to the replica's grounded outer stripes
 set gstrap $geo(xmrepn,drain)
-set xg [expr {[lindex $gstrap 2] - 0.3}]
+set xg [expr {[lindex [bbox xmrepn] 2] + 0.6}]
+rect metal2 [lindex $gstrap 2] [lindex $gstrap 1] $xg [lindex $gstrap 3]
 strapvia $gstrap $xg; via 3 $xg [mid $gstrap]
 set strip [lindex [rects xcvvar via3] 0]
-path metal4 0.6 $xg [mid $gstrap] $xg 66.6 [expr {[lindex $strip 2] + 0.1}] 66.6
-rect metal4 [expr {[lindex $strip 0] - 0.1}] [lindex $strip 3] [expr {[lindex $strip 2] + 0.1}] 66.9
+seg metal4 0.6 $xg [mid $gstrap] [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}] [mid $gstrap]
 
 # SUPPLIES
 # vdd on metal5 over both cores and across the top, where it also takes the
