@@ -9,7 +9,6 @@ cd [file join $out cells]
 snap internal
 cellname rename (UNNAMED) vco_core
 load vco_core
-set ::failures 0
 
 # UNITS AND PAINT
 proc u {x} { return [expr {int(round($x * 200.0))}] }
@@ -100,7 +99,11 @@ proc readmag {file} {
 
 proc place {inst gen x y {orient ""} args} {
     global geo
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$gen {*}$args]
+    set key [list $gen {*}$args]
+    if {![info exists ::made($key)]} {
+        set ::made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$gen {*}$args]
+    }
+    set cell $::made($key)
     if {![info exists ::parsed($cell)]} {
         load $cell
         save $cell
@@ -501,23 +504,32 @@ proc bank {sx} {
             set strap [expr {$half > 0 ? $geo(xmsw$n$bit,drain) : $geo(xmsw$n$bit,source)}]
             m3 $xl [strapvia $strap $xl] $edge
 
-            # pull-down and bias resistor
-            place xmpd$n$bit$node nfet_01v8 [expr {$xr - $sx * 0.3}] [expr {$half * 4.0}] $o w $pw l 0.15 nf 1 guard 1 viagr 100
+            # pull-down and bias resistor; the drain is the stripe nearer the MIM and the
+            # source is tied to the tap strip on the far side, which drops to ground
+            set ypd [expr {$half * ($pw > 1 ? 4.6 : 4.0)}]
+            place xmpd$n$bit$node nfet_01v8 [expr {$xr - $sx * 0.3}] $ypd $o w $pw l 0.15 nf 1 guard 1 viagl 100
             mos xmpd$n$bit$node $order 0 0
-            set st $geo(xmpd$n$bit$node,stripes)
-            lassign [lindex $st 0] a b c e
-            set xpdd [expr {($a + $c) / 2.0}]
-            lassign [lindex $st 1] a b c e
-            set ypd [expr {$half * 4.0}]
-            set guard [lindex [lsort -real -index 0 [rects xmpd$n$bit$node psubdiffcont]] [expr {$sx < 0 ? "end" : 0}]]
-            set gx [expr {$sx < 0 ? [lindex $guard 0] - 0.03 : [lindex $guard 2] + 0.03}]
-            rect metal1 [expr {$sx < 0 ? $c : $a}] [expr {$ypd - 0.08}] $gx [expr {$ypd + 0.08}]
+            set st [lsort -real -index 0 $geo(xmpd$n$bit$node,stripes)]
+            set near [expr {$sx < 0 ? [lindex $st end] : [lindex $st 0]}]
+            set far [expr {$sx < 0 ? [lindex $st 0] : [lindex $st end]}]
+            set xpdd [expr {([lindex $near 0] + [lindex $near 2]) / 2.0}]
+            set taps [lsort -real -index 0 [rects xmpd$n$bit$node psubdiffcont]]
+            set tap [expr {$sx < 0 ? [lindex $taps 0] : [lindex $taps end]}]
+            if {$sx < 0} {
+                rect metal1 [expr {[lindex $tap 2] + 0.03}] [expr {$ypd - 0.08}] [lindex $far 0] [expr {$ypd + 0.08}]
+            } else {
+                rect metal1 [lindex $far 2] [expr {$ypd - 0.08}] [expr {[lindex $tap 0] - 0.03}] [expr {$ypd + 0.08}]
+            }
             via 1 $xpdd $ypd
             seg metal2 0.38 $xpdd $ypd $xl $ypd; via 2 $xl $ypd
+            set xt [expr {([lindex $tap 0] + [lindex $tap 2]) / 2.0}]
+            set yt [expr {$half > 0 ? [lindex $tap 1] + 0.2 : [lindex $tap 3] - 0.2}]
+            via 1 $xt $yt; via 2 $xt $yt
+            m3 $xt $yt 0; via 3 $xt 0
             set yg [gatevia xmpd$n$bit$node $xr [expr {$half > 0 ? 1 : -1}] 1]
             seg metal2 0.38 $xr $yg $xk $yg; via 2 $xk $yg
 
-            place xrb$n$bit$node res_xhigh_po_0p35 $xr [expr {$half * 13.0}] $o l 7 guard 1
+            place xrb$n$bit$node res_xhigh_po_0p35 $xr [expr {$half * 13.2}] $o l 7 guard 1
             set ends [lsort -real -index 1 [rects xrb$n$bit$node xpolycontact]]
             set near [expr {$half > 0 ? [lindex $ends 0] : [lindex $ends end]}]
             set far [expr {$half > 0 ? [lindex $ends end] : [lindex $ends 0]}]
@@ -534,6 +546,9 @@ proc bank {sx} {
 }
 bank -1
 bank 1
+foreach sx {-1 1} {
+    seg metal4 1.0 [expr {$sx * 33.0}] 0 [expr {$sx * 110.0}] 0
+}
 
 # VARACTORS
 # Coupling MIM next to the bank, varactor and gate resistor outboard of it. The
@@ -558,7 +573,13 @@ proc varactors {sx} {
         if {$half > 0} { rect metal4 $a $e $c [expr {$Yp - 0.5}] } else { rect metal4 $a $b $c [expr {-$Yp + 0.5}] }
         set s [sheet xcv$n$i]
 
-        place xvar$n$i cap_var_lvt $xv $y0 $o w 7.5 l 0.5 nf 4 guard 1
+        # The generator leaves the well only 15 nm past the gate heads, so one well is
+        # drawn over all four gates (they share vctrl) and the guard ring is left out.
+        place xvar$n$i cap_var_lvt $xv $y0 $o w 7.5 l 0.5 nf 4 guard 0
+        set pb [bbox xvar$n$i]
+        set py1 1e9; set py2 -1e9
+        foreach r [rects xvar$n$i poly] { set py1 [expr {min($py1, [lindex $r 1])}]; set py2 [expr {max($py2, [lindex $r 3])}] }
+        rect nwell [expr {[lindex $pb 0] - 0.2}] [expr {$py1 - 0.3}] [expr {[lindex $pb 2] + 0.2}] [expr {$py2 + 0.3}]
         set xs {}
         foreach r [rects xvar$n$i nsubdiffcont] {
             lassign $r a b c e
@@ -1079,6 +1100,7 @@ rect metal2 [lindex $gstrap 2] [lindex $gstrap 1] $xg [lindex $gstrap 3]
 strapvia $gstrap $xg; via 3 $xg [mid $gstrap]
 set strip [lindex [rects xcvvar via3] 0]
 seg metal4 0.6 $xg [mid $gstrap] [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}] [mid $gstrap]
+path metal4 0.6 $xg [mid $gstrap] $xg 52.5 -108.0 52.5 -108.0 $Yv
 
 # SUPPLIES
 # vdd on metal5 over both cores and across the top, where it also takes the
@@ -1093,6 +1115,11 @@ foreach sx {-1 1} {
     via 4 $x $Yv; via 4 $x -$Yv
 }
 via 4 -22.0 70.0
+foreach sx {-1 1} {
+    set x [expr {$sx * 108.0}]
+    seg metal5 1.6 $x -$Yv $x $Yv
+    via 4 $x $Yv; via 4 $x -$Yv; via 4 $x 0
+}
 seg metal5 1.6 -$Xedge $ytop $Xedge $ytop
 foreach r $big {
     lassign $r a b c d
