@@ -17,16 +17,25 @@ python:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e .
 
 # DRAWN OSCILLATOR CORE (GDS from the device generators; never committed)
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/vco_core.gds
+LAYOUT_SPICE := build/layout/vco_core.spice
 
-layout: $(LAYOUT_GDS) doc/plots/vco_core_layout.png
+layout: $(LAYOUT_GDS) $(LAYOUT_SPICE) doc/plots/vco_core_layout.png
 
 $(LAYOUT_GDS): layout/vco_core.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: $@ was not written"; exit 1; }
+
+# Magic's extraction with the parallel fingers joined, which the benches simulate
+$(LAYOUT_SPICE): $(LAYOUT_GDS) layout/extract.tcl layout/merge.py analog/vco_core.spice
+	rm -f $@ build/layout/vco_core.ext.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/vco_core.ext.spice || { tail -20 build/layout/extract.log; echo "layout: extraction failed"; exit 1; }
+	$(PYTHON) layout/merge.py build/layout/vco_core.ext.spice analog/vco_core.spice vco_core $@
 
 doc/plots/vco_core_layout.png: $(LAYOUT_GDS) layout/plot.py
 	$(PYTHON) layout/plot.py $< $@ 1400 1200

@@ -1159,6 +1159,8 @@ netlabel vara1 metal3 -92.18 14.0
 netlabel vara2 metal3 -92.18 -14.0
 netlabel varb1 metal3 92.18 14.0
 netlabel varb2 metal3 92.18 -14.0
+foreach net {enb enbuf delayb bypass bypassb} { netlabel $net metal3 -100.0 $track($net) }
+foreach net {b0b b1b b2b b3b vvar} { netlabel $net metal4 -100.0 $Ybus($net) }
 
 # OUTPUT
 if {![info exists ::drawonly]} {

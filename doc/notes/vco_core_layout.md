@@ -1,0 +1,71 @@
+# Drawn oscillator core
+
+The oscillator core is drawn by `layout/vco_core.tcl`, a Magic batch script that places the kit's
+generated devices and wires them with rectangles written out for this cell (`make layout`). The GDS,
+the extraction and the plot are rebuilt from the script and never committed. `layout/extract.tcl`
+extracts the GDS with Magic (capacitance only, junction areas shared out among the fingers), and
+`layout/merge.py` joins the parallel fingers of each device into one instance with the schematic's
+port order and, where all its nets carry labels, the schematic's instance name. Both configurations
+simulate that netlist (`extracted` in signoff/tobrin.toml and signoff/vco_core.toml). Its devices
+and capacitors are Magic's own, so signoff's match against the schematic and its capacitance check
+apply to it.
+
+## Floorplan
+
+- Core A lies left of the vertical axis and core B is its mirror image. Every device of core B is
+  placed with the mirrored orientation and its wiring is the mirror of core A's, drain and source
+  straps included.
+- Within a core the p1 half (upper) and the p3 half (lower) are mirror images about the centre line.
+  The tail sits on that line with the PMOS pair either side of it and the NMOS pair outside those.
+  Each port runs on a 2 um metal4 bus from the centre to the side edge, where it ends in a metal5
+  pin (p1 and p3 on the left, p2 and p4 on the right).
+- The mode switches sit between the cores. The low-mode pairs (p1-p2, p3-p4) lie on the axis, the
+  high-mode pairs (p1-p4, p2-p3) either side of it. Each port reaches its closed and its open switch
+  over the same kind of metal3 line. The two high-mode links cross once, on metal4 just above the p3
+  and p4 buses.
+- The capacitor banks and varactors follow the core outward. Each bank bit is a column with its
+  switch on the centre line and a MIM, pull-down and bias resistor for each half. The varactor's
+  coupling MIM is next to the bank and the varactor and its gate resistor are outboard of it.
+- Above the cores are the two tail capacitors, the bias switching and one-shot (left), the replica,
+  the delay network (right) and, across the top, the 20 pF tail filter capacitor as an 8 x 2 array
+  of 25 um units. The bank inverters and the control buses lie below the cores.
+
+Mirror symmetry holds to the extraction's resolution: p1 and p2 differ by 0.3 fF, p3 and p4 by
+0.6 fF. The upper and lower halves of a core differ by 3 fF (p1 154.6 fF, p3 157.8 fF). We did not
+trace which wires make that difference.
+
+## Wiring capacitance (extraction of the drawn core)
+
+| port | total (fF) | to ground | to its tail node | to the other ports |
+|---|---|---|---|---|
+| p1 | 154.6 | 37.6 | 32.9 | p2 21.1, p4 20.8, p3 11.3 |
+| p2 | 154.9 | 37.7 | 32.9 | p1 21.1, p3 20.8, p4 11.3 |
+| p3 | 157.8 | 37.0 | 31.1 | p4 23.2, p2 20.8, p1 11.3 |
+| p4 | 158.4 | 36.5 | 31.1 | p3 23.2, p1 20.8, p2 11.3 |
+
+Most of it is the interleaved metal1 and local-interconnect stripes of the wide devices, about
+0.2 fF for each micron of width: the PMOS pair's drains against the tail node, and each mode switch's
+two terminals against each other. In either mode one of the two port-to-port couplings sits across
+antiphase ports and counts twice. The schematic had carried 25 to 35 fF of wire estimate at each port.
+
+## The band after extraction
+
+With the 400 um coil the extracted core's highest frequency fell from 5.10 / 5.14 / 4.99 GHz on the
+bare schematic to 4.50 / 4.52 / 4.43 GHz (typical / slow / fast, core bench), about 12%. The bank and
+varactor together swing less than 100 fF a port, so no resizing of them can win back 180 fF at the top
+of the band without losing the bottom. The coil's diameter was brought down instead (analog/coil.spice):
+first to 342 um, which put the extracted band at 4.655 to 5.116 GHz at typical and missed range_low by
+5 MHz, then to 349 um, about 1.5% lower in frequency.
+
+## Checks
+
+- DRC: the kit's KLayout deck finds nothing. Magic's full rules find one kind of mark, licon.16 at the
+  tap under each varactor gate (16 in all). A lone varactor from Magic's own generator, written to GDS
+  and read back flat, shows the same marks, so the item is listed as a tool row in signoff/pending.
+- Magic's full rules also flagged the generator's well, which ends 15 nm past the varactor's gate heads
+  (varac.5 asks for 0.15 um). Each varactor is therefore drawn without its guard ring and under one well
+  that reaches 0.3 um past the gates, shared by its four gates, which all sit on vctrl.
+- LVS: the extraction matches the schematic. A source tied to the substrate only through its tap is not
+  accepted, so every pull-down and the replica's diode have a metal path to ground.
+- The planted fault tests/faults/missing_via.patch leaves out one metal3-to-metal4 via on gtail and must
+  fail LVS.
