@@ -37,30 +37,30 @@ xmpa2 p3 p1 tail_a tail_a sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=
 xctaila tail_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, shorts the tail at twice the carrier
 
 * BANK A
-xcba0x p1 banka0x sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 9.5 fF, the smallest MIM the kit draws, about 20 MHz a step
-xcba0y p3 banka0y sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xmswa0 banka0x b0 banka0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths scale with the capacitance, so every bit has the same branch Q
+xcba0x p1 banka0x sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28  $ 12 fF. The bank was made 30% larger once the extraction had compressed the span of each band
+xcba0y p3 banka0y sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+xmswa0 banka0x b0 banka0y vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ switch widths scale with the capacitance, so every bit has the same branch Q
 xmpda0x banka0x b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the node down at once, so a bit settles within 1 ns
 xmpda0y banka0y b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrba0x banka0x b0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7  $ 51 kOhm. An off switch sits at vdd, so the swing never turns it on
 xrba0y banka0y b0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-xcba1x p1 banka1x sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-xcba1y p3 banka1y sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-xmswa1 banka1x b1 banka1y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcba1x p1 banka1x sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88
+xcba1y p3 banka1y sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88
+xmswa1 banka1x b1 banka1y vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xmpda1x banka1x b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpda1y banka1y b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrba1x banka1x b1b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xrba1y banka1y b1b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-xcba2x p1 banka2x sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
-xcba2y p3 banka2y sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
-xmswa2 banka2x b2 banka2y vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcba2x p1 banka2x sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xcba2y p3 banka2y sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xmswa2 banka2x b2 banka2y vss sky130_fd_pr__nfet_01v8_lvt w=10.4 l=0.15 nf=2 ad=1.508 as=3.016 pd=10.98 ps=21.96
 xmpda2x banka2x b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpda2y banka2y b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrba2x banka2x b2b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xrba2y banka2y b2b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-xcba3x p1 banka3x sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
-xcba3y p3 banka3y sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
-xmswa3 banka3x b3 banka3y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcba3x p1 banka3x sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+xcba3y p3 banka3y sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+xmswa3 banka3x b3 banka3y vss sky130_fd_pr__nfet_01v8_lvt w=20.8 l=0.15 nf=4 ad=3.016 as=4.524 pd=21.96 ps=32.94
 xmpda3x banka3x b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wider for the largest bit, which settled last
 xmpda3y banka3y b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrba3x banka3x b3b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
@@ -83,30 +83,30 @@ xmpb2 p4 p2 tail_b tail_b sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=
 xctailb tail_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, shorts the tail at twice the carrier
 
 * BANK B
-xcbb0x p2 bankb0x sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 9.5 fF, the smallest MIM the kit draws, about 20 MHz a step
-xcbb0y p4 bankb0y sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xmswb0 bankb0x b0 bankb0y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch widths scale with the capacitance, so every bit has the same branch Q
+xcbb0x p2 bankb0x sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28  $ 12 fF. The bank was made 30% larger once the extraction had compressed the span of each band
+xcbb0y p4 bankb0y sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+xmswb0 bankb0x b0 bankb0y vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ switch widths scale with the capacitance, so every bit has the same branch Q
 xmpdb0x bankb0x b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the node down at once, so a bit settles within 1 ns
 xmpdb0y bankb0y b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrbb0x bankb0x b0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7  $ 51 kOhm. An off switch sits at vdd, so the swing never turns it on
 xrbb0y bankb0y b0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-xcbb1x p2 bankb1x sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-xcbb1y p4 bankb1y sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-xmswb1 bankb1x b1 bankb1y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcbb1x p2 bankb1x sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88
+xcbb1y p4 bankb1y sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88
+xmswb1 bankb1x b1 bankb1y vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xmpdb1x bankb1x b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpdb1y bankb1y b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrbb1x bankb1x b1b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xrbb1y bankb1y b1b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-xcbb2x p2 bankb2x sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
-xcbb2y p4 bankb2y sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
-xmswb2 bankb2x b2 bankb2y vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcbb2x p2 bankb2x sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xcbb2y p4 bankb2y sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xmswb2 bankb2x b2 bankb2y vss sky130_fd_pr__nfet_01v8_lvt w=10.4 l=0.15 nf=2 ad=1.508 as=3.016 pd=10.98 ps=21.96
 xmpdb2x bankb2x b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpdb2y bankb2y b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrbb2x bankb2x b2b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xrbb2y bankb2y b2b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-xcbb3x p2 bankb3x sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
-xcbb3y p4 bankb3y sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
-xmswb3 bankb3x b3 bankb3y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcbb3x p2 bankb3x sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+xcbb3y p4 bankb3y sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+xmswb3 bankb3x b3 bankb3y vss sky130_fd_pr__nfet_01v8_lvt w=20.8 l=0.15 nf=4 ad=3.016 as=4.524 pd=21.96 ps=32.94
 xmpdb3x bankb3x b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wider for the largest bit, which settled last
 xmpdb3y bankb3y b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbb3x bankb3x b3b vss sky130_fd_pr__res_xhigh_po_0p35 l=7

@@ -470,7 +470,7 @@ proc bank {sx} {
     set hv [expr {$sx > 0 ? "180" : "v"}]
     set order [expr {$sx > 0 ? "right" : "left"}]
     set d 33.0
-    foreach bit {0 1 2 3} w {2 2.53 3.64 5.22} sw {2 4 4 4} nf {1 1 2 4} pw {0.42 0.42 0.42 2} {
+    foreach bit {0 1 2 3} w {2.28 2.88 4.15 5.95} sw {2.6 5.2 5.2 5.2} nf {1 1 2 4} pw {0.42 0.42 0.42 2} {
         set wm [expr {$w + 1.86}]
         set xm [expr {$sx * ($d + $wm / 2.0)}]
         set xr [expr {$sx * ($d + $wm + 1.8)}]
@@ -506,7 +506,7 @@ proc bank {sx} {
 
             # pull-down and bias resistor; the drain is the stripe nearer the MIM and the
             # source is tied to the tap strip on the far side, which drops to ground
-            set ypd [expr {$half * ($pw > 1 ? 4.6 : 4.0)}]
+            set ypd [expr {$half * ($pw > 1 ? 5.0 : 4.0)}]
             place xmpd$n$bit$node nfet_01v8 [expr {$xr - $sx * 0.3}] $ypd $o w $pw l 0.15 nf 1 guard 1 viagl 100
             mos xmpd$n$bit$node $order 0 0
             set st [lsort -real -index 0 $geo(xmpd$n$bit$node,stripes)]
@@ -529,7 +529,7 @@ proc bank {sx} {
             set yg [gatevia xmpd$n$bit$node $xr [expr {$half > 0 ? 1 : -1}] 1]
             seg metal2 0.38 $xr $yg $xk $yg; via 2 $xk $yg
 
-            place xrb$n$bit$node res_xhigh_po_0p35 $xr [expr {$half * 13.2}] $o l 7 guard 1
+            place xrb$n$bit$node res_xhigh_po_0p35 $xr [expr {$half * 13.6}] $o l 7 guard 1
             set ends [lsort -real -index 1 [rects xrb$n$bit$node xpolycontact]]
             set near [expr {$half > 0 ? [lindex $ends 0] : [lindex $ends end]}]
             set far [expr {$half > 0 ? [lindex $ends end] : [lindex $ends 0]}]
@@ -558,7 +558,7 @@ proc varactors {sx} {
     set n [expr {$sx > 0 ? "b" : "a"}]
     set h [expr {$sx > 0 ? "h" : ""}]
     set hv [expr {$sx > 0 ? "180" : "v"}]
-    set d 77.0
+    set d 78.5
     set xm [expr {$sx * ($d + 5.93)}]
     set xv [expr {$sx * ($d + 11.86 + 1.2 + 6.12)}]
     set xr [expr {$sx * ($d + 11.86 + 1.2 + 12.24 + 1.6)}]
@@ -605,6 +605,7 @@ proc varactors {sx} {
         set geo(xvar$n$i,bars) $bars
         set ys [gatevia xvar$n$i $xg]
         m3 $xg [lindex $ys 0] [lindex $ys 1]
+        netlabel var$n$i metal3 $xg $y0
         set edge [expr {$sx < 0 ? [lindex $s 0] + 0.3 : [lindex $s 2] - 0.3}]
         seg metal3 0.5 $xg [expr {$y0 + 2.5}] $edge [expr {$y0 + 2.5}]
 
@@ -1155,10 +1156,6 @@ netlabel tail_a metal3 -26.8 15.0
 netlabel tail_b metal3 26.8 15.0
 netlabel gtail metal4 0.0 50.0
 netlabel delay metal3 55.0 45.0
-netlabel vara1 metal3 -92.18 14.0
-netlabel vara2 metal3 -92.18 -14.0
-netlabel varb1 metal3 92.18 14.0
-netlabel varb2 metal3 92.18 -14.0
 foreach net {enb enbuf delayb bypass bypassb} { netlabel $net metal3 -100.0 $track($net) }
 foreach net {b0b b1b b2b b3b vvar} { netlabel $net metal4 -100.0 $Ybus($net) }
 

@@ -25,7 +25,8 @@ isolation buffers and samplers (core B carries a live copy of core A's), the unb
 core's CML loads, and the loop filter with the values that live in the loop_filter cell alone. The coil is a
 set of coupled pi models and sits outside the drawn core. The control logic `tobrin_ctrl` is synthesisable
 SystemVerilog in `rtl/`, and `model/` holds real-number SystemVerilog models of the analog blocks around it. The
-oscillator layout, the logic's OpenROAD flow and the datasheet are not built yet. They are listed in
+oscillator core is drawn in Magic from the kit's device generators (`layout/`), and every bench that uses it
+simulates its extraction. The logic's OpenROAD flow and the datasheet are not built yet. They are listed in
 `signoff/pending` with every row that they will cover.
 
 ## Results
@@ -219,16 +220,21 @@ allow, outside CI, and `make loop-crossings` runs the loop bench at slow and col
 `crossings/passives.toml` adds outside `signoff/`. Every target that runs a bench installs the measurement
 package first.
 
+`make layout` draws the oscillator core into `build/layout/vco_core.gds`, extracts it and renders
+`doc/plots/vco_core_layout.png` (every target that runs a bench builds it first).
+
 The project needs the `signoff` command, which judges what the project builds and is not part of it. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list, which CI prints. The other tools are ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, with
-Python 3.11, NumPy, SciPy, Matplotlib and pytest, and Icarus Verilog for the logic and the model.
+Python 3.11, NumPy, SciPy, Matplotlib and pytest, Icarus Verilog for the logic and the model, Magic for the
+drawn core, and Netgen and KLayout, which signoff uses for its checks of the drawn core.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block, and the top level `tobrin.spice` |
+| `layout/` | the Magic script that draws the oscillator core, its extraction script, the finger-joining step and the plot script |
 | `benches/` | ngspice decks and the command benches that run them, with bench-only models in `benches/lib/` |
 | `tobrin_meas/` | measurements on ngspice tables (crossings, spectra, phase, power, lock error and lock point), the model fit, the noise budget and the Icarus runner |
 | `rtl/` | the control logic `tobrin_ctrl`, synthesisable SystemVerilog |

@@ -20,16 +20,12 @@ We ran the typical deck on to 8 ns once. Every 0.5 ns reading from 2.05 ns on la
 
 Only vco_core is a cell, with `layout = "build/layout/vco_core.gds"`. The coil model and the load schematics come in through `[spice] include`, and the bench includes `analog/bias.spice` itself because the netlist that signoff writes holds vco_core alone. A first version listed the bias cell and the loads as cells without a layout. signoff then reported the row as not measured, because those cells have no layout, so it could never have been judged on the extracted core.
 
-While `build/layout/vco_core.gds` is missing, signoff behaves as follows:
+The cell also names its extraction, `build/layout/vco_core.spice` (`extracted`), which `make layout` writes
+from Magic's extraction with the parallel fingers joined (see "Drawn oscillator core"). Before the GDS existed,
+signoff refused the bench without `--schematic` and failed the row with no run made, so the row and the drc,
+lvs and pex checks stood on the pending list until the core was drawn.
 
-- `signoff sim signoff/vco_core.toml core` stops at once with "there is no file build/layout/vco_core.gds" and exits 1
-- `signoff sim ... --schematic` runs the bench on the schematic
-- `signoff run --only spec` fails core_f_max with no run made (3 of 3 runs gave no value) and runs no schematic item for it
-- drc, lvs and pex fail on the missing file, and lef is not applicable
-
-The four failures are on the pending list (vco_core:drc, vco_core:lvs, vco_core:pex, vco_core:spec:core_f_max), so until the core is drawn CI spends no simulation time on this configuration.
-
-## Results
+## Results on the bare schematic
 
 `PYTHONPATH=$PWD signoff sim signoff/vco_core.toml core --corner CORNER --schematic` and `signoff sim signoff/tobrin.toml tuning --corner CORNER`, at commit 0519202, which holds the schematic of c6a370b. All figures come from the schematic, which has had no wire estimates since c6a370b. The CPU figure is the bench's cpu_s, with the user time of the whole `signoff sim` command in parentheses. Other simulations shared the machine.
 
@@ -48,3 +44,10 @@ The four failures are on the pending list (vco_core:drc, vco_core:lvs, vco_core:
 No deck stopped, so the 2 ps retry did not run. The two benches agree to the last printed digit at every corner. Once the GDS exists, the row costs about 35 CPU seconds of simulation over the three corners on the schematic, and more by the extraction's factor.
 
 These are the figures before extraction. With wire estimates and the earlier sizes, the CI run of d73eacb read f_max_ghz of 5.025, 5.061 and 4.923 GHz, so the bare schematic now reads 70 to 74 MHz higher. At fast the row keeps 113 MHz (2.3%) on the bare schematic, which allows about 4.7% more tank capacitance from the drawn wiring before the row fails.
+
+## Results on the extraction
+
+The extraction put about 155 fF of wiring on each port, and with the 400 um coil the core bench read
+4.5029 / 4.5233 / 4.4322 GHz (typical / slow / fast, signoff's own extraction of the layout of commit 7e659d5). The coil was
+then brought down to 349 um (see "Drawn oscillator core"). The full `signoff run signoff/vco_core.toml` of
+commit 2ef042d, on the joined-finger extraction, met the row at every corner; its figures are in the README.

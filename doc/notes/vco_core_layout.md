@@ -43,9 +43,9 @@ trace which wires make that difference.
 | p3 | 157.8 | 37.0 | 31.1 | p4 23.2, p2 20.8, p1 11.3 |
 | p4 | 158.4 | 36.5 | 31.1 | p3 23.2, p1 20.8, p2 11.3 |
 
-Most of it is the interleaved metal1 and local-interconnect stripes of the wide devices, about
-0.2 fF for each micron of width: the PMOS pair's drains against the tail node, and each mode switch's
-two terminals against each other. In either mode one of the two port-to-port couplings sits across
+By a hand estimate (not split out of the extraction) most of it is the interleaved metal1 and
+local-interconnect stripes of the wide devices, about 0.2 fF for each micron of width: the PMOS pair's
+drains against the tail node, and each mode switch's two terminals against each other. In either mode one of the two port-to-port couplings sits across
 antiphase ports and counts twice. The schematic had carried 25 to 35 fF of wire estimate at each port.
 
 ## The band after extraction
