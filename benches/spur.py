@@ -66,9 +66,10 @@ KICK_PERIODS = 2
 KVCO_STEP = -0.2
 KVCO_READ = 5e-9
 KVCO_MEASURE = 1.5e-9
-# The operating point goes straight to source stepping, which took 2 to 3 CPU seconds where gmin
-# stepping took 10 (its dynamic form fails on this deck). A run whose source stepping failed, and
-# which ngspice then finished from a transient operating point, runs again on gmin stepping.
+# The operating point starts on gmin stepping. On the schematic core source stepping was quicker
+# (2 to 3 CPU seconds against 10), but on the extracted core it ends now and then on a singular
+# matrix or on an operating point from which the varactor model overflows, which cost a whole
+# run each time. A run that still stops runs again on source stepping.
 SOURCE_STEPPING = "noopiter gminsteps=0"
 GMIN_STEPPING = "noopiter"
 KICK_ORDERS = (1, 2)
@@ -329,26 +330,30 @@ def oscillator_deck(env, name="oscillator", stepped=False):
         vdd=vdd, bias_loads=bias_loads(("ib_vco", "ib_cml", "ib_pump", "ib_buf", "ib_ssa", "ib_ssb")),
         bits="\n".join(bits), hold=hold, f_ref=F_REF, ref_phase=REF_PHASE,
         kick_at=KICK_AT, kick_top=KICK_AT + 0.05e-9, kick_end=KICK_AT + 0.1e-9,
-        offset=offset, gate=gate, gate_bar=gate_bar, op_options=SOURCE_STEPPING,
+        offset=offset, gate=gate, gate_bar=gate_bar, op_options=GMIN_STEPPING,
         step=1 / (STEPS_PER_CYCLE * F_VCO), stop=f"{stop:.6g}", data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
 
 
+def to_source_stepping(path):
+    text, count = re.subn(f"^(\\.options .*klu) {GMIN_STEPPING}$", f"\\1 {SOURCE_STEPPING}",
+                          path.read_text(), flags=re.M)
+    if count != 1:
+        raise SystemExit(f"spur bench: no gmin stepping option to replace in {path.name}")
+    path.write_text(text)
+
+
 def run_oscillator(runner, path):
-    """Table of an oscillator run, run again on gmin stepping if its source stepping failed."""
-    table = runner.run(path)
-    log = path.with_suffix(".log").read_text(errors="replace")
-    if "source stepping failed" in log.lower():
-        ngspice.log(BENCH, f"{path.name}: source stepping failed, running again on gmin stepping")
-        text, count = re.subn(f"^(\\.options .*klu) {SOURCE_STEPPING}$", f"\\1 {GMIN_STEPPING}",
-                              path.read_text(), flags=re.M)
-        if count != 1:
-            raise SystemExit(f"spur bench: no source stepping option to replace in {path.name}")
-        path.write_text(text)
-        table = runner.run(path)
-    return table
+    """Table of an oscillator run, run again on source stepping if the gmin-stepping run stopped."""
+    try:
+        return runner.run(path)
+    except SystemExit as error:
+        ngspice.log(BENCH, f"{path.name}: stopped after gmin stepping ({str(error)[:80]}), "
+                           "running again on source stepping")
+        to_source_stepping(path)
+        return runner.run(path)
 
 
 def kick_stop():

@@ -36,18 +36,21 @@ def farads(text):
 def capacitors(lines):
     """Extracted capacitors as (net, net, farads), the small couplings put to ground."""
     kept = OrderedDict()
+    parsed = []
     for line in lines:
         fields = line.split()
         if len(fields) != 4:
             raise ValueError(f"unparsed capacitor {line!r}")
-        a, b, value = fields[1], fields[2], farads(fields[3])
+        parsed.append((*sorted(fields[1:3]), farads(fields[3])))
+    for a, b, value in sorted(parsed):
         if a != b and a not in SUPPLIES and b not in SUPPLIES and value < GROUND_BELOW:
             pairs = [(a, "vss"), (b, "vss")]
         else:
             pairs = [(a, b)]
         for pair in pairs:
+            pair = tuple(sorted(pair))
             kept[pair] = kept.get(pair, 0.0) + value
-    return [(a, b, value) for (a, b), value in kept.items() if a != b]
+    return sorted((a, b, value) for (a, b), value in kept.items() if a != b)
 
 
 def schematic_ports(path, cell):
@@ -119,17 +122,21 @@ def merge(lines, ports, names=None):
     if sorted(header[2:]) != sorted(ports):
         raise ValueError(f"ports {header[2:]} differ from the schematic's {ports}")
 
+    # Magic writes devices and capacitors in an order that changes from run to run, and
+    # ngspice's operating point can depend on it, so everything is sorted.
     out = [f".subckt {header[1]} " + " ".join(ports)]
-    for index, (key, entry) in enumerate(mos.items()):
+    ordered = sorted(mos.items(), key=lambda item: (item[0][0], item[0][2], item[0][3],
+                                                      sorted(item[0][4]), item[0][1], item[0][5]))
+    for index, (key, entry) in enumerate(ordered):
         model, length, gate, body, _, width = key
-        drain, source = entry["nets"]
+        drain, source = sorted(entry["nets"])
         nf = entry["fingers"]
         ad, pd = entry["area"][drain]
         as_, ps = entry["area"].get(source, (0.0, 0.0)) if source != drain else (ad, pd)
         name = (names or {}).get((model, gate, body, frozenset((drain, source))), f"XM{index}")
         out.append(f"{name} {drain} {gate} {source} {body} {model} w={width * nf:.6g} l={length:g} nf={nf} "
                    f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
-    for index, ((model, nets, params), count) in enumerate(other.items()):
+    for index, ((model, nets, params), count) in enumerate(sorted(other.items())):
         values = " ".join(f"{k}={v:g}" for k, v in params)
         multiple = f" m={count}" if count > 1 else ""
         out.append(f"XD{index} {' '.join(nets)} {model} {values}{multiple}")

@@ -229,17 +229,18 @@ def test_kick_run_holds_vctrl_and_the_kvco_start_holds_the_gate(bench, tmp_path)
     assert "wrdata kvco.txt" in start
 
 
-# OPERATING POINT BY SOURCE STEPPING
+# OPERATING POINT BY GMIN STEPPING
 
-class LoggingRunner:
-    """Stands in for the bench's runner: records each deck's options and writes the given logs."""
+class StoppingRunner:
+    """Stands in for the bench's runner: records each deck's options and stops on the runs asked."""
 
-    def __init__(self, logs):
-        self.logs, self.options = list(logs), []
+    def __init__(self, stops):
+        self.stops, self.options = list(stops), []
 
     def run(self, path):
         self.options.append(next(line for line in path.read_text().splitlines() if line.startswith(".options")))
-        path.with_suffix(".log").write_text(self.logs.pop(0))
+        if self.stops.pop(0):
+            raise SystemExit(f"spur bench: ngspice failed on {path.name}, see {path.stem}.log")
         return {"run": len(self.options)}
 
 
@@ -250,32 +251,27 @@ def oscillator_deck_in(bench, tmp_path):
     return bench.oscillator_deck(env, "kvco", stepped=True)
 
 
-def test_source_stepping_that_completed_runs_once(bench, tmp_path):
-    runner = LoggingRunner(["Note: Starting source stepping\nNote: Source stepping completed\n"])
+def test_gmin_stepping_run_that_finishes_runs_once(bench, tmp_path):
+    runner = StoppingRunner([False])
     table = bench.run_oscillator(runner, oscillator_deck_in(bench, tmp_path))
     assert table == {"run": 1}
-    assert runner.options == [".options method=trap klu noopiter gminsteps=0"]
+    assert runner.options == [".options method=trap klu noopiter"]
 
 
-def test_failed_source_stepping_runs_again_on_gmin_stepping(bench, tmp_path):
-    runner = LoggingRunner(["Warning: source stepping failed\nNote: Transient op finished successfully\n",
-                            "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"])
+def test_stopped_run_runs_again_on_source_stepping(bench, tmp_path):
+    runner = StoppingRunner([True, False])
     table = bench.run_oscillator(runner, oscillator_deck_in(bench, tmp_path))
     assert table == {"run": 2}
-    assert runner.options == [".options method=trap klu noopiter gminsteps=0", ".options method=trap klu noopiter"]
+    assert runner.options == [".options method=trap klu noopiter", ".options method=trap klu noopiter gminsteps=0"]
 
 
 def test_deck_without_the_option_to_replace_fails(bench, tmp_path):
     deck = oscillator_deck_in(bench, tmp_path)
-    deck.write_text(deck.read_text().replace(" gminsteps=0", ""))
-    runner = LoggingRunner(["Warning: source stepping failed\n"])
-    with pytest.raises(SystemExit, match="no source stepping option"):
-        bench.run_oscillator(runner, deck)
+    deck.write_text(deck.read_text().replace(" noopiter", ""))
+    with pytest.raises(SystemExit, match="no gmin stepping option"):
+        bench.run_oscillator(StoppingRunner([True]), deck)
 
 
-def test_missing_log_fails(bench, tmp_path):
-    class SilentRunner:
-        def run(self, path):
-            return {}
-    with pytest.raises(OSError):
-        bench.run_oscillator(SilentRunner(), oscillator_deck_in(bench, tmp_path))
+def test_run_that_stops_twice_fails(bench, tmp_path):
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        bench.run_oscillator(StoppingRunner([True, True]), oscillator_deck_in(bench, tmp_path))

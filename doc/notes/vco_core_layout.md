@@ -18,7 +18,8 @@ apply to it.
 - Within a core the p1 half (upper) and the p3 half (lower) are mirror images about the centre line.
   The tail sits on that line with the PMOS pair either side of it and the NMOS pair outside those.
   Each port runs on a 2 um metal4 bus from the centre to the side edge, where it ends in a metal5
-  pin (p1 and p3 on the left, p2 and p4 on the right).
+  pin (p1 and p3 on the left, p2 and p4 on the right). The coil's node o joins only its two
+  common-mode straps and no device of the core, so the core has no pin for it.
 - The mode switches sit between the cores. The low-mode pairs (p1-p2, p3-p4) lie on the axis, the
   high-mode pairs (p1-p4, p2-p3) either side of it. Each port reaches its closed and its open switch
   over the same kind of metal3 line. The two high-mode links cross once, on metal4 just above the p3
@@ -51,11 +52,42 @@ antiphase ports and counts twice. The schematic had carried 25 to 35 fF of wire 
 ## The band after extraction
 
 With the 400 um coil the extracted core's highest frequency fell from 5.10 / 5.14 / 4.99 GHz on the
-bare schematic to 4.50 / 4.52 / 4.43 GHz (typical / slow / fast, core bench), about 12%. The bank and
-varactor together swing less than 100 fF a port, so no resizing of them can win back 180 fF at the top
-of the band without losing the bottom. The coil's diameter was brought down instead (analog/coil.spice):
-first to 342 um, which put the extracted band at 4.655 to 5.116 GHz at typical and missed range_low by
-5 MHz, then to 349 um, about 1.5% lower in frequency.
+bare schematic to 4.50 / 4.52 / 4.43 GHz (typical / slow / fast, core bench on signoff's extraction of
+the layout of commit 7e659d5), about 12%. The bank and varactor together swing less than 100 fF a
+port, so no resizing of them alone could win back 180 fF at the top of the band. We changed three
+things, each checked with the tuning bench on the extraction (runs of `signoff sim` while the machine
+was shared, figures from the extracted layout):
+
+| step | typical | slow | fast | what went wrong |
+|---|---|---|---|---|
+| bare schematic, 400 um coil (commit 0519202) | 4.482 to 5.098, 75.5 | 4.485 to 5.135, 49.2 | 4.444 to 4.993, 77.3 | |
+| 342 um coil | 4.655 to 5.116, 63.8 | | | range_low missed by 5 MHz |
+| 349 um coil (commit 2ef042d) | 4.575 to 5.031, 62.4 | 4.562 to 5.037, 43.0 | 4.559 to 4.970, 65.3 | modes 3.5% apart, which the vco_mode bench cannot resolve |
+| strap 505 to 522 um | 4.502 to 5.029, 50.6 | 4.491 to 5.035, 41.8 | 4.483 to 4.969, 4.3 | the bands of the two modes barely overlap at fast |
+| bank 30% larger (commit 41c6f7d) | 4.429 to 5.008, 58.0 | 4.408 to 5.012, 29.2 | 4.421 to 4.949, 59.2 | |
+
+Each cell gives range_low to range_high in GHz and band_overlap in MHz.
+
+- On the extraction each mode covers less (the high mode spanned 4.712 to 4.969 GHz at fast with the
+  505 um strap, 5.5%), while the two modes must stay about 5% apart. The modes had come to 3.5% apart
+  (1.045 on the schematic), which we put down to the tap capacitance that loads the low mode alone
+  becoming a smaller share of the port's. The common-mode strap was lengthened until the modes were
+  5.1% apart (4.846 and 4.610 GHz in the vco_mode bench at typical).
+- The bank's four MIMs grew from 2.00 / 2.53 / 3.64 / 5.22 um to 2.28 / 2.88 / 4.15 / 5.95 um, and its
+  switches by the same 30% in width, so each bit keeps its Q. That widened each band enough for the two
+  modes to overlap again.
+- With the schematic alone the 349 um coil puts every band above 4.88 GHz, so the tuning bench on
+  `--schematic` now stops with "no band starts inside" the window. The coil is sized for the drawn core.
+
+## Simulation time
+
+The extraction holds 514 transistor fingers against 110 transistors in the schematic. Simulated as
+extracted, the core bench took 22 to 25 CPU s a corner against about 10 s on the schematic, and the
+spur bench's operating point stopped converging with source stepping, so it fell back to gmin
+stepping and ran its first two decks twice (303 CPU s at typical). `layout/merge.py` joins the fingers,
+which reads the highest frequency within 0.2% of the finger-by-finger netlist, and puts the couplings
+below 1 fF to ground at both ends, which takes about a fifth off the core's simulation time. With both,
+the spur bench's operating point converges on source stepping again.
 
 ## Checks
 
