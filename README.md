@@ -31,41 +31,43 @@ simulates its extraction. The logic's OpenROAD flow and the datasheet are not bu
 
 ## Results
 
-Every figure comes from the schematic, with junction areas and estimated wire loads, or from the real-number
-model fitted to schematic runs at the same corner (marked model). Nothing is drawn or extracted yet. Typical is
-tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff, 1.89 V, -40 °C with
-low resistors and capacitors. The figures come from the whole CI run on a clean clone of commit d73eacb
-(`.ci/run` with an empty HOME, which runs `signoff run signoff/tobrin.toml`). It ended `SIGNOFF OPEN` with 41 of
-47 items passed, and every failed item is on the pending list.
+Every figure comes from the extracted layout of the oscillator core with the other blocks' schematics (junction
+areas and estimated wire loads), or from the real-number model fitted to such runs at the same corner (marked
+model). Typical is tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff,
+1.89 V, -40 °C with low resistors and capacitors. The figures come from the whole CI run on a clean clone of
+commit 5b27334 (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations). Both ended
+`SIGNOFF OPEN`: `tobrin` with 41 of 47 items passed and every failed item on the pending list, `vco_core` with
+one open item, a DRC mark of Magic's that is listed as a tool row.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 4.05 | 4.28 | 3.34 | loop |
-| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.5 | 16.3 | 5.0 | loop |
-| phase-step response, model against the settling run (%) | at most 20 | 12.6 | 13.1 | 12.2 | loop |
-| power in lock (mW), transistor run | at most 36 at typical | 31.3 | 26.3 | 37.7 | loop |
-| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **5.03** | **1.74** | **6.50** | model |
-| phase margin, least (deg), model | at least 55 | 57.6 | 61.9 | 57.3 | model |
+| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 3.74 | 4.46 | 3.39 | loop |
+| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.2 | 17.5 | 4.3 | loop |
+| phase-step response, model against the settling run (%) | at most 20 | 12.3 | 13.0 | 12.4 | loop |
+| power in lock (mW), transistor run | at most 36 at typical | 31.6 | 26.9 | 38.0 | loop |
+| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **4.12** | **1.39** | **4.72** | model |
+| phase margin, least (deg), model | at least 55 | 58.5 | 60.8 | 58.9 | model |
 | lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model |
-| relock after a rate write (µs), model | at most 80 | 54.5 | 53.3 | 53.3 | model |
+| relock after a rate write (µs), model | at most 80 | 54.5 | 65.8 | 53.3 | model |
 | divider margin over the highest frequency (%) | at least 5 | 50 | 20 | 50 | model |
-| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | 0.493 | 0.516 | 0.530 | noise |
-| lowest frequency (GHz) | at most 4.65 | 4.435 | 4.439 | 4.397 | tuning |
-| highest frequency (GHz) | at least 4.88 | 5.025 | 5.061 | 4.923 | tuning |
-| least band overlap (MHz) | at least 1 | 78.5 | 55.5 | 75.8 | tuning |
+| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | 0.477 | 0.486 | 0.517 | noise |
+| lowest frequency (GHz) | at most 4.65 | 4.429 | 4.408 | 4.421 | tuning |
+| highest frequency (GHz) | at least 4.88 | 5.008 | 5.012 | 4.949 | tuning |
+| least band overlap (MHz) | at least 1 | 58.0 | 29.2 | 59.1 | tuning |
 | high and low mode start, mode change | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | vco_mode |
-| other resonance, high / low mode (dBc) | at most -40 | -82.5 / -88.7 | -86.9 / -90.5 | -84.9 / -88.5 | vco_mode |
-| core synchronisation, high / low (deg) | at most 10 | 0.25 / 0.13 | 0.42 / 0.28 | 0.12 / 0.06 | vco_mode |
-| the same over 8 mismatch samples (worst) | as above | -69.9 dBc, 0.35 deg, all start | | | vco_mode |
-| output swing at the serializer input (mVppd) | at least 400 | 992 | 971 | 970 | vco_mode |
-| reference spur, kick at the output (dBc) | at most -45 | -84.5 | -84.5 | -87.6 | spur |
-| reference spur, vctrl ripple (dBc) | at most -45 | -79.1 | -84.1 | -74.6 | spur |
+| other resonance, high / low mode (dBc) | at most -40 | -92.6 / -93.7 | -93.6 / -93.0 | -83.1 / -92.5 | vco_mode |
+| core synchronisation, high / low (deg) | at most 10 | 0.18 / 0.12 | 0.33 / 0.25 | 0.09 / 0.05 | vco_mode |
+| the same over 8 mismatch samples (worst) | as above | -91.1 dBc, 0.32 deg, all start | | | vco_mode |
+| output swing at the serializer input (mVppd) | at least 400 | 992 | 970 | 970 | vco_mode |
+| reference spur, kick at the output (dBc) | at most -45 | -90.6 | -90.3 | -87.7 | spur |
+| reference spur, vctrl ripple (dBc) | at most -45 | -80.7 | -85.7 | -76.6 | spur |
 | logic bench, failed checks of 369 | 0 | 0 | | | logic |
 | target outside every band flagged, dead oscillator flagged | 1, 1 | 1, 1 | | | logic |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
-| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 74.8 | 92.2 | 63.2 | noise |
+| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 63.9 | 70.0 | 49.2 | noise |
 
-Figures in bold miss their row, which stays in `signoff/pending`. The logic rows are judged at typical alone,
+Figures in bold miss their row, which stays in `signoff/pending`. The plots doc/plots/tuning_typical.png,
+doc/plots/lock_typical.png and doc/plots/phase_noise_slow.png come from the same CI run. The logic rows are judged at typical alone,
 because the logic bench runs on the model and simulates no transistor corner. The deterministic jitter stretch
 row is not measured yet.
 
@@ -90,6 +92,47 @@ includes the old mode dying away (under 100 mV at the switch) after the tails go
 estimate of 0.5 mW until the logic goes through the flow. The specification sets power at typical alone, and the
 cores at 40 times the mirror and the isolation buffers at 2.4 mA raised it from 25.3 to 31.3 mW there.
 
+## Drawn oscillator core
+
+`layout/vco_core.tcl` draws vco_core in Magic from the kit's generated devices (doc/notes/vco_core_layout.md,
+plot in doc/plots/vco_core_layout.png). Core B is the mirror image of core A, each core's p1 and p3 halves
+mirror each other about its centre line, and the ports end in metal5 pins at the side edges. The cell is
+228 um wide and 188 um tall (42843 um²), about a quarter of it the 20 pF tail filter capacitor. `make layout` also
+extracts it with Magic (capacitance only) and joins the parallel fingers of each device
+(`layout/merge.py`), and every bench that uses vco_core simulates that netlist.
+
+`signoff/vco_core.toml` judges the drawn core alone: the kit's DRC decks, LVS, the extraction and the row
+core_f_max from the core bench (the core with the coil model and its loads, high mode, empty bank, vctrl at
+its high end). The planted fault tests/faults/missing_via.patch leaves out one via and fails LVS.
+
+Results of the CI run of commit 5b27334 (`signoff run signoff/vco_core.toml`, extracted layout):
+
+| check or row | result |
+|---|---|
+| DRC, the kit's KLayout deck | no marks |
+| DRC, Magic's full rules | 16 marks of licon.16 at the taps under the varactor gates, which Magic's own generator draws the same way (tool row in `signoff/pending`) |
+| LVS | the extraction matches the schematic |
+| core_f_max, highest frequency of the drawn core (GHz, at least 4.88) | 5.008 / 5.012 / 4.949 at typical / slow / fast |
+| planted fault, one via left out | fails LVS |
+
+Wiring capacitance of the extraction at each port (fF): p1 154.6, p2 154.9, p3 157.8, p4 158.4, of which 37 to 38 to
+ground, 31 to 33 to the core's tail node and 11 to 23 to each other port. The schematic had carried 25 to 35 fF of
+estimate. With the 400 um coil this lowered the band by about 12%, so the coil was brought down to 349 um, its
+common-mode strap lengthened to keep the modes 5% apart, and the bank made 30% larger so that the two modes'
+bands overlap again (doc/notes/vco_core_layout.md). The tuning range before and after (tuning bench, range_low to
+range_high in GHz):
+
+| netlist | typical | slow | fast |
+|---|---|---|---|
+| bare schematic, 400 um coil (commit 0519202) | 4.482 to 5.098 | 4.485 to 5.135 | 4.444 to 4.993 |
+| extracted core, 400 um coil, highest frequency alone (core bench, commit 7e659d5) | to 4.503 | to 4.523 | to 4.432 |
+| extracted core, 349 um coil, larger bank (CI run of 5b27334) | 4.429 to 5.008 | 4.408 to 5.012 | 4.421 to 4.949 |
+
+`make layout` takes about 25 CPU s, of which the drawing about 11 s and the extraction, the joining of fingers and
+the plot the rest. In the
+CI run signoff's own checks of the drawn core took 9 s (LVS), 8 s (extraction), 32 s (DRC) and 23 s (the core
+bench at three corners, 10 to 12 CPU s a corner), and the planted fault 43 s.
+
 ## Loop model and bandwidth
 
 The model bench (`benches/model.py`, doc/notes/model_bench.md) measures the blocks at its corner, fits the
@@ -102,18 +145,20 @@ Bandwidth and phase margin are worked out for every code that the search and the
 on, at both rates, and the rows take the worst. Lock and relock come from running `tobrin_ctrl` around the
 fitted model in Icarus (`model/lock_tb.sv`).
 
-| figure (model bench, CI run of d73eacb) | typical | slow | fast |
+| figure (model bench, CI run of 5b27334, extracted core) | typical | slow | fast |
 |---|---|---|---|
-| Kvco over the landing codes (MHz/V) | 114 to 174 | 80 to 112 | 150 to 209 |
-| detector gain (µA/ps) | 0.0354 | 0.0232 | 0.0446 |
+| Kvco over the landing codes (MHz/V) | 115 to 143 | 62 to 98 | 118 to 153 |
+| detector gain (µA/ps) | 0.0356 | 0.0234 | 0.0450 |
 | filter R at the corner (kΩ) | 16.3 | 19.5 | 13.6 |
-| bandwidth over the cases (MHz) | 3.25 to 5.03 | 1.74 to 2.48 | 4.59 to 6.50 |
-| least phase margin (deg) | 57.6 | 61.9 | 57.3 |
+| bandwidth over the cases (MHz) | 3.31 to 4.12 | 1.39 to 2.17 | 3.61 to 4.72 |
+| least phase margin (deg) | 58.5 | 60.8 | 58.9 |
 
 The settled Kvco is higher than the 100 MHz/V that the loop was designed for, so the pump's degeneration unit
 was lengthened to bring the loop gain down and hold the phase margin at every corner
 (doc/notes/pump_gain_recentre.md). The bandwidth still misses at every corner, because the cases spread about
-3.8:1 over the three corners against the 1.94:1 that 2 to 4 MHz allows. The isolation buffer's swing is now held
+3.4:1 over the three corners against the 1.94:1 that 2 to 4 MHz allows. The drawn core's wiring lowered Kvco
+(115 to 143 MHz/V at typical against 114 to 174 in the CI run of d73eacb), which brought typical and fast closer
+to 4 MHz and slow further below 2 MHz. The isolation buffer's swing is now held
 by a replica of its load (doc/notes/ss_buffer_swing.md), which keeps the detector gain times R within 0.81 to
 1.04 of typical over the corners and crossings. What is left is mostly Kvco along the varactor's large-signal
 curve. A varactor bias servo built on cap_var_lvt replicas (`analog/varactor_bias.spice`,
@@ -132,17 +177,17 @@ netlist's own bias network, and the loop's transfer functions from model/loop_de
 at the corner. The tail path is measured with vvar held, so the bias part is split into what reaches the tails
 and what reaches the varactor gates. doc/plots/phase_noise_slow.png shows the sources at slow.
 
-| part of the jitter (ps rms, estimate, noise bench, CI run of d73eacb) | typical | slow | fast |
+| part of the jitter (ps rms, estimate, noise bench, CI run of 5b27334, extracted core) | typical | slow | fast |
 |---|---|---|---|
-| total, 10 kHz to 20 MHz | 0.493 | 0.516 | 0.530 |
-| oscillator | 0.079 | 0.128 | 0.069 |
-| reference path | 0.409 | 0.384 | 0.430 |
-| sampler and pump | 0.149 | 0.204 | 0.119 |
-| filter | 0.060 | 0.076 | 0.050 |
-| bias, through the tails | 0.147 | 0.152 | 0.218 |
-| bias, through vvar | 0.076 | 0.095 | 0.067 |
-| free-running phase noise at 1 MHz (dBc/Hz) | -114.9 | -112.5 | -115.2 |
-| tail sensitivity with vvar held (MHz/µA) | -1.49 | -1.00 | -2.40 |
+| total, 10 kHz to 20 MHz | 0.477 | 0.486 | 0.517 |
+| oscillator | 0.069 | 0.095 | 0.061 |
+| reference path | 0.400 | 0.379 | 0.422 |
+| sampler and pump | 0.138 | 0.193 | 0.112 |
+| filter | 0.054 | 0.070 | 0.046 |
+| bias, through the tails | 0.141 | 0.124 | 0.214 |
+| bias, through vvar | 0.072 | 0.090 | 0.064 |
+| free-running phase noise at 1 MHz (dBc/Hz) | -116.8 | -115.7 | -116.9 |
+| tail sensitivity with vvar held (MHz/µA) | -1.21 | -0.73 | -2.07 |
 
 The tail sensitivity and the pushing are read from starts of their own with the gate or the supply already
 stepped, because a step inside the kick run had not settled when it was read (doc/notes/noise_estimate.md).
@@ -151,8 +196,8 @@ about 1 µs after every rising edge, so the bias cell's noise reaches the tails 
 (doc/notes/oscillator_tail_filter.md). Before the filter the bias part alone was 2.3 to 2.6 ps. The cores also
 run at 40 times the mirror current, where their frequency follows the current about half as much as before.
 
-The supply pushing rose with the larger tail current to -276 to -383 MHz/V with vvar held (noise bench, CI run),
-so 20 mV of ripple at 1 MHz adds 63 to 92 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
+The supply pushing is -181 to -249 MHz/V with vvar held (noise bench, CI run of 5b27334), so 20 mV of ripple at
+1 MHz adds 49 to 70 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
 binding part of the specification stands (design review CR-8).
 
 ## Control logic
@@ -247,37 +292,31 @@ drawn core, and Netgen and KLayout, which signoff uses for its checks of the dra
 ## CPU time of the benches
 
 CPU time of one run, the user time of its simulations as the bench prints it (cpu_s), from the CI run of commit
-d73eacb on a clean clone, in which signoff ran the benches side by side on this machine's 8 cores. The share is
-the plan's. Figures under that load run some tens of percent above a run on a quiet machine.
+5b27334 on a clean clone, in which signoff ran the benches side by side on this machine's 8 cores with the drawn
+core's extraction. The share is the plan's. Figures under that load run some tens of percent above a run on a
+quiet machine.
 
 | bench | CPU a run (s), typical / slow / fast | runs in a signoff run | share a run (s) |
 |---|---|---|---|
-| loop | 1101 / 1009 / 1114 | 3 corners | 1500 |
-| vco_mode | 161 / 152 / 175, the eight samples 152 to 206 | 3 corners and 8 mismatch samples at typical | 240 |
-| tuning | 162 / 176 / 172 | 3 corners | 240 |
-| noise | 134 / 117 / 141 | 3 corners | 180 |
-| spur | 124 / 119 / 118 | 3 corners | 180 |
-| model | 102 / 96 / 101, the planted fault 80 / 82 / 90 | 3 corners, and the planted fault at 3 corners | 120 |
-| fll | 73 / 68 / 82 | 3 corners | 120 |
-| vco_start | 37 / 34 / 35, the planted fault 34 / 34 / 32 | 3 corners, and the planted fault at 3 corners | 60 |
-| logic | 50, the planted fault 42 (CI run of 06434c4; the bench printed no CPU figure in the run of d73eacb) | once, and the planted fault once | 60 |
+| loop | **1589** / **1858** / 1467 | 3 corners | 1500 |
+| vco_mode | 210 / 231 / 201, the eight samples 204 to **252** | 3 corners and 8 mismatch samples at typical | 240 |
+| tuning | 237 / 184 / **240** | 3 corners | 240 |
+| noise | 180 / 163 / **206** | 3 corners | 180 |
+| spur | 152 / 148 / **183** | 3 corners | 180 |
+| model | **126** / **136** / **147**, the planted fault 116 / 130 / 140 | 3 corners, and the planted fault at 3 corners | 120 |
+| fll | 111 / 101 / 117 | 3 corners | 120 |
+| vco_start | 57 / **63** / 59, the planted fault 44 / 51 / 59 | 3 corners, and the planted fault at 3 corners | 60 |
+| logic | 60, the planted fault 50 | once, and the planted fault once | 60 |
+| core (`vco_core.toml`) | 10 / 12 / 11 | 3 corners | |
 | divider, ss_buffer, bias, buffer | not run in CI | none (no row yet) | |
 
-The loop bench's parts at typical / slow / fast: open-loop oscillator, varactor and filter runs 197 / 163 / 181,
-of which the detector sweep 63 / 56 / 58, settling run 299 / 481 / 308, phase run 76 / 41 / 146 and transistor
-run 529 / 323 / 479 (doc/notes/loop_cpu_time.md).
+Figures in bold are over their share, which `signoff/pending` lists (bench_cpu_shares). The whole CI run took 46
+minutes 51 seconds on 8 cores and 183.3 CPU minutes (182.0 minutes of user time and 1.3 of system time, from `time
+bash .ci/run`), inside the 200 CPU minutes that a 2-core CI machine can finish in its 120 minutes. signoff's spec
+check of `tobrin.toml` took 2404 s of that, its three planted faults 274 s, and the whole of `vco_core.toml` about
+2 minutes.
 
-The whole CI run of commit d73eacb took 29 minutes 41 seconds on 8 cores and 126.5 CPU minutes (125.6 minutes
-of user time and 0.9 of system time, from `time bash .ci/run`), inside the 200 CPU minutes that a 2-core CI
-machine can finish in its 120 minutes. The spec check took 1566 s of that and the three planted faults 177 s.
-
-Two later clean-clone CI runs gave the same figures with every bench 15 to 30% dearer, because this machine ran
-slower then. Commit b56c16e took 37 minutes 35 seconds and 155.9 CPU minutes, and commit 06434c4 took 35 minutes
-19 seconds and 143.9 CPU minutes. In both the model bench went over its 120 s share at one corner (129 s at slow
-and 130 s at fast), and it stays listed in `signoff/pending` (model_bench_cpu). In the run of 06434c4 the logic
-bench took 50 s and its planted fault 42 s, after a case whose first lock fails was made to stop there (the
-fault had taken 106 s in the run of b56c16e).
-
-The CI run of commit c824691, the last, took 35 minutes 18 seconds and 137.6 CPU minutes with every bench inside
-its share: loop 1328 / 1253 / 1432 s, vco_mode 154 to 198, tuning 158 to 167, noise 105 to 129, spur 108 to 118,
-model 90 to 104 and its fault 94 to 108, fll 75 to 86, vco_start 35 to 46, logic 33 and its fault 43.
+Before the core was drawn, the CI run of commit c824691 took 35 minutes 18 seconds and 137.6 CPU minutes with
+every bench inside its share (loop 1328 / 1253 / 1432 s, model 90 to 104). Against that run the drawn core, the
+smaller coil and the larger bank raised the benches' CPU by 2% (loop at fast) to about 55% (noise). The extraction joins the fingers of each device and puts the couplings below 1 fF to ground, without
+which the core alone had simulated about 25% slower still (doc/notes/vco_core_layout.md).

@@ -50,4 +50,5 @@ These are the figures before extraction. With wire estimates and the earlier siz
 The extraction put about 155 fF of wiring on each port, and with the 400 um coil the core bench read
 4.5029 / 4.5233 / 4.4322 GHz (typical / slow / fast, signoff's own extraction of the layout of commit 7e659d5). The coil was
 then brought down to 349 um (see "Drawn oscillator core"). The full `signoff run signoff/vco_core.toml` of
-commit 2ef042d, on the joined-finger extraction, met the row at every corner; its figures are in the README.
+commit 2ef042d, on the joined-finger extraction, met the row at every corner, and so did the CI run of commit
+5b27334, whose figures are in the README.

@@ -150,3 +150,6 @@ tail:
 The model carries neither offset, so its step response cannot show where this loop settles. We have
 not run the settling run longer at this crossing or separated the two. The circuits were not changed here,
 so the miss stays listed (crossing_fast_hot_low_lock).
+
+None of these crossings has been run since the oscillator core was drawn, its coil brought down to 349 um and
+its bank made larger (doc/notes/vco_core_layout.md). The figures above belong to the schematic core.

@@ -64,7 +64,7 @@ was shared, figures from the extracted layout):
 | 342 um coil | 4.655 to 5.116, 63.8 | | | range_low missed by 5 MHz |
 | 349 um coil (commit 2ef042d) | 4.575 to 5.031, 62.4 | 4.562 to 5.037, 43.0 | 4.559 to 4.970, 65.3 | modes 3.5% apart, which the vco_mode bench cannot resolve |
 | strap 505 to 522 um | 4.502 to 5.029, 50.6 | 4.491 to 5.035, 41.8 | 4.483 to 4.969, 4.3 | the bands of the two modes barely overlap at fast |
-| bank 30% larger (commit 41c6f7d) | 4.429 to 5.008, 58.0 | 4.408 to 5.012, 29.2 | 4.421 to 4.949, 59.2 | |
+| bank 30% larger (commit 41c6f7d, the same in the CI run of 5b27334) | 4.429 to 5.008, 58.0 | 4.408 to 5.012, 29.2 | 4.421 to 4.949, 59.1 | |
 
 Each cell gives range_low to range_high in GHz and band_overlap in MHz.
 
@@ -87,7 +87,15 @@ spur bench's operating point stopped converging with source stepping, so it fell
 stepping and ran its first two decks twice (303 CPU s at typical). `layout/merge.py` joins the fingers,
 which reads the highest frequency within 0.2% of the finger-by-finger netlist, and puts the couplings
 below 1 fF to ground at both ends, which takes about a fifth off the core's simulation time. With both,
-the spur bench's operating point converges on source stepping again.
+the spur bench's operating point converged on source stepping again in our runs at typical.
+
+Magic writes the devices and capacitors in an order that changes from one extraction to the next. In the CI
+run of commit 41c6f7d one such order left the spur bench at slow on an operating point from which the
+varactor model overflowed, and the model bench's start at the top of the band at fast on a dead oscillator
+(17.96 GHz read from noise, port common mode 0.18 V), which gave a divider margin of -100%. The same decks ran
+in our own runs with another order. `layout/merge.py` now sorts everything, so every build writes the same
+netlist, and the spur bench starts its operating point on gmin stepping and falls back to source stepping.
+In the CI run of commit 5b27334 every row of both benches was met at every corner.
 
 ## Checks
 
