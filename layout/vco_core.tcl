@@ -62,11 +62,6 @@ proc via {level x y} {
     rect $cut($level) [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
 }
 
-# vias from metal a up to metal b at one point
-proc stack {x y a b} {
-    for {set level $a} {$level < $b} {incr level} { via $level $x $y }
-}
-
 # LABELS
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -714,16 +709,6 @@ proc stripex {inst i} {
     global geo
     lassign [lindex $geo($inst,stripes) $i] a b c d
     return [expr {($a + $c) / 2.0}]
-}
-
-# a terminal on metal1 down to a track on metal3 over a metal2 jog
-proc totrack {x y net {jog 0}} {
-    global track
-    via 1 $x $y
-    set xt [expr {$x + $jog}]
-    if {$jog != 0} { seg metal2 0.38 $x $y $xt $y }
-    seg metal2 0.38 $xt $y $xt $track($net)
-    via 2 $xt $track($net)
 }
 
 # source stripe bridged to the tap on its right
