@@ -5,6 +5,10 @@ schematic's instance name. Wiring capacitors are kept as extracted."""
 import re
 import sys
 from collections import OrderedDict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tobrin_meas import netlist  # noqa: E402
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 SUPPLIES = ("vdd", "vss")
@@ -53,32 +57,17 @@ def capacitors(lines):
     return sorted((a, b, value) for (a, b), value in kept.items() if a != b)
 
 
-def schematic_ports(path, cell):
-    for line in open(path):
-        fields = line.split()
-        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return fields[2:]
-    raise ValueError(f"no subcircuit {cell} in {path}")
-
-
-def schematic_names(path, cell):
-    """Transistor names of the schematic, keyed by model, gate, body and the drain-source pair."""
+def schematic(path, cell):
+    """Ports of the schematic and its transistor names, keyed by model, gate, body and the
+    drain-source pair. A key that two transistors share names neither."""
+    ports, body = netlist.subcircuit(Path(path), cell)
     names = {}
-    inside = False
-    for line in open(path):
-        fields = line.split("$")[0].split()
-        if not fields:
-            continue
-        word = fields[0].lower()
-        if word == ".subckt":
-            inside = fields[1] == cell
-        elif word.startswith(".ends"):
-            inside = False
-        elif inside and word.startswith("x") and len(fields) > 5 and MOS.match(fields[5]):
-            drain, gate, source, body = fields[1:5]
-            key = (fields[5], gate, body, frozenset((drain, source)))
-            names[key] = None if key in names else fields[0]
-    return {key: name for key, name in names.items() if name}
+    for words in body:
+        if words[0].startswith("x") and len(words) > 5 and MOS.match(words[5]):
+            drain, gate, source, bulk = words[1:5]
+            key = (words[5], gate, bulk, frozenset((drain, source)))
+            names[key] = None if key in names else words[0]
+    return ports, {key: name for key, name in names.items() if name}
 
 
 def merge(lines, ports, names=None):
@@ -145,9 +134,8 @@ def merge(lines, ports, names=None):
     return out
 
 
-def main(extracted, schematic, cell, output):
-    ports = schematic_ports(schematic, cell)
-    names = schematic_names(schematic, cell)
+def main(extracted, schematic_path, cell, output):
+    ports, names = schematic(schematic_path, cell)
     lines = merge(open(extracted).read().replace("\n+", " ").splitlines(), ports, names)
     open(output, "w").write("* " + cell + ", extracted by Magic, parallel fingers joined (layout/merge.py)\n"
                             + "\n".join(lines) + "\n")

@@ -86,9 +86,9 @@ def test_garbled_lines_fail():
 def test_schematic_ports_read_and_missing_cell_fails(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".subckt top a b g vss\n.ends top\n")
-    assert merge.schematic_ports(path, "top") == PORTS
+    assert merge.schematic(path, "top")[0] == PORTS
     with pytest.raises(ValueError):
-        merge.schematic_ports(path, "nokit_cell")
+        merge.schematic(path, "nokit_cell")
 
 
 def test_schematic_names_label_matching_devices(tmp_path):
@@ -97,7 +97,7 @@ def test_schematic_names_label_matching_devices(tmp_path):
                     "xmone a g b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2  $ comment\n"
                     "xmtwo b a g vss sky130_fd_pr__nfet_01v8 w=3 l=0.15\n"
                     ".ends top\n")
-    names = merge.schematic_names(path, "top")
+    _, names = merge.schematic(path, "top")
     text = """
 .subckt top vss g b a
 X0 b g a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
