@@ -209,8 +209,9 @@ marked "planned, not yet run".
        clone. The CI run of commit d73eacb took 126.5 CPU minutes and 30 minutes on 8 cores, with every
        bench inside its share. Two later runs on a slower machine took 144 and 156 CPU minutes, and the
        model bench went over its share at one corner. With the drawn core's extraction the CI run of commit
-       5b27334 took 183 CPU minutes and 47 minutes on 8 cores, and seven benches went over their shares at
-       one corner or more (pending bench_cpu_shares).
+       28e9ec8 took 135 CPU minutes and 34 minutes on 8 cores, with only the model bench's planted fault over
+       its share at slow (129 s). A run of 5b27334 on a busier machine took 183 CPU minutes with seven
+       benches over (pending bench_cpu_shares).
      - the clean-clone CI log and the README's CPU table
    * - CR-5
      - out_of_band and cal_fail stayed high on the pins through a new search and a new lock.

@@ -292,31 +292,32 @@ drawn core, and Netgen and KLayout, which signoff uses for its checks of the dra
 ## CPU time of the benches
 
 CPU time of one run, the user time of its simulations as the bench prints it (cpu_s), from the CI run of commit
-5b27334 on a clean clone, in which signoff ran the benches side by side on this machine's 8 cores with the drawn
-core's extraction. The share is the plan's. Figures under that load run some tens of percent above a run on a
-quiet machine.
+28e9ec8 on a clean clone, in which signoff ran the benches side by side on this machine's 8 cores with the drawn
+core's extraction. Its figures are the same as those of the run of 5b27334 above. The share is the plan's.
 
 | bench | CPU a run (s), typical / slow / fast | runs in a signoff run | share a run (s) |
 |---|---|---|---|
-| loop | **1589** / **1858** / 1467 | 3 corners | 1500 |
-| vco_mode | 210 / 231 / 201, the eight samples 204 to **252** | 3 corners and 8 mismatch samples at typical | 240 |
-| tuning | 237 / 184 / **240** | 3 corners | 240 |
-| noise | 180 / 163 / **206** | 3 corners | 180 |
-| spur | 152 / 148 / **183** | 3 corners | 180 |
-| model | **126** / **136** / **147**, the planted fault 116 / 130 / 140 | 3 corners, and the planted fault at 3 corners | 120 |
-| fll | 111 / 101 / 117 | 3 corners | 120 |
-| vco_start | 57 / **63** / 59, the planted fault 44 / 51 / 59 | 3 corners, and the planted fault at 3 corners | 60 |
-| logic | 60, the planted fault 50 | once, and the planted fault once | 60 |
-| core (`vco_core.toml`) | 10 / 12 / 11 | 3 corners | |
+| loop | 1037 / 1287 / 1016 | 3 corners | 1500 |
+| vco_mode | 167 / 156 / 171, the eight samples 152 to 182 | 3 corners and 8 mismatch samples at typical | 240 |
+| tuning | 190 / 189 / 181 | 3 corners | 240 |
+| noise | 103 / 119 / 159 | 3 corners | 180 |
+| spur | 129 / 118 / 137 | 3 corners | 180 |
+| model | 88 / 84 / 116, the planted fault 106 / **129** / 98 | 3 corners, and the planted fault at 3 corners | 120 |
+| fll | 96 / 90 / 102 | 3 corners | 120 |
+| vco_start | 38 / 41 / 46, the planted fault 42 / 50 / 45 | 3 corners, and the planted fault at 3 corners | 60 |
+| logic | 57, the planted fault 54 | once, and the planted fault once | 60 |
+| core (`vco_core.toml`) | 10 / 8 / 11 | 3 corners | |
 | divider, ss_buffer, bias, buffer | not run in CI | none (no row yet) | |
 
-Figures in bold are over their share, which `signoff/pending` lists (bench_cpu_shares). The whole CI run took 46
-minutes 51 seconds on 8 cores and 183.3 CPU minutes (182.0 minutes of user time and 1.3 of system time, from `time
-bash .ci/run`), inside the 200 CPU minutes that a 2-core CI machine can finish in its 120 minutes. signoff's spec
-check of `tobrin.toml` took 2404 s of that, its three planted faults 274 s, and the whole of `vco_core.toml` about
-2 minutes.
+The whole CI run took 34 minutes 10 seconds on 8 cores and 135.0 CPU minutes (133.9 minutes of user time and 1.1
+of system time, from `time bash .ci/run`), inside the 200 CPU minutes that a 2-core CI machine can finish in its
+120 minutes. signoff's spec check of `tobrin.toml` took 1712 s of that, its three planted faults 219 s, and the
+whole of `vco_core.toml` about 2 minutes. Only the model bench's planted fault at slow went over its share.
 
-Before the core was drawn, the CI run of commit c824691 took 35 minutes 18 seconds and 137.6 CPU minutes with
-every bench inside its share (loop 1328 / 1253 / 1432 s, model 90 to 104). Against that run the drawn core, the
-smaller coil and the larger bank raised the benches' CPU by 2% (loop at fast) to about 55% (noise). The extraction joins the fingers of each device and puts the couplings below 1 fF to ground, without
-which the core alone had simulated about 25% slower still (doc/notes/vco_core_layout.md).
+The CI run of commit 5b27334, on a busier machine, gave the same figures in 46 minutes 51 seconds and 183.3 CPU
+minutes, with seven benches over their shares at one corner or more (loop 1589 / 1858 / 1467 s, model 126 to
+147, noise up to 206, spur up to 183, vco_mode up to 252, tuning up to 240, vco_start up to 63). Both runs are
+listed in `signoff/pending` (bench_cpu_shares). Before the core was drawn, the CI run of commit c824691 took
+35 minutes 18 seconds and 137.6 CPU minutes. The extraction joins the fingers of each device and puts the
+couplings below 1 fF to ground, without which the core alone had simulated about 25% slower still
+(doc/notes/vco_core_layout.md).
