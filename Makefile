@@ -13,8 +13,10 @@ all: build
 # BUILD
 build: python layout
 
+# The packages are pinned in requirements.txt, which .ci/run installs from as well.
 python:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -e .
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet --no-deps -e .
 
 # DRAWN OSCILLATOR CORE (GDS from the device generators; never committed)
 PDK_ROOT ?= /opt/pdk

@@ -485,7 +485,7 @@ def half_cycle_peaks(t, magnitude, times):
         top = min(max(int(np.argmax(magnitude[inside])), 1), inside.size - 2)
         y0, y1, y2 = magnitude[inside[top - 1:top + 2]]
         curvature = y0 - 2 * y1 + y2
-        shift = 0.5 * (y0 - y2) / curvature if curvature != 0 else 0.0
+        shift = 0.5 * (y0 - y2) / curvature if abs(curvature) > 1e-9 * abs(y1) else 0.0
         peaks.append(y1 - 0.25 * (y0 - y2) * shift)
         where.append(t[inside[top]] + shift * (t[inside[top + 1]] - t[inside[top - 1]]) / 2)
     return np.array(peaks), np.array(where)

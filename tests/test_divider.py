@@ -132,3 +132,8 @@ def test_admittance_rejects_bad_input():
         divider.admittance(t, np.zeros_like(t), v, F_IN, 0, 5 * T_IN)
     with pytest.raises(ValueError):
         divider.admittance(t, v, v[:-3], F_IN, 0, 5 * T_IN)
+
+
+def test_passing_band_refuses_a_point_given_twice_in_rounding():
+    with pytest.raises(ValueError, match="twice"):
+        divider.passing_band([4.4, 4.8, 4.8 * (1 + 1e-12)], [True, True, True], 4.8)

@@ -128,6 +128,8 @@ def test_missing_or_garbled_input_raises():
     with pytest.raises(ValueError):
         edge_errors_ps([0.1], 0.0)
     with pytest.raises(ValueError):
+        edge_errors_ps([0.1], 8.5e-35)
+    with pytest.raises(ValueError):
         last_cycles(t, clock, VDD / 2, 10)
     with pytest.raises(ValueError):
         ratio_error_ppm(t, np.zeros_like(t), clock, VDD / 2, VDD / 2, 0, t[-1])

@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 import pytest
 
 from tobrin_meas.model_fit import (
@@ -93,6 +95,33 @@ def test_fit_rejects_garbled_points():
         fit_tuning(banks, bank_frequencies, offsets, [4.8e9] * 3)
     with pytest.raises(ValueError):
         fit_tuning([], [], [], [])
+
+
+def test_fit_refuses_a_rounding_slope(monkeypatch):
+    # Flat data fitted on some hosts gives a slope of about 1e-35 rather than 0.
+    import tobrin_meas.model_fit as model_fit
+    banks, bank_frequencies, offsets, offset_frequencies = points(KNOWN)
+    real = np.polyfit
+
+    def rounding(x, y, degree):
+        terms = real(x, y, degree)
+        if degree == 2:
+            terms[0], terms[1] = 0.0, 8.5e-35
+        return terms
+
+    monkeypatch.setattr(model_fit.np, "polyfit", rounding)
+    with pytest.raises(ValueError, match="does not move"):
+        fit_tuning(banks, bank_frequencies, offsets, offset_frequencies)
+
+
+def test_fit_tolerance_keeps_a_small_real_slope():
+    # 1 MHz/V is far below any varactor here but moves f by 54 ppm over the offsets.
+    slow = Tuning(a=KNOWN.a, b=KNOWN.b, d=-2.0 * 1e6 / 4.8e9 ** 3, e=0.0)
+    fitted = fit_tuning(*points(slow))
+    assert fitted.d == pytest.approx(slow.d, rel=1e-3)
+    flat = [4.8e9 * (1 + 1e-9 * k) for k in range(3)]
+    with pytest.raises(ValueError):
+        fit_tuning(BANKS, points(KNOWN)[1], OFFSETS, flat)
 
 
 # END BANDS

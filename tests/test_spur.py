@@ -196,3 +196,9 @@ def test_sideband_rejects_garbled_input(jittered_time):
         spur.sideband_dbc(t, np.zeros_like(t), 4.8e9, F_REF, 10e-9, 60e-9)
     with pytest.raises(ValueError):
         spur.sideband_dbc(t, modulated(t, {}), 4.8e9, F_REF, 10e-9, 90e-9)
+
+
+def test_detector_line_refuses_a_flat_line():
+    errors = np.array([-10e-12, -5e-12, 5e-12, 10e-12])
+    with pytest.raises(ValueError):
+        spur.detector_line(errors, np.full(4, 2e-6) + 1e-30 * errors)

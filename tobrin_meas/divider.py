@@ -42,7 +42,7 @@ def passing_band(frequencies, passed, nominal):
         raise ValueError("frequencies hold NaN or infinite values")
     order = np.argsort(frequencies)
     frequencies, passed = frequencies[order], passed[order]
-    if np.any(np.diff(frequencies) == 0):
+    if np.any(np.diff(frequencies) <= 1e-9 * np.abs(frequencies[1:])):
         raise ValueError("a frequency appears twice")
     matches = np.flatnonzero(np.isclose(frequencies, nominal, rtol=1e-9, atol=0))
     if matches.size != 1:
@@ -80,7 +80,8 @@ def admittance(t, v, i, frequency, start, stop):
     phasor = np.exp(-2j * np.pi * frequency * times)
     v_tone = np.trapezoid(voltage * phasor, times)
     i_tone = np.trapezoid(current * phasor, times)
-    if abs(v_tone) == 0:
+    # relative to the whole swing, so a tone lost in rounding is refused on every host
+    if abs(v_tone) <= 1e-9 * float(np.max(np.abs(voltage))) * (stop - float(start)):
         raise ValueError("no voltage at this frequency")
     return complex(i_tone / v_tone)
 

@@ -35,6 +35,10 @@ def held_voltages(t, held, clock, level, start, stop, guard=20e-12):
     return ends, np.interp(ends - guard, t, held)
 
 
+# 1 uV/ps, four orders below any sampler here, so a slope lost in rounding is refused
+MIN_HELD_SLOPE = 1e6
+
+
 def edge_errors_ps(held, slope):
     """Sampling-edge error per held value, V_held / slope, in ps, positive for an early edge.
 
@@ -42,7 +46,7 @@ def edge_errors_ps(held, slope):
     signal's crossing, at the lock point, measured on the sampler itself, so the sampler's
     own held gain is in it.
     """
-    if not (np.isfinite(slope) and slope != 0):
+    if not (np.isfinite(slope) and abs(slope) >= MIN_HELD_SLOPE):
         raise ValueError("the held slope must be finite and non-zero")
     return np.asarray(held, dtype=float) / slope * 1e12
 

@@ -56,9 +56,21 @@ def fit_tuning(banks, bank_frequencies, offsets, offset_frequencies):
     offsets, offset_frequencies = _points(offsets, offset_frequencies, 3, "vctrl offsets")
     b, a = np.polyfit(banks, bank_frequencies ** -2.0, 1)
     e, d, _ = np.polyfit(offsets, offset_frequencies ** -2.0, 2)
-    if d == 0:
+    if _still(d, offsets, offset_frequencies):
         raise ValueError("the frequency does not move with vctrl")
     return Tuning(float(a), float(b), float(d), float(e))
+
+
+# A fitted slope of exactly flat data comes out as 0 or as about 1e-35 depending on the host's BLAS
+# kernels, so a slope counts as zero when it moves the frequency by less than this fraction over
+# the fitted span.
+STILL_FRACTION = 1e-6
+
+
+def _still(slope, x, frequencies):
+    """True when slope (of 1/f^2 against x) moves f by less than STILL_FRACTION over the span of x."""
+    inverse_square = float(np.mean(frequencies ** -2.0))
+    return 0.5 * abs(slope) * float(np.ptp(x)) < STILL_FRACTION * inverse_square
 
 
 def _points(x, frequencies, distinct, what):
@@ -208,7 +220,7 @@ def scaled_tuning(reference, banks, frequencies):
     """
     banks, frequencies = _points(banks, frequencies, 2, "bank codes")
     b, a = np.polyfit(banks, frequencies ** -2.0, 1)
-    if not (reference.b > 0 and b > 0):
+    if not (reference.b > 0 and b > 0) or _still(b, banks, frequencies):
         raise ValueError("both modes need a bank slope above zero")
     ratio = b / reference.b
     return Tuning(float(a), float(b), reference.d * ratio, reference.e * ratio)

@@ -206,7 +206,7 @@ def step_sensitivities(f_base, f_supply, f_gate, supply_step, gate_step, applied
                         ("supply step", supply_step), ("gate step", gate_step), ("applied step", applied_step)):
         if not math.isfinite(value):
             raise ValueError(f"the {name} is not finite")
-    if min(f_base, f_supply, f_gate) <= 0 or supply_step == 0 or applied_step == 0:
+    if min(f_base, f_supply, f_gate) <= 0 or abs(supply_step) < 1e-6 or abs(applied_step) < 1e-6:
         raise ValueError("frequencies must be positive and the steps not zero")
     if not 0.2 <= gate_step / applied_step <= 1.2:
         raise ValueError(f"the tails' gate moved {gate_step * 1e3:.2f} mV for a {applied_step * 1e3:.2f} mV step")

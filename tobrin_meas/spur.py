@@ -98,7 +98,8 @@ def detector_line(errors, currents):
     if not (errors.min() < 0 < errors.max()):
         raise ValueError("the runs must have timing errors of both signs")
     gain, offset = np.polyfit(errors, currents, 1)
-    if not gain > 0:
+    # relative to the currents' own scale, so a flat line is refused whatever the fit's rounding
+    if not gain * np.ptp(errors) > 1e-6 * float(np.max(np.abs(currents))):
         raise ValueError(f"detector gain {gain:g} A/s is not positive: "
                          "wrong sign at the pump or a lost lock point")
     return gain, offset, -offset / gain
