@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all build python layout test pytest signoff loop sim crossings loop-crossings pending clean
+.PHONY: all build python layout varactor-drc test pytest signoff loop sim crossings loop-crossings pending clean
 
 all: build
 
@@ -41,6 +41,19 @@ $(LAYOUT_SPICE): $(LAYOUT_GDS) layout/extract.tcl layout/merge.py analog/vco_cor
 
 doc/plots/vco_core_layout.png: $(LAYOUT_GDS) layout/plot.py
 	$(PYTHON) layout/plot.py $< $@ 1400 1200
+
+# EVIDENCE FOR THE LICON.16 TOOL ROW (outside CI)
+# Magic's full rules on lone generated varactors, and the kit's sky130A.lydrc with its front-end
+# rules switched on over the drawn core; both reports land in build/varactor_drc/.
+LYDRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
+
+varactor-drc: $(LAYOUT_GDS)
+	@mkdir -p build/varactor_drc
+	cd build/varactor_drc && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/varactor_drc.tcl < /dev/null > magic.log 2>&1
+	grep '^varactor ' build/varactor_drc/magic.log
+	sed -e 's/^FEOL    = false/FEOL    = true/' -e 's/^BEOL    = true/BEOL    = false/' -e 's/^OFFGRID = true/OFFGRID = false/' $(LYDRC) > build/varactor_drc/front_end.lydrc
+	klayout -b -rd input=$(abspath $(LAYOUT_GDS)) -rd report=$(abspath build/varactor_drc/core_front_end.lyrdb) -r build/varactor_drc/front_end.lydrc > build/varactor_drc/klayout.log 2>&1
+	grep -o "<category>[^<]*</category>" build/varactor_drc/core_front_end.lyrdb | sort | uniq -c
 
 # TESTS
 test: build pytest signoff
