@@ -17,9 +17,12 @@ VDD = 1.8
 BAND_MARGIN = 10e6             # near cases sit this far beyond the model's reach, at the oscillator
 
 MODE_WRITE_KINDS = ("restart", "rate", "override")
-MODE_WRITE_CYCLES = 101        # the edge before the tails go off, tails-off, switch and tails-on waits, one after
+# Edges from the one before the tails go off to the one after TailsOn: every edge of tails-off, switch
+# and the first nine of TailsOn, every eighth through the middle of TailsOn, and its last nine.
+MODE_WRITE_CYCLES = tuple(cycle for cycle in range(101) if cycle <= 27 or cycle >= 91 or (cycle - 27) % 8 == 0)
 MODE_WRITES = ("mode_writes_calibrated",) + tuple(
-    f"mode_write_{kind}_{cycle}" for kind in MODE_WRITE_KINDS for cycle in range(MODE_WRITE_CYCLES))
+    f"mode_write_{kind}_{cycle}" for kind in MODE_WRITE_KINDS for cycle in MODE_WRITE_CYCLES)
+RESET_STATES = ("helper", "handover", "check", "detect", "locked")
 
 # CASES
 # Each case of logic_tb.sv with its extra plusargs, the checks it must print and the figures it must give.
@@ -28,9 +31,10 @@ CASES = {
                    "count_readback", "ctrl_readback", "gain_default", "gain_readback", "gain_entry",
                    "lock_kept_gain_write", "relock_rate0", "relock_rate0_holds", "relock_rate1",
                    "relock_rate1_holds", "flags_clear"), ("lock_us", "relock_down_us", "relock_up_us")),
-    "rate0": ({}, ("rate0_accept_edge", "rate0_taken", "rate0_lock", "rate0_lock_holds", "rate0_frequency",
-                   "rate0_kept"), ("write_accept_edge", "rate0_freq_ghz")),
-    "midsearch": ({}, ("midsearch_searching", "midsearch_lock", "midsearch_holds"), ("midsearch_relock_us",)),
+    "rate0": ({}, ("rate0_accept_edge", "rate0_ready_edge", "rate0_taken", "rate0_lock", "rate0_lock_holds",
+                   "rate0_frequency", "rate0_kept"), ("write_accept_edge", "ready_edge", "rate0_freq_ghz")),
+    "midsearch": ({}, ("midsearch_count_below", "midsearch_count_above", "midsearch_searching", "midsearch_lock",
+                       "midsearch_holds"), ("midsearch_count_0", "midsearch_count_1", "midsearch_relock_us")),
     "loss": ({}, ("loss_first_lock", "loss_detected", "loss_sticky", "loss_relock", "loss_relock_holds",
                   "loss_sticky_kept", "loss_sticky_cleared"), ()),
     "override": ({}, ("override_first_lock", "override_readback", "override_code_lock",
@@ -40,10 +44,15 @@ CASES = {
     "step_low": ({}, ("step_low_lock", "step_low_seen", "step_low_direction"),
                  ("step_vctrl_before", "step_vctrl_after")),
     "band_override": ({}, ("band_override_first_lock", "band_override_flag", "band_override_status",
-                           "band_override_pin_cleared", "band_override_relock", "band_override_holds",
-                           "band_override_sticky_kept", "band_override_sticky_cleared",
-                           "band_override_no_overlap"), ("band_override_overlap_cycles",)),
+                           "band_override_pin_cleared", "band_override_end_write", "band_override_relock",
+                           "band_override_holds", "band_override_sticky_kept", "band_override_sticky_cleared",
+                           "band_override_no_overlap"),
+                      ("band_override_end_flag_samples", "band_override_overlap_cycles")),
     "mode_writes": ({}, MODE_WRITES, ("mode_tails_off_edge",)),
+    "reset_switches": ({}, tuple(f"reset_{state}" for state in RESET_STATES), ()),
+    "attempt_writes": ({"osc_dead": 1, "div_free": 0}, ("attempt_writes_calibrated", "attempt_write_restart",
+                                                        "attempt_write_rate", "attempt_write_override",
+                                                        "attempt_writes_flag"), ()),
     "band_low": ({"reference": 145e6}, ("band_low_flag", "band_low_no_lock"), ("out_of_band",)),
     "band_high": ({"reference": 175e6}, ("band_high_flag", "band_high_no_lock"), ("out_of_band",)),
     "band_near_low": ({}, ("band_near_low_flag", "band_near_low_no_lock"), ("out_of_band",)),
@@ -146,8 +155,9 @@ def main():
     print(f"out_of_band_flagged = {flagged_band:g}")
     print(f"cal_fail_flagged = {flagged_cal:g}")
     print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']:g}")
-    if "write_accept_edge" in results["rate0"]:
-        print(f"write_accept_edge = {results['rate0']['write_accept_edge']:g}")
+    for name in ("write_accept_edge", "ready_edge"):
+        if name in results["rate0"]:
+            print(f"{name} = {results['rate0'][name]:g}")
     # Lock times only when every lock came, because the testbench marks a missing one with -1.
     times = tuple(rate1.get(name, -1.0) for name in ("lock_us", "relock_down_us", "relock_up_us"))
     if min(times) > 0:

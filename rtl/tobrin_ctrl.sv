@@ -81,7 +81,7 @@ module tobrin_ctrl (
   logic [7:0] gain;
   logic       lost_flag, cal_flag, band_flag;   // sticky until a 1 is written
   logic       attempt_band, attempt_cal;       // the last attempt's end, for the pins
-  logic [7:0] count_last;
+  logic [7:0] count_last;       // last window's count less its target, two's complement
 
   // SEQUENCER STATE
   state_t     state;
@@ -104,6 +104,7 @@ module tobrin_ctrl (
   logic       keep, end_code, can_step_down, can_step_up;
   logic [4:0] kept_code;
   logic [9:0] spread_first, spread_eight, lock_error;
+  logic signed [10:0] count_error;
   logic       lock_count_good;
   logic [2:0] last_bit;
 
@@ -116,17 +117,20 @@ module tobrin_ctrl (
   assign spread_eight = (count > eight_count) ? count - eight_count : eight_count - count;
   assign lock_error = (count > LockHalf) ? count - LockHalf : LockHalf - count;
   assign lock_count_good = lock_error <= 10'd1;
+  assign count_error = $signed({1'b0, count}) - (count_long ? 11'sd256 : 11'sd128);
   assign end_code = bank_force || (mode_force ? (code[3:0] == 4'd0 || code[3:0] == 4'd15)
                                               : (code == 5'd0 || code == 5'd31));
   assign can_step_down = !bank_force && (mode_force ? code[3:0] != 4'd0 : code != 5'd0);
   assign can_step_up = !bank_force && (mode_force ? code[3:0] != 4'd15 : code != 5'd31);
 
   // WRITE DECODE
-  logic ctrl_write, override_write, restart_write;
+  logic ctrl_write, override_write, disable_write, restart_write;
 
   assign ctrl_write = reg_write && reg_addr == AddrCtrl;
   assign override_write = reg_write && reg_addr == AddrOverride;
-  assign restart_write = (ctrl_write && (reg_wdata[2] || reg_wdata[0] != rate)) || (override_write && enable);
+  assign disable_write = ctrl_write && !reg_wdata[1];
+  assign restart_write = !disable_write
+                         && ((ctrl_write && (reg_wdata[2] || reg_wdata[0] != rate)) || (override_write && enable));
 
   // SEQUENCER AND REGISTER WRITES
   always_ff @(posedge ctrl_clk or negedge rst_sync_n) begin
@@ -167,7 +171,8 @@ module tobrin_ctrl (
       count_start <= 1'b0;
       if (clear_cycles != 2'd0) clear_cycles <= clear_cycles - 2'd1;
       if (timer != 10'd0) timer <= timer - 10'd1;
-      if (count_done) count_last <= (count > 10'd255) ? 8'd255 : count[7:0];
+      if (count_done)
+        count_last <= count_error > 11'sd127 ? 8'h7f : count_error < -11'sd128 ? 8'h80 : count_error[7:0];
 
       // Status flags clear on a written 1. A flag raised in the same cycle is kept.
       if (reg_write && reg_addr == AddrStatus) begin
@@ -176,7 +181,9 @@ module tobrin_ctrl (
         if (reg_wdata[2]) band_flag <= 1'b0;
       end
 
-      // The pins describe the attempt under way, so any new attempt clears them.
+      // The pins describe the attempt under way, so any new attempt clears them. An attempt that
+      // ends on the edge of a write that restarts the search leaves them low, because the pins
+      // would otherwise report the old attempt during the new one.
       if (state != Failed && state != Idle) begin
         attempt_band <= 1'b0;
         attempt_cal <= 1'b0;
@@ -280,7 +287,7 @@ module tobrin_ctrl (
           state <= Apply;
           if (count == 10'd0 || (bit_index == 3'd3 && !mode_force && code[4] && spread_first < MinSpread)) begin
             cal_flag <= 1'b1;
-            attempt_cal <= 1'b1;
+            attempt_cal <= !restart_write;
             state <= Failed;
           end else if (bit_index == last_bit) begin
             code <= kept_code;
@@ -301,7 +308,7 @@ module tobrin_ctrl (
         Confirm: if (count_done) begin
           if (count == 10'd0 || spread_eight < MinSpread) begin
             cal_flag <= 1'b1;
-            attempt_cal <= 1'b1;
+            attempt_cal <= !restart_write;
             state <= Failed;
           end else begin
             code <= result;
@@ -350,7 +357,7 @@ module tobrin_ctrl (
           if (count_done) begin
             if (count == 10'd0) begin
               cal_flag <= 1'b1;
-              attempt_cal <= 1'b1;
+              attempt_cal <= !restart_write;
               state <= Failed;
             end else if (lock_count_good && !pulse_window && !pulse) begin
               count_start <= 1'b1;
@@ -360,10 +367,10 @@ module tobrin_ctrl (
             end else if (fails) begin
               if (end_code) begin
                 band_flag <= 1'b1;
-                attempt_band <= 1'b1;
+                attempt_band <= !restart_write;
               end else begin
                 cal_flag <= 1'b1;
-                attempt_cal <= 1'b1;
+                attempt_cal <= !restart_write;
               end
               state <= Failed;
             end else begin
@@ -406,7 +413,7 @@ module tobrin_ctrl (
         bank_value <= reg_wdata[3:0];
       end
 
-      if (ctrl_write && !reg_wdata[1]) begin
+      if (disable_write) begin
         state <= Idle;
         clear_cycles <= 2'd3;
         count_start <= 1'b0;
@@ -443,8 +450,6 @@ module tobrin_ctrl (
     if (!rst_sync_n) begin
       bias_en <= 1'b0;
       vco_en <= 1'b0;
-      mode_h <= 1'b1;
-      mode_l <= 1'b0;
       bank <= 4'd15;
       g0 <= 1'b0;
       g1 <= 1'b1;
@@ -459,8 +464,6 @@ module tobrin_ctrl (
     end else begin
       bias_en <= state != Idle;
       vco_en <= !(state == Idle || state == Bias || state == TailsOff || state == Switch);
-      mode_h <= mode_q;
-      mode_l <= !mode_q;
       bank <= bank_q;
       g0 <= gain_code[0];
       g1 <= gain_code[1];
@@ -475,7 +478,26 @@ module tobrin_ctrl (
     end
   end
 
+  // MODE SWITCHES
+  // The switch flop has no reset. A reset turns the tails off at once, and the switches move
+  // to mode_q only after eight cycles with vco_en low, as they do in a mode change, because
+  // the cores still ring when the tails have just gone off.
+  logic [7:0] tails_off;        // one bit set for each cycle of vco_en low
+
+  always_ff @(posedge ctrl_clk) begin
+    if (vco_en) tails_off <= '0;
+    else tails_off <= {tails_off[6:0], 1'b1};
+  end
+
+  always_ff @(posedge ctrl_clk) begin
+    if (tails_off[7]) mode_h <= mode_q;
+  end
+
+  assign mode_l = !mode_h;
+
   // REGISTER READ
+  // STATUS bit 7 reads 1 from the first edge that takes a write, because the read flops leave
+  // reset on the same edge as the register flops.
   always_ff @(posedge ctrl_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       reg_rdata <= 8'd0;
@@ -483,7 +505,7 @@ module tobrin_ctrl (
       case (reg_addr)
         AddrCtrl:     reg_rdata <= {6'd0, enable, rate};
         AddrOverride: reg_rdata <= {1'b0, mode_force, mode_value, bank_force, bank_value};
-        AddrStatus:   reg_rdata <= {1'b0, high_sync, low_sync, lost_flag, cal_flag, band_flag, searching, lock};
+        AddrStatus:   reg_rdata <= {1'b1, high_sync, low_sync, lost_flag, cal_flag, band_flag, searching, lock};
         AddrCode:     reg_rdata <= {3'd0, mode_q, bank_q};
         AddrCount:    reg_rdata <= count_last;
         AddrGain:     reg_rdata <= gain;

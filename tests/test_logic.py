@@ -12,13 +12,15 @@ SPEC.loader.exec_module(logic)
 RATE0 = """VCD info: nothing
 write_accept_edge = 3
 check_rate0_accept_edge = 1
+ready_edge = 3
+check_rate0_ready_edge = 1
 check_rate0_taken = 1
 check_rate0_lock = 1
 check_rate0_lock_holds = 0
 rate0_freq_ghz = 4.687500
 check_rate0_frequency = 1
 check_rate0_kept = 1
-checks = 6
+checks = 7
 failures = 1
 logic_tb.sv:240: $finish called at 1 (1ps)
 """
@@ -40,12 +42,12 @@ def test_repeated_figure_fails():
 
 
 def test_known_count():
-    assert logic.count_checks("rate0", figures(RATE0)) == (6, 1)
+    assert logic.count_checks("rate0", figures(RATE0)) == (7, 1)
 
 
 def test_passing_case_counts_no_failure():
     text = RATE0.replace("holds = 0", "holds = 1").replace("failures = 1", "failures = 0")
-    assert logic.count_checks("rate0", figures(text)) == (6, 0)
+    assert logic.count_checks("rate0", figures(text)) == (7, 0)
 
 
 @pytest.mark.parametrize("edit", [
@@ -53,8 +55,9 @@ def test_passing_case_counts_no_failure():
     ("check_rate0_lock = 1\n", "check_rate0_lock = 1\ncheck_other = 1\n"),  # unknown check
     ("holds = 0", "holds = 0.5"),                                         # not 0 or 1
     ("failures = 1", "failures = 0"),                                     # totals disagree
-    ("checks = 6\n", ""),                                                 # total missing
+    ("checks = 7\n", ""),                                                 # total missing
     ("rate0_freq_ghz = 4.687500\n", ""),                                  # figure missing
+    ("ready_edge = 3\n", ""),                                             # ready edge missing
 ])
 def test_bad_case_output_fails(edit):
     with pytest.raises(ValueError):
@@ -63,17 +66,19 @@ def test_bad_case_output_fails(edit):
 
 RATE0_STOPPED = """write_accept_edge = 3
 check_rate0_accept_edge = 1
+ready_edge = 3
+check_rate0_ready_edge = 1
 check_rate0_taken = 1
 check_rate0_lock = 0
 stopped = 1
-checks = 3
+checks = 4
 failures = 1
 """
 
 
 def test_stopped_case_counts_unreached_checks_as_failures():
-    # 3 printed (1 failed) and 3 never reached: 6 checks, 4 failures
-    assert logic.count_checks("rate0", figures(RATE0_STOPPED)) == (6, 4)
+    # 4 printed (1 failed) and 3 never reached: 7 checks, 4 failures
+    assert logic.count_checks("rate0", figures(RATE0_STOPPED)) == (7, 4)
 
 
 @pytest.mark.parametrize("edit", [
@@ -91,12 +96,24 @@ def test_bad_stopped_output_fails(edit):
         logic.count_checks("rate0", figures(text))
 
 
-def test_mode_writes_cover_every_cycle_of_each_kind():
+def test_mode_writes_cover_the_mode_change():
     names = logic.CASES["mode_writes"][1]
-    assert len(names) == len(set(names)) == 1 + 3 * 101
+    assert len(names) == len(set(names)) == 1 + 3 * 45
     for kind in ("restart", "rate", "override"):
-        assert f"mode_write_{kind}_0" in names and f"mode_write_{kind}_100" in names
-        assert f"mode_write_{kind}_101" not in names
+        for cycle in list(range(28)) + list(range(91, 101)):   # tails-off, switch, both ends of TailsOn
+            assert f"mode_write_{kind}_{cycle}" in names
+        assert f"mode_write_{kind}_35" in names and f"mode_write_{kind}_83" in names
+        assert f"mode_write_{kind}_36" not in names and f"mode_write_{kind}_101" not in names
+
+
+def test_reset_case_covers_each_running_state():
+    names = logic.CASES["reset_switches"][1]
+    assert names == ("reset_helper", "reset_handover", "reset_check", "reset_detect", "reset_locked")
+
+
+def test_attempt_writes_run_on_a_dead_silent_oscillator():
+    arguments = logic.case_arguments("attempt_writes", LAW)
+    assert arguments["osc_dead"] == 1 and arguments["div_free"] == 0
 
 
 def test_flag_figure_needed():

@@ -8,8 +8,12 @@ module logic_tb;
   localparam int  CycleLimit = 160000;    // 2 ms of ctrl_clk, past every wait of the longest case
   localparam int  WriteAcceptEdge = 3;    // first ctrl_clk edge after reset release that takes a write
   localparam real RateZeroVco = 4.6875e9;
-  localparam int  ModeCycles = 101;       // aimed writes, from the edge before the tails go off
-  localparam int  ModeSpan = 600;        // longest trial of the mode change case, in cycles
+  localparam int  ModeCycles = 101;       // from the edge before the tails go off to one after TailsOn
+  localparam int  ModeSpan = 600;         // longest trial of the mode change case, in cycles
+  localparam int  SwitchGap = 8;          // vco_en low on this many samples each side of a switch change
+  localparam int  ResetSpan = 40;         // samples of a reset trial
+  localparam int  ResetStates = 5;        // helper, handover, check, detect, locked
+  localparam real SearchWindow = 1024.0;  // reference cycles of a search window
   localparam real StepOffset = 0.165;     // 30 mV past either window threshold
 
   logic       ctrl_clk, cnt_clk;
@@ -34,6 +38,12 @@ module logic_tb;
   always @(posedge lock) locked_once = 1'b1;
 
   always @(posedge ctrl_clk) if (lock && (out_of_band || cal_fail)) overlap_cycles++;
+
+  // Samples with either attempt flag high while a write's new search is watched
+  bit watching = 1'b0;
+  int flag_samples = 0;
+
+  always @(negedge ctrl_clk) if (watching && (out_of_band !== 1'b0 || cal_fail !== 1'b0)) flag_samples++;
 
   // CHECKS AND BUS
   task automatic check(input string name, input bit ok);
@@ -61,6 +71,16 @@ module logic_tb;
     reg_write = 1'b1;
     @(negedge ctrl_clk);
     reg_write = 1'b0;
+  endtask
+
+  // Polls STATUS bit 7 until the register block takes writes.
+  task automatic wait_ready(output int polls);
+    logic [7:0] status;
+    polls = 0;
+    do begin
+      read_reg(3'd2, status);
+      polls++;
+    end while (status[7] !== 1'b1 && polls < 16);
   endtask
 
   task automatic read_reg(input logic [2:0] addr, output logic [7:0] data);
@@ -126,12 +146,42 @@ module logic_tb;
     return model.phase + model.freq * ($realtime * 1e3 - model.time_ps) * 1e-12;
   endfunction
 
+  // WRITES THAT RESTART THE SEARCH
+  // Put on the bus at a negedge for the next rising edge: 0 restart, 1 rate, 2 the given OVERRIDE.
+  bit rate_now = 1'b1;
+
+  task automatic present_write(input int kind, input logic [7:0] override);
+    case (kind)
+      0: {reg_addr, reg_wdata} = {3'd0, 5'd0, 1'b1, 1'b1, rate_now};
+      1: begin
+        rate_now = !rate_now;
+        {reg_addr, reg_wdata} = {3'd0, 6'd0, 1'b1, rate_now};
+      end
+      default: {reg_addr, reg_wdata} = {3'd1, override};
+    endcase
+    reg_write = 1'b1;
+  endtask
+
+  // True at the negedge before the edge that ends the attempt under way, in the two cases that
+  // aim at it: with a dead oscillator the first window of a search ends it, and with the bank
+  // forced out of band the second window of lock detection does.
+  function automatic bit attempt_ending();
+    return dut.count_done === 1'b1
+           && (dut.state == dut.Trial || (dut.state == dut.Detect && dut.fails === 1'b1));
+  endfunction
+
+  task automatic wait_ending(input real limit_us, output bit found);
+    realtime start = $realtime;
+    do @(negedge ctrl_clk);
+    while (!attempt_ending() && $realtime - start < limit_us * 1000.0);
+    found = attempt_ending();
+  endtask
+
   // MODE CHANGE TRIALS
   // An OVERRIDE write forcing the other mode restarts the search, which begins with that mode
-  // change. A second write of one kind (0 restart, 1 rate, 2 override) lands on edge aim after
-  // the first, or on none with aim < 0. Every switch change must sit inside a tails-off span with
-  // at least 8 low cycles of vco_en on each side, and the trial ends in the new mode, tails on.
-  bit rate_now = 1'b1;
+  // change. A second write of one kind lands on edge aim after the first, or on none with
+  // aim < 0. Every switch change must sit inside a tails-off span with at least SwitchGap low
+  // cycles of vco_en on each side, and the trial ends in the new mode, tails on.
 
   task automatic mode_trial(input int kind, input int aim, output int fall_edge, output bit ok);
     logic       target, last_h, last_l;
@@ -167,25 +217,88 @@ module logic_tb;
       done = edge_count > aim && mode_h == target && vco_en && switch_count > 0 && switch_count <= 8
              && edge_count >= switches[switch_count - 1] + 9;
       edge_count++;
-      if (edge_count == aim) begin
-        case (kind)
-          0: {reg_addr, reg_wdata} = {3'd0, 5'd0, 1'b1, 1'b1, rate_now};
-          1: begin
-            rate_now = !rate_now;
-            {reg_addr, reg_wdata} = {3'd0, 6'd0, 1'b1, rate_now};
-          end
-          default: {reg_addr, reg_wdata} = {3'd1, override};
-        endcase
-        reg_write = 1'b1;
-      end
+      if (edge_count == aim) present_write(kind, override);
     end
     ok &= done;
     for (int index = 0; index < switch_count && index < 8; index++)
-      for (int offset = -8; offset <= 8; offset++)
+      for (int offset = -SwitchGap; offset <= SwitchGap; offset++)
         if (switches[index] + offset < 0 || switches[index] + offset >= edge_count
             || sample_en[switches[index] + offset])
           ok = 1'b0;
   endtask
+
+  // The edges of a mode change aimed at. Inside TailsOn every edge takes the same path, so the
+  // middle of it is sampled every eighth edge to save CPU.
+  function automatic bit aimed(input int cycle);
+    return cycle <= 27 || cycle >= 91 || (cycle - 27) % 8 == 0;
+  endfunction
+
+  // RESET TRIALS
+  // A reset asserted with the cores running in the low mode. The switch lines must move once, to
+  // the high mode, with vco_en low on the SwitchGap samples before and after the change, and never
+  // agree. The reset is held for hold_edges rising edges.
+  task automatic reset_trial(input int hold_edges, output bit ok);
+    bit   tails_low[ResetSpan];
+    int   change = -1, changes = 0;
+    logic last_h;
+
+    @(negedge ctrl_clk);
+    ok = mode_h === 1'b0 && vco_en === 1'b1;
+    last_h = mode_h;
+    #1 rst_n = 1'b0;
+    for (int sample = 0; sample < ResetSpan; sample++) begin
+      if (sample == hold_edges - 1) begin
+        @(posedge ctrl_clk);
+        #1 rst_n = 1'b1;
+      end
+      @(negedge ctrl_clk);
+      tails_low[sample] = vco_en === 1'b0;
+      if ((mode_h ^ mode_l) !== 1'b1) ok = 1'b0;
+      if (mode_h !== last_h) begin
+        changes++;
+        change = sample;
+      end
+      last_h = mode_h;
+    end
+    ok &= changes == 1 && change >= SwitchGap && mode_h === 1'b1;
+    for (int sample = 0; sample <= change + SwitchGap && sample < ResetSpan; sample++)
+      if (!tails_low[sample]) ok = 1'b0;
+  endtask
+
+  function automatic bit in_state(input int index);
+    case (index)
+      0: return dut.state == dut.Helper;
+      1: return dut.state == dut.Handover;
+      2: return dut.state == dut.Check;
+      3: return dut.state == dut.Detect;
+      default: return dut.state == dut.Locked;
+    endcase
+  endfunction
+
+  function automatic string state_name(input int index);
+    case (index)
+      0: return "helper";
+      1: return "handover";
+      2: return "check";
+      3: return "detect";
+      default: return "locked";
+    endcase
+  endfunction
+
+  // Low-mode bank that puts the rate-0 target nearest vcm
+  function automatic logic [3:0] low_bank();
+    real best, offset;
+    best = 1.0;
+    low_bank = 4'd0;
+    for (int code = 0; code < 16; code++) begin
+      offset = model.oscillator.vctrl_for(RateZeroVco, 1'b0, code, 1'b0) - model.oscillator.vcm;
+      if (offset < 0.0) offset = -offset;
+      if (offset < best) begin
+        best = offset;
+        low_bank = code;
+      end
+    end
+  endfunction
 
   // A count window must not start on a core whose tail gate is still recovering.
   always @(posedge ctrl_clk)
@@ -204,9 +317,11 @@ module logic_tb;
   // CASES
   initial begin
     real        took, took_down, took_up, reference, before_vctrl, start_cycles, rate0_freq;
-    int         accept_edge, fall_edge, unused;
-    bit         held, raised;
-    logic [7:0] data, code, status;
+    real        expected[2], reading[2];
+    realtime    start;
+    int         accept_edge, ready_edge, fall_edge, polls, unused;
+    bit         held, raised, found, ready_kept;
+    logic [7:0] data, code, status, override;
     logic [3:0] before_bank, forced_bank;
     logic       before_mode, seen_low, seen_high;
 
@@ -227,7 +342,7 @@ module logic_tb;
       read_reg(3'd3, code);
       check("code_readback", code[4] == mode_h && code[4] != mode_l && code[3:0] == bank);
       read_reg(3'd4, data);
-      check("count_readback", data >= 8'd127 && data <= 8'd129);
+      check("count_readback", $signed(data) >= -1 && $signed(data) <= 1);
       read_reg(3'd0, data);
       check("ctrl_readback", data[1:0] == 2'b11);
       check("gain_default", {g1, g0} == 2'd2);
@@ -269,6 +384,20 @@ module logic_tb;
       $display("write_accept_edge = %0d", accept_edge);
       check("rate0_accept_edge", accept_edge == WriteAcceptEdge);
 
+      // STATUS bit 7 read after each of the first eight edges
+      reg_addr = 3'd2;
+      reset_release();
+      ready_edge = 0;
+      ready_kept = 1'b1;
+      for (int edge_index = 1; edge_index <= 8; edge_index++) begin
+        @(posedge ctrl_clk);
+        @(negedge ctrl_clk);
+        if (reg_rdata[7] === 1'b1 && ready_edge == 0) ready_edge = edge_index;
+        if (ready_edge != 0 && reg_rdata[7] !== 1'b1) ready_kept = 1'b0;
+      end
+      $display("ready_edge = %0d", ready_edge);
+      check("rate0_ready_edge", ready_edge == accept_edge && ready_kept);
+
       reset_release();
       repeat (WriteAcceptEdge - 1) @(posedge ctrl_clk);
       write_reg(3'd0, 8'b010);
@@ -291,7 +420,21 @@ module logic_tb;
     else if (case_name == "midsearch") begin
       set_ref(RateOneRef);
       reset_release();
-      #20us;
+      start = $realtime;
+
+      // COUNT after the first two trials (high mode, banks 15 and 7), against the model's count
+      for (int window = 0; window < 2; window++) begin
+        do @(negedge ctrl_clk); while (dut.count_done !== 1'b1 && $realtime - start < 20000.0);
+        expected[window] = model.freq * SearchWindow / RateOneRef / 120.0 - 256.0;
+        read_reg(3'd4, data);
+        reading[window] = $signed(data);
+        $display("midsearch_count_%0d = %0d", window, $signed(data));
+      end
+      check("midsearch_count_below", reading[0] < 0.0 && reading[0] - expected[0] <= 1.5
+                                     && expected[0] - reading[0] <= 1.5);
+      check("midsearch_count_above", reading[1] > 0.0 && reading[1] - expected[1] <= 1.5
+                                     && expected[1] - reading[1] <= 1.5);
+      #(20us - ($realtime - start));
       read_reg(3'd2, status);
       check("midsearch_searching", status[1:0] == 2'b10);
       set_ref(RateZeroRef);
@@ -309,7 +452,6 @@ module logic_tb;
       reset_release();
       wait_lock(LockLimitUs, took);
       require("loss_first_lock", took > 0);
-      lock_holds(HoldUs, held);
       set_ref(RateOneRef * 1.006);
       #3us;
       check("loss_detected", !lock);
@@ -386,10 +528,23 @@ module logic_tb;
       check("band_override_flag", out_of_band && !cal_fail && !lock);
       read_reg(3'd2, status);
       check("band_override_status", status[2] && !status[3] && status[1:0] == 2'b00);
-      write_reg(3'd1, 8'h00);
+      write_reg(3'd0, 8'b111);
       repeat (3) @(posedge ctrl_clk);
       check("band_override_pin_cleared", !out_of_band && !cal_fail);
+
+      // The release lands on the last edge of the next attempt, whose end sets the sticky bit.
+      write_reg(3'd2, 8'b0000_0100);
+      wait_ending(LockLimitUs, found);
+      present_write(2, 8'h00);
+      flag_samples = 0;
+      watching = 1'b1;
+      @(negedge ctrl_clk);
+      reg_write = 1'b0;
+      read_reg(3'd2, status);
       wait_lock(LockLimitUs, took);
+      watching = 1'b0;
+      $display("band_override_end_flag_samples = %0d", flag_samples);
+      check("band_override_end_write", found && status[2] && flag_samples == 0);
       check("band_override_relock", took > 0);
       lock_holds(HoldUs, held);
       check("band_override_holds", held && !out_of_band && !cal_fail);
@@ -412,7 +567,7 @@ module logic_tb;
       require("mode_writes_calibrated", held && fall_edge > 1);
       $display("mode_tails_off_edge = %0d", fall_edge);
       for (int kind = 0; kind < 3; kind++)
-        for (int cycle = 0; cycle < ModeCycles; cycle++) begin
+        for (int cycle = 0; cycle < ModeCycles; cycle++) if (aimed(cycle)) begin
           mode_trial(kind, fall_edge - 1 + cycle, unused, held);
           case (kind)
             0: check($sformatf("mode_write_restart_%0d", cycle), held);
@@ -420,6 +575,60 @@ module logic_tb;
             default: check($sformatf("mode_write_override_%0d", cycle), held);
           endcase
         end
+    end
+
+    // A reset in each state with the cores running in the low mode. After every reset the host
+    // waits for STATUS bit 7, writes rate 0 and forces the low-mode code, which skips the search.
+    else if (case_name == "reset_switches") begin
+      set_ref(RateZeroRef);
+      override = {3'b010, 1'b1, low_bank()};
+      reset_release();
+      for (int index = 0; index < ResetStates; index++) begin
+        wait_ready(polls);
+        write_reg(3'd0, 8'b010);
+        write_reg(3'd1, override);
+        start = $realtime;
+        while (!in_state(index) && $realtime - start < LockLimitUs * 1000.0) @(posedge ctrl_clk);
+        repeat (20) @(posedge ctrl_clk);
+        if (!in_state(index)) require({"reset_", state_name(index)}, 1'b0);
+        reset_trial(index == 1 ? 3 : index == 3 ? 1 : 20, held);
+        check({"reset_", state_name(index)}, held);
+      end
+    end
+
+    // Writes aimed at the last edge of an attempt that a dead oscillator ends with cal_fail. The
+    // sticky bit, cleared before, shows that the attempt ended on that edge, and the pins must
+    // stay low through the new attempt up to its own end. The last attempt gets no write.
+    else if (case_name == "attempt_writes") begin
+      set_ref(RateOneRef);
+      reset_release();
+      wait_ending(LockLimitUs, found);
+      repeat (2) @(negedge ctrl_clk);
+      require("attempt_writes_calibrated", found && cal_fail && !out_of_band);
+      write_reg(3'd0, 8'b111);
+      for (int kind = 0; kind < 4; kind++) begin
+        write_reg(3'd2, 8'b0000_1000);
+        wait_ending(LockLimitUs, found);
+        if (kind > 0) begin
+          watching = 1'b0;
+          case (kind)
+            1: check("attempt_write_restart", raised && found && flag_samples == 0);
+            2: check("attempt_write_rate", raised && found && flag_samples == 0);
+            default: check("attempt_write_override", raised && found && flag_samples == 0);
+          endcase
+        end
+        if (kind < 3) begin
+          present_write(kind, 8'h00);
+          flag_samples = 0;
+          watching = 1'b1;
+          @(negedge ctrl_clk);
+          reg_write = 1'b0;
+          read_reg(3'd2, status);
+          raised = status[3];
+        end
+      end
+      repeat (2) @(negedge ctrl_clk);
+      check("attempt_writes_flag", found && cal_fail && !out_of_band);
     end
 
     // Targets outside every band must end with out_of_band and no lock.

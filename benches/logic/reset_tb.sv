@@ -3,6 +3,7 @@
 module reset_tb;
   localparam int UnknownCycles = 400;
   localparam int ToggleCycles = 4000;
+  localparam int SwitchEdges = 9;        // the switch flop takes mode_q on this edge of a reset
 
   logic       ctrl_clk = 1'b0;
   logic       cnt_clk = 1'bx;
@@ -21,10 +22,11 @@ module reset_tb;
 
   tobrin_ctrl dut (.*);
 
-  wire [26:0] outputs = {reg_rdata, bias_en, vco_en, mode_h, mode_l, bank, g0, g1,
+  wire [24:0] outputs = {mode_h, mode_l, reg_rdata, bias_en, vco_en, bank, g0, g1,
                          ss_en, fll_en, wide, hold, lock, out_of_band, cal_fail};
-  logic [26:0] unknown = '0;
+  logic [24:0] unknown = '0;
   int checked = 0;
+  int reset_edges = 0;
   int seed = 7;
 
   // CLOCKS
@@ -49,8 +51,14 @@ module reset_tb;
   end
 
   // CHECK
+  // The switch lines keep their value through a reset until the tails have been off for eight
+  // cycles, so from power-up they are known only from edge SwitchEdges of the first reset. Every
+  // other output is checked from the first negedge of it, and every output after that.
+  always @(posedge ctrl_clk) if (rst_n === 1'b0 || rst_n === 1'b1) reset_edges++;
+
   always @(negedge ctrl_clk) if (rst_n === 1'b0 || rst_n === 1'b1) begin
-    for (int i = 0; i < 27; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
+    for (int i = 0; i < 25; i++)
+      if ((i < 23 || reset_edges >= SwitchEdges) && outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
     checked++;
   end
 
@@ -60,7 +68,17 @@ module reset_tb;
     #2 rst_n = 1'b1;
     repeat (UnknownCycles) @(posedge ctrl_clk);
     toggling = 1'b1;
-    repeat (ToggleCycles) @(posedge ctrl_clk);
+    repeat (ToggleCycles / 2) @(posedge ctrl_clk);
+
+    // resets in operation, one shorter than the switch delay
+    #2 rst_n = 1'b0;
+    repeat (3) @(posedge ctrl_clk);
+    #2 rst_n = 1'b1;
+    repeat (ToggleCycles / 4) @(posedge ctrl_clk);
+    #2 rst_n = 1'b0;
+    repeat (20) @(posedge ctrl_clk);
+    #2 rst_n = 1'b1;
+    repeat (ToggleCycles / 4) @(posedge ctrl_clk);
     $display("reset_unknown_outputs = %0d", $countones(unknown));
     $display("reset_cycles_checked = %0d", checked);
     $finish;
