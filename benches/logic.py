@@ -19,7 +19,7 @@ BAND_MARGIN = 10e6             # near cases sit this far beyond the model's reac
 MODE_WRITE_KINDS = ("restart", "rate", "override")
 # Edges from the one before the tails go off to the one after TailsOn: every edge of tails-off, switch
 # and the first nine of TailsOn, every eighth through the middle of TailsOn, and its last nine.
-MODE_WRITE_CYCLES = tuple(cycle for cycle in range(101) if cycle <= 27 or cycle >= 91 or (cycle - 27) % 8 == 0)
+MODE_WRITE_CYCLES = tuple(range(101))
 MODE_WRITES = ("mode_writes_calibrated",) + tuple(
     f"mode_write_{kind}_{cycle}" for kind in MODE_WRITE_KINDS for cycle in MODE_WRITE_CYCLES)
 RESET_STATES = ("helper", "handover", "check", "detect", "locked")

@@ -98,12 +98,11 @@ def test_bad_stopped_output_fails(edit):
 
 def test_mode_writes_cover_the_mode_change():
     names = logic.CASES["mode_writes"][1]
-    assert len(names) == len(set(names)) == 1 + 3 * 45
+    assert len(names) == len(set(names)) == 1 + 3 * 101
     for kind in ("restart", "rate", "override"):
-        for cycle in list(range(28)) + list(range(91, 101)):   # tails-off, switch, both ends of TailsOn
+        for cycle in range(101):
             assert f"mode_write_{kind}_{cycle}" in names
-        assert f"mode_write_{kind}_35" in names and f"mode_write_{kind}_83" in names
-        assert f"mode_write_{kind}_36" not in names and f"mode_write_{kind}_101" not in names
+        assert f"mode_write_{kind}_101" not in names
 
 
 def test_reset_case_covers_each_running_state():

@@ -227,11 +227,6 @@ module logic_tb;
           ok = 1'b0;
   endtask
 
-  // The edges of a mode change aimed at. Inside TailsOn every edge takes the same path, so the
-  // middle of it is sampled every eighth edge to save CPU.
-  function automatic bit aimed(input int cycle);
-    return cycle <= 27 || cycle >= 91 || (cycle - 27) % 8 == 0;
-  endfunction
 
   // RESET TRIALS
   // A reset asserted with the cores running in the low mode. The switch lines must move once, to
@@ -567,7 +562,7 @@ module logic_tb;
       require("mode_writes_calibrated", held && fall_edge > 1);
       $display("mode_tails_off_edge = %0d", fall_edge);
       for (int kind = 0; kind < 3; kind++)
-        for (int cycle = 0; cycle < ModeCycles; cycle++) if (aimed(cycle)) begin
+        for (int cycle = 0; cycle < ModeCycles; cycle++) begin
           mode_trial(kind, fall_edge - 1 + cycle, unused, held);
           case (kind)
             0: check($sformatf("mode_write_restart_%0d", cycle), held);

@@ -38,4 +38,4 @@ A restart that arrives in TailsOff, or in Switch before its last cycle, is now h
 
 The mode_writes case forces a mode change with an OVERRIDE write and aims a second write at edges from the edge before vco_en falls (edge 0) to the first edge after TailsOn (edge 100), for each of a restart, a rate write and an OVERRIDE write. Each trial passes when every switch change has vco_en low on the 8 samples before and after it, mode_h and mode_l never agree, and the trial ends in the new mode with the tails on. When every one of the 101 edges was aimed at (303 trials), 27 trials failed before the fix, the writes on edges 9 to 17 (the last TailsOff cycle and the first eight Switch cycles) of every kind, and the model flagged the switch change with the tails on. After the fix all 303 passed.
 
-The case now aims at 45 edges of each kind (135 trials): every edge from 0 to 27, which covers TailsOff, Switch and the first nine TailsOn edges, every eighth edge from 35 to 83, and edges 91 to 100. A write anywhere inside TailsOn takes the same path to Settle, and only the timer's value differs, so the middle of TailsOn is sampled. Each trial costs the 1 µs Settle of its own OVERRIDE write and the wait to its aimed edge, so the TailsOn trials were about 80% of the case's simulated time. This saves about 300 µs of model time, which pays for the reset and attempt-end cases.
+The case aims at every one of the 101 edges, 303 trials in all. A sample of the TailsOn edges (every eighth) was tried to save about 300 µs of model time, but the whole sweep costs only about 2 CPU s more on this machine, so it was kept.
