@@ -134,13 +134,13 @@ xmbinv3p b3b b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 * High mode joins p1-p4 and p2-p3, low mode joins p1-p2 and p3-p4, so every port
 * carries one closed and one open switch in both modes.
 xmsh14n p1 mode_h p4 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06  $ 100 Ohm at 0.85 V, slow corner
-xmsh14p p1 mode_l p4 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22  $ carries the top of the swing
+xmsh14p p1 mode_l p4 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=15 ad=7.424 as=7.424 pd=55.84 ps=55.84  $ carries the top of the swing
 xmsh23n p2 mode_h p3 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
-xmsh23p p2 mode_l p3 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xmsh23p p2 mode_l p3 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=15 ad=7.424 as=7.424 pd=55.84 ps=55.84
 xmsl12n p1 mode_l p2 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
-xmsl12p p1 mode_h p2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xmsl12p p1 mode_h p2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=15 ad=7.424 as=7.424 pd=55.84 ps=55.84
 xmsl34n p3 mode_l p4 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
-xmsl34p p3 mode_h p4 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xmsl34p p3 mode_h p4 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=15 ad=7.424 as=7.424 pd=55.84 ps=55.84
 
 * COMMON-MODE REPLICA
 * On with the tails. A scaled pair device at its DC current density gives vcm. The varactor gates sit

@@ -284,6 +284,12 @@ proc guardvia {inst side x} {
 # metal3 line between two points with vias to metal4 where asked
 proc m3 {x y1 y2} { seg metal3 0.5 $x $y1 $x $y2 }
 
+# A rectangle in the current core's frame: o runs outward from the core's centre.
+# A cut layer drawn over an area is written to GDS as an array of cuts.
+proc crect {layer o1 y1 o2 y2} {
+    rect $layer [expr {$::corex + $::cores * $o1}] $y1 [expr {$::corex + $::cores * $o2}] $y2
+}
+
 # FLOORPLAN
 # Core A lies left of the axis and core B is its mirror image. p1 and p2 run on
 # metal4 above the centre line, p3 and p4 below it.
@@ -301,8 +307,8 @@ proc core {sx} {
     set order [expr {$sx > 0 ? "right" : "left"}]
     set n [expr {$sx > 0 ? "b" : "a"}]
     set x [list]
-    foreach o {-6.5 -5.0 -4.8 -3.2 -2.2 -1.0 1.0 2.2 3.2 4.8 6.0 6.5} { lappend x [expr {$xc + $sx * $o}] }
-    lassign $x xpd1 xguard xta1 xnd1 xgt xg1 xg2 xvs xnd2 xta2 xtg xpd2
+    foreach o {-5.0 -4.8 -2.2 -1.0 1.0 4.8 6.0} { lappend x [expr {$xc + $sx * $o}] }
+    lassign $x xguard xta1 xgt xg1 xg2 xta2 xtg
 
     place xmtail$n pfet_01v8 $xc 0 $h w 5 l 0.25 nf 24 guard 1 viagt 100 viagb 100
     mos xmtail$n $order
@@ -315,44 +321,70 @@ proc core {sx} {
     place xmn${n}2 nfet_01v8_lvt $xc -14.2 $hv w 3 l 0.15 nf 16 guard 1 viagt 100
     mos xmn${n}2 $order 1
 
-    # drains to the port buses
-    foreach xd [list $xpd1 $xpd2] {
-        m3 $xd [strapvia $::geo(xmp${n}1,drain) $xd] $Yp; via 3 $xd $Yp
-        m3 $xd [strapvia $::geo(xmp${n}2,drain) $xd] -$Yp; via 3 $xd -$Yp
-    }
-    foreach xd [list $xnd1 $xnd2] {
-        m3 $xd [strapvia $::geo(xmn${n}1,drain) $xd] $Yp; via 3 $xd $Yp
-        m3 $xd [strapvia $::geo(xmn${n}2,drain) $xd] -$Yp; via 3 $xd -$Yp
-    }
-
     # cross-coupled gates
     gatevia xmp${n}1 $xg1; set top [lindex [gatevia xmn${n}1 $xg1] 0]
     m3 $xg1 -$Yp $top; via 3 $xg1 -$Yp
     gatevia xmp${n}2 $xg2; set bottom [lindex [gatevia xmn${n}2 $xg2] 1]
     m3 $xg2 $Yp $bottom; via 3 $xg2 $Yp
+    set ::corex $xc; set ::cores $sx
+    set gateend [list [expr {$top + 0.55}] [expr {$bottom - 0.55}]]
 
-    # tail and its node
+    # tail gate
     set ys [gatevia xmtail$n $xgt]
     m3 $xgt [lindex $ys 1] 26.6; via 3 $xgt 26.6
-    foreach xt [list $xta1 $xta2] {
-        set a [strapvia $::geo(xmp${n}2,source) $xt]
-        set b [strapvia $::geo(xmp${n}1,source) $xt]
-        strapvia $::geo(xmtail$n,drain) $xt
-        guardvia xmp${n}1 -1 $xt
-        guardvia xmp${n}2 1 $xt
-        m3 $xt [expr {$a - 1.2}] [expr {$b + 1.2}]
-    }
-    m3 $xta2 [expr {$b + 1.2}] 27.8; via 3 $xta2 27.8
-    set ys [strapvia $::geo(xmtail$n,source) $xvs]
-    m3 $xvs $ys -0.5; via 3 $xvs -0.5
+
+    # tail source to vdd: cut arrays up to metal4 and on to the metal5 strap
+    crect metal3 1.55 -2.38 6.25 -0.27
+    crect via2 1.58 -2.35 6.08 -0.3
+    crect via3 1.58 -2.35 6.2 -0.3
+    crect metal4 1.3 -2.45 6.3 0.5
+    crect metal4 -1.4 -2.45 1.4 3.55
+    crect via4 -1.39 -2.44 1.39 3.54
     foreach side {1 -1} {
         set yg [guardvia xmtail$n $side $xtg]
         m3 $xtg $yg 0; via 3 $xtg 0
     }
 
-    # sources and bodies to ground
-    foreach dev [list xmn${n}1 xmn${n}2] side {1 -1} {
-        m3 $xvs [strapvia $::geo($dev,source) $xvs] [expr {$side * $Yv}]; via 3 $xvs [expr {$side * $Yv}]
+    # tail node: the drain and both PMOS sources share four metal3 plates, each
+    # narrower than 3 um to keep the plain spacing rule
+    foreach {o1 o2} {-7.35 -5.35 -5.05 -2.75} { crect metal3 $o1 -7.83 $o2 7.83 }
+    foreach {o1 o2} {1.55 3.35 3.65 5.45} { crect metal3 $o1 0.14 $o2 7.83 }
+    foreach {o1 o2} {-6.62 -5.38 -5.02 -2.78 1.58 3.32 3.68 5.42} { crect via2 $o1 0.17 $o2 2.35 }
+    foreach {o1 o2} {-7.32 -5.38 -5.02 -2.78 1.58 3.32 3.68 5.42} { crect via2 $o1 6.65 $o2 7.8 }
+    foreach {o1 o2} {-7.32 -5.38 -5.02 -2.78} { crect via2 $o1 -7.8 $o2 -6.65 }
+    guardvia xmp${n}1 -1 $xta1
+    guardvia xmp${n}1 -1 $xta2
+    guardvia xmp${n}2 1 $xta1
+    m3 $xta2 7.5 27.8; via 3 $xta2 27.8
+
+    foreach s {1 -1} dev [list xmn${n}1 xmn${n}2] side {1 -1} {
+        # PMOS drains rise to the port bus in two outer columns
+        foreach {o1 o2 v1 v2} {5.35 7.9 5.38 7.82 -7.9 -5.6 -7.82 -5.63} {
+            crect metal3 $o1 [expr {$s * 8.14}] $o2 [expr {$s * 21.98}]
+            crect via2 $v1 [expr {$s * 8.2}] $v2 [expr {$s * 9.35}]
+            crect via3 [expr {$o1 + 0.03}] [expr {$s * 20.05}] [expr {$o2 - 0.03}] [expr {$s * 21.95}]
+        }
+
+        # NMOS drains rise to the port bus in the three windows between the gate lines
+        set w2 [expr {$s > 0 ? [list -1.65 0.45] : [list -0.45 1.25]}]
+        set yw [lindex $gateend [expr {$s > 0 ? 0 : 1}]]
+        crect metal3 1.55 [expr {$s * 14.37}] 4.1 [expr {$s * 21.98}]
+        crect metal3 -0.45 [expr {$s * 14.37}] 0.45 [expr {$s * 21.98}]
+        crect metal3 {*}[lindex $w2 0] $yw {*}[lindex $w2 1] [expr {$s * 21.98}]
+        crect metal3 -4.45 [expr {$s * 14.37}] -2.75 [expr {$s * 21.98}]
+        foreach {o1 o2} {1.58 3.98 -0.42 0.42 -3.98 -2.78} { crect via2 $o1 [expr {$s * 14.4}] $o2 [expr {$s * 15.55}] }
+        foreach {o1 o2} [list 1.58 4.07 [expr {[lindex $w2 0] + 0.03}] [expr {[lindex $w2 1] - 0.03}] -4.42 -2.78] {
+            crect via3 $o1 [expr {$s * 20.05}] $o2 [expr {$s * 21.95}]
+        }
+
+        # NMOS sources drop to the ground rail between the pair devices
+        foreach {o1 o2 v1 v2 w1 w2} {1.55 4.0 1.58 3.5 1.58 3.97 -0.45 0.45 -0.42 0.42 -0.42 0.42 -4.45 -2.75 -3.5 -2.78 -4.42 -2.78} {
+            crect metal3 $o1 [expr {$s * 10.0}] $o2 [expr {$s * 14.03}]
+            crect via2 $v1 [expr {$s * 12.85}] $v2 [expr {$s * 14.0}]
+            crect via3 $w1 [expr {$s * 10.05}] $w2 [expr {$s * 11.95}]
+        }
+
+        # guard ring to the outer ground rail
         set yg [guardvia $dev $side $xguard]
         m3 $xguard $yg [expr {$side * $Yv}]; via 3 $xguard [expr {$side * $Yv}]
     }
@@ -627,7 +659,7 @@ set Xedge 113.0
 foreach sx {-1 1} {
     seg metal4 2.0 [expr {$sx * 2.0}] $Yp [expr {$sx * $Xedge}] $Yp
     seg metal4 2.0 [expr {$sx * 2.0}] -$Yp [expr {$sx * $Xedge}] -$Yp
-    seg metal4 2.0 [expr {$sx * 3.4}] 0 [expr {$sx * 30.5}] 0
+    rect metal4 [expr {$sx * 2.4}] -1.5 [expr {$sx * 31.5}] 0.5
 }
 seg metal4 2.0 -$Xedge $Yv $Xedge $Yv
 seg metal4 2.0 -$Xedge -$Yv $Xedge -$Yv
@@ -1015,8 +1047,8 @@ foreach bit {0 1 2 3} {
     supplyties xmbinv${bit}p xmbinv${bit}n
 }
 rowwell $inverters
-seg metal2 0.38 5.0 $yvddrail 30.0 $yvddrail
-via 2 30.0 $yvddrail; m3 30.0 $yvddrail -0.5; via 3 30.0 -0.5
+seg metal2 0.38 5.0 $yvddrail 31.0 $yvddrail
+via 2 31.0 $yvddrail; m3 31.0 $yvddrail -0.5; via 3 31.0 -0.5
 seg metal2 0.38 5.0 $yvssrail 32.0 $yvssrail
 via 2 32.0 $yvssrail; m3 32.0 $yvssrail -$Yv; via 3 32.0 -$Yv
 
@@ -1094,17 +1126,24 @@ path metal4 0.6 $xg [mid $gstrap] $xg 52.5 -108.0 52.5 -108.0 $Yv
 set ytop [expr {$arrtop + 3.5}]
 foreach sx {-1 1} {
     set x [expr {$sx * 22.0}]
-    seg metal5 1.6 $x -0.8 $x $ytop
-    via 4 $x 0
+    rect metal5 [expr {$x - 1.6}] -2.56 [expr {$x + 1.6}] $ytop
     set x [expr {$sx * 31.0}]
-    seg metal5 1.6 $x -$Yv $x $Yv
+    rect metal5 [expr {$x - 1.6}] [expr {-$Yv - 0.8}] [expr {$x + 1.6}] [expr {$Yv + 0.8}]
     via 4 $x $Yv; via 4 $x -$Yv
 }
 via 4 -22.0 70.0
+
+# ground rails of the pair sources between the PMOS and NMOS rows, with cut arrays
+# to the metal5 straps; the bank's pull-down bar joins them beside each core
+foreach sy {-1 1} {
+    rect metal4 -32.39 [expr {$sy * 10.0}] 32.39 [expr {$sy * 12.0}]
+    foreach sx {-1 1} {
+        rect metal4 [expr {$sx * 29.61}] [expr {$sy * 8.01}] [expr {$sx * 32.39}] [expr {$sy * 13.99}]
+        rect via4 [expr {$sx * 29.61}] [expr {$sy * 8.01}] [expr {$sx * 32.39}] [expr {$sy * 13.99}]
+    }
+}
 foreach sx {-1 1} {
-    set x [expr {$sx * 108.0}]
-    seg metal5 1.6 $x -$Yv $x $Yv
-    via 4 $x $Yv; via 4 $x -$Yv; via 4 $x 0
+    rect metal4 [expr {$sx * 32.0}] -0.5 [expr {$sx * 33.5}] 10.5
 }
 seg metal5 1.6 -$Xedge $ytop $Xedge $ytop
 foreach r $big {
@@ -1118,11 +1157,15 @@ foreach r $big {
 
 # PINS
 # The coil ports on metal5 at the cell's side edges, the rest on their own metal.
+# Each port lead is a 2 um metal5 strap over its bus from beside the core to the
+# pin, with a via4 row along its whole length.
 foreach sx {-1 1} up {p1 p2} down {p3 p4} {
     set xo [expr {$sx * $Xedge}]
     set xi [expr {$sx * ($Xedge - 2.4)}]
-    set xv [expr {$sx * ($Xedge - 1.2)}]
-    via 4 $xv $Yp; via 4 $xv -$Yp
+    foreach sy {1 -1} {
+        rect metal5 [expr {$sx * 34.2}] [expr {$sy * ($Yp - 1.0)}] $xo [expr {$sy * ($Yp + 1.0)}]
+        rect via4 [expr {$sx * 34.4}] [expr {$sy * ($Yp - 0.59)}] [expr {$sx * ($Xedge - 0.2)}] [expr {$sy * ($Yp + 0.59)}]
+    }
     pin $up metal5 $xo [expr {$Yp - 1.2}] $xi [expr {$Yp + 1.2}]
     pin $down metal5 $xo [expr {-$Yp - 1.2}] $xi [expr {-$Yp + 1.2}]
 }
