@@ -348,14 +348,18 @@ proc core {sx} {
     # tail node: the drain and both PMOS sources share four metal3 plates, each
     # narrower than 3 um to keep the plain spacing rule
     foreach {o1 o2} {-7.35 -5.35 -5.05 -2.75} { crect metal3 $o1 -7.83 $o2 7.83 }
-    foreach {o1 o2} {1.55 3.35 3.65 5.45} { crect metal3 $o1 0.14 $o2 7.83 }
-    foreach {o1 o2} {-6.62 -5.38 -5.02 -2.78 1.58 3.32 3.68 5.42} { crect via2 $o1 0.17 $o2 2.35 }
-    foreach {o1 o2} {-7.32 -5.38 -5.02 -2.78 1.58 3.32 3.68 5.42} { crect via2 $o1 6.65 $o2 7.8 }
+    foreach {o1 o2} {2.25 3.75 4.05 5.45} { crect metal3 $o1 0.14 $o2 7.83 }
+    foreach {o1 o2} {-6.62 -5.38 -5.02 -2.78 2.28 3.72 4.08 5.42} { crect via2 $o1 0.17 $o2 2.35 }
+    foreach {o1 o2} {-7.32 -5.38 -5.02 -2.78 2.28 3.72 4.08 5.42} { crect via2 $o1 6.65 $o2 7.8 }
     foreach {o1 o2} {-7.32 -5.38 -5.02 -2.78} { crect via2 $o1 -7.8 $o2 -6.65 }
     guardvia xmp${n}1 -1 $xta1
     guardvia xmp${n}1 -1 $xta2
     guardvia xmp${n}2 1 $xta1
     m3 $xta2 7.5 27.8; via 3 $xta2 27.8
+
+    # the tail capacitor's riser passes between p1 lines, so a stub of the tail node
+    # passes the p3 lines the same way
+    m3 $xta2 [strapvia $::geo(xmp${n}2,source) $xta2] -26.2
 
     foreach s {1 -1} dev [list xmn${n}1 xmn${n}2] side {1 -1} {
         # PMOS drains rise to the port bus in two outer columns
@@ -438,13 +442,17 @@ proc switches {} {
         set xfar [expr {-$sx * 9.0}]
         seg metal4 0.6 $xs $ext $xfar $ext
         seg metal4 0.6 $xfar $ext $xfar -$Yp
+
+        # the mirror image above p1 and p2, on p2 and p1, for the upper buses' share
+        seg metal4 0.6 $xs [expr {-$ext}] $xfar [expr {-$ext}]
+        seg metal4 0.6 $xfar [expr {-$ext}] $xfar $Yp
     }
 
     # gates: mode_h at x = -0.8, mode_l at x = 0.8, both down to their control buses
     set top [lindex [gatevia xmsl12n 0.8] 0]; gatevia xmsl34n 0.8
-    m3 0.8 $::Ybus(mode_l) $top; via 3 0.8 $::Ybus(mode_l)
+    m3 0.8 $::Ybus(mode_l) [expr {$Yp + 2.0}]; via 3 0.8 $::Ybus(mode_l)
     set top [lindex [gatevia xmsl12p -0.8] 0]; gatevia xmsl34p -0.8
-    m3 -0.8 $::Ybus(mode_h) $top; via 3 -0.8 $::Ybus(mode_h)
+    m3 -0.8 $::Ybus(mode_h) [expr {$Yp + 2.0}]; via 3 -0.8 $::Ybus(mode_h)
     foreach sx {-1 1} name {14 23} {
         set xg [expr {$sx * 4.7}]
         foreach y [gatevia xmsh${name}n $xg both 1] {
@@ -567,8 +575,9 @@ proc bank {sx} {
             m3 $xl [expr {$half * 0.5}] [expr {$half > 0 ? max($yn, $ypd) : min($yn, $ypd)}]
             if {$half > 0} { set top $yf; set topg $yg }
         }
-        m3 $xk $Ybus(b$bit) $topg; via 3 $xk $Ybus(b$bit)
-        m3 $xkb $Ybus(b${bit}b) $top; via 3 $xkb $Ybus(b${bit}b)
+        # bit lines run on past the upper bus, so both buses see the same crossings
+        m3 $xk $Ybus(b$bit) [expr {$Yp + 2.0}]; via 3 $xk $Ybus(b$bit)
+        m3 $xkb $Ybus(b${bit}b) [expr {$Yp + 2.0}]; via 3 $xkb $Ybus(b${bit}b)
     }
 }
 bank -1
@@ -648,8 +657,8 @@ proc varactors {sx} {
         via 1 $xr $yvar; seg metal2 0.38 $xr $yvar $xvv $yvar; via 2 $xvv $yvar
         if {$half > 0} { set vtop $yvar; set ctop $y0 }
     }
-    m3 $xvv $Ybus(vvar) $vtop; via 3 $xvv $Ybus(vvar)
-    m3 $xc $Ybus(vctrl) $ctop; via 3 $xc $Ybus(vctrl)
+    m3 $xvv $Ybus(vvar) [expr {$Yp + 2.0}]; via 3 $xvv $Ybus(vvar)
+    m3 $xc $Ybus(vctrl) [expr {$Yp + 2.0}]; via 3 $xc $Ybus(vctrl)
 }
 varactors -1
 varactors 1
@@ -958,7 +967,7 @@ foreach net {en bypassb gtail ibias enb enbuf delayb delay bypass} {
 }
 seg metal2 0.38 [expr {$c1 - 1.2}] $yvddrail $xright $yvddrail
 seg metal2 0.38 -110.0 $yvssrail [expr {$c8 + 1.6}] $yvssrail
-via 2 -110.0 $yvssrail; m3 -110.0 $yvssrail $Yv; via 3 -110.0 $Yv
+via 2 -110.0 $yvssrail; via 3 -110.0 $yvssrail; via 4 -110.0 $yvssrail
 via 2 $xright $yvddrail; m3 $xright $yvddrail 70.0; via 3 $xright 70.0
 seg metal4 1.0 $xright 70.0 -22.0 70.0
 
@@ -1050,7 +1059,7 @@ rowwell $inverters
 seg metal2 0.38 5.0 $yvddrail 31.0 $yvddrail
 via 2 31.0 $yvddrail; m3 31.0 $yvddrail -0.5; via 3 31.0 -0.5
 seg metal2 0.38 5.0 $yvssrail 32.0 $yvssrail
-via 2 32.0 $yvssrail; m3 32.0 $yvssrail -$Yv; via 3 32.0 -$Yv
+via 2 5.2 $yvssrail; via 3 5.2 $yvssrail; via 4 5.2 $yvssrail
 
 # COMMON-MODE REPLICA
 # Above the one-shot. vvar runs down the left edge on metal2 to its control bus.
@@ -1126,7 +1135,7 @@ path metal4 0.6 $xg [mid $gstrap] $xg 52.5 -108.0 52.5 -108.0 $Yv
 set ytop [expr {$arrtop + 3.5}]
 foreach sx {-1 1} {
     set x [expr {$sx * 22.0}]
-    rect metal5 [expr {$x - 1.6}] -2.56 [expr {$x + 1.6}] $ytop
+    rect metal5 [expr {$x - 1.6}] [expr {-$Yv - 0.8}] [expr {$x + 1.6}] $ytop
     set x [expr {$sx * 31.0}]
     rect metal5 [expr {$x - 1.6}] [expr {-$Yv - 0.8}] [expr {$x + 1.6}] [expr {$Yv + 0.8}]
     via 4 $x $Yv; via 4 $x -$Yv
@@ -1153,6 +1162,54 @@ foreach r $big {
         rect metal3 [expr {$x - 0.5}] [expr {$d - 0.5}] [expr {$x + 0.5}] [expr {$ytop + 0.3}]
         via 3 $x $ytop; via 4 $x $ytop
     }
+}
+
+# DIGITAL GROUND
+# The one-shot's and the bank inverters' ground returns run on a metal5 strap of
+# their own, which joins the core's ground only beside the vss pin. A dummy strap
+# mirrors it over core B.
+set Xdig 26.5
+path metal5 1.6 -110.0 31.55 -$Xdig 31.55 -$Xdig -52.0 5.2 -52.0
+rect metal5 -29.4 -1.0 [expr {-$Xdig}] 1.0
+rect metal5 [expr {$Xdig - 0.8}] -25.3 [expr {$Xdig + 0.8}] 25.3
+rect metal5 $Xdig -1.0 29.4 1.0
+
+# SUBSTRATE RINGS
+# A p-tap ring around each core and one around every device of the block, each on
+# local interconnect and tied to the ground rails.
+proc tapring {xa ya xb yb} {
+    set x1 [expr {min($xa, $xb)}]; set x2 [expr {max($xa, $xb)}]
+    set y1 [expr {min($ya, $yb)}]; set y2 [expr {max($ya, $yb)}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+        rect psubdiff $a $b $c $d
+        rect locali $a $b $c $d
+        set horizontal [expr {$c - $a > $d - $b}]
+        if {$horizontal} {
+            rect psubdiffcont [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+        } else {
+            rect psubdiffcont [expr {$a + 0.12}] [expr {$b + 0.72}] [expr {$c - 0.12}] [expr {$d - 0.72}]
+        }
+    }
+}
+
+# li to metal4 at a point of a ring
+proc ringtie {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    via 1 $x $y; via 2 $x $y; via 3 $x $y
+}
+
+foreach sx {-1 1} {
+    tapring [expr {$sx * 33.0}] -18.1 [expr {$sx * 12.1}] 18.1
+    foreach sy {-1 1} {
+        ringtie [expr {$sx * 32.7}] [expr {$sy * 11.0}]
+        rect metal4 [expr {$sx * 32.95}] [expr {$sy * 10.3}] [expr {$sx * 32.3}] [expr {$sy * 11.25}]
+    }
+}
+tapring -111.2 -52.6 111.2 61.1
+foreach sx {-1 1} {
+    foreach sy {-1 1} { ringtie [expr {$sx * 110.9}] [expr {$sy * $Yv}] }
 }
 
 # PINS
