@@ -56,7 +56,7 @@ the current on top.
 | metal5 (DC) | 10.17 mA/um | 2.85 mA/um |
 
 The currents are the design values, above every bench's figure: 4 mA a tail (40 times the 100 uA
-mirror unit) and 2 mA for each pair device. The core bench reads 4.7 to 5.9 mA for the whole core
+mirror unit) and 2 mA for each pair device. The core and tuning benches read 4.7 to 5.9 mA for the whole core
 (both tails and the replica) at the three corners. The coil ports carry the tank current, 16.2 mA rms
 at fast (3.41 V peak-to-peak across 2.394 nH at 4.95 GHz), against which the via4 rows are rated with
 the DC figure, since the kit gives none for alternating current through a cut.
