@@ -35,17 +35,18 @@ CLOCK_DELAY = 1.0e-9
 # The tail gate sits behind a pole near 80 kHz, and after every rising edge of en the
 # mirror input alone recharges it, which takes some hundred nanoseconds. A recovery deck
 # runs the core and the bias cell at a coarse step, with en as the logic drives it: low
-# at rest, high at start-up, and low for the nine logic cycles of a mode change. With en
-# low the operating point converges without the varactor overflow that a mismatch sample
-# showed during gmin stepping with en high. The
-# oscillating decks begin at the mode-change edge, at the moment that deck's tails first
-# carry HANDOVER of the current they settle to, and take the filtered tail gate and the
-# one-shot's delay node from it as initial conditions.
+# at rest, high at start-up, and low across a mode change. With en low the operating
+# point converges without the varactor overflow that a mismatch sample showed during
+# gmin stepping with en high. The starting decks begin at the mode-change edge, at the
+# moment that deck's tails first carry HANDOVER of the current they settle to, and take
+# the filtered tail gate and the one-shot's delay node from it as initial conditions.
 RECOVERY_STEP = 1e-9
 T_REST = 20e-9             # core supply at rest read from here
 T_RISE = 320e-9            # start-up edge, with the filtered gate at vdd
 WAIT = 1e-6                # the logic's wait after the tails come on
-GAP = 112.5e-9             # tails off across a mode change, nine cycles at 80 MHz
+CYCLE = 12.5e-9            # ctrl_clk at 80 MHz
+SWITCH_AFTER = 9 * CYCLE   # en falling to the switch edge, TailsOff
+GAP = 18 * CYCLE           # en low, TailsOff and Switch
 T_FALL = T_RISE + WAIT + 0.1e-6
 T_BACK = T_FALL + GAP
 RECOVERY_STOP = T_BACK + WAIT + 0.1e-6
@@ -65,18 +66,28 @@ KICK = 2e-3                # A peak, 300 fC
 KICK_WIDTH = 300e-12
 SETTLE = 3e-9
 WINDOW = 26e-9
-# After the window the tails go off, and the mode switches change 6.3 ns later, as the
-# logic's Switch state follows TailsOff. The cores must have died away by then. Nothing
-# after the switch edge is read, so the run ends just past it.
+# After the window the tails go off. The old mode must have died away within 6.3 ns, far
+# sooner than the logic moves the switches, and the run then hands its state on.
 T_OFF = SETTLE + WINDOW
 EN_EDGE = 200e-12
 SWITCH_EDGE = 50e-12
-T_SWITCH = T_OFF + 6.3e-9
-T_STOP = T_SWITCH + 0.2e-9
-RESIDUAL = 0.5e-9          # swing read just before the switch
+T_QUIET = T_OFF + 6.3e-9
+T_STOP = T_QUIET + 0.2e-9
+RESIDUAL = 0.5e-9          # swing read just before T_QUIET
 RESIDUAL_LIMIT = 0.1       # V, differential peak to peak
 RATIO = 1.045              # mode ratio, used only when the two starts agree
 BAND = 0.008               # other-resonance search, +- 0.8% around its estimate
+
+# MODE CHANGE
+# A gap deck carries the core and the bias cell on at the coarse step, from the end of
+# the starting deck through the switch edge and the rising edge of en to the moment the
+# tails carry HANDOVER again. Its ports are tied as in the recovery deck. A change deck
+# with the loads then takes the core's node voltages and runs the new mode at 4 ps.
+T_CHANGE_STOP = 5e-9
+READ = 3e-9                # about 14 cycles, every one of which must show the new mode
+MIN_SWING = 0.5            # V differential peak to peak on core A
+OTHER_LIMIT = -40          # dB, the other resonance
+STATE_NODES = ("vctrl", "vcm", "ibias")
 
 COMMON = """\
 .include {header}
@@ -135,8 +146,8 @@ xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_cor
 rhold vcm vctrl 1k
 chold vctrl 0 20p
 {bits}
-imodeh 0 mode_h {high}
-imodel 0 mode_l 0
+imodeh 0 mode_h pwl(0 {high} {t_switch} {high} {t_switch_end} 0)
+imodel 0 mode_l pwl(0 0 {t_switch} 0 {t_switch_end} {high})
 rmodeh mode_h 0 1k
 rmodel mode_l 0 1k
 ien 0 en pwl(0 0 {t_rise} 0 {t_rise_end} {high} {t_fall} {high} {t_fall_end} 0 {t_back} 0 {t_back_end} {high})
@@ -167,8 +178,8 @@ TRANSIENT = """\
 * Every control and clock is a Norton source, a current across its source resistance.
 * Voltage sources there stopped ngspice with a 5e-24 s time step at breakpoints, with
 * the trouble reported at their branch currents.
-imodeh 0 mode_h pwl(0 {mode_h} {t_switch} {mode_h} {t_switch_end} {mode_l})
-imodel 0 mode_l pwl(0 {mode_l} {t_switch} {mode_l} {t_switch_end} {mode_h})
+imodeh 0 mode_h {mode_h}
+imodel 0 mode_l {mode_l}
 rmodeh mode_h 0 1k
 rmodel mode_l 0 1k
 ien 0 en pwl(0 {high} {t_off} {high} {t_off_end} 0)
@@ -186,6 +197,7 @@ set wr_vecnames
 set wr_singlescale
 save v(p1) v(p2) v(p3) v(p4) v(outp) v(outn) v(vcm) vddcore#branch
 tran {step} {stop} 0 {step}
+wrnodev {state_file}
 let vp1 = v(p1)
 let vp2 = v(p2)
 let vp3 = v(p3)
@@ -201,6 +213,87 @@ quit
 .end
 """
 
+
+GAP_DECK = """\
+* tobrin oscillator tails across a mode change, {first} mode to {second}
+.include {header}
+.include {netlist}
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
+{bias}
+* CORE WITHOUT LOADS
+* The ports of each core are tied as in the recovery deck, because at the coarse step the
+* cores would run away on numerical noise once the tails carry current.
+xcoil p1 p2 p3 p4 o coil
+rtiea p1 p3 10
+rtieb p2 p4 10
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
+rhold vcm vctrl 1k
+chold vctrl 0 20p
+{bits}
+imodeh 0 mode_h pwl(0 {mode_h} {t_switch} {mode_h} {t_switch_end} {mode_l})
+imodel 0 mode_l pwl(0 {mode_l} {t_switch} {mode_l} {t_switch_end} {mode_h})
+rmodeh mode_h 0 1k
+rmodel mode_l 0 1k
+ien 0 en pwl(0 0 {t_back} 0 {t_back_end} {high})
+ren en 0 1k
+
+* STATE AT THE END OF THE STARTING DECK
+{state}
+.options method=trap noopiter
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+wrnodev {state_file}
+let supply = i(vddcore)
+let gate = v(xcore.gtail)
+let delay = v(xcore.delay)
+let bypass = {vdd} - v(xcore.bypassb)
+linearize supply gate delay bypass
+wrdata {data} supply gate delay bypass
+quit
+.endc
+.end
+"""
+
+CHANGE_DECK = """\
+* tobrin oscillator after a mode change, {first} mode to {second}
+{common}
+{clocks}
+* CONTROLS
+imodeh 0 mode_h {mode_h}
+imodel 0 mode_l {mode_l}
+rmodeh mode_h 0 1k
+rmodel mode_l 0 1k
+ien 0 en {high}
+ren en 0 1k
+
+* STATE AT THE END OF THE GAP
+{state}
+* START-UP KICK
+ikick 0 p1 {kick}
+
+.options method=trap noopiter trtol={trtol}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(p1) v(p2) v(p3) v(p4)
+tran {step} {stop} 0 {step}
+let vp1 = v(p1)
+let vp2 = v(p2)
+let vp3 = v(p3)
+let vp4 = v(p4)
+linearize vp1 vp2 vp3 vp4
+wrdata {data} vp1 vp2 vp3 vp4
+quit
+.endc
+.end
+"""
 
 CLOCKS_HELD = """\
 * SAMPLER CLOCKS, HELD WITH THE MAIN SAMPLERS TRACKING
@@ -281,8 +374,9 @@ def recovery_deck(env, stop=RECOVERY_STOP):
         header=env["HEADER"], netlist=env["NETLIST"], vdd=float(env["VDD"]), bias=bias(env),
         bits=bank(env), high=high, t_rise=f"{T_RISE:.6g}", t_rise_end=f"{T_RISE + RECOVERY_EDGE:.6g}",
         t_fall=f"{T_FALL:.6g}", t_fall_end=f"{T_FALL + RECOVERY_EDGE:.6g}", t_back=f"{T_BACK:.6g}",
-        t_back_end=f"{T_BACK + RECOVERY_EDGE:.6g}", step=RECOVERY_STEP, stop=f"{stop:.6g}",
-        data="tails.txt")
+        t_back_end=f"{T_BACK + RECOVERY_EDGE:.6g}", t_switch=f"{T_FALL + SWITCH_AFTER:.6g}",
+        t_switch_end=f"{T_FALL + SWITCH_AFTER + SWITCH_EDGE:.6g}", step=RECOVERY_STEP,
+        stop=f"{stop:.6g}", data="tails.txt")
     return write(env, "tails", text)
 
 
@@ -330,23 +424,75 @@ def tails(table, vdd, names=("startup", "change")):
         figures[f"{name}_tail_at_wait_pct"] = 100 * float(np.mean(current[wait])) / final
         figures[f"{name}_bypass_ns"] = 1e9 * high_time(t, table["bypass"], vdd / 2, edge, end)
         state = {"time": at, "edge": edge, "gate": float(np.interp(at, t, table["gate"])),
-                 "delay": float(np.interp(at, t, table["delay"]))}
+                 "delay": float(np.interp(at, t, table["delay"])), "current": final}
     off = (t > T_REST + 50e-9) & (t < T_RISE)
     figures["core_off_ua"] = 1e6 * float(np.max(current[off]))
     return figures, state
 
 
+def other(mode):
+    return "low" if mode == "high" else "high"
+
+
+def levels(env, mode):
+    """Control currents (A) into mode_h and mode_l with the given mode selected."""
+    high = f"{float(env['VDD']) / 1e3:g}"
+    return (high, 0) if mode == "high" else (0, high)
+
+
 def deck(env, first, start, step=STEP, trtol=TRTOL):
-    vdd = float(env["VDD"])
-    high = f"{vdd / 1e3:g}"
-    mode_h, mode_l = (high, 0) if first == "high" else (0, high)
+    mode_h, mode_l = levels(env, first)
     text = TRANSIENT.format(
-        first=first, common=common(env, start), clocks=clocks(env, SAMPLER_CLOCKED), high=high,
-        mode_h=mode_h, mode_l=mode_l, t_switch=f"{T_SWITCH:.6g}",
-        t_switch_end=f"{T_SWITCH + SWITCH_EDGE:.6g}", t_off=f"{T_OFF:.6g}",
+        first=first, common=common(env, start), clocks=clocks(env, SAMPLER_CLOCKED),
+        high=levels(env, "high")[0], mode_h=mode_h, mode_l=mode_l, t_off=f"{T_OFF:.6g}",
         t_off_end=f"{T_OFF + EN_EDGE:.6g}", kick=kick(), step=step, trtol=trtol,
-        stop=f"{T_STOP:.6g}", data=f"modes_{first}.txt")
+        stop=f"{T_STOP:.6g}", state_file=f"modes_{first}.ic", data=f"modes_{first}.txt")
     return write(env, f"modes_{first}", text)
+
+
+def state_lines(path, cell="xcore", nodes=STATE_NODES):
+    """.ic lines for the core's own nodes from an ngspice wrnodev file.
+
+    The ports, the coil, the supplies and the controls are left to the operating
+    point, because a coil node held there would give its inductor a false current.
+    So are the nodes inside the core's devices, because the varactor model's charge
+    node held there overflowed cosh at the first time step.
+    """
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    values = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+        if found:
+            values[found[1]] = float(found[2])
+    chosen = {name: value for name, value in values.items()
+              if re.fullmatch(re.escape(cell) + r"\.[^.]+", name) or name in nodes}
+    if "xcore.gtail" not in chosen or not all(np.isfinite(list(chosen.values()))):
+        raise ValueError(f"no usable node voltages in {path}")
+    return "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(chosen.items()))
+
+
+def gap_deck(env, first, state, stop):
+    """Coarse deck from the end of the starting deck, whose time 0 is T_STOP, to stop."""
+    vdd = float(env["VDD"])
+    mode_h, mode_l = levels(env, first)
+    switch, back = T_OFF + SWITCH_AFTER - T_STOP, T_OFF + GAP - T_STOP
+    text = GAP_DECK.format(
+        first=first, second=other(first), header=env["HEADER"], netlist=env["NETLIST"], vdd=vdd,
+        bias=bias(env), bits=bank(env), mode_h=mode_h, mode_l=mode_l, high=levels(env, "high")[0],
+        t_switch=f"{switch:.6g}", t_switch_end=f"{switch + SWITCH_EDGE:.6g}", t_back=f"{back:.6g}",
+        t_back_end=f"{back + RECOVERY_EDGE:.6g}", state=state, step=RECOVERY_STEP,
+        stop=f"{stop:.6g}", state_file=f"gap_{first}.ic", data=f"gap_{first}.txt")
+    return write(env, f"gap_{first}", text)
+
+
+def change_deck(env, first, state, step=STEP, trtol=TRTOL):
+    second = other(first)
+    mode_h, mode_l = levels(env, second)
+    text = CHANGE_DECK.format(
+        first=first, second=second, common=common(env), clocks=clocks(env, SAMPLER_CLOCKED),
+        high=levels(env, "high")[0], mode_h=mode_h, mode_l=mode_l, state=state, kick=kick(),
+        step=step, trtol=trtol, stop=f"{T_CHANGE_STOP:.6g}", data=f"change_{first}.txt")
+    return write(env, f"change_{first}", text)
 
 
 def run(build, bench, attempts=((STEP,), (RETRY_STEP,))):
@@ -402,33 +548,74 @@ def segment(table, selected, begin, end, resonances):
     }
 
 
-def mode_change(high_start, low_start, tail_pct, residual):
-    """1 when both modes start, the tails are back within the wait and the old mode's
-    swing (V) is below 100 mV when the switches change."""
-    if not np.isfinite(tail_pct) or not np.isfinite(residual):
+def new_mode(table, selected, resonances, begin=T_CHANGE_STOP - READ, end=T_CHANGE_STOP):
+    """Figures of the new mode at the end of a change deck.
+
+    It counts as started when core A swings by MIN_SWING, every cycle of the
+    read shows the selected port pattern, the frequency lies nearer the
+    selected resonance and the other pattern is OTHER_LIMIT down.
+    """
+    t = table["time"]
+    ports = [table[f"vp{index}"] for index in range(1, 5)]
+    core_a = ports[0] - ports[2]
+    swing = amplitude.swing_pp(t, core_a, begin, end)
+    result = {"start": 0, "frequency": float("nan"), "other_db": float("nan"),
+              "swing_mvpp": 1e3 * swing, "since": float("nan")}
+    if swing < MIN_SWING:
+        return result
+    f_running = frequency(t, core_a, 0.0, begin, end)
+    nearer = vco.nearer_resonance(f_running, resonances["high"], resonances["low"])
+    grown = first_reach(t, np.abs(core_a), T_KICK, MIN_SWING / 2)
+    since = vco.pattern_since(t, *ports, selected, grown, end)
+    carrier = f_running if nearer == selected else None
+    result.update(frequency=f_running, since=float("nan") if since is None else since,
+                  other_db=vco.other_pattern_db(t, *ports, selected, begin, end, carrier))
+    result["start"] = int(vco.running_mode(t, *ports, begin, end) == selected and nearer == selected
+                          and result["other_db"] <= OTHER_LIMIT)
+    return result
+
+
+def mode_change(changes, tail_pct, residual):
+    """1 when the new mode starts in both directions, the tails are back within the wait
+    and the old mode's swing (V) is below 100 mV well before the switches change."""
+    values = [tail_pct, residual] + [change["other_db"] for change in changes.values() if change["start"]]
+    if not changes or not all(np.isfinite(values)):
         raise ValueError("mode change figures missing")
-    return int(bool(high_start) and bool(low_start) and tail_pct >= 100 * SETTLED
+    return int(all(change["start"] for change in changes.values()) and tail_pct >= 100 * SETTLED
                and residual < RESIDUAL_LIMIT)
 
 
 def main():
     env = ngspice.environment("vco_mode")
     ngspice.prepare(env["DIR"])
+    directory = Path(env["DIR"])
     clock = time.time()
 
     # TAILS
-    # A start-up and a mode change begin alike: the logic's nine-cycle gap pulls the
-    # filtered gate to vdd, as at rest. Each oscillating deck therefore stands for both.
+    # A start-up and a mode change begin alike, because the logic's gap pulls the filtered
+    # gate to vdd as at rest, so the starting decks begin at the change edge's handover.
     cpu = {}
     before = ngspice.children_cpu()
     figures, start = recover(env, "vco_mode")
     cpu["tails"] = ngspice.children_cpu() - before
-    tables = {}
+    tail_on = start["time"] - start["edge"]
+
+    # STARTS AND CHANGES
+    tables, gaps, changes = {}, {}, {}
     for first in ("high", "low"):
         before = ngspice.children_cpu()
         tables[first] = run(lambda step, trtol, first=first: deck(env, first, start, step, trtol),
                             "vco_mode", ATTEMPTS)
         cpu[first] = ngspice.children_cpu() - before
+
+        before = ngspice.children_cpu()
+        stop = T_OFF + GAP - T_STOP + tail_on
+        path = gap_deck(env, first, state_lines(directory / f"modes_{first}.ic"), stop)
+        gaps[first] = ngspice.finish(path, ngspice.start(path, "vco_mode"), "vco_mode")
+        state = state_lines(directory / f"gap_{first}.ic")
+        changes[first] = run(lambda step, trtol, first=first, state=state:
+                             change_deck(env, first, state, step, trtol), "vco_mode", ATTEMPTS)
+        cpu["to_" + other(first)] = ngspice.children_cpu() - before
 
     # SETTLED WINDOWS
     begin, end = SETTLE, T_OFF
@@ -442,9 +629,18 @@ def main():
         for result in results.values():
             result["start"] = 0
 
-    # The old mode must be gone before the switches change.
+    # NEW MODES
+    news = {}
+    for first, table in changes.items():
+        news[first] = new_mode(table, other(first), resonances)
+        if not separate:
+            news[first]["start"] = 0
+        gap = gaps[first]
+        news[first]["tail_pct"] = -100 * float(gap["supply"][-1]) / start["current"]
+
+    # The old mode must be gone long before the switches change.
     residual = max(amplitude.swing_pp(table["time"], table["vp1"] - table["vp3"],
-                                      T_SWITCH - RESIDUAL, T_SWITCH) for table in tables.values())
+                                      T_QUIET - RESIDUAL, T_QUIET) for table in tables.values())
     table = tables["high"]
     late = (table["time"] > begin) & (table["time"] < end)
     supply_ma = -1e3 * np.mean(table["supply"][late])
@@ -457,8 +653,17 @@ def main():
         print(f"{mode}_sync_deg = {result['sync_deg']:.3f}")
         print(f"{mode}_f_ghz = {result['frequency'] / 1e9:.4f}")
         print(f"{mode}_port_mvppd = {result['port_mvpp']:.0f}")
-    change = mode_change(results["high"]["start"], results["low"]["start"],
-                         figures["change_tail_at_wait_pct"], residual)
+    for first, new in news.items():
+        name = "to_" + other(first)
+        print(f"{name}_start = {new['start']}")
+        print(f"{name}_port_mvppd = {new['swing_mvpp']:.0f}")
+        print(f"{name}_tail_pct = {new['tail_pct']:.2f}")
+        if new["start"]:
+            print(f"{name}_f_ghz = {new['frequency'] / 1e9:.4f}")
+            print(f"{name}_other_db = {new['other_db']:.2f}")
+        if np.isfinite(new["since"]):
+            print(f"{name}_mode_ns = {1e9 * (tail_on + new['since']):.2f}")
+    change = mode_change(news, figures["change_tail_at_wait_pct"], residual)
     print(f"change_start = {change}")
     print(f"out_swing_mvpp = {min(result['swing_mvpp'] for result in results.values()):.1f}")
     print(f"mode_ratio = {rests[1] / rests[0]:.4f}")
@@ -474,7 +679,12 @@ def main():
         ngspice.log("vco_mode", f"{mode} mode: {result['frequency'] / 1e9:.4f} GHz, "
             f"start {result['start']}, other {result['other_dbc']:.1f} dBc, "
             f"sync {result['sync_deg']:.2f} deg, out {result['swing_mvpp']:.0f} mVppd")
-    ngspice.log("vco_mode", f"decks start at {1e9 * (start['time'] - T_BACK):.1f} ns after the mode-change "
+    for first, new in news.items():
+        ngspice.log("vco_mode", f"{first} to {other(first)}: start {new['start']}, "
+            f"{new['frequency'] / 1e9:.4f} GHz, other pattern {new['other_db']:.1f} dB, "
+            f"core A {new['swing_mvpp']:.0f} mVppd, new mode from {1e9 * (tail_on + new['since']):.1f} ns "
+            f"after en rises")
+    ngspice.log("vco_mode", f"decks start at {1e9 * tail_on:.1f} ns after the mode-change "
                 f"edge, gate {start['gate']:.4f} V, delay {start['delay']:.4f} V")
     ngspice.log("vco_mode", f"{time.time() - clock:.0f} s wall")
 

@@ -106,3 +106,64 @@ def tone_dbc(t, v, f_carrier, band, start=None, stop=None, guard_bins=4):
     carrier = strongest(f_carrier - 2 * bin_hz, f_carrier + 2 * bin_hz)
     other = strongest(low, high)
     return float(20 * np.log10(max(other, 1e-30) / carrier))
+
+
+def _in_pattern(phases, selected, tolerance_deg):
+    if selected not in ("high", "low"):
+        raise ValueError(f"mode must be 'high' or 'low', got {selected!r}")
+    if not 0 < tolerance_deg < 90:
+        raise ValueError(f"tolerance must lie between 0 and 90 degrees, got {tolerance_deg:g}")
+    phases = np.abs(phases)
+    return phases <= tolerance_deg if selected == "low" else phases >= 180.0 - tolerance_deg
+
+
+def pattern_since(t, p1, p2, p3, p4, selected, start, stop, tolerance_deg=45.0):
+    """Rising crossing of core A from which every cycle up to stop shows the selected
+    mode's port pattern (see running_mode), or None when the last cycle does not."""
+    from .edges import crossings
+    from .waves import window
+
+    core_a = np.asarray(p1, dtype=float) - np.asarray(p3, dtype=float)
+    core_b = np.asarray(p2, dtype=float) - np.asarray(p4, dtype=float)
+    phases = cycle_phases_deg(t, core_a, core_b, start, stop)
+    edges = crossings(t, core_a, 0.0, "rise")
+    times = edges[window(edges, start, stop)]
+    good = _in_pattern(phases, selected, tolerance_deg)
+    if not good[-1]:
+        return None
+    bad = np.flatnonzero(~good)
+    return float(times[0] if bad.size == 0 else times[bad[-1] + 1])
+
+
+def other_pattern_db(t, p1, p2, p3, p4, selected, start, stop, carrier=None, harmonics=3):
+    """The other mode's port pattern against the selected one's, rms over the window (dB).
+
+    The low mode is the sum of core A (p1 - p3) and core B (p2 - p4), the high
+    mode their difference. Given the carrier (Hz), its first harmonics are
+    fitted out of the other pattern first, because the cores' own phase and
+    amplitude mismatch puts a copy of the carrier there. What remains bounds
+    the other resonance from above within a few nanoseconds.
+    """
+    from .waves import segment
+
+    if selected not in ("high", "low"):
+        raise ValueError(f"mode must be 'high' or 'low', got {selected!r}")
+    core_a = np.asarray(p1, dtype=float) - np.asarray(p3, dtype=float)
+    core_b = np.asarray(p2, dtype=float) - np.asarray(p4, dtype=float)
+    times, total = segment(t, core_a + core_b, start, stop)
+    _, difference = segment(t, core_a - core_b, start, stop)
+    wanted, other = (total, difference) if selected == "low" else (difference, total)
+    columns = [np.ones_like(times)]
+    if carrier is not None:
+        if not (math.isfinite(carrier) and carrier * (times[-1] - times[0]) >= 3):
+            raise ValueError(f"carrier {carrier:g} Hz gives under three cycles in the window")
+        phase = 2 * np.pi * carrier * (times - times[0])
+        for order in range(1, harmonics + 1):
+            columns += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.column_stack(columns)
+    other = other - basis @ np.linalg.lstsq(basis, other, rcond=None)[0]
+    wanted = np.sqrt(np.mean((wanted - wanted.mean()) ** 2))
+    other = np.sqrt(np.mean(other ** 2))
+    if not wanted + other > 0:
+        raise ValueError("the cores are still in the window")
+    return float(20 * np.log10(max(other, 1e-30) / max(wanted, 1e-30)))
