@@ -66,8 +66,9 @@ KICK = 2e-3                # A peak, 300 fC
 KICK_WIDTH = 300e-12
 SETTLE = 3e-9
 WINDOW = 26e-9
-# After the window the tails go off. The old mode must have died away within 6.3 ns, far
-# sooner than the logic moves the switches, and the run then hands its state on.
+# After the window the tails go off. The old mode must have died away within 6.3 ns, which
+# is harder than the logic's 112.5 ns before the switches move, and the run then hands the
+# core's state on.
 T_OFF = SETTLE + WINDOW
 EN_EDGE = 200e-12
 SWITCH_EDGE = 50e-12
@@ -83,8 +84,12 @@ BAND = 0.008               # other-resonance search, +- 0.8% around its estimate
 # the starting deck through the switch edge and the rising edge of en to the moment the
 # tails carry HANDOVER again. Its ports are tied as in the recovery deck. A change deck
 # with the loads then takes the core's node voltages and runs the new mode at 4 ps.
-T_CHANGE_STOP = 5e-9
-READ = 3e-9                # about 14 cycles, every one of which must show the new mode
+# By then the old mode has decayed for some 600 ns, and only the samplers' kickback of
+# under 1 mVpp is left on the ports. The change deck therefore kicks both modes alike, as
+# the starting decks do, at nearly full tail current, where the unwanted mode has the
+# most spare gain.
+T_CHANGE_STOP = 4e-9
+READ = 2.5e-9              # about 12 cycles, every one of which must show the new mode
 MIN_SWING = 0.5            # V differential peak to peak on core A
 OTHER_LIMIT = -40          # dB, the other resonance
 STATE_NODES = ("vctrl", "vcm", "ibias")

@@ -174,7 +174,9 @@ def test_new_mode_known_start(mode):
     result = vco_mode.new_mode(change_table(mode, other=0.003), mode, RESONANCES)
     assert result["start"] == 1
     assert result["frequency"] == pytest.approx(RESONANCES[mode], rel=2e-3)
-    assert result["other_db"] == pytest.approx(-50.5, abs=1.0)
+    # The other tone lies 0.6 cycles from the carrier over the read, and the carrier fit
+    # takes about 1.2 dB of its -50.5 dB.
+    assert result["other_db"] == pytest.approx(-51.7, abs=0.5)
     assert result["swing_mvpp"] == pytest.approx(3000, rel=0.01)
     assert result["since"] == pytest.approx(2 / RESONANCES[mode], abs=1e-12)
 

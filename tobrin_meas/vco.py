@@ -141,8 +141,10 @@ def other_pattern_db(t, p1, p2, p3, p4, selected, start, stop, carrier=None, har
     The low mode is the sum of core A (p1 - p3) and core B (p2 - p4), the high
     mode their difference. Given the carrier (Hz), its first harmonics are
     fitted out of the other pattern first, because the cores' own phase and
-    amplitude mismatch puts a copy of the carrier there. What remains bounds
-    the other resonance from above within a few nanoseconds.
+    amplitude mismatch puts a copy of the carrier there. The fit also takes a
+    little of a tone that lies within about a cycle of the carrier over the
+    window (1.2 dB at 0.6 cycles). Otherwise what remains bounds the other
+    resonance from above within a few nanoseconds.
     """
     from .waves import segment
 
