@@ -1,6 +1,8 @@
 # CPU of the mode bench
 
-The vco_mode bench runs three decks at each corner and mismatch sample. A recovery deck holds the core and the bias cell alone at a 1 ns step for 2.63 µs. Two oscillating decks (high mode first, low mode first) then run the core with its loads at 4 ps, starting from the recovery deck's handover state. Each one covers the start-up, the 26 ns window, tails-off and the switch edge. Almost all of the CPU goes to the two oscillating decks. The recovery deck took 7.4 s on a quiet machine, and 6 to 12 s in the bench runs below.
+The vco_mode bench first ran three decks at each corner and mismatch sample. A recovery deck holds the core and the bias cell alone at a 1 ns step for 2.63 µs. Two oscillating decks (high mode first, low mode first) then run the core with its loads at 4 ps, starting from the recovery deck's handover state. Each one covered the start-up, the 26 ns window, tails-off and the switch edge. Almost all of the CPU goes to the two oscillating decks. The recovery deck took 7.4 s on a quiet machine, and 6 to 12 s in the bench runs below.
+
+The oscillating decks now end 6.5 ns after en falls, with no switch edge, and hand their state to a gap deck and a change deck for each direction. The note on the mode change in the mode bench gives their figures and CPU.
 
 ## Where the time went
 
