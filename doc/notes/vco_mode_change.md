@@ -25,7 +25,7 @@ The recovery deck's change edge had en low for 112.5 ns with the mode held. It n
 
 Each deck ends with `wrnodev`, and the next one takes the core's own node voltages (`xcore.*` one level down), vctrl, vcm and ibias as `.ic`. The ports, the coil, the supplies, the controls and the loads are left to the operating point. A coil node held by `.ic` would give its inductor a false current, and the varactor model's internal charge node, when held, overflowed cosh at the first time step. The gap deck stops at the recovery deck's 90% time after the change edge, and its own tail current there is printed (to_low_tail_pct, to_high_tail_pct).
 
-The gap deck ties the ports because the idle cores run away on numerical noise at the coarse step once the tails carry current. This drops whatever is left of the old mode at the handover. The swing there is under 12 mVppd (switch_residual_mvppd), and it decays by half every 0.5 ns with the tails off, so it is gone long before the tails return some 600 ns later.
+The gap deck ties the ports because the idle cores run away on numerical noise at the coarse step once the tails carry current. This drops whatever is left of the old mode at the handover. The swing there is under 12 mVppd (switch_residual_mvppd), and it decays by half every 0.5 ns with the tails off, so it is gone long before the tails carry current again some 300 ns later.
 
 ## Reading the old and the new mode
 
@@ -38,7 +38,7 @@ The change deck reads the new mode over 1.5 to 4 ns (about 12 cycles). The cores
 - the frequency lies nearer the selected mode's resonance than the other's;
 - the other mode's port pattern is at least 40 dB below the selected one (vco.other_pattern_db).
 
-A 2.5 ns read cannot resolve the other resonance 4.5% away with a window, so other_pattern_db takes the other mode's pattern directly. Core B (p2 - p4) added to core A (p1 - p3) is the low mode and subtracted from it the high mode. The carrier's first three harmonics are fitted out of the other pattern first, because the cores' own mismatch puts a copy of the carrier there at -50 to -58 dB. Everything that remains counts, so the figure bounds the other resonance from above. A tone less than a cycle from the carrier over the read is partly fitted out too (1.2 dB at 0.6 cycles).
+A 2.5 ns read cannot resolve the other resonance 4.5% away with a window, so other_pattern_db takes the other mode's pattern directly. Core B (p2 - p4) added to core A (p1 - p3) is the low mode and subtracted from it the high mode. The carrier's first three harmonics are fitted out of the other pattern first, because the cores' own mismatch puts a copy of the carrier there at -53 to -59 dB. Everything that remains counts, so the figure bounds the other resonance from above. A tone less than a cycle from the carrier over the read is partly fitted out too (1.2 dB at 0.6 cycles).
 
 The time to the new mode (to_low_mode_ns, to_high_mode_ns) runs from the rising edge of en to the first cycle from which every cycle is in the selected pattern. It is the gap deck's 90% time plus about 1 ns, so it mostly shows the tail recovery.
 
@@ -59,7 +59,7 @@ With the tails off, the samplers' kickback and the free-running divider hold abo
 
 ## Results
 
-Runs of `signoff sim signoff/tobrin.toml vco_mode --corner CORNER --samples 0` at commit-time sources (schematic loads, extracted core, bias cell currents, sampler clocks running):
+Runs of `signoff sim signoff/tobrin.toml vco_mode --corner CORNER --samples 0` with the bench of commit e8986fc (schematic loads, extracted core, bias cell currents, sampler clocks running):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -79,6 +79,21 @@ Runs of `signoff sim signoff/tobrin.toml vco_mode --corner CORNER --samples 0` a
 
 The new mode's frequency lies 6 to 14 MHz above the settled window's, because the tails are still rising during the read.
 
+A typical run with its eight mismatch samples, two at a time (`signoff sim signoff/tobrin.toml vco_mode --corner typical -j 2`, same bench), gave change_start = 1 in every sample, with no deck run again:
+
+| figure, eight samples | range | worst sample |
+|---|---|---|
+| high to low, other pattern (dB) | -78.2 to -71.8 | 5 |
+| low to high, other pattern (dB) | -74.3 to -70.8 | 5 |
+| new mode after en rises (ns) | 373.6 to 396.3 | 4 |
+| old mode 5.8 to 6.3 ns after en falls (mVppd) | 6.9 to 9.0 | 5 |
+| tail current at the end of the wait (%) | 99.86 to 100.07 | 4 |
+| other resonance, high / low (dBc) | -93.3 to -91.0 / -93.6 to -92.5 | 5 |
+| sync, high / low (deg) | 0.009 to 0.322 / 0.009 to 0.172 | 4 / 2 |
+| cpu_s | 74.4 to 102.4 | 2 |
+
+The nominal run of that set repeated the typical figures above, with cpu_s 83.7.
+
 ## CPU
 
 User CPU seconds as the bench prints them, from the runs above. Other simulations shared the machine.
@@ -90,4 +105,4 @@ User CPU seconds as the bench prints them, from the runs above. Other simulation
 | gap and change, to low / to high | 6.2 / 5.7 | 5.3 / 5.5 | 5.2 / 6.1 |
 | cpu_s | 75.8 | 75.3 | 84.9 |
 
-A gap deck takes about 2 s and a change deck 3 to 8 s. The change adds 10 to 20 s to a run, about 15%.
+A gap deck takes about 2 s and a change deck 3 to 4 s. The change adds 11 to 12 s to a run, about 15%.
