@@ -4,9 +4,9 @@ With the tail filter in place, the tails take 360 to 470 ns to come back after e
 
 ## Recovery deck
 
-Each run of vco_mode and vco_start therefore begins with a recovery deck of the core, the coil and the bias cell alone, at a 1 ns step. en follows the logic: low at the operating point (rest), high at 320 ns (start-up), low again 1.1 µs later for 112.5 ns (the nine ctrl_clk cycles of TailsOff and Switch at 80 MHz), then high (mode change). The bench prints the time to 90% and 98% of the settled core supply after each edge, the current at the end of the 1 µs wait and the length of the bypass pulse.
+Each run of vco_mode and vco_start therefore begins with a recovery deck of the core, the coil and the bias cell alone, at a 1 ns step. en follows the logic: low at the operating point (rest), high at 320 ns (start-up), low again 1.1 µs later for 225 ns (the eighteen ctrl_clk cycles of TailsOff and Switch at 80 MHz, the switches moving after the first nine), then high (mode change). The bench prints the time to 90% and 98% of the settled core supply after each edge, the current at the end of the 1 µs wait and the length of the bypass pulse.
 
-The oscillating decks then begin at the moment that deck's supply first reaches 90% of its settled value after the last edge. They take the filtered gate and the one-shot's delay node from it as initial conditions (`.ic`), and ngspice finds the rest of the operating point around them. Because TailsOffWait pulls the filtered gate all the way to vdd, a mode change and a start-up begin from the same state, which the recovery deck confirms (the two edges' figures agree within 1 ns). Each oscillating deck of vco_mode therefore serves both the start and the mode-change rows, and then turns the tails off to check that the cores are quiet before the switches move. The tuning bench starts from the operating point with en high, which is the state at the end of the wait.
+The oscillating decks then begin at the moment that deck's supply first reaches 90% of its settled value after the last edge. They take the filtered gate and the one-shot's delay node from it as initial conditions (`.ic`), and ngspice finds the rest of the operating point around them. Because TailsOffWait pulls the filtered gate all the way to vdd, a mode change and a start-up begin from the same state, which the recovery deck confirms (the two edges' figures agree within 1 ns). Each oscillating deck of vco_mode turns the tails off after its start to check that the cores are quiet before the switches move, and the mode change then runs on from its state (vco_mode_change.md). The tuning bench starts from the operating point with en high, which is the state at the end of the wait.
 
 ## Problems met
 

@@ -29,7 +29,7 @@ The oscillator benches run a recovery deck before their oscillating decks (see t
 | slow | 436 ns | 591 ns | 100.0% | 1099 ns |
 | fast | 301 ns | 380 ns | 100.0% | 702 ns |
 
-The mode-change edge, after the logic's nine-cycle tails-off gap, gives the same figures within 1 ns (vco_mode, typical). In every run the bypass outlasts the tails' settling.
+The mode-change edge, after the logic's eighteen-cycle tails-off gap, gives the same figures within 1 ns (vco_mode, typical). In every run the bypass outlasts the tails' settling.
 
 ## Frequency against tail current
 

@@ -18,4 +18,4 @@ The pull-up is now 64/0.15 µm (16 fingers), four times the drive, so the lift s
 | slow | 12.2 |
 | fast | 4.1 |
 
-These come from vco_mode runs with `--samples 0` (schematic, bias cell, sampler clocks running). The logic holds the tails off for eight ctrl_clk cycles (100 ns) before the switches move, so the bench's 6.3 ns is the harder case.
+These come from vco_mode runs with `--samples 0` (schematic, bias cell, sampler clocks running). The logic moves the switches nine ctrl_clk cycles (112.5 ns) after the tails go off, so the bench's 6.3 ns is the harder case.
