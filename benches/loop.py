@@ -4,13 +4,14 @@
 A whole transistor loop over the settling time costs more than 30 CPU minutes a corner, so two
 runs serve in its place. The settling run has every block on transistors but the oscillator and
 its dividers, which are behavioural and fitted to the transistor oscillator at the corner, and
-runs as long as the model fitted to the same runs needs to settle. The transistor run has every
-block on transistors, starts from the running oscillator's own state near lock and covers ten
-reference cycles.
+runs until its own error has settled. The transistor run has every block on transistors, starts
+from the running oscillator's own state near lock and covers ten reference cycles.
 """
 
 import argparse
 import math
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ from tobrin_meas import edges, fll, loop, model_run, ngspice, plots, power, wave
 from tobrin_meas.amplitude import swing_pp
 
 ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ROOT / "signoff" / "tobrin.limits.toml"
 LIB = ROOT / "benches" / "lib"
 BENCH = "loop"
 
@@ -42,10 +44,11 @@ START_ERROR = 30e-12
 # The transistor run has landed up to 10 ps nearer its lock point than planned (the pump's static offset
 # and the start placement), so it is planned 20 ps out, still far inside the detector's linear range.
 TRANSISTOR_START_ERROR = 20e-12
-# The settling run stops ten cycles and a guard after the model's error stays inside this,
-# which leaves 1 ps of the 5 ps row for the model's own disagreement with the run.
+# The settling run stops once its own error has stayed inside this for the ten cycles that the
+# rows read, which leaves 1 ps of the 5 ps row for a tail that still moves.
 SETTLED_PS = 4.0
-GUARD_CYCLES = 1.5
+# The transistor run's correction is judged in the cycles with more error than this.
+CORRECTION_PS = 5.0
 EDGE = 200e-12
 # After hand-over the helper leaves the divider edge near the middle of the PFD's window, which
 # sits about 0.93 ns after the reference edge (fll bench, typical; the corners move it by about
@@ -86,8 +89,13 @@ T_EN = 8e-9
 SETTLE_EN = 4e-9
 FREQUENCY_WINDOW = 5e-9
 PHASE_WINDOW = 1.5 * T_REF
-SETTLE_STOP = 1e-6
+# The settling run's longest run keeps the bench inside its 1500 s share with the other parts at
+# about 700 s. The run is halted and read after every reference cycle from SETTLE_MIN on and
+# resumed, so it is never run again from the start.
+SETTLE_LONGEST = 800e-9
 SETTLE_MIN = SETTLE_EN + (CYCLES + 10) * T_REF
+HALT_AFTER = 0.1e-9  # past the rising reference edge that ends a hold
+PIECE_MARK = "tobrin loop bench piece done"
 TRANSISTOR_STOP = T_EN + (CYCLES + 1.2) * T_REF
 STOP_GUARD = 0.5e-9  # past the last rising reference edge read
 # The kit's cap_var_lvt stops a run now and then on a Newton trial (cosh overflow, then a time step
@@ -202,6 +210,7 @@ set wr_vecnames
 set wr_singlescale
 save v(xtop.p1) v(xtop.p3) v(xtop.xloop.sap) v(xtop.xloop.san) v(xtop.refclk) v(xtop.xloop.sp) v(xtop.xloop.sn)
 + v(xtop.vctrl) v(xtop.xloop.xfilter.zero) v(xtop.div) v(up) v(dn) i(vsupply)
++ @m.xtop.xloop.xpump.xon.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtop.xloop.xpump.xop.msky130_fd_pr__pfet_01v8_lvt[id]
 tran {step} {stop} 0 {step}
 let port = v(xtop.p1) - v(xtop.p3)
 let vin = v(xtop.xloop.sap) - v(xtop.xloop.san)
@@ -213,7 +222,8 @@ let div = v(xtop.div)
 let supply = i(vsupply)
 let up = v(up)
 let dn = v(dn)
-wrdata {data} port vin held clock vctrl zero div up dn supply
+let pump = @m.xtop.xloop.xpump.xon.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xtop.xloop.xpump.xop.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata {data} port vin held clock vctrl zero div up dn supply pump
 quit
 .endc
 .end
@@ -318,7 +328,13 @@ set wr_vecnames
 set wr_singlescale
 save v(p1) v(p3) v(xloop.sap) v(xloop.san) v(xloop.sp) v(xloop.sn) v(refclk) v(vctrl) v(div) v(up) v(dn)
 + {extra_save}
-tran {step} {stop} 0 {step}
+{halt}tran {step} {stop} 0 {step}
+{finish}
+.endc
+.end
+"""
+
+BEHAVIOURAL_TABLE = """\
 let port = v(p1) - v(p3)
 let vin = v(xloop.sap) - v(xloop.san)
 let held = v(xloop.sp) - v(xloop.sn)
@@ -328,24 +344,27 @@ let div = v(div)
 let up = v(up)
 let dn = v(dn)
 let {extra} = {extra_save}
-wrdata {data} port vin held clock vctrl div up dn {extra}
-quit
-.endc
-.end
-"""
+wrdata {data} port vin held clock vctrl div up dn {extra}"""
+
+# Read at each halt of the settling run, for its stop
+HALT_TABLE = """\
+let held = v(xloop.sp) - v(xloop.sn)
+let clock = v(refclk)
+wrdata {data} held clock"""
 
 # Sweep: the stand-in at a fixed frequency with vctrl held, so the net charge into vctrl is read.
 # At fast the PFD reported a divider edge 1.14 ns after the reference edge and none at 1.11 ns, so the
 # divider starts no later than DIVIDER_OFFSET.
 SWEEP = dict(
     title="detector sweep", ss_en="vdd", vctrl_source="vhold vctrl 0 {vctrl}", ss_en_source="",
-    ic="", solver=" klu", extra="pump", extra_save="i(vhold)")
+    ic="", solver=" klu", extra="pump", extra_save="i(vhold)", halt="", finish=BEHAVIOURAL_TABLE + "\nquit")
 
 # Settling run: the behavioural oscillator needs no start, so the pump is enabled at SETTLE_EN.
 SETTLE = dict(
     title="settling run", ss_en="ss_en", vctrl_source="",
     ss_en_source="vss_en ss_en0 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd})\nrss_en ss_en0 ss_en 1k",
-    ic="v(vctrl)={vctrl} v(xloop.xfilter.zero)={vctrl}", solver=" klu", extra="supply", extra_save="i(vsupply)")
+    ic="v(vctrl)={vctrl} v(xloop.xfilter.zero)={vctrl}", solver=" klu", extra="supply", extra_save="i(vsupply)",
+    halt="stop when time > {halt_at}\n", finish=f"echo {PIECE_MARK}")
 
 
 class Runner:
@@ -386,6 +405,73 @@ class Runner:
     def common(self):
         return dict(header=self.env["HEADER"], netlist=self.env["NETLIST"], lib=LIB, root=ROOT,
                     vdd=self.vdd, step=f"{STEP:.6g}", data="{data}")
+
+
+class Session:
+    """One ngspice run driven through its pipe, so that a transient can be halted, read and resumed."""
+
+    def __init__(self, runner, name, text):
+        self.runner, self.name = runner, name
+        self.path = runner.dir / f"{name}.sp"
+        self.path.write_text(text.replace("{data}", f"{name}.txt"))
+        self.log = self.path.with_suffix(".log").open("w")
+        ngspice.log(BENCH, f"running {self.path.name} in pieces")
+        self.before = ngspice.children_cpu()
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.path.parent, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.read()
+
+    def read(self):
+        """Output up to the next piece mark, failing on an error line. A halt's own lines are not errors.
+
+        ngspice 45 reports the first halt of the deck's own tran as "Too many iterations without
+        convergence" and later ones as "pause requested". A run resumed from such a halt matched an
+        unbroken one to 0.05 mV of held voltage, so the doAnalyses line right after a halt is dropped.
+        """
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == PIECE_MARK:
+                break
+            lines.append(line)
+        else:
+            self.close()
+            raise SystemExit(f"{BENCH} bench: ngspice ended during {self.path.name}, see {self.name}.log")
+        kept = [line for index, line in enumerate(lines)
+                if not (line.startswith("doAnalyses:") and index and "condition met: stop" in lines[index - 1])]
+        errors = [kept[index] for index in ngspice.failures(kept)]
+        if errors:
+            self.close()
+            raise SystemExit(f"{BENCH} bench: {self.path.name} stopped: {errors[0].strip()}")
+        return lines
+
+    def command(self, text):
+        self.process.stdin.write(f"{text}\necho {PIECE_MARK}\n")
+        self.process.stdin.flush()
+        return self.read()
+
+    def table(self, text, data):
+        """Table written by the wrdata in text to the file data."""
+        path = self.runner.dir / data
+        path.unlink(missing_ok=True)
+        self.command(text.replace("{data}", data))
+        return waves.read_table(path)
+
+    def resume(self, halt=None):
+        """Run on to halt, or to the end of the transient."""
+        stop = "delete all" + (f"\nstop when time > {halt:.6g}" if halt is not None else "")
+        self.command(f"{stop}\nresume")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                rest, _ = self.process.communicate("quit\n", timeout=60)
+                self.log.write(rest or "")
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+        self.runner.cpu += ngspice.children_cpu() - self.before
 
 
 def level(bit, vdd):
@@ -512,8 +598,9 @@ def behavioural_deck(runner, kind, band, **values):
     values.update(g0=pins["g0"], g1=pins["g1"], v0=band["vcm"], amplitude=band["port_amplitude"],
                   cm=band["vcm"], source_ohms=SOURCE_OHMS, c_varactor=band["c_varactor"],
                   ref_amplitude=REF_AMPLITUDE, f_ref=f"{F_REF:g}", ref_phase=REF_PHASE)
-    parts = {name: text.format(**values) for name, text in kind.items()}
-    return BEHAVIOURAL.format(**values, **parts)
+    parts = {name: text.format(**values) for name, text in kind.items() if name != "finish"}
+    parts["finish"] = kind["finish"].format(**{**values, **parts})
+    return BEHAVIOURAL.format(**{**values, **parts})
 
 
 def detector_sweep(runner, band):
@@ -655,15 +742,39 @@ def measured_filter(runner, vctrl):
     return dict(r=r, c1=c1, c2=c2)
 
 
-def settling_run(runner, band, sweep, stop, step=BEHAVIOURAL_STEP):
-    """Transistor loop around the behavioural oscillator and divider, START_ERROR from lock at SETTLE_EN."""
+def settling_run(runner, band, sweep, slope, longest=SETTLE_LONGEST, step=BEHAVIOURAL_STEP):
+    """Transistor loop around the behavioural oscillator and divider, START_ERROR from lock at SETTLE_EN,
+    run until its error has stayed inside SETTLED_PS for CYCLES cycles or to longest, and whether it
+    settled. slope is the held slope; None runs to longest without reading the halts."""
     theta = loop.port_phase(sweep["fall"], sweep["lock_delay"] - sweep["port_lag"], START_ERROR, F_VCO)
     f0, f1, f2 = band["tuning"]
+    # The reference path is the sweep's, so its rising edges fall where they fell there.
+    halts = [sweep["rise"] + (k + math.ceil((SETTLE_MIN - sweep["rise"]) / T_REF)) * T_REF + HALT_AFTER
+             for k in range(int((longest - SETTLE_MIN) / T_REF))]
+    halts = [halt for halt in halts if halt < longest]
+    first = halts[0] if slope is not None and halts else 2 * longest
     text = behavioural_deck(runner, SETTLE, band, f_nominal=F_VCO, f0=f0, f1=f1, f2=f2, theta=theta,
                             divider_phase=loop.divider_phase(sweep["rise"], DIVIDER_OFFSET, F_VCO, theta, 30),
                             t_en=f"{SETTLE_EN:.6g}", t_en_end=f"{SETTLE_EN + EDGE:.6g}", vctrl=f"{band['vctrl']:.5f}",
-                            stop=f"{stop:.6g}", step=f"{step:.6g}")
-    return checked(runner.run("settle", text), "settling", stop)
+                            stop=f"{longest:.6g}", step=f"{step:.6g}", halt_at=f"{first:.6g}")
+    session = Session(runner, "settle", text)
+    try:
+        settled, stop = False, longest
+        for index, halt in enumerate(halts if slope is not None else []):
+            table = session.table(HALT_TABLE, "settle_halt.txt")
+            if table["time"][-1] < halt:
+                raise SystemExit(f"{BENCH} bench: ngspice stopped early in the settling run, at "
+                                 f"{table['time'][-1] * 1e9:.1f} ns")
+            errors = loop.last_errors_ps(table["time"], table["held"], table["clock"], runner.vdd / 2, slope, CYCLES)
+            if loop.settled(errors, SETTLED_PS, CYCLES):
+                settled, stop = True, float(table["time"][-1])
+                break
+            session.resume(halts[index + 1] if index + 1 < len(halts) else None)
+        final = BEHAVIOURAL_TABLE.format(extra=SETTLE["extra"], extra_save=SETTLE["extra_save"], data="{data}")
+        table = session.table(final, "settle.txt")
+    finally:
+        session.close()
+    return checked(table, "settling", stop), settled
 
 
 # MODEL STEP
@@ -676,21 +787,6 @@ def model_params(band, sweep, lf):
                    "filter_c1": lf["c1"], "filter_c2": lf["c2"]})
     extra = dict(mode=int(mode == "high"), bank=band["bank"], gain=int(GAIN, 2), f_ref=F_REF)
     return params, extra
-
-
-def settling_stop(runner, band, sweep, lf):
-    """End of the settling run: the cycles that the model's response to START_ERROR needs to stay
-    inside SETTLED_PS, then the cycles read and a guard, within SETTLE_MIN and SETTLE_STOP."""
-    params, extra = model_params(band, sweep, lf)
-    cycles = int((SETTLE_STOP - SETTLE_EN) / T_REF)
-    extra.update(step_s=START_ERROR, cycles=cycles)
-    values = model_run.run("step", params, runner.dir / "model_plan", extra)
-    predicted = [values[f"error_ps_{k}"] for k in range(cycles)]
-    settled = loop.settled_cycles(predicted, SETTLED_PS)
-    if settled is None:
-        return SETTLE_STOP, None
-    stop = SETTLE_EN + (settled + CYCLES + GUARD_CYCLES) * T_REF
-    return min(max(stop, SETTLE_MIN), SETTLE_STOP), settled
 
 
 def model_step(runner, band, sweep, lf, history):
@@ -851,13 +947,14 @@ def plot_lock(path, settle, transistor, title):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop", type=float, help="settling run length (s), in place of the model's")
+    parser.add_argument("--stop", type=float, help="settling run length (s), in place of its own stop")
     parser.add_argument("--open-only", action="store_true", help="stop after the open-loop runs and the sweep")
     parser.add_argument("--settle-only", action="store_true", help="skip the transistor run")
     parser.add_argument("--settle-steps", type=int, default=round(1 / (BEHAVIOURAL_STEP * F_VCO)),
                         help="time steps an oscillator cycle in the settling run")
     args = parser.parse_args()
     env = ngspice.environment(BENCH)
+    corner, netlist, tag = plots.run_label(os.environ, CORNERS)
     runner = Runner(env)
 
     band = choose_band(runner)
@@ -893,18 +990,21 @@ def main():
             print(f"{name} = {value:.6g}")
         return
 
-    before = ngspice.children_cpu()
-    stop, settled = settling_stop(runner, band, sweep, lf)
-    figures["model_cpu_s"] = ngspice.children_cpu() - before
-    if args.stop is not None:
-        stop = args.stop
-    ngspice.log(BENCH, f"model settles inside {SETTLED_PS} ps after "
-                f"{'more than the longest run' if settled is None else f'{settled} cycles'}; settling run to {stop * 1e9:.1f} ns")
-    figures["settle_stop_ns"] = stop * 1e9
     before = runner.cpu
-    settle, settle_history = measure(settling_run(runner, band, sweep, stop, 1 / (args.settle_steps * F_VCO)),
-                                     runner.vdd, sweep, SETTLE_EN)
+    ngspice.log(BENCH, f"settling run to {SETTLED_PS:g} ps for {CYCLES} cycles, longest run {SETTLE_LONGEST * 1e9:g} ns")
+    settle_table, settled = settling_run(runner, band, sweep, None if args.stop else sweep["held_slope"],
+                                         args.stop or SETTLE_LONGEST, 1 / (args.settle_steps * F_VCO))
     figures["settle_cpu_s"] = runner.cpu - before
+    figures["settle_longest_ns"] = SETTLE_LONGEST * 1e9
+    figures["settle_stop_ns"] = settle_table["time"][-1] * 1e9
+    figures["settle_settled"] = int(settled)
+    if settled:
+        ngspice.log(BENCH, f"settling run inside {SETTLED_PS:g} ps for {CYCLES} cycles at "
+                    f"{figures['settle_stop_ns']:.1f} ns")
+    else:
+        ngspice.log(BENCH, f"settling run not settled inside {SETTLED_PS:g} ps by {figures['settle_stop_ns']:.1f} ns; "
+                    f"the rows read its last {CYCLES} cycles as they are")
+    settle, settle_history = measure(settle_table, runner.vdd, sweep, SETTLE_EN)
     for name in ("lock_err_ps", "edge_err_ps", "edge_offset_ps", "ratio_err_ppm", "start_err_ps", "end_err_ps",
                  "f_vco_ghz", "vctrl_v", "sampler_amplitude_v", "helper_pulses"):
         figures[f"settle_{name}"] = settle[name]
@@ -912,7 +1012,7 @@ def main():
     figures["ratio_err_ppm"] = settle["ratio_err_ppm"]
     before = ngspice.children_cpu()
     figures["step_err_pct"], settle_history["model"] = model_step(runner, band, sweep, lf, settle_history)
-    figures["model_cpu_s"] += ngspice.children_cpu() - before
+    figures["model_cpu_s"] = ngspice.children_cpu() - before
 
     transistor_history = dict(ends=np.array([]), errors=np.array([]), falls=np.array([]), timing=np.array([]))
     if not args.settle_only:
@@ -957,12 +1057,30 @@ def main():
         figures["transistor_pump_ua"] = current * 1e6
         figures["transistor_detector_ua_per_ps"] = loop.detector_gain(current * 1e6, mean_error, sweep["offset"] * 1e12)
         figures["power_mw"] = transistor["power_analog_mw"] + LOGIC_MW
+
+        # Evidence of the two-run replacement, on the transistor run's own waveforms
+        t = table["time"]
+        f_start = edges.frequency(t, table["port"], 0.0, T_EN - FREQUENCY_WINDOW, T_EN)
+        figures["transistor_start_offset_ppm"] = (f_start / F_VCO - 1) * 1e6
+        figures["transistor_division"] = loop.division_ratio(t, table["port"], table["div"], runner.vdd / 2, start, stop)
+        ends, held = loop.held_voltages(t, table["held"], table["clock"], runner.vdd / 2, start + 1e-12, stop)
+        errors = loop.edge_errors_ps(held, sweep["held_slope"])
+        charges = loop.hold_charges(t, table["pump"], table["clock"], runner.vdd / 2, ends, STOP_GUARD / 2)
+        judged, wrong = loop.correction(errors, charges, band["kvco"], CORRECTION_PS)
+        figures["transistor_correction"] = loop.correction_figure(judged, wrong)
+        figures["transistor_judged_cycles"] = judged
+        figures["transistor_wrong_cycles"] = wrong
+        ngspice.log(BENCH, "transistor run, error (ps) and pump charge (fC) a cycle: " + ", ".join(
+            f"{error:+.1f} {charge * 1e15:+.2f}" for error, charge in zip(errors, charges)))
+        if judged == 0:
+            ngspice.log(BENCH, f"no cycle of the transistor run has more than {CORRECTION_PS:g} ps of error, "
+                        "so its correction cannot be judged")
     figures["cpu_s"] = runner.cpu + figures["model_cpu_s"]
 
-    title = f"Loop bench, {env['CORNER']} (schematic)"
-    if env["CORNER"] == "typical":
+    title = f"Loop bench, {corner}, {netlist}"
+    if tag == "typical":
         plot_lock(ROOT / "doc" / "plots" / "lock_typical.png", settle_history, transistor_history, title)
-    plot_lock(runner.dir / f"lock_{env['CORNER']}.png", settle_history, transistor_history, title)
+    plot_lock(runner.dir / f"lock_{tag}.png", settle_history, transistor_history, title)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

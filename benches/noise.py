@@ -668,11 +668,11 @@ def main():
         "cpu_oscillator_s": cpu_oscillator,
         "cpu_noise_decks_s": ngspice.children_cpu() - cpu_band - cpu_oscillator,
     }
-    if env["CORNER"] == "slow":
-        plot(ROOT / "doc" / "plots" / "phase_noise_slow.png", parts, free_running, total_ssb,
-             "Phase noise at slow, estimate from .noise and kick sensitivities (schematic)")
-    plot(directory / f"phase_noise_{env['CORNER']}.png", parts, free_running, total_ssb,
-         f"Phase noise at {env['CORNER']}, estimate (schematic)")
+    corner, netlist_kind, tag = plots.run_label(os.environ, loop_bench.CORNERS)
+    title = f"Phase noise at {corner}, estimate from .noise and kick sensitivities ({netlist_kind})"
+    if tag == "slow":
+        plot(ROOT / "doc" / "plots" / "phase_noise_slow.png", parts, free_running, total_ssb, title)
+    plot(directory / f"phase_noise_{tag}.png", parts, free_running, total_ssb, title)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

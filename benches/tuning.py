@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import time
 from pathlib import Path
 
@@ -223,8 +224,9 @@ def run(env, mode, kind):
         return [results[code] for code in range(CODES)], table
 
 
-def plot(path, tuning):
+def plot(path, tuning, title):
     figure, axis = plots.new_figure()
+    axis.set_title(title)
     codes = np.arange(CODES)
     for mode, colour in (("high", "tab:red"), ("low", "tab:blue")):
         low = [tuning[mode][code][0] / 1e9 for code in codes]
@@ -283,10 +285,11 @@ def main():
     print(f"core_supply_ma = {1e3 * current:.3f}")
     print(f"cpu_s = {ngspice.children_cpu():.1f}")
 
-    name = f"tuning_{env['CORNER']}.png"
-    plot(Path(env["DIR"]) / name, tuning)
-    if env["CORNER"] == "typical":
-        plot(ROOT / "doc" / "plots" / name, tuning)
+    corner, netlist, tag = plots.run_label(os.environ, ROOT / "signoff" / "tobrin.limits.toml")
+    title = f"Oscillator tuning, {corner}, {netlist}"
+    plot(Path(env["DIR"]) / f"tuning_{tag}.png", tuning, title)
+    if tag == "typical":
+        plot(ROOT / "doc" / "plots" / "tuning_typical.png", tuning, title)
     for mode in modes:
         for code in range(CODES):
             ngspice.log("tuning", f"{mode} code {code:2d} "

@@ -7,12 +7,13 @@ from tobrin_meas.loop import (
     detector_gain,
     first_edge_after,
     inside_rails,
+    last_errors_ps,
     mean_lag,
     next_code,
     oscillation_start,
     oscillation_state,
     varactor_gate_start,
-    settled_cycles,
+    settled,
     wrapped,
 )
 
@@ -125,22 +126,59 @@ def test_wrapped():
         wrapped(1e-12, 0.0)
 
 
-# SETTLING
+# SETTLING RUN STOP
 
-def test_settled_cycles_counts_up_to_the_last_excursion():
-    assert settled_cycles([30, 10, 2, -6, 1, 0.5], 5) == 4
-    assert settled_cycles([30, 10, -6, 2, 1, 0.5], 5) == 3
-    assert settled_cycles([1, -2, 0.5], 5) == 0
+T_REF = 1 / 160e6
+SLOPE = 10e9  # 10 mV/ps
 
 
-def test_settled_cycles_none_while_still_outside():
-    assert settled_cycles([30, 10, 2, -6], 5) is None
+def held_run(values, track=0.3, step=5e-12):
+    """Clock rising at k T_REF and a held voltage that holds values[k] through the low half before
+    the rising edge at (k + 1) T_REF, and track between."""
+    t = np.arange(0.0, (len(values) + 0.25) * T_REF, step)
+    clock = 0.9 * (1 + np.tanh(20 * np.sin(2 * np.pi * t / T_REF)))
+    cycle = np.floor(t / T_REF).astype(int)
+    low = (t % T_REF) >= T_REF / 2
+    held = np.where(low, np.asarray(values, dtype=float)[np.clip(cycle, 0, len(values) - 1)], track)
+    return t, held, clock
 
 
-@pytest.mark.parametrize("errors, limit", [([], 5), ([1, float("nan")], 5), ([1, 2], 0), ([[1, 2]], 5)])
-def test_settled_cycles_refuses_garbled_input(errors, limit):
+def test_last_errors_read_each_hold_at_its_end():
+    values = np.array([30.0, 20, 10, 5, -3, 2, 1]) * 1e-12 * SLOPE
+    t, held, clock = held_run(values)
+    errors = last_errors_ps(t, held, clock, 0.9, SLOPE, 3)
+    assert errors == pytest.approx([-3.0, 2.0, 1.0], abs=1e-6)
+
+
+def test_last_errors_with_the_clock_inverted_read_the_track_instead():
+    values = np.array([30.0, 20, 10, 5, -3, 2, 1]) * 1e-12 * SLOPE
+    t, held, clock = held_run(values, track=0.2)
+    errors = last_errors_ps(t, held, 1.8 - clock, 0.9, SLOPE, 3)
+    assert errors == pytest.approx([20.0, 20.0, 20.0], abs=1e-6)
+
+
+def test_last_errors_refuse_a_run_shorter_than_the_count():
+    t, held, clock = held_run(np.zeros(3))
     with pytest.raises(ValueError):
-        settled_cycles(errors, limit)
+        last_errors_ps(t, held, clock, 0.9, SLOPE, 10)
+
+
+def test_settled_needs_every_one_of_the_last_cycles_inside():
+    assert settled([30, 10, 3, -3.9, 1, 0.5], 4, 4)
+    assert not settled([30, 10, 3, -4.1, 1, 0.5], 4, 4)
+    assert not settled([30, 10, 3, -3.9, 1, 4.5], 4, 4)
+    assert settled([30, 10, 4.5, 1, 2, 3], 4, 3)
+
+
+def test_settled_is_false_before_enough_cycles():
+    assert not settled([1, 2], 4, 3)
+
+
+@pytest.mark.parametrize("errors, limit, count", [([1, float("nan")], 5, 1), ([1, 2], 0, 1), ([[1, 2]], 5, 1),
+                                                  ([1, 2], 5, 0)])
+def test_settled_refuses_garbled_input(errors, limit, count):
+    with pytest.raises(ValueError):
+        settled(errors, limit, count)
 
 
 # DETECTOR GAIN

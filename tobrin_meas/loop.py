@@ -432,20 +432,96 @@ def wrapped(delay, period):
     return float((delay + period / 2) % period - period / 2)
 
 
-def settled_cycles(errors_ps, limit_ps):
-    """Number of leading cycles up to the last one whose |error| exceeds limit_ps, so every later cycle
-    stays inside it. None when the last cycle is still outside."""
-    errors = np.abs(np.asarray(errors_ps, dtype=float))
-    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+def last_errors_ps(t, held, clock, level, slope, count):
+    """Sampling-edge errors (ps) of the last `count` whole hold intervals, the values that the lock
+    rows read."""
+    start, stop = last_cycles(t, clock, level, count, edge="rise")
+    _, values = held_voltages(t, held, clock, level, start + 1e-12, stop)
+    if values.size != count:
+        raise ValueError(f"{values.size} hold intervals end in the last {count} cycles")
+    return edge_errors_ps(values, slope)
+
+
+def settled(errors_ps, limit_ps, count):
+    """Whether each of the last `count` errors lies inside +-limit_ps."""
+    errors = np.asarray(errors_ps, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
         raise ValueError("a finite error history is needed")
-    if not limit_ps > 0:
-        raise ValueError("the limit must be positive")
-    outside = np.flatnonzero(errors > limit_ps)
-    if outside.size == 0:
-        return 0
-    if outside[-1] == errors.size - 1:
-        return None
-    return int(outside[-1] + 1)
+    if not (limit_ps > 0 and count > 0):
+        raise ValueError("the limit and the count must be positive")
+    if errors.size < count:
+        return False
+    return bool(np.all(np.abs(errors[-count:]) <= limit_ps))
+
+
+# TRANSISTOR RUN EVIDENCE
+
+def division_ratio(t, port, divided, level, start, stop):
+    """Oscillator cycles per divider cycle between the first and last rising divider edges inside
+    [start, stop], counted on the port's rising zero crossings with the part cycle at each end
+    interpolated."""
+    t, port = trace(t, port)
+    _, divided = trace(t, divided)
+    ends = crossings(t, divided, level, "rise", start, stop)
+    if ends.size < 2:
+        raise ValueError(f"{ends.size} rising divider edges in the window, two or more are needed")
+    zeros = crossings(t, port, 0.0, "rise")
+    if zeros.size < 2 or ends[0] < zeros[0] or ends[-1] >= zeros[-1]:
+        raise ValueError("the port's crossings do not cover the divider edges")
+
+    def cycles(time):
+        index = int(np.searchsorted(zeros, time, side="right")) - 1
+        return index + (time - zeros[index]) / (zeros[index + 1] - zeros[index])
+
+    return float((cycles(ends[-1]) - cycles(ends[0])) / (ends.size - 1))
+
+
+def hold_charges(t, current, clock, level, ends, after):
+    """Charge of current in each cycle, from the falling clock edge that starts the hold ending at
+    each of ends to `after` past that end. The pump pulses inside the hold, so this is its charge
+    for the sample held there."""
+    t, current = trace(t, current)
+    _, clock = trace(t, clock)
+    ends = np.asarray(ends, dtype=float)
+    if ends.ndim != 1 or ends.size == 0 or not np.all(np.isfinite(ends)):
+        raise ValueError("the hold ends must be finite")
+    if not after >= 0 or ends[-1] + after > t[-1]:
+        raise ValueError("the run ends before the last pump pulse")
+    falls = crossings(t, clock, level, "fall")
+    index = np.searchsorted(falls, ends) - 1
+    if np.any(index < 0):
+        raise ValueError("a hold interval has no falling clock edge before it")
+    charges = []
+    for fall, end in zip(falls[index], ends):
+        times, part = segment(t, current, fall, end + after)
+        charges.append(float(np.trapezoid(part, times)))
+    return np.array(charges)
+
+
+def correction(errors_ps, charges, kvco, threshold_ps):
+    """Cycles whose |error| exceeds threshold_ps, and those of them in which the pump's charge moves
+    vctrl the way that grows the error, as (judged, wrong).
+
+    A positive error is an early sampling edge, a late oscillator, so it needs the oscillator faster:
+    charge times Kvco of the error's sign. A charge of exactly zero corrects nothing.
+    """
+    errors = np.asarray(errors_ps, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
+        raise ValueError("one charge for each error is needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges)) and math.isfinite(kvco) and kvco != 0):
+        raise ValueError("the errors, the charges and Kvco must be finite, and Kvco non-zero")
+    if not threshold_ps >= 0:
+        raise ValueError("the threshold must not be negative")
+    judged = np.abs(errors) > threshold_ps
+    right = np.sign(charges) * math.copysign(1.0, kvco) * np.sign(errors) > 0
+    return int(np.count_nonzero(judged)), int(np.count_nonzero(judged & ~right))
+
+
+def correction_figure(judged, wrong):
+    """1 where some cycle was judged and none pulled the wrong way, else 0. No judged cycle decides
+    nothing, so it gives 0."""
+    return int(judged > 0 and wrong == 0)
 
 
 def detector_gain(current, mean_error_ps, offset_ps):
