@@ -167,15 +167,28 @@ def test_settled_needs_every_one_of_the_last_cycles_inside():
     assert settled([30, 10, 3, -3.9, 1, 0.5], 4, 4)
     assert not settled([30, 10, 3, -4.1, 1, 0.5], 4, 4)
     assert not settled([30, 10, 3, -3.9, 1, 4.5], 4, 4)
-    assert settled([30, 10, 4.5, 1, 2, 3], 4, 3)
+    assert settled([30, 10, 4.5, 1, 2, 1], 4, 3)
+
+
+def test_settled_is_false_while_the_error_crosses_the_band():
+    # the typical settling run on its way to its undershoot, inside 4 ps for ten cycles
+    crossing = [5.7, 4.9, 2.8, 2.3, 0.5, 0.2, -1.2, -1.3, -2.5, -2.4, -3.5, -3.3]
+    assert not settled(crossing, 4, 10)
+    assert not settled([-x for x in crossing], 4, 10)
+
+
+def test_settled_takes_a_tail_that_recovers_inside_the_band():
+    tail = [-4.5, -3.9, -3.8, -3.7, -3.6, -3.5, -3.4, -3.3, -3.2, -3.1, -3.0]
+    assert settled(tail, 4, 10)
+    assert settled([-x for x in tail], 4, 10)
 
 
 def test_settled_is_false_before_enough_cycles():
     assert not settled([1, 2], 4, 3)
 
 
-@pytest.mark.parametrize("errors, limit, count", [([1, float("nan")], 5, 1), ([1, 2], 0, 1), ([[1, 2]], 5, 1),
-                                                  ([1, 2], 5, 0)])
+@pytest.mark.parametrize("errors, limit, count", [([1, float("nan")], 5, 2), ([1, 2], 0, 2), ([[1, 2]], 5, 2),
+                                                  ([1, 2], 5, 1)])
 def test_settled_refuses_garbled_input(errors, limit, count):
     with pytest.raises(ValueError):
         settled(errors, limit, count)

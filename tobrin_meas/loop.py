@@ -443,15 +443,23 @@ def last_errors_ps(t, held, clock, level, slope, count):
 
 
 def settled(errors_ps, limit_ps, count):
-    """Whether each of the last `count` errors lies inside +-limit_ps."""
+    """Whether each of the last `count` errors lies inside +-limit_ps and their straight-line trend
+    is still inside it `count` cycles on.
+
+    The trend keeps a response that passes through zero on its way to an undershoot from counting
+    as settled while it crosses the band.
+    """
     errors = np.asarray(errors_ps, dtype=float)
     if errors.ndim != 1 or not np.all(np.isfinite(errors)):
         raise ValueError("a finite error history is needed")
-    if not (limit_ps > 0 and count > 0):
-        raise ValueError("the limit and the count must be positive")
+    if not (limit_ps > 0 and count > 1):
+        raise ValueError("the limit must be positive and the count two or more")
     if errors.size < count:
         return False
-    return bool(np.all(np.abs(errors[-count:]) <= limit_ps))
+    last = errors[-count:]
+    slope, intercept = np.polyfit(np.arange(count), last, 1)
+    ahead = intercept + slope * (2 * count - 1)
+    return bool(np.all(np.abs(last) <= limit_ps) and abs(ahead) <= limit_ps)
 
 
 # TRANSISTOR RUN EVIDENCE
