@@ -211,6 +211,7 @@ set wr_singlescale
 save v(xtop.p1) v(xtop.p3) v(xtop.xloop.sap) v(xtop.xloop.san) v(xtop.refclk) v(xtop.xloop.sp) v(xtop.xloop.sn)
 + v(xtop.vctrl) v(xtop.xloop.xfilter.zero) v(xtop.div) v(up) v(dn) i(vsupply)
 + @m.xtop.xloop.xpump.xon.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtop.xloop.xpump.xop.msky130_fd_pr__pfet_01v8_lvt[id]
++ v(xtop.xloop.xpump.x)
 tran {step} {stop} 0 {step}
 let port = v(xtop.p1) - v(xtop.p3)
 let vin = v(xtop.xloop.sap) - v(xtop.xloop.san)
@@ -222,8 +223,9 @@ let div = v(xtop.div)
 let supply = i(vsupply)
 let up = v(up)
 let dn = v(dn)
-let pump = @m.xtop.xloop.xpump.xon.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xtop.xloop.xpump.xop.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata {data} port vin held clock vctrl zero div up dn supply pump
+let pump_channel = @m.xtop.xloop.xpump.xon.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xtop.xloop.xpump.xop.msky130_fd_pr__pfet_01v8_lvt[id]
+let pump_across = v(xtop.xloop.xpump.x) - v(xtop.vctrl)
+wrdata {data} port vin held clock vctrl zero div up dn supply pump_channel pump_across
 quit
 .endc
 .end
@@ -1065,7 +1067,8 @@ def main():
         figures["transistor_division"] = loop.division_ratio(t, table["port"], table["div"], runner.vdd / 2, start, stop)
         ends, held = loop.held_voltages(t, table["held"], table["clock"], runner.vdd / 2, start + 1e-12, stop)
         errors = loop.edge_errors_ps(held, sweep["held_slope"])
-        charges = loop.hold_charges(t, table["pump"], table["clock"], runner.vdd / 2, ends, STOP_GUARD / 2)
+        pump = loop.switch_current(table["pump_channel"], table["pump_across"])
+        charges = loop.hold_charges(t, pump, table["clock"], runner.vdd / 2, ends, STOP_GUARD / 2)
         judged, wrong = loop.correction(errors, charges, band["kvco"], CORRECTION_PS)
         figures["transistor_correction"] = loop.correction_figure(judged, wrong)
         figures["transistor_judged_cycles"] = judged

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from tobrin_meas.loop import correction, correction_figure, division_ratio, held_voltages, hold_charges
+from tobrin_meas.loop import (correction, correction_figure, division_ratio, held_voltages, hold_charges,
+                               switch_current)
 
 F_VCO = 4.8e9
 T_VCO = 1 / F_VCO
@@ -181,3 +182,32 @@ def test_hold_charges_refuse_a_hold_without_its_sampling_edge():
     t, held, clock, current = pumped_run(ERRORS, RIGHT)
     with pytest.raises(ValueError):
         hold_charges(t, current, clock, 0.9, [T_REF / 4], 0.1e-9)
+
+
+# PUMP SWITCH CURRENT
+
+def test_switch_current_takes_its_direction_from_the_voltage_across():
+    found = switch_current([1e-6, 2e-6, 3e-6, 0.0], [0.01, -0.02, 0.0, -0.01])
+    assert found == pytest.approx([1e-6, -2e-6, 0.0, 0.0])
+
+
+def test_switch_current_gives_a_charge_out_of_vctrl_its_sign():
+    # ngspice reports the channel current as a magnitude, so an unsigned charge would read positive
+    errors = [-20.0, -15.0, -10.0]
+    t, held, clock, _ = pumped_run(errors, [0.0] * 3)
+    phase = t % T_REF
+    pulse = (phase >= 0.55 * T_REF) & (phase < 0.95 * T_REF)
+    channel = np.where(pulse, 2e-6, 0.0)
+    across = np.where(pulse, -0.01, 0.02)
+    ends, values = held_voltages(t, held, clock, 0.9, 0.0, t[-1])
+    charges = hold_charges(t, switch_current(channel, across), clock, 0.9, ends, 0.1e-9)
+    assert charges == pytest.approx([-2e-6 * 0.4 * T_REF] * 3, rel=0.02)
+    assert correction(values / SLOPE * 1e12, charges, 150e6, 5.0) == (3, 0)
+    unsigned = hold_charges(t, channel, clock, 0.9, ends, 0.1e-9)
+    assert correction(values / SLOPE * 1e12, unsigned, 150e6, 5.0) == (3, 3)
+
+
+@pytest.mark.parametrize("channel, across", [([1e-6], [0.1, 0.2]), ([], []), ([np.nan], [0.1]), ([1e-6], [np.inf])])
+def test_switch_current_refuses_garbled_input(channel, across):
+    with pytest.raises(ValueError):
+        switch_current(channel, across)

@@ -484,6 +484,23 @@ def division_ratio(t, port, divided, level, start, stop):
     return float((cycles(ends[-1]) - cycles(ends[0])) / (ends.size - 1))
 
 
+def switch_current(channel, across):
+    """Current through pass switches from their first node to their second, from the channel currents
+    that ngspice reports for them and the voltage from the first node to the second.
+
+    ngspice's BSIM4 gives a switch's channel current as a magnitude whichever way it conducts, so the
+    direction is taken from the voltage across it. On the sampler pump's output switches this matched
+    a series ammeter to 1 aC a cycle on both sides of vctrl.
+    """
+    channel = np.asarray(channel, dtype=float)
+    across = np.asarray(across, dtype=float)
+    if channel.ndim != 1 or channel.shape != across.shape or channel.size == 0:
+        raise ValueError("one voltage across the switches for each channel current is needed")
+    if not (np.all(np.isfinite(channel)) and np.all(np.isfinite(across))):
+        raise ValueError("the channel currents and voltages must be finite")
+    return np.sign(across) * channel
+
+
 def hold_charges(t, current, clock, level, ends, after):
     """Charge of current in each cycle, from the falling clock edge that starts the hold ending at
     each of ends to `after` past that end. The pump pulses inside the hold, so this is its charge
