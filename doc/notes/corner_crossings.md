@@ -153,3 +153,26 @@ so the miss stays listed (crossing_fast_hot_low_lock).
 
 None of these crossings has been run since the oscillator core was drawn, its coil brought down to 349 um and
 its bank made larger (doc/notes/vco_core_layout.md). The figures above belong to the schematic core.
+
+## Loop bench at fast, hot and low supply on the drawn core
+
+The loop bench ran again at ff, 1.71 V, 125 °C on the drawn core as it stood in this tree (extracted vco_core,
+schematic of every other block, commit a0d1dca, `signoff sim signoff/tobrin.toml loop --corner fast --at
+temp=125 --at vdd=1.71`), with the settling run stopped on its own error (loop_settling_stop.md) and the
+transistor run's division and correction measured (loop_transistor_evidence.md).
+
+| figure | ff, 1.71 V, 125 °C |
+|---|---|
+| code, Kvco | high 11, 125.6 MHz/V |
+| sweep: detector (µA/ps), charge zero from the held zero (ps) | 0.0312, -2.84 |
+| settling run | not settled inside 4 ps by its longest run of 800 ns |
+| lock_err_ps, ratio_err_ppm, step_err_pct | **5.70**, 2.32, 3.75 |
+| transistor run: start offset (ppm), division, correction | -136, 30.0016, 1 |
+| power_mw | 33.0 |
+| cpu_s | 666 |
+
+The held error undershot to -11.4 ps at 319 ns and recovered at about 0.1 ps a cycle to -5.3 to -5.9 ps at
+800 ns, so the lock row misses on the loop's own slow tail, which the earlier stop at 513 ns had cut short.
+Every other loop row holds. The crossing stays listed (crossing_fast_hot_low_lock) until the loop-gain
+calibration is in. The other crossings were not rerun.
+
