@@ -465,6 +465,8 @@ class Session:
         self.command(f"{stop}\nresume")
 
     def close(self):
+        if self.log.closed:
+            return
         if self.process.poll() is None:
             try:
                 rest, _ = self.process.communicate("quit\n", timeout=60)
