@@ -291,3 +291,31 @@ The bench now takes 1310 to 1388 s a corner, inside its 1500 s share but above t
 for CI load. The transistor run and its phase run are now 39 to 57% of it (769, 505 and 784 s), at 50 steps a
 cycle with every block on transistors, and in high mode at the step that the truncation error control sets.
 The settling run is 23 to 44% of a corner.
+
+## Stop on the settling run's own error
+
+The settling run no longer stops where the model says the loop has settled. It is halted after every
+reference cycle, read and resumed, and stops once its own error has settled, within a longest run of 800 ns
+(loop_settling_stop.md). Nothing is run twice, so its cost is that of the simulated time, and the model's
+planning run is gone. The 800 ns is set by the share: at about 0.9 CPU s a simulated ns on a loaded machine
+the settling run then costs up to about 720 s, and the other parts took about 700 s a corner in the CI run
+of 5d59022.
+
+Loop bench, drawn core, commit a0d1dca, two loop runs at a
+time with a light load on the machine otherwise:
+
+| part (s) | typical | slow | ff, 1.71 V, 125 °C |
+|---|---|---|---|
+| bank and tuning runs, varactor load, filter | 81 | 88 | 96 |
+| detector sweep | 32 | 31 | 32 |
+| settling run | 222 (481.6 ns, settled) | 324 (800 ns, not settled) | 367 (800 ns, not settled) |
+| phase run | 37 | 37 | 35 |
+| transistor run | 203 | 191 | 169 |
+| whole bench (cpu_s) | 543 | 640 | 666 |
+
+At slow the held error undershot to -5.8 ps near 494 ns and was at -3.2 to -4.2 ps at 800 ns, recovering by
+about 0.1 ps a cycle, so it would have settled a few cycles later. The rows read 4.22 ps there, and the bench
+printed settle_settled = 0. A longer limit settles slow for about 0.5 CPU s a simulated ns on this load and
+about twice that under CI load, which the share does not leave room for. The lead's CI run is the figure that
+counts against the share.
+

@@ -43,21 +43,24 @@ run, and a halt whose table ends before its time fails it too.
 ## Results
 
 Loop bench, drawn core (extracted vco_core from `make layout` of this tree, schematic of every other block),
-`signoff sim signoff/tobrin.toml loop --corner typical` and `--corner fast --at temp=125 --at vdd=1.71`, commit
-a0d1dca, run at the same time with a light load on the machine. CPU is the bench's own figure.
+`signoff sim signoff/tobrin.toml loop --corner typical`, `--corner slow` and `--corner fast --at temp=125 --at
+vdd=1.71`, commit a0d1dca, with a light load on the machine.
+CPU is the bench's own figure.
 
-| figure | typical | ff, 1.71 V, 125 °C |
-|---|---|---|
-| settling run stop (ns) | 481.6, settled | 800 (longest run), not settled |
-| lock_err_ps, last ten cycles | 3.92 | **5.70** |
-| ratio_err_ppm | 2.40 | 2.32 |
-| step_err_pct | 12.78 | 3.75 |
-| settle_edge_offset_ps (port crossings against the sweep's lock delay) | +1.00 | -1.72 |
-| settling run CPU (s) | 222 | 367 |
-| cpu_s of the bench | 543 | 666 |
+| figure | typical | slow | ff, 1.71 V, 125 °C |
+|---|---|---|---|
+| settling run stop (ns) | 481.6, settled | 800 (longest run), not settled | 800 (longest run), not settled |
+| lock_err_ps, last ten cycles | 3.92 | 4.22 | **5.70** |
+| ratio_err_ppm | 2.40 | 0.65 | 2.32 |
+| step_err_pct | 12.78 | 12.52 | 3.75 |
+| settle_edge_offset_ps (port crossings against the sweep's lock delay) | +1.00 | -0.64 | -1.72 |
+| settling run CPU (s) | 222 | 324 | 367 |
+| cpu_s of the bench | 543 | 640 | 666 |
 
-At typical the held error undershot to -5.5 ps near cycle 45 and the run stopped 73 cycles after the
-enable, against the 382 ns that the model's stop gave in the CI run of commit 5d59022. At the crossing the
+At typical the held error undershot to -5.5 ps near cycle 45 and the run stopped about 76 cycles after the
+enable, against the 382 ns that the model's stop gave in the CI run of commit 5d59022. At slow it undershot to
+-5.8 ps near 494 ns and was at -3.2 to -4.2 ps at 800 ns, a few cycles short of settling, so the row reads
+4.22 ps from a tail that still recovers by about 0.1 ps a cycle. At the crossing the
 held error crossed zero after about 21 cycles, undershot to -11.4 ps at 319 ns and was back at -5.3 to
 -5.9 ps at 800 ns, recovering about 0.1 ps a cycle (τ of about 630 ns from 319 to 800 ns), so it would need
 about 1.1 µs to settle. The lock row misses there on the loop's own tail, not on where the run was stopped.

@@ -46,22 +46,25 @@ cycle, so such a trend cannot make it 1.
 ## Results
 
 Loop bench, drawn core (extracted vco_core, schematic of every other block), commit a0d1dca, transistor run
-at the full step in both runs.
+at the full step in every run.
 
-| figure | typical | ff, 1.71 V, 125 °C |
-|---|---|---|
-| start offset from 30·f_ref (ppm) | -87 | -136 |
-| transistor_division | 30.0020 | 30.0016 |
-| transistor_correction (judged, wrong) | 1 (9, 0) | 1 (8, 0) |
-| errors of the ten cycles (ps) | +21.3 to +1.2 | +21.5 to -9.9 |
-| pump charge of the ten cycles (fC) | +3.50 to +0.03 | +3.12 to -1.59 |
-| detector gain from the filter charge (µA/ps) | 0.0271 | 0.0255 |
-| power_mw | 31.62 | 33.01 |
-| transistor run CPU (s), phase run (s) | 203, 37 | 169, 35 |
+| figure | typical | slow | ff, 1.71 V, 125 °C |
+|---|---|---|---|
+| start offset from 30·f_ref (ppm) | -87 | -57 | -136 |
+| transistor_division | 30.0020 | 30.0022 | 30.0016 |
+| transistor_correction (judged, wrong) | 1 (9, 0) | 1 (10, 0) | 1 (8, 0) |
+| errors of the ten cycles (ps) | +21.3 to +1.2 | +22.6 to +25.0 | +21.5 to -9.9 |
+| pump charge of the ten cycles (fC) | +3.50 to +0.03 | +2.91 to +3.21 | +3.12 to -1.59 |
+| detector gain from the filter charge (µA/ps) | 0.0271 | 0.0211 | 0.0255 |
+| power_mw | 31.62 | 26.90 | 33.01 |
+| transistor run CPU (s), phase run (s) | 203, 37 | 191, 37 | 169, 35 |
 
 At typical the pump's charge falls with the error at 0.17 fC/ps and reaches zero near 1 ps. The filter
 charge's detector gain (0.0271 µA/ps) gives 0.169 fC/ps over a reference period, and the sweep puts the
 charge zero 1.41 ps from the held zero, so the signed reading agrees with both. At the crossing the error
 went through zero in the sixth cycle and the last two judged cycles (-6.2 and -9.9 ps) carried -1.03 and
 -1.59 fC, so the pump was seen to correct on both sides of lock. The oscillator started slow in both runs,
-which on its own moves the error up, while the error fell.
+which on its own moves the error up. At typical and at the crossing the error fell all the same. At slow,
+with the least loop gain, the error rose from 22.6 to 25.0 ps over five cycles and came back to 22.6 ps, while
+the pump's charge stayed positive in every cycle and followed the error, so the figure reads the pump's sign
+and not the trend.
