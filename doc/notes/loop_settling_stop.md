@@ -44,8 +44,7 @@ run, and a halt whose table ends before its time fails it too.
 
 Loop bench, drawn core (extracted vco_core from `make layout` of this tree, schematic of every other block),
 `signoff sim signoff/tobrin.toml loop --corner typical`, `--corner slow` and `--corner fast --at temp=125 --at
-vdd=1.71`, commit a0d1dca, with a light load on the machine.
-CPU is the bench's own figure.
+vdd=1.71`, commit a0d1dca, with a light load on the machine. CPU is the bench's own figure.
 
 | figure | typical | slow | ff, 1.71 V, 125 °C |
 |---|---|---|---|
@@ -60,14 +59,14 @@ CPU is the bench's own figure.
 At typical the held error undershot to -5.5 ps near cycle 45 and the run stopped about 76 cycles after the
 enable, against the 382 ns that the model's stop gave in the CI run of commit 5d59022. At slow it undershot to
 -5.8 ps near 494 ns and was at -3.2 to -4.2 ps at 800 ns, a few cycles short of settling, so the row reads
-4.22 ps from a tail that still recovers by about 0.1 ps a cycle. At the crossing the
-held error crossed zero after about 21 cycles, undershot to -11.4 ps at 319 ns and was back at -5.3 to
--5.9 ps at 800 ns, recovering about 0.1 ps a cycle (τ of about 630 ns from 319 to 800 ns), so it would need
-about 1.1 µs to settle. The lock row misses there on the loop's own tail, not on where the run was stopped.
+4.22 ps from a tail that still recovers by about 0.1 ps a cycle. At the crossing the held error crossed zero
+after about 21 cycles, undershot to -11.4 ps at 319 ns and was back at -5.3 to -5.9 ps at 800 ns, recovering
+about 0.1 ps a cycle (a time constant of about 630 ns from 319 to 800 ns), so it would need about 1.1 µs to
+settle. The lock row misses there on the loop's own tail, not on where the run was stopped.
 
-The held error and the port crossings disagree in both runs. At typical the crossings sit at +1.0 ps from
+The held error and the port crossings disagree in every run. At typical the crossings sit at +1.0 ps from
 the sweep's lock delay over the last ten cycles while the held error reads -3.9 to -2.7 ps, and the crossings
-had stopped moving by about 250 ns while the held error still moved by 2.5 ps. At the crossing the crossings
-read -1.7 ps and the held error -5.7 ps. The lock plots show the crossings.
-The lock rows read the held error, so the stop does too. We have not found what moves the held voltage
-against the crossings after the loop has settled in phase.
+had stopped moving by about 250 ns while the held error still moved by 2.5 ps. Over the last ten cycles the
+crossings read -0.6 ps at slow against a held error of -3.2 to -4.2 ps, and -1.7 ps at the crossing against
+-5.7 ps. The lock plots show the crossings. The lock rows read the held error, so the stop does too. We have
+not found what moves the held voltage against the crossings after the loop has settled in phase.

@@ -33,15 +33,15 @@ nothing was decided.
 
 ngspice gives the channel current of a BSIM4 device (`@m...[id]`) as a magnitude whichever way the device
 conducts, and its source, gate and bulk currents are empty in a transient. The first version summed the two
-switches' `[id]` and read 3.3 to 6.2 fC of positive charge in every cycle at typical, nearly flat with the
+switches' `[id]` and read 5.5 to 6.2 fC of positive charge in every cycle at typical, nearly flat with the
 error. A test deck of the pump alone with a series ammeter on vctrl showed the cause: with sp 50 mV below
 sn the ammeter read -0.72 fC a cycle and the summed `[id]` +0.72 fC. The bench now saves node x and takes
 the direction from the voltage across the switches (`switch_current`). Over seven input steps from +100 mV
 to -100 mV that signed sum matched the ammeter within 1 aC a cycle.
 
-A start off frequency moves the phase a cycle at a time whatever the pump does, and at the three corners the
-error of the earlier runs fell over the ten cycles. The figure reads the sign of the pump's own charge in each
-cycle, so such a trend cannot make it 1.
+A start off frequency moves the phase a cycle at a time whatever the pump does (1.5 to 3.4 ps a cycle at the
+offsets of the earlier runs), so a falling error alone shows no correction. The figure reads the sign of the
+pump's own charge in each cycle, so such a trend cannot make it 1.
 
 ## Results
 
@@ -63,7 +63,7 @@ At typical the pump's charge falls with the error at 0.17 fC/ps and reaches zero
 charge's detector gain (0.0271 µA/ps) gives 0.169 fC/ps over a reference period, and the sweep puts the
 charge zero 1.41 ps from the held zero, so the signed reading agrees with both. At the crossing the error
 went through zero in the sixth cycle and the last two judged cycles (-6.2 and -9.9 ps) carried -1.03 and
--1.59 fC, so the pump was seen to correct on both sides of lock. The oscillator started slow in both runs,
+-1.59 fC, so the pump was seen to correct on both sides of lock. The oscillator started slow in every run,
 which on its own moves the error up. At typical and at the crossing the error fell all the same. At slow,
 with the least loop gain, the error rose from 22.6 to 25.0 ps over five cycles and came back to 22.6 ps, while
 the pump's charge stayed positive in every cycle and followed the error, so the figure reads the pump's sign
