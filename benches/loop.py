@@ -1062,7 +1062,7 @@ def main():
         figures["transistor_detector_ua_per_ps"] = loop.detector_gain(current * 1e6, mean_error, sweep["offset"] * 1e12)
         figures["power_mw"] = transistor["power_analog_mw"] + LOGIC_MW
 
-        # Evidence of the two-run replacement, on the transistor run's own waveforms
+        # Division and correction
         t = table["time"]
         f_start = edges.frequency(t, table["port"], 0.0, T_EN - FREQUENCY_WINDOW, T_EN)
         figures["transistor_start_offset_ppm"] = (f_start / F_VCO - 1) * 1e6
