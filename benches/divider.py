@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import time
 from pathlib import Path
 
@@ -13,19 +14,24 @@ STEPS_PER_CYCLE = 50
 SOURCE_OHM = 200          # oscillator port impedance, each side
 AMPLITUDE_MAIN = 0.45     # V peak on each side, middle of the port swing
 AMPLITUDE_SWEEP = 0.3     # smallest port swing
-IBIAS = 100e-6
 WORKERS = 1
+ROOT = Path(__file__).resolve().parents[1]
 
-# PORT COMMON MODE
-# Read from a short run of the oscillator with its loads at the run's own corner, code 8 in the
-# high mode at vcm, over the last nanosecond of 4 ns.
-CM_STOP = 4e-9
-CM_WINDOW = 1e-9
-
+# OSCILLATOR PORTS
+# The model bench's starts of the oscillator with its loads at the run's corner: code 8 in the
+# high mode at vcm gives the ports' common mode for the decks at and below 4.8 GHz, and code 0
+# at vcm + 0.4 V the oscillator's highest frequency and the common mode for the bisection.
 MAIN_CYCLES = 420         # three div4 periods after the settle
 MAIN_WINDOW = (60, 420)
 SWEEP_CYCLES = 130
 SWEEP_WINDOW = (40, 130)
+TRIAL_CYCLES = 85
+TRIAL_WINDOW = (15, 85)
+TRIAL_STEPS = 15
+TRIAL_TOP = 2.6           # of the oscillator's highest frequency
+TRIAL_RESOLUTION = 0.01
+# The chain divided up to 1.22 times the free-running ring at typical and 1.29 times at fast.
+RING_RATIOS = (1.17, 1.37)
 FREE_STEP = 2e-12
 FREE_STOP = 25e-9
 FREE_WINDOW = (5e-9, 25e-9)
@@ -37,16 +43,28 @@ DECK = """\
 * tobrin divider bench, {title}
 .include {header}
 .include {netlist}
-
+{bias_include}
 * SUPPLIES
-* Each block has its own source so its current can be read. The bias current
-* comes out of the div2_cml supply.
+* Each block has its own source so its current can be read. The bias cell has its
+* own supply, and the current of its ib_cml output is counted with div2_cml.
 Vdd_div2 vdd_div2 0 {vdd}
 Vdd_c2c vdd_c2c 0 {vdd}
 Vdd_div15 vdd_div15 0 {vdd}
 Vdd_div4 vdd_div4 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
-Ib vdd_div2 ibias {ibias}
+Vdd_bias vdd_bias 0 {vdd}
+
+* BIAS
+* div2_cml takes ib_cml from the bias cell, as on the top level. The other outputs
+* end in sources at their loads' levels.
+xbias vdd_bias ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd_bias 0 bias
+vl_vco ib_vco 0 1.2
+vl_pump ib_pump 0 0.6
+vl_fll ib_fll 0 0.6
+vl_buf ib_buf 0 0.6
+vl_ssa ib_ssa 0 0.6
+vl_ssb ib_ssb 0 0.6
+Vmeter_cml ib_cml ibias 0
 
 * OSCILLATOR PORTS
 Vsp sp 0 {source_p}
@@ -75,7 +93,9 @@ Cwire_cnt d120 0 20f
 * divider can sit at its metastable point in simulation.
 .ic v(d2p)={vdd} v(d2n)={ic_low}
 
-.options method=trap
+* Both gmin steppings fail against the .ic, and source stepping then finds the
+* operating point, so it is tried first (same waveforms, a second less a deck).
+.options method=trap noopiter gminsteps=0
 .control
 set num_threads=1
 set wr_vecnames
@@ -90,45 +110,11 @@ quit
 
 
 
-CM_DECK = """\
-* tobrin divider bench, oscillator port common mode
-.include {header}
-.include {netlist}
-.include {lib}/serializer_input.spice
-.include {lib}/vco_loads.spice
-
-vdd vdd 0 {vdd}
-xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
-xcoil p1 p2 p3 p4 o coil
-xcore p1 p2 p3 p4 vctrl 0 0 0 vdd vdd 0 vdd ib_vco vcm vdd 0 vco_core
-xload p1 p2 p3 p4 0 vdd ib_cml ib_buf ib_ssa ib_ssb outp outn vdd 0 vco_loads
-evctrl vsource 0 vcm 0 1
-rvctrl vsource vctrl 100
-cvctrl vctrl 0 2p
-ikick 0 p1 pwl(0 0 0.2n 0 0.25n 2m 0.35n 0)
-
-.options method=trap
-.control
-set wr_vecnames
-set wr_singlescale
-tran {step} {stop} 0 {step}
-let cm = (v(p1) + v(p3)) / 2
-linearize cm
-wrdata {data} cm
-quit
-.endc
-.end
-"""
-
-
-def port_common_mode(env):
-    """Mean of the ports p1 and p3 of the running oscillator at the run's corner (V)."""
-    path = Path(env["DIR"]) / "port_cm.sp"
-    path.write_text(CM_DECK.format(header=env["HEADER"], netlist=env["NETLIST"], vdd=env["VDD"],
-                                   lib=Path(__file__).resolve().parent / "lib", step=f"{1 / (50 * F_NOMINAL):.6g}",
-                                   stop=f"{CM_STOP:g}", data="port_cm.txt"))
-    table = ngspice.finish(path, ngspice.start(path, "divider"), "divider")
-    return divider.window_mean(table["time"], table["cm"], CM_STOP - CM_WINDOW, CM_STOP)
+def bias_include(netlist):
+    """The bias cell, unless the bench's netlist already holds it."""
+    if re.search(r"^\.subckt\s+bias\s", Path(netlist).read_text(errors="replace"), flags=re.M | re.I):
+        return ""
+    return f".include {ROOT / 'analog' / 'bias.spice'}\n"
 
 
 def deck(env, name, f_in, amplitude, stop, step, vectors, port_cm):
@@ -140,14 +126,53 @@ def deck(env, name, f_in, amplitude, stop, step, vectors, port_cm):
     else:
         source_p = source_n = f"{vcm}"
     text = DECK.format(
-        title=name, header=env["HEADER"], netlist=env["NETLIST"], vdd=vdd,
-        ibias=IBIAS, source_p=source_p, source_n=source_n, source_ohm=SOURCE_OHM,
+        title=name, header=env["HEADER"], netlist=env["NETLIST"], bias_include=bias_include(env["NETLIST"]),
+        vdd=vdd, source_p=source_p, source_n=source_n, source_ohm=SOURCE_OHM,
         ic_low=f"{vdd - 0.4:.3f}", step=f"{step:.6g}", stop=f"{stop:.6g}", data=name + ".txt",
         vectors=vectors)
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
 
+
+# DIVIDING TRIAL
+# One trial asks only whether the chain divides by 30 at f_in, at the smallest port swing. Both
+# output edges are checked, so the window can open at 15 input cycles, before the first rising
+# edge (about 47 cycles in), and two periods of each edge fit in 100 cycles.
+def trial_deck(env, name, f_in, port_cm):
+    return deck(env, name, f_in, AMPLITUDE_SWEEP, TRIAL_CYCLES / f_in, 1 / (f_in * TRIAL_STEPS), "v(d15)",
+                port_cm)
+
+
+def trial_divides(table, f_in, vdd):
+    return divider.divides_by(table["time"], table["v(d15)"], vdd / 2, 1 / f_in, 30,
+                              TRIAL_WINDOW[0] / f_in, TRIAL_WINDOW[1] / f_in, edges="both")
+
+
+def highest_dividing(env, f_top, port_cm, ring=None, bench="divider", prefix="trial"):
+    """Highest frequency that the chain divides by 30, by bisection above f_top to
+    TRIAL_RESOLUTION of f_top, first between RING_RATIOS times the free-running div2_cml ring
+    when given, and the CPU seconds of its runs."""
+    vdd = float(env["VDD"])
+    cpu = 0.0
+
+    def divides(f_in):
+        nonlocal cpu
+        path = trial_deck(env, f"{prefix}_{f_in / 1e9:.4f}", f_in, port_cm)
+        before = ngspice.children_cpu()
+        table = ngspice.finish(path, ngspice.start(path, bench), bench)
+        cpu += ngspice.children_cpu() - before
+        passed = trial_divides(table, f_in, vdd)
+        ngspice.log(bench, f"divider at {f_in / 1e9:.4f} GHz: {'divides by 30' if passed else 'fails'}")
+        return passed
+
+    guess = None
+    if ring:
+        low, high = (max(1.0, ratio * ring / f_top) for ratio in RING_RATIOS)
+        if high < TRIAL_TOP and high - low > TRIAL_RESOLUTION:
+            guess = (low, high)
+    found, _ = divider.highest_dividing(divides, f_top, TRIAL_TOP, TRIAL_RESOLUTION, guess)
+    return found, cpu
 
 
 def sweep_deck(env, f_ghz, port_cm):
@@ -162,6 +187,17 @@ def sweep_point(table, f_ghz, vdd):
                               SWEEP_WINDOW[0] / f_in, SWEEP_WINDOW[1] / f_in)
 
 
+def oscillator_points(env):
+    """Port common mode at code 8 and vcm, and the highest frequency and the common mode there."""
+    import loop as loop_bench
+    import model as model_bench
+
+    runner = loop_bench.Runner(env)
+    middle = (model_bench.VCTRL_CODE, 0.0, model_bench.SETTLED_START)
+    found = model_bench.oscillator_starts(runner, 1, points=[middle, model_bench.TOP])
+    return found["port_cm"][0], found["points"][1][2], found["port_cm"][1]
+
+
 def main():
     env = ngspice.environment("divider")
     vdd = float(env["VDD"])
@@ -170,12 +206,12 @@ def main():
     clock = time.process_time()
 
     # DECKS
-    port_cm = port_common_mode(env)
+    port_cm, f_top, top_cm = oscillator_points(env)
     ngspice.log("divider", f"port common mode {port_cm:.4f} V")
     period = 1 / F_NOMINAL
     supply_currents = " ".join(f"i({source})" for source in SUPPLIES.values())
-    jobs = [deck(env, "main", F_NOMINAL, AMPLITUDE_MAIN, MAIN_CYCLES * period,
-                 period / STEPS_PER_CYCLE, "v(inp) v(sp) v(d15) v(d120) " + supply_currents, port_cm),
+    jobs = [deck(env, "main", F_NOMINAL, AMPLITUDE_MAIN, MAIN_CYCLES * period, period / STEPS_PER_CYCLE,
+                 "v(inp) v(sp) v(d15) v(d120) i(vmeter_cml) " + supply_currents, port_cm),
             deck(env, "free_run", 0, 0, FREE_STOP, FREE_STEP, "v(d2p) v(d2n) v(d15)", port_cm)]
     jobs += [sweep_deck(env, f_ghz, port_cm) for f_ghz in SWEEP_GHZ]
     tables = ngspice.run_all(jobs, "divider", WORKERS)
@@ -204,9 +240,10 @@ def main():
                   * 120 / F_NOMINAL)
     currents = {}
     for block, source in SUPPLIES.items():
-        power_mw = power.average_power_mw(t, main_table[f"i({source})"], vdd,
-                                          start_time, stop_time)
-        currents[block] = power_mw / vdd          # mA
+        drawn = main_table[f"i({source})"]
+        if block == "div2_cml":
+            drawn = drawn - main_table["i(vmeter_cml)"]
+        currents[block] = power.average_power_mw(t, drawn, vdd, start_time, stop_time) / vdd  # mA
 
     # INPUT ADMITTANCE OF ONE PORT
     port_current = (main_table["v(sp)"] - main_table["v(inp)"]) / SOURCE_OHM
@@ -223,6 +260,10 @@ def main():
             free_run[name] = frequency(free_table["time"], signal, level, *FREE_WINDOW)
         except ValueError:
             free_run[name] = 0.0
+
+    # HIGHEST DIVIDING FREQUENCY
+    # Bisection above the oscillator's highest frequency, as in the model bench
+    highest, _ = highest_dividing(env, f_top, top_cm, free_run["div2"])
 
     children = os.times()
     cpu = time.process_time() - clock + children.children_user + children.children_system
@@ -242,6 +283,10 @@ def main():
         "cin_ff": admittance.imag / (2 * math.pi * F_NOMINAL) * 1e15,
         "gin_us": admittance.real * 1e6,
         "port_cm_v": port_cm,
+        "osc_max_ghz": f_top / 1e9,
+        "top_port_cm_v": top_cm,
+        "divider_max_ghz": highest / 1e9,
+        "divider_margin_pct": (highest / f_top - 1) * 100,
         "cpu_s": cpu,
     }
     for name, value in figures.items():

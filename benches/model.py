@@ -13,7 +13,6 @@ import divider as divider_bench  # noqa: E402  benches/divider.py
 import loop as loop_bench  # noqa: E402  benches/loop.py
 import loop_design  # noqa: E402
 from tobrin_meas import edges, fll, loop, model_fit, model_run, netlist, ngspice, waves  # noqa: E402
-from tobrin_meas.divider import divides_by  # noqa: E402
 from tobrin_meas.amplitude import swing_pp  # noqa: E402
 
 BENCH = "model"
@@ -287,11 +286,118 @@ def run_retrying(runner, name, text):
     return runner.run(name, retried)
 
 
-# HELPER DESIGN VALUES
-# The PFD windows take a 0.9 us transient of fll_pfd to measure (fll bench), which does not fit
-# the CPU budget, so the model takes the design half widths.
-FLL_NARROW = 0.4e-9
-FLL_WIDE = 1.0e-9
+# HELPER PFD WINDOWS
+# fll_pfd with its clock drivers, the helper pump on the bias cell and the logic's inputs as in the
+# fll bench, but three divider edges for each window edge instead of a sweep, each after its own
+# reference edge. The edges sit where every corner and crossing of the fll bench gives pulses of
+# 0.15 to 2 ns (the edges it found lie 0.30 to 0.51 ns and 0.72 to 1.34 ns either side of a centre
+# 0.75 to 1.25 ns after the reference). Pulses shorter than about 150 ps come out shortened by the
+# output gates, and the width follows the offset with a slope of 1.00 at typical up to 2 ns, so the
+# fit takes 0.15 to 2 ns where the fll bench takes 60 to 600 ps. A late edge may follow an edge
+# inside the window or an early one, but an early edge must not follow an edge inside the window
+# or a late one on the same side of the reference (the fll note's sweep order), so late edges
+# come first. Each window begins with an edge inside it, and the wide window has another between
+# its late and early edges, because the measurement takes half a period either side of each
+# divider edge and would count the tail of a late pulse of 1.2 ns against the next early edge.
+PFD_PERIOD = 6.25e-9
+PFD_CENTRE = 1.0e-9
+PFD_EDGES = {False: (1.0e-9, 1.9e-9, 2.1e-9, 2.3e-9, 0.25e-9, 0.05e-9, -0.15e-9),
+             True: (1.0e-9, 2.8e-9, 3.0e-9, 3.2e-9, 1.0e-9, -0.35e-9, -0.55e-9, -0.75e-9)}  # offsets from the reference
+PFD_HIGH = 1.5e-9
+PFD_FIT = (150e-12, 2e-9)
+PFD_TRAN_STEP = 50e-12
+
+PFD_DECK = """\
+* tobrin model bench, helper PFD windows
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+
+* BIAS
+xbias vdd ib_vco ib_cml ib_pump pump_bias ib_buf ib_ssa ib_ssb vdd 0 bias
+vl_vco ib_vco 0 1.2
+vl_cml ib_cml 0 0.6
+vl_pump ib_pump 0 0.6
+vl_buf ib_buf 0 0.6
+vl_ssa ib_ssa 0 0.6
+vl_ssb ib_ssb 0 0.6
+
+* REFERENCE AND DIVIDER EDGES
+vref_source ref_source 0 pulse(0 {vdd} {ref_delay:.6g} 40p 40p {high:.6g} {period:.6g})
+vdiv_source div_source 0 pwl({div_pwl})
+
+* CLOCK DRIVERS
+xrd1n ref_mid ref_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd1p ref_mid ref_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd2n ref ref_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd2p ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdd1n div_mid div_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdd1p div_mid div_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdd2n div div_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdd2p div div_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cref ref 0 20f  $ wire and the other loads of the squarer output
+cdiv div 0 10f  $ wire from the divider
+
+* CONTROLS
+vwide wide 0 pwl(0 0 {handover:.6g} 0 {handover_end:.6g} {vdd})
+ven_pump en_pump 0 pwl(0 {vdd} {handover:.6g} {vdd} {handover_end:.6g} 0)
+
+* HELPER PATH
+xpfd ref div vdd wide up dn vdd 0 fll_pfd
+xpump up dn en_pump pump_out pump_bias vdd 0 fll_pump {pump_parameters}
+vpump pump_out 0 {vcm}
+xmon_up up_seen up 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmon_upp up_seen up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmon_dn dn_seen dn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmon_dnp dn_seen dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+cup up 0 10f
+cdn dn 0 10f
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+tran {step:.6g} {stop:.6g}
+wrdata {data} v(ref) v(div) v(up) v(dn) v(wide)
+quit
+.endc
+.end
+"""
+
+# HOLD
+# loop_filter with the top level's values, both nodes pulled HOLD_OFFSET below vcm through 10 MOhm
+# in the operating point, vcm through the replica's 2 kOhm, and hold asserted at HOLD_AT.
+HOLD_OFFSET = -0.3
+HOLD_AT = 2e-9
+HOLD_STOP = 602e-9
+HOLD_FINAL = 50e-9
+
+HOLD_DECK = """\
+* tobrin model bench, hold time constant
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+vcm_source vcm_ideal 0 {vcm}
+rcm vcm_ideal vcm {vcm_ohms}
+xfilter vctrl vcm hold vdd 0 loop_filter {filter_parameters}
+vstart start 0 {start}
+rstart start vctrl 10meg
+vhold hold 0 pwl(0 0 {hold_at:.6g} 0 {hold_end:.6g} {vdd})
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+tran 0.5n {stop:.6g}
+let hold_vctrl = v(vctrl)
+let hold_vcm = v(vcm)
+wrdata {data} hold_vctrl hold_vcm
+quit
+.endc
+.end
+"""
 
 # WINDOW AND HELPER PUMP
 WINDOW_SPAN = 0.25
@@ -299,14 +405,14 @@ WINDOW_STEP = 2e-3
 VCM_SOURCE_OHMS = 2e3  # the oscillator replica's output, as in the fll bench
 PUMP_SPAN = 0.1
 
-# DIVIDER SEARCH
-# Trials at falling multiples of the oscillator's highest frequency, at the divider bench's
-# smallest port swing, down to the 5% that the row needs. The margin is the first multiple that
-# divides, so it reads low by up to the gap to the next one.
-DIVIDER_RATIOS = (1.5, 1.2, 1.05)
-DIVIDER_CYCLES = 130
-DIVIDER_WINDOW = (40, 130)
-DIVIDER_STEPS = 30  # a cycle, against the divider bench's 50, because a trial only asks whether it divides
+# DIVIDER AND DEAD OSCILLATOR
+# With the oscillator dead the ports sit at their common mode, div2_cml runs as a two-latch ring,
+# and the chain's output is read over the last FREE_WINDOW of the run. The chain's highest dividing
+# frequency comes from the divider bench's bisection, which starts near the ring's frequency.
+FREE_STOP = 3e-9
+FREE_WINDOW = 2e-9
+FREE_STEP = 5e-12
+DEAD_AMPLITUDE = 0.2  # V, differential peak below which a start counts as dead
 
 # DETECTOR
 # The detector blocks alone, as tobrin_loop wires them, from the bias cell: the squarer from the
@@ -441,10 +547,11 @@ quit
 """
 
 # OSCILLATOR FIT
-def oscillator_starts(runner, mode, top=False):
+def oscillator_starts(runner, mode, top=False, points=None):
     """Points (bank, vctrl - vcm, frequency) of one mode, each from its own start, with the
-    replica's vcm, the port amplitude (differential peak) and the ports' common mode at each."""
-    points = STARTS[mode] + ([TOP] if top else [])
+    replica's vcm, the port amplitude (differential peak) and the ports' common mode at each.
+    points replaces the mode's own starts."""
+    points = points or STARTS[mode] + ([TOP] if top else [])
     name = f"oscillator_{MODES[mode]}"
     found = dict(points=[], vcm=[], amplitudes=[], port_cm=[])
     tables = run_starts(runner, name, MODES[mode], points, {"port_cm": "(v(p1) + v(p3)) / 2"})
@@ -565,26 +672,76 @@ def loop_case(tunings, mode, bank, offset, f_ref, detector_per_rad, lf, c_varact
                 pm=loop_design.phase_margin_deg(gains, chosen))
 
 
-# DIVIDER MARGIN
-def divider_margin(runner, env, f_max):
-    """Highest multiple of f_max in DIVIDER_RATIOS that the chain divides by 30, at the run's own
-    port common mode."""
-    runs = []
+# HELPER PFD WINDOWS
+def pfd_schedule(vdd):
+    """The divider's PWL, the hand-over time and the stop time of the window run. The reference
+    rises at PFD_PERIOD and every period after, the first cycle is the start-up's own, and each
+    later cycle carries one divider edge."""
+    points, cycle, handover = ["0 0"], 1, None
+    for wide, offsets in PFD_EDGES.items():
+        if wide:
+            handover = (cycle + 1) * PFD_PERIOD - 2e-9
+        for offset in offsets:
+            rise = (cycle + 1) * PFD_PERIOD + offset
+            points += [f"{rise:.6g} 0", f"{rise + 40e-12:.6g} {vdd:g}", f"{rise + PFD_HIGH:.6g} {vdd:g}",
+                       f"{rise + PFD_HIGH + 40e-12:.6g} 0"]
+            cycle += 1
+    return " ".join(points), handover, (cycle + 0.6) * PFD_PERIOD
 
-    def divides(f_in):
-        runs.append(f_in)
-        path = divider_bench.deck(env, f"divider_{len(runs)}", f_in, divider_bench.AMPLITUDE_SWEEP,
-                                  DIVIDER_CYCLES / f_in, 1 / (f_in * DIVIDER_STEPS), "v(d15)",
-                                  port_cm=runner.port_cm)
-        before = ngspice.children_cpu()
-        table = ngspice.finish(path, ngspice.start(path, BENCH), BENCH)
-        runner.cpu += ngspice.children_cpu() - before
-        passed = divides_by(table["time"], table["v(d15)"], runner.vdd / 2, 1 / f_in, DIVIDE,
-                            DIVIDER_WINDOW[0] / f_in, DIVIDER_WINDOW[1] / f_in)
-        ngspice.log(BENCH, f"divider at {f_in / 1e9:.4f} GHz: {'divides by 30' if passed else 'fails'}")
-        return passed
 
-    return model_fit.first_dividing(divides, f_max, DIVIDER_RATIOS)
+def helper_windows(runner, vcm):
+    """Narrow and wide half widths of the helper PFD's window (s) and its centre after the reference."""
+    div_pwl, handover, stop = pfd_schedule(runner.vdd)
+    text = PFD_DECK.format(**{**runner.common(), "step": PFD_TRAN_STEP}, div_pwl=div_pwl, ref_delay=PFD_PERIOD,
+                           high=PFD_PERIOD / 2 - 40e-12, period=PFD_PERIOD, handover=handover,
+                           handover_end=handover + 0.1e-9, stop=stop, vcm=f"{vcm:.5f}",
+                           pump_parameters=instance_parameters(ROOT / "analog" / "tobrin.spice", "xfll"))
+    table = runner.run("pfd", text)
+    t, level = table["time"], runner.vdd / 2
+    first = 2 * PFD_PERIOD + PFD_CENTRE - PFD_PERIOD / 2
+    offsets, up_times, dn_times = fll.pfd_sweep(t, table["v(ref)"], table["v(div)"], table["v(up)"], table["v(dn)"],
+                                                level, PFD_PERIOD, start=first, centre=PFD_CENTRE)
+    div_edges = edges.crossings(t, table["v(div)"], level, "rise", first)
+    wide = np.interp(div_edges, t, table["v(wide)"]) > level
+    return fll.window_half_widths(offsets, up_times, dn_times, wide, *PFD_FIT)
+
+
+# HOLD
+def hold_time_constant(runner, vcm):
+    """Time constant (s) with which the hold brings vctrl to its final level near vcm."""
+    text = HOLD_DECK.format(**runner.common(), vcm=f"{vcm:.5f}", vcm_ohms=f"{VCM_SOURCE_OHMS:g}",
+                            filter_parameters=instance_parameters(ROOT / "analog" / "tobrin.spice", "xfilter"),
+                            start=f"{vcm + HOLD_OFFSET:.5f}", hold_at=HOLD_AT, hold_end=HOLD_AT + 0.1e-9,
+                            stop=HOLD_STOP)
+    table = runner.run("hold", text)
+    t, vctrl = table["time"], table["hold_vctrl"]
+    final = float(np.mean(vctrl[t > t[-1] - HOLD_FINAL]))
+    return fll.hold_time_constant(t, vctrl, final, HOLD_AT), final - vcm
+
+
+# DIVIDER AND DEAD OSCILLATOR
+def divider_limit(runner, env, f_max, ring):
+    """The chain's highest dividing frequency, at the ports' common mode at the top of the high mode."""
+    found, cpu = divider_bench.highest_dividing(env, f_max, runner.port_cm, ring, bench=BENCH, prefix="divider")
+    runner.cpu += cpu
+    return found
+
+
+def free_running_output(runner, env):
+    """Frequency of the chain's output (Hz) with the ports held at their common mode, and of the
+    div2_cml ring. An output that shows no edge while cml2cmos shows none either reads 0."""
+    path = divider_bench.deck(env, "free_run", 0, 0, FREE_STOP, FREE_STEP, "v(d2p) v(d2n) v(c2c) v(d15)",
+                              runner.port_cm)
+    before = ngspice.children_cpu()
+    table = ngspice.finish(path, ngspice.start(path, BENCH), BENCH)
+    runner.cpu += ngspice.children_cpu() - before
+    t, level = table["time"], runner.vdd / 2
+    start = FREE_STOP - FREE_WINDOW
+    ring = edges.frequency(t, table["v(d2p)"] - table["v(d2n)"], 0.0, start, FREE_STOP)
+    if edges.crossings(t, table["v(c2c)"], level, "rise", start, FREE_STOP).size == 0:
+        return 0.0, ring
+    # A cml2cmos that follows the ring drives div15_tspc, whose output must then be read.
+    return edges.frequency(t, table["v(d15)"], level, start, FREE_STOP), ring
 
 
 # DETECTOR
@@ -635,22 +792,26 @@ def log_cpu(runner, stage):
 
 
 # LOCK AND RELOCK
-def model_parameters(tunings, vcm, detector_per_rad, lf, c_varactor, window, fll_i):
-    params = {}
+def model_parameters(tunings, vcm, detector_per_rad, lf, c_varactor, window, fll_i, corner):
+    """The model's parameters from the fits and the corner's measured figures in corner (vdd,
+    fll_narrow, fll_wide, hold_tau, div_free, osc_dead)."""
+    params = dict(corner)
     for mode, name in MODES.items():
         tuning = tunings[mode]
         params.update({f"osc_a_{name}": tuning.a, f"osc_b_{name}": tuning.b,
                        f"osc_d_{name}": tuning.d, f"osc_e_{name}": tuning.e})
     params.update(vcm=vcm, det_gain=detector_per_rad * 2 * math.pi * DIVIDE * RATES[1],
                   filter_r=lf["r"], filter_c1=lf["c1"], filter_c2=lf["c2"] + c_varactor,
-                  fll_i=fll_i, fll_narrow=FLL_NARROW, fll_wide=FLL_WIDE, win_low=window[0], win_high=window[1])
+                  fll_i=fll_i, win_low=window[0], win_high=window[1])
     return params
 
 
 def lock_figures(runner, params):
     """lock_us and relock_us from the lock testbench (tobrin_ctrl around tobrin_model)."""
-    # hold_tau, div_free and osc_dead keep the model's typical defaults, because no run here measures them.
-    values = model_run.run("lock", {**model_run.TYPICAL, **params}, runner.dir / "lock")
+    missing = [name for name in model_run.TYPICAL if name not in params]
+    if missing:
+        raise ValueError(f"no corner figure for the model's {', '.join(missing)}")
+    values = model_run.run("lock", params, runner.dir / "lock")
     return {name: values[name] for name in ("lock_us", "relock_us")}
 
 
@@ -670,6 +831,11 @@ def main():
     win_low, win_high = window
     fll_i = helper_current(runner, vcm)
     log_cpu(runner, "window and pump")
+
+    # HELPER PFD AND HOLD
+    fll_narrow, fll_wide, pfd_centre = helper_windows(runner, vcm)
+    hold_tau, hold_offset = hold_time_constant(runner, vcm)
+    log_cpu(runner, "helper windows and hold")
 
     # DETECTOR
     # The detector blocks at the 4.8 GHz code that lands nearest vcm
@@ -719,17 +885,20 @@ def main():
     ngspice.log(BENCH, f"worst bandwidth in {worst}, least phase margin in {least}")
     log_cpu(runner, "loop cases")
 
-    # DIVIDER MARGIN
+    # DIVIDER
     runner.port_cm = fit_figures["port_cm_v"]
-    ratio, _ = divider_margin(runner, env, f_max)
-    log_cpu(runner, "divider search")
+    div_free, ring = free_running_output(runner, env)
+    highest = divider_limit(runner, env, f_max, ring)
+    log_cpu(runner, "divider")
     figures["f_max_ghz"] = f_max / 1e9
-    figures["divider_max_ghz"] = ratio * f_max / 1e9
-    figures["divider_margin_pct"] = (ratio - 1) * 100
+    figures["divider_max_ghz"] = highest / 1e9
+    figures["divider_margin_pct"] = (highest / f_max - 1) * 100
 
     # LOCK AND RELOCK
     c_sweep = loads[(sweep_code, round(landing[sweep_code], 4))]
-    params = model_parameters(tunings, vcm, detector_per_rad, lf, c_sweep, window, fll_i)
+    corner = dict(vdd=runner.vdd, fll_narrow=fll_narrow, fll_wide=fll_wide, hold_tau=hold_tau, div_free=div_free,
+                  osc_dead=int(port_amplitude < DEAD_AMPLITUDE))
+    params = model_parameters(tunings, vcm, detector_per_rad, lf, c_sweep, window, fll_i, corner)
     before = ngspice.children_cpu()
     figures.update(lock_figures(runner, params))
     runner.cpu += ngspice.children_cpu() - before
@@ -750,8 +919,14 @@ def main():
         "win_low_mv": win_low * 1e3,
         "win_high_mv": win_high * 1e3,
         "fll_i_ua": fll_i * 1e6,
-        "fll_narrow_design_ns": FLL_NARROW * 1e9,
-        "fll_wide_design_ns": FLL_WIDE * 1e9,
+        "fll_narrow_ns": fll_narrow * 1e9,
+        "fll_wide_ns": fll_wide * 1e9,
+        "pfd_centre_ns": pfd_centre * 1e9,
+        "hold_tau_ns": hold_tau * 1e9,
+        "hold_offset_mv": hold_offset * 1e3,
+        "div_free_mhz": div_free / 1e6,
+        "div2_ring_ghz": ring / 1e9,
+        "supply_v": runner.vdd,
         "cpu_s": ngspice.children_cpu(),
     })
     for name, value in figures.items():

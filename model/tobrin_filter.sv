@@ -11,13 +11,12 @@ module tobrin_filter #(
   output real  vzero                 // node between R and C1
 );
 
-  localparam real VDD = 1.8;
-
   real filter_r = 16.3e3;
   real filter_c1 = 24.0e-12;
   real filter_c2 = 1.62e-12;         // 1.27 pF plus 0.35 pF of varactor
   real hold_tau = 110e-9;
   real vcm = 0.75;
+  real vdd = 1.8;                    // the corner's supply, where vctrl clamps
 
   real last_ps = 0.0;
   real i_used = 0.0;
@@ -29,8 +28,11 @@ module tobrin_filter #(
     void'($value$plusargs("filter_c2=%f", filter_c2));
     void'($value$plusargs("hold_tau=%f", hold_tau));
     void'($value$plusargs("vcm=%f", vcm));
+    void'($value$plusargs("vdd=%f", vdd));
     if (!(filter_r > 0.0 && filter_c1 > 0.0 && filter_c2 > 0.0 && hold_tau > 0.0))
       $error("filter values must be positive");
+    if (!(vdd > vcm && vcm > 0.0))
+      $error("supply %g V does not hold vcm %g V", vdd, vcm);
     vctrl = vcm;
     vzero = vcm;
   end
@@ -74,7 +76,7 @@ module tobrin_filter #(
   endtask
 
   function real clamp(input real v);
-    return v > VDD ? VDD : v < 0.0 ? 0.0 : v;
+    return v > vdd ? vdd : v < 0.0 ? 0.0 : v;
   endfunction
 
   always @(i_ss or i_fll or hold)

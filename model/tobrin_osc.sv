@@ -21,8 +21,6 @@ module tobrin_osc #(
   output logic       recovering      // tails on, tail gate not yet at its level
 );
 
-  localparam real VDD = 1.8;
-
   // TUNING LAW DEFAULTS
   // 1/f^2 = a + b*bank + d*x + e*x^2 with x = vctrl - vcm. The high mode passes through four
   // typical figures: 4.8 GHz with Kvco = 116 MHz/V at bank 13 and vcm + 35 mV (loop bench),
@@ -40,6 +38,7 @@ module tobrin_osc #(
   real osc_d_high = -2.26918e-21;
   real osc_e_high = 2.44826e-21;
   real vcm = 0.75;
+  real vdd = 1.8;
   integer osc_dead = 0;
   integer tail_bypass = 1;
 
@@ -63,6 +62,7 @@ module tobrin_osc #(
     void'($value$plusargs("osc_d_high=%f", osc_d_high));
     void'($value$plusargs("osc_e_high=%f", osc_e_high));
     void'($value$plusargs("vcm=%f", vcm));
+    void'($value$plusargs("vdd=%f", vdd));
     void'($value$plusargs("osc_dead=%d", osc_dead));
     void'($value$plusargs("tail_bypass=%d", tail_bypass));
     phase = 0.0;
@@ -141,7 +141,7 @@ module tobrin_osc #(
   always @(vctrl) begin
     if (vctrl != vctrl)
       $error("vctrl is NaN");
-    else if (vctrl < 0.0 || vctrl > VDD)
+    else if (vctrl < 0.0 || vctrl > vdd)
       $error("vctrl %g V outside the rails", vctrl);
     advance(1'b1);
   end

@@ -65,6 +65,90 @@ def test_division_check_rejects_bad_input():
         divider.divides_by(t, garbled, 0.9, T_IN, 30)
 
 
+def test_both_edges_pass_in_a_shorter_window():
+    t = np.linspace(0, 100 * T_IN, 100001)
+    v = square(t + 13 * T_IN, 30 * T_IN)
+    assert divider.divides_by(t, v, 0.9, T_IN, 30, start=20 * T_IN, edges="both")
+    assert not divider.divides_by(t, v, 0.9, T_IN, 30, start=20 * T_IN)
+
+
+def test_both_edges_catch_a_wrong_fall():
+    t = np.linspace(0, 100 * T_IN, 100001)
+    v = square(t, 30 * T_IN)
+    v[(t >= 72 * T_IN) & (t < 80 * T_IN)] = 1.8
+    assert divider.divides_by(t, v, 0.9, T_IN, 30)
+    assert divider.divides_by(t, v, 0.9, T_IN, 30, edges="both", stop=65 * T_IN)
+    assert not divider.divides_by(t, v, 0.9, T_IN, 30, edges="both")
+
+
+def test_both_edges_need_two_of_each():
+    t = np.linspace(0, 100 * T_IN, 100001)
+    assert not divider.divides_by(t, square(t, 30 * T_IN), 0.9, T_IN, 30, stop=40 * T_IN, edges="both")
+    with pytest.raises(ValueError):
+        divider.divides_by(t, square(t, 30 * T_IN), 0.9, T_IN, 30, edges="fall")
+
+
+# HIGHEST DIVIDING FREQUENCY
+
+@pytest.mark.parametrize("threshold", [1.0437, 1.37, 1.9123])
+def test_bisection_finds_the_threshold(threshold):
+    reference = 5e9
+    found, trials = divider.highest_dividing(lambda f: f <= threshold * reference, reference, 2.0, 0.01)
+    assert threshold * reference - 0.01 * reference <= found <= threshold * reference
+    assert len(trials) == 7
+
+
+def test_bisection_ends_on_either_side_of_the_first_trial():
+    reference = 5e9
+    below, trials_below = divider.highest_dividing(lambda f: f <= 1.2 * reference, reference, 2.0, 0.01)
+    above, trials_above = divider.highest_dividing(lambda f: f <= 1.8 * reference, reference, 2.0, 0.01)
+    assert not trials_below[0][1] and trials_above[0][1]
+    assert below == pytest.approx(1.2 * reference, abs=0.01 * reference)
+    assert above == pytest.approx(1.8 * reference, abs=0.01 * reference)
+    assert above > below
+
+
+def test_bisection_of_a_chain_that_never_divides():
+    found, trials = divider.highest_dividing(lambda f: False, 5e9, 2.0, 0.01)
+    assert found == 0.0
+    assert trials[-1] == (5e9, False)
+
+
+def test_bisection_of_a_chain_that_always_divides():
+    with pytest.raises(ValueError):
+        divider.highest_dividing(lambda f: True, 5e9, 2.0, 0.01)
+
+
+def test_bisection_just_above_the_reference():
+    found, trials = divider.highest_dividing(lambda f: f <= 5.02e9, 5e9, 2.0, 0.01)
+    assert found == 5e9
+    assert trials[-1] == (5e9, True)
+
+
+@pytest.mark.parametrize("threshold", [1.05, 1.6, 1.75, 2.4])
+def test_bisection_from_a_guess_on_either_side(threshold):
+    reference = 5e9
+    found, trials = divider.highest_dividing(lambda f: f <= threshold * reference, reference, 2.6, 0.01,
+                                             guess=(1.55, 1.8))
+    assert threshold * reference - 0.01 * reference <= found <= threshold * reference
+    if 1.55 < threshold < 1.8:
+        assert len(trials) == 5
+
+
+def test_bisection_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        divider.highest_dividing(lambda f: "yes", 5e9, 2.0, 0.01)
+    with pytest.raises(ValueError):
+        divider.highest_dividing(lambda f: None, 5e9, 2.0, 0.01)
+    for reference, top, resolution in ((0.0, 2.0, 0.01), (5e9, 1.0, 0.01), (5e9, 2.0, 0.0),
+                                       (float("nan"), 2.0, 0.01), (5e9, 2.0, 1.5)):
+        with pytest.raises(ValueError):
+            divider.highest_dividing(lambda f: True, reference, top, resolution)
+    for guess in ((0.9, 1.5), (1.5, 2.1), (1.6, 1.5)):
+        with pytest.raises(ValueError):
+            divider.highest_dividing(lambda f: True, 5e9, 2.0, 0.01, guess=guess)
+
+
 # SWEEP RESULT
 
 def test_passing_band_around_nominal():

@@ -71,6 +71,49 @@ def test_swapped_outputs_are_refused():
         fll.pfd_window(measured, up_times, dn_times)
 
 
+def window_sweep(half, centre, step=150e-12, count=9):
+    """Offsets of a sweep outward from centre on both sides, and the pulses of an ideal PFD
+    whose window is half either side of centre."""
+    offsets = np.concatenate((centre + step * np.arange(count), centre - step * np.arange(count)))
+    up = np.clip(offsets - (centre + half), 0, None)
+    dn = np.clip((centre - half) - offsets, 0, None)
+    return offsets, up, dn
+
+
+def test_window_half_widths_of_both_windows():
+    narrow = window_sweep(0.38e-9, 0.93e-9)
+    wide = window_sweep(0.98e-9, 0.93e-9, step=180e-12, count=13)
+    rows = [np.concatenate(pair) for pair in zip(narrow, wide)]
+    flags = np.concatenate((np.zeros(narrow[0].size, bool), np.ones(wide[0].size, bool)))
+    narrow_half, wide_half, centre = fll.window_half_widths(*rows, flags)
+    assert narrow_half == pytest.approx(0.38e-9, abs=2e-12)
+    assert wide_half == pytest.approx(0.98e-9, abs=2e-12)
+    assert centre == pytest.approx(0.93e-9, abs=2e-12)
+
+
+def test_window_half_widths_take_the_nearer_side():
+    narrow = window_sweep(0.38e-9, 0.93e-9)
+    early_wide = window_sweep(0.98e-9, 0.90e-9, step=180e-12, count=13)
+    late_wide = window_sweep(0.98e-9, 0.96e-9, step=180e-12, count=13)
+    flags = np.concatenate((np.zeros(narrow[0].size, bool), np.ones(early_wide[0].size, bool)))
+    for wide in (early_wide, late_wide):
+        rows = [np.concatenate(pair) for pair in zip(narrow, wide)]
+        assert fll.window_half_widths(*rows, flags)[1] == pytest.approx(0.95e-9, abs=2e-12)
+
+
+def test_window_half_widths_refuse_swapped_or_short_input():
+    narrow = window_sweep(0.38e-9, 0.93e-9)
+    wide = window_sweep(0.98e-9, 0.93e-9, step=180e-12, count=13)
+    offsets, up, dn = [np.concatenate(pair) for pair in zip(narrow, wide)]
+    flags = np.concatenate((np.zeros(narrow[0].size, bool), np.ones(wide[0].size, bool)))
+    with pytest.raises(ValueError):
+        fll.window_half_widths(offsets, up, dn, ~flags)
+    with pytest.raises(ValueError):
+        fll.window_half_widths(offsets, dn, up, flags)
+    with pytest.raises(ValueError):
+        fll.window_half_widths(offsets[:-1], up, dn, flags)
+
+
 def test_window_edge_needs_pulses():
     with pytest.raises(ValueError):
         fll.window_edge([0, 1e-10, 2e-10], [0, 0, 0])
@@ -165,3 +208,22 @@ def test_settle_time_fails_when_never_settled():
     v = 0.6 + 0.1 * np.sin(2 * np.pi * 10e6 * t)
     with pytest.raises(ValueError):
         fll.settle_time(t, v, 0.6, 5e-3, 0)
+
+
+def test_hold_time_constant_of_an_exponential_from_either_side():
+    t = np.linspace(0, 1e-6, 20001)
+    for start_level, final in ((0.45, 0.72), (1.0, 0.72)):
+        v = np.where(t < 20e-9, start_level, final + (start_level - final) * np.exp(-(t - 20e-9) / 110e-9))
+        assert fll.hold_time_constant(t, v, final, 20e-9) == pytest.approx(110e-9, rel=0.01)
+
+
+def test_hold_time_constant_fails_without_settling_or_on_garbled_input():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        fll.hold_time_constant(t, 0.45 + 0.1 * t / 1e-6, 0.72, 0)
+    with pytest.raises(ValueError):
+        fll.hold_time_constant(t, np.full_like(t, 0.72), 0.72, 0)
+    v = 0.72 - 0.27 * np.exp(-t / 100e-9)
+    v[500] = np.nan
+    with pytest.raises(ValueError):
+        fll.hold_time_constant(t, v, 0.72, 0)

@@ -94,6 +94,13 @@ def test_out_of_reach_band_never_locks(tmp_path):
     assert values["count_locked"] < 256 and values["pulses_locked"] > 100
 
 
+def test_vctrl_rails_at_the_given_supply(tmp_path):
+    nominal = run("sequence", TYPICAL, tmp_path / "nominal", {"stop_us": 32, "bank": 15})
+    low = run("sequence", dict(TYPICAL, vdd=1.71), tmp_path / "low", {"stop_us": 32, "bank": 15})
+    assert nominal["vctrl_end_v"] == pytest.approx(1.8, abs=0.01)
+    assert low["vctrl_end_v"] == pytest.approx(1.71, abs=0.01)
+
+
 def test_dead_oscillator_counts_the_free_running_divider(tmp_path):
     free = run("sequence", dict(TYPICAL, osc_dead=1, div_free=100e6), tmp_path / "free",
                {"stop_us": 32})

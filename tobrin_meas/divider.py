@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from .edges import crossings
@@ -6,24 +8,87 @@ from .waves import segment, trace
 
 # DIVISION CHECK
 
-def divides_by(t, v, level, period_in, count, start=None, stop=None, tolerance=0.01):
+def divides_by(t, v, level, period_in, count, start=None, stop=None, tolerance=0.01, edges="rise"):
     """True when every output period in the window is count input periods.
 
-    Periods are taken between rising crossings of level. Each one must lie
-    within tolerance (a share of count·period_in) of the expected length. A
-    window with fewer than three rising crossings is a divider that stopped,
-    and returns False.
+    Periods are taken between rising crossings of level, or with edges="both"
+    between rising crossings and between falling crossings apart. Each one must
+    lie within tolerance (a share of count·period_in) of the expected length.
+    A window with fewer than three rising crossings, or with both edges fewer
+    than two of each, is a divider that stopped, and returns False.
     """
     period_in = float(period_in)
     if not period_in > 0:
         raise ValueError(f"input period must be positive, got {period_in:g}")
     if int(count) != count or count < 1:
         raise ValueError(f"count must be a positive whole number, got {count}")
-    rising = crossings(t, v, level, "rise", start, stop)
-    if rising.size < 3:
-        return False
+    if edges not in ("rise", "both"):
+        raise ValueError(f"edges must be rise or both, got {edges!r}")
     expected = count * period_in
-    return bool(np.all(np.abs(np.diff(rising) - expected) <= tolerance * expected))
+    rising = crossings(t, v, level, "rise", start, stop)
+    if edges == "rise":
+        if rising.size < 3:
+            return False
+        periods = np.diff(rising)
+    else:
+        falling = crossings(t, v, level, "fall", start, stop)
+        if rising.size < 2 or falling.size < 2:
+            return False
+        periods = np.concatenate((np.diff(rising), np.diff(falling)))
+    return bool(np.all(np.abs(periods - expected) <= tolerance * expected))
+
+
+# HIGHEST DIVIDING FREQUENCY
+
+def highest_dividing(divides, reference, top, resolution, guess=None):
+    """Highest input frequency at which divides(f) holds, by bisection between reference and
+    top·reference, to resolution·reference.
+
+    divides must return True or False. The bisection assumes that the chain divides below its
+    threshold and fails above it. guess, a pair of multiples of reference inside that range,
+    is bisected first, and the search goes on below or above it when every trial there failed
+    or passed. Where no trial passed, the reference itself is tried, and a chain that fails there
+    returns 0.0. Where no trial failed, top·reference is tried, and a chain that divides there
+    too raises ValueError, because no threshold lies in the range. Returns (frequency, trials),
+    trials being (f, passed) in the order run.
+    """
+    values = [float(value) for value in (reference, top, resolution)]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("reference, top and resolution must be finite")
+    reference, top, resolution = values
+    if not reference > 0 or not top > 1 or not 0 < resolution < top - 1:
+        raise ValueError("a positive reference, a top above 1 and a resolution inside the range are needed")
+    low, high = (1.0, top) if guess is None else (float(guess[0]), float(guess[1]))
+    if not 1 <= low < high <= top:
+        raise ValueError(f"guess {guess} does not lie inside 1 to {top:g}")
+    trials = []
+
+    def trial(ratio):
+        passed = divides(ratio * reference)
+        if not isinstance(passed, (bool, np.bool_)):
+            raise ValueError(f"divides({ratio * reference:.6g}) returned {passed!r}, not True or False")
+        trials.append((ratio * reference, bool(passed)))
+        return bool(passed)
+
+    low_known = high_known = False
+    while True:
+        while high - low > resolution * (1 + 1e-9):
+            middle = (low + high) / 2
+            if trial(middle):
+                low, low_known = middle, True
+            else:
+                high, high_known = middle, True
+        if not low_known and low > 1:
+            low = 1.0
+        elif not high_known and high < top:
+            high = top
+        else:
+            break
+    if not low_known and not trial(1.0):
+        return 0.0, trials
+    if not high_known and trial(top):
+        raise ValueError(f"the chain divides at every trial up to {top * reference:.6g} Hz")
+    return low * reference, trials
 
 
 # SWEEP RESULT

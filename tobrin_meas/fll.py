@@ -70,11 +70,12 @@ def window_edge(offsets, widths, low=60e-12, high=600e-12):
     return -intercept / slope
 
 
-def pfd_window(offsets, up_times, dn_times):
-    """Edges of the dead zone: (DN edge, UP edge), where DN and UP pulses start."""
+def pfd_window(offsets, up_times, dn_times, low=60e-12, high=600e-12):
+    """Edges of the dead zone: (DN edge, UP edge), where DN and UP pulses start, from the pulses
+    whose width lies in [low, high]."""
     offsets = np.asarray(offsets, dtype=float)
-    up_edge = window_edge(offsets, up_times)
-    dn_edge = window_edge(offsets, dn_times)
+    up_edge = window_edge(offsets, up_times, low, high)
+    dn_edge = window_edge(offsets, dn_times, low, high)
     if not up_edge > dn_edge:
         raise ValueError("UP starts before DN ends: no dead zone or swapped outputs")
     return dn_edge, up_edge
@@ -83,6 +84,26 @@ def pfd_window(offsets, up_times, dn_times):
 def window_sides(dn_edge, up_edge, centre):
     """Distances from centre to the DN edge and to the UP edge (s)."""
     return centre - dn_edge, up_edge - centre
+
+
+def window_half_widths(offsets, up_times, dn_times, wide, low=60e-12, high=600e-12):
+    """Half widths of the narrow and the wide window (s), each its nearer side from the narrow
+    window's centre, and that centre. wide marks the rows swept with the wide window, and the
+    edges are fitted to the pulses whose width lies in [low, high]."""
+    offsets = np.asarray(offsets, dtype=float)
+    up_times = np.asarray(up_times, dtype=float)
+    dn_times = np.asarray(dn_times, dtype=float)
+    wide = np.asarray(wide, dtype=bool)
+    if not offsets.shape == up_times.shape == dn_times.shape == wide.shape:
+        raise ValueError("offsets, pulse times and window flags differ in length")
+    narrow_edges = pfd_window(offsets[~wide], up_times[~wide], dn_times[~wide], low, high)
+    wide_edges = pfd_window(offsets[wide], up_times[wide], dn_times[wide], low, high)
+    centre = (narrow_edges[0] + narrow_edges[1]) / 2
+    narrow_half = min(window_sides(*narrow_edges, centre))
+    wide_half = min(window_sides(*wide_edges, centre))
+    if not 0 < narrow_half < wide_half:
+        raise ValueError(f"windows of {narrow_half * 1e9:.3f} and {wide_half * 1e9:.3f} ns are not nested")
+    return narrow_half, wide_half, centre
 
 
 # PUMP
@@ -160,3 +181,26 @@ def settle_time(t, v, target, tolerance, start, dwell=50e-9):
     if t[-1] - t[min(last + 1, t.size - 1)] < dwell:
         raise ValueError("never settles inside the tolerance")
     return float(t[last + 1] - start)
+
+
+def hold_time_constant(t, v, final, start, high=0.5, low=0.05):
+    """Time constant (s) of v's approach to final after start, from a straight-line fit of
+    log|v - final| while it falls from high to low of its distance at start."""
+    t, v = trace(t, v)
+    after = t >= start
+    if np.count_nonzero(after) < 2:
+        raise ValueError("no samples after start")
+    times, distance = t[after], np.abs(v[after] - float(final))
+    initial = distance[0]
+    if not initial > 0:
+        raise ValueError("v starts at its final value")
+    below = np.flatnonzero(distance < low * initial)
+    if below.size == 0:
+        raise ValueError(f"v never comes within {low:g} of its start distance")
+    inside = (distance <= high * initial) & (distance >= low * initial) & (times < times[below[0]])
+    if np.count_nonzero(inside) < 5:
+        raise ValueError("too few samples between the fit levels")
+    slope, _ = np.polyfit(times[inside], np.log(distance[inside]), 1)
+    if not slope < 0:
+        raise ValueError("v does not approach its final value")
+    return float(-1 / slope)

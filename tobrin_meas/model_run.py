@@ -20,6 +20,7 @@ TYPICAL = {
     "osc_d_high": -2.26918e-21,
     "osc_e_high": 2.44826e-21,
     "vcm": 0.75,
+    "vdd": 1.8,
     "det_gain": 3.42e4,
     "filter_r": 16.3e3,
     "filter_c1": 24.0e-12,
