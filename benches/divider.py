@@ -30,8 +30,8 @@ TRIAL_WINDOW = (15, 85)
 TRIAL_STEPS = 15
 TRIAL_TOP = 2.6           # of the oscillator's highest frequency
 TRIAL_RESOLUTION = 0.01
-# The chain divided up to 1.22 times the free-running ring at typical and 1.29 times at fast.
-RING_RATIOS = (1.17, 1.37)
+# The chain divided up to 1.16, 1.22 and 1.29 times the free-running ring at slow, typical and fast.
+RING_RATIOS = (1.12, 1.33)
 FREE_STEP = 2e-12
 FREE_STOP = 25e-9
 FREE_WINDOW = (5e-9, 25e-9)

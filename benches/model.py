@@ -409,8 +409,8 @@ PUMP_SPAN = 0.1
 # With the oscillator dead the ports sit at their common mode, div2_cml runs as a two-latch ring,
 # and the chain's output is read over the last FREE_WINDOW of the run. The chain's highest dividing
 # frequency comes from the divider bench's bisection, which starts near the ring's frequency.
-FREE_STOP = 3e-9
-FREE_WINDOW = 2e-9
+FREE_STOP = 2e-9
+FREE_WINDOW = 1.2e-9
 FREE_STEP = 5e-12
 DEAD_AMPLITUDE = 0.2  # V, differential peak below which a start counts as dead
 
@@ -675,9 +675,8 @@ def loop_case(tunings, mode, bank, offset, f_ref, detector_per_rad, lf, c_varact
 # HELPER PFD WINDOWS
 def pfd_schedule(vdd):
     """The divider's PWL, the hand-over time and the stop time of the window run. The reference
-    rises at PFD_PERIOD and every period after, the first cycle is the start-up's own, and each
-    later cycle carries one divider edge."""
-    points, cycle, handover = ["0 0"], 1, None
+    rises at PFD_PERIOD and every period after, and each cycle carries one divider edge."""
+    points, cycle, handover = ["0 0"], 0, None
     for wide, offsets in PFD_EDGES.items():
         if wide:
             handover = (cycle + 1) * PFD_PERIOD - 2e-9
@@ -698,7 +697,8 @@ def helper_windows(runner, vcm):
                            pump_parameters=instance_parameters(ROOT / "analog" / "tobrin.spice", "xfll"))
     table = runner.run("pfd", text)
     t, level = table["time"], runner.vdd / 2
-    first = 2 * PFD_PERIOD + PFD_CENTRE - PFD_PERIOD / 2
+    # The first pair leaves the start-up state and is not read.
+    first = PFD_PERIOD + PFD_CENTRE + PFD_PERIOD / 2
     offsets, up_times, dn_times = fll.pfd_sweep(t, table["v(ref)"], table["v(div)"], table["v(up)"], table["v(dn)"],
                                                 level, PFD_PERIOD, start=first, centre=PFD_CENTRE)
     div_edges = edges.crossings(t, table["v(div)"], level, "rise", first)
@@ -812,7 +812,7 @@ def lock_figures(runner, params):
     if missing:
         raise ValueError(f"no corner figure for the model's {', '.join(missing)}")
     values = model_run.run("lock", params, runner.dir / "lock")
-    return {name: values[name] for name in ("lock_us", "relock_us")}
+    return {name: values[name] for name in ("lock_us", "relock_us", "lock_mode", "lock_bank")}
 
 
 def main():

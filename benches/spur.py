@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobrin_meas import amplitude, fll, loop, ngspice, spur, waves
+from tobrin_meas import amplitude, fll, loop, model_fit, model_run, ngspice, spur, waves
 from tobrin_meas.edges import crossings, frequency
 from tobrin_meas.waves import segment
 
@@ -47,25 +47,25 @@ LOCK_WINDOW = (3, 4)
 PORT_AMPLITUDE = 1.47
 PORT_CM = 0.75
 
-# OSCILLATOR RUNS
+# OSCILLATOR RUN
 # The core runs in low mode at code 8, with vco_loads, both samplers and the pump on the
 # loop_filter cell, all clocked from ref_squarer. en is high from the operating point, because the
 # tail filter takes 300 to 440 ns to bring the tails up after a rising edge, so the kick at 1 ns
 # starts a core with its full current. The kick run holds vctrl at vcm for 1 ns after the kick,
 # and its window of two reference periods starts 4 ns after the kick.
-# Kvco is not read after a vctrl step, because the varactor gates then return to their bias through
-# 13 kOhm, and at typical Kvco still read 2% low 21 ns after a 0.2 V step. A second start from an
-# operating point with vctrl 0.2 V below vcm, held there by a transmission gate, has its gates
-# settled from the outset, and both runs are read over the same window so their start-up drifts
-# cancel.
 OSC_CODE = 8
 KICK_AT = 1e-9
 HOLD_END = 2e-9
 KICK_START = 5e-9
 KICK_PERIODS = 2
-KVCO_STEP = -0.2
-KVCO_READ = 5e-9
-KVCO_MEASURE = 1.5e-9
+CARRIER_MEASURE = 1.5e-9
+
+# KVCO AT THE LOCK CODE
+# The spur is read with Kvco where the loop locks at 4.8 GHz: the model bench's oscillator fit at
+# the corner gives the tuning law, tobrin_ctrl around the fitted model gives the band that the
+# search and the window steps settle in, and Kvco is the law's slope at that band's landing vctrl.
+# vctrl_window is not among this bench's cells, so the model takes its typical window thresholds,
+# which lie within 9 mV of the model bench's readings at the three corners.
 # The operating point starts on gmin stepping. On the schematic core source stepping was quicker
 # (2 to 3 CPU seconds against 10), but on the extracted core it ends now and then on a singular
 # matrix or on an operating point from which the varactor model overflows, which cost a whole
@@ -237,15 +237,6 @@ xch held vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpp held held pulse g0 g1 vctrl ibpump vdd vss ss_pump
 xlf vctrl vcm hold vdd vss loop_filter
 
-* KVCO GATE
-* The kick run keeps the gate, switched off, so both runs load vctrl alike.
-evstep vstep voffset vcm 0 1
-voffset voffset 0 {offset}
-vgate gate 0 {gate}
-vgateb gateb 0 {gate_bar}
-xgn vstep gate vctrl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=22.3 ps=27.8
-xgp vstep gateb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
-
 .options method=trap klu {op_options}
 .control
 set num_threads=1
@@ -313,25 +304,20 @@ def filter_deck(env):
     return path
 
 
-def oscillator_deck(env, name="oscillator", stepped=False):
-    """The kick run, or with stepped the Kvco start with vctrl KVCO_STEP from vcm."""
+def oscillator_deck(env, name="oscillator"):
+    """The kick run."""
     vdd = float(env["VDD"])
     bits = []
     for bit in range(4):
         bits.append(f"vb{bit} b{bit}0 0 {vdd * ((OSC_CODE >> bit) & 1):g}")
         bits.append(f"rb{bit} b{bit}0 b{bit} 1k")
-    if stepped:
-        title, hold, offset, gate, gate_bar, stop = "Kvco start", "0", f"{KVCO_STEP:g}", f"{vdd:g}", "0", KVCO_READ
-    else:
-        title, offset, gate, gate_bar, stop = "sampler kick", "0", "0", f"{vdd:g}", kick_stop()
-        hold = f"pwl(0 {vdd:g} {HOLD_END:g} {vdd:g} {HOLD_END + 0.1e-9:g} 0)"
+    hold = f"pwl(0 {vdd:g} {HOLD_END:g} {vdd:g} {HOLD_END + 0.1e-9:g} 0)"
     text = OSCILLATOR.format(
-        title=title, header=env["HEADER"], netlist=env["NETLIST"], bias_cell=bias_cell(env), root=ROOT,
+        title="sampler kick", header=env["HEADER"], netlist=env["NETLIST"], bias_cell=bias_cell(env), root=ROOT,
         vdd=vdd, bias_loads=bias_loads(("ib_vco", "ib_cml", "ib_pump", "ib_buf", "ib_ssa", "ib_ssb")),
         bits="\n".join(bits), hold=hold, f_ref=F_REF, ref_phase=REF_PHASE,
-        kick_at=KICK_AT, kick_top=KICK_AT + 0.05e-9, kick_end=KICK_AT + 0.1e-9,
-        offset=offset, gate=gate, gate_bar=gate_bar, op_options=GMIN_STEPPING,
-        step=1 / (STEPS_PER_CYCLE * F_VCO), stop=f"{stop:.6g}", data=name + ".txt")
+        kick_at=KICK_AT, kick_top=KICK_AT + 0.05e-9, kick_end=KICK_AT + 0.1e-9, op_options=GMIN_STEPPING,
+        step=1 / (STEPS_PER_CYCLE * F_VCO), stop=f"{kick_stop():.6g}", data=name + ".txt")
     path = Path(env["DIR"]) / (name + ".sp")
     path.write_text(text)
     return path
@@ -500,27 +486,31 @@ def kick(table):
     late = (t >= start) & (t <= stop)
     return {
         "kick_dbc": kick_dbc, "kick_offset": kick_offset, "port_kick_dbc": port_dbc,
-        "frequency": frequency(t, table["vport"], 0.0, stop - KVCO_MEASURE, stop),
+        "frequency": frequency(t, table["vport"], 0.0, stop - CARRIER_MEASURE, stop),
         "port_amplitude": amplitude.swing_pp(t, table["vport"], start, stop) / 2,
         "amplitude": amplitude.swing_pp(t, table["vsample"], start, stop) / 2,
         "vcm": float(np.mean(table["vcm_out"][late])),
     }
 
 
-def kvco(centre, stepped, start, stop, step=KVCO_STEP):
-    """Kvco (Hz/V) between two runs read over the same window, from the port frequency and the mean
-    vctrl of each. A vctrl that moved by less than half of step fails."""
-    readings = []
-    for table in (centre, stepped):
-        t = table["time"]
-        inside = (t >= start) & (t <= stop)
-        if not inside.any():
-            raise ValueError(f"no samples from {start:g} to {stop:g} s")
-        readings.append((frequency(t, table["vport"], 0.0, start, stop), float(np.mean(table["vctrl"][inside]))))
-    (f_centre, v_centre), (f_step, v_step) = readings
-    if abs(v_step - v_centre) < 0.5 * abs(step):
-        raise ValueError(f"vctrl moved by {(v_step - v_centre) * 1e3:.1f} mV for the Kvco step")
-    return (f_step - f_centre) / (v_step - v_centre)
+def lock_kvco(env):
+    """Kvco (Hz/V) at the band where the loop first locks at 4.8 GHz, that band (mode, bank), its
+    landing vctrl against vcm, and the CPU seconds of the runs."""
+    import loop as loop_bench
+    import model as model_bench
+
+    runner = loop_bench.Runner(env)
+    before = ngspice.children_cpu()
+    tunings, vcm, _, _, _ = model_bench.fit_modes(runner, top=False)
+    params = dict(model_run.TYPICAL, vcm=vcm, vdd=float(env["VDD"]))
+    for mode, name in model_bench.MODES.items():
+        params.update({f"osc_{term}_{name}": getattr(tunings[mode], term) for term in "abde"})
+    values = model_run.run("lock", params, Path(env["DIR"]) / "lock")
+    mode, bank = int(values["lock_mode"]), int(values["lock_bank"])
+    landing = model_fit.landings(tunings, F_VCO).get(model_fit.code(mode, bank))
+    if landing is None:
+        raise ValueError(f"the fitted law does not reach {F_VCO / 1e9:g} GHz in the band the model locked in")
+    return tunings[mode].kvco(bank, landing), (mode, bank), landing, ngspice.children_cpu() - before
 
 
 def integral(t, values, start, stop):
@@ -638,11 +628,12 @@ def main():
         report({**detector_figures(found), "cpu_s": runner.cpu})
         return
 
-    # OSCILLATOR, KICK AND KVCO
-    kick_table = run_oscillator(runner, oscillator_deck(env, "oscillator", stepped=False))
-    osc = kick(kick_table)
-    stepped_table = run_oscillator(runner, oscillator_deck(env, "kvco", stepped=True))
-    osc["kvco"] = kvco(kick_table, stepped_table, KVCO_READ - KVCO_MEASURE, KVCO_READ)
+    # OSCILLATOR AND KICK
+    osc = kick(run_oscillator(runner, oscillator_deck(env, "oscillator")))
+
+    # KVCO AT THE LOCK CODE
+    osc["kvco"], (lock_mode, lock_bank), landing, cpu = lock_kvco(env)
+    runner.cpu += cpu
 
     # DETECTOR SWEEP AND LOCK RUN
     found = sweep(runner, env, osc, osc["kvco"], vdd)
@@ -657,6 +648,9 @@ def main():
         **locked,
         **detector_figures(found),
         "kvco_mhz_per_v": osc["kvco"] / 1e6,
+        "lock_mode": lock_mode,
+        "lock_bank": lock_bank,
+        "lock_vctrl_mv": landing * 1e3,
         "osc_amplitude_mv": osc["amplitude"] * 1e3,
         "osc_port_amplitude_mv": osc["port_amplitude"] * 1e3,
         "osc_vcm_mv": osc["vcm"] * 1e3,

@@ -54,12 +54,16 @@ module lock_tb;
   initial begin
     realtime start;
     real     lock_us, down_us, up_us;
+    logic    lock_mode;
+    logic [3:0] lock_bank;
 
     model.f_ref = RateOneRef;
     repeat (8) @(posedge ctrl_clk);
     #1 rst_n = 1'b1;
     start = $realtime;
     wait_lock(start, lock_us);
+    lock_mode = mode_h;
+    lock_bank = bank;
     #10us;
 
     rate_write(1'b0, RateZeroRef, down_us);
@@ -68,6 +72,8 @@ module lock_tb;
 
     $display("lock_us = %.3f", lock_us);
     $display("relock_us = %.3f", down_us > up_us ? down_us : up_us);
+    $display("lock_mode = %0d", lock_mode);  // where the first lock at rate 1 settled
+    $display("lock_bank = %0d", lock_bank);
     $finish;
   end
 endmodule

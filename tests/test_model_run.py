@@ -101,6 +101,14 @@ def test_vctrl_rails_at_the_given_supply(tmp_path):
     assert low["vctrl_end_v"] == pytest.approx(1.71, abs=0.01)
 
 
+def test_lock_reports_the_band_it_settled_in(tmp_path):
+    typical = run("lock", TYPICAL, tmp_path / "typical")
+    shifted = run("lock", dict(TYPICAL, osc_a_high=TYPICAL["osc_a_high"] - 2 * TYPICAL["osc_b_high"]),
+                  tmp_path / "shifted")
+    assert typical["lock_mode"] == 1 and typical["lock_bank"] in (12, 13)
+    assert shifted["lock_mode"] == 1 and shifted["lock_bank"] == typical["lock_bank"] + 2
+
+
 def test_dead_oscillator_counts_the_free_running_divider(tmp_path):
     free = run("sequence", dict(TYPICAL, osc_dead=1, div_free=100e6), tmp_path / "free",
                {"stop_us": 32})

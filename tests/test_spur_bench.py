@@ -172,61 +172,16 @@ def test_run_without_its_table_is_not_kept(bench, tmp_path):
     assert bench.whole_run(deck, None) is None
 
 
-# KVCO FROM TWO STARTS
+# KICK RUN
 
-def start_table(t, f, vctrl):
-    return {"time": t, "vport": 1.6 * np.sin(2 * np.pi * f * t + 0.4), "vctrl": np.full_like(t, vctrl)}
-
-
-def test_kvco_known_slope(bench, grid):
-    centre = start_table(grid, 4.6e9, 0.74)
-    stepped = start_table(grid, 4.571e9, 0.54)
-    assert bench.kvco(centre, stepped, 3.5e-9, 5e-9) == pytest.approx(145e6, rel=2e-3)
-
-
-def test_kvco_sign_follows_the_frequency(bench, grid):
-    centre = start_table(grid, 4.571e9, 0.74)
-    stepped = start_table(grid, 4.6e9, 0.54)
-    assert bench.kvco(centre, stepped, 3.5e-9, 5e-9) == pytest.approx(-145e6, rel=2e-3)
-
-
-def test_kvco_reads_only_its_window(bench, grid):
-    # the stepped run is 10 MHz off before the window, which must not count
-    stepped = start_table(grid, 4.571e9, 0.54)
-    early = grid < 3e-9
-    stepped["vport"][early] = 1.6 * np.sin(2 * np.pi * 4.581e9 * grid[early])
-    assert bench.kvco(start_table(grid, 4.6e9, 0.74), stepped, 3.5e-9, 5e-9) == pytest.approx(145e6, rel=2e-3)
-
-
-def test_kvco_without_the_step_fails(bench, grid):
-    with pytest.raises(ValueError, match="vctrl moved"):
-        bench.kvco(start_table(grid, 4.6e9, 0.74), start_table(grid, 4.59e9, 0.70), 3.5e-9, 5e-9)
-
-
-def test_kvco_window_outside_the_run_fails(bench, grid):
-    short = start_table(grid[grid < 4e-9], 4.571e9, 0.54)
-    with pytest.raises(ValueError):
-        bench.kvco(start_table(grid, 4.6e9, 0.74), short, 4.5e-9, 6e-9)
-
-
-def test_kvco_without_vctrl_fails(bench, grid):
-    stepped = start_table(grid, 4.571e9, 0.54)
-    del stepped["vctrl"]
-    with pytest.raises(KeyError):
-        bench.kvco(start_table(grid, 4.6e9, 0.74), stepped, 3.5e-9, 5e-9)
-
-
-def test_kick_run_holds_vctrl_and_the_kvco_start_holds_the_gate(bench, tmp_path):
+def test_kick_run_holds_vctrl_then_releases_it(bench, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bias en ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd vss\n.ends bias\n")
     env = {"HEADER": "header.spice", "NETLIST": str(netlist), "DIR": str(tmp_path), "VDD": "1.8"}
-    kick = bench.oscillator_deck(env, "oscillator", stepped=False).read_text()
-    start = bench.oscillator_deck(env, "kvco", stepped=True).read_text()
-    assert "vhold holds 0 pwl(0 1.8 2e-09 1.8 2.1e-09 0)" in kick and "vhold holds 0 0\n" in start
-    assert "vgate gate 0 0\n" in kick and "vgate gate 0 1.8\n" in start
-    assert "voffset voffset 0 0\n" in kick and "voffset voffset 0 -0.2\n" in start
-    assert "tran 4.16666666666" in kick and " 1.75e-08 0 " in kick and " 5e-09 0 " in start
-    assert "wrdata kvco.txt" in start
+    kick = bench.oscillator_deck(env, "oscillator").read_text()
+    assert "vhold holds 0 pwl(0 1.8 2e-09 1.8 2.1e-09 0)" in kick
+    assert "tran 4.16666666666" in kick and " 1.75e-08 0 " in kick
+    assert "wrdata oscillator.txt" in kick
 
 
 # OPERATING POINT BY GMIN STEPPING
@@ -248,7 +203,7 @@ def oscillator_deck_in(bench, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bias en ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd vss\n.ends bias\n")
     env = {"HEADER": "header.spice", "NETLIST": str(netlist), "DIR": str(tmp_path), "VDD": "1.8"}
-    return bench.oscillator_deck(env, "kvco", stepped=True)
+    return bench.oscillator_deck(env, "oscillator")
 
 
 def test_gmin_stepping_run_that_finishes_runs_once(bench, tmp_path):

@@ -40,7 +40,7 @@ INTEGERS = {"osc_dead", "mode", "bank", "gain", "cycles", "check"}
 
 STEP_CYCLES = 400  # step_tb default
 FIXED_FIGURES = {
-    "lock": ("lock_us", "relock_us"),
+    "lock": ("lock_us", "relock_us", "lock_mode", "lock_bank"),
     "range": ("rate0_bands", "rate1_bands", "lowest_ghz", "highest_ghz", "kvco_29_mhz_per_v"),
     "sequence": ("osc_start_us", "count_hold", "count_helper", "helper_up_pulses",
                  "helper_dn_pulses", "count_locked", "pulses_locked", "freq_end_ghz",
