@@ -289,11 +289,12 @@ def run_retrying(runner, name, text):
 # HELPER PFD WINDOWS
 # fll_pfd with its clock drivers, the helper pump on the bias cell and the logic's inputs as in the
 # fll bench, but three divider edges for each window edge instead of a sweep, each after its own
-# reference edge. The edges sit where every corner and crossing of the fll bench gives pulses of
-# 0.15 to 2 ns (the edges it found lie 0.30 to 0.51 ns and 0.72 to 1.34 ns either side of a centre
-# 0.75 to 1.25 ns after the reference). Pulses shorter than about 150 ps come out shortened by the
-# output gates, and the width follows the offset with a slope of 1.00 at typical up to 2 ns, so the
-# fit takes 0.15 to 2 ns where the fll bench takes 60 to 600 ps. A late edge may follow an edge
+# reference edge. The edges sit where every corner and crossing gives pulses of 0.15 to 2.5 ns
+# (the fll bench found the windows 0.30 to 0.51 ns and 0.72 to 1.34 ns wide either side, and this
+# bench found their centre 0.68, 0.92 and 1.22 ns after the reference at fast, typical and slow).
+# Pulses shorter than about 150 ps come out shortened by the output gates, and the width follows
+# the offset with a slope near 1 up to 2.5 ns, so the fit takes 0.15 to 2.5 ns where the fll bench
+# takes 60 to 600 ps. A late edge may follow an edge
 # inside the window or an early one, but an early edge must not follow an edge inside the window
 # or a late one on the same side of the reference (the fll note's sweep order), so late edges
 # come first. Each window begins with an edge inside it, and the wide window has another between
@@ -301,10 +302,10 @@ def run_retrying(runner, name, text):
 # divider edge and would count the tail of a late pulse of 1.2 ns against the next early edge.
 PFD_PERIOD = 6.25e-9
 PFD_CENTRE = 1.0e-9
-PFD_EDGES = {False: (1.0e-9, 1.9e-9, 2.1e-9, 2.3e-9, 0.25e-9, 0.05e-9, -0.15e-9),
-             True: (1.0e-9, 2.8e-9, 3.0e-9, 3.2e-9, 1.0e-9, -0.35e-9, -0.55e-9, -0.75e-9)}  # offsets from the reference
+PFD_EDGES = {False: (1.0e-9, 2.1e-9, 2.3e-9, 2.5e-9, 0.15e-9, -0.05e-9, -0.25e-9),
+             True: (1.0e-9, 2.9e-9, 3.1e-9, 3.3e-9, 1.0e-9, -0.35e-9, -0.55e-9, -0.75e-9)}  # offsets from the reference
 PFD_HIGH = 1.5e-9
-PFD_FIT = (150e-12, 2e-9)
+PFD_FIT = (150e-12, 2.5e-9)
 PFD_TRAN_STEP = 50e-12
 
 PFD_DECK = """\

@@ -13,8 +13,11 @@ parameters and works out the loop rows from them. Every run is schematic and use
 | fll_i | DC run of fll_pump held up and held down from the bias block, with the top level's pump parameters |
 | det_gain | the detector blocks alone (below) at the 4.8 GHz code that lands nearest vcm |
 | filter_r, filter_c1, filter_c2 | AC run of loop_filter at the corner (the loop bench's), C2 with the varactors' small-signal load at each case's code and vctrl, all from one deck |
-| fll_narrow, fll_wide | design values (0.4 and 1.0 ns), because the PFD window transient does not fit the CPU budget |
-| hold_tau, div_free, osc_dead | the model's typical defaults |
+| fll_narrow, fll_wide | fll_pfd with its pump on the bias cell, three divider edges outside each window edge (below) |
+| hold_tau | transient of loop_filter from 0.3 V below vcm with hold asserted, vcm through 2 kOhm |
+| div_free | the divider chain with its ports held at their common mode, over 2 ns (below) |
+| osc_dead | 0 when the port amplitude at code 8 and vcm exceeds 0.2 V |
+| vdd | the corner's supply, where the model clamps vctrl |
 
 The bandwidth and phase margin come from `model/loop_design.py` with the half-period sampling delay. The detector
 gain is turned into pump current per radian of oscillator phase, which holds at both rates, and the pump code
@@ -99,11 +102,44 @@ between them land near the window's other edges.
 
 ## Divider margin
 
-The divider chain is run at 1.5, 1.2 and 1.05 times the highest frequency, highest first, up to the first that
-divides by 30, at 30 steps an input cycle, the divider bench's smallest port swing and the ports' common mode
-measured at the top of the high mode in the same corner. The margin is that multiple less one, so it reads
-low by up to the gap to the next multiple (50% means at least 50%). A chain that does not divide at 1.05 is
-tried at the highest frequency itself and prints 0, or -100 when that fails too.
+The chain's highest dividing frequency is found by bisection above the highest frequency, to 1% of it, with
+div2_cml biased from the bias cell as the top level wires it (doc/notes/divider_highest_frequency.md). The
+margin is that frequency over the highest frequency, less one. The same code runs in the divider bench.
+
+## Corner constants of the lock run
+
+The lock testbench takes the helper windows, the hold time constant, the dead-oscillator figures and the
+supply from runs at the corner, where it took design values and typical defaults before.
+
+The helper windows are read with the fll bench's measurement code (`tobrin_meas/fll.py`) from a shorter run
+of fll_pfd. Instead of sweeping the divider edge by 150 ps a cycle through both windows (320 ns at a 20 ps
+step, 37 CPU seconds at typical), the run places three divider edges beyond each window edge, 200 ps apart,
+with an edge inside the window before each window (15 cycles, 50 ps step, about 6 CPU seconds). The three
+edges sit where the edges that the fll bench found at every corner and crossing give pulses of 0.15 to
+2 ns. Pulses below about 150 ps come out shortened by the output gates, so the fit takes 0.15 to 2 ns
+instead of the fll bench's 60 to 600 ps. The late edges come first, because an early edge must not follow a
+late one (the fll note's sweep order), and an edge inside the wide window separates its late and early
+edges, because the measurement counts half a period either side of each divider edge. The model's window
+is symmetric, so each half width is the nearer side from the narrow window's centre, as the fll bench
+reports it.
+
+On the fll bench's own table at typical the wider fit range reads 0.374 and 0.972 ns against 0.377 and
+0.977 ns, and 0.368 and 0.965 ns over 0.3 to 1.2 ns, so the pulse width grows slightly less than the
+offset far from the edge. The short run gives 0.366 and 0.947 ns, 3% inside the fll bench's figures.
+Without the pump on the PFD outputs the windows read about 2% narrower, so the pump and its bias cell stay
+in the deck.
+
+The hold time constant is a straight-line fit of log|vctrl - final| while vctrl closes from 50% to 5% of
+its start distance. The model's default was 110 ns, and the cell gives 18.8 ns at typical and 28.3 ns at
+slow, because the follower that drives both filter nodes settles much faster than that default assumed.
+
+With the oscillator dead, div2_cml free-runs as a two-latch ring, and cml2cmos shows no edge, so the
+chain's output stays still and div_free reads 0 at typical and slow, as the divider bench found. The
+ring's frequency (7.01 GHz at typical, 5.62 GHz at slow) starts the divider bisection.
+
+None of these changes moves lock or relock at typical or slow: the lock testbench at slow gives 54.10 and
+65.80 µs with the corner's constants and with the former defaults, one at a time or all together. The
+lock time is set by the sequencer's own windows, not by the helper's window or the hold.
 
 ## Results
 
