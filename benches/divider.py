@@ -25,13 +25,13 @@ MAIN_CYCLES = 420         # three div4 periods after the settle
 MAIN_WINDOW = (60, 420)
 SWEEP_CYCLES = 130
 SWEEP_WINDOW = (40, 130)
-TRIAL_CYCLES = 85
-TRIAL_WINDOW = (15, 85)
+TRIAL_CYCLES = 100
+TRIAL_WINDOW = (15, 100)
 TRIAL_STEPS = 15
 TRIAL_TOP = 2.6           # of the oscillator's highest frequency
 TRIAL_RESOLUTION = 0.01
-# The chain divided up to 1.16, 1.22 and 1.29 times the free-running ring at slow, typical and fast.
-RING_RATIOS = (1.12, 1.33)
+# The chain divided up to 1.21, 1.22 and 1.37 times the free-running ring at slow, typical and fast.
+RING_RATIOS = (1.17, 1.40)
 FREE_STEP = 2e-12
 FREE_STOP = 25e-9
 FREE_WINDOW = (5e-9, 25e-9)
@@ -137,8 +137,10 @@ def deck(env, name, f_in, amplitude, stop, step, vectors, port_cm):
 
 # DIVIDING TRIAL
 # One trial asks only whether the chain divides by 30 at f_in, at the smallest port swing. Both
-# output edges are checked, so the window can open at 15 input cycles, before the first rising
-# edge (about 47 cycles in), and two periods of each edge fit in 100 cycles.
+# output edges are checked, so the window can open at 15 input cycles, before the first falling
+# edge, and two periods of each edge fit in 100 cycles. The first edges come later near the
+# threshold (the second rising edge 81.6 cycles in at 8.22 GHz at typical, 86.0 cycles in at
+# 11.33 GHz at fast), and an 85-cycle run cut off chains that divided.
 def trial_deck(env, name, f_in, port_cm):
     return deck(env, name, f_in, AMPLITUDE_SWEEP, TRIAL_CYCLES / f_in, 1 / (f_in * TRIAL_STEPS), "v(d15)",
                 port_cm)
