@@ -112,36 +112,64 @@ The lock testbench takes the helper windows, the hold time constant, the dead-os
 supply from runs at the corner, where it took design values and typical defaults before.
 
 The helper windows are read with the fll bench's measurement code (`tobrin_meas/fll.py`) from a shorter run
-of fll_pfd. Instead of sweeping the divider edge by 150 ps a cycle through both windows (320 ns at a 20 ps
-step, 37 CPU seconds at typical), the run places three divider edges beyond each window edge, 200 ps apart,
-with an edge inside the window before each window (15 cycles, 50 ps step, about 6 CPU seconds). The three
-edges sit where the edges that the fll bench found at every corner and crossing give pulses of 0.15 to
-2 ns. Pulses below about 150 ps come out shortened by the output gates, so the fit takes 0.15 to 2 ns
-instead of the fll bench's 60 to 600 ps. The late edges come first, because an early edge must not follow a
-late one (the fll note's sweep order), and an edge inside the wide window separates its late and early
-edges, because the measurement counts half a period either side of each divider edge. The model's window
-is symmetric, so each half width is the nearer side from the narrow window's centre, as the fll bench
-reports it.
+of fll_pfd, with the helper pump on the bias cell and the logic's inputs on its outputs. Instead of sweeping
+the divider edge by 150 ps a cycle through both windows (320 ns at a 20 ps step, 37 CPU seconds at
+typical), the run places three divider edges beyond each window edge, 200 ps apart, after an edge inside
+the window (15 cycles at a 50 ps step, about 6 CPU seconds). The edges sit where the window edges of every
+corner and crossing give pulses of 0.15 to 2.5 ns. Pulses below about 150 ps come out shortened by the
+output gates, so the fit takes 0.15 to 2.5 ns instead of the fll bench's 60 to 600 ps. The late edges come
+first, because an early edge must not follow a late one (the fll note's sweep order), and an edge inside
+the wide window separates its late and early edges, because the measurement counts half a period either
+side of each divider edge and would take the tail of a 1.2 ns late pulse. The model's window is symmetric,
+so each half width is the nearer side from the narrow window's centre, as the fll bench reports it.
 
-On the fll bench's own table at typical the wider fit range reads 0.374 and 0.972 ns against 0.377 and
-0.977 ns, and 0.368 and 0.965 ns over 0.3 to 1.2 ns, so the pulse width grows slightly less than the
-offset far from the edge. The short run gives 0.366 and 0.947 ns, 3% inside the fll bench's figures.
-Without the pump on the PFD outputs the windows read about 2% narrower, so the pump and its bias cell stay
-in the deck.
+The pulse width grows slightly less than the offset far from the edge, so the short run reads the windows
+a little narrower than the fll bench's sweep (half widths in ns):
+
+| corner | narrow, short run | narrow, fll bench | wide, short run | wide, fll bench |
+|---|---|---|---|---|
+| typical | 0.376 | 0.377 | 0.948 | 0.977 |
+| slow | 0.423 | 0.462 | 1.196 | 1.262 |
+
+The fll bench's figures at typical come from its fll_pfd deck run by hand with this run's netlist, and at slow
+from `signoff sim signoff/tobrin.toml fll --corner slow` of commit 1b7f106. Without the pump on the PFD
+outputs the windows read about 2% narrower at typical, so the pump and its bias cell stay in the deck.
 
 The hold time constant is a straight-line fit of log|vctrl - final| while vctrl closes from 50% to 5% of
-its start distance. The model's default was 110 ns, and the cell gives 18.8 ns at typical and 28.3 ns at
-slow, because the follower that drives both filter nodes settles much faster than that default assumed.
+its start distance. The model's default was 110 ns, and the cell gives 18.8, 28.3 and 12.1 ns at typical,
+slow and fast, because the follower that drives both filter nodes settles much faster than that default.
 
 With the oscillator dead, div2_cml free-runs as a two-latch ring, and cml2cmos shows no edge, so the
-chain's output stays still and div_free reads 0 at typical and slow, as the divider bench found. The
-ring's frequency (7.01 GHz at typical, 5.62 GHz at slow) starts the divider bisection.
+chain's output stays still and div_free reads 0 at every corner, as the divider bench found. The ring's
+frequency (7.01, 5.62 and 8.75 GHz at typical, slow and fast) starts the divider bisection.
 
-None of these changes moves lock or relock at typical or slow: the lock testbench at slow gives 54.10 and
-65.80 µs with the corner's constants and with the former defaults, one at a time or all together. The
-lock time is set by the sequencer's own windows, not by the helper's window or the hold.
+None of these changes moves lock or relock. At typical both runs give 54.14 and 54.50 µs, and a hand run of
+the lock testbench with the slow run's fitted parameters gives 54.10 and 65.80 µs with the corner's
+constants and with the former defaults, one at a time or all together. The lock time is set by the
+sequencer's own windows, not by the helper's window or the hold. The lock testbench also prints the band
+of its first lock at rate 1 (lock_mode, lock_bank), which the spur bench uses.
 
 ## Results
+
+From `signoff sim signoff/tobrin.toml model --corner CORNER` of commit 2f95311 (runs model_typ6,
+model_slow6 and model_fast6), extracted core, model fitted to schematic runs of the blocks:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| bandwidth, worst (MHz) | 4.12 | 1.39 | 4.72 |
+| bandwidth over the cases (MHz) | 3.31 to 4.12 | 1.39 to 2.17 | 3.61 to 4.72 |
+| phase margin, least (deg) | 58.5 | 60.8 | 58.9 |
+| lock, relock (µs) | 54.1, 54.5 | 54.1, 65.8 | 54.1, 53.3 |
+| band of the first lock at 4.8 GHz | high, bank 9 | high, bank 8 | high, bank 6 |
+| highest frequency (GHz) | 5.006 | 5.010 | 4.947 |
+| highest dividing frequency (GHz) | 8.553 | 6.734 | 11.595 |
+| divider margin (%) | 70.9 | 34.4 | 134.4 |
+| helper half widths (ns) | 0.376, 0.948 | 0.423, 1.196 | 0.282, 0.677 |
+| hold time constant (ns) | 18.8 | 28.3 | 12.1 |
+| supply (V) | 1.80 | 1.71 | 1.89 |
+| CPU (s) | 61 | 68 | 72 |
+
+The older results below are kept for the history of the bench.
 
 From `signoff sim signoff/tobrin.toml model --corner CORNER` of commit 6d352c9 on the core with the filtered
 tail gate and the pump's degeneration unit at 84 µm, fitted to schematic runs of the blocks, model:
@@ -229,6 +257,40 @@ typical). The fll bench runs the pump at ratio 13 (257 µA), which is also the m
 bench reads the top level's instance parameters, so it follows whichever value the top level takes.
 
 ## CPU
+
+### Divider bisection and corner constants
+
+The bisection and the runs of the corner constants add to the bench, and the savings were found in the
+divider trial itself:
+
+- A trial checks both output edges, so it runs 100 input cycles instead of 130, at 15 steps a cycle
+  instead of 30, which found the same threshold.
+- The trial decks start on source stepping (`gminsteps=0`), because both gmin steppings fail against the
+  divider's .ic. The edges are the same to 0.1 fs, and each deck costs about a second less.
+- The bisection starts between 1.17 and 1.40 times the free-running ring, so five or six trials find the
+  threshold to 1% of the highest frequency, where the whole range from 1 to 2.6 times takes eight.
+- The helper windows take 15 reference cycles of fll_pfd at a 50 ps step instead of the fll bench's sweep
+  of 51 cycles at 20 ps (6 CPU seconds against 37 at typical).
+
+CPU seconds by part from the stage lines at typical, the bench of commit 4e9cbcb (run model_base_typ, on
+its own) against commit 2f95311 (run model_typ6, beside one other simulation of this work):
+
+| part | before | after |
+|---|---|---|
+| oscillator starts | 26 | 23 |
+| window and pump | 1 | 1 |
+| helper windows and hold | | 7 |
+| detector | 9 | 8 |
+| filter, varactor loads, cases | 0 | 1 |
+| divider: one trial before; ring and six trials after | 5 | 19 |
+| lock testbench | 3 | 2 |
+| whole bench | 44 | 61 |
+
+At slow the bench of commit 4e9cbcb took 44 s (run model_old_slow, two trials) and commit 2f95311 took
+68 s (run model_slow6), each beside one other simulation of this work. The bench therefore costs a
+third to a half more than before. Against the CI run of commit 28e9ec8 (88, 84 and 116 s, and 106, 129 and 98 s for
+the planted fault), it would reach about 120 to 170 s a run, over its share of 120 s at every corner
+and in the planted fault. The oscillator starts, the detector run and the lock testbench were left as they were.
 
 The bench's CPU is the user time of its ngspice and Icarus runs as it prints it (cpu_s). Before these
 changes it spent about two thirds of it on the oscillator starts and a sixth on the detector run, so the cuts
