@@ -17,10 +17,6 @@ AMPLITUDE_SWEEP = 0.3     # smallest port swing
 WORKERS = 1
 ROOT = Path(__file__).resolve().parents[1]
 
-# OSCILLATOR PORTS
-# The model bench's starts of the oscillator with its loads at the run's corner: code 8 in the
-# high mode at vcm gives the ports' common mode for the decks at and below 4.8 GHz, and code 0
-# at vcm + 0.4 V the oscillator's highest frequency and the common mode for the bisection.
 MAIN_CYCLES = 420         # three div4 periods after the settle
 MAIN_WINDOW = (60, 420)
 SWEEP_CYCLES = 130
@@ -189,6 +185,10 @@ def sweep_point(table, f_ghz, vdd):
                               SWEEP_WINDOW[0] / f_in, SWEEP_WINDOW[1] / f_in)
 
 
+# OSCILLATOR PORTS
+# The model bench's starts of the oscillator with its loads at the run's corner: code 8 in the
+# high mode at vcm gives the ports' common mode for the decks at and below 4.8 GHz, and code 0
+# at vcm + 0.4 V the oscillator's highest frequency and the common mode for the bisection.
 def oscillator_points(env):
     """Port common mode at code 8 and vcm, and the highest frequency and the common mode there."""
     import loop as loop_bench

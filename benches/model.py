@@ -288,18 +288,15 @@ def run_retrying(runner, name, text):
 
 # HELPER PFD WINDOWS
 # fll_pfd with its clock drivers, the helper pump on the bias cell and the logic's inputs as in the
-# fll bench, but three divider edges for each window edge instead of a sweep, each after its own
-# reference edge. The edges sit where every corner and crossing gives pulses of 0.15 to 2.5 ns
-# (the fll bench found the windows 0.30 to 0.51 ns and 0.72 to 1.34 ns wide either side, and this
-# bench found their centre 0.68, 0.92 and 1.22 ns after the reference at fast, typical and slow).
-# Pulses shorter than about 150 ps come out shortened by the output gates, and the width follows
-# the offset with a slope near 1 up to 2.5 ns, so the fit takes 0.15 to 2.5 ns where the fll bench
-# takes 60 to 600 ps. A late edge may follow an edge
-# inside the window or an early one, but an early edge must not follow an edge inside the window
-# or a late one on the same side of the reference (the fll note's sweep order), so late edges
-# come first. Each window begins with an edge inside it, and the wide window has another between
-# its late and early edges, because the measurement takes half a period either side of each
-# divider edge and would count the tail of a late pulse of 1.2 ns against the next early edge.
+# fll bench, but three divider edges beyond each window edge instead of a sweep, one a reference
+# cycle. They sit where every corner and crossing gives pulses of 0.15 to 2.5 ns: the fll bench
+# found the windows 0.30 to 0.51 ns and 0.72 to 1.34 ns wide either side of a centre that lies
+# 0.68 to 1.22 ns after the reference. Pulses under about 150 ps come out shortened by the output
+# gates, so the fit starts at 150 ps, not at the fll bench's 60 ps.
+# An early edge must not follow a late one or one inside the window (the fll note's sweep order),
+# so the late edges come first. The wide window also takes an edge inside it between its late and
+# early edges, because each edge's pulses are counted over half a period either side and would
+# take the tail of the last 1.2 ns late pulse.
 PFD_PERIOD = 6.25e-9
 PFD_CENTRE = 1.0e-9
 PFD_EDGES = {False: (1.0e-9, 2.1e-9, 2.3e-9, 2.5e-9, 0.15e-9, -0.05e-9, -0.25e-9),
@@ -393,8 +390,7 @@ set wr_vecnames
 set wr_singlescale
 tran 0.5n {stop:.6g}
 let hold_vctrl = v(vctrl)
-let hold_vcm = v(vcm)
-wrdata {data} hold_vctrl hold_vcm
+wrdata {data} hold_vctrl
 quit
 .endc
 .end
@@ -730,7 +726,7 @@ def divider_limit(runner, env, f_max, ring):
 
 def free_running_output(runner, env):
     """Frequency of the chain's output (Hz) with the ports held at their common mode, and of the
-    div2_cml ring. An output that shows no edge while cml2cmos shows none either reads 0."""
+    div2_cml ring. The output reads 0 when cml2cmos shows no edge."""
     path = divider_bench.deck(env, "free_run", 0, 0, FREE_STOP, FREE_STEP, "v(d2p) v(d2n) v(c2c) v(d15)",
                               runner.port_cm)
     before = ngspice.children_cpu()
@@ -808,7 +804,8 @@ def model_parameters(tunings, vcm, detector_per_rad, lf, c_varactor, window, fll
 
 
 def lock_figures(runner, params):
-    """lock_us and relock_us from the lock testbench (tobrin_ctrl around tobrin_model)."""
+    """Lock and relock times and the band of the first lock, from the lock testbench (tobrin_ctrl
+    around tobrin_model)."""
     missing = [name for name in model_run.TYPICAL if name not in params]
     if missing:
         raise ValueError(f"no corner figure for the model's {', '.join(missing)}")
