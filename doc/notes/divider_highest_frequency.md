@@ -55,7 +55,7 @@ model_fast6 of commit 2f95311, extracted core, schematic chain):
 The former trials read 50%, 20% and 50% at these corners (CI run of commit 28e9ec8).
 
 The divider bench at typical (`signoff sim` of the `divider` bench with the model bench's cell list, run
-divider_typ2 of commit b3de268) gave 8.556 GHz over 5.006 GHz, 70.9%, in six trials, with the ring read over
+divider_typ2 of commit 2f95311) gave 8.556 GHz over 5.006 GHz, 70.9%, in six trials, with the ring read over
 25 ns (7.03 GHz). The model bench found 8.553 GHz, 3 MHz apart, inside the 50 MHz resolution. With the bias
 cell's ib_cml the chain draws 2.08 mA in div2_cml at 4.8 GHz, as with the ideal 100 µA source, and the
 bench took 162 CPU seconds.
