@@ -20,6 +20,7 @@ TYPICAL = {
     "osc_d_high": -2.26918e-21,
     "osc_e_high": 2.44826e-21,
     "vcm": 0.75,
+    "vdd": 1.8,
     "det_gain": 3.42e4,
     "filter_r": 16.3e3,
     "filter_c1": 24.0e-12,
@@ -39,7 +40,7 @@ INTEGERS = {"osc_dead", "mode", "bank", "gain", "cycles", "check"}
 
 STEP_CYCLES = 400  # step_tb default
 FIXED_FIGURES = {
-    "lock": ("lock_us", "relock_us"),
+    "lock": ("lock_us", "relock_us", "lock_mode", "lock_bank"),
     "range": ("rate0_bands", "rate1_bands", "lowest_ghz", "highest_ghz", "kvco_29_mhz_per_v"),
     "sequence": ("osc_start_us", "count_hold", "count_helper", "helper_up_pulses",
                  "helper_dn_pulses", "count_locked", "pulses_locked", "freq_end_ghz",

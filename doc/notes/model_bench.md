@@ -13,8 +13,11 @@ parameters and works out the loop rows from them. Every run is schematic and use
 | fll_i | DC run of fll_pump held up and held down from the bias block, with the top level's pump parameters |
 | det_gain | the detector blocks alone (below) at the 4.8 GHz code that lands nearest vcm |
 | filter_r, filter_c1, filter_c2 | AC run of loop_filter at the corner (the loop bench's), C2 with the varactors' small-signal load at each case's code and vctrl, all from one deck |
-| fll_narrow, fll_wide | design values (0.4 and 1.0 ns), because the PFD window transient does not fit the CPU budget |
-| hold_tau, div_free, osc_dead | the model's typical defaults |
+| fll_narrow, fll_wide | fll_pfd with its pump on the bias cell, three divider edges outside each window edge (below) |
+| hold_tau | transient of loop_filter from 0.3 V below vcm with hold asserted, vcm through 2 kOhm |
+| div_free | the divider chain with its ports held at their common mode, over 2 ns (below) |
+| osc_dead | 0 when the port amplitude at code 8 and vcm exceeds 0.2 V |
+| vdd | the corner's supply, where the model clamps vctrl |
 
 The bandwidth and phase margin come from `model/loop_design.py` with the half-period sampling delay. The detector
 gain is turned into pump current per radian of oscillator phase, which holds at both rates, and the pump code
@@ -99,13 +102,74 @@ between them land near the window's other edges.
 
 ## Divider margin
 
-The divider chain is run at 1.5, 1.2 and 1.05 times the highest frequency, highest first, up to the first that
-divides by 30, at 30 steps an input cycle, the divider bench's smallest port swing and the ports' common mode
-measured at the top of the high mode in the same corner. The margin is that multiple less one, so it reads
-low by up to the gap to the next multiple (50% means at least 50%). A chain that does not divide at 1.05 is
-tried at the highest frequency itself and prints 0, or -100 when that fails too.
+The chain's highest dividing frequency is found by bisection above the highest frequency, to 1% of it, with
+div2_cml biased from the bias cell as the top level wires it (doc/notes/divider_highest_frequency.md). The
+margin is that frequency over the highest frequency, less one. The same code runs in the divider bench.
+
+## Corner constants of the lock run
+
+The lock testbench takes the helper windows, the hold time constant, the dead-oscillator figures and the
+supply from runs at the corner, where it took design values and typical defaults before.
+
+The helper windows are read with the fll bench's measurement code (`tobrin_meas/fll.py`) from a shorter run
+of fll_pfd, with the helper pump on the bias cell and the logic's inputs on its outputs. Instead of sweeping
+the divider edge by 150 ps a cycle through both windows (320 ns at a 20 ps step, 37 CPU seconds at
+typical), the run places three divider edges beyond each window edge, 200 ps apart, after an edge inside
+the window (15 cycles at a 50 ps step, about 6 CPU seconds). The edges sit where the window edges of every
+corner and crossing give pulses of 0.15 to 2.5 ns. Pulses below about 150 ps come out shortened by the
+output gates, so the fit takes 0.15 to 2.5 ns instead of the fll bench's 60 to 600 ps. The late edges come
+first, because an early edge must not follow a late one (the fll note's sweep order), and an edge inside
+the wide window separates its late and early edges, because the measurement counts half a period either
+side of each divider edge and would take the tail of a 1.2 ns late pulse. The model's window is symmetric,
+so each half width is the nearer side from the narrow window's centre, as the fll bench reports it.
+
+The pulse width grows slightly less than the offset far from the edge, so the short run reads the windows
+a little narrower than the fll bench's sweep (half widths in ns):
+
+| corner | narrow, short run | narrow, fll bench | wide, short run | wide, fll bench |
+|---|---|---|---|---|
+| typical | 0.376 | 0.377 | 0.948 | 0.977 |
+| slow | 0.423 | 0.462 | 1.196 | 1.262 |
+
+The fll bench's figures at typical come from its fll_pfd deck run by hand with this run's netlist, and at slow
+from `signoff sim signoff/tobrin.toml fll --corner slow` of commit 1b7f106. Without the pump on the PFD
+outputs the windows read about 2% narrower at typical, so the pump and its bias cell stay in the deck.
+
+The hold time constant is a straight-line fit of log|vctrl - final| while vctrl closes from 50% to 5% of
+its start distance. The model's default was 110 ns, and the cell gives 18.8, 28.3 and 12.1 ns at typical,
+slow and fast, because the follower that drives both filter nodes settles much faster than that default.
+
+With the oscillator dead, div2_cml free-runs as a two-latch ring, and cml2cmos shows no edge, so the
+chain's output stays still and div_free reads 0 at every corner, as the divider bench found. The ring's
+frequency (7.01, 5.62 and 8.75 GHz at typical, slow and fast) starts the divider bisection.
+
+None of these changes moves lock or relock. At typical both runs give 54.14 and 54.50 µs, and a hand run of
+the lock testbench with the slow run's fitted parameters gives 54.10 and 65.80 µs with the corner's
+constants and with the former defaults, one at a time or all together. The lock time is set by the
+sequencer's own windows, not by the helper's window or the hold. The lock testbench also prints the band
+of its first lock at rate 1 (lock_mode, lock_bank), which the spur bench uses.
 
 ## Results
+
+From `signoff sim signoff/tobrin.toml model --corner CORNER` of commit 2f95311 (runs model_typ6,
+model_slow6 and model_fast6), extracted core, model fitted to schematic runs of the blocks:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| bandwidth, worst (MHz) | 4.12 | 1.39 | 4.72 |
+| bandwidth over the cases (MHz) | 3.31 to 4.12 | 1.39 to 2.17 | 3.61 to 4.72 |
+| phase margin, least (deg) | 58.5 | 60.8 | 58.9 |
+| lock, relock (µs) | 54.1, 54.5 | 54.1, 65.8 | 54.1, 53.3 |
+| band of the first lock at 4.8 GHz | high, bank 9 | high, bank 8 | high, bank 6 |
+| highest frequency (GHz) | 5.006 | 5.010 | 4.947 |
+| highest dividing frequency (GHz) | 8.553 | 6.734 | 11.595 |
+| divider margin (%) | 70.9 | 34.4 | 134.4 |
+| helper half widths (ns) | 0.376, 0.948 | 0.423, 1.196 | 0.282, 0.677 |
+| hold time constant (ns) | 18.8 | 28.3 | 12.1 |
+| supply (V) | 1.80 | 1.71 | 1.89 |
+| CPU (s) | 61 | 68 | 72 |
+
+The older results below are kept for the history of the bench.
 
 From `signoff sim signoff/tobrin.toml model --corner CORNER` of commit 6d352c9 on the core with the filtered
 tail gate and the pump's degeneration unit at 84 µm, fitted to schematic runs of the blocks, model:
@@ -193,6 +257,40 @@ typical). The fll bench runs the pump at ratio 13 (257 µA), which is also the m
 bench reads the top level's instance parameters, so it follows whichever value the top level takes.
 
 ## CPU
+
+### Divider bisection and corner constants
+
+The bisection and the runs of the corner constants add to the bench, and the savings were found in the
+divider trial itself:
+
+- A trial checks both output edges, so it runs 100 input cycles instead of 130, at 15 steps a cycle
+  instead of 30, which found the same threshold.
+- The trial decks start on source stepping (`gminsteps=0`), because both gmin steppings fail against the
+  divider's .ic. The edges are the same to 0.1 fs, and each deck costs about a second less.
+- The bisection starts between 1.17 and 1.40 times the free-running ring, so five or six trials find the
+  threshold to 1% of the highest frequency, where the whole range from 1 to 2.6 times takes eight.
+- The helper windows take 15 reference cycles of fll_pfd at a 50 ps step instead of the fll bench's sweep
+  of 51 cycles at 20 ps (6 CPU seconds against 37 at typical).
+
+CPU seconds by part from the stage lines at typical, the bench of commit 4e9cbcb (run model_base_typ, on
+its own) against commit 2f95311 (run model_typ6, beside one other simulation of this work):
+
+| part | before | after |
+|---|---|---|
+| oscillator starts | 26 | 23 |
+| window and pump | 1 | 1 |
+| helper windows and hold | | 7 |
+| detector | 9 | 8 |
+| filter, varactor loads, cases | 0 | 1 |
+| divider: one trial before; ring and six trials after | 5 | 19 |
+| lock testbench | 3 | 2 |
+| whole bench | 44 | 61 |
+
+At slow the bench of commit 4e9cbcb took 44 s (run model_old_slow, two trials) and commit 2f95311 took
+68 s (run model_slow6), each beside one other simulation of this work. The bench therefore costs a
+third to a half more than before. Against the CI run of commit 28e9ec8 (88, 84 and 116 s, and 106, 129 and 98 s for
+the planted fault), it would reach about 120 to 170 s a run, over its share of 120 s at every corner
+and in the planted fault. The oscillator starts, the detector run and the lock testbench were left as they were.
 
 The bench's CPU is the user time of its ngspice and Icarus runs as it prints it (cpu_s). Before these
 changes it spent about two thirds of it on the oscillator starts and a sixth on the detector run, so the cuts
