@@ -4,8 +4,7 @@ import numpy as np
 import pytest
 
 from tobrin_meas import netlist
-from tobrin_meas.divider import window_mean
-from tobrin_meas.model_fit import Tuning, first_dividing, scaled_tuning
+from tobrin_meas.model_fit import Tuning, scaled_tuning
 from tobrin_meas.noise import frequency_to_phase, step_sensitivities
 
 CORE = """\
@@ -82,42 +81,6 @@ def test_scaled_tuning_rejects_garbled_input():
         scaled_tuning(high, (8, 15), (4.6e9, float("nan")))
     with pytest.raises(ValueError):
         scaled_tuning(high, (8, 15), (4.5e9, 4.6e9))  # frequency rising with the bank
-
-
-# DIVIDER SEARCH
-
-@pytest.mark.parametrize("edge, expected, runs", [(1.6, 1.5, 1), (1.3, 1.2, 2), (1.1, 1.05, 3), (1.01, 1.0, 4),
-                                                  (0.9, 0.0, 4)])
-def test_first_dividing_stops_at_the_first_pass(edge, expected, runs):
-    ratio, results = first_dividing(lambda f: f <= edge * 5e9, 5e9, (1.5, 1.2, 1.05))
-    assert ratio == expected
-    assert len(results) == runs
-    assert [f for f, _ in results] == pytest.approx([5e9 * r for r in (1.5, 1.2, 1.05, 1.0)][:runs])
-
-
-def test_first_dividing_rejects_garbled_ratios():
-    for ratios in ((1.2, 1.5), (), (1.5, 0.9), (float("nan"),)):
-        with pytest.raises(ValueError):
-            first_dividing(lambda f: True, 5e9, ratios)
-    with pytest.raises(ValueError):
-        first_dividing(lambda f: True, 0.0, (1.5,))
-
-
-# PORT COMMON MODE
-
-def test_window_mean_of_a_sine_on_an_offset():
-    t = np.linspace(0, 10e-9, 5001)
-    v = 0.8 + 0.5 * np.sin(2 * math.pi * 1e9 * t)
-    assert window_mean(t, v, 2e-9, 10e-9) == pytest.approx(0.8, abs=1e-4)
-    assert window_mean(t, np.where(t < 5e-9, 0.6, 0.9), 0.0, 10e-9) == pytest.approx(0.75, abs=1e-3)
-
-
-def test_window_mean_rejects_garbled_input():
-    t = np.linspace(0, 10e-9, 11)
-    with pytest.raises(ValueError):
-        window_mean(t, np.full(11, np.nan), 0, 10e-9)
-    with pytest.raises(ValueError):
-        window_mean(t, np.ones(11), 9e-9, 20e-9)
 
 
 # STEP SENSITIVITIES

@@ -149,13 +149,3 @@ def admittance(t, v, i, frequency, start, stop):
     if abs(v_tone) <= 1e-9 * float(np.max(np.abs(voltage))) * (stop - float(start)):
         raise ValueError("no voltage at this frequency")
     return complex(i_tone / v_tone)
-
-
-# COMMON MODE
-
-def window_mean(t, v, start, stop):
-    """Time average of v over [start, stop], which must hold at least two samples."""
-    times, values = segment(t, v, start, stop)
-    if times.size < 2 or not np.all(np.isfinite(values)):
-        raise ValueError("too few or garbled samples in the window")
-    return float(np.trapezoid(values, times) / (times[-1] - times[0]))

@@ -226,19 +226,3 @@ def scaled_tuning(reference, banks, frequencies):
     return Tuning(float(a), float(b), reference.d * ratio, reference.e * ratio)
 
 
-def first_dividing(divides, reference, ratios):
-    """Trials of divides(f) at reference times each ratio, highest first, up to the first that
-    passes. Returns (ratio, results), with ratio 1.0 when only the reference itself divides and
-    0.0 when it does not either; results lists (f, passed) in the order run."""
-    ratios = [float(ratio) for ratio in ratios]
-    if not reference > 0 or not ratios or any(not math.isfinite(ratio) or ratio <= 1 for ratio in ratios):
-        raise ValueError("a positive reference and ratios above 1 are needed")
-    if any(later >= earlier for earlier, later in zip(ratios, ratios[1:])):
-        raise ValueError("the ratios must fall")
-    results = []
-    for ratio in ratios + [1.0]:
-        passed = bool(divides(reference * ratio))
-        results.append((reference * ratio, passed))
-        if passed:
-            return ratio, results
-    return 0.0, results
