@@ -24,6 +24,13 @@ def test_a_crossing_never_takes_its_base_corner_name(vdd, temp):
     assert f"{float(vdd):g} V" in text and f"{float(temp):g}" in text
 
 
+def test_a_corner_of_another_configuration_keeps_its_own_name():
+    text, tag = corner_label(environ("fast_passives_high", "ff", "1.89", "-40"), CORNERS)
+    assert tag == "fast_passives_high"
+    assert text == "fast_passives_high (ff, 1.89 V, -40 \u00b0C)"
+    assert tag not in CORNERS
+
+
 def test_two_crossings_get_two_names():
     first = corner_label(environ("slow", "ss", "1.71", "-40"), CORNERS)[1]
     second = corner_label(environ("slow", "ss", "1.89", "-40"), CORNERS)[1]
@@ -34,7 +41,7 @@ def test_two_crossings_get_two_names():
     dict(SIGNOFF_CORNER="typical", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8"),
     environ("typical", "tt", "high", "27"),
     environ("typical", "tt", "nan", "27"),
-    environ("nokit", "tt", "1.8", "27"),
+    environ("", "tt", "1.8", "27"),
 ])
 def test_corner_label_refuses_a_missing_or_garbled_environment(values):
     with pytest.raises(ValueError):

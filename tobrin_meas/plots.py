@@ -105,12 +105,16 @@ def corner_label(environ, corners):
         raise ValueError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
     if not (math.isfinite(vdd) and math.isfinite(temp)):
         raise ValueError("SIGNOFF_VDD and SIGNOFF_TEMP must be finite")
+    conditions = f"{process}, {vdd:g} V, {temp:g} \u00b0C"
+    if not name:
+        raise ValueError("SIGNOFF_CORNER is empty")
     if name not in corners:
-        raise ValueError(f"corner {name} is not in the configuration")
+        # a corner of another configuration (crossings/passives.toml), never one of the signed corners
+        return f"{name} ({conditions})", name
     base_process, base_vdd, base_temp = corners[name]
     if process == base_process and math.isclose(vdd, base_vdd, abs_tol=1e-6) and math.isclose(temp, base_temp, abs_tol=1e-6):
         return name, name
-    return f"{name} crossing ({process}, {vdd:g} V, {temp:g} \u00b0C)", f"{name}_{vdd:g}v_{temp:g}c"
+    return f"{name} crossing ({conditions})", f"{name}_{vdd:g}v_{temp:g}c"
 
 
 def run_label(environ, config):
