@@ -131,6 +131,23 @@ rpump ibpump 0 10k
 rfll ibfll 0 10k
 """
 
+# Core and coil with each core's ports tied, the bank, and the mode and enable waveforms
+CORE_AT_REST = """\
+xcoil p1 p2 p3 p4 o coil
+rtiea p1 p3 10
+rtieb p2 p4 10
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
+rhold vcm vctrl 1k
+chold vctrl 0 20p
+{bits}
+imodeh 0 mode_h pwl({mode_h})
+imodel 0 mode_l pwl({mode_l})
+rmodeh mode_h 0 1k
+rmodel mode_l 0 1k
+ien 0 en pwl({en})
+ren en 0 1k
+"""
+
 RECOVERY = """\
 * tobrin oscillator tails, start-up and mode change
 .include {header}
@@ -144,20 +161,7 @@ vddcore vddcore 0 {vdd}
 * The ports of each core are tied, so the cores stay at rest at the coarse step and their
 * supply carries the tail current. At rest both ports of a core sit at one voltage, so the
 * ties carry no current.
-xcoil p1 p2 p3 p4 o coil
-rtiea p1 p3 10
-rtieb p2 p4 10
-xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
-rhold vcm vctrl 1k
-chold vctrl 0 20p
-{bits}
-imodeh 0 mode_h pwl(0 {high} {t_switch} {high} {t_switch_end} 0)
-imodel 0 mode_l pwl(0 0 {t_switch} 0 {t_switch_end} {high})
-rmodeh mode_h 0 1k
-rmodel mode_l 0 1k
-ien 0 en pwl(0 0 {t_rise} 0 {t_rise_end} {high} {t_fall} {high} {t_fall_end} 0 {t_back} 0 {t_back_end} {high})
-ren en 0 1k
-
+{core}
 .options method=trap noopiter
 .control
 set num_threads=1
@@ -231,20 +235,7 @@ vddcore vddcore 0 {vdd}
 * CORE WITHOUT LOADS
 * The ports of each core are tied as in the recovery deck, because at the coarse step the
 * cores would run away on numerical noise once the tails carry current.
-xcoil p1 p2 p3 p4 o coil
-rtiea p1 p3 10
-rtieb p2 p4 10
-xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l en ibias vcm vddcore 0 vco_core
-rhold vcm vctrl 1k
-chold vctrl 0 20p
-{bits}
-imodeh 0 mode_h pwl(0 {mode_h} {t_switch} {mode_h} {t_switch_end} {mode_l})
-imodel 0 mode_l pwl(0 {mode_l} {t_switch} {mode_l} {t_switch_end} {mode_h})
-rmodeh mode_h 0 1k
-rmodel mode_l 0 1k
-ien 0 en pwl(0 0 {t_back} 0 {t_back_end} {high})
-ren en 0 1k
-
+{core}
 * STATE AT THE END OF THE STARTING DECK
 {state}
 .options method=trap noopiter
@@ -375,13 +366,14 @@ def kick(times=(T_KICK,), peak=KICK, width=KICK_WIDTH):
 
 def recovery_deck(env, stop=RECOVERY_STOP):
     high = f"{float(env['VDD']) / 1e3:g}"
+    switch, switch_end = f"{T_FALL + SWITCH_AFTER:.6g}", f"{T_FALL + SWITCH_AFTER + SWITCH_EDGE:.6g}"
+    en = (f"0 0 {T_RISE:.6g} 0 {T_RISE + RECOVERY_EDGE:.6g} {high} {T_FALL:.6g} {high} "
+          f"{T_FALL + RECOVERY_EDGE:.6g} 0 {T_BACK:.6g} 0 {T_BACK + RECOVERY_EDGE:.6g} {high}")
+    core = CORE_AT_REST.format(bits=bank(env), mode_h=f"0 {high} {switch} {high} {switch_end} 0",
+                               mode_l=f"0 0 {switch} 0 {switch_end} {high}", en=en)
     text = RECOVERY.format(
         header=env["HEADER"], netlist=env["NETLIST"], vdd=float(env["VDD"]), bias=bias(env),
-        bits=bank(env), high=high, t_rise=f"{T_RISE:.6g}", t_rise_end=f"{T_RISE + RECOVERY_EDGE:.6g}",
-        t_fall=f"{T_FALL:.6g}", t_fall_end=f"{T_FALL + RECOVERY_EDGE:.6g}", t_back=f"{T_BACK:.6g}",
-        t_back_end=f"{T_BACK + RECOVERY_EDGE:.6g}", t_switch=f"{T_FALL + SWITCH_AFTER:.6g}",
-        t_switch_end=f"{T_FALL + SWITCH_AFTER + SWITCH_EDGE:.6g}", step=RECOVERY_STEP,
-        stop=f"{stop:.6g}", data="tails.txt")
+        core=core, step=RECOVERY_STEP, stop=f"{stop:.6g}", data="tails.txt")
     return write(env, "tails", text)
 
 
@@ -481,11 +473,14 @@ def gap_deck(env, first, state, stop):
     vdd = float(env["VDD"])
     mode_h, mode_l = levels(env, first)
     switch, back = T_OFF + SWITCH_AFTER - T_STOP, T_OFF + GAP - T_STOP
+    switch_end, high = switch + SWITCH_EDGE, levels(env, "high")[0]
+    core = CORE_AT_REST.format(
+        bits=bank(env), mode_h=f"0 {mode_h} {switch:.6g} {mode_h} {switch_end:.6g} {mode_l}",
+        mode_l=f"0 {mode_l} {switch:.6g} {mode_l} {switch_end:.6g} {mode_h}",
+        en=f"0 0 {back:.6g} 0 {back + RECOVERY_EDGE:.6g} {high}")
     text = GAP_DECK.format(
         first=first, second=other(first), header=env["HEADER"], netlist=env["NETLIST"], vdd=vdd,
-        bias=bias(env), bits=bank(env), mode_h=mode_h, mode_l=mode_l, high=levels(env, "high")[0],
-        t_switch=f"{switch:.6g}", t_switch_end=f"{switch + SWITCH_EDGE:.6g}", t_back=f"{back:.6g}",
-        t_back_end=f"{back + RECOVERY_EDGE:.6g}", state=state, step=RECOVERY_STEP,
+        bias=bias(env), core=core, state=state, step=RECOVERY_STEP,
         stop=f"{stop:.6g}", state_file=f"gap_{first}.ic", data=f"gap_{first}.txt")
     return write(env, f"gap_{first}", text)
 

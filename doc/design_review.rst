@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 specification and the plan. Each finding below comes with the case that failed, and the plan was changed to
 fix it. A second reading of the plan added the cases R2-1 and R2-2, a review of the first transistor loop
-added LR-1 to LR-7, and a review of the corners added CR-1 to CR-13. No limit of the specification was eased.
+added LR-1 to LR-7, a review of the corners added CR-1 to CR-13, and a review of the drawn core added DC-1 to
+DC-12. No limit of the specification was eased.
 
 The last column names the bench or run that covers the finding. Where that part belongs to later work it is
 marked "planned, not yet run".
@@ -271,3 +272,101 @@ marked "planned, not yet run".
        truncation check had cut it, and the sweep and settling run take 25 steps a cycle of the behavioural
        oscillator.
      - README CPU table from the clean-clone CI run
+   * - DC-1
+     - On a clean clone on another host, np.polyfit returned a slope of 8.5e-35 for three equal frequencies,
+       the tuning fit compared it with exactly zero, and pytest stopped CI before signoff. The Python
+       packages were installed unpinned.
+     - blocks every landing on that host
+     - The fits refuse a slope that moves the frequency by less than 1 ppm over the fitted span, and the other
+       exact comparisons in the measurements that decide a refusal became stated tolerances. numpy, scipy,
+       matplotlib and pytest are pinned in requirements.txt, which .ci/run and make python install from.
+     - pytest (the degenerate fits, a slope of 8.5e-35 put in by hand); the clean-clone CI log
+   * - DC-2
+     - Each tail carried about 4 mA through one via2, one via3 and one via4, up to 8.3 times the kit's rating,
+       and each coil port ended in a single via4.
+     - blocks the drawn core's reliability
+     - Cut arrays and metal3 plates on every tail, pair and port path, sized from the kit's 90 °C ratings
+       derated to 125 °C by Black's equation (x0.28, the kit gives no derating) with 1.2 times the current.
+       The tail source now has 55 / 55 / 8 cuts of via2 / via3 / via4 against 36 / 36 / 7 needed, and each
+       port lead a row of 49 via4 against 28.
+     - tests/test_layout_currents.py (44 paths counted in the GDS); LVS; core_f_max
+   * - DC-3
+     - The leads from the ports to their pins (about 2.4 Ω each) and single cuts in every tank branch were
+       never simulated, because the extraction is capacitance only.
+     - costs Q and range margin unseen
+     - Each port lead is 2 µm of metal5 over its metal4 bus with a via4 row, 0.80 Ω and 0.053 nH, simulated
+       in series with each coil port (analog/coil.spice, with the working). The coil went to 334 µm with a
+       489 µm strap. The leads are wider but not shorter, because the pins sit at the cell's side edges.
+     - tuning, vco_mode, core and noise benches
+   * - DC-4
+     - The lower ports carried 2.4% more wiring than the upper ones, because the control lines crossed only
+       the lower buses, and the schematic's PMOS mode switches were nf = 16 against 15 drawn.
+     - costs core balance
+     - The upper buses see the same crossings (mirrored high-mode links and control lines), and the
+       schematic's switches are nf = 15 with equal drain and source sides. The spread is now 0.36%.
+     - tests/test_layout_balance.py (the four port totals within 1%); vco_mode (sync, other resonance)
+   * - DC-5
+     - The licon.16 tool row cited a KLayout deck that has no licon.16 and no varactor rule.
+     - a pending row whose evidence proves nothing
+     - The row states the evidence: Magic's tech file counts the varactor type as an n-tap, ten option sets
+       of its generator each give one mark per gate, the deck that signoff runs has no such rule, and
+       sky130A.lydrc with its front-end rules on gives no licon.16 but licon.17 on the varactor gates.
+     - signoff/pending; make varactor-drc (outside CI) and its note
+   * - DC-6
+     - No substrate ring around either core or the block, and the one-shot's and bank inverters' ground
+       joined the pairs' source rails.
+     - costs isolation
+     - A p-tap ring around each core and around the block, and the digital cells' ground on a metal5 strap of
+       its own that meets the core's at the vss pin. The one-shot's delay capacitor and the replica still
+       return on the core's rails.
+     - DRC and LVS of the drawn core; the core rows (the extraction has no substrate or resistance)
+   * - DC-7
+     - At ff, 1.71 V, 125 °C the settling run was stopped at 513 ns, when the model had settled, while it
+       still recovered from a -7.3 ps overshoot, so lock error read 9.85 ps. At ff, -40 °C with high
+       passives the model gave 4.53 MHz and 54.65°.
+     - blocks lock, bandwidth and margin at crossings
+     - The settling run is halted and resumed each reference cycle and stops on its own error (ten cycles
+       inside 4 ps, with their trend still inside ten cycles on), within a longest run of 800 ns. Bandwidth
+       and margin wait for the loop-gain calibration (LG-1 to LG-5).
+     - loop and model benches at the four crossings (crossings note); the crossing rows in the pending list
+   * - DC-8
+     - The transistor run's count and correction were judged by no row, and a start 158 to 415 ppm off
+       frequency moves the phase by 1.5 to 3.4 ps a cycle whatever the loop does.
+     - the transistor half of the two-run replacement unjudged
+     - The bench prints the start's offset, counts oscillator cycles per divider cycle on the transistor
+       run's own waveforms, and reads the sign of the sampler pump's charge in every cycle with more than
+       5 ps of error, from the voltage across its switches.
+     - loop bench rows transistor_division and transistor_correction at every corner
+   * - DC-9
+     - A reset moved mode_h on the edge that cleared vco_en, a write on the last edge of an attempt left
+       out_of_band high for a cycle, early writes vanished without a sign, and COUNT saturated below the
+       search target.
+     - costs the mode-change rule and the host interface
+     - The switch flop has no reset and loads only after eight cycles with vco_en low. The attempt flags are
+       not set on an edge whose write restarts the search. STATUS bit 7 reads 1 from the third edge after
+       reset release, the first that takes a write. COUNT reads the count less its window's target in two's
+       complement (-128 to +127).
+     - logic bench cases reset_switches, attempt_writes, band_override, rate0, midsearch and rate1; the
+       Icarus reset test
+   * - DC-10
+     - Lock plots said "schematic" for extracted runs, the divider margin was a coarse bound on an ideal bias,
+       the model's lock run kept typical constants, and the spur row read Kvco away from the lock code.
+     - figures that say less than they seem
+     - Plot titles and names from the run's netlist and corner. The divider's highest frequency by bisection
+       to 1% with div2_cml on the bias cell. The lock run on the corner's measured helper windows, hold,
+       dead-oscillator output and supply. The spur row's Kvco at the band of the model's first lock.
+     - loop, noise and tuning plots; model bench (divider_margin, lock and relock); spur bench
+   * - DC-11
+     - The mode-change row was put together from two starts from rest, and no run changed the mode.
+     - a row that claims a run it never made
+     - The bench runs the change in both directions at the logic's timing: the running cores, tails off,
+       switches moved 112.5 ns later, tails back after 225 ns through the filtered gate and its bypass, and
+       the new mode read with the start test.
+     - vco_mode bench (mode_change) at every corner and in the mismatch run
+   * - DC-12
+     - The jitter figure holds for the bench's 0.4 V peak reference through 50 Ω, and the reference path
+       scales as one over the amplitude.
+     - the jitter figure holds only for the bench's reference
+     - The datasheet states the amplitude, source impedance and floor for which the figure holds, and the
+       least amplitude for the jitter row.
+     - planned, not yet run (datasheet)
