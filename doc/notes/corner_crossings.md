@@ -154,25 +154,48 @@ so the miss stays listed (crossing_fast_hot_low_lock).
 None of these crossings has been run since the oscillator core was drawn, its coil brought down to 349 um and
 its bank made larger (doc/notes/vco_core_layout.md). The figures above belong to the schematic core.
 
-## Loop bench at fast, hot and low supply on the drawn core
+## Model and loop benches at the crossings on the drawn core
 
-The loop bench ran again at ff, 1.71 V, 125 °C on the drawn core as it stood in this tree (extracted vco_core,
-schematic of every other block, commit a0d1dca, `signoff sim signoff/tobrin.toml loop --corner fast --at
-temp=125 --at vdd=1.71`), with the settling run stopped on its own error (loop_settling_stop.md) and the
-transistor run's division and correction measured (loop_transistor_evidence.md).
+We ran the loop and model benches at the four crossings on the drawn core as it now stands: cut arrays, port
+leads of 0.80 Ω and 0.053 nH, the 334 µm coil, the settling run that stops on its own error and the transistor
+run's division and correction (commit 4001da5, and e18d259 for the loop at the passives crossings, which changed
+only plot labels). Every run is the extracted vco_core with the schematics of the other blocks, through
+`signoff sim` (signoff/tobrin.toml with `--at`, crossings/passives.toml for the passives corners). The fast
+corner's own loop run (ff, 1.89 V, -40 °C) is listed beside them, because the loop bench had not run there on
+this core before.
 
-| figure | ff, 1.71 V, 125 °C |
-|---|---|
-| code, Kvco | high 11, 125.6 MHz/V |
-| sweep: detector (µA/ps), charge zero from the held zero (ps) | 0.0312, -2.84 |
-| settling run | not settled inside 4 ps by its longest run of 800 ns |
-| lock_err_ps, ratio_err_ppm, step_err_pct | **5.70**, 2.32, 3.75 |
-| transistor run: start offset (ppm), division, correction | -136, 30.0016, 1 |
-| power_mw | 33.0 |
-| cpu_s | 666 |
+| loop bench | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C | ss, low passives | ff, high passives | fast corner |
+|---|---|---|---|---|---|
+| settling run stop (ns), settled | 725.6, yes | 800, **no** | 544.2, yes | 381.5, yes | 406.5, yes |
+| lock_err_ps (at most 5) | 3.91 | 4.92 | 3.93 | 3.86 | 3.97 |
+| ratio_err_ppm (at most 100) | 0.84 | 2.84 | 5.06 | 2.72 | 5.52 |
+| step_err_pct (at most 20) | 16.8 | 3.7 | 12.8 | 14.4 | 13.8 |
+| transistor start offset (ppm) | -31 | -20 | -138 | -56 | -152 |
+| transistor_division (29.99 to 30.01) | 30.0008 | 30.0018 | 30.0018 | 30.003 | 30.0018 |
+| transistor_correction, cycles judged, wrong | 1, 10, 0 | 1, 7, 0 | 1, 10, 0 | 1, 9, 0 | 1, 8, 0 |
+| power_mw (a row at typical only) | 24.1 | 33.1 | 36.5 | 28.0 | 38.2 |
+| cpu_s | 607 | 614 | 534 | 463 | 472 |
 
-The held error undershot to -11.4 ps at 319 ns and recovered at about 0.1 ps a cycle to -5.3 to -5.9 ps at
-800 ns, so the lock row misses on the loop's own slow tail, which the earlier stop at 513 ns had cut short.
-Every other loop row holds. The crossing stays listed (crossing_fast_hot_low_lock) until the loop-gain
-calibration is in. The other crossings were not rerun.
+| model bench | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C | ss, low passives | ff, high passives |
+|---|---|---|---|---|
+| Kvco over the cases (MHz/V) | 71 to 77 | 127 to 163 | 86 to 165 | 76 to 154 |
+| bandwidth over the cases (MHz, 2 to 4) | 2.08 to 2.26 | 2.89 to 3.74 | 2.01 to 3.82 | 2.43 to **4.81** |
+| least phase margin (deg, at least 55) | 61.4 | 60.0 | 58.7 | **53.5** |
+| lock, relock (µs, at most 80) | 54.1, 54.5 | 54.1, 54.5 | 54.1, 54.5 | 54.1, 54.5 |
+| oscillator's highest frequency (GHz) | 5.144 | 5.041 | 5.036 | 5.060 |
+| highest dividing frequency (GHz), margin (at least 5%) | none, **-100%** | 10.03, 99% | none, **-100%** | 10.65, 110% |
+| cpu_s | 75 | 59 | 75 | 83 |
 
+- The settling run at ff, 1.71 V, 125 °C reached its longest run without settling, and its last ten cycles read
+  4.92 ps, inside the row. The earlier run on the core before its port leads were simulated read 5.70 ps there.
+- Both transistor rows hold at every crossing, and the pump's charge had the right sign in every judged cycle.
+- At ff, -40 °C with high passives the bandwidth and margin still miss, and they wait for the loop-gain
+  calibration (crossing_fast_passives_high_bandwidth and _phase_margin in the pending list). At ff, 1.71 V,
+  125 °C the bandwidth now holds (3.74 MHz against 5.12 before the core was drawn).
+- The divider trial (0.3 V peak on each port, the divider bench's smallest port swing, div2_cml on the bias
+  cell) found no dividing frequency at ss and -40 °C, where the chain fails from 5.14 GHz up, and at ss with
+  low passives, where it fails even at 4.8 GHz. The bias cell's ib_cml is 155 µA at the latter, and the same
+  trial deck, run by hand with an ideal source in place of ib_cml, divides cleanly by 30 at 4.8 GHz with 100 µA,
+  collapses at 130 µA and misses at 155 µA.
+  In operation the chain divides at both crossings: the transistor runs above count 30.0008 and 30.0018 with
+  the cores' own swing of about 3.2 Vppd. The margin at the smallest port swing is what is lost.
