@@ -75,20 +75,28 @@ The loop figures come from the loop bench's two runs, which stand in for a whole
 would take more than 30 CPU minutes a corner (doc/notes/loop_cpu_time.md). The settling run has every block of
 the top level on transistors (`tobrin_loop` in `analog/tobrin.spice`) except the oscillator and its dividers,
 which are analog behavioural blocks (`benches/lib/oscillator_behavioural.spice`) fitted at the corner. It starts
-30 ps from the lock point, at 25 time steps an oscillator cycle, and runs until the real-number model, run first from the same step, has been inside
-4 ps for ten reference cycles, and the rows read its last ten cycles. The transistor run has every block on
-transistors, starts from the running cores' own state (ports, coil, tails and varactor gates taken from the
-open-loop run) about 20 ps from lock, and runs ten reference cycles. It shows the divider's count and a
-correction of the right sign, and gives the power. The bench finds the code, vctrl, filter voltages and
-reference delay at each corner itself (doc/notes/loop_start.md).
+30 ps from the lock point, at 25 time steps an oscillator cycle, and ngspice is halted, read and resumed every
+reference cycle. The run stops once its own sampling-edge error has stayed inside 4 ps for ten reference cycles
+with the trend of those ten still inside 4 ps ten cycles on, within a longest run of 800 ns, and the rows read
+its last ten cycles. A run that reaches 800 ns unsettled is read as it stands and prints settle_settled = 0
+(doc/notes/loop_settling_stop.md). The transistor run has every block on transistors, starts from the running
+cores' own state (ports, coil, tails and varactor gates taken from the open-loop run) about 20 ps from lock, and
+runs ten reference cycles. It prints the start's frequency offset from 30·f_ref, counts the oscillator cycles per
+divider output cycle on its own waveforms (loop.transistor_division), reads the sign of the sampler pump's own
+charge in every cycle with more than 5 ps of error (loop.transistor_correction, so the start's offset cannot fake
+a correction), and gives the power (doc/notes/loop_transistor_evidence.md). The bench finds the code, vctrl,
+filter voltages and reference delay at each corner itself (doc/notes/loop_start.md).
 
 The settling run's sampling-edge timing against the lock point is also the loop's phase-step response. The loop
 bench runs the real-number model's sampler loop from the same step with the same fitted oscillator, detector
 gain and filter, and reports the largest difference of the two responses, each as a fraction of its own step
 (loop.step_err_pct).
 
-The mode rows are measured with the sampler clocks running at 160 MHz, as in operation, and the mode change
-includes the old mode dying away (under 100 mV at the switch) after the tails go off. Power includes a logic
+The mode rows are measured with the sampler clocks running at 160 MHz, as in operation. The mode change is
+simulated in both directions at the logic's timing: the old mode must be under 100 mVppd 6.3 ns after the tails
+go off, the switches move 112.5 ns and the tails return 225 ns after that edge through the filtered gate and its
+bypass, and the new mode must show every cycle in its port pattern with the other pattern 40 dB down
+(doc/notes/vco_mode_change.md). Power includes a logic
 estimate of 0.5 mW until the logic goes through the flow. The specification sets power at typical alone, and the
 cores at 40 times the mirror and the isolation buffers at 2.4 mA raised it from 25.3 to 31.3 mW there.
 
@@ -97,41 +105,60 @@ cores at 40 times the mirror and the isolation buffers at 2.4 mA raised it from 
 `layout/vco_core.tcl` draws vco_core in Magic from the kit's generated devices (doc/notes/vco_core_layout.md,
 plot in doc/plots/vco_core_layout.png). Core B is the mirror image of core A, each core's p1 and p3 halves
 mirror each other about its centre line, and the ports end in metal5 pins at the side edges. The cell is
-228 um wide and 188 um tall (42843 um²), about a quarter of it the 20 pF tail filter capacitor. `make layout` also
+228 um wide and 188.5 um tall, about a quarter of it the 20 pF tail filter capacitor. `make layout` also
 extracts it with Magic (capacitance only) and joins the parallel fingers of each device
 (`layout/merge.py`), and every bench that uses vco_core simulates that netlist.
+
+The current paths carry cut arrays and metal3 plates sized from the kit's per-cut and per-width ratings at
+90 °C, derated to 125 °C by Black's equation (×0.28, because the kit gives no derating) with 1.2 times the
+current on top (doc/notes/vco_core_current_paths.md). `layout/cuts.py` counts the cuts of 44 paths in the GDS,
+and tests/test_layout_currents.py fails any path below its rating:
+
+| path (core A, the others mirror it) | current | cuts needed | before | now |
+|---|---|---|---|---|
+| tail source, via2 / via3 / via4 | 4 mA | 36 / 36 / 7 | 1 / 1 / 1 | 55 / 55 / 8 |
+| tail drain, via2 | 4 mA | 36 | 2 | 70 |
+| PMOS sources, via2 (upper / lower) | 2 mA | 18 | 2 / 2 | 48 / 30 |
+| NMOS sources, via2 / via3 | 2 mA | 18 | 1 / 1 | 27 / 48 |
+| ground rail to metal5, via4 | 4 mA | 7 | 1 | 8 |
+| port lead, via4 | 16.2 mA rms (tank current at fast) | 28 | 1 | 49 |
+
+Each port reaches its pin on 2 um of metal5 over its metal4 bus with a via4 row along it, 0.80 Ω and
+0.053 nH a port, which analog/coil.spice carries in series with each coil port with the working beside it (the
+old 2 um metal4 lead, about 2.4 Ω, was never simulated). The leads are wider but no shorter, because the pins
+sit at the cell's side edges. The upper buses see the same control-line and high-mode-link crossings as the
+lower ones, so the four ports carry 179.3, 179.3, 178.7 and 179.3 fF of wiring (0.36% apart against 2.4% before,
+held within 1% by tests/test_layout_balance.py), and the schematic's PMOS mode switches have the drawn nf = 15.
+A p-tap ring surrounds each core and the block, and the one-shot's and bank inverters' ground runs on a metal5
+strap of its own that meets the core's ground at the vss pin. With the leads and the cut arrays the coil went
+from 349 to 334 um with a 489 um strap.
 
 `signoff/vco_core.toml` judges the drawn core alone: the kit's DRC decks, LVS, the extraction and the row
 core_f_max from the core bench (the core with the coil model and its loads, high mode, empty bank, vctrl at
 its high end). The planted fault tests/faults/missing_via.patch leaves out one via and fails LVS.
 
-Results of the CI run of commit 5b27334 (`signoff run signoff/vco_core.toml`, extracted layout):
+Results of the CI run of commit «C» (`signoff run signoff/vco_core.toml`, extracted layout):
 
 | check or row | result |
 |---|---|
-| DRC, the kit's KLayout deck | no marks |
-| DRC, Magic's full rules | 16 marks of licon.16 at the taps under the varactor gates, which Magic's own generator draws the same way (tool row in `signoff/pending`) |
-| LVS | the extraction matches the schematic |
-| core_f_max, highest frequency of the drawn core (GHz, at least 4.88) | 5.008 / 5.012 / 4.949 at typical / slow / fast |
-| planted fault, one via left out | fails LVS |
+| DRC, the kit's KLayout deck | «no marks» |
+| DRC, Magic's full rules | 16 marks of licon.16 at the varactor gates (tool row in `signoff/pending`, evidence in doc/notes/varactor_tap_drc.md) |
+| LVS | «the extraction matches the schematic» |
+| core_f_max, highest frequency of the drawn core (GHz, at least 4.88) | «» at typical / slow / fast |
+| planted fault, one via left out | «fails LVS» |
 
-Wiring capacitance of the extraction at each port (fF): p1 154.6, p2 154.9, p3 157.8, p4 158.4, of which 37 to 38 to
-ground, 31 to 33 to the core's tail node and 11 to 23 to each other port. The schematic had carried 25 to 35 fF of
-estimate. With the 400 um coil this lowered the band by about 12%, so the coil was brought down to 349 um, its
-common-mode strap lengthened to keep the modes 5% apart, and the bank made 30% larger so that the two modes'
-bands overlap again (doc/notes/vco_core_layout.md). The tuning range before and after (tuning bench, range_low to
-range_high in GHz):
+The tuning range over the drawn core's history (tuning bench, range_low to range_high in GHz):
 
 | netlist | typical | slow | fast |
 |---|---|---|---|
 | bare schematic, 400 um coil (commit 0519202) | 4.482 to 5.098 | 4.485 to 5.135 | 4.444 to 4.993 |
 | extracted core, 400 um coil, highest frequency alone (core bench, commit 7e659d5) | to 4.503 | to 4.523 | to 4.432 |
 | extracted core, 349 um coil, larger bank (CI run of 5b27334) | 4.429 to 5.008 | 4.408 to 5.012 | 4.421 to 4.949 |
+| extracted core with cut arrays, simulated leads, 334 um coil (CI run of «C») | «» | «» | «» |
 
-`make layout` takes about 25 CPU s, of which the drawing about 11 s and the extraction, the joining of fingers and
-the plot the rest. In the
-CI run signoff's own checks of the drawn core took 9 s (LVS), 8 s (extraction), 32 s (DRC) and 23 s (the core
-bench at three corners, 10 to 12 CPU s a corner), and the planted fault 43 s.
+`make layout` takes about 25 CPU s. `make varactor-drc` repeats, outside CI, the runs behind the licon.16 tool
+row: Magic's full rules on lone varactors from ten option sets of its generator, and the kit's sky130A.lydrc
+with its front-end rules switched on over the core.
 
 ## Loop model and bandwidth
 
@@ -143,22 +170,28 @@ from a run of the detector blocks alone (squarer, isolation buffer, sampler, pul
 the filter from an AC run of loop_filter, and the window thresholds and helper pump current from short DC runs.
 Bandwidth and phase margin are worked out for every code that the search and the window step can leave the loop
 on, at both rates, and the rows take the worst. Lock and relock come from running `tobrin_ctrl` around the
-fitted model in Icarus (`model/lock_tb.sv`).
+fitted model in Icarus (`model/lock_tb.sv`), with the helper's window half-widths from a short run of fll_pfd,
+the hold time constant, the dead oscillator's divider output and the supply all taken at the corner. The
+divider margin comes from the chain's highest dividing frequency, found by bisection to 1% of the oscillator's
+highest frequency with 0.3 V peak on each port (the smallest port swing) and div2_cml on the bias cell
+(doc/notes/divider_highest_frequency.md).
 
-| figure (model bench, CI run of 5b27334, extracted core) | typical | slow | fast |
+| figure (model bench, CI run of «C», extracted core) | typical | slow | fast |
 |---|---|---|---|
-| Kvco over the landing codes (MHz/V) | 115 to 143 | 62 to 98 | 118 to 153 |
-| detector gain (µA/ps) | 0.0356 | 0.0234 | 0.0450 |
-| filter R at the corner (kΩ) | 16.3 | 19.5 | 13.6 |
-| bandwidth over the cases (MHz) | 3.31 to 4.12 | 1.39 to 2.17 | 3.61 to 4.72 |
-| least phase margin (deg) | 58.5 | 60.8 | 58.9 |
+| Kvco over the landing codes (MHz/V) | «» | «» | «» |
+| detector gain (µA/ps) | «» | «» | «» |
+| filter R at the corner (kΩ) | «» | «» | «» |
+| bandwidth over the cases (MHz) | «» | «» | «» |
+| least phase margin (deg) | «» | «» | «» |
+| helper window half-widths, narrow / wide (ns) | «» | «» | «» |
+| highest dividing frequency over the oscillator's highest (GHz) | «» | «» | «» |
 
 The settled Kvco is higher than the 100 MHz/V that the loop was designed for, so the pump's degeneration unit
 was lengthened to bring the loop gain down and hold the phase margin at every corner
 (doc/notes/pump_gain_recentre.md). The bandwidth still misses at every corner, because the cases spread about
 3.4:1 over the three corners against the 1.94:1 that 2 to 4 MHz allows. The drawn core's wiring lowered Kvco
-(115 to 143 MHz/V at typical against 114 to 174 in the CI run of d73eacb), which brought typical and fast closer
-to 4 MHz and slow further below 2 MHz. The isolation buffer's swing is now held
+(115 to 143 MHz/V at typical in the CI run of 5b27334 against 114 to 174 in that of d73eacb), which brought
+typical and fast closer to 4 MHz and slow further below 2 MHz. The isolation buffer's swing is now held
 by a replica of its load (doc/notes/ss_buffer_swing.md), which keeps the detector gain times R within 0.81 to
 1.04 of typical over the corners and crossings. What is left is mostly Kvco along the varactor's large-signal
 curve. A varactor bias servo built on cap_var_lvt replicas (`analog/varactor_bias.spice`,
@@ -209,16 +242,24 @@ end of an attempt with out_of_band or cal_fail, and the register block. The out_
 describe the attempt under way, so a new search clears them and neither is high together with lock, while the
 STATUS register keeps its sticky record until a 1 is written. A register write that arrives during a mode change
 waits until the switches have moved, and the tails then come back through the 1 µs settle. A write is accepted
-from the third rising edge of ctrl_clk after reset release. Yosys synthesises the logic to 1279 cells and 180
+from the third rising edge of ctrl_clk after reset release, and STATUS bit 7 (ready) reads 1 from that edge. The
+switch flop has no reset: a reset turns the tails off at once, and the switches take the high mode on the ninth
+rising edge of ctrl_clk after it, so at power-up they are defined only from that edge. An attempt that ends on
+the edge of a write that restarts the search leaves the out_of_band and cal_fail pins low, while STATUS still
+records it. COUNT reads the last window's count less its target (256 for a search window, 128 for a lock
+window) in two's complement, saturating at -128 and +127. Yosys synthesises the logic to 1317 cells and 187
 flops with no latch.
 
-The logic bench (`benches/logic.py`) closes the loops around the model in 16 cases with 369 counted checks,
+The logic bench (`benches/logic.py`) closes the loops around the model in 17 cases with 383 counted checks,
 among them a target outside every band, a dead oscillator whose divider free-runs, a rate write during a search,
 a reference step that loses lock, a bank override that cannot reach the target and its release, a restart, a
-rate write and an OVERRIDE write aimed at each of 101 cycles of a mode change, and a rate-0 start. The model's
-oscillator holds its output invalid until the filtered tail gate has recovered, and it flags a mode switch that
-moves in the same time step as tails-on. The Icarus reset test checks every output for x or z after reset with
-unknown inputs. Every lock is awaited for at most 100 µs, and a case whose first lock fails stops there with the
+rate write and an OVERRIDE write aimed at each of 101 cycles of a mode change, a reset in Helper, Handover,
+Check, Detect and Locked with the cores in the low mode, writes on the last edge of a failed attempt, COUNT on
+both sides of its target, and a rate-0 start that reads the ready bit. The model's oscillator holds its output
+invalid until the filtered tail gate has recovered, and it flags a mode switch that moves in the same time step
+as tails-on. The Icarus reset test checks every output for x or z after reset with unknown inputs (the switch
+lines from the ninth edge of the first reset, because a flop that holds through reset has no defined value
+before it) and through two resets in operation. Every lock is awaited for at most 100 µs, and a case whose first lock fails stops there with the
 checks it did not reach counted as failures, so a broken search costs no more CPU than a working one.
 
 Project rows (signoff/tobrin.toml), met at typical, slow and fast: the helper PFD reports with its pump off,
@@ -271,7 +312,7 @@ package first.
 The project needs the `signoff` command, which judges what the project builds and is not part of it. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list, which CI prints. The other tools are ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, with
-Python 3.11, NumPy, SciPy, Matplotlib and pytest, Icarus Verilog for the logic and the model, Magic for the
+Python 3.11 with NumPy, SciPy, Matplotlib and pytest at the versions pinned in `requirements.txt`, Icarus Verilog for the logic and the model, Magic for the
 drawn core, and Netgen and KLayout, which signoff uses for its checks of the drawn core.
 
 ## Layout of the project
