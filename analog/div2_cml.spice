@@ -26,8 +26,8 @@ Xtrk_mp mn outn trk_m vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32
 Xtrk_mn mp outp trk_m vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xhld_mp mn mp hld_m vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as strong as the track pair, holds off the ring
 Xhld_mn mp mn hld_m vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xrl_mp vdd mp vss sky130_fd_pr__res_high_po w=2.85 l=4.2 $ 620 Ohm, 0.55 V swing
-Xrl_mn vdd mn vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+Xrl_mp vdd mp vss sky130_fd_pr__res_high_po w=2.85 l=5.0 $ 740 Ohm, 0.63 V swing, the chain's limit at slow and cold rises with it
+Xrl_mn vdd mn vss sky130_fd_pr__res_high_po w=2.85 l=5.0
 Cmp mp vss 3e-15 $ wire estimate
 Cmn mn vss 3e-15 $ wire estimate
 
@@ -39,8 +39,8 @@ Xtrk_sp outn mp trk_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32
 Xtrk_sn outp mn trk_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xhld_sp outn outp hld_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xhld_sn outp outn hld_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xrl_sp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=4.2
-Xrl_sn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+Xrl_sp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=5.0
+Xrl_sn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=5.0
 Coutp outp vss 10e-15 $ wire estimate, route to cml2cmos
 Coutn outn vss 10e-15 $ wire estimate, route to cml2cmos
 .ends div2_cml
