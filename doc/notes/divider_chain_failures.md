@@ -47,3 +47,7 @@ These are the divider bench figures after the fixes above (schematic, command be
 | fast at 125 °C, 1.71 V | 4.2 | 6.0 | 8018 | 2.00 | 0.252 | 0.117 | 0.009 | 4.07 | 28.9 |
 
 The ratio at 4.8 GHz reads 1.0 at div15_tspc and at div4 in every run, and free_run_out_mhz reads 0.
+
+## div2_cml at the corner crossings
+
+The table above is from the 620 Ω loads and the mixed ib_cml. At ss, 1.71 V and 125 °C with low passives ib_cml rose to 165 µA and the latches collapsed, and at ss and -40 °C the chain's margin was negative. ib_cml now comes from the bias cell's pc branch and the loads are about 740 Ω (divider_bias_crossings.md).
