@@ -20,7 +20,7 @@ The pc branch alone gives about 96 to 109 µA at these three crossings, inside t
 | xmcml_g (bias) | 12/2 µm, 6 µA at typical | see below |
 | Xrl_* (div2_cml) | res_high_po 2.85 by 5.0 µm, about 740 Ω | more swing raised the limit at every corner we ran |
 
-The limit at slow and cold rose with the load at the same bias (trial decks on the pc branch alone): 5.68, 5.87, 5.98 and 6.17 GHz at 620, 680, 740 and 830 Ω. At slow with low passives it rose too, from 6.40 to 6.78 GHz. We took 740 Ω, which keeps the lowest latch output at 0.93 V at slow and cold and leaves the typical current as it was.
+The limit at slow and cold rose with the load at the same bias (trial decks on the pc branch alone): 5.68, 5.87, 5.98 and 6.17 GHz at 620, 680, 740 and 830 Ω. At slow with low passives it rose too, from 6.40 to 6.78 GHz. The larger load also raised the current at which the latches collapse at slow with low passives, from below 120 µA to between 135 and 150 µA (ideal source, 4.2 and 4.6 GHz), against 115 µA from the bias cell. We took 740 Ω, which keeps the lowest latch output at 0.93 V at slow and cold and leaves the typical current as it was.
 
 A pc-only ib_cml made the model bench stop at fast on the helper PFD deck. Its operating point hit an overflow in the kit's resistor body inside fll_pfd during dynamic gmin stepping ("out of range for ^"), and true gmin stepping then completed, but the bench counts the error line as a failed run. Every pc-only size we tried (85 to 224 µm) gave the same line, and any pg mirror on ib_cml (6 or 12 µm) gave a clean log. xmcml_g therefore stays at a tenth of its former width. Its 6 µA moves ib_cml by at most 6% at any corner.
 
@@ -43,3 +43,7 @@ Model bench (`signoff sim signoff/tobrin.toml model --corner X`, and `crossings/
 The margins before are from the model bench at commit 4001da5 (the crossing runs in build/crossings of the main tree and the CI corners as last reported). In the trial decks after the change the chain divides at 4.2 and 4.6 GHz with 0.3 V peak at every corner and crossing, and the divider bench at slow divides over its whole 4.2 to 6.0 GHz sweep. div_free reads 0 in every model run, although the free-running ring at slow is now 5.0 GHz (5.6 GHz before).
 
 The fast corner now divides up to 12.3 GHz, 2.48 times the highest frequency. The bisection fails the run when the chain still divides at 2.6 times, and the threshold at fast moves by about 3% with the trials' path, so that ceiling is close.
+
+## Open
+
+The divider bench at slow and cold (`--corner slow --at temp=-40`) now spends about 14 CPU minutes on the operating point of its main deck. Source stepping fails against the .ic on the div2_cml outputs, and the transient operating point that follows converges slowly. The old bias cell with the new loads converges by source stepping, and so does a pg share of 12 µA (24 µm) in place of 6 µA. That variant has not been run on the benches, so it is not taken. The bench was stopped in its free-running deck, which met the same operating point, and gave no figures. The model bench at the same crossing is not affected (85 CPU seconds).
