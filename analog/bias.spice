@@ -48,10 +48,11 @@ xoff_nv nv enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * ib_cml comes almost entirely from pc, whose VGS/R tracks the div2_cml loads (both res_high_po).
 * The latch swing then holds over the resistor corners and is smallest when hot at 1.71 V, where
 * headroom is least. The usual 59% from pg raised ib_cml to 155 uA at ss, 125 C and low resistors,
-* and the latches collapsed.
+* and the latches collapsed. Without the small pg share the operating points of the fll_pfd and
+* divider testbenches failed to converge at fast and at slow and cold.
 xmpump ib_pump pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ two units of xm3, constant-gm alone
-xmcml_g ib_cml pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6 uA, keeps the fll_pfd operating point at fast out of an overflow
-xmcml_c ib_cml pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=204 l=2 nf=20 ad=29.6 as=32.5 pd=209.8 ps=230.8  $ 97 uA
+xmcml_g ib_cml pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ 12 uA
+xmcml_c ib_cml pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=20 ad=27.8 as=30.6 pd=197.8 ps=217.6  $ 91 uA
 xmbuf_g ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.4 ps=143.9  $ 59 uA
 xmbuf_c ib_buf pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=85.3 l=2 nf=9 ad=13.75 as=13.75 pd=97.7 ps=97.7
 * The isolation buffers' swing follows their current more than their load resistor.
