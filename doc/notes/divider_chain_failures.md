@@ -50,4 +50,4 @@ The ratio at 4.8 GHz reads 1.0 at div15_tspc and at div4 in every run, and free_
 
 ## div2_cml at the corner crossings
 
-The table above is from the 620 Ω loads and the mixed ib_cml. At ss, 1.71 V and 125 °C with low passives ib_cml rose to 165 µA and the latches collapsed, and at ss and -40 °C the chain's margin was negative. ib_cml now comes from the bias cell's pc branch and the loads are about 740 Ω (divider_bias_crossings.md).
+The table above is from the 620 Ω loads and the mixed ib_cml. At ss, 1.71 V and 125 °C with low passives ib_cml rose to 165 µA and the latches collapsed, and at ss and -40 °C the chain's margin was negative. ib_cml now comes mostly from the bias cell's pc branch and the loads are about 740 Ω (divider_bias_crossings.md).
