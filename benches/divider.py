@@ -24,7 +24,9 @@ SWEEP_WINDOW = (40, 130)
 TRIAL_CYCLES = 100
 TRIAL_WINDOW = (15, 100)
 TRIAL_STEPS = 15
-TRIAL_TOP = 2.6           # of the oscillator's highest frequency
+# The chain divides up to 2.48 times the highest frequency at fast, and a trial path moves that by about
+# 3%, so the ceiling sits well clear of it.
+TRIAL_TOP = 4.0           # of the oscillator's highest frequency
 TRIAL_RESOLUTION = 0.01
 # The chain divided up to 1.21, 1.22 and 1.37 times the free-running ring at slow, typical and fast.
 RING_RATIOS = (1.17, 1.40)
