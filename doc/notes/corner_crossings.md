@@ -183,7 +183,8 @@ this core before.
 | least phase margin (deg, at least 55) | 61.4 | 60.0 | 58.7 | **53.5** |
 | lock, relock (µs, at most 80) | 54.1, 54.5 | 54.1, 54.5 | 54.1, 54.5 | 54.1, 54.5 |
 | oscillator's highest frequency (GHz) | 5.144 | 5.041 | 5.036 | 5.060 |
-| highest dividing frequency (GHz), margin (at least 5%) | none, **-100%** | 10.03, 99% | none, **-100%** | 10.65, 110% |
+| highest dividing frequency (GHz), margin (at least 5%), commit 4001da5 | none, **-100%** | 10.03, 99% | none, **-100%** | 10.65, 110% |
+| the same after the div2_cml bias change, commit db74c12 | 5.927, 15.2% | 9.932, 97.0% | 6.764, 34.3% | 10.853, 114.5% |
 | cpu_s | 75 | 59 | 75 | 83 |
 
 - The settling run at ff, 1.71 V, 125 °C reached its longest run without settling, and its last ten cycles read
@@ -198,4 +199,8 @@ this core before.
   trial deck, run by hand with an ideal source in place of ib_cml, divides cleanly by 30 at 4.8 GHz with 100 µA,
   collapses at 130 µA and misses at 155 µA.
   In operation the chain divides at both crossings: the transistor runs above count 30.0008 and 30.0018 with
-  the cores' own swing of about 3.2 Vppd. The margin at the smallest port swing is what is lost.
+  the cores' own swing of about 3.2 Vppd. The margin at the smallest port swing is what was lost.
+- div2_cml now takes ib_cml mostly from the bias cell's VGS-over-R branch, so its swing holds over the
+  resistor corners, and its loads are 740 Ω (divider_bias_crossings.md). The chain then divides at every
+  corner and crossing, with the margins in the row below the first. The loop runs above were made before
+  that change, and the model bench's other figures come from the runs of commit 4001da5.
