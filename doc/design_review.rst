@@ -354,8 +354,12 @@ marked "planned, not yet run".
      - figures that say less than they seem
      - Plot titles and names from the run's netlist and corner. The divider's highest frequency by bisection
        to 1% with div2_cml on the bias cell. The lock run on the corner's measured helper windows, hold,
-       dead-oscillator output and supply. The spur row's Kvco at the band of the model's first lock.
-     - loop, noise and tuning plots; model bench (divider_margin, lock and relock); spur bench
+       dead-oscillator output and supply. The spur row's Kvco at the band of the model's first lock. On the
+       bias cell the bisection found no dividing frequency at ss, -40 °C and at ss, 125 °C with low passives,
+       so div2_cml now takes ib_cml mostly from the bias cell's VGS-over-R branch, with 740 Ω loads, and the
+       chain divides with at least 15% margin at every corner and crossing.
+     - loop, noise and tuning plots; model bench (divider_margin, lock and relock) at the corners and
+       crossings; spur bench
    * - DC-11
      - The mode-change row was put together from two starts from rest, and no run changed the mode.
      - a row that claims a run it never made
