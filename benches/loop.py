@@ -89,10 +89,11 @@ T_EN = 8e-9
 SETTLE_EN = 4e-9
 FREQUENCY_WINDOW = 5e-9
 PHASE_WINDOW = 1.5 * T_REF
-# The settling run's longest run keeps the bench inside its 1500 s share with the other parts at
-# about 700 s. The run is halted and read after every reference cycle from SETTLE_MIN on and
-# resumed, so it is never run again from the start.
-SETTLE_LONGEST = 800e-9
+# At slow the loop's low gain leaves a tail that recovers about 0.004 ps/ns after its undershoot
+# (-5.9 ps at 600 ns, -5.2 ps at 800 ns), so it needs about 1.3 us to settle. The run is halted and
+# read after every reference cycle from SETTLE_MIN on and resumed, so it is never run again from
+# the start, and a corner that settles early costs no more.
+SETTLE_LONGEST = 1.6e-6
 SETTLE_MIN = SETTLE_EN + (CYCLES + 10) * T_REF
 HALT_AFTER = 0.1e-9  # past the rising reference edge that ends a hold
 PIECE_MARK = "tobrin loop bench piece done"
@@ -461,7 +462,7 @@ class Session:
 
     def resume(self, halt=None):
         """Run on to halt, or to the end of the transient."""
-        stop = "delete all" + (f"\nstop when time > {halt:.6g}" if halt is not None else "")
+        stop = "delete all" + (f"\nstop when time > {halt:.12g}" if halt is not None else "")
         self.command(f"{stop}\nresume")
 
     def close(self):
@@ -760,7 +761,7 @@ def settling_run(runner, band, sweep, slope, longest=SETTLE_LONGEST, step=BEHAVI
     text = behavioural_deck(runner, SETTLE, band, f_nominal=F_VCO, f0=f0, f1=f1, f2=f2, theta=theta,
                             divider_phase=loop.divider_phase(sweep["rise"], DIVIDER_OFFSET, F_VCO, theta, 30),
                             t_en=f"{SETTLE_EN:.6g}", t_en_end=f"{SETTLE_EN + EDGE:.6g}", vctrl=f"{band['vctrl']:.5f}",
-                            stop=f"{longest:.6g}", step=f"{step:.6g}", halt_at=f"{first:.6g}")
+                            stop=f"{longest:.6g}", step=f"{step:.6g}", halt_at=f"{first:.12g}")
     session = Session(runner, "settle", text)
     try:
         settled, stop = False, longest

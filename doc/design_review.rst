@@ -326,7 +326,7 @@ marked "planned, not yet run".
        passives the model gave 4.53 MHz and 54.65°.
      - blocks lock, bandwidth and margin at crossings
      - The settling run is halted and resumed each reference cycle and stops on its own error (ten cycles
-       inside 4 ps, with their trend still inside ten cycles on), within a longest run of 800 ns. Bandwidth
+       inside 4 ps, with their trend still inside ten cycles on), within a longest run of 1.6 µs. Bandwidth
        and margin wait for the loop-gain calibration (LG-1 to LG-5).
      - loop and model benches at the four crossings (crossings note); the crossing rows in the pending list
    * - DC-8

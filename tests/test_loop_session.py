@@ -73,3 +73,18 @@ def test_error_in_a_piece_fails(tmp_path):
 def test_a_run_that_ends_without_its_mark_fails(tmp_path):
     with pytest.raises(SystemExit, match="ended"):
         loop_bench.Session(Runner(tmp_path), "rc", deck("200n").replace("echo", "quit\necho"))
+
+
+def test_a_halt_past_one_microsecond_is_not_rounded_early(tmp_path):
+    # Six significant digits put 1.0004537 us at 1.00045 us, before the halt, with a 1 ps step.
+    halt = 1.0004537e-6
+    rc = RC.replace("tran 1n {stop} 0 1n", "tran 1p {stop} 0 1p").replace("r1 in out 1k", "r1 in out 10")
+    text = rc.format(halt="stop when time > 1.0004e-6\n", stop="1.002u", mark=loop_bench.PIECE_MARK)
+    session = loop_bench.Session(Runner(tmp_path), "rc", text)
+    try:
+        session.table(TABLE, "halt.txt")
+        session.resume(halt)
+        table = session.table(TABLE, "halt.txt")
+    finally:
+        session.close()
+    assert halt < table["time"][-1] < halt + 2e-12

@@ -35,36 +35,38 @@ Every figure comes from the extracted layout of the oscillator core with the oth
 areas and estimated wire loads), or from the real-number model fitted to such runs at the same corner (marked
 model). Typical is tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff,
 1.89 V, -40 °C with low resistors and capacitors. The figures come from the whole CI run on a clean clone of
-commit 5b27334 (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations). Both ended
-`SIGNOFF OPEN`: `tobrin` with 41 of 47 items passed and every failed item on the pending list, `vco_core` with
+commit «C» (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations). Both ended
+`SIGNOFF OPEN`: `tobrin` with «» of 49 items passed and every failed item on the pending list, `vco_core` with
 one open item, a DRC mark of Magic's that is listed as a tool row.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 3.74 | 4.46 | 3.39 | loop |
-| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.2 | 17.5 | 4.3 | loop |
-| phase-step response, model against the settling run (%) | at most 20 | 12.3 | 13.0 | 12.4 | loop |
-| power in lock (mW), transistor run | at most 36 at typical | 31.6 | 26.9 | 38.0 | loop |
-| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **4.12** | **1.39** | **4.72** | model |
-| phase margin, least (deg), model | at least 55 | 58.5 | 60.8 | 58.9 | model |
+| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 3.81 | «» | 3.93 | loop |
+| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.1 | «» | 5.5 | loop |
+| phase-step response, model against the settling run (%) | at most 20 | 12.0 | «» | 13.8 | loop |
+| oscillator cycles per divider cycle, transistor run | 29.99 to 30.01 | 30.0022 | «» | 30.0015 | loop |
+| pump correction of the right sign in every cycle over 5 ps, transistor run | 1 | 1 | «» | 1 | loop |
+| power in lock (mW), transistor run | at most 36 at typical | 32.1 | «» | 38.8 | loop |
+| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **4.18** | **1.66** | **4.99** | model |
+| phase margin, least (deg), model | at least 55 | 58.3 | 61.4 | 58.5 | model |
 | lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model |
-| relock after a rate write (µs), model | at most 80 | 54.5 | 65.8 | 53.3 | model |
-| divider margin over the highest frequency (%) | at least 5 | 50 | 20 | 50 | model |
-| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | 0.477 | 0.486 | 0.517 | noise |
-| lowest frequency (GHz) | at most 4.65 | 4.429 | 4.408 | 4.421 | tuning |
-| highest frequency (GHz) | at least 4.88 | 5.008 | 5.012 | 4.949 | tuning |
-| least band overlap (MHz) | at least 1 | 58.0 | 29.2 | 59.1 | tuning |
-| high and low mode start, mode change | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | vco_mode |
-| other resonance, high / low mode (dBc) | at most -40 | -92.6 / -93.7 | -93.6 / -93.0 | -83.1 / -92.5 | vco_mode |
-| core synchronisation, high / low (deg) | at most 10 | 0.18 / 0.12 | 0.33 / 0.25 | 0.09 / 0.05 | vco_mode |
-| the same over 8 mismatch samples (worst) | as above | -91.1 dBc, 0.32 deg, all start | | | vco_mode |
-| output swing at the serializer input (mVppd) | at least 400 | 992 | 970 | 970 | vco_mode |
-| reference spur, kick at the output (dBc) | at most -45 | -90.6 | -90.3 | -87.7 | spur |
-| reference spur, vctrl ripple (dBc) | at most -45 | -80.7 | -85.7 | -76.6 | spur |
-| logic bench, failed checks of 369 | 0 | 0 | | | logic |
+| relock after a rate write (µs), model | at most 80 | 54.5 | 53.3 | 61.3 | model |
+| divider margin over the highest frequency (%), model | at least 5 | 75.6 | 34.7 | 146.4 | model |
+| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | 0.479 | 0.492 | 0.517 | noise |
+| lowest frequency (GHz) | at most 4.65 | 4.460 | 4.433 | 4.455 | tuning |
+| highest frequency (GHz) | at least 4.88 | 5.024 | 5.022 | 4.969 | tuning |
+| least band overlap (MHz) | at least 1 | 58.4 | 28.9 | 58.3 | tuning |
+| high and low mode start, mode change both ways | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | vco_mode |
+| other resonance, high / low mode (dBc) | at most -40 | -92.2 / -92.9 | -91.7 / -85.3 | -92.8 / -93.9 | vco_mode |
+| core synchronisation, high / low (deg) | at most 10 | 0.13 / 0.12 | 0.22 / 0.21 | 0.07 / 0.07 | vco_mode |
+| the same over 8 mismatch samples (worst) | as above | -87.6 dBc, 0.27 deg, all start and change | | | vco_mode |
+| output swing at the serializer input (mVppd) | at least 400 | 986 | 960 | 965 | vco_mode |
+| reference spur, kick at the output (dBc) | at most -45 | -82.2 | -86.9 | -85.2 | spur |
+| reference spur, vctrl ripple (dBc) | at most -45 | -81.1 | -87.5 | -75.5 | spur |
+| logic bench, failed checks of 383 | 0 | 0 | | | logic |
 | target outside every band flagged, dead oscillator flagged | 1, 1 | 1, 1 | | | logic |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
-| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 63.9 | 70.0 | 49.2 | noise |
+| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 57.7 | 77.2 | 38.8 | noise |
 
 Figures in bold miss their row, which stays in `signoff/pending`. The plots doc/plots/tuning_typical.png,
 doc/plots/lock_typical.png and doc/plots/phase_noise_slow.png come from the same CI run. The logic rows are judged at typical alone,
@@ -77,8 +79,8 @@ the top level on transistors (`tobrin_loop` in `analog/tobrin.spice`) except the
 which are analog behavioural blocks (`benches/lib/oscillator_behavioural.spice`) fitted at the corner. It starts
 30 ps from the lock point, at 25 time steps an oscillator cycle, and ngspice is halted, read and resumed every
 reference cycle. The run stops once its own sampling-edge error has stayed inside 4 ps for ten reference cycles
-with the trend of those ten still inside 4 ps ten cycles on, within a longest run of 800 ns, and the rows read
-its last ten cycles. A run that reaches 800 ns unsettled is read as it stands and prints settle_settled = 0
+with the trend of those ten still inside 4 ps ten cycles on, within a longest run of 1.6 µs, and the rows read
+its last ten cycles. A run that reaches 1.6 µs unsettled is read as it stands and prints settle_settled = 0
 (doc/notes/loop_settling_stop.md). The transistor run has every block on transistors, starts from the running
 cores' own state (ports, coil, tails and varactor gates taken from the open-loop run) about 20 ps from lock, and
 runs ten reference cycles. It prints the start's frequency offset from 30·f_ref, counts the oscillator cycles per
@@ -141,11 +143,11 @@ Results of the CI run of commit «C» (`signoff run signoff/vco_core.toml`, extr
 
 | check or row | result |
 |---|---|
-| DRC, the kit's KLayout deck | «no marks» |
+| DRC, the kit's KLayout deck | no marks |
 | DRC, Magic's full rules | 16 marks of licon.16 at the varactor gates (tool row in `signoff/pending`, evidence in doc/notes/varactor_tap_drc.md) |
-| LVS | «the extraction matches the schematic» |
-| core_f_max, highest frequency of the drawn core (GHz, at least 4.88) | «» at typical / slow / fast |
-| planted fault, one via left out | «fails LVS» |
+| LVS | the extraction matches the schematic |
+| core_f_max, highest frequency of the drawn core (GHz, at least 4.88) | 5.024 / 5.022 / 4.969 at typical / slow / fast |
+| planted fault, one via left out | fails LVS |
 
 The tuning range over the drawn core's history (tuning bench, range_low to range_high in GHz):
 
@@ -154,7 +156,7 @@ The tuning range over the drawn core's history (tuning bench, range_low to range
 | bare schematic, 400 um coil (commit 0519202) | 4.482 to 5.098 | 4.485 to 5.135 | 4.444 to 4.993 |
 | extracted core, 400 um coil, highest frequency alone (core bench, commit 7e659d5) | to 4.503 | to 4.523 | to 4.432 |
 | extracted core, 349 um coil, larger bank (CI run of 5b27334) | 4.429 to 5.008 | 4.408 to 5.012 | 4.421 to 4.949 |
-| extracted core with cut arrays, simulated leads, 334 um coil (CI run of «C») | «» | «» | «» |
+| extracted core with cut arrays, simulated leads, 334 um coil (CI run of «C») | 4.460 to 5.024 | 4.433 to 5.022 | 4.455 to 4.969 |
 
 `make layout` takes about 25 CPU s. `make varactor-drc` repeats, outside CI, the runs behind the licon.16 tool
 row: Magic's full rules on lone varactors from ten option sets of its generator, and the kit's sky130A.lydrc
@@ -178,13 +180,14 @@ highest frequency with 0.3 V peak on each port (the smallest port swing) and div
 
 | figure (model bench, CI run of «C», extracted core) | typical | slow | fast |
 |---|---|---|---|
-| Kvco over the landing codes (MHz/V) | «» | «» | «» |
-| detector gain (µA/ps) | «» | «» | «» |
-| filter R at the corner (kΩ) | «» | «» | «» |
-| bandwidth over the cases (MHz) | «» | «» | «» |
-| least phase margin (deg) | «» | «» | «» |
-| helper window half-widths, narrow / wide (ns) | «» | «» | «» |
-| highest dividing frequency over the oscillator's highest (GHz) | «» | «» | «» |
+| Kvco over the landing codes (MHz/V) | 113 to 145 | 75 to 95 | 120 to 161 |
+| detector gain (µA/ps) | 0.0355 | 0.0233 | 0.0450 |
+| filter R at the corner (kΩ) | 16.3 | 19.5 | 13.6 |
+| bandwidth over the cases (MHz) | 3.24 to 4.18 | 1.66 to 2.10 | 3.68 to 4.99 |
+| least phase margin (deg) | 58.3 | 61.4 | 58.5 |
+| helper window half-widths, narrow / wide (ns) | 0.376 / 0.948 | 0.423 / 1.196 | 0.282 / 0.677 |
+| hold time constant (ns) | 18.8 | 28.3 | 12.1 |
+| highest dividing frequency over the oscillator's highest (GHz) | 8.82 / 5.02 | 6.76 / 5.02 | 12.24 / 4.97 |
 
 The settled Kvco is higher than the 100 MHz/V that the loop was designed for, so the pump's degeneration unit
 was lengthened to bring the loop gain down and hold the phase margin at every corner
@@ -210,17 +213,17 @@ netlist's own bias network, and the loop's transfer functions from model/loop_de
 at the corner. The tail path is measured with vvar held, so the bias part is split into what reaches the tails
 and what reaches the varactor gates. doc/plots/phase_noise_slow.png shows the sources at slow.
 
-| part of the jitter (ps rms, estimate, noise bench, CI run of 5b27334, extracted core) | typical | slow | fast |
+| part of the jitter (ps rms, estimate, noise bench, CI run of «C», extracted core with its leads) | typical | slow | fast |
 |---|---|---|---|
-| total, 10 kHz to 20 MHz | 0.477 | 0.486 | 0.517 |
-| oscillator | 0.069 | 0.095 | 0.061 |
-| reference path | 0.400 | 0.379 | 0.422 |
-| sampler and pump | 0.138 | 0.193 | 0.112 |
-| filter | 0.054 | 0.070 | 0.046 |
-| bias, through the tails | 0.141 | 0.124 | 0.214 |
-| bias, through vvar | 0.072 | 0.090 | 0.064 |
-| free-running phase noise at 1 MHz (dBc/Hz) | -116.8 | -115.7 | -116.9 |
-| tail sensitivity with vvar held (MHz/µA) | -1.21 | -0.73 | -2.07 |
+| total, 10 kHz to 20 MHz | 0.479 | 0.492 | 0.517 |
+| oscillator | 0.067 | 0.105 | 0.057 |
+| reference path | 0.401 | 0.369 | 0.426 |
+| sampler and pump | 0.138 | 0.175 | 0.114 |
+| filter | 0.054 | 0.061 | 0.047 |
+| bias, through the tails | 0.146 | 0.167 | 0.207 |
+| bias, through vvar | 0.073 | 0.088 | 0.065 |
+| free-running phase noise at 1 MHz (dBc/Hz) | -117.1 | -115.8 | -117.3 |
+| tail sensitivity with vvar held (MHz/µA) | -1.25 | -0.74 | -2.13 |
 
 The tail sensitivity and the pushing are read from starts of their own with the gate or the supply already
 stepped, because a step inside the kick run had not settled when it was read (doc/notes/noise_estimate.md).
@@ -229,8 +232,8 @@ about 1 µs after every rising edge, so the bias cell's noise reaches the tails 
 (doc/notes/oscillator_tail_filter.md). Before the filter the bias part alone was 2.3 to 2.6 ps. The cores also
 run at 40 times the mirror current, where their frequency follows the current about half as much as before.
 
-The supply pushing is -181 to -249 MHz/V with vvar held (noise bench, CI run of 5b27334), so 20 mV of ripple at
-1 MHz adds 49 to 70 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
+The supply pushing is -167 to -225 MHz/V with vvar held (noise bench, CI run of «C»), so 20 mV of ripple at
+1 MHz adds 39 to 77 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
 binding part of the specification stands (design review CR-8).
 
 ## Control logic
@@ -274,13 +277,15 @@ bench is tuning, vco_mode, spur or fll, and of commit 7fb2839 otherwise, unless 
 |---|---|---|---|
 | oscillator | port swing, core current | 3.16 to 3.36 Vppd, 5.05 mA | tuning |
 | oscillator | smallest band span, largest band step | 87 MHz, 23 MHz | tuning |
-| oscillator | Kvco at the spur bench's code (varactor gates settled), swing at the switch after tails-off | 144 MHz/V, 7.4 mVppd | spur, vco_mode |
+| oscillator | Kvco at the band of the model's first lock (high mode, bank 9, varactor gates settled) | 116 MHz/V (slow 75, fast 142; CI run of «C») | spur |
+| oscillator | swing at the switch 6.3 ns after tails-off, new mode after a change high to low / low to high | 8.0 mVppd, -78.6 / -74.2 dB other pattern (development run of e8986fc, doc/notes/vco_mode_change.md) | vco_mode |
 | oscillator | frequency against tail current, high / low mode (code 8) | -1.81 / -1.61 MHz/µA (slow -1.08 / -0.98, fast -3.18 / -2.80) | development deck, doc/notes/oscillator_tail_filter.md |
 | oscillator | tail recovery to 98% after en rises, bypass pulse | 471 ns, 980 ns (slow 580, 1099; fast 382, 703) | vco_start |
 | isolation buffer | swing into the sampler over the corners and crossings, supply current, port load | 299 to 357 mV differential peak, 2.38 mA, 63.8 fF | ss_buffer, sim (doc/notes/ss_buffer_swing.md) |
 | detector | gain, held slope, sampler input, pump gm while the pulse is open, duty | 0.0344 µA/ps, 11.3 mV/ps, 323 mV peak, 6.8 µS, 0.448 | spur |
 | detector | pump's static offset from the held zero | 1.24 ps | spur |
 | helper PFD | narrow / wide window | ±0.38 / ±0.98 ns | fll |
+| divider chain | div2_cml supply, ib_cml, highest dividing frequency at 0.3 V peak | 1.98 mA, 104 µA, 8.82 GHz (development trial decks and model bench of db74c12, doc/notes/divider_bias_crossings.md) | model, divider |
 | helper pump | up / down current at its own ratio of 5, mismatch | 105.1 / 106.5 µA, 3.3% | fll |
 | vctrl window | thresholds against vcm | -137 / +135 mV | fll |
 | loop filter | R (measured), zero, pole | 16.3 kΩ, 0.41 MHz, 8.1 MHz | fll |

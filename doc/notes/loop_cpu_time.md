@@ -296,7 +296,7 @@ The settling run is 23 to 44% of a corner.
 
 The settling run no longer stops where the model says the loop has settled. It is halted after every
 reference cycle, read and resumed, and stops once its own error has settled, within a longest run of 800 ns
-(loop_settling_stop.md). Nothing is run twice, so its cost is that of the simulated time, and the model's
+at first and 1.6 µs now (loop_settling_stop.md). Nothing is run twice, so its cost is that of the simulated time, and the model's
 planning run is gone. The 800 ns is set by the share: at about 0.9 CPU s a simulated ns on a loaded machine
 the settling run then costs up to about 720 s, and the other parts took about 700 s a corner in the CI run
 of 5d59022.

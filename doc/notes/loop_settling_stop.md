@@ -9,13 +9,20 @@ intervals exactly as the lock rows read them, and the run stops once both of the
 - the straight line through those ten errors is still inside 4 ps ten cycles later (`settled` in
   tobrin_meas/loop.py).
 
-The rows then read those ten cycles. The longest run is 800 ns (`SETTLE_LONGEST`), which the bench prints as
+The rows then read those ten cycles. The longest run is 1.6 µs (`SETTLE_LONGEST`), which the bench prints as
 settle_longest_ns. A run that reaches it unsettled is read over its last ten cycles as they are, prints
 settle_settled = 0 and says so in its log. The stop time is printed as settle_stop_ns.
 
-The 4 ps leaves 1 ps of the 5 ps lock row for a tail that still moves. The 800 ns keeps the bench inside its
-1500 CPU s share with the other parts at about 700 s, because the settling run costs about 0.9 CPU s a
-simulated ns at 25 steps an oscillator cycle.
+The 4 ps leaves 1 ps of the 5 ps lock row for a tail that still moves. The longest run was 800 ns at first,
+set by the CPU share. On the drawn core with its simulated port leads the slow corner lands on a band with
+Kvco of 59 MHz/V, and in the CI run of commit fed528c its held error undershot to -5.9 ps at 600 ns and was
+still at -5.2 ps at 800 ns, recovering about 0.004 ps a ns, so lock_corners read 5.91 ps on an unsettled tail.
+The longest run went to 1.6 µs. A corner that settles early stops early, so only a slow tail pays for it.
+
+The first run at 1.6 µs stopped at 1000.5 ns with "ngspice stopped early". Each halt was written into ngspice's
+`stop when time >` with six significant digits, which past 1 µs is 10 ps, more than the 8.3 ps time step, so
+ngspice could halt just before the bench's halt time and the bench's own check refused the table. Halt times
+are now written with twelve digits, and tests/test_loop_session.py holds a halt past 1 µs at a 1 ps step.
 
 ## Why the trend is part of the rule
 
