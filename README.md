@@ -35,18 +35,18 @@ Every figure comes from the extracted layout of the oscillator core with the oth
 areas and estimated wire loads), or from the real-number model fitted to such runs at the same corner (marked
 model). Typical is tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff,
 1.89 V, -40 °C with low resistors and capacitors. The figures come from the whole CI run on a clean clone of
-commit «C» (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations). Both ended
-`SIGNOFF OPEN`: `tobrin` with «» of 49 items passed and every failed item on the pending list, `vco_core` with
+commit 5260141 (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations). Both ended
+`SIGNOFF OPEN`: `tobrin` with 43 of 49 items passed and every failed item on the pending list, `vco_core` with
 one open item, a DRC mark of Magic's that is listed as a tool row.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 3.81 | «» | 3.93 | loop |
-| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.1 | «» | 5.5 | loop |
-| phase-step response, model against the settling run (%) | at most 20 | 12.0 | «» | 13.8 | loop |
-| oscillator cycles per divider cycle, transistor run | 29.99 to 30.01 | 30.0022 | «» | 30.0015 | loop |
-| pump correction of the right sign in every cycle over 5 ps, transistor run | 1 | 1 | «» | 1 | loop |
-| power in lock (mW), transistor run | at most 36 at typical | 32.1 | «» | 38.8 | loop |
+| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 3.82 | 3.94 | 3.90 | loop |
+| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.1 | 0.04 | 5.1 | loop |
+| phase-step response, model against the settling run (%) | at most 20 | 12.0 | 12.3 | 13.9 | loop |
+| oscillator cycles per divider cycle, transistor run | 29.99 to 30.01 | 30.0022 | 30.0025 | 30.0015 | loop |
+| pump correction of the right sign in every cycle over 5 ps, transistor run | 1 | 1 | 1 | 1 | loop |
+| power in lock (mW), transistor run | at most 36 at typical | 32.1 | 26.8 | 38.8 | loop |
 | closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **4.18** | **1.66** | **4.99** | model |
 | phase margin, least (deg), model | at least 55 | 58.3 | 61.4 | 58.5 | model |
 | lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model |
@@ -139,7 +139,7 @@ from 349 to 334 um with a 489 um strap.
 core_f_max from the core bench (the core with the coil model and its loads, high mode, empty bank, vctrl at
 its high end). The planted fault tests/faults/missing_via.patch leaves out one via and fails LVS.
 
-Results of the CI run of commit «C» (`signoff run signoff/vco_core.toml`, extracted layout):
+Results of the CI run of commit 5260141 (`signoff run signoff/vco_core.toml`, extracted layout):
 
 | check or row | result |
 |---|---|
@@ -156,7 +156,7 @@ The tuning range over the drawn core's history (tuning bench, range_low to range
 | bare schematic, 400 um coil (commit 0519202) | 4.482 to 5.098 | 4.485 to 5.135 | 4.444 to 4.993 |
 | extracted core, 400 um coil, highest frequency alone (core bench, commit 7e659d5) | to 4.503 | to 4.523 | to 4.432 |
 | extracted core, 349 um coil, larger bank (CI run of 5b27334) | 4.429 to 5.008 | 4.408 to 5.012 | 4.421 to 4.949 |
-| extracted core with cut arrays, simulated leads, 334 um coil (CI run of «C») | 4.460 to 5.024 | 4.433 to 5.022 | 4.455 to 4.969 |
+| extracted core with cut arrays, simulated leads, 334 um coil (CI run of 5260141) | 4.460 to 5.024 | 4.433 to 5.022 | 4.455 to 4.969 |
 
 `make layout` takes about 25 CPU s. `make varactor-drc` repeats, outside CI, the runs behind the licon.16 tool
 row: Magic's full rules on lone varactors from ten option sets of its generator, and the kit's sky130A.lydrc
@@ -178,7 +178,7 @@ divider margin comes from the chain's highest dividing frequency, found by bisec
 highest frequency with 0.3 V peak on each port (the smallest port swing) and div2_cml on the bias cell
 (doc/notes/divider_highest_frequency.md).
 
-| figure (model bench, CI run of «C», extracted core) | typical | slow | fast |
+| figure (model bench, CI run of 5260141, extracted core) | typical | slow | fast |
 |---|---|---|---|
 | Kvco over the landing codes (MHz/V) | 113 to 145 | 75 to 95 | 120 to 161 |
 | detector gain (µA/ps) | 0.0355 | 0.0233 | 0.0450 |
@@ -213,7 +213,7 @@ netlist's own bias network, and the loop's transfer functions from model/loop_de
 at the corner. The tail path is measured with vvar held, so the bias part is split into what reaches the tails
 and what reaches the varactor gates. doc/plots/phase_noise_slow.png shows the sources at slow.
 
-| part of the jitter (ps rms, estimate, noise bench, CI run of «C», extracted core with its leads) | typical | slow | fast |
+| part of the jitter (ps rms, estimate, noise bench, CI run of 5260141, extracted core with its leads) | typical | slow | fast |
 |---|---|---|---|
 | total, 10 kHz to 20 MHz | 0.479 | 0.492 | 0.517 |
 | oscillator | 0.067 | 0.105 | 0.057 |
@@ -232,7 +232,7 @@ about 1 µs after every rising edge, so the bias cell's noise reaches the tails 
 (doc/notes/oscillator_tail_filter.md). Before the filter the bias part alone was 2.3 to 2.6 ps. The cores also
 run at 40 times the mirror current, where their frequency follows the current about half as much as before.
 
-The supply pushing is -167 to -225 MHz/V with vvar held (noise bench, CI run of «C»), so 20 mV of ripple at
+The supply pushing is -167 to -225 MHz/V with vvar held (noise bench, CI run of 5260141), so 20 mV of ripple at
 1 MHz adds 39 to 77 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
 binding part of the specification stands (design review CR-8).
 
@@ -277,7 +277,7 @@ bench is tuning, vco_mode, spur or fll, and of commit 7fb2839 otherwise, unless 
 |---|---|---|---|
 | oscillator | port swing, core current | 3.16 to 3.36 Vppd, 5.05 mA | tuning |
 | oscillator | smallest band span, largest band step | 87 MHz, 23 MHz | tuning |
-| oscillator | Kvco at the band of the model's first lock (high mode, bank 9, varactor gates settled) | 116 MHz/V (slow 75, fast 142; CI run of «C») | spur |
+| oscillator | Kvco at the band of the model's first lock (high mode, bank 9, varactor gates settled) | 116 MHz/V (slow 75, fast 142; CI run of 5260141) | spur |
 | oscillator | swing at the switch 6.3 ns after tails-off, new mode after a change high to low / low to high | 8.0 mVppd, -78.6 / -74.2 dB other pattern (development run of e8986fc, doc/notes/vco_mode_change.md) | vco_mode |
 | oscillator | frequency against tail current, high / low mode (code 8) | -1.81 / -1.61 MHz/µA (slow -1.08 / -0.98, fast -3.18 / -2.80) | development deck, doc/notes/oscillator_tail_filter.md |
 | oscillator | tail recovery to 98% after en rises, bypass pulse | 471 ns, 980 ns (slow 580, 1099; fast 382, 703) | vco_start |
@@ -338,32 +338,29 @@ drawn core, and Netgen and KLayout, which signoff uses for its checks of the dra
 ## CPU time of the benches
 
 CPU time of one run, the user time of its simulations as the bench prints it (cpu_s), from the CI run of commit
-28e9ec8 on a clean clone, in which signoff ran the benches side by side on this machine's 8 cores with the drawn
-core's extraction. Its figures are the same as those of the run of 5b27334 above. The share is the plan's.
+5260141 on a clean clone, in which signoff ran the benches side by side on this machine's 8 cores with the drawn
+core's extraction. The share is the plan's (architecture, Verification), which gives the model bench room for the
+loop-gain calibration's seeds to come.
 
 | bench | CPU a run (s), typical / slow / fast | runs in a signoff run | share a run (s) |
 |---|---|---|---|
-| loop | 1037 / 1287 / 1016 | 3 corners | 1500 |
-| vco_mode | 167 / 156 / 171, the eight samples 152 to 182 | 3 corners and 8 mismatch samples at typical | 240 |
-| tuning | 190 / 189 / 181 | 3 corners | 240 |
-| noise | 103 / 119 / 159 | 3 corners | 180 |
-| spur | 129 / 118 / 137 | 3 corners | 180 |
-| model | 88 / 84 / 116, the planted fault 106 / **129** / 98 | 3 corners, and the planted fault at 3 corners | 120 |
-| fll | 96 / 90 / 102 | 3 corners | 120 |
-| vco_start | 38 / 41 / 46, the planted fault 42 / 50 / 45 | 3 corners, and the planted fault at 3 corners | 60 |
-| logic | 57, the planted fault 54 | once, and the planted fault once | 60 |
-| core (`vco_core.toml`) | 10 / 8 / 11 | 3 corners | |
+| loop | 484 / 708 / 448 | 3 corners | 1080 |
+| vco_mode | 80 / 81 / 83, the eight samples 77 to 80 | 3 corners and 8 mismatch samples at typical | 240 |
+| tuning | 72 / 72 / 74 | 3 corners | 240 |
+| noise | 55 / 53 / 71 | 3 corners | 180 |
+| spur | 68 / 68 / 82 | 3 corners | 180 |
+| model | 79 / 62 / 96, the planted fault 74 / 55 / 98 | 3 corners, and the planted fault at 3 corners | 300 |
+| fll | 42 / 39 / 44 | 3 corners | 120 |
+| vco_start | 18 / 18 / 16, the planted fault 16 / 16 / 16 | 3 corners, and the planted fault at 3 corners | 60 |
+| logic | 21, the planted fault 20 | once, and the planted fault once | 60 |
+| core (`vco_core.toml`) | 3 / 3 / 3 | 3 corners | |
 | divider, ss_buffer, bias, buffer | not run in CI | none (no row yet) | |
 
-The whole CI run took 34 minutes 10 seconds on 8 cores and 135.0 CPU minutes (133.9 minutes of user time and 1.1
+The whole CI run took 19 minutes 51 seconds on 8 cores and 68.1 CPU minutes (67.0 minutes of user time and 1.0
 of system time, from `time bash .ci/run`), inside the 200 CPU minutes that a 2-core CI machine can finish in its
-120 minutes. signoff's spec check of `tobrin.toml` took 1712 s of that, its three planted faults 219 s, and the
-whole of `vco_core.toml` about 2 minutes. Only the model bench's planted fault at slow went over its share.
-
-The CI run of commit 5b27334, on a busier machine, gave the same figures in 46 minutes 51 seconds and 183.3 CPU
-minutes, with seven benches over their shares at one corner or more (loop 1589 / 1858 / 1467 s, model 126 to
-147, noise up to 206, spur up to 183, vco_mode up to 252, tuning up to 240, vco_start up to 63). Both runs are
-listed in `signoff/pending` (bench_cpu_shares). Before the core was drawn, the CI run of commit c824691 took
-35 minutes 18 seconds and 137.6 CPU minutes. The extraction joins the fingers of each device and puts the
-couplings below 1 fF to ground, without which the core alone had simulated about 25% slower still
-(doc/notes/vco_core_layout.md).
+120 minutes. signoff's spec check of `tobrin.toml` took 940 s of that and its three planted faults 165 s. Every
+bench stayed inside its share. The loop bench's settling run now stops on its own error, so it costs what its
+corner needs (481.6 / 1006.7 / 406.5 ns of simulated time at typical / slow / fast), and the transistor run
+starts from the running cores. The CI run of commit 28e9ec8, before these changes, took 34 minutes 10 seconds
+and 135.0 CPU minutes. The extraction joins the fingers of each device and puts the couplings below 1 fF to
+ground, without which the core alone had simulated about 25% slower still (doc/notes/vco_core_layout.md).

@@ -22,7 +22,10 @@ The longest run went to 1.6 µs. A corner that settles early stops early, so onl
 The first run at 1.6 µs stopped at 1000.5 ns with "ngspice stopped early". Each halt was written into ngspice's
 `stop when time >` with six significant digits, which past 1 µs is 10 ps, more than the 8.3 ps time step, so
 ngspice could halt just before the bench's halt time and the bench's own check refused the table. Halt times
-are now written with twelve digits, and tests/test_loop_session.py holds a halt past 1 µs at a 1 ps step.
+are now written with twelve digits, and tests/test_loop_session.py holds a halt past 1 µs at a 1 ps step. Settled at
+1006.7 ns, the slow run's divider ratio error reads 0.044 ppm. `signoff sim` at that corner alone takes a ppm
+figure that small against a 100 ppm limit for one printed in the wrong unit and reports it not measured, while
+`signoff run` judges the row over all three corners (worst 5.1 ppm at fast) and passes it.
 
 ## Why the trend is part of the rule
 
