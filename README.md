@@ -317,7 +317,7 @@ package first.
 The project needs the `signoff` command, which judges what the project builds and is not part of it. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list, which CI prints. The other tools are ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, with
-Python 3.11 with NumPy, SciPy, Matplotlib and pytest at the versions pinned in `requirements.txt`, Icarus Verilog for the logic and the model, Magic for the
+Python 3.11 with NumPy, SciPy, Matplotlib, pytest and KLayout's Python module (for the layout tests and plot) at the versions pinned in `requirements.txt`, Icarus Verilog for the logic and the model, Magic for the
 drawn core, and Netgen and KLayout, which signoff uses for its checks of the drawn core.
 
 ## Layout of the project
