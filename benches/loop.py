@@ -240,7 +240,7 @@ VARACTOR = """\
 vdd vdd 0 {vdd}
 xbias vdd ib_vco ib_cml ib_pump ib_fll ib_buf ib_ssa ib_ssb vdd 0 bias
 xcoil p1 p2 p3 p4 o coil
-xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l 0 ib_vco vcm vdd 0 vco_core
+xcore p1 p2 p3 p4 vctrl b0 b1 b2 b3 mode_h mode_l {en} ib_vco vcm vdd 0 vco_core
 {pins}
 vctrl vctrl 0 dc {vctrl} ac 1
 
@@ -260,10 +260,12 @@ quit
 VARACTOR_POINT = """\
 op
 let vcm_op = v(vcm)
+{node_ops}
 ac lin 1 {frequency} {frequency}
 let capacitance = -imag(i(vctrl)) / (2 * pi * {frequency})
 let common = op{index}.vcm_op
-wrdata {data} capacitance common"""
+{node_copies}
+wrdata {data} capacitance common {node_names}"""
 VARACTOR_FREQUENCY = 1e6
 
 FILTER = """\
@@ -703,36 +705,48 @@ def pin_voltages(band, vdd):
     return {name: vdd if levels[name] == "vdd" else 0.0 for name in names}
 
 
-def varactor_loads(runner, bands, bench=BENCH):
-    """Small-signal capacitance on vctrl of the disabled cores at each band's code and vctrl, from one
-    deck with an operating point and an AC point for each."""
+def varactor_points(runner, bands, bench=BENCH, enabled=False, nodes=()):
+    """Small-signal capacitance on vctrl of the cores at each band's code and vctrl, disabled or
+    enabled at their operating point, and the operating-point voltages of nodes there, from one deck
+    with an operating point and an AC point for each."""
     if not bands:
         return []
     vdd = runner.vdd
+    names = [f"node{k}" for k in range(len(nodes))]
     control, files = [], []
     for index, each in enumerate(bands):
         files.append(f"varactor_{index}.txt")
         if index:
             control += [f"alter v{name} dc={value:g}" for name, value in pin_voltages(each, vdd).items()]
             control.append(f"alter vctrl dc={each['vctrl']:.5f}")
-        control.append(VARACTOR_POINT.format(frequency=f"{VARACTOR_FREQUENCY:g}", index=index + 1, data=files[-1]))
+        control.append(VARACTOR_POINT.format(
+            frequency=f"{VARACTOR_FREQUENCY:g}", index=index + 1, data=files[-1],
+            node_ops="\n".join(f"let {name}_op = v({node})" for name, node in zip(names, nodes)),
+            node_copies="\n".join(f"let {name} = op{index + 1}.{name}_op" for name in names),
+            node_names=" ".join(names)))
     pins = "\n".join(f"v{name} {name} 0 dc {value:g}" for name, value in pin_voltages(bands[0], vdd).items())
     text = VARACTOR.format(**runner.common(), pins=pins, vctrl=f"{bands[0]['vctrl']:.5f}",
-                           control="\n".join(control))
+                           en="vdd" if enabled else "0", control="\n".join(control))
     path = runner.dir / "varactor.sp"
     path.write_text(text)
     before = ngspice.children_cpu()
     tables = ngspice.finish(path, ngspice.start(path, bench), bench, files)
     runner.cpu += ngspice.children_cpu() - before
-    loads = []
+    found = []
+    state = "enabled" if enabled else "disabled"
     for each, table in zip(bands, tables):
-        loop.inside_rails(float(table["common"][0]), vdd, "vcm of the disabled cores")
+        loop.inside_rails(float(table["common"][0]), vdd, f"vcm of the {state} cores")
         capacitance = float(table["capacitance"][0])
         if not 0 < capacitance < 10e-12:
             raise ValueError(f"varactor load of {capacitance:.3g} F at code {each['bank']}, {each['mode']} mode, "
                              "is out of range")
-        loads.append(capacitance)
-    return loads
+        found.append((capacitance, [float(table[name][0]) for name in names]))
+    return found
+
+
+def varactor_loads(runner, bands, bench=BENCH):
+    """Small-signal capacitance on vctrl of the disabled cores at each band's code and vctrl."""
+    return [capacitance for capacitance, _ in varactor_points(runner, bands, bench)]
 
 
 def varactor_load(runner, band):

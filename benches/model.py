@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import divider as divider_bench  # noqa: E402  benches/divider.py
 import loop as loop_bench  # noqa: E402  benches/loop.py
 import loop_design  # noqa: E402
-from tobrin_meas import edges, fll, loop, model_fit, model_run, netlist, ngspice, waves  # noqa: E402
+from tobrin_meas import edges, fll, loop, model_fit, model_run, netlist, ngspice, varactor, waves  # noqa: E402
 from tobrin_meas.amplitude import swing_pp  # noqa: E402
 
 BENCH = "model"
@@ -413,17 +413,30 @@ DEAD_AMPLITUDE = 0.2  # V, differential peak below which a start counts as dead
 
 # DETECTOR
 # The detector blocks alone, as tobrin_loop wires them, from the bias cell: the squarer from the
-# reference through 50 Ohm, ss_buffer from a sine through the port's source resistance at 30 f_ref
-# plus an eighth of f_ref, the sampler, the pulser and the pump into a held vctrl. Eight reference
-# cycles after one for settling step the sampling phase once round the oscillator cycle, so the
-# harmonic fit sees eight equally spaced phases. Twelve cycles (one and a half turns) gave a detector
-# gain 0.6% higher, 0.2% higher and 1.2% lower at typical, slow and fast from the same tables. The run
-# takes 25 steps an oscillator cycle, which moved the detector gain by 0.8% from 50 at typical, and
-# KLU, which left it unchanged to four digits at typical.
+# reference through 50 Ohm, ss_buffer from a sine through the port's source resistance, the sampler,
+# the pulser and the pump into a held vctrl. Two runs:
+# - The lock point. The sine runs an eighth of f_ref above 30 f_ref, so eight reference cycles after
+#   one for settling step the sampling phase once round the oscillator cycle. Sine fits of the held
+#   voltage and the charge give the stable zero and the held slope. The run takes 25 steps an
+#   oscillator cycle, which moved its figures by under 1% from 50 at typical, and KLU.
+# - The gain. ss_buffer limits, so the charge per cycle is steep only within about 6 ps of its zero
+#   and flattens beyond, and a harmonic fit to eight phases 45 deg apart read the slope 14 to 27% low.
+#   The second run steps the phase 3 deg a cycle across the charge's stable zero and takes the slope
+#   there from a cubic through the points within 6 ps of it. ctrl_clk's divider loads alternate
+#   reference edges differently, so alternate cycles sample about 0.35 ps apart and pump with an
+#   offset of their own, which the fit takes out. The run reads from the sixth reference cycle,
+#   because with one settling cycle its first three cycles read up to 0.6 fC off the curve at
+#   typical. It takes 50 steps an oscillator cycle, because at fast 25 steps read the slope 8% high
+#   against 50 and 100 steps, which agreed within 1%.
 DETECTOR_OFFSET = loop_bench.F_REF / 8
 DETECTOR_SETTLE = 1
 DETECTOR_CYCLES = 8
 DETECTOR_STEP = 2 * loop_bench.STEP
+FINE_OFFSET = loop_bench.F_REF / 120
+FINE_SETTLE = 5
+FINE_CYCLES = 14
+FINE_SPAN = 6e-12
+FINE_STEP = loop_bench.STEP
 
 DETECTOR = """\
 * tobrin model bench, detector blocks
@@ -441,8 +454,8 @@ vspare_buf ib_buf 0 {half}
 vspare_ssb ib_ssb 0 {half}
 
 * OSCILLATOR PORT
-vport_p port_p 0 sin({cm} {half_amplitude} {f_in} 0 0 0)
-vport_n port_n 0 sin({cm} -{half_amplitude} {f_in} 0 0 0)
+vport_p port_p 0 sin({cm} {half_amplitude} {f_in} 0 0 {phase})
+vport_n port_n 0 sin({cm} -{half_amplitude} {f_in} 0 0 {phase})
 rport_p port_p p1 {source_ohms}
 rport_n port_n p3 {source_ohms}
 
@@ -483,6 +496,42 @@ let held = v(sp) - v(sn)
 let clock = v(refclk)
 let pump = i(vhold)
 wrdata {data} port vin held clock pump
+quit
+.endc
+.end
+"""
+
+# RUNNING VARACTOR LOAD
+# The filter sees the varactors as the running cores drive them. Each gate swings about 1 V peak to
+# peak about vvar, so the load on vctrl is the varactor's capacitance averaged over that swing, not
+# its capacitance at rest, where vvar is off and the gates sit near ground. It is put together from:
+# - an operating point of the enabled cores at each case's code and vctrl, with an AC point on vctrl,
+#   which gives the load without swing and each gate's bias;
+# - each varactor's C-V curve at the corner, from a slow ramp of its gate;
+# - the swing across each varactor over the reading window of the nearest oscillator start of the
+#   case's mode, whose mean C takes the place of the C at the bias. The kit's varactor holds its
+#   charge between the gate and an inner node behind its well resistance (p2), so the swing is read
+#   there. The swing grows as vctrl rises, which takes charge back, and the growth comes from the
+#   three code-8 starts of the high mode, for both modes.
+CURVE_RAMP = (-1.1, 2.0, 3.1e-6)  # gate-to-well start and end (V) and length (s)
+CURVE_SETTLE = 0.1e-6  # first part of the ramp, not read
+VARACTOR_MODEL = "cap_var_lvt"
+VARACTOR_INNER = "p2"  # the kit model's node between its charge and its well resistance
+
+CURVE_DECK = """\
+* tobrin model bench, varactor C-V
+.include {header}
+
+{devices}
+
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1n {stop:.6g}
+let v_gate = v(gate0)
+{lets}
+wrdata {data} v_gate {names}
 quit
 .endc
 .end
@@ -544,14 +593,18 @@ quit
 """
 
 # OSCILLATOR FIT
-def oscillator_starts(runner, mode, top=False, points=None):
+def oscillator_starts(runner, mode, top=False, points=None, swings=False):
     """Points (bank, vctrl - vcm, frequency) of one mode, each from its own start, with the
     replica's vcm, the port amplitude (differential peak) and the ports' common mode at each.
-    points replaces the mode's own starts."""
+    points replaces the mode's own starts. With swings, each start also gives the swing across
+    every varactor over whole cycles of its reading window."""
     points = points or STARTS[mode] + ([TOP] if top else [])
     name = f"oscillator_{MODES[mode]}"
-    found = dict(points=[], vcm=[], amplitudes=[], port_cm=[])
-    tables = run_starts(runner, name, MODES[mode], points, {"port_cm": "(v(p1) + v(p3)) / 2"})
+    found = dict(points=[], vcm=[], amplitudes=[], port_cm=[], swings=[])
+    saves = {"port_cm": "(v(p1) + v(p3)) / 2"}
+    if swings:
+        saves.update(swing_saves(runner))
+    tables = run_starts(runner, name, MODES[mode], points, saves)
     for (bank, offset, length), table in zip(points, tables):
         t = table["time"]
         if t[-1] < 0.999 * length:
@@ -563,15 +616,18 @@ def oscillator_starts(runner, mode, top=False, points=None):
         found["vcm"].append(float(np.mean(table["vcm_out"][inside])))
         found["amplitudes"].append(swing_pp(t, table["vd"], start, stop) / 2)
         found["port_cm"].append(float(np.mean(table["port_cm"][inside])))
+        if swings:
+            found["swings"].append(varactor_swings(table, MODES[mode], bank, offset, start, stop))
     ngspice.log(BENCH, f"{MODES[mode]} mode: " + ", ".join(
         f"code {bank} {offset:+.2f} V {f / 1e9:.4f} GHz" for bank, offset, f in found["points"]))
     return found
 
 
-def fit_modes(runner, top=True):
+def fit_modes(runner, top=True, swings=False):
     """Tuning of both modes, the mean vcm, the highest frequency (None without the top point), the
-    port amplitude at code 8 and vcm in the high mode, and the fit figures."""
-    runs = {1: oscillator_starts(runner, 1, top), 0: oscillator_starts(runner, 0)}
+    port amplitude at code 8 and vcm in the high mode, and the fit figures. With swings, the
+    varactor swings of every start follow as a sixth item."""
+    runs = {1: oscillator_starts(runner, 1, top, swings=swings), 0: oscillator_starts(runner, 0, swings=swings)}
     high = runs[1]["points"][:len(STARTS[1])]
     banks = [point for point in high if point[1] == 0.0]
     vctrl = [point for point in high if point[0] == VCTRL_CODE]
@@ -589,11 +645,12 @@ def fit_modes(runner, top=True):
         figures[f"f_code8_{label}_ghz"] = f / 1e9
     vcm = float(np.mean(runs[1]["vcm"] + runs[0]["vcm"]))
     amplitude = runs[1]["amplitudes"][STARTS[1].index((VCTRL_CODE, 0.0, SETTLED_START))]
-    if not top:
-        return tunings, vcm, None, amplitude, figures
-    # The divider is judged at the top of the high mode, so it takes the ports' common mode there.
-    figures["port_cm_v"] = runs[1]["port_cm"][-1]
-    return tunings, vcm, runs[1]["points"][-1][2], amplitude, figures
+    found = (tunings, vcm, None, amplitude, figures)
+    if top:
+        # The divider is judged at the top of the high mode, so it takes the ports' common mode there.
+        figures["port_cm_v"] = runs[1]["port_cm"][-1]
+        found = (tunings, vcm, runs[1]["points"][-1][2], amplitude, figures)
+    return found + (runs[1]["swings"] + runs[0]["swings"],) if swings else found
 
 
 # WINDOW AND HELPER PUMP
@@ -742,46 +799,179 @@ def free_running_output(runner, env):
 
 
 # DETECTOR
-def detector_gain(runner, band):
-    """Pump charge per second of sampling delay at the lock point (A/s), the held slope there (V/s),
-    the lock delay and the sampler's input amplitude, from the detector blocks alone."""
-    f_in = DIVIDE * RATES[1] + DETECTOR_OFFSET
-    t_ref = 1 / RATES[1]
+def detector_deck(runner, band, f_in, phase, settle, cycles, step):
+    """The detector deck with the port sine at f_in and phase (deg), long enough for cycles sampling
+    edges after settle reference cycles wherever the falling reference edges fall."""
     # The falling reference edges sat 0.56 to 0.61 of a cycle into each cycle at the corners and at slow
-    # and cold. The run carries one cycle more than it reads, so its eight edges lie inside it wherever
-    # they fall.
-    stop = (DETECTOR_SETTLE + DETECTOR_CYCLES + 1.05) * t_ref
+    # and cold, so the run carries one cycle more than it reads.
+    t_ref = 1 / RATES[1]
+    stop = (settle + cycles + 1.05) * t_ref
     pins = loop_bench.pin_levels(band)
     text = DETECTOR.format(
-        **{**runner.common(), "step": f"{DETECTOR_STEP:.6g}"}, half=f"{runner.vdd / 2:g}", cm=f"{band['cm']:.5f}",
-        half_amplitude=f"{band['port_amplitude'] / 2:.5f}", f_in=f"{f_in:.10g}",
+        **{**runner.common(), "step": f"{step:.6g}"}, half=f"{runner.vdd / 2:g}", cm=f"{band['cm']:.5f}",
+        half_amplitude=f"{band['port_amplitude'] / 2:.5f}", f_in=f"{f_in:.10g}", phase=f"{phase:.6f}",
         source_ohms=loop_bench.SOURCE_OHMS, ref_amplitude=loop_bench.REF_AMPLITUDE, f_ref=f"{RATES[1]:g}",
         ref_phase=loop_bench.REF_PHASE, g0=pins["g0"], g1=pins["g1"], vctrl=f"{band['vctrl']:.5f}",
         stop=f"{stop:.6g}")
+    return text, stop
+
+
+def detector_gain(runner, band):
+    """Pump charge per second of sampling delay at the stable zero (A/s), the oscillator frequency of
+    that figure, the held slope (V/s), the lock delay, the charge zero against it and the sampler's
+    input amplitude, from the detector blocks alone."""
+    t_ref = 1 / RATES[1]
+    f_in = DIVIDE * RATES[1] + DETECTOR_OFFSET
+    text, stop = detector_deck(runner, band, f_in, 0.0, DETECTOR_SETTLE, DETECTOR_CYCLES, DETECTOR_STEP)
     table = loop_bench.checked(runner.run("detector", text), "detector", stop)
-    return detector_from_table(table, runner.vdd, f_in, t_ref, band["kvco"], DETECTOR_CYCLES)
+    found = detector_from_table(table, runner.vdd, f_in, t_ref, band["kvco"], DETECTOR_CYCLES)
+
+    # The reference path is the first run's, so the fine run's falling edges fall where they fell
+    # there, and its middle edge samples at the charge fit's zero.
+    f_fine = DIVIDE * RATES[1] + FINE_OFFSET
+    middle = found["first_fall"] + (FINE_SETTLE - DETECTOR_SETTLE + (FINE_CYCLES - 1) / 2) * t_ref
+    phase = math.degrees(loop.port_phase(middle, found["charge_zero"], 0.0, f_fine))
+    text, stop = detector_deck(runner, band, f_fine, phase, FINE_SETTLE, FINE_CYCLES, FINE_STEP)
+    table = loop_bench.checked(runner.run("detector_fine", text), "detector_fine", stop)
+    slope, zero = fine_slope_from_table(table, runner.vdd, f_fine, t_ref, band["kvco"], found["lock_delay"],
+                                        FINE_CYCLES)
+    return dict(detector=slope / t_ref, frequency=f_fine, held_slope=found["held_slope"],
+                lock_delay=found["lock_delay"], charge_zero=zero, sampler_amplitude=found["sampler_amplitude"])
 
 
-def detector_from_table(table, vdd, f_in, t_ref, kvco, cycles=None):
-    """The detector figures from a detector table, from the first cycles sampling edges after
-    DETECTOR_SETTLE reference cycles (every edge without cycles)."""
+def detector_points(table, vdd, t_ref, cycles=None, settle=DETECTOR_SETTLE):
+    """Sampling delay and charge into vctrl of each sampling edge after settle reference cycles (the
+    first cycles edges, or every edge without cycles)."""
     t, clock = table["time"], table["clock"]
-    level = vdd / 2
-    start, stop = DETECTOR_SETTLE * t_ref, t[-1]
-    falls, delays = loop.sampling_delays(t, clock, level, table["port"], start, stop - t_ref, "fall")
+    start, stop = settle * t_ref, t[-1]
+    falls, delays = loop.sampling_delays(t, clock, vdd / 2, table["port"], start, stop - t_ref, "fall")
     if cycles is not None:
         if falls.size < cycles:
             raise ValueError(f"{falls.size} sampling edges in the detector run, {cycles} are needed")
         falls, delays = falls[:cycles], delays[:cycles]
-    ends, held = loop.held_voltages(t, table["held"], clock, level, start, stop)
-    held = np.array([held[np.searchsorted(ends, fall)] for fall in falls])
     charge = np.array([loop_bench.integral(t, table["pump"], fall, fall + t_ref) for fall in falls])
+    return falls, delays, charge
+
+
+def detector_from_table(table, vdd, f_in, t_ref, kvco, cycles=None):
+    """Lock delay, the charge fit's stable zero, held slope, first sampling edge and sampler amplitude
+    from the lock-point run."""
+    t, clock = table["time"], table["clock"]
+    start, stop = DETECTOR_SETTLE * t_ref, t[-1]
+    falls, delays, charge = detector_points(table, vdd, t_ref, cycles)
+    ends, held = loop.held_voltages(t, table["held"], clock, vdd / 2, start, stop)
+    held = np.array([held[np.searchsorted(ends, fall)] for fall in falls])
     held_fit = loop.sine_fit(delays, held, f_in)
     charge_fit = loop.sine_fit(delays, charge, f_in)
     lock_delay, held_slope = loop.lock_point(held_fit, charge_fit, f_in, kvco)
-    slope = loop.harmonic_slope(delays, charge, f_in, lock_delay)
-    return dict(detector=slope / t_ref, held_slope=held_slope, lock_delay=lock_delay,
+    period = 1 / f_in
+    stable = [delay for delay, slope in loop.sine_zeros(charge_fit, f_in) if slope * kvco > 0]
+    charge_zero = min(stable, key=lambda delay: abs((delay - lock_delay + period / 2) % period - period / 2))
+    return dict(lock_delay=lock_delay, charge_zero=charge_zero, held_slope=held_slope, first_fall=float(falls[0]),
                 sampler_amplitude=swing_pp(t, table["vin"], start, stop) / 2)
+
+
+def fine_slope_from_table(table, vdd, f_in, t_ref, kvco, lock_delay, cycles=None):
+    """Charge slope per second of delay at the stable zero and that zero against lock_delay, from the
+    fine run across it. Alternate reference cycles carry an offset of their own."""
+    _, delays, charge = detector_points(table, vdd, t_ref, cycles, FINE_SETTLE)
+    period = 1 / f_in
+    around = (delays - lock_delay + period / 2) % period - period / 2
+    return loop.zero_slope(around, charge, 1 if kvco > 0 else -1, FINE_SPAN, groups=np.arange(around.size) % 2)
+
+
+# RUNNING VARACTOR LOAD
+def varactor_devices(runner):
+    """The core's varactors as (instance, gate, rest of the line), each with its well on vctrl."""
+    found = []
+    for instance, (gate, well, _), rest in netlist.devices(Path(runner.env["NETLIST"]), VARACTOR_MODEL):
+        if well != "vctrl":
+            raise ValueError(f"varactor {instance} has its well on {well}, not on vctrl")
+        found.append((instance, gate, rest))
+    return found
+
+
+def swing_saves(runner):
+    """Saves of each varactor's gate and inner node in an oscillator deck."""
+    nets = core_nets(runner)
+    saves = {}
+    for k, (instance, gate, _) in enumerate(varactor_devices(runner)):
+        saves[f"gate{k}"] = f"v({netlist.hierarchical(gate, nets, 'xcore')})"
+        saves[f"inner{k}"] = f"v(xcore.{instance}.{VARACTOR_INNER})"
+    return saves
+
+
+def varactor_swings(table, mode, bank, offset, start, stop):
+    """The swing across each varactor over whole cycles inside [start, stop], and its mean rms."""
+    t = table["time"]
+    rises = edges.crossings(t, table["vd"], 0.0, "rise", start, stop)
+    if rises.size < 3:
+        raise ValueError(f"{rises.size} rising port crossings in the reading window, three are needed")
+    inside = (t >= rises[0]) & (t <= rises[-1])
+    count = sum(1 for name in table if name.startswith("gate"))
+    if count == 0:
+        raise ValueError("the start table holds no varactor gate")
+    swings = [table[f"gate{k}"][inside] - table[f"inner{k}"][inside] for k in range(count)]
+    times = t[inside]
+    amplitude = float(np.mean([np.sqrt(np.trapezoid((each - np.mean(each)) ** 2, times) / np.ptp(times))
+                               for each in swings]))
+    return dict(mode=mode, bank=bank, offset=offset, t=times, swings=swings, amplitude=amplitude)
+
+
+def varactor_curves(runner, devices):
+    """C-V curve of each varactor at the corner, gate against well, as (volts, capacitance)."""
+    low, high, length = CURVE_RAMP
+    lines = []
+    for k, (_, _, rest) in enumerate(devices):
+        lines += [f"vgate{k} gate{k} 0 pwl(0 {low:g} {length:g} {high:g})", f"vwell{k} well{k} 0 0",
+                  f"xvar{k} gate{k} well{k} 0 {' '.join(rest)}"]
+    names = [f"i_well{k}" for k in range(len(devices))]
+    text = CURVE_DECK.format(**runner.common(), devices="\n".join(lines), stop=length,
+                             lets="\n".join(f"let {name} = i(vwell{k})" for k, name in enumerate(names)),
+                             names=" ".join(names))
+    table = runner.run("varactor_curve", text)
+    t = table["time"]
+    late = t >= CURVE_SETTLE
+    curves = []
+    for name in names:
+        volts, capacitance = varactor.capacitance_from_ramp(t[late], table["v_gate"][late], table[name][late])
+        if not np.all(capacitance > 0):
+            raise ValueError("a varactor's C-V curve is not positive")
+        curves.append((volts, capacitance))
+    return curves
+
+
+def nearest_start(starts, band):
+    """The start of the band's mode nearest to its vctrl, then to its bank."""
+    offset = band["vctrl"] - band["vcm"]
+    same = [start for start in starts if start["mode"] == band["mode"]]
+    if not same:
+        raise ValueError(f"no oscillator start in the {band['mode']} mode")
+    return min(same, key=lambda start: (round(abs(start["offset"] - offset), 6), abs(start["bank"] - band["bank"])))
+
+
+def running_loads(runner, bands, starts):
+    """Small-signal capacitance on vctrl of the running cores at each band's code and vctrl, and the
+    swing's relative growth with vctrl (1/V)."""
+    devices = varactor_devices(runner)
+    nets = core_nets(runner)
+    gates = [netlist.hierarchical(gate, nets, "xcore") for _, gate, _ in devices]
+    points = loop_bench.varactor_points(runner, bands, BENCH, enabled=True, nodes=gates)
+    curves = varactor_curves(runner, devices)
+    middle = [start for start in starts if start["mode"] == "high" and start["bank"] == VCTRL_CODE]
+    growth = varactor.swing_slope([start["offset"] for start in middle], [start["amplitude"] for start in middle])
+    loads = []
+    for band, (without_swing, gate_voltages) in zip(bands, points):
+        start = nearest_start(starts, band)
+        load = without_swing
+        for (volts, capacitance), gate, swing in zip(curves, gate_voltages, start["swings"]):
+            bias = gate - band["vctrl"]
+            running = varactor.running_capacitance(volts, capacitance, start["t"], swing, bias, growth)
+            load += running - float(np.interp(bias, volts, capacitance))
+        if not 0 < load < 10e-12:
+            raise ValueError(f"running varactor load of {load:.3g} F at code {band['bank']}, {band['mode']} mode")
+        loads.append(load)
+    return loads, growth
 
 
 def log_cpu(runner, stage):
@@ -819,7 +1009,7 @@ def main():
     figures = {}
 
     # OSCILLATOR FIT
-    tunings, vcm, f_max, port_amplitude, fit_figures = fit_modes(runner)
+    tunings, vcm, f_max, port_amplitude, fit_figures, starts = fit_modes(runner, swings=True)
     figures.update(fit_figures)
     log_cpu(runner, "oscillator runs")
 
@@ -843,14 +1033,14 @@ def main():
     sweep_band = band(sweep_mode, sweep_bank, vcm, landing[sweep_code], cm=vcm, port_amplitude=port_amplitude,
                       kvco=tunings[sweep_mode].kvco(sweep_bank, landing[sweep_code]))
     sweep = detector_gain(runner, sweep_band)
-    # The sweep runs an eighth of f_ref above 30 f_ref, so its A/s figure is turned into A/rad of oscillator phase.
-    detector_per_rad = sweep["detector"] / (2 * math.pi * (DIVIDE * RATES[1] + DETECTOR_OFFSET))
+    # The A/s figure holds at the fine run's frequency, so it is turned into A/rad of oscillator phase.
+    detector_per_rad = sweep["detector"] / (2 * math.pi * sweep["frequency"])
     if not detector_per_rad > 0:
         raise ValueError(f"detector gain of {sweep['detector']:.3g} A/s")
     log_cpu(runner, "detector")
 
     # FILTER
-    # loop_filter measured at the corner, with the varactors' small-signal load added to C2 in each case
+    # loop_filter measured at the corner, with the running varactors' load added to C2 in each case
     lf = loop_bench.measured_filter(runner, vcm)
 
     # LOOP CASES
@@ -860,7 +1050,8 @@ def main():
     points = {}
     for key, offset in [(key, offset) for _, key, offset in found] + [(sweep_code, landing[sweep_code])]:
         points.setdefault((key, round(offset, 4)), band(*divmod(key, 16), vcm, offset))
-    loads = dict(zip(points, loop_bench.varactor_loads(runner, list(points.values()), BENCH)))
+    running, growth = running_loads(runner, list(points.values()), starts)
+    loads = dict(zip(points, running))
     for rate, key, offset in found:
         mode, bank = divmod(key, 16)
         c_varactor = loads[(key, round(offset, 4))]
@@ -868,7 +1059,8 @@ def main():
         name = f"rate{rate}_code{key}"
         bandwidths[name], margins[name] = result["bw"] / 1e6, result["pm"]
         figures.update({f"{name}_vctrl_mv": offset * 1e3, f"{name}_kvco_mhz_per_v": result["kvco"] / 1e6,
-                        f"{name}_c2_pf": (lf["c2"] + c_varactor) * 1e12, f"{name}_bw_mhz": bandwidths[name],
+                        f"{name}_c_varactor_pf": c_varactor * 1e12, f"{name}_c2_pf": (lf["c2"] + c_varactor) * 1e12,
+                        f"{name}_bw_mhz": bandwidths[name],
                         f"{name}_pm_deg": margins[name]})
         ngspice.log(BENCH, f"{name}: pump code ratio {result['ratio']:g}")
     for rate, (lowest, highest) in ends.items():
@@ -905,6 +1097,7 @@ def main():
     figures.update({
         "detector_ua_per_ps": detector_per_rad * 2 * math.pi * DIVIDE * RATES[1] * 1e-6,
         "held_slope_mv_per_ps": sweep["held_slope"] * 1e-9,
+        "charge_zero_ps": sweep["charge_zero"] * 1e12,
         "detector_amplitude_v": sweep["sampler_amplitude"],
         "sweep_code": sweep_code,
         "sweep_kvco_mhz_per_v": sweep_band["kvco"] / 1e6,
@@ -914,6 +1107,7 @@ def main():
         "filter_c1_pf": lf["c1"] * 1e12,
         "filter_c2_pf": lf["c2"] * 1e12,
         "c_varactor_pf": c_sweep * 1e12,
+        "swing_growth_per_v": growth,
         "win_low_mv": win_low * 1e3,
         "win_high_mv": win_high * 1e3,
         "fll_i_ua": fll_i * 1e6,

@@ -32,6 +32,17 @@ def test_core_nodes_are_read():
     assert netlist.gate_node(CORE, "xmtail") == "gtail"
 
 
+def test_devices_of_a_model_are_read_with_their_nodes_and_parameters():
+    found = netlist.devices(CORE, "cap_var_lvt")
+    assert found == [("xvara1", ["vara1", "vctrl", "vss"], ["sky130_fd_pr__cap_var_lvt", "w=8", "l=0.5"]),
+                     ("xvara2", ["vara2", "vctrl", "vss"], ["sky130_fd_pr__cap_var_lvt", "w=8", "l=0.5"])]
+    tails = netlist.devices(CORE, "pfet_01v8", count=4)
+    assert [name for name, _, _ in tails] == ["xmdiode", "xmtaila", "xmtailb"]
+    assert tails[2][2] == ["sky130_fd_pr__pfet_01v8", "w=120", "l=0.25"]
+    with pytest.raises(ValueError):
+        netlist.devices(CORE, "cap_mim")
+
+
 def test_a_port_keeps_the_deck_net_and_an_internal_node_gets_the_prefix():
     nets = {"vvar": "bias_out"}
     assert netlist.hierarchical("vvar", nets, "xcore") == "bias_out"

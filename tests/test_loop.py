@@ -11,6 +11,7 @@ from tobrin_meas.loop import (
     filter_preset,
     filter_time_constant,
     harmonic_slope,
+    zero_slope,
     held_voltages,
     inverse_square_tuning,
     last_cycles,
@@ -491,3 +492,93 @@ def test_harmonic_slope_rejects_garbled_input():
         harmonic_slope(delays, np.where(delays > 5e-11, np.nan, 1.0), 4.8e9, 0.0)
     with pytest.raises(ValueError):
         harmonic_slope(delays, np.ones(11), 4.8e9, 0.0)
+
+
+# SLOPE AT THE STABLE ZERO
+
+FINE_F = 4.8e9
+FINE_STEP = 1 / (120 * FINE_F)  # 3 deg of the oscillator cycle
+
+
+def steep_curve(delays, zero, steepness, slope_sign=1.0):
+    """A detector curve of peak 1 whose slope at its zero is steepness times that of a sine of the same
+    peak, flat beyond a few degrees of the zero."""
+    w = 2 * math.pi * FINE_F
+    return slope_sign * np.tanh(steepness * np.sin(w * (delays - zero))) / math.tanh(steepness)
+
+
+def steep_slope(steepness):
+    return steepness * 2 * math.pi * FINE_F / math.tanh(steepness)
+
+
+@pytest.mark.parametrize("zero", [0.0, 0.6e-12, -2.3e-12])
+def test_zero_slope_known_answer(zero):
+    delays = (np.arange(14) - 6.5) * FINE_STEP
+    slope, found = zero_slope(delays, 3e-15 * (delays - zero) / 1e-12, 1, 6e-12)
+    assert slope == pytest.approx(3e-3, rel=1e-9)
+    assert found == pytest.approx(zero, abs=1e-16)
+
+
+def test_zero_slope_reads_a_steep_shouldered_curve():
+    # Steep within about 10 deg of its zero, as the limited buffer gives it
+    delays = (np.arange(14) - 6.5) * FINE_STEP + 0.4e-12
+    slope, found = zero_slope(delays, steep_curve(delays, 0.0, 6.0), 1, 6e-12)
+    assert slope == pytest.approx(steep_slope(6.0), rel=0.04)
+    assert found == pytest.approx(0.0, abs=0.1e-12)
+    # Eight phases 45 deg apart flatten the same curve, which this bound catches
+    coarse = np.arange(8) * 0.125 / FINE_F
+    flattened = harmonic_slope(coarse, steep_curve(coarse, 0.0, 6.0), FINE_F, 0.0)
+    assert flattened < 0.8 * steep_slope(6.0)
+
+
+def test_zero_slope_tells_a_halved_curve():
+    delays = (np.arange(14) - 6.5) * FINE_STEP
+    full, _ = zero_slope(delays, steep_curve(delays, 0.0, 3.0), 1, 6e-12)
+    half, _ = zero_slope(delays, 0.5 * steep_curve(delays, 0.0, 3.0), 1, 6e-12)
+    assert half == pytest.approx(full / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_zero_slope_takes_the_falling_zero_with_a_negative_sign(order):
+    delays = (np.arange(14) - 6.5) * FINE_STEP + 0.5 / FINE_F
+    values = steep_curve(delays, 0.0, 3.0)
+    falling, at = zero_slope(delays[order], values[order], -1, 6e-12)
+    assert falling == pytest.approx(-steep_slope(3.0), rel=0.01)
+    assert at == pytest.approx(0.5 / FINE_F, abs=0.05e-12)
+    with pytest.raises(ValueError, match="stable slope"):
+        zero_slope(delays[order], values[order], 1, 6e-12)
+
+
+def test_zero_slope_takes_out_an_offset_of_alternate_points():
+    # Alternate reference cycles sample 0.35 ps apart and pump with an offset of their own
+    k = np.arange(14)
+    delays = (k - 6.5) * FINE_STEP + np.where(k % 2, 0.35e-12, -0.35e-12)
+    values = steep_curve(delays, 0.0, 3.0) + np.where(k % 2, 0.08, -0.08)
+    slope, at = zero_slope(delays, values, 1, 6e-12, groups=k % 2)
+    assert slope == pytest.approx(steep_slope(3.0), rel=0.01)
+    assert at == pytest.approx(0.0, abs=0.05e-12)
+    plain, _ = zero_slope(delays, steep_curve(delays, 0.0, 3.0), 1, 6e-12)
+    assert slope == pytest.approx(plain, rel=0.01)
+
+
+def test_zero_slope_rejects_garbled_input():
+    delays = (np.arange(14) - 6.5) * FINE_STEP
+    values = steep_curve(delays, 0.0, 3.0)
+    with pytest.raises(ValueError, match="stable slope"):
+        zero_slope(delays, values, -1, 6e-12)  # only a rising crossing in the points
+    with pytest.raises(ValueError, match="stable slope"):
+        zero_slope(delays, values + 2.0, 1, 6e-12)  # no crossing
+    with pytest.raises(ValueError, match="span"):
+        zero_slope(delays, values, 1, 1e-12)
+    with pytest.raises(ValueError, match="inside the points"):
+        zero_slope(delays, steep_curve(delays, 9e-12, 3.0), 1, 6e-12)  # the zero beyond the last point
+    with pytest.raises(ValueError, match="finite"):
+        zero_slope(delays, np.where(delays > 0, np.nan, values), 1, 6e-12)
+    with pytest.raises(ValueError):
+        zero_slope(delays[:4], values[:4], 1, 6e-12)
+    with pytest.raises(ValueError):
+        zero_slope(np.zeros(14), values, 1, 6e-12)
+    with pytest.raises(ValueError):
+        zero_slope(delays, values[:-1], 1, 6e-12)
+    with pytest.raises(ValueError):
+        zero_slope(delays, values, 1, 6e-12, groups=np.zeros(13))

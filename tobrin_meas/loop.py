@@ -155,6 +155,61 @@ def harmonic_slope(delays, values, frequency, at, harmonics=3):
     return float(np.sum(orders * w * (sines * np.cos(orders * w * at) - cosines * np.sin(orders * w * at))))
 
 
+def _fit_with_offsets(x, values, degree, groups):
+    """Least-squares polynomial of x plus one offset for each group but the first, as (polynomial
+    coefficients from the constant up, mean offset of the groups against the first)."""
+    labels = np.unique(groups)
+    columns = [x ** power for power in range(degree + 1)]
+    columns += [(groups == label).astype(float) for label in labels[1:]]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return solution[:degree + 1], float(np.sum(solution[degree + 1:]) / labels.size)
+
+
+def zero_slope(delays, values, sign, span, groups=None):
+    """Slope per second of values at their zero whose slope has the given sign, and the delay of that
+    zero, from a cubic through the points within span of it.
+
+    The points are sampling delays a few degrees apart across one zero, so a detector curve that is
+    steep near its zero and flattens beyond it is read where the loop works. groups labels points
+    whose values carry an offset of their own (alternate reference cycles, say); each group gets its
+    offset in the fits and the curve is their mean. A straight line through every point places the
+    zero first.
+    """
+    delays = np.asarray(delays, dtype=float)
+    values = np.asarray(values, dtype=float)
+    groups = np.zeros(delays.shape, dtype=int) if groups is None else np.asarray(groups)
+    if delays.shape != values.shape or delays.shape != groups.shape or delays.ndim != 1 or delays.size < 5:
+        raise ValueError("five or more points with one value and one group each are needed")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(values))):
+        raise ValueError("points must be finite")
+    if sign not in (-1, 1) or not span > 0:
+        raise ValueError("the sign must be +1 or -1 and the span positive")
+    if np.unique(delays).size != delays.size:
+        raise ValueError("the delays must be distinct")
+
+    (offset, slope), shift = _fit_with_offsets(delays / span, values, 1, groups)
+    if slope * sign <= 0:
+        raise ValueError("no zero crossing with the stable slope in the points")
+    crossing = -(offset + shift) / slope * span
+    near = np.abs(delays - crossing) <= span
+    if not delays.min() < crossing < delays.max() or np.count_nonzero(near & (delays < crossing)) < 2 \
+            or np.count_nonzero(near & (delays > crossing)) < 2 or np.count_nonzero(near) < 5:
+        raise ValueError("no zero crossing with the stable slope inside the points, or too few points "
+                         "within the span on each side of it")
+
+    x = (delays[near] - crossing) / span
+    coefficients, shift = _fit_with_offsets(x, values[near], 3, groups[near])
+    curve = np.polynomial.Polynomial(coefficients) + shift
+    roots = [root.real for root in curve.roots() if abs(root.imag) < 1e-9 and abs(root.real) <= 1]
+    if not roots:
+        raise ValueError("the cubic has no zero within the span")
+    zero = min(roots, key=abs)
+    found = float(curve.deriv()(zero)) / span
+    if found * sign <= 0:
+        raise ValueError("the slope at the zero has the wrong sign")
+    return found, float(crossing + zero * span)
+
+
 def sine_zeros(fit, frequency):
     """The two delays in [0, 1/frequency) where the fitted sine is zero, with its slope there (per s)."""
     a, b, c = fit

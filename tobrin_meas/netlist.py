@@ -76,6 +76,19 @@ def varactor_bias(source, cell="vco_core", model="cap_var_lvt"):
     return gates, bias.pop()
 
 
+def devices(source, model, cell="vco_core", count=3):
+    """(instance, first count nodes, the rest of the line) of the cell's instances of model."""
+    _, body = subcircuit(source, cell)
+    found = []
+    for words in body:
+        if words[0].startswith("x") and any(model in word for word in words):
+            nodes = _nodes(words, count)[:count]
+            found.append((words[0], nodes, words[1 + count:]))
+    if not found:
+        raise ValueError(f"{cell} has no {model}")
+    return found
+
+
 def gate_node(source, prefix, cell="vco_core"):
     """The one gate node of the cell's transistors whose instance names begin with prefix."""
     _, body = subcircuit(source, cell)

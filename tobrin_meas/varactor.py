@@ -62,3 +62,41 @@ def tone_amplitude(t, x, frequency, start, stop):
     sampled = np.interp(grid, times, values)
     phase = 2 * np.pi * frequency * (grid - grid[0])
     return 2 * abs(np.mean(sampled * np.exp(-1j * phase)))
+
+
+def running_capacitance(volts, capacitance, t, swing, bias, swing_slope):
+    """Low-frequency capacitance of a varactor held at bias with a periodic swing across it, from its
+    C-V curve (volts rising, capacitance at each).
+
+    It is the mean of C over the swing, less swing_slope times the mean of C times the swing:
+    swing_slope (1/V) is the swing's relative growth for each volt that the well rises, and a
+    growing swing takes back charge. t spans whole periods of the swing, whose mean is taken out.
+    """
+    volts = np.asarray(volts, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    t, swing = trace(t, swing)
+    if volts.shape != capacitance.shape or volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise ValueError("the C-V curve needs two or more rising voltages with one capacitance each")
+    if not (np.all(np.isfinite(capacitance)) and np.all(np.isfinite(volts)) and np.all(capacitance > 0)):
+        raise ValueError("the C-V curve must be finite and positive")
+    if not (np.isfinite(bias) and np.isfinite(swing_slope)) or t.size < 3 or np.any(np.diff(t) <= 0):
+        raise ValueError("the swing needs three or more rising times and a finite bias and slope")
+    span = t[-1] - t[0]
+    swing = swing - np.trapezoid(swing, t) / span
+    across = bias + swing
+    if across.min() < volts[0] or across.max() > volts[-1]:
+        raise ValueError(f"the swing reaches {across.min():.3f} to {across.max():.3f} V, outside the C-V curve")
+    local = np.interp(across, volts, capacitance)
+    return float((np.trapezoid(local, t) - swing_slope * np.trapezoid(local * swing, t)) / span)
+
+
+def swing_slope(offsets, amplitudes):
+    """Relative growth of a swing for each volt of vctrl (1/V), from a straight line of log amplitude
+    against the vctrl offset of each run."""
+    offsets = np.asarray(offsets, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if offsets.shape != amplitudes.shape or np.unique(offsets).size < 2:
+        raise ValueError("two or more distinct offsets with one amplitude each are needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(amplitudes)) and np.all(amplitudes > 0)):
+        raise ValueError("offsets must be finite and amplitudes positive")
+    return float(np.polyfit(offsets, np.log(amplitudes), 1)[0])
