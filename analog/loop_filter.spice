@@ -1,8 +1,9 @@
-.subckt loop_filter vctrl vcm hold vdd vss r=16.3k c1=24p c2=1.24p
+.subckt loop_filter vctrl vcm hold vdd vss r=16.3k c1=24p c2=0.82p
 
 * FILTER
 xr vctrl zero vss sky130_fd_pr__res_high_po_1p41 l={(r - 221)*1.409/325 - 0.247}  $ body length for r at 325 Ohm/sq after the 221 Ohm head
 xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m={max(1, nint(c1/1.265e-12))}  $ 1.265 pF units
+* The running varactors load vctrl with 0.44 to 0.50 pF at typical, so the cell holds only the rest of C2.
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={max(1, nint(c2/0.206e-12))}  $ 0.206 pF units
 cw_vctrl vctrl vss 20f  $ wire estimate, to both pumps, the varactors and the window
 cw_zero zero vss 10f  $ wire estimate, across the C1 array

@@ -425,9 +425,9 @@ DEAD_AMPLITUDE = 0.2  # V, differential peak below which a start counts as dead
 #   there from a cubic through the points within 6 ps of it. ctrl_clk's divider loads alternate
 #   reference edges differently, so alternate cycles sample about 0.35 ps apart and pump with an
 #   offset of their own, which the fit takes out. The run reads from the sixth reference cycle,
-#   because with one settling cycle its first three cycles read up to 0.6 fC off the curve at
-#   typical. It takes 50 steps an oscillator cycle, because at fast 25 steps read the slope 8% high
-#   against 50 and 100 steps, which agreed within 1%.
+#   because with one settling cycle its first three cycles read up to 1.5 fC below a longer run at
+#   the same delays. It takes 50 steps an oscillator cycle, because at fast 25 steps read the slope
+#   8% high against 50 and 100 steps, which agreed within 1%.
 DETECTOR_OFFSET = loop_bench.F_REF / 8
 DETECTOR_SETTLE = 1
 DETECTOR_CYCLES = 8

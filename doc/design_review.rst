@@ -374,3 +374,9 @@ marked "planned, not yet run".
      - The datasheet states the amplitude, source impedance and floor for which the figure holds, and the
        least amplitude for the jitter row.
      - planned, not yet run (datasheet)
+   * - MB-1
+     - Eight-phase fit read the detector slope 9 to 23% low and idle cores halved the varactor load: fast
+       margin 51.9°, not 58.5°.
+     - hidden margin miss
+     - Detector slope read at the zero, running varactor load, C2 0.82 pF.
+     - model bench (phase_margin)

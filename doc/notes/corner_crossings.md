@@ -204,3 +204,10 @@ this core before.
   resistor corners, and its loads are 740 Ω (divider_bias_crossings.md). The chain then divides at every
   corner and crossing, with the margins in the row below the first. The loop runs above were made before
   that change, and the model bench's other figures come from the runs of commit 4001da5.
+
+## Model bench after the margin fix
+
+The model bench now reads the detector gain at the stable zero and the varactor load of the running cores, and
+loop_filter's C2 is 0.82 pF. Its bandwidth and margin at the four crossings after that change are in
+doc/notes/loop_margin_measurement.md, and they replace those in the table above. Its other figures did not
+move: lock and relock 54.1 and 54.4 to 54.5 µs, and divider margins of 15.2%, 96.8%, 34.3% and 113.7%.

@@ -11,8 +11,8 @@ parameters and works out the loop rows from them. Every run is schematic and use
 | vcm | the replica's common mode in every start |
 | win_low, win_high | DC sweep of vctrl_window with vcm through 2 kOhm |
 | fll_i | DC run of fll_pump held up and held down from the bias block, with the top level's pump parameters |
-| det_gain | the detector blocks alone (below) at the 4.8 GHz code that lands nearest vcm |
-| filter_r, filter_c1, filter_c2 | AC run of loop_filter at the corner (the loop bench's), C2 with the varactors' small-signal load at each case's code and vctrl, all from one deck |
+| det_gain | the detector blocks alone (below) at the 4.8 GHz code that lands nearest vcm, the charge slope at its stable zero |
+| filter_r, filter_c1, filter_c2 | AC run of loop_filter at the corner (the loop bench's), C2 with the running varactors' load at each case's code and vctrl (below) |
 | fll_narrow, fll_wide | fll_pfd with its pump on the bias cell, three divider edges outside each window edge (below) |
 | hold_tau | transient of loop_filter from 0.3 V below vcm with hold asserted, vcm through 2 kOhm |
 | div_free | the divider chain with its ports held at their common mode, over 2 ns (below) |
@@ -71,27 +71,34 @@ against a low-mode vctrl run.
 
 The detector gain comes from the detector blocks alone, wired as in tobrin_loop and fed from the bias cell:
 ref_squarer from the 0.4 V reference sine through 50 Ω, ss_buffer from a sine of the port amplitude through
-100 Ω a side at 30·f_ref + f_ref/8, ss_sampler, ss_pulser and ss_pump into a held vctrl. The reference clock
-carries the tspc_div2 of ctrl_clk with its logic load, an inverter load for the helper PFD's input, and the
-second sampler's clock inputs. The run takes one reference cycle to settle and eight more, which step the
-sampling phase once round the oscillator cycle, at 25 steps an oscillator cycle (0.8% from a 50-step run at
-typical) and with KLU. The gain is the slope at the lock point of a fit of the first three harmonics to the
-charge per cycle, as in the loop bench's sweep, so the fit sees eight equally spaced phases.
+100 Ω a side, ss_sampler, ss_pulser and ss_pump into a held vctrl. The reference clock carries the tspc_div2 of
+ctrl_clk with its logic load, an inverter load for the helper PFD's input, and the second sampler's clock
+inputs. Two runs use this deck.
 
-The earlier run took twelve cycles (one and a half turns, so half the phases counted twice). On the same
-tables the first eight cycles give 0.6% and 0.2% less gain at typical and slow and 1.2% more at fast, and
-KLU gave the same figures to four digits at typical.
+- The first finds the lock point. The sine runs at 30·f_ref + f_ref/8, so eight cycles after one for settling
+  step the sampling phase once round the oscillator cycle. Sine fits of the held voltage and of the charge per
+  cycle give the held zero on the stable side, the held slope and the charge's own zero. It takes 25 steps an
+  oscillator cycle and KLU.
+- The second gives the gain. The sine runs at 30·f_ref + f_ref/120, so the phase steps 3° a cycle, and the
+  middle of its 14 read cycles samples at the first run's charge zero. It reads from the sixth cycle, at 50
+  steps an oscillator cycle. A cubic through the points within 6 ps of the stable zero, with an offset for
+  alternate reference cycles (ctrl_clk's divider loads alternate reference edges differently), gives the
+  slope there.
 
-The first version of the shorter run stopped 0.6 of a cycle after the last edge it read, as the twelve-cycle
-run had. The falling reference edges sit 0.56 to 0.61 of a cycle into each cycle, so at typical, slow and fast
-the eighth edge fell 0.02 to 0.04 of a cycle inside the window, and at slow and cold (0.61) it fell outside.
-The bench then stopped on too few points for the three-harmonic fit. The run now carries one cycle and 0.05
-more than it reads and takes the first eight edges after the settling cycle, which leaves the three corners'
-figures unchanged. It is 62.8 ns instead of 85 ns.
+The charge per cycle is steep only within about 6 ps of its zero, because ss_buffer limits, so a harmonic fit
+to eight phases read the gain 9 to 23% low over the corners. doc/notes/loop_margin_measurement.md gives the
+checks of the step and the settling.
 
-At typical this gives 0.0333 µA/ps against 0.0349 µA/ps from the loop bench's sweep around the behavioural
-oscillator in the CI run of commit 2baf0a8, and 0.0337 µA/ps from the loop bench's transistor run. We have
-not found the cause of the 5% difference to the sweep.
+## Running varactor load
+
+The load on vctrl is that of the running cores. One deck takes an operating point of the enabled cores with
+an AC point on vctrl at each case's code and vctrl, which gives the load without swing and each varactor
+gate's bias. Each varactor's C-V curve comes from a gate ramp at the corner. The oscillator starts save the
+swing across each varactor, between its gate and the kit model's inner node p2, and for each case the nearest
+start of its mode gives that swing. The varactor's capacitance at its bias is replaced by its mean over the
+swing, less the charge that the swing's growth with vctrl takes back (its growth over the three code-8 starts
+of the high mode, used for both modes). At rest, with vvar off, the load read 0.22 pF. Running, it reads 0.39
+to 0.56 pF over the corners.
 
 ## Cases
 
