@@ -35,24 +35,24 @@ Every figure comes from the extracted layout of the oscillator core with the oth
 areas and estimated wire loads), or from the real-number model fitted to such runs at the same corner (marked
 model). Typical is tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C with high resistors and capacitors; fast is ff,
 1.89 V, -40 °C with low resistors and capacitors. The figures come from the whole CI run on a clean clone of
-commit 5260141 (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations). Both ended
+commit 2725999 (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations). Both ended
 `SIGNOFF OPEN`: `tobrin` with 43 of 49 items passed and every failed item on the pending list, `vco_core` with
 one open item, a DRC mark of Magic's that is listed as a tool row.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 3.82 | 3.94 | 3.90 | loop |
-| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 2.1 | 0.04 | 5.1 | loop |
-| phase-step response, model against the settling run (%) | at most 20 | 12.0 | 12.3 | 13.9 | loop |
+| sampling-edge error, last ten cycles (ps), settling run | at most 5 | 3.95 | 3.93 | 3.81 | loop |
+| divider ratio error, last ten cycles (ppm), settling run | at most 100 | 0.62 | 0.76 | 3.7 | loop |
+| phase-step response, model against the settling run (%) | at most 20 | 12.4 | 12.4 | 13.3 | loop |
 | oscillator cycles per divider cycle, transistor run | 29.99 to 30.01 | 30.0022 | 30.0025 | 30.0015 | loop |
 | pump correction of the right sign in every cycle over 5 ps, transistor run | 1 | 1 | 1 | 1 | loop |
 | power in lock (mW), transistor run | at most 36 at typical | 32.1 | 26.8 | 38.8 | loop |
-| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **4.18** | **1.66** | **4.99** | model |
-| phase margin, least (deg), model | at least 55 | 58.3 | 61.4 | 58.5 | model |
+| closed-loop bandwidth, worst case (MHz), model | 2 to 4 | **4.80** | **1.79** | **6.48** | model |
+| phase margin, least (deg), model | at least 55 | 58.2 | 63.2 | 55.9 | model |
 | lock from reset release (µs), model | at most 80 | 54.1 | 54.1 | 54.1 | model |
 | relock after a rate write (µs), model | at most 80 | 54.5 | 53.3 | 61.3 | model |
 | divider margin over the highest frequency (%), model | at least 5 | 75.6 | 34.7 | 146.4 | model |
-| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | 0.479 | 0.492 | 0.517 | noise |
+| integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 1.5 | 0.465 | 0.474 | 0.494 | noise |
 | lowest frequency (GHz) | at most 4.65 | 4.460 | 4.433 | 4.455 | tuning |
 | highest frequency (GHz) | at least 4.88 | 5.024 | 5.022 | 4.969 | tuning |
 | least band overlap (MHz) | at least 1 | 58.4 | 28.9 | 58.3 | tuning |
@@ -61,12 +61,12 @@ one open item, a DRC mark of Magic's that is listed as a tool row.
 | core synchronisation, high / low (deg) | at most 10 | 0.13 / 0.12 | 0.22 / 0.21 | 0.07 / 0.07 | vco_mode |
 | the same over 8 mismatch samples (worst) | as above | -87.6 dBc, 0.27 deg, all start and change | | | vco_mode |
 | output swing at the serializer input (mVppd) | at least 400 | 986 | 960 | 965 | vco_mode |
-| reference spur, kick at the output (dBc) | at most -45 | -82.2 | -86.9 | -85.2 | spur |
-| reference spur, vctrl ripple (dBc) | at most -45 | -81.1 | -87.5 | -75.5 | spur |
+| reference spur, kick at the output (dBc) | at most -45 | -88.2 | -88.1 | -83.1 | spur |
+| reference spur, vctrl ripple (dBc) | at most -45 | -77.8 | -84.2 | -72.2 | spur |
 | logic bench, failed checks of 383 | 0 | 0 | | | logic |
 | target outside every band flagged, dead oscillator flagged | 1, 1 | 1, 1 | | | logic |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
-| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 57.7 | 77.2 | 38.8 | noise |
+| added jitter for 20 mV of supply ripple at 1 MHz (ps rms), stretch | at most 0.5 | 48.3 | 69.2 | 28.3 | noise |
 
 Figures in bold miss their row, which stays in `signoff/pending`. The plots doc/plots/tuning_typical.png,
 doc/plots/lock_typical.png and doc/plots/phase_noise_slow.png come from the same CI run. The logic rows are judged at typical alone,
@@ -139,7 +139,7 @@ from 349 to 334 um with a 489 um strap.
 core_f_max from the core bench (the core with the coil model and its loads, high mode, empty bank, vctrl at
 its high end). The planted fault tests/faults/missing_via.patch leaves out one via and fails LVS.
 
-Results of the CI run of commit 5260141 (`signoff run signoff/vco_core.toml`, extracted layout):
+Results of the CI run of commit 2725999 (`signoff run signoff/vco_core.toml`, extracted layout):
 
 | check or row | result |
 |---|---|
@@ -167,9 +167,12 @@ with its front-end rules switched on over the core.
 The model bench (`benches/model.py`, doc/notes/model_bench.md) measures the blocks at its corner, fits the
 real-number model and works out the loop rows. Per mode the oscillator is fitted as
 1/f² = a + b·bank + d·(vctrl - vcm) + e·(vctrl - vcm)² from open-loop runs with its loads, each point started
-afresh so that Kvco is read on the settled varactor bias (doc/notes/kvco_settling.md). The detector gain comes
-from a run of the detector blocks alone (squarer, isolation buffer, sampler, pulser and pump on the bias cell),
-the filter from an AC run of loop_filter, and the window thresholds and helper pump current from short DC runs.
+afresh so that Kvco is read on the settled varactor bias (doc/notes/kvco_settling.md). The detector gain is the
+slope of the pump charge at its stable zero, from a run of the detector blocks alone (squarer, isolation
+buffer, sampler, pulser and pump on the bias cell) that steps the sampling phase 3° a reference cycle across
+it. The filter comes from an AC run of loop_filter, with the varactor load of the running cores at each case's
+code and vctrl added to C2, and the window thresholds and helper pump current from short DC runs
+(doc/notes/loop_margin_measurement.md).
 Bandwidth and phase margin are worked out for every code that the search and the window step can leave the loop
 on, at both rates, and the rows take the worst. Lock and relock come from running `tobrin_ctrl` around the
 fitted model in Icarus (`model/lock_tb.sv`), with the helper's window half-widths from a short run of fll_pfd,
@@ -178,21 +181,23 @@ divider margin comes from the chain's highest dividing frequency, found by bisec
 highest frequency with 0.3 V peak on each port (the smallest port swing) and div2_cml on the bias cell
 (doc/notes/divider_highest_frequency.md).
 
-| figure (model bench, CI run of 5260141, extracted core) | typical | slow | fast |
+| figure (model bench, CI run of 2725999, extracted core) | typical | slow | fast |
 |---|---|---|---|
 | Kvco over the landing codes (MHz/V) | 113 to 145 | 75 to 95 | 120 to 161 |
-| detector gain (µA/ps) | 0.0355 | 0.0233 | 0.0450 |
-| filter R at the corner (kΩ) | 16.3 | 19.5 | 13.6 |
-| bandwidth over the cases (MHz) | 3.24 to 4.18 | 1.66 to 2.10 | 3.68 to 4.99 |
-| least phase margin (deg) | 58.3 | 61.4 | 58.5 |
+| detector gain at the stable zero (µA/ps) | 0.0406 | 0.0255 | 0.0584 |
+| filter R, C2 at the corner (kΩ, pF) | 16.3, 0.86 | 19.5, 0.97 | 13.6, 0.75 |
+| varactor load of the running cores over the cases (pF) | 0.44 to 0.50 | 0.39 to 0.43 | 0.47 to 0.56 |
+| bandwidth over the cases (MHz) | 3.71 to 4.80 | 1.79 to 2.28 | 4.82 to 6.48 |
+| least phase margin (deg) | 58.2 | 63.2 | 55.9 |
 | helper window half-widths, narrow / wide (ns) | 0.376 / 0.948 | 0.423 / 1.196 | 0.282 / 0.677 |
-| hold time constant (ns) | 18.8 | 28.3 | 12.1 |
+| hold time constant (ns) | 18.5 | 28.0 | 11.9 |
 | highest dividing frequency over the oscillator's highest (GHz) | 8.82 / 5.02 | 6.76 / 5.02 | 12.24 / 4.97 |
 
 The settled Kvco is higher than the 100 MHz/V that the loop was designed for, so the pump's degeneration unit
 was lengthened to bring the loop gain down and hold the phase margin at every corner
-(doc/notes/pump_gain_recentre.md). The bandwidth still misses at every corner, because the cases spread about
-3.4:1 over the three corners against the 1.94:1 that 2 to 4 MHz allows. The drawn core's wiring lowered Kvco
+(doc/notes/pump_gain_recentre.md). loop_filter's C2 is 0.82 pF, so that with the running varactors' load the
+upper pole stays near 8 MHz at typical. The bandwidth still misses at every corner, because the cases spread
+about 3.6:1 over the three corners against the 1.94:1 that 2 to 4 MHz allows. The drawn core's wiring lowered Kvco
 (115 to 143 MHz/V at typical in the CI run of 5b27334 against 114 to 174 in that of d73eacb), which brought
 typical and fast closer to 4 MHz and slow further below 2 MHz. The isolation buffer's swing is now held
 by a replica of its load (doc/notes/ss_buffer_swing.md), which keeps the detector gain times R within 0.81 to
@@ -213,15 +218,15 @@ netlist's own bias network, and the loop's transfer functions from model/loop_de
 at the corner. The tail path is measured with vvar held, so the bias part is split into what reaches the tails
 and what reaches the varactor gates. doc/plots/phase_noise_slow.png shows the sources at slow.
 
-| part of the jitter (ps rms, estimate, noise bench, CI run of 5260141, extracted core with its leads) | typical | slow | fast |
+| part of the jitter (ps rms, estimate, noise bench, CI run of 2725999, extracted core with its leads) | typical | slow | fast |
 |---|---|---|---|
-| total, 10 kHz to 20 MHz | 0.479 | 0.492 | 0.517 |
-| oscillator | 0.067 | 0.105 | 0.057 |
-| reference path | 0.401 | 0.369 | 0.426 |
-| sampler and pump | 0.138 | 0.175 | 0.114 |
-| filter | 0.054 | 0.061 | 0.047 |
-| bias, through the tails | 0.146 | 0.167 | 0.207 |
-| bias, through vvar | 0.073 | 0.088 | 0.065 |
+| total, 10 kHz to 20 MHz | 0.465 | 0.474 | 0.494 |
+| oscillator | 0.060 | 0.097 | 0.049 |
+| reference path | 0.403 | 0.369 | 0.438 |
+| sampler and pump | 0.127 | 0.166 | 0.098 |
+| filter | 0.051 | 0.059 | 0.042 |
+| bias, through the tails | 0.125 | 0.149 | 0.155 |
+| bias, through vvar | 0.063 | 0.080 | 0.051 |
 | free-running phase noise at 1 MHz (dBc/Hz) | -117.1 | -115.8 | -117.3 |
 | tail sensitivity with vvar held (MHz/µA) | -1.25 | -0.74 | -2.13 |
 
@@ -232,8 +237,8 @@ about 1 µs after every rising edge, so the bias cell's noise reaches the tails 
 (doc/notes/oscillator_tail_filter.md). Before the filter the bias part alone was 2.3 to 2.6 ps. The cores also
 run at 40 times the mirror current, where their frequency follows the current about half as much as before.
 
-The supply pushing is -167 to -225 MHz/V with vvar held (noise bench, CI run of 5260141), so 20 mV of ripple at
-1 MHz adds 39 to 77 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
+The supply pushing is -167 to -225 MHz/V with vvar held (noise bench, CI run of 2725999), so 20 mV of ripple at
+1 MHz adds 28 to 69 ps rms (the stretch row asks for 0.5 ps). A regulated supply for the cores is the fix, after every
 binding part of the specification stands (design review CR-8).
 
 ## Control logic
@@ -288,7 +293,7 @@ bench is tuning, vco_mode, spur or fll, and of commit 7fb2839 otherwise, unless 
 | divider chain | div2_cml supply, ib_cml, highest dividing frequency at 0.3 V peak | 1.98 mA, 104 µA, 8.82 GHz (development trial decks and model bench of db74c12, doc/notes/divider_bias_crossings.md) | model, divider |
 | helper pump | up / down current at its own ratio of 5, mismatch | 105.1 / 106.5 µA, 3.3% | fll |
 | vctrl window | thresholds against vcm | -137 / +135 mV | fll |
-| loop filter | R (measured), zero, pole | 16.3 kΩ, 0.41 MHz, 8.1 MHz | fll |
+| loop filter | R (measured), zero, pole alone and with the running varactors | 16.3 kΩ, 0.41 MHz, 11.8 MHz and 7.8 MHz (CI run of 2725999 and model bench) | fll |
 | varactor bias servo (not wired in) | settled vvar against the varactor's centre, typical / slow / fast | -1.4 / -30.9 / -9.1 mV | varactor_bias, sim (doc/notes/varactor_bias.md) |
 
 What is not met, and every part not yet built, is listed in `signoff/pending`, which CI prints.
@@ -338,29 +343,31 @@ drawn core, and Netgen and KLayout, which signoff uses for its checks of the dra
 ## CPU time of the benches
 
 CPU time of one run, the user time of its simulations as the bench prints it (cpu_s), from the CI run of commit
-5260141 on a clean clone, in which signoff ran the benches side by side on this machine's 8 cores with the drawn
+2725999 on a clean clone, in which signoff ran the benches side by side on this machine's 8 cores with the drawn
 core's extraction. The share is the plan's (architecture, Verification), which gives the model bench room for the
 loop-gain calibration's seeds to come.
 
 | bench | CPU a run (s), typical / slow / fast | runs in a signoff run | share a run (s) |
 |---|---|---|---|
-| loop | 484 / 708 / 448 | 3 corners | 1080 |
-| vco_mode | 80 / 81 / 83, the eight samples 77 to 80 | 3 corners and 8 mismatch samples at typical | 240 |
-| tuning | 72 / 72 / 74 | 3 corners | 240 |
-| noise | 55 / 53 / 71 | 3 corners | 180 |
-| spur | 68 / 68 / 82 | 3 corners | 180 |
-| model | 79 / 62 / 96, the planted fault 74 / 55 / 98 | 3 corners, and the planted fault at 3 corners | 300 |
-| fll | 42 / 39 / 44 | 3 corners | 120 |
-| vco_start | 18 / 18 / 16, the planted fault 16 / 16 / 16 | 3 corners, and the planted fault at 3 corners | 60 |
-| logic | 21, the planted fault 20 | once, and the planted fault once | 60 |
+| loop | 479 / 701 / 452 | 3 corners | 1080 |
+| vco_mode | 78 / 74 / 75, the eight samples 74 to 88 | 3 corners and 8 mismatch samples at typical | 240 |
+| tuning | 74 / 72 / 73 | 3 corners | 240 |
+| noise | 81 / 80 / 93 | 3 corners | 180 |
+| spur | 63 / 65 / 79 | 3 corners | 180 |
+| model | 108 / 85 / 124, the planted fault 104 / 85 / 116 | 3 corners, and the planted fault at 3 corners | 300 |
+| fll | 41 / 38 / 43 | 3 corners | 120 |
+| vco_start | 17 / 16 / 16, the planted fault 17 / 15 / 18 | 3 corners, and the planted fault at 3 corners | 60 |
+| logic | 24, the planted fault 21 | once, and the planted fault once | 60 |
 | core (`vco_core.toml`) | 3 / 3 / 3 | 3 corners | |
 | divider, ss_buffer, bias, buffer | not run in CI | none (no row yet) | |
 
-The whole CI run took 19 minutes 51 seconds on 8 cores and 68.1 CPU minutes (67.0 minutes of user time and 1.0
+The whole CI run took 20 minutes 22 seconds on 8 cores and 71.0 CPU minutes (70.1 minutes of user time and 1.0
 of system time, from `time bash .ci/run`), inside the 200 CPU minutes that a 2-core CI machine can finish in its
-120 minutes. signoff's spec check of `tobrin.toml` took 940 s of that and its three planted faults 165 s. Every
-bench stayed inside its share. The loop bench's settling run now stops on its own error, so it costs what its
-corner needs (481.6 / 1006.7 / 406.5 ns of simulated time at typical / slow / fast), and the transistor run
+120 minutes. signoff's spec check of `tobrin.toml` took 938 s of that and its three planted faults 212 s. Every
+bench stayed inside its share. The model bench's second detector run and the running varactor load add about
+25 CPU s to it, and the second detector run about 25 s to the noise bench. The loop bench's settling run stops
+on its own error, so it costs what its corner needs (456.6 / 994.2 / 406.5 ns of simulated time at typical /
+slow / fast), and the transistor run
 starts from the running cores. The CI run of commit 28e9ec8, before these changes, took 34 minutes 10 seconds
 and 135.0 CPU minutes. The extraction joins the fingers of each device and puts the couplings below 1 fF to
 ground, without which the core alone had simulated about 25% slower still (doc/notes/vco_core_layout.md).

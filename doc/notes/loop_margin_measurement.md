@@ -80,7 +80,8 @@ We took the case figures of those runs (Kvco, filter, running load, detector gai
   4.80 MHz at typical (+3.1%), 1.83 to 1.79 MHz at slow (-2.2%), 6.24 to 6.48 MHz at fast (+3.8%) and 5.65 to
   6.12 MHz at ff, -40 °C with high passives (+8.2%). The margin has 0.9° to spare at fast.
 
-Runs of the kept filter (`signoff sim` at each corner, extracted core, tree of the commit that changes C2):
+Runs of the kept filter (`signoff sim` at each corner, extracted core, tree of commit 2725999; the CI run of
+2725999 gave the same figures):
 
 | bench | typical | slow | fast |
 |---|---|---|---|
