@@ -420,7 +420,7 @@ DEAD_AMPLITUDE = 0.2  # V, differential peak below which a start counts as dead
 #   voltage and the charge give the stable zero and the held slope. The run takes 25 steps an
 #   oscillator cycle, which moved its figures by under 1% from 50 at typical, and KLU.
 # - The gain. ss_buffer limits, so the charge per cycle is steep only within about 6 ps of its zero
-#   and flattens beyond, and a harmonic fit to eight phases 45 deg apart read the slope 14 to 27% low.
+#   and flattens beyond, and a harmonic fit to eight phases 45 deg apart read the slope 9 to 23% low.
 #   The second run steps the phase 3 deg a cycle across the charge's stable zero and takes the slope
 #   there from a cubic through the points within 6 ps of it. ctrl_clk's divider loads alternate
 #   reference edges differently, so alternate cycles sample about 0.35 ps apart and pump with an
@@ -866,6 +866,8 @@ def detector_from_table(table, vdd, f_in, t_ref, kvco, cycles=None):
     lock_delay, held_slope = loop.lock_point(held_fit, charge_fit, f_in, kvco)
     period = 1 / f_in
     stable = [delay for delay, slope in loop.sine_zeros(charge_fit, f_in) if slope * kvco > 0]
+    if not stable:
+        raise ValueError("the charge fit has no zero with the stable slope")
     charge_zero = min(stable, key=lambda delay: abs((delay - lock_delay + period / 2) % period - period / 2))
     return dict(lock_delay=lock_delay, charge_zero=charge_zero, held_slope=held_slope, first_fall=float(falls[0]),
                 sampler_amplitude=swing_pp(t, table["vin"], start, stop) / 2)

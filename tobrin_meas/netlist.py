@@ -57,9 +57,7 @@ def varactor_bias(source, cell="vco_core", model="cap_var_lvt"):
     same node for all of them.
     """
     _, body = subcircuit(source, cell)
-    gates = [_nodes(words, 3)[0] for words in body if words[0].startswith("x") and any(model in word for word in words)]
-    if not gates:
-        raise ValueError(f"{cell} has no {model} varactor")
+    gates = [nodes[0] for _, nodes, _ in devices(source, model, cell)]
     bias = set()
     for gate in gates:
         ends = set()
