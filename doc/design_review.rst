@@ -380,3 +380,8 @@ marked "planned, not yet run".
      - hidden margin miss
      - Detector slope read at the zero, running varactor load, C2 0.82 pF.
      - model bench (phase_margin)
+   * - MB-2
+     - Rate written first, reference moved 30 or 40 µs later: the attempt ended with cal_fail, no lock in 2 ms.
+     - a host order that never locks
+     - README, and the datasheet when written: move the reference first.
+     - model lock testbench

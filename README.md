@@ -248,15 +248,17 @@ acknowledge handshake. It holds the start-up sequence, the SAR search over {mode
 across a mode change, the helper, the hand-over, the vctrl window step, lock and loss-of-lock detection, the
 end of an attempt with out_of_band or cal_fail, and the register block. The out_of_band and cal_fail pins
 describe the attempt under way, so a new search clears them and neither is high together with lock, while the
-STATUS register keeps its sticky record until a 1 is written. A register write that arrives during a mode change
-waits until the switches have moved, and the tails then come back through the 1 µs settle. A write is accepted
-from the third rising edge of ctrl_clk after reset release, and STATUS bit 7 (ready) reads 1 from that edge. The
-switch flop has no reset: a reset turns the tails off at once, and the switches take the high mode on the ninth
-rising edge of ctrl_clk after it, so at power-up they are defined only from that edge. An attempt that ends on
-the edge of a write that restarts the search leaves the out_of_band and cal_fail pins low, while STATUS still
-records it. COUNT reads the last window's count less its target (256 for a search window, 128 for a lock
-window) in two's complement, saturating at -128 and +127. Yosys synthesises the logic to 1317 cells and 187
-flops with no latch.
+STATUS register keeps its sticky record until a 1 is written. A register write that arrives during a mode
+change waits until the switches have moved, and the tails then come back through the 1 µs settle. A write is
+accepted from the third rising edge of ctrl_clk after reset release, and STATUS bit 7 (ready) reads 1 from
+that edge. Move the reference to the new rate before writing the rate in CTRL: a reference that moves while
+the search runs ends the attempt with cal_fail, and the loop stays unlocked until a restart is written. The
+switch flop has no reset: a reset turns the tails off at once, and the switches take the high mode on the
+ninth rising edge of ctrl_clk after it, so at power-up they are defined only from that edge. An attempt that
+ends on the edge of a write that restarts the search leaves the out_of_band and cal_fail pins low, while
+STATUS still records it. COUNT reads the last window's count less its target (256 for a search window, 128 for
+a lock window) in two's complement, saturating at -128 and +127. Yosys synthesises the logic to 1317 cells and
+187 flops with no latch.
 
 The logic bench (`benches/logic.py`) closes the loops around the model in 17 cases with 383 counted checks,
 among them a target outside every band, a dead oscillator whose divider free-runs, a rate write during a search,
