@@ -34,7 +34,11 @@ def deck(halt, stop="1u"):
     return RC.format(halt=f"stop when time > {halt}\n" if halt else "", stop=stop, mark=loop_bench.PIECE_MARK)
 
 
-def test_halted_run_resumes_where_it_stopped(tmp_path):
+def test_halted_run_resumes_where_it_stopped(tmp_path, monkeypatch):
+    # The children's CPU clock is read at the session's start and close. It is given here, because a
+    # run this small can finish inside one clock tick and read zero.
+    clock = iter([10.0, 12.5, 20.0, 20.25])
+    monkeypatch.setattr(ngspice, "children_cpu", lambda: next(clock))
     runner = Runner(tmp_path)
     session = loop_bench.Session(runner, "rc", deck("200n"))
     try:
@@ -48,7 +52,7 @@ def test_halted_run_resumes_where_it_stopped(tmp_path):
     assert 200e-9 < first["time"][-1] < 201.5e-9
     assert 500e-9 < second["time"][-1] < 501.5e-9
     assert whole["time"][-1] == pytest.approx(1e-6)
-    assert runner.cpu > 0
+    assert runner.cpu == pytest.approx(2.5)
 
     straight = Runner(tmp_path / "straight")
     session = loop_bench.Session(straight, "rc", deck(None))
@@ -56,6 +60,7 @@ def test_halted_run_resumes_where_it_stopped(tmp_path):
         plain = session.table(TABLE, "final.txt")
     finally:
         session.close()
+    assert straight.cpu == pytest.approx(0.25)
     at = np.linspace(10e-9, 990e-9, 50)
     assert np.interp(at, whole["time"], whole["held"]) == pytest.approx(np.interp(at, plain["time"], plain["held"]),
                                                                          abs=1e-3)
